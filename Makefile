@@ -1,0 +1,62 @@
+# Nundax build and test
+
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON := build/venv/bin/python
+CORNER ?= tt
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+MASH := rtl/nundax_mash.sv rtl/nundax_mash_cosim.sv
+COSIM := build/cosim/nundax_mash_cosim.vvp build/cosim/nundax_mash_cosim_25p6.vvp
+
+.PHONY: all netlists cosim venv test check loop power clean
+
+all: netlists cosim venv
+
+# netlist each leaf cell; xschem wants its own settings folder under HOME
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlists build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists $<
+	@test -s $@
+
+# modulator for ngspice's Icarus co-simulation, at N = 22.4 and at N = 25.6
+cosim: $(COSIM)
+
+build/cosim/nundax_mash_cosim.vvp: $(MASH)
+	@mkdir -p build/cosim
+	iverilog -g2012 -s nundax_mash_cosim -o $@ $(MASH)
+
+build/cosim/nundax_mash_cosim_25p6.vvp: $(MASH)
+	@mkdir -p build/cosim
+	iverilog -g2012 -s nundax_mash_cosim -Pnundax_mash_cosim.N_INT=25 -Pnundax_mash_cosim.N_FRAC=39322 -o $@ $(MASH)
+
+# Python for the tests and the bench scripts
+venv: build/venv/.done
+
+build/venv/.done: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet -r requirements.txt
+	@touch $@
+
+test: all
+	$(PYTHON) -m pytest -v tests
+
+# every test, then the whole sign-off
+check: all
+	$(PYTHON) -m pytest -v --junitxml=build/pytest.xml tests
+	signoff run signoff/nundax.toml
+
+# the typical closed loop on transistors, or another corner with CORNER=slow
+loop: all
+	signoff sim signoff/nundax.toml loop --corner $(CORNER)
+
+power: all
+	signoff sim signoff/nundax.toml power --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,82 @@
+Nundax closed loop with the modulator co-simulated
+* Run by benches/loop.py, which writes stimulus.spice (reference phase, pump enable, run length),
+* codes.spice (tie cells for the preset codes), cells.spice (the kit buffer cells) and links mash.vvp.
+
+.include cells.spice
+.include codes.spice
+.include stimulus.spice
+
+* supplies: analog, divider and shifters, logic
+* The deck has no operating point that ngspice finds (TSPC dynamic nodes, the bias start-up), so a
+* settling run ramps every supply from zero in 5 ns with uic, and later runs start from its end state.
+vdda vdda 0 pwl(0 {supply_start*vdd} 5n {vdd})
+vlv vdd_lv 0 pwl(0 {supply_start*vdd_lv} 5n {vdd_lv})
+vlogic vdd_logic 0 pwl(0 {supply_start*vdd_lv} 5n {vdd_lv})
+
+* reference through a kit buffer
+rref refsource refin 50
+xrefbuf ref_in refin vdd_logic 0 sg13g2_buf_1
+
+* pump enable from the sequencer, through a kit buffer
+xenbuf cp_en enable vdd_logic 0 sg13g2_buf_1
+
+* the IP
+xip vdda vdd_lv 0 ref_in p0 p1 p2 p3
++ pump0 pump1 pump2 pump3 pump4 pump5 pump6 cp_en preset0 preset1
++ band0 band1 band2 band3 band4 band5 vctrl vctrl_low vctrl_high div_out
++ ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7
++ ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 nundax_analog
+
+* phase loads: four 15 fF sampler inputs and 40 fF of wire on every net
+xlp0 ph_p0 0 cparasitic C=100f
+xln0 ph_n0 0 cparasitic C=100f
+xlp1 ph_p1 0 cparasitic C=100f
+xln1 ph_n1 0 cparasitic C=100f
+xlp2 ph_p2 0 cparasitic C=100f
+xln2 ph_n2 0 cparasitic C=100f
+xlp3 ph_p3 0 cparasitic C=100f
+xln3 ph_n3 0 cparasitic C=100f
+xlp4 ph_p4 0 cparasitic C=100f
+xln4 ph_n4 0 cparasitic C=100f
+xlp5 ph_p5 0 cparasitic C=100f
+xln5 ph_n5 0 cparasitic C=100f
+xlp6 ph_p6 0 cparasitic C=100f
+xln6 ph_n6 0 cparasitic C=100f
+xlp7 ph_p7 0 cparasitic C=100f
+xln7 ph_n7 0 cparasitic C=100f
+
+* comparator outputs into the logic's synchronisers
+xlowbuf low_sync vctrl_low vdd_logic 0 sg13g2_buf_1
+xhighbuf high_sync vctrl_high vdd_logic 0 sg13g2_buf_1
+
+* divided clock into the logic's clock buffer
+xclkbuf div_clk div_out vdd_logic 0 sg13g2_buf_1
+
+* modulator, co-simulated on the divided clock
+vreset resetsource 0 pwl(0 0 2n 0 2.1n {vdd_lv})
+xresetbuf rst_n resetsource vdd_logic 0 sg13g2_buf_1
+vdither dither 0 pwl(0 {supply_start*vdd_lv} 5n {vdd_lv})
+asense [dither rst_n div_clk] [dither_d reset_d clock_d] sense
+.model sense adc_bridge in_low={0.45*vdd_lv} in_high={0.55*vdd_lv} rise_delay=1p fall_delay=1p
+* d_cosim takes the first node of a vector as its most significant bit
+amash [dither_d reset_d clock_d] [bound_d q3 q2 q1 q0] mash
+.model mash d_cosim simulation="ivlng" sim_args=["./mash.vvp"]
+adrive [q0 q1 q2 q3] [pa0 pa1 pa2 pa3] drive
+.model drive dac_bridge out_low=0 out_high={vdd_lv} t_rise=80p t_fall=80p
+xpbuf0 p0 pa0 vdd_logic 0 sg13g2_buf_1
+xpbuf1 p1 pa1 vdd_logic 0 sg13g2_buf_1
+xpbuf2 p2 pa2 vdd_logic 0 sg13g2_buf_1
+xpbuf3 p3 pa3 vdd_logic 0 sg13g2_buf_1
+
+.options method=trap
+.save v(ref_in) v(div_out) v(ph_p0) v(ph_n0) v(p0) v(p1) v(p2) v(p3) v(vctrl)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt v(ref_in) v(div_out) v(ph_p0) v(ph_n0) v(p0) v(p1) v(p2) v(p3) v(vctrl)
+rusage everything
+.endc
+
+.end

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work started. Each finding
+below was shown with a worked case, and the plan was changed to fix it. No limit of the
+specification was changed. A second reading of the plan added cases C1 to C4.
+
+The last column names the test or run that covers the finding and whether it is built yet.
+A pending run stands in ``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - Calibration measured only K_vco/N while the pump's unit current moved with mobility
+       and rppd, so the calibrated bandwidth reached 2.2 MHz at the slow corner and 1.03 MHz
+       with 1.8 dB of peaking at the fast one.
+     - v_lo and v_hi are made by a replica of the pump's unit current in an rppd matched to
+       R1, so the count difference carries I_unit·R1·K_vco/N. 7-bit DAC of 1.25 µA and
+       4096-cycle counts.
+     - Circuit built: replica preset generator and 7-bit DAC in ``cp``. Pending: ``model``
+       rows bandwidth and peaking at three corners and N = 19.2, 22.4, 25.6; the pump DAC
+       fault.
+   * - R2
+     - high
+     - Band search accepted ±2.3% and a whole band step of residue, and kept the band for
+       writes within ±2%. At the slow corner and N = 19.2 the 1% step needed vctrl below the
+       pump's compliance.
+     - 64 bands with steps of at most 2.3%, each tuning at least ±3.5% over v_mid ± 0.44 V.
+       SAR over 512 cycles, then the nearer of the two bracketing bands within ±1.4%. Window
+       comparators restart band search on drift.
+     - Circuit built: 6-bit band bank in ``ring``, window comparators in ``cp``. Pending:
+       ``ring`` bench rows range and overlap, the slow-corner relock case in ``model``, the
+       logic case for a comparator trip.
+   * - R3
+     - medium
+     - The 32-cycle mean PFD time error carries the modulator's own accumulated phase, so a
+       settled loop could read ``locked = 0``.
+     - The loop bench subtracts Σ(y − α)·T_ring, taken from the co-simulated modulator's
+       program word, from each PFD time error before any mean.
+     - Built: ``loop`` bench, and ``tests/test_loop_metrics.py`` on a synthetic modulated
+       edge train with a known answer.
+   * - R4
+     - medium
+     - A CTRL reset value read like STATUS forced both overrides and cleared dither and
+       auto-relock.
+     - Every register field has a bit position and reset value.
+     - Pending: logic bench reset case.
+   * - R5
+     - medium
+     - An NDIV write between the two calibration counts gave a pump code of 30 for 19 and a
+       2.23 MHz bandwidth.
+     - NDIV writes are held during band search and calibration, and applied at loop close.
+     - Pending: logic bench case with a write during calibration.
+   * - R6
+     - medium
+     - The lock detector judged each 1024-cycle window alone, so a steady slip of up to
+       2,000 ppm never set lost.
+     - The detector adds up window differences: lock within ±1 for eight windows, lost
+       outside ±2.
+     - Pending: logic bench case with a ring model held 0.15% short.
+   * - R7
+     - medium
+     - The quantisation residue after the loop is flat up to f_ref/2, 8 to 12 ps
+       peak-to-peak, not 2 ps.
+     - 12 ps budgeted for it and 20 ps in all against the 30 ps limit.
+     - Pending: ``model`` row deterministic_jitter. Built: the transistor loop prints its own
+       ``dj_pp_ps``.
+   * - R8
+     - medium
+     - A 15 mW CML ring reaches about −89 dBc/Hz at 1 MHz, so its random jitter share is
+       about 4 ps, not 1.2 ps.
+     - 4 ps for the ring and 5 ps in all budgeted at the worst corner.
+     - Pending: ``noise`` bench.
+   * - R9
+     - medium
+     - Block benches, model and a 15 to 28 minute transistor run in series took up to 38
+       minutes a corner.
+     - The transistor run starts at once from presets kept in ``tests/cases/`` and runs
+       2.5 µs; the first typical run fixes the estimate.
+     - Built: ``loop`` bench prints ``cpu_minutes``, and CI prints each bench's time.
+   * - C1
+     - medium
+     - Window comparators fixed at 0.8 and 1.55 V leave only 0.29 V upward at 2.625 V, so a
+       permitted band residue plus a 1% step trips drift and restarts band search.
+     - The comparator thresholds track v_mid at ±0.42 V, and the pump's window reaches
+       1.70 V at 2.625 V.
+     - Circuit built: comparators in ``cp``. Pending: ``cp`` row on the trip points at every
+       corner, and the logic case.
+   * - C2
+     - medium
+     - The logic drives 2.5 V cells from 1.2 V cells, so a PMOS pump switch with a 1.2 V gate
+       high never turns off, and comparator outputs enter 1.2 V gates at 2.5 V.
+     - Every control pin of ``cp`` and ``ring`` is 1.2 V CMOS with an up-shifter inside the
+       cell, the comparator outputs are 1.2 V, and every bench drives the codes from 1.2 V
+       kit tie cells.
+     - Built: level shifters in ``cp`` and ``ring``; ``loop`` bench codes from kit tie cells
+       on the logic supply.
+   * - C3
+     - medium
+     - After band_fail, writing the last good N back keeps the band without a restart, so the
+       loop stays open in the wrong band.
+     - A search start invalidates the calibrated N; band_fail applies any held NDIV value and
+       restarts; a later valid NDIV write restarts the sequence.
+     - Pending: logic and its no-band recovery case.
+   * - C4
+     - medium
+     - A second 1% step in the same direction is 1.9% from the calibrated N and restarts the
+       whole sequence, about 100 µs with the loop open.
+     - Each write is compared with the present N. Steps of up to 1% that would leave the
+       band's tuning move to the adjacent band with the loop closed.
+     - Pending: logic and the consecutive-step relock run in ``model``.

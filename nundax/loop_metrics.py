@@ -1,0 +1,214 @@
+"""Closed-loop figures from simulated waveforms."""
+
+import dataclasses
+import math
+
+import numpy
+
+
+class MeasurementError(ValueError):
+    """The waveforms cannot give the figure asked for."""
+
+
+def rising_edges(time, value, threshold, hysteresis):
+    """Times at which value rises through threshold, interpolated, after it was last below threshold - hysteresis."""
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasurementError("a waveform needs matching time and value columns of two or more points")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
+        raise MeasurementError("a waveform holds a value that is not a number")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasurementError("waveform time does not increase")
+
+    # arm below the lower level, fire at the threshold
+    edges = []
+    armed = value[0] < threshold - hysteresis
+    above = value > threshold
+    for index in range(1, time.size):
+        if value[index] < threshold - hysteresis:
+            armed = True
+        elif armed and above[index] and not above[index - 1]:
+            share = (threshold - value[index - 1]) / (value[index] - value[index - 1])
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+            armed = False
+    return numpy.array(edges)
+
+
+def sample(time, value, at):
+    """Value of a waveform at the given times, by linear interpolation."""
+    time = numpy.asarray(time, dtype=float)
+    at = numpy.asarray(at, dtype=float)
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasurementError("a sample time lies outside the waveform")
+    return numpy.interp(at, time, value)
+
+
+def pair_edges(reference, divided):
+    """Each reference edge with the divided-clock edge nearest to it: reference times, time errors and divided-edge indices."""
+    reference = numpy.asarray(reference, dtype=float)
+    divided = numpy.asarray(divided, dtype=float)
+    if reference.size < 2 or divided.size < 2:
+        raise MeasurementError("too few edges to pair the reference with the divided clock")
+    period = numpy.median(numpy.diff(reference))
+    places = numpy.searchsorted(divided, reference)
+    times, errors, indices = [], [], []
+    for edge, place in zip(reference, places):
+        near = [i for i in (place - 1, place) if 0 <= i < divided.size]
+        best = min(near, key=lambda i: abs(divided[i] - edge))
+        if abs(divided[best] - edge) < period / 2:
+            times.append(edge)
+            errors.append(divided[best] - edge)
+            indices.append(best)
+    return numpy.array(times), numpy.array(errors), numpy.array(indices, dtype=int)
+
+
+def modulator_phase(moduli, ratio, ring_period):
+    """Accumulated phase the modulator puts on the divided clock, sum of (M - N) times the ring period, from the first edge."""
+    moduli = numpy.asarray(moduli, dtype=float)
+    if moduli.size == 0:
+        raise MeasurementError("no modulus was read")
+    return numpy.concatenate(([0.0], numpy.cumsum(moduli - ratio)[:-1])) * ring_period
+
+
+def corrected_errors(errors, indices, moduli, ratio, ring_period, lag):
+    """PFD time errors less the modulator's accumulated phase at each paired divided edge.
+
+    moduli[k] is the modulus read at divided edge k; it sets the division that starts at edge k + lag.
+    """
+    errors = numpy.asarray(errors, dtype=float)
+    indices = numpy.asarray(indices, dtype=int)
+    if lag < 0:
+        raise MeasurementError("a negative lag has no meaning")
+    if errors.shape != indices.shape or errors.size < 2:
+        raise MeasurementError("too few paired cycles to correct")
+    phase = numpy.concatenate((numpy.zeros(lag), modulator_phase(moduli, ratio, ring_period)))
+    if indices.max() >= phase.size or indices.min() < 0:
+        raise MeasurementError("a paired divided edge has no modulus read for it")
+    return errors - phase[indices]
+
+
+def ring_frequency(ring_edges, start, stop):
+    """Mean frequency of the ring between two times, from its interpolated edge count."""
+    ring_edges = numpy.asarray(ring_edges, dtype=float)
+    if stop <= start:
+        raise MeasurementError("an empty window")
+    if ring_edges.size < 2 or start < ring_edges[0] or stop > ring_edges[-1]:
+        raise MeasurementError("the ring edges do not cover the window")
+    index = numpy.arange(ring_edges.size, dtype=float)
+    cycles = numpy.interp(stop, ring_edges, index) - numpy.interp(start, ring_edges, index)
+    return cycles / (stop - start)
+
+
+@dataclasses.dataclass
+class LockFigures:
+    locked: int
+    settle_us: float
+    freq_error_ppm: float
+    phase_offset_ps: float
+    dj_pp_ps: float
+    window_move_ps: float
+
+
+def window_means(values, width):
+    """Means of consecutive, non-overlapping windows, ending at the last value."""
+    values = numpy.asarray(values, dtype=float)
+    count = values.size // width
+    if count < 1:
+        raise MeasurementError(f"fewer than {width} cycles")
+    tail = values[values.size - count * width:]
+    return tail.reshape(count, width).mean(axis=1)
+
+
+def tie_peak_to_peak(edges):
+    """Peak-to-peak time-interval error of a clock's edges against its own best straight line."""
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise MeasurementError("too few edges for jitter")
+    index = numpy.arange(edges.size, dtype=float)
+    slope, offset = numpy.polyfit(index, edges, 1)
+    residue = edges - (offset + slope * index)
+    return float(residue.max() - residue.min())
+
+
+def lock_figures(reference_times, errors, ring_edges, target_hz, *, cycles=64, mean_width=32, ppm_limit=100.0, move_limit=20e-12):
+    """The loop's lock verdict and figures over the last reference cycles of a run."""
+    reference_times = numpy.asarray(reference_times, dtype=float)
+    errors = numpy.asarray(errors, dtype=float)
+    if reference_times.size != errors.size:
+        raise MeasurementError("reference times and errors differ in length")
+    if errors.size < max(cycles, 2 * mean_width) + 1:
+        raise MeasurementError(f"the run holds {errors.size} reference cycles, fewer than the {max(cycles, 2 * mean_width) + 1} the lock test needs")
+
+    # frequency over the last window
+    start, stop = reference_times[-cycles - 1], reference_times[-1]
+    frequency = ring_frequency(ring_edges, start, stop)
+    ppm = (frequency / target_hz - 1.0) * 1e6
+
+    # movement of the corrected error between the last two windows
+    means = window_means(errors, mean_width)
+    move = abs(means[-1] - means[-2]) if means.size >= 2 else math.inf
+    locked = int(abs(ppm) <= ppm_limit and move < move_limit)
+
+    # settling: the first window from which every later one passes
+    settle = math.nan
+    step = 8
+    final = means[-1]
+    passes = []
+    for end in range(cycles + 1, errors.size + 1, step):
+        window_start, window_stop = reference_times[end - cycles - 1], reference_times[end - 1]
+        try:
+            window_ppm = (ring_frequency(ring_edges, window_start, window_stop) / target_hz - 1.0) * 1e6
+        except MeasurementError:
+            passes.append((window_stop, False))
+            continue
+        window_mean = errors[end - mean_width:end].mean()
+        passes.append((window_stop, abs(window_ppm) <= ppm_limit and abs(window_mean - final) < move_limit))
+    if locked:
+        for place in range(len(passes)):
+            if all(ok for _, ok in passes[place:]):
+                settle = passes[place][0]
+                break
+
+    # jitter of the settled part
+    settled = ring_edges[ring_edges >= (settle if not math.isnan(settle) else start)]
+    jitter = tie_peak_to_peak(settled) if settled.size >= 3 else math.nan
+    offset = errors[-mean_width:].mean()
+    return LockFigures(locked, settle * 1e6, ppm, offset * 1e12, jitter * 1e12, move * 1e12)
+
+
+def best_lag(errors, indices, moduli, ratio, ring_period, lags=(0, 1, 2), tail=128):
+    """The lag between the sampled modulus and the division it sets: the one that leaves the smoothest corrected error."""
+    scores = {}
+    for lag in lags:
+        corrected = corrected_errors(errors, indices, moduli, ratio, ring_period, lag)
+        part = corrected[-min(tail, corrected.size):]
+        scores[lag] = float(numpy.std(numpy.diff(part)))
+    return min(scores, key=scores.get), scores
+
+
+def read_wrdata(path, names):
+    """Vectors of an ngspice wrdata file, as a dict of numpy arrays by name with "time".
+
+    Either one time column shared by all vectors (wr_singlescale) or a (time, value) pair a vector.
+    """
+    try:
+        table = numpy.loadtxt(path, ndmin=2, comments=("#", "time"))
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if table.shape[0] < 2:
+        raise MeasurementError(f"{path} holds fewer than two rows")
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasurementError(f"{path} holds a value that is not a number")
+    if table.shape[1] == 1 + len(names):
+        columns = list(range(1, table.shape[1]))
+    elif table.shape[1] == 2 * len(names):
+        for column in range(2, table.shape[1], 2):
+            if not numpy.array_equal(table[:, column], table[:, 0]):
+                raise MeasurementError(f"{path} does not share one time column")
+        columns = list(range(1, table.shape[1], 2))
+    else:
+        raise MeasurementError(f"{path} holds {table.shape[1]} columns, which fit no layout of {len(names)} vectors")
+    data = {"time": table[:, 0]}
+    data.update({name: table[:, column] for name, column in zip(names, columns)})
+    return data

@@ -1,0 +1,180 @@
+"""Loop measurement tests"""
+
+import math
+
+import numpy
+import pytest
+
+from nundax import loop_metrics as lm
+
+REFERENCE_HZ = 125e6
+RATIO = 22.4
+RING_PERIOD = 1 / (RATIO * REFERENCE_HZ)
+
+
+def first_order_moduli(count, ratio=RATIO, seed=1):
+    """Moduli of a first-order accumulator whose mean is the ratio."""
+    whole, part = int(ratio), ratio - int(ratio)
+    accumulator, moduli = seed * 0.01, []
+    for _ in range(count):
+        accumulator += part
+        carry = int(accumulator >= 1)
+        accumulator -= carry
+        moduli.append(whole + carry)
+    return numpy.array(moduli)
+
+
+def edge_train(count, offset, ppm=0.0, lag=1, wander=None):
+    """Reference and divided edges of a loop whose ring runs at N f_ref (1 + ppm) with a fixed phase offset."""
+    period = RING_PERIOD / (1 + ppm * 1e-6)
+    moduli = first_order_moduli(count + 4)
+    applied = numpy.concatenate((numpy.full(lag, RATIO), moduli))[: count + 4]
+    divided = numpy.concatenate(([0.0], numpy.cumsum(applied) * period))[: count + 2] + offset
+    if wander is not None:
+        divided = divided + wander(numpy.arange(divided.size))
+    reference = numpy.arange(count) / REFERENCE_HZ
+    ring = numpy.arange(-8, int((count + 2) * RATIO) + 8) * period + offset
+    return reference, divided, moduli, ring
+
+
+def test_rising_edges_of_a_sine():
+    print("edges of a 1 GHz sine")
+    time = numpy.linspace(0, 10e-9, 20001)
+    edges = lm.rising_edges(time, numpy.sin(2 * math.pi * 1e9 * time), 0.0, 0.1)
+    assert numpy.allclose(numpy.diff(edges), 1e-9, rtol=1e-6)
+    assert abs(edges[0] - 1e-9) < 1e-13
+
+
+def test_falling_sine_is_half_a_period_later():
+    print("inverted sine: rising edges move by half a period")
+    time = numpy.linspace(0, 10e-9, 20001)
+    edges = lm.rising_edges(time, -numpy.sin(2 * math.pi * 1e9 * time), 0.0, 0.1)
+    assert abs(edges[0] - 0.5e-9) < 1e-13
+
+
+@pytest.mark.parametrize("time,value", [
+    ([0, 1, 1, 2], [0, 1, 0, 1]),
+    ([0, 1, 2], [0, float("nan"), 1]),
+    ([0, 1, 2], [0, 1]),
+    ([0], [0]),
+])
+def test_garbled_waveform_fails(time, value):
+    print("garbled waveform", time, value)
+    with pytest.raises(lm.MeasurementError):
+        lm.rising_edges(time, value, 0.5, 0.1)
+
+
+def test_modulator_phase_subtraction_flattens_the_error():
+    print("synthetic modulated edge train, 40 ps offset")
+    reference, divided, moduli, _ = edge_train(400, 40e-12, lag=1)
+    times, errors, indices = lm.pair_edges(reference, divided)
+    assert numpy.ptp(errors) > 0.5 * RING_PERIOD
+    corrected = lm.corrected_errors(errors, indices, moduli, RATIO, RING_PERIOD, 1)
+    assert numpy.allclose(corrected, 40e-12, atol=1e-15)
+
+
+def test_wrong_lag_leaves_a_ripple():
+    print("lag 0 and 2 against a train built with lag 1")
+    reference, divided, moduli, _ = edge_train(400, 0.0, lag=1)
+    _, errors, indices = lm.pair_edges(reference, divided)
+    for lag in (0, 2):
+        corrected = lm.corrected_errors(errors, indices, moduli, RATIO, RING_PERIOD, lag)
+        assert numpy.ptp(corrected) > 0.5 * RING_PERIOD
+
+
+@pytest.mark.parametrize("lags", [(0, 1, 2), (2, 1, 0)])
+def test_best_lag_in_either_order(lags):
+    print("best lag from", lags)
+    reference, divided, moduli, _ = edge_train(400, 0.0, lag=1)
+    _, errors, indices = lm.pair_edges(reference, divided)
+    lag, scores = lm.best_lag(errors, indices, moduli, RATIO, RING_PERIOD, lags)
+    assert lag == 1
+    assert scores[1] < min(scores[0], scores[2]) / 10
+
+
+def test_sign_of_the_error_follows_the_divided_clock():
+    print("divided clock late by 100 ps gives +100 ps")
+    reference, divided, moduli, ring = edge_train(300, 100e-12)
+    times, errors, indices = lm.pair_edges(reference, divided)
+    corrected = lm.corrected_errors(errors, indices, moduli, RATIO, RING_PERIOD, 1)
+    figures = lm.lock_figures(times, corrected, ring, RATIO * REFERENCE_HZ)
+    assert figures.phase_offset_ps == pytest.approx(100.0, abs=0.01)
+    reference, divided, moduli, ring = edge_train(300, -100e-12)
+    times, errors, indices = lm.pair_edges(reference, divided)
+    corrected = lm.corrected_errors(errors, indices, moduli, RATIO, RING_PERIOD, 1)
+    assert lm.lock_figures(times, corrected, ring, RATIO * REFERENCE_HZ).phase_offset_ps == pytest.approx(-100.0, abs=0.01)
+
+
+@pytest.mark.parametrize("ppm,locked", [(0.0, 1), (50.0, 1), (-50.0, 1), (200.0, 0), (-200.0, 0)])
+def test_frequency_part_of_the_lock_test(ppm, locked):
+    print("ring off by", ppm, "ppm")
+    reference, _, _, ring = edge_train(300, 0.0, ppm=ppm)
+    figures = lm.lock_figures(reference, numpy.zeros(reference.size), ring, RATIO * REFERENCE_HZ)
+    assert figures.freq_error_ppm == pytest.approx(ppm, abs=1.0)
+    assert figures.locked == locked
+
+
+@pytest.mark.parametrize("slope", [1.0e-12, -1.0e-12])
+def test_moving_phase_is_not_lock(slope):
+    print("corrected error moving by", slope * 32 * 1e12, "ps a window")
+    reference, _, _, ring = edge_train(300, 0.0)
+    errors = slope * numpy.arange(reference.size)
+    figures = lm.lock_figures(reference, errors, ring, RATIO * REFERENCE_HZ)
+    assert figures.window_move_ps == pytest.approx(32.0, abs=0.01)
+    assert figures.locked == 0
+
+
+def test_settling_time_of_a_decaying_error():
+    print("error decaying with 0.4 us time constant from 1 ns")
+    reference, _, _, ring = edge_train(400, 0.0)
+    errors = 1e-9 * numpy.exp(-reference / 0.4e-6)
+    figures = lm.lock_figures(reference, errors, ring, RATIO * REFERENCE_HZ)
+    assert figures.locked == 1
+    # 1 ns decays to 20 ps after 0.4 us * ln(50) = 1.56 us, plus the 32-cycle mean's lag
+    assert 1.4 < figures.settle_us < 1.9
+
+
+def test_peak_to_peak_jitter_of_a_known_modulation():
+    print("ring edges modulated by +/-5 ps")
+    edges = numpy.arange(2000) * RING_PERIOD + 5e-12 * numpy.cos(numpy.arange(2000) * 2 * math.pi * 16 / 2000)
+    assert lm.tie_peak_to_peak(edges) * 1e12 == pytest.approx(10.0, rel=0.01)
+
+
+def test_too_short_a_run_fails():
+    print("40 cycles are too few")
+    reference, _, _, ring = edge_train(40, 0.0)
+    with pytest.raises(lm.MeasurementError):
+        lm.lock_figures(reference, numpy.zeros(reference.size), ring, RATIO * REFERENCE_HZ)
+
+
+def test_ring_edges_must_cover_the_window():
+    print("ring edges that stop early")
+    reference, _, _, ring = edge_train(300, 0.0)
+    with pytest.raises(lm.MeasurementError):
+        lm.lock_figures(reference, numpy.zeros(reference.size), ring[: ring.size // 2], RATIO * REFERENCE_HZ)
+
+
+def test_wrdata_reading(tmp_path):
+    print("wrdata with two vectors, then a garbled copy")
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1 0 3\n1e-9 2 1e-9 4\n2e-9 5 2e-9 6\n")
+    data = lm.read_wrdata(path, ["a", "b"])
+    assert list(data["b"]) == [3, 4, 6]
+    path.write_text("0 1 0 3\n1e-9 2 1e-9\n")
+    with pytest.raises(lm.MeasurementError):
+        lm.read_wrdata(path, ["a", "b"])
+    with pytest.raises(lm.MeasurementError):
+        lm.read_wrdata(tmp_path / "missing.txt", ["a", "b"])
+    path.write_text("0 1 0 3\n1e-9 2 2e-9 4\n")
+    with pytest.raises(lm.MeasurementError):
+        lm.read_wrdata(path, ["a", "b"])
+
+
+def test_wrdata_single_scale(tmp_path):
+    print("wrdata with one time column and a header")
+    path = tmp_path / "wave.txt"
+    path.write_text("time a b\n0 1 3\n1e-9 2 4\n")
+    assert list(lm.read_wrdata(path, ["a", "b"])["a"]) == [1, 2]
+    path.write_text("time a b\n0 1 3\n1e-9 2 x\n")
+    with pytest.raises(lm.MeasurementError):
+        lm.read_wrdata(path, ["a", "b"])

@@ -1,0 +1,51 @@
+# Nundax
+
+Nundax is a fractional-N clock IP for IHP SG13G2. It multiplies a 125 MHz reference by N = 19.2 to 25.6 and delivers eight phases at 45° spacing from 2.4 to 3.2 GHz, for four 3.2 Gb/s receiver lanes that oversample each bit on those phases. A four-stage differential HBT CML ring makes the phases, and a 16-bit MASH 1-1-1 sets the fractional ratio. The modulator's 8-bit LFSR dither enters the least significant bit of its second and third stages, as described in "Design of a digital sigma-delta modulator free of spurious tones with effective random dither" (section 4), rather than its input.
+
+```
+ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌────────┐ vctrl ┌──────┐ tails ┌────────────┐ taps ┌──────────────┐
+ (1.2 V CMOS)    │ pfd │──────►│ cp │────►│ filter │──────►│ vtoi │──────►│ ring ×4 CML │─────►│ phase_buffer │─► ph_p/ph_n[7:0]
+            ┌───►└─────┘       └────┘     └────────┘       └──────┘       └────────────┘  ×8  └──────────────┘
+            │div_out   pump, cp_en, preset ▲  │ vctrl_low, vctrl_high        ▲ band[5:0]  │ tap 0
+            │            ┌─────────────────────────────────────────────────┐              ▼
+            └────────────┤ divider: div_cml ×2, cml_to_cmos, div_tspc ×2 │◄──── div_in buffer
+                         └─────────────────────────────────────────────────┘
+                               ▲ p[3:0]                                      bias: beta multiplier, vbn
+            div_clk ─►┌──────────────────────────────┐
+                      │ MASH 1-1-1 with LSB dither   │
+                      └──────────────────────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the whole transistor deck (all leaf cells at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so no figure here is random jitter.
+
+What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
+
+## Getting started
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models and Icarus co-simulation library, xschem, Icarus Verilog 13, Python 3 with `venv`, GNU make, and the sign-off command `signoff`. The project uses `signoff` as its sign-off: only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop (`signoff sim signoff/nundax.toml loop --corner tt`); `CORNER=slow` or `CORNER=fast` picks another corner |
+| `make check` | the tests (`pytest`) and then `signoff run signoff/nundax.toml` over every bench and corner |
+
+CI runs `bash .ci/run`, which installs what the build needs, calls `make check`, prints `signoff/pending` and ends with the count of test cases.
+
+## Tree
+
+| folder | content |
+|---|---|
+| `cells/` | xschem leaf cells and their symbols, kit devices only |
+| `spice/` | hand-written SPICE levels above the leaf cells: `vco`, `divider`, `nundax_analog` |
+| `rtl/` | synthesisable SystemVerilog: the modulator and its co-simulation wrapper |
+| `benches/` | ngspice decks and bench scripts; `benches/dev/` holds the behavioural development deck |
+| `nundax/` | Python: the modulator's reference model and the loop measurements |
+| `tests/` | pytest; `tests/cases/` holds the loop's preset codes and voltages |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and design notes |
