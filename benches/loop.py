@@ -19,9 +19,14 @@ from nundax import loop_metrics as lm  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 125e6
-KIT_CELLS = ("sg13g2_buf_1", "sg13g2_tiehi", "sg13g2_tielo")
+KIT_CELLS = ("sg13g2_buf_1",)
 CODE_BITS = {"band": 6, "pump": 7, "preset": 2}
 SETTLE = 100e-9
+SETTLE_STEP = 3.5e-12
+# A noiseless ring sits on its balanced point, and the divider behind it wakes with runt pulses that
+# ngspice cannot follow. A 30 ps current pulse into one phase output, once the bias is up, starts the
+# ring through the buffer's base-collector capacitance.
+KICK_SOURCE = "ikick ph_p0 0 pulse(0 2m 45n 10p 10p 30p 1)"
 PRESET_SETTLE = 20e-9
 KICK = 0.1
 SUPPLIES = ("vdda", "vdd_lv", "vdd_logic", "0")
@@ -59,15 +64,15 @@ def kit_cells():
 
 
 def code_ties(presets):
-    """Tie cells that hold the preset codes, as the logic's flip-flops would."""
+    """The preset codes, each held at a logic rail through 1 kOhm as a static logic output would hold it."""
     lines = []
     for name, width in CODE_BITS.items():
         value = int(presets[name])
         if not 0 <= value < 2 ** width:
             raise SystemExit(f"loop: preset {name} = {value} does not fit {width} bits")
         for bit in range(width):
-            cell = "sg13g2_tiehi" if value >> bit & 1 else "sg13g2_tielo"
-            lines.append(f"xtie_{name}{bit} {name}{bit} vdd_logic 0 {cell}")
+            rail = "vdd_logic" if value >> bit & 1 else "0"
+            lines.append(f"rtie_{name}{bit} {name}{bit} {rail} 1k")
     return "\n".join(lines) + "\n"
 
 
@@ -81,15 +86,16 @@ def analog_top(behavioural):
     return text
 
 
-def stimulus(reference_delay, enable_time, stop, ring_hz, extra=(), ramp=False, step=None):
+def stimulus(reference_delay, enable_time, stop, ring_hz, extra=(), ramp=False, step=None, largest=None, keep_from=0.0):
     """Reference phase, pump enable and run length; supplies ramp from zero only in the settling run."""
     step = step or 1 / (ring_hz * STEPS_PER_CYCLE)
+    largest = largest or 1 / (ring_hz * STEPS_PER_CYCLE)
     half = 1 / (2 * REFERENCE_HZ)
     lines = [
         f".param supply_start={0 if ramp else 1}",
         f"vrefsource refsource 0 pulse(0 {{vdd_lv}} {reference_delay:.6e} 100p 100p {half - 100e-12:.6e} {2 * half:.6e})",
         f"venable enable 0 pwl(0 0 {enable_time:.6e} 0 {enable_time + 100e-12:.6e} {{vdd_lv}})",
-        f".tran {step:.4e} {stop:.6e} 0 {min(step, 1 / (ring_hz * STEPS_PER_CYCLE)):.4e} uic",
+        f".tran {step:.4e} {stop:.6e} {keep_from:.6e} {min(step, largest):.4e} uic",
         *extra,
     ]
     return "\n".join(lines) + "\n"
@@ -144,11 +150,8 @@ def simulate(folder, tag, header, netlists, top, extra, everything=False):
     if everything:
         rest = re.sub(r"(?m)^\.save .*$", ".save all", rest)
         rest = re.sub(r"(?m)^wrdata .*$", f"set filetype=ascii\nwrite {tag}.raw", rest)
-    if "divider_behavioural" in top:
-        rest = rest.replace("[dither rst_n div_clk] [dither_d reset_d clock_d]", "[p3 p2 p1 p0 dither rst_n div_clk dev_ring] [p3_d p2_d p1_d p0_d dither_d reset_d clock_d ring_d]")
-        rest = rest.replace("[dither_d reset_d clock_d] [bound_d q3 q2 q1 q0]", "[p3_d p2_d p1_d p0_d dither_d reset_d clock_d ring_d] [divided_d bound_d q3 q2 q1 q0]")
-        driver = "adevout [divided_d] [dev_divided] devdrive\n.model devdrive dac_bridge out_low=0 out_high=1.2 t_rise=50p t_fall=50p\n"
-        rest = re.sub(r"(?m)^\.end$", lambda _: driver + ".end", rest)
+        # the power-up transient needs the truncation tolerance that XSPICE sets by default
+        rest = rest.replace(" xtrtol=7", "")
     text.append(rest)
     (folder / "stimulus.spice").write_text(extra)
     deck.write_text("\n".join(text))
@@ -184,7 +187,9 @@ def settle(folder, header, netlists, top, presets, ring_hz):
     """Power up from zero with the pump off and the reference still; the end state, kicked, starts every later run."""
     quiet = SETTLE + 10e-9
     if not simulate(folder, "settle", header, netlists, top + initial_conditions(presets),
-                    stimulus(quiet, quiet, SETTLE, ring_hz, (".options interp",), ramp=True, step=1e-9), everything=True):
+                    stimulus(quiet, quiet, SETTLE, ring_hz, (KICK_SOURCE,), ramp=True, step=1e-9, largest=SETTLE_STEP,
+                             keep_from=SETTLE - 1e-9),
+                    everything=True):
         return None
     return settled_state(folder / "settle.raw", presets)
 
@@ -241,9 +246,6 @@ def main():
         raise SystemExit(f"loop: {cosim.relative_to(ROOT)} is missing; run make cosim")
     (folder / "mash.vvp").unlink(missing_ok=True)
     shutil.copy(cosim, folder / "mash.vvp")
-    if "divider" in options.behavioural.split(","):
-        sources = [ROOT / "benches/dev/cosim_dev.v", ROOT / "benches/dev/divider_model.v", *sorted((ROOT / "rtl").glob("nundax_mash*.sv"))]
-        subprocess.run(["iverilog", "-g2012", "-s", "cosim_dev", "-o", str(folder / "mash.vvp"), *map(str, sources)], check=True)
     (folder / "cells.spice").write_text(kit_cells())
     (folder / "codes.spice").write_text(code_ties(presets))
     top = analog_top(options.behavioural)

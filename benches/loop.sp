@@ -1,6 +1,6 @@
 Nundax closed loop with the modulator co-simulated
 * Run by benches/loop.py, which writes stimulus.spice (reference phase, pump enable, run length),
-* codes.spice (tie cells for the preset codes), cells.spice (the kit buffer cells) and links mash.vvp.
+* codes.spice (the preset codes), cells.spice (the kit buffer cell) and copies mash.vvp.
 
 .include cells.spice
 .include codes.spice
@@ -45,16 +45,15 @@ xln6 ph_n6 0 cparasitic C=100f
 xlp7 ph_p7 0 cparasitic C=100f
 xln7 ph_n7 0 cparasitic C=100f
 
-* comparator outputs into the logic's synchronisers
-xlowbuf low_sync vctrl_low vdd_logic 0 sg13g2_buf_1
-xhighbuf high_sync vctrl_high vdd_logic 0 sg13g2_buf_1
+* comparator outputs into the logic's synchronisers, a flip-flop input each
+xlowload vctrl_low 0 cparasitic C=3f
+xhighload vctrl_high 0 cparasitic C=3f
 
 * divided clock into the logic's clock buffer
 xclkbuf div_clk div_out vdd_logic 0 sg13g2_buf_1
 
 * modulator, co-simulated on the divided clock
-vreset resetsource 0 pwl(0 0 2n 0 2.1n {vdd_lv})
-xresetbuf rst_n resetsource vdd_logic 0 sg13g2_buf_1
+vreset rst_n 0 pwl(0 0 2n 0 2.1n {vdd_lv})
 vdither dither 0 pwl(0 {supply_start*vdd_lv} 5n {vdd_lv})
 asense [dither rst_n div_clk] [dither_d reset_d clock_d] sense
 .model sense adc_bridge in_low={0.45*vdd_lv} in_high={0.55*vdd_lv} rise_delay=1p fall_delay=1p
@@ -68,7 +67,8 @@ xpbuf1 p1 pa1 vdd_logic 0 sg13g2_buf_1
 xpbuf2 p2 pa2 vdd_logic 0 sg13g2_buf_1
 xpbuf3 p3 pa3 vdd_logic 0 sg13g2_buf_1
 
-.options method=trap
+* keep the analog truncation tolerance that XSPICE would cut to 1; the bridges only carry 125 MHz edges
+.options method=trap xtrtol=7
 .save v(ref_in) v(div_out) v(ph_p0) v(ph_n0) v(p0) v(p1) v(p2) v(p3) v(vctrl)
 
 .control

@@ -68,12 +68,3 @@ bn3 ph_n3 vss v = 2.3 - cml*tanh(2.83*(v(y)-v(x)))
 bp7 ph_p7 vss v = 2.3 - cml*tanh(2.83*(v(y)-v(x)))
 bn7 ph_n7 vss v = 2.3 + cml*tanh(2.83*(v(y)-v(x)))
 .ends vco_behavioural
-
-* One ngspice run holds one co-simulation, so the divider's counter lives in the modulator's
-* development module and reaches this subcircuit through two global nets.
-.global dev_ring dev_divided
-
-.subckt divider_behavioural vdda vdd_lv vss vbn clk_p clk_n p0 p1 p2 p3 div_out
-bclk dev_ring vss v = 0.6 + 5*(v(clk_p) - v(clk_n))
-rout dev_divided div_out 200
-.ends divider_behavioural

@@ -1,0 +1,110 @@
+Nundax reference spur at lock
+.include cells.spice
+
+* set the ramp, the clock start and the reference period
+.param tramp=5n tclock=50n tref=8n tedge=100p
+
+* ramp the supplies from zero
+* The deck has no operating point that ngspice finds, so it starts from uic with every supply at 0 V.
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+vlv vdd_lv 0 pwl(0 0 {tramp} {vdd_lv})
+vlogic vdd_logic 0 pwl(0 0 {tramp} {vdd_lv})
+
+* start the bias cell
+xbias vdda 0 ib_cp ib_vtoi vbn bias
+
+* load ib_vtoi with the input diode of vtoi
+xnvtoi ib_vtoi ib_vtoi 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
+
+* load vbn with 160 unit tails
+xqt0 vdda vbn et0 0 npn13G2 Nx=10
+xrt0 et0 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+xqt1 vdda vbn et1 0 npn13G2 Nx=10
+xrt1 et1 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+xqt2 vdda vbn et2 0 npn13G2 Nx=10
+xrt2 et2 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+xqt3 vdda vbn et3 0 npn13G2 Nx=10
+xrt3 et3 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+xqt4 vdda vbn et4 0 npn13G2 Nx=10
+xrt4 et4 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+xqt5 vdda vbn et5 0 npn13G2 Nx=10
+xrt5 et5 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+xqt6 vdda vbn et6 0 npn13G2 Nx=10
+xrt6 et6 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+xqt7 vdda vbn et7 0 npn13G2 Nx=10
+xrt7 et7 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+xqt8 vdda vbn et8 0 npn13G2 Nx=10
+xrt8 et8 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+xqt9 vdda vbn et9 0 npn13G2 Nx=10
+xrt9 et9 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+xqt10 vdda vbn et10 0 npn13G2 Nx=10
+xrt10 et10 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+xqt11 vdda vbn et11 0 npn13G2 Nx=10
+xrt11 et11 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+xqt12 vdda vbn et12 0 npn13G2 Nx=10
+xrt12 et12 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+xqt13 vdda vbn et13 0 npn13G2 Nx=10
+xrt13 et13 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+xqt14 vdda vbn et14 0 npn13G2 Nx=10
+xrt14 et14 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+xqt15 vdda vbn et15 0 npn13G2 Nx=10
+xrt15 et15 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
+
+* drive reference and divided clock alike, each through a kit buffer
+* The clocks start after the bias has settled.
+vrefsource refsource 0 pulse(0 {vdd_lv} {tclock} {tedge} {tedge} {tref/2-tedge} {tref})
+rref refsource refin 50
+xrefbuf ref_in refin vdd_logic 0 sg13g2_buf_1
+vdivsource divsource 0 pulse(0 {vdd_lv} {tclock} {tedge} {tedge} {tref/2-tedge} {tref})
+rdiv divsource divin 50
+xdivbuf div_in divin vdd_logic 0 sg13g2_buf_1
+
+* connect detector, pump and filter
+xpfd vdda vdd_lv 0 ref_in div_in up upb dn dnb pfd
+xcp vdda vdd_lv 0 ib_cp up upb dn dnb pump0 pump1 pump2 pump3 pump4 pump5 pump6
++ cp_en preset0 preset1 vctrl vctrl_low vctrl_high cp
+xfilter vctrl 0 filter
+
+* tie the pump code to 27
+xtiep0 pump0 vdd_logic 0 sg13g2_tiehi
+xtiep1 pump1 vdd_logic 0 sg13g2_tiehi
+xtiep2 pump2 vdd_logic 0 sg13g2_tielo
+xtiep3 pump3 vdd_logic 0 sg13g2_tiehi
+xtiep4 pump4 vdd_logic 0 sg13g2_tiehi
+xtiep5 pump5 vdd_logic 0 sg13g2_tielo
+xtiep6 pump6 vdd_logic 0 sg13g2_tielo
+
+* enable the pump and release the preset
+xtieen cp_en vdd_logic 0 sg13g2_tiehi
+xtiepre0 preset0 vdd_logic 0 sg13g2_tielo
+xtiepre1 preset1 vdd_logic 0 sg13g2_tielo
+
+* load the comparator outputs with synchroniser inputs
+xlowbuf low_sync vctrl_low vdd_logic 0 sg13g2_buf_1
+xhighbuf high_sync vctrl_high vdd_logic 0 sg13g2_buf_1
+
+* start the filter at v_mid
+* Under uic each cap_cmim starts from its own inner node, so that node needs the value too.
+.ic v(vctrl)={0.48*vdd} v(xfilter.c1_top)={0.48*vdd}
++ v(xfilter.xc1.1)={0.48*vdd} v(xfilter.xc2.1)={0.48*vdd}
+
+* start the pump's dump node at v_mid too
+* Its amplifier takes about 200 ns to slew the node up from 0 V, and until it tracks vctrl each
+* switching edge shares extra charge with vctrl.
+.ic v(xcp.dump)={0.48*vdd} v(xcp.xcdump.1)={0.48*vdd}
+
+* Keep the step at 10 ps or below, because a longer one stopped a similar deck at the bias start-up.
+.options method=trap
+.tran 10p 400n 0 10p uic
+.save v(vctrl) v(ref_in) v(up) v(dn) v(vdda) v(xfilter.c1_top) v(xcp.dump)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata refspur.txt v(vctrl) v(ref_in) v(up) v(dn) v(vdda) v(xfilter.c1_top) v(xcp.dump)
+rusage totaltime
+.endc
+
+.end

@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""Ring band sweep"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from nundax import ring_figures as rf  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BANDS = 64
+SIDES = {"low": -1, "mid": 0, "high": 1}
+WINDOW = 0.44
+MID_SHARE = 0.48
+STEP = 5e-12
+STOP = 4.5e-9
+SETTLE = 2e-9
+FAULTS = r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|singular matrix"
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"ring_sweep: {', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def wave_name(band, side):
+    return f"band{band:02d}_{side}.txt"
+
+
+def deck(header, netlist):
+    """The point template with the sweep appended as a control loop of alterparam and reset."""
+    title, body = (ROOT / "benches/ring_point.sp").read_text().split("\n", 1)
+    lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT / 'spice/vco.spice'}", body,
+             ".control", "set wr_singlescale", "save ph_p0 ph_n0 vctrl_source"]
+    for band in range(BANDS):
+        for side, sign in SIDES.items():
+            lines += [
+                f"alterparam band = {band}",
+                f"alterparam side = {sign}",
+                "reset",
+                f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+                f"wrdata {wave_name(band, side)} v(ph_p0)-v(ph_n0) v(vctrl_source)",
+                "destroy all",
+            ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(folder, text):
+    """Run the sweep in one ngspice process and report each band as its last point lands."""
+    for old in folder.glob("band*_*.txt"):
+        old.unlink()
+    (folder / "ring_sweep.sp").write_text(text)
+    log = folder / "ring_sweep.log"
+    print(f"ring_sweep: simulating {BANDS} bands x {len(SIDES)} points in {folder.name}", flush=True)
+    started = time.monotonic()
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", "ring_sweep.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   env=os.environ | {"PDK": "ihp-sg13g2"})
+        reported = 0
+        while process.poll() is None:
+            time.sleep(5)
+            while reported < BANDS and (folder / wave_name(reported, "high")).exists():
+                print(f"ring_sweep: band {reported} simulated, {time.monotonic() - started:.0f} s", flush=True)
+                reported += 1
+
+    # ngspice carries on after a failed point, so the log is read as well as the exit code
+    faults = [line for line in log.read_text(errors="replace").splitlines() if re.search(FAULTS, line)]
+    if process.returncode or faults:
+        detail = "".join(f"\n  | {line[:160]}" for line in faults[:5])
+        raise SystemExit(f"ring_sweep: ngspice stopped (exit {process.returncode}), see {log.name}{detail}")
+    print(f"ring_sweep: sweep done in {time.monotonic() - started:.0f} s", flush=True)
+
+
+def point(path, expected_volts):
+    """Frequency in GHz and control voltage of one point's waveform."""
+    if not path.exists():
+        raise rf.MeasurementError(f"{path.name} was not written")
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise rf.MeasurementError(f"{path.name} does not read: {error}") from None
+    if data.shape[1] != 3:
+        raise rf.MeasurementError(f"{path.name} holds {data.shape[1]} columns instead of time, phase and vctrl")
+    volts = float(numpy.median(data[:, 2]))
+    if abs(volts - expected_volts) > 1e-3:
+        raise rf.MeasurementError(f"{path.name} ran at vctrl {volts:.4f} V instead of {expected_volts:.4f} V")
+    return rf.frequency(data[:, 0], data[:, 1], SETTLE) * 1e-9, volts
+
+
+def main():
+    settings = environment()
+    folder = pathlib.Path(settings["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    middle = MID_SHARE * float(settings["SIGNOFF_VDD"])
+    print(f"ring_sweep: corner {settings['SIGNOFF_CORNER']}, window {middle - WINDOW:.3f} to {middle + WINDOW:.3f} V", flush=True)
+
+    simulate(folder, deck(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]))
+
+    # table of every point
+    table = []
+    try:
+        for band in range(BANDS):
+            for side, sign in SIDES.items():
+                ghz, volts = point(folder / wave_name(band, side), middle + sign * WINDOW)
+                table.append((band, volts, ghz))
+        figures = rf.ring_figures(table)
+    except rf.MeasurementError as error:
+        raise SystemExit(f"ring_sweep: {error}") from None
+
+    # one line a band, then the figures
+    sweep = rf.bands(table)
+    for lower, upper in zip(sweep, [*sweep[1:], None]):
+        step = f", step {100 * (upper.mid_ghz - lower.mid_ghz) / lower.mid_ghz:+.2f}%" if upper else ""
+        overlap = f", overlap {rf.overlap_pct(lower, upper):.1f}%" if upper and lower.span_ghz > 0 else ""
+        print(f"band {lower.code:2d}: {lower.low_ghz:.4f} {lower.mid_ghz:.4f} {lower.high_ghz:.4f} GHz, "
+              f"span {lower.span_pct:.2f}%{step}{overlap}")
+    print(f"worst overlap between bands {figures.overlap_band} and {figures.overlap_band + 1}, "
+          f"worst step between bands {figures.step_band} and {figures.step_band + 1}, narrowest band {figures.span_band}")
+    print(f"fmin_ghz = {figures.fmin_ghz:.5f}")
+    print(f"fmax_ghz = {figures.fmax_ghz:.5f}")
+    print(f"overlap_pct = {figures.overlap_pct:.3f}")
+    print(f"max_step_pct = {figures.max_step_pct:.4f}")
+    print(f"min_span_pct = {figures.min_span_pct:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,37 @@
+# Ring band sweep
+
+The ring bench simulates the oscillator (vtoi, ring and the twelve phase buffers of `spice/vco.spice`) in every one of its 64 bands at three control voltages, and reports the tuning range and the overlap between adjacent bands. It is a command bench, `benches/ring_sweep.py`, that runs the deck template `benches/ring_point.sp` and measures with `nundax/ring_figures.py`.
+
+## Set-up
+
+The deck is the oscillator's one-point bench with the band and the control voltage turned into parameters. Every phase output carries 100 fF (four 15 fF sampler inputs and 40 fF of wire), the divider clock outputs carry 15 fF each, and the band bits are driven at vdd_lv through 1 kΩ. The bias is a 250 µA unit-tail replica for vbn and 50 µA into vtoi. The ring is started by an `.ic` on its first tap.
+
+The control window is v_mid ± 0.44 V, where v_mid = 0.48 × vdd of the corner. Each band is simulated at the low end, at v_mid and at the high end. All 192 points run in one ngspice process, one after another, with `alterparam` and `reset`. Each point is a 4.5 ns transient with trap and a 5 ps maximum step. The frequency is the mean over the whole cycles of ph_p0 − ph_n0 after 2 ns, because before then it is still up to 0.2% below its settled value.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| fmin_ghz | lowest frequency of band 0 over the window |
+| fmax_ghz | highest frequency of band 63 over the window |
+| overlap_pct | worst overlap of adjacent bands, as a share of the lower band's span |
+| max_step_pct | largest step in frequency between adjacent bands at v_mid, in either direction |
+| min_span_pct | narrowest band span, as a share of that band's frequency at v_mid |
+
+A band's span runs from its frequency at one end of the window to its frequency at the other. Only pairs in which at least one band reaches into 2.4 to 3.2 GHz count towards overlap_pct. A gap between two bands gives a negative overlap. The rows range_low, range_high and band_overlap judge the first three figures. The last two are printed for the ring's own targets (steps of at most 2.3% and at least ±3.5% of tuning in every band).
+
+Before the figures, the bench prints one line for each band with its three frequencies, its span, and the step and overlap to the next band.
+
+## Running it by hand
+
+Concatenate the leaf-cell netlists into one file with their top `.subckt` lines restored, then run the script from the project root with the variables that `signoff` would set:
+
+```
+SIGNOFF_HEADER=header_tt.spice SIGNOFF_NETLIST=net.spice SIGNOFF_DIR=run/tt \
+SIGNOFF_CORNER=tt SIGNOFF_VDD=2.5 SIGNOFF_VDD_LV=1.2 PDK=ihp-sg13g2 \
+build/venv/bin/python benches/ring_sweep.py
+```
+
+A `.spiceinit` that loads the kit's OSDI models and sets `num_threads=1` must be found through `SPICE_USERINIT_DIR`. The deck, its log and one waveform file for each point (`band05_high.txt`) are left in `$SIGNOFF_DIR`.
+
+The script exits non-zero when ngspice fails or reports an error, when a point's waveform is missing, holds fewer than three cycles after 2 ns or ran at the wrong control voltage, or when the sweep lacks a band. The tests in `tests/test_ring_figures.py` check the measurement on sweeps with hand-worked answers.
