@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 MASH := rtl/nundax_mash.sv rtl/nundax_mash_cosim.sv
 COSIM := build/cosim/nundax_mash_cosim.vvp build/cosim/nundax_mash_cosim_25p6.vvp
 
-.PHONY: all netlists cosim venv test check loop power clean
+.PHONY: all netlists cosim venv test check loop power blocks clean
 
 all: netlists cosim venv
 
@@ -57,6 +57,12 @@ loop: all
 
 power: all
 	signoff sim signoff/nundax.toml power --corner tt
+
+# block benches at every corner; no specification row reads them
+BLOCKS := pfd bias cp divider
+blocks: all
+	@mkdir -p build/blocks
+	for bench in $(BLOCKS); do signoff sim signoff/nundax.toml $$bench > build/blocks/$$bench.log 2>&1 || { tail -20 build/blocks/$$bench.log; exit 1; }; tail -n 5 build/blocks/$$bench.log; done
 
 clean:
 	rm -rf build

@@ -1,17 +1,25 @@
 Nundax closed loop with the modulator co-simulated
-* Run by benches/loop.py, which writes stimulus.spice (reference phase, pump enable, run length),
-* codes.spice (the preset codes), cells.spice (the kit buffer cell) and copies mash.vvp.
+* Run by benches/loop.py, which writes stimulus.spice (run length and the control section that places
+* the reference), codes.spice (the preset codes), cells.spice (the kit buffer cell) and copies mash.vvp.
 
 .include cells.spice
 .include codes.spice
 .include stimulus.spice
 
 * supplies: analog, divider and shifters, logic
-* The deck has no operating point that ngspice finds (TSPC dynamic nodes, the bias start-up), so a
-* settling run ramps every supply from zero in 5 ns with uic, and later runs start from its end state.
-vdda vdda 0 pwl(0 {supply_start*vdd} 5n {vdd})
-vlv vdd_lv 0 pwl(0 {supply_start*vdd_lv} 5n {vdd_lv})
-vlogic vdd_logic 0 pwl(0 {supply_start*vdd_lv} 5n {vdd_lv})
+* The deck has no operating point that ngspice finds (TSPC dynamic nodes, the bias start-up), so the
+* run starts from zero with uic and ramps every supply in 5 ns.
+vdda vdda 0 pwl(0 0 5n {vdd})
+vlv vdd_lv 0 pwl(0 0 5n {vdd_lv})
+vlogic vdd_logic 0 pwl(0 0 5n {vdd_lv})
+
+* start the ring once the bias is up: a noiseless ring rests on its balanced point, and a 30 ps pulse
+* into one phase output reaches its tap through the buffer's base-collector capacitance
+ikick ph_p0 0 pulse(0 2m 45n 10p 10p 30p 1)
+
+* reference and pump enable, held off until the control section places them once the divider runs
+vrefsource refsource 0 pulse(0 {vdd_lv} 1 100p 100p 3.9n 8n)
+venable enable 0 pulse(0 {vdd_lv} 1 100p 100p 10 20)
 
 * reference through a kit buffer
 rref refsource refin 50
@@ -53,8 +61,9 @@ xhighload vctrl_high 0 cparasitic C=3f
 xclkbuf div_clk div_out vdd_logic 0 sg13g2_buf_1
 
 * modulator, co-simulated on the divided clock
-vreset rst_n 0 pwl(0 0 2n 0 2.1n {vdd_lv})
-vdither dither 0 pwl(0 {supply_start*vdd_lv} 5n {vdd_lv})
+* release the modulator once the divider runs, so that it writes each word just after a divided edge
+vreset rst_n 0 pwl(0 0 90n 0 90.1n {vdd_lv})
+vdither dither 0 pwl(0 0 5n {vdd_lv})
 asense [dither rst_n div_clk] [dither_d reset_d clock_d] sense
 .model sense adc_bridge in_low={0.45*vdd_lv} in_high={0.55*vdd_lv} rise_delay=1p fall_delay=1p
 * d_cosim takes the first node of a vector as its most significant bit
@@ -69,14 +78,10 @@ xpbuf3 p3 pa3 vdd_logic 0 sg13g2_buf_1
 
 * keep the analog truncation tolerance that XSPICE would cut to 1; the bridges only carry 125 MHz edges
 .options method=trap xtrtol=7
+* a 100 pA current tolerance: a divider tail whose switch pair is off carries almost none, and the default stopped the run
+.options abstol=1e-10 vntol=1e-5
 .save v(ref_in) v(div_out) v(ph_p0) v(ph_n0) v(p0) v(p1) v(p2) v(p3) v(vctrl)
 
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata waves.txt v(ref_in) v(div_out) v(ph_p0) v(ph_n0) v(p0) v(p1) v(p2) v(p3) v(vctrl)
-rusage everything
-.endc
+.include control.spice
 
 .end

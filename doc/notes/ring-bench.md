@@ -22,6 +22,18 @@ A band's span runs from its frequency at one end of the window to its frequency 
 
 Before the figures, the bench prints one line for each band with its three frequencies, its span, and the step and overlap to the next band.
 
+## Results
+
+The bench was run on the schematic netlists at the three standard corners. It has not been run on an extracted ring or at the crossed corners.
+
+| corner | fmin_ghz | fmax_ghz | overlap_pct | max_step_pct | min_span_pct | CPU time |
+|---|---|---|---|---|---|---|
+| tt (2.5 V, 27 °C) | 1.919 | 4.064 | 80.2 | 1.77 | 7.82 | 19.4 min |
+| slow (2.375 V, 125 °C) | 1.613 | 3.221 | 76.0 | 1.90 | 6.59 | 20.7 min |
+| fast (2.625 V, −40 °C) | 2.314 | 5.096 | 85.4 | 1.71 | 9.04 | 22.0 min |
+
+Every band is monotonic in code and the overlaps are large, because each band tunes 6.6 to 10.2% of its frequency while adjacent bands are 0.7 to 1.9% apart. The two ends of the range are close to their limits, though. At the slow corner band 63 reaches 3.221 GHz only at the top of the window, and its frequency at v_mid (3.114 GHz) is 2.7% below 3.2 GHz, more than the ±1.4% that band search accepts. Bands 45 to 63 also tune less than 3.5% on one side there (3.15% below v_mid in band 63). At the fast corner band 0 is 2.436 GHz at v_mid, 1.5% above 2.4 GHz, and the top band reaches 5.10 GHz, which sets what the divider must follow during band search. An extracted ring will be slower, so range_high at the slow corner must be checked again once the ring is drawn.
+
 ## Running it by hand
 
 Concatenate the leaf-cell netlists into one file with their top `.subckt` lines restored, then run the script from the project root with the variables that `signoff` would set:

@@ -1,7 +1,7 @@
 # Ring range at the slow corner
 
-The first ring covers 2.006 to 3.908 GHz over its 64 bands at vctrl = v_mid at the typical corner (ring bench, schematic), with at most 1.77% between adjacent bands and at least ±3.8% of tuning in every band. At the slow corner the top band reaches only 3.128 GHz and tunes −3.2/+3.4%, so the 3.2 GHz end of the range is missed before any extraction loss (ring bench, schematic, bands 0, 32 and 63 only).
+The ring's highest band reaches 3.221 GHz at the top of the control window at the slow corner, and 3.114 GHz at v_mid (ring bench, schematic, all 64 bands). Row range_high passes by 0.02 GHz, so it has no room for the 0.45 to 0.8 factor that an extracted ring shows. Bands 45 to 63 also tune less than the plan's ±3.5% on the low side at that corner (3.15% in band 63). At the fast corner band 0 gives 2.436 GHz at v_mid, just outside the ±1.4% that band search accepts for a 2.4 GHz target.
 
 Cause: the fixed capacitance on each tap (the bank's wire load and a 35 fF MIM) and the buffer loads set the top frequency, and the slow corner's HBT and resistor spread slows every stage by about 20%.
 
-Fix: not made yet. The rows range_high and band_overlap stand in the pending list until the ring is resized and the bench sweeps all bands at every corner.
+Fix: not made yet. The ring must gain about 10% at the top before it is drawn, by a smaller fixed tap capacitor and lighter buffer loads, and the bank must grow by one band at each end.
