@@ -18,7 +18,17 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 
 ## Results
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| range_low, lowest frequency | ≤ 2.4 GHz | 1.919 GHz | 1.613 GHz | 2.314 GHz | ring bench, schematic |
+| range_high, highest frequency | ≥ 3.2 GHz | 4.064 GHz | 3.221 GHz | 5.096 GHz | ring bench, schematic |
+| band_overlap | ≥ 10% | 80.2% | 76.0% | 85.4% | ring bench, schematic |
+| reference_spur | ≤ −35 dBc | −53.0 dBc | −53.2 dBc | −53.3 dBc | refspur bench, transistors, schematic |
+LOOP_ROWS
+
+The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. Its largest step between adjacent bands is 1.77% (tt), 1.90% (slow) and 1.71% (fast). The refspur bench runs the bias, detector, pump and filter at pump code 27 with equal clocks and converts the ripple on vctrl with the ring's gain at that corner. The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
+
+The rows for bandwidth, peaking, relock, fractional spur, deterministic and random jitter, model agreement and the logic wait for the loop model, the noise budget and the logic, and stand in `signoff/pending`.
 
 Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the whole transistor deck (all leaf cells at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so no figure here is random jitter.
 
