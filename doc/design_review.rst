@@ -83,9 +83,12 @@ A pending run stands in ``signoff/pending`` until it exists.
      - medium
      - Block benches, model and a 15 to 28 minute transistor run in series took up to 38
        minutes a corner.
-     - The transistor run starts at once from presets kept in ``tests/cases/`` and runs
-       2.5 µs; the first typical run fixes the estimate.
-     - Built: ``loop`` bench prints ``cpu_minutes``, and CI prints each bench's time.
+     - The transistor run starts at once, from the presets kept in ``tests/cases/``. Measured
+       on the first runs, the deck of about 1,000 devices costs about 20 ms of CPU a time
+       step, so the run was cut to 1 µs of closed loop with a pump code that settles the
+       1 ns error within it, and the bench is given 110 minutes.
+     - Built: ``loop`` bench prints ``cpu_minutes``, and CI prints each bench's time. The
+       every-corner row in the two-run form is not built yet.
    * - C1
      - medium
      - Window comparators fixed at 0.8 and 1.55 V leave only 0.29 V upward at 2.625 V, so a

@@ -5,21 +5,12 @@ import math
 
 import numpy
 
-
-class MeasurementError(ValueError):
-    """The waveforms cannot give the figure asked for."""
+from nundax.waveform import MeasurementError, checked
 
 
 def rising_edges(time, value, threshold, hysteresis):
     """Times at which value rises through threshold, interpolated, after it was last below threshold - hysteresis."""
-    time = numpy.asarray(time, dtype=float)
-    value = numpy.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasurementError("a waveform needs matching time and value columns of two or more points")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
-        raise MeasurementError("a waveform holds a value that is not a number")
-    if numpy.any(numpy.diff(time) <= 0):
-        raise MeasurementError("waveform time does not increase")
+    time, value = checked(time, value)
 
     # arm below the lower level, fire at the threshold
     edges = []

@@ -5,11 +5,9 @@ import math
 
 import numpy
 
+from nundax.waveform import MeasurementError, checked
+
 RANGE_GHZ = (2.4, 3.2)
-
-
-class MeasurementError(ValueError):
-    """The sweep cannot give the figure asked for."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -50,14 +48,7 @@ class RingFigures:
 
 def frequency(time, value, start):
     """Mean frequency in Hz of the whole cycles of value's rising zero crossings after start."""
-    time = numpy.asarray(time, dtype=float)
-    value = numpy.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasurementError("a waveform needs matching time and value columns of two or more points")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
-        raise MeasurementError("a waveform holds a value that is not a number")
-    if numpy.any(numpy.diff(time) <= 0):
-        raise MeasurementError("waveform time does not increase")
+    time, value = checked(time, value)
 
     # interpolate each rising crossing after start
     places = numpy.nonzero((value[:-1] < 0) & (value[1:] >= 0) & (time[1:] > start))[0]

@@ -7,7 +7,7 @@ import tomllib
 
 import numpy
 
-from nundax.loop_metrics import MeasurementError
+from nundax.waveform import MeasurementError, checked
 
 POINTS_PER_CYCLE = 1024
 HARMONICS = 16
@@ -25,14 +25,7 @@ def fundamental(time, value, start, stop, cycles):
 
     A line and the first harmonics are fitted together, so a ramp does not leak into the fundamental.
     """
-    time = numpy.asarray(time, dtype=float)
-    value = numpy.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasurementError("a waveform needs matching time and value columns of two or more points")
-    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(value))):
-        raise MeasurementError("a waveform holds a value that is not a number")
-    if numpy.any(numpy.diff(time) <= 0):
-        raise MeasurementError("waveform time does not increase")
+    time, value = checked(time, value)
     if int(cycles) != cycles or cycles < 1:
         raise MeasurementError("the window must hold a whole number of cycles")
     if not (time[0] <= start < stop <= time[-1]):
