@@ -1,4 +1,5 @@
 Divider bench, moduli, output timing and p sampling window
+.include spice/divider.spice
 .options method=trap
 
 .param fclk=3.2e9 period={1/fclk} swing=0.3 edge=25p
