@@ -49,13 +49,6 @@ C {devices/lab_pin.sym} 1740 0 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 1780 30 0 0 {name=l27 lab=common_e}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l28 lab=vss}
 T {2 units: 345 mV swing} 1720 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2300 0 0 0 {name=Qclamp model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 2320 -30 0 0 {name=l92 lab=vdd_lv}
-C {devices/lab_pin.sym} 2280 0 0 0 {name=l93 lab=vdd_lv}
-C {devices/lab_pin.sym} 2320 30 0 0 {name=l94 lab=common}
-C {devices/lab_pin.sym} 2320 0 0 0 {name=l95 lab=vss}
-T {clamp: the inverters break before they make, and without it the tail saturates} 2260 45 0 0 0.15 0.15 {}
-T {off in normal use, common sits 0.6 V above its 0.35 V threshold} 2260 65 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2020 0 0 0 {name=Rtail_sw w=2e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l29 lab=common_e}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l30 lab=vss}
