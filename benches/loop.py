@@ -266,7 +266,7 @@ def main():
         raise SystemExit(f"loop: {table['cosim']} is missing; run make cosim")
     (folder / "mash.vvp").unlink(missing_ok=True)
     shutil.copy(cosim, folder / "mash.vvp")
-    (folder / "cells.spice").write_text(kit_cells())
+    (folder / "kit_cells.spice").write_text(kit_cells())
     (folder / "codes.spice").write_text(code_ties(presets))
     top = analog_top(options.behavioural) + initial_conditions(presets)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)

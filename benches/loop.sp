@@ -1,8 +1,8 @@
 Nundax closed loop with the modulator co-simulated
 * Run by benches/loop.py, which writes stimulus.spice (run length and the control section that places
-* the reference), codes.spice (the preset codes), cells.spice (the kit buffer cell) and copies mash.vvp.
+* the reference), codes.spice (the preset codes), kit_cells.spice (the kit buffer cell) and copies mash.vvp.
 
-.include cells.spice
+.include kit_cells.spice
 .include codes.spice
 .include stimulus.spice
 

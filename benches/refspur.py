@@ -69,7 +69,7 @@ def main():
     gain = spur.oscillator_gain(GAIN_TABLE, corner)
 
     # simulate detector, pump and filter at the corner
-    (folder / "cells.spice").write_text(kit_cells())
+    (folder / "kit_cells.spice").write_text(kit_cells())
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     if not simulate(folder, pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()):
         return 1

@@ -1,5 +1,5 @@
 Nundax reference spur at lock
-.include cells.spice
+.include kit_cells.spice
 
 * set the ramp, the clock start and the reference period
 .param tramp=5n tclock=50n tref=8n tedge=100p

@@ -45,7 +45,7 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop (`signoff sim signoff/nundax.toml loop --corner tt`); `CORNER=slow` or `CORNER=fast` picks another corner |
 | `make check` | the tests (`pytest`) and then `signoff run signoff/nundax.toml` over every bench and corner |
 
-CI runs `bash .ci/run`, which installs what the build needs, calls `make check`, prints `signoff/pending` and ends with the count of test cases.
+CI runs `bash .ci/run`, which installs what the build needs, runs the block benches (`make blocks`), calls `make check`, prints each bench's time and `signoff/pending`, and ends with the count of test cases.
 
 ## Tree
 
