@@ -80,7 +80,7 @@ xpbuf3 p3 pa3 vdd_logic 0 sg13g2_buf_1
 .options method=trap xtrtol=7
 * a 100 pA current tolerance: a divider tail whose switch pair is off carries almost none, and the default stopped the run
 .options abstol=1e-10 vntol=1e-5
-.save v(ref_in) v(div_out) v(ph_p0) v(ph_n0) v(p0) v(p1) v(p2) v(p3) v(vctrl)
+.save v(ref_in) v(div_out) v(ph_p0) v(ph_n0) v(p0) v(p1) v(p2) v(p3) v(vctrl) i(vdda) i(vlv) i(vlogic)
 
 .include control.spice
 
