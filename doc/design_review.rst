@@ -84,8 +84,8 @@ A pending run stands in ``signoff/pending`` until it exists.
      - Block benches, model and a 15 to 28 minute transistor run in series took up to 38
        minutes a corner.
      - The transistor run starts at once, from the presets kept in ``tests/cases/``. Measured
-       on the first runs, the deck of about 1,000 devices costs about 20 ms of CPU a time
-       step, so the run was cut to 1 µs of closed loop with a pump code that settles the
+       on the first runs (loop bench at tt, schematic), the deck of about 1,000 devices costs
+       about 20 ms of CPU a time step, so the run was cut to 1 µs of closed loop with a pump code that settles the
        1 ns error within it, and the bench is given 110 minutes.
      - Built: ``loop`` bench prints ``cpu_minutes``, and CI prints each bench's time. The
        every-corner row in the two-run form is not built yet.
@@ -102,10 +102,9 @@ A pending run stands in ``signoff/pending`` until it exists.
      - The logic drives 2.5 V cells from 1.2 V cells, so a PMOS pump switch with a 1.2 V gate
        high never turns off, and comparator outputs enter 1.2 V gates at 2.5 V.
      - Every control pin of ``cp`` and ``ring`` is 1.2 V CMOS with an up-shifter inside the
-       cell, the comparator outputs are 1.2 V, and every bench drives the codes from 1.2 V
-       kit tie cells.
-     - Built: level shifters in ``cp`` and ``ring``; ``loop`` bench codes from kit tie cells
-       on the logic supply.
+       cell, the comparator outputs are 1.2 V, and every bench drives the codes at 1.2 V.
+     - Built: level shifters in ``cp`` and ``ring``; the ``loop`` bench holds the codes at
+       the 1.2 V logic rails through 1 kΩ, and the ``refspur`` bench through kit tie cells.
    * - C3
      - medium
      - After band_fail, writing the last good N back keeps the band without a restart, so the

@@ -83,7 +83,7 @@ class Simulator:
         return rows
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def simulator(tmp_path_factory):
     # a missing simulator fails each test rather than skipping it
     return Simulator(shutil.which("iverilog"), shutil.which("vvp"), tmp_path_factory.mktemp("mash"))
