@@ -86,7 +86,7 @@ A pending run stands in ``signoff/pending`` until it exists.
      - The transistor run starts at once, from the presets kept in ``tests/cases/``. Measured
        on the first runs (loop bench at tt, schematic), the deck of about 1,000 devices costs
        about 20 ms of CPU a time step, so the run was cut to 1 µs of closed loop with a pump code that settles the
-       1 ns error within it, and the bench is given 110 minutes.
+       1 ns error within it. The bench is given 85 minutes, so that CI ends within its two hours.
      - Built: ``loop`` bench prints ``cpu_minutes``, and CI prints each bench's time. The
        every-corner row in the two-run form is not built yet.
    * - C1
