@@ -25,10 +25,12 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | band_overlap | ≥ 10% | 80.2% | 76.0% | 85.4% | ring bench, schematic |
 | reference_spur | ≤ −35 dBc | −53.0 dBc | −53.2 dBc | −53.3 dBc | refspur bench, transistors, schematic |
 | reference_spur_mismatch, 8 samples | ≤ −35 dBc | worst −52.3 dBc | | | refspur bench, transistors, schematic |
-| power | ≤ 200 mW | POWER_FIGURE | | | power bench, transistors, schematic, 3.2 GHz |
+| power | ≤ 200 mW | 107.4 mW | | | power bench, transistors, schematic, N = 25.6 |
 | lock_typical, lock | locked = 1 | not yet seen | not run | not run | loop bench, transistors, schematic |
 
 The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. Its largest step between adjacent bands is 1.77% (tt), 1.90% (slow) and 1.71% (fast). The refspur bench runs the bias, detector, pump and filter at pump code 27 with equal clocks and converts the ripple on vctrl with the ring's gain at that corner. The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
+
+The power bench runs the same deck at N = 25.6 and averages both supplies over the last 64 ns of a 120 ns closed-loop run, in which the ring ran at 3.233 GHz while the loop still settled. Of the 107.4 mW, 107.3 mW is drawn from vdda. The co-simulated modulator draws no power in the deck, so the logic's own share is not in the figure; the plan budgets 3.6 mW for the TSPC cells and the logic together.
 
 The closed-loop bench (`make loop`) runs the whole transistor deck with the modulator co-simulated: it powers up, starts the ring, places the reference 1 ns ahead of a divided edge and closes the loop for 1 µs. At about 20 ms of CPU a 5 ps step (its development runs at tt) it takes over an hour a corner, and it has not yet been seen to lock, so both lock rows stand in `signoff/pending`. The notes `doc/notes/loop-bench.md` and `doc/notes/loop-start-up.md` describe the bench and what it took to make ngspice run it.
 
