@@ -17,6 +17,10 @@ One transient holds the whole run, because ngspice finds no operating point for 
 
 The start points are kept in `tests/cases/loop_presets.toml`. The pump code of each corner makes I_cp·K_vco equal at every corner, at about 3.4 times the plan's calibrated loop gain (50 µA at 200 MHz/V), so that the 1 ns error settles within the run. The run uses trap with a 5 ps largest step, which is at least 50 steps a ring cycle, an absolute current tolerance of 100 pA and XSPICE's truncation tolerance left at 7.
 
+## Open problem
+
+In the development runs of the whole deck at tt, slow and fast (0.55 µs closed) and in the power run, the stop, the prediction and the enable worked, but the reference never switched after its source was altered: ref_in stayed below 0.13 V, the detector saw divided edges alone, and the pump pulled vctrl from 1.24 V down to 0.64 V. The same alter of a pulse source works in a small deck, and the cause in the whole deck is not found yet. Until it is, the bench cannot show lock.
+
 ## Figures
 
 The modulator's accumulated phase, Σ(M − N)·T_ring with M read from the program pins 3 ns after each divided edge, is subtracted from every PFD time error before any mean. The lag between a word and the division it sets is the one that leaves the smoothest corrected error.
