@@ -32,7 +32,7 @@ The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.
 
 The power bench runs the same deck at N = 25.6 and averages both supplies over the last 64 ns of a 120 ns closed-loop run, in which the ring ran at 3.233 GHz. In that run the reference did not start (see the open problem in `doc/notes/loop-bench.md`), so the pump pulled vctrl down and the loop was not locked. Of the 107.4 mW, 107.3 mW is drawn from vdda. The co-simulated modulator draws no power in the deck, so the logic's own share is not in the figure; the plan budgets 3.6 mW for the TSPC cells and the logic together.
 
-The closed-loop bench (`make loop`) runs the whole transistor deck with the modulator co-simulated: it powers up, starts the ring, places the reference 1 ns ahead of a divided edge and closes the loop for 1 µs. At 14 to 20 ms of CPU a 5 ps step (its development runs at tt) a full run takes about an hour a corner. In every run so far the reference source did not start after it was placed, so the loop has not been closed and both lock rows stand in `signoff/pending`. The notes `doc/notes/loop-bench.md` and `doc/notes/loop-start-up.md` describe the bench and what it took to make ngspice run it.
+The closed-loop bench (`make loop`) runs the whole transistor deck with the modulator co-simulated: it powers up, starts the ring, places the reference 1 ns ahead of a divided edge and closes the loop for 1 µs. At 14 to 20 ms of CPU a 5 ps step (its development runs at tt) a full run takes about an hour a corner. In every run so far the reference did not start after it was placed, because with the co-simulation in the deck ngspice restarts the transient on `resume` and drops the new source times. The loop has therefore not been closed, and both lock rows stand in `signoff/pending`. The notes `doc/notes/loop-bench.md` and `doc/notes/loop-start-up.md` describe the bench and what it took to make ngspice run it.
 
 The rows for bandwidth, peaking, relock, fractional spur, deterministic and random jitter, model agreement and the logic wait for the loop model, the noise budget and the logic, and stand in `signoff/pending`.
 

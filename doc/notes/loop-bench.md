@@ -19,7 +19,9 @@ The start points are kept in `tests/cases/loop_presets.toml`. The pump code of e
 
 ## Open problem
 
-In the development runs of the whole deck at tt, slow and fast (0.55 µs closed) and in the power run, the stop, the prediction and the enable worked, but the reference never switched after its source was altered: ref_in stayed below 0.13 V, the detector saw divided edges alone, and the pump pulled vctrl from 1.24 V down to 0.64 V. The same alter of a pulse source works in a small deck, and the cause in the whole deck is not found yet. Until it is, the bench cannot show lock.
+In the development runs of the whole deck at tt, slow and fast (0.55 µs closed) and in the power run, the stop and the prediction worked, but the placed reference never switched: ref_in stayed below 0.13 V and the loop was never closed. The log shows why: with the co-simulation in the deck, `resume` starts the transient again from zero (a second "Doing analysis" follows the prediction), and that run takes the sources as the deck wrote them, so the altered pulse times are lost. In a small deck without XSPICE devices, the same stop, alter and resume work as intended.
+
+The next step is two runs from zero with identical starts. The first stops at 150 ns and only predicts the divided edge. The second writes the reference and enable times into its sources before it starts.
 
 ## Figures
 
