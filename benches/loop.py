@@ -16,6 +16,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from nundax import loop_metrics as lm  # noqa: E402
+from nundax.kit import standard_cells  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 125e6
@@ -47,18 +48,6 @@ def arguments():
     if not (options.header and options.netlist and options.dir):
         parser.error("needs a model header, a netlist and a run folder (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)")
     return options
-
-
-def kit_cells():
-    """The kit buffer cell the bench uses, cut out of the kit's netlist."""
-    text = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice").read_text()
-    parts = []
-    for name in KIT_CELLS:
-        match = re.search(rf"(?ims)^\.subckt {name} .*?^\.ends", text)
-        if not match:
-            raise SystemExit(f"loop: the kit has no {name}")
-        parts.append(match[0])
-    return "\n".join(parts) + "\n"
 
 
 def code_ties(presets):
@@ -266,7 +255,7 @@ def main():
         raise SystemExit(f"loop: {table['cosim']} is missing; run make cosim")
     (folder / "mash.vvp").unlink(missing_ok=True)
     shutil.copy(cosim, folder / "mash.vvp")
-    (folder / "kit_cells.spice").write_text(kit_cells())
+    (folder / "kit_cells.spice").write_text(standard_cells(KIT_CELLS))
     (folder / "codes.spice").write_text(code_ties(presets))
     top = analog_top(options.behavioural) + initial_conditions(presets)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)

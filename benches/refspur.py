@@ -12,6 +12,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from nundax import loop_metrics as lm  # noqa: E402
+from nundax.kit import standard_cells  # noqa: E402
 from nundax import spur  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -27,19 +28,6 @@ def settings():
     if missing:
         raise SystemExit(f"refspur: {', '.join(missing)} not set")
     return [os.environ[name] for name in names]
-
-
-def kit_cells():
-    """The kit buffer and tie cells, cut out of the kit's netlist."""
-    path = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    text = path.read_text()
-    parts = []
-    for name in KIT_CELLS:
-        match = re.search(rf"(?ims)^\.subckt {name} .*?^\.ends", text)
-        if not match:
-            raise SystemExit(f"refspur: the kit has no {name}")
-        parts.append(match[0])
-    return "\n".join(parts) + "\n"
 
 
 def simulate(folder, header, netlist):
@@ -69,7 +57,7 @@ def main():
     gain = spur.oscillator_gain(GAIN_TABLE, corner)
 
     # simulate detector, pump and filter at the corner
-    (folder / "kit_cells.spice").write_text(kit_cells())
+    (folder / "kit_cells.spice").write_text(standard_cells(KIT_CELLS))
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     if not simulate(folder, pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()):
         return 1
