@@ -97,6 +97,52 @@ def point(path, expected_volts):
     return rf.frequency(data[:, 0], data[:, 1], SETTLE) * 1e-9, volts
 
 
+def measure(folder, middle):
+    """Table of band, control voltage and frequency in GHz from every point's waveform."""
+    table = []
+    for band in range(BANDS):
+        for side, sign in SIDES.items():
+            ghz, volts = point(folder / wave_name(band, side), middle + sign * WINDOW)
+            table.append((band, volts, ghz))
+    return table
+
+
+def report(table):
+    """Print one line a band, the held range and its gaps, then the figures."""
+    try:
+        figures = rf.ring_figures(table)
+    except rf.MeasurementError as error:
+        raise SystemExit(f"ring_sweep: {error}") from None
+
+    # print one line a band
+    sweep = rf.bands(table)
+    for lower, upper in zip(sweep, [*sweep[1:], None]):
+        step = f", step {100 * (upper.mid_ghz - lower.mid_ghz) / lower.mid_ghz:+.2f}%" if upper else ""
+        overlap = f", overlap {rf.overlap_pct(lower, upper):.1f}%" if upper and lower.span_ghz > 0 else ""
+        print(f"band {lower.code:2d}: {lower.low_ghz:.4f} {lower.mid_ghz:.4f} {lower.high_ghz:.4f} GHz, "
+              f"span {lower.span_pct:.2f}%{step}{overlap}")
+    print(f"worst overlap between bands {figures.overlap_band} and {figures.overlap_band + 1}, "
+          f"worst step between bands {figures.step_band} and {figures.step_band + 1}, narrowest band {figures.span_band}")
+
+    # print the held range and its gaps
+    print(f"held after band search from {figures.fmin_ghz:.4f} GHz in band {figures.fmin_band} "
+          f"to {figures.fmax_ghz:.4f} GHz in band {figures.fmax_band}")
+    low, high = rf.RANGE_GHZ
+    for start, end in figures.gaps:
+        print(f"not held from {start:.4f} to {end:.4f} GHz")
+    if not figures.gaps:
+        print(f"no gap from {low} to {high} GHz")
+
+    # print the figures
+    print(f"fmin_ghz = {figures.fmin_ghz:.5f}")
+    print(f"fmax_ghz = {figures.fmax_ghz:.5f}")
+    print(f"curve_fmin_ghz = {figures.curve_fmin_ghz:.5f}")
+    print(f"curve_fmax_ghz = {figures.curve_fmax_ghz:.5f}")
+    print(f"overlap_pct = {figures.overlap_pct:.3f}")
+    print(f"max_step_pct = {figures.max_step_pct:.4f}")
+    print(f"min_span_pct = {figures.min_span_pct:.4f}")
+
+
 def main():
     settings = environment()
     folder = pathlib.Path(settings["SIGNOFF_DIR"])
@@ -106,31 +152,11 @@ def main():
 
     simulate(folder, deck(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]))
 
-    # table of every point
-    table = []
     try:
-        for band in range(BANDS):
-            for side, sign in SIDES.items():
-                ghz, volts = point(folder / wave_name(band, side), middle + sign * WINDOW)
-                table.append((band, volts, ghz))
-        figures = rf.ring_figures(table)
+        table = measure(folder, middle)
     except rf.MeasurementError as error:
         raise SystemExit(f"ring_sweep: {error}") from None
-
-    # one line a band, then the figures
-    sweep = rf.bands(table)
-    for lower, upper in zip(sweep, [*sweep[1:], None]):
-        step = f", step {100 * (upper.mid_ghz - lower.mid_ghz) / lower.mid_ghz:+.2f}%" if upper else ""
-        overlap = f", overlap {rf.overlap_pct(lower, upper):.1f}%" if upper and lower.span_ghz > 0 else ""
-        print(f"band {lower.code:2d}: {lower.low_ghz:.4f} {lower.mid_ghz:.4f} {lower.high_ghz:.4f} GHz, "
-              f"span {lower.span_pct:.2f}%{step}{overlap}")
-    print(f"worst overlap between bands {figures.overlap_band} and {figures.overlap_band + 1}, "
-          f"worst step between bands {figures.step_band} and {figures.step_band + 1}, narrowest band {figures.span_band}")
-    print(f"fmin_ghz = {figures.fmin_ghz:.5f}")
-    print(f"fmax_ghz = {figures.fmax_ghz:.5f}")
-    print(f"overlap_pct = {figures.overlap_pct:.3f}")
-    print(f"max_step_pct = {figures.max_step_pct:.4f}")
-    print(f"min_span_pct = {figures.min_span_pct:.4f}")
+    report(table)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,8 @@ import numpy
 from nundax.waveform import MeasurementError, checked
 
 RANGE_GHZ = (2.4, 3.2)
+SEARCH_PCT = 1.4
+RESERVE_PCT = 1.7
 
 
 @dataclasses.dataclass(frozen=True)
@@ -26,6 +28,14 @@ class Band:
         return max(self.low_ghz, self.high_ghz)
 
     @property
+    def lowest_ghz(self):
+        return min(self.low_ghz, self.mid_ghz, self.high_ghz)
+
+    @property
+    def highest_ghz(self):
+        return max(self.low_ghz, self.mid_ghz, self.high_ghz)
+
+    @property
     def span_ghz(self):
         return self.top_ghz - self.bottom_ghz
 
@@ -35,9 +45,22 @@ class Band:
 
 
 @dataclasses.dataclass(frozen=True)
+class Piece:
+    start_ghz: float
+    end_ghz: float
+    start_band: int
+    end_band: int
+
+
+@dataclasses.dataclass(frozen=True)
 class RingFigures:
     fmin_ghz: float
     fmax_ghz: float
+    fmin_band: int
+    fmax_band: int
+    gaps: tuple
+    curve_fmin_ghz: float
+    curve_fmax_ghz: float
     overlap_pct: float
     overlap_band: int
     max_step_pct: float
@@ -107,8 +130,46 @@ def reaches(band, low_ghz, high_ghz):
     return band.top_ghz >= low_ghz and band.bottom_ghz <= high_ghz
 
 
+def coverage(sweep, search_pct=SEARCH_PCT, reserve_pct=RESERVE_PCT):
+    """Pieces of target frequency that band search accepts and the loop holds with its reserve, lowest first."""
+    order = sorted(sweep, key=lambda band: (band.mid_ghz, band.code))
+    search, reserve = search_pct / 100, reserve_pct / 100
+    pieces = []
+    for index, band in enumerate(order):
+        # take the targets nearer this band's middle than any other
+        below = (order[index - 1].mid_ghz + band.mid_ghz) / 2 if index else -math.inf
+        above = (band.mid_ghz + order[index + 1].mid_ghz) / 2 if index + 1 < len(order) else math.inf
+
+        # Accept the band within the count window, and keep the reserve on both sides of the target,
+        # because the 1% step and the drift can go either way.
+        start = max(below, band.mid_ghz / (1 + search), band.lowest_ghz / (1 - reserve))
+        end = min(above, band.mid_ghz / (1 - search), band.highest_ghz / (1 + reserve))
+        if start > end:
+            continue
+
+        # join targets that the band below already holds
+        if pieces and start <= pieces[-1].end_ghz:
+            pieces[-1] = dataclasses.replace(pieces[-1], end_ghz=end, end_band=band.code)
+        else:
+            pieces.append(Piece(start, end, band.code, band.code))
+    return pieces
+
+
+def gaps(pieces, low_ghz, high_ghz):
+    """Stretches of low_ghz to high_ghz that no piece covers."""
+    found = []
+    edge = low_ghz
+    for piece in pieces:
+        if piece.start_ghz > edge and edge < high_ghz:
+            found.append((edge, min(piece.start_ghz, high_ghz)))
+        edge = max(edge, piece.end_ghz)
+    if edge < high_ghz:
+        found.append((edge, high_ghz))
+    return tuple(found)
+
+
 def ring_figures(table, low_ghz=RANGE_GHZ[0], high_ghz=RANGE_GHZ[1]):
-    """Range, worst overlap, worst step and narrowest span of a band sweep."""
+    """Held range, curve extremes, worst overlap, worst step and narrowest span of a band sweep."""
     sweep = bands(table)
     if len(sweep) < 2:
         raise MeasurementError("a sweep of one band has no adjacent bands")
@@ -125,9 +186,21 @@ def ring_figures(table, low_ghz=RANGE_GHZ[0], high_ghz=RANGE_GHZ[1]):
                            for lower, upper in zip(sweep, sweep[1:]))
     span, span_code = min((band.span_pct, band.code) for band in sweep)
 
+    # pick the held piece reaching furthest into the range
+    pieces = [piece for piece in coverage(sweep)
+              if min(piece.end_ghz, high_ghz) > max(piece.start_ghz, low_ghz)]
+    if not pieces:
+        raise MeasurementError(f"no target in {low_ghz} to {high_ghz} GHz can be held after band search")
+    held = max(pieces, key=lambda piece: min(piece.end_ghz, high_ghz) - max(piece.start_ghz, low_ghz))
+
     return RingFigures(
-        fmin_ghz=min(sweep[0].low_ghz, sweep[0].mid_ghz, sweep[0].high_ghz),
-        fmax_ghz=max(sweep[-1].low_ghz, sweep[-1].mid_ghz, sweep[-1].high_ghz),
+        fmin_ghz=held.start_ghz,
+        fmax_ghz=held.end_ghz,
+        fmin_band=held.start_band,
+        fmax_band=held.end_band,
+        gaps=gaps(pieces, low_ghz, high_ghz),
+        curve_fmin_ghz=min(band.lowest_ghz for band in sweep),
+        curve_fmax_ghz=max(band.highest_ghz for band in sweep),
         overlap_pct=overlap,
         overlap_band=overlap_lower,
         max_step_pct=step,

@@ -1,6 +1,6 @@
 # Ring band sweep
 
-The ring bench simulates the oscillator (vtoi, ring and the twelve phase buffers of `spice/vco.spice`) in every one of its 64 bands at three control voltages, and reports the tuning range and the overlap between adjacent bands. It is a command bench, `benches/ring_sweep.py`, that runs the deck template `benches/ring_point.sp` and measures with `nundax/ring_figures.py`.
+The ring bench simulates the oscillator (vtoi, ring and the twelve phase buffers of `spice/vco.spice`) in every one of its 64 bands at three control voltages, and reports the range that the loop can hold after band search and the overlap between adjacent bands. It is a command bench, `benches/ring_sweep.py`, that runs the deck template `benches/ring_point.sp` and measures with `nundax/ring_figures.py`.
 
 ## Set-up
 
@@ -12,13 +12,19 @@ The control window is v_mid ± 0.44 V, where v_mid = 0.48 × vdd of the corner. 
 
 | figure | meaning |
 |---|---|
-| fmin_ghz | lowest frequency of band 0 over the window |
-| fmax_ghz | highest frequency of band 63 over the window |
+| fmin_ghz | lowest target of the held range |
+| fmax_ghz | highest target of the held range |
+| curve_fmin_ghz | lowest frequency of any band over the window |
+| curve_fmax_ghz | highest frequency of any band over the window |
 | overlap_pct | worst overlap of adjacent bands, as a share of the lower band's span |
 | max_step_pct | largest step in frequency between adjacent bands at v_mid, in either direction |
 | min_span_pct | narrowest band span, as a share of that band's frequency at v_mid |
 
-A band's span runs from its frequency at one end of the window to its frequency at the other. Only pairs in which at least one band reaches into 2.4 to 3.2 GHz count towards overlap_pct. A gap between two bands gives a negative overlap. The rows range_low, range_high and band_overlap judge the first three figures. The last two are printed for the ring's own targets (steps of at most 2.3% and at least ±3.5% of tuning in every band).
+The held range is the set of targets that band search can select and the loop can then hold. For a target f, band search keeps the band whose frequency at v_mid lies nearest to f, and accepts it only within ±1.4% of f (its count window). The target is held when that band is accepted and its tuning curve over the window reaches at least 1.7% beyond f on each side, down to 0.983 f and up to 1.017 f. The reserve is needed on both sides because the 1% relock step and the drift can go either way. The curve is taken as straight between the three simulated points, so its reach is set by the lowest and highest of them. fmin_ghz and fmax_ghz are the ends of the held piece that reaches furthest into 2.4 to 3.2 GHz. They are computed exactly from each band's interval of held targets, so no grid of targets limits their resolution.
+
+The bench prints the held range with the band at each end, and then every stretch of 2.4 to 3.2 GHz that is not held. When the span is held in one piece, it prints "no gap" instead. curve_fmin_ghz and curve_fmax_ghz are the extremes of the tuning curves themselves, and curve_fmax_ghz is the highest frequency that the divider must follow during band search.
+
+A band's span runs from its frequency at one end of the window to its frequency at the other. Only pairs in which at least one band reaches into 2.4 to 3.2 GHz count towards overlap_pct. A gap between two bands gives a negative overlap. The rows range_low, range_high and band_overlap judge fmin_ghz, fmax_ghz and overlap_pct. The other figures are printed for the ring's own targets (steps of at most 2.3% and at least ±3.5% of tuning in every band).
 
 Before the figures, the bench prints one line for each band with its three frequencies, its span, and the step and overlap to the next band.
 
@@ -26,13 +32,15 @@ Before the figures, the bench prints one line for each band with its three frequ
 
 The bench was run on the schematic netlists at the three standard corners. It has not been run on an extracted ring or at the crossed corners.
 
-| corner | fmin_ghz | fmax_ghz | overlap_pct | max_step_pct | min_span_pct | CPU time |
-|---|---|---|---|---|---|---|
-| tt (2.5 V, 27 °C) | 1.919 | 4.064 | 80.2 | 1.77 | 7.82 | 19.4 min |
-| slow (2.375 V, 125 °C) | 1.613 | 3.221 | 76.0 | 1.90 | 6.59 | 20.7 min |
-| fast (2.625 V, −40 °C) | 2.314 | 5.096 | 85.4 | 1.71 | 9.04 | 22.0 min |
+| corner | fmin_ghz | fmax_ghz | curve_fmin_ghz | curve_fmax_ghz | overlap_pct | max_step_pct | min_span_pct | CPU time |
+|---|---|---|---|---|---|---|---|---|
+| tt (2.5 V, 27 °C) | 1.978 | 3.964 | 1.919 | 4.064 | 80.2 | 1.77 | 7.82 | 19.4 min |
+| slow (2.375 V, 125 °C) | 1.652 | 3.158 | 1.613 | 3.221 | 76.0 | 1.90 | 6.59 | 20.7 min |
+| fast (2.625 V, −40 °C) | 2.403 | 4.945 | 2.314 | 5.096 | 85.4 | 1.71 | 9.04 | 22.0 min |
 
-Every band is monotonic in code and the overlaps are large, because each band tunes 6.6 to 10.2% of its frequency while adjacent bands are 0.7 to 1.9% apart. The two ends of the range are close to their limits, though. At the slow corner band 63 reaches 3.221 GHz only at the top of the window, and its frequency at v_mid (3.114 GHz) is 2.7% below 3.2 GHz, more than the ±1.4% that band search accepts. Bands 45 to 63 also tune less than 3.5% on one side there (3.15% below v_mid in band 63). At the fast corner band 0 is 2.436 GHz at v_mid, 1.5% above 2.4 GHz, and the top band reaches 5.10 GHz, which sets what the divider must follow during band search. An extracted ring will be slower, so range_high at the slow corner must be checked again once the ring is drawn.
+At every corner the held range runs from band 0 to band 63 with no gap inside it. Every band is monotonic in code and the overlaps are large, because each band tunes 6.6 to 10.2% of its frequency while adjacent bands are 0.7 to 1.9% apart.
+
+The held range misses 2.4 to 3.2 GHz at two corners, and in both cases the count window sets the end, not the reserve. At the slow corner band 63 is 3.114 GHz at v_mid, so band search accepts it only up to 3.158 GHz, and 3.158 to 3.2 GHz is not held (range_high fails by 42 MHz). The curve itself reaches 3.221 GHz at the top of the window. At the fast corner band 0 is 2.436 GHz at v_mid, so the held range starts at 2.403 GHz, and range_low fails by 2.7 MHz. Bands 45 to 63 also tune less than 3.5% on one side at the slow corner (3.15% below v_mid in band 63). The top band reaches 5.10 GHz at the fast corner, which sets what the divider must follow during band search. An extracted ring will be slower, so range_high at the slow corner must be checked again once the ring is drawn.
 
 ## Running it by hand
 
@@ -46,4 +54,4 @@ build/venv/bin/python benches/ring_sweep.py
 
 A `.spiceinit` that loads the kit's OSDI models and sets `num_threads=1` must be found through `SPICE_USERINIT_DIR`. The deck, its log and one waveform file for each point (`band05_high.txt`) are left in `$SIGNOFF_DIR`.
 
-The script exits non-zero when ngspice fails or reports an error, when a point's waveform is missing, holds fewer than three cycles after 2 ns or ran at the wrong control voltage, or when the sweep lacks a band. The tests in `tests/test_ring_figures.py` check the measurement on sweeps with hand-worked answers.
+The script exits non-zero when ngspice fails or reports an error, when a point's waveform is missing, holds fewer than three cycles after 2 ns or ran at the wrong control voltage, when the sweep lacks a band, or when no target in 2.4 to 3.2 GHz can be held. The tests in `tests/test_ring_figures.py` check the measurement on sweeps with hand-worked answers.
