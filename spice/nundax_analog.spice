@@ -10,7 +10,7 @@
 xbias vdda vss ib_cp ib_vtoi vbn bias
 
 * detector and pump
-xpfd vdda vdd_lv vss ref_in div_out up upb dn dnb pfd
+xpfd vdda vdd_lv vss ref_in div_out cp_en up upb dn dnb pfd
 xcp vdda vdd_lv vss ib_cp up upb dn dnb pump0 pump1 pump2 pump3 pump4 pump5 pump6
 + cp_en preset0 preset1 vctrl vctrl_low vctrl_high cp
 xfilter vctrl vss filter
