@@ -2,10 +2,15 @@ Divider bench, moduli, output timing and p sampling window
 .include spice/divider.spice
 .options method=trap
 
-.param fclk=3.2e9 period={1/fclk} swing=0.3 edge=25p
+.param fclk=3.2e9 period={1/fclk} swing=0.3 edge={period/4}
 .param write_delay=0.3n
 .param mask0=1 mask1=1 mask2=1 mask3=1
 .param fixed0=0 fixed1=0 fixed2=0 fixed3=0
+.param sequence=0 toggling={1-sequence}
+
+* 1.1 times the ring's top frequency at the corner, which the analog supply names
+.param top_clock={vdd < 2.44 ? 3.54e9 : vdd > 2.56 ? 5.6e9 : 4.47e9}
+.csparam top_clock={top_clock}
 
 * supplies, ramped because the run starts from zero (uic)
 Vdda vdda 0 pwl(0 0 1n {vdd})
@@ -18,11 +23,19 @@ Ibias bias_supply vbn pwl(0 0 1n 250u)
 XQbias vbn vbn vbn_e 0 npn13G2 Nx=1
 XRbias vbn_e 0 0 rppd w=1e-6 l=2e-6 m=1 b=0
 
-* div_in buffer stand-in, CML levels from vdda with 100 ohm source resistance
-Vclk_p clk_source_p vdda pulse(0 {-swing} {2n+period/2} {edge} {edge} {period/2-edge} {period})
-Vclk_n clk_source_n vdda pulse({-swing} 0 {2n+period/2} {edge} {edge} {period/2-edge} {period})
-Rclk_p clk_source_p clk_p 100
-Rclk_n clk_source_n clk_n 100
+* ring tap stand-in, CML levels through the load resistance of a ring stage
+Vtap_p tap_source_p buffer_supply pulse(0 {-swing} {2n+period/2} {edge} {edge} {period/2-edge} {period})
+Vtap_n tap_source_n buffer_supply pulse({-swing} 0 {2n+period/2} {edge} {edge} {period/2-edge} {period})
+Rtap_p tap_source_p tap_p 240
+Rtap_n tap_source_n tap_n 240
+Xtap_wire_p tap_p 0 cparasitic C=10f
+Xtap_wire_n tap_n 0 cparasitic C=10f
+
+* div_in buffer on its own supply, so that the divider's current is read alone
+Vbuffer buffer_supply 0 pwl(0 0 1n {vdd})
+Xdiv_in buffer_supply 0 vbn tap_p tap_n clk_p clk_n phase_buffer
+Xclock_wire_p clk_p 0 cparasitic C=10f
+Xclock_wire_n clk_n 0 cparasitic C=10f
 
 * modulator stand-in, toggles between two codes on every rising edge of div_out
 Aclock [div_out] [div_clock] sense
@@ -32,11 +45,29 @@ Atoggle toggle_b div_clock null null toggle toggle_b write
 Adac [toggle] [toggle_a] drive
 .model drive dac_bridge(out_low=0 out_high={vdd_lv} out_undef=0.6 t_rise=50p t_fall=50p)
 
-* p bits, each the toggle or a fixed level, 200 ohm and 50 ps edges
-Bp0 p0_source 0 V = {mask0}*v(toggle_a) + {fixed0}*{vdd_lv}
-Bp1 p1_source 0 V = {mask1}*v(toggle_a) + {fixed1}*{vdd_lv}
-Bp2 p2_source 0 V = {mask2}*v(toggle_a) + {fixed2}*{vdd_lv}
-Bp3 p3_source 0 V = {mask3}*v(toggle_a) + {fixed3}*{vdd_lv}
+* sequence stand-in, a 4-bit counter on div_out. Bits 1 to 3 are inverted on odd counts,
+* so the codes run 0 15 2 13 4 11 6 9 8 7 10 5 12 3 14 1 and include both full steps.
+Acount0 count0_b div_clock null null count0 count0_b write
+Acarry1 [count1 count0] next1 flip
+Acount1 next1 div_clock null null count1 count1_b write
+Aripple2 [count1 count0] carry2 both
+Acarry2 [count2 carry2] next2 flip
+Acount2 next2 div_clock null null count2 count2_b write
+Aripple3 [count2 carry2] carry3 both
+Acarry3 [count3 carry3] next3 flip
+Acount3 next3 div_clock null null count3 count3_b write
+Acode1 [count1 count0] code1 flip
+Acode2 [count2 count0] code2 flip
+Acode3 [count3 count0] code3 flip
+.model flip d_xor(rise_delay=1p fall_delay=1p)
+.model both d_and(rise_delay=1p fall_delay=1p)
+Acodes [count0 code1 code2 code3] [code_a0 code_a1 code_a2 code_a3] drive
+
+* p bits, each the toggle, a fixed level or the sequence, 200 ohm and 50 ps edges
+Bp0 p0_source 0 V = {toggling}*({mask0}*v(toggle_a) + {fixed0}*{vdd_lv}) + {sequence}*v(code_a0)
+Bp1 p1_source 0 V = {toggling}*({mask1}*v(toggle_a) + {fixed1}*{vdd_lv}) + {sequence}*v(code_a1)
+Bp2 p2_source 0 V = {toggling}*({mask2}*v(toggle_a) + {fixed2}*{vdd_lv}) + {sequence}*v(code_a2)
+Bp3 p3_source 0 V = {toggling}*({mask3}*v(toggle_a) + {fixed3}*{vdd_lv}) + {sequence}*v(code_a3)
 Rp0 p0_source p0 200
 Rp1 p1_source p1 200
 Rp2 p2_source p2 200
@@ -58,7 +89,7 @@ echo "divider bench: start"
 echo "divider bench: 3.2 GHz, moduli 16 and 31"
 alterparam fclk=3.2e9
 reset
-tran 2p 56n 0 5p uic
+tran 2p 64n 0 5p uic
 let period = 1/3.2e9
 let clock_diff = v(clk_p) - v(clk_n)
 meas tran clock_first when clock_diff=0 rise=4
@@ -72,8 +103,14 @@ while k < 7
 end
 let spans = rises[1,6] - rises[0,5]
 let moduli = spans / period
-let modulus_16 = moduli[0]
-let modulus_31 = moduli[1]
+let short = 0
+let long = 1
+if moduli[1] < moduli[0]
+  let short = 1
+  let long = 0
+end
+let modulus_16 = moduli[short]
+let modulus_31 = moduli[long]
 if abs(moduli[2] - moduli[0]) > 0.01 | abs(moduli[3] - moduli[1]) > 0.01 | abs(moduli[4] - moduli[0]) > 0.01
   echo "divider bench: moduli do not repeat"
   let modulus_16 = 0
@@ -81,14 +118,21 @@ if abs(moduli[2] - moduli[0]) > 0.01 | abs(moduli[3] - moduli[1]) > 0.01 | abs(m
 end
 echo "modulus_16 = $&modulus_16"
 echo "modulus_31 = $&modulus_31"
-let div_period_16_ns = spans[0] * 1e9
-let div_period_31_ns = spans[1] * 1e9
+let div_period_16_ns = spans[short] * 1e9
+let div_period_31_ns = spans[long] * 1e9
 echo "div_period_16_ns = $&div_period_16_ns"
 echo "div_period_31_ns = $&div_period_31_ns"
 
-* delay from the rising input clock crossing that launches div_out
-let offsets = rises - clock_first - 20p
-let delays = rises - clock_first - floor(offsets / period) * period
+* delay from the rising input clock crossing that launches the first cell's mod_out fall
+let mod_diff = v(xdut.mod1_p) - v(xdut.mod1_n)
+let delays = vector(7)
+let k = 0
+while k < 7
+  let start = rises[k] - 1n
+  meas tran launch when mod_diff=0 fall=1 from=$&start
+  let delays[k] = rises[k] - clock_first - floor((launch - clock_first) / period) * period
+  let k = k + 1
+end
 let delay_min = vecmin(delays)
 let delay_max = vecmax(delays)
 let delay_mean = mean(delays)
@@ -158,7 +202,7 @@ alterparam mask3=0
 alterparam fixed1=1
 alterparam fixed2=1
 reset
-tran 2p 55n 0 5p uic
+tran 2p 62n 0 5p uic
 let period = 1/3.2e9
 let clock_diff = v(clk_p) - v(clk_n)
 meas tran clock_first when clock_diff=0 rise=4
@@ -185,8 +229,15 @@ if abs(moduli[2] - moduli[0]) > 0.01 | abs(moduli[3] - moduli[1]) > 0.01 | abs(m
 end
 echo "modulus_22 = $&modulus_22"
 echo "modulus_23 = $&modulus_23"
-let offsets = rises - clock_first - 20p
-let delays = rises - clock_first - floor(offsets / period) * period
+let mod_diff = v(xdut.mod1_p) - v(xdut.mod1_n)
+let delays = vector(7)
+let k = 0
+while k < 7
+  let start = rises[k] - 1n
+  meas tran launch when mod_diff=0 fall=1 from=$&start
+  let delays[k] = rises[k] - clock_first - floor((launch - clock_first) / period) * period
+  let k = k + 1
+end
 let delay_min = $delay_min
 let delay_max = $delay_max
 if vecmin(delays) < delay_min
@@ -209,7 +260,7 @@ alterparam mask3=1
 alterparam fixed1=0
 alterparam fixed2=0
 reset
-tran 2p 46n 0 4p uic
+tran 2p 52n 0 4p uic
 let period = 1/4e9
 let rises = vector(7)
 let k = 0
@@ -225,6 +276,98 @@ let modulus_16_4ghz = vecmin(moduli)
 let modulus_31_4ghz = vecmax(moduli)
 echo "modulus_16_4ghz = $&modulus_16_4ghz"
 echo "modulus_31_4ghz = $&modulus_31_4ghz"
+
+* runs 4 and 5, the counted sequence through every code at 3.2 GHz and at the corner's top clock
+foreach clock 3.2e9 $&top_clock
+  let clock_ghz = $clock / 1e9
+  echo "divider bench: $&clock_ghz GHz, moduli 16 to 31 in sequence"
+  alterparam fclk=$clock
+  alterparam sequence=1
+  reset
+  let stop = 5n + 560 / $clock
+  let step = 1 / (60 * $clock)
+  tran 2p $&stop 0 $&step uic
+  let period = 1 / $clock
+  let clock_diff = v(clk_p) - v(clk_n)
+  let mod_diff = v(xdut.mod1_p) - v(xdut.mod1_n)
+  meas tran clock_first when clock_diff=0 rise=4
+
+  * rises, falls, launch delays and the code written after each rise, past the bias settling
+  let rises = vector(19)
+  let falls = vector(18)
+  let codes = vector(19)
+  let delays = vector(19)
+  let k = 0
+  while k < 19
+    let edge = k + 5
+    meas tran rise_time when v(div_out)=0.6 rise=$&edge
+    let rises[k] = rise_time
+    let start = rise_time - 1n
+    meas tran launch when mod_diff=0 fall=1 from=$&start
+    let delays[k] = rise_time - clock_first - floor((launch - clock_first) / period) * period
+    let sample = rise_time + 1n
+    meas tran level0 find v(p0) at=$&sample
+    meas tran level1 find v(p1) at=$&sample
+    meas tran level2 find v(p2) at=$&sample
+    meas tran level3 find v(p3) at=$&sample
+    let codes[k] = (level0 gt 0.6) + 2 * (level1 gt 0.6) + 4 * (level2 gt 0.6) + 8 * (level3 gt 0.6)
+    if k < 18
+      meas tran fall_time when v(div_out)=0.6 fall=1 from=$&rise_time
+      let falls[k] = fall_time
+    end
+    let k = k + 1
+  end
+  echo "divider bench: codes written $&codes"
+
+  * a code written at one rise sets the modulus of the division after next
+  let moduli = (rises[1,18] - rises[0,17]) / period
+  let visited = vector(16) * 0
+  let errors = 0
+  let j = 1
+  while j < 18
+    let expected = 16 + codes[j - 1]
+    if abs(moduli[j] - expected) > 0.01
+      let found = moduli[j]
+      echo "divider bench: division $&j has modulus $&found, not $&expected"
+      let errors = errors + 1
+    else
+      let code = codes[j - 1]
+      let visited[code] = 1
+    end
+    let j = j + 1
+  end
+  let visits = mean(visited) * 16
+
+  * levels of div_out and spread of its launch delay
+  let highs = falls - rises[0,17]
+  let lows = rises[1,18] - falls
+  let high_ns = vecmin(highs) * 1e9
+  let low_ns = vecmin(lows) * 1e9
+  let spread_ps = (vecmax(delays) - vecmin(delays)) * 1e12
+  if $clock = 3.2e9
+    let sequence_errors = errors
+    let sequence_moduli = visits
+    let min_high_ns = high_ns
+    let min_low_ns = low_ns
+    let delay_spread_ps = spread_ps
+    echo "sequence_errors = $&sequence_errors"
+    echo "sequence_moduli = $&sequence_moduli"
+    echo "min_high_ns = $&min_high_ns"
+    echo "min_low_ns = $&min_low_ns"
+    echo "delay_spread_ps = $&delay_spread_ps"
+  else
+    let top_clock_ghz = $clock / 1e9
+    let top_sequence_errors = errors
+    let top_sequence_moduli = visits
+    let top_min_high_ns = high_ns
+    let top_min_low_ns = low_ns
+    echo "top_clock_ghz = $&top_clock_ghz"
+    echo "top_sequence_errors = $&top_sequence_errors"
+    echo "top_sequence_moduli = $&top_sequence_moduli"
+    echo "top_min_high_ns = $&top_min_high_ns"
+    echo "top_min_low_ns = $&top_min_low_ns"
+  end
+end
 echo "divider bench: done"
 .endc
 .end

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 140 80 140 {}
-L 4 -80 -20 -80 140 {}
-L 4 80 -20 80 140 {}
+L 4 -80 180 80 180 {}
+L 4 -80 -20 -80 180 {}
+L 4 80 -20 80 180 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdda dir=inout}
 T {vdda} -75 -6 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=vdd_lv dir=inout}
@@ -23,7 +23,13 @@ B 5 -82.5 77.5 -77.5 82.5 {name=in_p dir=in}
 T {in_p} -75 74 0 0 0.15 0.15 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=in_n dir=in}
 T {in_n} -75 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=clear dir=in}
+T {clear} -75 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=clear_n dir=in}
+T {clear_n} -75 134 0 0 0.15 0.15 {}
 B 5 77.5 117.5 82.5 122.5 {name=out dir=out}
 T {out} 40 114 0 0 0.15 0.15 {}
+B 5 77.5 137.5 82.5 142.5 {name=held dir=out}
+T {held} 40 134 0 0 0.15 0.15 {}
 T {@symname} -30 60.0 0 0 0.2 0.2 {}
 T {@name} 80 -35 0 0 0.2 0.2 {}
