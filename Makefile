@@ -9,10 +9,10 @@ CORNER ?= tt
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
-MASH := rtl/nundax_mash.sv rtl/nundax_mash_cosim.sv
-COSIM := build/cosim/nundax_mash_cosim.vvp build/cosim/nundax_mash_cosim_25p6.vvp
+LOGIC := benches/loop_cosim.sv rtl/nundax_mash.sv
+COSIM := build/cosim/nundax_loop_cosim.vvp build/cosim/nundax_loop_cosim_25p6.vvp
 
-.PHONY: all netlists cosim venv test check loop power blocks clean
+.PHONY: all netlists cosim venv test check loop power presets blocks clean
 
 all: netlists cosim venv
 
@@ -24,16 +24,16 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists $<
 	@test -s $@
 
-# modulator for ngspice's Icarus co-simulation, at N = 22.4 and at N = 25.6
+# loop bench logic for ngspice's Icarus co-simulation, at N = 22.4 and at N = 25.6
 cosim: $(COSIM)
 
-build/cosim/nundax_mash_cosim.vvp: $(MASH)
+build/cosim/nundax_loop_cosim.vvp: $(LOGIC)
 	@mkdir -p build/cosim
-	iverilog -g2012 -s nundax_mash_cosim -o $@ $(MASH)
+	iverilog -g2012 -s nundax_loop_cosim -o $@ $(LOGIC)
 
-build/cosim/nundax_mash_cosim_25p6.vvp: $(MASH)
+build/cosim/nundax_loop_cosim_25p6.vvp: $(LOGIC)
 	@mkdir -p build/cosim
-	iverilog -g2012 -s nundax_mash_cosim -Pnundax_mash_cosim.N_INT=25 -Pnundax_mash_cosim.N_FRAC=39322 -o $@ $(MASH)
+	iverilog -g2012 -s nundax_loop_cosim -Pnundax_loop_cosim.N_INT=25 -Pnundax_loop_cosim.N_FRAC=39322 -o $@ $(LOGIC)
 
 # Python for the tests and the bench scripts
 venv: build/venv/.done
@@ -58,11 +58,19 @@ loop: all
 power: all
 	signoff sim signoff/nundax.toml power --corner tt
 
-# block benches at every corner; no specification row reads them
+# loop bench start points from band search and calibration at every corner (generates tests/cases/loop_presets.toml)
+presets: all
+	for corner in tt slow fast; do signoff sim signoff/nundax.toml presets --corner $$corner --out build/presets/$$corner > build/presets-$$corner.log 2>&1 & done; wait
+	$(PYTHON) benches/presets.py --write build/presets
+
+# block benches at every corner, side by side, each in its own folder; no specification row reads them
 BLOCKS := pfd bias cp divider
 blocks: all
 	@mkdir -p build/blocks
-	for bench in $(BLOCKS); do signoff sim signoff/nundax.toml $$bench > build/blocks/$$bench.log 2>&1 || { tail -20 build/blocks/$$bench.log; exit 1; }; tail -n 5 build/blocks/$$bench.log; done
+	for bench in $(BLOCKS); do signoff sim signoff/nundax.toml $$bench --out build/blocks/$$bench > build/blocks/$$bench.log 2>&1 & done; \
+	failed=0; for job in $$(jobs -p); do wait $$job || failed=1; done; \
+	for bench in $(BLOCKS); do tail -n 5 build/blocks/$$bench.log; done; \
+	exit $$failed
 
 clean:
 	rm -rf build

@@ -21,17 +21,23 @@ from nundax.kit import standard_cells  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 125e6
 KIT_CELLS = ("sg13g2_buf_1",)
-CODE_BITS = {"band": 6, "pump": 7, "preset": 2}
-WAVES = ["ref_in", "div_out", "ph_p0", "ph_n0", "p0", "p1", "p2", "p3", "vctrl"]
+CODE_BITS = {"band": 6, "pump": 7}
+WAVES = ["ref_in", "div_out", "ph_p0", "ph_n0", "p0", "p1", "p2", "p3", "vctrl", "cp_en", "xip.up", "xip.dn", "preset1",
+         "xip.xfilter.c1_top"]
 # At least 50 steps a ring cycle. Trap with 7 ps steps stopped on "timestep too small" in the divider's
 # output converter as the divider woke up, and 5 ps ran through.
 LARGEST_STEP = 5e-12
-PHASE_ERROR = 1e-9
 
-# The bias is up by about 40 ns, the ring is kicked at 45 ns and the modulator leaves reset at 90 ns,
-# so the reference is placed from the divided edges seen by 150 ns.
-PLACE_AT = 150e-9
+# The bias is up by about 40 ns, the ring is kicked at 45 ns and the logic releases the modulator at the
+# first divided edge after 90 ns. It then watches ten divisions and places the reference, so the loop
+# closes by about 200 ns.
+CLOSES_BY = 200e-9
+
+# The linear loop at the calibrated gain meets the lock test 0.84 us after a 0.6 ns phase error, and 1.5 us
+# after it when the ring also starts 300 ppm fast, so the run keeps the loop closed for 1.6 us.
+CLOSED = 1.6e-6
 POWER_WINDOW = 64e-9
+PULSE_PAIRS = 8
 
 
 def arguments():
@@ -40,7 +46,8 @@ def arguments():
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", nargs="+", default=[os.environ["SIGNOFF_NETLIST"]] if "SIGNOFF_NETLIST" in os.environ else None)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--closed", type=float, default=1.0e-6, help="closed-loop time after the reference starts, in seconds")
+    parser.add_argument("--closed", type=float, default=CLOSED, help="closed-loop time after the reference starts, in seconds")
+    parser.add_argument("--largest-step", type=float, default=LARGEST_STEP, help="development only: largest time step, in seconds")
     parser.add_argument("--behavioural", default="", help="development only: cells to replace by behavioural models, comma separated")
     parser.add_argument("--power", action="store_true", help="supply power at the power presets instead of the lock run")
     parser.add_argument("--measure", action="store_true", help="development only: measure the waveforms of an earlier run again")
@@ -80,50 +87,19 @@ def initial_conditions(presets):
     return ".ic " + " ".join(f"v({node})={volts}" for node in nodes) + "\n"
 
 
-def stimulus(stop, ring_hz):
-    step = min(LARGEST_STEP, 1 / (ring_hz * 50))
+def stimulus(stop, ring_hz, largest=LARGEST_STEP):
+    step = min(largest, 1 / (ring_hz * 50))
     return f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic\n"
 
 
-def control(vdd_lv, measures=()):
-    """Stop once the divider runs, predict its next edge, place the reference 1 ns ahead of it and go on."""
-    threshold = vdd_lv / 2
+def control(measures=()):
+    """One run from power-up to the end, then the waveforms and the CPU time."""
     lines = [
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"stop when time > {PLACE_AT:.4e}",
         "run",
-        # last divided edge and the modulus word that was on the pins before it
-        f"meas tran last_edge when v(div_out)={threshold:.4f} rise=last",
-        "let word_time = last_edge - 0.5e-9",
-        *(f"meas tran word_bit{bit} find v(p{bit}) at=$&word_time" for bit in range(4)),
-        f"let modulus = 16 + (word_bit0 gt {threshold:.4f}) + 2*(word_bit1 gt {threshold:.4f})"
-        f" + 4*(word_bit2 gt {threshold:.4f}) + 8*(word_bit3 gt {threshold:.4f})",
-        # ring period over the last 20 cycles
-        "let ring_diff = v(ph_p0) - v(ph_n0)",
-        "let window_start = last_edge - 12e-9",
-        "meas tran ring_first when ring_diff=0 rise=1 td=$&window_start",
-        "meas tran ring_last when ring_diff=0 rise=21 td=$&window_start",
-        "let ring_period = (ring_last - ring_first) / 20",
-        "let next_edge = last_edge + modulus * ring_period",
-        # too close to place a reference 1 ns and an enable 4 ns ahead of it: take the edge after,
-        # whose modulus word is already on the pins
-        f"let now = {PLACE_AT:.4e}",
-        *(f"meas tran now_bit{bit} find v(p{bit}) at=$&now" for bit in range(4)),
-        f"let modulus_after = 16 + (now_bit0 gt {threshold:.4f}) + 2*(now_bit1 gt {threshold:.4f})"
-        f" + 4*(now_bit2 gt {threshold:.4f}) + 8*(now_bit3 gt {threshold:.4f})",
-        f"if next_edge - {PHASE_ERROR + 4.5e-9:.4e} lt now",
-        "  let next_edge = next_edge + modulus_after * ring_period",
-        "end",
-        f"let reference_time = next_edge - {PHASE_ERROR:.4e}",
-        "let enable_time = reference_time - 3e-9",
-        "print last_edge modulus modulus_after ring_period next_edge reference_time",
-        f"let logic_high = {vdd_lv}",
-        "alter @vrefsource[pulse] = [ 0 $&logic_high $&reference_time 100p 100p 3.9n 8n ]",
-        "alter @venable[pulse] = [ 0 $&logic_high $&enable_time 100p 100p 10 20 ]",
-        "delete all",
-        "resume",
         *measures,
         f"wrdata waves.txt {' '.join(f'v({name})' for name in WAVES)}",
         "rusage everything",
@@ -132,7 +108,7 @@ def control(vdd_lv, measures=()):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, header, netlists, top, stop, ring_hz, vdd_lv, measures=()):
+def simulate(folder, header, netlists, top, stop, ring_hz, measures=(), largest=LARGEST_STEP):
     """Write the deck and run ngspice on it; True when it ran clean."""
     body = (ROOT / "benches/loop.sp").read_text().split("\n", 1)
     levels = [path for path in sorted((ROOT / "spice").glob("*.spice")) if path.name != "nundax_analog.spice"]
@@ -141,15 +117,15 @@ def simulate(folder, header, netlists, top, stop, ring_hz, vdd_lv, measures=()):
         text.append(f".include {ROOT / 'benches/dev/behavioural.spice'}")
     text.append(body[1])
     (folder / "loop.sp").write_text("\n".join(text))
-    (folder / "stimulus.spice").write_text(stimulus(stop, ring_hz))
-    (folder / "control.spice").write_text(control(vdd_lv, measures))
+    (folder / "stimulus.spice").write_text(stimulus(stop, ring_hz, largest))
+    (folder / "control.spice").write_text(control(measures))
     log = folder / "loop.log"
     print(f"loop: running ngspice in {folder.name}, {stop * 1e6:.3f} us", flush=True)
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env=os.environ | {"PDK": "ihp-sg13g2"})
     text = log.read_text(errors="replace")
-    bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|failed!", line)]
+    bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|failed!|assertion", line)]
     if done.returncode or bad:
         sys.stdout.write(f"loop: ngspice stopped; see {log.name}\n")
         sys.stdout.write("".join(f"  | {line[:160]}\n" for line in bad[:5]))
@@ -173,10 +149,10 @@ def moduli_at(data, divided, vdd_lv):
 
 def power(folder, header, netlists, top, ring_hz, vdd, vdd_lv):
     """Mean supply power over the last 64 ns of a run at the power presets, in milliwatts."""
-    stop = PLACE_AT + 120e-9
+    stop = CLOSES_BY + 120e-9
     supplies = {"vdda": vdd, "vlv": vdd_lv, "vlogic": vdd_lv}
     measures = [f"meas tran current_{name} avg i({name}) from={stop - POWER_WINDOW:.6e} to={stop:.6e}" for name in supplies]
-    if not simulate(folder, header, netlists, top, stop, ring_hz, vdd_lv, measures):
+    if not simulate(folder, header, netlists, top, stop, ring_hz, measures):
         return 1
     text = (folder / "loop.log").read_text(errors="replace")
     total = 0.0
@@ -199,10 +175,31 @@ def power(folder, header, netlists, top, ring_hz, vdd, vdd_lv):
     return 0
 
 
-def measure(folder, ratio, vdd_lv, ring_hz, cpu):
+def pulse_pairs(data, reference, vdd):
+    """Up and down pulse widths around each of the first reference edges, in picoseconds (0 where none)."""
+    time = data["time"]
+    widths = []
+    for name in ("xip.up", "xip.dn"):
+        rises = lm.rising_edges(time, data[name], vdd / 2, vdd * 0.1)
+        falls = lm.rising_edges(time, -data[name], -vdd / 2, vdd * 0.1)
+        found = []
+        for edge in reference[:PULSE_PAIRS]:
+            near = rises[numpy.abs(rises - edge) < 4e-9]
+            after = falls[falls > near[0]] if near.size else numpy.array([])
+            found.append((after[0] - near[0]) * 1e12 if after.size else 0.0)
+        widths.append(found)
+    return list(zip(*widths))
+
+
+def measure(folder, ratio, vdd, vdd_lv, ring_hz, cpu):
     """Lock figures of the closed-loop run's waveforms."""
+    log = (folder / "loop.log").read_text(errors="replace") if (folder / "loop.log").exists() else ""
+    for line in re.findall(r"(?m)^loop_cosim: (?!\d+ ns$).*$", log):
+        print(line)
     data = lm.read_wrdata(folder / "waves.txt", WAVES)
     ring, reference, divided = edges(data, vdd_lv)
+    for cycle, (up, down) in enumerate(pulse_pairs(data, reference, vdd)):
+        print(f"loop: reference cycle {cycle}, up {up:.0f} ps, down {down:.0f} ps")
     moduli = moduli_at(data, divided, vdd_lv)
     times, errors, indices = lm.pair_edges(reference, divided)
     keep = indices < moduli.size
@@ -216,6 +213,7 @@ def measure(folder, ratio, vdd_lv, ring_hz, cpu):
     print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
     print(f"modulator_lag = {lag}")
     print(f"mean_modulus = {moduli.mean():.4f}")
+    print(f"ratio = {ratio:.4f}")
     print(f"locked = {figures.locked}")
     if math.isnan(figures.settle_us):
         print("loop: the lock test never held to the end, so settle_us is not printed")
@@ -245,7 +243,7 @@ def main():
     folder = pathlib.Path(options.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if options.measure:
-        return measure(folder, ratio, vdd_lv, ring_hz, 0.0)
+        return measure(folder, ratio, vdd, vdd_lv, ring_hz, 0.0)
 
     # prepare the run folder
     header = pathlib.Path(options.header).resolve()
@@ -253,8 +251,8 @@ def main():
     cosim = ROOT / table["cosim"]
     if not cosim.exists():
         raise SystemExit(f"loop: {table['cosim']} is missing; run make cosim")
-    (folder / "mash.vvp").unlink(missing_ok=True)
-    shutil.copy(cosim, folder / "mash.vvp")
+    (folder / "logic.vvp").unlink(missing_ok=True)
+    shutil.copy(cosim, folder / "logic.vvp")
     (folder / "kit_cells.spice").write_text(standard_cells(KIT_CELLS))
     (folder / "codes.spice").write_text(code_ties(presets))
     top = analog_top(options.behavioural) + initial_conditions(presets)
@@ -263,11 +261,11 @@ def main():
         return power(folder, header, netlists, top, ring_hz, vdd, vdd_lv)
 
     # one run: power-up, kick, placed reference, closed loop
-    if not simulate(folder, header, netlists, top, PLACE_AT + 10e-9 + options.closed, ring_hz, vdd_lv):
+    if not simulate(folder, header, netlists, top, CLOSES_BY + options.closed, ring_hz, largest=options.largest_step):
         return 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime) / 60
-    return measure(folder, ratio, vdd_lv, ring_hz, cpu)
+    return measure(folder, ratio, vdd, vdd_lv, ring_hz, cpu)
 
 
 if __name__ == "__main__":

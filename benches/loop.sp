@@ -1,6 +1,6 @@
 Nundax closed loop with the modulator co-simulated
-* Run by benches/loop.py, which writes stimulus.spice (run length and the control section that places
-* the reference), codes.spice (the preset codes), kit_cells.spice (the kit buffer cell) and copies mash.vvp.
+* Run by benches/loop.py, which writes stimulus.spice (the run), control.spice, codes.spice (the preset
+* codes) and kit_cells.spice (the kit buffer cell), and copies the co-simulated logic as logic.vvp.
 
 .include kit_cells.spice
 .include codes.spice
@@ -17,15 +17,10 @@ vlogic vdd_logic 0 pwl(0 0 5n {vdd_lv})
 * into one phase output reaches its tap through the buffer's base-collector capacitance
 ikick ph_p0 0 pulse(0 2m 45n 10p 10p 30p 1)
 
-* reference and pump enable, held off until the control section places them once the divider runs
-vrefsource refsource 0 pulse(0 {vdd_lv} 1 100p 100p 3.9n 8n)
-venable enable 0 pulse(0 {vdd_lv} 1 100p 100p 10 20)
-
-* reference through a kit buffer
+* reference, pump enable and preset from the co-simulated logic, each through a kit buffer
 rref refsource refin 50
 xrefbuf ref_in refin vdd_logic 0 sg13g2_buf_1
-
-* pump enable from the sequencer, through a kit buffer
+renable enablesource enable 50
 xenbuf cp_en enable vdd_logic 0 sg13g2_buf_1
 
 * the IP
@@ -60,27 +55,32 @@ xhighload vctrl_high 0 cparasitic C=3f
 * divided clock into the logic's clock buffer
 xclkbuf div_clk div_out vdd_logic 0 sg13g2_buf_1
 
-* modulator, co-simulated on the divided clock
-* release the modulator once the divider runs, so that it writes each word just after a divided edge
-vreset rst_n 0 pwl(0 0 90n 0 90.1n {vdd_lv})
-vdither dither 0 pwl(0 0 5n {vdd_lv})
-asense [dither rst_n div_clk] [dither_d reset_d clock_d] sense
-.model sense adc_bridge in_low={0.45*vdd_lv} in_high={0.55*vdd_lv} rise_delay=1p fall_delay=1p
-* d_cosim takes the first node of a vector as its most significant bit
-amash [dither_d reset_d clock_d] [bound_d q3 q2 q1 q0] mash
-.model mash d_cosim simulation="ivlng" sim_args=["./mash.vvp"]
-adrive [q0 q1 q2 q3] [pa0 pa1 pa2 pa3] drive
+* modulator, reference, pump enable and preset, co-simulated on the divided clock
+* One threshold into the logic: an unknown band between two would clock it twice on every edge.
+asense [div_clk] [clock_d] sense
+.model sense adc_bridge in_low={0.5*vdd_lv} in_high={0.5*vdd_lv} rise_delay=1p fall_delay=1p
+* d_cosim takes the first node of a vector as its most significant bit, and delays every output by the
+* logic's clock-to-output time
+alogic [clock_d] [bound_d preset1_d preset0_d enable_d ref_d q3 q2 q1 q0] logic
+.model logic d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=0.25n
+adrive [q0 q1 q2 q3 ref_d enable_d preset0_d preset1_d] [pa0 pa1 pa2 pa3 refsource enablesource preseta0 preseta1] drive
 .model drive dac_bridge out_low=0 out_high={vdd_lv} t_rise=80p t_fall=80p
 xpbuf0 p0 pa0 vdd_logic 0 sg13g2_buf_1
 xpbuf1 p1 pa1 vdd_logic 0 sg13g2_buf_1
 xpbuf2 p2 pa2 vdd_logic 0 sg13g2_buf_1
 xpbuf3 p3 pa3 vdd_logic 0 sg13g2_buf_1
+xpresetbuf0 preset0 preseta0 vdd_logic 0 sg13g2_buf_1
+xpresetbuf1 preset1 preseta1 vdd_logic 0 sg13g2_buf_1
 
 * keep the analog truncation tolerance that XSPICE would cut to 1; the bridges only carry 125 MHz edges
 .options method=trap xtrtol=7
+* KLU with a wider relative tolerance moved the ring's period by 79 ppm and saves a fifth of the time
+.options klu reltol=3e-3
 * a 100 pA current tolerance: a divider tail whose switch pair is off carries almost none, and the default stopped the run
 .options abstol=1e-10 vntol=1e-5
-.save v(ref_in) v(div_out) v(ph_p0) v(ph_n0) v(p0) v(p1) v(p2) v(p3) v(vctrl) i(vdda) i(vlv) i(vlogic)
+.save v(ref_in) v(div_out) v(ph_p0) v(ph_n0) v(p0) v(p1) v(p2) v(p3) v(vctrl) v(cp_en) v(xip.up) v(xip.dn) v(preset1)
++ v(xip.xfilter.c1_top)
++ i(vdda) i(vlv) i(vlogic)
 
 .include control.spice
 

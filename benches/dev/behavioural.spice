@@ -11,16 +11,18 @@ xqref vbn vbn emitter vss npn13G2 Nx=1
 rref emitter vss 590
 .ends bias_behavioural
 
-.subckt pfd_behavioural vdda vdd_lv vss ref_in div_in up upb dn dnb
-aref [ref_in div_in] [refd divd] sense
-.model sense adc_bridge in_low=0.55 in_high=0.65 rise_delay=1p fall_delay=1p
+.subckt pfd_behavioural vdda vdd_lv vss ref_in div_in cp_en up upb dn dnb
+aref [ref_in div_in cp_en] [refd divd enable] sense
+.model sense adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
 ahigh one high
 .model high d_pullup
 aup one refd NULL reset upd upbd latch
 adn one divd NULL reset dnd dnbd latch
 .model latch d_dff clk_delay=20p set_delay=20p reset_delay=20p rise_delay=10p fall_delay=10p
-aand [upd dnd] reset gate
+aand [upd dnd] both gate
 .model gate d_and rise_delay=300p fall_delay=20p
+ahold [both ~enable] reset hold
+.model hold d_or rise_delay=1p fall_delay=1p
 aout [upd upbd dnd dnbd] [up upb dn dnb] drive
 .model drive dac_bridge out_low=0 out_high=2.5 t_rise=30p t_fall=30p
 .ends pfd_behavioural

@@ -1,0 +1,29 @@
+Reference placement of the loop bench logic
+
+* A divided clock with known edges: a steady ring of 357.143 ps divided by 22, as the modulator asks
+* for with a zero fraction and dither off. The logic must start its reference 0.6 ns ahead of a
+* divided edge and keep an 8 ns period from then on.
+.param vdd_lv=1.2 ring=357.143p modulus=22
+
+vdiv div_source 0 pulse(0 {vdd_lv} 3n 60p 60p {modulus*ring/2-60p} {modulus*ring})
+rdiv div_source div_clk 50
+cdiv div_clk 0 10f
+
+* one threshold into the logic
+asense [div_clk] [div_d] sense
+.model sense adc_bridge in_low={vdd_lv/2} in_high={vdd_lv/2} rise_delay=1p fall_delay=1p
+
+alogic [div_d] [bound_d preset1_d preset0_d enable_d ref_d q3 q2 q1 q0] logic
+.model logic d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=0.25n
+
+aout [enable_d ref_d preset1_d] [cp_en ref_clk preset1] drive
+.model drive dac_bridge out_low=0 out_high={vdd_lv} t_rise=10p t_fall=10p
+
+.control
+set num_threads=1
+set wr_singlescale
+tran 1p 400n 0 2p
+wrdata placement.txt v(div_clk) v(ref_clk) v(cp_en) v(preset1)
+.endc
+
+.end

@@ -1,31 +1,34 @@
 # Closed-loop bench
 
-The loop bench (`benches/loop.py` with the deck `benches/loop.sp`) runs the whole analog top, `nundax_analog`, as transistors with every leaf cell at schematic level, and co-simulates the modulator in Icarus through ngspice's `d_cosim` at N = 22.4. The reference enters through a kit `sg13g2_buf_1` with 100 ps edges, the modulator drives the program pins through one kit buffer each, the divided clock drives a kit buffer as the logic's clock input, and every phase output carries 100 fF (four 15 fF sampler inputs and 40 fF of wire). The preset codes are held at the logic rails through 1 kΩ.
+The loop bench (`benches/loop.py` with the deck `benches/loop.sp`) runs the whole analog top, `nundax_analog`, as transistors with every leaf cell at schematic level. One Icarus module, `benches/loop_cosim.sv`, is co-simulated through ngspice's `d_cosim`. It holds the product's modulator at N = 22.4 with dither on, and it stands in for the start-up logic and the reference: it releases the modulator, holds the preset, enables the pump and generates the 125 MHz reference with Verilog delays. The reference, the pump enable, the preset bits and the program bits each leave the module through a kit `sg13g2_buf_1`, the divided clock enters the module through another, and every phase output carries 100 fF (four 15 fF sampler inputs and 40 fF of wire). The band and pump codes are held at the logic rails through 1 kΩ.
 
 ## Run
 
-One transient holds the whole run, because ngspice finds no operating point for the deck and a later run cannot start from an earlier one's node voltages (the device models' inner nodes start at 0 V). You can follow these steps in `loop.log`:
+One transient holds the whole run from power-up, because ngspice finds no operating point for the deck. You can follow these steps in `loop.log`, where the module prints its progress every 100 ns:
 
 | time | step |
 |---|---|
-| 0 to 5 ns | every supply ramps from 0 V, with the preset control voltage set on both filter nodes |
+| 0 to 5 ns | every supply ramps from 0 V; the preset holds vctrl at v_mid, and the filter's large capacitor starts at the lock-point voltage of the presets |
 | about 40 ns | the bias is up |
 | 45 ns | a 30 ps current pulse into `ph_p0` starts the ring, which otherwise rests on its balanced point |
-| 90 ns | the modulator leaves reset, so it writes each word just after a divided edge |
-| 150 ns | the run stops, predicts the next divided edge from the last one, the modulus word and the ring period, places the first reference edge 1 ns ahead of it and the pump enable 3 ns before that, and resumes |
-| 1 µs later | the run ends |
+| first divided edge after 90 ns | the modulator leaves reset |
+| ten divisions later | the module takes the mean ring period over the last eight divisions, predicts the divided edge after the next one from the words it wrote, and places the first reference edge 0.6 ns ahead of it |
+| 3 ns before that edge | the preset is released and the pump enabled, with the detector leaving reset |
+| to the end | the loop is closed |
 
-The start points are kept in `tests/cases/loop_presets.toml`. The pump code of each corner makes I_cp·K_vco equal at every corner, at about 3.4 times the plan's calibrated loop gain (50 µA at 200 MHz/V), so that the 1 ns error settles within the run. The run uses trap with a 5 ps largest step, which is at least 50 steps a ring cycle, an absolute current tolerance of 100 pA and XSPICE's truncation tolerance left at 7.
+The word that the modulator writes at divided edge k sets the division that starts at edge k + 1, which the module uses for its prediction. The bench checks this afterwards: it prints the lag that leaves the smoothest corrected error (`modulator_lag`), the mean modulus of the run beside N, and the first eight up and down pulse pairs from the first reference edge.
 
-## Open problem
+The start points come from `tests/cases/loop_presets.toml`, which `make presets` writes from the `presets` bench at each corner: the band that band search keeps for N = 22.4, the pump code that calibration computes for it, and the control voltage at which that band runs at N × 125 MHz. The filter's large capacitor starts at that voltage, so the loop closes with the phase error alone once vctrl has settled to it from v_mid (R1·C2 is 32 ns).
 
-In the development runs of the whole deck at tt, slow and fast (0.55 µs closed) and in the power run, the stop and the prediction worked, but the placed reference never switched: ref_in stayed below 0.13 V and the loop was never closed. The log shows why: with the co-simulation in the deck, `resume` starts the transient again from zero (a second "Doing analysis" follows the prediction), and that run takes the sources as the deck wrote them, so the altered pulse times are lost. In a small deck without XSPICE devices, the same stop, alter and resume work as intended.
+Every bridge into the co-simulated module has one threshold, because with two a Verilog `posedge` counts both 0 to x and x to 1 and clocks the modulator twice (`tests/test_cosim.py` counts the edges). `d_cosim` delays every output by its `delay`, here the logic's 0.25 ns clock-to-output time, and the module schedules the reference and the enable that much early.
 
-The next step is two runs from zero with identical starts. The first stops at 150 ns and only predicts the divided edge. The second writes the reference and enable times into its sources before it starts.
+## Solver settings
+
+The run uses trap with at most 5 ps a step, an absolute current tolerance of 100 pA and XSPICE's truncation tolerance left at 7. KLU with a relative tolerance of 3e-3 moved the ring's period before the loop closes by 79 ppm (355.72 against 355.69 ps, tt) and cut the CPU time of a step by a fifth, so the bench uses it.
 
 ## Figures
 
-The modulator's accumulated phase, Σ(M − N)·T_ring with M read from the program pins 3 ns after each divided edge, is subtracted from every PFD time error before any mean. The lag between a word and the division it sets is the one that leaves the smoothest corrected error.
+The modulator's accumulated phase, Σ(M − N)·T_ring with M read from the program pins 3 ns after each divided edge, is subtracted from every PFD time error before any mean.
 
 | figure | meaning |
 |---|---|
