@@ -17,7 +17,7 @@ from nundax import spur  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_tiehi", "sg13g2_tielo")
-GAIN_TABLE = ROOT / "tests/cases/refspur_kvco.toml"
+PRESETS = ROOT / "tests/cases/loop_presets.toml"
 CYCLES = 16
 VECTORS = ["vctrl", "ref_in", "up", "dn", "vdda", "c1_top", "dump"]
 
@@ -54,10 +54,12 @@ def main():
     header, netlist, run_dir, corner = settings()
     folder = pathlib.Path(run_dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    gain = spur.oscillator_gain(GAIN_TABLE, corner)
+    code, gain = spur.loop_presets(PRESETS, corner)
 
-    # simulate detector, pump and filter at the corner
+    # simulate detector, pump and filter at the corner, with the pump code that calibration gives there
     (folder / "kit_cells.spice").write_text(standard_cells(KIT_CELLS))
+    ties = [f"xtiep{bit} pump{bit} vdd_logic 0 sg13g2_{'tiehi' if code >> bit & 1 else 'tielo'}" for bit in range(7)]
+    (folder / "pump_code.spice").write_text("\n".join(ties) + "\n")
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     if not simulate(folder, pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()):
         return 1
@@ -84,7 +86,7 @@ def main():
     result = spur.ripple(time, data["vctrl"], edges, CYCLES)
     window = (time >= start) & (time <= stop)
     print(f"refspur: window {start * 1e9:.1f} to {stop * 1e9:.1f} ns, vctrl {data['vctrl'][window].mean():.4f} V, "
-          f"K_vco {gain * 1e-6:.0f} MHz/V", flush=True)
+          f"pump code {code}, K_vco {gain * 1e-6:.0f} MHz/V", flush=True)
     print(f"refspur: ripple in each half {result.halves_v[0] * 1e6:.2f} and {result.halves_v[1] * 1e6:.2f} uV", flush=True)
     print(f"spur_dbc = {spur.spur_dbc(gain, result.amplitude_v, reference_hz):.2f}")
     print(f"ripple_uv = {result.amplitude_v * 1e6:.3f}")

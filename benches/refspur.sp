@@ -60,19 +60,13 @@ rdiv divsource divin 50
 xdivbuf div_in divin vdd_logic 0 sg13g2_buf_1
 
 * connect detector, pump and filter
-xpfd vdda vdd_lv 0 ref_in div_in up upb dn dnb pfd
+xpfd vdda vdd_lv 0 ref_in div_in cp_en up upb dn dnb pfd
 xcp vdda vdd_lv 0 ib_cp up upb dn dnb pump0 pump1 pump2 pump3 pump4 pump5 pump6
 + cp_en preset0 preset1 vctrl vctrl_low vctrl_high cp
 xfilter vctrl 0 filter
 
-* tie the pump code to 27
-xtiep0 pump0 vdd_logic 0 sg13g2_tiehi
-xtiep1 pump1 vdd_logic 0 sg13g2_tiehi
-xtiep2 pump2 vdd_logic 0 sg13g2_tielo
-xtiep3 pump3 vdd_logic 0 sg13g2_tiehi
-xtiep4 pump4 vdd_logic 0 sg13g2_tiehi
-xtiep5 pump5 vdd_logic 0 sg13g2_tielo
-xtiep6 pump6 vdd_logic 0 sg13g2_tielo
+* pump code of the corner's calibration, written by benches/refspur.py
+.include pump_code.spice
 
 * enable the pump and release the preset
 xtieen cp_en vdd_logic 0 sg13g2_tiehi

@@ -81,15 +81,18 @@ def spur_dbc(kvco_hz_per_v, ripple_v, reference_hz):
     return 20 * math.log10(kvco_hz_per_v * ripple_v / (2 * reference_hz))
 
 
-def oscillator_gain(path, corner):
-    """K_vco in Hz/V of one corner from a table of corner = number."""
+def loop_presets(path, corner):
+    """Pump code and K_vco in Hz/V of one corner from the loop presets ([corner] with pump and kvco)."""
     try:
         table = tomllib.loads(pathlib.Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise MeasurementError(f"cannot read {path}: {error}") from None
-    if corner not in table:
-        raise MeasurementError(f"{path} gives no K_vco for corner {corner}")
-    gain = table[corner]
+    entry = table.get(corner)
+    if not isinstance(entry, dict):
+        raise MeasurementError(f"{path} gives no presets for corner {corner}")
+    gain, code = entry.get("kvco"), entry.get("pump")
     if isinstance(gain, bool) or not isinstance(gain, (int, float)) or not math.isfinite(gain) or gain <= 0:
         raise MeasurementError(f"{path} gives K_vco {gain!r} for corner {corner}, not a positive number")
-    return float(gain)
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 127:
+        raise MeasurementError(f"{path} gives pump code {code!r} for corner {corner}, not 0 to 127")
+    return code, float(gain)

@@ -129,16 +129,17 @@ def test_garbled_waveform_fails(damage):
         spur.ripple(time, value, edges, 16)
 
 
-def test_gain_table(tmp_path):
-    print("K_vco table: good, missing corner, garbled value, missing file")
-    path = tmp_path / "gain.toml"
-    path.write_text("tt = 280e6\nslow = -1\nfast = \"high\"\n")
-    assert spur.oscillator_gain(path, "tt") == 280e6
-    for corner in ("slow", "fast", "typical"):
+def test_loop_presets(tmp_path):
+    print("loop presets: good, missing corner, garbled gain and code, missing file")
+    path = tmp_path / "presets.toml"
+    path.write_text("[tt]\npump = 28\nkvco = 279e6\n[slow]\npump = 32\nkvco = -1\n[fast]\npump = 200\nkvco = 3e8\n"
+                    "[ff]\npump = 25\nkvco = \"high\"\n[ss]\npump = true\nkvco = 2e8\n")
+    assert spur.loop_presets(path, "tt") == (28, 279e6)
+    for corner in ("slow", "fast", "ff", "ss", "typical"):
         with pytest.raises(MeasurementError):
-            spur.oscillator_gain(path, corner)
-    path.write_text("tt = \n")
+            spur.loop_presets(path, corner)
+    path.write_text("[tt]\npump = \n")
     with pytest.raises(MeasurementError):
-        spur.oscillator_gain(path, "tt")
+        spur.loop_presets(path, "tt")
     with pytest.raises(MeasurementError):
-        spur.oscillator_gain(tmp_path / "missing.toml", "tt")
+        spur.loop_presets(tmp_path / "missing.toml", "tt")
