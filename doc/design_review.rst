@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the specification before design work started. Each finding
 below was shown with a worked case, and the plan was changed to fix it. No limit of the
-specification was changed. A second reading of the plan added cases C1 to C4.
+specification was changed. A second reading of the plan added cases C1 to C4, and a reading
+of the first cut of every cell added R10 to R18.
 
 The last column names the test or run that covers the finding and whether it is built yet.
 A pending run stands in ``signoff/pending`` until it exists.
@@ -83,12 +84,89 @@ A pending run stands in ``signoff/pending`` until it exists.
      - medium
      - Block benches, model and a 15 to 28 minute transistor run in series took up to 38
        minutes a corner.
-     - The transistor run starts at once, from the presets kept in ``tests/cases/``. Measured
-       on the first runs (loop bench at tt, schematic), the deck of about 1,000 devices costs
-       about 20 ms of CPU a time step, so the run was cut to 1 µs of closed loop with a pump code that settles the
-       1 ns error within it. The bench is given 85 minutes, so that CI ends within its two hours.
+     - The transistor run starts at once, from the presets kept in ``tests/cases/``. At the
+       calibrated gain the deck of about 1,000 devices costs about 13 ms of CPU a 5 ps step
+       with KLU (loop bench at tt, schematic), so the bench keeps the loop closed for 1.6 µs,
+       where the linear loop meets the lock test after 0.84 µs from a 0.6 ns phase error and
+       after 1.5 µs with a 300 ppm frequency error as well. The bench is given 105 minutes.
      - Built: ``loop`` bench prints ``cpu_minutes``, and CI prints each bench's time. The
        every-corner row in the two-run form is not built yet.
+   * - R10
+     - high
+     - The ring's top band reaches 3.114 GHz at v_mid at the slow corner, so band search
+       cannot accept a band for N = 25.6 there, and the extracted ring will be slower still.
+     - The range rows read the range that band search can select and the loop can hold with
+       its 1.7% reserve. The ring's top band must reach 3.7 GHz at v_mid at the slow corner
+       before it is drawn.
+     - Built: ``ring`` bench prints ``fmin_ghz`` and ``fmax_ghz`` as that range beside the
+       tuning curves' own extremes. Pending: the larger ring top (range_high at slow and
+       range_low at fast miss), and ``ring_top`` of the drawn ring.
+   * - R11
+     - high
+     - The detector's reset came from the first node of each flip-flop, which gave a gain of
+       1.31 to 1.42 within 100 ps of zero error, and its thick-oxide logic made the pulses
+       444 to 679 ps long.
+     - Core-logic flip-flops and reset, up and down shifted to 2.5 V, reset taken from the
+       shifted outputs. A constant offset current in the pump keeps the lock point beyond
+       the modulator's swing.
+     - Built: the rebuilt ``pfd`` and the ``pfd`` bench's charge against phase error from
+       −2 to +2 ns (gain 1.08 within 100 ps at tt). Pending: the pump's offset current, the
+       ``pfd`` bench at slow and fast, and the model rows that read the curve.
+   * - R12
+     - medium
+     - The bias current's temperature slope is hidden because the corners pair ss with hot
+       and ff with cold.
+     - Flatten the bias against temperature at a fixed process, and run the block benches at
+       the two crossings.
+     - Pending: ``corner-crossings``.
+   * - R13
+     - high
+     - The loop bench ran pump codes at about 3.4 times the calibrated loop gain, and the
+       spur bench used one band's gain at every corner.
+     - Each corner's presets take the band that band search keeps for N = 22.4 and the code
+       that calibration computes there.
+     - Built: the ``presets`` bench and ``make presets``, which write
+       ``tests/cases/loop_presets.toml``. The ``loop``, ``power`` and ``refspur`` benches
+       read it.
+   * - R14
+     - medium
+     - The spur bench drives the detector with equal clocks, so it never sees the static
+       phase offset that cancels the pump's own charge in lock.
+     - Run the spur bench at the phase offset that nulls the net charge a cycle.
+     - Pending: the ``refspur`` bench still runs with equal clocks.
+   * - R15
+     - medium
+     - The loop never closed, because the reference's new times were lost on ``resume``,
+       and ``d_cosim`` delayed the modulator's words by its default 1 ns.
+     - The co-simulated logic generates the reference and the pump enable with Verilog
+       delays, placed from the divided edges it sees, in one run. ``d_cosim``'s delay is the
+       logic's clock-to-output time.
+     - Built: ``benches/loop_cosim.sv``, and ``tests/test_cosim.py`` checks the reference's
+       period and the placement of its first edge against a divided clock with known edges.
+   * - R16
+     - medium
+     - The divider bench's fastest point was 4 GHz with an ideal clock, below 1.1 times the
+       ring's top frequency.
+     - The divider bench runs at 1.1 times the ring's top of its corner through the real
+       div_in buffer.
+     - Pending: the divider bench at that speed, and the logic's div_clk constraint.
+   * - R17
+     - high
+     - div_out was low for only about 350 ps of each division, which the detector's
+       thick-oxide input swallowed, so its down side stayed dead after the first reset.
+     - div_out holds each level for at least 1.5 ns, the detector's input is core logic, and
+       the detector is held reset while cp_en is low.
+     - Built: the stretched div_out and the ``divider`` bench's level widths, the ``pfd``
+       bench with the divider's own pulse, and the ``loop`` bench's log of up and down pulse
+       pairs from the first reference edge.
+   * - R18
+     - high
+     - The loop deck's bridge had an unknown band between two thresholds, so every divided
+       edge clocked the co-simulated modulator twice.
+     - Every bridge into co-simulated logic has one threshold.
+     - Built: ``tests/test_cosim.py`` counts the co-simulated clock's edges against the
+       analog ones and checks every such bridge; the ``loop`` bench prints the mean modulus
+       of its run beside N.
    * - C1
      - medium
      - Window comparators fixed at 0.8 and 1.55 V leave only 0.29 V upward at 2.625 V, so a

@@ -51,7 +51,9 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop (`signoff sim signoff/nundax.toml loop --corner tt`); `CORNER=slow` or `CORNER=fast` picks another corner |
 | `make check` | the tests (`pytest`) and then `signoff run signoff/nundax.toml` over every bench and corner |
 
-CI runs `bash .ci/run`, which installs what the build needs, runs the block benches (`make blocks`), calls `make check`, prints each bench's time and `signoff/pending`, and ends with the count of test cases.
+CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.
+
+`make presets` runs the `presets` bench at every corner and writes the loop benches' start points to `tests/cases/loop_presets.toml`: the band that band search keeps for N = 22.4 (and 25.6 for the power run), the pump code that calibration computes for it, and the control voltage at which that band runs at N × 125 MHz. Run it again after any change to the ring, the bias, the pump's preset generator or the divider.
 
 ## Tree
 
@@ -59,9 +61,9 @@ CI runs `bash .ci/run`, which installs what the build needs, runs the block benc
 |---|---|
 | `cells/` | xschem leaf cells and their symbols, kit devices only |
 | `spice/` | hand-written SPICE levels above the leaf cells: `vco`, `divider`, `nundax_analog` |
-| `rtl/` | synthesisable SystemVerilog: the modulator and its co-simulation wrapper |
-| `benches/` | ngspice decks and bench scripts; `benches/dev/` holds the behavioural development deck |
+| `rtl/` | synthesisable SystemVerilog: the modulator |
+| `benches/` | ngspice decks and bench scripts, and the loop bench's co-simulated logic (`loop_cosim.sv`); `benches/dev/` holds the behavioural development deck |
 | `nundax/` | Python: the modulator's reference model and the loop measurements |
-| `tests/` | pytest; `tests/cases/` holds the loop's preset codes and voltages |
+| `tests/` | pytest; `tests/cases/` holds the loop's presets and the co-simulation test decks |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and design notes |
