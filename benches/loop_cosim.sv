@@ -1,6 +1,8 @@
 // Loop bench logic for ngspice co-simulation
 
-`timescale 1ns / 1ps
+// Keep a femtosecond precision. With 1 ps, the whole loop deck stopped with "timestep too small" 52 ns
+// after the reference started, 2 ps after one of its falling edges, at every corner.
+`timescale 1ns / 1fs
 
 module nundax_loop_cosim #(
     parameter int  N_INT           = 22,
