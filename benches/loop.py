@@ -194,7 +194,7 @@ def pulse_pairs(data, reference, vdd):
 def measure(folder, ratio, vdd, vdd_lv, ring_hz, cpu):
     """Lock figures of the closed-loop run's waveforms."""
     log = (folder / "loop.log").read_text(errors="replace") if (folder / "loop.log").exists() else ""
-    for line in re.findall(r"(?m)^loop_cosim: (?!\d+ ns$).*$", log):
+    for line in re.findall(r"(?m)^loop_cosim: (?!\d+ ns$|cycle \d+,).*$", log):
         print(line)
     data = lm.read_wrdata(folder / "waves.txt", WAVES)
     ring, reference, divided = edges(data, vdd_lv)

@@ -59,6 +59,7 @@ module nundax_loop_cosim #(
     int  word_sent [$];
     bit  placed = 1'b0;
     real start_in;
+    real first_reference;
 
     always @(posedge div_clk) begin
         if (!rst_n && $realtime >= RELEASE_NS) begin
@@ -99,6 +100,7 @@ module nundax_loop_cosim #(
                  ring_ns * 1.0e3, newest - WORD_LAG, next_edge, reference_edge);
         $fflush();
         start_in = reference_edge - now;
+        first_reference = reference_edge;
         placed = 1'b1;
     endtask
 
@@ -112,6 +114,31 @@ module nundax_loop_cosim #(
         cp_en = 1'b1;
         #(ENABLE_LEAD_NS) ref_clk = 1'b1;
         forever #(REFERENCE_NS / 2.0) ref_clk = ~ref_clk;
+    end
+
+    // Report the divided edge's distance from the nearest reference edge every eighth cycle, and its mean
+    // over the last 32 cycles, which the modulator's own phase moves by a few tens of picoseconds only.
+    real errors [$];
+    int  cycle = 0;
+
+    always @(posedge div_clk) begin
+        real error, total;
+        if (placed && $realtime > first_reference - REFERENCE_NS / 2.0) begin
+            error = $realtime - first_reference;
+            error = error - REFERENCE_NS * $floor(error / REFERENCE_NS + 0.5);
+            errors.push_back(error);
+            if (errors.size() > 32)
+                void'(errors.pop_front());
+            cycle++;
+            if (cycle % 8 == 0) begin
+                total = 0.0;
+                foreach (errors[k])
+                    total += errors[k];
+                $display("loop_cosim: cycle %0d, divided edge %0.1f ps from the reference, %0.1f ps over the last %0d",
+                         cycle, error * 1.0e3, total / errors.size() * 1.0e3, errors.size());
+                $fflush();
+            end
+        end
     end
 
     // Report the run's progress in the log every 100 ns of divided clock.
