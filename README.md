@@ -20,19 +20,19 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency | ≤ 2.4 GHz | 1.919 GHz | 1.613 GHz | 2.314 GHz | ring bench, schematic |
-| range_high, highest frequency | ≥ 3.2 GHz | 4.064 GHz | 3.221 GHz | 5.096 GHz | ring bench, schematic |
+| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.978 GHz | 1.652 GHz | 2.403 GHz (missed) | ring bench, schematic |
+| range_high, highest such frequency | ≥ 3.2 GHz | 3.964 GHz | 3.158 GHz (missed) | 4.945 GHz | ring bench, schematic |
 | band_overlap | ≥ 10% | 80.2% | 76.0% | 85.4% | ring bench, schematic |
-| reference_spur | ≤ −35 dBc | −53.0 dBc | −53.2 dBc | −53.3 dBc | refspur bench, transistors, schematic |
-| reference_spur_mismatch, 8 samples | ≤ −35 dBc | worst −52.3 dBc | | | refspur bench, transistors, schematic |
-| power | ≤ 200 mW | 107.4 mW | | | power bench, transistors, schematic, N = 25.6 |
-| lock_typical, lock | locked = 1 | not yet seen | not run | not run | loop bench, transistors, schematic |
+| reference_spur | ≤ −35 dBc | −51.5 dBc | −50.8 dBc | −53.6 dBc | refspur bench, transistors, schematic |
+| reference_spur_mismatch, 8 samples | ≤ −35 dBc | worst −50.6 dBc | | | refspur bench, transistors, schematic |
+| power | ≤ 200 mW | 107.9 mW | | | power bench, transistors, schematic, N = 25.6, loop closed |
+| lock_typical, lock | locked = 1 | not yet seen | not yet seen | not yet seen | loop bench, transistors, schematic |
 
-The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. Its largest step between adjacent bands is 1.77% (tt), 1.90% (slow) and 1.71% (fast). The refspur bench runs the bias, detector, pump and filter at pump code 27 with equal clocks and converts the ripple on vctrl with the ring's gain at that corner. The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
+The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. The tuning curves themselves reach from 1.919 to 4.064 GHz (tt), 1.613 to 3.221 GHz (slow) and 2.314 to 5.096 GHz (fast). The largest step between adjacent bands is 1.77% (tt), 1.90% (slow) and 1.71% (fast). range_high misses at the slow corner and range_low at the fast corner, because the top band at slow and the bottom band at fast sit too close to the range's ends at v_mid. Both stand in `signoff/pending` until the ring's rework.
 
-The power bench runs the same deck at N = 25.6 and averages both supplies over the last 64 ns of a 120 ns closed-loop run, in which the ring ran at 3.233 GHz. In that run the reference did not start (see the open problem in `doc/notes/loop-bench.md`), so the pump pulled vctrl down and the loop was not locked. Of the 107.4 mW, 107.3 mW is drawn from vdda. The co-simulated modulator draws no power in the deck, so the logic's own share is not in the figure; the plan budgets 3.6 mW for the TSPC cells and the logic together.
+The refspur bench runs the bias, detector, pump and filter at the pump code that calibration gives at each corner (28, 32 and 26 at tt, slow and fast) with equal clocks, and converts the ripple on vctrl with the tuning slope at the lock point of that corner. The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
 
-The closed-loop bench (`make loop`) runs the whole transistor deck with the modulator co-simulated: it powers up, starts the ring, places the reference 1 ns ahead of a divided edge and closes the loop for 1 µs. At 14 to 20 ms of CPU a 5 ps step (its development runs at tt) a full run takes about an hour a corner. In every run so far the reference did not start after it was placed, because with the co-simulation in the deck ngspice restarts the transient on `resume` and drops the new source times. The loop has therefore not been closed, and both lock rows stand in `signoff/pending`. The notes `doc/notes/loop-bench.md` and `doc/notes/loop-start-up.md` describe the bench and what it took to make ngspice run it.
+The closed-loop bench (`make loop`) runs the whole transistor deck with the modulator co-simulated. The co-simulated logic releases the modulator, holds vctrl at v_mid, then places the first reference edge 0.6 ns ahead of a divided edge that it predicts from the words it wrote, releases the preset and enables the pump, all in one run (`doc/notes/loop-bench.md`). The start points come from the `presets` bench: at tt, band 35 and pump code 28 with the filter at 1.1843 V. Until the logic's time precision was raised to 1 fs, every closed run stopped 52 to 60 ns after the reference started with "timestep too small" (`doc/notes/cosim-time-precision.md`), so no lock figure had been measured when this table was last written, and both lock rows stand in `signoff/pending`. The whole run costs about 3 s of CPU a nanosecond (tt), about 95 minutes for its 1.8 µs.
 
 The rows for bandwidth, peaking, relock, fractional spur, deterministic and random jitter, model agreement and the logic wait for the loop model, the noise budget and the logic, and stand in `signoff/pending`.
 

@@ -19,7 +19,7 @@ The `pfd` bench runs the detector into the pump at code 39 with vctrl held at 0.
 
 The charge runs from −97.6 fC at −2 ns to +103.5 fC at +2 ns without a step. Its slope rises smoothly by up to 15% between 0 and +300 ps and is within 3% of the far gain below zero. The cause of that rise has not been traced to the detector or the pump.
 
-The slow and fast corners have not been run yet.
+At the slow corner the charge runs from −93.7 fC at −2 ns to +5.1 fC at zero error (pfd bench, schematic). At the fast corner the bench stops, because ngspice finds no operating point for the detector and pump at ff and −40 °C. A version of the bench that started every run from 0 V with the supplies ramped in 1 ns ran, but the pump then sank about 241 fC a cycle at every phase error from −2 to +2 ns, and the cause has not been found. The fast corner is listed as a miss in `signoff/pending` until it is.
 
 ## Cause of the long pulse
 
