@@ -85,10 +85,10 @@ A pending run stands in ``signoff/pending`` until it exists.
      - Block benches, model and a 15 to 28 minute transistor run in series took up to 38
        minutes a corner.
      - The transistor run starts at once, from the presets kept in ``tests/cases/``. At the
-       calibrated gain the deck of about 1,000 devices costs about 13 ms of CPU a 5 ps step
-       with KLU (loop bench at tt, schematic), so the bench keeps the loop closed for 1.6 µs,
-       where the linear loop meets the lock test after 0.84 µs from a 0.6 ns phase error and
-       after 1.5 µs with a 300 ppm frequency error as well. The bench is given 105 minutes.
+       calibrated gain the deck of about 1,000 devices costs about 3.3 s of CPU a nanosecond
+       of closed loop with KLU and 5 ps steps (loop bench at tt, schematic), so the bench keeps
+       the loop closed for 1.3 µs, where the linear loop meets the lock test after 0.84 µs
+       from a 0.6 ns phase error. The bench is given 95 minutes.
      - Built: ``loop`` bench prints ``cpu_minutes``, and CI prints each bench's time. The
        every-corner row in the two-run form is not built yet.
    * - R10

@@ -32,7 +32,7 @@ The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.
 
 The refspur bench runs the bias, detector, pump and filter at the pump code that calibration gives at each corner (28, 32 and 26 at tt, slow and fast) with equal clocks, and converts the ripple on vctrl with the tuning slope at the lock point of that corner. The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
 
-The closed-loop bench (`make loop`) runs the whole transistor deck with the modulator co-simulated. The co-simulated logic releases the modulator, holds vctrl at v_mid, then places the first reference edge 0.6 ns ahead of a divided edge that it predicts from the words it wrote, releases the preset and enables the pump, all in one run (`doc/notes/loop-bench.md`). The start points come from the `presets` bench: at tt, band 35 and pump code 28 with the filter at 1.1843 V. Until the logic's time precision was raised to 1 fs, every closed run stopped 52 to 60 ns after the reference started with "timestep too small" (`doc/notes/cosim-time-precision.md`), so no lock figure had been measured when this table was last written, and both lock rows stand in `signoff/pending`. The whole run costs about 3 s of CPU a nanosecond (tt), about 95 minutes for its 1.8 µs.
+The closed-loop bench (`make loop`) runs the whole transistor deck with the modulator co-simulated. The co-simulated logic releases the modulator, holds vctrl at v_mid, then places the first reference edge 0.6 ns ahead of a divided edge that it predicts from the words it wrote, releases the preset and enables the pump, all in one run (`doc/notes/loop-bench.md`). The start points come from the `presets` bench: at tt, band 35 and pump code 28 with the filter at 1.1843 V. Until the logic's time precision was raised to 1 fs, every closed run stopped 52 to 60 ns after the reference started with "timestep too small" (`doc/notes/cosim-time-precision.md`). In the first runs past that point (loop bench at tt, slow and fast, schematic) the divided edge fell up to 1.3 ns behind the reference within about 30 cycles before the loop turned it back, because the ring started below N × 125 MHz. None of them had reached its end when this table was last written, so no lock figure is given, and both lock rows stand in `signoff/pending`. The whole run costs about 3.3 s of CPU a nanosecond at tt and more at fast, so the bench keeps the loop closed for 1.3 µs (about 83 minutes at tt), which is what CI's two hours allow for all three corners side by side.
 
 The rows for bandwidth, peaking, relock, fractional spur, deterministic and random jitter, model agreement and the logic wait for the loop model, the noise budget and the logic, and stand in `signoff/pending`.
 

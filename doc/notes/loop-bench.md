@@ -24,6 +24,8 @@ Every bridge into the co-simulated module has one threshold, because with two a 
 
 ## Solver settings
 
+The loop stays closed for 1.3 µs. The linear loop at the calibrated gain meets the lock test 0.84 µs after a 0.6 ns phase error, and the run costs about 3.3 s of CPU a nanosecond at tt, so a longer run at every corner would not fit CI's two hours.
+
 The run uses trap with at most 5 ps a step, an absolute current tolerance of 100 pA and XSPICE's truncation tolerance left at 7. KLU with a relative tolerance of 3e-3 moved the ring's period before the loop closes by 79 ppm (355.72 against 355.69 ps, tt) and cut the CPU time of a step by a fifth, so the bench uses it.
 
 ## Figures
@@ -40,6 +42,10 @@ The modulator's accumulated phase, Σ(M − N)·T_ring with M read from the prog
 | cpu_minutes | CPU time of the ngspice run |
 
 ngspice devices are silent in transient, so `dj_pp_ps` holds no random jitter.
+
+## Open problem
+
+In the first runs that went past the reference's start (tt, slow and fast, schematic, with the logic's 1 fs precision), the divided edge fell behind the reference faster every cycle for about 30 cycles, to 1.3 ns at tt, before the loop turned it back. The ring therefore started below N × 125 MHz, although the filter's large capacitor started at the lock point that the `presets` bench found with the divider in place. The likely cause is the charge that the filter loses at power-up: with every node at 0 V, vctrl falls from its initial value to about 0.65 V within the first nanosecond (charge sharing with the pump's own capacitances), and until the preset takes vctrl back to v_mid, R1 drains the large capacitor. The run saves the large capacitor's voltage (`xip.xfilter.c1_top`), so the next run can confirm it. The fix to try next is to hold the large capacitor at the lock point until the preset has restored vctrl, or to set the start from the voltage that the capacitor actually keeps.
 
 ## Running it
 
