@@ -45,7 +45,7 @@ ngspice devices are silent in transient, so `dj_pp_ps` holds no random jitter.
 
 ## Open problem
 
-In the first runs that went past the reference's start (tt, slow and fast, schematic, with the logic's 1 fs precision), the divided edge fell behind the reference faster every cycle for about 30 cycles, to 1.3 ns at tt, before the loop turned it back. The ring therefore started below N × 125 MHz, although the filter's large capacitor started at the lock point that the `presets` bench found with the divider in place. The likely cause is the charge that the filter loses at power-up: with every node at 0 V, vctrl falls from its initial value to about 0.65 V within the first nanosecond (charge sharing with the pump's own capacitances), and until the preset takes vctrl back to v_mid, R1 drains the large capacitor. The run saves the large capacitor's voltage (`xip.xfilter.c1_top`), so the next run can confirm it. The fix to try next is to hold the large capacitor at the lock point until the preset has restored vctrl, or to set the start from the voltage that the capacitor actually keeps.
+In the first runs that went past the reference's start (tt, slow and fast, schematic, with the logic's 1 fs precision), the divided edge fell behind the reference faster every cycle for about 30 cycles, to 1.3 ns at tt, before the loop turned it back. The ring therefore started below N × 125 MHz, although the filter's large capacitor started at the lock point that the `presets` bench found with the divider in place. The cause is not confirmed. One candidate is the charge that the filter loses at power-up: with every node at 0 V, vctrl falls from its initial value to about 0.65 V within the first nanosecond (charge sharing with the pump's own capacitances), and until the preset takes vctrl back to v_mid, R1 drains the large capacitor. A rough estimate of that loss (about 27 mV, or 0.3% of frequency) is smaller than the drift suggests, so another cause may add to it. The run saves the large capacitor's voltage (`xip.xfilter.c1_top`), so the next run can confirm it. The fix to try next is to hold the large capacitor at the lock point until the preset has restored vctrl, or to set the start from the voltage that the capacitor actually keeps.
 
 ## Running it
 
