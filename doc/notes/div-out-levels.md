@@ -22,7 +22,7 @@ The `divider` bench clocks the divider through the div_in buffer, driven by a ri
 
 At 4.47 GHz the low pulse of out lasts about 170 ps, and the latch is armed and holding 75 ps into it. The clear ends about 420 ps before the set.
 
-The slow and fast corners have not been run. Check the arming at the fast corner's top clock (5.6 GHz), where the out pulse is shortest, and the end of the clear at the slow corner, where the TSPC cells are slowest.
+At the slow and fast corners (divider bench, schematic, 3.2 GHz and 1.1 times each corner's top of 3.54 and 5.6 GHz) every division of the sequence was right at both speeds. The shortest levels at 3.2 GHz were 3.29 ns high and 1.71 ns low (slow) and 2.89 ns high and 2.11 ns low (fast), and the rising-edge delay spread 0.65 ps (slow) and 0.10 ps (fast). At the top clock the shortest low level is 1.46 ns (slow) and 1.02 ns (fast), which the logic's div_clk constraint during band search must allow for.
 
 ## Cause of the short pulse
 
