@@ -110,8 +110,9 @@ A pending run stands in ``signoff/pending`` until it exists.
        shifted outputs. A constant offset current in the pump keeps the lock point beyond
        the modulator's swing.
      - Built: the rebuilt ``pfd`` and the ``pfd`` bench's charge against phase error from
-       −2 to +2 ns (gain 1.08 within 100 ps at tt). Pending: the pump's offset current, the
-       ``pfd`` bench at slow and fast, and the model rows that read the curve.
+       −2 to +2 ns (gain 1.08 within 100 ps at tt, schematic; the slow corner runs too).
+       Pending: the pump's offset current, the ``pfd`` bench at the fast corner (no operating
+       point), and the model rows that read the curve.
    * - R12
      - medium
      - The bias current's temperature slope is hidden because the corners pair ss with hot
@@ -149,7 +150,8 @@ A pending run stands in ``signoff/pending`` until it exists.
        ring's top frequency.
      - The divider bench runs at 1.1 times the ring's top of its corner through the real
        div_in buffer.
-     - Pending: the divider bench at that speed, and the logic's div_clk constraint.
+     - Built: the ``divider`` bench runs every division of a 16-to-31 sequence through the real
+       div_in buffer at 1.1 times each corner's top. Pending: the logic's div_clk constraint.
    * - R17
      - high
      - div_out was low for only about 350 ps of each division, which the detector's
