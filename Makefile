@@ -10,7 +10,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LOGIC := benches/loop_cosim.sv rtl/nundax_mash.sv
-COSIM := build/cosim/nundax_loop_cosim.vvp build/cosim/nundax_loop_cosim_25p6.vvp
+COSIM := build/cosim/nundax_loop_cosim.vvp build/cosim/nundax_loop_cosim_25p6.vvp build/cosim/nundax_settle_cosim.vvp
 
 .PHONY: all netlists cosim venv test check loop power presets blocks clean
 
@@ -34,6 +34,11 @@ build/cosim/nundax_loop_cosim.vvp: $(LOGIC)
 build/cosim/nundax_loop_cosim_25p6.vvp: $(LOGIC)
 	@mkdir -p build/cosim
 	iverilog -g2012 -s nundax_loop_cosim -Pnundax_loop_cosim.N_INT=25 -Pnundax_loop_cosim.N_FRAC=39322 -o $@ $(LOGIC)
+
+# the settling run's logic: the same, around a behavioural divider
+build/cosim/nundax_settle_cosim.vvp: benches/settle_cosim.sv $(LOGIC)
+	@mkdir -p build/cosim
+	iverilog -g2012 -s nundax_settle_cosim -o $@ benches/settle_cosim.sv $(LOGIC)
 
 # Python for the tests and the bench scripts
 venv: build/venv/.done

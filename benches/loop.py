@@ -2,6 +2,7 @@
 """Nundax closed-loop bench"""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -24,19 +25,37 @@ KIT_CELLS = ("sg13g2_buf_1",)
 CODE_BITS = {"band": 6, "pump": 7}
 WAVES = ["ref_in", "div_out", "ph_p0", "ph_n0", "p0", "p1", "p2", "p3", "vctrl", "cp_en", "xip.up", "xip.dn", "preset1",
          "xip.xfilter.c1_top"]
+SETTLE_WAVES = ["ref_in", "div_out", "ring", "p0", "p1", "p2", "p3", "vctrl", "cp_en", "xip.up", "xip.dn", "preset1",
+                "xip.xfilter.c1_top"]
+SETTLE_COSIM = "build/cosim/nundax_settle_cosim.vvp"
 # At least 50 steps a ring cycle. Trap with 7 ps steps stopped on "timestep too small" in the divider's
 # output converter as the divider woke up, and 5 ps ran through.
 LARGEST_STEP = 5e-12
+# The settling run has no ring on transistors: its steps follow the detector's and the pump's edges and the
+# behavioural ring's clock, which sets a time point at each of its own edges.
+SETTLE_STEP = 50e-12
 
 # The bias is up by about 40 ns, the ring is kicked at 45 ns and the logic releases the modulator at the
 # first divided edge after 90 ns. It then watches ten divisions and places the reference, so the loop
 # closes by about 200 ns.
 CLOSES_BY = 200e-9
 
-# The linear loop at the calibrated gain meets the lock test 0.84 us after a 0.6 ns phase error. The run
-# keeps the loop closed for 1.3 us, because at about 3.3 s of CPU a nanosecond (tt) a longer run at every
-# corner no longer fits CI's two hours.
+# Two-run form. The settling run keeps the loop closed for 2.5 us: the linear loop at the calibrated gain
+# meets the lock test 0.84 us after a 0.6 ns phase error. The transistor runs then start from its lock
+# point, one there and one 0.3 ns either side of it, and keep the loop closed for ten reference cycles and
+# a margin of one.
+SETTLE_CLOSED = 2.5e-6
+TRANSISTOR_CYCLES = 10
+STEP_ERROR = 0.3e-9
+TRANSISTOR_RUNS = {"lock": 0.0, "late": STEP_ERROR, "early": -STEP_ERROR}
+# In the transistor deck the reference reaches ref_in about 0.2 ns after the logic places it, through the
+# sense bridge on div_out and the kit buffer on the reference (0.6 ns placed gave 401 ps at tt).
+PLACEMENT_LAG = 0.2e-9
+LOGIC_SOURCES = ("benches/loop_cosim.sv", "rtl/nundax_mash.sv")
+# The whole run in one piece (--whole) costs about 3.3 s of CPU a nanosecond at tt.
 CLOSED = 1.3e-6
+# tuning line of the behavioural ring: the presets' slope, this far either side of their lock point
+LINE_SPAN = 0.6
 POWER_WINDOW = 64e-9
 PULSE_PAIRS = 8
 
@@ -47,9 +66,10 @@ def arguments():
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", nargs="+", default=[os.environ["SIGNOFF_NETLIST"]] if "SIGNOFF_NETLIST" in os.environ else None)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--closed", type=float, default=CLOSED, help="closed-loop time after the reference starts, in seconds")
+    parser.add_argument("--closed", type=float, default=CLOSED, help="with --whole: closed-loop time after the reference starts, in seconds")
     parser.add_argument("--largest-step", type=float, default=LARGEST_STEP, help="development only: largest time step, in seconds")
     parser.add_argument("--behavioural", default="", help="development only: cells to replace by behavioural models, comma separated")
+    parser.add_argument("--whole", action="store_true", help="the whole loop on transistors in one run")
     parser.add_argument("--power", action="store_true", help="supply power at the power presets instead of the lock run")
     parser.add_argument("--measure", action="store_true", help="development only: measure the waveforms of an earlier run again")
     options = parser.parse_args()
@@ -88,12 +108,7 @@ def initial_conditions(presets):
     return ".ic " + " ".join(f"v({node})={volts}" for node in nodes) + "\n"
 
 
-def stimulus(stop, ring_hz, largest=LARGEST_STEP):
-    step = min(largest, 1 / (ring_hz * 50))
-    return f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic\n"
-
-
-def control(measures=()):
+def control(waves, measures=()):
     """One run from power-up to the end, then the waveforms and the CPU time."""
     lines = [
         ".control",
@@ -102,24 +117,72 @@ def control(measures=()):
         "set wr_vecnames",
         "run",
         *measures,
-        f"wrdata waves.txt {' '.join(f'v({name})' for name in WAVES)}",
+        f"wrdata waves.txt {' '.join(f'v({name})' for name in waves)}",
         "rusage everything",
         ".endc",
     ]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, header, netlists, top, stop, ring_hz, measures=(), largest=LARGEST_STEP):
+def settle_top():
+    """The analog top without its ring, phase buffers and divider, for the settling run. The tuning input
+    stays, with its own diode loads, so that vctrl and the bias see it."""
+    text = (ROOT / "spice/nundax_analog.spice").read_text().replace("\n+", " ")
+    kept = [line for line in text.split("\n") if re.match(r"x(bias|pfd|cp|filter) ", line)]
+    if len(kept) != 4:
+        raise SystemExit("loop: the analog top no longer holds one bias, pfd, cp and filter each")
+    return "\n".join([
+        ".subckt nundax_settle vdda vdd_lv vss ref_in pump0 pump1 pump2 pump3 pump4 pump5 pump6 cp_en preset0 preset1",
+        "+ vctrl vctrl_low vctrl_high div_out",
+        *kept,
+        "xvtoi vdda vss ib_vtoi vctrl vb_in vb_cc vtoi",
+        ".ends nundax_settle",
+    ]) + "\n"
+
+
+def oscillator_model(presets, ratio):
+    """The behavioural ring's tuning line: the presets' lock point and slope at this corner."""
+    volts, slope = float(presets["vctrl"]), float(presets["kvco"])
+    centre = ratio * REFERENCE_HZ
+    controls = (volts - LINE_SPAN, volts + LINE_SPAN)
+    frequencies = (centre - slope * LINE_SPAN, centre + slope * LINE_SPAN)
+    return (f"* the lock band's tuning line from tests/cases/loop_presets.toml: {centre * 1e-9:.4f} GHz at {volts} V, "
+            f"{slope * 1e-6:.1f} MHz/V\n"
+            f".model oscillator d_osc(cntl_array=[{controls[0]:.5f} {controls[1]:.5f}] "
+            f"freq_array=[{frequencies[0]:.6e} {frequencies[1]:.6e}] duty_cycle=0.5 init_phase=0 "
+            f"rise_delay=1e-12 fall_delay=1e-12)\n")
+
+
+def compile_logic(folder, phase_error):
+    """The loop bench logic with its reference placed this far ahead of the divided edge."""
+    command = ["iverilog", "-g2012", "-s", "nundax_loop_cosim", f"-Pnundax_loop_cosim.PHASE_ERROR_NS={phase_error * 1e9:.4f}",
+               "-o", str(folder / "logic.vvp"), *(str(ROOT / name) for name in LOGIC_SOURCES)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        raise SystemExit(f"loop: iverilog failed for {folder.name}: {done.stderr.strip()[:300]}")
+
+
+def lock_voltage(run, cycles=64):
+    """The filter's large capacitor over the settling run's last reference cycles."""
+    time, c1 = run.data["time"], run.data["xip.xfilter.c1_top"]
+    window = (time >= run.reference[-cycles]) & (time <= run.reference[-1])
+    if not window.any():
+        raise lm.MeasurementError("the settling run has no waveform over its last cycles")
+    return float(c1[window].mean())
+
+
+def simulate(folder, header, netlists, top, stop, step, measures=(), deck="loop.sp", waves=WAVES):
     """Write the deck and run ngspice on it; True when it ran clean."""
-    body = (ROOT / "benches/loop.sp").read_text().split("\n", 1)
+    body = (ROOT / "benches" / deck).read_text().split("\n", 1)
     levels = [path for path in sorted((ROOT / "spice").glob("*.spice")) if path.name != "nundax_analog.spice"]
     text = [body[0], f".include {header}", *(f".include {path}" for path in [*netlists, *levels]), top]
     if "_behavioural" in top:
         text.append(f".include {ROOT / 'benches/dev/behavioural.spice'}")
     text.append(body[1])
     (folder / "loop.sp").write_text("\n".join(text))
-    (folder / "stimulus.spice").write_text(stimulus(stop, ring_hz, largest))
-    (folder / "control.spice").write_text(control(measures))
+    shutil.copy(ROOT / "benches/loop_common.spice", folder / "loop_common.spice")
+    (folder / "stimulus.spice").write_text(f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic\n")
+    (folder / "control.spice").write_text(control(waves, measures))
     log = folder / "loop.log"
     print(f"loop: running ngspice in {folder.name}, {stop * 1e6:.3f} us", flush=True)
     with open(log, "w") as out:
@@ -128,14 +191,22 @@ def simulate(folder, header, netlists, top, stop, ring_hz, measures=(), largest=
     text = log.read_text(errors="replace")
     bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|failed!|assertion", line)]
     if done.returncode or bad:
-        sys.stdout.write(f"loop: ngspice stopped; see {log.name}\n")
+        sys.stdout.write(f"loop: ngspice stopped in {folder.name}; see {log.name}\n")
         sys.stdout.write("".join(f"  | {line[:160]}\n" for line in bad[:5]))
         return False
     return True
 
 
+def ring_step(ring_hz, largest=LARGEST_STEP):
+    """At least 50 steps a ring cycle."""
+    return min(largest, 1 / (ring_hz * 50))
+
+
 def edges(data, vdd_lv):
-    ring = lm.rising_edges(data["time"], data["ph_p0"] - data["ph_n0"], 0.0, 0.05)
+    if "ring" in data:
+        ring = lm.rising_edges(data["time"], data["ring"], vdd_lv / 2, vdd_lv * 0.1)
+    else:
+        ring = lm.rising_edges(data["time"], data["ph_p0"] - data["ph_n0"], 0.0, 0.05)
     reference = lm.rising_edges(data["time"], data["ref_in"], vdd_lv / 2, vdd_lv * 0.1)
     divided = lm.rising_edges(data["time"], data["div_out"], vdd_lv / 2, vdd_lv * 0.1)
     return ring, reference, divided
@@ -148,12 +219,25 @@ def moduli_at(data, divided, vdd_lv):
     return 16 + sum(bit.astype(int) << place for place, bit in enumerate(bits))
 
 
+def count_errors(ring, divided, moduli, lag, after):
+    """Divisions after `after` whose count of ring edges differs from the word written `lag` edges before
+    their start, and the number of divisions checked."""
+    wrong = checked = 0
+    for k in range(divided.size - 1):
+        if divided[k] < after or k - lag < 0 or k - lag >= moduli.size:
+            continue
+        count = int(numpy.count_nonzero((ring > divided[k]) & (ring <= divided[k + 1])))
+        checked += 1
+        wrong += count != moduli[k - lag]
+    return wrong, checked
+
+
 def power(folder, header, netlists, top, ring_hz, vdd, vdd_lv):
     """Mean supply power over the last 64 ns of a run at the power presets, in milliwatts."""
     stop = CLOSES_BY + 120e-9
     supplies = {"vdda": vdd, "vlv": vdd_lv, "vlogic": vdd_lv}
     measures = [f"meas tran current_{name} avg i({name}) from={stop - POWER_WINDOW:.6e} to={stop:.6e}" for name in supplies]
-    if not simulate(folder, header, netlists, top, stop, ring_hz, measures):
+    if not simulate(folder, header, netlists, top, stop, ring_step(ring_hz), measures):
         return 1
     text = (folder / "loop.log").read_text(errors="replace")
     total = 0.0
@@ -176,7 +260,7 @@ def power(folder, header, netlists, top, ring_hz, vdd, vdd_lv):
     return 0
 
 
-def pulse_pairs(data, reference, vdd):
+def pulse_pairs(data, reference, vdd, count=PULSE_PAIRS):
     """Up and down pulse widths around each of the first reference edges, in picoseconds (0 where none)."""
     time = data["time"]
     widths = []
@@ -184,7 +268,7 @@ def pulse_pairs(data, reference, vdd):
         rises = lm.rising_edges(time, data[name], vdd / 2, vdd * 0.1)
         falls = lm.rising_edges(time, -data[name], -vdd / 2, vdd * 0.1)
         found = []
-        for edge in reference[:PULSE_PAIRS]:
+        for edge in reference[:count]:
             near = rises[numpy.abs(rises - edge) < 4e-9]
             after = falls[falls > near[0]] if near.size else numpy.array([])
             found.append((after[0] - near[0]) * 1e12 if after.size else 0.0)
@@ -192,39 +276,116 @@ def pulse_pairs(data, reference, vdd):
     return list(zip(*widths))
 
 
-def measure(folder, ratio, vdd, vdd_lv, ring_hz, cpu):
-    """Lock figures of the closed-loop run's waveforms."""
-    log = (folder / "loop.log").read_text(errors="replace") if (folder / "loop.log").exists() else ""
-    for line in re.findall(r"(?m)^loop_cosim: (?!\d+ ns$|cycle \d+,).*$", log):
-        print(line)
-    data = lm.read_wrdata(folder / "waves.txt", WAVES)
-    ring, reference, divided = edges(data, vdd_lv)
-    for cycle, (up, down) in enumerate(pulse_pairs(data, reference, vdd)):
-        print(f"loop: reference cycle {cycle}, up {up:.0f} ps, down {down:.0f} ps")
-    moduli = moduli_at(data, divided, vdd_lv)
-    times, errors, indices = lm.pair_edges(reference, divided)
-    keep = indices < moduli.size
-    times, errors, indices = times[keep], errors[keep], indices[keep]
-    lag, scores = lm.best_lag(errors, indices, moduli, ratio, 1 / ring_hz)
-    corrected = lm.corrected_errors(errors, indices, moduli, ratio, 1 / ring_hz, lag)
-    figures = lm.lock_figures(times, corrected, ring, ring_hz)
-    numpy.savetxt(folder / "errors.txt", numpy.column_stack((times, errors, corrected)), header="time error corrected")
+class Run:
+    """The edges, words and corrected errors of one closed-loop run's waveforms."""
 
-    print(f"cycles = {times.size}")
-    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"modulator_lag = {lag}")
-    print(f"mean_modulus = {moduli.mean():.4f}")
-    print(f"ratio = {ratio:.4f}")
-    print(f"locked = {figures.locked}")
-    if math.isnan(figures.settle_us):
-        print("loop: the lock test never held to the end, so settle_us is not printed")
-    else:
-        print(f"settle_us = {(figures.settle_us * 1e-6 - times[0]) * 1e6:.4f}")
+    def __init__(self, folder, waves, ratio, vdd, vdd_lv, ring_hz, label):
+        self.folder, self.label = folder, label
+        log = (folder / "loop.log").read_text(errors="replace") if (folder / "loop.log").exists() else ""
+        for line in re.findall(r"(?m)^loop_cosim: (?!\d+ ns$|cycle \d+,).*$", log):
+            print(f"{label}: {line}")
+        self.data = lm.read_wrdata(folder / "waves.txt", waves)
+        self.ring, self.reference, self.divided = edges(self.data, vdd_lv)
+        if self.reference.size < 2:
+            raise lm.MeasurementError(f"the {label} run has no reference")
+        for cycle, (up, down) in enumerate(pulse_pairs(self.data, self.reference, vdd)):
+            print(f"{label}: reference cycle {cycle}, up {up:.0f} ps, down {down:.0f} ps")
+        self.moduli = moduli_at(self.data, self.divided, vdd_lv)
+        times, errors, indices = lm.pair_edges(self.reference, self.divided)
+        keep = indices < self.moduli.size
+        self.times, self.errors, self.indices = times[keep], errors[keep], indices[keep]
+        self.lag, _ = lm.best_lag(self.errors, self.indices, self.moduli, ratio, 1 / ring_hz)
+        self.corrected = lm.corrected_errors(self.errors, self.indices, self.moduli, ratio, 1 / ring_hz, self.lag)
+        numpy.savetxt(folder / "errors.txt", numpy.column_stack((self.times, self.errors, self.corrected)),
+                      header="time error corrected")
+        # every division after the modulator's release counts its word
+        released = self.release_time(log)
+        self.wrong, self.checked = count_errors(self.ring, self.divided, self.moduli, 1, released)
+        print(f"{label}: {self.checked} divisions from the modulator's release, {self.wrong} with a count other than their word")
+        print(f"{label}: {self.times.size} reference cycles, initial error {self.errors[0] * 1e12:.1f} ps, "
+              f"modulator lag {self.lag}, mean modulus {self.moduli.mean():.4f} against {ratio:.4f}")
+
+    @staticmethod
+    def release_time(log):
+        match = re.search(r"(?m)^loop_cosim: modulator released at (\S+) ns", log)
+        if not match:
+            raise lm.MeasurementError("the log does not say when the modulator was released")
+        return float(match[1]) * 1e-9 + 1e-9
+
+
+def print_whole(run, ring_hz, cpu):
+    """Lock figures of the whole transistor run."""
+    figures = lm.lock_figures(run.times, run.corrected, run.ring, ring_hz)
+    print(f"cycles = {run.times.size}")
+    print(f"initial_error_ps = {run.errors[0] * 1e12:.1f}")
+    print(f"modulator_lag = {run.lag}")
+    print(f"mean_modulus = {run.moduli.mean():.4f}")
+    print(f"count_errors = {run.wrong}")
+    print(f"locked = {int(figures.locked and run.wrong == 0)}")
+    settle_line(figures, run)
     print(f"freq_error_ppm = {figures.freq_error_ppm:.2f}")
     print(f"phase_offset_ps = {figures.phase_offset_ps:.2f}")
     print(f"window_move_ps = {figures.window_move_ps:.2f}")
     print(f"dj_pp_ps = {figures.dj_pp_ps:.2f}")
-    print(f"vctrl_final = {data['vctrl'][-1]:.4f}")
+    print(f"vctrl_final = {run.data['vctrl'][-1]:.4f}")
+    print(f"cpu_minutes = {cpu:.2f}")
+    return 0
+
+
+def settle_line(figures, run):
+    if math.isnan(figures.settle_us):
+        print("loop: the lock test never held to the end, so settle_us is not printed")
+    else:
+        print(f"settle_us = {(figures.settle_us * 1e-6 - run.times[0]) * 1e6:.4f}")
+
+
+def correction(run, vdd, cycles=TRANSISTOR_CYCLES):
+    """The transistor run's correction over its first reference cycles: the summed up-minus-down pulse width
+    and the move of the filter's large capacitor, each signed so that positive pushes the ring up."""
+    pairs = pulse_pairs(run.data, run.reference, vdd, cycles)
+    net_ps = sum(up - down for up, down in pairs)
+    start, stop = run.reference[0] - 1e-9, run.reference[min(cycles, run.reference.size - 1)]
+    time, c1 = run.data["time"], run.data["xip.xfilter.c1_top"]
+    move_mv = (lm.sample(time, c1, numpy.array([stop]))[0] - lm.sample(time, c1, numpy.array([start]))[0]) * 1e3
+    return net_ps, move_mv
+
+
+def print_two_run(settle, transistors, ring_hz, vdd, cpu):
+    """Figures of the two-run form, each naming its run."""
+    figures = lm.lock_figures(settle.times, settle.corrected, settle.ring, ring_hz)
+    moves = {name: correction(run, vdd) for name, run in transistors.items()}
+    # a divided edge later than the lock point needs the ring faster: more up than down, and C1 up
+    net_ps = moves["late"][0] - moves["early"][0]
+    move_mv = moves["late"][1] - moves["early"][1]
+    sign_ok = int(net_ps > 0 and move_mv > 0)
+    counts_ok = int(settle.wrong == 0 and all(run.wrong == 0 and run.checked >= TRANSISTOR_CYCLES for run in transistors.values()))
+    locked = int(figures.locked and counts_ok and sign_ok)
+    print("loop: two-run form. The settling run has a behavioural ring and divider fitted at this corner. The")
+    print("loop: transistor runs hold every block as transistors for ten reference cycles from its lock point,")
+    print("loop: one there (lock) and one 0.3 ns either side of it (late, early).")
+    print(f"settle_cycles = {settle.times.size}")
+    print(f"settle_initial_error_ps = {settle.errors[0] * 1e12:.1f}")
+    print(f"settle_locked = {figures.locked}")
+    settle_line(figures, settle)
+    print(f"freq_error_ppm = {figures.freq_error_ppm:.2f}")
+    print(f"phase_offset_ps = {figures.phase_offset_ps:.2f}")
+    print(f"window_move_ps = {figures.window_move_ps:.2f}")
+    print(f"settle_count_errors = {settle.wrong}")
+    for name, run in transistors.items():
+        print(f"{name}_initial_error_ps = {run.errors[0] * 1e12:.1f}")
+        print(f"{name}_divisions = {run.checked}")
+        print(f"{name}_net_pulse_ps = {moves[name][0]:.1f}")
+        print(f"{name}_c1_move_mv = {moves[name][1]:.3f}")
+    print(f"count_errors = {sum(run.wrong for run in transistors.values())}")
+    print(f"correction_net_pulse_ps = {net_ps:.1f}")
+    print(f"correction_c1_mv = {move_mv:.3f}")
+    print(f"correction_sign_ok = {sign_ok}")
+    lock = transistors["lock"]
+    print(f"mean_modulus = {lock.moduli.mean():.4f}")
+    ring = lock.ring[lock.ring >= lock.reference[0]]
+    print(f"dj_pp_ps = {lm.tie_peak_to_peak(ring) * 1e12:.2f}")
+    print("loop: dj_pp_ps is the lock transistor run's, over its ten closed cycles")
+    print(f"locked = {locked}")
     print(f"cpu_minutes = {cpu:.2f}")
     return 0
 
@@ -243,30 +404,72 @@ def main():
     ring_hz = ratio * REFERENCE_HZ
     folder = pathlib.Path(options.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    whole = options.whole or options.power
+    runs = {"whole": folder} if whole else {"settle": folder / "settle", **{name: folder / name for name in TRANSISTOR_RUNS}}
     if options.measure:
-        return measure(folder, ratio, vdd, vdd_lv, ring_hz, 0.0)
+        return measure(runs, ratio, vdd, vdd_lv, ring_hz, 0.0)
 
-    # prepare the run folder
+    # prepare the run folders
     header = pathlib.Path(options.header).resolve()
     netlists = [pathlib.Path(path).resolve() for path in options.netlist]
-    cosim = ROOT / table["cosim"]
+    cosim = ROOT / (table["cosim"] if whole else SETTLE_COSIM)
     if not cosim.exists():
-        raise SystemExit(f"loop: {table['cosim']} is missing; run make cosim")
-    (folder / "logic.vvp").unlink(missing_ok=True)
-    shutil.copy(cosim, folder / "logic.vvp")
-    (folder / "kit_cells.spice").write_text(standard_cells(KIT_CELLS))
-    (folder / "codes.spice").write_text(code_ties(presets))
-    top = analog_top(options.behavioural) + initial_conditions(presets)
+        raise SystemExit(f"loop: {cosim.relative_to(ROOT)} is missing; run make cosim")
+    for name, run in runs.items():
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "logic.vvp").unlink(missing_ok=True)
+        (run / "kit_cells.spice").write_text(standard_cells(KIT_CELLS))
+        (run / "codes.spice").write_text(code_ties(presets))
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if options.power:
-        return power(folder, header, netlists, top, ring_hz, vdd, vdd_lv)
+    top = analog_top(options.behavioural)
+    if whole:
+        shutil.copy(cosim, folder / "logic.vvp")
+        top += initial_conditions(presets)
+        if options.power:
+            return power(folder, header, netlists, top, ring_hz, vdd, vdd_lv)
 
-    # one run: power-up, kick, placed reference, closed loop
-    if not simulate(folder, header, netlists, top, CLOSES_BY + options.closed, ring_hz, largest=options.largest_step):
+        # one run: power-up, kick, placed reference, closed loop
+        if not simulate(folder, header, netlists, top, CLOSES_BY + options.closed, ring_step(ring_hz, options.largest_step)):
+            return 1
+        return measure(runs, ratio, vdd, vdd_lv, ring_hz, cpu_since(started))
+
+    # settling run, from the presets with the placed phase error
+    shutil.copy(cosim, runs["settle"] / "logic.vvp")
+    (runs["settle"] / "oscillator.spice").write_text(oscillator_model(presets, ratio))
+    settle_deck = settle_top() + initial_conditions(presets)
+    if not simulate(runs["settle"], header, netlists, settle_deck, CLOSES_BY + SETTLE_CLOSED, SETTLE_STEP, (), "settle.sp", SETTLE_WAVES):
         return 1
+    settle = Run(runs["settle"], SETTLE_WAVES, ratio, vdd, vdd_lv, ring_hz, "settle")
+    figures = lm.lock_figures(settle.times, settle.corrected, settle.ring, ring_hz)
+    volts = lock_voltage(settle)
+    print(f"loop: settling run's lock point {figures.phase_offset_ps:.1f} ps at {volts:.5f} V on C1", flush=True)
+
+    # transistor runs side by side from that lock point
+    jobs = []
+    start = {**presets, "vctrl": f"{volts:.5f}"}
+    stop = CLOSES_BY + (TRANSISTOR_CYCLES + 1) / REFERENCE_HZ
+    for name, shift in TRANSISTOR_RUNS.items():
+        compile_logic(runs[name], figures.phase_offset_ps * 1e-12 + shift + PLACEMENT_LAG)
+        jobs.append((runs[name], header, netlists, top + initial_conditions(start), stop, ring_step(ring_hz, options.largest_step)))
+    with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
+        done = list(pool.map(lambda job: simulate(*job), jobs))
+    if not all(done):
+        return 1
+    return measure(runs, ratio, vdd, vdd_lv, ring_hz, cpu_since(started))
+
+
+def cpu_since(started):
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime) / 60
-    return measure(folder, ratio, vdd, vdd_lv, ring_hz, cpu)
+    return (used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime) / 60
+
+
+def measure(runs, ratio, vdd, vdd_lv, ring_hz, cpu):
+    """Lock figures of the runs' waveforms."""
+    if "whole" in runs:
+        return print_whole(Run(runs["whole"], WAVES, ratio, vdd, vdd_lv, ring_hz, "whole"), ring_hz, cpu)
+    settle = Run(runs["settle"], SETTLE_WAVES, ratio, vdd, vdd_lv, ring_hz, "settle")
+    transistors = {name: Run(runs[name], WAVES, ratio, vdd, vdd_lv, ring_hz, name) for name in TRANSISTOR_RUNS}
+    return print_two_run(settle, transistors, ring_hz, vdd, cpu)
 
 
 if __name__ == "__main__":

@@ -1,27 +1,16 @@
 Nundax closed loop with the modulator co-simulated
 * Run by benches/loop.py, which writes stimulus.spice (the run), control.spice, codes.spice (the preset
-* codes) and kit_cells.spice (the kit buffer cell), and copies the co-simulated logic as logic.vvp.
+* codes) and kit_cells.spice (the kit buffer cell), and copies loop_common.spice and the co-simulated logic
+* (logic.vvp) beside it.
 
 .include kit_cells.spice
 .include codes.spice
 .include stimulus.spice
-
-* supplies: analog, divider and shifters, logic
-* The deck has no operating point that ngspice finds (TSPC dynamic nodes, the bias start-up), so the
-* run starts from zero with uic and ramps every supply in 5 ns.
-vdda vdda 0 pwl(0 0 5n {vdd})
-vlv vdd_lv 0 pwl(0 0 5n {vdd_lv})
-vlogic vdd_logic 0 pwl(0 0 5n {vdd_lv})
+.include loop_common.spice
 
 * start the ring once the bias is up: a noiseless ring rests on its balanced point, and a 30 ps pulse
 * into one phase output reaches its tap through the buffer's base-collector capacitance
 ikick ph_p0 0 pulse(0 2m 45n 10p 10p 30p 1)
-
-* reference, pump enable and preset from the co-simulated logic, each through a kit buffer
-rref refsource refin 50
-xrefbuf ref_in refin vdd_logic 0 sg13g2_buf_1
-renable enablesource enable 50
-xenbuf cp_en enable vdd_logic 0 sg13g2_buf_1
 
 * the IP
 xip vdda vdd_lv 0 ref_in p0 p1 p2 p3
@@ -48,10 +37,6 @@ xln6 ph_n6 0 cparasitic C=100f
 xlp7 ph_p7 0 cparasitic C=100f
 xln7 ph_n7 0 cparasitic C=100f
 
-* comparator outputs into the logic's synchronisers, a flip-flop input each
-xlowload vctrl_low 0 cparasitic C=3f
-xhighload vctrl_high 0 cparasitic C=3f
-
 * divided clock into the logic's clock buffer
 xclkbuf div_clk div_out vdd_logic 0 sg13g2_buf_1
 
@@ -64,20 +49,6 @@ asense [div_clk] [clock_d] sense
 alogic [clock_d] [bound_d preset1_d preset0_d enable_d ref_d q3 q2 q1 q0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=0.25n
 adrive [q0 q1 q2 q3 ref_d enable_d preset0_d preset1_d] [pa0 pa1 pa2 pa3 refsource enablesource preseta0 preseta1] drive
-.model drive dac_bridge out_low=0 out_high={vdd_lv} t_rise=80p t_fall=80p
-xpbuf0 p0 pa0 vdd_logic 0 sg13g2_buf_1
-xpbuf1 p1 pa1 vdd_logic 0 sg13g2_buf_1
-xpbuf2 p2 pa2 vdd_logic 0 sg13g2_buf_1
-xpbuf3 p3 pa3 vdd_logic 0 sg13g2_buf_1
-xpresetbuf0 preset0 preseta0 vdd_logic 0 sg13g2_buf_1
-xpresetbuf1 preset1 preseta1 vdd_logic 0 sg13g2_buf_1
-
-* keep the analog truncation tolerance that XSPICE would cut to 1; the bridges only carry 125 MHz edges
-.options method=trap xtrtol=7
-* KLU with a wider relative tolerance moved the ring's period by 79 ppm and saves a fifth of the time
-.options klu reltol=3e-3
-* a 100 pA current tolerance: a divider tail whose switch pair is off carries almost none, and the default stopped the run
-.options abstol=1e-10 vntol=1e-5
 .save v(ref_in) v(div_out) v(ph_p0) v(ph_n0) v(p0) v(p1) v(p2) v(p3) v(vctrl) v(cp_en) v(xip.up) v(xip.dn) v(preset1)
 + v(xip.xfilter.c1_top)
 + i(vdda) i(vlv) i(vlogic)

@@ -101,6 +101,9 @@ def test_bridges_have_one_threshold():
         if "d_cosim" not in text:
             continue
         models = re.findall(r"(?im)^\.model\s+\S+\s+adc_bridge\b(.*)$", text)
+        # the settling deck clocks its logic from a digital oscillator, with no bridge in between
+        if not models and re.search(r"(?im)^a\w+\s+\S+\s+\S+\s+oscillator\b", text):
+            continue
         assert models, f"{deck.name} co-simulates logic with no adc_bridge"
         for model in models:
             low = re.search(r"in_low\s*=\s*(\S+)", model)

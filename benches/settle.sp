@@ -1,0 +1,38 @@
+Nundax closed loop, settling run: behavioural oscillator and divider
+* The settling run of the two-run form: bias, detector, pump, filter and the tuning input stay transistors,
+* and the ring and its divider are behavioural. Run by benches/loop.py, which writes stimulus.spice,
+* control.spice, codes.spice, kit_cells.spice and oscillator.spice (the lock band's tuning line at this
+* corner), and copies loop_common.spice and the co-simulated logic (logic.vvp) beside it.
+
+.include kit_cells.spice
+.include codes.spice
+.include stimulus.spice
+.include loop_common.spice
+.include oscillator.spice
+
+* the IP without its ring, phase buffers and divider
+xip vdda vdd_lv 0 ref_in pump0 pump1 pump2 pump3 pump4 pump5 pump6 cp_en preset0 preset1
++ vctrl vctrl_low vctrl_high div_out nundax_settle
+
+* behavioural ring: a digital clock whose frequency follows vctrl along the lock band's tuning line
+aring vctrl ring_clk oscillator
+
+* behavioural divider, modulator, reference, pump enable and preset, co-simulated on the ring's clock
+* d_cosim takes the first node of a vector as its most significant bit, and delays every output by the
+* logic's clock-to-output time
+alogic [ring_clk] [div_d bound_d preset1_d preset0_d enable_d ref_d q3 q2 q1 q0] logic
+.model logic d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=0.25n
+adrive [q0 q1 q2 q3 ref_d enable_d preset0_d preset1_d div_d] [pa0 pa1 pa2 pa3 refsource enablesource preseta0 preseta1 diva] drive
+* divided clock into the detector, from a kit buffer as from the divider's output converter
+xdivbuf div_out diva vdd_logic 0 sg13g2_buf_1
+
+* the ring's clock as a waveform, for its frequency
+aringwave [ring_clk] [ring] wave
+.model wave dac_bridge out_low=0 out_high={vdd_lv} t_rise=20p t_fall=20p
+
+.save v(ref_in) v(div_out) v(ring) v(p0) v(p1) v(p2) v(p3) v(vctrl) v(cp_en) v(xip.up) v(xip.dn) v(preset1)
++ v(xip.xfilter.c1_top)
+
+.include control.spice
+
+.end
