@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LOGIC := benches/loop_cosim.sv rtl/nundax_mash.sv
 COSIM := build/cosim/nundax_loop_cosim.vvp build/cosim/nundax_loop_cosim_25p6.vvp build/cosim/nundax_settle_cosim.vvp
 
-.PHONY: all netlists cosim venv test check loop power presets blocks clean
+.PHONY: all netlists cosim venv test check loop loop-two-run power presets blocks clean
 
 all: netlists cosim venv
 
@@ -56,9 +56,13 @@ check: all
 	$(PYTHON) -m pytest -v --junitxml=build/pytest.xml tests
 	signoff run signoff/nundax.toml
 
-# the typical closed loop on transistors, or another corner with CORNER=slow
+# the whole closed loop on transistors in one run, or another corner with CORNER=slow; takes hours
 loop: all
-	signoff sim signoff/nundax.toml loop --corner $(CORNER)
+	signoff sim signoff/nundax.toml loop_whole --corner $(CORNER) --out build/loop_whole/$(CORNER)
+
+# the loop in the two-run form that CI judges
+loop-two-run: all
+	signoff sim signoff/nundax.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
 
 power: all
 	signoff sim signoff/nundax.toml power --corner tt

@@ -86,11 +86,12 @@ A pending run stands in ``signoff/pending`` until it exists.
        minutes a corner.
      - The transistor run starts at once, from the presets kept in ``tests/cases/``. At the
        calibrated gain the deck of about 1,000 devices costs about 3.3 s of CPU a nanosecond
-       of closed loop with KLU and 5 ps steps (loop bench at tt, schematic), so the bench keeps
-       the loop closed for 1.3 µs, where the linear loop meets the lock test after 0.84 µs
-       from a 0.6 ns phase error. The bench is given 95 minutes.
-     - Built: ``loop`` bench prints ``cpu_minutes``, and CI prints each bench's time. The
-       every-corner row in the two-run form is not built yet.
+       of closed loop with KLU and 5 ps steps (loop bench at tt, schematic), far over 30
+       minutes a corner to settle, so the lock rows take the two-run form: a settling run
+       with a behavioural ring and divider, then ten reference cycles on transistors from its
+       lock point. The whole run stays ``make loop``.
+     - Built: the ``loop`` bench in the two-run form prints ``cpu_minutes`` (95 minutes of CPU
+       at tt, about 45 of wall time), and CI prints each bench's time.
    * - R10
      - high
      - The ring's top band reaches 3.114 GHz at v_mid at the slow corner, so band search

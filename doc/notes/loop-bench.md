@@ -1,52 +1,79 @@
 # Closed-loop bench
 
-The loop bench (`benches/loop.py` with the deck `benches/loop.sp`) runs the whole analog top, `nundax_analog`, as transistors with every leaf cell at schematic level. One Icarus module, `benches/loop_cosim.sv`, is co-simulated through ngspice's `d_cosim`. It holds the product's modulator at N = 22.4 with dither on, and it stands in for the start-up logic and the reference: it releases the modulator, holds the preset, enables the pump and generates the 125 MHz reference with Verilog delays. The reference, the pump enable, the preset bits and the program bits each leave the module through a kit `sg13g2_buf_1`, the divided clock enters the module through another, and every phase output carries 100 fF (four 15 fF sampler inputs and 40 fF of wire). The band and pump codes are held at the logic rails through 1 kΩ.
+The loop bench (`benches/loop.py`) closes the loop of the analog top, `nundax_analog`, with the product's modulator co-simulated in Icarus through ngspice's `d_cosim`. It runs in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond at tt and would need far more than 30 minutes a corner to settle. The whole run stays available as `make loop`.
 
-## Run
+## Two-run form
 
-One transient holds the whole run from power-up, because ngspice finds no operating point for the deck. You can follow these steps in `loop.log`, where the module prints its progress every 100 ns:
+| run | what is transistors | what is behavioural | length |
+|---|---|---|---|
+| settling run (`benches/settle.sp`) | bias, pfd, cp, filter, vtoi | ring and divider: a `d_osc` on the lock band's tuning line and a counter in the co-simulated module | 2.5 µs closed, 50 ps steps |
+| three transistor runs (`benches/loop.sp`) | every leaf cell | nothing | ten reference cycles closed |
 
-| time | step |
-|---|---|
-| 0 to 5 ns | every supply ramps from 0 V; the preset holds vctrl at v_mid, and the filter's large capacitor starts at the lock-point voltage of the presets |
-| about 40 ns | the bias is up |
-| 45 ns | a 30 ps current pulse into `ph_p0` starts the ring, which otherwise rests on its balanced point |
-| first divided edge after 90 ns | the modulator leaves reset |
-| ten divisions later | the module takes the mean ring period over the last eight divisions, predicts the divided edge after the next one from the words it wrote, and places the first reference edge 0.6 ns ahead of it |
-| 3 ns before that edge | the preset is released and the pump enabled, with the detector leaving reset |
-| to the end | the loop is closed |
+The settling run's oscillator follows the tuning line of the lock band at that corner, taken from `tests/cases/loop_presets.toml` (the lock-point control voltage and the local slope that the `presets` bench measured with the divider in place). Its logic, `benches/settle_cosim.sv`, divides the oscillator by the modulus that the modulator wrote, so the detector, the pump and the filter see the product's divided clock.
 
-The word that the modulator writes at divided edge k sets the division that starts at edge k + 1, which the module uses for its prediction. The bench checks this afterwards: it prints the lag that leaves the smoothest corrected error (`modulator_lag`), the mean modulus of the run beside N, and the first eight up and down pulse pairs from the first reference edge.
+The settling run gives the lock point: the mean corrected phase error of its last 32 cycles and the mean voltage of the filter's large capacitor over its last 64 cycles. The three transistor runs then start from that capacitor voltage with the reference placed at the lock point (`lock`) and 0.3 ns either side of it (`late`, `early`). They run side by side, one ngspice process each. Each checks that every division has the modulus the modulator wrote, and the pair `late` and `early` must give a correction of the right sign: more up than down pulse and a rise of the large capacitor for a late divided edge.
 
-The start points come from `tests/cases/loop_presets.toml`, which `make presets` writes from the `presets` bench at each corner: the band that band search keeps for N = 22.4, the pump code that calibration computes for it, and the control voltage at which that band runs at N × 125 MHz. The filter's large capacitor starts at that voltage, so the loop closes with the phase error alone once vctrl has settled to it from v_mid (R1·C2 is 32 ns).
-
-Every bridge into the co-simulated module has one threshold, because with two a Verilog `posedge` counts both 0 to x and x to 1 and clocks the modulator twice (`tests/test_cosim.py` counts the edges). `d_cosim` delays every output by its `delay`, here the logic's 0.25 ns clock-to-output time, and the module schedules the reference and the enable that much early.
-
-## Solver settings
-
-The loop stays closed for 1.3 µs. The linear loop at the calibrated gain meets the lock test 0.84 µs after a 0.6 ns phase error, and the run costs about 3.3 s of CPU a nanosecond at tt, so a longer run at every corner would not fit CI's two hours.
-
-The run uses trap with at most 5 ps a step, an absolute current tolerance of 100 pA and XSPICE's truncation tolerance left at 7. KLU with a relative tolerance of 3e-3 moved the ring's period before the loop closes by 79 ppm (355.72 against 355.69 ps, tt) and cut the CPU time of a step by a fifth, so the bench uses it.
+The reference is placed from the divided edges that the co-simulated module sees. Because the kit buffer, the bridge and the detector's input add about 0.2 ns between the placed time and the detector, the module places the reference 0.2 ns later than the wanted error (`PLACEMENT_LAG`), which the runs confirm to within 4 ps.
 
 ## Figures
 
 The modulator's accumulated phase, Σ(M − N)·T_ring with M read from the program pins 3 ns after each divided edge, is subtracted from every PFD time error before any mean.
 
-| figure | meaning |
-|---|---|
-| locked | 1 when over the last 64 reference cycles the mean ring frequency is within 100 ppm of N × 125 MHz and the 32-cycle mean of the corrected error moves by less than 20 ps between the last two windows |
-| settle_us | from the first reference edge to the end of the first 64-cycle window after which every window passes |
-| freq_error_ppm | mean ring frequency over the last 64 cycles against N × 125 MHz |
-| phase_offset_ps | mean corrected error over the last 32 cycles, divided clock late positive |
-| dj_pp_ps | peak-to-peak time-interval error of the ring's edges against their best straight line over the settled part, noiseless |
-| cpu_minutes | CPU time of the ngspice run |
+| figure | run | meaning |
+|---|---|---|
+| settle_locked | settling | lock test of the plan's verification section over the last 64 reference cycles |
+| settle_us | settling | first reference edge to the end of the first 64-cycle window after which every window passes |
+| freq_error_ppm | settling | mean ring frequency over the last 64 cycles against N × 125 MHz |
+| phase_offset_ps | settling | mean corrected error over the last 32 cycles, divided clock late positive |
+| window_move_ps | settling | move of the 32-cycle mean between the last two windows |
+| count_errors | transistor | divisions whose ring-edge count differs from the modulus written |
+| correction_net_pulse_ps | transistor | summed up-minus-down pulse width of `late` minus that of `early` |
+| correction_c1_mv | transistor | move of the large capacitor in `late` minus that in `early` |
+| correction_sign_ok | transistor | 1 when both corrections above are positive |
+| mean_modulus | transistor | mean of the moduli of the `lock` run, printed beside N |
+| dj_pp_ps | transistor | peak-to-peak time-interval error of the `lock` run's ring edges over its ten closed cycles, noiseless |
+| locked | both | 1 when settle_locked is 1, no division is miscounted and the correction's sign is right |
+| cpu_minutes | both | CPU time of every ngspice run of the bench |
 
 ngspice devices are silent in transient, so `dj_pp_ps` holds no random jitter.
 
-## Open problem
+## Results
 
-In the first runs that went past the reference's start (tt, slow and fast, schematic, with the logic's 1 fs precision), the divided edge fell behind the reference faster every cycle for about 30 cycles, to 1.3 ns at tt, before the loop turned it back. The ring therefore started below N × 125 MHz, although the filter's large capacitor started at the lock point that the `presets` bench found with the divider in place. The cause is not confirmed. One candidate is the charge that the filter loses at power-up: with every node at 0 V, vctrl falls from its initial value to about 0.65 V within the first nanosecond (charge sharing with the pump's own capacitances), and until the preset takes vctrl back to v_mid, R1 drains the large capacitor. A rough estimate of that loss (about 27 mV, or 0.3% of frequency) is smaller than the drift suggests, so another cause may add to it. The run saves the large capacitor's voltage (`xip.xfilter.c1_top`), so the next run can confirm it. The fix to try next is to hold the large capacitor at the lock point until the preset has restored vctrl, or to set the start from the voltage that the capacitor actually keeps.
+Loop bench at tt, schematic, two-run form (`signoff sim signoff/nundax.toml loop --corner tt`):
+
+| figure | value |
+|---|---|
+| settle_locked, settle_us | 1, 1.28 µs |
+| freq_error_ppm | 1.66 |
+| phase_offset_ps | 1982.7 |
+| window_move_ps | 4.8 |
+| initial errors of lock, late, early | 1985.9, 2286.2, 1685.6 ps |
+| divisions checked, count_errors | 23 in each run, 0 |
+| net pulse of lock, late, early | 17124, 20126, 14122 ps |
+| correction_net_pulse_ps | 6004.7 (0.6 ns between late and early over ten cycles is 6000) |
+| large-capacitor move of lock, late, early | −0.213, −0.203, −0.222 mV |
+| correction_c1_mv | 0.019 |
+| correction_sign_ok, locked | 1, 1 |
+| mean_modulus | 22.30 over 23 divisions (N = 22.4) |
+| dj_pp_ps | 121.9 |
+| cpu_minutes | 95.2 (about 45 minutes of wall time) |
+
+The same settling run with 20 ps steps gave a lock point of 1976.8 ps, so 50 ps steps move it by 6 ps.
+
+The large capacitor's correction is about 200 times smaller than the 216 fC of the extra pulse at 36 µA would give on 55 pF (3.9 mV), although its sign is right. Its cause is not found yet. Within ten cycles most of the extra charge sits on the 2.2 pF capacitor and in the pump's own nodes, and R1·C1 is 0.8 µs, so only a small part can have reached the large capacitor, but that alone does not account for a factor of 200.
+
+The lock point sits 2 ns late because the pump sinks about 70 fC a cycle at equal pulses (`doc/notes/pump-dump-offset.md`). The 121.9 ps of `dj_pp_ps` over ten cycles is over the stretch row's 30 ps. It is dominated by the pump's 2 ns pulses folding the modulator's swing into vctrl, and it is printed only beside the model's figure, which is not built yet.
+
+The slow and fast corners of the two-run form are recorded in `doc/notes/loop-corners.md`.
 
 ## Running it
 
-`make loop` runs the bench at the typical corner through `signoff sim`, and `CORNER=slow make loop` at another corner. `make power` runs the same deck at 3.2 GHz (N = 25.6) and prints the power of each supply over the last 64 ns.
+`make loop` runs the whole transistor loop in one run at `CORNER` (tt by default), which takes hours, and `make loop-two-run` runs the CI form. `make power` runs the whole deck at 3.2 GHz (N = 25.6) and prints the power of each supply over the last 64 ns.
+
+## Whole run
+
+The whole run (`--whole`) holds the deck from power-up. Every supply ramps from 0 V over 5 ns, the preset holds vctrl at v_mid, a 30 ps current pulse into `ph_p0` starts the ring at 45 ns, and the modulator leaves reset at the first divided edge after 90 ns. Ten divisions later the module predicts the next divided edge from the words it wrote, places the first reference edge with the wanted phase error, and releases the preset and enables the pump 3 ns earlier. It uses trap, at most 5 ps a step and KLU with a relative tolerance of 3e-3, which moved the ring's period by 79 ppm before the loop closes (355.72 against 355.69 ps, tt).
+
+Every bridge into the co-simulated module has one threshold, because with two a Verilog `posedge` counts both 0 to x and x to 1 and clocks the modulator twice (`tests/test_cosim.py` counts the edges). `d_cosim` delays every output by its `delay`, here the logic's 0.25 ns clock-to-output time, and the module schedules the reference and the enable that much early.
+
+The earlier whole runs saw the divided edge drift up to 1.3 ns behind the reference in the first 30 cycles after the loop closed. A deck of the settling run with 0 V sources in series with the pump's output showed the cause: the pump's dump node lags vctrl by up to 0.77 V after power-up and by about 30 mV while vctrl moves, and each cycle the switched nodes share that difference with vctrl (`doc/notes/pump-dump-offset.md`).

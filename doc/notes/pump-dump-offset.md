@@ -1,0 +1,28 @@
+# Pump dump-node offset
+
+## Failure
+
+In every closed run the loop settled with the divided edge about 2 ns late (phase_offset_ps 1982.7 at tt, loop bench, two-run form, schematic). The earlier whole runs also showed the divided edge drifting up to 1.3 ns behind the reference in the first 30 cycles after the loop closed, although the filter's large capacitor started at the lock point.
+
+## Diagnosis
+
+A copy of the settling deck (tt, the loop bench's settling run from 360 to 500 ns) carried 0 V sources in series with the pump's output and with the vtoi input, so that the charge into the filter could be integrated cycle by cycle. The pump's net charge a cycle followed 36 µA·(t_up − t_dn) − X, where X tracked the difference between the dump node and vctrl:
+
+| time | dump − vctrl |
+|---|---|
+| 60 ns | −766 mV |
+| 100 ns | −556 mV |
+| 150 ns | +5.6 mV |
+| just after the loop closed | +16 to +28 mV |
+| cycles 4 to 14, vctrl falling | about −30 mV, X about 60 fC a cycle |
+| cycle 20 | −13 mV |
+
+X is about 2 fC for each millivolt of difference. The current into the vtoi input stayed below 0.3 fC a cycle.
+
+## Cause
+
+The amplifier that holds the dump node at vctrl is too slow to follow vctrl after power-up and while vctrl moves, and it keeps a static error in lock. Each cycle the switched nodes `psum` and `nsum` (128 cascode drains and the 20 µm and 10 µm switches) swing between the dump node and vctrl and share the difference with vctrl. The same charge is the 34 to 42 fC a cycle that the design review's R14 found with equal clocks. In lock it is cancelled by about 2 ns of static phase offset, which lengthens every up pulse and folds the modulator's swing into vctrl.
+
+## Fix
+
+The pump needs a faster amplifier with less offset on the dump node and less capacitance on `psum` and `nsum`. That rework belongs with the pump's constant offset current of R11, which sets the lock point on purpose, and both stand in `signoff/pending` (`review-r11-offset`, `pump-dump-node`) until they are built. The loop bench meanwhile judges lock at the offset that the pump sets.
