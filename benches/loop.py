@@ -219,19 +219,6 @@ def moduli_at(data, divided, vdd_lv):
     return 16 + sum(bit.astype(int) << place for place, bit in enumerate(bits))
 
 
-def count_errors(ring, divided, moduli, lag, after):
-    """Divisions after `after` whose count of ring edges differs from the word written `lag` edges before
-    their start, and the number of divisions checked."""
-    wrong = checked = 0
-    for k in range(divided.size - 1):
-        if divided[k] < after or k - lag < 0 or k - lag >= moduli.size:
-            continue
-        count = int(numpy.count_nonzero((ring > divided[k]) & (ring <= divided[k + 1])))
-        checked += 1
-        wrong += count != moduli[k - lag]
-    return wrong, checked
-
-
 def power(folder, header, netlists, top, ring_hz, vdd, vdd_lv):
     """Mean supply power over the last 64 ns of a run at the power presets, in milliwatts."""
     stop = CLOSES_BY + 120e-9
@@ -300,7 +287,7 @@ class Run:
                       header="time error corrected")
         # every division after the modulator's release counts its word
         released = self.release_time(log)
-        self.wrong, self.checked = count_errors(self.ring, self.divided, self.moduli, 1, released)
+        self.wrong, self.checked = lm.division_count_errors(self.ring, self.divided, self.moduli, 1, released)
         print(f"{label}: {self.checked} divisions from the modulator's release, {self.wrong} with a count other than their word")
         print(f"{label}: {self.times.size} reference cycles, initial error {self.errors[0] * 1e12:.1f} ps, "
               f"modulator lag {self.lag}, mean modulus {self.moduli.mean():.4f} against {ratio:.4f}")

@@ -168,6 +168,39 @@ def lock_figures(reference_times, errors, ring_edges, target_hz, *, cycles=64, m
     return LockFigures(locked, settle * 1e6, ppm, offset * 1e12, jitter * 1e12, move * 1e12)
 
 
+def division_count_errors(ring, divided, moduli, lag, after):
+    """Divisions after `after` whose count of ring edges differs from the word written `lag` edges before
+    their start, and the number of divisions checked.
+
+    Each window is shifted so that its ends fall midway between ring edges, because a divided edge can
+    land on a ring edge, where one sample step decides which division the edge belongs to.
+    """
+    ring, divided, moduli = (numpy.asarray(values, dtype=float) for values in (ring, divided, moduli))
+    if ring.size < 2 or divided.size < 2:
+        raise MeasurementError("too few ring or divided edges to count divisions")
+    period = float(numpy.median(numpy.diff(ring)))
+    if not period > 0:
+        raise MeasurementError("the ring edges are not in order")
+    inside = divided[(divided > ring[0]) & (divided < ring[-1])]
+    if inside.size == 0:
+        raise MeasurementError("no divided edge falls within the ring edges")
+    before = ring[numpy.searchsorted(ring, inside) - 1]
+    angle = 2 * math.pi * (inside - before) / period
+    delay = (math.atan2(numpy.sin(angle).mean(), numpy.cos(angle).mean()) % (2 * math.pi)) * period / (2 * math.pi)
+    shift = period / 2 - delay
+    wrong = checked = 0
+    for k in range(divided.size - 1):
+        if divided[k] < after or k - lag < 0 or k - lag >= moduli.size:
+            continue
+        start, stop = divided[k] + shift, divided[k + 1] + shift
+        if stop > ring[-1]:
+            break
+        count = int(numpy.count_nonzero((ring > start) & (ring <= stop)))
+        checked += 1
+        wrong += count != int(moduli[k - lag])
+    return wrong, checked
+
+
 def best_lag(errors, indices, moduli, ratio, ring_period, lags=(0, 1, 2), tail=128):
     """The lag between the sampled modulus and the division it sets: the one that leaves the smoothest corrected error."""
     scores = {}

@@ -178,3 +178,43 @@ def test_wrdata_single_scale(tmp_path):
     path.write_text("time a b\n0 1 3\n1e-9 2 x\n")
     with pytest.raises(lm.MeasurementError):
         lm.read_wrdata(path, ["a", "b"])
+
+
+def divided_train(delay_share, jitter_share, count=60, seed=3):
+    """Ring edges and divided edges that follow the last ring edge of each division by a delay."""
+    generator = numpy.random.default_rng(seed)
+    moduli = generator.integers(16, 32, count)
+    ring = numpy.arange(int(moduli.sum()) + 60) * RING_PERIOD + 1e-9
+    # the word written at divided edge k sets the division that starts at edge k + 1
+    ends = numpy.concatenate(([2, 22], 22 + numpy.cumsum(moduli)))
+    jitter = generator.uniform(-jitter_share, jitter_share, ends.size) * RING_PERIOD
+    divided = ring[ends] + delay_share * RING_PERIOD + jitter
+    return ring, divided, moduli
+
+
+@pytest.mark.parametrize("delay_share", [0.0, 0.14, 0.5, 0.98])
+def test_division_counts_hold_when_the_divided_edge_lands_on_a_ring_edge(delay_share):
+    ring, divided, moduli = divided_train(delay_share, 0.03)
+    wrong, checked = lm.division_count_errors(ring, divided, moduli, 1, 0.0)
+    assert (wrong, checked) == (0, moduli.size)
+
+
+def test_division_counts_find_one_wrong_word():
+    ring, divided, moduli = divided_train(0.98, 0.03)
+    moduli = moduli.copy()
+    moduli[10] += 1
+    wrong, _ = lm.division_count_errors(ring, divided, moduli, 1, 0.0)
+    assert wrong == 1
+
+
+def test_division_counts_see_a_lag_off_by_one():
+    ring, divided, moduli = divided_train(0.3, 0.0)
+    wrong, _ = lm.division_count_errors(ring, divided, moduli, 0, 0.0)
+    assert wrong > moduli.size // 2
+
+
+def test_division_counts_fail_without_edges():
+    with pytest.raises(lm.MeasurementError):
+        lm.division_count_errors([], [1e-9, 2e-9], [22], 1, 0.0)
+    with pytest.raises(lm.MeasurementError):
+        lm.division_count_errors([1e-9, 2e-9], [5e-9, 6e-9], [22], 1, 0.0)
