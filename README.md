@@ -26,13 +26,13 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | reference_spur | ≤ −35 dBc | −51.5 dBc | −50.8 dBc | −53.6 dBc | refspur bench, transistors, schematic |
 | reference_spur_mismatch, 8 samples | ≤ −35 dBc | worst −50.6 dBc | | | refspur bench, transistors, schematic |
 | power | ≤ 200 mW | 107.9 mW | | | power bench, transistors, schematic, N = 25.6, loop closed |
-| lock_typical, lock | locked = 1 | not yet seen | not yet seen | not yet seen | loop bench, transistors, schematic |
+| lock_typical, lock | locked = 1 | 1 | 1 | 1 | loop bench, two-run form: settling run with a behavioural ring and divider, then ten cycles on transistors, schematic |
 
 The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. The tuning curves themselves reach from 1.919 to 4.064 GHz (tt), 1.613 to 3.221 GHz (slow) and 2.314 to 5.096 GHz (fast). The largest step between adjacent bands is 1.77% (tt), 1.90% (slow) and 1.71% (fast). range_high misses at the slow corner and range_low at the fast corner, because the top band at slow and the bottom band at fast sit too close to the range's ends at v_mid. Both stand in `signoff/pending` until the ring's rework.
 
 The refspur bench runs the bias, detector, pump and filter at the pump code that calibration gives at each corner (28, 32 and 26 at tt, slow and fast) with equal clocks, and converts the ripple on vctrl with the tuning slope at the lock point of that corner. The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
 
-The closed-loop bench (`make loop`) runs the whole transistor deck with the modulator co-simulated. The co-simulated logic releases the modulator, holds vctrl at v_mid, then places the first reference edge 0.6 ns ahead of a divided edge that it predicts from the words it wrote, releases the preset and enables the pump, all in one run (`doc/notes/loop-bench.md`). The start points come from the `presets` bench: at tt, band 35 and pump code 28 with the filter at 1.1843 V. Until the logic's time precision was raised to 1 fs, every closed run stopped 52 to 60 ns after the reference started with "timestep too small" (`doc/notes/cosim-time-precision.md`). In the first runs past that point (loop bench at tt, slow and fast, schematic) the divided edge fell up to 1.3 ns behind the reference within about 30 cycles before the loop turned it back, because the ring started below N × 125 MHz. None of them had reached its end when this table was last written, so no lock figure is given, and both lock rows stand in `signoff/pending`. The whole run costs about 3.3 s of CPU a nanosecond at tt and more at fast, so the bench keeps the loop closed for 1.3 µs (about 83 minutes at tt), which is what CI's two hours allow for all three corners side by side.
+The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond and would need hours a corner to settle. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 2.5 µs closed. Three runs of every block as transistors then start from its lock point, one there and one 0.3 ns either side of it, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). At tt the settling run locked after 1.28 µs at 1.7 ppm, every division counted right, and the late and early runs differed by 6005 ps of net up pulse over ten cycles, against 6000 ps expected. The lock point sits 1983 ps late, because the pump's dump-node amplifier lets the switched nodes sink about 70 fC a cycle (the design note "Pump dump-node offset"). The slow and fast corners lock too, with their lock points at 1924 and 2052 ps (the design note "Closed loop at the slow and fast corners"). The ten transistor cycles give 121.9 ps of deterministic jitter at tt (172.5 and 182.4 ps at slow and fast), over the stretch row's 30 ps, which gates nothing until the model's own figure exists.
 
 The rows for bandwidth, peaking, relock, fractional spur, deterministic and random jitter, model agreement and the logic wait for the loop model, the noise budget and the logic, and stand in `signoff/pending`.
 
@@ -48,10 +48,10 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop (`signoff sim signoff/nundax.toml loop --corner tt`); `CORNER=slow` or `CORNER=fast` picks another corner |
+| `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop as one whole transistor run (`signoff sim signoff/nundax.toml loop_whole --corner tt`), which takes hours; `CORNER=slow` or `CORNER=fast` picks another corner |
 | `make check` | the tests (`pytest`) and then `signoff run signoff/nundax.toml` over every bench and corner |
 
-CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.
+`make loop-two-run` runs the loop in the two-run form that CI judges (about 45 minutes at tt on four cores). CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.
 
 `make presets` runs the `presets` bench at every corner and writes the loop benches' start points to `tests/cases/loop_presets.toml`: the band that band search keeps for N = 22.4 (and 25.6 for the power run), the pump code that calibration computes for it, and the control voltage at which that band runs at N × 125 MHz. Run it again after any change to the ring, the bias, the pump's preset generator or the divider.
 
