@@ -1,14 +1,19 @@
 Nundax reference spur at lock
 .include kit_cells.spice
 
-* set the ramp, the clock start and the reference period
-.param tramp=5n tclock=50n tref=8n tedge=100p
+* run settings, analysis, saved vectors and start values, written by benches/refspur.py
+* The start-up ramps the supplies from 0 V under uic. A warm run starts from the start-up's node voltages as .ic,
+* without uic, so that ngspice solves the devices' inner nodes against them before the clocks start.
+.include refspur_run.spice
 
-* ramp the supplies from zero
-* The deck has no operating point that ngspice finds, so it starts from uic with every supply at 0 V.
-vdda vdda 0 pwl(0 0 {tramp} {vdd})
-vlv vdd_lv 0 pwl(0 0 {tramp} {vdd_lv})
-vlogic vdd_logic 0 pwl(0 0 {tramp} {vdd_lv})
+* set the ramp, the reference period and the clock edges
+.param tramp=5n tref=8n tedge=100p
+
+* ramp the supplies, or hold them on a warm start
+* ngspice finds no operating point for this deck without start values.
+vdda vdda 0 pwl(0 {supply_start*vdd} {tramp} {vdd})
+vlv vdd_lv 0 pwl(0 {supply_start*vdd_lv} {tramp} {vdd_lv})
+vlogic vdd_logic 0 pwl(0 {supply_start*vdd_lv} {tramp} {vdd_lv})
 
 * start the bias cell
 xbias vdda 0 ib_cp ib_vtoi vbn bias
@@ -50,12 +55,12 @@ xrt14 et14 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
 xqt15 vdda vbn et15 0 npn13G2 Nx=10
 xrt15 et15 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
 
-* drive reference and divided clock alike, each through a kit buffer
-* The clocks start after the bias has settled.
+* drive reference and divided clock, each through a kit buffer
+* The divided clock's first edge comes toffset after the reference's, so it lags by toffset in every cycle.
 vrefsource refsource 0 pulse(0 {vdd_lv} {tclock} {tedge} {tedge} {tref/2-tedge} {tref})
 rref refsource refin 50
 xrefbuf ref_in refin vdd_logic 0 sg13g2_buf_1
-vdivsource divsource 0 pulse(0 {vdd_lv} {tclock} {tedge} {tedge} {tref/2-tedge} {tref})
+vdivsource divsource 0 pulse(0 {vdd_lv} {tclock+toffset} {tedge} {tedge} {tref/2-tedge} {tref})
 rdiv divsource divin 50
 xdivbuf div_in divin vdd_logic 0 sg13g2_buf_1
 
@@ -65,7 +70,7 @@ xcp vdda vdd_lv 0 ib_cp up upb dn dnb pump0 pump1 pump2 pump3 pump4 pump5 pump6
 + cp_en preset0 preset1 vctrl vctrl_low vctrl_high cp
 xfilter vctrl 0 filter
 
-* pump code of the corner's calibration, written by benches/refspur.py
+* set the pump code of the corner's presets, written by benches/refspur.py
 .include pump_code.spice
 
 * enable the pump and release the preset
@@ -77,27 +82,19 @@ xtiepre1 preset1 vdd_logic 0 sg13g2_tielo
 xlowbuf low_sync vctrl_low vdd_logic 0 sg13g2_buf_1
 xhighbuf high_sync vctrl_high vdd_logic 0 sg13g2_buf_1
 
-* start the filter at v_mid
-* Under uic each cap_cmim starts from its own inner node, so that node needs the value too.
-.ic v(vctrl)={0.48*vdd} v(xfilter.c1_top)={0.48*vdd}
-+ v(xfilter.xc1.1)={0.48*vdd} v(xfilter.xc2.1)={0.48*vdd}
-
-* start the pump's dump node at v_mid too
-* Its amplifier takes about 200 ns to slew the node up from 0 V, and until it tracks vctrl each
-* switching edge shares extra charge with vctrl.
-.ic v(xcp.dump)={0.48*vdd} v(xcp.xcdump.1)={0.48*vdd}
-
-* Keep the step at 10 ps or below, because a longer one stopped a similar deck at the bias start-up.
 .options method=trap
-.tran 10p 400n 0 10p uic
-.save v(vctrl) v(ref_in) v(up) v(dn) v(vdda) v(xfilter.c1_top) v(xcp.dump)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set filetype=ascii
 run
-wrdata refspur.txt v(vctrl) v(ref_in) v(up) v(dn) v(vdda) v(xfilter.c1_top) v(xcp.dump)
+wrdata refspur.txt v(vctrl) v(ref_in) v(div_in) v(up) v(dn) v(vdda) v(xfilter.c1_top) v(xcp.dump)
+print @c.xfilter.xc1.c1[capacitance] @c.xfilter.xc2.c1[capacitance]
+if warm_state > 0
+  write refspur_state.raw
+end
 rusage totaltime
 .endc
 

@@ -129,13 +129,135 @@ def test_garbled_waveform_fails(damage):
         spur.ripple(time, value, edges, 16)
 
 
+def stored_charge(charge_per_cycle, cycles=12, exchange=0.0):
+    """Charge held by the filter: a net charge a cycle, a pulse each cycle that the rest of the cycle takes back, and an
+    exchange between the capacitors that decays, which holds no net charge."""
+    time = numpy.linspace(0, cycles * PERIOD, cycles * 1000 + 1)
+    cycle = time / PERIOD
+    phase = cycle % 1
+    pulse = 60e-15 * numpy.where(phase < 0.25, phase / 0.25, (1 - phase) / 0.75)
+    decay = exchange * numpy.exp(-time / 30e-9)
+    stored = 67e-12 + charge_per_cycle * cycle + pulse + decay - decay
+    return time, stored, numpy.arange(cycles + 1) * PERIOD
+
+
+@pytest.mark.parametrize("charge", [70e-15, -35e-15, 0.0])
+def test_known_net_charge(charge):
+    print("net charge of", charge, "C a cycle under a 60 fC pulse")
+    time, stored, edges = stored_charge(charge)
+    assert spur.net_charge(time, stored, edges, 4) == pytest.approx(charge, abs=1e-19)
+    assert spur.net_charge(time, stored, edges, 8) == pytest.approx(charge, abs=1e-19)
+
+
+def test_net_charge_between_uneven_points():
+    print("net charge of -12 fC a cycle sampled at uneven simulator steps")
+    generator = numpy.random.default_rng(9)
+    time = numpy.sort(numpy.concatenate(([0.0, 10 * PERIOD], generator.uniform(0, 10 * PERIOD, 30000))))
+    stored = 67e-12 - 12e-15 * time / PERIOD + 40e-15 * numpy.sin(2 * math.pi * time / PERIOD) ** 2
+    charge = spur.net_charge(time, stored, numpy.arange(11) * PERIOD, 6)
+    assert charge == pytest.approx(-12e-15, rel=2e-3)
+
+
+def test_net_charge_takes_the_last_cycles():
+    print("charge of 10 fC a cycle for six cycles, then 30 fC a cycle")
+    time = numpy.linspace(0, 12 * PERIOD, 12001)
+    cycle = time / PERIOD
+    stored = 10e-15 * numpy.minimum(cycle, 6) + 30e-15 * numpy.maximum(cycle - 6, 0)
+    edges = numpy.arange(13) * PERIOD
+    assert spur.net_charge(time, stored, edges, 4) == pytest.approx(30e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["nan", "few", "outside", "backwards", "one"])
+def test_garbled_charge_fails(damage):
+    print("garbled net charge input:", damage)
+    time, stored, edges = stored_charge(20e-15)
+    cycles = 4
+    if damage == "nan":
+        stored[700] = float("nan")
+    elif damage == "few":
+        edges = edges[:3]
+    elif damage == "outside":
+        edges = edges + 2 * PERIOD
+    elif damage == "backwards":
+        edges = edges.copy()
+        edges[-2], edges[-3] = edges[-3], edges[-2]
+    else:
+        cycles = 1
+    with pytest.raises(MeasurementError):
+        spur.net_charge(time, stored, edges, cycles)
+
+
+def pump(offset):
+    """Net charge a cycle of a 36 uA pump whose static error sinks 70 fC, at a divided-clock lag of offset."""
+    return 36e-6 * offset - 70e-15
+
+
+def test_secant_finds_a_known_null():
+    print("linear charge with its null at 1.944 ns, from 0 and 0.5 ns")
+    trials = [(0.0, pump(0.0)), (0.5e-9, pump(0.5e-9))]
+    assert spur.next_offset(trials, 50e-12) == pytest.approx(70e-15 / 36e-6, rel=1e-9)
+
+
+def test_secant_in_either_order():
+    print("the same two trials in both orders, with the null below and above them")
+    for trials in ([(1e-9, pump(1e-9)), (3e-9, pump(3e-9))], [(3e-9, pump(3e-9)), (1e-9, pump(1e-9))]):
+        assert spur.next_offset(trials, 50e-12) == pytest.approx(1.9444e-9, rel=1e-4)
+
+
+def test_secant_skips_a_close_partner():
+    print("latest trial 10 ps from the one before: the slope comes from the trial 1 ns away")
+    trials = [(0.0, pump(0.0)), (1.0e-9, pump(1.0e-9) + 0.5e-15), (1.01e-9, pump(1.01e-9) - 0.5e-15)]
+    far_slope = (trials[2][1] - trials[0][1]) / (trials[2][0] - trials[0][0])
+    assert spur.next_offset(trials, 50e-12) == pytest.approx(1.01e-9 - trials[2][1] / far_slope, rel=1e-9)
+    assert spur.next_offset(trials, 50e-12) == pytest.approx(1.9444e-9, abs=40e-12)
+
+
+@pytest.mark.parametrize("trials", [
+    [(0.0, 70e-15), (0.5e-9, 50e-15)],
+    [(0.0, 10e-15), (0.5e-9, 10e-15)],
+    [(0.0, 10e-15)],
+    [(0.0, 10e-15), (0.5e-9, float("nan"))],
+    [(0.0, 10e-15), (0.5e-9,)],
+    [(0.0, 10e-15), (20e-12, 11e-15)],
+])
+def test_bad_trials_fail(trials):
+    print("trials", trials)
+    with pytest.raises(MeasurementError):
+        spur.next_offset(trials, 50e-12)
+
+
+@pytest.mark.parametrize("halves,agree", [
+    ((100e-6, 104e-6), True),
+    ((104e-6, 100e-6), True),
+    ((100e-6, 106e-6), False),
+    ((106e-6, 100e-6), False),
+    ((2e-3, 1e-3), False),
+])
+def test_halves_agree(halves, agree):
+    print("halves", halves)
+    assert spur.halves_agree(halves, 0.05) is agree
+
+
+@pytest.mark.parametrize("halves", [(0.0, 0.0), (float("nan"), 1e-3), (-1e-3, 1e-3)])
+def test_garbled_halves_fail(halves):
+    print("halves", halves)
+    with pytest.raises(MeasurementError):
+        spur.halves_agree(halves, 0.05)
+
+
 def test_loop_presets(tmp_path):
-    print("loop presets: good, missing corner, garbled gain and code, missing file")
+    print("loop presets: good, missing corner, garbled entries, missing file")
     path = tmp_path / "presets.toml"
-    path.write_text("[tt]\npump = 28\nkvco = 279e6\n[slow]\npump = 32\nkvco = -1\n[fast]\npump = 200\nkvco = 3e8\n"
-                    "[ff]\npump = 25\nkvco = \"high\"\n[ss]\npump = true\nkvco = 2e8\n")
-    assert spur.loop_presets(path, "tt") == (28, 279e6)
-    for corner in ("slow", "fast", "ff", "ss", "typical"):
+    path.write_text("[tt]\nband = 35\npump = 28\nvctrl = 1.18429\nkvco = 2.7659e+08\n"
+                    "[slow]\nband = 54\npump = 32\nvctrl = 1.05\nkvco = -1\n"
+                    "[fast]\nband = 16\npump = 200\nvctrl = 1.19\nkvco = 3e8\n"
+                    "[ff]\nband = 16\npump = 25\nvctrl = 1.19\nkvco = \"high\"\n"
+                    "[ss]\nband = 54\npump = true\nvctrl = 1.05\nkvco = 2e8\n"
+                    "[sf]\nband = 70\npump = 25\nvctrl = 1.05\nkvco = 2e8\n"
+                    "[fs]\nband = 20\npump = 25\nkvco = 2e8\n")
+    presets = spur.loop_presets(path, "tt")
+    assert (presets.band, presets.pump, presets.vctrl_v, presets.kvco_hz_per_v) == (35, 28, 1.18429, 2.7659e8)
+    for corner in ("slow", "fast", "ff", "ss", "sf", "fs", "typical"):
         with pytest.raises(MeasurementError):
             spur.loop_presets(path, corner)
     path.write_text("[tt]\npump = \n")

@@ -32,7 +32,7 @@ The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.
 
 The refspur bench runs the bias, detector, pump and filter at the pump code that calibration gives at each corner (28, 32 and 26 at tt, slow and fast) with equal clocks, and converts the ripple on vctrl with the tuning slope at the lock point of that corner. The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
 
-The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond and would need hours a corner to settle. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 2.5 µs closed. Three runs of every block as transistors then start from its lock point, one there and one 0.3 ns either side of it, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). At tt the settling run locked after 1.28 µs at 1.7 ppm, every division counted right, and the late and early runs differed by 6005 ps of net up pulse over ten cycles, against 6000 ps expected. The lock point sits 1983 ps late, because the pump's dump-node amplifier lets the switched nodes sink about 70 fC a cycle (the design note "Pump dump-node offset"). The slow and fast corners lock too, with their lock points at 1924 and 2052 ps (the design note "Closed loop at the slow and fast corners"). The ten transistor cycles give 121.9 ps of deterministic jitter at tt (172.5 and 182.4 ps at slow and fast), over the stretch row's 30 ps, which gates nothing until the model's own figure exists.
+The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond and would need hours a corner to settle. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 2.5 µs closed. Three runs of every block as transistors then start from its lock point, one there and one 0.3 ns either side of it, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). At tt the settling run locked after 1.28 µs at 1.7 ppm, every division counted right, and the late and early runs differed by 6005 ps of net up pulse over ten cycles, against 6000 ps expected. The lock point sits 1983 ps late, because the pump's dump-node amplifier cannot follow the moves that the modulator makes on vctrl every cycle, so the switched nodes sink about 70 fC a cycle (the design note "Pump dump-node offset"). The slow and fast corners lock too, with their lock points at 1924 and 2052 ps (the design note "Closed loop at the slow and fast corners"). The ten transistor cycles give 121.9 ps of deterministic jitter at tt (172.5 and 182.4 ps at slow and fast), over the stretch row's 30 ps, which gates nothing until the model's own figure exists.
 
 The rows for bandwidth, peaking, relock, fractional spur, deterministic and random jitter, model agreement and the logic wait for the loop model, the noise budget and the logic, and stand in `signoff/pending`.
 

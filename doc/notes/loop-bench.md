@@ -62,7 +62,7 @@ The same settling run with 20 ps steps gave a lock point of 1976.8 ps, so 50 ps 
 
 The large capacitor's correction is about 200 times smaller than the 216 fC of the extra pulse at 36 µA would give on 55 pF (3.9 mV), although its sign is right. Its cause is not found yet. Within ten cycles most of the extra charge sits on the 2.2 pF capacitor and in the pump's own nodes, and R1·C1 is 0.8 µs, so only a small part can have reached the large capacitor, but that alone does not account for a factor of 200.
 
-The lock point sits 2 ns late because the pump sinks about 70 fC a cycle at equal pulses (the design note "Pump dump-node offset"). The 121.9 ps of `dj_pp_ps` over ten cycles is over the stretch row's 30 ps. It is dominated by the pump's 2 ns pulses folding the modulator's swing into vctrl, and it is printed only beside the model's figure, which is not built yet.
+The lock point sits 2 ns late because the pump sinks about 70 fC a cycle while the modulator moves vctrl (the design note "Pump dump-node offset"). The 121.9 ps of `dj_pp_ps` over ten cycles is over the stretch row's 30 ps. It is dominated by the pump's 2 ns pulses folding the modulator's swing into vctrl, and it is printed only beside the model's figure, which is not built yet.
 
 The slow and fast corners of the two-run form are recorded in the design note "Closed loop at the slow and fast corners".
 

@@ -21,7 +21,9 @@ X is about 2 fC for each millivolt of difference. The current into the vtoi inpu
 
 ## Cause
 
-The amplifier that holds the dump node at vctrl is too slow to follow vctrl after power-up and while vctrl moves, and it keeps a static error in lock. Each cycle the switched nodes `psum` and `nsum` (128 cascode drains and the 20 µm and 10 µm switches) swing between the dump node and vctrl and share the difference with vctrl. The same charge is the 34 to 42 fC a cycle that the design review's R14 found with equal clocks. In lock it is cancelled by about 2 ns of static phase offset, which lengthens every up pulse and folds the modulator's swing into vctrl.
+The amplifier that holds the dump node at vctrl is too slow to follow vctrl after power-up and while vctrl moves. Each cycle the switched nodes `psum` and `nsum` (128 cascode drains and the 20 µm and 10 µm switches) swing between the dump node and vctrl and share the difference with vctrl. In the loop the modulator moves the divided edge by about ±0.7 ns every cycle, so vctrl never rests, and the charge does not fall away in lock. It is cancelled by about 2 ns of static phase offset, which lengthens every up pulse and folds the modulator's swing into vctrl.
+
+The refspur bench, which holds the phase offset fixed so that vctrl barely moves, finds the pump balanced within a few picoseconds once its bias has settled (−6 ps at tt, the design note "Reference spur bench"). Its dump node then stays within about 3 mV of vctrl. The 34 to 42 fC a cycle that the design review's R14 found with equal clocks came from the pump's p-side reference, which needs about 450 ns after power-up to settle, not from the dump node.
 
 ## Fix
 

@@ -1,50 +1,78 @@
 # Reference spur bench
 
-The reference spur comes from the ripple that the detector and pump leave on vctrl once per reference cycle. The bench `benches/refspur.py` simulates the bias, pfd, cp and filter cells as transistors at the corner, with the reference and the divided clock at the same 125 MHz and the same phase, and converts the ripple's f_ref component into the first FM sideband of the ring.
+The reference spur comes from the ripple that the detector and pump leave on vctrl once per reference cycle. In lock the loop places the divided edge where the pump's net charge over a cycle is zero, and the ripple at that phase offset is what modulates the ring. The bench `benches/refspur.py` simulates the bias, pfd, cp and filter cells as transistors at the corner, finds that offset by itself, and converts the ripple's f_ref component at the offset into the first FM sideband of the ring.
 
 ## Bench
 
-Both detector inputs are driven by 1.2 V pulse sources with 100 ps edges, through 50 Ω and a kit `sg13g2_buf_1` each, so that they arrive with equal delay. The pump runs at code 27 (35 µA), with cp_en high and the preset released, and every code pin is held by a kit tie cell on the 1.2 V logic supply. The bias cell supplies ib_cp, its ib_vtoi output feeds a copy of the vtoi input diode, and vbn carries 160 unit tails. No ideal source, switch or delay sits between the blocks.
+The reference and the divided clock are 125 MHz pulse sources of 1.2 V with 100 ps edges. Each drives a kit `sg13g2_buf_1` through 50 Ω, and the buffer outputs feed the detector. The divided clock's source is delayed by the offset under test, so its edge lags the reference's by that offset in every cycle (a negative offset leads). The bias cell supplies ib_cp, its ib_vtoi output feeds a copy of the vtoi input diode, and vbn carries 160 unit tails. The pump runs with cp_en high and the preset released, and every code pin is held by a kit tie cell on the 1.2 V logic supply. No ideal source, switch or delay sits between the blocks.
 
-ngspice finds no operating point for this deck, so it starts with `uic` and ramps every supply from 0 V in 5 ns. The filter nodes, the inner nodes of both MIM capacitors and the pump's dump node start at v_mid (0.48 vdda). The clocks start at 50 ns, after the bias has settled, and the run lasts 400 ns with trap and a 10 ps maximum step. The loop is open, so vctrl moves by the net charge of each cycle.
+The band, pump code, lock-point vctrl and K_vco come from the corner's entry in `tests/cases/loop_presets.toml`, which `benches/presets.py` generates.
+
+| corner | band | pump code | vctrl (V) | K_vco (MHz/V) |
+|---|---|---|---|---|
+| tt | 35 | 28 | 1.1843 | 276.6 |
+| slow | 54 | 32 | 1.0533 | 201.1 |
+| fast | 16 | 26 | 1.1916 | 327.9 |
+
+## Runs
+
+ngspice finds no operating point for the deck, and the pump's p-side reference needs about 400 ns after power-up to slew its large gate node. The bench therefore starts the circuit once and reuses that state. Every run is limited by cycles and steps, never by time.
+
+| run | length | maximum step | clocks |
+|---|---|---|---|
+| start-up | 1000 ns | 50 ps | idle |
+| trial, four of them | 3 cycles to settle, 4 to measure | 10 ps | at the trial's offset |
+| final | 4 cycles to settle, 16 to measure | 10 ps | at the offset found |
+
+The start-up ramps every supply from 0 V in 5 ns under `uic`, with vctrl, both filter capacitors and the pump's dump node at the preset vctrl. When ngspice stops in it, the start-up runs again with a 10 ps step. Its last point is written as an ascii raw file. Each later run holds the supplies at their values and starts from every node voltage of that point as `.ic`, without `uic`, so that ngspice solves the devices' inner nodes against them. The filter nodes are set back to the preset vctrl, and the dump node is moved by the same step, so that every run starts at the lock point. The first reference edge comes 4 ns into each run.
+
+The offset is found with four trials. The first runs at 0 ps. The second probes 500 ps towards the null, on the side that the first trial's charge points to. Each later trial is a secant step from the latest trial, with the slope taken to the latest earlier trial that lies 50 ps or more away, because two trials close to the null give a slope made of noise. The final run takes a fifth secant step. At tt the slope is about 34 fC per ns, and the trials near the null lie within 0.02 fC of the line through the first two, which is under 1 ps of offset.
 
 ## Measurement
 
-The window is the last 16 reference cycles, taken between the rising edges of ref_in. A straight line and the first 16 harmonics of f_ref are fitted together to vctrl, so that the drift does not leak into the fundamental. The ripple V1 is the peak amplitude of the fundamental. It is taken separately in each half of the window, and the larger half is reported, because the ripple is still changing slowly at the end of the run. The sideband is
+The charge stored in the filter is C1 v(c1_top) + C2 v(vctrl), with the capacitance of each capacitor that ngspice prints for the corner (55.55 and 2.196 pF at tt). The mean of this charge is taken over each reference cycle, and the slope of a straight line through the cycle means is the net charge a cycle. The ripple and the charge that only moves between C1 and C2 through R1 drop out of it.
 
-spur_dbc = 20 log10(K_vco × V1 / (2 f_ref)),
+The ripple window is the last 16 reference cycles of the final run, taken between the rising edges of ref_in. A straight line and the first 16 harmonics of f_ref are fitted together to vctrl, so that any drift does not leak into the fundamental. The ripple V1 is the peak amplitude of the fundamental, taken in each half of the window, and the larger half is reported. The sideband is
 
-with K_vco from `tests/cases/refspur_kvco.toml`. The bench fails when ngspice stops, when the detector does not give exactly one up and one down pulse in every cycle of the window, or when the corner has no K_vco.
+spur_dbc = 20 log10(K_vco × V1 / (2 f_ref)).
+
+The bench fails when ngspice stops, when the detector does not give exactly one up and one down pulse in every cycle of a window, when the search leaves offsets between −4 and +4 ns, when the two halves of the ripple differ by more than 5% of the larger, or when the net charge of the final window exceeds 1 fC a cycle.
 
 | figure | meaning |
 |---|---|
 | spur_dbc | first reference sideband relative to the carrier (dBc) |
-| ripple_uv | V1, peak amplitude of the ripple at f_ref (µV) |
-| drift_uv_per_cycle | slope of vctrl over the window, per reference cycle (µV) |
-| cpu_minutes | ngspice CPU time of the run |
+| offset_ps | lag of the divided clock's edge behind the reference's at the offset found (ps) |
+| net_charge_fc | net charge a cycle into the filter over the final window (fC) |
+| ripple_mv | V1, the larger half (mV) |
+| ripple_first_half_mv, ripple_second_half_mv | V1 in each half of the window (mV) |
+| cpu_minutes | ngspice CPU time of all runs |
 
-K_vco is 280 MHz/V at tt. At slow and fast it was measured with `benches/ring.sp` at band 35 and vc = v_mid ± 0.1 V (schematic), which gives 193.2 and 401.5 MHz/V. The same measurement at tt gives 281 MHz/V.
+The log also gives each trial's offset and charge, the net charge in each half of the final window and the divided edge's delay measured at the buffer outputs.
 
 ## Running it
 
-The bench is a command bench. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR` and `$SIGNOFF_CORNER`, cuts the kit buffer and tie cells out of the kit's standard-cell netlist into the run folder, and writes its deck and `refspur.txt` (vctrl, ref_in, up, dn, vdda, the inner C1 node and the dump node) there. Under a mismatch run the header carries the seed, and the deck holds no other random source. You can rerun the measurement tests with
+The bench is a command bench. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR` and `$SIGNOFF_CORNER`, cuts the kit buffer and tie cells out of the kit's standard-cell netlist into the run folder, and writes there its deck `refspur.sp`, the run settings `refspur_run.spice`, and one waveform file and log a run (`startup`, `trial1` to `trial4`, `final`). Under a mismatch run the header carries the seed, and the runs of a sample differ only in their settings and start values, so all of them draw the same devices. The bench checks this through the filter capacitance that each run prints, which must equal the start-up's. You can rerun the measurement tests with
 
     build/venv/bin/python -m pytest tests/test_spur.py
 
 ## Results
 
-Schematic netlists, 400 ns each.
+Schematic netlists, through `signoff sim` at tt, with two of the eight mismatch samples. The offset at the detector is the divided edge's delay measured at the buffer outputs, which differs from offset_ps by the two buffers' mismatch.
 
-| corner | spur_dbc | ripple_uv | drift_uv_per_cycle | cpu_minutes |
-|---|---|---|---|---|
-| tt | -52.95 | 2011 | 588 | 4.9 |
-| slow | -53.16 | 2844 | 741 | 4.6 |
-| fast | -53.33 | 1342 | 411 | 4.0 |
+| run | offset_ps | at the detector (ps) | net_charge_fc | ripple halves (mV) | ripple_mv | spur_dbc | cpu_minutes |
+|---|---|---|---|---|---|---|---|
+| tt | −6.0 | −6.1 | −0.003 | 0.1032, 0.1033 | 0.1033 | −78.84 | 6.2 |
+| tt sample 1 | −4.9 | −6.7 | −0.003 | 0.1023, 0.1025 | 0.1025 | −78.91 | 5.5 |
+| tt sample 2 | −23.3 | −21.9 | −0.003 | 0.1591, 0.1593 | 0.1593 | −75.08 | 6.2 |
+| slow | −66.7 | | 0.004 | 0.3106, 0.3105 | 0.3106 | −72.05 | 5.6 |
+| fast | 64.7 | | −0.010 | 0.0280, 0.0284 | 0.0284 | −88.58 | 4.9 |
 
-The mismatch samples have not been run.
+The trials at tt gave 0.219 fC a cycle at 0 ps, −17.01 fC at −500 ps, −0.012 fC at −6.3 ps and 0.001 fC at −6.0 ps. The slow and fast rows come from `signoff sim` at each corner without the mismatch samples, whose delay at the detector was not read off. The other six mismatch samples have not been run with this version outside CI.
 
-## Limitations
+## Notes on the offset
 
-The ripple is not yet periodic at the end of the run. The two halves of the window give 2011 and 1546 µV at tt, 2844 and 2285 µV at slow and 1342 and 1008 µV at fast, because vctrl and the pump's dump node are still settling after the supply ramp dragged vctrl down to 0.89 V (tt). The reported figure is the larger half, so it errs on the high side.
+With its bias settled the pump is close to balanced at tt, and the offset that nulls the charge is a few picoseconds. The earlier version of this bench drove equal clocks from a cold start and saw tens of fC a cycle, and that charge came from the pump's p-side reference still slewing. In a cold run at tt with equal clocks the net charge fell from about 31 fC a cycle at 200 ns to 1.7 fC at 480 ns while the p-side cascode node moved from 2.39 to 1.40 V. A closed-loop run that starts from power-up can see the same charge until that node settles.
 
-With equal clocks each cycle removes about 10 fC from vctrl, while C1 feeds C2 back through R1. That net charge is far above the 3% up and down mismatch that the budget assumed, and it makes most of the ripple. A closed loop would cancel that charge with a static phase offset, which this bench does not reproduce, so the locked spur can differ from the figure.
+The bench holds vctrl at the lock point. The dump node then stays within about 3 mV of vctrl, and its amplifier's static error adds no measurable charge. Away from the null, vctrl moves through R1 as the charge flows, and the dump node lags it, so the charge of a trial at −500 ps still grows by about 0.2 fC a cycle after 7 cycles. That error falls away near the null, which is where the bench measures.
+
+The closed loop does not sit at this null. Under the modulator, vctrl moves every cycle, the dump node lags it, and the loop locks about 2 ns late at every corner (the design note "Pump dump-node offset"). The pulses there are about 2 ns long instead of a few tens of picoseconds, so the spur in the closed loop can be larger than this bench's figure until the pump's rework brings the lock point back.
