@@ -38,8 +38,8 @@ A pending run stands in ``signoff/pending`` until it exists.
        SAR over 512 cycles, then the nearer of the two bracketing bands within ±1.4%. Window
        comparators restart band search on drift.
      - Circuit built: 6-bit band bank in ``ring``, window comparators in ``cp``. Pending:
-       ``ring`` bench rows range and overlap, the slow-corner relock case in ``model``, the
-       logic case for a comparator trip.
+       ``ring`` bench rows range and overlap, the slow-corner relock case in ``model``. Built:
+       the ``logic`` bench's case for a comparator trip in lock (drift).
    * - R3
      - medium
      - The 32-cycle mean PFD time error carries the modulator's own accumulated phase, so a
@@ -53,20 +53,23 @@ A pending run stands in ``signoff/pending`` until it exists.
      - A CTRL reset value read like STATUS forced both overrides and cleared dither and
        auto-relock.
      - Every register field has a bit position and reset value.
-     - Pending: logic bench reset case.
+     - Built: the ``logic`` bench's reset test, which reads every register field and fails
+       on any unknown output after reset.
    * - R5
      - medium
      - An NDIV write between the two calibration counts gave a pump code of 30 for 19 and a
        2.23 MHz bandwidth.
      - NDIV writes are held during band search and calibration, and applied at loop close.
-     - Pending: logic bench case with a write during calibration.
+     - Built: the ``logic`` bench's cases with a write during band search and during
+       calibration.
    * - R6
      - medium
      - The lock detector judged each 1024-cycle window alone, so a steady slip of up to
        2,000 ppm never set lost.
      - The detector adds up window differences: lock within ±1 for eight windows, lost
        outside ±2.
-     - Pending: logic bench case with a ring model held 0.15% short.
+     - Built: the ``logic`` bench's slip case, which drops one divided edge in 667 (0.15%)
+       and checks lost, then relock with auto_relock.
    * - R7
      - medium
      - The quantisation residue after the loop is flat up to f_ref/2, 8 to 12 ps
@@ -79,7 +82,8 @@ A pending run stands in ``signoff/pending`` until it exists.
      - A 15 mW CML ring reaches about −89 dBc/Hz at 1 MHz, so its random jitter share is
        about 4 ps, not 1.2 ps.
      - 4 ps for the ring and 5 ps in all budgeted at the worst corner.
-     - Pending: ``noise`` bench.
+     - Built: the ``noise`` bench prints the ring's share beside the hand estimate (5.13 ps
+       at tt, 1.41 times it, estimate on the schematic).
    * - R9
      - medium
      - Block benches, model and a 15 to 28 minute transistor run in series took up to 38
@@ -135,7 +139,9 @@ A pending run stands in ``signoff/pending`` until it exists.
      - The spur bench drives the detector with equal clocks, so it never sees the static
        phase offset that cancels the pump's own charge in lock.
      - Run the spur bench at the phase offset that nulls the net charge a cycle.
-     - Pending: the ``refspur`` bench still runs with equal clocks.
+     - Built: the ``refspur`` bench finds the offset that nulls the net charge a cycle by a
+       secant search and measures the ripple there over two halves that must agree within
+       5%, at three corners and in the mismatch run.
    * - R15
      - medium
      - The loop never closed, because the reference's new times were lost on ``resume``,
@@ -192,11 +198,12 @@ A pending run stands in ``signoff/pending`` until it exists.
        loop stays open in the wrong band.
      - A search start invalidates the calibrated N; band_fail applies any held NDIV value and
        restarts; a later valid NDIV write restarts the sequence.
-     - Pending: logic and its no-band recovery case.
+     - Built: the ``logic`` bench's band_fail recovery case.
    * - C4
      - medium
      - A second 1% step in the same direction is 1.9% from the calibrated N and restarts the
        whole sequence, about 100 µs with the loop open.
      - Each write is compared with the present N. Steps of up to 1% that would leave the
        band's tuning move to the adjacent band with the loop closed.
-     - Pending: logic and the consecutive-step relock run in ``model``.
+     - Built: the ``logic`` bench's consecutive 1% steps, where the logic moves one band with
+       the loop closed. Pending: the consecutive-step relock run in ``model``.

@@ -1,0 +1,624 @@
+#!/usr/bin/env python3
+"""Random jitter budget"""
+
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from nundax import noise  # noqa: E402
+from nundax.kit import standard_cells  # noqa: E402
+from nundax.waveform import MeasurementError  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PRESETS = ROOT / "tests/cases/loop_presets.toml"
+PLOT_COPY = ROOT / "doc/plots/phase-noise-tt.png"
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_tiehi", "sg13g2_tielo")
+FAULTS = r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|singular matrix|too many iterations"
+
+REFERENCE_HZ = 125e6
+REFERENCE_FLOOR_DBC = -140.0
+MODULATOR_ORDER = 3
+RING_NODES = 8
+SWEEP = "dec 20 1k 20g"
+
+# hand estimate of the ring's share in the design review (R8), a 15 mW CML ring at about -89 dBc/Hz at 1 MHz
+RING_ESTIMATE_PS = (3.4, 3.9)
+RING_ESTIMATE_DBC = -89.0
+
+# kicks: 1 fC each (125 uA for 8 ps), one slot in five left empty to show the measurement floor
+SLOTS = 40
+SLOT_CYCLES = 10
+QUIET_EVERY = 5
+KICK_A = 125e-6
+KICK_FLAT = 6e-12
+KICK_EDGE = 2e-12
+FIRST_KICK = 6e-9
+STEP = 1.75e-12
+GOLDEN = (math.sqrt(5) - 1) / 2
+
+# ring points that weigh vb_in, vb_cc and vbn by frequency: vctrl up 10 mV, 1% more into vtoi's reference
+# and 50 uA pulled from vbn, each through a probe that only this bench adds
+POINT_STOP = 12e-9
+POINT_SETTLE = 4e-9
+PROBE_VCTRL = 10e-3
+PROBES = (("ring_vctrl", "", "vctrl up 10 mV"),
+          ("ring_reference", "iprobe 0 ib_vtoi dc 0.5u", "0.5 uA more into ib_vtoi"),
+          ("ring_buffers", "iprobe vbn 0 dc 50u", "50 uA out of vbn"))
+
+# detector and divider runs
+PFD_CYCLES = 6
+PFD_START = 20e-9
+DIVIDER_STOP = 40e-9
+PROGRAM = (0, 1, 1, 0)
+
+
+RING = """* supplies and bias
+vdda vdda 0 {{vdd}}
+vlv vdd_lv 0 {{vdd_lv}}
+xbias vdda 0 ib_cp ib_vtoi vbn bias
+rcp ib_cp 0 10k
+
+* band bits through 1 kOhm
+{bands}
+
+* tuning, ring, phase buffers and their loads
+xvtoi vdda 0 ib_vtoi vctrl vb_in vb_cc vtoi
+xring vdda vdd_lv 0 vb_in vb_cc band0 band1 band2 band3 band4 band5
++ tap_p0 tap_n0 tap_p1 tap_n1 tap_p2 tap_n2 tap_p3 tap_n3 ring
+xbuf0 vdda 0 vbn tap_p0 tap_n0 ph_p0 ph_n0 phase_buffer
+xbuf1 vdda 0 vbn tap_p1 tap_n1 ph_p1 ph_n1 phase_buffer
+xbuf2 vdda 0 vbn tap_p2 tap_n2 ph_p2 ph_n2 phase_buffer
+xbuf3 vdda 0 vbn tap_p3 tap_n3 ph_p3 ph_n3 phase_buffer
+xbuf4 vdda 0 vbn tap_n0 tap_p0 ph_p4 ph_n4 phase_buffer
+xbuf5 vdda 0 vbn tap_n1 tap_p1 ph_p5 ph_n5 phase_buffer
+xbuf6 vdda 0 vbn tap_n2 tap_p2 ph_p6 ph_n6 phase_buffer
+xbuf7 vdda 0 vbn tap_n3 tap_p3 ph_p7 ph_n7 phase_buffer
+xbufdiv vdda 0 vbn tap_p0 tap_n0 div_p div_n phase_buffer
+xdummy1 vdda 0 vbn tap_p1 tap_n1 dummy_p1 dummy_n1 phase_buffer
+xdummy2 vdda 0 vbn tap_p2 tap_n2 dummy_p2 dummy_n2 phase_buffer
+xdummy3 vdda 0 vbn tap_p3 tap_n3 dummy_p3 dummy_n3 phase_buffer
+{loads}
+"""
+
+RING_FREE = """Ring at the lock point, operating point and free-running frequency
+.include {header}
+.include {netlist}
+{ring}
+vctrl vctrl_source 0 {vctrl:.6f}
+rctrl vctrl_source vctrl 1k
+{probe}
+.ic v(tap_p0)=2.4
+.options method=trap rshunt=1e12
+.control
+set num_threads=1
+set wr_singlescale
+op
+echo "taps $&v(tap_p0) $&v(tap_n0) $&v(tap_p1) $&v(tap_n1) $&v(tap_p2) $&v(tap_n2) $&v(tap_p3) $&v(tap_n3)" > {name}_op.txt
+echo "bias $&v(vb_in) $&v(vb_cc) $&v(vbn)" >> {name}_op.txt
+tran {step:g} {stop:g} 0 {step:g}
+wrdata {name}.txt v(tap_p0)-v(tap_n0)
+.endc
+.end
+"""
+
+RING_KICKS = """Ring impulse sensitivity from charge kicks into tap_p0
+.include {header}
+.include {netlist}
+{ring}
+vctrl vctrl_source 0 {vctrl:.6f}
+rctrl vctrl_source vctrl 1k
+
+* kicks into tap_p0 at spread phases
+ikick 0 tap_p0 pwl({kicks})
+.ic v(tap_p0)=2.4
+.options method=trap rshunt=1e12
+.control
+set num_threads=1
+set wr_singlescale
+tran {step:g} {stop:g} 0 {step:g}
+wrdata ring_kicks.txt v(tap_p0)-v(tap_n0)
+.endc
+.end
+"""
+
+# Every tap is held at the balanced point, so the loop of the ring is open and the noise current into
+# tap_p0 is read through a current-controlled source of 1 Ohm.
+RING_NOISE = """Noise at the ring's nodes and of vtoi at the balanced point
+.include {header}
+.include {netlist}
+{ring}
+vctrl vctrl 0 dc {vctrl:.6f} ac 1
+{holds}
+vsense tap_p0 hold_p0 0
+hsense sense 0 vsense 1
+
+* ring frequency from its three bias voltages, weighted by the sensitivities measured at the lock point
+eweight_in weight_in 0 vb_in 0 {weight_in:.6e}
+eweight_cc weight_cc weight_in vb_cc 0 {weight_cc:.6e}
+eweight_bn frequency weight_cc vbn 0 {weight_bn:.6e}
+"""
+
+PUMP = """Pump noise at one state of its switches
+.include {header}
+.include {netlist}
+.include kit_cells.spice
+.include pump_code.spice
+vdda vdda 0 {{vdd}}
+vlv vdd_lv 0 {{vdd_lv}}
+vlogic vdd_logic 0 {{vdd_lv}}
+xbias vdda 0 ib_cp ib_vtoi vbn bias
+xnvtoi ib_vtoi ib_vtoi 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
+
+* switch gates at the detector's levels through 1 kOhm
+vup up_source 0 {up}
+vupb upb_source 0 {upb}
+vdn dn_source 0 {dn}
+vdnb dnb_source 0 {dnb}
+rup up_source up 1k
+rupb upb_source upb 1k
+rdn dn_source dn 1k
+rdnb dnb_source dnb 1k
+
+xcp vdda vdd_lv 0 ib_cp up upb dn dnb pump0 pump1 pump2 pump3 pump4 pump5 pump6
++ cp_en preset0 preset1 vctrl vctrl_low vctrl_high cp
+xtieen cp_en vdd_logic 0 sg13g2_tiehi
+xtiepre0 preset0 vdd_logic 0 sg13g2_tielo
+xtiepre1 preset1 vdd_logic 0 sg13g2_tielo
+xlowbuf low_sync vctrl_low vdd_logic 0 sg13g2_buf_1
+xhighbuf high_sync vctrl_high vdd_logic 0 sg13g2_buf_1
+
+* vctrl held at the lock point, its current read through 1 Ohm
+vhold hold 0 dc {vctrl:.6f} ac 1
+vsense vctrl hold 0
+hsense sense 0 vsense 1
+"""
+
+# The pump is open for noise, so the filter's node needs a DC path: 1 TOhm to the lock point adds
+# 0.13 fA/rtHz, which the device split leaves out.
+FILTER = """Loop filter noise at vctrl with the pump open
+.include {header}
+.include {netlist}
+xfilter vctrl 0 filter
+vhold hold 0 dc {vctrl:.6f} ac 1
+rhold hold vctrl 1e12
+"""
+
+PFD = """Detector edges and noise, reference and divided clock alike
+.include {header}
+.include {netlist}
+.include kit_cells.spice
+.include pump_code.spice
+vdda vdda 0 {{vdd}}
+vlv vdd_lv 0 {{vdd_lv}}
+vlogic vdd_logic 0 {{vdd_lv}}
+xbias vdda 0 ib_cp ib_vtoi vbn bias
+xnvtoi ib_vtoi ib_vtoi 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
+
+* clocks through 50 Ohm and a kit buffer each
+vrefsource refsource 0 {clock}
+rref refsource refin 50
+xrefbuf ref_in refin vdd_logic 0 sg13g2_buf_1
+vdivsource divsource 0 {clock_div}
+rdiv divsource divin 50
+xdivbuf div_in divin vdd_logic 0 sg13g2_buf_1
+
+* detector into the pump, vctrl held at the lock point
+xpfd vdda vdd_lv 0 ref_in div_in cp_en up upb dn dnb pfd
+xcp vdda vdd_lv 0 ib_cp up upb dn dnb pump0 pump1 pump2 pump3 pump4 pump5 pump6
++ cp_en preset0 preset1 vctrl vctrl_low vctrl_high cp
+xtieen cp_en vdd_logic 0 sg13g2_tiehi
+xtiepre0 preset0 vdd_logic 0 sg13g2_tielo
+xtiepre1 preset1 vdd_logic 0 sg13g2_tielo
+xlowbuf low_sync vctrl_low vdd_logic 0 sg13g2_buf_1
+xhighbuf high_sync vctrl_high vdd_logic 0 sg13g2_buf_1
+vhold vctrl 0 {vctrl:.6f}
+"""
+
+DIVIDER = """Divider output edges and noise
+.include {header}
+.include {netlist}
+.include {divider}
+vdda vdda 0 {{vdd}}
+vlv vdd_lv 0 {{vdd_lv}}
+xbias vdda 0 ib_cp ib_vtoi vbn bias
+rcp ib_cp 0 10k
+rvtoi ib_vtoi 0 10k
+
+* ring tap stand-in at CML levels through a stage's load, into the div_in buffer
+vtap_p tap_source_p vdda {tap_p}
+vtap_n tap_source_n vdda {tap_n}
+rtap_p tap_source_p tap_p 240
+rtap_n tap_source_n tap_n 240
+xtap_wire_p tap_p 0 cparasitic C=10f
+xtap_wire_n tap_n 0 cparasitic C=10f
+xdiv_in vdda 0 vbn tap_p tap_n clk_p clk_n phase_buffer
+
+* program bits for modulus 22 through 200 Ohm
+{program}
+xdivider vdda vdd_lv 0 vbn clk_p clk_n p0 p1 p2 p3 div_out divider
+xcdiv div_out 0 cparasitic C=10f
+"""
+
+
+def settings():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDD_LV")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"noise: {', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def presets(corner):
+    """Band, pump code, lock-point vctrl, K_vco and N of one corner."""
+    try:
+        table = tomllib.loads(PRESETS.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"cannot read the loop presets: {error}") from None
+    entry = table.get(corner)
+    if not isinstance(entry, dict) or not all(key in entry for key in ("band", "pump", "vctrl", "kvco")):
+        raise MeasurementError(f"the loop presets give no band, pump, vctrl and kvco for corner {corner}")
+    if not 0 <= entry["band"] < 64:
+        raise MeasurementError(f"band {entry['band']} of corner {corner} is not 0 to 63")
+    return entry["band"], entry["pump"], float(entry["vctrl"]), float(entry["kvco"]), float(table["ratio"])
+
+
+def ngspice(folder, name, text):
+    """Run one deck in folder and raise when it fails."""
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                              env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    faults = [line for line in log.read_text(errors="replace").splitlines() if re.search(FAULTS, line)]
+    if done.returncode or faults:
+        detail = "".join(f"\n  | {line[:160]}" for line in faults[:5])
+        raise MeasurementError(f"ngspice stopped on {name} (exit {done.returncode}), see {log.name}{detail}")
+
+
+def noise_runs(folder, name, body, analyses):
+    """Operating point with source stepping, then each noise analysis from it as a nodeset.
+
+    The noise analysis's own operating point gives up where op needs source stepping, so the first run
+    writes the solution and the second starts from it. analyses maps a raw file to (output, source).
+    """
+    ngspice(folder, f"{name}_op", body + f".control\nset num_threads=1\nop\nwrnodev {name}_nodes.txt\n.endc\n.end\n")
+    nodes = (folder / f"{name}_nodes.txt").read_text()
+    (folder / f"{name}_nodeset.spice").write_text(re.sub(r"(?m)^\.ic\b", ".nodeset", nodes))
+    lines = [".control", "set num_threads=1", "set filetype=ascii"]
+    for number, (raw, (output, source)) in enumerate(analyses.items()):
+        lines += [f"noise {output} {source} {SWEEP} 1", f"write {raw} noise{2 * number + 1}.all"]
+    ngspice(folder, f"{name}_noise", body + f".include {name}_nodeset.spice\n" + "\n".join(lines + [".endc", ".end", ""]))
+    return {raw: noise.read_noise(folder / raw) for raw in analyses}
+
+
+def ring_text(band, vdd_lv):
+    bands = []
+    for bit in range(6):
+        level = vdd_lv if band >> bit & 1 else 0
+        bands += [f"vb{bit} b{bit}_source 0 {level}", f"rb{bit} b{bit}_source band{bit} 1k"]
+    loads = [".subckt sampler_load node", "xc node 0 cparasitic C=100f", ".ends"]
+    loads += [f"xl{side}{index} ph_{side}{index} sampler_load" for side in "pn" for index in range(8)]
+    loads += ["xcdivp div_p 0 cparasitic C=15f", "xcdivn div_n 0 cparasitic C=15f"]
+    loads += [f"xcd{side}{index} dummy_{side}{index} 0 cparasitic C=15f" for index in (1, 2, 3) for side in "pn"]
+    return RING.format(bands="\n".join(bands), loads="\n".join(loads))
+
+
+def kick_schedule(first, period):
+    """Kick centres, their charges and the PWL text; slot spacing steps the phase by the golden ratio."""
+    centres, charges, points = [], [], ["0 0"]
+    for slot in range(SLOTS):
+        centre = first + slot * (SLOT_CYCLES + GOLDEN) * period
+        quiet = slot % QUIET_EVERY == QUIET_EVERY - 1
+        current = 0 if quiet else KICK_A
+        half = KICK_FLAT / 2
+        points += [f"{centre - half - KICK_EDGE:.6e} 0", f"{centre - half:.6e} {current:g}",
+                   f"{centre + half:.6e} {current:g}", f"{centre + half + KICK_EDGE:.6e} 0"]
+        centres.append(centre)
+        charges.append(current * (KICK_FLAT + KICK_EDGE))
+    stop = centres[-1] + (SLOT_CYCLES + 2) * period
+    return numpy.array(centres), numpy.array(charges), " ".join(points), stop
+
+
+def read_trace(path):
+    if not path.exists():
+        raise MeasurementError(f"{path.name} was not written")
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path.name} does not read: {error}") from None
+    if data.shape[1] < 2 or data.shape[0] < 100:
+        raise MeasurementError(f"{path.name} holds too little of the waveform")
+    return data
+
+
+def measure_ring(folder, header, netlist, band, vctrl, vdd_lv):
+    """Sensitivity of the ring to charge at tap_p0, and the noise current at its nodes."""
+    ring = ring_text(band, vdd_lv)
+
+    # find the balanced point and the period
+    print(f"noise: ring at band {band}, vctrl {vctrl:.4f} V, balanced point and frequency", flush=True)
+    taps, base, hertz = ring_point(folder, header, netlist, ring, vctrl, "ring_free", "")
+    period = 1 / hertz
+    print(f"noise: ring period {period * 1e12:.2f} ps ({hertz * 1e-9:.4f} GHz), taps at {taps[0]:.4f} V", flush=True)
+
+    # weigh vb_in, vb_cc and vbn by the frequency they move
+    moves, shifts = [], []
+    for name, probe, text in PROBES:
+        _, biases, probed = ring_point(folder, header, netlist, ring, vctrl + (PROBE_VCTRL if name == "ring_vctrl" else 0),
+                                       name, probe)
+        moves.append(numpy.array(biases) - base)
+        shifts.append(probed - hertz)
+        print(f"noise: {text} moves vb_in, vb_cc and vbn by {', '.join(f'{move * 1e3:+.4f}' for move in moves[-1])} mV "
+              f"and the ring by {shifts[-1] * 1e-6:+.4f} MHz", flush=True)
+    weights = numpy.linalg.solve(numpy.array(moves), numpy.array(shifts))
+    print(f"noise: ring frequency weights {', '.join(f'{weight * 1e-9:+.3f}' for weight in weights)} GHz/V on vb_in, vb_cc "
+          f"and vbn, K_vco {shifts[0] / PROBE_VCTRL * 1e-6:.1f} MHz/V here", flush=True)
+
+    # kick the ring
+    centres, charges, pwl, stop = kick_schedule(FIRST_KICK, period)
+    print(f"noise: {numpy.count_nonzero(charges)} kicks of {charges.max() * 1e15:.2f} fC and "
+          f"{numpy.count_nonzero(charges == 0)} empty slots over {stop * 1e9:.1f} ns", flush=True)
+    ngspice(folder, "ring_kicks", RING_KICKS.format(header=header, netlist=netlist, ring=ring, vctrl=vctrl, step=STEP,
+                                                   stop=stop, kicks=pwl))
+    kicked = read_trace(folder / "ring_kicks.txt")
+    result = noise.sensitivity(noise.rising_crossings(kicked[:, 0], kicked[:, 1]), centres, charges)
+    print(f"noise: sensitivity mean {result.mean:.4g} rad/C, rms {result.rms:.4g} rad/C, "
+          f"floor of the empty slots {result.floor:.3g} rad/C", flush=True)
+    if not result.floor < 0.05 * result.rms:
+        raise MeasurementError("the empty slots move the phase by more than 5% of the kicks' rms")
+
+    # read the noise at the nodes and the ring's frequency noise from its bias
+    holds = [f"vhold_p0 hold_p0 0 {taps[0]:.6f}"]
+    holds += [f"vhold_{name} tap_{name} 0 {value:.6f}" for name, value in
+              zip(("n0", "p1", "n1", "p2", "n2", "p3", "n3"), taps[1:])]
+    body = RING_NOISE.format(header=header, netlist=netlist, ring=ring, vctrl=vctrl, holds="\n".join(holds),
+                             weight_in=weights[0], weight_cc=weights[1], weight_bn=weights[2])
+    runs = noise_runs(folder, "ring_noise", body, {"ring_tap.raw": ("v(sense)", "vctrl"),
+                                                     "vtoi.raw": ("v(frequency)", "vctrl")})
+    return result, runs["ring_tap.raw"], runs["vtoi.raw"], shifts[0] / PROBE_VCTRL
+
+
+def ring_point(folder, header, netlist, ring, vctrl, name, probe):
+    """Tap voltages, vb_in, vb_cc and vbn at the operating point, and the free-running frequency."""
+    ngspice(folder, name, RING_FREE.format(header=header, netlist=netlist, ring=ring, vctrl=vctrl, probe=probe,
+                                           name=name, step=STEP, stop=POINT_STOP))
+    lines = {line.split()[0]: [float(value) for value in line.split()[1:]]
+             for line in (folder / f"{name}_op.txt").read_text().splitlines() if line.strip()}
+    taps, biases = lines.get("taps", []), lines.get("bias", [])
+    if len(taps) != 8 or len(biases) != 3 or max(taps) - min(taps) > 1e-3:
+        raise MeasurementError(f"the ring's operating point in {name} is not balanced: {taps}")
+    trace = read_trace(folder / f"{name}.txt")
+    crossings = noise.rising_crossings(trace[:, 0], trace[:, 1])
+    crossings = crossings[crossings > POINT_SETTLE]
+    if crossings.size < 8:
+        raise MeasurementError(f"the ring does not oscillate in {name}")
+    slope = numpy.polyfit(numpy.arange(crossings.size), crossings, 1)[0]
+    return taps, numpy.array(biases), 1 / slope
+
+
+def measure_pump(folder, header, netlist, vctrl, vdd):
+    """Noise current into vctrl with both switches on and with both off."""
+    states = {"on": (vdd, 0, vdd, 0), "off": (0, vdd, 0, vdd)}
+    runs = {}
+    for state, (up, upb, dn, dnb) in states.items():
+        print(f"noise: pump with both switches {state}", flush=True)
+        body = PUMP.format(header=header, netlist=netlist, vctrl=vctrl, up=up, upb=upb, dn=dn, dnb=dnb)
+        runs[state] = noise_runs(folder, f"pump_{state}", body, {f"pump_{state}.raw": ("v(sense)", "vhold")})[f"pump_{state}.raw"]
+    return runs
+
+
+def measure_pfd(folder, header, netlist, vctrl, vdd, vdd_lv):
+    """Pulse widths and rising slew of up and dn, then their noise with both clocks low."""
+    edge = 100e-12
+    clock = f"pulse(0 {vdd_lv} {PFD_START:g} {edge:g} {edge:g} {1 / REFERENCE_HZ / 2 - edge:g} {1 / REFERENCE_HZ:g})"
+    print(f"noise: detector, {PFD_CYCLES} cycles of equal clocks", flush=True)
+    body = PFD.format(header=header, netlist=netlist, vctrl=vctrl, clock=clock, clock_div=clock)
+    stop = PFD_START + (PFD_CYCLES + 0.5) / REFERENCE_HZ
+    ngspice(folder, "pfd_edges", body + f".options method=trap\n.control\nset num_threads=1\nset wr_singlescale\n"
+            f"tran 5p {stop:g} 0 5p\nwrdata pfd_edges.txt v(up) v(dn)\n.endc\n.end\n")
+    data = read_trace(folder / "pfd_edges.txt")
+    time = data[:, 0]
+    widths, slews = {}, {}
+    for column, name in ((1, "up"), (2, "dn")):
+        rises, slopes = noise.edge_times(time, data[:, column], vdd / 2, True)
+        falls, _ = noise.edge_times(time, data[:, column], vdd / 2, False)
+        rises, slopes = rises[rises > PFD_START + 1 / REFERENCE_HZ], slopes[rises > PFD_START + 1 / REFERENCE_HZ]
+        if rises.size < PFD_CYCLES - 2:
+            raise MeasurementError(f"{name} pulsed {rises.size} times in {PFD_CYCLES} cycles")
+        pulse = [falls[falls > rise][0] - rise for rise in rises if numpy.any(falls > rise)]
+        widths[name] = float(numpy.median(pulse))
+        slews[name] = float(numpy.median(slopes))
+    print(f"noise: up {widths['up'] * 1e12:.0f} ps and dn {widths['dn'] * 1e12:.0f} ps a cycle, rising at "
+          f"{slews['up'] * 1e-9:.1f} and {slews['dn'] * 1e-9:.1f} V/ns", flush=True)
+
+    # read the outputs' noise in the state before their rising edges
+    quiet = PFD.format(header=header, netlist=netlist, vctrl=vctrl, clock="dc 0 ac 1", clock_div="dc 0")
+    runs = noise_runs(folder, "pfd", quiet, {"pfd_up.raw": ("v(up)", "vrefsource"), "pfd_dn.raw": ("v(dn)", "vrefsource")})
+    return widths, slews, runs
+
+
+def measure_divider(folder, header, netlist, vdd, vdd_lv, period):
+    """Rising slew of div_out at the ring's period, then its noise with the clock held."""
+    swing = 0.3
+    edge = period / 4
+    tap = f"pulse(0 {-swing} {1e-9:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})"
+    tap_n = f"pulse({-swing} 0 {1e-9:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})"
+    program = []
+    for bit, level in enumerate(PROGRAM):
+        program += [f"vp{bit} p{bit}_source 0 {level * vdd_lv}", f"rp{bit} p{bit}_source p{bit} 200"]
+    divider = ROOT / "spice/divider.spice"
+    print(f"noise: divider at {1e-9 / period:.3f} GHz", flush=True)
+    body = DIVIDER.format(header=header, netlist=netlist, divider=divider, tap_p=tap, tap_n=tap_n, program="\n".join(program))
+    ngspice(folder, "divider_edges", body + f".options method=trap\n.control\nset num_threads=1\nset wr_singlescale\n"
+            f"tran 2p {DIVIDER_STOP:g} 0 2p\nwrdata divider_edges.txt v(div_out)\n.endc\n.end\n")
+    data = read_trace(folder / "divider_edges.txt")
+    rises, slopes = noise.edge_times(data[:, 0], data[:, 1], vdd_lv / 2, True)
+    rises, slopes = rises[rises > 10e-9], slopes[rises > 10e-9]
+    if rises.size < 2:
+        raise MeasurementError(f"div_out rose {rises.size} times after 10 ns")
+    modulus = float(numpy.median(numpy.diff(rises))) / period
+    slew = float(numpy.median(slopes))
+    print(f"noise: div_out every {modulus:.2f} clock cycles, rising at {slew * 1e-9:.2f} V/ns", flush=True)
+    if abs(modulus - 16 - sum(level << bit for bit, level in enumerate(PROGRAM))) > 0.05:
+        raise MeasurementError(f"the divider divides by {modulus:.2f}")
+
+    held = DIVIDER.format(header=header, netlist=netlist, divider=divider, tap_p="dc 0 ac 1", tap_n=f"dc {-swing}",
+                          program="\n".join(program))
+    runs = noise_runs(folder, "divider", held, {"divider.raw": ("v(div_out)", "vtap_p")})
+    return slew, runs["divider.raw"]
+
+
+def edge_jitter(run, prefix, slew):
+    """Rms jitter of one edge from the output noise of the devices under prefix, over the sweep."""
+    density = run.block(prefix)
+    variance = noise.integrate(run.frequency, density ** 2, run.frequency[0], run.frequency[-1])
+    return math.sqrt(variance) / slew
+
+
+def plot(path, frequency, spectra, total, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=90)
+    for name, spectrum in spectra.items():
+        axes.semilogx(frequency, noise.dbc_per_hz(spectrum), label=name, linewidth=1)
+    axes.semilogx(frequency, noise.dbc_per_hz(total), "k", label="total", linewidth=1.6)
+    axes.set_xlim(noise.START_HZ, noise.STOP_HZ)
+    axes.set_ylim(-170, -70)
+    axes.set_xlabel("offset from carrier (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Nundax phase noise by source, {corner}, N = 22.4 (estimate)", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.text(0.01, 0.01, "made by benches/noise.py", fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    pyplot.close(figure)
+
+
+def main():
+    env = settings()
+    folder = pathlib.Path(env["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = pathlib.Path(env["SIGNOFF_HEADER"]).resolve()
+    netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).resolve()
+    corner, vdd, vdd_lv = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDD_LV"])
+    band, code, vctrl, kvco, ratio = presets(corner)
+    loop = noise.Loop(noise.pump_current(code), kvco, ratio, REFERENCE_HZ)
+    print(f"noise: corner {corner}, an estimate from .noise and the ring's impulse sensitivity, because ngspice "
+          f"has no periodic noise analysis and its devices are silent in transient", flush=True)
+    print(f"noise: loop at pump code {code} ({loop.pump_a * 1e6:.2f} uA), K_vco {kvco * 1e-6:.1f} MHz/V, N {ratio}, "
+          f"R1 {loop.r1 * 1e-3:.1f} kOhm, C1 {loop.c1 * 1e12:.1f} pF, C2 {loop.c2 * 1e12:.1f} pF", flush=True)
+
+    (folder / "kit_cells.spice").write_text(standard_cells(KIT_CELLS))
+    ties = [f"xtiep{bit} pump{bit} vdd_logic 0 sg13g2_{'tiehi' if code >> bit & 1 else 'tielo'}" for bit in range(7)]
+    (folder / "pump_code.spice").write_text("\n".join(ties) + "\n")
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # simulate every block
+    filter_run = noise_runs(folder, "filter", FILTER.format(header=header, netlist=netlist, vctrl=vctrl),
+                            {"filter.raw": ("v(vctrl)", "vhold")})["filter.raw"]
+    pump = measure_pump(folder, header, netlist, vctrl, vdd)
+    widths, slews, pfd_runs = measure_pfd(folder, header, netlist, vctrl, vdd, vdd_lv)
+    isf, ring_run, vtoi_run, probed_kvco = measure_ring(folder, header, netlist, band, vctrl, vdd_lv)
+    divider_slew, divider_run = measure_divider(folder, header, netlist, vdd, vdd_lv, isf.period_s)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime) / 60
+
+    # check that the runs share one grid
+    frequency = ring_run.frequency
+    for run in (filter_run, pump["on"], pump["off"], vtoi_run, divider_run, *pfd_runs.values()):
+        if not numpy.allclose(run.frequency, frequency):
+            raise MeasurementError("the noise runs do not share one frequency grid")
+
+    # weight the pump currents by the time the switches conduct
+    duty = (widths["up"] + widths["dn"]) / 2 * REFERENCE_HZ
+    pump_current = duty * pump["on"].block("xcp.") ** 2 + (1 - duty) * pump["off"].block("xcp.") ** 2
+    bias_current = duty * pump["on"].block("xbias.") ** 2 + (1 - duty) * pump["off"].block("xbias.") ** 2
+
+    # take vtoi and the bias cell as the ring's frequency noise
+    gain = vtoi_run.gain()
+    if abs(gain[0] / probed_kvco - 1) > 0.1:
+        raise MeasurementError(f"the weighted sum moves {gain[0] * 1e-6:.1f} MHz/V with vctrl, while the ring moved "
+                               f"{probed_kvco * 1e-6:.1f} MHz/V")
+    vtoi_frequency = vtoi_run.block("xvtoi.") ** 2
+    bias_frequency = vtoi_run.block("xbias.") ** 2
+
+    at_1m = int(numpy.argmin(numpy.abs(ring_run.frequency - 1e6)))
+    print(f"noise: the weighted sum moves {gain[at_1m] * 1e-6:.1f} MHz/V with vctrl at 1 MHz, so vtoi refers "
+          f"{math.sqrt(vtoi_frequency[at_1m]) / gain[at_1m] * 1e9:.0f} nV/rtHz and the bias cell "
+          f"{math.sqrt(bias_frequency[at_1m]) / gain[at_1m] * 1e9:.0f} nV/rtHz to vctrl, against "
+          f"{filter_run.block('xfilter.')[at_1m] * 1e9:.1f} nV/rtHz from R1", flush=True)
+
+    # turn the noise at the ring's nodes into phase
+    node = ring_run.block("xring.") ** 2 + ring_run.block("xbuf") ** 2 + ring_run.block("xdummy") ** 2
+    carrier = 1 / isf.period_s
+    white = float(numpy.interp(math.log(carrier), numpy.log(frequency), node))
+    print(f"noise: {math.sqrt(white) * 1e12:.1f} pA/rtHz into each ring node near the carrier", flush=True)
+    free_ring = noise.ring_spectrum(frequency, node, white, isf.mean, isf.rms, RING_NODES)
+
+    # turn the detector and divider noise into edge jitter
+    pfd_jitter = math.hypot(edge_jitter(pfd_runs["pfd_up.raw"], "xpfd.", slews["up"]),
+                            edge_jitter(pfd_runs["pfd_dn.raw"], "xpfd.", slews["dn"]))
+    divider_jitter = edge_jitter(divider_run, "xdivider.", divider_slew)
+    print(f"noise: edge jitter of the detector {pfd_jitter * 1e15:.1f} fs and of div_out {divider_jitter * 1e15:.1f} fs rms",
+          flush=True)
+
+    # shape each source by the loop
+    spectra = {
+        "ring": noise.shaped(loop, frequency, free_ring, "oscillator"),
+        "pump": noise.shaped(loop, frequency, pump_current, "pump"),
+        "bias": noise.shaped(loop, frequency, bias_current, "pump") + noise.shaped(loop, frequency, bias_frequency, "frequency"),
+        "r1": noise.shaped(loop, frequency, filter_run.block("xfilter.") ** 2, "control"),
+        "vtoi": noise.shaped(loop, frequency, vtoi_frequency, "frequency"),
+        "divider_pfd": noise.shaped(loop, frequency, noise.edge_spectrum(frequency, math.hypot(pfd_jitter, divider_jitter), REFERENCE_HZ), "input"),
+        "reference": noise.shaped(loop, frequency, noise.reference_spectrum(frequency, REFERENCE_FLOOR_DBC), "input"),
+        "quantisation": noise.shaped(loop, frequency, noise.quantisation_spectrum(loop, frequency, MODULATOR_ORDER), "input"),
+    }
+    total = numpy.sum(list(spectra.values()), axis=0)
+    shares = {name: noise.jitter_ps(loop, frequency, spectrum) for name, spectrum in spectra.items()}
+    rj = noise.jitter_ps(loop, frequency, total)
+
+    # compare the ring with the hand estimate
+    ring_1m = float(numpy.interp(math.log(1e6), numpy.log(frequency), noise.dbc_per_hz(free_ring)))
+    ratio_to_estimate = shares["ring"] / math.sqrt(RING_ESTIMATE_PS[0] * RING_ESTIMATE_PS[1])
+    within = 0.5 <= ratio_to_estimate <= 2
+    print(f"noise: free-running ring {ring_1m:.1f} dBc/Hz at 1 MHz against about {RING_ESTIMATE_DBC:.0f} in the hand estimate")
+    print(f"noise: ring share {shares['ring']:.2f} ps against {RING_ESTIMATE_PS[0]} to {RING_ESTIMATE_PS[1]} ps in the hand "
+          f"estimate, {'within' if within else 'NOT within'} a factor of 2")
+
+    # draw the plot
+    plot(folder / "phase-noise.png", frequency, spectra, total, corner)
+    if corner == "tt":
+        PLOT_COPY.parent.mkdir(parents=True, exist_ok=True)
+        plot(PLOT_COPY, frequency, spectra, total, corner)
+
+    # print the figures
+    print(f"rj_rms_ps = {rj:.3f}")
+    for name, value in shares.items():
+        print(f"{name}_ps = {value:.4f}")
+    print(f"ring_estimate_ratio = {ratio_to_estimate:.3f}")
+    print(f"ring_l1m_dbc = {ring_1m:.2f}")
+    print(f"isf_rms_rad_per_fc = {isf.rms * 1e-15:.5f}")
+    print(f"isf_mean_rad_per_fc = {isf.mean * 1e-15:.5f}")
+    print(f"isf_floor_rad_per_fc = {isf.floor * 1e-15:.6f}")
+    print(f"pump_duty = {duty:.4f}")
+    print(f"cpu_minutes = {cpu:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasurementError as error:
+        print(f"noise: no figures, {error}")
+        sys.exit(1)

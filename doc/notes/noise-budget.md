@@ -1,0 +1,102 @@
+# Noise budget
+
+Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the bench `benches/noise.py` builds the phase noise of the locked loop from `.noise` of each block at the bias points of a cycle and from the ring's impulse sensitivity, measured with charge kicks. Each source is shaped by the linear loop at the calibrated gain and integrated from 10 kHz to 40 MHz. The result is the figure `rj_rms_ps`, which the specification's random_jitter row holds to 20 ps.
+
+## Loop
+
+Every source is shaped by the loop of the corner's presets in `tests/cases/loop_presets.toml`: the pump code that calibration gives, with I_cp = (code + 1) × 1.25 µA, and the ring's K_vco at its lock point for N = 22.4. The filter is the one drawn in the `filter` cell, R1 = 14.6 kΩ (rppd, 1 µm by 56.2 µm), C1 = 55 pF (41 cap_cmim of 30 µm by 30 µm) and C2 = 2.2 pF (2 of 27 µm by 27 µm). With G(s) = (I_cp / 2π) Z(s) 2π K_vco / (s N), each source reaches the output phase as follows.
+
+| source | referred as | to output phase |
+|---|---|---|
+| reference, detector, divider, modulator | phase at the detector's input | N G / (1 + G) |
+| pump and the bias cell through ib_cp | current into vctrl | (2π / I_cp) N G / (1 + G) |
+| R1 | open-loop voltage at vctrl | (K_vco / f) / (1 + G) |
+| vtoi and the bias cell through ib_vtoi and vbn | the ring's frequency | (1 / f) / (1 + G) |
+| ring | free-running phase | 1 / (1 + G) |
+
+All spectra are one-sided S_φ in rad²/Hz, and the plot shows L(f) = S_φ / 2. The integral is taken on power laws between the points of the grid (20 a decade), and the rms jitter is the square root over 2π × N × 125 MHz.
+
+## Sources
+
+The bench runs these decks at the corner. Every block in them is the schematic netlist of its cell, and the bias cell feeds each block that needs a reference. Ideal sources appear only as probes: they hold vctrl or the ring's taps where a noise current is read through a 1 Ω current-controlled source, and they step the bias in the four runs described under the next heading.
+
+| source | deck and bias point | output |
+|---|---|---|
+| pump | bias, cp at the calibrated code (kit tie cells), vctrl held at its lock point; both switches on, then both off | noise current into vctrl, weighted by the share of the cycle in which the switches conduct, from the detector's run |
+| R1 | filter cell alone, pump open | voltage at vctrl from the filter's devices |
+| vtoi | bias, vtoi, ring and phase buffers, every ring tap held at the balanced point | the ring's frequency noise, a weighted sum of the noise at vb_in, vb_cc and vbn |
+| ring | the same deck | noise current into tap_p0 from the ring and its buffers |
+| detector | pfd into cp, both clocks low | noise at up and dn, divided by the rising slew of each from 6 cycles of equal clocks |
+| divider | bias, div_in buffer and divider at modulus 22, clock held | noise at div_out, divided by its rising slew at the ring's frequency |
+| reference | none | the stated -140 dBc/Hz floor |
+| modulator | none | third-order shaped quantisation, white with variance 1/12 at 125 MHz |
+
+ngspice's own operating point inside `.noise` gives up on the pump and detector decks, where `op` needs source stepping. Every noise deck is therefore run twice: `op` writes its solution with `wrnodev`, and the noise run starts from it as a nodeset. KLU is left out of every deck, because it breaks `.noise`. The device contributions are read from ngspice's per-point summary, so each block's share comes from its own devices (the bias cell's from `xbias`, the pump's from `xcp`) and the bench's sources and loads are left out.
+
+The detector and the divider are taken as white edge jitter, the rms of the output noise over the whole sweep (1 kHz to 20 GHz) over the slew at mid-swing, sampled at 125 MHz. Their outputs are at a rail in these bias points, so the noise is roughly that of the node's capacitance, and the figure is likely below the noise of a switching edge.
+
+## Ring frequency from its bias
+
+The ring sees vtoi and the bias cell only through vb_in, vb_cc and vbn, so its frequency noise is taken as a weighted sum of the noise on those three nodes. The weights come from four short runs of the free ring (12 ns each, frequency fitted to the crossings after 4 ns) at the lock point: as it is, with vctrl 10 mV higher, with 0.5 µA more into ib_vtoi (1% of the reference) and with 50 µA drawn from vbn. The operating point of each run gives the three voltage changes, and the three frequency changes fix the three weights. The weighted sum is built in the noise deck by three voltage-controlled sources in series, and its gain from vctrl must agree with the simulated K_vco within 10%.
+
+A plain difference of vb_in and vb_cc, which follows the ratio of the two tail currents, does not serve. At tt it predicts 10.7 MHz for the 1% reference step, against 4.8 MHz simulated, because the two tails are not moved alike (the weights are +7.1 GHz/V on vb_in and -11.8 GHz/V on vb_cc).
+
+## Ring impulse sensitivity
+
+The ring runs at the corner's lock band and vctrl, with the bias cell, vtoi and all twelve phase buffers with their loads. A short run finds the balanced operating point and the period. The kick run then injects 40 slots of current into tap_p0, each 125 µA for 8 ps (1.0 fC), spaced by 10.618 periods, so that the kicks fall at phases spread by the golden ratio. One slot in five carries no charge.
+
+The phase shift of each kick is read from the rising zero crossings of tap_p0 minus tap_n0. A quadratic is fitted to the six crossings before the kick and another to six crossings after it, three crossings later, and both are taken to the first crossing after the kick. The shift over the period gives the phase, and a delay is a negative phase. The sensitivity h(θ) in rad/C is averaged over the cycle by the periodic trapezoid rule on the sorted phases, which gives its mean and rms. The empty slots give the floor of the measurement, which must stay below 5% of the rms.
+
+The ring's free-running phase noise is then
+
+S_φ(f) = 8 × (h_mean² S_i(f) + (h_rms² − h_mean²) S_i(f_0)) / (2π f)²,
+
+with S_i the noise current into one tap from the ring's own devices, read at the offset for the mean and near the carrier for the rest. The eight taps are taken as alike and uncorrelated.
+
+## Running it
+
+The bench is a command bench with every analog cell in `cell`. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR` and `$SIGNOFF_CORNER`, writes all its decks and raw files into the run folder and draws `phase-noise.png` there. At tt it also writes the copy in `doc/plots/phase-noise-tt.png`. You can run it with
+
+    signoff sim signoff/nundax.toml noise --corner tt
+
+and the shaping, integration and sensitivity tests with
+
+    build/venv/bin/python -m pytest tests/test_noise.py
+
+| figure | meaning |
+|---|---|
+| rj_rms_ps | random jitter from 10 kHz to 40 MHz, all sources (ps rms) |
+| ring_ps, pump_ps, bias_ps, r1_ps, vtoi_ps, divider_pfd_ps, reference_ps, quantisation_ps | each source's share (ps rms) |
+| ring_estimate_ratio | ring_ps over 3.64 ps, the geometric mean of the hand estimate in the design review (R8), 3.4 to 3.9 ps for a 15 mW CML ring at about -89 dBc/Hz at 1 MHz |
+| ring_l1m_dbc | the free-running ring's L(f) at 1 MHz (dBc/Hz) |
+| isf_rms_rad_per_fc, isf_mean_rad_per_fc, isf_floor_rad_per_fc | the ring's sensitivity at tap_p0 and the floor of the empty slots (rad/fC) |
+| pump_duty | share of the cycle in which the pump's switches conduct |
+| cpu_minutes | ngspice CPU time of all decks |
+
+## Results
+
+Schematic netlists at tt, N = 22.4, band 35, pump code 28 (36.25 µA), K_vco 276.6 MHz/V. The run took 8.8 minutes of ngspice CPU. Slow and fast have not been run.
+
+| figure | tt | budget |
+|---|---|---|
+| rj_rms_ps | 9.10 | 5 |
+| ring_ps | 5.13 | 4 |
+| vtoi_ps | 6.73 | none |
+| bias_ps | 3.15 | 1 with the pump |
+| pump_ps | 0.58 | 1 with the bias |
+| r1_ps | 0.30 | 0.5 |
+| divider_pfd_ps | 0.005 | 0.5 |
+| reference_ps | 0.25 | 0.2 |
+| quantisation_ps | 0.88 | 1.8 |
+| ring_estimate_ratio | 1.41 | 0.5 to 2 |
+| ring_l1m_dbc | -86.75 | about -89 |
+
+The ring's share is 1.41 times the hand estimate, which is within a factor of 2. Its sensitivity at tap_p0 is 7.24 rad/pC rms with a mean of -0.12 rad/pC, and the empty slots move the phase by 0.044 rad/pC rms. Each tap takes 20 pA/rtHz from the ring and its buffers near the carrier. The mean is small and moves with the phases that the kicks happen to hit (-0.56 rad/pC in a run whose period differed by 0.02 ps), while the rms moved by 2.5%.
+
+vtoi is the largest share. The ring moves 7.1 GHz per volt on vb_in, -11.8 GHz/V on vb_cc and -1.5 GHz/V on vbn, so the noise on vtoi's output nodes counts as 293 nV/rtHz at vctrl at 1 MHz, twenty times R1's 14.6 nV/rtHz. The largest parts come from the vb_cc diode (its npn13G2 and rppd), the input mirror on ib_vtoi and the output mirrors. The bias cell adds 138 nV/rtHz at vctrl through ib_vtoi and vbn. Both peak near the loop's bandwidth, where the loop no longer suppresses the ring's frequency noise. The jitter budget has no line for vtoi.
+
+The up and dn pulses last 685 and 693 ps in each 8 ns cycle with equal clocks, so the pump's switches conduct for 8.6% of the time. The detector's edges carry 21 fs rms and div_out's 17 fs rms, which makes their share negligible.
+
+## Limitations
+
+The figure is an estimate. The detector and pump are cyclostationary, and their noise is weighted by the time the switches conduct. The ring's node noise is read at the balanced point, where every device conducts, rather than along the cycle. The ring's own tail transistors reach the taps as node noise, while their low-frequency noise also moves the share between the two pairs of each stage, which the sensitivity at one node does not capture. The weights of vb_in, vb_cc and vbn are a linear fit at the lock point, taken from steps of 0.1 to 1.7 mV, which ngspice's operating point prints to about 1 µV. Noise on the supplies and the modulator's dither are not included.
