@@ -1,0 +1,252 @@
+#!/usr/bin/env python3
+"""Loop model bench"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import time
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from nundax import loop_metrics as lm  # noqa: E402
+from nundax import loop_model as model  # noqa: E402
+from nundax.waveform import MeasurementError  # noqa: E402
+
+ENDS = (19.2, 25.6)
+MIDDLE = 22.4
+LOCK_CYCLES = 3000
+STEP_CYCLES = 3000
+JITTER_CYCLES = 2000
+SPUR_CYCLES = 16384
+SPUR_FRACTIONS = (0.0002, 0.001, 0.004, 0.02, 0.1, 0.25, 0.4, 0.5, 0.75, 0.9998)
+SPUR_INTEGER = 22
+RELEASE = 256
+SOURCES = ("model/nundax_analog.sv", "model/loop_tb.sv", "rtl/nundax_mash.sv")
+
+
+def word(ratio):
+    return round(ratio * 65536)
+
+
+def simulate(folder, name, parameters, band, code, cycles, ratios, changes=(), fine=None):
+    """One loop model run in Icarus; returns its record."""
+    record = folder / f"{name}.txt"
+    record.unlink(missing_ok=True)
+    settings = {"PARAMETER_FILE": f'"{parameters}"', "RECORD": f'"{record}"', "BAND": band, "PUMP": code,
+                "CYCLES": cycles, "RELEASE": RELEASE}
+    for index, ratio in enumerate(ratios):
+        settings[f"RATIO_{index}"] = word(ratio)
+    for index, cycle in enumerate(changes, 1):
+        settings[f"CHANGE_{index}"] = cycle
+    if fine:
+        settings["FINE_FROM"], settings["FINE_TO"] = fine
+    binary = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary), "-s", "nundax_loop_tb"]
+    command += [f"-Pnundax_loop_tb.{key}={value}" for key, value in settings.items()]
+    command += [str(ROOT / source) for source in SOURCES]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        raise SystemExit(f"model: iverilog failed on {name}\n{done.stderr}")
+    started = time.process_time()
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["vvp", "-n", str(binary)], stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if "ERROR" in line or "FATAL" in line]
+    print(f"model: {name}, band {band}, code {code}, {cycles} cycles, {len(errors)} model errors", flush=True)
+    if done.returncode or any("FATAL" in line for line in errors):
+        raise SystemExit(f"model: the {name} run failed (exit {done.returncode})\n" + "\n".join(errors[:5]))
+    for line in errors[:3]:
+        print(f"model:   {line}", flush=True)
+    try:
+        return model.read_record(record)
+    except MeasurementError as error:
+        raise SystemExit(f"model: {error}") from None
+
+
+def locked_figures(reference, divided, ratio, first, last):
+    """Lock verdict and figures between two reference cycles, with the modulator's phase taken off the errors."""
+    cycles = reference[:, 0]
+    part = (cycles >= first) & (cycles <= last)
+    times = reference[part, 1] * 1e-9
+    phases = reference[part, 2]
+    ring_period = 1 / (ratio * model.REFERENCE_HZ)
+    # A divided edge's record holds the modulus of the division that it ends, so each edge takes the next record's.
+    inside = numpy.nonzero((divided[:-1, 0] * 1e-9 >= times[0] - 4e-9) & (divided[:-1, 0] * 1e-9 <= times[-1] + 4e-9))[0]
+    edges = divided[inside, 0] * 1e-9
+    moduli = divided[inside + 1, 1]
+    ref_times, errors, indices = lm.pair_edges(times, edges)
+    lag, _ = lm.best_lag(errors, indices, moduli, ratio, ring_period)
+    corrected = lm.corrected_errors(errors, indices, moduli, ratio, ring_period, lag)
+    around = (cycles >= first - 2) & (cycles <= last + 2)
+    wide_phases, wide_times = reference[around, 2], reference[around, 1] * 1e-9
+    ring_edges = numpy.interp(numpy.arange(math.ceil(wide_phases[0]), math.floor(wide_phases[-1])), wide_phases, wide_times)
+    figures = lm.lock_figures(ref_times, corrected, ring_edges, ratio * model.REFERENCE_HZ)
+    return figures, corrected
+
+
+def logic_start(folder, path, ratio):
+    """Band and pump code that the start-up logic reaches from reset around the loop model, or None when it cannot."""
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    binary = folder / f"logic_{ratio:g}.vvp".replace(".", "p", 1)
+    command = ["iverilog", "-g2012", "-o", str(binary), "-s", "nundax_logic_loop_tb",
+               f'-Pnundax_logic_loop_tb.PARAMETER_FILE="{path}"', f"-Pnundax_logic_loop_tb.RATIO={word(ratio)}",
+               str(ROOT / "model/nundax_analog.sv"), str(ROOT / "model/logic_loop_tb.sv"), *map(str, sources)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        print(f"model: the start-up logic does not compile, {done.stderr.strip().splitlines()[:1]}", flush=True)
+        return None
+    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    found = re.search(r"(?m)^locked cycle (\d+) band (\d+) pump (\d+)", done.stdout)
+    errors = [line for line in done.stdout.splitlines() if "ERROR" in line or "FATAL" in line]
+    if done.returncode or not found or errors:
+        print(f"model: the start-up logic did not lock at N = {ratio}: {(errors or done.stdout.splitlines()[-1:])[:1]}", flush=True)
+        return None
+    cycle, band, code = map(int, found.groups())
+    print(f"model: the start-up logic locked at N = {ratio} after {cycle} cycles with band {band} and code {code}", flush=True)
+    return band, code
+
+
+def start_point(parameters, ratio):
+    band = model.band_search(parameters, ratio)
+    code = model.calibrate(parameters, band, ratio)
+    volts = model.lock_vctrl(parameters, band, ratio)
+    return band, code, volts
+
+
+def run(folder, path):
+    parameters = model.read_parameters(path)
+    scalars = parameters.scalars
+    use_logic = (ROOT / "rtl/nundax_logic.sv").exists()
+    if not use_logic:
+        print("model: no rtl/nundax_logic.sv, so band search and calibration are computed from the fitted figures", flush=True)
+
+    # loop equations at each N
+    bandwidths, peakings, points = [], [], {}
+    for ratio in (ENDS[0], MIDDLE, ENDS[1]):
+        try:
+            band, code, volts = start_point(parameters, ratio)
+        except MeasurementError as error:
+            raise SystemExit(f"model: N = {ratio}: {error}") from None
+        if use_logic:
+            started = logic_start(folder, path, ratio)
+            if started is None:
+                use_logic = False
+                print("model: band and code come from the fitted figures from here on", flush=True)
+            elif started != (band, code):
+                print(f"model: the start-up logic chose band {started[0]} and code {started[1]} at N = {ratio}, where its "
+                      f"rules on the fitted figures give band {band} and code {code}; the logic's choice is used", flush=True)
+                band, code = started
+                volts = model.lock_vctrl(parameters, band, ratio)
+        try:
+            kvco = model.ring_slope(parameters, band, volts)
+            gain, lock_ns = model.detector_gain(parameters, code, volts)
+            bandwidth, peaking = model.closed_loop(scalars["filter_r1"], scalars["filter_c1"], scalars["filter_c2"], gain, kvco, ratio)
+        except MeasurementError as error:
+            raise SystemExit(f"model: N = {ratio}: {error}") from None
+        points[ratio] = (band, code, volts)
+        bandwidths.append(bandwidth * 1e-6)
+        peakings.append(peaking)
+        print(f"model: N = {ratio}, band {band}, code {code}, lock at {volts:.4f} V and {lock_ns:+.3f} ns, "
+              f"K_vco {kvco * 1e-6:.1f} MHz/V, gain {gain * 1e6:.2f} uA, bandwidth {bandwidth * 1e-6:.3f} MHz, "
+              f"peaking {peaking:.2f} dB", flush=True)
+
+    # lock from presets and the 1% steps at both ends
+    relocks = []
+    for ratio in ENDS:
+        band, code, _ = points[ratio]
+        sign = 1 if ratio == ENDS[0] else -1
+        stepped = ratio * (1 + 0.01 * sign)
+        ratios = (ratio, stepped, ratio)
+        changes = (LOCK_CYCLES, LOCK_CYCLES + STEP_CYCLES)
+        reference, divided, _ = simulate(folder, f"steps_{ratio:g}".replace(".", "p"), path, band, code,
+                                         LOCK_CYCLES + 2 * STEP_CYCLES, ratios, changes)
+        figures, _ = locked_figures(reference, divided, ratio, LOCK_CYCLES - 1000, LOCK_CYCLES - 1)
+        print(f"model: N = {ratio} from presets: locked {figures.locked}, {figures.freq_error_ppm:+.2f} ppm, "
+              f"corrected error moved {figures.window_move_ps:.1f} ps between the last two 32-cycle windows", flush=True)
+        if not figures.locked:
+            raise SystemExit(f"model: the loop did not lock from presets at N = {ratio}")
+        times = reference[:, 1] * 1e-9
+        for change, target in zip(changes, (stepped, ratio)):
+            stop = reference[:, 0] < change + STEP_CYCLES
+            step_time = times[reference[:, 0] == change][0]
+            try:
+                relock = model.relock_time(times[stop], reference[stop, 2], step_time, target * model.REFERENCE_HZ)
+            except MeasurementError as error:
+                # Count a loop that never settles as the whole run after the step, a bound that still fails the row.
+                relock = times[stop][-1] - step_time
+                print(f"model: step to N = {target:.4f}: {error}, so the relock time is taken as {relock * 1e6:.3f} us", flush=True)
+            relocks.append(relock * 1e6)
+            print(f"model: step from N = {ratios[changes.index(change)]:.4f} to {target:.4f} relocks in {relock * 1e6:.3f} us", flush=True)
+
+    # jitter over 2,000 cycles in lock at N = 22.4
+    band, code, _ = points[MIDDLE]
+    first = LOCK_CYCLES
+    reference, divided, fine = simulate(folder, "jitter", path, band, code, first + JITTER_CYCLES + 1, (MIDDLE,),
+                                        fine=(first, first + JITTER_CYCLES))
+    figures, corrected = locked_figures(reference, divided, MIDDLE, first, first + JITTER_CYCLES)
+    if not figures.locked or fine.shape[0] < 100:
+        raise SystemExit("model: the jitter run is not in lock over its window")
+    edges = numpy.interp(numpy.arange(math.ceil(fine[0, 1]), math.floor(fine[-1, 1])), fine[:, 1], fine[:, 0] * 1e-9)
+    jitter = lm.tie_peak_to_peak(edges) * 1e12
+    print(f"model: N = {MIDDLE}, {edges.size} ring edges, corrected detector error {corrected.mean() * 1e9:+.3f} ns mean, "
+          f"{(corrected.max() - corrected.min()) * 1e12:.1f} ps peak to peak", flush=True)
+
+    # fractional spurs over the sweep, dither on
+    spurs = []
+    for fraction in SPUR_FRACTIONS:
+        ratio = SPUR_INTEGER + fraction
+        try:
+            band, code, _ = start_point(parameters, ratio)
+        except MeasurementError as error:
+            raise SystemExit(f"model: N = {ratio}: {error}") from None
+        reference, _, _ = simulate(folder, f"spur_{fraction:g}".replace(".", "p"), path, band, code, LOCK_CYCLES + SPUR_CYCLES, (ratio,))
+        tail = reference[:, 0] > LOCK_CYCLES
+        level, offset = model.spur_dbc(reference[tail, 2], model.REFERENCE_HZ)
+        spurs.append(level)
+        print(f"model: N = {ratio:.4f}, largest line {level:.1f} dBc at {offset * 1e-3:.1f} kHz", flush=True)
+
+    print(f"bandwidth_mhz = {model.worst_bandwidth(bandwidths):.4f}")
+    print(f"peaking_db = {model.worst_high(peakings):.3f}")
+    print(f"relock_us = {model.worst_high(relocks):.3f}")
+    print(f"frac_spur_dbc = {model.worst_high(spurs):.2f}")
+    print(f"dj_pp_ps = {jitter:.2f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="fit the blocks and run the loop model")
+    parser.add_argument("--parameters", help="run the loop model on this parameter file instead of fitting")
+    options = parser.parse_args()
+    started = time.process_time()
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/runs/model/dev")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if options.parameters:
+        path = pathlib.Path(options.parameters).resolve()
+    else:
+        import model_fit
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDD_LV")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"model: {', '.join(missing)} not set")
+        path, _ = model_fit.fit(folder, pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                                pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(), os.environ["SIGNOFF_CORNER"],
+                                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_LV"]))
+    try:
+        run(folder, path)
+    except MeasurementError as error:
+        raise SystemExit(f"model: {error}") from None
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model: {time.process_time() - started + children.ru_utime + children.ru_stime:.0f} s of CPU with the simulators", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,374 @@
+#!/usr/bin/env python3
+"""Block fits for the loop model"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import presets  # noqa: E402
+import ring_sweep  # noqa: E402
+from nundax.waveform import MeasurementError  # noqa: E402
+
+FAULTS = r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|singular matrix"
+PUMP_CODES = (0, 7, 28, 39, 127)
+PUMP_VOLTS = (0.7, 0.9375, 1.175, 1.4125, 1.65)
+DETECTOR_CODE = 39
+
+# Ten warm-up cycles and two cycles a point gave a false gain step of 2.4 near zero error and -16 fC at zero
+# (tt); with these counts the curve lies within 11% of the pfd bench's from -2 to +2 ns.
+DETECTOR_WARMUP_CYCLES = 25
+DETECTOR_CYCLES_EACH = 3
+DETECTOR_ERRORS_PS = (-2000, -1000, -500, -200, -50, 0, 50, 200, 500, 1000, 2000, 3000, 4000)
+FILTER_HERTZ = (1e5, 1e6, 1e7, 1e8)
+PRESET_TAU_NS = 150.0
+DIVIDER_DELAY_NS = 0.231
+
+PUMP_DECK = """Pump current against code and control voltage
+.include {header}
+.include {netlist}
+vdda vdda 0 {vdd}
+vlv vdd_lv 0 {vdd_lv}
+xbias vdda 0 ib_cp ib_vtoi vbn bias
+rvtoi ib_vtoi 0 10k
+xcp vdda vdd_lv 0 ib_cp up upb dn dnb pump0 pump1 pump2 pump3 pump4 pump5 pump6 cp_en 0 0 vctrl vlow vhigh cp
+vhold vctrl 0 1.2
+vup up_source 0 0
+vupb upb_source 0 {vdd}
+vdn dn_source 0 0
+vdnb dnb_source 0 {vdd}
+rup up_source up 300
+rupb upb_source upb 300
+rdn dn_source dn 300
+rdnb dnb_source dnb 300
+vcp_en cp_en_source 0 {vdd_lv}
+rcp_en cp_en_source cp_en 1k
+{codes}
+.control
+set num_threads=1
+set wr_singlescale
+{sweeps}
+.endc
+.end
+"""
+
+DETECTOR_DECK = """Detector and pump net charge against phase error
+.include {header}
+.include {netlist}
+vdda vdda 0 {vdd}
+vlv vdd_lv 0 {vdd_lv}
+xbias vdda 0 ib_cp ib_vtoi vbn bias
+rvtoi ib_vtoi 0 10k
+vref ref_source 0 pulse(0 {vdd_lv} 4n 60p 60p 3.94n 8n)
+rref ref_source ref_in 500
+vdiv div_source 0 pwl({divided})
+rdiv div_source div_in 500
+vcp_en cp_en_source 0 pulse(0 {vdd_lv} 1n 60p 60p 1 2)
+rcp_en cp_en_source cp_en 500
+xpfd vdda vdd_lv 0 ref_in div_in cp_en up upb dn dnb pfd
+xcp vdda vdd_lv 0 ib_cp up upb dn dnb pump0 pump1 pump2 pump3 pump4 pump5 pump6 cp_en 0 0 vctrl vlow vhigh cp
+{codes}
+vhold vctrl 0 {middle}
+.options method=trap
+.control
+set num_threads=1
+tran 1p {stop}n 0 5p
+{points}
+.endc
+.end
+"""
+
+FILTER_DECK = """Loop filter admittance
+.include {header}
+.include {netlist}
+vdrive drive 0 dc 0 ac 1
+xfilter drive 0 filter
+.control
+set num_threads=1
+{points}
+.endc
+.end
+"""
+
+
+def ngspice(folder, name, text):
+    """Run one deck in the folder and stop on any fault in its log."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                              env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+
+    # run again with 1 TOhm from every node where the operating point fails, because the cold fast corner
+    # leaves nodes between off switches floating
+    if "operating point could not be simulated" in log.read_text(errors="replace"):
+        print(f"model_fit: no operating point for {deck.name}, so it runs again with rshunt", flush=True)
+        title, body = text.split("\n", 1)
+        deck.write_text(f"{title}\n.options rshunt=1e12\n{body}")
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                  env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    text = log.read_text(errors="replace")
+    faults = [line for line in text.splitlines() if re.search(FAULTS, line)]
+    if done.returncode or faults:
+        detail = "".join(f"\n  | {line[:160]}" for line in faults[:5])
+        raise SystemExit(f"model_fit: ngspice stopped on {deck.name} (exit {done.returncode}){detail}")
+    return text
+
+
+def figures(text, names):
+    """Values printed as "name = number" in a log, every name required."""
+    found = dict(re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text))
+    values = {}
+    for name in names:
+        try:
+            values[name] = float(found[name])
+        except (KeyError, ValueError):
+            raise SystemExit(f"model_fit: the run printed no value for {name}") from None
+    return values
+
+
+def code_sources(code, vdd_lv, prefix="pump"):
+    lines = []
+    for bit in range(7):
+        level = vdd_lv if code >> bit & 1 else 0
+        lines += [f"v{prefix}{bit} {prefix}{bit}_source 0 {level}", f"r{prefix}{bit} {prefix}{bit}_source {prefix}{bit} 1k"]
+    return "\n".join(lines)
+
+
+def fit_pump(folder, header, netlist, vdd, vdd_lv):
+    """Up and down current of the pump at each code and control voltage, and its net current with both off."""
+    sweeps = []
+    names = []
+    states = {"up": (vdd, 0, 0, vdd), "down": (0, vdd, vdd, 0), "off": (0, vdd, 0, vdd)}
+    for code in PUMP_CODES:
+        for bit in range(7):
+            level = vdd_lv if code >> bit & 1 else 0
+            sweeps.append(f"alter vpump{bit} dc = {level}")
+        for state, (up, upb, dn, dnb) in states.items():
+            if state == "off" and code != PUMP_CODES[0]:
+                continue
+            sweeps += [f"alter vup dc = {up}", f"alter vupb dc = {upb}", f"alter vdn dc = {dn}", f"alter vdnb dc = {dnb}"]
+            sweeps.append(f"dc vhold {PUMP_VOLTS[0]} {PUMP_VOLTS[-1]} {(PUMP_VOLTS[-1] - PUMP_VOLTS[0]) / (len(PUMP_VOLTS) - 1)}")
+            for volts in PUMP_VOLTS:
+                name = f"i_{state}_c{code}_v{round(volts * 10000)}"
+                sweeps += [f"meas dc {name} find i(vhold) at={volts}", f"echo \"{name} = $&{name}\""]
+                names.append(name)
+            sweeps.append("destroy all")
+    text = PUMP_DECK.format(header=header, netlist=netlist, vdd=vdd, vdd_lv=vdd_lv, codes=code_sources(0, vdd_lv),
+                            sweeps="\n".join(sweeps))
+    print(f"model_fit: pump at {len(PUMP_CODES)} codes and {len(PUMP_VOLTS)} control voltages", flush=True)
+    values = figures(ngspice(folder, "pump", text), names)
+    table = {"up": {}, "down": {}}
+    for code in PUMP_CODES:
+        table["up"][code] = [values[f"i_up_c{code}_v{round(v * 10000)}"] for v in PUMP_VOLTS]
+        table["down"][code] = [-values[f"i_down_c{code}_v{round(v * 10000)}"] for v in PUMP_VOLTS]
+    offset = [values[f"i_off_c{PUMP_CODES[0]}_v{round(v * 10000)}"] for v in PUMP_VOLTS]
+    for side in table:
+        for code, currents in table[side].items():
+            if min(currents) <= 0:
+                raise SystemExit(f"model_fit: the pump's {side} current at code {code} is not positive: {currents}")
+    return table, float(numpy.median(offset))
+
+
+def divided_edges(errors_ps, first_cycle, cycles_each):
+    """PWL of the divided clock, low for 1.5 ns before each rising edge, the edge at the reference plus the point's
+    error, each point held for cycles_each reference cycles after first_cycle cycles at the first point's error."""
+    points = ["0 {high}"]
+    for cycle in range(first_cycle):
+        edge = 4.0 + 8.0 * cycle + errors_ps[0] * 1e-3
+        if edge > 1.6:
+            points += [f"{edge - 1.5:.4f}n {{high}}", f"{edge - 1.44:.4f}n 0", f"{edge - 0.06:.4f}n 0", f"{edge:.4f}n {{high}}"]
+    for index, error in enumerate(errors_ps):
+        for repeat in range(cycles_each):
+            edge = 4.0 + 8.0 * (first_cycle + index * cycles_each + repeat) + error * 1e-3
+            points += [f"{edge - 1.5:.4f}n {{high}}", f"{edge - 1.44:.4f}n 0", f"{edge - 0.06:.4f}n 0", f"{edge:.4f}n {{high}}"]
+    return " ".join(points)
+
+
+def fit_detector(folder, header, netlist, vdd, vdd_lv, middle):
+    """Net charge into vctrl over one reference cycle against phase error, detector and pump at code 39, in one
+    transient after the bias cell has started; each point runs three cycles and the last is measured."""
+    first, each = DETECTOR_WARMUP_CYCLES, DETECTOR_CYCLES_EACH
+    stop = 4.0 + 8.0 * (first + each * len(DETECTOR_ERRORS_PS)) + 2.0
+    points, names = [], []
+    for index, error in enumerate(DETECTOR_ERRORS_PS):
+        label = f"{'m' if error < 0 else 'p'}{abs(error)}"
+        reference = 4.0 + 8.0 * (first + index * each + each - 1)
+        points += [f"meas tran qraw_{label} integ i(vhold) from={reference - 3.0:.3f}n to={reference + 5.0:.3f}n",
+                   f"let q_{label} = qraw_{label} * 1e15", f"echo \"q_{label} = $&q_{label}\""]
+        names.append(f"q_{label}")
+    divided = divided_edges(DETECTOR_ERRORS_PS, first, each).replace("{high}", f"{vdd_lv}")
+    text = DETECTOR_DECK.format(header=header, netlist=netlist, vdd=vdd, vdd_lv=vdd_lv, middle=middle, stop=f"{stop:.1f}",
+                                divided=divided, codes=code_sources(DETECTOR_CODE, vdd_lv), points="\n".join(points))
+    print(f"model_fit: detector at {len(DETECTOR_ERRORS_PS)} phase errors in one {stop:.0f} ns run", flush=True)
+    values = figures(ngspice(folder, "detector", text), names)
+    curve = [(error * 1e-3, values[name]) for error, name in zip(DETECTOR_ERRORS_PS, names)]
+    if not curve[-1][1] > curve[0][1]:
+        raise SystemExit(f"model_fit: the detector's net charge does not rise with phase error: {curve}")
+    return curve
+
+
+def filter_values(hertz, admittance):
+    """R1, C1 and C2 of the filter from its admittance at two or more frequencies.
+
+    Y = jwC2 + jwC1 / (1 + jwR1C1), so Re(1 / (Y - jwC2)) is R1 at every frequency once C2 is right.
+    """
+    hertz = numpy.asarray(hertz, dtype=float)
+    admittance = numpy.asarray(admittance, dtype=complex)
+    if hertz.size < 2 or hertz.shape != admittance.shape or not numpy.all(numpy.isfinite(admittance)):
+        raise MeasurementError("the filter fit needs the admittance at two or more frequencies")
+    omega = 2 * math.pi * hertz
+    if numpy.any(admittance.imag <= 0):
+        raise MeasurementError("the filter does not look capacitive")
+
+    def spread(c2):
+        resistance = (1 / (admittance - 1j * omega * c2)).real
+        return resistance.max() - resistance.min(), resistance
+
+    # bisect C2 below the high-frequency capacitance
+    order = numpy.argsort(hertz)
+    hertz, admittance, omega = hertz[order], admittance[order], omega[order]
+    high = (admittance.imag / omega).min()
+    low = 0.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        resistance = (1 / (admittance - 1j * omega * middle)).real
+        if 0 < resistance[-1] < resistance[0]:
+            low = middle
+        else:
+            high = middle
+    c2 = 0.5 * (low + high)
+    remainder = 1 / (admittance - 1j * omega * c2)
+    r1 = float(numpy.mean(remainder.real))
+    c1 = float(-1 / (omega[0] * remainder.imag[0]))
+    if not (r1 > 0 and c1 > 0 and c2 > 0) or spread(c2)[0] > 0.02 * r1:
+        raise MeasurementError(f"the admittance does not fit R1 + C1 in parallel with C2 (R1 {r1:.4g}, C1 {c1:.4g}, C2 {c2:.4g})")
+    return r1, c1, c2
+
+
+def fit_filter(folder, header, netlist):
+    points = []
+    names = []
+    for index, hertz in enumerate(FILTER_HERTZ):
+        points += [f"ac lin 1 {hertz:g} {hertz:g}", f"let yr{index} = -real(i(vdrive))", f"let yi{index} = -imag(i(vdrive))",
+                   f"echo \"yr{index} = $&yr{index}\"", f"echo \"yi{index} = $&yi{index}\""]
+        names += [f"yr{index}", f"yi{index}"]
+    print("model_fit: filter admittance", flush=True)
+    values = figures(ngspice(folder, "filter", FILTER_DECK.format(header=header, netlist=netlist, points="\n".join(points))), names)
+    admittance = [complex(values[f"yr{k}"], values[f"yi{k}"]) for k in range(len(FILTER_HERTZ))]
+    try:
+        return filter_values(FILTER_HERTZ, admittance)
+    except MeasurementError as error:
+        raise SystemExit(f"model_fit: {error}") from None
+
+
+def fit_ring(folder, header, netlist, middle):
+    """Every band's frequency at the window's ends and middle, from the ring bench's deck."""
+    ring_folder = folder / "ring"
+    ring_folder.mkdir(exist_ok=True)
+    ring_sweep.simulate(ring_folder, ring_sweep.deck(header, netlist))
+    try:
+        table = ring_sweep.measure(ring_folder, middle)
+    except MeasurementError as error:
+        raise SystemExit(f"model_fit: {error}") from None
+    volts = sorted({round(v, 4) for _, v, _ in table})
+    if len(volts) != 3:
+        raise SystemExit(f"model_fit: the ring sweep ran at {len(volts)} control voltages instead of 3")
+    curves = {}
+    for band, v, ghz in table:
+        curves.setdefault(band, {})[round(v, 4)] = ghz * 1e9
+    return volts, {band: [points[v] for v in volts] for band, points in curves.items()}
+
+
+def write(path, corner, fitted):
+    """The parameter file that nundax_analog_model reads."""
+    lines = [f"# Generated by benches/model_fit.py from block simulations at corner {corner}; do not edit.",
+             f"vdd {fitted['vdd']:.6g}",
+             f"preset_lo {fitted['presets'][0]:.6f}",
+             f"preset_mid {fitted['presets'][1]:.6f}",
+             f"preset_hi {fitted['presets'][2]:.6f}",
+             f"preset_tau_ns {PRESET_TAU_NS}",
+             f"offset_a {fitted['offset']:.6e}",
+             "pump_volts " + str(len(PUMP_VOLTS)) + " " + " ".join(f"{v:g}" for v in PUMP_VOLTS)]
+    for side in ("up", "down"):
+        for code in PUMP_CODES:
+            lines.append(f"pump_{side} {code} " + " ".join(f"{i:.6e}" for i in fitted["pump"][side][code]))
+    lines.append(f"detector_code {DETECTOR_CODE}")
+    curve = fitted["detector"]
+    far_up = (curve[-1][1] - curve[-3][1]) / (curve[-1][0] - curve[-3][0]) * 1e-6
+    far_down = (curve[2][1] - curve[0][1]) / (curve[2][0] - curve[0][0]) * 1e-6
+    lines.append(f"detector_far_a {far_up:.6e} {far_down:.6e}")
+    lines += [f"detector {error:.4f} {charge:.4f}" for error, charge in curve]
+    r1, c1, c2 = fitted["filter"]
+    lines += [f"filter_r1 {r1:.6g}", f"filter_c1 {c1:.6g}", f"filter_c2 {c2:.6g}", f"divider_delay_ns {DIVIDER_DELAY_NS}"]
+    volts, curves = fitted["ring"]
+    lines.append("ring_volts " + str(len(volts)) + " " + " ".join(f"{v:.5f}" for v in volts))
+    lines += [f"ring {band} " + " ".join(f"{f:.7e}" for f in curves[band]) for band in sorted(curves)]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def fit(folder, header, netlist, corner, vdd, vdd_lv):
+    """Fit every block at the corner and write folder/model_parameters.txt."""
+    started = time.process_time()
+    middle = 0.48 * vdd
+    fitted = {"vdd": vdd}
+    fitted["filter"] = fit_filter(folder, header, netlist)
+    print("model_fit: R1 {:.4g} Ohm, C1 {:.4g} F, C2 {:.4g} F".format(*fitted["filter"]), flush=True)
+    fitted["pump"], fitted["offset"] = fit_pump(folder, header, netlist, vdd, vdd_lv)
+    print(f"model_fit: pump offset with both switches off {fitted['offset'] * 1e9:.2f} nA", flush=True)
+    corner_runs = presets.Corner(folder, header, netlist, vdd_lv)
+    fitted["presets"] = corner_runs.preset_voltages()
+    print("model_fit: presets {:.4f} {:.4f} {:.4f} V".format(*fitted["presets"]), flush=True)
+    fitted["detector"] = fit_detector(folder, header, netlist, vdd, vdd_lv, middle)
+    for error, charge in fitted["detector"]:
+        print(f"model_fit: detector {error:+.3f} ns {charge:+.2f} fC", flush=True)
+    fitted["ring"] = fit_ring(folder, header, netlist, middle)
+    path = folder / "model_parameters.txt"
+    write(path, corner, fitted)
+    print(f"model_fit: wrote {path.name} after {time.process_time() - started:.0f} s of own CPU", flush=True)
+    return path, fitted
+
+
+def main():
+    parser = argparse.ArgumentParser(description="fit the block models at one corner")
+    parser.add_argument("--block", choices=("filter", "pump", "presets", "detector", "ring"),
+                        help="measure this block alone and write no parameter file, while working on its deck")
+    options = parser.parse_args()
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDD_LV")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"model_fit: {', '.join(missing)} not set")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    vdd, vdd_lv = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_LV"])
+    if options.block == "filter":
+        print(fit_filter(folder, header, netlist))
+    elif options.block == "pump":
+        print(fit_pump(folder, header, netlist, vdd, vdd_lv))
+    elif options.block == "presets":
+        print(presets.Corner(folder, header, netlist, vdd_lv).preset_voltages())
+    elif options.block == "detector":
+        for error, charge in fit_detector(folder, header, netlist, vdd, vdd_lv, 0.48 * vdd):
+            print(f"model_fit: detector {error:+.3f} ns {charge:+.2f} fC")
+    elif options.block == "ring":
+        print(fit_ring(folder, header, netlist, 0.48 * vdd))
+    else:
+        fit(folder, header, netlist, os.environ["SIGNOFF_CORNER"], vdd, vdd_lv)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

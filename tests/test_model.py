@@ -1,0 +1,285 @@
+"""Loop model measurements, equations and the SystemVerilog model"""
+
+import math
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from nundax import loop_model as model  # noqa: E402
+from nundax.waveform import MeasurementError  # noqa: E402
+import model_fit  # noqa: E402
+
+
+def parameter_text(ring_scale=1.0, detector_slope=50.0, offset=0.0):
+    """A parameter file of the plan's figures: bands 1% apart, 10%/V of tuning, 50 uA at code 39."""
+    lines = ["# test figures", "vdd 2.5", "preset_lo 1.0", "preset_mid 1.2", "preset_hi 1.4", "preset_tau_ns 150",
+             f"offset_a {offset}", "pump_volts 2 0.7 1.65", "pump_up 39 50e-6 50e-6", "pump_down 39 50e-6 50e-6",
+             "detector_code 39", "filter_r1 14600", "filter_c1 55e-12", "filter_c2 2.2e-12", "ring_volts 3 0.76 1.2 1.64"]
+    lines += [f"detector {e} {detector_slope * e}" for e in (-2, -1, 0, 1, 2)]
+    for band in range(64):
+        middle = 2.0e9 * 1.01 ** band * ring_scale
+        lines.append(f"ring {band} " + " ".join(f"{middle * (1 + 0.1 * dv):.7e}" for dv in (-0.44, 0.0, 0.44)))
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def parameters(tmp_path):
+    path = tmp_path / "parameters.txt"
+    path.write_text(parameter_text())
+    return model.read_parameters(path)
+
+
+def test_closed_loop_matches_the_plan():
+    print("loop equations at the plan's point")
+    bandwidth, peaking = model.closed_loop(14.6e3, 55e-12, 2.2e-12, 50e-6, 200e6, 22.4)
+    assert bandwidth == pytest.approx(1.43e6, rel=0.05)
+    assert peaking == pytest.approx(1.2, abs=0.2)
+
+
+def test_closed_loop_follows_the_gain():
+    print("bandwidth against doubled pump current")
+    single, _ = model.closed_loop(14.6e3, 55e-12, 2.2e-12, 50e-6, 200e6, 22.4)
+    double, _ = model.closed_loop(14.6e3, 55e-12, 2.2e-12, 100e-6, 200e6, 22.4)
+    higher_ratio, _ = model.closed_loop(14.6e3, 55e-12, 2.2e-12, 50e-6, 200e6, 44.8)
+    assert 1.6 < double / single < 2.2
+    assert higher_ratio < single
+
+
+@pytest.mark.parametrize("bad", [0.0, -50e-6, math.nan, "50u", None])
+def test_closed_loop_refuses_garbled_gain(bad):
+    with pytest.raises(MeasurementError):
+        model.closed_loop(14.6e3, 55e-12, 2.2e-12, bad, 200e6, 22.4)
+
+
+def test_worst_bandwidth_both_orders():
+    print("worst bandwidth in both orders")
+    assert model.worst_bandwidth([1.4, 1.1, 1.6]) == 1.1
+    assert model.worst_bandwidth([1.6, 1.1, 1.4]) == 1.1
+    assert model.worst_bandwidth([1.4, 1.95]) == 1.95
+    assert model.worst_bandwidth([1.95, 1.4]) == 1.95
+    assert model.worst_bandwidth([2.6, 1.5]) == 2.6
+    assert model.worst_bandwidth([0.9, 1.5, 2.05]) == 0.9
+
+
+def test_worst_high_both_orders():
+    assert model.worst_high([1.2, 1.6]) == 1.6
+    assert model.worst_high([1.6, 1.2]) == 1.6
+    assert model.worst_high([-60.0, -41.0]) == -41.0
+    with pytest.raises(MeasurementError):
+        model.worst_high([])
+    with pytest.raises(MeasurementError):
+        model.worst_high([1.0, math.nan])
+
+
+def test_band_search_and_calibration(parameters):
+    print("band search and calibration on a known ring")
+    ratio = 22.4
+    band = model.band_search(parameters, ratio)
+    assert band == round(math.log(2.8e9 / 2.0e9) / math.log(1.01))
+    middle = 2.0e9 * 1.01 ** band
+    delta = math.floor(4096 * middle * 1.02 / (ratio * 125e6)) - math.floor(4096 * middle * 0.98 / (ratio * 125e6))
+    assert model.calibrate(parameters, band, ratio) == round(4681 / delta) - 1
+    volts = model.lock_vctrl(parameters, band, ratio)
+    assert model.ring_hz(parameters, band, volts) == pytest.approx(2.8e9, rel=1e-9)
+    assert model.ring_slope(parameters, band, volts) == pytest.approx(0.1 * middle, rel=1e-6)
+
+
+def test_band_search_fails_out_of_range(parameters):
+    with pytest.raises(MeasurementError):
+        model.band_search(parameters, 40.0)
+    with pytest.raises(MeasurementError):
+        model.band_search(parameters, 10.0)
+
+
+def test_detector_gain_and_lock_point(tmp_path):
+    print("detector gain from a straight curve, with and without an offset current")
+    path = tmp_path / "parameters.txt"
+    path.write_text(parameter_text())
+    gain, lock = model.detector_gain(model.read_parameters(path), 39, 1.2)
+    assert gain == pytest.approx(50e-6, rel=1e-6)
+    assert lock == pytest.approx(0.0, abs=1e-6)
+    gain, lock = model.detector_gain(model.read_parameters(path), 19, 1.2)
+    assert gain == pytest.approx(25e-6, rel=1e-6)
+
+    # a source offset current of 5 uA must move the lock point to the down side
+    path.write_text(parameter_text(offset=5e-6))
+    _, lock = model.detector_gain(model.read_parameters(path), 39, 1.2)
+    assert lock == pytest.approx(-5e-6 * 8e-9 / 50e-6 * 1e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["ring 12 2e9 x 2.1e9", "filter_c1 nan", "detector 1", "", "pump_down 7 50e-6 50e-6"])
+def test_garbled_parameters_fail(tmp_path, change):
+    text = parameter_text()
+    if change == "":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("ring 40"))
+    else:
+        text += change + "\n"
+    path = tmp_path / "parameters.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        model.read_parameters(path)
+
+
+def test_missing_parameters_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        model.read_parameters(tmp_path / "none.txt")
+
+
+def test_relock_time_known_answer():
+    print("relock time on a frequency that settles after 3 us")
+    times = numpy.arange(4000) * 8e-9
+    target = 2.8e9
+    error = numpy.where(times < 1e-6 + 3e-6, 0.01, 0.0) * (times >= 1e-6)
+    phases = numpy.concatenate(([0.0], numpy.cumsum(target * (1 + error[:-1]) * 8e-9)))
+    relock = model.relock_time(times, phases, 1e-6, target)
+    assert 3e-6 <= relock <= 3e-6 + 64 * 8e-9
+
+
+def test_relock_time_fails_when_never_settled():
+    times = numpy.arange(1000) * 8e-9
+    phases = 2.9e9 * times
+    with pytest.raises(MeasurementError):
+        model.relock_time(times, phases, 0.0, 2.8e9)
+
+
+def test_spur_known_tone():
+    print("spur level of a known phase tone")
+    count = 8192
+    index = numpy.arange(count)
+    beta = 0.01
+    offset = 125e6 * 600 / count
+    phase = 22.4 * index + beta / (2 * math.pi) * numpy.sin(2 * math.pi * offset * index / 125e6)
+    level, where = model.spur_dbc(phase, 125e6)
+    assert level == pytest.approx(20 * math.log10(beta / 2), abs=0.3)
+    assert where == pytest.approx(offset, rel=1e-6)
+
+
+def test_spur_refuses_short_record():
+    with pytest.raises(MeasurementError):
+        model.spur_dbc(numpy.zeros(100), 125e6)
+
+
+def test_filter_fit_known_answer():
+    print("filter values from a computed admittance")
+    hertz = numpy.array(model_fit.FILTER_HERTZ)
+    s = 2j * math.pi * hertz
+    admittance = s * 2.2e-12 + s * 55e-12 / (1 + s * 14.6e3 * 55e-12)
+    r1, c1, c2 = model_fit.filter_values(hertz, admittance)
+    assert r1 == pytest.approx(14.6e3, rel=1e-3)
+    assert c1 == pytest.approx(55e-12, rel=1e-3)
+    assert c2 == pytest.approx(2.2e-12, rel=1e-3)
+
+
+def test_filter_fit_refuses_a_resistor():
+    with pytest.raises(MeasurementError):
+        model_fit.filter_values([1e5, 1e6], [1e-4 + 0j, 1e-4 + 0j])
+
+
+def test_record_garbled_fails(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("r 1 8.0 22.4 1.2 1468006\nd 8.1 22\nr 2 oops\n")
+    with pytest.raises(MeasurementError):
+        model.read_record(path)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_model_counts_and_locks(tmp_path):
+    print("the SystemVerilog model: preset counts and a closed loop")
+    parameters = tmp_path / "parameters.txt"
+    parameters.write_text(parameter_text())
+    record = tmp_path / "record.txt"
+    binary = tmp_path / "loop.vvp"
+    band = 34
+    command = ["iverilog", "-g2012", "-o", str(binary), "-s", "nundax_loop_tb",
+               f'-Pnundax_loop_tb.PARAMETER_FILE="{parameters}"', f'-Pnundax_loop_tb.RECORD="{record}"',
+               f"-Pnundax_loop_tb.BAND={band}", "-Pnundax_loop_tb.PUMP=27", "-Pnundax_loop_tb.CYCLES=2000",
+               f"-Pnundax_loop_tb.RATIO_0={round(22.4 * 65536)}",
+               str(ROOT / "model/nundax_analog.sv"), str(ROOT / "model/loop_tb.sv"), str(ROOT / "rtl/nundax_mash.sv")]
+    subprocess.run(command, check=True)
+    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert done.returncode == 0 and "ERROR" not in done.stdout
+    reference, divided, _ = model.read_record(record)
+
+    # preset held at v_mid: the ring runs at the band's middle
+    held = reference[(reference[:, 0] > 100) & (reference[:, 0] < 250)]
+    hertz = (held[-1, 2] - held[0, 2]) / ((held[-1, 1] - held[0, 1]) * 1e-9)
+    assert hertz == pytest.approx(2.0e9 * 1.01 ** band, rel=1e-4)
+
+    # loop closed: N x 125 MHz at the end, and the mean modulus is N
+    tail = reference[-500:]
+    hertz = (tail[-1, 2] - tail[0, 2]) / ((tail[-1, 1] - tail[0, 1]) * 1e-9)
+    assert hertz == pytest.approx(2.8e9, abs=2.8e9 * 20e-6)
+    assert divided[-1000:, 1].mean() == pytest.approx(22.4, abs=0.01)
+
+
+def test_divided_edges_known_answer():
+    print("divided clock placement for the detector fit")
+    text = model_fit.divided_edges([-2000, 500], 2, 2)
+    rising = [float(word[:-1]) for word in text.split()[::2][1:]][3::4]
+    assert rising == pytest.approx([2.0, 10.0, 18.0, 26.0, 36.5, 44.5])
+
+
+CHECK_BENCH = """
+`timescale 1ns / 1fs
+module check_tb;
+    logic ref_clk = 0;
+    logic [1:0] preset = 2'b10;
+    logic [3:0] p = 4'd6;
+    logic div_clk, low, high;
+    real vctrl, ring_hz;
+    nundax_analog_model #(.PARAMETERS("PATH")) dut (.ref_clk(ref_clk), .cp_en(1'b0), .preset(preset), .pump(7'd28),
+        .band(6'd34), .p(p), .div_clk(div_clk), .vctrl_low(low), .vctrl_high(high), .vctrl(vctrl), .ring_hz(ring_hz));
+    always #4 ref_clk = ~ref_clk;
+    initial begin
+        #400 preset = 2'b01;
+        #2000 p = 4'bx;
+        #400 p = 4'd6;
+        #400 $display("done vctrl %.4f low %b", vctrl, low);
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_model_flags_its_range(tmp_path):
+    print("the SystemVerilog model flags vctrl outside its window and an unknown p, once each")
+    parameters = tmp_path / "parameters.txt"
+    parameters.write_text(parameter_text().replace("ring_volts 3 0.76 1.2 1.64", "ring_volts 3 1.1 1.2 1.3")
+                          .replace("preset_lo 1.0", "preset_lo 0.75"))
+    bench = tmp_path / "check_tb.sv"
+    bench.write_text(CHECK_BENCH.replace("PATH", str(parameters)))
+    binary = tmp_path / "check.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model/nundax_analog.sv"), str(bench)], check=True)
+    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert done.stdout.count("outside the fitted window") == 1
+    assert done.stdout.count("p is unknown") == 1
+    assert "low 1" in done.stdout
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_model_refuses_garbled_file(tmp_path):
+    parameters = tmp_path / "parameters.txt"
+    parameters.write_text(parameter_text().replace("filter_c1 55e-12", "filter_c1 fifty"))
+    bench = tmp_path / "check_tb.sv"
+    bench.write_text(CHECK_BENCH.replace("PATH", str(parameters)))
+    binary = tmp_path / "check.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model/nundax_analog.sv"), str(bench)], check=True)
+    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert "FATAL" in done.stdout or done.returncode != 0
+    assert "done" not in done.stdout
+
+
+def test_fit_reads_printed_values():
+    assert model_fit.figures("q_p0 = 7.5\nq_m50 = -2e1\n", ["q_p0", "q_m50"]) == {"q_p0": 7.5, "q_m50": -20.0}
+    with pytest.raises(SystemExit):
+        model_fit.figures("q_p0 = 7.5\n", ["q_p0", "q_m50"])
+    with pytest.raises(SystemExit):
+        model_fit.figures("q_p0 = seven\n", ["q_p0"])

@@ -1,0 +1,100 @@
+# Loop model
+
+The loop model is a real-number SystemVerilog model of the analog blocks, `nundax_analog_model` in `model/nundax_analog.sv`, that runs event-driven in Icarus. The ring's phase, the voltages on C1 and C2 and the pump's drive are held as state and advanced exactly between events (reference edges, divided edges, the end of the detector's reset pulse and the ring's own phase targets), so no fixed time step limits its speed. A closed loop of 20,000 reference cycles takes about 13 s of CPU.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| ref_clk | input | reference clock |
+| cp_en | input | pump enable; the detector is held reset while it is low |
+| preset[1:0] | input | 00 released, 01 v_lo, 10 v_mid, 11 v_hi; a preset drives vctrl through the preset switch |
+| pump[6:0] | input | pump code, I_cp = (code + 1) × 1.25 µA nominal |
+| band[5:0] | input | ring band, 0 slowest and 63 fastest |
+| p[3:0] | input | modulus 16 + p, read once per division |
+| div_clk | output | one rising edge per division |
+| vctrl_low, vctrl_high | output | vctrl below 0.8 V and above 1.55 V, 20 mV hysteresis |
+| vctrl, ring_hz | output (real) | control voltage and ring frequency |
+
+| parameter | default | meaning |
+|---|---|---|
+| PARAMETERS | "" | parameter file written by `benches/model_fit.py`; typical built-in figures when empty |
+| RING_ERROR | 0.0 | relative error applied to the ring's frequency (for example −0.0015) |
+
+The built-in figures are those of the presets bench at the typical corner (band 35 runs at 2.8 GHz at 1.184 V with 277 MHz/V, band 46 at 3.2 GHz at 1.232 V), the plan's pump and filter and a straight detector curve. Icarus cannot pass a `string`-typed parameter on from a parent's parameter, so `PARAMETERS` is untyped. Pass it a string literal or an untyped parameter.
+
+## Blocks
+
+| block | model |
+|---|---|
+| ring and vtoi | every band's frequency at the fitted control voltages, on a quadratic through the nearest three points |
+| pump | up and down current against vctrl at several codes, per unit interpolated between codes, and the net current with both switches off |
+| detector | net charge a cycle against phase error at code 39 and v_mid, scaled by the current of the code in use; the reset pulse carries what the lone pulse did not, so every cycle follows the measured curve |
+| filter | R1 in series with C1, C2 in parallel, solved exactly for a constant current |
+| divider | modulus 16 + p read 8 ring cycles into each division, where div_clk falls, and a fixed delay to div_clk |
+| preset | first-order approach to the replica level with a 150 ns time constant |
+
+The model reports an error once per excursion when vctrl leaves the fitted window of the ring or, with the pump enabled, of the pump. It also reports an unknown band, pump code, p or preset. Checks start at the first reference edge at which every input is known, and until the band is known the ring runs in the reset band (32).
+
+## Fit
+
+`benches/model_fit.py` measures each block at the bench's corner through the netlists that `signoff` supplies and writes `model_parameters.txt`, whose first line names the script.
+
+| block | deck | result |
+|---|---|---|
+| filter | AC admittance at 0.1, 1, 10 and 100 MHz | R1, C1, C2 |
+| pump | DC sweeps of vctrl from 0.7 to 1.65 V at codes 0, 7, 28, 39 and 127, up, down and both off, bias from the bias cell | current tables and offset |
+| presets | the presets bench's replica deck at code 39 | v_lo, v_mid, v_hi |
+| detector | detector and pump at code 39 with vctrl held at v_mid, one transient of 13 phase errors from −2 to +4 ns, three cycles each and the last measured, after 25 cycles for the bias cell to settle | net charge a cycle |
+| ring | the ring bench's deck, every band at v_mid and v_mid ± 0.44 V | tuning curves |
+
+The divider delay, the preset time constant and the comparator thresholds are not fitted. The first two set only a fixed phase offset and the preset's settling, and no figure reads them.
+
+## Bench
+
+The `model` bench (`benches/model.py`) fits the blocks and then runs the loop model. When `rtl/nundax_logic.sv` is present, the start-up logic runs from reset around the model at each N (`model/logic_loop_tb.sv`) until it asserts lock, and its band and pump code are used. The bench also computes them from the fitted figures with the logic's rules (512-cycle search at v_mid within ±7 counts, 4096-cycle calibration, code = round(4681 / Δcount) − 1) and prints any difference. If the logic does not compile or lock, the computed values are used and the bench says so.
+
+| figure | how it is found |
+|---|---|
+| bandwidth_mhz | −3 dB point of the closed loop from its equations at N = 19.2, 22.4 and 25.6, with the fitted filter, the band's local slope at its lock point and the detector's chord gain over ±0.7 ns around its lock point; the value nearest to leaving 1 to 2 MHz |
+| peaking_db | largest closed-loop peaking of the same three loops |
+| relock_us | after a 1% step of N towards the middle of the range and back, at N = 19.2 and 25.6, from the step to the end of the first 32-cycle window from which the mean ring frequency stays within 100 ppm; the largest of the four |
+| dj_pp_ps | peak-to-peak time-interval error of the ring's edges over 2,000 cycles in lock at N = 22.4 |
+| frac_spur_dbc | largest line of the ring's phase, sampled at the reference edges over 16,384 cycles after 3,000 to lock, with dither on at N = 22 plus 0.0002, 0.001, 0.004, 0.02, 0.1, 0.25, 0.4, 0.5, 0.75 and 0.9998; every bin is read as a tone |
+
+Each run starts from the presets at v_mid and must pass the transistor loop bench's lock test (within 100 ppm over 64 cycles, and a corrected detector error that moves less than 20 ps between two 32-cycle windows) before a step is taken or the jitter is read, or the bench stops. The detector error is corrected by the modulator's accumulated phase. A divided edge's record holds the modulus of the division that it ends, so each edge is given the next record's modulus.
+
+## Results
+
+The whole bench was run once at the typical corner on the schematic netlists, with 10 warm-up cycles and two cycles a point in the detector deck. It took 1,381 s of CPU, of which the ring sweep took about 16 minutes. That detector curve showed a gain 2.4 times its far slope within 50 ps of zero and −16 fC at zero error, and the loop then missed relock (23.6 µs), fractional spur (−22.5 dBc) and jitter (56.5 ps). The pfd bench shows no such step (1.08 times), and with 25 warm-up cycles and three cycles a point the fit's curve runs from −108.3 fC at −2 ns through −2.5 fC at zero to +100.7 fC at +2 ns, close to the pfd bench's. The step was therefore a fault of the deck, which now uses the longer counts. The table gives the loop model on that run's fit with the detector refitted by the corrected deck. The whole bench has not been rerun since.
+
+| figure | tt, fitted | built-in figures |
+|---|---|---|
+| bandwidth_mhz | 1.578 | 1.420 |
+| peaking_db | 1.142 | 1.217 |
+| relock_us | 2.560 | 2.560 |
+| frac_spur_dbc | −41.35 | −63.26 |
+| dj_pp_ps | 8.63 | 6.37 |
+
+The start-up logic locked at every N. At N = 19.2 it kept band 20 where the rules on the fitted figures give band 21, with code 27 in both. The largest spurs (−41 to −45 dBc) lie at 30 to 500 kHz for fractions within 0.004 of an integer. The lock point is at +0.04 ns, inside the modulator's swing, where the curve's slope still rises about 1.2 times, so some shaped noise is folded down. The 2.56 µs relock is ten 256 ns windows, so it resolves no finer than one window.
+
+## Planted fault
+
+The patch `tests/faults/pump_dac_unit_width.patch` draws every code leg of both pump DACs at twice the unit width. The replica that sets the preset span keeps its own unit, so calibration chooses the same codes. The bench was run at the typical corner on the patched pump, and its detector was refitted with the corrected deck as for the clean figures.
+
+| figure | clean | with the fault |
+|---|---|---|
+| pump up current, code 28, 1.175 V | 36.5 µA | 72.0 µA |
+| detector far slope, code 39 | 49.0 fC/ns | 95.7 fC/ns |
+| detector net charge at zero error, code 39 | −2.5 fC | −23.9 fC |
+| bandwidth_mhz | 1.578 | 3.555 |
+| peaking_db | 1.142 | 0.688 |
+| relock_us | 2.560 | 23.99 (no relock within the run) |
+| frac_spur_dbc | −41.35 | −22.53 |
+| dj_pp_ps | 8.63 | 75.98 |
+
+The bandwidth leaves 1 to 2 MHz, so the row catches the fault at the typical corner. Relock, spur and jitter fail as well. The start-up logic did not finish at N = 19.2 in that run, because the model reported vctrl at 0.747 V, below its fitted window, and the bench then used the computed band and code. A step that never settles is counted as the whole run after the step, which still fails the relock row, so the bench prints every figure under the fault.
+
+## Limitations
+
+The ring is fitted on the ring bench's deck, whose ideal vbn source runs the ring about 1.4% slower than in the loop with the divider in place (see the note on the ring and the load on vbn), so lock points lie higher than the presets bench gives. The detector curve is measured at code 39 and scaled by the pump current, so its offset part is scaled with the code as well.
