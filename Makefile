@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LOGIC := benches/loop_cosim.sv rtl/nundax_mash.sv
 COSIM := build/cosim/nundax_loop_cosim.vvp build/cosim/nundax_loop_cosim_25p6.vvp build/cosim/nundax_settle_cosim.vvp
 
-.PHONY: all netlists cosim venv test check loop loop-two-run power presets blocks clean
+.PHONY: all netlists cosim venv test check loop loop-two-run logic model noise power presets blocks clean
 
 all: netlists cosim venv
 
@@ -63,6 +63,18 @@ loop: all
 # the loop in the two-run form that CI judges
 loop-two-run: all
 	signoff sim signoff/nundax.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
+
+# logic bench around the analog model, and the reset test
+logic: all
+	signoff sim signoff/nundax.toml logic --corner tt
+
+# block fits at one corner, then the loop model with the real logic
+model: all
+	signoff sim signoff/nundax.toml model --corner $(CORNER) --out build/model/$(CORNER)
+
+# random jitter budget at one corner, an estimate from .noise and the ring's impulse sensitivity
+noise: all
+	signoff sim signoff/nundax.toml noise --corner $(CORNER)
 
 power: all
 	signoff sim signoff/nundax.toml power --corner tt

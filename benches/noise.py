@@ -56,7 +56,9 @@ PROBES = (("ring_vctrl", "", "vctrl up 10 mV"),
 # detector and divider runs
 PFD_CYCLES = 6
 PFD_START = 20e-9
-DIVIDER_STOP = 40e-9
+DIVIDER_STOP = 100e-9
+DIVIDER_SETTLED = 60e-9
+RSHUNT = ".options rshunt=1e12\n"
 PROGRAM = (0, 1, 1, 0)
 
 
@@ -277,6 +279,16 @@ def ngspice(folder, name, text):
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+
+    # run again with 1 TOhm from every node where the operating point fails, because the cold corners leave
+    # nodes between off switches floating; its noise is far below any device's
+    if "operating point could not be simulated" in log.read_text(errors="replace"):
+        print(f"noise: no operating point for {name}, so it runs again with rshunt", flush=True)
+        title, body = text.split("\n", 1)
+        (folder / f"{name}.sp").write_text(f"{title}\n{RSHUNT}{body}")
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                  env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
     faults = [line for line in log.read_text(errors="replace").splitlines() if re.search(FAULTS, line)]
     if done.returncode or faults:
         detail = "".join(f"\n  | {line[:160]}" for line in faults[:5])
@@ -457,13 +469,18 @@ def measure_divider(folder, header, netlist, vdd, vdd_lv, period):
     divider = ROOT / "spice/divider.spice"
     print(f"noise: divider at {1e-9 / period:.3f} GHz", flush=True)
     body = DIVIDER.format(header=header, netlist=netlist, divider=divider, tap_p=tap, tap_n=tap_n, program="\n".join(program))
+
+    # start from zero with the supplies ramped, because the divider has no operating point at slow; the
+    # bias needs about 50 ns before the CML cells switch
+    body = body.replace("vdda vdda 0 {vdd}", "vdda vdda 0 pwl(0 0 1n {vdd})")
+    body = body.replace("vlv vdd_lv 0 {vdd_lv}", "vlv vdd_lv 0 pwl(0 0 1n {vdd_lv})")
     ngspice(folder, "divider_edges", body + f".options method=trap\n.control\nset num_threads=1\nset wr_singlescale\n"
-            f"tran 2p {DIVIDER_STOP:g} 0 2p\nwrdata divider_edges.txt v(div_out)\n.endc\n.end\n")
+            f"tran 2p {DIVIDER_STOP:g} 0 2p uic\nwrdata divider_edges.txt v(div_out)\n.endc\n.end\n")
     data = read_trace(folder / "divider_edges.txt")
     rises, slopes = noise.edge_times(data[:, 0], data[:, 1], vdd_lv / 2, True)
-    rises, slopes = rises[rises > 10e-9], slopes[rises > 10e-9]
+    rises, slopes = rises[rises > DIVIDER_SETTLED], slopes[rises > DIVIDER_SETTLED]
     if rises.size < 2:
-        raise MeasurementError(f"div_out rose {rises.size} times after 10 ns")
+        raise MeasurementError(f"div_out rose {rises.size} times after {DIVIDER_SETTLED * 1e9:g} ns")
     modulus = float(numpy.median(numpy.diff(rises))) / period
     slew = float(numpy.median(slopes))
     print(f"noise: div_out every {modulus:.2f} clock cycles, rising at {slew * 1e-9:.2f} V/ns", flush=True)

@@ -11,9 +11,11 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
             └────────────┤ divider: div_cml ×2, cml_to_cmos, div_tspc ×2 │◄──── div_in buffer
                          └─────────────────────────────────────────────────┘
                                ▲ p[3:0]                                      bias: beta multiplier, vbn
-            div_clk ─►┌──────────────────────────────┐
-                      │ MASH 1-1-1 with LSB dither   │
-                      └──────────────────────────────┘
+            div_clk ─►┌─────────────────────────────────────────┐
+            ref_clk ─►│ logic: MASH 1-1-1 with LSB dither,      │─► band, pump, preset, cp_en, lock, status
+                      │ sequencer, band search, calibration,    │
+                      │ lock detector, registers                │
+                      └─────────────────────────────────────────┘
 ```
 
 ## Results
@@ -23,18 +25,25 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.978 GHz | 1.652 GHz | 2.403 GHz (missed) | ring bench, schematic |
 | range_high, highest such frequency | ≥ 3.2 GHz | 3.964 GHz | 3.158 GHz (missed) | 4.945 GHz | ring bench, schematic |
 | band_overlap | ≥ 10% | 80.2% | 76.0% | 85.4% | ring bench, schematic |
-| reference_spur | ≤ −35 dBc | −51.5 dBc | −50.8 dBc | −53.6 dBc | refspur bench, transistors, schematic |
-| reference_spur_mismatch, 8 samples | ≤ −35 dBc | worst −50.6 dBc | | | refspur bench, transistors, schematic |
+| reference_spur | ≤ −35 dBc | −78.8 dBc | −72.1 dBc | −88.6 dBc | refspur bench at the offset that nulls the net charge, transistors, schematic |
+| reference_spur_mismatch, 8 samples | ≤ −35 dBc | worst −75.1 dBc of the first two samples | | | refspur bench, transistors, schematic |
+| bandwidth | 1 to 2 MHz | 1.578 MHz | not measured | not measured | model bench, fits to the schematic |
+| peaking | ≤ 2 dB | 1.14 dB | not measured | not measured | model bench, fits to the schematic |
+| relock | ≤ 8 µs | 2.56 µs | not measured | not measured | model bench, fits to the schematic |
+| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −41.3 dBc | not measured | not measured | model bench, fits to the schematic |
+| deterministic_jitter | ≤ 30 ps | 8.6 ps | not measured | not measured | model bench, fits to the schematic |
+| random_jitter | ≤ 20 ps | 9.1 ps | not measured | not measured | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic |
+| logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | logic bench, RTL around the block models in Icarus |
 | power | ≤ 200 mW | 107.9 mW | | | power bench, transistors, schematic, N = 25.6, loop closed |
 | lock_typical, lock | locked = 1 | 1 | 1 | 1 | loop bench, two-run form: settling run with a behavioural ring and divider, then ten cycles on transistors, schematic |
 
 The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. The tuning curves themselves reach from 1.919 to 4.064 GHz (tt), 1.613 to 3.221 GHz (slow) and 2.314 to 5.096 GHz (fast). The largest step between adjacent bands is 1.77% (tt), 1.90% (slow) and 1.71% (fast). range_high misses at the slow corner and range_low at the fast corner, because the top band at slow and the bottom band at fast sit too close to the range's ends at v_mid. Both stand in `signoff/pending` until the ring's rework.
 
-The refspur bench runs the bias, detector, pump and filter at the pump code that calibration gives at each corner (28, 32 and 26 at tt, slow and fast) with equal clocks, and converts the ripple on vctrl with the tuning slope at the lock point of that corner. The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
+The refspur bench runs the bias, detector, pump and filter at the band and pump code that band search and calibration give at each corner, finds the offset between the reference and the divided clock that nulls the pump's net charge a cycle (−6, −67 and +65 ps at tt, slow and fast), and converts the ripple on vctrl there with the tuning slope at the lock point. The closed loop sits about 2 ns from that null, so its spur can be larger (the design note "Reference spur bench"). The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
 
-The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond and would need hours a corner to settle. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 2.5 µs closed. Three runs of every block as transistors then start from its lock point, one there and one 0.3 ns either side of it, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). At tt the settling run locked after 1.28 µs at 1.7 ppm, every division counted right, and the late and early runs differed by 6005 ps of net up pulse over ten cycles, against 6000 ps expected. The lock point sits 1983 ps late, because the pump's dump-node amplifier cannot follow the moves that the modulator makes on vctrl every cycle, so the switched nodes sink about 70 fC a cycle (the design note "Pump dump-node offset"). The slow and fast corners lock too, with their lock points at 1924 and 2052 ps (the design note "Closed loop at the slow and fast corners"). The ten transistor cycles give 121.9 ps of deterministic jitter at tt (172.5 and 182.4 ps at slow and fast), over the stretch row's 30 ps, which gates nothing until the model's own figure exists.
+The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond and would need hours a corner to settle. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 2.5 µs closed. Three runs of every block as transistors then start from its lock point, one there and one 0.3 ns either side of it, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). At tt the settling run locked after 1.28 µs at 1.7 ppm, every division counted right, and the late and early runs differed by 6005 ps of net up pulse over ten cycles, against 6000 ps expected. The lock point sits 1983 ps late, because the pump sinks about 70 fC a cycle while the modulator moves vctrl. The pump's dump-node amplifier, which cannot follow those moves, explains part of that charge, and the rest is not found yet (the design note "Pump dump-node offset"). The slow and fast corners lock too, with their lock points at 1924 and 2052 ps (the design note "Closed loop at the slow and fast corners"). The ten transistor cycles give 121.9 ps of deterministic jitter at tt (172.5 and 182.4 ps at slow and fast), over the stretch row's 30 ps, which gates nothing until the model's own figure exists.
 
-The rows for bandwidth, peaking, relock, fractional spur, deterministic and random jitter, model agreement and the logic wait for the loop model, the noise budget and the logic, and stand in `signoff/pending`.
+The `model` bench measures the filter, pump, detector, replica presets and every band of the ring at the corner, fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. At the slow corner the bench stops, because on the present ring band search finds no band for N = 25.6 (range_high), and the fast corner's run had not ended when this table was written. The `noise` bench's estimate at tt is led by vtoi (6.7 ps) and the ring (5.1 ps, 1.41 times the hand estimate); at slow it stops because the divider's operating point for `.noise` is not found. The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. Model agreement and the logic's flow wait, and stand in `signoff/pending` with the rows above that are not met at every corner.
 
 Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the whole transistor deck (all leaf cells at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so no figure here is random jitter.
 
@@ -61,9 +70,10 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `cells/` | xschem leaf cells and their symbols, kit devices only |
 | `spice/` | hand-written SPICE levels above the leaf cells: `vco`, `divider`, `nundax_analog` |
-| `rtl/` | synthesisable SystemVerilog: the modulator |
+| `rtl/` | synthesisable SystemVerilog: the modulator and the start-up logic (`nundax_logic` at the top) |
+| `model/` | real-number SystemVerilog models of the analog blocks and the loop model's testbenches |
 | `benches/` | ngspice decks and bench scripts, and the loop bench's co-simulated logic (`loop_cosim.sv`); `benches/dev/` holds the behavioural development deck |
-| `nundax/` | Python: the modulator's reference model and the loop measurements |
-| `tests/` | pytest; `tests/cases/` holds the loop's presets and the co-simulation test decks |
+| `nundax/` | Python: the modulator's reference model, the loop, spur and noise measurements, and the loop model's equations |
+| `tests/` | pytest; `tests/cases/` holds the loop's presets and the co-simulation test decks, `tests/logic/` the logic bench and reset test, `tests/faults/` the planted faults as patches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and design notes |

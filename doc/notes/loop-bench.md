@@ -62,7 +62,7 @@ The same settling run with 20 ps steps gave a lock point of 1976.8 ps, so 50 ps 
 
 The large capacitor's correction is about 200 times smaller than the 216 fC of the extra pulse at 36 µA would give on 55 pF (3.9 mV), although its sign is right. Its cause is not found yet. Within ten cycles most of the extra charge sits on the 2.2 pF capacitor and in the pump's own nodes, and R1·C1 is 0.8 µs, so only a small part can have reached the large capacitor, but that alone does not account for a factor of 200.
 
-The lock point sits 2 ns late because the pump sinks about 70 fC a cycle while the modulator moves vctrl (the design note "Pump dump-node offset"). The 121.9 ps of `dj_pp_ps` over ten cycles is over the stretch row's 30 ps. It is dominated by the pump's 2 ns pulses folding the modulator's swing into vctrl, and it is printed only beside the model's figure, which is not built yet.
+The lock point sits 2 ns late because the pump sinks about 70 fC a cycle while the modulator moves vctrl, in part through its dump node (the design note "Pump dump-node offset"). The 121.9 ps of `dj_pp_ps` over ten cycles is over the stretch row's 30 ps. It is dominated by the pump's 2 ns pulses folding the modulator's swing into vctrl, and it is printed only beside the model's figure, which is not built yet.
 
 The slow and fast corners of the two-run form are recorded in the design note "Closed loop at the slow and fast corners".
 
@@ -76,4 +76,4 @@ The whole run (`--whole`) holds the deck from power-up. Every supply ramps from 
 
 Every bridge into the co-simulated module has one threshold, because with two a Verilog `posedge` counts both 0 to x and x to 1 and clocks the modulator twice (`tests/test_cosim.py` counts the edges). `d_cosim` delays every output by its `delay`, here the logic's 0.25 ns clock-to-output time, and the module schedules the reference and the enable that much early.
 
-The earlier whole runs saw the divided edge drift up to 1.3 ns behind the reference in the first 30 cycles after the loop closed. A deck of the settling run with 0 V sources in series with the pump's output showed the cause: the pump's dump node lags vctrl by up to 0.77 V after power-up and by about 30 mV while vctrl moves, and each cycle the switched nodes share that difference with vctrl (the design note "Pump dump-node offset").
+The earlier whole runs saw the divided edge drift up to 1.3 ns behind the reference in the first 30 cycles after the loop closed. A deck of the settling run with 0 V sources in series with the pump's output showed part of the cause: the pump's dump node lags vctrl by up to 0.77 V after power-up and by about 30 mV while vctrl moves, and each cycle the switched nodes share that difference with vctrl (the design note "Pump dump-node offset").

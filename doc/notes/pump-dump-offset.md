@@ -17,9 +17,9 @@ A copy of the settling deck (tt, the loop bench's settling run from 360 to 500 n
 | cycles 4 to 14, vctrl falling | about −30 mV, X about 60 fC a cycle |
 | cycle 20 | −13 mV |
 
-X is about 2 fC for each millivolt of difference. The current into the vtoi input stayed below 0.3 fC a cycle.
+In this run X came to about 2 fC for each millivolt of difference. The current into the vtoi input stayed below 0.3 fC a cycle. A small deck of the pump alone, with the dump node pulled off vctrl, moves only 0.28 fC for each millivolt, so the dump node's error accounts for about a seventh of X, and the rest of the cause is not found yet.
 
-## Cause
+## Suspected cause
 
 The amplifier that holds the dump node at vctrl is too slow to follow vctrl after power-up and while vctrl moves. Each cycle the switched nodes `psum` and `nsum` (128 cascode drains and the 20 µm and 10 µm switches) swing between the dump node and vctrl and share the difference with vctrl. In the loop the modulator moves the divided edge by about ±0.7 ns every cycle, so vctrl never rests, and the charge does not fall away in lock. It is cancelled by about 2 ns of static phase offset, which lengthens every up pulse and folds the modulator's swing into vctrl.
 
