@@ -41,13 +41,13 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=pbias}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l19 lab=vb_cc}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=vdda}
 T {fixed cross-coupled share} 850 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MPS l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MPS l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l21 lab=vdda}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=pbias}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l23 lab=sctrl}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 lab=vdda}
-T {steering tails, one unit each} 1050 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPR l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {steering tails, 1.25 units each: one unit left the top band at the slow corner 3.1% short of v_mid at the window low end} 1050 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPR l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l25 lab=vdda}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 lab=pbias}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l27 lab=sref}
@@ -63,10 +63,10 @@ C {devices/lab_pin.sym} 1220 220 0 0 {name=l33 lab=sref}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l34 lab=vref}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l35 lab=vb_in}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l36 lab=sref}
-C {sg13g2_pr/rppd.sym} 1100 500 0 0 {name=RS w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 500 0 0 {name=RS w=0.5u l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 470 0 0 {name=l37 lab=sctrl}
 C {devices/lab_pin.sym} 1100 530 0 0 {name=l38 lab=sref}
-T {degeneration sets the slope} 1150 455 0 0 0.2 0.2 {}
+T {degeneration sets the slope, scaled with the tails to steer fully over the same window} 1150 455 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=QDI model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l39 lab=vb_in}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l40 lab=vb_in}
