@@ -30,17 +30,17 @@ Before the figures, the bench prints one line for each band with its three frequ
 
 ## Results
 
-The bench was run on the schematic netlists at the three standard corners. It has not been run on an extracted ring or at the crossed corners.
+The bench was run on the schematic netlists at the three standard corners, with the ring that has no fixed tap capacitor (see the note on the ring's top and bottom bands). It has not been run on an extracted ring or at the crossed corners.
 
 | corner | fmin_ghz | fmax_ghz | curve_fmin_ghz | curve_fmax_ghz | overlap_pct | max_step_pct | min_span_pct | CPU time |
 |---|---|---|---|---|---|---|---|---|
-| tt (2.5 V, 27 °C) | 1.978 | 3.964 | 1.919 | 4.064 | 80.2 | 1.77 | 7.82 | 19.4 min |
-| slow (2.375 V, 125 °C) | 1.652 | 3.158 | 1.613 | 3.221 | 76.0 | 1.90 | 6.59 | 20.7 min |
-| fast (2.625 V, −40 °C) | 2.403 | 4.945 | 2.314 | 5.096 | 85.4 | 1.71 | 9.04 | 22.0 min |
+| tt (2.5 V, 27 °C) | 1.930 | 5.076 | 1.850 | 5.238 | 85.2 | 2.06 | 9.13 | 12.9 min |
+| slow (2.375 V, 125 °C) | 1.641 | 3.999 | 1.585 | 4.103 | 76.7 | 2.39 | 7.73 | 14.4 min |
+| fast (2.625 V, −40 °C) | 2.322 | 6.374 | 2.207 | 6.613 | 87.2 | 2.19 | 10.48 | 20.0 min |
 
-At every corner the held range runs from band 0 to band 63 with no gap inside it. Every band is monotonic in code and the overlaps are large, because each band tunes 6.6 to 10.2% of its frequency while adjacent bands are 0.7 to 1.9% apart.
+At every corner the held range runs from band 0 to band 63 with no gap inside it, and it covers 2.4 to 3.2 GHz. Every band is monotonic in code. The slow corner's band 63 is at 3.944 GHz at v_mid, and the fast corner's band 0 at 2.354 GHz. The narrowest band is band 63 at every corner, and it tunes at least 3.68% on each side (slow, below v_mid).
 
-The held range misses 2.4 to 3.2 GHz at two corners, and in both cases the count window sets the end, not the reserve. At the slow corner band 63 is 3.114 GHz at v_mid, so band search accepts it only up to 3.158 GHz, and 3.158 to 3.2 GHz is not held (range_high fails by 42 MHz). The curve itself reaches 3.221 GHz at the top of the window. At the fast corner band 0 is 2.436 GHz at v_mid, so the held range starts at 2.403 GHz, and range_low fails by 2.7 MHz. Bands 45 to 63 also tune less than 3.5% on one side at the slow corner (3.15% below v_mid in band 63). The top band reaches 5.10 GHz at the fast corner, which sets what the divider must follow during band search. An extracted ring will be slower, so range_high at the slow corner must be checked again once the ring is drawn.
+The largest step at the slow corner, 2.39% from band 47 to band 48, is over the ring's own 2.3%. The top band reaches 6.61 GHz at the fast corner, which sets what the divider must follow during band search. An extracted ring will be slower, so range_high at the slow corner must be checked again once the ring is drawn.
 
 ## Running it by hand
 
