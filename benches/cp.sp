@@ -98,16 +98,34 @@ foreach code 0 39 127
     let b = vl * (floor(c / 2^$k) - 2 * floor(c / 2^($k + 1)))
     alter vpump$k dc = $&b
   end
-  alter vup dc = $&vd
-  alter vupb dc = $&zero
+
+  * read the offset source with both switches off
+  alter vup dc = $&zero
+  alter vupb dc = $&vd
   alter vdn dc = $&zero
   alter vdnb dc = $&vd
   dc vhold 0.6 1.8 0.01
+  set offplot = $curplot
+  let ioff = i(vmeas)
+  meas dc ioff_c{$code}_v070 find ioff at=0.70
+  meas dc ioff_c{$code}_v120 find ioff at=1.20
+  meas dc ioff_c{$code}_v165 find ioff at=1.65
+  let offset_ua_c{$code} = ioff_c{$code}_v120 * 1e6
+  let offset_units_c{$code} = ioff_c{$code}_v120 / 1.25e-6
+  let offset_span_pct_c{$code} = 100 * (ioff_c{$code}_v070 - ioff_c{$code}_v165) / ioff_c{$code}_v120
+  print offset_ua_c{$code} offset_units_c{$code} offset_span_pct_c{$code}
+
+  * take the offset off the switched currents
+  setplot $store
+  alter vup dc = $&vd
+  alter vupb dc = $&zero
+  dc vhold 0.6 1.8 0.01
   set upplot = $curplot
-  meas dc iup_c{$code}_v070 find i(vmeas) at=0.70
-  meas dc iup_c{$code}_v120 find i(vmeas) at=1.20
-  meas dc iup_c{$code}_v165 find i(vmeas) at=1.65
-  meas dc iup_c{$code}_v170 find i(vmeas) at=1.70
+  let iup = i(vmeas) - {$offplot}.ioff
+  meas dc iup_c{$code}_v070 find iup at=0.70
+  meas dc iup_c{$code}_v120 find iup at=1.20
+  meas dc iup_c{$code}_v165 find iup at=1.65
+  meas dc iup_c{$code}_v170 find iup at=1.70
   let iup_err_pct_c{$code} = 100 * (iup_c{$code}_v120 / {$store}.unit_ideal - 1)
   let iup_span_pct_c{$code} = 100 * (iup_c{$code}_v070 - iup_c{$code}_v165) / iup_c{$code}_v120
   let iup_span170_pct_c{$code} = 100 * (iup_c{$code}_v070 - iup_c{$code}_v170) / iup_c{$code}_v120
@@ -119,7 +137,7 @@ foreach code 0 39 127
   alter vdn dc = $&vd
   alter vdnb dc = $&zero
   dc vhold 0.6 1.8 0.01
-  let idn = -i(vmeas)
+  let idn = {$offplot}.ioff - i(vmeas)
   meas dc idn_c{$code}_v070 find idn at=0.70
   meas dc idn_c{$code}_v120 find idn at=1.20
   meas dc idn_c{$code}_v165 find idn at=1.65
@@ -225,11 +243,30 @@ let settle_lo_from_mid_ns = (t_lo - 4.2u) * 1e9
 let settle_hi_from_lo_ns = (t_hi - 8.2u) * 1e9
 print settle_mid_from_0v_ns settle_lo_from_mid_ns settle_hi_from_lo_ns
 
+* measure how closely dump follows vctrl, idle and one cycle after each 5 ns pulse
+let dump_err = v(xcp.dump) - v(vctrl)
+meas tran dump_err_mid find dump_err at=4.19u
+meas tran dump_err_idle find dump_err at=12.49u
+meas tran dump_err_up_max max dump_err from=12.5u to=12.7u
+meas tran dump_err_up_min min dump_err from=12.5u to=12.7u
+meas tran dump_err_up_8ns find dump_err at=12.513u
+meas tran dump_err_dn_8ns find dump_err at=12.613u
+let dump_err_mid_mv = dump_err_mid * 1000
+let dump_err_idle_mv = dump_err_idle * 1000
+let dump_err_pulse_peak_mv = 1000 * abs(dump_err_up_max)
+if abs(dump_err_up_min) > abs(dump_err_up_max)
+  let dump_err_pulse_peak_mv = 1000 * abs(dump_err_up_min)
+end
+let dump_err_up_8ns_mv = dump_err_up_8ns * 1000
+let dump_err_dn_8ns_mv = dump_err_dn_8ns * 1000
+print dump_err_mid_mv dump_err_idle_mv dump_err_pulse_peak_mv dump_err_up_8ns_mv dump_err_dn_8ns_mv
+
 let half_vd = {$store}.vd / 2
 meas tran iup_pulse avg i(vmeas) from=12.502u to=12.5048u
 meas tran idn_pulse avg i(vmeas) from=12.602u to=12.6048u
-let up90 = 0.9 * iup_pulse
-let dn90 = 0.9 * idn_pulse
+meas tran ibase avg i(vmeas) from=12.45u to=12.499u
+let up90 = ibase + 0.9 * (iup_pulse - ibase)
+let dn90 = ibase + 0.9 * (idn_pulse - ibase)
 meas tran ton_up trig v(up) val=$&half_vd rise=1 td=12.45u targ i(vmeas) val=$&up90 rise=1 td=12.45u
 meas tran ton_dn trig v(dn) val=$&half_vd rise=1 td=12.55u targ i(vmeas) val=$&dn90 fall=1 td=12.55u
 let ton_up_ps = ton_up * 1e12

@@ -47,7 +47,9 @@ xmln1 lo1 vctrl_low vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xmlp2 lo2 vctrl_high vdd_lv vdd_lv sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xmln2 lo2 vctrl_high vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
-.options method=trap
+* Give every node 1 TOhm to ground, because at ff and -40 C the nodes between
+* off switches leak only attoamperes and ngspice finds no operating point without it.
+.options method=trap rshunt=1e12
 
 .control
 set num_threads=1
@@ -163,6 +165,22 @@ end
 setplot $store
 let placement_error_ps = vecmax(abs(placed - errs))
 echo "placement_error_ps = $&placement_error_ps"
+
+* find where the net charge crosses zero, the lock point of the offset current
+let lock_point_ps = 10000
+let k = 0
+while k < npts - 1
+  let qa = charge[k]
+  let qb = charge[k + 1]
+  if qa <= 0 and qb > 0
+    let lock_point_ps = errs[k] - qa * (errs[k + 1] - errs[k]) / (qb - qa)
+  end
+  let k = k + 1
+end
+if lock_point_ps > 5000
+  let missing = missing + 1
+end
+echo "lock_point_ps = $&lock_point_ps"
 
 * compare the gain near zero with the gain beyond 200 ps, in uA
 let gain_zero_ua = 1000 * (charge[21] - charge[11]) / 200
