@@ -25,4 +25,8 @@ The amplifier that holds the dump node at vctrl is too slow to follow vctrl afte
 
 ## Fix
 
-The pump needs a faster amplifier with less offset on the dump node and less capacitance on `psum` and `nsum`. That rework belongs with the pump's constant offset current of R11, which sets the lock point on purpose, and both stand in `signoff/pending` (`review-r11-offset`, `pump-dump-node`) until they are built. The loop bench meanwhile judges lock at the offset that the pump sets.
+The amplifier's tails were raised from 10 to 30 units (37.5 µA each), so its output stage idles at 300 µA a side. At tt its static error fell from 1.3 mV to below 0.1 mV (0.96 mV at fast, −1.52 mV at slow), and 3 ns after a 30 mV step of vctrl it is 7.6 mV instead of 22.4 mV. With the filter on vctrl, the error 16 ns after a single 5 ns up pulse fell from 13.6 to 2.1 mV. The dump capacitor was kept at 6 pF, because a smaller one made the amplifier ring.
+
+The switched nodes were not made smaller. With dump held 30 mV off vctrl by a source, the pump alone moved 8.3 fC a cycle into a held vctrl at equal pulses, which is 0.28 fC for each millivolt, about a seventh of the 2 fC per millivolt that the loop's cycle-by-cycle charge suggested. At the new amplifier's error that is well under 1 fC a cycle.
+
+So the dump node alone cannot account for the 70 fC a cycle in the loop, and the loop's 2 ns offset may have another cause as well. The pump now also carries a constant offset source that places the lock point on purpose (Pump offset source and dump amplifier), and the loop bench has not been rerun with either change.

@@ -1,0 +1,83 @@
+# Pump offset source and dump amplifier
+
+The pump pushes a constant 6.25 µA (five 1.25 µA source units) into vctrl whenever it is enabled. The units hang on the DAC's own gate line `pgate`, behind an always-on switch and the shared cascode `pcasc`, so the offset is the same fraction of the unit current at every corner and is off with the pump (cp_en low or a preset). In lock the down pulse must remove that charge, so the divided edge locks ahead of the reference by
+
+t_lock = 8 ns × 5 / (code + 1)
+
+which is 1.38 ns at tt (code 28), 1.21 ns at slow (code 32), 1.48 ns at fast (code 26) and 1.00 ns at the pfd bench's code 39. The modulator's ±0.7 ns swing then keeps the detector between about −0.5 and −2.2 ns, clear of the slope rise within 300 ps of zero. The offset is sourced rather than sunk, because the detector's gain below zero is within 3% of its far gain while its slope rises by up to 15% between 0 and +300 ps.
+
+The offset costs reference spur. At tt it takes 50 fC a cycle off C2 (2.2 pF), a sawtooth of about 23 mV, against the 16 mV that the plan budgets for 35 fC. The refspur bench has not been run with it yet.
+
+The dump amplifier keeps its topology (complementary input pairs folded into mirrors, a class-AB output eight times the pair currents into the 6 pF dump capacitor), with each tail raised from 10 to 30 units (12.5 to 37.5 µA). The output stage then idles at 300 µA a side, and the pump draws 695 µA from vdda at tt instead of 390 µA.
+
+## Results
+
+### cp bench
+
+`signoff sim signoff/nundax.toml cp --corner CORNER`, schematic. Pump currents are taken with the offset source subtracted (the bench reads it with both switches off). The dump figures are taken in the bench's transient: `dump_err_mid_mv` at the end of the mid preset, `dump_err_idle_mv` with the pump enabled and idle at vctrl near 1.4 V, the peak during and after a single 5 ns pulse into the filter (code 39), and the error 8 ns after each pulse ends.
+
+| figure | tt, before | tt | slow | fast |
+|---|---|---|---|---|
+| idd_vdda_ua | 390 | 695 | 685 | 707 |
+| offset_ua (code 39) | none | 6.256 | 6.246 | 6.266 |
+| offset_span_pct, 0.7 to 1.65 V | | 0.005 | 0.014 | 0.004 |
+| iup_err_pct, codes 0, 39, 127 | 0.09, 0.09, 0.09 | 0.09, 0.09, 0.09 | 0.43, −0.06, −0.07 | 0.25, 0.25, 0.25 |
+| idn_err_pct, codes 0, 39, 127 | 0.06, 0.05, 0.04 | 0.06, 0.05, 0.04 | −0.04, −0.09, −0.11 | 0.19, 0.19, 0.18 |
+| largest mismatch_pct, 0.7 to 1.65 V | 0.13 | 0.13 | 0.59 | 0.17 |
+| leak_dn_state_na, leak_up_state_na | 0.024, 0.010 | 0.024, 0.010 | 0.26, 7.6 | 0.020, 0.010 |
+| preset_lo, preset_mid, preset_hi (V) | 1.000, 1.199, 1.397 | 1.000, 1.199, 1.397 | 0.917, 1.139, 1.361 | 1.081, 1.258, 1.436 |
+| preset_mid_ratio | 0.4796 | 0.4796 | 0.4798 | 0.4794 |
+| dump_err_mid_mv | 1.28 | 0.05 | −1.04 | 0.70 |
+| dump_err_idle_mv | −2.9 | −4.2 | −7.1 | −2.3 |
+| dump_err_pulse_peak_mv | 107 | 70 | 80 | 61 |
+| dump_err_up_8ns_mv, dump_err_dn_8ns_mv | 9.2, −9.1 | 5.1, −12.0 | 8.8, −22.2 | 0.5, −3.8 |
+| ton_up_ps, ton_dn_ps | 80, 48 | 81, 45 | 83, 47 | 79, 47 |
+
+The "before" column is the old cell in the new bench. Each run took 69 to 93 s of CPU.
+
+At the slow corner the up-state leakage is 7.6 nA against the 10 nA allowed. It was not measured at slow before the change, so the offset units' share of it is not known.
+
+### pfd bench
+
+`signoff sim signoff/nundax.toml pfd --corner CORNER`, schematic, code 39, vctrl held at 0.48 vdd.
+
+PFD_RESULTS
+
+## Attempts
+
+### Amplifier variants
+
+A deck of the pump alone at tt (code 39, up and down pulsing together for 0.7 ns every 8 ns, vctrl held by a source that steps down 30 mV in 1 ns and later ramps 16 mV a cycle) compared variants of the amplifier. The error is dump minus vctrl.
+
+| variant | static error (mV) | 3 ns after the step | 9 ns after | largest undershoot | mean error on the ramp | I(vdda) (µA) |
+|---|---|---|---|---|---|---|
+| as built (tails 10 units, 6 pF) | 1.34 | 22.4 | 0.5 | −2.1 | 1.58 | 390 |
+| tails 20 units | 0.67 | 13.9 | −2.9 | −3.8 | 0.83 | 540 |
+| dump capacitor 2 pF | 1.40 | 10.2 | −3.6 | −10.9 | 1.66 | 390 |
+| tails 20 units, 2 pF | 0.33 | −4.3 | 7.0 | −11.3 | 0.80 | 540 |
+| tails 20 units, mirrors at L = 0.5 µm | 4.38 | 12.0 | 4.7 | none | 4.86 | 558 |
+| the same with 3 pF | 4.35 | 2.5 | 5.1 | none | 4.83 | 558 |
+| tails 20 units, 4 pF | 0.66 | 7.9 | −1.1 | −6.3 | 0.86 | 540 |
+| tails 30 units, 6 pF (kept) | 0.06 | 7.6 | −1.2 | −4.4 | 0.29 | 689 |
+
+A smaller dump capacitor rings, because the mirror nodes that drive the eight-fold output devices are then no longer fast against the output pole. Shorter mirrors move those poles out but cost gain and leave a 4 mV systematic error. The kept variant gives 0.96 mV of static error at fast and −1.52 mV at slow, with the same undershoot.
+
+With the filter on vctrl and a single 5 ns pulse, the error 16 ns after an up pulse fell from 13.6 mV to 2.1 mV, and 16 ns after a down pulse from −12.9 mV to −3.7 mV. The peak during the pulse fell from about 101 to 65 mV.
+
+### Switched-node charge
+
+With the amplifier replaced in a copy of the deck by a source that holds dump 30 mV above or below vctrl, the pump moved +8.2 and −8.4 fC a cycle into the held vctrl at equal 0.7 ns pulses, and −0.4 fC with dump at vctrl. That is 0.28 fC for each millivolt on `psum` and `nsum` together, not the 2 fC per millivolt inferred from the loop's settling run. At the amplifier's new static error the switched nodes move well under 1 fC a cycle, so their capacitance (mostly the 128 cascode drains on `psum`) was left as it is. Narrower cascodes or switches would have changed the headroom at 1.65 V and the unit matching for less than 1 fC.
+
+The loop's 2 ns offset is therefore not explained by the dump node alone at this sensitivity, and the loop bench must show whether it is gone.
+
+### Offset source at tt
+
+A short deck of the pfd bench at tt with the offset source in place gave, in the second and third cycles alike, −23.9 fC at −1.5 ns, +0.9 fC at −1.0 ns, +25.9 fC at −0.5 ns and +51.4 fC at zero error, so two cycles are enough and the lock point is 1.02 ns ahead at code 39.
+
+### Fast corner
+
+The smallest deck that shows the fault is the pfd bench's circuit (detector and pump, code 39, vctrl held, clocks static, cp_en low) with an operating point and nothing else. At ff and −40 °C dynamic gmin stepping, true gmin stepping and source stepping all fail, the transient operating point stops with "timestep too small", and every node reads nan. The detector alone converges. The pump alone fails the same three stepping methods and is only rescued by the transient operating point. Removing the comparators, the dump amplifier, the preset generator or the level shifters does not help. The pump alone also fails at tt and −40 °C, and it converges at ff, −40 °C with the typical MOS models, so the cold MOS models are the trigger.
+
+Adding `.options rshunt=1e12` (1 TΩ from every node to ground), or lowering gmin to 1e-15, makes the whole deck converge directly at ff and −40 °C. With the old amplifier, dump then sat 1.6 mV above the held vctrl and 6 pA flowed through the holding source. The cold nodes between off switches (a disabled unit's switch and cascode, the enable stacks) leak only attoamperes, so gmin stepping cannot pin them. The cp bench already carried `rshunt=1e12`, and the pfd bench now does too.
+
+The earlier start from 0 V with ramped supplies left the pump sinking about 241 fC a cycle at every phase error. That fits the old amplifier starting with dump far below vctrl, because it needed about 100 ns to bring dump up after power-up in the loop while the pfd bench measures between 16 and 24 ns, and at 0.28 fC/mV it takes about 0.86 V of error. The ramped start was not repeated, so that cause is not confirmed.
