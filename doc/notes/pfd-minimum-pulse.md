@@ -2,24 +2,25 @@
 
 The detector's flip-flops and reset gate are now 1.2 V core logic. ref_in and div_in go straight into the flip-flops, and only up and down are shifted to 2.5 V. The reset is taken from the shifted up and dn that drive the pump, so neither pulse can end before both have passed the shifters in full.
 
-## Figures at the typical corner
+## Figures
 
-The `pfd` bench runs the detector into the pump at code 39 with vctrl held at 0.48 vdda, and the divided clock low for 1.5 ns before each rising edge.
+The `pfd` bench runs the detector into the pump at code 39 with vctrl held at 0.48 vdda, and the divided clock low for 1.5 ns before each rising edge. The pump's offset source adds 6.25 µA (50 fC a cycle) to every charge, so the charge crosses zero where the loop locks, about 1 ns before zero error at this code.
 
-| figure | value |
-|---|---|
-| minimum up and dn pulse at zero error | 684 ps (up), 694 ps (dn) |
-| both outputs high together at zero error | 683 ps |
-| ref_in to up, div_in to dn | 931 ps, 921 ps |
-| gain within 100 ps, against beyond 200 ps | 54.0 µA against 49.9 µA (1.08) |
-| 20 ps steps within 200 ps, slope against beyond 200 ps | 1.02 to 1.15 |
-| net charge at zero error | +1.7 fC |
-| net charge at zero error with the old 350 ps divider pulse | +1.8 fC |
-| up and dn while cp_en is low | below 10 µV |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| minimum up and dn pulse at zero error (ps) | 684, 694 | 1061, 1073 | 461, 470 |
+| both outputs high together at zero error (ps) | 683 | 1057 | 461 |
+| ref_in to up, div_in to dn (ps) | 931, 921 | 1402, 1387 | 655, 647 |
+| net charge at −2 ns, zero, +2 ns (fC) | −48.8, +51.4, +154.0 | −45.5, +54.6, +157.7 | −50.3, +49.4, +151.1 |
+| lock point, where the charge crosses zero (ps) | −1019 | −1082 | −983 |
+| gain within 100 ps, against beyond 200 ps (µA) | 54.3 against 50.3 (1.08) | 53.6 against 50.5 (1.06) | 55.0 against 49.9 (1.10) |
+| 20 ps steps within 200 ps, slope against beyond 200 ps | 1.01 to 1.15 | 1.02 to 1.11 | 0.99 to 1.18 |
+| shift of the zero-error charge with the old 350 ps divider pulse (fC) | +0.09 | +2.48 | −0.05 |
+| up and dn while cp_en is low | below 10 µV | below 10 µV | below 10 µV |
 
-The charge runs from −97.6 fC at −2 ns to +103.5 fC at +2 ns without a step. Its slope rises smoothly by up to 15% between 0 and +300 ps and is within 3% of the far gain below zero. The cause of that rise has not been traced to the detector or the pump.
+The charge has no step at any corner. The pulses at zero error are 1.06 ns long at the slow corner. Its slope rises smoothly by up to 11% (slow) to 18% (fast) between 0 and +300 ps and is within 3% of the far gain between −2 ns and −300 ps, where the lock point and the modulator's swing of about ±0.7 ns around it lie. The cause of the rise has not been traced to the detector or the pump.
 
-At the slow corner the charge runs from −93.7 fC at −2 ns to +5.1 fC at zero error (pfd bench, schematic). At the fast corner the bench stops, because ngspice finds no operating point for the detector and pump at ff and −40 °C. A version of the bench that started every run from 0 V with the supplies ramped in 1 ns ran, but the pump then sank about 241 fC a cycle at every phase error from −2 to +2 ns, and the cause has not been found. The fast corner is listed as a miss in `signoff/pending` until it is.
+Every node of the bench carries 1 TΩ to ground (`rshunt`). Without it ngspice found no operating point for the detector and pump at ff and −40 °C, because the nodes between off switches leak only attoamperes there, and the bench stopped at the fast corner. An earlier version that started from 0 V with ramped supplies instead left the pump sinking about 241 fC a cycle at every phase error, most likely because the old dump amplifier had not brought its node up by the measured cycle (Pump offset source and dump amplifier).
 
 ## Cause of the long pulse
 

@@ -6,7 +6,7 @@ t_lock = 8 ns × 5 / (code + 1)
 
 which is 1.38 ns at tt (code 28), 1.21 ns at slow (code 32), 1.48 ns at fast (code 26) and 1.00 ns at the pfd bench's code 39. The modulator's ±0.7 ns swing then keeps the detector between about −0.5 and −2.2 ns, clear of the slope rise within 300 ps of zero. The offset is sourced rather than sunk, because the detector's gain below zero is within 3% of its far gain while its slope rises by up to 15% between 0 and +300 ps.
 
-The offset costs reference spur. At tt it takes 50 fC a cycle off C2 (2.2 pF), a sawtooth of about 23 mV, against the 16 mV that the plan budgets for 35 fC. The refspur bench has not been run with it yet.
+The offset costs reference spur. It puts 50 fC a cycle on C2 (2.2 pF), a sawtooth of about 23 mV at every corner, against the 16 mV that the plan budgets for 35 fC. Scaled from the plan's estimate (16 mV gives about −45 dBc at 285 MHz/V), that is about −42 dBc at tt, −41 dBc at fast (328 MHz/V) and −45 dBc at slow (201 MHz/V), 6 to 10 dB inside the specification's −35 dBc. Four units would buy about 2 dB but would put the slow corner's lock point at 0.97 ns, so that the modulator's swing reaches 0.27 ns from zero, inside the slope rise. The refspur bench has not been run with the offset yet.
 
 The dump amplifier keeps its topology (complementary input pairs folded into mirrors, a class-AB output eight times the pair currents into the 6 pF dump capacitor), with each tail raised from 10 to 30 units (12.5 to 37.5 µA). The output stage then idles at 300 µA a side, and the pump draws 695 µA from vdda at tt instead of 390 µA.
 
@@ -35,13 +35,36 @@ The dump amplifier keeps its topology (complementary input pairs folded into mir
 
 The "before" column is the old cell in the new bench. Each run took 69 to 93 s of CPU.
 
-At the slow corner the up-state leakage is 7.6 nA against the 10 nA allowed. It was not measured at slow before the change, so the offset units' share of it is not known.
+The amplifier is faster and more exact near v_mid, but not at the top of the window. With the pump idle at vctrl near 1.4 V its error grew from −2.9 to −4.2 mV at tt (−7.1 mV at slow), and 8 ns after a 5 ns down pulse it is −12 mV instead of −9 mV. The larger PMOS tail current leaves that tail less headroom at a high input level. At 0.28 fC/mV a 4 mV error moves about 1 fC a cycle (20 ps of lock point), and the loop's lock points lie between 1.05 and 1.19 V, so it was left as it is.
+
+At the slow corner the up-state leakage is 7.6 nA against the 10 nA allowed. It was not measured at slow before the change. In the up state the up switch puts the 129 source units of the DAC on vctrl beside the 5 offset units, so by unit count the offset source adds about 0.3 nA of it.
 
 ### pfd bench
 
 `signoff sim signoff/nundax.toml pfd --corner CORNER`, schematic, code 39, vctrl held at 0.48 vdd.
 
-PFD_RESULTS
+| figure | tt | slow | fast |
+|---|---|---|---|
+| net charge at −2 ns (fC) | −48.8 | −45.5 | −50.3 |
+| at −1.5 ns | −23.9 | −20.8 | −25.6 |
+| at −1 ns | 0.9 | 4.1 | −0.8 |
+| at −0.5 ns | 25.9 | 29.1 | 24.0 |
+| at zero | 51.4 | 54.6 | 49.4 |
+| at +0.5 ns | 78.7 | 81.9 | 76.5 |
+| at +1 ns | 104.3 | 107.7 | 101.7 |
+| at +2 ns | 154.0 | 157.7 | 151.1 |
+| lock_point_ps | −1019 | −1082 | −983 |
+| gain_far_ua | 50.3 | 50.5 | 49.9 |
+| gain_zero_over_far | 1.080 | 1.062 | 1.101 |
+| gain_step_max_over_far | 1.152 | 1.108 | 1.179 |
+| gain_step_min_over_far | 1.014 | 1.017 | 0.989 |
+| min_pulse_ps | 684 | 1061 | 461 |
+| short_div_q_shift_fc | 0.09 | 2.48 | −0.05 |
+| held_low | 1 | 1 | 1 |
+| missing_measures | 0 | 0 | 0 |
+
+The lock point at code 39 is 1.02 ns ahead at tt, 1.08 ns at slow and 0.98 ns at fast, against 1.00 ns from the unit count alone. The differences follow the charge that the detector and pump give at zero error besides the offset's 50 fC: +1.4 fC at tt, +4.6 fC at slow and −0.7 fC at fast. The slope between −2 ns and −300 ps is within 3% of the far gain at every corner. Each run took about 13 minutes (764 s of CPU at tt), and none stopped without an operating point.
+
 
 ## Attempts
 
