@@ -45,13 +45,13 @@ The `loop` bench judges lock in the specification's two-run form, because the wh
 
 The `model` bench measures the filter, pump, detector, replica presets and every band of the ring at the corner, fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. At the slow corner the bench stops, because on the present ring band search finds no band for N = 25.6 (range_high), and the fast corner's run had not ended when this table was written. The `noise` bench's estimate at tt is led by vtoi (6.7 ps) and the ring (5.1 ps, 1.41 times the hand estimate); at slow it stops because the divider's operating point for `.noise` is not found. The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. Model agreement and the logic's flow wait, and stand in `signoff/pending` with the rows above that are not met at every corner.
 
-Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the whole transistor deck (all leaf cells at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so no figure here is random jitter.
+Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the whole transistor deck (all leaf cells at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so the only random-jitter figure is the noise bench's estimate.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models and Icarus co-simulation library, xschem, Icarus Verilog 13, Python 3 with `venv`, GNU make, and the sign-off command `signoff`. The project uses `signoff` as its sign-off: only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and Icarus co-simulation library, xschem, Icarus Verilog 13, Python 3 with `venv`, GNU make, and the sign-off command `signoff`. The project uses `signoff` as its sign-off: only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
