@@ -26,12 +26,12 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | range_high, highest such frequency | ≥ 3.2 GHz | 3.964 GHz | 3.158 GHz (missed) | 4.945 GHz | ring bench, schematic |
 | band_overlap | ≥ 10% | 80.2% | 76.0% | 85.4% | ring bench, schematic |
 | reference_spur | ≤ −35 dBc | −78.8 dBc | −72.1 dBc | −88.6 dBc | refspur bench at the offset that nulls the net charge, transistors, schematic |
-| reference_spur_mismatch, 8 samples | ≤ −35 dBc | worst −75.1 dBc of the first two samples | | | refspur bench, transistors, schematic |
-| bandwidth | 1 to 2 MHz | 1.578 MHz | not measured | not measured | model bench, fits to the schematic |
-| peaking | ≤ 2 dB | 1.14 dB | not measured | not measured | model bench, fits to the schematic |
-| relock | ≤ 8 µs | 2.56 µs | not measured | not measured | model bench, fits to the schematic |
-| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −41.3 dBc | not measured | not measured | model bench, fits to the schematic |
-| deterministic_jitter | ≤ 30 ps | 8.6 ps | not measured | not measured | model bench, fits to the schematic |
+| reference_spur_mismatch, 8 samples | ≤ −35 dBc | worst −75.1 dBc | | | refspur bench, transistors, schematic |
+| bandwidth | 1 to 2 MHz | 1.578 MHz | not measured | 1.531 MHz | model bench, fits to the schematic |
+| peaking | ≤ 2 dB | 1.14 dB | not measured | 1.37 dB | model bench, fits to the schematic |
+| relock | ≤ 8 µs | 2.56 µs | not measured | 2.30 µs | model bench, fits to the schematic |
+| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −41.3 dBc | not measured | −43.6 dBc | model bench, fits to the schematic |
+| deterministic_jitter | ≤ 30 ps | 8.6 ps | not measured | 9.7 ps | model bench, fits to the schematic |
 | random_jitter | ≤ 20 ps | 9.1 ps | not measured | not measured | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic |
 | logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | logic bench, RTL around the block models in Icarus |
 | power | ≤ 200 mW | 107.9 mW | | | power bench, transistors, schematic, N = 25.6, loop closed |
@@ -43,9 +43,9 @@ The refspur bench runs the bias, detector, pump and filter at the band and pump 
 
 The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond and would need hours a corner to settle. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 2.5 µs closed. Three runs of every block as transistors then start from its lock point, one there and one 0.3 ns either side of it, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). At tt the settling run locked after 1.28 µs at 1.7 ppm, every division counted right, and the late and early runs differed by 6005 ps of net up pulse over ten cycles, against 6000 ps expected. The lock point sits 1983 ps late, because the pump sinks about 70 fC a cycle while the modulator moves vctrl. The pump's dump-node amplifier, which cannot follow those moves, explains part of that charge, and the rest is not found yet (the design note "Pump dump-node offset"). The slow and fast corners lock too, with their lock points at 1924 and 2052 ps (the design note "Closed loop at the slow and fast corners"). The ten transistor cycles give 121.9 ps of deterministic jitter at tt (172.5 and 182.4 ps at slow and fast), over the stretch row's 30 ps, which gates nothing until the model's own figure exists.
 
-The `model` bench measures the filter, pump, detector, replica presets and every band of the ring at the corner, fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. At the slow corner the bench stops, because on the present ring band search finds no band for N = 25.6 (range_high), and the fast corner's run had not ended when this table was written. The `noise` bench's estimate at tt is led by vtoi (6.7 ps) and the ring (5.1 ps, 1.41 times the hand estimate); at slow it stops because the divider's operating point for `.noise` is not found. The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. Model agreement and the logic's flow wait, and stand in `signoff/pending` with the rows above that are not met at every corner.
+The `model` bench measures the filter, pump, detector, replica presets and every band of the ring at the corner, fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. At the slow corner the bench stops, because on the present ring band search finds no band for N = 25.6 (range_high). The `noise` bench's estimate at tt is led by vtoi (6.7 ps) and the ring (5.1 ps, 1.41 times the hand estimate); at slow and fast it stops because the divider's operating point for `.noise` is not found. The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. Model agreement and the logic's flow wait, and stand in `signoff/pending` with the rows above that are not met at every corner.
 
-Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the whole transistor deck (all leaf cells at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so no figure here is random jitter.
+Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the whole transistor deck (all leaf cells at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so the only random-jitter figure is the noise bench's estimate.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
 
