@@ -1,7 +1,10 @@
 # Nundax build and test
 
 SHELL := /bin/bash
-export PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error set PDK_ROOT to the folder that holds ihp-sg13g2)
+endif
+export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON := build/venv/bin/python

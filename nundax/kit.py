@@ -7,7 +7,9 @@ import re
 
 def standard_cells(names):
     """The named subcircuits cut out of the kit's standard-cell netlist, so that no copy of the kit enters the project."""
-    path = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set")
+    path = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     text = path.read_text()
     parts = []
     for name in names:

@@ -51,7 +51,7 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with its XSPICE code models and Icarus co-simulation library, xschem, Icarus Verilog 13, Python 3 with `venv`, GNU make, and the sign-off command `signoff`. The project uses `signoff` as its sign-off: only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and Icarus co-simulation library, xschem, Icarus Verilog 13, Python 3 with `venv`, GNU make, and the sign-off command `signoff`. The project uses `signoff` as its sign-off: only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
