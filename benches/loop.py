@@ -16,6 +16,7 @@ import tomllib
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from nundax import loop_metrics as lm  # noqa: E402
 from nundax.kit import standard_cells  # noqa: E402
 
@@ -58,6 +59,11 @@ CLOSED = 1.3e-6
 LINE_SPAN = 0.6
 POWER_WINDOW = 64e-9
 PULSE_PAIRS = 8
+# The model's run of the settling run's step: the block models fitted at the corner, the settling run's own
+# tuning line as the ring, and the same logic, placement and start voltage. Errors are compared as means
+# over blocks of eight reference cycles.
+MODEL_SOURCES = ("model/nundax_analog.sv", "model/step_tb.sv", "benches/loop_cosim.sv", "rtl/nundax_mash.sv")
+STEP_BLOCK = 8
 
 
 def arguments():
@@ -195,6 +201,66 @@ def simulate(folder, header, netlists, top, stop, step, measures=(), deck="loop.
         sys.stdout.write("".join(f"  | {line[:160]}\n" for line in bad[:5]))
         return False
     return True
+
+
+def model_parameters(folder, header, netlists, corner, vdd, vdd_lv, presets, ratio):
+    """Fit the pump, detector, filter and preset models at the corner, and give the ring the settling run's line."""
+    import model_fit
+    import presets as preset_runs
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f".include {path}\n" for path in netlists))
+    fitted = {"vdd": vdd, "filter": model_fit.fit_filter(folder, header, netlist)}
+    fitted["pump"], fitted["offset"] = model_fit.fit_pump(folder, header, netlist, vdd, vdd_lv)
+    fitted["presets"] = preset_runs.Corner(folder, header, netlist, vdd_lv).preset_voltages()
+    fitted["detector"] = model_fit.fit_detector(folder, header, netlist, vdd, vdd_lv, 0.48 * vdd, fitted["offset"])
+    volts, slope = float(presets["vctrl"]), float(presets["kvco"])
+    points = [volts - LINE_SPAN, volts, volts + LINE_SPAN]
+    line = [ratio * REFERENCE_HZ + slope * (point - volts) for point in points]
+    fitted["ring"] = (points, {int(presets["band"]): line})
+    path = folder / "model_parameters.txt"
+    model_fit.write(path, corner, fitted)
+    return path
+
+
+def model_step(folder, header, netlists, corner, vdd, vdd_lv, presets, ratio):
+    """The loop model's run of the settling run's step; writes its record in folder."""
+    path = model_parameters(folder, header, netlists, corner, vdd, vdd_lv, presets, ratio)
+    settings = {"PARAMETER_FILE": f'"{path}"', "RECORD": f'"{folder / "step_record.txt"}"', "BAND": int(presets["band"]),
+                "PUMP": int(presets["pump"]), "START_VOLTS": float(presets["vctrl"]),
+                "STOP_NS": f"{(CLOSES_BY + SETTLE_CLOSED) * 1e9:.1f}"}
+    binary = folder / "step.vvp"
+    command = ["iverilog", "-g2012", "-s", "nundax_step_tb", "-o", str(binary),
+               *(f"-Pnundax_step_tb.{key}={value}" for key, value in settings.items()), *(str(ROOT / name) for name in MODEL_SOURCES)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        raise SystemExit(f"loop: iverilog failed on the model's step run: {done.stderr.strip()[:300]}")
+    print("loop: running the loop model on the settling run's step", flush=True)
+    with open(folder / "step.log", "w") as out:
+        done = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    if done.returncode:
+        raise SystemExit(f"loop: the model's step run stopped (exit {done.returncode}); see model/step.log")
+    return True
+
+
+class ModelRun:
+    """The corrected errors of the loop model's step run, measured as the transistor runs are."""
+
+    def __init__(self, folder, ratio, ring_hz):
+        log = (folder / "step.log").read_text(errors="replace")
+        self.model_errors = [line for line in log.splitlines() if "ERROR" in line or "FATAL" in line]
+        for line in self.model_errors[:3]:
+            print(f"model: {line}")
+        reference, divided, words = lm.read_step_record(folder / "step_record.txt")
+        times, errors, indices = lm.pair_edges(reference, divided)
+        keep = indices < words.size
+        self.times, self.errors, self.indices = times[keep], errors[keep], indices[keep]
+        self.lag, _ = lm.best_lag(self.errors, self.indices, words, ratio, 1 / ring_hz)
+        self.corrected = lm.corrected_errors(self.errors, self.indices, words, ratio, 1 / ring_hz, self.lag)
+        numpy.savetxt(folder / "errors.txt", numpy.column_stack((self.times, self.errors, self.corrected)),
+                      header="time error corrected")
+        print(f"model: {self.times.size} reference cycles, initial error {self.errors[0] * 1e12:.1f} ps, "
+              f"modulator lag {self.lag}, {len(self.model_errors)} model errors")
 
 
 def ring_step(ring_hz, largest=LARGEST_STEP):
@@ -337,9 +403,11 @@ def correction(run, vdd, cycles=TRANSISTOR_CYCLES):
     return net_ps, move_mv
 
 
-def print_two_run(settle, transistors, ring_hz, vdd, cpu):
+def print_two_run(settle, transistors, model, ring_hz, vdd, cpu):
     """Figures of the two-run form, each naming its run."""
     figures = lm.lock_figures(settle.times, settle.corrected, settle.ring, ring_hz)
+    step = settle.corrected[0] - figures.phase_offset_ps * 1e-12
+    gap = lm.step_error(settle.corrected, model.corrected, step, STEP_BLOCK)
     moves = {name: correction(run, vdd) for name, run in transistors.items()}
     # a divided edge later than the lock point needs the ring faster: more up than down, and C1 up
     net_ps = moves["late"][0] - moves["early"][0]
@@ -358,6 +426,12 @@ def print_two_run(settle, transistors, ring_hz, vdd, cpu):
     print(f"phase_offset_ps = {figures.phase_offset_ps:.2f}")
     print(f"window_move_ps = {figures.window_move_ps:.2f}")
     print(f"settle_count_errors = {settle.wrong}")
+    print("loop: step_error_pct compares the settling run with the loop model's run of the same step, in means over")
+    print("loop: blocks of eight reference cycles, as a share of the initial error from the settling run's lock point")
+    print(f"step_initial_error_ps = {step * 1e12:.1f}")
+    print(f"model_initial_error_ps = {model.errors[0] * 1e12:.1f}")
+    print(f"model_phase_offset_ps = {model.corrected[-64:].mean() * 1e12:.2f}")
+    print(f"step_error_pct = {gap:.2f}")
     for name, run in transistors.items():
         print(f"{name}_initial_error_ps = {run.errors[0] * 1e12:.1f}")
         print(f"{name}_divisions = {run.checked}")
@@ -424,7 +498,12 @@ def main():
     shutil.copy(cosim, runs["settle"] / "logic.vvp")
     (runs["settle"] / "oscillator.spice").write_text(oscillator_model(presets, ratio))
     settle_deck = settle_top() + initial_conditions(presets)
-    if not simulate(runs["settle"], header, netlists, settle_deck, CLOSES_BY + SETTLE_CLOSED, SETTLE_STEP, (), "settle.sp", SETTLE_WAVES):
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        model_job = pool.submit(model_step, folder / "model", header, netlists, corner, vdd, vdd_lv, presets, ratio)
+        settled = simulate(runs["settle"], header, netlists, settle_deck, CLOSES_BY + SETTLE_CLOSED, SETTLE_STEP, (),
+                           "settle.sp", SETTLE_WAVES)
+        model_job.result()
+    if not settled:
         return 1
     settle = Run(runs["settle"], SETTLE_WAVES, ratio, vdd, vdd_lv, ring_hz, "settle")
     figures = lm.lock_figures(settle.times, settle.corrected, settle.ring, ring_hz)
@@ -456,7 +535,8 @@ def measure(runs, ratio, vdd, vdd_lv, ring_hz, cpu):
         return print_whole(Run(runs["whole"], WAVES, ratio, vdd, vdd_lv, ring_hz, "whole"), ring_hz, cpu)
     settle = Run(runs["settle"], SETTLE_WAVES, ratio, vdd, vdd_lv, ring_hz, "settle")
     transistors = {name: Run(runs[name], WAVES, ratio, vdd, vdd_lv, ring_hz, name) for name in TRANSISTOR_RUNS}
-    return print_two_run(settle, transistors, ring_hz, vdd, cpu)
+    model = ModelRun(runs["settle"].parent / "model", ratio, ring_hz)
+    return print_two_run(settle, transistors, model, ring_hz, vdd, cpu)
 
 
 if __name__ == "__main__":

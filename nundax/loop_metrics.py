@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import pathlib
 
 import numpy
 
@@ -63,9 +64,13 @@ def modulator_phase(moduli, ratio, ring_period):
 
 
 def corrected_errors(errors, indices, moduli, ratio, ring_period, lag):
-    """PFD time errors less the modulator's accumulated phase at each paired divided edge.
+    """PFD time errors less the modulator's accumulated phase at each paired divided edge, taken about its
+    mean over those edges.
 
     moduli[k] is the modulus read at divided edge k; it sets the division that starts at edge k + lag.
+    The accumulated phase has no fixed origin: every division before the first paired edge (the start-up
+    divisions before the modulator's release among them) adds a constant to it. Taking it about its mean
+    leaves the corrected errors' mean equal to the mean error that the detector sees.
     """
     errors = numpy.asarray(errors, dtype=float)
     indices = numpy.asarray(indices, dtype=int)
@@ -76,7 +81,8 @@ def corrected_errors(errors, indices, moduli, ratio, ring_period, lag):
     phase = numpy.concatenate((numpy.zeros(lag), modulator_phase(moduli, ratio, ring_period)))
     if indices.max() >= phase.size or indices.min() < 0:
         raise MeasurementError("a paired divided edge has no modulus read for it")
-    return errors - phase[indices]
+    paired = phase[indices]
+    return errors - (paired - paired.mean())
 
 
 def ring_frequency(ring_edges, start, stop):
@@ -236,3 +242,43 @@ def read_wrdata(path, names):
     data = {"time": table[:, 0]}
     data.update({name: table[:, column] for name, column in zip(names, columns)})
     return data
+
+
+def step_error(measured, modelled, initial, block=8):
+    """Largest gap between two corrected error series in means over blocks of cycles, in percent of the initial error."""
+    measured = numpy.asarray(measured, dtype=float)
+    modelled = numpy.asarray(modelled, dtype=float)
+    count = min(measured.size, modelled.size) // block
+    if count < 2:
+        raise MeasurementError("too few cycles in common to compare the step responses")
+    if not numpy.isfinite(initial) or abs(initial) < 1e-12:
+        raise MeasurementError("the step has no initial error to compare against")
+    if not (numpy.all(numpy.isfinite(measured)) and numpy.all(numpy.isfinite(modelled))):
+        raise MeasurementError("a step response holds a value that is not a number")
+    means = [series[: count * block].reshape(count, block).mean(axis=1) for series in (measured, modelled)]
+    return float(numpy.abs(means[0] - means[1]).max() / abs(initial) * 100)
+
+
+def read_step_record(path):
+    """Reference edges, divided edges and the words read after them from the model's step record, in seconds."""
+    reference, divided, words = [], [], []
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        parts = line.split()
+        try:
+            if parts[0] == "r" and len(parts) == 2:
+                reference.append(float(parts[1]) * 1e-9)
+            elif parts[0] == "d" and len(parts) == 2:
+                divided.append(float(parts[1]) * 1e-9)
+            elif parts[0] == "w" and len(parts) == 2:
+                words.append(int(parts[1]))
+            else:
+                raise ValueError
+        except (ValueError, IndexError):
+            raise MeasurementError(f"{path} line {number} is not a record: {line!r}") from None
+    if len(reference) < 2 or len(divided) < 2:
+        raise MeasurementError(f"{path} holds too few edges")
+    return numpy.array(reference), numpy.array(divided), numpy.array(words)

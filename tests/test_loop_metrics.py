@@ -70,7 +70,24 @@ def test_modulator_phase_subtraction_flattens_the_error():
     times, errors, indices = lm.pair_edges(reference, divided)
     assert numpy.ptp(errors) > 0.5 * RING_PERIOD
     corrected = lm.corrected_errors(errors, indices, moduli, RATIO, RING_PERIOD, 1)
-    assert numpy.allclose(corrected, 40e-12, atol=1e-15)
+    assert numpy.ptp(corrected) < 1e-15
+    assert numpy.allclose(corrected, errors.mean(), atol=1e-15)
+
+
+def test_divisions_before_release_leave_the_level():
+    print("twelve start-up divisions of 22 ahead of the modulated train")
+    lag, offset = 1, 40e-12
+    words = numpy.concatenate((numpy.full(12, 22), first_order_moduli(404)))
+    applied = numpy.concatenate((numpy.full(lag, 22), words))[: words.size]
+    divided = numpy.concatenate(([0.0], numpy.cumsum(applied))) * RING_PERIOD
+    divided += offset - divided[12]
+    reference = numpy.arange(400) / REFERENCE_HZ
+    _, errors, indices = lm.pair_edges(reference, divided)
+    assert indices[0] == 12
+    corrected = lm.corrected_errors(errors, indices, words, RATIO, RING_PERIOD, lag)
+    assert numpy.ptp(corrected) < 1e-15
+    assert numpy.allclose(corrected, errors.mean(), atol=1e-15)
+    assert abs(errors.mean() - offset) < RING_PERIOD
 
 
 def test_wrong_lag_leaves_a_ripple():
@@ -97,12 +114,14 @@ def test_sign_of_the_error_follows_the_divided_clock():
     reference, divided, moduli, ring = edge_train(300, 100e-12)
     times, errors, indices = lm.pair_edges(reference, divided)
     corrected = lm.corrected_errors(errors, indices, moduli, RATIO, RING_PERIOD, 1)
-    figures = lm.lock_figures(times, corrected, ring, RATIO * REFERENCE_HZ)
-    assert figures.phase_offset_ps == pytest.approx(100.0, abs=0.01)
+    late = lm.lock_figures(times, corrected, ring, RATIO * REFERENCE_HZ).phase_offset_ps
+    assert late == pytest.approx(errors.mean() * 1e12, abs=0.01)
     reference, divided, moduli, ring = edge_train(300, -100e-12)
     times, errors, indices = lm.pair_edges(reference, divided)
     corrected = lm.corrected_errors(errors, indices, moduli, RATIO, RING_PERIOD, 1)
-    assert lm.lock_figures(times, corrected, ring, RATIO * REFERENCE_HZ).phase_offset_ps == pytest.approx(-100.0, abs=0.01)
+    early = lm.lock_figures(times, corrected, ring, RATIO * REFERENCE_HZ).phase_offset_ps
+    assert early == pytest.approx(errors.mean() * 1e12, abs=0.01)
+    assert late - early == pytest.approx(200.0, abs=0.01)
 
 
 @pytest.mark.parametrize("ppm,locked", [(0.0, 1), (50.0, 1), (-50.0, 1), (200.0, 0), (-200.0, 0)])
@@ -218,3 +237,62 @@ def test_division_counts_fail_without_edges():
         lm.division_count_errors([], [1e-9, 2e-9], [22], 1, 0.0)
     with pytest.raises(lm.MeasurementError):
         lm.division_count_errors([1e-9, 2e-9], [5e-9, 6e-9], [22], 1, 0.0)
+
+
+def test_step_error_of_equal_responses_is_zero():
+    print("the same decaying error twice")
+    response = 600e-12 * numpy.exp(-numpy.arange(240) / 40)
+    assert lm.step_error(response, response, 600e-12) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_error_of_a_known_gap():
+    print("model 60 ps above the transistors over the third block")
+    measured = 600e-12 * numpy.exp(-numpy.arange(240) / 40)
+    modelled = measured.copy()
+    modelled[16:24] += 60e-12
+    assert lm.step_error(measured, modelled, 600e-12) == pytest.approx(10.0, abs=1e-6)
+    assert lm.step_error(measured, modelled, -600e-12) == pytest.approx(10.0, abs=1e-6)
+
+
+def test_step_error_compares_the_common_cycles():
+    print("longer model run")
+    measured = numpy.full(100, 50e-12)
+    modelled = numpy.concatenate((numpy.full(100, 50e-12), numpy.full(50, 1e-9)))
+    assert lm.step_error(measured, modelled, 500e-12) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("measured,modelled,initial", [
+    (numpy.zeros(10), numpy.zeros(10), 1e-9),
+    (numpy.zeros(64), numpy.zeros(64), 0.0),
+    (numpy.zeros(64), numpy.full(64, numpy.nan), 1e-9),
+    (numpy.zeros(64), numpy.zeros(64), numpy.nan),
+])
+def test_step_error_refuses_bad_input(measured, modelled, initial):
+    print("bad step input")
+    with pytest.raises(lm.MeasurementError):
+        lm.step_error(measured, modelled, initial)
+
+
+def test_step_record_reads_back(tmp_path):
+    print("a short step record")
+    path = tmp_path / "record.txt"
+    path.write_text("d 10.0\nw 22\nr 12.5\nd 18.0\nw 23\nr 20.5\n")
+    reference, divided, words = lm.read_step_record(path)
+    assert numpy.allclose(reference, [12.5e-9, 20.5e-9])
+    assert numpy.allclose(divided, [10e-9, 18e-9])
+    assert list(words) == [22, 23]
+
+
+@pytest.mark.parametrize("text", ["r 1.0\nd 2.0\n", "r 1.0\nr 9.0\nd 2.0\nd x\n", "r 1.0\nr 9.0\nd 2.0\nd 3.0\nw\n", "q 1\n"])
+def test_garbled_step_record_fails(tmp_path, text):
+    print("garbled step record", repr(text))
+    path = tmp_path / "record.txt"
+    path.write_text(text)
+    with pytest.raises(lm.MeasurementError):
+        lm.read_step_record(path)
+
+
+def test_missing_step_record_fails(tmp_path):
+    print("no step record")
+    with pytest.raises(lm.MeasurementError):
+        lm.read_step_record(tmp_path / "none.txt")
