@@ -13,18 +13,10 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from nundax import ring_figures as rf  # noqa: E402
+from nundax.loop_model import (BANDS, CALIBRATION_CYCLES, CALIBRATION_MIN_COUNT, K_CAL, REFERENCE_HZ,  # noqa: E402
+                               SEARCH_CYCLES, SEARCH_WINDOW)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-REFERENCE_HZ = 125e6
-BANDS = 64
-SEARCH_CYCLES = 512
-SEARCH_WINDOW = 7
-CALIBRATION_CYCLES = 4096
-CALIBRATION_MIN_COUNT = 32
-
-# Calibration sets code + 1 = K_CAL / (count at v_hi - count at v_lo). The constant gives code 39 (50 uA)
-# for 200 MHz/V at N = 22.4 over the nominal 0.4 V preset span: 40 x 4096 x 200e6 x 0.4 / (22.4 x 125e6).
-K_CAL = 4681
 
 # loop bench targets: N = 22.4 for the lock run and 25.6 (3.2 GHz) for the power run
 TARGETS = {"lock": 22.4, "power": 25.6}

@@ -2,11 +2,10 @@
 
 import dataclasses
 import math
-import pathlib
 
 import numpy
 
-from nundax.waveform import MeasurementError, checked
+from nundax.waveform import MeasurementError, checked, read_tagged
 
 
 def rising_edges(time, value, threshold, hysteresis):
@@ -261,24 +260,8 @@ def step_error(measured, modelled, initial, block=8):
 
 def read_step_record(path):
     """Reference edges, divided edges and the words read after them from the model's step record, in seconds."""
-    reference, divided, words = [], [], []
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from None
-    for number, line in enumerate(lines, 1):
-        parts = line.split()
-        try:
-            if parts[0] == "r" and len(parts) == 2:
-                reference.append(float(parts[1]) * 1e-9)
-            elif parts[0] == "d" and len(parts) == 2:
-                divided.append(float(parts[1]) * 1e-9)
-            elif parts[0] == "w" and len(parts) == 2:
-                words.append(int(parts[1]))
-            else:
-                raise ValueError
-        except (ValueError, IndexError):
-            raise MeasurementError(f"{path} line {number} is not a record: {line!r}") from None
-    if len(reference) < 2 or len(divided) < 2:
+    rows = read_tagged(path, {"r": 1, "d": 1, "w": 1})
+    if len(rows["r"]) < 2 or len(rows["d"]) < 2:
         raise MeasurementError(f"{path} holds too few edges")
-    return numpy.array(reference), numpy.array(divided), numpy.array(words)
+    reference, divided = (numpy.array(rows[tag])[:, 0] * 1e-9 for tag in "rd")
+    return reference, divided, numpy.array([int(row[0]) for row in rows["w"]], dtype=int)

@@ -6,7 +6,7 @@ import pathlib
 
 import numpy
 
-from nundax.waveform import MeasurementError
+from nundax.waveform import MeasurementError, read_tagged
 
 REFERENCE_HZ = 125e6
 BANDS = 64
@@ -14,6 +14,9 @@ SEARCH_CYCLES = 512
 SEARCH_WINDOW = 7
 CALIBRATION_CYCLES = 4096
 CALIBRATION_MIN_COUNT = 32
+
+# Calibration sets code + 1 = K_CAL / (count at v_hi - count at v_lo). The constant gives code 39 (50 uA)
+# for 200 MHz/V at N = 22.4 over the nominal 0.4 V preset span: 40 x 4096 x 200e6 x 0.4 / (22.4 x 125e6).
 K_CAL = 4681
 MODULATOR_SWING_NS = 0.7
 
@@ -286,24 +289,8 @@ def spur_dbc(phase_cycles, sample_hz, low_hz=10e3):
 
 def read_record(path):
     """Reference edges, divided edges and fine phase samples of a loop model run."""
-    reference, divided, fine = [], [], []
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from None
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        try:
-            if words[0] == "r" and len(words) == 6:
-                reference.append([float(word) for word in words[1:]])
-            elif words[0] == "d" and len(words) == 3:
-                divided.append([float(word) for word in words[1:]])
-            elif words[0] == "f" and len(words) == 3:
-                fine.append([float(word) for word in words[1:]])
-            else:
-                raise ValueError
-        except (ValueError, IndexError):
-            raise MeasurementError(f"{path} line {number} does not read: {line[:80]}") from None
-    if len(reference) < 2 or len(divided) < 2:
+    rows = read_tagged(path, {"r": 5, "d": 2, "f": 2})
+    if len(rows["r"]) < 2 or len(rows["d"]) < 2:
         raise MeasurementError(f"{path} holds too few edges")
-    return numpy.array(reference), numpy.array(divided), numpy.array(fine) if fine else numpy.zeros((0, 2))
+    fine = numpy.array(rows["f"]) if rows["f"] else numpy.zeros((0, 2))
+    return numpy.array(rows["r"]), numpy.array(rows["d"]), fine

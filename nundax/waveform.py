@@ -1,5 +1,7 @@
 """Waveform checks shared by the bench measurements"""
 
+import pathlib
+
 import numpy
 
 
@@ -18,3 +20,22 @@ def checked(time, value):
     if numpy.any(numpy.diff(time) <= 0):
         raise MeasurementError("waveform time does not increase")
     return time, value
+
+
+def read_tagged(path, widths):
+    """Lines of a run record that begin with a tag, as a list of float rows a tag; widths gives the numbers
+    that follow each tag, and any other line fails."""
+    rows = {tag: [] for tag in widths}
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        try:
+            if not words or words[0] not in widths or len(words) != widths[words[0]] + 1:
+                raise ValueError
+            rows[words[0]].append([float(word) for word in words[1:]])
+        except ValueError:
+            raise MeasurementError(f"{path} line {number} does not read: {line[:80]}") from None
+    return rows
