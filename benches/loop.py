@@ -108,10 +108,20 @@ def analog_top(behavioural):
 
 
 def initial_conditions(presets):
-    """Preset control voltage on both filter nodes and on the inner nodes of their MIM capacitors."""
+    """Preset control voltage on both filter nodes and on the inner nodes of their MIM capacitors, and a switch
+    that holds the large capacitor there until the pump is enabled.
+
+    Without the switch the large capacitor lost about 25 mV while the supplies ramped and the preset driver
+    pulled vctrl low (tt), so the loop closed about 3000 ppm slow."""
     volts = float(presets["vctrl"])
     nodes = ("vctrl", "xip.xfilter.c1_top", "xip.xfilter.xc1.1", "xip.xfilter.xc2.1")
-    return ".ic " + " ".join(f"v({node})={volts}" for node in nodes) + "\n"
+    return "\n".join([
+        ".ic " + " ".join(f"v({node})={volts}" for node in nodes),
+        f"vc1hold c1hold_source 0 {volts}",
+        "ec1hold c1hold_control 0 vdd_lv cp_en 1",
+        "sc1hold c1hold_source xip.xfilter.c1_top c1hold_control 0 c1hold",
+        ".model c1hold sw vt=0.6 vh=0.05 ron=100 roff=1e13",
+    ]) + "\n"
 
 
 def control(waves, measures=()):

@@ -7,7 +7,8 @@
 // for the last LOW_CYCLES ring cycles of each division (the hold latch of the divider's output converter).
 // Its clock-to-output time is the logic's, set by d_cosim's delay.
 module nundax_settle_cosim #(
-    parameter int LOW_CYCLES = 7
+    parameter int  LOW_CYCLES = 7,
+    parameter real RELEASE_NS = 90.0
 ) (
     input  logic [0:0] in,
     output logic [9:0] out
@@ -24,7 +25,7 @@ module nundax_settle_cosim #(
     assign ring_clk = in[0];
     assign out = {div_clk, logic_out};
 
-    nundax_loop_cosim loop_logic (
+    nundax_loop_cosim #(.RELEASE_NS(RELEASE_NS)) loop_logic (
         .in  (div_clk),
         .out (logic_out)
     );

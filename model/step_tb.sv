@@ -56,6 +56,13 @@ module nundax_step_tb #(
         $finish;
     end
 
+    // Hold the large capacitor until the pump is enabled, as the transistor run's switch does
+    always @(posedge div_clk)
+        if (!logic_out[5]) begin
+            dut.advance();
+            dut.v1 = START_VOLTS;
+        end
+
     // Log reference edges, divided edges and the word on the program pins 3 ns after each
     always @(posedge logic_out[4])
         $fwrite(record, "r %.6f\n", $realtime);
