@@ -169,16 +169,18 @@ def fit_pump(folder, header, netlist, vdd, vdd_lv):
                             sweeps="\n".join(sweeps))
     print(f"model_fit: pump at {len(PUMP_CODES)} codes and {len(PUMP_VOLTS)} control voltages", flush=True)
     values = figures(ngspice(folder, "pump", text), names)
+    offset = [values[f"i_off_c{PUMP_CODES[0]}_v{round(v * 10000)}"] for v in PUMP_VOLTS]
+
+    # take the offset source out of both sides, because the model adds it whenever the pump is on
     table = {"up": {}, "down": {}}
     for code in PUMP_CODES:
-        table["up"][code] = [values[f"i_up_c{code}_v{round(v * 10000)}"] for v in PUMP_VOLTS]
-        table["down"][code] = [-values[f"i_down_c{code}_v{round(v * 10000)}"] for v in PUMP_VOLTS]
-    offset = [values[f"i_off_c{PUMP_CODES[0]}_v{round(v * 10000)}"] for v in PUMP_VOLTS]
+        table["up"][code] = [values[f"i_up_c{code}_v{round(v * 10000)}"] - off for v, off in zip(PUMP_VOLTS, offset)]
+        table["down"][code] = [off - values[f"i_down_c{code}_v{round(v * 10000)}"] for v, off in zip(PUMP_VOLTS, offset)]
     for side in table:
         for code, currents in table[side].items():
             if min(currents) <= 0:
                 raise SystemExit(f"model_fit: the pump's {side} current at code {code} is not positive: {currents}")
-    return table, float(numpy.median(offset))
+    return table, offset
 
 
 def divided_edges(errors_ps, first_cycle, cycles_each):
@@ -196,9 +198,10 @@ def divided_edges(errors_ps, first_cycle, cycles_each):
     return " ".join(points)
 
 
-def fit_detector(folder, header, netlist, vdd, vdd_lv, middle):
+def fit_detector(folder, header, netlist, vdd, vdd_lv, middle, offset_a=0.0):
     """Net charge into vctrl over one reference cycle against phase error, detector and pump at code 39, in one
-    transient after the bias cell has started; each point runs three cycles and the last is measured."""
+    transient after the bias cell has started; each point runs three cycles and the last is measured. The offset
+    source's charge over the cycle (offset_a at vctrl = middle) is taken off every point."""
     first, each = DETECTOR_WARMUP_CYCLES, DETECTOR_CYCLES_EACH
     stop = 4.0 + 8.0 * (first + each * len(DETECTOR_ERRORS_PS)) + 2.0
     points, names = [], []
@@ -213,7 +216,8 @@ def fit_detector(folder, header, netlist, vdd, vdd_lv, middle):
                                 divided=divided, codes=code_sources(DETECTOR_CODE, vdd_lv), points="\n".join(points))
     print(f"model_fit: detector at {len(DETECTOR_ERRORS_PS)} phase errors in one {stop:.0f} ns run", flush=True)
     values = figures(ngspice(folder, "detector", text), names)
-    curve = [(error * 1e-3, values[name]) for error, name in zip(DETECTOR_ERRORS_PS, names)]
+    cycle_fc = offset_a * 8e-9 * 1e15
+    curve = [(error * 1e-3, values[name] - cycle_fc) for error, name in zip(DETECTOR_ERRORS_PS, names)]
     if not curve[-1][1] > curve[0][1]:
         raise SystemExit(f"model_fit: the detector's net charge does not rise with phase error: {curve}")
     return curve
@@ -325,12 +329,14 @@ def fit(folder, header, netlist, corner, vdd, vdd_lv):
     fitted = {"vdd": vdd}
     fitted["filter"] = fit_filter(folder, header, netlist)
     print("model_fit: R1 {:.4g} Ohm, C1 {:.4g} F, C2 {:.4g} F".format(*fitted["filter"]), flush=True)
-    fitted["pump"], fitted["offset"] = fit_pump(folder, header, netlist, vdd, vdd_lv)
+    fitted["pump"], offsets = fit_pump(folder, header, netlist, vdd, vdd_lv)
+    fitted["offset"] = float(numpy.median(offsets))
     print(f"model_fit: pump offset with both switches off {fitted['offset'] * 1e9:.2f} nA", flush=True)
     corner_runs = presets.Corner(folder, header, netlist, vdd_lv)
     fitted["presets"] = corner_runs.preset_voltages()
     print("model_fit: presets {:.4f} {:.4f} {:.4f} V".format(*fitted["presets"]), flush=True)
-    fitted["detector"] = fit_detector(folder, header, netlist, vdd, vdd_lv, middle)
+    offset_middle = float(numpy.interp(middle, PUMP_VOLTS, offsets))
+    fitted["detector"] = fit_detector(folder, header, netlist, vdd, vdd_lv, middle, offset_middle)
     for error, charge in fitted["detector"]:
         print(f"model_fit: detector {error:+.3f} ns {charge:+.2f} fC", flush=True)
     fitted["ring"] = fit_ring(folder, header, netlist, middle)
