@@ -11,7 +11,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-MODEL = pathlib.Path("model/nundax_analog.sv")
+sys.path.insert(0, str(ROOT))
+from nundax import loop_model  # noqa: E402
+
+MODEL = tuple(pathlib.Path(source) for source in loop_model.SOURCES)
 BENCH = pathlib.Path("tests/logic/logic_tb.sv")
 RESET = pathlib.Path("tests/logic/reset_tb.sv")
 CASES = (
@@ -117,7 +120,7 @@ def report(outcome):
 def main():
     parser = argparse.ArgumentParser(description="logic bench around the analog model, and the reset test")
     parser.add_argument("--case", action="append", choices=CASES, help="run only this case (repeatable)")
-    parser.add_argument("--model", help="analog model source, relative to the project root")
+    parser.add_argument("--model", help="one analog model source in place of the block models, relative to the project root")
     parser.add_argument("--parameters", default="", help="fitted parameter file for the model")
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR)")
     options = parser.parse_args()
@@ -125,10 +128,11 @@ def main():
     folder = pathlib.Path(options.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build/runs/logic/bench").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     # the bench closes its loops around the block models; the stand-in serves the short tests only
-    model = pathlib.Path(options.model) if options.model else MODEL
-    if not (ROOT / model).is_file():
-        raise SystemExit(f"logic: the analog model {model} is missing")
-    print(f"logic: model {model}", flush=True)
+    models = (pathlib.Path(options.model),) if options.model else MODEL
+    missing = [str(model) for model in models if not (ROOT / model).is_file()]
+    if missing:
+        raise SystemExit(f"logic: the analog model source {', '.join(missing)} is missing")
+    print(f"logic: model {' '.join(map(str, models))}", flush=True)
 
     rtl = sorted(path.relative_to(ROOT) for path in (ROOT / "rtl").glob("*.sv"))
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -137,7 +141,7 @@ def main():
         if parameters and not parameters.is_file():
             raise BenchError(f"no parameter file {options.parameters}")
         defines = [f'MODEL_PARAMETERS="{parameters}"'] if parameters else []
-        bench = compile_bench(folder, "nundax_logic_tb", [*rtl, model, BENCH], defines)
+        bench = compile_bench(folder, "nundax_logic_tb", [*rtl, *models, BENCH], defines)
         reset = compile_bench(folder, "nundax_reset_tb", [*rtl, RESET])
 
         outcomes = []

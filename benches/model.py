@@ -29,7 +29,7 @@ SPUR_CYCLES = 16384
 SPUR_FRACTIONS = (0.0002, 0.001, 0.004, 0.02, 0.1, 0.25, 0.4, 0.5, 0.75, 0.9998)
 SPUR_INTEGER = 22
 RELEASE = 256
-SOURCES = ("model/nundax_analog.sv", "model/loop_tb.sv", "rtl/nundax_mash.sv")
+SOURCES = (*model.SOURCES, "model/loop_tb.sv", "rtl/nundax_mash.sv")
 
 
 def word(ratio):
@@ -99,7 +99,7 @@ def logic_start(folder, path, ratio):
     binary = folder / f"logic_{ratio:g}.vvp".replace(".", "p", 1)
     command = ["iverilog", "-g2012", "-o", str(binary), "-s", "nundax_logic_loop_tb",
                f'-Pnundax_logic_loop_tb.PARAMETER_FILE="{path}"', f"-Pnundax_logic_loop_tb.RATIO={word(ratio)}",
-               str(ROOT / "model/nundax_analog.sv"), str(ROOT / "model/logic_loop_tb.sv"), *map(str, sources)]
+               *[str(ROOT / source) for source in model.SOURCES], str(ROOT / "model/logic_loop_tb.sv"), *map(str, sources)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:
         print(f"model: the start-up logic does not compile, {done.stderr.strip().splitlines()[:1]}", flush=True)

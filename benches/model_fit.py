@@ -33,12 +33,20 @@ FILTER_HERTZ = (1e5, 1e6, 1e7, 1e8)
 PRESET_TAU_NS = 150.0
 DIVIDER_DELAY_NS = 0.231
 
+# the ring deck's own ib_vtoi source, at which the ring's tables hold
+RING_IB_VTOI = 50e-6
+BIAS_TAILS = 16
+BUFFER_MIDDLE_HZ = 2.8e9
+BUFFER_CYCLES = 3
+BUFFER_SETTLE_NS = 2.2
+
 PUMP_DECK = """Pump current against code and control voltage
 .include {header}
 .include {netlist}
 vdda vdda 0 {vdd}
 vlv vdd_lv 0 {vdd_lv}
-xbias vdda 0 ib_cp ib_vtoi vbn bias
+xbias vdda 0 ib_cp_out ib_vtoi vbn bias
+vib_cp ib_cp_out ib_cp 0
 rvtoi ib_vtoi 0 10k
 xcp vdda vdd_lv 0 ib_cp up upb dn dnb pump0 pump1 pump2 pump3 pump4 pump5 pump6 cp_en 0 0 vctrl vlow vhigh cp
 vhold vctrl 0 1.2
@@ -82,6 +90,76 @@ vhold vctrl 0 {middle}
 .control
 set num_threads=1
 tran 1p {stop}n 0 5p
+{points}
+.endc
+.end
+"""
+
+BIAS_DECK = """Bias cell currents and vbn under their loads
+.include {header}
+.include {netlist}
+vdda vdda 0 {vdd}
+vlv vdd_lv 0 {vdd_lv}
+xbias vdda 0 ib_cp_out ib_vtoi_out vbn bias
+vib_cp ib_cp_out ib_cp 0
+vib_vtoi ib_vtoi_out ib_vtoi 0
+xcp vdda vdd_lv 0 ib_cp up upb dn dnb pump0 pump1 pump2 pump3 pump4 pump5 pump6 cp_en 0 0 vctrl vlow vhigh cp
+vhold vctrl 0 {middle}
+vup up_source 0 0
+vupb upb_source 0 {vdd}
+vdn dn_source 0 0
+vdnb dnb_source 0 {vdd}
+rup up_source up 300
+rupb upb_source upb 300
+rdn dn_source dn 300
+rdnb dnb_source dnb 300
+vcp_en cp_en_source 0 {vdd_lv}
+rcp_en cp_en_source cp_en 1k
+{codes}
+xvtoi_input ib_vtoi ib_vtoi 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
+vtail vtail 0 {tail}
+{tails}
+.control
+set num_threads=1
+op
+let bias_ib_cp = i(vib_cp)
+let bias_ib_vtoi = i(vib_vtoi)
+let bias_vbn = v(vbn)
+echo "bias_ib_cp = $&bias_ib_cp"
+echo "bias_ib_vtoi = $&bias_ib_vtoi"
+echo "bias_vbn = $&bias_vbn"
+.endc
+.end
+"""
+
+BUFFER_DECK = """Phase buffer delays from the ring's taps
+.include {header}
+.include {netlist}
+.include {vco}
+.param band=32 vc=1.2
+.param bit0={{band-2*floor(band/2)}}
+.param bit1={{floor(band/2)-2*floor(band/4)}}
+.param bit2={{floor(band/4)-2*floor(band/8)}}
+.param bit3={{floor(band/8)-2*floor(band/16)}}
+.param bit4={{floor(band/16)-2*floor(band/32)}}
+.param bit5={{floor(band/32)-2*floor(band/64)}}
+vdda vdda 0 {vdd}
+vdd_lv vdd_lv 0 {vdd_lv}
+vvbn vbn 0 {vbn}
+ivtoi vdda ib_vtoi {ib_vtoi}
+vctrl vctrl_source 0 {{vc}}
+rctrl vctrl_source vctrl 1k
+{bits}
+xvco vdda vdd_lv 0 vbn ib_vtoi vctrl band0 band1 band2 band3 band4 band5
++ ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7
++ ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 div_p div_n vco
+{loads}
+xcdivp div_p 0 cparasitic C=15f
+xcdivn div_n 0 cparasitic C=15f
+.ic v(xvco.tap_p0)=2.4
+.options method=trap rshunt=1e12
+.control
+set num_threads=1
 {points}
 .endc
 .end
@@ -147,7 +225,8 @@ def code_sources(code, vdd_lv, prefix="pump"):
 
 
 def fit_pump(folder, header, netlist, vdd, vdd_lv):
-    """Up and down current of the pump at each code and control voltage, and its net current with both off."""
+    """Up and down current of the pump at each code and control voltage, its net current with both off and the
+    bias cell's ib_cp into it."""
     sweeps = []
     names = []
     states = {"up": (vdd, 0, 0, vdd), "down": (0, vdd, vdd, 0), "off": (0, vdd, 0, vdd)}
@@ -164,6 +243,9 @@ def fit_pump(folder, header, netlist, vdd, vdd_lv):
                 name = f"i_{state}_c{code}_v{round(volts * 10000)}"
                 sweeps += [f"meas dc {name} find i(vhold) at={volts}", f"echo \"{name} = $&{name}\""]
                 names.append(name)
+            name = f"ib_{state}_c{code}"
+            sweeps += [f"meas dc {name} find i(vib_cp) at={PUMP_VOLTS[len(PUMP_VOLTS) // 2]}", f"echo \"{name} = $&{name}\""]
+            names.append(name)
             sweeps.append("destroy all")
     text = PUMP_DECK.format(header=header, netlist=netlist, vdd=vdd, vdd_lv=vdd_lv, codes=code_sources(0, vdd_lv),
                             sweeps="\n".join(sweeps))
@@ -180,7 +262,106 @@ def fit_pump(folder, header, netlist, vdd, vdd_lv):
         for code, currents in table[side].items():
             if min(currents) <= 0:
                 raise SystemExit(f"model_fit: the pump's {side} current at code {code} is not positive: {currents}")
-    return table, offset
+    ib_cp = float(numpy.median([value for name, value in values.items() if name.startswith("ib_")]))
+    return table, offset, ib_cp
+
+
+def fit_bias(folder, header, netlist, vdd, vdd_lv, middle):
+    """ib_cp into the pump (code 39, switches off, vctrl at middle), ib_vtoi into a copy of vtoi's input diode and
+    vbn on 160 unit tails, at the operating point."""
+    tails = []
+    for index in range(BIAS_TAILS):
+        tails += [f"xtail{index} vtail vbn tail{index} 0 npn13G2 Nx=10", f"xtail_r{index} tail{index} 0 0 rppd w=10e-6 l=2e-6 m=1 b=0"]
+    text = BIAS_DECK.format(header=header, netlist=netlist, vdd=vdd, vdd_lv=vdd_lv, middle=middle, tail=f"{vdd - 1.1:g}",
+                            codes=code_sources(DETECTOR_CODE, vdd_lv), tails="\n".join(tails))
+    print(f"model_fit: bias cell with the pump, vtoi's input and {10 * BIAS_TAILS} unit tails", flush=True)
+    values = figures(ngspice(folder, "bias", text), ("bias_ib_cp", "bias_ib_vtoi", "bias_vbn"))
+    return check_bias(values["bias_ib_cp"], values["bias_ib_vtoi"], values["bias_vbn"])
+
+
+def check_bias(ib_cp, ib_vtoi, vbn):
+    """The bias figures, refused where the bias model would refuse them."""
+    for name, value in (("ib_cp", ib_cp), ("ib_vtoi", ib_vtoi)):
+        if not 1e-6 < value < 500e-6:
+            raise SystemExit(f"model_fit: the bias cell's {name} of {value:.4g} A is outside 1 to 500 uA")
+    if not 0.7 < vbn < 1.2:
+        raise SystemExit(f"model_fit: the bias cell's vbn of {vbn:.4f} V is outside 0.7 to 1.2 V")
+    return ib_cp, ib_vtoi, vbn
+
+
+def buffer_points(ring, middle_hz=BUFFER_MIDDLE_HZ):
+    """Band and control voltage of the buffer fit's points: the ring's slowest, the band nearest middle_hz at the
+    window's middle and the ring's fastest."""
+    volts, curves = ring
+    bands = sorted(curves)
+    if len(volts) != 3 or not bands:
+        raise MeasurementError("the buffer fit needs the ring's table at three control voltages")
+    slowest = min(bands, key=lambda band: curves[band][0])
+    fastest = max(bands, key=lambda band: curves[band][2])
+    nearest = min(bands, key=lambda band: abs(curves[band][1] - middle_hz))
+    return [(slowest, volts[0]), (nearest, volts[1]), (fastest, volts[2])]
+
+
+def buffer_figures(values, count):
+    """Frequency and delays of each buffer point from the deck's rising crossings, each counted from the same time
+    and paired with the nearest earlier or later crossing, in rising frequency."""
+    points = []
+    for index in range(count):
+        taps = [values[f"tap{index}_{cycle}"] for cycle in range(BUFFER_CYCLES + 1)]
+        period = (taps[-1] - taps[0]) / BUFFER_CYCLES
+        if not period > 0:
+            raise MeasurementError(f"buffer point {index} has no ring period")
+
+        def lag(name, start):
+            return float(numpy.mean([(values[f"{name}{index}_{cycle}"] - start[cycle] + period / 2) % period - period / 2
+                                     for cycle in range(BUFFER_CYCLES)]))
+
+        phase = lag("phase", taps)
+        divider = lag("divider", taps)
+        spacing = lag("next", [values[f"phase{index}_{cycle}"] for cycle in range(BUFFER_CYCLES)])
+        if abs(spacing / period - 0.125) > 0.02:
+            raise MeasurementError(f"phase 1 follows phase 0 by {spacing / period:.3f} of a cycle at buffer point {index}, "
+                                   "not an eighth")
+        if not 0 < phase < period / 2 or not 0 < divider < period / 2:
+            raise MeasurementError(f"buffer point {index} gives delays of {phase * 1e12:.1f} and {divider * 1e12:.1f} ps "
+                                   f"in a {period * 1e12:.1f} ps cycle")
+        points.append((1 / period, phase * 1e9, divider * 1e9))
+    points.sort()
+    if len({round(point[0]) for point in points}) != len(points):
+        raise MeasurementError("two buffer points run the ring at the same frequency")
+    return points
+
+
+def fit_buffer(folder, header, netlist, vdd, vdd_lv, bias, ring):
+    """Delay from tap 0 to phase 0 and to the divider's input, and the spacing of phases 0 and 1, at the ring's
+    slowest, middle and fastest points, on the bias fit's vbn and ib_vtoi."""
+    _, ib_vtoi, vbn = bias
+    bits = []
+    for bit in range(6):
+        bits += [f"vb{bit} b{bit}_source 0 {{bit{bit}*vdd_lv}}", f"rb{bit} b{bit}_source band{bit} 1k"]
+    loads = [f"xload_{side}{phase} ph_{side}{phase} 0 cparasitic C=100f" for side in "pn" for phase in range(8)]
+    lines, names = [], []
+    chosen = buffer_points(ring)
+    for index, (band, volts) in enumerate(chosen):
+        lines += [f"alterparam band = {band}", f"alterparam vc = {volts:.5f}", "reset", "tran 2p 4.5n 0 2p",
+                  "let tap_diff = v(xvco.tap_p0) - v(xvco.tap_n0)", "let phase_diff = v(ph_p0) - v(ph_n0)",
+                  "let next_diff = v(ph_p1) - v(ph_n1)", "let divider_diff = v(div_p) - v(div_n)"]
+        for name in ("tap", "phase", "divider", "next"):
+            for cycle in range(BUFFER_CYCLES + 1 if name == "tap" else BUFFER_CYCLES):
+                lines.append(f"meas tran {name}{index}_{cycle} when {name}_diff=0 rise={cycle + 1} from={BUFFER_SETTLE_NS}n")
+                names.append(f"{name}{index}_{cycle}")
+        lines += [f"echo \"{name} = $&{name}\"" for name in names[-(4 * BUFFER_CYCLES + 1):]]
+        lines.append("destroy all")
+    text = BUFFER_DECK.format(header=header, netlist=netlist, vco=ROOT / "spice/vco.spice", vdd=vdd, vdd_lv=vdd_lv,
+                              vbn=f"{vbn:.6f}", ib_vtoi=f"{ib_vtoi:.6e}", bits="\n".join(bits), loads="\n".join(loads),
+                              points="\n".join(lines))
+    print(f"model_fit: phase buffers at {len(chosen)} ring points " + ", ".join(f"band {b} at {v:.3f} V" for b, v in chosen),
+          flush=True)
+    values = figures(ngspice(folder, "phase_buffer", text), names)
+    try:
+        return buffer_figures(values, len(chosen))
+    except MeasurementError as error:
+        raise SystemExit(f"model_fit: {error}") from None
 
 
 def divided_edges(errors_ps, first_cycle, cycles_each):
@@ -295,6 +476,15 @@ def fit_ring(folder, header, netlist, middle):
     return volts, {band: [points[v] for v in volts] for band, points in curves.items()}
 
 
+def bias_lines(fitted):
+    """Lines of the bias figures and of the readers' conditions, which nundax_analog_model reads."""
+    ib_cp, ib_vtoi, vbn = fitted["bias"]
+    lines = [f"pump_ib_cp {fitted['pump_ib_cp']:.6e}", f"ring_ib_vtoi {RING_IB_VTOI:.6e}",
+             f"bias_ib_cp {ib_cp:.6e}", f"bias_ib_vtoi {ib_vtoi:.6e}", f"bias_vbn {vbn:.6f}", f"phase_buffer_vbn {vbn:.6f}"]
+    lines += [f"phase_buffer {hertz:.6e} {phase:.5f} {divider:.5f}" for hertz, phase, divider in fitted["buffer"]]
+    return lines
+
+
 def write(path, corner, fitted):
     """The parameter file that nundax_analog_model reads."""
     lines = [f"# Generated by benches/model_fit.py from block simulations at corner {corner}; do not edit.",
@@ -319,7 +509,38 @@ def write(path, corner, fitted):
     volts, curves = fitted["ring"]
     lines.append("ring_volts " + str(len(volts)) + " " + " ".join(f"{v:.5f}" for v in volts))
     lines += [f"ring {band} " + " ".join(f"{f:.7e}" for f in curves[band]) for band in sorted(curves)]
+    lines += bias_lines(fitted)
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_ring(text):
+    """The ring's control voltages and band curves from a parameter file's text."""
+    volts, curves = [], {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "ring_volts":
+            volts = [float(word) for word in words[2:]]
+        elif words and words[0] == "ring":
+            curves[int(words[1])] = [float(word) for word in words[2:]]
+    if len(volts) != 3 or len(curves) != 64 or any(len(curve) != 3 for curve in curves.values()):
+        raise SystemExit("model_fit: the parameter file holds no full ring table")
+    return volts, curves
+
+
+def update(path, folder, header, netlist, vdd, vdd_lv):
+    """Fit the bias and the phase buffers and put their lines into an existing parameter file, in place of any
+    that it holds; the pump is measured again for the ib_cp that its tables were taken at."""
+    text = pathlib.Path(path).read_text()
+    fitted = {}
+    table, _, fitted["pump_ib_cp"] = fit_pump(folder, header, netlist, vdd, vdd_lv)
+    fitted["bias"] = fit_bias(folder, header, netlist, vdd, vdd_lv, 0.48 * vdd)
+    fitted["buffer"] = fit_buffer(folder, header, netlist, vdd, vdd_lv, fitted["bias"], read_ring(text))
+    added = bias_lines(fitted)
+    keys = {line.split()[0] for line in added}
+    kept = [line for line in text.splitlines() if not line.split() or line.split()[0] not in keys]
+    pathlib.Path(path).write_text("\n".join(kept + added) + "\n")
+    for line in added:
+        print(f"model_fit: {line}", flush=True)
 
 
 def fit(folder, header, netlist, corner, vdd, vdd_lv):
@@ -329,9 +550,10 @@ def fit(folder, header, netlist, corner, vdd, vdd_lv):
     fitted = {"vdd": vdd}
     fitted["filter"] = fit_filter(folder, header, netlist)
     print("model_fit: R1 {:.4g} Ohm, C1 {:.4g} F, C2 {:.4g} F".format(*fitted["filter"]), flush=True)
-    fitted["pump"], offsets = fit_pump(folder, header, netlist, vdd, vdd_lv)
+    fitted["pump"], offsets, fitted["pump_ib_cp"] = fit_pump(folder, header, netlist, vdd, vdd_lv)
     fitted["offset"] = float(numpy.median(offsets))
-    print(f"model_fit: pump offset with both switches off {fitted['offset'] * 1e9:.2f} nA", flush=True)
+    print(f"model_fit: pump offset with both switches off {fitted['offset'] * 1e9:.2f} nA, "
+          f"ib_cp {fitted['pump_ib_cp'] * 1e6:.3f} uA", flush=True)
     corner_runs = presets.Corner(folder, header, netlist, vdd_lv)
     fitted["presets"] = corner_runs.preset_voltages()
     print("model_fit: presets {:.4f} {:.4f} {:.4f} V".format(*fitted["presets"]), flush=True)
@@ -340,6 +562,13 @@ def fit(folder, header, netlist, corner, vdd, vdd_lv):
     for error, charge in fitted["detector"]:
         print(f"model_fit: detector {error:+.3f} ns {charge:+.2f} fC", flush=True)
     fitted["ring"] = fit_ring(folder, header, netlist, middle)
+    fitted["bias"] = fit_bias(folder, header, netlist, vdd, vdd_lv, middle)
+    print("model_fit: bias ib_cp {:.3f} uA, ib_vtoi {:.3f} uA, vbn {:.4f} V".format(
+        fitted["bias"][0] * 1e6, fitted["bias"][1] * 1e6, fitted["bias"][2]), flush=True)
+    fitted["buffer"] = fit_buffer(folder, header, netlist, vdd, vdd_lv, fitted["bias"], fitted["ring"])
+    for hertz, phase, divider in fitted["buffer"]:
+        print(f"model_fit: phase buffer at {hertz * 1e-9:.4f} GHz, {phase * 1e3:.1f} ps to the phase, "
+              f"{divider * 1e3:.1f} ps to the divider's input", flush=True)
     path = folder / "model_parameters.txt"
     write(path, corner, fitted)
     print(f"model_fit: wrote {path.name} after {time.process_time() - started:.0f} s of own CPU", flush=True)
@@ -348,8 +577,10 @@ def fit(folder, header, netlist, corner, vdd, vdd_lv):
 
 def main():
     parser = argparse.ArgumentParser(description="fit the block models at one corner")
-    parser.add_argument("--block", choices=("filter", "pump", "presets", "detector", "ring"),
+    parser.add_argument("--block", choices=("filter", "pump", "presets", "detector", "ring", "bias"),
                         help="measure this block alone and write no parameter file, while working on its deck")
+    parser.add_argument("--update", metavar="FILE",
+                        help="fit the bias and the phase buffers and put their lines into this parameter file")
     options = parser.parse_args()
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDD_LV")
     missing = [name for name in names if not os.environ.get(name)]
@@ -360,7 +591,9 @@ def main():
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     vdd, vdd_lv = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_LV"])
-    if options.block == "filter":
+    if options.update:
+        update(pathlib.Path(options.update).resolve(), folder, header, netlist, vdd, vdd_lv)
+    elif options.block == "filter":
         print(fit_filter(folder, header, netlist))
     elif options.block == "pump":
         print(fit_pump(folder, header, netlist, vdd, vdd_lv))
@@ -371,6 +604,8 @@ def main():
             print(f"model_fit: detector {error:+.3f} ns {charge:+.2f} fC")
     elif options.block == "ring":
         print(fit_ring(folder, header, netlist, 0.48 * vdd))
+    elif options.block == "bias":
+        print(fit_bias(folder, header, netlist, vdd, vdd_lv, 0.48 * vdd))
     else:
         fit(folder, header, netlist, os.environ["SIGNOFF_CORNER"], vdd, vdd_lv)
     return 0

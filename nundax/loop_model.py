@@ -17,7 +17,12 @@ CALIBRATION_MIN_COUNT = 32
 K_CAL = 4681
 MODULATOR_SWING_NS = 0.7
 
-SCALARS = ("vdd", "preset_lo", "preset_mid", "preset_hi", "filter_r1", "filter_c1", "filter_c2", "detector_code", "offset_a")
+SCALARS = ("vdd", "preset_lo", "preset_mid", "preset_hi", "filter_r1", "filter_c1", "filter_c2", "detector_code", "offset_a",
+           "pump_ib_cp", "ring_ib_vtoi", "bias_ib_cp", "bias_ib_vtoi", "bias_vbn", "phase_buffer_vbn")
+
+# block models in the order that Icarus reads them, relative to the project root
+SOURCES = ("model/bias.sv", "model/ring.sv", "model/pump.sv", "model/detector.sv", "model/filter.sv",
+           "model/divider.sv", "model/phase_buffer.sv", "model/nundax_analog_model.sv")
 
 
 @dataclasses.dataclass
@@ -29,6 +34,7 @@ class Parameters:
     pump_up: dict
     pump_down: dict
     detector: list
+    phase_buffer: list
 
 
 def read_parameters(path):
@@ -37,7 +43,7 @@ def read_parameters(path):
         lines = pathlib.Path(path).read_text().splitlines()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from None
-    scalars, ring, up, down, detector = {}, {}, {}, {}, []
+    scalars, ring, up, down, detector, buffer = {}, {}, {}, {}, [], []
     ring_volts, pump_volts = [], []
     for number, line in enumerate(lines, 1):
         words = line.split()
@@ -62,6 +68,8 @@ def read_parameters(path):
             down[int(values[0])] = values[1:]
         elif key == "detector":
             detector.append(tuple(values))
+        elif key == "phase_buffer":
+            buffer.append(tuple(values))
         else:
             scalars[key] = values[0]
     missing = [key for key in SCALARS if key not in scalars]
@@ -73,8 +81,35 @@ def read_parameters(path):
         raise MeasurementError(f"{path} lacks a pump table with matching up and down rows")
     if len(detector) < 3 or any(len(point) != 2 for point in detector):
         raise MeasurementError(f"{path} lacks a detector curve")
+    if len(buffer) < 2 or any(len(point) != 3 for point in buffer) or any(value <= 0 for point in buffer for value in point):
+        raise MeasurementError(f"{path} lacks phase buffer delays at two or more ring frequencies")
+    if [point[0] for point in buffer] != sorted({point[0] for point in buffer}):
+        raise MeasurementError(f"{path} gives the phase buffer delays out of frequency order")
+    if not all(scalars[key] > 0 for key in ("pump_ib_cp", "ring_ib_vtoi", "bias_ib_cp", "bias_ib_vtoi", "bias_vbn")):
+        raise MeasurementError(f"{path} gives a bias figure that is not positive")
     detector.sort()
-    return Parameters(scalars, ring_volts, ring, pump_volts, up, down, detector)
+    return Parameters(scalars, ring_volts, ring, pump_volts, up, down, detector, buffer)
+
+
+def bias_scale(parameters):
+    """Pump current at the bias cell's ib_cp over that at the pump fit's ib_cp."""
+    return parameters.scalars["bias_ib_cp"] / parameters.scalars["pump_ib_cp"]
+
+
+def preset_volts(parameters):
+    """v_lo, v_mid and v_hi, with the span following the pump's unit current as the replica's does."""
+    scale = bias_scale(parameters)
+    middle = parameters.scalars["preset_mid"]
+    return (middle - scale * (middle - parameters.scalars["preset_lo"]), middle,
+            middle + scale * (parameters.scalars["preset_hi"] - middle))
+
+
+def buffer_delays(parameters, hertz):
+    """Tap-to-phase and tap-to-divider-input delays in ns at a ring frequency, held at the fitted ends."""
+    points = parameters.phase_buffer
+    frequencies = [point[0] for point in points]
+    return (float(numpy.interp(hertz, frequencies, [point[1] for point in points])),
+            float(numpy.interp(hertz, frequencies, [point[2] for point in points])))
 
 
 def ring_hz(parameters, band, volts, ring_error=0.0):
@@ -122,8 +157,9 @@ def band_search(parameters, ratio):
 
 def calibrate(parameters, band, ratio):
     """Pump code from the count difference between v_hi and v_lo."""
-    low = count(ring_hz(parameters, band, parameters.scalars["preset_lo"]), ratio, CALIBRATION_CYCLES)
-    high = count(ring_hz(parameters, band, parameters.scalars["preset_hi"]), ratio, CALIBRATION_CYCLES)
+    lowest, _, highest = preset_volts(parameters)
+    low = count(ring_hz(parameters, band, lowest), ratio, CALIBRATION_CYCLES)
+    high = count(ring_hz(parameters, band, highest), ratio, CALIBRATION_CYCLES)
     delta = high - low
     if delta < CALIBRATION_MIN_COUNT:
         raise MeasurementError(f"calibration counts differ by {delta}, below {CALIBRATION_MIN_COUNT}")
@@ -148,12 +184,13 @@ def lock_vctrl(parameters, band, ratio):
     return 0.5 * (low + high)
 
 
-def pump_current(parameters, side, code, volts):
-    """Pump current of one side at a code and control voltage, per unit interpolated between fitted codes."""
+def pump_current(parameters, side, code, volts, fitted=False):
+    """Pump current of one side at a code and control voltage, per unit interpolated between fitted codes, at the
+    bias cell's ib_cp or, with fitted set, at the pump fit's."""
     table = parameters.pump_up if side == "up" else parameters.pump_down
     codes = sorted(table)
     units = [numpy.interp(volts, parameters.pump_volts, table[c]) / (c + 1) for c in codes]
-    return (code + 1) * float(numpy.interp(code, codes, units))
+    return (code + 1) * float(numpy.interp(code, codes, units)) * (1.0 if fitted else bias_scale(parameters))
 
 
 def detector_charge(parameters, error_ns):
@@ -168,12 +205,13 @@ def detector_gain(parameters, code, volts):
     period = 1 / REFERENCE_HZ
     reference = int(parameters.scalars["detector_code"])
     middle = parameters.scalars["preset_mid"]
-    scale_up = pump_current(parameters, "up", code, volts) / pump_current(parameters, "up", reference, middle)
-    scale_down = pump_current(parameters, "down", code, volts) / pump_current(parameters, "down", reference, middle)
+    scale_up = pump_current(parameters, "up", code, volts) / pump_current(parameters, "up", reference, middle, fitted=True)
+    scale_down = pump_current(parameters, "down", code, volts) / pump_current(parameters, "down", reference, middle, fitted=True)
+    offset = parameters.scalars["offset_a"] * bias_scale(parameters)
 
     def net(error):
         scale = scale_up if error >= 0 else scale_down
-        return detector_charge(parameters, error) * 1e-15 * scale + parameters.scalars["offset_a"] * period
+        return detector_charge(parameters, error) * 1e-15 * scale + offset * period
 
     low, high = errors[0], errors[-1]
     if net(low) > 0 or net(high) < 0:

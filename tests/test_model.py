@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -17,11 +18,16 @@ from nundax.waveform import MeasurementError  # noqa: E402
 import model_fit  # noqa: E402
 
 
-def parameter_text(ring_scale=1.0, detector_slope=50.0, offset=0.0):
+BUFFER_LINES = ["phase_buffer 1.9e9 0.05 0.03", "phase_buffer 2.8e9 0.05 0.03", "phase_buffer 4.2e9 0.05 0.03"]
+
+
+def parameter_text(ring_scale=1.0, detector_slope=50.0, offset=0.0, bias_ib_cp=50e-6):
     """A parameter file of the plan's figures: bands 1% apart, 10%/V of tuning, 50 uA at code 39."""
     lines = ["# test figures", "vdd 2.5", "preset_lo 1.0", "preset_mid 1.2", "preset_hi 1.4", "preset_tau_ns 150",
              f"offset_a {offset}", "pump_volts 2 0.7 1.65", "pump_up 39 50e-6 50e-6", "pump_down 39 50e-6 50e-6",
-             "detector_code 39", "filter_r1 14600", "filter_c1 55e-12", "filter_c2 2.2e-12", "ring_volts 3 0.76 1.2 1.64"]
+             "detector_code 39", "filter_r1 14600", "filter_c1 55e-12", "filter_c2 2.2e-12", "ring_volts 3 0.76 1.2 1.64",
+             "pump_ib_cp 50e-6", "ring_ib_vtoi 50e-6", f"bias_ib_cp {bias_ib_cp}", "bias_ib_vtoi 50e-6", "bias_vbn 0.95",
+             "phase_buffer_vbn 0.95", *BUFFER_LINES]
     lines += [f"detector {e} {detector_slope * e}" for e in (-2, -1, 0, 1, 2)]
     for band in range(64):
         middle = 2.0e9 * 1.01 ** band * ring_scale
@@ -114,7 +120,8 @@ def test_detector_gain_and_lock_point(tmp_path):
     assert lock == pytest.approx(-5e-6 * 8e-9 / 50e-6 * 1e9, rel=1e-6)
 
 
-@pytest.mark.parametrize("change", ["ring 12 2e9 x 2.1e9", "filter_c1 nan", "detector 1", "", "pump_down 7 50e-6 50e-6"])
+@pytest.mark.parametrize("change", ["ring 12 2e9 x 2.1e9", "filter_c1 nan", "detector 1", "", "pump_down 7 50e-6 50e-6",
+                                    "phase_buffer 3e9 0.05", "phase_buffer 2.0e9 0.05 0.03", "bias_ib_cp -5e-5"])
 def test_garbled_parameters_fail(tmp_path, change):
     text = parameter_text()
     if change == "":
@@ -201,7 +208,7 @@ def test_model_counts_and_locks(tmp_path):
                f'-Pnundax_loop_tb.PARAMETER_FILE="{parameters}"', f'-Pnundax_loop_tb.RECORD="{record}"',
                f"-Pnundax_loop_tb.BAND={band}", "-Pnundax_loop_tb.PUMP=27", "-Pnundax_loop_tb.CYCLES=2000",
                f"-Pnundax_loop_tb.RATIO_0={round(22.4 * 65536)}",
-               str(ROOT / "model/nundax_analog.sv"), str(ROOT / "model/loop_tb.sv"), str(ROOT / "rtl/nundax_mash.sv")]
+               *[str(ROOT / source) for source in model.SOURCES], str(ROOT / "model/loop_tb.sv"), str(ROOT / "rtl/nundax_mash.sv")]
     subprocess.run(command, check=True)
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     assert done.returncode == 0 and "ERROR" not in done.stdout
@@ -257,7 +264,8 @@ def test_model_flags_its_range(tmp_path):
     bench = tmp_path / "check_tb.sv"
     bench.write_text(CHECK_BENCH.replace("PATH", str(parameters)))
     binary = tmp_path / "check.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model/nundax_analog.sv"), str(bench)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / source) for source in model.SOURCES], str(bench)],
+                   check=True)
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     assert done.stdout.count("outside the fitted window") == 1
     assert done.stdout.count("p is unknown") == 1
@@ -271,7 +279,8 @@ def test_model_refuses_garbled_file(tmp_path):
     bench = tmp_path / "check_tb.sv"
     bench.write_text(CHECK_BENCH.replace("PATH", str(parameters)))
     binary = tmp_path / "check.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model/nundax_analog.sv"), str(bench)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / source) for source in model.SOURCES], str(bench)],
+                   check=True)
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     assert "FATAL" in done.stdout or done.returncode != 0
     assert "done" not in done.stdout
@@ -283,3 +292,204 @@ def test_fit_reads_printed_values():
         model_fit.figures("q_p0 = 7.5\n", ["q_p0", "q_m50"])
     with pytest.raises(SystemExit):
         model_fit.figures("q_p0 = seven\n", ["q_p0"])
+
+
+def test_bias_scale_moves_the_pump(tmp_path):
+    print("pump current, offset and preset span against the bias cell's ib_cp")
+    path = tmp_path / "parameters.txt"
+    path.write_text(parameter_text(offset=5e-6))
+    base = model.read_parameters(path)
+    path.write_text(parameter_text(offset=5e-6, bias_ib_cp=55e-6))
+    raised = model.read_parameters(path)
+    assert model.bias_scale(raised) == pytest.approx(1.1)
+    assert model.pump_current(raised, "up", 27, 1.2) == pytest.approx(1.1 * model.pump_current(base, "up", 27, 1.2))
+    assert model.pump_current(raised, "up", 27, 1.2, fitted=True) == pytest.approx(model.pump_current(base, "up", 27, 1.2))
+    assert model.preset_volts(raised) == pytest.approx((0.98, 1.2, 1.42))
+
+    # the detector's gain follows the current, and the lock point stays where offset and pulse balance
+    gain, lock = model.detector_gain(base, 39, 1.2)
+    raised_gain, raised_lock = model.detector_gain(raised, 39, 1.2)
+    assert raised_gain == pytest.approx(1.1 * gain, rel=1e-6)
+    assert raised_lock == pytest.approx(lock, abs=1e-6)
+
+
+def test_buffer_delays_interpolate(parameters):
+    assert model.buffer_delays(parameters, 2.8e9) == pytest.approx((0.05, 0.03))
+    assert model.buffer_delays(parameters, 9e9) == pytest.approx((0.05, 0.03))
+
+
+def test_buffer_points_known_answer():
+    print("buffer fit points on a known ring")
+    volts = [0.76, 1.2, 1.64]
+    curves = {band: [2.0e9 * 1.01 ** band * (1 + 0.1 * dv) for dv in (-0.44, 0.0, 0.44)] for band in range(64)}
+    chosen = model_fit.buffer_points((volts, curves))
+    assert chosen == [(0, 0.76), (round(math.log(1.4) / math.log(1.01)), 1.2), (63, 1.64)]
+    with pytest.raises(MeasurementError):
+        model_fit.buffer_points(([0.76, 1.64], curves))
+
+
+def buffer_values(period, phase, divider, spacing):
+    """Crossing times of the buffer deck for three points of the given periods."""
+    values = {}
+    for index, cycle_time in enumerate(period):
+        for cycle in range(model_fit.BUFFER_CYCLES + 1):
+            values[f"tap{index}_{cycle}"] = 2.3e-9 + cycle * cycle_time
+        for cycle in range(model_fit.BUFFER_CYCLES):
+            tap = values[f"tap{index}_{cycle}"]
+            values[f"phase{index}_{cycle}"] = tap + phase
+            values[f"divider{index}_{cycle}"] = tap + divider
+            values[f"next{index}_{cycle}"] = tap + phase + spacing * cycle_time
+    return values
+
+
+def test_buffer_figures_known_answer():
+    print("buffer delays and frequencies from known crossing times")
+    periods = (1 / 3.2e9, 1 / 2.0e9, 1 / 2.8e9)
+    points = model_fit.buffer_figures(buffer_values(periods, 40e-12, 25e-12, 0.125), 3)
+    assert [point[0] for point in points] == pytest.approx([2.0e9, 2.8e9, 3.2e9])
+    for _, phase, divider in points:
+        assert phase == pytest.approx(0.040)
+        assert divider == pytest.approx(0.025)
+
+
+@pytest.mark.parametrize("phase, divider, spacing", [(40e-12, 25e-12, 0.375), (-5e-12, 25e-12, 0.125), (40e-12, 0.3e-9, 0.125)])
+def test_buffer_figures_refuse_a_bad_deck(phase, divider, spacing):
+    with pytest.raises(MeasurementError):
+        model_fit.buffer_figures(buffer_values((1 / 3.2e9, 1 / 2.0e9, 1 / 2.8e9), phase, divider, spacing), 3)
+
+
+def test_check_bias_refuses_out_of_range():
+    assert model_fit.check_bias(50e-6, 49e-6, 0.95) == (50e-6, 49e-6, 0.95)
+    for figures in ((0.0, 50e-6, 0.95), (50e-6, 1e-3, 0.95), (50e-6, 50e-6, 1.5)):
+        with pytest.raises(SystemExit):
+            model_fit.check_bias(*figures)
+
+
+def test_bias_lines_read_back(tmp_path):
+    print("bias and buffer lines from the writer through the reader")
+    fitted = {"pump_ib_cp": 49.9e-6, "bias": (50.1e-6, 49.5e-6, 0.9512),
+              "buffer": [(2.0e9, 0.041, 0.026), (2.8e9, 0.038, 0.024), (3.9e9, 0.036, 0.022)]}
+    lines = model_fit.bias_lines(fitted)
+    text = "\n".join(line for line in parameter_text().splitlines() if not line.startswith(("phase_buffer", "bias_", "pump_ib")))
+    path = tmp_path / "parameters.txt"
+    path.write_text(text + "\n" + "\n".join(lines) + "\n")
+    parameters = model.read_parameters(path)
+    assert parameters.scalars["bias_ib_cp"] == pytest.approx(50.1e-6)
+    assert parameters.scalars["pump_ib_cp"] == pytest.approx(49.9e-6)
+    assert parameters.scalars["ring_ib_vtoi"] == pytest.approx(model_fit.RING_IB_VTOI)
+    assert parameters.scalars["phase_buffer_vbn"] == pytest.approx(0.9512)
+    assert numpy.array(parameters.phase_buffer) == pytest.approx(numpy.array(fitted["buffer"]))
+
+
+def test_read_ring_from_a_parameter_file():
+    volts, curves = model_fit.read_ring(parameter_text())
+    assert volts == [0.76, 1.2, 1.64]
+    assert curves[0][1] == pytest.approx(2.0e9)
+    with pytest.raises(SystemExit):
+        model_fit.read_ring("ring_volts 3 0.76 1.2 1.64\nring 0 1e9 2e9 3e9\n")
+
+
+BIAS_BENCH = """
+`timescale 1ns / 1fs
+module bias_tb;
+    logic ref_clk = 0;
+    logic [1:0] preset = 2'b10;
+    logic div_clk, low, high;
+    real vctrl, ring_hz;
+    nundax_analog_model #(.PARAMETERS("PATH")) dut (.ref_clk(ref_clk), .cp_en(1'b0), .preset(preset), .pump(7'd39),
+        .band(6'd34), .p(4'd6), .div_clk(div_clk), .vctrl_low(low), .vctrl_high(high), .vctrl(vctrl), .ring_hz(ring_hz));
+    always #4 ref_clk = ~ref_clk;
+    initial begin
+        #400 preset = 2'b01;
+        #1600 $display("pump %.4f uA offset %.4f uA fitted %.4f uA v_lo %.4f V", dut.cp.up_a(7'd39, 1.2) * 1e6,
+                       dut.cp.offset_now_a() * 1e6, dut.cp.fitted_a(0, 7'd39, 1.2) * 1e6, vctrl);
+        $finish;
+    end
+endmodule
+"""
+
+
+def run_bench(tmp_path, text, bench_text, name="bench"):
+    parameters = tmp_path / "parameters.txt"
+    parameters.write_text(text)
+    bench = tmp_path / f"{name}.sv"
+    bench.write_text(bench_text.replace("PATH", str(parameters)))
+    binary = tmp_path / f"{name}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / source) for source in model.SOURCES], str(bench)],
+                   check=True)
+    return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+@pytest.mark.parametrize("bias_ib_cp, errors", [(50e-6, 0), (52.5e-6, 0), (60e-6, 1)])
+def test_model_pump_follows_the_bias(tmp_path, bias_ib_cp, errors):
+    print(f"the SystemVerilog pump at a bias ib_cp of {bias_ib_cp * 1e6:.1f} uA")
+    done = run_bench(tmp_path, parameter_text(offset=5e-6, bias_ib_cp=bias_ib_cp), BIAS_BENCH)
+    found = re.search(r"pump (\S+) uA offset (\S+) uA fitted (\S+) uA v_lo (\S+) V", done.stdout)
+    assert found, done.stdout
+    pump, offset, fitted, low = map(float, found.groups())
+    scale = bias_ib_cp / 50e-6
+    assert pump == pytest.approx(50.0 * scale, rel=1e-6)
+    assert offset == pytest.approx(5.0 * scale, rel=1e-6)
+    assert fitted == pytest.approx(50.0, rel=1e-6)
+    assert low == pytest.approx(1.2 - 0.2 * scale, abs=2e-3)
+    assert done.stdout.count("from the pump fit") == errors
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_model_flags_bias_far_from_its_readers(tmp_path):
+    print("the SystemVerilog ring and buffers flag a bias far from their fits")
+    text = parameter_text().replace("bias_ib_vtoi 50e-6", "bias_ib_vtoi 40e-6").replace("bias_vbn 0.95", "bias_vbn 0.9")
+    done = run_bench(tmp_path, text, BIAS_BENCH)
+    assert done.stdout.count("from the ring fit") == 1
+    assert done.stdout.count("from the buffer fit") == 1
+    done = run_bench(tmp_path, text.replace("bias_vbn 0.9", "bias_vbn 1.5"), BIAS_BENCH)
+    assert "vbn 1.5000 V is outside" in done.stdout
+
+
+PHASE_BENCH = """
+`timescale 1ns / 1fs
+module phase_tb;
+    logic ref_clk = 0;
+    logic div_clk, low, high;
+    logic [7:0] phases;
+    real vctrl, ring_hz;
+    real rises [0:7];
+    real last_phase0 = 0.0;
+    nundax_analog_model #(.PARAMETERS("PATH"), .PHASES(1'b1)) dut (.ref_clk(ref_clk), .cp_en(1'b0), .preset(2'b10),
+        .pump(7'd28), .band(6'd34), .p(4'd6), .div_clk(div_clk), .vctrl_low(low), .vctrl_high(high), .vctrl(vctrl),
+        .ring_hz(ring_hz), .phases(phases));
+    always #4 ref_clk = ~ref_clk;
+    for (genvar k = 0; k < 8; k++) always @(posedge phases[k]) rises[k] = $realtime;
+    always @(posedge phases[0]) last_phase0 = $realtime;
+    always @(posedge div_clk) if ($realtime > 300.0)
+        $display("edge div %.6f phase0 %.6f period %.6f", $realtime, last_phase0, 1e9 / ring_hz);
+    initial begin
+        #400.3;
+        for (int k = 0; k < 8; k++) $display("rise %0d %.6f", k, rises[k]);
+        $display("period %.6f", 1e9 / ring_hz);
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_model_gives_eight_phases(tmp_path):
+    print("the SystemVerilog phase buffers: eight phases an eighth apart, and the divider's edge after tap 0")
+    text = parameter_text().replace("0.05 0.03", "0.06 0.02")
+    done = run_bench(tmp_path, text, PHASE_BENCH)
+    assert done.returncode == 0 and "ERROR" not in done.stdout, done.stdout
+    period = float(re.search(r"(?m)^period (\S+)", done.stdout).group(1))
+    assert period == pytest.approx(1e9 / (2.0e9 * 1.01 ** 34), rel=1e-4)
+    rises = {int(k): float(t) for k, t in re.findall(r"(?m)^rise (\d) (\S+)", done.stdout)}
+    for k in range(1, 8):
+        lag = (rises[k] - rises[0]) % period
+        assert lag == pytest.approx(k * period / 8, abs=1e-5)
+
+    # the divided edge lags the phase-0 output by the divider's and its buffer's delays less the phase buffer's
+    edges = re.findall(r"edge div (\S+) phase0 (\S+) period (\S+)", done.stdout)
+    assert edges
+    for divided, phase0, _ in edges:
+        lag = (float(divided) - float(phase0)) % period
+        assert lag == pytest.approx((0.231 + 0.02 - 0.06) % period, abs=1e-5)

@@ -1,272 +1,12 @@
-// Nundax analog real-number model
+// Loop model top
 
 `timescale 1ns / 1fs
 
-// Ring and V-to-I converter
-module nundax_ring_model #(
-    parameter real RING_ERROR = 0.0
-);
-    localparam int BANDS = 64;
-    localparam int MAX_POINTS = 8;
-
-    real volts [0:MAX_POINTS-1];
-    real hertz [0:BANDS*MAX_POINTS-1];
-    int  points;
-    bit  outside = 1'b0;
-
-    // Set the typical figures. Every band follows f_mid (1 + 0.0988 dv - 0.01 dv^2) over
-    // v_mid +- 0.44 V, through the band-35 and band-46 lock points of the presets bench.
-    task automatic defaults();
-        real anchor_band [0:3];
-        real anchor_hz [0:3];
-        real middle, dv;
-        anchor_band = '{0.0, 35.0, 46.0, 63.0};
-        anchor_hz = '{2.010e9, 2.8044e9, 3.190e9, 3.914e9};
-        points = 3;
-        volts[0] = 0.76;
-        volts[1] = 1.2;
-        volts[2] = 1.64;
-        for (int band = 0; band < BANDS; band++) begin
-            int segment;
-            segment = band <= 35 ? 0 : band <= 46 ? 1 : 2;
-            middle = anchor_hz[segment] * (anchor_hz[segment + 1] / anchor_hz[segment])
-                     ** ((band - anchor_band[segment]) / (anchor_band[segment + 1] - anchor_band[segment]));
-            for (int k = 0; k < 3; k++) begin
-                dv = volts[k] - 1.2;
-                hertz[band * MAX_POINTS + k] = middle * (1.0 + 0.0988 * dv - 0.01 * dv * dv);
-            end
-        end
-    endtask
-
-    // Interpolate a quadratic through the three nearest points
-    function automatic real frequency(input logic [5:0] band, input real v);
-        int first, base;
-        real x0, x1, x2, y0, y1, y2;
-        if ($isunknown(band)) return 0.0;
-        first = 0;
-        while (first + 3 < points && v > volts[first + 2]) first++;
-        base = band * MAX_POINTS + first;
-        x0 = volts[first];
-        x1 = volts[first + 1];
-        x2 = volts[first + 2];
-        y0 = hertz[base];
-        y1 = hertz[base + 1];
-        y2 = hertz[base + 2];
-        return (1.0 + RING_ERROR) * (y0 * (v - x1) * (v - x2) / ((x0 - x1) * (x0 - x2))
-                                   + y1 * (v - x0) * (v - x2) / ((x1 - x0) * (x1 - x2))
-                                   + y2 * (v - x0) * (v - x1) / ((x2 - x0) * (x2 - x1)));
-    endfunction
-
-    // Flag a control voltage outside the fitted window, once per excursion
-    task automatic check(input logic [5:0] band, input real v);
-        bit now_outside;
-        if ($isunknown(band)) $error("ring model: band is unknown at %0t", $realtime);
-        now_outside = v < volts[0] - 1e-6 || v > volts[points - 1] + 1e-6;
-        if (now_outside && !outside)
-            $error("ring model: vctrl %.4f V outside the fitted window %.3f to %.3f V at %0t",
-                   v, volts[0], volts[points - 1], $realtime);
-        outside = now_outside;
-    endtask
-endmodule
-
-// Charge pump with its preset generator and window comparators
-module nundax_cp_model;
-    localparam int MAX_CODES = 8;
-    localparam int MAX_POINTS = 8;
-
-    real volts [0:MAX_POINTS-1];
-    real codes [0:MAX_CODES-1];
-    real up [0:MAX_CODES*MAX_POINTS-1];
-    real down [0:MAX_CODES*MAX_POINTS-1];
-    int  points, code_count, up_rows, down_rows;
-    real offset_a;
-    real vdd;
-    real preset_lo, preset_mid, preset_hi, preset_tau_ns;
-    real low_threshold, high_threshold, hysteresis;
-    bit  outside = 1'b0;
-
-    // Set the typical figures: 1.25 uA a unit, 1% slope across the window in opposite senses
-    task automatic defaults();
-        vdd = 2.5;
-        preset_mid = 0.48 * vdd;
-        preset_lo = preset_mid - 0.2;
-        preset_hi = preset_mid + 0.2;
-        preset_tau_ns = 150.0;
-        low_threshold = 0.8;
-        high_threshold = 1.55;
-        hysteresis = 0.02;
-        offset_a = 0.0;
-        points = 2;
-        volts[0] = 0.7;
-        volts[1] = 1.65;
-        code_count = 1;
-        up_rows = 1;
-        down_rows = 1;
-        codes[0] = 39.0;
-        up[0] = 40 * 1.25e-6 * 1.005;
-        up[1] = 40 * 1.25e-6 * 0.995;
-        down[0] = 40 * 1.25e-6 * 0.995;
-        down[1] = 40 * 1.25e-6 * 1.005;
-    endtask
-
-    // Interpolate one table row linearly in vctrl, held at the ends
-    function automatic real row(input int which, input int index, input real v);
-        int k;
-        real share, left, right;
-        if (v <= volts[0]) return which ? down[index * MAX_POINTS] : up[index * MAX_POINTS];
-        if (v >= volts[points - 1])
-            return which ? down[index * MAX_POINTS + points - 1] : up[index * MAX_POINTS + points - 1];
-        k = 0;
-        while (v > volts[k + 1]) k++;
-        share = (v - volts[k]) / (volts[k + 1] - volts[k]);
-        left = which ? down[index * MAX_POINTS + k] : up[index * MAX_POINTS + k];
-        right = which ? down[index * MAX_POINTS + k + 1] : up[index * MAX_POINTS + k + 1];
-        return left + share * (right - left);
-    endfunction
-
-    // Current of one side at a code, per unit interpolated between the measured codes
-    function automatic real current(input int which, input logic [6:0] code, input real v);
-        int k;
-        real units, share, left, right, headroom;
-        if ($isunknown(code)) return 0.0;
-        units = code + 1.0;
-        if (code_count == 1 || code <= codes[0]) begin
-            left = row(which, 0, v) / (codes[0] + 1.0);
-            current = units * left;
-        end else if (code >= codes[code_count - 1]) begin
-            current = units * row(which, code_count - 1, v) / (codes[code_count - 1] + 1.0);
-        end else begin
-            k = 0;
-            while (code > codes[k + 1]) k++;
-            share = (code - codes[k]) / (codes[k + 1] - codes[k]);
-            left = row(which, k, v) / (codes[k] + 1.0);
-            right = row(which, k + 1, v) / (codes[k + 1] + 1.0);
-            current = units * (left + share * (right - left));
-        end
-
-        // Roll the current off within 0.35 V of its rail, where the pump's mirrors leave saturation
-        headroom = which ? v / 0.35 : (vdd - v) / 0.35;
-        if (headroom < 1.0) current = current * (headroom > 0.0 ? headroom : 0.0);
-    endfunction
-
-    function automatic real up_a(input logic [6:0] code, input real v);
-        return current(0, code, v);
-    endfunction
-
-    function automatic real down_a(input logic [6:0] code, input real v);
-        return current(1, code, v);
-    endfunction
-
-    function automatic real preset_level(input logic [1:0] preset);
-        case (preset)
-            2'b01: return preset_lo;
-            2'b10: return preset_mid;
-            2'b11: return preset_hi;
-            default: return preset_mid;
-        endcase
-    endfunction
-
-    // Flag a pump code or control voltage the fit does not cover, once per excursion
-    task automatic check(input logic [6:0] code, input real v);
-        bit now_outside;
-        if ($isunknown(code)) $error("pump model: pump code is unknown at %0t", $realtime);
-        now_outside = v < volts[0] - 1e-6 || v > volts[points - 1] + 1e-6;
-        if (now_outside && !outside)
-            $error("pump model: vctrl %.4f V outside the fitted window %.3f to %.3f V at %0t",
-                   v, volts[0], volts[points - 1], $realtime);
-        outside = now_outside;
-    endtask
-endmodule
-
-// Tri-state detector, as net charge a cycle against phase error
-module nundax_pfd_model;
-    localparam int MAX_POINTS = 64;
-
-    real errors_ns [0:MAX_POINTS-1];
-    real charges_fc [0:MAX_POINTS-1];
-    int  points;
-    real code;
-    real reset_ns;
-    real up_far_a, down_far_a;
-
-    // Set the typical figures: a straight curve at 50 uA and a 0.4 ns reset pulse
-    task automatic defaults();
-        code = 39.0;
-        reset_ns = 0.4;
-        points = 3;
-        errors_ns[0] = -2.0;
-        errors_ns[1] = 0.0;
-        errors_ns[2] = 2.0;
-        charges_fc[0] = -100.0;
-        charges_fc[1] = 0.0;
-        charges_fc[2] = 100.0;
-        up_far_a = 50e-6;
-        down_far_a = 50e-6;
-    endtask
-
-    // Net charge at the curve's code, extended beyond the sweep at the far slopes
-    function automatic real charge_fc(input real error_ns);
-        int k;
-        if (error_ns <= errors_ns[0])
-            return charges_fc[0] + down_far_a * 1e6 * (error_ns - errors_ns[0]);
-        if (error_ns >= errors_ns[points - 1])
-            return charges_fc[points - 1] + up_far_a * 1e6 * (error_ns - errors_ns[points - 1]);
-        k = 0;
-        while (error_ns > errors_ns[k + 1]) k++;
-        return charges_fc[k] + (charges_fc[k + 1] - charges_fc[k]) * (error_ns - errors_ns[k])
-                               / (errors_ns[k + 1] - errors_ns[k]);
-    endfunction
-endmodule
-
-// Second-order passive filter
-module nundax_filter_model;
-    real r1, c1, c2;
-
-    task automatic defaults();
-        r1 = 14.6e3;
-        c1 = 55e-12;
-        c2 = 2.2e-12;
-    endtask
-
-    // Voltage on C2 after dt_ns of a constant current into vctrl, from the exact solution
-    function automatic real vctrl_after(input real dt_ns, input real current, input real v, input real v1);
-        real total, series_c, difference, settled, charge;
-        total = c1 + c2;
-        series_c = c1 * c2 / total;
-        charge = c1 * v1 + c2 * v + current * dt_ns * 1e-9;
-        settled = current * r1 * c1 / total;
-        difference = settled + (v - v1 - settled) * $exp(-dt_ns * 1e-9 / (r1 * series_c));
-        return (charge + c1 * difference) / total;
-    endfunction
-
-    // Voltage on C1 after the same step
-    function automatic real c1_after(input real dt_ns, input real current, input real v, input real v1);
-        real total, series_c, difference, settled, charge;
-        total = c1 + c2;
-        series_c = c1 * c2 / total;
-        charge = c1 * v1 + c2 * v + current * dt_ns * 1e-9;
-        settled = current * r1 * c1 / total;
-        difference = settled + (v - v1 - settled) * $exp(-dt_ns * 1e-9 / (r1 * series_c));
-        return (charge - c2 * difference) / total;
-    endfunction
-endmodule
-
-// Divider and phase buffers
-module nundax_divider_model;
-    real delay_ns;
-    real sample_cycles;
-
-    // The division starts at a rising edge. The cells read p and div_clk falls 8 ring cycles in,
-    // which holds each level at least 1.5 ns up to 5.3 GHz.
-    task automatic defaults();
-        delay_ns = 0.231;
-        sample_cycles = 8.0;
-    endtask
-endmodule
-
+// Analog blocks joined around the ring's phase
 module nundax_analog_model #(
     parameter        PARAMETERS = "",
-    parameter real   RING_ERROR = 0.0
+    parameter real   RING_ERROR = 0.0,
+    parameter bit    PHASES     = 1'b0
 ) (
     input  logic       ref_clk,
     input  logic       cp_en,
@@ -278,15 +18,18 @@ module nundax_analog_model #(
     output logic       vctrl_low,
     output logic       vctrl_high,
     output real        vctrl,
-    output real        ring_hz
+    output real        ring_hz,
+    output logic [7:0] phases
 );
     localparam real SLICE_NS = 8.0;
 
     nundax_ring_model #(.RING_ERROR(RING_ERROR)) ring ();
-    nundax_cp_model cp ();
-    nundax_pfd_model pfd ();
+    nundax_pump_model cp ();
+    nundax_detector_model pfd ();
     nundax_filter_model filter ();
     nundax_divider_model divider ();
+    nundax_bias_model bias ();
+    nundax_phase_buffer_model buffers ();
 
     // Loop state: C2 and C1 voltages, ring phase in cycles, drive into vctrl
     real    v, v1;
@@ -295,6 +38,7 @@ module nundax_analog_model #(
     real    drive_a = 0.0;
     bit     preset_on = 1'b1;
     real    preset_volts;
+    bit     ready = 1'b0;
 
     // Division state
     real    division_start = 0.0;
@@ -336,8 +80,15 @@ module nundax_analog_model #(
         parameter_file = $fopen(path, "r");
         if (parameter_file == 0) $fatal(1, "nundax_analog_model: cannot open parameter file %s", path);
         cp.code_count = 0;
+        cp.ib_cp = 0.0;
         pfd.points = 0;
         ring.points = 0;
+        ring.ib_vtoi = 0.0;
+        bias.ib_cp = 0.0;
+        bias.ib_vtoi = 0.0;
+        bias.vbn = 0.0;
+        buffers.points = 0;
+        buffers.vbn = 0.0;
         while (!$feof(parameter_file)) begin
             count = $fscanf(parameter_file, "%s", parameter_key);
             if (count != 1) continue;
@@ -354,6 +105,7 @@ module nundax_analog_model #(
             else if (parameter_key == "high_threshold") cp.high_threshold = number();
             else if (parameter_key == "hysteresis") cp.hysteresis = number();
             else if (parameter_key == "offset_a") cp.offset_a = number();
+            else if (parameter_key == "pump_ib_cp") cp.ib_cp = number();
             else if (parameter_key == "pump_volts") begin
                 cp.points = $rtoi(number());
                 for (int k = 0; k < cp.points; k++) cp.volts[k] = number();
@@ -384,6 +136,21 @@ module nundax_analog_model #(
             else if (parameter_key == "filter_c1") filter.c1 = number();
             else if (parameter_key == "filter_c2") filter.c2 = number();
             else if (parameter_key == "divider_delay_ns") divider.delay_ns = number();
+            else if (parameter_key == "bias_ib_cp") bias.ib_cp = number();
+            else if (parameter_key == "bias_ib_vtoi") bias.ib_vtoi = number();
+            else if (parameter_key == "bias_vbn") bias.vbn = number();
+            else if (parameter_key == "ring_ib_vtoi") ring.ib_vtoi = number();
+            else if (parameter_key == "phase_buffer_vbn") buffers.vbn = number();
+            else if (parameter_key == "phase_buffer") begin
+                if (buffers.points >= buffers.MAX_POINTS)
+                    $fatal(1, "nundax_analog_model: more than %0d phase_buffer lines in %s", buffers.MAX_POINTS, path);
+                buffers.hertz[buffers.points] = number();
+                buffers.phase_ns[buffers.points] = number();
+                buffers.divider_ns[buffers.points] = number();
+                if (buffers.points > 0 && buffers.hertz[buffers.points] <= buffers.hertz[buffers.points - 1])
+                    $fatal(1, "nundax_analog_model: phase_buffer lines do not rise in frequency in %s", path);
+                buffers.points++;
+            end
             else if (parameter_key == "ring_volts") begin
                 ring.points = $rtoi(number());
                 for (int k = 0; k < ring.points; k++) ring.volts[k] = number();
@@ -397,6 +164,9 @@ module nundax_analog_model #(
         $fclose(parameter_file);
         if (ring.points < 3 || cp.points < 2 || pfd.points < 2 || cp.up_rows < 1 || cp.up_rows != cp.down_rows)
             $fatal(1, "nundax_analog_model: %s lacks ring, pump or detector tables", path);
+        if (bias.ib_cp <= 0.0 || bias.ib_vtoi <= 0.0 || bias.vbn <= 0.0 || cp.ib_cp <= 0.0 || ring.ib_vtoi <= 0.0
+            || buffers.vbn <= 0.0 || buffers.points < 2)
+            $fatal(1, "nundax_analog_model: %s lacks the bias or phase buffer figures", path);
     endtask
 
     // Ring frequency with the current band
@@ -405,6 +175,17 @@ module nundax_analog_model #(
 
     function automatic real frequency(input real volts);
         return ring.frequency($isunknown(band) ? known_band : band, volts);
+    endfunction
+
+    // Window of vctrl over which the ring and, while it drives, the pump were fitted
+    function automatic real window_low(input bit pumping);
+        if (pumping && cp.volts[0] > ring.volts[0]) return cp.volts[0];
+        return ring.volts[0];
+    endfunction
+
+    function automatic real window_high(input bit pumping);
+        if (pumping && cp.volts[cp.points - 1] < ring.volts[ring.points - 1]) return cp.volts[cp.points - 1];
+        return ring.volts[ring.points - 1];
     endfunction
 
     // Control voltage after dt_ns under the present drive
@@ -452,8 +233,10 @@ module nundax_analog_model #(
         if (v > cp.high_threshold + cp.hysteresis / 2) vctrl_high = 1'b1;
         else if (v < cp.high_threshold - cp.hysteresis / 2) vctrl_high = 1'b0;
         if (started) begin
-            ring.check(band, v);
-            if (!preset_on && cp_en) cp.check(pump, v);
+            ring.check(band);
+            if (!preset_on && cp_en) cp.check(pump);
+            filter.check(v, window_low(!preset_on && cp_en), window_high(!preset_on && cp_en));
+            buffers.check(ring_hz);
         end
     endtask
 
@@ -481,7 +264,7 @@ module nundax_analog_model #(
         preset_on = preset != 2'b00;
         preset_volts = cp.preset_level(preset);
         if (preset_on || !cp_en) drive_a = 0.0;
-        else drive_a = cp.offset_a + pulse_a;
+        else drive_a = cp.offset_now_a() + pulse_a;
     endtask
 
     // Start-up
@@ -491,7 +274,16 @@ module nundax_analog_model #(
         pfd.defaults();
         filter.defaults();
         divider.defaults();
+        bias.defaults();
+        buffers.defaults();
         if (PARAMETERS != "") load(PARAMETERS);
+
+        // Let the pump, ring and buffers read the bias
+        bias.check();
+        cp.follow(bias.ib_cp);
+        ring.follow(bias.ib_vtoi);
+        buffers.follow(bias.vbn);
+
         v = cp.preset_mid;
         v1 = cp.preset_mid;
         preset_volts = cp.preset_mid;
@@ -502,7 +294,31 @@ module nundax_analog_model #(
         ring_hz = frequency(v);
         target = divider.sample_cycles;
         target_is_end = 1'b0;
+        phases = 8'h00;
         schedule();
+        ready = 1'b1;
+    end
+
+    // Phases, only with PHASES set, because they cost sixteen events a ring cycle. Tap k
+    // lags tap 0 by k/8 of a cycle, and phases k + 4 take tap k with its inputs swapped.
+    initial if (PHASES) begin
+        longint step;
+        real    dt_ns, hertz;
+        logic [7:0] levels;
+        wait (ready);
+        step = longint'($floor(16.0 * (phase + cycles_after($realtime - state_ns)))) + 1;
+        forever begin
+            hertz = frequency(volts_after($realtime - state_ns));
+            while (hertz <= 0.0) begin
+                #1;
+                hertz = frequency(volts_after($realtime - state_ns));
+            end
+            dt_ns = (step / 16.0 - phase - cycles_after($realtime - state_ns)) / hertz * 1e9;
+            if (dt_ns > 0.0) #(dt_ns);
+            for (int k = 0; k < 8; k++) levels[k] = ((step - 2 * k) & 15) < 8;
+            phases <= #(buffers.phase_delay_ns(frequency(volts_after($realtime - state_ns)))) levels;
+            step++;
+        end
     end
 
     // Ring reaches a target phase
@@ -513,7 +329,7 @@ module nundax_analog_model #(
             if (target_is_end) begin
                 division_start = target;
                 divisions++;
-                div_clk <= #(divider.delay_ns) 1'b1;
+                div_clk <= #(buffers.divider_delay_ns(ring_hz) + divider.delay_ns) 1'b1;
                 target = division_start + divider.sample_cycles;
                 target_is_end = 1'b0;
             end else begin
@@ -524,7 +340,7 @@ module nundax_analog_model #(
                     modulus = 16 + p;
                     p_unknown = 1'b0;
                 end
-                div_clk <= #(divider.delay_ns) 1'b0;
+                div_clk <= #(buffers.divider_delay_ns(ring_hz) + divider.delay_ns) 1'b0;
                 target = division_start + modulus;
                 target_is_end = 1'b1;
             end
@@ -560,8 +376,11 @@ module nundax_analog_model #(
 
     // Drive the pump from the detector state. Once both edges are in, the reset pulse carries what is
     // left of the measured net charge for this phase error, so the cycle's total follows the curve.
+    // The curve was measured at the fit's ib_cp, so it is scaled to the pump's present current.
     task automatic detector_step();
         real scale, delivered, wanted, error_ns;
+        logic [6:0] curve_code;
+        curve_code = 7'($rtoi(pfd.code));
         if (up_on && !down_on) set_drive(cp.up_a(pump, v));
         else if (down_on && !up_on) set_drive(-cp.down_a(pump, v));
         else begin
@@ -569,10 +388,10 @@ module nundax_analog_model #(
             last_error_ns = error_ns;
             if (error_ns >= 0.0) begin
                 delivered = cp.up_a(pump, v) * error_ns * 1e-9;
-                scale = cp.up_a(pump, v) / cp.up_a(7'($rtoi(pfd.code)), cp.preset_mid);
+                scale = cp.up_a(pump, v) / cp.fitted_a(0, curve_code, cp.preset_mid);
             end else begin
                 delivered = -cp.down_a(pump, v) * (-error_ns) * 1e-9;
-                scale = cp.down_a(pump, v) / cp.down_a(7'($rtoi(pfd.code)), cp.preset_mid);
+                scale = cp.down_a(pump, v) / cp.fitted_a(1, curve_code, cp.preset_mid);
             end
             wanted = pfd.charge_fc(error_ns) * 1e-15 * scale;
             set_drive((wanted - delivered) / (pfd.reset_ns * 1e-9));

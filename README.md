@@ -43,7 +43,7 @@ The refspur bench runs the bias, detector, pump and filter at the band and pump 
 
 The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond and would need hours a corner to settle. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 2.5 µs closed. Three runs of every block as transistors then start from its lock point, one there and one 0.3 ns either side of it, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). At tt the settling run locked after 1.28 µs at 1.7 ppm, every division counted right, and the late and early runs differed by 6005 ps of net up pulse over ten cycles, against 6000 ps expected. The lock point sits 1983 ps late, because the pump sinks about 70 fC a cycle while the modulator moves vctrl. The pump's dump-node amplifier, which cannot follow those moves, explains part of that charge, and the rest is not found yet (the design note "Pump dump-node offset"). The slow and fast corners lock too, with their lock points at 1924 and 2052 ps (the design note "Closed loop at the slow and fast corners"). The ten transistor cycles give 121.9 ps of deterministic jitter at tt (172.5 and 182.4 ps at slow and fast), over the stretch row's 30 ps, which gates nothing until the model's own figure exists.
 
-The `model` bench measures the filter, pump, detector, replica presets and every band of the ring at the corner, fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. At the slow corner the bench stops, because on the present ring band search finds no band for N = 25.6 (range_high). The `noise` bench's estimate at tt is led by vtoi (6.7 ps) and the ring (5.1 ps, 1.41 times the hand estimate); at slow and fast it stops because the divider's operating point for `.noise` is not found. The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. Model agreement and the logic's flow wait, and stand in `signoff/pending` with the rows above that are not met at every corner.
+The `model` bench measures the filter, pump, detector, replica presets, every band of the ring, the bias cell and the phase buffers at the corner, fits the block models in `model/` (one file a block) and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. At the slow corner the bench stops, because on the present ring band search finds no band for N = 25.6 (range_high). The `noise` bench's estimate at tt is led by vtoi (6.7 ps) and the ring (5.1 ps, 1.41 times the hand estimate); at slow and fast it stops because the divider's operating point for `.noise` is not found. The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. Model agreement and the logic's flow wait, and stand in `signoff/pending` with the rows above that are not met at every corner.
 
 Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the whole transistor deck (all leaf cells at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so the only random-jitter figure is the noise bench's estimate.
 

@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is a real-number SystemVerilog model of the analog blocks, `nundax_analog_model` in `model/nundax_analog.sv`, that runs event-driven in Icarus. The ring's phase, the voltages on C1 and C2 and the pump's drive are held as state and advanced exactly between events (reference edges, divided edges, the end of the detector's reset pulse and the ring's own phase targets), so no fixed time step limits its speed. A closed loop of 20,000 reference cycles takes about 13 s of CPU.
+The loop model is a real-number SystemVerilog model of the analog blocks, `nundax_analog_model` in `model/nundax_analog_model.sv`, that runs event-driven in Icarus. Each block has its own module and file in `model/`, and `SOURCES` in `nundax/loop_model.py` lists them in the order that the benches and tests compile them. The ring's phase, the voltages on C1 and C2 and the pump's drive are held as state and advanced exactly between events (reference edges, divided edges, the end of the detector's reset pulse and the ring's own phase targets), so no fixed time step limits its speed. A closed loop of 20,000 reference cycles takes about 13 s of CPU.
 
 ## Ports
 
@@ -15,26 +15,32 @@ The loop model is a real-number SystemVerilog model of the analog blocks, `nunda
 | div_clk | output | one rising edge per division |
 | vctrl_low, vctrl_high | output | vctrl below 0.8 V and above 1.55 V, 20 mV hysteresis |
 | vctrl, ring_hz | output (real) | control voltage and ring frequency |
+| phases[7:0] | output | the eight phase buffer outputs, phase k lagging phase 0 by k/8 of a ring cycle; low unless PHASES is set |
 
 | parameter | default | meaning |
 |---|---|---|
 | PARAMETERS | "" | parameter file written by `benches/model_fit.py`; typical built-in figures when empty |
 | RING_ERROR | 0.0 | relative error applied to the ring's frequency (for example −0.0015) |
+| PHASES | 0 | drive phases[7:0]; it costs sixteen events a ring cycle, so the loop benches leave it off |
 
 The built-in figures are those of the presets bench at the typical corner (band 35 runs at 2.8 GHz at 1.184 V with 277 MHz/V, band 46 at 3.2 GHz at 1.232 V), the plan's pump and filter and a straight detector curve. Icarus cannot pass a `string`-typed parameter on from a parent's parameter, so `PARAMETERS` is untyped. Pass it a string literal or an untyped parameter.
 
 ## Blocks
 
-| block | model |
-|---|---|
-| ring and vtoi | every band's frequency at the fitted control voltages, on a quadratic through the nearest three points |
-| pump | up and down current against vctrl at several codes, per unit interpolated between codes, and the net current with both switches off |
-| detector | net charge a cycle against phase error at code 39 and v_mid, scaled by the current of the code in use; the reset pulse carries what the lone pulse did not, so every cycle follows the measured curve |
-| filter | R1 in series with C1, C2 in parallel, solved exactly for a constant current |
-| divider | modulus 16 + p read 8 ring cycles into each division, where div_clk falls, and a fixed delay to div_clk |
-| preset | first-order approach to the replica level with a 150 ns time constant |
+| file | block | model |
+|---|---|---|
+| `bias.sv` | bias | ib_cp, ib_vtoi and vbn as fitted under their loads |
+| `ring.sv` | ring and vtoi | every band's frequency at the fitted control voltages, on a quadratic through the nearest three points |
+| `pump.sv` | pump | up and down current of the switches against vctrl at several codes, per unit interpolated between codes, and the offset source's current while the pump is enabled; every current and the preset span scale with the bias cell's ib_cp over the ib_cp of the pump fit |
+| `detector.sv` | detector | net switched charge a cycle against phase error at code 39 and v_mid, scaled by the pump's present current over its fitted current at that code; the reset pulse carries what the lone pulse did not, so every cycle follows the measured curve |
+| `filter.sv` | filter | R1 in series with C1, C2 in parallel, solved exactly for a constant current |
+| `divider.sv` | divider | modulus 16 + p read 8 ring cycles into each division, where div_clk falls, and a fixed delay from its clock input to div_clk |
+| `phase_buffer.sv` | phase buffers | delay from a tap to its phase output and from tap 0 to the divider's input, interpolated in the ring's frequency |
+| `pump.sv` | preset | first-order approach to the replica level with a 150 ns time constant |
 
-The model reports an error once per excursion when vctrl leaves the fitted window of the ring or, with the pump enabled, of the pump. It also reports an unknown band, pump code, p or preset. Checks start at the first reference edge at which every input is known, and until the band is known the ring runs in the reset band (32).
+A divided edge therefore follows the ring's whole cycle by the divider input buffer's delay plus the divider's delay.
+
+The block that holds a figure checks it, once per excursion. The filter reports vctrl outside the window over which the ring and, while the pump is enabled, the pump were fitted. The phase buffers report a ring frequency more than 2% outside their fitted span. At start-up the bias model reports a current outside 1 to 500 µA or a vbn outside 0.7 to 1.2 V, the pump reports a bias ib_cp more than 10% from the one its tables were measured at, the ring an ib_vtoi more than 5% from its own fit's, and the phase buffers a vbn more than 20 mV from theirs. The model also reports an unknown band, pump code, p or preset. Checks start at the first reference edge at which every input is known, and until the band is known the ring runs in the reset band (32).
 
 ## Fit
 
@@ -43,12 +49,16 @@ The model reports an error once per excursion when vctrl leaves the fitted windo
 | block | deck | result |
 |---|---|---|
 | filter | AC admittance at 0.1, 1, 10 and 100 MHz | R1, C1, C2 |
-| pump | DC sweeps of vctrl from 0.7 to 1.65 V at codes 0, 7, 28, 39 and 127, up, down and both off, bias from the bias cell | current tables and offset |
+| pump | DC sweeps of vctrl from 0.7 to 1.65 V at codes 0, 7, 28, 39 and 127, up, down and both off, bias from the bias cell | current tables with the both-off current taken off, offset, the ib_cp that the pump draws |
 | presets | the presets bench's replica deck at code 39 | v_lo, v_mid, v_hi |
-| detector | detector and pump at code 39 with vctrl held at v_mid, one transient of 13 phase errors from −2 to +4 ns, three cycles each and the last measured, after 25 cycles for the bias cell to settle | net charge a cycle |
-| ring | the ring bench's deck, every band at v_mid and v_mid ± 0.44 V | tuning curves |
+| detector | detector and pump at code 39 with vctrl held at v_mid, one transient of 13 phase errors from −2 to +4 ns, three cycles each and the last measured, after 25 cycles for the bias cell to settle | net charge a cycle, less the offset source's charge over the cycle |
+| ring | the ring bench's deck, every band at v_mid and v_mid ± 0.44 V, 50 µA into ib_vtoi | tuning curves |
+| bias | operating point of the bias cell with ib_cp into the pump (code 39, switches off, vctrl at v_mid), ib_vtoi into a copy of vtoi's input diode and 160 unit tails on vbn, as in the bias bench | ib_cp, ib_vtoi, vbn |
+| phase buffers | the vco level with its twelve buffers, 100 fF on every phase output and 15 fF on the divider's input, vbn and ib_vtoi from the bias fit, at the slowest band at v_mid − 0.44 V, the band nearest 2.8 GHz at v_mid and the fastest band at v_mid + 0.44 V; three ring cycles each after 2.2 ns | tap-to-phase and tap-to-divider delays against frequency, and the spacing of phases 0 and 1 (it must be an eighth of a cycle within 0.02) |
 
 The divider delay, the preset time constant and the comparator thresholds are not fitted. The first two set only a fixed phase offset and the preset's settling, and no figure reads them.
+
+While you work on the model, `benches/model_fit.py --update FILE` fits the bias and the phase buffers (and the pump again, for its ib_cp) and puts their lines into an existing parameter file in place of any that it holds, so the ring need not be swept again. It reads the `SIGNOFF_*` variables as the bench does.
 
 ## Bench
 
