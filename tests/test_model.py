@@ -493,3 +493,20 @@ def test_model_gives_eight_phases(tmp_path):
     for divided, phase0, _ in edges:
         lag = (float(divided) - float(phase0)) % period
         assert lag == pytest.approx((0.231 + 0.02 - 0.06) % period, abs=1e-5)
+
+
+def test_update_replaces_the_bias_lines(tmp_path, monkeypatch):
+    print("the parameter file update keeps every other line and replaces the bias and buffer lines")
+    monkeypatch.setattr(model_fit, "fit_pump", lambda *arguments: ({}, [], 49.0e-6))
+    monkeypatch.setattr(model_fit, "fit_bias", lambda *arguments: (49.5e-6, 50.5e-6, 0.97))
+    monkeypatch.setattr(model_fit, "fit_buffer", lambda *arguments: [(2.0e9, 0.02, 0.005), (4.0e9, 0.015, 0.004)])
+    path = tmp_path / "parameters.txt"
+    path.write_text(parameter_text())
+    model_fit.update(path, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 2.5, 1.2)
+    lines = path.read_text().splitlines()
+    assert sum(line.startswith("phase_buffer ") for line in lines) == 2
+    assert sum(line.startswith("bias_ib_cp ") for line in lines) == 1
+    assert [line for line in lines if line.startswith("ring ")] == [line for line in parameter_text().splitlines() if line.startswith("ring ")]
+    parameters = model.read_parameters(path)
+    assert model.bias_scale(parameters) == pytest.approx(49.5 / 49.0)
+    assert parameters.scalars["phase_buffer_vbn"] == pytest.approx(0.97)

@@ -54,7 +54,7 @@ The block that holds a figure checks it, once per excursion. The filter reports 
 | detector | detector and pump at code 39 with vctrl held at v_mid, one transient of 13 phase errors from −2 to +4 ns, three cycles each and the last measured, after 25 cycles for the bias cell to settle | net charge a cycle, less the offset source's charge over the cycle |
 | ring | the ring bench's deck, every band at v_mid and v_mid ± 0.44 V, 50 µA into ib_vtoi | tuning curves |
 | bias | operating point of the bias cell with ib_cp into the pump (code 39, switches off, vctrl at v_mid), ib_vtoi into a copy of vtoi's input diode and 160 unit tails on vbn, as in the bias bench | ib_cp, ib_vtoi, vbn |
-| phase buffers | the vco level with its twelve buffers, 100 fF on every phase output and 15 fF on the divider's input, vbn and ib_vtoi from the bias fit, at the slowest band at v_mid − 0.44 V, the band nearest 2.8 GHz at v_mid and the fastest band at v_mid + 0.44 V; three ring cycles each after 2.2 ns | tap-to-phase and tap-to-divider delays against frequency, and the spacing of phases 0 and 1 (it must be an eighth of a cycle within 0.02) |
+| phase buffers | the vco level with its twelve buffers, 100 fF on every phase output and 15 fF on the divider's input, vbn and ib_vtoi from the bias fit, at the slowest band at v_mid − 0.44 V, the band nearest 2.8 GHz at v_mid and the fastest band at v_mid + 0.44 V, three ring cycles each after 2.2 ns | tap-to-phase and tap-to-divider delays against frequency, and the spacing of phases 0 and 1 (it must be an eighth of a cycle within 0.02) |
 
 The divider delay, the preset time constant and the comparator thresholds are not fitted. The first two set only a fixed phase offset and the preset's settling, and no figure reads them.
 
@@ -76,21 +76,35 @@ Each run starts from the presets at v_mid and must pass the transistor loop benc
 
 ## Results
 
-The whole bench was run once at the typical corner on the schematic netlists, with 10 warm-up cycles and two cycles a point in the detector deck. It took 1,381 s of CPU, of which the ring sweep took about 16 minutes. That detector curve showed a gain 2.4 times its far slope within 50 ps of zero and −16 fC at zero error, and the loop then missed relock (23.6 µs), fractional spur (−22.5 dBc) and jitter (56.5 ps). The pfd bench shows no such step (1.08 times), and with 25 warm-up cycles and three cycles a point the fit's curve runs from −108.3 fC at −2 ns through −2.5 fC at zero to +100.7 fC at +2 ns, close to the pfd bench's. The step was therefore a fault of the deck, which now uses the longer counts. The table gives the loop model on that run's fit with the detector refitted by the corrected deck. The whole bench has not been rerun since.
+Every run below is at tt on the schematic netlists.
 
-| figure | tt, fitted | built-in figures |
+The first whole run, with 10 warm-up cycles and two cycles a point in the detector deck, showed a detector gain 2.4 times its far slope within 50 ps of zero and −16 fC at zero error, and the loop then missed relock (23.6 µs), fractional spur (−22.5 dBc) and jitter (56.5 ps). The pfd bench shows no such step (1.08 times), and with 25 warm-up cycles and three cycles a point the fit's curve came close to the pfd bench's. The step was therefore a fault of the deck, which now uses the longer counts. That run and the planted-fault figures below predate the pump's offset source.
+
+Since the pump gained its offset source, the fit takes the source's current out of the pump tables and the detector curve (the design note "Model fit and the pump's offset source"). The figures below come from three runs of the `model` bench.
+
+| run | command | CPU |
 |---|---|---|
-| bandwidth_mhz | 1.578 | 1.420 |
-| peaking_db | 1.142 | 1.217 |
-| relock_us | 2.560 | 2.560 |
-| frac_spur_dbc | −41.35 | −63.26 |
-| dj_pp_ps | 8.63 | 6.37 |
+| one file | `signoff sim signoff/nundax.toml model --corner tt` on the model as a single file, before the split | 1,750 s |
+| split, refreshed | `benches/model.py --parameters` on the split model, with that run's fit and the bias and phase buffer lines added by `benches/model_fit.py --update` | 253 s, and 72 s for the update |
+| split, whole bench | `signoff sim signoff/nundax.toml model --corner tt` on the split model | 1,606 s |
 
-The start-up logic locked at every N. At N = 19.2 it kept band 20 where the rules on the fitted figures give band 21, with code 27 in both. The largest spurs (−41 to −45 dBc) lie at 30 to 500 kHz for fractions within 0.004 of an integer. The lock point is at +0.04 ns, inside the modulator's swing, where the curve's slope still rises about 1.2 times, so some shaped noise is folded down. The 2.56 µs relock is ten 256 ns windows, so it resolves no finer than one window.
+| figure | one file | split, refreshed | split, whole bench |
+|---|---|---|---|
+| bandwidth_mhz | 1.6005 | 1.6005 | 1.6005 |
+| peaking_db | 1.123 | 1.123 | 1.123 |
+| relock_us | 2.560 | 2.560 | 2.560 |
+| frac_spur_dbc | −62.44 | −62.44 | −62.44 |
+| dj_pp_ps | 8.71 | 8.71 | 8.71 |
+
+The bias fit gives ib_cp 50.27 µA, the same as the pump draws in the pump deck to five figures, so the pump's scale is 1 and no loop figure moves. ib_vtoi is 50.30 µA against the ring deck's 50 µA, and vbn is 0.9618 V. The phase buffers delay a phase output by 16.7, 16.1 and 14.6 ps at 1.84, 2.77 and 5.20 GHz, and the divider's input by 4.5 to 4.7 ps, so every divided edge comes about 4.6 ps later. In lock that is a fixed phase offset. The only change in the bench's log is the frequency error at the end of the lock test at N = 25.6, +3.73 ppm instead of +3.72 ppm, and every figure agrees to the printed digit.
+
+The start-up logic locked at every N with bands 18, 29 and 38 and code 21, the same as the rules on the fitted figures give. The lock point is at −1.49 ns, where the down pulse removes the offset source's charge, clear of the slope rise near zero. The largest spur is −62.4 dBc (N = 22.001, at 122 kHz), where the lock point at +0.04 ns of the runs before the offset source gave −41 dBc. The 2.56 µs relock is ten 256 ns windows, so it resolves no finer than one window.
+
+The `logic` bench was run once on the split model with its built-in figures (`signoff sim signoff/nundax.toml logic`, 370 s of CPU). All 17 cases passed with 252 checks, no model error and no unknown output from the reset test. The slow and fast corners were not run on the split model.
 
 ## Planted fault
 
-The patch `tests/faults/pump_dac_unit_width.patch` draws every code leg of both pump DACs at twice the unit width. The replica that sets the preset span keeps its own unit, so calibration chooses the same codes. The bench was run at the typical corner on the patched pump, and its detector was refitted with the corrected deck as for the clean figures.
+The patch `tests/faults/pump_dac_unit_width.patch` draws every code leg of both pump DACs at twice the unit width. The replica that sets the preset span keeps its own unit, so calibration chooses the same codes. The bench was run at the typical corner on the patched pump, and its detector was refitted with the corrected deck as for the clean figures. These figures predate the pump's offset source and have not been repeated.
 
 | figure | clean | with the fault |
 |---|---|---|
@@ -107,4 +121,6 @@ The bandwidth leaves 1 to 2 MHz, so the row catches the fault at the typical cor
 
 ## Limitations
 
-The ring is fitted on the ring bench's deck, whose ideal vbn source runs the ring about 1.4% slower than in the loop with the divider in place (see the note on the ring and the load on vbn), so lock points lie higher than the presets bench gives. The detector curve is measured at code 39 and scaled by the pump current, so its offset part is scaled with the code as well.
+The ring is fitted on the ring bench's deck, whose ideal vbn source runs the ring about 1.4% slower than in the loop with the divider in place (see the note on the ring and the load on vbn), so lock points lie higher than the presets bench gives. The detector curve is measured at code 39 and scaled by the pump current, so the part of its charge that does not follow the switched current (such as the −4.7 fC at zero error at tt) is scaled with the code as well.
+
+The ring's tables hold at the ring deck's 50 µA into ib_vtoi, and the ring does not move with the bias cell's ib_vtoi. The model only flags an ib_vtoi more than 5% away. The phase outputs are checked by the unit tests alone, because no bench reads them.
