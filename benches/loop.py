@@ -18,6 +18,8 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from nundax import loop_metrics as lm  # noqa: E402
+from nundax import loop_model  # noqa: E402
+import ring_sweep  # noqa: E402
 from nundax.kit import standard_cells  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -62,7 +64,7 @@ PULSE_PAIRS = 8
 # The model's run of the settling run's step: the block models fitted at the corner, the settling run's own
 # tuning line as the ring, and the same logic, placement and start voltage. Errors are compared as means
 # over blocks of eight reference cycles.
-MODEL_SOURCES = ("model/nundax_analog.sv", "model/step_tb.sv", "benches/loop_cosim.sv", "rtl/nundax_mash.sv")
+MODEL_SOURCES = (*loop_model.SOURCES, "model/step_tb.sv", "benches/loop_cosim.sv", "rtl/nundax_mash.sv")
 STEP_BLOCK = 8
 
 
@@ -214,22 +216,16 @@ def simulate(folder, header, netlists, top, stop, step, measures=(), deck="loop.
 
 
 def model_parameters(folder, header, netlists, corner, vdd, vdd_lv, presets, ratio):
-    """Fit the pump, detector, filter and preset models at the corner, and give the ring the settling run's line."""
+    """Fit the block models at the corner, with the settling run's tuning line as the ring's only band, taken at
+    the ring sweep's control voltages."""
     import model_fit
-    import presets as preset_runs
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
     netlist.write_text("".join(f".include {path}\n" for path in netlists))
-    fitted = {"vdd": vdd, "filter": model_fit.fit_filter(folder, header, netlist)}
-    fitted["pump"], fitted["offset"] = model_fit.fit_pump(folder, header, netlist, vdd, vdd_lv)
-    fitted["presets"] = preset_runs.Corner(folder, header, netlist, vdd_lv).preset_voltages()
-    fitted["detector"] = model_fit.fit_detector(folder, header, netlist, vdd, vdd_lv, 0.48 * vdd, fitted["offset"])
     volts, slope = float(presets["vctrl"]), float(presets["kvco"])
-    points = [volts - LINE_SPAN, volts, volts + LINE_SPAN]
+    points = [0.48 * vdd - ring_sweep.WINDOW, 0.48 * vdd, 0.48 * vdd + ring_sweep.WINDOW]
     line = [ratio * REFERENCE_HZ + slope * (point - volts) for point in points]
-    fitted["ring"] = (points, {int(presets["band"]): line})
-    path = folder / "model_parameters.txt"
-    model_fit.write(path, corner, fitted)
+    path, _ = model_fit.fit(folder, header, netlist, corner, vdd, vdd_lv, ring=(points, {int(presets["band"]): line}))
     return path
 
 

@@ -104,8 +104,9 @@ A pending run stands in ``signoff/pending`` until it exists.
        its 1.7% reserve. The ring's top band must reach 3.7 GHz at v_mid at the slow corner
        before it is drawn.
      - Built: ``ring`` bench prints ``fmin_ghz`` and ``fmax_ghz`` as that range beside the
-       tuning curves' own extremes. Pending: the larger ring top (range_high at slow and
-       range_low at fast miss), and ``ring_top`` of the drawn ring.
+       tuning curves' own extremes, and the ring without its fixed tap capacitors reaches
+       3.944 GHz at v_mid in its top band at the slow corner (schematic, 15 fF estimated tap
+       wire). Pending: ``ring_top`` of the drawn ring.
    * - R11
      - high
      - The detector's reset came from the first node of each flip-flop, which gave a gain of
@@ -114,10 +115,10 @@ A pending run stands in ``signoff/pending`` until it exists.
      - Core-logic flip-flops and reset, up and down shifted to 2.5 V, reset taken from the
        shifted outputs. A constant offset current in the pump keeps the lock point beyond
        the modulator's swing.
-     - Built: the rebuilt ``pfd`` and the ``pfd`` bench's charge against phase error from
-       −2 to +2 ns (gain 1.08 within 100 ps at tt, schematic; the slow corner runs too).
-       Pending: the pump's offset current, the ``pfd`` bench at the fast corner (no operating
-       point), and the model rows that read the curve.
+     - Built: the rebuilt ``pfd``, the pump's 6.25 µA offset current, and the ``pfd``
+       bench's charge against phase error from −2 to +2 ns at three corners, whose lock point
+       at code 39 is −1019, −1082 and −983 ps at tt, slow and fast (schematic). The ``model``
+       bench fits its detector to the same curve.
    * - R12
      - medium
      - The bias current's temperature slope is hidden because the corners pair ss with hot
