@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LOGIC := benches/loop_cosim.sv rtl/nundax_mash.sv
 COSIM := build/cosim/nundax_loop_cosim.vvp build/cosim/nundax_loop_cosim_25p6.vvp build/cosim/nundax_settle_cosim.vvp
 
-.PHONY: all netlists cosim venv test check loop loop-two-run logic model noise power presets blocks clean
+.PHONY: all netlists cosim venv test check loop loop-two-run logic model noise power presets blocks crossings crossing-runs clean
 
 all: netlists cosim venv
 
@@ -95,6 +95,26 @@ blocks: all
 	failed=0; for job in $$(jobs -p); do wait $$job || failed=1; done; \
 	for bench in $(BLOCKS); do tail -n 5 build/blocks/$$bench.log; done; \
 	exit $$failed
+
+# block benches at the crossed corners, slow at -40 C and fast at 125 C, one at a time unless JOBS is raised
+CROSSING_BENCHES := bias pfd cp divider ring
+CROSSINGS := slow-cold fast-hot
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(bench)/$(crossing)))
+JOBS ?= 1
+
+crossings: all
+	@rm -f build/crossings/*.figures; failed=0; $(MAKE) --no-print-directory -k -j $(JOBS) crossing-runs || failed=1; \
+	echo "crossings: figures in build/crossings"; \
+	for run in $(CROSSING_RUNS); do \
+	  name=$${run/\//-}; \
+	  if [ -s build/crossings/$$name.figures ]; then echo "  $$name: done"; else echo "  $$name: FAILED"; failed=1; fi; \
+	done; \
+	exit $$failed
+
+crossing-runs: $(CROSSING_RUNS:%=crossing/%)
+
+crossing/%:
+	@benches/crossing.sh $(subst /, ,$*)
 
 clean:
 	rm -rf build

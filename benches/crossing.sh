@@ -1,0 +1,51 @@
+#!/usr/bin/env bash
+# One block bench at a crossed corner
+set -uo pipefail
+
+bench=$1
+crossing=$2
+case $crossing in
+    slow-cold) corner=slow; temp=-40 ;;
+    fast-hot) corner=fast; temp=125 ;;
+    *) echo "crossing: unknown crossing $crossing" >&2; exit 2 ;;
+esac
+folder=build/crossings/$bench/$crossing
+log=build/crossings/$bench-$crossing.log
+figures=build/crossings/$bench-$crossing.figures
+mkdir -p build/crossings
+rm -f "$figures"
+
+# run the bench
+echo "crossing: $bench at $corner, $temp C, started $(date +%T)"
+started=$(date +%s)
+signoff sim signoff/nundax.toml "$bench" --corner "$corner" --at "temp=$temp" --out "$folder" > "$log" 2>&1
+status=$?
+took=$(( $(date +%s) - started ))
+times > "$log.cpu"
+cpu=$(tail -n 1 "$log.cpu" | awk '{ print $1 " user, " $2 " system" }')
+rm -f "$log.cpu"
+
+# keep the figure line that signoff prints for the run
+line=$(grep -E "^$bench $corner temp=$temp(\.0)?: " "$log" | tail -n 1)
+if [ "$status" -ne 0 ] || [ -z "$line" ]; then
+    echo "crossing: $bench at $crossing failed (exit $status) after $took s, see $log" >&2
+    tail -n 5 "$log" >&2
+    exit 1
+fi
+
+# check that every ngspice run of the bench was at the crossing's temperature
+temps=$(grep -rhoE "analysis at TEMP = -?[0-9.]+" "$folder/spec" 2>/dev/null | sort | uniq -c)
+if [ -z "$temps" ]; then
+    echo "crossing: $bench at $crossing left no ngspice log in $folder" >&2
+    exit 1
+fi
+if echo "$temps" | grep -vqE "TEMP = $temp\.0+$"; then
+    echo "crossing: $bench at $crossing ran at another temperature:" >&2
+    echo "$temps" >&2
+    exit 1
+fi
+
+# print the figures
+echo "$line" > "$figures"
+echo "crossing: $bench at $crossing done in $took s of wall time, CPU $cpu"
+echo "${line#*: }" | tr ',' '\n' | sed 's/^ *//' | grep -v '^raw_' | paste -sd ' ' | fold -s -w 120 | sed 's/^/  /'

@@ -64,6 +64,8 @@ Two commands do all the set-up on a fresh machine:
 
 `make presets` runs the `presets` bench at every corner and writes the loop benches' start points to `tests/cases/loop_presets.toml`: the band that band search keeps for N = 22.4 (and 25.6 for the power run), the pump code that calibration computes for it, and the control voltage at which that band runs at N × 125 MHz. Run it again after any change to the ring, the bias, the pump's preset generator or the divider.
 
+`make crossings` runs the block benches bias, pfd, cp, divider and ring at the two crossed corners that the standard corners leave out: slow process and supply at −40 °C, and fast process and supply at 125 °C. Each run gets its own folder under `build/crossings/`, and its figures are printed as it ends. The runs go one at a time, and `JOBS=2` runs two at once. The target fails when any run fails or runs at another temperature. CI does not run it, and its results are recorded in the design note "Block benches at the crossed corners".
+
 ## Tree
 
 | folder | content |
