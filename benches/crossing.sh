@@ -46,13 +46,13 @@ if echo "$temps" | grep -vqE "TEMP = $temp\.0+$"; then
 fi
 
 # print the figures that the bench echoed, all of them, as signoff's own line is cut short
-find "$folder/spec" -name run.log -exec cat {} + | grep -E "^[a-z][a-z0-9_]* = -?[0-9.]+(e[-+]?[0-9]+)?$" | grep -v "^raw_" > "$figures"
+find "$folder/spec" \( -name run.log -o -name command.log \) -exec cat {} + | grep -E "^[a-z][a-z0-9_]* = -?[0-9.]+(e[-+]?[0-9]+)?$" | grep -v "^raw_" > "$figures"
 if [ ! -s "$figures" ]; then
     echo "crossing: $bench at $crossing printed no figures, see $log" >&2
     exit 1
 fi
 echo "crossing: $bench at $crossing done in $took s of wall time, CPU $cpu"
 if [ "$bench" = ring ]; then
-    find "$folder/spec" -name run.log -exec cat {} + | grep -E "^band ( 0|63):|^held after" | sed 's/^/  /'
+    find "$folder/spec" \( -name run.log -o -name command.log \) -exec cat {} + | grep -E "^band ( 0|63):|^held after" | sed 's/^/  /'
 fi
 sed 's/ = /=/' "$figures" | paste -sd ' ' | fold -s -w 120 | sed 's/^/  /'
