@@ -45,8 +45,12 @@ if echo "$temps" | grep -vqE "TEMP = $temp\.0+$"; then
     exit 1
 fi
 
-# print the figures that the bench echoed, all of them, as signoff's own line is cut short
-find "$folder/spec" \( -name run.log -o -name command.log \) -exec cat {} + | grep -E "^[a-z][a-z0-9_]* = -?[0-9.]+(e[-+]?[0-9]+)?$" | grep -v "^raw_" > "$figures"
+# print the figures that the bench echoed or measured, as signoff's own line is cut short
+# Names that a sweep measures more than once are its working values, so they are left out.
+find "$folder/spec" \( -name run.log -o -name command.log \) -exec cat {} + \
+    | grep -E "^[a-z][a-z0-9_]* += +-?[0-9.]+(e[-+]?[0-9]+)?( |$)" | grep -v "^raw_" \
+    | awk '{ if (!($1 in value)) order[++count] = $1; seen[$1]++; value[$1] = $3 }
+           END { for (i = 1; i <= count; i++) if (seen[order[i]] == 1) print order[i] " = " value[order[i]] }' > "$figures"
 if [ ! -s "$figures" ]; then
     echo "crossing: $bench at $crossing printed no figures, see $log" >&2
     exit 1
