@@ -113,7 +113,7 @@ crossings: all
 
 crossing-runs: $(CROSSING_RUNS:%=crossing/%)
 
-crossing/%:
+crossing/%: all
 	@benches/crossing.sh $(subst /, ,$*)
 
 clean:
