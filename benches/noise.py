@@ -61,13 +61,43 @@ DIVIDER_SETTLED = 60e-9
 RSHUNT = ".options rshunt=1e12\n"
 PROGRAM = (0, 1, 1, 0)
 
+# The detector and divider decks hold latched state with their clocks stopped, and at slow ngspice finds no
+# operating point for them even from their settled node voltages. Their noise runs hold each of their nodes
+# at the end of a run from 0 V through 1 MH, which is 6 GOhm at 1 kHz, and a hold of more than 1 uA
+# fails the bench. The bias needs most of the 400 ns to settle.
+SETTLE_STOP = 400e-9
+HOLD_HENRY = 1e6
+HOLD_LIMIT_A = 1e-6
 
-RING = """* supplies and bias
-vdda vdda 0 {{vdd}}
+
+HEAD = """.include {header}
+.include {netlist}
+"""
+KIT = """.include kit_cells.spice
+.include pump_code.spice
+"""
+SUPPLIES = """vdda vdda 0 {{vdd}}
 vlv vdd_lv 0 {{vdd_lv}}
-xbias vdda 0 ib_cp ib_vtoi vbn bias
-rcp ib_cp 0 10k
+"""
+LOGIC = "vlogic vdd_logic 0 {{vdd_lv}}\n"
+BIAS = "xbias vdda 0 ib_cp ib_vtoi vbn bias\n"
+BIAS_LOADS = "xnvtoi ib_vtoi ib_vtoi 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1\n"
+PUMP_CELL = """xcp vdda vdd_lv 0 ib_cp up upb dn dnb pump0 pump1 pump2 pump3 pump4 pump5 pump6
++ cp_en preset0 preset1 vctrl vctrl_low vctrl_high cp
+xtieen cp_en vdd_logic 0 sg13g2_tiehi
+xtiepre0 preset0 vdd_logic 0 sg13g2_tielo
+xtiepre1 preset1 vdd_logic 0 sg13g2_tielo
+xlowbuf low_sync vctrl_low vdd_logic 0 sg13g2_buf_1
+xhighbuf high_sync vctrl_high vdd_logic 0 sg13g2_buf_1
+"""
+RING_CONTROL = """vctrl vctrl_source 0 {vctrl:.6f}
+rctrl vctrl_source vctrl 1k
+"""
+RING_START = """.ic v(tap_p0)=2.4
+.options method=trap rshunt=1e12
+"""
 
+RING = "* supplies and bias\n" + SUPPLIES + BIAS + "rcp ib_cp 0 10k\n" + """
 * band bits through 1 kOhm
 {bands}
 
@@ -90,53 +120,17 @@ xdummy3 vdda 0 vbn tap_p3 tap_n3 dummy_p3 dummy_n3 phase_buffer
 {loads}
 """
 
-RING_FREE = """Ring at the lock point, operating point and free-running frequency
-.include {header}
-.include {netlist}
-{ring}
-vctrl vctrl_source 0 {vctrl:.6f}
-rctrl vctrl_source vctrl 1k
-{probe}
-.ic v(tap_p0)=2.4
-.options method=trap rshunt=1e12
-.control
-set num_threads=1
-set wr_singlescale
-op
-echo "taps $&v(tap_p0) $&v(tap_n0) $&v(tap_p1) $&v(tap_n1) $&v(tap_p2) $&v(tap_n2) $&v(tap_p3) $&v(tap_n3)" > {name}_op.txt
-echo "bias $&v(vb_in) $&v(vb_cc) $&v(vbn)" >> {name}_op.txt
-tran {step:g} {stop:g} 0 {step:g}
-wrdata {name}.txt v(tap_p0)-v(tap_n0)
-.endc
-.end
-"""
+RING_FREE = "Ring at the lock point, operating point and free-running frequency\n" + HEAD + "{ring}\n" + RING_CONTROL + \
+    "{probe}\n" + RING_START
 
-RING_KICKS = """Ring impulse sensitivity from charge kicks into tap_p0
-.include {header}
-.include {netlist}
-{ring}
-vctrl vctrl_source 0 {vctrl:.6f}
-rctrl vctrl_source vctrl 1k
-
+RING_KICKS = "Ring impulse sensitivity from charge kicks into tap_p0\n" + HEAD + "{ring}\n" + RING_CONTROL + """
 * kicks into tap_p0 at spread phases
 ikick 0 tap_p0 pwl({kicks})
-.ic v(tap_p0)=2.4
-.options method=trap rshunt=1e12
-.control
-set num_threads=1
-set wr_singlescale
-tran {step:g} {stop:g} 0 {step:g}
-wrdata ring_kicks.txt v(tap_p0)-v(tap_n0)
-.endc
-.end
-"""
+""" + RING_START
 
 # Every tap is held at the balanced point, so the loop of the ring is open and the noise current into
 # tap_p0 is read through a current-controlled source of 1 Ohm.
-RING_NOISE = """Noise at the ring's nodes and of vtoi at the balanced point
-.include {header}
-.include {netlist}
-{ring}
+RING_NOISE = "Noise at the ring's nodes and of vtoi at the balanced point\n" + HEAD + """{ring}
 vctrl vctrl 0 dc {vctrl:.6f} ac 1
 {holds}
 vsense tap_p0 hold_p0 0
@@ -148,17 +142,7 @@ eweight_cc weight_cc weight_in vb_cc 0 {weight_cc:.6e}
 eweight_bn frequency weight_cc vbn 0 {weight_bn:.6e}
 """
 
-PUMP = """Pump noise at one state of its switches
-.include {header}
-.include {netlist}
-.include kit_cells.spice
-.include pump_code.spice
-vdda vdda 0 {{vdd}}
-vlv vdd_lv 0 {{vdd_lv}}
-vlogic vdd_logic 0 {{vdd_lv}}
-xbias vdda 0 ib_cp ib_vtoi vbn bias
-xnvtoi ib_vtoi ib_vtoi 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
-
+PUMP = "Pump noise at one state of its switches\n" + HEAD + KIT + SUPPLIES + LOGIC + BIAS + BIAS_LOADS + """
 * switch gates at the detector's levels through 1 kOhm
 vup up_source 0 {up}
 vupb upb_source 0 {upb}
@@ -169,14 +153,7 @@ rupb upb_source upb 1k
 rdn dn_source dn 1k
 rdnb dnb_source dnb 1k
 
-xcp vdda vdd_lv 0 ib_cp up upb dn dnb pump0 pump1 pump2 pump3 pump4 pump5 pump6
-+ cp_en preset0 preset1 vctrl vctrl_low vctrl_high cp
-xtieen cp_en vdd_logic 0 sg13g2_tiehi
-xtiepre0 preset0 vdd_logic 0 sg13g2_tielo
-xtiepre1 preset1 vdd_logic 0 sg13g2_tielo
-xlowbuf low_sync vctrl_low vdd_logic 0 sg13g2_buf_1
-xhighbuf high_sync vctrl_high vdd_logic 0 sg13g2_buf_1
-
+""" + PUMP_CELL + """
 * vctrl held at the lock point, its current read through 1 Ohm
 vhold hold 0 dc {vctrl:.6f} ac 1
 vsense vctrl hold 0
@@ -185,25 +162,13 @@ hsense sense 0 vsense 1
 
 # The pump is open for noise, so the filter's node needs a DC path: 1 TOhm to the lock point adds
 # 0.13 fA/rtHz, which the device split leaves out.
-FILTER = """Loop filter noise at vctrl with the pump open
-.include {header}
-.include {netlist}
-xfilter vctrl 0 filter
+FILTER = "Loop filter noise at vctrl with the pump open\n" + HEAD + """xfilter vctrl 0 filter
 vhold hold 0 dc {vctrl:.6f} ac 1
 rhold hold vctrl 1e12
 """
 
-PFD = """Detector edges and noise, reference and divided clock alike
-.include {header}
-.include {netlist}
-.include kit_cells.spice
-.include pump_code.spice
-vdda vdda 0 {{vdd}}
-vlv vdd_lv 0 {{vdd_lv}}
-vlogic vdd_logic 0 {{vdd_lv}}
-xbias vdda 0 ib_cp ib_vtoi vbn bias
-xnvtoi ib_vtoi ib_vtoi 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
-
+PFD = "Detector edges and noise, reference and divided clock alike\n" + HEAD + KIT + SUPPLIES + LOGIC + BIAS + \
+    BIAS_LOADS + """
 * clocks through 50 Ohm and a kit buffer each
 vrefsource refsource 0 {clock}
 rref refsource refin 50
@@ -214,24 +179,9 @@ xdivbuf div_in divin vdd_logic 0 sg13g2_buf_1
 
 * detector into the pump, vctrl held at the lock point
 xpfd vdda vdd_lv 0 ref_in div_in cp_en up upb dn dnb pfd
-xcp vdda vdd_lv 0 ib_cp up upb dn dnb pump0 pump1 pump2 pump3 pump4 pump5 pump6
-+ cp_en preset0 preset1 vctrl vctrl_low vctrl_high cp
-xtieen cp_en vdd_logic 0 sg13g2_tiehi
-xtiepre0 preset0 vdd_logic 0 sg13g2_tielo
-xtiepre1 preset1 vdd_logic 0 sg13g2_tielo
-xlowbuf low_sync vctrl_low vdd_logic 0 sg13g2_buf_1
-xhighbuf high_sync vctrl_high vdd_logic 0 sg13g2_buf_1
-vhold vctrl 0 {vctrl:.6f}
-"""
+""" + PUMP_CELL + "vhold vctrl 0 {vctrl:.6f}\n"
 
-DIVIDER = """Divider output edges and noise
-.include {header}
-.include {netlist}
-.include {divider}
-vdda vdda 0 {{vdd}}
-vlv vdd_lv 0 {{vdd_lv}}
-xbias vdda 0 ib_cp ib_vtoi vbn bias
-rcp ib_cp 0 10k
+DIVIDER = "Divider output edges and noise\n" + HEAD + ".include {divider}\n" + SUPPLIES + BIAS + """rcp ib_cp 0 10k
 rvtoi ib_vtoi 0 10k
 
 * ring tap stand-in at CML levels through a stage's load, into the div_in buffer
@@ -272,13 +222,22 @@ def presets(corner):
     return entry["band"], entry["pump"], float(entry["vctrl"]), float(entry["kvco"]), float(table["ratio"])
 
 
+def control(*commands):
+    """Control block on one thread, and the end of the deck."""
+    return "\n".join((".control", "set num_threads=1", *commands, ".endc", ".end", ""))
+
+
+def run(folder, name):
+    with open(folder / f"{name}.log", "w") as out:
+        return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                              env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+
+
 def ngspice(folder, name, text):
     """Run one deck in folder and raise when it fails."""
     (folder / f"{name}.sp").write_text(text)
+    done = run(folder, name)
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
 
     # run again with 1 TOhm from every node where the operating point fails, because the cold corners leave
     # nodes between off switches floating; its noise is far below any device's
@@ -286,28 +245,57 @@ def ngspice(folder, name, text):
         print(f"noise: no operating point for {name}, so it runs again with rshunt", flush=True)
         title, body = text.split("\n", 1)
         (folder / f"{name}.sp").write_text(f"{title}\n{RSHUNT}{body}")
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+        done = run(folder, name)
     faults = [line for line in log.read_text(errors="replace").splitlines() if re.search(FAULTS, line)]
     if done.returncode or faults:
         detail = "".join(f"\n  | {line[:160]}" for line in faults[:5])
         raise MeasurementError(f"ngspice stopped on {name} (exit {done.returncode}), see {log.name}{detail}")
 
 
-def noise_runs(folder, name, body, analyses):
+def settle(folder, name, body):
+    """Node voltages at the end of a run from 0 V with ramped supplies and every input at its DC level."""
+    ngspice(folder, f"{name}_settle", noise.ramped(body) + control(f"tran 10p {SETTLE_STOP:g} 0 uic",
+                                                                   f"wrnodev {name}_state.txt"))
+    path = folder / f"{name}_state.txt"
+    if not path.exists():
+        raise MeasurementError(f"{path.name} was not written")
+    return noise.read_state(path.read_text())
+
+
+def held(folder, name, body, state, prefix):
+    """The body with every node under prefix held at its settled voltage, and the names of the holds."""
+    lines, names = noise.hold_lines(state, prefix, HOLD_HENRY)
+    print(f"noise: {name} held at DC on {len(names)} nodes of {prefix.rstrip('.')} from a {SETTLE_STOP * 1e9:g} ns "
+          f"run from 0 V", flush=True)
+    return body + f"\n* {prefix.rstrip('.')} held at its settled state, open across the sweep\n" + "\n".join(lines) + "\n", names
+
+
+def noise_runs(folder, name, body, analyses, holds=()):
     """Operating point with source stepping, then each noise analysis from it as a nodeset.
 
     The noise analysis's own operating point gives up where op needs source stepping, so the first run
-    writes the solution and the second starts from it. analyses maps a raw file to (output, source).
+    writes the solution and the second starts from it. analyses maps a raw file to (output, source). Where
+    holds names inductors that hold nodes at DC, their currents must stay below HOLD_LIMIT_A, so that the
+    held state is the circuit's own.
     """
-    ngspice(folder, f"{name}_op", body + f".control\nset num_threads=1\nop\nwrnodev {name}_nodes.txt\n.endc\n.end\n")
+    report = [f'echo "{hold} $&i({hold})" >> {name}_holds.txt' for hold in holds]
+    (folder / f"{name}_holds.txt").unlink(missing_ok=True)
+    ngspice(folder, f"{name}_op", body + control("op", f"wrnodev {name}_nodes.txt", *report))
+    if holds:
+        path = folder / f"{name}_holds.txt"
+        currents = noise.read_holds(path.read_text() if path.exists() else "", holds)
+        worst = max(currents, key=lambda hold: abs(currents[hold]))
+        node = re.search(rf"(?m)^{worst} \S+ (\S+)", body)[1]
+        print(f"noise: the largest hold in {name} carries {abs(currents[worst]) * 1e9:.1f} nA at {node}", flush=True)
+        if abs(currents[worst]) > HOLD_LIMIT_A:
+            raise MeasurementError(f"the hold at {node} carries {currents[worst] * 1e6:.2f} uA, so {name} is not "
+                                   f"at its own operating point")
     nodes = (folder / f"{name}_nodes.txt").read_text()
     (folder / f"{name}_nodeset.spice").write_text(re.sub(r"(?m)^\.ic\b", ".nodeset", nodes))
-    lines = [".control", "set num_threads=1", "set filetype=ascii"]
+    lines = ["set filetype=ascii"]
     for number, (raw, (output, source)) in enumerate(analyses.items()):
         lines += [f"noise {output} {source} {SWEEP} 1", f"write {raw} noise{2 * number + 1}.all"]
-    ngspice(folder, f"{name}_noise", body + f".include {name}_nodeset.spice\n" + "\n".join(lines + [".endc", ".end", ""]))
+    ngspice(folder, f"{name}_noise", body + f".include {name}_nodeset.spice\n" + control(*lines))
     return {raw: noise.read_noise(folder / raw) for raw in analyses}
 
 
@@ -378,8 +366,9 @@ def measure_ring(folder, header, netlist, band, vctrl, vdd_lv):
     centres, charges, pwl, stop = kick_schedule(FIRST_KICK, period)
     print(f"noise: {numpy.count_nonzero(charges)} kicks of {charges.max() * 1e15:.2f} fC and "
           f"{numpy.count_nonzero(charges == 0)} empty slots over {stop * 1e9:.1f} ns", flush=True)
-    ngspice(folder, "ring_kicks", RING_KICKS.format(header=header, netlist=netlist, ring=ring, vctrl=vctrl, step=STEP,
-                                                   stop=stop, kicks=pwl))
+    deck = RING_KICKS.format(header=header, netlist=netlist, ring=ring, vctrl=vctrl, kicks=pwl)
+    ngspice(folder, "ring_kicks", deck + control("set wr_singlescale", f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+                                                 "wrdata ring_kicks.txt v(tap_p0)-v(tap_n0)"))
     kicked = read_trace(folder / "ring_kicks.txt")
     result = noise.sensitivity(noise.rising_crossings(kicked[:, 0], kicked[:, 1]), centres, charges)
     print(f"noise: sensitivity mean {result.mean:.4g} rad/C, rms {result.rms:.4g} rad/C, "
@@ -400,8 +389,13 @@ def measure_ring(folder, header, netlist, band, vctrl, vdd_lv):
 
 def ring_point(folder, header, netlist, ring, vctrl, name, probe):
     """Tap voltages, vb_in, vb_cc and vbn at the operating point, and the free-running frequency."""
-    ngspice(folder, name, RING_FREE.format(header=header, netlist=netlist, ring=ring, vctrl=vctrl, probe=probe,
-                                           name=name, step=STEP, stop=POINT_STOP))
+    deck = RING_FREE.format(header=header, netlist=netlist, ring=ring, vctrl=vctrl, probe=probe)
+    ngspice(folder, name, deck + control(
+        "set wr_singlescale", "op",
+        f'echo "taps $&v(tap_p0) $&v(tap_n0) $&v(tap_p1) $&v(tap_n1) $&v(tap_p2) $&v(tap_n2) $&v(tap_p3) '
+        f'$&v(tap_n3)" > {name}_op.txt',
+        f'echo "bias $&v(vb_in) $&v(vb_cc) $&v(vbn)" >> {name}_op.txt',
+        f"tran {STEP:g} {POINT_STOP:g} 0 {STEP:g}", f"wrdata {name}.txt v(tap_p0)-v(tap_n0)"))
     lines = {line.split()[0]: [float(value) for value in line.split()[1:]]
              for line in (folder / f"{name}_op.txt").read_text().splitlines() if line.strip()}
     taps, biases = lines.get("taps", []), lines.get("bias", [])
@@ -432,10 +426,14 @@ def measure_pfd(folder, header, netlist, vctrl, vdd, vdd_lv):
     edge = 100e-12
     clock = f"pulse(0 {vdd_lv} {PFD_START:g} {edge:g} {edge:g} {1 / REFERENCE_HZ / 2 - edge:g} {1 / REFERENCE_HZ:g})"
     print(f"noise: detector, {PFD_CYCLES} cycles of equal clocks", flush=True)
+    quiet = PFD.format(header=header, netlist=netlist, vctrl=vctrl, clock="dc 0 ac 1", clock_div="dc 0")
+    state = settle(folder, "pfd", quiet)
+
+    # start the edges from the settled state, which ngspice holds while it finds the first point
     body = PFD.format(header=header, netlist=netlist, vctrl=vctrl, clock=clock, clock_div=clock)
     stop = PFD_START + (PFD_CYCLES + 0.5) / REFERENCE_HZ
-    ngspice(folder, "pfd_edges", body + f".options method=trap\n.control\nset num_threads=1\nset wr_singlescale\n"
-            f"tran 5p {stop:g} 0 5p\nwrdata pfd_edges.txt v(up) v(dn)\n.endc\n.end\n")
+    ngspice(folder, "pfd_edges", body + ".include pfd_state.txt\n.options method=trap\n" + control(
+        "set wr_singlescale", f"tran 5p {stop:g} 0 5p", "wrdata pfd_edges.txt v(up) v(dn)"))
     data = read_trace(folder / "pfd_edges.txt")
     time = data[:, 0]
     widths, slews = {}, {}
@@ -452,8 +450,9 @@ def measure_pfd(folder, header, netlist, vctrl, vdd, vdd_lv):
           f"{slews['up'] * 1e-9:.1f} and {slews['dn'] * 1e-9:.1f} V/ns", flush=True)
 
     # read the outputs' noise in the state before their rising edges
-    quiet = PFD.format(header=header, netlist=netlist, vctrl=vctrl, clock="dc 0 ac 1", clock_div="dc 0")
-    runs = noise_runs(folder, "pfd", quiet, {"pfd_up.raw": ("v(up)", "vrefsource"), "pfd_dn.raw": ("v(dn)", "vrefsource")})
+    quiet, holds = held(folder, "pfd", quiet, state, "xpfd.")
+    runs = noise_runs(folder, "pfd", quiet, {"pfd_up.raw": ("v(up)", "vrefsource"), "pfd_dn.raw": ("v(dn)", "vrefsource")},
+                      holds)
     return widths, slews, runs
 
 
@@ -472,10 +471,8 @@ def measure_divider(folder, header, netlist, vdd, vdd_lv, period):
 
     # start from zero with the supplies ramped, because the divider has no operating point at slow; the
     # bias needs about 50 ns before the CML cells switch
-    body = body.replace("vdda vdda 0 {vdd}", "vdda vdda 0 pwl(0 0 1n {vdd})")
-    body = body.replace("vlv vdd_lv 0 {vdd_lv}", "vlv vdd_lv 0 pwl(0 0 1n {vdd_lv})")
-    ngspice(folder, "divider_edges", body + f".options method=trap\n.control\nset num_threads=1\nset wr_singlescale\n"
-            f"tran 2p {DIVIDER_STOP:g} 0 2p uic\nwrdata divider_edges.txt v(div_out)\n.endc\n.end\n")
+    ngspice(folder, "divider_edges", noise.ramped(body) + ".options method=trap\n" + control(
+        "set wr_singlescale", f"tran 2p {DIVIDER_STOP:g} 0 2p uic", "wrdata divider_edges.txt v(div_out)"))
     data = read_trace(folder / "divider_edges.txt")
     rises, slopes = noise.edge_times(data[:, 0], data[:, 1], vdd_lv / 2, True)
     rises, slopes = rises[rises > DIVIDER_SETTLED], slopes[rises > DIVIDER_SETTLED]
@@ -487,9 +484,12 @@ def measure_divider(folder, header, netlist, vdd, vdd_lv, period):
     if abs(modulus - 16 - sum(level << bit for bit, level in enumerate(PROGRAM))) > 0.05:
         raise MeasurementError(f"the divider divides by {modulus:.2f}")
 
-    held = DIVIDER.format(header=header, netlist=netlist, divider=divider, tap_p="dc 0 ac 1", tap_n=f"dc {-swing}",
-                          program="\n".join(program))
-    runs = noise_runs(folder, "divider", held, {"divider.raw": ("v(div_out)", "vtap_p")})
+    # hold the divider at the state it settles to with the clock stopped
+    stopped = DIVIDER.format(header=header, netlist=netlist, divider=divider, tap_p="dc 0 ac 1", tap_n=f"dc {-swing}",
+                             program="\n".join(program))
+    state = settle(folder, "divider", stopped)
+    stopped, holds = held(folder, "divider", stopped, state, "xdivider.")
+    runs = noise_runs(folder, "divider", stopped, {"divider.raw": ("v(div_out)", "vtap_p")}, holds)
     return slew, runs["divider.raw"]
 
 

@@ -359,3 +359,66 @@ def read_noise(path):
     if numpy.any(numpy.abs(summed - output) > 0.02 * output + 1e-30):
         raise MeasurementError(f"the device noise in {path} does not add up to the output noise")
     return NoiseRun(frequencies(columns["frequency"]), output, devices, columns.get("inoise_spectrum"))
+
+
+# Settled state and DC holds
+
+THERMAL_NODES = ("t", "dt")
+
+
+def ramped(deck):
+    """The deck with every supply source at {vdd} or {vdd_lv} ramped from 0 V in 1 ns."""
+    return re.sub(r"(?m)^(v\w+ \w+ 0) \{(vdd|vdd_lv)\}$", r"\1 pwl(0 0 1n {\2})", deck)
+
+
+def read_state(text):
+    """Node voltages from the lines that ngspice's wrnodev writes (.ic v(node) = value)."""
+    state = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\((\S+)\)\s*=\s*(\S+)", line)
+        try:
+            value = float(match[2]) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasurementError(f"the node file holds a line that does not read: {line[:80]}")
+        state[match[1]] = value
+    if not state:
+        raise MeasurementError("the node file holds no node voltage")
+    return state
+
+
+def hold_lines(state, prefix, henry=1e6):
+    """A source through an inductor of henry on every node under prefix, at its voltage in state.
+
+    The inductors short at DC and are open across the noise sweep. Thermal nodes of the kit's devices are
+    left free. Returns the deck lines and the inductor names.
+    """
+    lines, names = [], []
+    for number, (node, value) in enumerate(state.items()):
+        if not node.startswith(prefix) or node.rsplit(".", 1)[-1] in THERMAL_NODES:
+            continue
+        lines += [f"vhold{number} hold{number} 0 {value:.6g}", f"lhold{number} hold{number} {node} {henry:g}"]
+        names.append(f"lhold{number}")
+    if not names:
+        raise MeasurementError(f"no node to hold lies under {prefix!r}")
+    return lines, names
+
+
+def read_holds(text, names):
+    """Current in A through each hold, from lines of the inductor's name and its current."""
+    currents = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in names:
+            try:
+                currents[fields[0]] = float(fields[1])
+            except ValueError:
+                pass
+    missing = [name for name in names if not math.isfinite(currents.get(name, math.nan))]
+    if missing:
+        raise MeasurementError(f"no current was read for {len(missing)} holds, {', '.join(missing[:3])} first")
+    return currents

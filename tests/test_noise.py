@@ -234,3 +234,52 @@ def test_garbled_noise_file_fails(tmp_path, change):
         path.write_text(text)
     with pytest.raises(MeasurementError):
         noise.read_noise(path)
+
+
+STATE = """* Intermediate Transient Solution
+* Circuit: divider output edges and noise
+* Recorded at simulation time: 4e-07
+.ic v(vbn) = 0.896635
+.ic v(xdivider.xcell1.ck_n) = 1.23751
+.ic v(xdivider.xcell1.xqtail_ref.t) = 5.67964
+.ic v(xdivider.xshift_p0.xrtail_sw.dt) = 0
+.ic v(xdivider.xclock3.xcup.1) = 0.425869
+"""
+
+
+def test_ramped_supplies():
+    print("only sources at {vdd} and {vdd_lv} start from 0 V")
+    deck = "vdda vdda 0 {vdd}\nvlv vdd_lv 0 {vdd_lv}\nvlogic vdd_logic 0 {vdd_lv}\nvhold vctrl 0 1.18\nvtap_p tap vdda {vdd}\n"
+    assert noise.ramped(deck).splitlines() == [
+        "vdda vdda 0 pwl(0 0 1n {vdd})", "vlv vdd_lv 0 pwl(0 0 1n {vdd_lv})",
+        "vlogic vdd_logic 0 pwl(0 0 1n {vdd_lv})", "vhold vctrl 0 1.18", "vtap_p tap vdda {vdd}"]
+
+
+def test_state_and_holds():
+    print("settled node voltages give a hold on every electrical node under the prefix")
+    state = noise.read_state(STATE)
+    assert state["vbn"] == pytest.approx(0.896635)
+    assert len(state) == 5
+    lines, names = noise.hold_lines(state, "xdivider.")
+    assert lines == ["vhold1 hold1 0 1.23751", "lhold1 hold1 xdivider.xcell1.ck_n 1e+06",
+                     "vhold4 hold4 0 0.425869", "lhold4 hold4 xdivider.xclock3.xcup.1 1e+06"]
+    assert names == ["lhold1", "lhold4"]
+    with pytest.raises(MeasurementError):
+        noise.hold_lines(state, "xpfd.")
+
+
+@pytest.mark.parametrize("text", ["", "* only a title\n", ".ic v(vbn) = nan\n", ".ic v(vbn) 0.9\n", ".ic v(vbn) = x\n"])
+def test_bad_state_fails(text):
+    print(f"a node file {text[:20]!r} fails")
+    with pytest.raises(MeasurementError):
+        noise.read_state(text)
+
+
+def test_hold_currents():
+    print("each hold's current is read, and a missing or garbled one fails")
+    currents = noise.read_holds("lhold1 9.28959E-12\nlhold4 -6.37799E-07\n", ["lhold1", "lhold4"])
+    assert currents == {"lhold1": pytest.approx(9.28959e-12), "lhold4": pytest.approx(-6.37799e-7)}
+    with pytest.raises(MeasurementError):
+        noise.read_holds("lhold1 9.28959E-12\n", ["lhold1", "lhold4"])
+    with pytest.raises(MeasurementError):
+        noise.read_holds("lhold1 nan\nlhold4 1e-9\n", ["lhold1", "lhold4"])
