@@ -26,12 +26,14 @@ The bench runs these decks at the corner. Every block in them is the schematic n
 | R1 | filter cell alone, pump open | voltage at vctrl from the filter's devices |
 | vtoi | bias, vtoi, ring and phase buffers, every ring tap held at the balanced point | the ring's frequency noise, a weighted sum of the noise at vb_in, vb_cc and vbn |
 | ring | the same deck | noise current into tap_p0 from the ring and its buffers |
-| detector | pfd into cp, both clocks low | noise at up and dn, divided by the rising slew of each from 6 cycles of equal clocks |
-| divider | bias, div_in buffer and divider at modulus 22, clock held | noise at div_out, divided by its rising slew at the ring's frequency |
+| detector | pfd into cp, both clocks low, the detector's nodes held at their settled state | noise at up and dn, divided by the rising slew of each from 6 cycles of equal clocks |
+| divider | bias, div_in buffer and divider at modulus 22, clock held, the divider's nodes held at their settled state | noise at div_out, divided by its rising slew at the ring's frequency |
 | reference | none | the stated -140 dBc/Hz floor |
 | modulator | none | third-order shaped quantisation, white with variance 1/12 at 125 MHz |
 
-ngspice's own operating point inside `.noise` gives up on the pump and detector decks, where `op` needs source stepping. Every noise deck is therefore run twice: `op` writes its solution with `wrnodev`, and the noise run starts from it as a nodeset. KLU is left out of every deck, because it breaks `.noise`. The device contributions are read from ngspice's per-point summary, so each block's share comes from its own devices (the bias cell's from `xbias`, the pump's from `xcp`) and the bench's sources and loads are left out.
+ngspice's own operating point inside `.noise` gives up on the pump and detector decks, where `op` needs source stepping. Every noise deck is therefore run twice: `op` writes its solution with `wrnodev`, and the noise run starts from it as a nodeset. KLU is left out of every deck, because it breaks `.noise`.
+
+At the slow corner ngspice finds no operating point for the detector and divider decks at all, so these two are run from 0 V with ramped supplies for 400 ns first. Their noise decks then hold every node of the block at its settled voltage through a source and a 1 MH inductor, which shorts at DC and is open across the sweep, and the detector's edge run starts from the same voltages as `.ic`. The bench fails when a hold carries more than 1 µA or when the held deck has no operating point. The note on the noise bench's operating point at the slow corner gives the cut deck and the reasons. The device contributions are read from ngspice's per-point summary, so each block's share comes from its own devices (the bias cell's from `xbias`, the pump's from `xcp`) and the bench's sources and loads are left out.
 
 The detector and the divider are taken as white edge jitter, the rms of the output noise over the whole sweep (1 kHz to 20 GHz) over the slew at mid-swing, sampled at 125 MHz. Their outputs are at a rail in these bias points, so the noise is roughly that of the node's capacitance, and the figure is likely below the noise of a switching edge.
 
