@@ -57,7 +57,7 @@ with S_i the noise current into one tap from the ring's own devices, read at the
 
 ## Running it
 
-The bench is a command bench with every analog cell in `cell`. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR` and `$SIGNOFF_CORNER`, writes all its decks and raw files into the run folder and draws `phase-noise.png` there. At tt it also writes the copy in `doc/plots/phase-noise-tt.png`. You can run it with
+The bench is a command bench with every analog cell in `cell`. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR` and `$SIGNOFF_CORNER`, writes all its decks and raw files into the run folder and draws `phase-noise.png` there. At tt it also writes the copy in `doc/plots/phase-noise-tt.png`, which now holds the tt run above. You can run it with
 
     signoff sim signoff/nundax.toml noise --corner tt
 
@@ -77,27 +77,51 @@ and the shaping, integration and sensitivity tests with
 
 ## Results
 
-Schematic netlists at tt, N = 22.4, band 35, pump code 28 (36.25 µA), K_vco 276.6 MHz/V. The run took 8.8 minutes of ngspice CPU. Slow and fast have not been run.
+Every figure in this section comes from the noise bench on the schematic netlists at N = 22.4, with the loop presets as they stand in `tests/cases/loop_presets.toml`. Those presets were made for an earlier ring, so at tt and slow the ring does not run at 2.8 GHz at the preset's vctrl, and the loop is shaped with the preset's K_vco rather than the one measured there. Take the tt and slow figures as those of that stale lock point until the presets are made again.
 
-| figure | tt | budget |
+| corner | band | pump code | preset K_vco | ring at the preset's vctrl | K_vco measured there | ngspice CPU |
+|---|---|---|---|---|---|---|
+| tt | 35 | 28 (36.25 µA) | 276.6 MHz/V | 3.0326 GHz | 395.8 MHz/V | 15.3 min |
+| slow | 54 | 32 (41.25 µA) | 201.1 MHz/V | 3.3100 GHz | 328.2 MHz/V | 15.3 min |
+| fast | 16 | 26 (33.75 µA) | 327.9 MHz/V | 2.7974 GHz | 417.6 MHz/V | stopped |
+
+The fast run stopped in the ring's kick run and gave no figures (see the note on the ring kick run at the fast corner).
+
+| figure | tt | slow | budget |
+|---|---|---|---|
+| rj_rms_ps | 10.89 | 15.15 | 5 |
+| ring_ps | 5.88 | 7.52 | 4 |
+| vtoi_ps | 8.18 | 11.78 | none |
+| bias_ps | 3.93 | 5.71 | 1 with the pump |
+| pump_ps | 0.75 | 0.84 | 1 with the bias |
+| r1_ps | 0.30 | 0.29 | 0.5 |
+| divider_pfd_ps | 0.006 | 0.008 | 0.5 |
+| reference_ps | 0.25 | 0.23 | 0.2 |
+| quantisation_ps | 0.88 | 0.72 | 1.8 |
+| ring_estimate_ratio | 1.62 | 2.07 | 0.5 to 2 |
+| ring_l1m_dbc | -85.55 | -84.13 | about -89 |
+| pump_duty | 0.086 | 0.133 | |
+
+Each source's share of the total variance, the square of its figure over the square of rj_rms_ps, is as follows.
+
+| source | tt | slow |
 |---|---|---|
-| rj_rms_ps | 9.10 | 5 |
-| ring_ps | 5.13 | 4 |
-| vtoi_ps | 6.73 | none |
-| bias_ps | 3.15 | 1 with the pump |
-| pump_ps | 0.58 | 1 with the bias |
-| r1_ps | 0.30 | 0.5 |
-| divider_pfd_ps | 0.005 | 0.5 |
-| reference_ps | 0.25 | 0.2 |
-| quantisation_ps | 0.88 | 1.8 |
-| ring_estimate_ratio | 1.41 | 0.5 to 2 |
-| ring_l1m_dbc | -86.75 | about -89 |
+| vtoi | 56.5% | 60.5% |
+| ring | 29.2% | 24.7% |
+| bias | 13.0% | 14.2% |
+| quantisation | 0.6% | 0.2% |
+| pump | 0.5% | 0.3% |
+| r1 | 0.1% | below 0.1% |
+| reference | 0.1% | below 0.1% |
+| divider and detector | below 0.1% | below 0.1% |
 
-The ring's share is 1.41 times the hand estimate, which is within a factor of 2. Its sensitivity at tap_p0 is 7.24 rad/pC rms with a mean of -0.12 rad/pC, and the empty slots move the phase by 0.044 rad/pC rms. Each tap takes 20 pA/rtHz from the ring and its buffers near the carrier. The mean is small and moves with the phases that the kicks happen to hit (-0.56 rad/pC in a run whose period differed by 0.02 ps), while the rms moved by 2.5%.
+Both corners meet the specification's 20 ps, and neither meets the 5 ps of the jitter budget. The tt figure is 10.89 ps against 9.10 ps in the earlier tt run, which used the ring before its change. The detector and divider, whose decks are now held at their settled state, still give 0.006 ps, so the rise comes from the ring (5.88 against 5.13 ps), vtoi (8.18 against 6.73 ps) and the bias cell (3.93 against 3.15 ps). These follow the ring's higher frequency and K_vco at the stale lock point.
 
-vtoi is the largest share. The ring moves 7.1 GHz per volt on vb_in, -11.8 GHz/V on vb_cc and -1.5 GHz/V on vbn, so the noise on vtoi's output nodes counts as 293 nV/rtHz at vctrl at 1 MHz, twenty times R1's 14.6 nV/rtHz. The largest parts come from the vb_cc diode (its npn13G2 and rppd), the input mirror on ib_vtoi and the output mirrors. The bias cell adds 138 nV/rtHz at vctrl through ib_vtoi and vbn. Both peak near the loop's bandwidth, where the loop no longer suppresses the ring's frequency noise. The jitter budget has no line for vtoi.
+At tt the ring's share is 1.62 times the hand estimate, within a factor of 2, and at slow it is 2.07 times, just outside. The ring's sensitivity at tap_p0 is 8.23 rad/pC rms with a mean of -0.73 rad/pC at tt, and the empty slots move the phase by 0.067 rad/pC rms. Each tap takes 20.1 pA/rtHz from the ring and its buffers near the carrier (20.4 pA/rtHz at slow). The mean is small and moves with the phases that the kicks happen to hit. In the earlier tt run it was -0.12 rad/pC, and -0.56 rad/pC in a run whose period differed by 0.02 ps, while the rms moved by 2.5%.
 
-The up and dn pulses last 685 and 693 ps in each 8 ns cycle with equal clocks, so the pump's switches conduct for 8.6% of the time. The detector's edges carry 21 fs rms and div_out's 17 fs rms, which makes their share negligible.
+vtoi is the largest share. At tt the ring moves 8.65 GHz per volt on vb_in, -13.86 GHz/V on vb_cc and -1.92 GHz/V on vbn, so the noise on vtoi's output nodes counts as 251 nV/rtHz at vctrl at 1 MHz, seventeen times R1's 14.6 nV/rtHz. The bias cell adds 121 nV/rtHz at vctrl through ib_vtoi and vbn. At slow the same figures are 390 and 192 nV/rtHz against 17.7 nV/rtHz. The largest parts come from the vb_cc diode (its npn13G2 and rppd), the input mirror on ib_vtoi and the output mirrors (earlier tt run). Both peak near the loop's bandwidth, where the loop no longer suppresses the ring's frequency noise. The jitter budget has no line for vtoi.
+
+At tt the up and dn pulses last 685 and 693 ps in each 8 ns cycle with equal clocks, so the pump's switches conduct for 8.6% of the time (1063 and 1072 ps at slow). The detector's edges carry 21.1 fs rms and div_out's 25.7 fs rms at tt (40.5 and 31.3 fs at slow), which makes their share negligible. The largest hold carried 0.7 nA in the detector and 155 nA in the divider at tt, and 2.4 nA and 880 nA at slow.
 
 ## Limitations
 

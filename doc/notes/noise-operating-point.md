@@ -58,4 +58,4 @@ Cause: not found. Newton's method diverges at slow even when it starts from the 
 
 The bench no longer asks ngspice for a free operating point of these two blocks. It runs each stopped deck from 0 V with ramped supplies (400 ns, `uic`) and writes its node voltages at the end with `wrnodev`. The noise deck then holds every node of the block (xdivider or xpfd, thermal nodes left free) at that voltage through a source and a 1 MH inductor. The inductor is a short at DC and 6.3 GΩ at 1 kHz, so it does not load the noise, and the sources and inductors are noiseless. The detector's edge run starts from the same settled voltages as `.ic`.
 
-The held state must be the circuit's own. The bench prints the largest hold current and fails when it exceeds 1 µA, and it still fails when the held deck has no operating point. After 100 ns of settling the largest hold at slow carried 13 µA (the clock follower in the first div_cml cell), because vbn was still settling. After 400 ns it carried 0.88 µA on the shifters' common node (hand-run deck, slow, schematic).
+The held state must be the circuit's own. The bench prints the largest hold current and fails when it exceeds 1 µA, and it still fails when the held deck has no operating point. After 100 ns of settling the largest hold at slow carried 13 µA (the clock follower in the first div_cml cell), because vbn was still settling. After 400 ns it carries 0.88 µA on the shifters' common node (noise bench, slow, schematic), close to the limit, so a longer settling run is the first thing to try if it grows. At tt the largest hold carries 155 nA (noise bench, tt, schematic). At fast the held detector deck finds its operating point only in the run again with `rshunt=1e12`, as the pump decks do at the cold corner (noise bench, fast, schematic).
