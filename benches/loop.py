@@ -43,11 +43,12 @@ SETTLE_STEP = 50e-12
 # closes by about 200 ns.
 CLOSES_BY = 200e-9
 
-# Two-run form. The settling run keeps the loop closed for 2.5 us: the linear loop at the calibrated gain
-# meets the lock test 0.84 us after a 0.6 ns phase error. The transistor runs then start from its lock
-# point, one there and one 0.3 ns either side of it, and keep the loop closed for ten reference cycles and
-# a margin of one.
-SETTLE_CLOSED = 2.5e-6
+# Two-run form. The settling run keeps the loop closed for 3.5 us. The linear loop at the calibrated gain
+# meets the lock test 0.84 us after a 0.6 ns phase error, but the pump's enable transient pulls the phase
+# about 0.3 ns away and its recovery follows R1 C1 (0.8 us), so 2.5 us left the slow corner 145 ppm off.
+# The transistor runs then start from its lock point, one there and one 0.3 ns either side of it, and keep
+# the loop closed for ten reference cycles and a margin of one.
+SETTLE_CLOSED = 3.5e-6
 TRANSISTOR_CYCLES = 10
 STEP_ERROR = 0.3e-9
 TRANSISTOR_RUNS = {"lock": 0.0, "late": STEP_ERROR, "early": -STEP_ERROR}

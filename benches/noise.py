@@ -319,8 +319,12 @@ def kick_schedule(first, period):
         quiet = slot % QUIET_EVERY == QUIET_EVERY - 1
         current = 0 if quiet else KICK_A
         half = KICK_FLAT / 2
-        points += [f"{centre - half - KICK_EDGE:.6e} 0", f"{centre - half:.6e} {current:g}",
-                   f"{centre + half:.6e} {current:g}", f"{centre + half + KICK_EDGE:.6e} 0"]
+
+        # Give an empty slot no breakpoints. At the fast corner the kick run stopped with "timestep too small"
+        # exactly on the breakpoint of an empty slot.
+        if not quiet:
+            points += [f"{centre - half - KICK_EDGE:.6e} 0", f"{centre - half:.6e} {current:g}",
+                       f"{centre + half:.6e} {current:g}", f"{centre + half + KICK_EDGE:.6e} 0"]
         centres.append(centre)
         charges.append(current * (KICK_FLAT + KICK_EDGE))
     stop = centres[-1] + (SLOT_CYCLES + 2) * period

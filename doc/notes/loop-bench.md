@@ -11,13 +11,17 @@ The loop bench (`benches/loop.py`) closes the loop of the analog top, `nundax_an
 
 The settling run's oscillator follows the tuning line of the lock band at that corner, taken from `tests/cases/loop_presets.toml` (the lock-point control voltage and the local slope that the `presets` bench measured with the divider in place). Its logic, `benches/settle_cosim.sv`, divides the oscillator by the modulus that the modulator wrote, so the detector, the pump and the filter see the product's divided clock.
 
+Both runs start with the filter's two capacitors at the start point by `.ic`, and a bench switch (`sc1hold`, 100 Ω) holds the large capacitor there until the pump is enabled. Without it the large capacitor lost about 25 mV while the supplies ramped and the preset driver pulled vctrl low, so the loop closed about 3000 ppm slow.
+
+While the settling run goes, the bench fits the block models at the corner (`benches/model_fit.py`, with the settling run's tuning line as the ring's only band) and runs the loop model through the same step (`model/step_tb.sv`): the same co-simulated logic places the reference 0.6 ns ahead of the divided edge after the same release, from the same start voltage.
+
 The settling run gives the lock point: the mean corrected phase error of its last 32 cycles and the mean voltage of the filter's large capacitor over its last 64 cycles. The three transistor runs then start from that capacitor voltage with the reference placed at the lock point (`lock`) and 0.3 ns either side of it (`late`, `early`). They run side by side, one ngspice process each. Each checks that every division has the modulus the modulator wrote, and the pair `late` and `early` must give a correction of the right sign: more up than down pulse and a rise of the large capacitor for a late divided edge.
 
 The reference is placed from the divided edges that the co-simulated module sees. Because the kit buffer, the bridge and the detector's input add about 0.2 ns between the placed time and the detector, the module places the reference 0.2 ns later than the wanted error (`PLACEMENT_LAG`), which the runs confirm to within 4 ps.
 
 ## Figures
 
-The modulator's accumulated phase, Σ(M − N)·T_ring with M read from the program pins 3 ns after each divided edge, is subtracted from every PFD time error before any mean.
+The modulator's accumulated phase, Σ(M − N)·T_ring with M read from the program pins 3 ns after each divided edge, is subtracted from every PFD time error before any mean, taken about its own mean over the paired edges. The sum has no fixed origin, and counted from the run's first divided edge it put the lock point 1.7 to 2.1 ns late (the design note "Loop lock point 2 ns late").
 
 | figure | run | meaning |
 |---|---|---|
@@ -26,6 +30,8 @@ The modulator's accumulated phase, Σ(M − N)·T_ring with M read from the prog
 | freq_error_ppm | settling | mean ring frequency over the last 64 cycles against N × 125 MHz |
 | phase_offset_ps | settling | mean corrected error over the last 32 cycles, divided clock late positive |
 | window_move_ps | settling | move of the 32-cycle mean between the last two windows |
+| step_initial_error_ps | settling | first corrected error less the lock point |
+| step_error_pct | settling and model | largest gap between the settling run's and the loop model's corrected errors, in means over blocks of eight reference cycles, over step_initial_error_ps |
 | count_errors | transistor | divisions whose ring-edge count differs from the modulus written |
 | correction_net_pulse_ps | transistor | summed up-minus-down pulse width of `late` minus that of `early` |
 | correction_c1_mv | transistor | move of the large capacitor in `late` minus that in `early` |
