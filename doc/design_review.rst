@@ -125,7 +125,11 @@ A pending run stands in ``signoff/pending`` until it exists.
        and ff with cold.
      - Flatten the bias against temperature at a fixed process, and run the block benches at
        the two crossings.
-     - Pending: ``corner-crossings``.
+     - Built: ``make crossings`` runs the bias, pfd, cp, divider and ring benches at ss,
+       2.375 V, −40 °C and ff, 2.625 V, 125 °C, and its first run is recorded in the design
+       note "Block benches at the crossed corners". It found the last divider cell ignoring
+       p3 and 13.2 nA of pump leakage at fast-hot, both pending. Pending: the flattened bias
+       weighting, simulated with the bias bench but not yet in the cell (``review-r12``).
    * - R13
      - high
      - The loop bench ran pump codes at about 3.4 times the calibrated loop gain, and the
@@ -133,8 +137,9 @@ A pending run stands in ``signoff/pending`` until it exists.
      - Each corner's presets take the band that band search keeps for N = 22.4 and the code
        that calibration computes there.
      - Built: the ``presets`` bench and ``make presets``, which write
-       ``tests/cases/loop_presets.toml``. The ``loop``, ``power`` and ``refspur`` benches
-       read it.
+       ``tests/cases/loop_presets.toml``, generated again for the ring with the larger top
+       band and the pump with its offset source. The ``loop``, ``power``, ``refspur`` and
+       ``noise`` benches read it.
    * - R14
      - medium
      - The spur bench drives the detector with equal clocks, so it never sees the static
@@ -142,7 +147,8 @@ A pending run stands in ``signoff/pending`` until it exists.
      - Run the spur bench at the phase offset that nulls the net charge a cycle.
      - Built: the ``refspur`` bench finds the offset that nulls the net charge a cycle by a
        secant search and measures the ripple there over two halves that must agree within
-       5%, at three corners and in the mismatch run.
+       5%, at three corners and in the mismatch run. With the pump's offset source the null
+       lies at −1862 ps at tt, where the spur is −41.2 dBc (schematic).
    * - R15
      - medium
      - The loop never closed, because the reference's new times were lost on ``resume``,

@@ -22,30 +22,31 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.978 GHz | 1.652 GHz | 2.403 GHz (missed) | ring bench, schematic |
-| range_high, highest such frequency | ≥ 3.2 GHz | 3.964 GHz | 3.158 GHz (missed) | 4.945 GHz | ring bench, schematic |
-| band_overlap | ≥ 10% | 80.2% | 76.0% | 85.4% | ring bench, schematic |
-| reference_spur | ≤ −35 dBc | −78.8 dBc | −72.1 dBc | −88.6 dBc | refspur bench at the offset that nulls the net charge, transistors, schematic |
-| reference_spur_mismatch, 8 samples | ≤ −35 dBc | worst −75.1 dBc | | | refspur bench, transistors, schematic |
-| bandwidth | 1 to 2 MHz | 1.578 MHz | not measured | 1.531 MHz | model bench, fits to the schematic |
-| peaking | ≤ 2 dB | 1.14 dB | not measured | 1.37 dB | model bench, fits to the schematic |
-| relock | ≤ 8 µs | 2.56 µs | not measured | 2.30 µs | model bench, fits to the schematic |
-| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −41.3 dBc | not measured | −43.6 dBc | model bench, fits to the schematic |
-| deterministic_jitter | ≤ 30 ps | 8.6 ps | not measured | 9.7 ps | model bench, fits to the schematic |
-| random_jitter | ≤ 20 ps | 9.1 ps | not measured | not measured | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic |
+| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.930 GHz | 1.641 GHz | 2.322 GHz | ring bench, schematic |
+| range_high, highest such frequency | ≥ 3.2 GHz | 5.076 GHz | 3.999 GHz | 6.374 GHz | ring bench, schematic |
+| band_overlap | ≥ 10% | 85.2% | 76.7% | 87.2% | ring bench, schematic |
+| reference_spur | ≤ −35 dBc | −41.2 dBc | | | refspur bench at the offset that nulls the net charge, transistors, schematic |
+| bandwidth | 1 to 2 MHz | 1.601 MHz | 1.686 MHz | 1.555 MHz | model bench, fits to the schematic |
+| peaking | ≤ 2 dB | 1.12 dB | 0.95 dB | 1.33 dB | model bench, fits to the schematic |
+| relock | ≤ 8 µs | 2.56 µs | 2.82 µs | 2.30 µs | model bench, fits to the schematic |
+| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −62.4 dBc | −48.6 dBc | −61.4 dBc | model bench, fits to the schematic |
+| deterministic_jitter | ≤ 30 ps | 8.7 ps | 8.1 ps | 10.2 ps | model bench, fits to the schematic |
+| random_jitter | ≤ 20 ps | 10.9 ps | 15.2 ps | no figure | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic, presets of the earlier ring |
 | logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | logic bench, RTL around the block models in Icarus |
-| power | ≤ 200 mW | 107.9 mW | | | power bench, transistors, schematic, N = 25.6, loop closed |
 | lock_typical, lock | locked = 1 | 1 | 1 | 1 | loop bench, two-run form: settling run with a behavioural ring and divider, then ten cycles on transistors, schematic |
+| model_agreement | ≤ 20% | 76.5% (missed) | 82.6% (missed) | 67.8% (missed) | loop bench, settling run against the loop model's run of the same step, schematic |
 
-The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. The tuning curves themselves reach from 1.919 to 4.064 GHz (tt), 1.613 to 3.221 GHz (slow) and 2.314 to 5.096 GHz (fast). The largest step between adjacent bands is 1.77% (tt), 1.90% (slow) and 1.71% (fast). range_high misses at the slow corner and range_low at the fast corner, because the top band at slow and the bottom band at fast sit too close to the range's ends at v_mid. Both stand in `signoff/pending` until the ring's rework.
+The model bench's tt figures come from its run after the models were split into one file a block, and its slow figures from the run before, with the same fits. The refspur bench's slow and fast corners and its mismatch samples, and the power bench, were not run with the present presets outside the whole sign-off run.
 
-The refspur bench runs the bias, detector, pump and filter at the band and pump code that band search and calibration give at each corner, finds the offset between the reference and the divided clock that nulls the pump's net charge a cycle (−6, −67 and +65 ps at tt, slow and fast), and converts the ripple on vctrl there with the tuning slope at the lock point. The closed loop sits about 2 ns from that null, so its spur can be larger (the design note "Reference spur bench"). The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
+The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. The ring's top band runs at 3.944 GHz at v_mid at the slow corner, which leaves room for the drawn ring's wiring (the design note "Ring top and bottom bands"). The largest step between adjacent bands is 2.06% (tt), 2.39% (slow, over the ring's own 2.3%) and 2.19% (fast).
 
-The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond and would need hours a corner to settle. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 2.5 µs closed. Three runs of every block as transistors then start from its lock point, one there and one 0.3 ns either side of it, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). At tt the settling run locked after 1.28 µs at 1.7 ppm, every division counted right, and the late and early runs differed by 6005 ps of net up pulse over ten cycles, against 6000 ps expected. The lock point sits 1983 ps late, because the pump sinks about 70 fC a cycle while the modulator moves vctrl. The pump's dump-node amplifier, which cannot follow those moves, explains part of that charge, and the rest is not found yet (the design note "Pump dump-node offset"). The slow and fast corners lock too, with their lock points at 1924 and 2052 ps (the design note "Closed loop at the slow and fast corners"). The ten transistor cycles give 121.9 ps of deterministic jitter at tt (172.5 and 182.4 ps at slow and fast), over the stretch row's 30 ps, which gates nothing until the model's own figure exists.
+The pump carries a constant 6.25 µA offset current, so the loop locks with the divided edge ahead of the reference by 8 ns × 5 / (code + 1), about 1.9 ns, clear of the modulator's ±0.7 ns swing and of the detector's gain step near zero. The refspur bench finds that lock point (−1862 ps at tt) and measures the ripple there, −41.2 dBc. The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
 
-The `model` bench measures the filter, pump, detector, replica presets, every band of the ring, the bias cell and the phase buffers at the corner, fits the block models in `model/` (one file a block) and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. At the slow corner the bench stops, because on the present ring band search finds no band for N = 25.6 (range_high). The `noise` bench's estimate at tt is led by vtoi (6.7 ps) and the ring (5.1 ps, 1.41 times the hand estimate); at slow and fast it stops because the divider's operating point for `.noise` is not found. The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. Model agreement and the logic's flow wait, and stand in `signoff/pending` with the rows above that are not met at every corner.
+The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 3.5 µs closed. Three runs of every block as transistors then start from its lock point, one there and one 0.3 ns either side of it, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). Beside the settling run the bench fits the block models at the corner and runs the loop model through the same step, which gives `step_error_pct`. The transistor pump first pulls the loop the wrong way for about 30 cycles after it is enabled, which the model lacks, so model_agreement is missed (the design note "Closed loop at every corner").
 
-Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the whole transistor deck (all leaf cells at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so the only random-jitter figure is the noise bench's estimate.
+The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner, fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `noise` bench's estimate at tt is led by vtoi and the ring. At the fast corner the divider's held state for `.noise` is not its own operating point, so it gives no figure. The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. The logic's flow waits, and stands in `signoff/pending` with the other rows above that are not met at every corner.
+
+Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the transistor deck (all leaf cells at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so the only random-jitter figure is the noise bench's estimate.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
 

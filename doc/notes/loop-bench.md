@@ -45,36 +45,11 @@ ngspice devices are silent in transient, so `dj_pp_ps` holds no random jitter.
 
 ## Results
 
-Loop bench at tt, schematic, two-run form (`signoff sim signoff/nundax.toml loop --corner tt`):
-
-| figure | value |
-|---|---|
-| settle_locked, settle_us | 1, 1.28 µs |
-| freq_error_ppm | 1.66 |
-| phase_offset_ps | 1982.7 |
-| window_move_ps | 4.8 |
-| initial errors of lock, late, early | 1985.9, 2286.2, 1685.6 ps |
-| divisions checked, count_errors | 23 in each run, 0 |
-| net pulse of lock, late, early | 17124, 20126, 14122 ps |
-| correction_net_pulse_ps | 6004.7 (0.6 ns between late and early over ten cycles is 6000) |
-| large-capacitor move of lock, late, early | −0.213, −0.203, −0.222 mV |
-| correction_c1_mv | 0.019 |
-| correction_sign_ok, locked | 1, 1 |
-| mean_modulus | 22.30 over 23 divisions (N = 22.4) |
-| dj_pp_ps | 121.9 |
-| cpu_minutes | 95.2 (about 45 minutes of wall time) |
-
-The same settling run with 20 ps steps gave a lock point of 1976.8 ps, so 50 ps steps move it by 6 ps.
-
-The large capacitor's correction is about 200 times smaller than the 216 fC of the extra pulse at 36 µA would give on 55 pF (3.9 mV), although its sign is right. Its cause is not found yet. Within ten cycles most of the extra charge sits on the 2.2 pF capacitor and in the pump's own nodes, and R1·C1 is 0.8 µs, so only a small part can have reached the large capacitor, but that alone does not account for a factor of 200.
-
-The lock point sits 2 ns late because the pump sinks about 70 fC a cycle while the modulator moves vctrl, in part through its dump node (the design note "Pump dump-node offset"). The 121.9 ps of `dj_pp_ps` over ten cycles is over the stretch row's 30 ps. It is dominated by the pump's 2 ns pulses folding the modulator's swing into vctrl, and it is printed only beside the model's figure, which is not built yet.
-
-The slow and fast corners of the two-run form are recorded in the design note "Closed loop at the slow and fast corners".
+The figures of every corner, with the presets for the present ring and the pump's offset source, are in the design note "Closed loop at every corner". The correction of the large capacitor is smaller than the extra pulse would give on 55 pF, although its sign is right, because within ten cycles most of the extra charge sits on the 2.2 pF capacitor and R1·C1 is 0.8 µs. An earlier settling run at tt with 20 ps steps instead of 50 ps moved the lock point by 6 ps.
 
 ## Running it
 
-`make loop` runs the whole transistor loop in one run at `CORNER` (tt by default), which takes hours, and `make loop-two-run` runs the CI form. `make power` runs the whole deck at 3.2 GHz (N = 25.6) and prints the power of each supply over the last 64 ns.
+`make loop` runs the whole transistor loop in one run at `CORNER` (tt by default), which takes hours and has not been run with the present cells, and `make loop-two-run` runs the CI form. `make power` runs the whole deck at 3.2 GHz (N = 25.6) and prints the power of each supply over the last 64 ns.
 
 ## Whole run
 
@@ -82,4 +57,4 @@ The whole run (`--whole`) holds the deck from power-up. Every supply ramps from 
 
 Every bridge into the co-simulated module has one threshold, because with two a Verilog `posedge` counts both 0 to x and x to 1 and clocks the modulator twice (`tests/test_cosim.py` counts the edges). `d_cosim` delays every output by its `delay`, here the logic's 0.25 ns clock-to-output time, and the module schedules the reference and the enable that much early.
 
-The earlier whole runs saw the divided edge drift up to 1.3 ns behind the reference in the first 30 cycles after the loop closed. A deck of the settling run with 0 V sources in series with the pump's output showed part of the cause: the pump's dump node lags vctrl by up to 0.77 V after power-up and by about 30 mV while vctrl moves, and each cycle the switched nodes share that difference with vctrl (the design note "Pump dump-node offset").
+The earlier whole runs saw the divided edge drift up to 1.3 ns behind the reference in the first 30 cycles after the loop closed. The settling run shows the same move after the pump is enabled, with the large capacitor held at its start point, and it is recorded with its suspected cause in the design note "Closed loop at every corner".

@@ -6,4 +6,4 @@ The run stops at the first breakpoint of slot 34, which carries no charge, 1.75 
 
 Cause: not found. The deck is the same one that passes at tt and slow, and no hand run of it has been made at fast.
 
-Fix: none yet. Two changes can be tried, one at a time on the cut deck. The first leaves the breakpoints of the empty slots out of the kick's PWL, because they carry no current. The second moves the slot spacing by a small fraction of a period, so that no breakpoint falls where this one does. Both change the time steps of the run, so the tt figures must be run again after either.
+Fix: the empty slots now have no breakpoints in the kick's PWL, because they carry no current. With the presets generated for the present ring (band 15, vctrl 1.2212 V) the kick run at fast went through all 40 slots (noise bench, fast, schematic), with a sensitivity of 7.19 rad/pC rms and a floor of 0.21 rad/pC from the empty slots. The bench then stopped at the divider, whose held state carried 26.5 µA on `xdivider.xcell4.mm_x`, in the last TSPC cell, against the 1 µA that the bench accepts, so the fast corner still has no random jitter figure. The tt and slow figures have not been run again with this change.

@@ -6,7 +6,7 @@ t_lock = 8 ns × 5 / (code + 1)
 
 which is 1.38 ns at tt (code 28), 1.21 ns at slow (code 32), 1.48 ns at fast (code 26) and 1.00 ns at the pfd bench's code 39. The modulator's ±0.7 ns swing then keeps the detector between about −0.5 and −2.2 ns, clear of the slope rise within 300 ps of zero. The offset is sourced rather than sunk, because the detector's gain below zero is within 3% of its far gain while its slope rises by up to 15% between 0 and +300 ps.
 
-The offset costs reference spur. It puts 50 fC a cycle on C2 (2.2 pF), a sawtooth of about 23 mV at every corner, against the 16 mV that the plan budgets for 35 fC. Scaled from the plan's estimate (16 mV gives about −45 dBc at 285 MHz/V), that is about −42 dBc at tt, −41 dBc at fast (328 MHz/V) and −45 dBc at slow (201 MHz/V), 6 to 10 dB inside the specification's −35 dBc. Four units would buy about 2 dB but would put the slow corner's lock point at 0.97 ns, so that the modulator's swing reaches 0.27 ns from zero, inside the slope rise. The refspur bench has not been run with the offset yet.
+The offset costs reference spur. It puts 50 fC a cycle on C2 (2.2 pF), a sawtooth of about 23 mV at every corner, against the 16 mV that the plan budgets for 35 fC. Scaled from the plan's estimate (16 mV gives about −45 dBc at 285 MHz/V), that is about −42 dBc at tt, −41 dBc at fast (328 MHz/V) and −45 dBc at slow (201 MHz/V), 6 to 10 dB inside the specification's −35 dBc. Four units would buy about 2 dB but would put the slow corner's lock point at 0.97 ns, so that the modulator's swing reaches 0.27 ns from zero, inside the slope rise. The refspur bench gave −41.2 dBc at tt with the offset (code 21, the design note "Reference spur bench").
 
 The dump amplifier keeps its topology (complementary input pairs folded into mirrors, a class-AB output eight times the pair currents into the 6 pF dump capacitor), with each tail raised from 10 to 30 units (12.5 to 37.5 µA). The output stage then idles at 300 µA a side, and the pump draws 695 µA from vdda at tt instead of 390 µA.
 
@@ -91,7 +91,7 @@ With the filter on vctrl and a single 5 ns pulse, the error 16 ns after an up pu
 
 With the amplifier replaced in a copy of the deck by a source that holds dump 30 mV above or below vctrl, the pump moved +8.2 and −8.4 fC a cycle into the held vctrl at equal 0.7 ns pulses, and −0.4 fC with dump at vctrl. That is 0.28 fC for each millivolt on `psum` and `nsum` together, not the 2 fC per millivolt inferred from the loop's settling run. At the amplifier's new static error the switched nodes move well under 1 fC a cycle, so their capacitance (mostly the 128 cascode drains on `psum`) was left as it is. Narrower cascodes or switches would have changed the headroom at 1.65 V and the unit matching for less than 1 fC.
 
-The loop's 2 ns offset is therefore not explained by the dump node alone at this sensitivity, and the loop bench must show whether it is gone.
+The loop's 2 ns offset was later found to be a fault of the loop bench's measurement, not of the pump (the design note "Loop lock point 2 ns late").
 
 ### Offset source at tt
 

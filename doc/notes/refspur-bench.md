@@ -57,17 +57,13 @@ The bench is a command bench. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$
 
 ## Results
 
-Schematic netlists, through `signoff sim` at tt, with two of the eight mismatch samples. The offset at the detector is the divided edge's delay measured at the buffer outputs, which differs from offset_ps by the two buffers' mismatch.
+Schematic netlists, through `signoff sim`, with the pump's 6.25 µA offset source and the loop presets generated for the present ring (band 29 and code 21 at tt). The offset source's 50 fC a cycle must be removed by the down pulse, so the null lies near −1.9 ns, and the ripple is that of a 1.9 ns pulse every cycle.
 
-| run | offset_ps | at the detector (ps) | net_charge_fc | ripple halves (mV) | ripple_mv | spur_dbc | cpu_minutes |
-|---|---|---|---|---|---|---|---|
-| tt | −6.0 | −6.1 | −0.003 | 0.1032, 0.1033 | 0.1033 | −78.84 | 6.2 |
-| tt sample 1 | −4.9 | −6.7 | −0.003 | 0.1023, 0.1025 | 0.1025 | −78.91 | 5.5 |
-| tt sample 2 | −23.3 | −21.9 | −0.003 | 0.1591, 0.1593 | 0.1593 | −75.08 | 6.2 |
-| slow | −66.7 | | 0.004 | 0.3106, 0.3105 | 0.3106 | −72.05 | 5.6 |
-| fast | 64.7 | | −0.010 | 0.0280, 0.0284 | 0.0284 | −88.58 | 4.9 |
+| run | offset_ps | net_charge_fc | ripple halves (mV) | ripple_mv | spur_dbc | cpu_minutes |
+|---|---|---|---|---|---|---|
+| tt | −1861.9 | −0.115 | 6.0736, 6.0740 | 6.0740 | −41.23 | 5.9 |
 
-The trials at tt gave 0.219 fC a cycle at 0 ps, −17.01 fC at −500 ps, −0.012 fC at −6.3 ps and 0.001 fC at −6.0 ps. The slow and fast rows come from `signoff sim` at each corner without the mismatch samples, whose delay at the detector was not read off. In a whole sign-off run the eight mismatch samples at tt gave −78.9, −75.1, −79.3, −79.1, −77.6, −82.6, −80.2 and −77.7 dBc.
+The slow and fast corners and the mismatch samples were started with these presets and stopped unfinished, so their figures come from the whole sign-off run only. Before the offset source (presets for the earlier ring, band 35 and code 28 at tt), the nulls lay at −6.0, −66.7 and +64.7 ps at tt, slow and fast, with −78.84, −72.05 and −88.58 dBc, and the eight mismatch samples at tt gave −75.1 dBc at worst. The offset source therefore costs about 38 dB of reference spur at tt, and leaves 6 dB to the specification's −35 dBc.
 
 ## Notes on the offset
 
@@ -75,4 +71,4 @@ With its bias settled the pump is close to balanced at tt, and the offset that n
 
 The bench holds vctrl at the lock point. The dump node then stays within about 3 mV of vctrl, and its amplifier's static error adds no measurable charge. Away from the null, vctrl moves through R1 as the charge flows, and the dump node lags it, so the charge of a trial at −500 ps still grows by about 0.2 fC a cycle after 7 cycles. That error falls away near the null, which is where the bench measures.
 
-The closed loop does not sit at this null. Under the modulator, vctrl moves every cycle, the dump node lags it, and the loop locks about 2 ns late at every corner (the design note "Pump dump-node offset"). The pulses there are about 2 ns long instead of a few tens of picoseconds, so the spur in the closed loop can be larger than this bench's figure until the pump's rework brings the lock point back.
+The closed loop sits close to this null. In the loop bench's settling run at tt the lock point is −1893 ps, 31 ps from the bench's −1862 ps, and the difference is the modulator's swing about the null, which the bench leaves out.
