@@ -165,7 +165,9 @@ A pending run stands in ``signoff/pending`` until it exists.
      - The divider bench runs at 1.1 times the ring's top of its corner through the real
        div_in buffer.
      - Built: the ``divider`` bench runs every division of a 16-to-31 sequence through the real
-       div_in buffer at 1.1 times each corner's top. Pending: the logic's div_clk constraint.
+       div_in buffer at 1.1 times each corner's top of the earlier ring (3.54, 4.47 and 5.6 GHz).
+       Pending: the present ring's tops call for 4.51, 5.76 and 7.27 GHz, and the logic's
+       div_clk constraint (``review-r16``).
    * - R17
      - high
      - div_out was low for only about 350 ps of each division, which the detector's

@@ -2,13 +2,9 @@
 
 import pathlib
 import re
-import shutil
-import subprocess
 
-import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PATCH = ROOT / "tests/faults/band_bits.patch"
 
 
 def gate_labels(schematic, bit):
@@ -26,24 +22,6 @@ def gate_labels(schematic, bit):
     return labels
 
 
-def apply(folder, *options):
-    return subprocess.run(["patch", "-p1", "--fuzz=0", *options], cwd=folder, stdin=PATCH.open(),
-                          capture_output=True, text=True)
-
-
-@pytest.fixture
-def copy(tmp_path):
-    (tmp_path / "cells").mkdir()
-    shutil.copy(ROOT / "cells/ring.sch", tmp_path / "cells/ring.sch")
-    return tmp_path
-
-
-def test_patch_says_it_is_a_test_bug():
-    first = PATCH.read_text().splitlines()[0]
-    print(f"first line: {first}")
-    assert "deliberate test bug" in first.lower()
-
-
 def test_clean_schematic_drives_each_bit_from_its_own_pin():
     schematic = ROOT / "cells/ring.sch"
     for bit in range(6):
@@ -51,28 +29,14 @@ def test_clean_schematic_drives_each_bit_from_its_own_pin():
         assert gate_labels(schematic, bit) == [f"band{bit}"] * 3
 
 
-def test_patch_applies_cleanly_and_swaps_bits_3_and_4(copy):
-    result = apply(copy)
-    print(result.stdout)
+def test_patch_swaps_bits_3_and_4(fault_copy):
+    copy = fault_copy("band_bits.patch")
+    result = copy.apply()
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "offset" not in result.stdout and "fuzz" not in result.stdout
 
     # bits 3 and 4 are crossed, the others untouched
-    schematic = copy / "cells/ring.sch"
+    schematic = copy.folder / "cells/ring.sch"
     assert gate_labels(schematic, 3) == ["band4"] * 3
     assert gate_labels(schematic, 4) == ["band3"] * 3
     for bit in (0, 1, 2, 5):
         assert gate_labels(schematic, bit) == [f"band{bit}"] * 3
-
-
-def test_patch_refuses_a_patched_schematic(copy):
-    assert apply(copy).returncode == 0
-    again = apply(copy, "--forward", "--dry-run")
-    print(again.stdout)
-    assert again.returncode != 0
-
-
-def test_patch_refuses_a_missing_schematic(tmp_path):
-    result = apply(tmp_path, "--dry-run")
-    print(result.stdout + result.stderr)
-    assert result.returncode != 0

@@ -25,18 +25,20 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.930 GHz | 1.641 GHz | 2.322 GHz | ring bench, schematic |
 | range_high, highest such frequency | ≥ 3.2 GHz | 5.076 GHz | 3.999 GHz | 6.374 GHz | ring bench, schematic |
 | band_overlap | ≥ 10% | 85.2% | 76.7% | 87.2% | ring bench, schematic |
-| reference_spur | ≤ −35 dBc | −41.2 dBc | | | refspur bench at the offset that nulls the net charge, transistors, schematic |
+| reference_spur | ≤ −35 dBc | −41.2 dBc | −43.4 dBc | −39.1 dBc | refspur bench at the offset that nulls the net charge, transistors, schematic |
+| reference_spur_mismatch, 8 samples | ≤ −35 dBc | worst −40.9 dBc | | | refspur bench, transistors, schematic |
 | bandwidth | 1 to 2 MHz | 1.601 MHz | 1.686 MHz | 1.555 MHz | model bench, fits to the schematic |
 | peaking | ≤ 2 dB | 1.12 dB | 0.95 dB | 1.33 dB | model bench, fits to the schematic |
 | relock | ≤ 8 µs | 2.56 µs | 2.82 µs | 2.30 µs | model bench, fits to the schematic |
 | fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −62.4 dBc | −48.6 dBc | −61.4 dBc | model bench, fits to the schematic |
 | deterministic_jitter | ≤ 30 ps | 8.7 ps | 8.1 ps | 10.2 ps | model bench, fits to the schematic |
-| random_jitter | ≤ 20 ps | 10.9 ps | 15.2 ps | no figure | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic, presets of the earlier ring |
+| random_jitter | ≤ 20 ps | 9.9 ps | 12.7 ps | no figure | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic |
 | logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | logic bench, RTL around the block models in Icarus |
+| power | ≤ 200 mW | 108.6 mW | | | power bench, transistors, schematic, N = 25.6, loop closed |
 | lock_typical, lock | locked = 1 | 1 | 1 | 1 | loop bench, two-run form: settling run with a behavioural ring and divider, then ten cycles on transistors, schematic |
 | model_agreement | ≤ 20% | 76.5% (missed) | 82.6% (missed) | 67.8% (missed) | loop bench, settling run against the loop model's run of the same step, schematic |
 
-The model bench's tt figures come from its run after the models were split into one file a block, and its slow figures from the run before, with the same fits. The refspur bench's slow and fast corners and its mismatch samples, and the power bench, were not run with the present presets outside the whole sign-off run.
+Every figure in the table comes from one whole sign-off run in CI (`bash .ci/run` in a fresh clone, `signoff run signoff/nundax.toml`) on the schematic netlists. The loop and model figures of the separate runs recorded in the design notes are the same. In the same run the three planted faults were caught: band_overlap fell to −62.9% at slow under fault 2, logic_failures rose to 49 under fault 3, and bandwidth rose to 4.06 MHz at tt and 4.03 MHz at slow under fault 1.
 
 The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. The ring's top band runs at 3.944 GHz at v_mid at the slow corner, which leaves room for the drawn ring's wiring (the design note "Ring top and bottom bands"). The largest step between adjacent bands is 2.06% (tt), 2.39% (slow, over the ring's own 2.3%) and 2.19% (fast).
 
@@ -61,7 +63,7 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop as one whole transistor run (`signoff sim signoff/nundax.toml loop_whole --corner tt`), which takes hours; `CORNER=slow` or `CORNER=fast` picks another corner |
 | `make check` | the tests (`pytest`) and then `signoff run signoff/nundax.toml` over every bench and corner |
 
-`make loop-two-run` runs the loop in the two-run form that CI judges (about 45 minutes at tt on four cores). CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.
+`make loop-two-run` runs the loop in the two-run form that CI judges (about 64 minutes of CPU at tt, on up to four cores at once). CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.
 
 `make presets` runs the `presets` bench at every corner and writes the loop benches' start points to `tests/cases/loop_presets.toml`: the band that band search keeps for N = 22.4 (and 25.6 for the power run), the pump code that calibration computes for it, and the control voltage at which that band runs at N × 125 MHz. Run it again after any change to the ring, the bias, the pump's preset generator or the divider.
 

@@ -77,7 +77,23 @@ and the shaping, integration and sensitivity tests with
 
 ## Results
 
-Every figure in this section comes from the noise bench on the schematic netlists at N = 22.4, with the loop presets as they stand in `tests/cases/loop_presets.toml`. Those presets were made for an earlier ring, so at tt and slow the ring does not run at 2.8 GHz at the preset's vctrl, and the loop is shaped with the preset's K_vco rather than the one measured there. Take the tt and slow figures as those of that stale lock point until the presets are made again.
+The whole sign-off run in CI ran the noise bench on the schematic netlists at N = 22.4 with the presets generated for the present ring (band 29 and code 21 at tt, band 41 and code 23 at slow).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| rj_rms_ps | 9.93 | 12.69 | no figure |
+| ring_ps | 5.73 | 6.77 | |
+| vtoi_ps | 7.29 | 9.60 | |
+| bias_ps | 3.31 | 4.63 | |
+| pump_ps | 0.86 | 0.95 | |
+| r1_ps | 0.39 | 0.40 | |
+| quantisation_ps | 0.86 | 0.73 | |
+| ring_estimate_ratio | 1.58 | 1.86 | |
+| cpu_minutes | 17.3 | 18.9 | |
+
+At fast the bench stops at the divider, whose held state is not its own operating point (the design note "Ring kick run at the fast corner"). The pump's share is weighted by the switches' duty with equal clocks (8.6% at tt). In lock the down switch conducts for about 1.9 ns of each cycle and the offset source all the time, so the pump's share is underestimated. At 0.86 ps it would have to grow about tenfold to move rj_rms_ps by 10%, and it has not been measured at the lock point.
+
+The figures below come from the noise bench before the presets were generated again. Those presets were made for an earlier ring, so at tt and slow the ring does not run at 2.8 GHz at the preset's vctrl, and the loop is shaped with the preset's K_vco rather than the one measured there. Take the tt and slow figures as those of that stale lock point until the presets are made again.
 
 | corner | band | pump code | preset K_vco | ring at the preset's vctrl | K_vco measured there | ngspice CPU |
 |---|---|---|---|---|---|---|

@@ -8,7 +8,7 @@ Every closed run of the loop bench reported the lock point about 2 ns late (phas
 
 The figure was wrong, not the loop. The lock point is the mean of the corrected detector error, which is the raw error less the modulator's accumulated phase, Σ(M − N) × T_ring. That sum has no fixed origin. It was taken from the first divided edge of the run, so the dozen start-up divisions before the modulator's release (modulus 22 against N = 22.4) and the divisions before the first reference edge added a constant of about −4.8 ring periods (1.7 ns at slow) to every corrected error. Measured again from the same waveforms, the raw detector error over the settling run's last 64 cycles has a mean of −78.9 ps at slow and +50.1 ps at fast, where the corrected errors gave +1922 and +2051 ps. The transistor runs, placed from the wrong figure, started about 1.9 ns away from lock, and their jitter and long pulses were the pull-in.
 
-The dump-node amplifier of the pump was suspected first. A copy of the settling deck with 0 V sources in series with the pump output showed the net charge following 36 µA × (t_up − t_dn) less a term that tracked the dump node's error, about 60 fC a cycle while vctrl was falling after the loop closed. A small deck of the pump alone, with its dump node held 30 mV off vctrl, moved only 0.28 fC per millivolt, about a seventh of that term, which is what led to the measurement.
+The dump-node amplifier of the pump was suspected first. A copy of the settling deck at tt with 0 V sources in series with the pump output showed the net charge following 36 µA × (t_up − t_dn) less a term that tracked the dump node's error, about 60 fC a cycle while vctrl was falling after the loop closed. A small deck of the pump alone, with its dump node held 30 mV off vctrl, moved only 0.28 fC per millivolt, about a seventh of that term, which is what led to the measurement.
 
 ## Fix
 

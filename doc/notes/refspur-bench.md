@@ -63,11 +63,13 @@ Schematic netlists, through `signoff sim`, with the pump's 6.25 µA offset sourc
 |---|---|---|---|---|---|---|
 | tt | −1861.9 | −0.115 | 6.0736, 6.0740 | 6.0740 | −41.23 | 5.9 |
 
-The slow and fast corners and the mismatch samples were started with these presets and stopped unfinished, so their figures come from the whole sign-off run only. Before the offset source (presets for the earlier ring, band 35 and code 28 at tt), the nulls lay at −6.0, −66.7 and +64.7 ps at tt, slow and fast, with −78.84, −72.05 and −88.58 dBc, and the eight mismatch samples at tt gave −75.1 dBc at worst. The offset source therefore costs about 38 dB of reference spur at tt, and leaves 6 dB to the specification's −35 dBc.
+The whole sign-off run in CI gave the same tt figure, −43.42 dBc at −1784.4 ps at slow and −39.08 dBc at −1908.1 ps at fast, and −40.89 to −41.57 dBc over the eight mismatch samples at tt, with the null between −1812 and −1951 ps. The fast corner is the closest, 4 dB inside the specification's −35 dBc.
+
+Before the offset source (presets for the earlier ring, band 35 and code 28 at tt), the nulls lay at −6.0, −66.7 and +64.7 ps at tt, slow and fast, with −78.84, −72.05 and −88.58 dBc, and the eight mismatch samples at tt gave −75.1 dBc at worst. The offset source therefore costs about 38 dB of reference spur at tt, and leaves 6 dB to the specification's −35 dBc.
 
 ## Notes on the offset
 
-With its bias settled the pump is close to balanced at tt, and the offset that nulls the charge is a few picoseconds. The earlier version of this bench drove equal clocks from a cold start and saw tens of fC a cycle, and that charge came from the pump's p-side reference still slewing. In a cold run at tt with equal clocks the net charge fell from about 31 fC a cycle at 200 ns to 1.7 fC at 480 ns while the p-side cascode node moved from 2.39 to 1.40 V. A closed-loop run that starts from power-up can see the same charge until that node settles.
+Before the offset source, with its bias settled, the pump was close to balanced at tt, and the offset that nulled the charge was a few picoseconds. The earlier version of this bench drove equal clocks from a cold start and saw tens of fC a cycle, and that charge came from the pump's p-side reference still slewing. In a cold run at tt with equal clocks the net charge fell from about 31 fC a cycle at 200 ns to 1.7 fC at 480 ns while the p-side cascode node moved from 2.39 to 1.40 V. A closed-loop run that starts from power-up can see the same charge until that node settles.
 
 The bench holds vctrl at the lock point. The dump node then stays within about 3 mV of vctrl, and its amplifier's static error adds no measurable charge. Away from the null, vctrl moves through R1 as the charge flows, and the dump node lags it, so the charge of a trial at −500 ps still grows by about 0.2 fC a cycle after 7 cycles. That error falls away near the null, which is where the bench measures.
 
