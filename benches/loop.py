@@ -46,12 +46,14 @@ CLOSES_BY = 200e-9
 # Two-run form. The settling run keeps the loop closed for 3.5 us. The linear loop at the calibrated gain
 # meets the lock test 0.84 us after a 0.6 ns phase error, but the pump's enable transient pulls the phase
 # about 0.3 ns away and its recovery follows R1 C1 (0.8 us), so 2.5 us left the slow corner 145 ppm off.
-# The transistor runs then start from its lock point, one there and one 0.3 ns either side of it, and keep
-# the loop closed for ten reference cycles and a margin of one.
+# The transistor runs then start from its lock point, one there and one 0.3 ns late, and keep the loop closed
+# for ten reference cycles and a margin of one. A third run 0.3 ns early is no longer run: late less lock and
+# lock less early agreed within 1% in pulse and 2% in C1 at every corner (the runs of the design note "Closed
+# loop at every corner"), and it cost about a quarter of the bench's CPU.
 SETTLE_CLOSED = 3.5e-6
 TRANSISTOR_CYCLES = 10
 STEP_ERROR = 0.3e-9
-TRANSISTOR_RUNS = {"lock": 0.0, "late": STEP_ERROR, "early": -STEP_ERROR}
+TRANSISTOR_RUNS = {"lock": 0.0, "late": STEP_ERROR}
 # In the transistor deck the reference reaches ref_in about 0.2 ns after the logic places it, through the
 # sense bridge on div_out and the kit buffer on the reference (0.6 ns placed gave 401 ps at tt).
 PLACEMENT_LAG = 0.2e-9
@@ -417,14 +419,14 @@ def print_two_run(settle, transistors, model, ring_hz, vdd, cpu):
     gap = lm.step_error(settle.corrected, model.corrected, step, STEP_BLOCK)
     moves = {name: correction(run, vdd) for name, run in transistors.items()}
     # a divided edge later than the lock point needs the ring faster: more up than down, and C1 up
-    net_ps = moves["late"][0] - moves["early"][0]
-    move_mv = moves["late"][1] - moves["early"][1]
+    net_ps = moves["late"][0] - moves["lock"][0]
+    move_mv = moves["late"][1] - moves["lock"][1]
     sign_ok = int(net_ps > 0 and move_mv > 0)
     counts_ok = int(settle.wrong == 0 and all(run.wrong == 0 and run.checked >= TRANSISTOR_CYCLES for run in transistors.values()))
     locked = int(figures.locked and counts_ok and sign_ok)
     print("loop: two-run form. The settling run has a behavioural ring and divider fitted at this corner. The")
     print("loop: transistor runs hold every block as transistors for ten reference cycles from its lock point,")
-    print("loop: one there (lock) and one 0.3 ns either side of it (late, early).")
+    print("loop: one there (lock) and one 0.3 ns late (late).")
     print(f"settle_cycles = {settle.times.size}")
     print(f"settle_initial_error_ps = {settle.errors[0] * 1e12:.1f}")
     print(f"settle_locked = {figures.locked}")

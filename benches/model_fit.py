@@ -180,22 +180,16 @@ set num_threads=1
 
 def ngspice(folder, name, text):
     """Run one deck in the folder and stop on any fault in its log."""
+    # 1 TOhm from every node, because at the cold fast corner the nodes between off switches leak only
+    # attoamperes and ngspice finds no operating point without it; the failed search cost 7 minutes of CPU
+    # a deck before the run again with it (pump deck, fast)
+    title, body = text.split("\n", 1)
     deck = folder / f"{name}.sp"
-    deck.write_text(text)
+    deck.write_text(f"{title}\n.options rshunt=1e12\n{body}")
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-
-    # run again with 1 TOhm from every node where the operating point fails, because the cold fast corner
-    # leaves nodes between off switches floating
-    if "operating point could not be simulated" in log.read_text(errors="replace"):
-        print(f"model_fit: no operating point for {deck.name}, so it runs again with rshunt", flush=True)
-        title, body = text.split("\n", 1)
-        deck.write_text(f"{title}\n.options rshunt=1e12\n{body}")
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
     text = log.read_text(errors="replace")
     faults = [line for line in text.splitlines() if re.search(FAULTS, line)]
     if done.returncode or faults:

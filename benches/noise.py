@@ -234,18 +234,13 @@ def run(folder, name):
 
 
 def ngspice(folder, name, text):
-    """Run one deck in folder and raise when it fails."""
-    (folder / f"{name}.sp").write_text(text)
+    """Run one deck in folder, with 1 TOhm from every node, and raise when it fails."""
+    # The cold corners leave nodes between off switches floating, where ngspice finds no operating point and
+    # spent minutes on each deck before the run again with rshunt; its noise is far below any device's.
+    title, body = text.split("\n", 1)
+    (folder / f"{name}.sp").write_text(f"{title}\n{RSHUNT}{body}")
     done = run(folder, name)
     log = folder / f"{name}.log"
-
-    # run again with 1 TOhm from every node where the operating point fails, because the cold corners leave
-    # nodes between off switches floating; its noise is far below any device's
-    if "operating point could not be simulated" in log.read_text(errors="replace"):
-        print(f"noise: no operating point for {name}, so it runs again with rshunt", flush=True)
-        title, body = text.split("\n", 1)
-        (folder / f"{name}.sp").write_text(f"{title}\n{RSHUNT}{body}")
-        done = run(folder, name)
     faults = [line for line in log.read_text(errors="replace").splitlines() if re.search(FAULTS, line)]
     if done.returncode or faults:
         detail = "".join(f"\n  | {line[:160]}" for line in faults[:5])

@@ -6,8 +6,8 @@ The loop bench (`benches/loop.py`) closes the loop of the analog top, `nundax_an
 
 | run | what is transistors | what is behavioural | length |
 |---|---|---|---|
-| settling run (`benches/settle.sp`) | bias, pfd, cp, filter, vtoi | ring and divider: a `d_osc` on the lock band's tuning line and a counter in the co-simulated module | 2.5 µs closed, 50 ps steps |
-| three transistor runs (`benches/loop.sp`) | every leaf cell | nothing | ten reference cycles closed |
+| settling run (`benches/settle.sp`) | bias, pfd, cp, filter, vtoi | ring and divider: a `d_osc` on the lock band's tuning line and a counter in the co-simulated module | 3.5 µs closed, 50 ps steps |
+| two transistor runs (`benches/loop.sp`) | every leaf cell | nothing | ten reference cycles closed |
 
 The settling run's oscillator follows the tuning line of the lock band at that corner, taken from `tests/cases/loop_presets.toml` (the lock-point control voltage and the local slope that the `presets` bench measured with the divider in place). Its logic, `benches/settle_cosim.sv`, divides the oscillator by the modulus that the modulator wrote, so the detector, the pump and the filter see the product's divided clock.
 
@@ -15,7 +15,7 @@ Both runs start with the filter's two capacitors at the start point by `.ic`, an
 
 While the settling run goes, the bench fits the block models at the corner (`benches/model_fit.py`, with the settling run's tuning line as the ring's only band) and runs the loop model through the same step (`model/step_tb.sv`): the same co-simulated logic places the reference 0.6 ns ahead of the divided edge after the same release, from the same start voltage.
 
-The settling run gives the lock point: the mean corrected phase error of its last 32 cycles and the mean voltage of the filter's large capacitor over its last 64 cycles. The three transistor runs then start from that capacitor voltage with the reference placed at the lock point (`lock`) and 0.3 ns either side of it (`late`, `early`). They run side by side, one ngspice process each. Each checks that every division has the modulus the modulator wrote, and the pair `late` and `early` must give a correction of the right sign: more up than down pulse and a rise of the large capacitor for a late divided edge.
+The settling run gives the lock point: the mean corrected phase error of its last 32 cycles and the mean voltage of the filter's large capacitor over its last 64 cycles. The two transistor runs then start from that capacitor voltage with the reference placed at the lock point (`lock`) and 0.3 ns late (`late`). They run side by side, one ngspice process each. Each checks that every division has the modulus the modulator wrote, and `late` against `lock` must give a correction of the right sign: more up than down pulse and a rise of the large capacitor for a late divided edge. A third run, 0.3 ns early, was dropped to save CPU: in the runs of the design note "Closed loop at every corner" late less lock and lock less early agreed within 1% in pulse and within 2% in the capacitor's move at every corner.
 
 The reference is placed from the divided edges that the co-simulated module sees. Because the kit buffer, the bridge and the detector's input add about 0.2 ns between the placed time and the detector, the module places the reference 0.2 ns later than the wanted error (`PLACEMENT_LAG`), which the runs confirm to within 4 ps.
 
@@ -33,8 +33,8 @@ The modulator's accumulated phase, Σ(M − N)·T_ring with M read from the prog
 | step_initial_error_ps | settling | first corrected error less the lock point |
 | step_error_pct | settling and model | largest gap between the settling run's and the loop model's corrected errors, in means over blocks of eight reference cycles, over step_initial_error_ps |
 | count_errors | transistor | divisions whose ring-edge count differs from the modulus written |
-| correction_net_pulse_ps | transistor | summed up-minus-down pulse width of `late` minus that of `early` |
-| correction_c1_mv | transistor | move of the large capacitor in `late` minus that in `early` |
+| correction_net_pulse_ps | transistor | summed up-minus-down pulse width of `late` minus that of `lock` |
+| correction_c1_mv | transistor | move of the large capacitor in `late` minus that in `lock` |
 | correction_sign_ok | transistor | 1 when both corrections above are positive |
 | mean_modulus | transistor | mean of the moduli of the `lock` run, printed beside N |
 | dj_pp_ps | transistor | peak-to-peak time-interval error of the `lock` run's ring edges over its ten closed cycles, noiseless |
