@@ -27,13 +27,15 @@ LEAD = 4e-9
 STARTUP = 1000e-9
 STARTUP_STEP = 50e-12
 STEP = 10e-12
-TRIALS = 4
-PROBE = 500e-12
+TRIALS = 3
+PROBE = 200e-12
+# units of the pump's offset source, which put the null near PERIOD x OFFSET_UNITS / (code + 1) early
+OFFSET_UNITS = 5
 SPACING = 50e-12
 TRIAL_SETTLE = 3
 TRIAL_CYCLES = 4
 SETTLE = 4
-CYCLES = 16
+CYCLES = 8
 NULL_LIMIT = 1e-15
 
 # nodes held by sources, and nodes that every run starts at the lock point
@@ -212,7 +214,7 @@ def main():
 
     # find the offset that nulls the net charge
     trials = []
-    offset = 0.0
+    offset = -PERIOD * OFFSET_UNITS / (presets.pump + 1)
     stop = LEAD + (TRIAL_SETTLE + TRIAL_CYCLES) * PERIOD + 1e-9
     for index in range(TRIALS):
         data = runner.run(f"trial{index + 1}", stop=stop, step=STEP, clock=LEAD, offset=offset, start=values)

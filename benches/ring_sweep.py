@@ -36,41 +36,48 @@ def wave_name(band, side):
     return f"band{band:02d}_{side}.txt"
 
 
-def deck(header, netlist):
+def every_point():
+    """Band and side of every point of the full sweep, in the order that the deck runs them."""
+    return [(band, side) for band in range(BANDS) for side in SIDES]
+
+
+def deck(header, netlist, points=None):
     """The point template with the sweep appended as a control loop of alterparam and reset."""
     title, body = (ROOT / "benches/ring_point.sp").read_text().split("\n", 1)
     lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT / 'spice/vco.spice'}", body,
              ".control", "set wr_singlescale", "save ph_p0 ph_n0 vctrl_source"]
-    for band in range(BANDS):
-        for side, sign in SIDES.items():
-            lines += [
-                f"alterparam band = {band}",
-                f"alterparam side = {sign}",
-                "reset",
-                f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
-                f"wrdata {wave_name(band, side)} v(ph_p0)-v(ph_n0) v(vctrl_source)",
-                "destroy all",
-            ]
+    for band, side in points or every_point():
+        lines += [
+            f"alterparam band = {band}",
+            f"alterparam side = {SIDES[side]}",
+            "reset",
+            f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+            f"wrdata {wave_name(band, side)} v(ph_p0)-v(ph_n0) v(vctrl_source)",
+            "destroy all",
+        ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(folder, text):
+def simulate(folder, text, points=None):
     """Run the sweep in one ngspice process and report each band as its last point lands."""
+    points = points or every_point()
+    last = {band: side for band, side in points}
     for old in folder.glob("band*_*.txt"):
         old.unlink()
     (folder / "ring_sweep.sp").write_text(text)
     log = folder / "ring_sweep.log"
-    print(f"ring_sweep: simulating {BANDS} bands x {len(SIDES)} points in {folder.name}", flush=True)
+    print(f"ring_sweep: simulating {len(points)} points of {len(last)} bands in {folder.name}", flush=True)
     started = time.monotonic()
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", "ring_sweep.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                    env=os.environ | {"PDK": "ihp-sg13g2"})
+        bands = list(last)
         reported = 0
         while process.poll() is None:
             time.sleep(5)
-            while reported < BANDS and (folder / wave_name(reported, "high")).exists():
-                print(f"ring_sweep: band {reported} simulated, {time.monotonic() - started:.0f} s", flush=True)
+            while reported < len(bands) and (folder / wave_name(bands[reported], last[bands[reported]])).exists():
+                print(f"ring_sweep: band {bands[reported]} simulated, {time.monotonic() - started:.0f} s", flush=True)
                 reported += 1
 
     # ngspice carries on after a failed point, so the log is read as well as the exit code

@@ -189,6 +189,41 @@ def test_filter_fit_refuses_a_resistor():
         model_fit.filter_values([1e5, 1e6], [1e-4 + 0j, 1e-4 + 0j])
 
 
+def test_ring_curves_interpolate_the_ends():
+    print("ring ends of the unmeasured bands from the measured bands' ratios")
+    middles = {band: 2e9 * 1.01 ** band for band in range(64)}
+
+    def ratios(hertz):
+        return 1 - 0.05 * hertz / 2e9, 1 + 0.04 * hertz / 2e9
+
+    measured = {(band, "mid"): hertz for band, hertz in middles.items()}
+    for band in model_fit.RING_END_BANDS:
+        low, high = ratios(middles[band])
+        measured[band, "low"], measured[band, "high"] = low * middles[band], high * middles[band]
+    curves = model_fit.ring_curves(measured)
+    assert sorted(curves) == list(range(64))
+    for band, (low, middle, high) in curves.items():
+        expected = ratios(middles[band])
+        assert middle == middles[band]
+        assert low / middle == pytest.approx(expected[0], rel=2e-4)
+        assert high / middle == pytest.approx(expected[1], rel=2e-4)
+    assert curves[8] == [measured[8, "low"], measured[8, "mid"], measured[8, "high"]]
+
+
+def test_ring_curves_need_two_measured_bands():
+    measured = {(band, "mid"): 2e9 + band * 1e7 for band in range(64)}
+    measured[0, "low"], measured[0, "high"] = 1.9e9, 2.1e9
+    with pytest.raises(MeasurementError):
+        model_fit.ring_curves(measured)
+
+
+def test_ring_points_cover_every_middle():
+    points = model_fit.ring_points()
+    assert {band for band, side in points if side == "mid"} == set(range(64))
+    assert {band for band, side in points if side != "mid"} == set(model_fit.RING_END_BANDS)
+    assert len(points) == 64 + 2 * len(model_fit.RING_END_BANDS)
+
+
 def test_record_garbled_fails(tmp_path):
     path = tmp_path / "record.txt"
     path.write_text("r 1 8.0 22.4 1.2 1468006\nd 8.1 22\nr 2 oops\n")

@@ -22,17 +22,17 @@ ngspice finds no operating point for the deck, and the pump's p-side reference n
 |---|---|---|---|
 | start-up | 1000 ns | 50 ps | idle |
 | trial, four of them | 3 cycles to settle, 4 to measure | 10 ps | at the trial's offset |
-| final | 4 cycles to settle, 16 to measure | 10 ps | at the offset found |
+| final | 4 cycles to settle, 8 to measure | 10 ps | at the offset found |
 
 The start-up ramps every supply from 0 V in 5 ns under `uic`, with vctrl, both filter capacitors and the pump's dump node at the preset vctrl. When ngspice stops in it, the start-up runs again with a 10 ps step. Its last point is written as an ascii raw file. Each later run holds the supplies at their values and starts from every node voltage of that point as `.ic`, without `uic`, so that ngspice solves the devices' inner nodes against them. The filter nodes are set back to the preset vctrl, and the dump node is moved by the same step, so that every run starts at the lock point. The first reference edge comes 4 ns into each run.
 
-The offset is found with four trials. The first runs at 0 ps. The second probes 500 ps towards the null, on the side that the first trial's charge points to. Each later trial is a secant step from the latest trial, with the slope taken to the latest earlier trial that lies 50 ps or more away, because two trials close to the null give a slope made of noise. The final run takes a fifth secant step. At tt the slope is about 34 fC per ns, and the trials near the null lie within 0.02 fC of the line through the first two, which is under 1 ps of offset.
+The offset is found with three trials. The first runs where the pump's offset source alone puts the null, 8 ns × 5 / (code + 1) early. The second probes 200 ps towards the null, on the side that the first trial's charge points to. The third trial is a secant step from the latest trial, with the slope taken to the latest earlier trial that lies 50 ps or more away, because two trials close to the null give a slope made of noise. The final run takes a fourth secant step. Four trials from 0 ps and a 500 ps probe, with a 16-cycle final window, cost about 40% more CPU a run. At tt the slope is about 34 fC per ns, and the trials near the null lie within 0.02 fC of the line through the first two, which is under 1 ps of offset.
 
 ## Measurement
 
 The charge stored in the filter is C1 v(c1_top) + C2 v(vctrl), with the capacitance of each capacitor that ngspice prints for the corner (55.55 and 2.196 pF at tt). The mean of this charge is taken over each reference cycle, and the slope of a straight line through the cycle means is the net charge a cycle. The ripple and the charge that only moves between C1 and C2 through R1 drop out of it.
 
-The ripple window is the last 16 reference cycles of the final run, taken between the rising edges of ref_in. A straight line and the first 16 harmonics of f_ref are fitted together to vctrl, so that any drift does not leak into the fundamental. The ripple V1 is the peak amplitude of the fundamental, taken in each half of the window, and the larger half is reported. The sideband is
+The ripple window is the last 8 reference cycles of the final run, taken between the rising edges of ref_in. A straight line and the first 16 harmonics of f_ref are fitted together to vctrl, so that any drift does not leak into the fundamental. The ripple V1 is the peak amplitude of the fundamental, taken in each half of the window, and the larger half is reported. The sideband is
 
 spur_dbc = 20 log10(K_vco × V1 / (2 f_ref)).
 
