@@ -36,7 +36,7 @@ DIVIDER_DELAY_NS = 0.231
 # Bands whose window ends the model's ring sweep simulates. Every band's middle is simulated, and the others
 # take the ratio of their ends to their middle from these, nearest in frequency. On the full sweeps of every
 # corner this put every band's ends within 0.12% of their own simulated values (ring and model benches,
-# schematic), at 80 points in place of 192.
+# schematic), at 82 points in place of 192.
 RING_END_BANDS = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
 # the ring deck's own ib_vtoi source, at which the ring's tables hold
