@@ -44,7 +44,7 @@ The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.
 
 The pump carries a constant 6.25 µA offset current, so the loop locks with the divided edge ahead of the reference by 8 ns × 5 / (code + 1), about 1.9 ns, clear of the modulator's ±0.7 ns swing and of the detector's gain step near zero. The refspur bench finds that lock point (−1862 ps at tt) and measures the ripple there, −41.2 dBc. The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
 
-The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 3.5 µs closed. Three runs of every block as transistors then start from its lock point, one there and one 0.3 ns either side of it, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). Beside the settling run the bench fits the block models at the corner and runs the loop model through the same step, which gives `step_error_pct`. The transistor pump first pulls the loop the wrong way for about 30 cycles after it is enabled, which the model lacks, so model_agreement is missed (the design note "Closed loop at every corner").
+The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 3.5 µs closed. Two runs of every block as transistors then start from its lock point, one there and one 0.3 ns late, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). Beside the settling run the bench fits the block models at the corner and runs the loop model through the same step, which gives `step_error_pct`. The transistor pump first pulls the loop the wrong way for about 30 cycles after it is enabled, which the model lacks, so model_agreement is missed. The cause is the pump's DAC gate lines, which are pulled to the rails while the pump is off, and a pump that keeps them on their references gave 5 to 7.4% at the three corners, but it waits for a fault of the co-simulation in the settling run (the design note "Closed loop at every corner").
 
 The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner, fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `noise` bench's estimate at tt is led by vtoi and the ring. At the fast corner the divider's held state for `.noise` is not its own operating point, so it gives no figure. The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. The logic's flow waits, and stands in `signoff/pending` with the other rows above that are not met at every corner.
 
@@ -63,7 +63,7 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop as one whole transistor run (`signoff sim signoff/nundax.toml loop_whole --corner tt`), which takes hours; `CORNER=slow` or `CORNER=fast` picks another corner |
 | `make check` | the tests (`pytest`) and then `signoff run signoff/nundax.toml` over every bench and corner |
 
-`make loop-two-run` runs the loop in the two-run form that CI judges (about 64 minutes of CPU at tt, on up to four cores at once). CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.
+`make loop-two-run` runs the loop in the two-run form that CI judges (about 50 minutes of CPU at tt, on up to three cores at once). CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.
 
 `make presets` runs the `presets` bench at every corner and writes the loop benches' start points to `tests/cases/loop_presets.toml`: the band that band search keeps for N = 22.4 (and 25.6 for the power run), the pump code that calibration computes for it, and the control voltage at which that band runs at N × 125 MHz. Run it again after any change to the ring, the bias, the pump's preset generator or the divider.
 

@@ -38,7 +38,18 @@ The lock point was first reported about 2 ns late at every corner, which was a f
 
 After the pump is enabled the transistor loop first moves the wrong way. In the settling run at tt, with the large capacitor held at its start point until then, vctrl fell from 1.218 V to 1.176 V within 90 ns of cp_en while the large capacitor stayed at 1.204 V, although the up pulses were the longer (1.49 ns against 0.68 ns in the first cycle) and the offset source pushes up. The divided edge therefore ran about 0.3 ns later for the first 30 cycles before it turned. The loop model, whose pump has no such transient, turns at once.
 
-While the pump is disabled, its DAC gate lines are cut from their reference diodes and pulled to the rails (MND1 to MND3 and MPU1 to MPU3), and each line carries about 3 pF. When cp_en rises, the lines must slew back to their bias from the references' own currents, and the sink and source sides need not recover together. This is the suspected cause, and it has not been checked with a deck of the pump alone. The fix to try is to keep the gate lines biased while the pump is off and to disable it at its output switches. The transient also sets the settling run's length. With 2.5 µs closed the slow corner was still 145 ppm off at the end, because the recovery follows R1 C1 (0.8 µs).
+While the pump is disabled, its DAC gate lines are cut from their reference diodes and pulled to the rails (MND1 to MND3 and MPU1 to MPU3), and each line carries about 3 pF. A deck of the detector and pump alone confirms this as the cause. With vctrl held at 1.2 V, every divided edge at zero phase error and code 21, the net charge a cycle after enable was −12.5 fC at the second cycle and −22.8 fC at the fifth, and it reached its settled +47.5 fC only after about 60 cycles, while `pgate_ref` recovered from a 0.37 V step (detector deck of the model fit with its errors set to zero, tt, schematic). The transient also sets the settling run's length. With 2.5 µs closed the slow corner was still 145 ppm off at the end, because the recovery follows R1 C1 (0.8 µs).
+
+A fix was simulated: the gate lines stay on `ngate_ref` and `pgate_ref` at all times, each code bit is ANDed with cp_en ahead of its level shifter, and the unit legs and the offset source take cp_en on their switches. The same deck then gives +48.4 fC at the second cycle and +47.0 fC at the fifth, and the cp bench's turn-on times (78.5 and 44.7 ps), offset (6.256 µA) and leakage with cp_en low (0.021 and 0.004 nA) hold (cp bench, tt, schematic). Because the lines now carry their gates from power-up, where the pump's own 20 µA reference slews `pgate_ref` for about 400 ns, the loop bench then held `pgate_ref`, `pcasc` and `ngate_ref` at their operating point until 120 ns in both decks. The loop bench with that cell and hold printed:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| step_error_pct | 6.86 | 7.41 | 5.41 |
+| lock point, transistors and model (ps) | −1734.4, −1785.8 | −1679.9, −1703.8 | −1931.6, −1842.2 |
+| dj_pp_ps, ten transistor cycles | 8.6 | 25.9 | 78.0 |
+| settle_locked | 0 | 0 | 1 |
+
+The settling run at tt and slow lost one reference edge near its end (at 3522.6 ns at tt and 3546.9 ns at slow). The co-simulated logic went on counting its cycles, but ref_in showed no rise, the detector gave a down pulse of about 8 ns, and the last 64 cycles no longer passed the lock test (−367 and −452 ppm). The settling runs of the results above lost one edge each as well, at 491.9 ns at tt and 2284.3 ns at slow, early enough to settle again, and the fast runs lost none. The cause in the co-simulation is not found yet, so the pump fix is not in the cell, and the row pump-enable-transient stays open with it.
 
 The same transient falls in the ten cycles of each transistor run, which start at the lock point right after the pump is enabled, so their dj_pp_ps of 210 to 320 ps is that of the transient, not of the locked loop.
 
