@@ -69,6 +69,14 @@ SETTLE_STOP = 400e-9
 HOLD_HENRY = 1e6
 HOLD_LIMIT_A = 1e-6
 
+# The stopped divider powers up with out1, out2 and clk3 low. The third cell's slave output then floats and
+# leaks to about 0.67 V at fast, so out3 sits between the rails and the last cell oscillates at 160 MHz.
+# One input cycle at 60 ns drives clk3 high and out3 to a rail, and the settling run starts after it. The
+# cycle runs at the edge run's 2 ps step, because at slow a 10 ps step fails in the output converter as
+# soon as out1 toggles.
+CYCLE_AT = 60e-9
+CYCLE_STOP = 70e-9
+
 
 HEAD = """.include {header}
 .include {netlist}
@@ -247,21 +255,25 @@ def ngspice(folder, name, text):
         raise MeasurementError(f"ngspice stopped on {name} (exit {done.returncode}), see {log.name}{detail}")
 
 
-def settle(folder, name, body):
-    """Node voltages at the end of a run from 0 V with ramped supplies and every input at its DC level."""
-    ngspice(folder, f"{name}_settle", noise.ramped(body) + control(f"tran 10p {SETTLE_STOP:g} 0 uic",
-                                                                   f"wrnodev {name}_state.txt"))
+def settle(folder, name, body, start=None):
+    """Node voltages at the end of a run with every input at its DC level.
+
+    The run starts from 0 V with ramped supplies, or from the node voltages in the file start.
+    """
+    deck, analysis = noise.ramped(body), f"tran 10p {SETTLE_STOP:g} 0 uic"
+    if start:
+        deck, analysis = body + f".include {start}\n", f"tran 10p {SETTLE_STOP:g}"
+    ngspice(folder, f"{name}_settle", deck + control(analysis, f"wrnodev {name}_state.txt"))
     path = folder / f"{name}_state.txt"
     if not path.exists():
         raise MeasurementError(f"{path.name} was not written")
     return noise.read_state(path.read_text())
 
 
-def held(folder, name, body, state, prefix):
+def held(folder, name, body, state, prefix, origin=f"a {SETTLE_STOP * 1e9:g} ns run from 0 V"):
     """The body with every node under prefix held at its settled voltage, and the names of the holds."""
     lines, names = noise.hold_lines(state, prefix, HOLD_HENRY)
-    print(f"noise: {name} held at DC on {len(names)} nodes of {prefix.rstrip('.')} from a {SETTLE_STOP * 1e9:g} ns "
-          f"run from 0 V", flush=True)
+    print(f"noise: {name} held at DC on {len(names)} nodes of {prefix.rstrip('.')} from {origin}", flush=True)
     return body + f"\n* {prefix.rstrip('.')} held at its settled state, open across the sweep\n" + "\n".join(lines) + "\n", names
 
 
@@ -483,13 +495,37 @@ def measure_divider(folder, header, netlist, vdd, vdd_lv, period):
     if abs(modulus - 16 - sum(level << bit for bit, level in enumerate(PROGRAM))) > 0.05:
         raise MeasurementError(f"the divider divides by {modulus:.2f}")
 
-    # hold the divider at the state it settles to with the clock stopped
+    # power up with the clock stopped and give one input cycle
+    cycle = DIVIDER.format(header=header, netlist=netlist, divider=divider, tap_p=one_cycle(0, -swing, period),
+                           tap_n=one_cycle(-swing, 0, period), program="\n".join(program))
+    ngspice(folder, "divider_cycle", noise.ramped(cycle) + ".options method=trap\n" + control(
+        f"tran 2p {CYCLE_STOP:g} 0 2p uic", "wrnodev divider_cycled.txt"))
+    if not (folder / "divider_cycled.txt").exists():
+        raise MeasurementError("divider_cycled.txt was not written")
+
+    # settle from there with the clock stopped, and check that clk3 stays high
     stopped = DIVIDER.format(header=header, netlist=netlist, divider=divider, tap_p="dc 0 ac 1", tap_n=f"dc {-swing}",
                              program="\n".join(program))
-    state = settle(folder, "divider", stopped)
-    stopped, holds = held(folder, "divider", stopped, state, "xdivider.")
+    state = settle(folder, "divider", stopped, "divider_cycled.txt")
+    clock3, out3 = (state.get(f"xdivider.{node}", math.nan) for node in ("clk3", "out3"))
+    print(f"noise: after one input cycle and {SETTLE_STOP * 1e9:g} ns stopped, clk3 is at {clock3:.3f} V and out3 at "
+          f"{out3:.3f} V", flush=True)
+    if not clock3 > 0.9 * vdd_lv:
+        raise MeasurementError(f"the input cycle left clk3 at {clock3:.3f} V, so the third cell's slave output floats")
+
+    # hold the divider at that state
+    stopped, holds = held(folder, "divider", stopped, state, "xdivider.",
+                          f"one input cycle and a {SETTLE_STOP * 1e9:g} ns run with the clock stopped")
     runs = noise_runs(folder, "divider", stopped, {"divider.raw": ("v(div_out)", "vtap_p")}, holds)
     return slew, runs["divider.raw"]
+
+
+def one_cycle(stopped, moved, period):
+    """PWL text for a tap that leaves its stopped level for one input cycle at CYCLE_AT."""
+    edge = period / 4
+    points = [(0, stopped), (CYCLE_AT, stopped), (CYCLE_AT + edge, moved), (CYCLE_AT + period / 2, moved),
+              (CYCLE_AT + period / 2 + edge, stopped)]
+    return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
 
 
 def edge_jitter(run, prefix, slew):
