@@ -46,7 +46,7 @@ The pump carries a constant 6.25 µA offset current, so the loop locks with the 
 
 The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 3.5 µs closed. Two runs of every block as transistors then start from its lock point, one there and one 0.3 ns late, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). Beside the settling run the bench fits the block models at the corner and runs the loop model through the same step, which gives `step_error_pct`. The transistor pump first pulls the loop the wrong way for about 30 cycles after it is enabled, which the model lacks, so model_agreement is missed. The cause is the pump's DAC gate lines, which are pulled to the rails while the pump is off, and a pump that keeps them on their references gave 5 to 7.4% at the three corners, but it waits for a fault of the co-simulation in the settling run (the design note "Closed loop at every corner").
 
-The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner, fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `noise` bench's estimate at tt is led by vtoi and the ring. At the fast corner the stopped divider is given one input cycle before it is held, because it powers up with its third cell's output floating between the rails (the design note "Noise bench operating point"). The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. The logic's flow waits, and stands in `signoff/pending` with the other rows above that are not met at every corner.
+The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner, fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `noise` bench's estimate at tt is led by vtoi and the ring. At the fast corner the stopped divider is given one input cycle before it is held, because it powers up with its third cell's output floating between the rails (the design note "Noise bench operating point at the slow and fast corners"). The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. The logic's flow waits, and stands in `signoff/pending` with the other rows above that are not met at every corner.
 
 Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the transistor deck (all leaf cells at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so the only random-jitter figure is the noise bench's estimate.
 
