@@ -49,7 +49,7 @@ A fix was simulated: the gate lines stay on `ngate_ref` and `pgate_ref` at all t
 | dj_pp_ps, ten transistor cycles | 8.6 | 25.9 | 78.0 |
 | settle_locked | 0 | 0 | 1 |
 
-The settling run at tt and slow lost one reference edge near its end (at 3522.6 ns at tt and 3546.9 ns at slow). The co-simulated logic went on counting its cycles, but ref_in showed no rise, the detector gave a down pulse of about 8 ns, and the last 64 cycles no longer passed the lock test (−367 and −452 ppm). The settling runs of the results above lost one edge each as well, at 491.9 ns at tt and 2284.3 ns at slow, early enough to settle again, and the fast runs lost none. The cause in the co-simulation is not found yet, so the pump fix is not in the cell, and the row pump-enable-transient stays open with it.
+The settling run at tt and slow lost one reference edge near its end (at 3522.6 ns at tt and 3546.9 ns at slow). The co-simulated logic went on counting its cycles, but ref_in showed no rise, the detector gave a down pulse of about 8 ns, and the last 64 cycles no longer passed the lock test (−367 and −452 ppm). The settling runs of the results above lost one edge each as well, at 491.9 ns at tt and 2284.3 ns at slow, early enough to settle again, and the fast runs lost none. Its likely cause, in the co-simulation's output events, is not confirmed yet (the design note "Lost reference edge in the settling run"), so the pump fix is not in the cell, and the row pump-enable-transient stays open with it.
 
 The same transient falls in the ten cycles of each transistor run, which start at the lock point right after the pump is enabled, so their dj_pp_ps of 210 to 320 ps is that of the transient, not of the locked loop.
 
