@@ -27,18 +27,18 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | band_overlap | ≥ 10% | 85.2% | 76.7% | 87.2% | ring bench, schematic |
 | reference_spur | ≤ −35 dBc | −41.2 dBc | −43.4 dBc | −39.1 dBc | refspur bench at the offset that nulls the net charge, transistors, schematic |
 | reference_spur_mismatch, 8 samples | ≤ −35 dBc | worst −40.9 dBc | | | refspur bench, transistors, schematic |
-| bandwidth | 1 to 2 MHz | 1.601 MHz | 1.686 MHz | 1.555 MHz | model bench, fits to the schematic |
-| peaking | ≤ 2 dB | 1.12 dB | 0.95 dB | 1.33 dB | model bench, fits to the schematic |
-| relock | ≤ 8 µs | 2.56 µs | 2.82 µs | 2.30 µs | model bench, fits to the schematic |
-| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −62.4 dBc | −48.6 dBc | −61.4 dBc | model bench, fits to the schematic |
-| deterministic_jitter | ≤ 30 ps | 8.7 ps | 8.1 ps | 10.2 ps | model bench, fits to the schematic |
-| random_jitter | ≤ 20 ps | 9.9 ps | 12.7 ps | no figure | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic |
+| bandwidth | 1 to 2 MHz | 1.648 MHz | 1.694 MHz | 1.546 MHz | model bench, fits to the schematic |
+| peaking | ≤ 2 dB | 1.11 dB | 0.96 dB | 1.34 dB | model bench, fits to the schematic |
+| relock | ≤ 8 µs | 2.56 µs | 3.07 µs | 2.30 µs | model bench, fits to the schematic |
+| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −55.1 dBc | −51.4 dBc | −61.4 dBc | model bench, fits to the schematic |
+| deterministic_jitter | ≤ 30 ps | 9.3 ps | 8.1 ps | 10.1 ps | model bench, fits to the schematic |
+| random_jitter | ≤ 20 ps | 9.9 ps | 12.7 ps | 8.0 ps | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic |
 | logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | logic bench, RTL around the block models in Icarus |
 | power | ≤ 200 mW | 108.6 mW | | | power bench, transistors, schematic, N = 25.6, loop closed |
 | lock_typical, lock | locked = 1 | 1 | 1 | 1 | loop bench, two-run form: settling run with a behavioural ring and divider, then ten cycles on transistors, schematic |
-| model_agreement | ≤ 20% | 76.5% (missed) | 82.6% (missed) | 67.8% (missed) | loop bench, settling run against the loop model's run of the same step, schematic |
+| model_agreement | ≤ 20% | 75.3% (missed) | 82.6% (missed) | 67.4% (missed) | loop bench, settling run against the loop model's run of the same step, schematic |
 
-Every figure in the table comes from one whole sign-off run in CI (`bash .ci/run` in a fresh clone, `signoff run signoff/nundax.toml`) on the schematic netlists. The loop and model figures of the separate runs recorded in the design notes are the same. In the same run the three planted faults were caught: band_overlap fell to −62.9% at slow under fault 2, logic_failures rose to 49 under fault 3, and bandwidth rose to 4.06 MHz at tt and 4.03 MHz at slow under fault 1.
+Every figure in the table comes from one whole sign-off run in CI (`bash .ci/run` in a fresh clone, `signoff run signoff/nundax.toml`) on the schematic netlists. The loop and model figures of the separate runs recorded in the design notes are the same. In the same run the three planted faults were caught: band_overlap fell to −62.9% at slow under fault 2, logic_failures rose to 49 under fault 3, and bandwidth rose to between 4.08 and 4.25 MHz at the three corners under fault 1. The run took 94 minutes on eight cores: 57 for the specification rows and 36 for the faults, with the block benches niced beside them.
 
 The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. The ring's top band runs at 3.944 GHz at v_mid at the slow corner, which leaves room for the drawn ring's wiring (the design note "Ring top and bottom bands"). The largest step between adjacent bands is 2.06% (tt), 2.39% (slow, over the ring's own 2.3%) and 2.19% (fast).
 
@@ -46,7 +46,7 @@ The pump carries a constant 6.25 µA offset current, so the loop locks with the 
 
 The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 3.5 µs closed. Two runs of every block as transistors then start from its lock point, one there and one 0.3 ns late, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). Beside the settling run the bench fits the block models at the corner and runs the loop model through the same step, which gives `step_error_pct`. The transistor pump first pulls the loop the wrong way for about 30 cycles after it is enabled, which the model lacks, so model_agreement is missed. The cause is the pump's DAC gate lines, which are pulled to the rails while the pump is off, and a pump that keeps them on their references gave 5 to 7.4% at the three corners, but it waits for a fault of the co-simulation in the settling run (the design note "Closed loop at every corner").
 
-The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner, fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `noise` bench's estimate at tt is led by vtoi and the ring. At the fast corner the stopped divider is given one input cycle before it is held, because it powers up with its third cell's output floating between the rails (the design note "Noise bench operating point at the slow and fast corners"). The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. The logic's flow waits, and stands in `signoff/pending` with the other rows above that are not met at every corner.
+The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner (every band at v_mid, nine at the window's ends, the rest of the ends interpolated, see the design note "Loop model"), fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `noise` bench's estimate at tt is led by vtoi and the ring. At the fast corner the stopped divider is given one input cycle before it is held, because it powers up with its third cell's output floating between the rails (the design note "Noise bench operating point at the slow and fast corners"). The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. The logic's flow waits, and stands in `signoff/pending` with the other rows above that are not met at every corner.
 
 Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the transistor deck (all leaf cells at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so the only random-jitter figure is the noise bench's estimate.
 

@@ -51,8 +51,8 @@ The block that holds a figure checks it, once per excursion. The filter reports 
 | filter | AC admittance at 0.1, 1, 10 and 100 MHz | R1, C1, C2 |
 | pump | DC sweeps of vctrl from 0.7 to 1.65 V at codes 0, 7, 28, 39 and 127, up, down and both off, bias from the bias cell | current tables with the both-off current taken off, offset, the ib_cp that the pump draws |
 | presets | the presets bench's replica deck at code 39 | v_lo, v_mid, v_hi |
-| detector | detector and pump at code 39 with vctrl held at v_mid, one transient of 13 phase errors from −2 to +4 ns, three cycles each and the last measured, after 25 cycles for the bias cell to settle | net charge a cycle, less the offset source's charge over the cycle |
-| ring | the ring bench's deck, every band at v_mid and v_mid ± 0.44 V, 50 µA into ib_vtoi | tuning curves |
+| detector | detector and pump at code 39 with vctrl held at v_mid, one transient of 13 phase errors from −2 to +4 ns, three cycles each and the last measured, after 25 cycles for the bias cell and the pump's enable transient to settle | net charge a cycle, less the offset source's charge over the cycle |
+| ring | the ring bench's deck, every band at v_mid and bands 0, 8, 16 to 56 and 63 at v_mid ± 0.44 V as well, 50 µA into ib_vtoi | tuning curves, the other bands' ends from the ratios of the simulated bands nearest in frequency |
 | bias | operating point of the bias cell with ib_cp into the pump (code 39, switches off, vctrl at v_mid), ib_vtoi into a copy of vtoi's input diode and 160 unit tails on vbn, as in the bias bench | ib_cp, ib_vtoi, vbn |
 | phase buffers | the vco level with its twelve buffers, 100 fF on every phase output and 15 fF on the divider's input, vbn and ib_vtoi from the bias fit, at the slowest band at v_mid − 0.44 V, the band nearest 2.8 GHz at v_mid and the fastest band at v_mid + 0.44 V, three ring cycles each after 2.2 ns | tap-to-phase and tap-to-divider delays against frequency, and the spacing of phases 0 and 1 (it must be an eighth of a cycle within 0.02) |
 
@@ -118,6 +118,20 @@ The patch `tests/faults/pump_dac_unit_width.patch` draws every code leg of both 
 | dj_pp_ps | 8.63 | 75.98 |
 
 The bandwidth leaves 1 to 2 MHz, so the row catches the fault at the typical corner. Relock, spur and jitter fail as well. The start-up logic did not finish at N = 19.2 in that run, because the model reported vctrl at 0.747 V, below its fitted window, and the bench then used the computed band and code. A step that never settles is counted as the whole run after the step, which still fails the relock row, so the bench prints every figure under the fault.
+
+## Reduced ring sweep
+
+To bring the sign-off's CPU down, the fit simulates 82 ring points in place of 192. Every band's middle is simulated, and 55 bands take the ratio of their window ends to their middle from the nine simulated bands nearest in frequency. On the full sweeps of every corner this put every end within 0.12% of its simulated value. The band search picks the same bands, but the calibration reads each band's span, and 0.12% of a band's frequency is about 1.2% of its span, enough to move a calibrated code by one. Two whole sign-off runs in CI gave the figures below: one with the full sweep, and one with the reduced sweep, in which every fit deck also carries 1 TΩ from every node.
+
+| figure | tt, full | tt, reduced | slow, full | slow, reduced | fast, full | fast, reduced |
+|---|---|---|---|---|---|---|
+| bandwidth_mhz | 1.6005 | 1.6479 | 1.686 | 1.6937 | 1.5548 | 1.5462 |
+| peaking_db | 1.123 | 1.105 | 0.952 | 0.962 | 1.327 | 1.336 |
+| relock_us | 2.56 | 2.56 | 2.816 | 3.072 | 2.304 | 2.304 |
+| frac_spur_dbc | −62.44 | −55.05 | −48.57 | −51.36 | −61.35 | −61.42 |
+| dj_pp_ps | 8.71 | 9.32 | 8.09 | 8.09 | 10.17 | 10.13 |
+
+At slow the code at N = 25.6 moved from 23 to 22, and the K_vco of band 30, whose ends are interpolated, from 280.5 to 284.5 MHz/V. Every row still holds with the reduced sweep, but the model's figures now carry this error. The next step is to simulate the ends of every band that the logic visits once the band search has run, so that the calibration reads simulated spans again.
 
 ## Limitations
 
