@@ -38,7 +38,7 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | lock_typical, lock | locked = 1 | 1 | 1 | 1 | loop bench, two-run form: settling run with a behavioural ring and divider, then ten cycles on transistors, schematic |
 | model_agreement | ≤ 20% | 75.3% (missed) | 82.6% (missed) | 67.4% (missed) | loop bench, settling run against the loop model's run of the same step, schematic |
 
-Every figure in the table comes from one whole sign-off run in CI (`bash .ci/run` in a fresh clone, `signoff run signoff/nundax.toml`) on the schematic netlists. The loop and model figures of the separate runs recorded in the design notes are the same. In the same run the three planted faults were caught: band_overlap fell to −62.9% at slow under fault 2, logic_failures rose to 49 under fault 3, and bandwidth rose to between 4.08 and 4.25 MHz at the three corners under fault 1. The run took 94 minutes on eight cores: 57 for the specification rows and 36 for the faults, with the block benches niced beside them.
+Every figure in the table comes from one whole sign-off run in CI (`bash .ci/run` in a fresh clone, `signoff run signoff/nundax.toml`) on the schematic netlists. The separate runs recorded in the design notes came before the model's reduced ring sweep and the loop bench's two transistor runs, so their model and loop figures differ from the table by the amounts that the design note "Loop model" gives. In the same run the three planted faults were caught: band_overlap fell to −62.9% at slow under fault 2, logic_failures rose to 49 under fault 3, and bandwidth rose to between 4.08 and 4.25 MHz at the three corners under fault 1. The run took 94 minutes on eight cores: 57 for the specification rows and 36 for the faults, with the block benches niced beside them.
 
 The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. The ring's top band runs at 3.944 GHz at v_mid at the slow corner, which leaves room for the drawn ring's wiring (the design note "Ring top and bottom bands"). The largest step between adjacent bands is 2.06% (tt), 2.39% (slow, over the ring's own 2.3%) and 2.19% (fast).
 

@@ -6,7 +6,7 @@ The co-simulated logic of the loop bench places the reference and then runs it a
 
 Now and then one reference edge never reaches ref_in. The logic goes on counting its cycles, but ref_in shows no rise for one cycle. The detector then sees a divided edge with no reference, gives a down pulse of about 8 ns, and the loop is kicked by about 0.2 ns.
 
-| settling run | lost edge |
+| settling run (loop bench, schematic) | lost edge |
 |---|---|
 | tt, pump of the results in "Closed loop at every corner" | 491.9 ns |
 | slow, same | 2284.3 ns |

@@ -40,7 +40,7 @@ After the pump is enabled the transistor loop first moves the wrong way. In the 
 
 While the pump is disabled, its DAC gate lines are cut from their reference diodes and pulled to the rails (MND1 to MND3 and MPU1 to MPU3), and each line carries about 3 pF. A deck of the detector and pump alone confirms this as the cause. With vctrl held at 1.2 V, every divided edge at zero phase error and code 21, the net charge a cycle after enable was −12.5 fC at the second cycle and −22.8 fC at the fifth, and it reached its settled +47.5 fC only after about 60 cycles, while `pgate_ref` recovered from a 0.37 V step (detector deck of the model fit with its errors set to zero, tt, schematic). The transient also sets the settling run's length. With 2.5 µs closed the slow corner was still 145 ppm off at the end, because the recovery follows R1 C1 (0.8 µs).
 
-A fix was simulated: the gate lines stay on `ngate_ref` and `pgate_ref` at all times, each code bit is ANDed with cp_en ahead of its level shifter, and the unit legs and the offset source take cp_en on their switches. The same deck then gives +48.4 fC at the second cycle and +47.0 fC at the fifth, and the cp bench's turn-on times (78.5 and 44.7 ps), offset (6.256 µA) and leakage with cp_en low (0.021 and 0.004 nA) hold (cp bench, tt, schematic). Because the lines now carry their gates from power-up, where the pump's own 20 µA reference slews `pgate_ref` for about 400 ns, the loop bench then held `pgate_ref`, `pcasc` and `ngate_ref` at their operating point until 120 ns in both decks. The loop bench with that cell and hold printed:
+A fix was simulated: the gate lines stay on `ngate_ref` and `pgate_ref` at all times, each code bit is ANDed with cp_en ahead of its level shifter, and the unit legs and the offset source take cp_en on their switches. The same deck then gives +48.4 fC at the second cycle and +47.0 fC at the fifth, and the cp bench's turn-on times (78.5 and 44.7 ps), offset (6.256 µA) and leakage with cp_en low (0.021 and 0.004 nA) hold (cp bench, tt, schematic). Because the lines now carry their gates from power-up, where the pump's own 20 µA reference slews `pgate_ref` for about 400 ns, the loop bench then held `pgate_ref`, `pcasc` and `ngate_ref` at their operating point until 120 ns in both decks. The loop bench with that cell and hold printed (loop bench, two-run form, schematic, one run at each corner):
 
 | figure | tt | slow | fast |
 |---|---|---|---|

@@ -91,7 +91,7 @@ The whole sign-off run in CI ran the noise bench on the schematic netlists at N 
 | ring_estimate_ratio | 1.58 | 1.86 | |
 | cpu_minutes | 17.3 | 18.9 | |
 
-At fast the divider is held after one input cycle, and the note on the noise bench's operating point gives the fast figures. The pump's share is weighted by the switches' duty with equal clocks (8.6% at tt). In lock the down switch conducts for about 1.9 ns of each cycle and the offset source all the time, so the pump's share is underestimated. At 0.86 ps it would have to grow about tenfold to move rj_rms_ps by 10%, and it has not been measured at the lock point.
+At fast the divider is held after one input cycle, and the design note "Noise bench operating point at the slow and fast corners" gives the fast figures. The pump's share is weighted by the switches' duty with equal clocks (8.6% at tt). In lock the down switch conducts for about 1.9 ns of each cycle and the offset source all the time, so the pump's share is underestimated. At 0.86 ps it would have to grow about tenfold to move rj_rms_ps by 10%, and it has not been measured at the lock point.
 
 The figures below come from the noise bench before the presets were generated again. Those presets were made for an earlier ring, so at tt and slow the ring does not run at 2.8 GHz at the preset's vctrl, and the loop is shaped with the preset's K_vco rather than the one measured there. Take the tt and slow figures as those of that stale lock point until the presets are made again.
 
