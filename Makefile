@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LOGIC := benches/loop_cosim.sv rtl/nundax_mash.sv
 COSIM := build/cosim/nundax_loop_cosim.vvp build/cosim/nundax_loop_cosim_25p6.vvp build/cosim/nundax_settle_cosim.vvp
 
-.PHONY: all netlists cosim venv test check loop loop-two-run logic model noise power presets blocks crossings crossing-runs clean
+.PHONY: all netlists cosim venv test check loop loop-whole logic model noise power presets blocks crossings crossing-runs clean
 
 all: netlists cosim venv
 
@@ -57,15 +57,16 @@ test: all
 # every test, then the whole sign-off
 check: all
 	$(PYTHON) -m pytest -v --junitxml=build/pytest.xml tests
-	signoff run signoff/nundax.toml
+	@start=$$(date +%s); signoff run signoff/nundax.toml; status=$$?; \
+	echo "check: signoff run signoff/nundax.toml took $$(( ($$(date +%s) - start) / 60 )) min"; exit $$status
 
-# the whole closed loop on transistors in one run, or another corner with CORNER=slow; takes hours
+# the typical closed loop in the two-run form that CI judges, or another corner with CORNER=slow
 loop: all
-	signoff sim signoff/nundax.toml loop_whole --corner $(CORNER) --out build/loop_whole/$(CORNER)
-
-# the loop in the two-run form that CI judges
-loop-two-run: all
 	signoff sim signoff/nundax.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
+
+# the whole closed loop on transistors in one run; takes hours
+loop-whole: all
+	signoff sim signoff/nundax.toml loop_whole --corner $(CORNER) --out build/loop_whole/$(CORNER)
 
 # logic bench around the analog model, and the reset test
 logic: all

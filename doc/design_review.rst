@@ -93,7 +93,7 @@ A pending run stands in ``signoff/pending`` until it exists.
        of closed loop with KLU and 5 ps steps (loop bench at tt, schematic), far over 30
        minutes a corner to settle, so the lock rows take the two-run form: a settling run
        with a behavioural ring and divider, then ten reference cycles on transistors from its
-       lock point. The whole run stays ``make loop``.
+       lock point. The whole run stays ``make loop-whole``.
      - Built: the ``loop`` bench in the two-run form prints ``cpu_minutes`` (95 minutes of CPU
        at tt, about 45 of wall time), and CI prints each bench's time.
    * - R10

@@ -60,10 +60,10 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop as one whole transistor run (`signoff sim signoff/nundax.toml loop_whole --corner tt`), which takes hours; `CORNER=slow` or `CORNER=fast` picks another corner |
+| `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop in the two-run form that CI judges (`signoff sim signoff/nundax.toml loop --corner tt`, about 50 minutes of CPU on up to three cores at once); `CORNER=slow` or `CORNER=fast` picks another corner |
 | `make check` | the tests (`pytest`) and then `signoff run signoff/nundax.toml` over every bench and corner |
 
-`make loop-two-run` runs the loop in the two-run form that CI judges (about 50 minutes of CPU at tt, on up to three cores at once). CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.
+`make loop-whole` runs the whole closed loop on transistors in one run (`loop_whole`), which takes hours. CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.
 
 `make presets` runs the `presets` bench at every corner and writes the loop benches' start points to `tests/cases/loop_presets.toml`: the band that band search keeps for N = 22.4 (and 25.6 for the power run), the pump code that calibration computes for it, and the control voltage at which that band runs at N × 125 MHz. Run it again after any change to the ring, the bias, the pump's preset generator or the divider.
 
