@@ -169,6 +169,41 @@ dc vhold 0.7 1.7 0.01
 let ileak = abs(i(vmeas)) * 1e9
 meas dc leak_up_state_na max ileak
 
+* leakage with cp_en high at code 0, less the unit leg's and the offset source's own currents
+echo "cp bench: leakage with the pump enabled"
+setplot $store
+alter vcp_en dc = $&vl
+foreach k 0 1 2 3 4 5 6
+  alter vpump$k dc = $&zero
+end
+save all @n.xcp.xmpc_u.nsg13_hv_pmos[ids] @n.xcp.xmnc_u.nsg13_hv_nmos[ids] @n.xcp.xmpc_off.nsg13_hv_pmos[ids]
+dc vhold 0.7 1.7 0.01
+let iunit = @n.xcp.xmpc_u.nsg13_hv_pmos[ids]
+let ioffset = @n.xcp.xmpc_off.nsg13_hv_pmos[ids]
+let ileak = abs(i(vmeas) - iunit - ioffset) * 1e9
+meas dc leak_en_up_state_na max ileak
+setplot $store
+alter vup dc = $&zero
+alter vupb dc = $&vd
+alter vdn dc = $&vd
+alter vdnb dc = $&zero
+dc vhold 0.7 1.7 0.01
+let iunit = @n.xcp.xmnc_u.nsg13_hv_nmos[ids]
+let ioffset = @n.xcp.xmpc_off.nsg13_hv_pmos[ids]
+let ileak = abs(i(vmeas) + iunit - ioffset) * 1e9
+meas dc leak_en_dn_state_na max ileak
+
+* restore cp_en low, the up state and code 127
+setplot $store
+alter vcp_en dc = $&zero
+alter vup dc = $&vd
+alter vupb dc = $&zero
+alter vdn dc = $&zero
+alter vdnb dc = $&vd
+foreach k 0 1 2 3 4 5 6
+  alter vpump$k dc = $&vl
+end
+
 * window comparators, sweeping up then down
 echo "cp bench: window comparators"
 setplot $store
