@@ -1,6 +1,6 @@
 # Pump offset source and dump amplifier
 
-The pump pushes a constant 6.25 µA (five 1.25 µA source units) into vctrl whenever it is enabled. The units hang on the DAC's own gate line `pgate`, behind an always-on switch and the shared cascode `pcasc`, so the offset is the same fraction of the unit current at every corner and is off with the pump (cp_en low or a preset). In lock the down pulse must remove that charge, so the divided edge locks ahead of the reference by
+The pump pushes a constant 6.25 µA (five 1.25 µA source units) into vctrl whenever it is enabled. The units hang on the DAC's own gate line `pgate_ref`, behind a switch that cp_en drives and the shared cascode `pcasc`, so the offset is the same fraction of the unit current at every corner and is off while cp_en is low (the design note "Pump enable transient"). In lock the down pulse must remove that charge, so the divided edge locks ahead of the reference by
 
 t_lock = 8 ns × 5 / (code + 1)
 
