@@ -12,7 +12,7 @@ The enable stacks `MNE1` to `MNE3` and `MPE1` to `MPE3` and the rail pulls `MND1
 
 ## Failure
 
-After cp_en rose, the transistor loop first moved the wrong way for about 30 reference cycles (the design note "Closed loop at every corner", section "Pump enable transient"). While the pump was disabled, its gate lines `ngate` and `pgate` were cut from the references and pulled to the rails. Each line carries about 3 pF of mirror gates. When cp_en rose, the lines shared that charge with the reference diodes, and `pgate_ref` jumped by 0.37 V. The DAC then took about 400 ns to come back to its set current. With every divided edge at zero phase error, the net charge a cycle was −12.5 fC at the second cycle and −22.8 fC at the fifth, against its settled +47.5 fC, so the first cycles lost about 23 fC each and the loop first moved the wrong way.
+After cp_en rose, the transistor loop first moved the wrong way for about 30 reference cycles (the design note "Closed loop at every corner", section "Pump enable transient"). While the pump was disabled, its gate lines `ngate` and `pgate` were cut from the references and pulled to the rails. Each line carries about 3 pF of mirror gates. When cp_en rose, the lines shared that charge with the reference diodes, and `pgate_ref` jumped by 0.37 V. The DAC then took about 400 ns to come back to its set current. With every divided edge at zero phase error, the net charge a cycle was −12.5 fC at the second cycle and −22.8 fC at the fifth, against its settled +47.5 fC (detector deck of the model fit with its errors set to zero, tt, schematic), so the first cycles lost about 23 fC each and the loop first moved the wrong way.
 
 An enable step deck shows the same recovery on the pump alone. The deck holds vctrl at 1.2 V, sets code 21, holds either the up or the down switch on, and raises cp_en at 200 ns. It prints the current into vctrl against its value 1 µs later.
 
