@@ -17,7 +17,7 @@ The run starts from zero under `uic`. The supplies ramp up in 5 ns, and a 30 ps,
 
 In a mismatch sample the ring does not run at 3.2 GHz at the presets' control voltage. At the first lock step it was 4.3% slow to 3.2% fast over the ten samples at tt. With the presets' vctrl alone, a 1% frequency check would have failed most samples. The loop would pull such a ring back to 3.2 GHz, so the run does the same with the presets' band and two steps of vctrl. Each step measures 16 cycles of phase 0: the first from 85 ns, the second from 101 ns. 6 ns after each step starts, vctrl moves by (3.2 GHz − f) / K_vco, with the presets' K_vco. The control section uses ngspice's `stop`, `alter` and `resume`, so it is all one transient and one mismatch draw. At slow the ring only starts after its bias, about 62 ns, and its frequency settles within 0.05% of its value at 115 ns by about 85 ns. That sets the first step.
 
-The brief asked for the presets' band and control voltage. The band is the presets' one. The control voltage starts at the presets' value and is then stepped. `first_miss_pct` is the frequency error at the presets' vctrl, as the first step measured it. The 1% check is made on the final window. The bench fails plainly when the window's frequency is more than 1% from 3.2 GHz, and then prints no spacing.
+The band is the presets' one. The control voltage starts at the presets' value and is then stepped. `first_miss_pct` is the frequency error at the presets' vctrl, as the first step measured it. The 1% check is made on the final window. The bench fails plainly when the window's frequency is more than 1% from 3.2 GHz, and then prints no spacing.
 
 When the stepped vctrl lies outside the band's window, v_mid ± 0.44 V with v_mid = 0.48 vdd, the bench prints a note. In that case band search would have picked a neighbouring band for that sample. The run still counts, because the ring runs at 3.2 GHz.
 
