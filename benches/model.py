@@ -31,6 +31,15 @@ SPUR_INTEGER = 22
 RELEASE = 256
 SOURCES = (*model.SOURCES, "model/loop_tb.sv", "rtl/nundax_mash.sv")
 
+# Two 1% steps of N in one direction from the logic's own lock (review case C4). The second lies 2% from the
+# calibrated N, so the logic moves the band with the loop closed and its lock detector needs eight 1024-cycle
+# windows to assert lock again. Each N's start-up run goes on into its first C4 run.
+C4_RUNS = ((ENDS[0], 1), (MIDDLE, 1), (ENDS[1], -1), (MIDDLE, -1))
+C4_SETTLE = 1024
+C4_STEP = 3000
+C4_AFTER = 12288
+C4_HOLD = 1024
+
 
 def word(ratio):
     return round(ratio * 65536)
@@ -93,26 +102,74 @@ def locked_figures(reference, divided, ratio, first, last):
     return figures, corrected
 
 
-def logic_start(folder, path, ratio):
-    """Band and pump code that the start-up logic reaches from reset around the loop model, or None when it cannot."""
+def logic_start(folder, path, ratio, sign):
+    """Band and pump code that the start-up logic reaches from reset around the loop model, or None when it cannot,
+    and the record of the same run's two 1% steps of N from that lock in the direction of sign (review case C4), or
+    None when the run after lock did not finish."""
     sources = sorted((ROOT / "rtl").glob("*.sv"))
-    binary = folder / f"logic_{ratio:g}.vvp".replace(".", "p", 1)
+    name = f"relock_{ratio:g}_{'up' if sign > 0 else 'down'}".replace(".", "p", 1)
+    binary = folder / f"{name}.vvp"
+    record = folder / f"{name}.txt"
+    record.unlink(missing_ok=True)
+    first = round(word(ratio) * (1 + 0.01 * sign))
+    settings = {"PARAMETER_FILE": f'"{path}"', "RECORD": f'"{record}"', "RATIO": word(ratio), "STEP_1": first,
+                "STEP_2": round(first * (1 + 0.01 * sign)), "SETTLE_CYCLES": C4_SETTLE, "STEP_CYCLES": C4_STEP,
+                "AFTER_CYCLES": C4_AFTER, "HOLD_CYCLES": C4_HOLD}
     command = ["iverilog", "-g2012", "-o", str(binary), "-s", "nundax_logic_loop_tb",
-               f'-Pnundax_logic_loop_tb.PARAMETER_FILE="{path}"', f"-Pnundax_logic_loop_tb.RATIO={word(ratio)}",
+               *[f"-Pnundax_logic_loop_tb.{key}={value}" for key, value in settings.items()],
                *[str(ROOT / source) for source in model.SOURCES], str(ROOT / "model/logic_loop_tb.sv"), *map(str, sources)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:
         print(f"model: the start-up logic does not compile, {done.stderr.strip().splitlines()[:1]}", flush=True)
-        return None
-    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    found = re.search(r"(?m)^locked cycle (\d+) band (\d+) pump (\d+)", done.stdout)
-    errors = [line for line in done.stdout.splitlines() if "ERROR" in line or "FATAL" in line]
-    if done.returncode or not found or errors:
-        print(f"model: the start-up logic did not lock at N = {ratio}: {(errors or done.stdout.splitlines()[-1:])[:1]}", flush=True)
-        return None
+        return None, None
+    with open(folder / f"{name}.log", "w") as out:
+        done = subprocess.run(["vvp", "-n", str(binary)], stdout=out, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    found = re.search(r"(?m)^locked cycle (\d+) band (\d+) pump (\d+)", text)
+    start_text, after_text = (text[:found.end()], text[found.end():]) if found else (text, "")
+    errors = [line for line in start_text.splitlines() if "ERROR" in line or "FATAL" in line]
+    if not found or errors:
+        print(f"model: the start-up logic did not lock at N = {ratio}: {(errors or text.splitlines()[-1:])[:1]}", flush=True)
+        return None, None
     cycle, band, code = map(int, found.groups())
     print(f"model: the start-up logic locked at N = {ratio} after {cycle} cycles with band {band} and code {code}", flush=True)
-    return band, code
+    after_errors = [line for line in after_text.splitlines() if "ERROR" in line or "FATAL" in line]
+    ended = re.search(r"(?m)^done cycle (\d+)", after_text)
+    for line in after_errors[:3]:
+        print(f"model:   C4 at N = {ratio}: {line}", flush=True)
+    if done.returncode or not ended or any("FATAL" in line for line in after_errors):
+        print(f"model: C4 at N = {ratio}: the run after lock did not finish (exit {done.returncode})", flush=True)
+        return (band, code), None
+    return (band, code), record
+
+
+def relock_c4(record, ratio, sign):
+    """Lock test before the first step and the outcome of each of the two steps of a C4 run, or None."""
+    try:
+        reference, divided, states, writes = model.read_relock_record(record)
+    except MeasurementError as error:
+        print(f"model: C4 at N = {ratio}: {error}", flush=True)
+        return None
+    if writes.shape[0] != 2:
+        print(f"model: C4 at N = {ratio}: {writes.shape[0]} steps written, not 2", flush=True)
+        return None
+    start = word(ratio) / 65536
+    (first, first_word), (second, second_word) = writes
+    figures, _ = locked_figures(reference, divided, start, first - 1000, first - 1)
+    print(f"model: C4 at N = {ratio}, lock test before the first step: locked {figures.locked}, "
+          f"{figures.freq_error_ppm:+.2f} ppm, corrected error moved {figures.window_move_ps:.1f} ps", flush=True)
+    outcomes = []
+    for cycle, value, stop, before in ((first, first_word, second, word(ratio)),
+                                       (second, second_word, reference[-1, 0] + 1, first_word)):
+        outcome = model.step_outcome(reference, states, cycle, stop, value / 65536 * model.REFERENCE_HZ)
+        outcomes.append(outcome)
+        lock = ("lock held" if outcome.lock_s == 0 else f"lock again after {outcome.lock_s * 1e6:.3f} us"
+                if outcome.lock_s is not None else f"no lock at the end, {outcome.span_s * 1e6:.3f} us after the step")
+        print(f"model: C4 step from N = {before / 65536:.4f} to {value / 65536:.4f} ({(value / word(ratio) - 1) * 100:+.2f}% "
+              f"from the calibrated N), band {outcome.band_before} to {outcome.band_after}: "
+              f"{'relocks' if outcome.settled else 'not within 100 ppm at the end, counted as'} in {outcome.relock_s * 1e6:.3f} us, "
+              f"{lock}{', band search restarted' if outcome.restarted else ''}, relocked {int(outcome.relocked)}", flush=True)
+    return figures.locked, outcomes
 
 
 def start_point(parameters, ratio):
@@ -125,23 +182,24 @@ def start_point(parameters, ratio):
 def run(folder, path):
     parameters = model.read_parameters(path)
     scalars = parameters.scalars
-    use_logic = (ROOT / "rtl/nundax_logic.sv").exists()
+    has_logic = use_logic = (ROOT / "rtl/nundax_logic.sv").exists()
     if not use_logic:
         print("model: no rtl/nundax_logic.sv, so band search and calibration are computed from the fitted figures", flush=True)
 
-    # loop equations at each N
-    bandwidths, peakings, points = [], [], {}
+    # loop equations at each N, each with the logic's start-up run, which goes on into the first C4 run there
+    bandwidths, peakings, points, c4_records = [], [], {}, {}
     for ratio in (ENDS[0], MIDDLE, ENDS[1]):
         try:
             band, code, volts = start_point(parameters, ratio)
         except MeasurementError as error:
             raise SystemExit(f"model: N = {ratio}: {error}") from None
-        if use_logic:
-            started = logic_start(folder, path, ratio)
-            if started is None:
+        if has_logic:
+            sign = next(sign for point, sign in C4_RUNS if point == ratio)
+            started, c4_records[ratio, sign] = logic_start(folder, path, ratio, sign)
+            if use_logic and started is None:
                 use_logic = False
                 print("model: band and code come from the fitted figures from here on", flush=True)
-            elif started != (band, code):
+            elif use_logic and started != (band, code):
                 print(f"model: the start-up logic chose band {started[0]} and code {started[1]} at N = {ratio}, where its "
                       f"rules on the fitted figures give band {band} and code {code}; the logic's choice is used", flush=True)
                 band, code = started
@@ -187,6 +245,28 @@ def run(folder, path):
             relocks.append(relock * 1e6)
             print(f"model: step from N = {ratios[changes.index(change)]:.4f} to {target:.4f} relocks in {relock * 1e6:.3f} us", flush=True)
 
+    # review case C4: two 1% steps in the same direction from the logic's lock, the second moving the band
+    c4_first, c4_second, c4_lock, c4_relocked = [], [], [], has_logic
+    if not has_logic:
+        print("model: C4 needs the start-up logic, so it is not run", flush=True)
+    for ratio, sign in C4_RUNS if has_logic else ():
+        if (ratio, sign) not in c4_records:
+            c4_records[ratio, sign] = logic_start(folder, path, ratio, sign)[1]
+        judged = relock_c4(c4_records[ratio, sign], ratio, sign) if c4_records[ratio, sign] else None
+        if judged is None:
+            print(f"model: C4 at N = {ratio}, {'up' if sign > 0 else 'down'}: no steps to judge, counted as not relocked", flush=True)
+            c4_relocked = False
+            continue
+        locked, (first_step, second_step) = judged
+        c4_relocked = c4_relocked and locked and first_step.relocked and second_step.relocked
+        c4_first.append(first_step.relock_s * 1e6)
+        c4_second.append(second_step.relock_s * 1e6)
+        c4_lock.append((second_step.span_s if second_step.lock_s is None else second_step.lock_s) * 1e6)
+
+        # The relock row covers every 1% step of N at the ends of the range, the second one included.
+        if ratio in ENDS:
+            relocks += [first_step.relock_s * 1e6, second_step.relock_s * 1e6]
+
     # jitter over 2,000 cycles in lock at N = 22.4
     band, code, _ = points[MIDDLE]
     first = LOCK_CYCLES
@@ -217,6 +297,11 @@ def run(folder, path):
     print(f"bandwidth_mhz = {model.worst_bandwidth(bandwidths):.4f}")
     print(f"peaking_db = {model.worst_high(peakings):.3f}")
     print(f"relock_us = {model.worst_high(relocks):.3f}")
+    if c4_first:
+        print(f"relock_c4_first_us = {model.worst_high(c4_first):.3f}")
+        print(f"relock_c4_second_us = {model.worst_high(c4_second):.3f}")
+        print(f"relock_c4_lock_us = {model.worst_high(c4_lock):.3f}")
+    print(f"relock_c4_relocked = {int(c4_relocked)}")
     print(f"frac_spur_dbc = {model.worst_high(spurs):.2f}")
     print(f"dj_pp_ps = {jitter:.2f}")
 

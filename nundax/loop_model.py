@@ -15,6 +15,9 @@ SEARCH_WINDOW = 7
 CALIBRATION_CYCLES = 4096
 CALIBRATION_MIN_COUNT = 32
 
+# sequencer states of band search and calibration, with the loop open
+RESTART_STATES = (1, 2, 3, 7)
+
 # Calibration sets code + 1 = K_CAL / (count at v_hi - count at v_lo). The constant gives code 39 (50 uA)
 # for 200 MHz/V at N = 22.4 over the nominal 0.4 V preset span: 40 x 4096 x 200e6 x 0.4 / (22.4 x 125e6).
 K_CAL = 4681
@@ -332,3 +335,69 @@ def read_record(path):
         raise MeasurementError(f"{path} holds too few edges")
     fine = numpy.array(rows["f"]) if rows["f"] else numpy.zeros((0, 2))
     return numpy.array(rows["r"]), numpy.array(rows["d"]), fine
+
+
+def read_relock_record(path):
+    """Reference edges, divided edges, the logic's state, band, pump code and lock at each change, and the NDIV
+    writes of a relock run (model/logic_loop_tb.sv with its steps)."""
+    rows = read_tagged(path, {"r": 5, "d": 2, "s": 5, "w": 2})
+    if len(rows["r"]) < 2 or len(rows["d"]) < 2 or not rows["s"]:
+        raise MeasurementError(f"{path} holds too few edges")
+    return (numpy.array(rows["r"]), numpy.array(rows["d"]), numpy.array(rows["s"]),
+            numpy.array(rows["w"]) if rows["w"] else numpy.zeros((0, 2)))
+
+
+@dataclasses.dataclass
+class StepOutcome:
+    relock_s: float
+    settled: bool
+    locked_at_end: bool
+    lock_s: float | None
+    restarted: bool
+    band_before: int
+    band_after: int
+    span_s: float
+
+    @property
+    def relocked(self):
+        """Lock = 1 at the end and the mean ring frequency within the tolerance from the relock time on."""
+        return self.settled and self.locked_at_end and not self.restarted
+
+
+def status_at(states, cycle):
+    """The logic's state, band, pump code and lock in force at a reference cycle, from its record of changes."""
+    states = numpy.asarray(states, dtype=float)
+    before = numpy.nonzero(states[:, 0] <= cycle)[0]
+    if before.size == 0:
+        raise MeasurementError(f"no record of the logic's state at cycle {cycle}")
+    return tuple(int(value) for value in states[before[-1], 1:])
+
+
+def step_outcome(reference, states, start, stop, target_hz, ppm=100.0):
+    """Relock after an NDIV write at reference cycle start, judged over the cycles up to stop: the time to within
+    ppm of the target (the whole span when the ring is not within it at the end), whether the logic holds lock at
+    the end, the time to its last rise of lock when it dropped, and whether it went back to band search."""
+    reference = numpy.asarray(reference, dtype=float)
+    states = numpy.asarray(states, dtype=float)
+    cycles = reference[:, 0]
+    span = (cycles >= start) & (cycles < stop)
+    if span.sum() < 2:
+        raise MeasurementError(f"no reference edges from cycle {start} to {stop}")
+    times, phases = reference[span, 1] * 1e-9, reference[span, 2]
+    step_time = times[0]
+    try:
+        relock, settled = float(relock_time(times, phases, step_time, target_hz, ppm)), True
+    except MeasurementError:
+        relock, settled = float(times[-1] - step_time), False
+    inside = states[(states[:, 0] > start) & (states[:, 0] < stop)]
+    restarted = bool(numpy.isin(inside[:, 1].astype(int), RESTART_STATES).any()) if inside.size else False
+    before, after = status_at(states, start), status_at(states, stop - 1)
+    drops = numpy.nonzero(inside[:, 4] == 0)[0] if inside.size else numpy.zeros(0, dtype=int)
+    lock_s = None
+    if after[3] == 1:
+        if drops.size == 0:
+            lock_s = 0.0
+        else:
+            rise = inside[drops[-1] + 1, 0]
+            lock_s = float(reference[cycles == rise, 1][0] * 1e-9 - step_time)
+    return StepOutcome(relock, settled, after[3] == 1, lock_s, restarted, before[1], after[1], float(times[-1] - step_time))

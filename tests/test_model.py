@@ -156,6 +156,66 @@ def test_relock_time_fails_when_never_settled():
         model.relock_time(times, phases, 0.0, 2.8e9)
 
 
+def relock_record(target=2.8e9, settle_cycle=300, step_cycle=100, cycles=1000):
+    """Reference rows of a relock run: the ring 1% slow of the target from the step until settle_cycle."""
+    cycle = numpy.arange(cycles)
+    hertz = numpy.where((cycle >= step_cycle) & (cycle < settle_cycle), 0.99 * target, target)
+    phases = numpy.concatenate(([0.0], numpy.cumsum(hertz[:-1] * 8e-9)))
+    return numpy.column_stack((cycle, cycle * 8.0, phases, numpy.full(cycles, 1.2), numpy.full(cycles, 1468006)))
+
+
+def test_step_outcome_known_answer():
+    print("C4 step: relock at the end of the first whole window after the ring settles, lock again at its rise")
+    reference = relock_record()
+    states = numpy.array([[0, 5, 35, 28, 1], [103, 4, 35, 28, 1], [104, 4, 36, 28, 0], [900, 4, 36, 28, 1],
+                          [901, 5, 36, 28, 1]])
+    outcome = model.step_outcome(reference, states, 100, 1000, 2.8e9)
+    # windows of 32 cycles end at 132, 164, ..., 324 (which still holds 24 slow cycles) and 356, the first good one
+    assert outcome.relock_s == pytest.approx(256 * 8e-9)
+    assert outcome.settled and outcome.locked_at_end and not outcome.restarted and outcome.relocked
+    assert outcome.lock_s == pytest.approx(800 * 8e-9)
+    assert (outcome.band_before, outcome.band_after) == (35, 36)
+
+
+def test_step_outcome_held_lock_and_failures():
+    print("C4 step: lock held, a restart of band search, and a ring that never settles")
+    reference = relock_record()
+    held = model.step_outcome(reference, numpy.array([[0, 5, 35, 28, 1]]), 100, 1000, 2.8e9)
+    assert held.lock_s == 0.0 and held.relocked
+    restarted = model.step_outcome(reference, numpy.array([[0, 5, 35, 28, 1], [150, 7, 35, 28, 0], [151, 1, 32, 28, 0]]),
+                                   100, 1000, 2.8e9)
+    assert restarted.restarted and not restarted.locked_at_end and restarted.lock_s is None and not restarted.relocked
+    unsettled = model.step_outcome(reference, numpy.array([[0, 5, 35, 28, 1]]), 100, 1000, 2.81e9)
+    assert not unsettled.settled and not unsettled.relocked
+    assert unsettled.relock_s == pytest.approx(899 * 8e-9)
+    with pytest.raises(MeasurementError):
+        model.step_outcome(reference, numpy.array([[200, 5, 35, 28, 1]]), 100, 1000, 2.8e9)
+
+
+def test_relock_record_reads_back(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("r 1 8.0 22.4 1.2 1468006\ns 1 5 35 28 1\nd 8.1 22\nw 2 1482686\nr 2 16.0 44.8 1.2 1468006\n"
+                    "d 16.1 23\n")
+    reference, divided, states, writes = model.read_relock_record(path)
+    assert reference.shape == (2, 5) and divided.shape == (2, 2) and states.shape == (1, 5)
+    assert writes.tolist() == [[2, 1482686]]
+    path.write_text("r 1 8.0 22.4 1.2 1468006\nd 8.1 22\nr 2 16.0 44.8 1.2 1468006\nd 16.1 23\n")
+    with pytest.raises(MeasurementError):
+        model.read_relock_record(path)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_relock_bench_compiles(tmp_path):
+    print("the logic around the model with the C4 steps compiles")
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    command = ["iverilog", "-g2012", "-o", str(tmp_path / "relock.vvp"), "-s", "nundax_logic_loop_tb",
+               f'-Pnundax_logic_loop_tb.RECORD="{tmp_path / "record.txt"}"', "-Pnundax_logic_loop_tb.STEP_1=1482686",
+               "-Pnundax_logic_loop_tb.STEP_2=1497513", *[str(ROOT / source) for source in model.SOURCES],
+               str(ROOT / "model/logic_loop_tb.sv"), *map(str, sources)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+
 def test_spur_known_tone():
     print("spur level of a known phase tone")
     count = 8192

@@ -62,17 +62,65 @@ While you work on the model, `benches/model_fit.py --update FILE` fits the bias 
 
 ## Bench
 
-The `model` bench (`benches/model.py`) fits the blocks and then runs the loop model. When `rtl/nundax_logic.sv` is present, the start-up logic runs from reset around the model at each N (`model/logic_loop_tb.sv`) until it asserts lock, and its band and pump code are used. The bench also computes them from the fitted figures with the logic's rules (512-cycle search at v_mid within ±7 counts, 4096-cycle calibration, code = round(4681 / Δcount) − 1) and prints any difference. If the logic does not compile or lock, the computed values are used and the bench says so.
+The `model` bench (`benches/model.py`) fits the blocks and then runs the loop model. When `rtl/nundax_logic.sv` is present, the start-up logic runs from reset around the model at each N (`model/logic_loop_tb.sv`) until it asserts lock, and its band and pump code are used. The same run then goes on into the consecutive steps described below. The bench also computes them from the fitted figures with the logic's rules (512-cycle search at v_mid within ±7 counts, 4096-cycle calibration, code = round(4681 / Δcount) − 1) and prints any difference. If the logic does not compile or lock, the computed values are used and the bench says so.
 
 | figure | how it is found |
 |---|---|
 | bandwidth_mhz | −3 dB point of the closed loop from its equations at N = 19.2, 22.4 and 25.6, with the fitted filter, the band's local slope at its lock point and the detector's chord gain over ±0.7 ns around its lock point; the value nearest to leaving 1 to 2 MHz |
 | peaking_db | largest closed-loop peaking of the same three loops |
-| relock_us | after a 1% step of N towards the middle of the range and back, at N = 19.2 and 25.6, from the step to the end of the first 32-cycle window from which the mean ring frequency stays within 100 ppm; the largest of the four |
+| relock_us | after a 1% step of N towards the middle of the range and back, at N = 19.2 and 25.6 from the presets, and after each of the consecutive steps at the same ends, from the step to the end of the first 32-cycle window from which the mean ring frequency stays within 100 ppm; the largest of the eight |
+| relock_c4_first_us, relock_c4_second_us | the same time after the first and the second of the consecutive steps, the largest over the four runs |
+| relock_c4_lock_us | time from the second consecutive step until the logic asserts lock again, the largest over the four runs |
+| relock_c4_relocked | 1 when every consecutive step relocked: lock = 1 at the end of its span, the mean ring frequency within 100 ppm from its relock time on, and no return to band search |
 | dj_pp_ps | peak-to-peak time-interval error of the ring's edges over 2,000 cycles in lock at N = 22.4 |
 | frac_spur_dbc | largest line of the ring's phase, sampled at the reference edges over 16,384 cycles after 3,000 to lock, with dither on at N = 22 plus 0.0002, 0.001, 0.004, 0.02, 0.1, 0.25, 0.4, 0.5, 0.75 and 0.9998; every bin is read as a tone |
 
-Each run starts from the presets at v_mid and must pass the transistor loop bench's lock test (within 100 ppm over 64 cycles, and a corrected detector error that moves less than 20 ps between two 32-cycle windows) before a step is taken or the jitter is read, or the bench stops. The detector error is corrected by the modulator's accumulated phase. A divided edge's record holds the modulus of the division that it ends, so each edge is given the next record's modulus.
+Each run without the logic starts from the presets at v_mid and must pass the transistor loop bench's lock test (within 100 ppm over 64 cycles, and a corrected detector error that moves less than 20 ps between two 32-cycle windows) before a step is taken or the jitter is read, or the bench stops. The detector error is corrected by the modulator's accumulated phase. A divided edge's record holds the modulus of the division that it ends, so each edge is given the next record's modulus.
+
+## Consecutive steps
+
+The design review's case C4 writes two 1% steps of N in the same direction. The first lies within 1% of the calibrated N, so the logic keeps the band and only its N changes. The second lies 2% from the calibrated N but within 1% of the present one, so the logic moves to the adjacent band with the loop closed and clears its lock detector, which then needs eight 1024-cycle windows before it asserts lock again. The bench runs the case from the logic's own lock, up from N = 19.2, down from 25.6 and both ways from 22.4, so that both steps stay within 19.2 to 25.6.
+
+| step | cycle |
+|---|---|
+| first step written | 1,024 after the logic first asserts lock |
+| second step written | 3,000 after the first |
+| end of the run | once lock has held for 1,024 cycles and 3,000 have passed since the second step, or 12,288 after it |
+
+Each step's word is round(previous word × 1.01) or × 0.99, which the logic accepts as a 1% step of the present N (its limit is N / 100 plus one LSB). A step is timed from the reference edge at which the testbench drives the write. The logic applies the new N two cycles later, and the handshake into the divided clock's domain adds a few more, which the relock time includes. Before the first step, the lock test of the runs from the presets must pass over the last 1,000 cycles, or the run counts as not relocked. The bench prints each step's band, relock time and time to lock again.
+
+The relock row asks for the time to relock after a 1% step of N, up and down, at both ends of the range. The second step is a 1% step of the present N at the ends, so both steps of the runs from 19.2 and 25.6 count towards relock_us. The runs from 22.4 count only towards the relock_c4 figures.
+
+The case adds 110 to 122 s of CPU a corner, about 8% of the whole bench. The part of the bench after the fit took 451 s at tt and 456 s at slow, against 341 s and 334 s for the bench before the case, run beside it on the same parameter files. Each start-up run goes on for about 13,200 cycles after lock (about 19 s), and the second run from 22.4 costs about 43 s in all, so dropping it from `C4_RUNS` saves a third of the cost. The whole bench took 1,614 s at tt and 1,763 s at slow, against 1,370 s and 1,565 s before the case, but the fit's ngspice runs were slowed by other work on the machine, so that difference overstates the cost.
+
+These runs are the `model` bench at tt and slow on the schematic netlists, fitted to the schematic (`signoff sim signoff/nundax.toml model --corner tt --out build/sim/model-tt`, and the same with `--corner slow --out build/sim/model-slow`). Every step relocked, without a return to band search, and the logic asserted lock again 65.56 µs after each second step.
+
+| run | corner | first step | band | relock | second step | band | relock |
+|---|---|---|---|---|---|---|---|
+| 19.2 up | tt | 19.2 to 19.392 | 18 kept | 2.560 µs | to 19.586 | 18 to 19 | 1.792 µs |
+| 22.4 up | tt | 22.4 to 22.624 | 29 kept | 2.560 µs | to 22.850 | 29 to 30 | 1.792 µs |
+| 22.4 down | tt | 22.4 to 22.176 | 29 kept | 2.560 µs | to 21.954 | 29 to 28 | 2.304 µs |
+| 25.6 down | tt | 25.6 to 25.344 | 38 kept | 2.560 µs | to 25.091 | 38 to 37 | 2.048 µs |
+| 19.2 up | slow | 19.2 to 19.392 | 30 kept | 2.816 µs | to 19.586 | 30 to 31 | 1.792 µs |
+| 22.4 up | slow | 22.4 to 22.624 | 40 kept | 2.816 µs | to 22.850 | 40 to 41 | 2.048 µs |
+| 22.4 down | slow | 22.4 to 22.176 | 40 kept | 3.072 µs | to 21.954 | 40 to 39 | 2.560 µs |
+| 25.6 down | slow | 25.6 to 25.344 | 49 kept | 3.072 µs | to 25.091 | 49 to 48 | 2.048 µs |
+
+The second step relocks sooner than the first. At these lock points the fitted ring's band step is 1.4 to 1.6%, so the new band overshoots the 1% of N and the loop sees a frequency step of only 0.4 to 0.6% in the other direction. The control voltage then settles between the calibrated lock point and that of the first step.
+
+| figure | tt | slow |
+|---|---|---|
+| bandwidth_mhz | 1.6479 | 1.6937 |
+| peaking_db | 1.105 | 0.962 |
+| relock_us | 2.560 | 3.072 |
+| relock_c4_first_us | 2.560 | 3.072 |
+| relock_c4_second_us | 2.304 | 2.560 |
+| relock_c4_lock_us | 65.560 | 65.560 |
+| relock_c4_relocked | 1 | 1 |
+| frac_spur_dbc | −55.05 | −51.36 |
+| dj_pp_ps | 9.32 | 8.09 |
+
+Every row holds at both corners, and the five row figures are those of the reduced ring sweep below. At tt and slow the C4 steps do not raise relock_us, because the steps from the presets give the same largest time. The fast corner was not run.
 
 ## Results
 
