@@ -215,4 +215,8 @@ A pending run stands in ``signoff/pending`` until it exists.
      - Each write is compared with the present N. Steps of up to 1% that would leave the
        band's tuning move to the adjacent band with the loop closed.
      - Built: the ``logic`` bench's consecutive 1% steps, where the logic moves one band with
-       the loop closed. Pending: the consecutive-step relock run in ``model``.
+       the loop closed, and the ``model`` bench's consecutive-step runs (up from 19.2 and
+       22.4, down from 25.6 and 22.4), which print ``relock_c4_first_us``,
+       ``relock_c4_second_us`` and ``relock_c4_relocked``. Every step relocked at tt and slow
+       (2.56 and 2.30 µs at tt, 3.07 and 2.56 µs at slow; model bench, fits to the
+       schematic), and the second step moves one band with the loop closed.
