@@ -68,42 +68,45 @@ C {devices/lab_pin.sym} 420 810 0 0 {name=l35 lab=vbe_c}
 C {devices/lab_pin.sym} 380 840 0 0 {name=l36 lab=vbe_b}
 C {devices/lab_pin.sym} 420 870 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 420 840 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/rppd.sym} 720 840 0 0 {name=RV w=1e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 840 0 0 {name=RV w=1e-6 l=59.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 810 0 0 {name=l39 lab=vbe_b}
 C {devices/lab_pin.sym} 720 870 0 0 {name=l40 lab=vss}
-T {Vbe / RV falls with temperature and offsets the core} 760 880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 840 0 0 {name=MF w=4u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Vbe / RV, 49 uA at tt, falls with temperature and offsets the core} 760 880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 840 0 0 {name=MF w=8u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 810 0 0 {name=l41 lab=vbe_p}
 C {devices/lab_pin.sym} 1020 840 0 0 {name=l42 lab=vbe_c}
 C {devices/lab_pin.sym} 1060 870 0 0 {name=l43 lab=vbe_b}
 C {devices/lab_pin.sym} 1060 840 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 840 0 0 {name=MPV w=4u l=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+T {8 um leaves MPC 0.29 V at ss, -40 C and 2.375 V} 1080 880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 840 0 0 {name=MPV w=4u l=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 870 0 0 {name=l45 lab=vbe_p}
 C {devices/lab_pin.sym} 1340 840 0 0 {name=l46 lab=vbe_p}
 C {devices/lab_pin.sym} 1380 810 0 0 {name=l47 lab=vdda}
 C {devices/lab_pin.sym} 1380 840 0 0 {name=l48 lab=vdda}
+T {m=4 keeps its gate-source voltage low, so MF has headroom at 2.375 V} 1400 880 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 840 0 0 {name=CV w=15e-6 l=15e-6 m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 1680 810 0 0 {name=l49 lab=vbe_c}
 C {devices/lab_pin.sym} 1680 870 0 0 {name=l50 lab=vss}
 T {loop compensation} 1720 880 0 0 0.15 0.15 {}
 T {current sum} 0 1130 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 80 1220 0 0 {name=MPA w=4u l=2u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 1220 0 0 {name=MPA w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 1250 0 0 {name=l51 lab=sum_n}
 C {devices/lab_pin.sym} 60 1220 0 0 {name=l52 lab=core_p}
 C {devices/lab_pin.sym} 100 1190 0 0 {name=l53 lab=vdda}
 C {devices/lab_pin.sym} 100 1220 0 0 {name=l54 lab=vdda}
-T {three core units and one Vbe unit keep the sum flat over the corners} 120 1260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1220 0 0 {name=MPB w=4u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one core unit against 49 uA of Vbe / RV, their slopes cancel from -40 to 125 C} 120 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1220 0 0 {name=MPB w=4u l=2u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1250 0 0 {name=l55 lab=sum_n}
 C {devices/lab_pin.sym} 380 1220 0 0 {name=l56 lab=vbe_p}
 C {devices/lab_pin.sym} 420 1190 0 0 {name=l57 lab=vdda}
 C {devices/lab_pin.sym} 420 1220 0 0 {name=l58 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1220 0 0 {name=MNSUM w=4u l=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+T {mirrors all of Vbe / RV from MPV} 440 1260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1220 0 0 {name=MNSUM w=4u l=2u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 1190 0 0 {name=l59 lab=sum_n}
 C {devices/lab_pin.sym} 700 1220 0 0 {name=l60 lab=sum_n}
 C {devices/lab_pin.sym} 740 1250 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 740 1220 0 0 {name=l62 lab=vss}
-T {sum is 100 uA at tt, 25 uA per unit} 760 1260 0 0 0.15 0.15 {}
+T {sum is 75 uA at tt, three units of 25 uA} 760 1260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1220 0 0 {name=MNSP w=4u l=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1190 0 0 {name=l63 lab=sum_p}
 C {devices/lab_pin.sym} 1020 1220 0 0 {name=l64 lab=sum_n}

@@ -23,7 +23,7 @@ The bias cell sums mirrored units of two currents. The beta-multiplier core sets
 
 ### Fix
 
-The weighting below was simulated with the bias bench at the three processes, but it is not in `cells/bias.sch` yet. It moves the slow and fast corners' tail currents by −12% and +10%, so it goes into the cell together with the loop presets generated again for it and the benches that hold the bias cell run again. The cell in `cells/bias.sch` is the one described under Cause, and the "before" figures below are its own.
+The weighting below is in `cells/bias.sch`. It moves the slow and fast corners' tail currents by −12% and +10%, so the loop presets must be generated again for it and the benches that hold the bias cell run again. The "before" figures below are those of the cell described under Cause.
 
 The sum must be weighted so that the core's rise and the Vbe leg's fall cancel. One core unit (27 µA at 27 °C, rising 0.074 µA/K) is balanced by 49 µA of Vbe / RV (falling 0.075 µA/K). The sum is then 76 µA, three units of 25 µA, and the mirror ratios after it are changed so that every output keeps its current. The larger current in the Vbe leg needs more headroom at 2.375 V, which MPV and MF give.
 
@@ -39,7 +39,7 @@ The sum must be weighted so that the core's rise and the Vbe leg's fall cancel. 
 
 ### Results
 
-Unit tail current (µA) from the bias bench, `signoff sim signoff/nundax.toml bias --corner CORNER --at temp=-40,27,125`, schematic. "Before" is the bias cell as it was, "after" the cell with the changes above.
+Unit tail current (µA) from the bias bench, `signoff sim signoff/nundax.toml bias --corner CORNER --at temp=-40,27,125`, schematic. "Before" is the bias cell as it was, "after" the cell with the changes above. The "after" rows were run first on a copy of the cell with the new sizes, and then again on `cells/bias.sch` itself, which gave the same figures to the digits shown.
 
 | process | bias cell | −40 °C | 27 °C | 125 °C | spread about the mean |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ At tt and 27 °C the unit tail is within 0.02% of its old value, so the design k
 
 The bench has no rows in the sign-off. The cell still starts within the 10 µs supply ramp, the kick's dip on vbn stays within 1 mV of its old value, and the tail returns to its value within 10 ns of the kick at every corner.
 
-Note that the standard slow and fast corners move, because they were the two ends of the old slope. At the slow corner the unit tail falls from 245.8 to 215.9 µA and ib_cp and ib_vtoi from 50.6 to 44.0 µA. At the fast corner they rise from 257.1 to 283.0 µA and from 52.1 to 57.5 µA. The old slope also made up for part of the ring's slowing at 125 °C, so the ring in the loop runs slower at the slow corner than before, where range_high is already missed. The benches that hold the bias cell (loop, power, refspur, presets, model and noise) must be run again at slow and fast, and `make presets` with them, before their figures stand. None of them has been run on the new cell.
+Note that the standard slow and fast corners move, because they were the two ends of the old slope. At the slow corner the unit tail falls from 245.8 to 215.9 µA and ib_cp and ib_vtoi from 50.6 to 44.0 µA. At the fast corner they rise from 257.1 to 283.0 µA and from 52.1 to 57.5 µA. The old slope also made up for part of the ring's slowing at 125 °C, so the ring in the loop runs slower at the slow corner than before, where range_high is already missed. The benches that hold the bias cell (loop, power, refspur, presets, model and noise) must be run again at slow and fast, and `make presets` with them, before their figures stand. None of them has been run on the new cell. The ring bench still feeds vtoi 50 µA and vbn a 250 µA replica at every corner, so it does not see the new cell either (see the note on the ring's top and bottom bands).
 
 ### Attempts that did not work
 
