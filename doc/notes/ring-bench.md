@@ -4,7 +4,7 @@ The ring bench simulates the oscillator (vtoi, ring and the twelve phase buffers
 
 ## Set-up
 
-The deck is the oscillator's one-point bench with the band and the control voltage turned into parameters. Every phase output carries 100 fF (four 15 fF sampler inputs and 40 fF of wire), the divider clock outputs carry 15 fF each, and the band bits are driven at vdd_lv through 1 kΩ. The bias is a 250 µA unit-tail replica for vbn and 50 µA into vtoi. The ring is started by an `.ic` on its first tap.
+The deck is the oscillator's one-point bench with the band and the control voltage turned into parameters. Every phase output carries 100 fF (four 15 fF sampler inputs and 40 fF of wire), the divider clock outputs carry 15 fF each, and the band bits are driven at vdd_lv through 1 kΩ. The bias is a 250 µA unit-tail replica for vbn and 50 µA into vtoi at every corner, which are the bias cell's values at tt. The weighted bias cell gives 44.05 µA and 215.9 µA at the slow corner and 57.47 µA and 283.0 µA at the fast corner (bias bench, schematic), so the bench runs the slow corner's ring about 1.6% fast at its top band. The ring is started by an `.ic` on its first tap.
 
 The control window is v_mid ± 0.44 V, where v_mid = 0.48 × vdd of the corner. Each band is simulated at the low end, at v_mid and at the high end. All 192 points run in one ngspice process, one after another, with `alterparam` and `reset`. Each point is a 4.5 ns transient with trap and a 5 ps maximum step. The frequency is the mean over the whole cycles of ph_p0 − ph_n0 after 2 ns, because before then it is still up to 0.2% below its settled value.
 
@@ -30,17 +30,14 @@ Before the figures, the bench prints one line for each band with its three frequ
 
 ## Results
 
-The bench was run on the schematic netlists at the three standard corners, with the ring that has no fixed tap capacitor (see the note on the ring's top and bottom bands). It has not been run on an extracted ring or at the crossed corners.
+The bench was run on the schematic netlists at the slow and fast corners with the bank of the note "Ring top and bottom bands" (bits 3 to 5 as single MIMs, 0.45 fF a unit of bottom-plate load, 24 fF of tap wire). It has not been run on this bank at tt, on an extracted ring or at the crossed corners.
 
 | corner | fmin_ghz | fmax_ghz | curve_fmin_ghz | curve_fmax_ghz | overlap_pct | max_step_pct | min_span_pct | CPU time |
 |---|---|---|---|---|---|---|---|---|
-| tt (2.5 V, 27 °C) | 1.930 | 5.076 | 1.850 | 5.238 | 85.2 | 2.06 | 9.13 | 12.9 min |
-| slow (2.375 V, 125 °C) | 1.641 | 3.999 | 1.585 | 4.103 | 76.7 | 2.39 | 7.73 | 14.4 min |
-| fast (2.625 V, −40 °C) | 2.322 | 6.374 | 2.207 | 6.613 | 87.2 | 2.19 | 10.48 | 20.0 min |
+| slow | 1.775 | 3.857 | 1.698 | 3.957 | 84.0 | 2.17 (bands 55 to 56, downward) | 7.76 | 22.4 min |
+| fast | 2.363 | 6.171 | 2.233 | 6.403 | 85.5 | 2.21 (bands 54 to 55) | 10.50 | 23.3 min |
 
-At every corner the held range runs from band 0 to band 63 with no gap inside it, and it covers 2.4 to 3.2 GHz. Every band is monotonic in code. The slow corner's band 63 is at 3.944 GHz at v_mid, and the fast corner's band 0 at 2.354 GHz. The narrowest band is band 63 at every corner, and it tunes at least 3.68% on each side (slow, below v_mid).
-
-The largest step at the slow corner, 2.39% from band 47 to band 48, is over the ring's own 2.3%. The top band reaches 6.61 GHz at the fast corner, which sets what the divider must follow during band search. An extracted ring will be slower, so range_high at the slow corner must be checked again once the ring is drawn.
+At both corners the held range runs from band 0 to band 63 with no gap inside it, and it covers 2.4 to 3.2 GHz. The slow corner's band 63 is at 3.803 GHz at v_mid, and the fast corner's band 0 at 2.396 GHz. The narrowest band is band 63 at both corners, and it tunes at least 3.70% on each side (slow, below v_mid). The bands are no longer monotonic in code at the carries of bits 3 and 5 (down by up to 2.17% at slow), see the note on the ring's top and bottom bands. The top band reaches 6.40 GHz at the fast corner, which sets what the divider must follow during band search. An extracted ring will be slower, so range_high at the slow corner must be checked again once the ring is drawn.
 
 ## Running it by hand
 
