@@ -17,7 +17,7 @@ Each tap carries a 6-bit bank. Bits 0 to 2 are built of unit MIMs, each with its
 
 The switches of bits 3 to 5 are 0.33 µm for each unit of capacitance, against 0.6 µm in the earlier bank, because the off switch's drain sets most of what an off bit still loads the tap with. The low bits keep wide switches. A narrow switch's on-resistance takes more from its capacitor at the slow corner than at the fast one, and with every bit at 0.4 µm a unit bit 0 stepped 0.5% at the slow corner's top and 1.3% at the fast corner's. The sides of bits 3 and 4 are 1.1 and 1.03 times the unit scaling, and bits 0 and 1 are set so that the unit step near the top stays within 2.3% at the fast corner.
 
-The tap wire stays at 24 fF on each tap, and the emitter nodes keep their 2 fF.
+The tap wire is estimated at 24 fF on each tap (15 fF before), and the emitter nodes keep their 2 fF.
 
 ### Bank-node load from a floor plan
 
