@@ -22,6 +22,22 @@ STEP = 5e-12
 STOP = 4.5e-9
 SETTLE = 2e-9
 FAULTS = r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|singular matrix"
+RECOVERED = r"(?i)true gmin stepping completed|source stepping completed"
+
+
+def log_faults(lines):
+    """Fault lines of an ngspice log. A singular matrix met in dynamic gmin stepping is no fault when the
+    operating point then converges by true gmin or source stepping before the next note."""
+    faults = []
+    for index, line in enumerate(lines):
+        if not re.search(FAULTS, line):
+            continue
+        if re.search(r"(?i)singular matrix", line):
+            notes = [later for later in lines[index + 1:index + 8] if re.search(r"(?i)^\s*(note|warning):", later)]
+            if any(re.search(RECOVERED, note) for note in notes[:3]):
+                continue
+        faults.append(line)
+    return faults
 
 
 def environment():
@@ -81,7 +97,7 @@ def simulate(folder, text, points=None):
                 reported += 1
 
     # ngspice carries on after a failed point, so the log is read as well as the exit code
-    faults = [line for line in log.read_text(errors="replace").splitlines() if re.search(FAULTS, line)]
+    faults = log_faults(log.read_text(errors="replace").splitlines())
     if process.returncode or faults:
         detail = "".join(f"\n  | {line[:160]}" for line in faults[:5])
         raise SystemExit(f"ring_sweep: ngspice stopped (exit {process.returncode}), see {log.name}{detail}")
