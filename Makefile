@@ -13,7 +13,8 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 LOGIC := benches/loop_cosim.sv rtl/nundax_mash.sv
-COSIM := build/cosim/nundax_loop_cosim.vvp build/cosim/nundax_loop_cosim_25p6.vvp build/cosim/nundax_settle_cosim.vvp
+COSIM := build/cosim/nundax_loop_cosim.vvp build/cosim/nundax_loop_cosim_25p6.vvp
+COSIM_FLAGS := -Pnundax_loop_cosim.DRIVE_REFERENCE=0 '-Pnundax_loop_cosim.RECORD="logic_outputs.txt"'
 
 .PHONY: all netlists cosim venv test check loop loop-two-run logic model noise power presets blocks crossings crossing-runs clean
 
@@ -27,21 +28,17 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlists $<
 	@test -s $@
 
-# loop bench logic for ngspice's Icarus co-simulation, at N = 22.4 and at N = 25.6
+# loop bench logic for ngspice's Icarus co-simulation, at N = 22.4 and at N = 25.6; the decks' sources make
+# the reference, and the logic writes every change of its outputs to logic_outputs.txt
 cosim: $(COSIM)
 
 build/cosim/nundax_loop_cosim.vvp: $(LOGIC)
 	@mkdir -p build/cosim
-	iverilog -g2012 -s nundax_loop_cosim -o $@ $(LOGIC)
+	iverilog -g2012 -s nundax_loop_cosim $(COSIM_FLAGS) -o $@ $(LOGIC)
 
 build/cosim/nundax_loop_cosim_25p6.vvp: $(LOGIC)
 	@mkdir -p build/cosim
-	iverilog -g2012 -s nundax_loop_cosim -Pnundax_loop_cosim.N_INT=25 -Pnundax_loop_cosim.N_FRAC=39322 -o $@ $(LOGIC)
-
-# the settling run's logic: the same, around a behavioural divider
-build/cosim/nundax_settle_cosim.vvp: benches/settle_cosim.sv $(LOGIC)
-	@mkdir -p build/cosim
-	iverilog -g2012 -s nundax_settle_cosim -o $@ benches/settle_cosim.sv $(LOGIC)
+	iverilog -g2012 -s nundax_loop_cosim $(COSIM_FLAGS) -Pnundax_loop_cosim.N_INT=25 -Pnundax_loop_cosim.N_FRAC=39322 -o $@ $(LOGIC)
 
 # Python for the tests and the bench scripts
 venv: build/venv/.done

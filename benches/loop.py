@@ -30,7 +30,6 @@ WAVES = ["ref_in", "div_out", "ph_p0", "ph_n0", "p0", "p1", "p2", "p3", "vctrl",
          "xip.xfilter.c1_top"]
 SETTLE_WAVES = ["ref_in", "div_out", "ring", "p0", "p1", "p2", "p3", "vctrl", "cp_en", "xip.up", "xip.dn", "preset1",
                 "xip.xfilter.c1_top"]
-SETTLE_COSIM = "build/cosim/nundax_settle_cosim.vvp"
 # At least 50 steps a ring cycle. Trap with 7 ps steps stopped on "timestep too small" in the divider's
 # output converter as the divider woke up, and 5 ps ran through.
 LARGEST_STEP = 5e-12
@@ -39,9 +38,24 @@ LARGEST_STEP = 5e-12
 SETTLE_STEP = 50e-12
 
 # The bias is up by about 40 ns, the ring is kicked at 45 ns and the logic releases the modulator at the
-# first divided edge after 90 ns. It then watches ten divisions and places the reference, so the loop
-# closes by about 200 ns.
+# first divided edge after 90 ns. It then watches ten divisions and prints where the reference belongs, by
+# about 180 ns, so the loop closes by about 200 ns.
 CLOSES_BY = 200e-9
+
+# Every run goes twice. The first pass stops once the logic has printed where the reference belongs, and the
+# second places the reference's, the enable's and the preset's sources there. Both passes are the same deck
+# up to the enable, so the divided edges that the placement was taken from come again.
+FIRST_PASS = 200e-9
+ENABLE_LEAD = 3e-9
+PRESET_AT = 0.35e-9
+SOURCE_EDGE = 80e-12
+# the first pass's sources switch after the run
+NEVER = 1.0
+# a second pass whose logic placed the reference further than this from the first pass's time
+PLACEMENT_TOLERANCE = 1e-12
+# The co-simulated logic's program bits reach the analog side about 0.35 ns after it changes them (its
+# output delay, the bridge's ramp and the kit buffer).
+ARRIVAL_WITHIN = 2e-9
 
 # Two-run form. The settling run keeps the loop closed for 3.5 us. The linear loop at the calibrated gain
 # meets the lock test 0.84 us after a 0.6 ns phase error, but the pump's enable transient pulls the phase
@@ -58,10 +72,15 @@ TRANSISTOR_RUNS = {"lock": 0.0, "late": STEP_ERROR}
 # sense bridge on div_out and the kit buffer on the reference (0.6 ns placed gave 401 ps at tt).
 PLACEMENT_LAG = 0.2e-9
 LOGIC_SOURCES = ("benches/loop_cosim.sv", "rtl/nundax_mash.sv")
+LOGIC_RECORD = "logic_outputs.txt"
+LOGIC_WIDTH = 9
+PLACEMENT = re.compile(r"(?m)^loop_cosim: .*divided edge due at (\S+) ns, reference placed at (\S+) ns")
 # The whole run in one piece (--whole) costs about 3.3 s of CPU a nanosecond at tt.
 CLOSED = 1.3e-6
 # tuning line of the behavioural ring: the presets' slope, this far either side of their lock point
 LINE_SPAN = 0.6
+# ring cycles at the end of each division for which the settling run's divider holds its output low
+LOW_CYCLES = 7
 POWER_WINDOW = 64e-9
 PULSE_PAIRS = 8
 # The model's run of the settling run's step: the block models fitted at the corner, the settling run's own
@@ -175,12 +194,70 @@ def oscillator_model(presets, ratio):
 
 
 def compile_logic(folder, phase_error):
-    """The loop bench logic with its reference placed this far ahead of the divided edge."""
-    command = ["iverilog", "-g2012", "-s", "nundax_loop_cosim", f"-Pnundax_loop_cosim.PHASE_ERROR_NS={phase_error * 1e9:.4f}",
+    """The loop bench logic for co-simulation, printing its reference this far ahead of the divided edge."""
+    command = ["iverilog", "-g2012", "-s", "nundax_loop_cosim", f"-Pnundax_loop_cosim.PHASE_ERROR_NS={phase_error * 1e9:.6f}",
+               "-Pnundax_loop_cosim.DRIVE_REFERENCE=0", f'-Pnundax_loop_cosim.RECORD="{LOGIC_RECORD}"',
                "-o", str(folder / "logic.vvp"), *(str(ROOT / name) for name in LOGIC_SOURCES)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:
         raise SystemExit(f"loop: iverilog failed for {folder.name}: {done.stderr.strip()[:300]}")
+
+
+def divider_states():
+    """State table of the settling run's divider for XSPICE's d_state, on the program bits p3 to p0.
+
+    The state counts the ring edges left to the next divided edge. At that edge the divider loads the modulus
+    less one from the program bits, which the modulator wrote one divided edge earlier, and its output rises.
+    It falls for the last LOW_CYCLES ring cycles of each division, as the divider's output converter holds it.
+    """
+    combinations = [f"{word:04b}" for word in range(16)]
+    lines = ["* state, output, p3 p2 p1 p0 -> next state"]
+    for state in range(16 + 15):
+        level = "1s" if state >= LOW_CYCLES else "0s"
+        targets = [15 + int(word, 2) if state == 0 else state - 1 for word in combinations]
+        lines.append(f"{state} {level} {' '.join(combinations[0])} -> {targets[0]}")
+        lines += [f"  {' '.join(word)} -> {target}" for word, target in zip(combinations[1:], targets[1:])]
+    return "\n".join(lines) + "\n"
+
+
+def sources(reference_at):
+    """Placement of the reference, the pump enable and the preset's release; none within the run when
+    reference_at is None."""
+    if reference_at is None:
+        return f".param reference_at={NEVER} enable_at={NEVER}\n"
+    return f".param reference_at={reference_at:.6e} enable_at={reference_at - ENABLE_LEAD:.6e}\n"
+
+
+def placement(folder):
+    """The divided edge that the logic predicted and the reference edge that it placed, from a run's log."""
+    match = PLACEMENT.search((folder / "loop.log").read_text(errors="replace"))
+    if not match:
+        raise lm.MeasurementError(f"the logic in {folder.name} printed no placement of the reference")
+    return float(match[1]) * 1e-9, float(match[2]) * 1e-9
+
+
+def check_outputs(folder, data, vdd_lv, label):
+    """Count the program bits' edges that left the co-simulated logic against those that reached the analog
+    side, and stop the bench on any difference."""
+    times, words = lm.read_logic_outputs(folder / LOGIC_RECORD)
+    if words and len(words[0]) != LOGIC_WIDTH:
+        raise lm.MeasurementError(f"{LOGIC_RECORD} in {folder.name} holds {len(words[0])}-bit words, not {LOGIC_WIDTH}")
+    faults = []
+    counts = []
+    for bit in range(4):
+        sent = lm.logic_edges(times, words, bit)
+        arrived = lm.level_edges(data["time"], data[f"p{bit}"], vdd_lv / 2, vdd_lv * 0.1)
+        count = lm.count_edges(sent, arrived, latest=ARRIVAL_WITHIN, until=data["time"][-1] - ARRIVAL_WITHIN)
+        counts.append(f"p{bit} {count.sent - len(count.missing)} of {count.sent}")
+        if count.missing:
+            faults.append(f"p{bit} sent {count.sent} edges and {count.sent - len(count.missing)} of them arrived; "
+                          f"the one sent at {count.missing[0] * 1e9:.3f} ns never reached the analog side")
+        if count.unexpected:
+            faults.append(f"p{bit} changed at {count.unexpected[0] * 1e9:.3f} ns on the analog side with no edge "
+                          "from the logic")
+    print(f"{label}: program bit edges of the co-simulated logic that arrived: {', '.join(counts)}", flush=True)
+    if faults:
+        raise lm.MeasurementError(f"the {label} run lost edges of the co-simulated logic: " + "; ".join(faults))
 
 
 def lock_voltage(run, cycles=64):
@@ -192,7 +269,7 @@ def lock_voltage(run, cycles=64):
     return float(c1[window].mean())
 
 
-def simulate(folder, header, netlists, top, stop, step, measures=(), deck="loop.sp", waves=WAVES):
+def simulate(folder, header, netlists, top, stop, step, measures=(), deck="loop.sp", waves=WAVES, reference_at=None):
     """Write the deck and run ngspice on it; True when it ran clean."""
     body = (ROOT / "benches" / deck).read_text().split("\n", 1)
     levels = [path for path in sorted((ROOT / "spice").glob("*.spice")) if path.name != "nundax_analog.spice"]
@@ -202,10 +279,12 @@ def simulate(folder, header, netlists, top, stop, step, measures=(), deck="loop.
     text.append(body[1])
     (folder / "loop.sp").write_text("\n".join(text))
     shutil.copy(ROOT / "benches/loop_common.spice", folder / "loop_common.spice")
-    (folder / "stimulus.spice").write_text(f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic\n")
+    (folder / "stimulus.spice").write_text(sources(reference_at) + f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic\n")
     (folder / "control.spice").write_text(control(waves, measures))
+    (folder / LOGIC_RECORD).unlink(missing_ok=True)
     log = folder / "loop.log"
-    print(f"loop: running ngspice in {folder.name}, {stop * 1e6:.3f} us", flush=True)
+    placed = "first pass" if reference_at is None else f"reference from {reference_at * 1e9:.3f} ns"
+    print(f"loop: running ngspice in {folder.name}, {stop * 1e6:.3f} us, {placed}", flush=True)
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env=os.environ | {"PDK": "ihp-sg13g2"})
@@ -218,9 +297,32 @@ def simulate(folder, header, netlists, top, stop, step, measures=(), deck="loop.
     return True
 
 
+def first_pass(folder, header, netlists, top, step, deck="loop.sp", waves=WAVES, vdd_lv=1.2):
+    """Run the deck until the logic has placed the reference, with no reference, enable or release; return the
+    divided edge that it predicted and the reference edge that it placed."""
+    if not simulate(folder, header, netlists, top, FIRST_PASS, step, (), deck, waves):
+        raise lm.MeasurementError(f"the first pass in {folder.name} stopped")
+    check_outputs(folder, lm.read_wrdata(folder / "waves.txt", waves), vdd_lv, folder.name)
+    divided, reference = placement(folder)
+    print(f"loop: first pass in {folder.name}: divided edge due at {divided * 1e9:.4f} ns", flush=True)
+    return divided, reference
+
+
+def second_pass(folder, header, netlists, top, stop, step, reference_at, deck="loop.sp", waves=WAVES, measures=()):
+    """Run the deck again with the reference placed; True when it ran clean and its logic placed the reference
+    where the first pass did."""
+    if not simulate(folder, header, netlists, top, stop, step, measures, deck, waves, reference_at):
+        return False
+    _, placed = placement(folder)
+    if abs(placed - reference_at) > PLACEMENT_TOLERANCE:
+        raise lm.MeasurementError(f"the logic in {folder.name} placed the reference at {placed * 1e9:.6f} ns, "
+                                  f"{(placed - reference_at) * 1e12:.3f} ps from the first pass's placement")
+    return True
+
+
 def model_parameters(folder, header, netlists, corner, vdd, vdd_lv, presets, ratio):
     """Fit the block models at the corner, with the settling run's tuning line as the ring's only band, taken at
-    the ring sweep's control voltages."""
+    the ring sweep's control voltages, and the detector's curve at the run's pump code."""
     import model_fit
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
@@ -228,7 +330,8 @@ def model_parameters(folder, header, netlists, corner, vdd, vdd_lv, presets, rat
     volts, slope = float(presets["vctrl"]), float(presets["kvco"])
     points = [0.48 * vdd - ring_sweep.WINDOW, 0.48 * vdd, 0.48 * vdd + ring_sweep.WINDOW]
     line = [ratio * REFERENCE_HZ + slope * (point - volts) for point in points]
-    path, _ = model_fit.fit(folder, header, netlist, corner, vdd, vdd_lv, ring=(points, {int(presets["band"]): line}))
+    path, _ = model_fit.fit(folder, header, netlist, corner, vdd, vdd_lv, ring=(points, {int(presets["band"]): line}),
+                            detector_code=int(presets["pump"]))
     return path
 
 
@@ -294,12 +397,12 @@ def moduli_at(data, divided, vdd_lv):
     return 16 + sum(bit.astype(int) << place for place, bit in enumerate(bits))
 
 
-def power(folder, header, netlists, top, ring_hz, vdd, vdd_lv):
+def power(folder, header, netlists, top, ring_hz, vdd, vdd_lv, reference_at):
     """Mean supply power over the last 64 ns of a run at the power presets, in milliwatts."""
     stop = CLOSES_BY + 120e-9
     supplies = {"vdda": vdd, "vlv": vdd_lv, "vlogic": vdd_lv}
     measures = [f"meas tran current_{name} avg i({name}) from={stop - POWER_WINDOW:.6e} to={stop:.6e}" for name in supplies]
-    if not simulate(folder, header, netlists, top, stop, ring_step(ring_hz), measures):
+    if not second_pass(folder, header, netlists, top, stop, ring_step(ring_hz), reference_at, measures=measures):
         return 1
     text = (folder / "loop.log").read_text(errors="replace")
     total = 0.0
@@ -312,6 +415,7 @@ def power(folder, header, netlists, top, ring_hz, vdd, vdd_lv):
         total += milliwatts
         print(f"{name}_mw = {milliwatts:.3f}")
     data = lm.read_wrdata(folder / "waves.txt", WAVES)
+    check_outputs(folder, data, vdd_lv, "power")
     ring = lm.rising_edges(data["time"], data["ph_p0"] - data["ph_n0"], 0.0, 0.05)
     ring = ring[ring > stop - POWER_WINDOW]
     if ring.size < 3:
@@ -347,6 +451,7 @@ class Run:
         for line in re.findall(r"(?m)^loop_cosim: (?!\d+ ns$|cycle \d+,).*$", log):
             print(f"{label}: {line}")
         self.data = lm.read_wrdata(folder / "waves.txt", waves)
+        check_outputs(folder, self.data, vdd_lv, label)
         self.ring, self.reference, self.divided = edges(self.data, vdd_lv)
         if self.reference.size < 2:
             raise lm.MeasurementError(f"the {label} run has no reference")
@@ -482,35 +587,43 @@ def main():
     # prepare the run folders
     header = pathlib.Path(options.header).resolve()
     netlists = [pathlib.Path(path).resolve() for path in options.netlist]
-    cosim = ROOT / (table["cosim"] if whole else SETTLE_COSIM)
+    cosim = ROOT / table["cosim"]
     if not cosim.exists():
         raise SystemExit(f"loop: {cosim.relative_to(ROOT)} is missing; run make cosim")
-    for name, run in runs.items():
+    passes = {name: run / "first_pass" for name, run in runs.items() if name in ("whole", "settle")}
+    passes["transistors"] = folder / "first_pass"
+    for run in [*runs.values(), *passes.values()]:
         run.mkdir(parents=True, exist_ok=True)
         (run / "logic.vvp").unlink(missing_ok=True)
         (run / "kit_cells.spice").write_text(standard_cells(KIT_CELLS))
         (run / "codes.spice").write_text(code_ties(presets))
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     top = analog_top(options.behavioural)
+    step = ring_step(ring_hz, options.largest_step)
     if whole:
-        shutil.copy(cosim, folder / "logic.vvp")
+        for run in (folder, passes["whole"]):
+            shutil.copy(cosim, run / "logic.vvp")
         top += initial_conditions(presets)
+        _, reference_at = first_pass(passes["whole"], header, netlists, top, step, vdd_lv=vdd_lv)
         if options.power:
-            return power(folder, header, netlists, top, ring_hz, vdd, vdd_lv)
+            return power(folder, header, netlists, top, ring_hz, vdd, vdd_lv, reference_at)
 
         # one run: power-up, kick, placed reference, closed loop
-        if not simulate(folder, header, netlists, top, CLOSES_BY + options.closed, ring_step(ring_hz, options.largest_step)):
+        if not second_pass(folder, header, netlists, top, CLOSES_BY + options.closed, step, reference_at):
             return 1
         return measure(runs, ratio, vdd, vdd_lv, ring_hz, cpu_since(started))
 
     # settling run, from the presets with the placed phase error
-    shutil.copy(cosim, runs["settle"] / "logic.vvp")
-    (runs["settle"] / "oscillator.spice").write_text(oscillator_model(presets, ratio))
     settle_deck = settle_top() + initial_conditions(presets)
+    for run in (runs["settle"], passes["settle"]):
+        shutil.copy(cosim, run / "logic.vvp")
+        (run / "oscillator.spice").write_text(oscillator_model(presets, ratio))
+        (run / "divider.states").write_text(divider_states())
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         model_job = pool.submit(model_step, folder / "model", header, netlists, corner, vdd, vdd_lv, presets, ratio)
-        settled = simulate(runs["settle"], header, netlists, settle_deck, CLOSES_BY + SETTLE_CLOSED, SETTLE_STEP, (),
-                           "settle.sp", SETTLE_WAVES)
+        _, reference_at = first_pass(passes["settle"], header, netlists, settle_deck, SETTLE_STEP, "settle.sp", SETTLE_WAVES, vdd_lv)
+        settled = second_pass(runs["settle"], header, netlists, settle_deck, CLOSES_BY + SETTLE_CLOSED, SETTLE_STEP,
+                              reference_at, "settle.sp", SETTLE_WAVES)
         model_job.result()
     if not settled:
         return 1
@@ -519,15 +632,20 @@ def main():
     volts = lock_voltage(settle)
     print(f"loop: settling run's lock point {figures.phase_offset_ps:.1f} ps at {volts:.5f} V on C1", flush=True)
 
+    # one first pass for both transistor runs, which are the same deck until the pump is enabled
+    start = top + initial_conditions({**presets, "vctrl": f"{volts:.5f}"})
+    errors = {name: figures.phase_offset_ps * 1e-12 + shift + PLACEMENT_LAG for name, shift in TRANSISTOR_RUNS.items()}
+    compile_logic(passes["transistors"], errors["lock"])
+    divided, _ = first_pass(passes["transistors"], header, netlists, start, step, vdd_lv=vdd_lv)
+
     # transistor runs side by side from that lock point
     jobs = []
-    start = {**presets, "vctrl": f"{volts:.5f}"}
     stop = CLOSES_BY + (TRANSISTOR_CYCLES + 1) / REFERENCE_HZ
-    for name, shift in TRANSISTOR_RUNS.items():
-        compile_logic(runs[name], figures.phase_offset_ps * 1e-12 + shift + PLACEMENT_LAG)
-        jobs.append((runs[name], header, netlists, top + initial_conditions(start), stop, ring_step(ring_hz, options.largest_step)))
+    for name, error in errors.items():
+        compile_logic(runs[name], error)
+        jobs.append((runs[name], header, netlists, start, stop, step, divided - error))
     with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
-        done = list(pool.map(lambda job: simulate(*job), jobs))
+        done = list(pool.map(lambda job: second_pass(*job), jobs))
     if not all(done):
         return 1
     return measure(runs, ratio, vdd, vdd_lv, ring_hz, cpu_since(started))

@@ -1,7 +1,7 @@
 Nundax closed loop with the modulator co-simulated
-* Run by benches/loop.py, which writes stimulus.spice (the run), control.spice, codes.spice (the preset
-* codes) and kit_cells.spice (the kit buffer cell), and copies loop_common.spice and the co-simulated logic
-* (logic.vvp) beside it.
+* Run by benches/loop.py, which writes stimulus.spice (the run and the reference's placement), control.spice,
+* codes.spice (the preset codes) and kit_cells.spice (the kit buffer cell), and copies loop_common.spice and the
+* co-simulated logic (logic.vvp) beside it.
 
 .include kit_cells.spice
 .include codes.spice
@@ -40,15 +40,15 @@ xln7 ph_n7 0 cparasitic C=100f
 * divided clock into the logic's clock buffer
 xclkbuf div_clk div_out vdd_logic 0 sg13g2_buf_1
 
-* modulator, reference, pump enable and preset, co-simulated on the divided clock
+* modulator, co-simulated on the divided clock
 * One threshold into the logic: an unknown band between two would clock it twice on every edge.
 asense [div_clk] [clock_d] sense
 .model sense adc_bridge in_low={0.5*vdd_lv} in_high={0.5*vdd_lv} rise_delay=1p fall_delay=1p
 * d_cosim takes the first node of a vector as its most significant bit, and delays every output by the
-* logic's clock-to-output time
+* logic's clock-to-output time. Its reference, enable and preset outputs stay low under co-simulation.
 alogic [clock_d] [bound_d preset1_d preset0_d enable_d ref_d q3 q2 q1 q0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=0.25n
-adrive [q0 q1 q2 q3 ref_d enable_d preset0_d preset1_d] [pa0 pa1 pa2 pa3 refsource enablesource preseta0 preseta1] drive
+adrive [q0 q1 q2 q3] [pa0 pa1 pa2 pa3] drive
 .save v(ref_in) v(div_out) v(ph_p0) v(ph_n0) v(p0) v(p1) v(p2) v(p3) v(vctrl) v(cp_en) v(xip.up) v(xip.dn) v(preset1)
 + v(xip.xfilter.c1_top)
 + i(vdda) i(vlv) i(vlogic)

@@ -8,13 +8,22 @@ vdda vdda 0 pwl(0 0 5n {vdd})
 vlv vdd_lv 0 pwl(0 0 5n {vdd_lv})
 vlogic vdd_logic 0 pwl(0 0 5n {vdd_lv})
 
-* reference, pump enable, preset and program bits from the co-simulated logic, each through a kit buffer
+* Reference, pump enable and preset from sources, each through a kit buffer. The bench places them from a first
+* pass of the same deck (reference_at and enable_at in stimulus.spice), because d_cosim cannot take back an
+* output posted in a time step that ngspice rejects, and a clock made in the co-simulated logic lost edges.
+vref refsource 0 pulse(0 {vdd_lv} {reference_at} 80p 80p 3.92n 8n)
 rref refsource refin 50
 xrefbuf ref_in refin vdd_logic 0 sg13g2_buf_1
+venable enablesource 0 pwl(0 0 {enable_at} 0 {enable_at+80e-12} {vdd_lv})
 renable enablesource enable 50
 xenbuf cp_en enable vdd_logic 0 sg13g2_buf_1
+* the preset holds vctrl at v_mid from 0.35 ns until the pump is enabled
+vpreset0 preseta0 0 0
+vpreset1 preseta1 0 pwl(0 0 0.35n 0 0.43n {vdd_lv} {enable_at} {vdd_lv} {enable_at+80e-12} 0)
 xpresetbuf0 preset0 preseta0 vdd_logic 0 sg13g2_buf_1
 xpresetbuf1 preset1 preseta1 vdd_logic 0 sg13g2_buf_1
+
+* program bits from the co-simulated logic
 xpbuf0 p0 pa0 vdd_logic 0 sg13g2_buf_1
 xpbuf1 p1 pa1 vdd_logic 0 sg13g2_buf_1
 xpbuf2 p2 pa2 vdd_logic 0 sg13g2_buf_1

@@ -14,7 +14,9 @@ module nundax_loop_cosim #(
     parameter real PHASE_ERROR_NS  = 0.6,
     parameter real ENABLE_LEAD_NS  = 3.0,
     parameter real REFERENCE_NS    = 8.0,
-    parameter real OUTPUT_DELAY_NS = 0.25
+    parameter real OUTPUT_DELAY_NS = 0.25,
+    parameter bit  DRIVE_REFERENCE = 1'b1,
+    parameter      RECORD          = ""
 ) (
     input  logic [0:0] in,
     output logic [8:0] out
@@ -51,8 +53,11 @@ module nundax_loop_cosim #(
         $error("nundax_loop_cosim: WORD_LAG must be 0, 1 or 2");
     end
 
+    // Under d_cosim (DRIVE_REFERENCE = 0) the deck's sources make the reference, the pump enable and the preset,
+    // and the module only prints where the reference belongs. d_cosim cannot take back an output posted in a time
+    // step that ngspice rejects, so a clock made here by delays would lose an edge now and then.
     // Set the preset 0.1 ns in, because d_cosim passes on changes only, never the values at time zero.
-    initial #0.1 preset = PRESET_MID;
+    initial if (DRIVE_REFERENCE) #0.1 preset = PRESET_MID;
 
     // Release the modulator just after a divided edge, so that its first word is written on the next one.
     real edge_time [$];
@@ -96,7 +101,7 @@ module nundax_loop_cosim #(
             ahead += word_sent[j - WORD_LAG];
         next_edge = now + ahead * ring_ns;
         reference_edge = next_edge - PHASE_ERROR_NS;
-        $display("loop_cosim: ring period %0.4f ps over %0d divisions, divided edge due at %0.4f ns, reference placed at %0.4f ns",
+        $display("loop_cosim: ring period %0.4f ps over %0d divisions, divided edge due at %0.6f ns, reference placed at %0.6f ns",
                  ring_ns * 1.0e3, newest - WORD_LAG, next_edge, reference_edge);
         $fflush();
         start_in = reference_edge - now;
@@ -107,7 +112,7 @@ module nundax_loop_cosim #(
     // Hold vctrl at v_mid until the loop closes, as reset does. Then release the preset, enable the pump and
     // run the reference from its first edge on. All are scheduled one output delay early because d_cosim
     // delays every output by that much.
-    initial begin
+    initial if (DRIVE_REFERENCE) begin
         wait (placed);
         #(start_in - ENABLE_LEAD_NS - OUTPUT_DELAY_NS);
         preset = PRESET_OFF;
@@ -140,6 +145,22 @@ module nundax_loop_cosim #(
             end
         end
     end
+
+    // Write every change of the outputs with its time, so that the bench can count the edges that reach the
+    // analog side against those that left.
+    int record_file = 0;
+
+    initial if (RECORD != "") begin
+        record_file = $fopen(RECORD, "w");
+        if (record_file == 0)
+            $fatal(1, "nundax_loop_cosim: cannot write %s", RECORD);
+    end
+
+    always @(out)
+        if (record_file != 0) begin
+            $fwrite(record_file, "%.6f %b\n", $realtime, out);
+            $fflush(record_file);
+        end
 
     // Report the run's progress in the log every 100 ns of divided clock.
     real next_report = 100.0;

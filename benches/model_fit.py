@@ -379,8 +379,8 @@ def divided_edges(errors_ps, first_cycle, cycles_each):
     return " ".join(points)
 
 
-def fit_detector(folder, header, netlist, vdd, vdd_lv, middle, offset_a=0.0):
-    """Net charge into vctrl over one reference cycle against phase error, detector and pump at code 39, in one
+def fit_detector(folder, header, netlist, vdd, vdd_lv, middle, offset_a=0.0, code=DETECTOR_CODE):
+    """Net charge into vctrl over one reference cycle against phase error, detector and pump at the code, in one
     transient after the bias cell has started; each point runs three cycles and the last is measured. The offset
     source's charge over the cycle (offset_a at vctrl = middle) is taken off every point."""
     first, each = DETECTOR_WARMUP_CYCLES, DETECTOR_CYCLES_EACH
@@ -394,8 +394,8 @@ def fit_detector(folder, header, netlist, vdd, vdd_lv, middle, offset_a=0.0):
         names.append(f"q_{label}")
     divided = divided_edges(DETECTOR_ERRORS_PS, first, each).replace("{high}", f"{vdd_lv}")
     text = DETECTOR_DECK.format(header=header, netlist=netlist, vdd=vdd, vdd_lv=vdd_lv, middle=middle, stop=f"{stop:.1f}",
-                                divided=divided, codes=code_sources(DETECTOR_CODE, vdd_lv), points="\n".join(points))
-    print(f"model_fit: detector at {len(DETECTOR_ERRORS_PS)} phase errors in one {stop:.0f} ns run", flush=True)
+                                divided=divided, codes=code_sources(code, vdd_lv), points="\n".join(points))
+    print(f"model_fit: detector at code {code}, {len(DETECTOR_ERRORS_PS)} phase errors in one {stop:.0f} ns run", flush=True)
     values = figures(ngspice(folder, "detector", text), names)
     cycle_fc = offset_a * 8e-9 * 1e15
     curve = [(error * 1e-3, values[name] - cycle_fc) for error, name in zip(DETECTOR_ERRORS_PS, names)]
@@ -528,7 +528,7 @@ def write(path, corner, fitted):
     for side in ("up", "down"):
         for code in PUMP_CODES:
             lines.append(f"pump_{side} {code} " + " ".join(f"{i:.6e}" for i in fitted["pump"][side][code]))
-    lines.append(f"detector_code {DETECTOR_CODE}")
+    lines.append(f"detector_code {fitted['detector_code']}")
     curve = fitted["detector"]
     far_up = (curve[-1][1] - curve[-3][1]) / (curve[-1][0] - curve[-3][0]) * 1e-6
     far_down = (curve[2][1] - curve[0][1]) / (curve[2][0] - curve[0][0]) * 1e-6
@@ -573,9 +573,9 @@ def update(path, folder, header, netlist, vdd, vdd_lv):
         print(f"model_fit: {line}", flush=True)
 
 
-def fit(folder, header, netlist, corner, vdd, vdd_lv, ring=None):
+def fit(folder, header, netlist, corner, vdd, vdd_lv, ring=None, detector_code=DETECTOR_CODE):
     """Fit every block at the corner and write folder/model_parameters.txt. A ring table given as (volts, curves)
-    stands in for the ring sweep."""
+    stands in for the ring sweep, and the detector's curve is taken at detector_code."""
     started = time.process_time()
     middle = 0.48 * vdd
     fitted = {"vdd": vdd}
@@ -589,7 +589,8 @@ def fit(folder, header, netlist, corner, vdd, vdd_lv, ring=None):
     fitted["presets"] = corner_runs.preset_voltages()
     print("model_fit: presets {:.4f} {:.4f} {:.4f} V".format(*fitted["presets"]), flush=True)
     offset_middle = float(numpy.interp(middle, PUMP_VOLTS, offsets))
-    fitted["detector"] = fit_detector(folder, header, netlist, vdd, vdd_lv, middle, offset_middle)
+    fitted["detector_code"] = detector_code
+    fitted["detector"] = fit_detector(folder, header, netlist, vdd, vdd_lv, middle, offset_middle, detector_code)
     for error, charge in fitted["detector"]:
         print(f"model_fit: detector {error:+.3f} ns {charge:+.2f} fC", flush=True)
     fitted["ring"] = ring if ring else fit_ring(folder, header, netlist, middle)

@@ -265,3 +265,85 @@ def read_step_record(path):
         raise MeasurementError(f"{path} holds too few edges")
     reference, divided = (numpy.array(rows[tag])[:, 0] * 1e-9 for tag in "rd")
     return reference, divided, numpy.array([int(row[0]) for row in rows["w"]], dtype=int)
+
+
+def read_logic_outputs(path):
+    """Times in seconds and output words (0, 1, x or z, most significant bit first) of each change that the
+    co-simulated logic wrote to its record."""
+    times, words = [], []
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            time = float(fields[0]) * 1e-9
+        except ValueError:
+            raise MeasurementError(f"{path}, line {number}: no time") from None
+        if len(fields) != 2 or not set(fields[1].lower()) <= set("01xz") or (words and len(fields[1]) != len(words[0])):
+            raise MeasurementError(f"{path}, line {number}: no output word")
+        times.append(time)
+        words.append(fields[1].lower())
+    return numpy.array(times), words
+
+
+def logic_edges(times, words, bit):
+    """Times and new levels (1 rising, 0 falling) of one output bit of the co-simulated logic, counted bit 0
+    from the right. d_cosim starts every output low and passes on known levels only, so the level starts at 0
+    and an unknown level changes nothing."""
+    level, edges, levels = 0, [], []
+    for time, word in zip(times, words):
+        value = word[len(word) - 1 - bit]
+        if value in "01" and int(value) != level:
+            level = int(value)
+            edges.append(time)
+            levels.append(level)
+    return numpy.array(edges), numpy.array(levels, dtype=int)
+
+
+def level_edges(time, value, threshold, hysteresis):
+    """Times and new levels (1 rising, 0 falling) of a logic waveform's crossings of threshold."""
+    rising = rising_edges(time, value, threshold, hysteresis)
+    falling = rising_edges(time, -numpy.asarray(value, dtype=float), -threshold, hysteresis)
+    edges = numpy.concatenate((rising, falling))
+    levels = numpy.concatenate((numpy.ones(rising.size, dtype=int), numpy.zeros(falling.size, dtype=int)))
+    order = numpy.argsort(edges, kind="stable")
+    return edges[order], levels[order]
+
+
+@dataclasses.dataclass
+class EdgeCount:
+    sent: int
+    arrived: int
+    missing: list
+    unexpected: list
+
+    @property
+    def ok(self):
+        return not self.missing and not self.unexpected
+
+
+def count_edges(sent, arrived, *, latest=2e-9, until=math.inf):
+    """Each edge that the co-simulated logic sent paired with the first edge of the same sense that arrived at
+    the analog side within `latest` after it. Edges sent after `until` are left out, and an arrival after
+    `until` that pairs with none is not counted as unexpected. The edges are (times, levels) pairs."""
+    sent_times, sent_levels = (numpy.asarray(values) for values in sent)
+    arrived_times, arrived_levels = (numpy.asarray(values) for values in arrived)
+    keep = sent_times <= until
+    sent_times, sent_levels = sent_times[keep], sent_levels[keep]
+    keep = arrived_times <= until + latest
+    arrived_times, arrived_levels = arrived_times[keep], arrived_levels[keep]
+    used = numpy.zeros(arrived_times.size, dtype=bool)
+    missing = []
+    for time, level in zip(sent_times, sent_levels):
+        candidates = numpy.nonzero(~used & (arrived_levels == level) & (arrived_times >= time)
+                                   & (arrived_times <= time + latest))[0]
+        if candidates.size:
+            used[candidates[0]] = True
+        else:
+            missing.append(float(time))
+    unexpected = [float(time) for time in arrived_times[~used & (arrived_times <= until)]]
+    return EdgeCount(int(sent_times.size), int(numpy.count_nonzero(used)) + len(unexpected), missing, unexpected)

@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,12 +12,12 @@ import pytest
 from nundax import loop_metrics as lm
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 CASES = ROOT / "tests" / "cases"
 VDD_LV = 1.2
 RING_PS = 357.143
 MODULUS = 22
 PHASE_ERROR_NS = 0.6
-ENABLE_LEAD_NS = 3.0
 
 
 def tool(name):
@@ -38,47 +39,107 @@ def run_deck(folder, deck):
     return log
 
 
-def test_reference_placement(tmp_path):
-    """The generated reference keeps an 8 ns period and starts 0.6 ns ahead of a known divided edge."""
-    subprocess.run([tool("iverilog"), "-g2012", "-s", "nundax_loop_cosim", "-o", str(tmp_path / "logic.vvp"),
-                    "-Pnundax_loop_cosim.N_INT=22", "-Pnundax_loop_cosim.N_FRAC=0", "-Pnundax_loop_cosim.DITHER=0",
+def compile_logic(folder, *parameters):
+    """The loop bench logic as the decks co-simulate it, with its output record."""
+    settings = ["DRIVE_REFERENCE=0", 'RECORD="logic_outputs.txt"', *parameters]
+    subprocess.run([tool("iverilog"), "-g2012", "-s", "nundax_loop_cosim", "-o", str(folder / "logic.vvp"),
+                    *(f"-Pnundax_loop_cosim.{setting}" for setting in settings),
                     str(ROOT / "benches" / "loop_cosim.sv"), str(ROOT / "rtl" / "nundax_mash.sv")], check=True)
+
+
+def test_reference_placement(tmp_path):
+    """The logic prints a reference edge 0.6 ns ahead of a known divided edge, changes its outputs only in answer
+    to divided edges, and a source placed there in a second pass of the deck lands on it."""
+    compile_logic(tmp_path, "N_INT=22", "N_FRAC=0", "DITHER=0")
+    names = ["div_clk", "ref_clk", "cp_en", "ref_out", "preset1", "p0", "p1", "p2", "p3"]
+
+    # first pass, with no reference
+    (tmp_path / "placement.spice").write_text(".param reference_at=1\n")
     log = run_deck(tmp_path, "reference_placement.sp")
-    assert "reference placed at" in log, log[-2000:]
+    match = re.search(r"divided edge due at (\S+) ns, reference placed at (\S+) ns", log)
+    assert match, log[-2000:]
+    due, placed = float(match[1]) * 1e-9, float(match[2]) * 1e-9
+    first = lm.read_wrdata(tmp_path / "placement.txt", names)
+    divided_edges = lm.rising_edges(first["time"], first["div_clk"], VDD_LV / 2, 0.1)
+    print(f"cosim: divided edge due at {due * 1e9:.4f} ns, reference placed at {placed * 1e9:.4f} ns", flush=True)
 
-    data = np.loadtxt(tmp_path / "placement.txt")
-    time, divided, reference, enable, preset = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
-    divided_edges = lm.rising_edges(time, divided, VDD_LV / 2, 0.1)
-    reference_edges = lm.rising_edges(time, reference, VDD_LV / 2, 0.1)
-    enable_edges = lm.rising_edges(time, enable, VDD_LV / 2, 0.1)
-    print(f"cosim: {divided_edges.size} divided edges, {reference_edges.size} reference edges", flush=True)
-
-    # Check the mean period tightly and each cycle to 2 ps. The bridge renders each Verilog edge as a ramp
-    # on ngspice's own time steps, which moves single crossings by up to a step.
-    periods = np.diff(reference_edges)
-    assert reference_edges.size >= 20
-    assert abs((reference_edges[-1] - reference_edges[0]) / periods.size - 8e-9) < 0.05e-12
-    assert np.all(np.abs(periods - 8e-9) < 2e-12), periods
-
-    # first edge against the divided edge after it, and the enable before it
-    first = reference_edges[0]
-    later = divided_edges[divided_edges > first]
-    assert later.size, "no divided edge follows the first reference edge"
-    lead = later[0] - first
-    print(f"cosim: first reference edge {first * 1e9:.4f} ns, {lead * 1e12:.1f} ps ahead of the divided edge", flush=True)
-    assert abs(lead - PHASE_ERROR_NS * 1e-9) < 10e-12
-    assert enable_edges.size == 1
-    assert abs(first - enable_edges[0] - ENABLE_LEAD_NS * 1e-9) < 10e-12
-
-    # the preset holds v_mid until the pump is enabled, and is released with it
-    released = lm.rising_edges(time, -preset, -VDD_LV / 2, 0.1)
-    assert preset[(time > 1e-9) & (time < enable_edges[0] - 1e-9)].min() > 0.9 * VDD_LV
-    assert released.size == 1 and abs(released[0] - enable_edges[0]) < 10e-12
-
-    # the divided edge it was placed on is a real one, not a guess between edges
+    # the predicted edge is a real one and the reference leads it by the phase error
     period = MODULUS * RING_PS * 1e-12
-    assert np.min(np.abs(divided_edges - (first + lead))) < 1e-12
+    assert np.min(np.abs(divided_edges - due)) < 2e-12
+    assert abs(due - placed - PHASE_ERROR_NS * 1e-9) < 1e-15
     assert np.allclose(np.diff(divided_edges), period, atol=1e-12)
+
+    # nothing but the program bits changes, and only right after a divided edge
+    times, words = lm.read_logic_outputs(tmp_path / "logic_outputs.txt")
+    assert times.size >= 1
+    for bit in range(4, 9):
+        assert lm.logic_edges(times, words, bit)[0].size == 0, f"output bit {bit} changed"
+    for name in ("ref_out", "cp_en", "preset1"):
+        assert first[name].max() < 0.1 * VDD_LV, f"{name} left its low level"
+    after = times[:, None] - divided_edges[None, :]
+    assert np.all(np.any((after >= 0) & (after < 0.1e-9), axis=1)), "an output changed away from a divided edge"
+
+    # second pass with the reference placed: same divided edges, the reference on its place with an 8 ns period
+    (tmp_path / "placement.spice").write_text(f".param reference_at={placed:.6e}\n")
+    log = run_deck(tmp_path, "reference_placement.sp")
+    second = lm.read_wrdata(tmp_path / "placement.txt", names)
+    again = lm.rising_edges(second["time"], second["div_clk"], VDD_LV / 2, 0.1)
+    assert again.size == divided_edges.size and np.allclose(again, divided_edges, atol=1e-15)
+    reference_edges = lm.rising_edges(second["time"], second["ref_clk"], VDD_LV / 2, 0.1)
+    assert reference_edges.size >= 20
+    assert abs(reference_edges[0] - placed - 40e-12) < 1e-12
+    assert np.allclose(np.diff(reference_edges), 8e-9, atol=1e-12)
+    lead = due - reference_edges[0]
+    print(f"cosim: first reference edge {reference_edges[0] * 1e9:.4f} ns, {lead * 1e12:.1f} ps ahead of the divided edge", flush=True)
+
+
+def test_lost_edge_fails_the_count(tmp_path):
+    """A program bit pulse that never reaches the analog side fails the bench's edge count with a plain message,
+    and the bits that arrived pass it."""
+    import loop
+    compile_logic(tmp_path, "RELEASE_NS=20")
+    run_deck(tmp_path, "lost_edge.sp")
+    data = lm.read_wrdata(tmp_path / "waves.txt", ["p0", "p1", "p2", "p3"])
+    times, words = lm.read_logic_outputs(tmp_path / "logic_outputs.txt")
+
+    # the fixture's gate, from 135 to 146 ns, holds exactly one whole pulse of p0
+    sent, levels = lm.logic_edges(times, words, 0)
+    inside = (sent > 135e-9) & (sent < 146e-9 - 0.5e-9)
+    assert list(levels[inside]) == [1, 0], f"the gate no longer holds one pulse of p0: {sent * 1e9}, {levels}"
+    for bit in range(1, 4):
+        count = lm.count_edges(lm.logic_edges(times, words, bit),
+                               lm.level_edges(data["time"], data[f"p{bit}"], VDD_LV / 2, 0.1 * VDD_LV),
+                               until=data["time"][-1] - 2e-9)
+        assert count.ok, f"p{bit}: {count}"
+
+    with pytest.raises(lm.MeasurementError) as failure:
+        loop.check_outputs(tmp_path, data, VDD_LV, "lost-edge")
+    message = str(failure.value)
+    print(f"cosim: {message}", flush=True)
+    assert "p0 sent" in message and f"{sent[inside][0] * 1e9:.3f} ns never reached the analog side" in message
+    assert "p1" not in message and "p2" not in message and "p3" not in message
+
+
+def test_divider_states(tmp_path):
+    """The settling run's divider, an XSPICE state machine, counts each word it loads and holds its output low
+    for the last seven ring cycles of every division."""
+    import loop
+    (tmp_path / "divider.states").write_text(loop.divider_states())
+    run_deck(tmp_path, "divider_states.sp")
+    data = lm.read_wrdata(tmp_path / "waves.txt", ["ring", "divided"])
+    ring = lm.rising_edges(data["time"], data["ring"], VDD_LV / 2, 0.1)
+    rises = lm.rising_edges(data["time"], data["divided"], VDD_LV / 2, 0.1)
+    falls = lm.rising_edges(data["time"], -data["divided"], -VDD_LV / 2, 0.1)
+    counts = [int(np.count_nonzero((ring > start) & (ring <= stop))) for start, stop in zip(rises[:-1], rises[1:])]
+    print(f"cosim: divisions of {counts}", flush=True)
+
+    # the word loaded at each divided edge is the one on the bits at that edge
+    words = np.where(rises[:-1] < 40e-9, 22, 25)
+    assert counts == list(words), counts
+    for start, stop in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > start) & (falls < stop)]
+        assert fall.size == 1
+        assert np.count_nonzero((ring > fall[0]) & (ring <= stop)) == loop.LOW_CYCLES
 
 
 def test_edge_count(tmp_path):

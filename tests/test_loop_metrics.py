@@ -296,3 +296,69 @@ def test_missing_step_record_fails(tmp_path):
     print("no step record")
     with pytest.raises(lm.MeasurementError):
         lm.read_step_record(tmp_path / "none.txt")
+
+
+def test_logic_outputs_read_back(tmp_path):
+    print("a short record of the logic's outputs")
+    path = tmp_path / "logic_outputs.txt"
+    path.write_text("2.5 0000x0110\n10.25 000000111\n18.0 00000z101\n26.5 000000110\n")
+    times, words = lm.read_logic_outputs(path)
+    assert numpy.allclose(times, [2.5e-9, 10.25e-9, 18e-9, 26.5e-9])
+    edges, levels = lm.logic_edges(times, words, 0)
+    assert numpy.allclose(edges, [10.25e-9, 26.5e-9]) and list(levels) == [1, 0]
+    edges, levels = lm.logic_edges(times, words, 1)
+    assert numpy.allclose(edges, [2.5e-9, 18e-9, 26.5e-9]) and list(levels) == [1, 0, 1]
+    assert lm.logic_edges(times, words, 4)[0].size == 0
+
+
+@pytest.mark.parametrize("text", ["2.5\n", "x 000\n", "2.5 0102\n", "2.5 0101\n3.0 01\n"])
+def test_garbled_logic_outputs_fail(tmp_path, text):
+    print("garbled record of the logic's outputs", repr(text))
+    path = tmp_path / "logic_outputs.txt"
+    path.write_text(text)
+    with pytest.raises(lm.MeasurementError):
+        lm.read_logic_outputs(path)
+
+
+def logic_wave(edges, levels, delay=0.33e-9, stop=100e-9):
+    """A 1.2 V logic waveform with 80 ps ramps that follows the given edges after delay."""
+    corners, values = [0.0], [0.0]
+    for edge, level in zip(edges, levels):
+        corners += [edge + delay, edge + delay + 80e-12]
+        values += [values[-1], 1.2 * level]
+    time = numpy.arange(0, stop, 5e-12)
+    return time, numpy.interp(time, corners + [stop], values + [values[-1]])
+
+
+def test_edge_count_pairs_every_edge():
+    print("every sent edge arrives 0.33 ns later")
+    sent = (numpy.array([10e-9, 26e-9, 42e-9, 50e-9]), numpy.array([1, 0, 1, 0]))
+    time, value = logic_wave(*sent)
+    arrived = lm.level_edges(time, value, 0.6, 0.12)
+    count = lm.count_edges(sent, arrived, until=time[-1] - 2e-9)
+    assert count.ok and count.sent == count.arrived == 4
+
+
+def test_edge_count_finds_a_lost_pulse():
+    print("one pulse never arrives")
+    sent = (numpy.array([10e-9, 26e-9, 42e-9, 50e-9]), numpy.array([1, 0, 1, 0]))
+    time, value = logic_wave(sent[0][:2], sent[1][:2])
+    count = lm.count_edges(sent, lm.level_edges(time, value, 0.6, 0.12), until=time[-1] - 2e-9)
+    assert not count.ok
+    assert numpy.allclose(count.missing, [42e-9, 50e-9]) and not count.unexpected
+
+
+def test_edge_count_finds_a_late_and_a_stray_edge():
+    print("one edge arrives 3 ns late, and one arrives that was never sent")
+    sent = (numpy.array([10e-9, 26e-9]), numpy.array([1, 0]))
+    time, value = logic_wave([10e-9, 29e-9, 60e-9, 70e-9], [1, 0, 1, 0])
+    count = lm.count_edges(sent, lm.level_edges(time, value, 0.6, 0.12), until=time[-1] - 2e-9)
+    assert numpy.allclose(count.missing, [26e-9])
+    assert len(count.unexpected) == 3
+
+
+def test_edge_count_leaves_out_the_run_end():
+    print("an edge sent within the last 2 ns need not arrive")
+    sent = (numpy.array([10e-9, 99e-9]), numpy.array([1, 0]))
+    time, value = logic_wave(sent[0][:1], sent[1][:1])
+    assert lm.count_edges(sent, lm.level_edges(time, value, 0.6, 0.12), until=time[-1] - 2e-9).ok
