@@ -88,6 +88,56 @@ PULSE_PAIRS = 8
 # over blocks of eight reference cycles.
 MODEL_SOURCES = (*loop_model.SOURCES, "model/step_tb.sv", "benches/loop_cosim.sv", "rtl/nundax_mash.sv")
 STEP_BLOCK = 8
+# The pump's DAC gate lines, held at their operating point until 120 ns in every deck.
+GATE_LINES = ("pgate_ref", "pcasc", "ngate_ref")
+GATE_HOLD = 120e-9
+GATE_DECK = """Pump gate lines at the operating point
+.include {header}
+{includes}
+.options rshunt=1e12
+vdda vdda 0 {vdd}
+vlv vdd_lv 0 {vdd_lv}
+vlogic vdd_logic 0 {vdd_lv}
+xbias vdda 0 ib_cp ib_vtoi vbn bias
+rvtoi ib_vtoi 0 10k
+xcp vdda vdd_lv 0 ib_cp 0 {vdd} 0 {vdd} pump0 pump1 pump2 pump3 pump4 pump5 pump6 cp_en 0 0 vctrl vlow vhigh cp
+vcp_en cp_en 0 {vdd_lv}
+vhold vctrl 0 {vctrl}
+{codes}
+.control
+set num_threads=1
+op
+{points}
+.endc
+.end
+"""
+# The model's figure beside the transistors' dj_pp_ps: its ring over the last ten reference cycles of the step
+# run, from the ring phase sampled every 0.1 ns by a probe compiled beside the step testbench.
+PROBE_NS = 0.1
+MODEL_PROBE = """// Ring phase of the loop model's step run
+
+`timescale 1ns / 1fs
+
+module nundax_step_probe #(
+    parameter real FROM_NS = 0.0,
+    parameter real STEP_NS = 0.1,
+    parameter      RECORD  = "ring_phase.txt"
+);
+    int file;
+
+    // Sample the model's ring phase from FROM_NS on, as the loop model bench does for its jitter
+    initial begin
+        file = $fopen(RECORD, "w");
+        #(FROM_NS);
+        forever begin
+            nundax_step_tb.dut.advance();
+            $fwrite(file, "%.6f %.9f\\n", $realtime, nundax_step_tb.dut.phase);
+            $fflush(file);
+            #(STEP_NS);
+        end
+    end
+endmodule
+"""
 
 
 def arguments():
@@ -129,6 +179,37 @@ def analog_top(behavioural):
         if not count:
             raise SystemExit(f"loop: no instance of {cell} to replace")
     return text
+
+
+def gate_lines(folder, header, netlists, vdd, vdd_lv, presets):
+    """The pump's DAC gate lines at their operating point, with the bias cell's ib_cp, the preset codes and
+    vctrl held at the presets' control voltage."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"let {name} = v(xcp.{name})" for name in GATE_LINES] + [f'echo "{name} = $&{name}"' for name in GATE_LINES]
+    text = GATE_DECK.format(header=header, includes="\n".join(f".include {path}" for path in netlists), vdd=vdd,
+                            vdd_lv=vdd_lv, vctrl=presets["vctrl"], codes=code_ties(presets), points="\n".join(lines))
+    (folder / "gate_lines.sp").write_text(text)
+    with open(folder / "gate_lines.log", "w") as out:
+        subprocess.run(["ngspice", "-b", "gate_lines.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                       env=os.environ | {"PDK": "ihp-sg13g2"})
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", (folder / "gate_lines.log").read_text(errors="replace")))
+    try:
+        return {name: float(found[name]) for name in GATE_LINES}
+    except (KeyError, ValueError):
+        raise lm.MeasurementError("the pump's gate lines have no operating point; see gate_lines.log") from None
+
+
+def gate_line_hold(volts):
+    """Sources that hold the pump's gate lines at their operating point until GATE_HOLD, through switches.
+
+    The lines carry their gates from power-up, and the pump's own reference slews pgate_ref for about 400 ns, so
+    without the hold the pump would still be settling when the loop closes."""
+    lines = [f"vgatehold_control gatehold_control 0 pwl(0 1 {GATE_HOLD:.4e} 1 {GATE_HOLD + 0.1e-9:.4e} 0)",
+             ".model gatehold sw vt=0.5 vh=0.05 ron=100 roff=1e13"]
+    for name, value in volts.items():
+        lines += [f"vgatehold_{name} gatehold_{name} 0 {value:.6f}",
+                  f"sgatehold_{name} gatehold_{name} xip.xcp.{name} gatehold_control 0 gatehold"]
+    return "\n".join(lines) + "\n"
 
 
 def initial_conditions(presets):
@@ -341,9 +422,14 @@ def model_step(folder, header, netlists, corner, vdd, vdd_lv, presets, ratio):
     settings = {"PARAMETER_FILE": f'"{path}"', "RECORD": f'"{folder / "step_record.txt"}"', "BAND": int(presets["band"]),
                 "PUMP": int(presets["pump"]), "START_VOLTS": float(presets["vctrl"]),
                 "STOP_NS": f"{(CLOSES_BY + SETTLE_CLOSED) * 1e9:.1f}"}
+    probe = {"FROM_NS": f"{(CLOSES_BY + SETTLE_CLOSED - (TRANSISTOR_CYCLES + 1) / REFERENCE_HZ) * 1e9:.1f}",
+             "STEP_NS": PROBE_NS, "RECORD": f'"{folder / "ring_phase.txt"}"'}
+    (folder / "step_probe.sv").write_text(MODEL_PROBE)
     binary = folder / "step.vvp"
-    command = ["iverilog", "-g2012", "-s", "nundax_step_tb", "-o", str(binary),
-               *(f"-Pnundax_step_tb.{key}={value}" for key, value in settings.items()), *(str(ROOT / name) for name in MODEL_SOURCES)]
+    command = ["iverilog", "-g2012", "-s", "nundax_step_tb", "-s", "nundax_step_probe", "-o", str(binary),
+               *(f"-Pnundax_step_tb.{key}={value}" for key, value in settings.items()),
+               *(f"-Pnundax_step_probe.{key}={value}" for key, value in probe.items()),
+               *(str(ROOT / name) for name in MODEL_SOURCES), str(folder / "step_probe.sv")]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:
         raise SystemExit(f"loop: iverilog failed on the model's step run: {done.stderr.strip()[:300]}")
@@ -373,6 +459,21 @@ class ModelRun:
                       header="time error corrected")
         print(f"model: {self.times.size} reference cycles, initial error {self.errors[0] * 1e12:.1f} ps, "
               f"modulator lag {self.lag}, {len(self.model_errors)} model errors")
+        self.dj_pp_ps = self.ring_jitter(folder / "ring_phase.txt", reference)
+
+    @staticmethod
+    def ring_jitter(path, reference, cycles=TRANSISTOR_CYCLES):
+        """Peak-to-peak time-interval error of the model's ring over its last reference cycles, in picoseconds."""
+        try:
+            samples = numpy.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise lm.MeasurementError(f"cannot read the model's ring phase: {error}") from None
+        window = (samples[:, 0] * 1e-9 >= reference[-cycles - 1]) & (samples[:, 0] * 1e-9 <= reference[-1])
+        if numpy.count_nonzero(window) < 100:
+            raise lm.MeasurementError("the model's ring phase does not cover its last reference cycles")
+        times, phase = samples[window, 0] * 1e-9, samples[window, 1]
+        edges = numpy.interp(numpy.arange(math.ceil(phase[0]), math.floor(phase[-1])), phase, times)
+        return lm.tie_peak_to_peak(edges) * 1e12
 
 
 def ring_step(ring_hz, largest=LARGEST_STEP):
@@ -558,8 +659,11 @@ def print_two_run(settle, transistors, model, ring_hz, vdd, cpu):
     lock = transistors["lock"]
     print(f"mean_modulus = {lock.moduli.mean():.4f}")
     ring = lock.ring[lock.ring >= lock.reference[0]]
-    print(f"dj_pp_ps = {lm.tie_peak_to_peak(ring) * 1e12:.2f}")
-    print("loop: dj_pp_ps is the lock transistor run's, over its ten closed cycles")
+    jitter = lm.tie_peak_to_peak(ring) * 1e12
+    print(f"dj_pp_ps = {jitter:.2f}")
+    print(f"model_dj_pp_ps = {model.dj_pp_ps:.2f}")
+    print(f"loop: dj_pp_ps {jitter:.2f} ps is the transistors' (lock run's ring over its ten closed cycles), beside "
+          f"model_dj_pp_ps {model.dj_pp_ps:.2f} ps, the loop model's ring over the last ten cycles of its step run")
     print(f"locked = {locked}")
     print(f"cpu_minutes = {cpu:.2f}")
     return 0
