@@ -702,7 +702,8 @@ def main():
         (run / "kit_cells.spice").write_text(standard_cells(KIT_CELLS))
         (run / "codes.spice").write_text(code_ties(presets))
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    top = analog_top(options.behavioural)
+    hold = gate_line_hold(gate_lines(folder / "gate_lines", header, netlists, vdd, vdd_lv, presets))
+    top = analog_top(options.behavioural) + hold
     step = ring_step(ring_hz, options.largest_step)
     if whole:
         for run in (folder, passes["whole"]):
@@ -718,7 +719,7 @@ def main():
         return measure(runs, ratio, vdd, vdd_lv, ring_hz, cpu_since(started))
 
     # settling run, from the presets with the placed phase error
-    settle_deck = settle_top() + initial_conditions(presets)
+    settle_deck = settle_top() + hold + initial_conditions(presets)
     for run in (runs["settle"], passes["settle"]):
         shutil.copy(cosim, run / "logic.vvp")
         (run / "oscillator.spice").write_text(oscillator_model(presets, ratio))
