@@ -82,16 +82,21 @@ vdda vdda 0 {vdd}
 vlv vdd_lv 0 {vdd_lv}
 xbias vdda 0 ib_cp ib_vtoi vbn bias
 rvtoi ib_vtoi 0 10k
-vref ref_source 0 pulse(0 {vdd_lv} 4n 60p 60p 3.94n 8n)
+* the reference's ramp ends at 4 ns, as each divided edge's ramp ends at its time
+vref ref_source 0 pulse(0 {vdd_lv} 3.94n 60p 60p 3.94n 8n)
 rref ref_source ref_in 500
 vdiv div_source 0 pwl({divided})
 rdiv div_source div_in 500
 vcp_en cp_en_source 0 pulse(0 {vdd_lv} 1n 60p 60p 1 2)
 rcp_en cp_en_source cp_en 500
 xpfd vdda vdd_lv 0 ref_in div_in cp_en up upb dn dnb pfd
-xcp vdda vdd_lv 0 ib_cp up upb dn dnb pump0 pump1 pump2 pump3 pump4 pump5 pump6 cp_en 0 0 vctrl vlow vhigh cp
+xcp vdda vdd_lv 0 ib_cp up upb dn dnb pump0 pump1 pump2 pump3 pump4 pump5 pump6 cp_en 0 0 pump_out vlow vhigh cp
 {codes}
-vhold vctrl 0 {middle}
+* vctrl on the loop filter, as in the loop, its mean held at middle through 1 MOhm only
+vout pump_out vctrl 0
+xfilter vctrl 0 filter
+vmean mean 0 {middle}
+rmean mean vctrl 1meg
 .options method=trap
 .control
 set num_threads=1
@@ -382,14 +387,17 @@ def divided_edges(errors_ps, first_cycle, cycles_each):
 def fit_detector(folder, header, netlist, vdd, vdd_lv, middle, offset_a=0.0, code=DETECTOR_CODE):
     """Net charge into vctrl over one reference cycle against phase error, detector and pump at the code, in one
     transient after the bias cell has started; each point runs three cycles and the last is measured. The offset
-    source's charge over the cycle (offset_a at vctrl = middle) is taken off every point."""
+    source's charge over the cycle (offset_a at vctrl = middle) is taken off every point.
+
+    vctrl sits on the loop filter as in the loop. Held by a source, it gave the pump's dump amplifier no ripple
+    to follow, and the curve crossed zero about 45 ps nearer zero error than with the filter (code 21, tt)."""
     first, each = DETECTOR_WARMUP_CYCLES, DETECTOR_CYCLES_EACH
     stop = 4.0 + 8.0 * (first + each * len(DETECTOR_ERRORS_PS)) + 2.0
     points, names = [], []
     for index, error in enumerate(DETECTOR_ERRORS_PS):
         label = f"{'m' if error < 0 else 'p'}{abs(error)}"
         reference = 4.0 + 8.0 * (first + index * each + each - 1)
-        points += [f"meas tran qraw_{label} integ i(vhold) from={reference - 3.0:.3f}n to={reference + 5.0:.3f}n",
+        points += [f"meas tran qraw_{label} integ i(vout) from={reference - 3.0:.3f}n to={reference + 5.0:.3f}n",
                    f"let q_{label} = qraw_{label} * 1e15", f"echo \"q_{label} = $&q_{label}\""]
         names.append(f"q_{label}")
     divided = divided_edges(DETECTOR_ERRORS_PS, first, each).replace("{high}", f"{vdd_lv}")

@@ -1,10 +1,10 @@
 # Lost reference edge in the settling run
 
-The co-simulated logic of the loop bench places the reference and then runs it as a free 8 ns clock with Verilog delays. Every edge leaves `d_cosim` as an output event, passes a `dac_bridge` and the kit buffer, and arrives at ref_in.
+The loop bench's co-simulated logic now only answers the divided clock. The reference, the pump enable and the preset's release are voltage sources that drive the kit buffers, placed from a first pass of the same deck. The settling run's divider is an XSPICE state machine. The program bits are the only outputs of the logic that reach the analog side, and every run counts their edges. This note records why the reference lost edges when the logic made it, and how the bench now avoids and detects the fault.
 
 ## Failure
 
-Now and then one reference edge never reaches ref_in. The logic goes on counting its cycles, but ref_in shows no rise for one cycle. The detector then sees a divided edge with no reference, gives a down pulse of about 8 ns, and the loop is kicked by about 0.2 ns.
+The logic used to place the reference and then run it as a free 8 ns clock with Verilog delays. Every edge left `d_cosim` as an output event, passed a `dac_bridge` and the kit buffer, and arrived at ref_in. Now and then one reference edge never reached ref_in. The logic went on counting its cycles, but ref_in showed no rise for one cycle. The detector then saw a divided edge with no reference, gave a down pulse of about 8 ns, and the loop was kicked by about 0.2 ns.
 
 | settling run (loop bench, schematic) | lost edge |
 |---|---|
@@ -15,13 +15,40 @@ Now and then one reference edge never reaches ref_in. The logic goes on counting
 | slow, same | 3546.9 ns |
 | fast, same | none |
 
-Each settling run lost at most one edge in about 440 cycles. An early loss settles out and the run still locks. A loss in the last 64 cycles fails the lock test (−367 and −452 ppm at tt and slow with the pump's gate lines held). The tt run with the lost edge at 3522.6 ns reported 166 rejected time points out of 149,944.
+Each settling run lost at most one edge in about 440 cycles, about one edge in 880. An early loss settled out and the run still locked. A loss in the last 64 cycles failed the lock test (−367 and −452 ppm at tt and slow with the pump's gate lines held). The tt run with the lost edge at 3522.6 ns reported 166 rejected time points out of 149,944, about the same share.
 
-## Likely cause
+## Cause
 
-The `d_cosim` code model states in its own source that it does not support abandoning the current time step. An output that it posts during an analog step that ngspice then rejects is removed with that step, and the co-simulator, which has already moved on, does not post it again. The next toggle of the same output then equals the value that XSPICE holds, so one whole pulse is lost. This matches the record above, but the loss has not yet been tied to a rejected step in a log.
+XSPICE calls `d_cosim` at every converged time point, before the time point's truncation test. `d_cosim` then runs the co-simulator up to that time and posts the outputs that it produced. When the truncation test rejects the time point, XSPICE backs up its event queues and removes every output event posted after the new time. The co-simulator has already run past that time and cannot go back, so it never posts the change again. `d_cosim` passes on changes only, so the next change of the same output equals the level that XSPICE still holds and is dropped as well. One whole pulse is lost. The code model's own source says that it has no support for abandoning the current time step.
 
-## Next steps
+A small deck confirmed the mechanism. An LC tank driven by 5 ps edges gave 20,653 rejected time points in 2 µs, and a co-simulated module drove three outputs through `dac_bridge`s while it wrote each change to a file. Each output's edges were counted at the analog side:
 
-1. Cut a deck of the co-simulated clock, its bridge and buffer and a detector, and log the rejected time points against the clock's edges.
-2. If the cause holds, let the logic watch the reference as it arrives (ref_in through an `adc_bridge`) and post an edge again when it has not arrived within a fraction of a nanosecond, and do the same for the settling run's divided clock.
+| output of the co-simulated module (probe deck, 2 µs) | edges sent | lost |
+|---|---|---|
+| free clock from Verilog delays | 998 | none |
+| copy of a PULSE clock through an `adc_bridge` | 1290 | 4 pulses |
+| copy of a `d_osc` clock | 1319 | 1 pulse |
+
+An output that answers an input event can therefore be lost too. What counts is whether the time point at which the co-simulator produced the change is rejected. In the loop's settling runs the free reference was the exposed output, since its edges fell at any point of the analog solution, while the divider's and the program bits' edges, which follow the ring's edges, showed no loss in the same six runs (no miscounted division).
+
+## Fix
+
+The bench no longer lets `d_cosim` carry any edge whose loss it could not see.
+
+| signal | before | now |
+|---|---|---|
+| reference, pump enable, preset release | outputs of the co-simulated module, made by Verilog delays | PULSE and PWL sources through the kit buffers, placed from a first pass of the same deck |
+| settling run's divider | counter in the co-simulated module | `d_state` state machine (`divider.states`), which XSPICE backs up with a rejected time point and calls again when it is redone |
+| program bits | outputs of the co-simulated module | the same, counted in every run |
+
+The first pass runs the deck to 200 ns with every source off. The logic, compiled with `DRIVE_REFERENCE = 0`, prints the divided edge that it predicts and the reference edge 0.6 ns (or the transistor run's phase error) ahead of it. The second pass starts the reference's PULSE source there and raises the enable and releases the preset 3 ns earlier, with the same 80 ps ramps as the bridges had. Both passes are the same deck until the enable, and the bench stops if the logic of the second pass places the reference more than 1 ps from the first pass's time.
+
+The logic writes every change of its outputs with its time to `logic_outputs.txt`. After every pass the bench pairs each edge of p0 to p3 with an edge of the same sense on the analog side within 2 ns, and stops with the bit and the time of the first edge that never arrived, for example:
+
+    loop: no figures, the settle run lost edges of the co-simulated logic: p0 sent 9 edges and 7 of them arrived; the one sent at 136.603 ns never reached the analog side
+
+`tests/cases/lost_edge.sp` gates p0 off over one whole pulse, and `tests/test_cosim.py` checks that the count fails with that message and passes on the other bits. `tests/cases/divider_states.sp` checks that the state machine divides by each word that it loads.
+
+## Results
+
+RESULTS

@@ -1,23 +1,29 @@
 # Closed-loop bench
 
-The loop bench (`benches/loop.py`) closes the loop of the analog top, `nundax_analog`, with the product's modulator co-simulated in Icarus through ngspice's `d_cosim`. It runs in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond at tt and would need far more than 30 minutes a corner to settle. The whole run stays available as `make loop`.
+The loop bench (`benches/loop.py`) closes the loop of the analog top, `nundax_analog`, with the product's modulator co-simulated in Icarus through ngspice's `d_cosim`. It runs in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond at tt and would need far more than 30 minutes a corner to settle. The whole run stays available as `make loop-whole`.
 
 ## Two-run form
 
 | run | what is transistors | what is behavioural | length |
 |---|---|---|---|
-| settling run (`benches/settle.sp`) | bias, pfd, cp, filter, vtoi | ring and divider: a `d_osc` on the lock band's tuning line and a counter in the co-simulated module | 3.5 µs closed, 50 ps steps |
+| settling run (`benches/settle.sp`) | bias, pfd, cp, filter, vtoi | ring and divider: a `d_osc` on the lock band's tuning line and a `d_state` state machine | 3.5 µs closed, 50 ps steps |
 | two transistor runs (`benches/loop.sp`) | every leaf cell | nothing | ten reference cycles closed |
 
-The settling run's oscillator follows the tuning line of the lock band at that corner, taken from `tests/cases/loop_presets.toml` (the lock-point control voltage and the local slope that the `presets` bench measured with the divider in place). Its logic, `benches/settle_cosim.sv`, divides the oscillator by the modulus that the modulator wrote, so the detector, the pump and the filter see the product's divided clock.
+The settling run's oscillator follows the tuning line of the lock band at that corner, taken from `tests/cases/loop_presets.toml` (the lock-point control voltage and the local slope that the `presets` bench measured with the divider in place). Its divider is an XSPICE `d_state` machine whose table the bench writes (`divider.states`). At each divided edge it loads the modulus that the modulator wrote one edge earlier, and it holds its output low for the last seven ring cycles, as the divider's output converter does. The detector, the pump and the filter therefore see the product's divided clock, and the co-simulated modulator is clocked by it.
 
-Both runs start with the filter's two capacitors at the start point by `.ic`, and a bench switch (`sc1hold`, 100 Ω) holds the large capacitor there until the pump is enabled. Without it the large capacitor lost about 25 mV while the supplies ramped and the preset driver pulled vctrl low, so the loop closed about 3000 ppm slow.
+Both runs start with the filter's two capacitors at the start point by `.ic`, and a bench switch (`sc1hold`, 100 Ω) holds the large capacitor there until the pump is enabled. Without it the large capacitor lost about 25 mV while the supplies ramped and the preset driver pulled vctrl low, so the loop closed about 3000 ppm slow. Three more switches hold the pump's gate lines `pgate_ref`, `pcasc` and `ngate_ref` until 120 ns at their operating point, which the bench takes from a DC operating point of the bias cell and the pump at the corner (`gate_lines/`). The lines carry their mirrors from power-up, and without the hold `pgate_ref` was still at 2.08 V against 1.68 V at 190 ns, when the loop closes (settling run's first pass, tt, schematic).
 
-While the settling run goes, the bench fits the block models at the corner (`benches/model_fit.py`, with the settling run's tuning line as the ring's only band) and runs the loop model through the same step (`model/step_tb.sv`): the same co-simulated logic places the reference 0.6 ns ahead of the divided edge after the same release, from the same start voltage.
+## Placement in two passes
+
+Every run goes twice. The first pass runs the deck to 200 ns with the reference, the enable and the preset's release off. The co-simulated logic releases the modulator at the first divided edge after 90 ns, watches ten divisions and prints the divided edge that it predicts and the reference edge ahead of it. The second pass places the reference's PULSE source there, raises the pump enable and releases the preset 3 ns earlier, each with an 80 ps ramp through a kit buffer. Both passes are the same deck until the enable, and the bench stops when the second pass's logic places the reference more than 1 ps from the first pass. The two transistor runs share one first pass, because they differ only in their placement.
+
+The logic makes no clock of its own, because `d_cosim` cannot take back an output that it posted in a time step that ngspice rejects (the design note "Lost reference edge in the settling run"). Its only outputs to the analog side are the program bits. It writes each change of its outputs to `logic_outputs.txt`, and after every pass the bench pairs each edge of p0 to p3 with an edge of the same sense that arrives within 2 ns. Any edge that never arrives stops the bench with the bit and the time.
+
+While the settling run goes, the bench fits the block models at the corner (`benches/model_fit.py`, with the settling run's tuning line as the ring's only band and the detector's curve at the run's pump code) and runs the loop model through the same step (`model/step_tb.sv`): the same logic places the reference 0.6 ns ahead of the divided edge after the same release, from the same start voltage. In that pure-Verilog testbench the logic drives the reference, the enable and the preset itself (`DRIVE_REFERENCE = 1`).
 
 The settling run gives the lock point: the mean corrected phase error of its last 32 cycles and the mean voltage of the filter's large capacitor over its last 64 cycles. The two transistor runs then start from that capacitor voltage with the reference placed at the lock point (`lock`) and 0.3 ns late (`late`). They run side by side, one ngspice process each. Each checks that every division has the modulus the modulator wrote, and `late` against `lock` must give a correction of the right sign: more up than down pulse and a rise of the large capacitor for a late divided edge. A third run, 0.3 ns early, was dropped to save CPU: in the runs of the design note "Closed loop at every corner" late less lock and lock less early agreed within 1% in pulse and within 2% in the capacitor's move at every corner.
 
-The reference is placed from the divided edges that the co-simulated module sees. Because the kit buffer, the bridge and the detector's input add about 0.2 ns between the placed time and the detector, the module places the reference 0.2 ns later than the wanted error (`PLACEMENT_LAG`), which the runs confirm to within 4 ps.
+The reference is placed from the divided edges that the co-simulated module sees. Because the kit buffer, the bridge and the detector's input add about 0.2 ns between the placed time and the detector, the reference is placed 0.2 ns later than the wanted error (`PLACEMENT_LAG`), which the runs confirm to within 4 ps.
 
 ## Figures
 
@@ -38,8 +44,9 @@ The modulator's accumulated phase, Σ(M − N)·T_ring with M read from the prog
 | correction_sign_ok | transistor | 1 when both corrections above are positive |
 | mean_modulus | transistor | mean of the moduli of the `lock` run, printed beside N |
 | dj_pp_ps | transistor | peak-to-peak time-interval error of the `lock` run's ring edges over its ten closed cycles, noiseless |
+| model_dj_pp_ps | model | the same of the loop model's ring over the last ten reference cycles of its step run, printed beside dj_pp_ps |
 | locked | both | 1 when settle_locked is 1, no division is miscounted and the correction's sign is right |
-| cpu_minutes | both | CPU time of every ngspice run of the bench |
+| cpu_minutes | both | CPU time of every ngspice run of the bench, first passes and model fits included |
 
 ngspice devices are silent in transient, so `dj_pp_ps` holds no random jitter.
 
@@ -49,12 +56,12 @@ The figures of every corner, with the presets for the present ring and the pump'
 
 ## Running it
 
-`make loop` runs the whole transistor loop in one run at `CORNER` (tt by default), which takes hours and has not been run with the present cells, and `make loop-two-run` runs the CI form. `make power` runs the whole deck at 3.2 GHz (N = 25.6) and prints the power of each supply over the last 64 ns.
+`make loop` runs the CI form at `CORNER` (tt by default), and `make loop-whole` runs the whole transistor loop in one run, which takes hours and has not been run with the present cells. `make power` runs the whole deck at 3.2 GHz (N = 25.6) and prints the power of each supply over the last 64 ns.
 
 ## Whole run
 
-The whole run (`--whole`) holds the deck from power-up. Every supply ramps from 0 V over 5 ns, the preset holds vctrl at v_mid, a 30 ps current pulse into `ph_p0` starts the ring at 45 ns, and the modulator leaves reset at the first divided edge after 90 ns. Ten divisions later the module predicts the next divided edge from the words it wrote, places the first reference edge with the wanted phase error, and releases the preset and enables the pump 3 ns earlier. It uses trap, at most 5 ps a step and KLU with a relative tolerance of 3e-3, which moved the ring's period by 79 ppm before the loop closes (355.72 against 355.69 ps, tt).
+The whole run (`--whole`) holds the deck from power-up. Every supply ramps from 0 V over 5 ns, the preset holds vctrl at v_mid, a 30 ps current pulse into `ph_p0` starts the ring at 45 ns, and the modulator leaves reset at the first divided edge after 90 ns. Ten divisions later the module predicts the next divided edge from the words it wrote and prints the first reference edge with the wanted phase error, and the second pass places the reference there and releases the preset and enables the pump 3 ns earlier, as in the two-run form. It uses trap, at most 5 ps a step and KLU with a relative tolerance of 3e-3, which moved the ring's period by 79 ppm before the loop closes (355.72 against 355.69 ps, tt).
 
-Every bridge into the co-simulated module has one threshold, because with two a Verilog `posedge` counts both 0 to x and x to 1 and clocks the modulator twice (`tests/test_cosim.py` counts the edges). `d_cosim` delays every output by its `delay`, here the logic's 0.25 ns clock-to-output time, and the module schedules the reference and the enable that much early.
+Every bridge into the co-simulated module has one threshold, because with two a Verilog `posedge` counts both 0 to x and x to 1 and clocks the modulator twice (`tests/test_cosim.py` counts the edges). `d_cosim` delays every output by its `delay`, here the logic's 0.25 ns clock-to-output time.
 
-The earlier whole runs saw the divided edge drift up to 1.3 ns behind the reference in the first 30 cycles after the loop closed. The settling run shows the same move after the pump is enabled, with the large capacitor held at its start point, and it is recorded with its suspected cause in the design note "Closed loop at every corner".
+The earlier whole runs saw the divided edge drift up to 1.3 ns behind the reference in the first 30 cycles after the loop closed. It was the pump's enable transient, which the pump no longer has (the design note "Pump enable transient").
