@@ -8,10 +8,6 @@ Divider bench, moduli, output timing and p sampling window
 .param fixed0=0 fixed1=0 fixed2=0 fixed3=0
 .param sequence=0 toggling={1-sequence}
 
-* 1.1 times the ring's top frequency at the corner, which the analog supply names
-.param top_clock={vdd < 2.44 ? 3.54e9 : vdd > 2.56 ? 5.6e9 : 4.47e9}
-.csparam top_clock={top_clock}
-
 * supplies, ramped because the run starts from zero (uic)
 Vdda vdda 0 pwl(0 0 1n {vdd})
 Vlv vdd_lv 0 pwl(0 0 1n {vdd_lv})
@@ -277,97 +273,77 @@ let modulus_31_4ghz = vecmax(moduli)
 echo "modulus_16_4ghz = $&modulus_16_4ghz"
 echo "modulus_31_4ghz = $&modulus_31_4ghz"
 
-* runs 4 and 5, the counted sequence through every code at 3.2 GHz and at the corner's top clock
-foreach clock 3.2e9 $&top_clock
-  let clock_ghz = $clock / 1e9
-  echo "divider bench: $&clock_ghz GHz, moduli 16 to 31 in sequence"
-  alterparam fclk=$clock
-  alterparam sequence=1
-  reset
-  let stop = 5n + 560 / $clock
-  let step = 1 / (60 * $clock)
-  tran 2p $&stop 0 $&step uic
-  let period = 1 / $clock
-  let clock_diff = v(clk_p) - v(clk_n)
-  let mod_diff = v(xdut.mod1_p) - v(xdut.mod1_n)
-  meas tran clock_first when clock_diff=0 rise=4
+* run 4, the counted sequence through every code at 3.2 GHz
+echo "divider bench: 3.2 GHz, moduli 16 to 31 in sequence"
+alterparam fclk=3.2e9
+alterparam sequence=1
+reset
+let stop = 5n + 560 / 3.2e9
+let step = 1 / (60 * 3.2e9)
+tran 2p $&stop 0 $&step uic
+let period = 1 / 3.2e9
+let clock_diff = v(clk_p) - v(clk_n)
+let mod_diff = v(xdut.mod1_p) - v(xdut.mod1_n)
+meas tran clock_first when clock_diff=0 rise=4
 
-  * rises, falls, launch delays and the code written after each rise, past the bias settling
-  let rises = vector(19)
-  let falls = vector(18)
-  let codes = vector(19)
-  let delays = vector(19)
-  let k = 0
-  while k < 19
-    let edge = k + 5
-    meas tran rise_time when v(div_out)=0.6 rise=$&edge
-    let rises[k] = rise_time
-    let start = rise_time - 1n
-    meas tran launch when mod_diff=0 fall=1 from=$&start
-    let delays[k] = rise_time - clock_first - floor((launch - clock_first) / period) * period
-    let sample = rise_time + 1n
-    meas tran level0 find v(p0) at=$&sample
-    meas tran level1 find v(p1) at=$&sample
-    meas tran level2 find v(p2) at=$&sample
-    meas tran level3 find v(p3) at=$&sample
-    let codes[k] = (level0 gt 0.6) + 2 * (level1 gt 0.6) + 4 * (level2 gt 0.6) + 8 * (level3 gt 0.6)
-    if k < 18
-      meas tran fall_time when v(div_out)=0.6 fall=1 from=$&rise_time
-      let falls[k] = fall_time
-    end
-    let k = k + 1
+* rises, falls, launch delays and the code written after each rise, past the bias settling
+let rises = vector(19)
+let falls = vector(18)
+let codes = vector(19)
+let delays = vector(19)
+let k = 0
+while k < 19
+  let edge = k + 5
+  meas tran rise_time when v(div_out)=0.6 rise=$&edge
+  let rises[k] = rise_time
+  let start = rise_time - 1n
+  meas tran launch when mod_diff=0 fall=1 from=$&start
+  let delays[k] = rise_time - clock_first - floor((launch - clock_first) / period) * period
+  let sample = rise_time + 1n
+  meas tran level0 find v(p0) at=$&sample
+  meas tran level1 find v(p1) at=$&sample
+  meas tran level2 find v(p2) at=$&sample
+  meas tran level3 find v(p3) at=$&sample
+  let codes[k] = (level0 gt 0.6) + 2 * (level1 gt 0.6) + 4 * (level2 gt 0.6) + 8 * (level3 gt 0.6)
+  if k < 18
+    meas tran fall_time when v(div_out)=0.6 fall=1 from=$&rise_time
+    let falls[k] = fall_time
   end
-  echo "divider bench: codes written $&codes"
-
-  * a code written at one rise sets the modulus of the division after next
-  let moduli = (rises[1,18] - rises[0,17]) / period
-  let visited = vector(16) * 0
-  let errors = 0
-  let j = 1
-  while j < 18
-    let expected = 16 + codes[j - 1]
-    if abs(moduli[j] - expected) > 0.01
-      let found = moduli[j]
-      echo "divider bench: division $&j has modulus $&found, not $&expected"
-      let errors = errors + 1
-    else
-      let code = codes[j - 1]
-      let visited[code] = 1
-    end
-    let j = j + 1
-  end
-  let visits = mean(visited) * 16
-
-  * levels of div_out and spread of its launch delay
-  let highs = falls - rises[0,17]
-  let lows = rises[1,18] - falls
-  let high_ns = vecmin(highs) * 1e9
-  let low_ns = vecmin(lows) * 1e9
-  let spread_ps = (vecmax(delays) - vecmin(delays)) * 1e12
-  if $clock = 3.2e9
-    let sequence_errors = errors
-    let sequence_moduli = visits
-    let min_high_ns = high_ns
-    let min_low_ns = low_ns
-    let delay_spread_ps = spread_ps
-    echo "sequence_errors = $&sequence_errors"
-    echo "sequence_moduli = $&sequence_moduli"
-    echo "min_high_ns = $&min_high_ns"
-    echo "min_low_ns = $&min_low_ns"
-    echo "delay_spread_ps = $&delay_spread_ps"
-  else
-    let top_clock_ghz = $clock / 1e9
-    let top_sequence_errors = errors
-    let top_sequence_moduli = visits
-    let top_min_high_ns = high_ns
-    let top_min_low_ns = low_ns
-    echo "top_clock_ghz = $&top_clock_ghz"
-    echo "top_sequence_errors = $&top_sequence_errors"
-    echo "top_sequence_moduli = $&top_sequence_moduli"
-    echo "top_min_high_ns = $&top_min_high_ns"
-    echo "top_min_low_ns = $&top_min_low_ns"
-  end
+  let k = k + 1
 end
+echo "divider bench: codes written $&codes"
+
+* a code written at one rise sets the modulus of the division after next
+let moduli = (rises[1,18] - rises[0,17]) / period
+let visited = vector(16) * 0
+let errors = 0
+let j = 1
+while j < 18
+  let expected = 16 + codes[j - 1]
+  if abs(moduli[j] - expected) > 0.01
+    let found = moduli[j]
+    echo "divider bench: division $&j has modulus $&found, not $&expected"
+    let errors = errors + 1
+  else
+    let code = codes[j - 1]
+    let visited[code] = 1
+  end
+  let j = j + 1
+end
+
+* levels of div_out and spread of its launch delay
+let highs = falls - rises[0,17]
+let lows = rises[1,18] - falls
+let sequence_errors = errors
+let sequence_moduli = mean(visited) * 16
+let min_high_ns = vecmin(highs) * 1e9
+let min_low_ns = vecmin(lows) * 1e9
+let delay_spread_ps = (vecmax(delays) - vecmin(delays)) * 1e12
+echo "sequence_errors = $&sequence_errors"
+echo "sequence_moduli = $&sequence_moduli"
+echo "min_high_ns = $&min_high_ns"
+echo "min_low_ns = $&min_low_ns"
+echo "delay_spread_ps = $&delay_spread_ps"
 echo "divider bench: done"
 .endc
 .end

@@ -86,12 +86,12 @@ C {sg13g2_pr/cap_cmim.sym} 1760 200 0 0 {name=Cup model=cap_cmim w=5e-6 l=5e-6 m
 C {devices/lab_pin.sym} 1760 170 0 0 {name=l45 lab=emitter}
 C {devices/lab_pin.sym} 1760 230 0 0 {name=l46 lab=level}
 T {speed-up, ~40 fF} 1720 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 200 0 0 {name=Mp1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 200 0 0 {name=Mp1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2040 170 0 0 {name=l47 lab=vdd_lv}
 C {devices/lab_pin.sym} 2000 200 0 0 {name=l48 lab=level}
 C {devices/lab_pin.sym} 2040 230 0 0 {name=l49 lab=inner}
 C {devices/lab_pin.sym} 2040 200 0 0 {name=l50 lab=vdd_lv}
-T {threshold raised above the 0.35 V low level} 1980 245 0 0 0.15 0.15 {}
+T {threshold raised above the 0.35 V low level, wide so that inner rises fully inside a 140 ps pulse} 1980 245 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=Mn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l51 lab=inner}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l52 lab=level}
@@ -132,7 +132,7 @@ C {sg13g2_pr/cap_cpara.sym} 720 600 0 0 {name=Cw8 model=cparasitic C=5f spicepre
 C {devices/lab_pin.sym} 720 570 0 0 {name=l77 lab=out}
 C {devices/lab_pin.sym} 720 630 0 0 {name=l78 lab=vss}
 T {hold latch, arm and set} 0 810 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=Marm1p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=Marm1p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 870 0 0 {name=l92 lab=vdd_lv}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l93 lab=out}
 C {devices/lab_pin.sym} 220 930 0 0 {name=l94 lab=armed}

@@ -14,19 +14,20 @@ C {devices/opin.sym} -300 -100 0 0 {name=p6 lab=out}
 C {devices/opin.sym} -300 -60 0 0 {name=p7 lab=mod_out}
 T {Latches are single-phase dynamic stages. mod_out is the master output, so p is sampled half a period earlier.} -200 -360 0 0 0.2 0.2 {}
 T {Stacked devices are twice the width of single ones.} -200 -340 0 0 0.2 0.2 {}
+T {In qm_x and mm_x the clocked PMOS sits next to the node, so that the node shares no charge with the stack above it while clk is high.} -200 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=Mqm1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=vdd_lv}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=clk}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=out}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=qm_a}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=vdd_lv}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 0 0 0 {name=Mqm2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 -30 0 0 {name=l5 lab=qm_a}
-C {devices/lab_pin.sym} 440 0 0 0 {name=l6 lab=out}
+C {devices/lab_pin.sym} 440 0 0 0 {name=l6 lab=swallow}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l7 lab=qm_b}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l8 lab=vdd_lv}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=Mqm3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l9 lab=qm_b}
-C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=swallow}
+C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=clk}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l11 lab=qm_x}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=vdd_lv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 0 0 0 {name=Mqm4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -95,19 +96,19 @@ C {devices/lab_pin.sym} 2000 200 0 0 {name=l62 lab=out_b}
 C {devices/lab_pin.sym} 2040 230 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 2040 200 0 0 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=Mmm1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 370 0 0 {name=l65 lab=vdd_lv}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l65 lab=mm_a}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l66 lab=clk}
-C {devices/lab_pin.sym} 220 430 0 0 {name=l67 lab=mm_a}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l67 lab=mm_x}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l68 lab=vdd_lv}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 400 0 0 {name=Mmm2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 480 370 0 0 {name=l69 lab=mm_a}
+C {devices/lab_pin.sym} 480 370 0 0 {name=l69 lab=vdd_lv}
 C {devices/lab_pin.sym} 440 400 0 0 {name=l70 lab=mod_in}
-C {devices/lab_pin.sym} 480 430 0 0 {name=l71 lab=mm_x}
+C {devices/lab_pin.sym} 480 430 0 0 {name=l71 lab=mm_a}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l72 lab=vdd_lv}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=Mmm3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 370 0 0 {name=l73 lab=mm_a}
+C {devices/lab_pin.sym} 740 370 0 0 {name=l73 lab=vdd_lv}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l74 lab=out}
-C {devices/lab_pin.sym} 740 430 0 0 {name=l75 lab=mm_x}
+C {devices/lab_pin.sym} 740 430 0 0 {name=l75 lab=mm_a}
 C {devices/lab_pin.sym} 740 400 0 0 {name=l76 lab=vdd_lv}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 400 0 0 {name=Mmm4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1000 370 0 0 {name=l77 lab=mm_x}

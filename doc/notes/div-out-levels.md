@@ -24,6 +24,8 @@ At 4.47 GHz the low pulse of out lasts about 170 ps, and the latch is armed and 
 
 At the slow and fast corners (divider bench, schematic, 3.2 GHz and 1.1 times each corner's top of 3.54 and 5.6 GHz) every division of the sequence was right at both speeds. The shortest levels at 3.2 GHz were 3.29 ns high and 1.71 ns low (slow) and 2.89 ns high and 2.11 ns low (fast), and the rising-edge delay spread 0.65 ps (slow) and 0.10 ps (fast). At the top clock the shortest low level is 1.46 ns (slow) and 1.02 ns (fast), which the logic's div_clk constraint during band search must allow for.
 
+The figures above were taken before the converter's Mp1 and Marm1p were widened (design note "Divider at the ring's top clock") and at the earlier ring's tops. The top-clock sequence now runs in the `divider_sequence` bench, which checks the counts only, so the levels of div_out at the present tops (4.51, 5.76 and 7.27 GHz at slow, tt and fast) have not been measured. They will be shorter than those above, because the low level lasts fewer input cycles as the clock rises (6.3 cycles at 3.2 GHz and 5.5 at 4.47 GHz at tt).
+
 ## Cause of the short pulse
 
 div_out used to be the converter's out itself, low for about 350 ps of each division. The detector's old thick-oxide input shifter, 0.8 to 1.3 ns slow, swallowed that pulse, so the detector stopped firing after its first reset and vctrl ran away in the closed loop.

@@ -1,22 +1,33 @@
-# Last TSPC cell ignores p3 at fast and hot
+# TSPC cells lose their program bit at fast and warm
 
-At the fast-hot crossing (ff, 2.625 V and 1.26 V, 125 °C) the divider bench divides by 23 where it should divide by 31, and the sequence run gets every modulus with p3 high wrong (9 wrong divisions, 8 of 16 moduli right) at 3.2 GHz and at its top clock of 5.6 GHz. Moduli 16, 22 and 23 are right, so the first three cells swallow and the fourth, the TSPC cell that carries p3, never does. At the standard corners every division was right.
+Each TSPC cell (`div_tspc`, instances Xcell3 and Xcell4) holds its state on two dynamic nodes while its clock is high: qm_x in the master stage and mm_x in the modulus stage. Each node is pulled up through a stack of PMOS devices, and in each stack the clocked PMOS now sits next to the node:
+
+| stage | pull-up, from the supply to the node | pull-down |
+|---|---|---|
+| master (qm_x) | out, swallow, clk | out, swallow in parallel |
+| modulus (mm_x) | mod_in and out in parallel, then clk | mod_in, out in series |
+
+While clk is high the clocked PMOS is off, so the node is cut off from the inner nodes of the stack, whatever the data inputs do. The inner nodes still charge while clk is high, and they share that charge with the node when clk falls, but the stage is then transparent and drives the node anyway. The device sizes did not change.
 
 ## Cause
 
-The fault is in the master stage of `div_tspc`. Its pull-up is a stack of three PMOS devices (clk, out and swallow, in that order from the supply) onto the dynamic node qm_x. While clk is low and out is low, the stack's inner node charges to vdd_lv. At the rising clock edge the swallow stage evaluates and swallow falls, which turns on the bottom PMOS while clk is high and qm_x is floating low. The inner node's charge is then shared onto qm_x, which rises to about 0.5 V. That level half turns on the NMOS below master_b, which slowly discharges master_b during the rest of the high phase. If master_b falls below the slave's threshold before clk falls, out toggles one cycle early and the extra cycle is lost.
+The cells used to have the clocked PMOS next to the supply (clk, out, swallow in the master stage, clk then mod_in parallel with out in the modulus stage). While clk is low and out is low, the inner node of the master stack charges to vdd_lv. At the rising clock edge the swallow stage evaluates and swallow falls, which turns on the PMOS next to qm_x while clk is high and qm_x is floating low. The inner node's charge is then shared onto qm_x, which rises to about 0.5 V. That level half turns on the NMOS below master_b, which slowly discharges master_b during the rest of the high phase. If master_b falls below the slave's threshold before clk falls, out toggles one cycle early and the extra cycle is lost.
 
-A hand-run deck of the cell alone (not kept in the project) shows it. With p and mod_in high and a 400 MHz clock (1.25 ns high), the ff cell at 1.26 V divides by 3 at −40 °C but by 2 at 27 °C and 125 °C. At 125 °C, qm_x sits at 0.53 V 0.3 ns into the high phase and master_b falls from 1.01 V to 0.43 V by the end of it, so out rises. At −40 °C the same node reaches 0.56 V but master_b only falls to 0.63 V, so out holds. A warm ff process gives the NMOS enough current at 0.5 V to lose the level within a half period, and the last cell has the longest half period in the chain.
+A warm ff process gives the NMOS enough current at 0.5 V to lose the level within a half period. Both cells are exposed, because the clock of cell 3 also stays high for up to three ring periods, and the lower the ring's frequency, the longer the high phase. The standard fast corner is cold, which hid the fault from the divider bench, and the divider bench only clocked at 3.2 GHz and above.
 
-The standard fast corner is cold, so it hides the fault, in the same way as the bias cell's slope was hidden.
+## Results
 
-## Fix
+### Cell alone
 
-The fix has not been built. The master stage must not share enough charge onto qm_x after the rising edge to turn on the NMOS below master_b. Two ways are open:
+A hand-run deck of one cell at ff and 1.26 V, with p and mod_in high and a 400 MHz clock (1.2 ns high), clocked through 200 Ω. The cell must divide by 3. The deck is not kept in the project.
 
-- Build the last cell, which sees at most 0.8 GHz, as a static flip-flop.
-- Shrink the PMOS stack's inner nodes against qm_x until the shared level stays well below the NMOS threshold at ff and 125 °C.
+| cell | −40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| clocked PMOS next to the supply (before) | 3 | 2 | 2 |
+| clocked PMOS next to the node (now) | 3 | 3 | 3 |
 
-A clocked pull-down on qm_x does not serve, because qm_x must also hold a high level through the high phase.
+With the new order at 125 °C, a node that is low 150 ps after the rising edge rises to at most 0.07 V (qm_x), 0.09 V (mm_x) and 0.06 V (master_b) during the rest of the high phase.
 
-After the change, the divider bench must be run at the standard corners and at both crossings (`make crossings`), and the cell alone at ff and 27 °C.
+### Divider sequence bench
+
+The `divider_sequence` bench checks every modulus of 16 to 31 in sequence at 2.4 GHz, at the ring's lowest band frequency and at 1.1 times the ring's top (the design note "Divider at the ring's top clock" gives the bench and every run). At the fast corner and −40 °C the cells as they were gave 8 wrong divisions of 16 at 2.4 GHz and 8 of 16 at 2.207 GHz, every one with p3 high and 8 cycles short (29 became 21, 27 became 19), in one run of the bench on the cells from before this change (divider_sequence bench, fast, −40 °C, schematic). With the new order the same bench finds no wrong division at any corner, temperature or clock.

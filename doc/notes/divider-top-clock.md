@@ -1,43 +1,93 @@
 # Divider at the ring's top clock
 
-The `divider` bench runs the counted sequence of moduli 16 to 31 at 3.2 GHz and again at a top clock of 1.1 times the ring's highest frequency at the corner. In the sign-off configuration that top clock is still the earlier ring's (3.54, 4.47 and 5.6 GHz at slow, tt and fast), where every corner passes. The present ring's curve_fmax_ghz (design note "Ring top and bottom bands") calls for 4.51 GHz at slow, 5.76 GHz at tt and 7.27 GHz at fast, and the runs below set the bench's top clock to those values. The bench keeps the earlier clocks until the fault below is fixed, and the row review-r16 in `signoff/pending` stays open. The sequence run sets its maximum time step to 1/60 of the clock period and its length to 560 clock cycles after 5 ns, so both follow the clock. A division counts as right when its length is within 0.01 input cycles of 16 plus the code written before it.
+Band search may select the ring's top band with the control voltage at its middle, so the divider must divide every modulus of 16 to 31 from the ring's lowest band frequency up to 1.1 times the ring's top, at every corner and at both crossings. The `divider_sequence` bench (`benches/divider_sequence.sp`) checks that, and the sign-off row `divider_sequence` holds its count of wrong divisions at 0 at every corner and at −40, 27 and 125 °C, which covers both crossings.
 
-At tt every division is right at 5.76 GHz. At fast and slow the divider counts right, but the output converter's hold latch (`cml_to_cmos`, instance Xoutput) does not keep up with the first cell's one-cycle mod_out pulse, so the top clock fails at both corners.
+## Bench
+
+The bench clocks the divider through the real div_in buffer from a ring tap stand-in, as the `divider` bench does, and writes the codes 0 15 2 13 4 11 6 9 8 7 10 5 12 3 14 1 from a counter on div_out. It runs the sequence at three clocks in turn:
+
+| clock | slow | tt | fast |
+|---|---|---|---|
+| 2.4 GHz, the bottom of the lock range | 2.4 GHz | 2.4 GHz | 2.4 GHz |
+| the ring's lowest band frequency (curve_fmin_ghz) | 1.585 GHz | 1.850 GHz | 2.207 GHz |
+| 1.1 times the ring's top (curve_fmax_ghz) | 4.513 GHz | 5.762 GHz | 7.274 GHz |
+
+The ring's figures come from the design note "Ring top and bottom bands" and stand in one table of parameters at the top of the deck, which picks the corner by its analog supply. When the ring changes, its new curve_fmin_ghz and curve_fmax_ghz must be written there.
+
+At each clock the bench takes the first rise of div_out after 4 ns and checks the 16 divisions that follow the next rise, so that every code is used once. A division counts as right when its length is within 0.01 input cycles of 16 plus the code read 1 ns after the rise before it starts. A division that never ends within the run counts as wrong, so a divider that stops gives a count and not a void run. The bench prints sequence_errors (wrong divisions over the three clocks) and sequence_divisions (divisions measured, 48 when div_out keeps running).
+
+The run's maximum time step is 1/50 of the clock period, but never more than 5 ps. With 6.9 ps and 10 ps steps ngspice stopped the run at the fast corner with "Timestep too small", naming a converter's emitter follower (XQo) or the bias stand-in. It still stopped with the HBTs' self-heating off, with KLU, with gear, with a damped trapezoid (xmu = 0.45) and with 100 iterations a step, so the low clocks cannot take longer steps. Each run simulates about 440 input cycles at each clock. On a loaded machine one temperature of the bench took 12.8, 16.1 and 14.6 minutes of CPU at tt, slow and fast, and each corner's run of its three temperatures side by side took 16, 19 and 20 minutes of wall time. The low clocks cost the most, because the step cap, and not the clock, sets the number of steps there.
+
+The `divider` bench no longer runs the top-clock sequence. It keeps its 3.2 GHz sequence for the levels of div_out and the spread of its delay.
+
+## Output converter
+
+div_out is set by the hold latch in the output converter (`cml_to_cmos`, instance Xoutput). A low pulse of the converter's out, one ring cycle long, arms the latch (armed rises, then armed_b falls and holds it), and the rise of out at the end of the pulse sets it. The latch must therefore be armed within one input cycle, 138 ps at fast and 7.27 GHz and 222 ps at slow and 4.51 GHz.
+
+### Cause of the failure
+
+The converter's CMOS input stage (Mp1, Mn1) was too slow for that pulse. The level-shifted input (level) only falls to 0.36 V at slow and 0.51 V at fast, so Mp1 pulls inner up with a small overdrive, against Mn1, which that level leaves half on. At slow and 125 °C inner rose only to 0.82 V of 1.14 V before the pulse ended, out fell only to 0.30 V, armed reached 0.48 V, and div_out never rose. At fast inner rose to 0.89 V, out was below 0.6 V for 58 ps, armed crossed 0.6 V only 25 ps before out rose again, and armed_b never fell. The latch was then set by a half-armed armed that the disarm path pulled down at the same time, so the delay to div_out grew with each weak arming and the divisions were off by 0.012 to 0.063 input cycles.
+
+### Fix
+
+| device | before | after | reason |
+|---|---|---|---|
+| Mp1, input stage pull-up | 3 µm | 6 µm | inner reaches its high level inside a 140 ps pulse at slow |
+| Marm1p, arming pull-up | 2 µm | 3 µm | armed_b falls well before out rises at fast |
+
+Both converters (Xclock3 and Xoutput) are the same cell, so clk3 also gets the stronger pull-up. Mn1, the level and the latch are unchanged. Arming from inner through an extra NMOS stack on armed_b was also tried, but the extra load on inner made the pulse on out weaker (its lowest level rose from 0.30 V to 0.56 V at slow), so it was dropped.
+
+### Hand runs
+
+Each line is a hand-run deck of the bench's divider and tap stand-in at one clock with code 0 (modulus 16), 24 ns, 3 ps steps, on the schematic netlists. The decks are not kept in the project. The times are to the rise of out through 0.6 V at the end of the pulse.
+
+| corner, clock | converter | lowest out | out below 0.6 V | armed above 0.6 V | armed_b below 0.6 V | division lengths |
+|---|---|---|---|---|---|---|
+| slow, 125 °C, 4.51 GHz | before | 0.30 V | never | never | never | div_out held low |
+| slow, 125 °C, 4.51 GHz | after | 0 V | 185 ps | 135 ps | 97 ps | 15.9992 to 15.9994 |
+| slow, 125 °C, 5.0 GHz | after | 0.12 V | 140 ps | 84 ps | 44 ps | 15.9992 to 15.9994 |
+| fast, −40 °C, 7.27 GHz | before | 0.22 V | 58 ps | 25 ps | never | 16.0071 to 16.0147 |
+| fast, −40 °C, 7.27 GHz | after | 0 V | 94 ps | 72 ps | 50 ps | 15.9993 to 15.9995 |
+| fast, −40 °C, 8.0 GHz | after | 0.14 V | 68 ps | 44 ps | 21 ps | 15.9993 to 15.9995 |
+
+The converter still arms at about 1.2 times the ring's top at both corners (5.0 and 8.0 GHz lines above), with armed_b low 21 ps or more before the set.
+
+The bench takes its clocks from the corner alone, while the ring's own figures move with temperature. At the slow-cold crossing the ring reaches 4.708 GHz and its lowest band 1.559 GHz, and at the fast-hot crossing 5.563 and 2.148 GHz (ring bench at the crossings, design note "Block benches at the crossed corners"). The fast-hot top is covered by the fast corner's 7.27 GHz, but the slow-cold top of 1.1 × 4.708 = 5.18 GHz lies above the bench's 4.51 GHz. Hand runs at slow, −40 °C and 5.18 GHz (codes 0 and 15) and at fast, 125 °C and 6.12 GHz (code 0) divided right, within 0.0017 and 0.0006 input cycles, with armed_b low 97 ps and 79 ps before the set. The lowest bands at the crossings are 2 to 3% below the corners' figures, where the TSPC cells, which now hold their state at any clock (design note "TSPC cells lose their program bit at fast and warm"), set no limit.
 
 ## Results
 
-Every figure is from one run of `signoff sim signoff/nundax.toml divider --corner CORNER` on the schematic netlists, with the bench's top clock raised as above.
+Every figure is from `signoff sim signoff/nundax.toml divider_sequence --corner CORNER --out build/sim/divseq-CORNER` on the schematic netlists, with the temperatures of the row's `at` run within it. The table gives the wrong divisions of 16 at each clock.
 
-| figure | tt (divider bench, tt, schematic) | slow (divider bench, slow, schematic) | fast (divider bench, fast, schematic) |
-|---|---|---|---|
-| modulus_16, modulus_31 | 16.0002, 30.9996 | 16.0012, 30.9976 | 16.0002, 30.9996 |
-| modulus_22, modulus_23 | 22.0001, 22.9996 | 22.0004, 22.9981 | 22.0001, 22.9997 |
-| modulus_16_4ghz, modulus_31_4ghz | 16.0004, 30.9992 | 16.0014, 30.9981 | 16.0002, 30.9995 |
-| sequence_errors, sequence_moduli (3.2 GHz) | 0, 16 | 0, 16 | 0, 16 |
-| min_high_ns, min_low_ns (3.2 GHz) | 3.04, 1.96 | 3.29, 1.71 | 2.89, 2.11 |
-| delay_spread_ps (3.2 GHz) | 0.12 | 0.65 | 0.10 |
-| delay_ps, delay_variation_ps | 231.1, 0.16 | 309.7, 0.95 | 168.3, 0.14 |
-| p_first_sample_ns, p_last_sample_to_div_ns | 3.90, 0.39 | 3.96, 0.47 | 3.86, 0.32 |
-| supply_vdda_ma, supply_vdd_lv_ma | 11.24, 0.198 | 9.95, 0.187 | 11.90, 0.213 |
-| top_clock_ghz | 5.76 | 4.51 | 7.27 |
-| top_sequence_errors, top_sequence_moduli | 0, 16 | no figure (div_out rose fewer than five times, run void) | **16, 1** |
-| top_min_high_ns, top_min_low_ns | 1.96, 0.81 | no figure | 1.48, 0.70 |
-| run time | 16 min | 9 min | 13 min |
+| corner, temperature | 2.4 GHz | lowest band | 1.1 times the top | run |
+|---|---|---|---|---|
+| tt, −40 °C | 0 | 0 (1.850 GHz) | 0 (5.762 GHz) | divider_sequence bench, tt, schematic |
+| tt, 27 °C | 0 | 0 | 0 | divider_sequence bench, tt, schematic |
+| tt, 125 °C | 0 | 0 | 0 | divider_sequence bench, tt, schematic |
+| slow, −40 °C (slow-cold crossing) | 0 | 0 (1.585 GHz) | 0 (4.513 GHz) | divider_sequence bench, slow, schematic |
+| slow, 27 °C | 0 | 0 | 0 | divider_sequence bench, slow, schematic |
+| slow, 125 °C | 0 | 0 | 0 | divider_sequence bench, slow, schematic |
+| fast, −40 °C | 0 | 0 (2.207 GHz) | 0 (7.274 GHz) | divider_sequence bench, fast, schematic |
+| fast, 27 °C | 0 | 0 | 0 | divider_sequence bench, fast, schematic |
+| fast, 125 °C (fast-hot crossing) | 0 | 0 | 0 | divider_sequence bench, fast, schematic |
 
-At fast every division of the top-clock sequence has the right count, but 16 of the 17 checked divisions are off by 0.012 to 0.063 input cycles (up to 8.7 ps), and only the division of 18 is within the limit. The first cell's launching edge stays at the same phase of the input clock in every division, while the delay from the clock edge that launches it to div_out grows from 155 to 178 ps over the run. At slow the top-clock run is voided by `signoff`, because div_out stops rising and the bench's measures find nothing. The slow figures at 3.2 GHz and 4 GHz above are from the same run's log.
+Every run measured all 48 divisions (sequence_divisions = 48).
 
-## Where it fails
+Before this change, at the fast corner and −40 °C, the same bench on the cells as they were gave 32 wrong divisions of 48: 8 at 2.4 GHz and 8 at 2.207 GHz from the TSPC cells (design note "TSPC cells lose their program bit at fast and warm") and all 16 at 7.274 GHz from the output converter, every one of those with the right count but 0.012 to 0.063 input cycles off (divider_sequence bench, fast, −40 °C, schematic, cells before this change).
 
-Each corner was cut down to the bench's netlist with one transient at the top clock and fixed codes, 30 ns at slow and 50 ns at fast. These decks are not kept in the project.
+The divider bench was run once at the fast corner before and after the change, on the same loaded machine (`signoff sim signoff/nundax.toml divider --corner fast`):
 
-| corner, clock, codes | cell 1 pulse | lowest level of Xoutput's out | highest level of armed | out rise to div_out rise | division lengths |
-|---|---|---|---|---|---|
-| slow, 4.51 GHz, code 0 | 222 ps | 0.30 V | 0.50 V | no div_out rise | counts 16, div_out held low |
-| slow, 4.25 GHz, code 0 | 235 ps | 0.15 to 0.16 V | 0.97 to 0.99 V | 150 to 164 ps | 16.007 to 16.011 |
-| fast, 7.27 GHz, codes 0 and 15 | 138 ps | 0.22 to 0.25 V | 1.01 to 1.06 V | 78 to 104 ps | 15.943 to 15.988, 31.042 to 31.065 |
+| divider bench, fast | CPU | wall time |
+|---|---|---|
+| before, with the top-clock sequence at 5.6 GHz | 1,089 s | 25.4 min |
+| after, without it | 669 s | 11.2 min |
 
-The fault is in the output converter, at every modulus, on the rising edge of div_out. The first cell's mod_out pulse lasts one input cycle, and the converter's out must fall low enough within it to arm the hold latch before the rising edge of out sets it. At slow and 4.51 GHz out falls only to 0.30 V of 1.14 V, armed reaches 0.50 V, and set_b never falls, so div_out stays low while cells 1 to 4 go on counting 16 cycles a division. At 4.25 GHz the latch is armed, but only just, and the edge is already at the bench's 0.01-cycle limit.
+The machine's load differed between the two runs, so the CPU times compare better than the wall times. The figures of the run after the change that moved:
 
-At fast and 7.27 GHz the latch is armed every time, but armed reaches only 1.01 to 1.06 V of 1.26 V, and the set through set_b and held slows as the arming gets weaker. The time from the rise of out to the rise of div_out is 6 to 10 ps longer after a division of 31 than after the division of 16 before it, and it also grows through the run as the lowest level of out creeps up. The delay from the launching clock edge to the rise of out stays within 2 ps, so the first cell and the converter's input stage keep up, and the spread comes from the latch. The clear ends 240 to 263 ps before the set, so it does not overlap it.
+| figure (divider bench, fast, schematic) | before | after |
+|---|---|---|
+| delay_ps, delay_variation_ps | 168.3, 0.14 | 188.7, 0.16 |
+| delay_spread_ps (3.2 GHz sequence) | 0.10 | 0.11 |
+| p_last_sample_to_div_ns | 0.324 | 0.345 |
+| supply_vdd_lv_ma | 0.2129 | 0.2174 |
 
-No cell was changed. The converter's arming stage must be made fast enough for a pulse of 138 ps at fast and 222 ps at slow and 125 °C, or the pulse that arms it must be made longer than one input cycle. After the change the divider bench must be run again at the three corners and at both crossings (`make crossings`).
+Every other figure stayed within 0.001 of its value, and sequence_errors stayed 0 of 16 at 3.2 GHz. The delay from the launching ring edge grows by 20 ps, because inner now rises higher during the pulse and Mn1 takes longer to pull it down again at the pulse's end. A 1 µm Mn1 brought the delay back (117 ps from the fall of mod1 to the rise of div_out at fast and 7.27 GHz, against 151 ps), but it shortened the low pulse of out so much that the latch was no longer armed at 5.0 GHz (slow) and 8.0 GHz (fast), and armed_b fell only 6 ps before the set at 7.27 GHz, so Mn1 stays at 0.5 µm. No requirement bounds the delay itself. Its spread over the moduli stays within the 2 ps limit.
