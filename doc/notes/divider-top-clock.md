@@ -52,7 +52,7 @@ Each line is a hand-run deck of the bench's divider and tap stand-in at one cloc
 
 The converter still arms at about 1.2 times the ring's top at both corners (5.0 and 8.0 GHz lines above), with armed_b low 21 ps or more before the set.
 
-The bench takes its clocks from the corner alone, while the ring's own figures move with temperature. At the slow-cold crossing the ring reaches 4.708 GHz and its lowest band 1.559 GHz, and at the fast-hot crossing 5.563 and 2.148 GHz (ring bench at the crossings, design note "Block benches at the crossed corners"). The fast-hot top is covered by the fast corner's 7.27 GHz, but the slow-cold top of 1.1 × 4.708 = 5.18 GHz lies above the bench's 4.51 GHz. Hand runs at slow, −40 °C and 5.18 GHz (codes 0 and 15) and at fast, 125 °C and 6.12 GHz (code 0) divided right, within 0.0017 and 0.0006 input cycles, with armed_b low 97 ps and 79 ps before the set. The lowest bands at the crossings are 2 to 3% below the corners' figures, where the TSPC cells, which now hold their state at any clock (design note "TSPC cells lose their program bit at fast and warm"), set no limit.
+The bench takes its clocks from the corner alone, while the ring's own figures move with temperature. At the slow-cold crossing the ring reaches 4.708 GHz and its lowest band 1.559 GHz, and at the fast-hot crossing 5.563 and 2.148 GHz (ring bench at the crossings, design note "Block benches at the crossed corners"). The fast-hot top is covered by the fast corner's 7.27 GHz, but the slow-cold top of 1.1 × 4.708 = 5.18 GHz lies above the bench's 4.51 GHz. Hand runs at slow, −40 °C and 5.18 GHz (codes 0 and 15) and at fast, 125 °C and 6.12 GHz (code 0) divided right, within 0.0017 and 0.0006 input cycles, with armed_b low 97 ps and 79 ps before the set. The lowest bands at the crossings are 1.6% (slow-cold) and 2.7% (fast-hot) below the corners' figures, and those two clocks were not run. The TSPC cells no longer share charge onto their dynamic nodes while the clock is high (design note "TSPC cells lose their program bit at fast and warm"), and the bench finds no wrong division at fast, 125 °C and 2.207 GHz or at slow, −40 °C and 1.585 GHz.
 
 ## Results
 
