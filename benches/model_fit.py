@@ -28,7 +28,7 @@ DETECTOR_CODE = 39
 # (tt); with these counts the curve lies within 11% of the pfd bench's from -2 to +2 ns.
 DETECTOR_WARMUP_CYCLES = 25
 DETECTOR_CYCLES_EACH = 3
-DETECTOR_ERRORS_PS = (-2000, -1000, -500, -200, -50, 0, 50, 200, 500, 1000, 2000, 3000, 4000)
+DETECTOR_ERRORS_PS = (-3000, -2000, -1000, -500, -200, -50, 0, 50, 200, 500, 1000, 2000, 3000, 4000)
 FILTER_HERTZ = (1e5, 1e6, 1e7, 1e8)
 PRESET_TAU_NS = 150.0
 DIVIDER_DELAY_NS = 0.231
@@ -167,7 +167,9 @@ xvco vdda vdd_lv 0 vbn ib_vtoi vctrl band0 band1 band2 band3 band4 band5
 {loads}
 xcdivp div_p 0 cparasitic C=15f
 xcdivn div_n 0 cparasitic C=15f
-.ic v(xvco.tap_p0)=2.4
+* A nodeset, not an initial condition, because a tap held at 2.4 V left no operating point for vtoi at the
+* fast corner with 57.5 uA into its input (band 0, 0.82 V)
+.nodeset v(xvco.tap_p0)=2.4
 .options method=trap rshunt=1e12
 .control
 set num_threads=1

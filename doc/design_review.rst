@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the specification before design work started. Each finding
 below was shown with a worked case, and the plan was changed to fix it. No limit of the
 specification was changed. A second reading of the plan added cases C1 to C4, and a reading
-of the first cut of every cell added R10 to R18.
+of the first cut of every cell added R10 to R18, and a review of the loop at every corner
+added R19 to R21.
 
 The last column names the test or run that covers the finding and whether it is built yet.
 A pending run stands in ``signoff/pending`` until it exists.
@@ -185,6 +186,45 @@ A pending run stands in ``signoff/pending`` until it exists.
      - Built: ``tests/test_cosim.py`` counts the co-simulated clock's edges against the
        analog ones and checks every such bridge; the ``loop`` bench prints the mean modulus
        of its run beside N.
+   * - R19
+     - high
+     - Both TSPC cells lose their program bit when their clock stays high long, because the
+       dynamic node shares its charge with the PMOS stack above it. At the fast process and
+       27 °C or more, every modulus with p3 high came out 8 short at 2.4 GHz.
+     - The clocked PMOS sits next to the dynamic node in both stages of both cells. The output
+       converter's input stage is widened so that its hold latch is armed within the first
+       cell's one-cycle pulse at 1.1 times the ring's top.
+     - Built: the ``divider_sequence`` row of the project's configuration checks every modulus
+       of 16 to 31 in sequence at 2.4 GHz, at the ring's lowest band and at 1.1 times its top,
+       at −40, 27 and 125 °C at every corner. No division was wrong at any of the nine points
+       (divider_sequence bench, schematic, design note "TSPC cells lose their program bit at
+       fast and warm"). The cells as they were gave 32 wrong of 48 at fast and −40 °C.
+   * - R20
+     - high
+     - The ring's top band at slow had little room for extraction, because the kit's MIM model
+       has no bottom-plate parasitic and the bank nodes carried only 1 to 2 fF of wire. With
+       0.45 fF a unit, band 63 fell to 3.09 GHz at v_mid at slow.
+     - Each bank unit's bottom plate, vias and strap (0.45 fF, from a floor plan of one unit)
+       are in the ring's wire loads, the bias weighting of R12 is in the bias cell, and bits 3
+       to 5 are each one MIM with one multi-finger switch.
+     - Built: band 63 runs at 3.803 GHz at v_mid at slow in the ring bench, and the largest
+       band step is 2.17% at slow and 2.21% at fast (ring bench, schematic, design note "Ring
+       top and bottom bands"). Pending: row ``ring_top`` on the extracted ring, with the
+       layout.
+   * - R21
+     - high
+     - model_agreement was missed at 67 to 83%, because the pump's DAC gate lines, pulled to
+       the rails while it was off, pulled the loop the wrong way for about 30 cycles after
+       cp_en. The reference was a free-running clock inside ``d_cosim``, which lost an edge
+       now and then.
+     - The gate lines stay on their references and cp_en gates each code bit and switches the
+       legs. The reference, the pump enable and the preset release are PULSE sources placed
+       from a first pass of the same deck, the settling run's divider is an XSPICE state
+       machine, and the loop model's detector is fitted at the run's pump code.
+     - Built: the ``loop`` bench counts the co-simulated logic's output edges against those
+       that arrive in every run and fails when they differ, and ``tests/test_cosim.py`` shows
+       the count failing on a deck that loses one edge. Row ``model_agreement`` is judged at
+       every corner in CI (design note "Closed loop at every corner").
    * - C1
      - medium
      - Window comparators fixed at 0.8 and 1.55 V leave only 0.29 V upward at 2.625 V, so a

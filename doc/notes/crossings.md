@@ -140,7 +140,7 @@ The detector and pump behave at the crossings as at the standard corners. The mi
 | dump_err_up_8ns_mv, dump_err_dn_8ns_mv | 8.8, −22.2 | 4.1, −10.9 | 0.5, −3.8 | 13.1, −20.1 |
 | ton_up_ps, ton_dn_ps | 83, 47 | 77, 45 | 79, 47 | 84, 48 |
 
-At the fast-hot crossing the pump's up-state leakage on vctrl is 13.2 nA, over the plan's 10 nA, and code 0's up current is 3% high (38 nA on 1.25 µA), which puts the up/down mismatch at code 0 at 2.2%. Both point to leakage, which is largest with the fast process at 125 °C, a pairing that neither standard corner holds. At the slow corner the up-state leakage was 7.6 nA. The leakage path has not been traced, so the fix is open. The pump's off switches and source units must be checked at fast-hot for the device that leaks, and the cp bench run at both crossings after the change. At code 39 the up current is 0.42% high, against 0.25% at the fast corner.
+At the fast-hot crossing the pump's up-state leakage on vctrl is 13.2 nA, over the plan's 10 nA, and code 0's up current is 3% high (38 nA on 1.25 µA), which puts the up/down mismatch at code 0 at 2.2%. Both point to leakage, which is largest with the fast process at 125 °C, a pairing that neither standard corner holds. At the slow corner the up-state leakage was 7.6 nA. These figures are from the pump as it was before its DAC gate lines were held on their references. The design note "Pump enable transient" traces the leakage of the present pump at fast-hot to its off source switches and gives its figures. At code 39 the up current is 0.42% high, against 0.25% at the fast corner.
 
 ### divider
 
@@ -159,7 +159,7 @@ At the fast-hot crossing the pump's up-state leakage on vctrl is 13.2 nA, over t
 | p_first_sample_ns, p_last_sample_to_div_ns | 3.94, 0.51 | 3.87, 0.33 |
 | supply_vdda_ma, supply_vdd_lv_ma | 10.84, 0.18 | 12.45, 0.25 |
 
-At the fast-hot crossing the divider ignores p3, so every modulus with p3 high comes out 8 short. The design note "Last TSPC cell ignores p3 at fast and hot" gives the cause, charge sharing in the last TSPC cell, and the fix.
+At the fast-hot crossing the divider as it was ignored p3, so every modulus with p3 high came out 8 short. The design note "TSPC cells lose their program bit at fast and warm" gives the cause, charge sharing in both TSPC cells, and the fix that is now in the cells.
 
 The bench picks its top clock from the supply alone, so at slow-cold it clocks the divider at 3.54 GHz. The ring at slow-cold reaches 4.71 GHz (below), so the divider has not been run at its top frequency there. It divided right at 4 GHz.
 
