@@ -3,7 +3,9 @@ Divider sequence bench, every modulus 16 to 31 from the ring's lowest band to it
 .options method=trap
 
 * Ring figures at each corner, from the ring bench on the schematic (curve_fmin_ghz and
-* curve_fmax_ghz, design note "Ring top and bottom bands"). Update them when the ring changes.
+* curve_fmax_ghz, design note "Ring top and bottom bands"). These are the earlier bank's, which
+* span wider than the present ring's (1.902 to 5.049 GHz at tt, 1.698 to 3.957 GHz at slow and
+* 2.232 to 6.403 GHz at fast), so the clocks below cover it. Update them when the ring changes.
 *
 *   corner  vdd      lowest band       top of the curves
 .param ring_low_slow = 1.585e9   ring_top_slow = 4.103e9
