@@ -29,7 +29,7 @@ A small deck confirmed the mechanism. An LC tank driven by 5 ps edges gave 20,65
 | copy of a PULSE clock through an `adc_bridge` | 1290 | 4 pulses |
 | copy of a `d_osc` clock | 1319 | 1 pulse |
 
-An output that answers an input event can therefore be lost too. What counts is whether the time point at which the co-simulator produced the change is rejected. In the loop's settling runs the free reference was the exposed output, since its edges fell at any point of the analog solution, while the divider's and the program bits' edges, which follow the ring's edges, showed no loss in the same six runs (no miscounted division).
+An output that answers an input event can therefore be lost too. What counts is whether the time point at which the co-simulator produced the change is rejected. In the loop's settling runs the free reference was the exposed output, since its edges fell at any point of the analog solution, while the divider's and the program bits' edges, which follow the ring's edges, gave no miscounted division in the settling runs of the design note "Closed loop at every corner".
 
 ## Fix
 
@@ -51,4 +51,12 @@ The logic writes every change of its outputs with its time to `logic_outputs.txt
 
 ## Results
 
-RESULTS
+Every pass of these runs counted its program-bit edges, and none was lost (loop bench, two-run form, tt, schematic):
+
+| run | pump | settling run: edges sent and arrived, rejected time points | first passes and transistor runs | settle_locked |
+|---|---|---|---|---|
+| `build/sim/loop-tt-oldpump` (stopped in its transistor runs) | before the gate-line change | 564 of 564, 173 of 155,196 | 9 of 9 in the settling run's first pass | 1 |
+| `build/sim/loop-tt` | gate lines on their references | 564 of 564, 170 of 155,223 | 9 of 9, and 19 of 19 in lock and late | 1 |
+| `build/sim/loop-tt-2` | same | 564 of 564, 170 of 155,223 | 9 of 9, and 19 of 19 in lock and late | 1 |
+
+The settling runs rejected about as many time points as the one that lost an edge at 3522.6 ns, and the reference, now a source, lost none. The program bits stay exposed to the fault in principle, at a much lower rate than the free reference was, and a loss would now stop the bench instead of passing as a kicked loop.

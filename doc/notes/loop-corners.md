@@ -4,7 +4,33 @@ The loop bench runs in its two-run form at tt, slow and fast on the schematic (`
 
 ## Results
 
-Loop bench, two-run form, schematic, settling run closed for 3.5 µs:
+Loop bench, two-run form, tt, schematic, with the pump whose DAC gate lines stay on their references (the design note "Pump enable transient"), the reference, enable and preset placed from a first pass, the settling run's divider as an XSPICE state machine and the detector's curve fitted at code 21 with vctrl on the loop filter (`signoff sim signoff/nundax.toml loop --corner tt --out build/sim/loop-tt-2`). The column "held deck" is the run before the detector deck's change, with vctrl held by a source (`build/sim/loop-tt`).
+
+| figure | tt | tt, held deck |
+|---|---|---|
+| settle_locked, settle_us | 1, 2.50 µs | 1, 2.50 µs |
+| freq_error_ppm | −6.28 | −6.28 |
+| phase_offset_ps (lock point, transistors) | −1858.9 | −1858.9 |
+| model_phase_offset_ps (lock point, model) | −1830.5 | −1718.8 |
+| window_move_ps | 1.52 | 1.52 |
+| step_initial_error_ps | 2178.1 | 2178.1 |
+| step_error_pct | 5.72 | 8.25 |
+| count_errors, settling and 2 × 22 divisions | 0, 0 | 0, 0 |
+| initial error of the lock and late runs | −1844.3, −1544.2 ps | −1844.3, −1544.2 ps |
+| correction_net_pulse_ps (0.3 ns over ten cycles is 3000) | 2769.7 | 2769.7 |
+| correction_c1_mv | 0.744 | 0.744 |
+| correction_sign_ok | 1 | 1 |
+| mean_modulus (N = 22.4) | 22.30 | 22.30 |
+| dj_pp_ps, ten transistor cycles | 5.29 | 5.29 |
+| model_dj_pp_ps, the model's last ten cycles | 5.01 | 5.20 |
+| locked | 1 | 1 |
+| cpu_minutes | 82.5 | 85.8 |
+
+Every program-bit edge of the co-simulated logic arrived in every pass (564 edges in the settling run, 9 in each first pass and 19 in each transistor run). Only the model's detector curve differs between the two runs, so every transistor figure is the same. The CPU times include the two first passes (the transistor deck's 200 ns first pass costs about an eighth of the bench) and were taken with other runs sharing the machine; the run took 65 minutes of wall time. The slow and fast corners have not been run with this cell and bench.
+
+### Earlier results
+
+With the pump before the gate-line change and the reference made by the co-simulated logic (loop bench, two-run form, schematic, settling run closed for 3.5 µs):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -32,26 +58,15 @@ The count now shifts every window so that its ends fall midway between ring edge
 
 ## Lock point
 
-The lock point was first reported about 2 ns late at every corner, which was a fault of the measurement (the design note "Loop lock point 2 ns late"). Measured about the modulator's mean phase, it now lies where the offset source puts it: at tt the settling run locks at −1862.6 ps against −1.82 ns from the offset's five units over code 21's 22, and the refspur bench's charge null lies at −1862 ps.
+The lock point was first reported about 2 ns late at every corner, which was a fault of the measurement (the design note "Loop lock point 2 ns late"). Measured about the modulator's mean phase, it lies where the offset source puts it: at tt the settling run locks at −1858.9 ps against −1.82 ns from the offset's five units over code 21's 22, and the refspur bench's charge null lay at −1862 ps with the earlier pump.
 
 ## Pump enable transient
 
-After the pump is enabled the transistor loop first moves the wrong way. In the settling run at tt, with the large capacitor held at its start point until then, vctrl fell from 1.218 V to 1.176 V within 90 ns of cp_en while the large capacitor stayed at 1.204 V, although the up pulses were the longer (1.49 ns against 0.68 ns in the first cycle) and the offset source pushes up. The divided edge therefore ran about 0.3 ns later for the first 30 cycles before it turned. The loop model, whose pump has no such transient, turns at once.
+With the earlier pump the transistor loop first moved the wrong way after cp_en rose. In the settling run at tt vctrl fell from 1.218 V to 1.176 V within 90 ns of cp_en while the large capacitor stayed at 1.204 V, although the up pulses were the longer, and the divided edge ran about 0.3 ns later for the first 30 cycles before it turned. While the pump was disabled its DAC gate lines were cut from their reference diodes and pulled to the rails, and they took about 400 ns to recover after cp_en (the design note "Pump enable transient"). The model's pump has no such transient, so `step_error_pct` was 67.8 to 82.6% (table below), and the ten transistor cycles, which start right after cp_en, gave a dj_pp_ps of 210 to 320 ps.
 
-While the pump is disabled, its DAC gate lines are cut from their reference diodes and pulled to the rails (MND1 to MND3 and MPU1 to MPU3), and each line carries about 3 pF. A deck of the detector and pump alone confirms this as the cause. With vctrl held at 1.2 V, every divided edge at zero phase error and code 21, the net charge a cycle after enable was −12.5 fC at the second cycle and −22.8 fC at the fifth, and it reached its settled +47.5 fC only after about 60 cycles, while `pgate_ref` recovered from a 0.37 V step (detector deck of the model fit with its errors set to zero, tt, schematic). The transient also sets the settling run's length. With 2.5 µs closed the slow corner was still 145 ppm off at the end, because the recovery follows R1 C1 (0.8 µs).
+The pump now keeps its gate lines on their references and switches its legs with cp_en. Because the lines carry their mirrors from power-up, where the pump's own 20 µA reference slews `pgate_ref` for about 400 ns, the loop bench holds `pgate_ref`, `pcasc` and `ngate_ref` at their operating point until 120 ns in both decks. Without the hold `pgate_ref` was at 2.08 V against its operating point of 1.68 V at 190 ns, when the loop closes (settling run's first pass, tt, schematic).
 
-A fix was simulated: the gate lines stay on `ngate_ref` and `pgate_ref` at all times, each code bit is ANDed with cp_en ahead of its level shifter, and the unit legs and the offset source take cp_en on their switches. The same deck then gives +48.4 fC at the second cycle and +47.0 fC at the fifth, and the cp bench's turn-on times (78.5 and 44.7 ps), offset (6.256 µA) and leakage with cp_en low (0.021 and 0.004 nA) hold (cp bench, tt, schematic). Because the lines now carry their gates from power-up, where the pump's own 20 µA reference slews `pgate_ref` for about 400 ns, the loop bench then held `pgate_ref`, `pcasc` and `ngate_ref` at their operating point until 120 ns in both decks. The loop bench with that cell and hold printed (loop bench, two-run form, schematic, one run at each corner):
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| step_error_pct | 6.86 | 7.41 | 5.41 |
-| lock point, transistors and model (ps) | −1734.4, −1785.8 | −1679.9, −1703.8 | −1931.6, −1842.2 |
-| dj_pp_ps, ten transistor cycles | 8.6 | 25.9 | 78.0 |
-| settle_locked | 0 | 0 | 1 |
-
-The settling run at tt and slow lost one reference edge near its end (at 3522.6 ns at tt and 3546.9 ns at slow). The co-simulated logic went on counting its cycles, but ref_in showed no rise, the detector gave a down pulse of about 8 ns, and the last 64 cycles no longer passed the lock test (−367 and −452 ppm). The settling runs of the results above lost one edge each as well, at 491.9 ns at tt and 2284.3 ns at slow, early enough to settle again, and the fast runs lost none. Its likely cause, in the co-simulation's output events, is not confirmed yet (the design note "Lost reference edge in the settling run"), so the pump fix is not in the cell, and the row pump-enable-transient stays open with it.
-
-The same transient falls in the ten cycles of each transistor run, which start at the lock point right after the pump is enabled, so their dj_pp_ps of 210 to 320 ps is that of the transient, not of the locked loop.
+The present bench with the earlier pump gave the same picture (loop bench, two-run form, tt, schematic, settling run only): settle_locked 1 at a lock point of −1860.4 ps, and `step_error_pct` 69.3% against the model's run with the detector curve at code 21 and vctrl held.
 
 ## Large capacitor at the start
 
@@ -61,6 +76,8 @@ The first settling runs with the new presets started the filter's capacitors at 
 
 `step_error_pct` is the largest gap between the settling run's corrected errors and the loop model's, in means over blocks of eight reference cycles, as a share of the settling run's initial error from its lock point. The model takes every block's fit at the corner and the settling run's own tuning line as its ring.
 
+With the earlier pump and the reference made by the co-simulated logic (same runs as the earlier results):
+
 | figure | tt | slow | fast |
 |---|---|---|---|
 | step_initial_error_ps | 2388.1 | 2332.4 | 2454.5 |
@@ -68,4 +85,14 @@ The first settling runs with the new presets started the filter's capacitors at 
 | lock point, model (ps) | −1490.5 | −1276.7 | −1600.4 |
 | step_error_pct | 76.5 | 82.6 | 67.8 |
 
-Two causes stand out. The enable transient above is missing from the model, and the model locks about 0.4 ns nearer zero than the transistors. The model's detector curve is measured at code 39 and scaled to the pump's code, and its slope below zero at code 39 is about 10% above the pump's current. A fit at the run's own code 21 (tt, settling run of 2.5 µs) put the model's lock point at −1328 ps, further from the transistors' −1893 ps than the scaled curve's −1508 ps in the same run, so the detector deck itself, with vctrl held, gives more charge per nanosecond at low codes than the loop sees. Neither cause is fixed, and the row stays in `signoff/pending` after this first attempt.
+The model's lock point follows from its detector curve, which `benches/model_fit.py` measures in a deck of the bias cell, detector and pump. The curve used to be taken at code 39 and scaled to the run's code. It is now taken at the run's pump code (`model_fit.fit(..., detector_code=...)`, code 21 at tt), which the model bench leaves at 39.
+
+An earlier fit at code 21 had moved the model's lock point the wrong way (−1328 ps against the scaled curve's −1508 ps and the transistors' −1893 ps, tt, earlier pump). The cause was the earlier pump's enable transient inside the detector deck, not the code. The deck raises cp_en 1 ns in and measures its points between 200 and 520 ns, while the gate lines were still recovering, and its first point is the one at −2 ns. Below zero the curve therefore rose at 32.2 fC/ns against the pump's 27.5 µA, and it crossed zero at −1.24 ns. The table gives the zero crossing of the net charge a cycle with the offset source included, which is where the model locks (detector deck, code 21, tt, schematic):
+
+| detector deck | earlier pump | present pump |
+|---|---|---|
+| vctrl held at 1.2 V | −1.243 ns | −1.715 ns |
+| vctrl on the loop filter | −1.167 ns | −1.760 ns |
+| vctrl on the loop filter, reference ramp ending at its time | | −1.826 ns |
+
+With the present pump, two smaller offsets remained. A held vctrl gives the pump's dump amplifier no ripple to follow, while in the loop each down pulse steps C2 by about 20 mV; with vctrl on the loop filter the zero moved 45 ps further from zero. And the deck's reference ramp started at its nominal time while each divided ramp ended at its own, so each point stood 60 ps later on the error axis than the error the detector saw. The detector deck now puts vctrl on the loop filter, with the pump's charge read by a 0 V source at its output and the filter's mean held at v_mid through 1 MΩ only, and lets both ramps end at their nominal times. The model's lock point then moved from −1718.8 ps (run `build/sim/loop-tt`) to −1830.5 ps (run `build/sim/loop-tt-2`), against the transistors' −1858.9 ps, and `step_error_pct` from 8.25 to 5.72%. The same deck serves the model bench at code 39, whose figures were not run again with it.
