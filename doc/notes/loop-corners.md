@@ -26,7 +26,7 @@ Loop bench, two-run form, tt, schematic, with the pump whose DAC gate lines stay
 | locked | 1 | 1 |
 | cpu_minutes | 82.5 | 85.8 |
 
-Every program-bit edge of the co-simulated logic arrived in every pass (564 edges in the settling run, 9 in each first pass and 19 in each transistor run). Only the model's detector curve differs between the two runs, so every transistor figure is the same. The CPU times include the two first passes (the transistor deck's 200 ns first pass costs about an eighth of the bench) and were taken with other runs sharing the machine; the run took 65 minutes of wall time. The slow and fast corners have not been run with this cell and bench.
+Every program-bit edge of the co-simulated logic arrived in every pass (564 edges in the settling run, 9 in each first pass and 19 in each transistor run). Only the model's detector curve differs between the two runs, so every transistor figure is the same. The CPU times include the two first passes (the transistor deck's 200 ns first pass costs about an eighth of the bench) and were taken with other runs sharing the machine. The run took 65 minutes of wall time. The slow and fast corners have not been run with this cell and bench.
 
 ### Earlier results
 
