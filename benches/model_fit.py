@@ -28,7 +28,9 @@ DETECTOR_CODE = 39
 # (tt); with these counts the curve lies within 11% of the pfd bench's from -2 to +2 ns.
 DETECTOR_WARMUP_CYCLES = 25
 DETECTOR_CYCLES_EACH = 3
-DETECTOR_ERRORS_PS = (-3000, -2000, -1000, -500, -200, -50, 0, 50, 200, 500, 1000, 2000, 3000, 4000)
+# The 3 ns early point follows the 2 ns one, because warmed up at 3 ns early the detector took the
+# reference for 5 ns ahead
+DETECTOR_ERRORS_PS = (-2000, -3000, -1000, -500, -200, -50, 0, 50, 200, 500, 1000, 2000, 3000, 4000)
 FILTER_HERTZ = (1e5, 1e6, 1e7, 1e8)
 PRESET_TAU_NS = 150.0
 DIVIDER_DELAY_NS = 0.231
@@ -408,7 +410,7 @@ def fit_detector(folder, header, netlist, vdd, vdd_lv, middle, offset_a=0.0, cod
     print(f"model_fit: detector at code {code}, {len(DETECTOR_ERRORS_PS)} phase errors in one {stop:.0f} ns run", flush=True)
     values = figures(ngspice(folder, "detector", text), names)
     cycle_fc = offset_a * 8e-9 * 1e15
-    curve = [(error * 1e-3, values[name] - cycle_fc) for error, name in zip(DETECTOR_ERRORS_PS, names)]
+    curve = sorted((error * 1e-3, values[name] - cycle_fc) for error, name in zip(DETECTOR_ERRORS_PS, names))
     if not curve[-1][1] > curve[0][1]:
         raise SystemExit(f"model_fit: the detector's net charge does not rise with phase error: {curve}")
     return curve

@@ -22,29 +22,38 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.930 GHz | 1.641 GHz | 2.322 GHz | ring bench, schematic |
-| range_high, highest such frequency | ≥ 3.2 GHz | 5.076 GHz | 3.999 GHz | 6.374 GHz | ring bench, schematic |
-| band_overlap | ≥ 10% | 85.2% | 76.7% | 87.2% | ring bench, schematic |
-| reference_spur | ≤ −35 dBc | −41.2 dBc | −43.4 dBc | −39.1 dBc | refspur bench at the offset that nulls the net charge, transistors, schematic |
-| reference_spur_mismatch, 8 samples | ≤ −35 dBc | worst −40.9 dBc | | | refspur bench, transistors, schematic |
-| bandwidth | 1 to 2 MHz | 1.648 MHz | 1.694 MHz | 1.546 MHz | model bench, fits to the schematic |
-| peaking | ≤ 2 dB | 1.11 dB | 0.96 dB | 1.34 dB | model bench, fits to the schematic |
-| relock | ≤ 8 µs | 2.56 µs | 3.07 µs | 2.30 µs | model bench, fits to the schematic |
-| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −55.1 dBc | −51.4 dBc | −61.4 dBc | model bench, fits to the schematic |
-| deterministic_jitter | ≤ 30 ps | 9.3 ps | 8.1 ps | 10.1 ps | model bench, fits to the schematic |
-| random_jitter | ≤ 20 ps | 9.9 ps | 12.7 ps | 8.0 ps | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic |
-| logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | logic bench, RTL around the block models in Icarus |
-| power | ≤ 200 mW | 108.6 mW | | | power bench, transistors, schematic, N = 25.6, loop closed |
-| lock_typical, lock | locked = 1 | 1 | 1 | 1 | loop bench, two-run form: settling run with a behavioural ring and divider, then ten cycles on transistors, schematic |
-| model_agreement | ≤ 20% | 75.3% (missed) | 82.6% (missed) | 67.4% (missed) | loop bench, settling run against the loop model's run of the same step, schematic |
+| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.999 GHz | 1.775 GHz | 2.363 GHz | ring bench, schematic, run A |
+| range_high, highest such frequency | ≥ 3.2 GHz | 4.892 GHz | 3.857 GHz | 6.171 GHz | ring bench, schematic, run A |
+| band_overlap | ≥ 10% | 86.5% | 84.0% | 85.5% | ring bench, schematic, run A |
+| reference_spur | ≤ −35 dBc | −40.5 dBc | −43.6 dBc | −38.1 dBc | refspur bench at the offset that nulls the net charge, transistors, schematic, run A |
+| reference_spur_mismatch, 8 samples | ≤ −35 dBc | −40.28 to −40.67 dBc over samples 1 to 7, sample 8 stopped (pending) | | | refspur bench, transistors, schematic, run A |
+| bandwidth | 1 to 2 MHz | 1.648 MHz | 1.694 MHz | 1.546 MHz | model bench, fits to the schematic, run B |
+| peaking | ≤ 2 dB | 1.11 dB | 0.96 dB | 1.34 dB | model bench, fits to the schematic, run B |
+| relock | ≤ 8 µs | 2.56 µs | 3.07 µs | 2.30 µs | model bench, fits to the schematic, run B |
+| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −55.1 dBc | −51.4 dBc | −61.4 dBc | model bench, fits to the schematic, run B |
+| deterministic_jitter | ≤ 30 ps | 9.3 ps | 8.1 ps | 10.1 ps | model bench, fits to the schematic, run B |
+| random_jitter | ≤ 20 ps | 10.9 ps | 15.0 ps | | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic, run A |
+| logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | logic bench, RTL around the block models in Icarus, run B |
+| power | ≤ 200 mW | 108.6 mW | | | power bench, transistors, schematic, N = 25.6, loop closed, run B |
+| lock_typical, lock | locked = 1 | 1 | | | loop bench, two-run form, schematic, run C |
+| model_agreement | ≤ 20% | 5.72% | | | loop bench, settling run against the loop model's run of the same step, schematic, run C |
+| divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | divider_sequence bench, schematic, run D |
+| phase_spacing (stretch) | ≤ 3° | 6.18° worst of 10 samples (missed) | | | phases bench, transistors, schematic, run A |
 
-Every figure in the table comes from one whole sign-off run in CI (`bash .ci/run` in a fresh clone, `signoff run signoff/nundax.toml`) on the schematic netlists. The separate runs recorded in the design notes came before the model's reduced ring sweep and the loop bench's two transistor runs, so their model and loop figures differ from the table by the amounts that the design note "Loop model" gives. In the same run the three planted faults were caught: band_overlap fell to −62.9% at slow under fault 2, logic_failures rose to 49 under fault 3, and bandwidth rose to between 4.08 and 4.25 MHz at the three corners under fault 1. The run took 94 minutes on eight cores: 57 for the specification rows and 36 for the faults, with the block benches niced beside them.
+Every figure comes from the schematic netlists or from the models fitted to them; the ring is not drawn yet, so no figure comes from an extracted layout. The runs are these:
 
-The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. The ring's top band runs at 3.944 GHz at v_mid at the slow corner, which leaves room for the drawn ring's wiring (the design note "Ring top and bottom bands"). The largest step between adjacent bands is 2.06% (tt), 2.39% (slow, over the ring's own 2.3%) and 2.19% (fast).
+| run | what was run |
+|---|---|
+| A | `bash .ci/run` in a fresh clone of this version (HOME empty, `signoff run signoff/nundax.toml`); the figures are those of its benches that had ended when they were read, and the run's verdict was not seen |
+| B | the whole sign-off run in CI of the version before, on the cells before the pump, divider, bias and ring changes of this version; not yet repeated on the present cells |
+| C | `signoff sim signoff/nundax.toml loop --corner tt` on the present pump, with the loop presets made before the ring and bias changes (design note "Closed loop at every corner") |
+| D | `signoff sim signoff/nundax.toml divider_sequence --corner C`, one run at each corner (design note "TSPC cells lose their program bit at fast and warm") |
 
-The pump carries a constant 6.25 µA offset current, so the loop locks with the divided edge ahead of the reference by 8 ns × 5 / (code + 1), about 1.9 ns, clear of the modulator's ±0.7 ns swing and of the detector's gain step near zero. The refspur bench finds that lock point (−1862 ps at tt) and measures the ripple there, −41.2 dBc. The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
+The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. Each bank unit carries 0.45 fF for its MIM's bottom plate, vias and strap, estimated from a floor plan of one unit, and bits 3 to 5 are each one MIM with one multi-finger switch. The ring's top band runs at 3.803 GHz at v_mid at the slow corner, and the largest step between adjacent bands is 1.99% (tt), 2.17% (slow) and 2.21% (fast) in run A (the design note "Ring top and bottom bands").
 
-The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 3.5 µs closed. Two runs of every block as transistors then start from its lock point, one there and one 0.3 ns late, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). Beside the settling run the bench fits the block models at the corner and runs the loop model through the same step, which gives `step_error_pct`. The transistor pump first pulls the loop the wrong way for about 30 cycles after it is enabled, which the model lacks, so model_agreement is missed. The cause is the pump's DAC gate lines, which are pulled to the rails while the pump is off, and a pump that keeps them on their references gave 5 to 7.4% at the three corners, but it waits for a fault of the co-simulation in the settling run (the design note "Closed loop at every corner").
+The pump carries a constant 6.25 µA offset current, so the loop locks with the divided edge ahead of the reference by 8 ns × 5 / (code + 1), about 1.9 ns, clear of the modulator's ±0.7 ns swing and of the detector's gain step near zero. The refspur bench finds that lock point and measures the ripple there (−40.5 dBc at tt in run A). The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
+
+The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 3.5 µs closed. Two runs of every block as transistors then start from its lock point, one there and one 0.3 ns late, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). Beside the settling run the bench fits the block models at the corner and runs the loop model through the same step, which gives `step_error_pct`. The pump keeps its DAC gate lines on their references while it is off, so it no longer pulls the loop the wrong way after cp_en (the design note "Pump enable transient"). The reference, the pump enable and the preset release are PULSE sources placed from a first pass of the same deck, and every run counts the co-simulated logic's output edges against those that arrive at the analog side and fails when they differ (the design note "Lost reference edge in the settling run").
 
 The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner (every band at v_mid, nine at the window's ends, the rest of the ends interpolated, see the design note "Loop model"), fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `noise` bench's estimate at tt is led by vtoi and the ring. At the fast corner the stopped divider is given one input cycle before it is held, because it powers up with its third cell's output floating between the rails (the design note "Noise bench operating point at the slow and fast corners"). The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. The logic's flow waits, and stands in `signoff/pending` with the other rows above that are not met at every corner.
 
