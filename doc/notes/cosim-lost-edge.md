@@ -51,12 +51,13 @@ The logic writes every change of its outputs with its time to `logic_outputs.txt
 
 ## Results
 
-Every pass of these runs counted its program-bit edges, and none was lost (loop bench, two-run form, tt, schematic):
+Every pass of these runs counted its program-bit edges, and none was lost (loop bench, two-run form, tt unless named, schematic):
 
 | run | pump | settling run: edges sent and arrived, rejected time points | first passes and transistor runs | settle_locked |
 |---|---|---|---|---|
 | `build/sim/loop-tt-oldpump` (stopped in its transistor runs) | before the gate-line change | 564 of 564, 173 of 155,196 | 9 of 9 in the settling run's first pass | 1 |
 | `build/sim/loop-tt` | gate lines on their references | 564 of 564, 170 of 155,223 | 9 of 9, and 19 of 19 in lock and late | 1 |
 | `build/sim/loop-tt-2` | same | 564 of 564, 170 of 155,223 | 9 of 9, and 19 of 19 in lock and late | 1 |
+| `build/sim/loop-slow` (slow) | same | 564 of 564, 2 of 155,101 | 9 and 10, and 20 of 20 in lock and late | 1 |
 
-The settling runs rejected about as many time points as the one that lost an edge at 3522.6 ns, and the reference, now a source, lost none. The program bits stay exposed to the fault in principle, at a much lower rate than the free reference was, and a loss would now stop the bench instead of passing as a kicked loop.
+The tt settling runs rejected about as many time points as the one that lost an edge at 3522.6 ns, and the reference, now a source, lost none. The program bits stay exposed to the fault in principle, at a much lower rate than the free reference was, and a loss would now stop the bench instead of passing as a kicked loop.

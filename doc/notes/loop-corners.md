@@ -4,29 +4,29 @@ The loop bench runs in its two-run form at tt, slow and fast on the schematic (`
 
 ## Results
 
-Loop bench, two-run form, tt, schematic, with the pump whose DAC gate lines stay on their references (the design note "Pump enable transient"), the reference, enable and preset placed from a first pass, the settling run's divider as an XSPICE state machine and the detector's curve fitted at code 21 with vctrl on the loop filter (`signoff sim signoff/nundax.toml loop --corner tt --out build/sim/loop-tt-2`). The column "held deck" is the run before the detector deck's change, with vctrl held by a source (`build/sim/loop-tt`).
+Loop bench, two-run form, tt and slow, schematic, with the pump whose DAC gate lines stay on their references (the design note "Pump enable transient"), the reference, enable and preset placed from a first pass, the settling run's divider as an XSPICE state machine and the detector's curve fitted at the run's pump code with vctrl on the loop filter (`signoff sim signoff/nundax.toml loop --corner C --out build/sim/loop-tt-2` and `build/sim/loop-slow`). The column "held deck" is the run before the detector deck's change, with vctrl held by a source (`build/sim/loop-tt`).
 
-| figure | tt | tt, held deck |
-|---|---|---|
-| settle_locked, settle_us | 1, 2.50 µs | 1, 2.50 µs |
-| freq_error_ppm | −6.28 | −6.28 |
-| phase_offset_ps (lock point, transistors) | −1858.9 | −1858.9 |
-| model_phase_offset_ps (lock point, model) | −1830.5 | −1718.8 |
-| window_move_ps | 1.52 | 1.52 |
-| step_initial_error_ps | 2178.1 | 2178.1 |
-| step_error_pct | 5.72 | 8.25 |
-| count_errors, settling and 2 × 22 divisions | 0, 0 | 0, 0 |
-| initial error of the lock and late runs | −1844.3, −1544.2 ps | −1844.3, −1544.2 ps |
-| correction_net_pulse_ps (0.3 ns over ten cycles is 3000) | 2769.7 | 2769.7 |
-| correction_c1_mv | 0.744 | 0.744 |
-| correction_sign_ok | 1 | 1 |
-| mean_modulus (N = 22.4) | 22.30 | 22.30 |
-| dj_pp_ps, ten transistor cycles | 5.29 | 5.29 |
-| model_dj_pp_ps, the model's last ten cycles | 5.01 | 5.20 |
-| locked | 1 | 1 |
-| cpu_minutes | 82.5 | 85.8 |
+| figure | tt | slow | tt, held deck |
+|---|---|---|---|
+| settle_locked, settle_us | 1, 2.50 µs | 1, 2.62 µs | 1, 2.50 µs |
+| freq_error_ppm | −6.28 | −14.17 | −6.28 |
+| phase_offset_ps (lock point, transistors) | −1858.9 | −1784.2 | −1858.9 |
+| model_phase_offset_ps (lock point, model) | −1830.5 | −1728.1 | −1718.8 |
+| window_move_ps | 1.52 | 3.53 | 1.52 |
+| step_initial_error_ps | 2178.1 | 2106.0 | 2178.1 |
+| step_error_pct | 5.72 | 6.33 | 8.25 |
+| count_errors, settling and 2 × 22 or 23 divisions | 0, 0 | 0, 0 | 0, 0 |
+| initial error of the lock and late runs | −1844.3, −1544.2 ps | −1825.7, −1525.7 ps | −1844.3, −1544.2 ps |
+| correction_net_pulse_ps (0.3 ns over ten cycles is 3000) | 2769.7 | 2799.7 | 2769.7 |
+| correction_c1_mv | 0.744 | 0.657 | 0.744 |
+| correction_sign_ok | 1 | 1 | 1 |
+| mean_modulus (N = 22.4) | 22.30 | 22.28 | 22.30 |
+| dj_pp_ps, ten transistor cycles | 5.29 | 18.58 | 5.29 |
+| model_dj_pp_ps, the model's last ten cycles | 5.01 | 3.86 | 5.20 |
+| locked | 1 | 1 | 1 |
+| cpu_minutes | 82.5 | 76.8 | 85.8 |
 
-Every program-bit edge of the co-simulated logic arrived in every pass (564 edges in the settling run, 9 in each first pass and 19 in each transistor run). Only the model's detector curve differs between the two runs, so every transistor figure is the same. The CPU times include the two first passes (the transistor deck's 200 ns first pass costs about an eighth of the bench) and were taken with other runs sharing the machine. The run took 65 minutes of wall time. The slow and fast corners have not been run with this cell and bench.
+Every program-bit edge of the co-simulated logic arrived in every pass (564 edges in the settling run, 9 or 10 in each first pass and 19 or 20 in each transistor run). Only the model's detector curve differs between the two tt runs, so every transistor figure is the same. The CPU times include the two first passes (the transistor deck's 200 ns first pass costs about an eighth of the bench) and were taken with other runs sharing the machine. The tt run took 65 minutes of wall time and the slow run 57. At slow the ten transistor cycles give 18.6 ps against the model's 3.9 ps, still within the stretch row's 30 ps. The fast corner has not been run with this cell and bench.
 
 ### Earlier results
 
