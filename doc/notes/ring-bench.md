@@ -30,7 +30,7 @@ Before the figures, the bench prints one line for each band with its three frequ
 
 ## Results
 
-The bench was run on the schematic netlists at the slow and fast corners with the bank of the note "Ring top and bottom bands" (bits 3 to 5 as single MIMs, 0.45 fF a unit of bottom-plate load, 24 fF of tap wire). It has not been run on this bank at tt, on an extracted ring or at the crossed corners.
+The bench was run on the schematic netlists at the slow and fast corners with the bank of the note "Ring top and bottom bands" (bits 3 to 5 as single MIMs, 0.45 fF a unit of bottom-plate load, 24 fF of tap wire). At tt it failed on "singular matrix" warnings in its log (see that note) and gave no figures. It has not been run on an extracted ring or at the crossed corners.
 
 | corner | fmin_ghz | fmax_ghz | curve_fmin_ghz | curve_fmax_ghz | overlap_pct | max_step_pct | min_span_pct | CPU time |
 |---|---|---|---|---|---|---|---|---|
