@@ -35,8 +35,8 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | random_jitter | ≤ 20 ps | 10.9 ps | 15.0 ps | | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic, run A |
 | logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | logic bench, RTL around the block models in Icarus, run B |
 | power | ≤ 200 mW | 108.6 mW | | | power bench, transistors, schematic, N = 25.6, loop closed, run B |
-| lock_typical, lock | locked = 1 | 1 | | | loop bench, two-run form, schematic, run C |
-| model_agreement | ≤ 20% | 5.72% | | | loop bench, settling run against the loop model's run of the same step, schematic, run C |
+| lock_typical, lock | locked = 1 | 1 | 1 | | loop bench, two-run form, schematic, run C |
+| model_agreement | ≤ 20% | 5.72% | 6.33% | | loop bench, settling run against the loop model's run of the same step, schematic, run C |
 | divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | divider_sequence bench, schematic, run D |
 | phase_spacing (stretch) | ≤ 3° | 6.18° worst of 10 samples (missed) | | | phases bench, transistors, schematic, run A |
 
@@ -46,7 +46,7 @@ Every figure comes from the schematic netlists or from the models fitted to them
 |---|---|
 | A | `bash .ci/run` in a fresh clone of this version (HOME empty, `signoff run signoff/nundax.toml`); the figures are those of its benches that had ended when they were read, and the run's verdict was not seen |
 | B | the whole sign-off run in CI of the version before, on the cells before the pump, divider, bias and ring changes of this version; not yet repeated on the present cells |
-| C | `signoff sim signoff/nundax.toml loop --corner tt` on the present pump, with the loop presets made before the ring and bias changes (design note "Closed loop at every corner") |
+| C | `signoff sim signoff/nundax.toml loop --corner tt` and `--corner slow` on the present pump, with the loop presets made before the ring and bias changes (design note "Closed loop at every corner"); fast was not run outside run A |
 | D | `signoff sim signoff/nundax.toml divider_sequence --corner C`, one run at each corner (design note "TSPC cells lose their program bit at fast and warm") |
 
 The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. Each bank unit carries 0.45 fF for its MIM's bottom plate, vias and strap, estimated from a floor plan of one unit, and bits 3 to 5 are each one MIM with one multi-finger switch. The ring's top band runs at 3.803 GHz at v_mid at the slow corner, and the largest step between adjacent bands is 1.99% (tt), 2.17% (slow) and 2.21% (fast) in run A (the design note "Ring top and bottom bands").

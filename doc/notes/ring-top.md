@@ -78,7 +78,7 @@ The ring bench (`signoff sim signoff/nundax.toml ring --corner C`) was run on th
 | slow | 1.775 | 3.857 | 1.698 | 3.957 | 84.0 | 2.17 (bands 55 to 56, downward) | 7.76 | 22.4 min |
 | fast | 2.363 | 6.171 | 2.233 | 6.403 | 85.5 | 2.21 (bands 54 to 55) | 10.50 | 23.3 min |
 
-At both corners the held range runs from band 0 to band 63 with no gap in 2.4 to 3.2 GHz, so rows range_low, range_high and band_overlap are met on the schematic. At tt the bench ran all 192 points (17.3 min of CPU) but failed, because its log holds "singular matrix" warnings at a base node of the divider buffer's input pair (`xbufdiv.xqp`), which the script counts as a simulator fault, so tt gave no figures. The cause was not traced, and the tt run must be repeated.
+At both corners the held range runs from band 0 to band 63 with no gap in 2.4 to 3.2 GHz, so rows range_low, range_high and band_overlap are met on the schematic. At tt the bench ran all 192 points (17.3 min of CPU) but failed, because its log holds "singular matrix" warnings at a base node of the divider buffer's input pair (`xbufdiv.xqp`), which the script counts as a simulator fault, so tt gave no figures. The warnings come from the operating point's dynamic gmin stepping, after which true gmin stepping converged, so the sweep now counts a singular matrix as a fault only when neither true gmin nor source stepping then converges. The sign-off run of this version in a fresh clone then gave at tt fmin_ghz 1.999, fmax_ghz 4.892, curve_fmin_ghz 1.902, curve_fmax_ghz 5.049, overlap_pct 86.5, max_step_pct 1.99 and min_span_pct 9.18 (ring bench, tt, schematic).
 
 At the slow corner band 63 runs at 3.803 GHz at v_mid, 3.662 GHz at the window's low end (−3.70%) and 3.957 GHz at its high end (+4.06%). With the bias cell's currents at slow it runs at 3.744 GHz at v_mid (run s), which is 1.2% above the 3.7 GHz target. Band 0 runs at 1.799 GHz at v_mid and reaches down to 1.698 GHz.
 
