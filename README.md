@@ -32,7 +32,7 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | relock | ≤ 8 µs | 2.56 µs | 3.07 µs | 2.30 µs | model bench, fits to the schematic, run B |
 | fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −55.1 dBc | −51.4 dBc | −61.4 dBc | model bench, fits to the schematic, run B |
 | deterministic_jitter | ≤ 30 ps | 9.3 ps | 8.1 ps | 10.1 ps | model bench, fits to the schematic, run B |
-| random_jitter | ≤ 20 ps | 10.9 ps | 15.0 ps | | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic, run A |
+| random_jitter | ≤ 20 ps | 10.9 ps | 15.0 ps | 8.5 ps | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic, run A |
 | logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | logic bench, RTL around the block models in Icarus, run B |
 | power | ≤ 200 mW | 108.6 mW | | | power bench, transistors, schematic, N = 25.6, loop closed, run B |
 | lock_typical, lock | locked = 1 | 1 | 1 | | loop bench, two-run form, schematic, run C |
