@@ -223,8 +223,10 @@ A pending run stands in ``signoff/pending`` until it exists.
        machine, and the loop model's detector is fitted at the run's pump code.
      - Built: the ``loop`` bench counts the co-simulated logic's output edges against those
        that arrive in every run and fails when they differ, and ``tests/test_cosim.py`` shows
-       the count failing on a deck that loses one edge. Row ``model_agreement`` is judged at
-       every corner in CI (design note "Closed loop at every corner").
+       the count failing on a deck that loses one edge. Row ``model_agreement`` gave 5.72% at
+       tt and 6.33% at slow (loop bench, schematic, presets made before the ring and bias
+       changes); fast has not been recorded outside an unfinished sign-off run (design note
+       "Closed loop at every corner").
    * - C1
      - medium
      - Window comparators fixed at 0.8 and 1.55 V leave only 0.29 V upward at 2.625 V, so a
@@ -259,4 +261,4 @@ A pending run stands in ``signoff/pending`` until it exists.
        22.4, down from 25.6 and 22.4), which print ``relock_c4_first_us``,
        ``relock_c4_second_us`` and ``relock_c4_relocked``. Every step relocked at tt and slow
        (2.56 and 2.30 µs at tt, 3.07 and 2.56 µs at slow; model bench, fits to the
-       schematic), and the second step moves one band with the loop closed.
+       schematic of the cells before the pump, divider, bias and ring changes), and the second step moves one band with the loop closed.
