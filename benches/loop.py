@@ -19,6 +19,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from nundax import loop_metrics as lm  # noqa: E402
 from nundax import loop_model  # noqa: E402
+import loop_placement  # noqa: E402
 import ring_sweep  # noqa: E402
 from nundax.kit import standard_cells  # noqa: E402
 
@@ -28,7 +29,7 @@ KIT_CELLS = ("sg13g2_buf_1",)
 CODE_BITS = {"band": 6, "pump": 7}
 WAVES = ["ref_in", "div_out", "ph_p0", "ph_n0", "p0", "p1", "p2", "p3", "vctrl", "cp_en", "xip.up", "xip.dn", "preset1",
          "xip.xfilter.c1_top"]
-SETTLE_WAVES = ["ref_in", "div_out", "ring", "p0", "p1", "p2", "p3", "vctrl", "cp_en", "xip.up", "xip.dn", "preset1",
+SETTLE_WAVES = ["ref_in", "div_out", "p0", "p1", "p2", "p3", "vctrl", "cp_en", "xip.up", "xip.dn", "preset1",
                 "xip.xfilter.c1_top"]
 # At least 50 steps a ring cycle. Trap with 7 ps steps stopped on "timestep too small" in the divider's
 # output converter as the divider woke up, and 5 ps ran through.
@@ -36,23 +37,25 @@ LARGEST_STEP = 5e-12
 # The settling run has no ring on transistors: its steps follow the detector's and the pump's edges and the
 # behavioural ring's clock, which sets a time point at each of its own edges.
 SETTLE_STEP = 50e-12
+# The settling run's ring edges are the events of its digital clock (eprint), because an analog copy of the clock
+# through a bridge cost two more time points an edge, about a third of the run.
+RING_EVENTS = "ring_edges.txt"
 
 # The bias is up by about 40 ns, the ring is kicked at 45 ns and the logic releases the modulator at the
 # first divided edge after 90 ns. It then watches ten divisions and prints where the reference belongs, by
 # about 180 ns, so the loop closes by about 200 ns.
 CLOSES_BY = 200e-9
 
-# Every run goes twice. The first pass stops once the logic has printed where the reference belongs, and the
-# second places the reference's, the enable's and the preset's sources there. Both passes are the same deck
-# up to the enable, so the divided edges that the placement was taken from come again.
-FIRST_PASS = 200e-9
-ENABLE_LEAD = 3e-9
-PRESET_AT = 0.35e-9
+# The deck runs with the reference, the enable and the preset's release off until the co-simulated logic has
+# printed where the reference belongs. It stops every LOOK_EVERY from FIRST_LOOK on, reads the placement from the
+# log (benches/loop_placement.py), moves the three sources there and resumes, so one run both finds and keeps
+# the placement.
+FIRST_LOOK = 150e-9
+LOOK_EVERY = 2e-9
+LOOKS = 40
 SOURCE_EDGE = 80e-12
-# the first pass's sources switch after the run
+# the sources' edges before the placement, after the end of every run
 NEVER = 1.0
-# a second pass whose logic placed the reference further than this from the first pass's time
-PLACEMENT_TOLERANCE = 1e-12
 # The co-simulated logic's program bits reach the analog side about 0.35 ns after it changes them (its
 # output delay, the bridge's ramp and the kit buffer).
 ARRIVAL_WITHIN = 2e-9
@@ -74,7 +77,6 @@ PLACEMENT_LAG = 0.2e-9
 LOGIC_SOURCES = ("benches/loop_cosim.sv", "rtl/nundax_mash.sv")
 LOGIC_RECORD = "logic_outputs.txt"
 LOGIC_WIDTH = 9
-PLACEMENT = re.compile(r"(?m)^loop_cosim: .*divided edge due at (\S+) ns, reference placed at (\S+) ns")
 # The whole run in one piece (--whole) costs about 3.3 s of CPU a nanosecond at tt.
 CLOSED = 1.3e-6
 # tuning line of the behavioural ring: the presets' slope, this far either side of their lock point
@@ -229,20 +231,64 @@ def initial_conditions(presets):
     ]) + "\n"
 
 
-def control(waves, measures=()):
-    """One run from power-up to the end, then the waveforms and the CPU time."""
+def control(waves, vdd_lv, measures=()):
+    """One run from power-up to the end, with the reference, enable and preset sources moved to the logic's
+    placement at the first look that finds it, then the waveforms and the CPU time."""
+    script = ROOT / "benches/loop_placement.py"
+    edge = f"{SOURCE_EDGE:.4e}"
     lines = [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"stop when time > {FIRST_LOOK:.4e}",
         "run",
+        "let look = 0",
+        f"while look < {LOOKS}",
+        "  delete all",
+        "  let now = time[length(time) - 1]",
+        f"  shell {sys.executable} {script} --log loop.log --now $&now --look {LOOK_EVERY:.4e}",
+        "  load placement.raw",
+        "  set state = $&place_state",
+        "  set reference = $&place_reference",
+        "  set enable = $&place_enable",
+        "  set next = $&place_next",
+        "  setplot tran1",
+        "  let state = $state",
+        "  if state eq 1",
+        f"    let enable_end = $enable + {edge}",
+        f"    alter @vref[pulse] = [ 0 {vdd_lv} $reference {edge} {edge} 3.92e-09 8e-09 ]",
+        f"    alter @venable[pwl] = [ 0 0 $enable 0 $&enable_end {vdd_lv} ]",
+        f"    alter @vpreset1[pwl] = [ 0 0 3.5e-10 0 4.3e-10 {vdd_lv} $enable {vdd_lv} $&enable_end 0 ]",
+        "    break",
+        "  end",
+        "  if state eq 2",
+        "    break",
+        "  end",
+        "  stop when time > $next",
+        "  resume",
+        "  let look = look + 1",
+        "end",
+        "if state ne 1",
+        "  quit",
+        "end",
+        "delete all",
+        "setplot tran1",
+        "resume",
         *measures,
         f"wrdata waves.txt {' '.join(f'v({name})' for name in waves)}",
         "rusage everything",
         ".endc",
     ]
     return "\n".join(lines) + "\n"
+
+
+def with_control(deck, block):
+    """The deck with its CONTROL line replaced by the control block."""
+    text, count = re.subn(r"(?m)^CONTROL$", lambda _: block.rstrip("\n"), deck)
+    if count != 1:
+        raise SystemExit("loop: a loop deck must hold exactly one CONTROL line")
+    return text
 
 
 def settle_top():
@@ -301,20 +347,20 @@ def divider_states():
     return "\n".join(lines) + "\n"
 
 
-def sources(reference_at):
-    """Placement of the reference, the pump enable and the preset's release; none within the run when
-    reference_at is None."""
-    if reference_at is None:
-        return f".param reference_at={NEVER} enable_at={NEVER}\n"
-    return f".param reference_at={reference_at:.6e} enable_at={reference_at - ENABLE_LEAD:.6e}\n"
-
-
 def placement(folder):
-    """The divided edge that the logic predicted and the reference edge that it placed, from a run's log."""
-    match = PLACEMENT.search((folder / "loop.log").read_text(errors="replace"))
-    if not match:
-        raise lm.MeasurementError(f"the logic in {folder.name} printed no placement of the reference")
-    return float(match[1]) * 1e-9, float(match[2]) * 1e-9
+    """The reference edge and the enable edge that the run's control block placed, from its last look."""
+    path = folder / "placement.raw"
+    if not path.exists():
+        raise lm.MeasurementError(f"the run in {folder.name} never looked for the logic's placement")
+    values = loop_placement.read_raw(path)
+    state = int(values["place_state"])
+    if state == loop_placement.TOO_LATE:
+        raise lm.MeasurementError(f"the logic in {folder.name} placed the reference at "
+                                  f"{values['place_reference'] * 1e9:.3f} ns, too late for the look that found it")
+    if state != loop_placement.PLACED:
+        raise lm.MeasurementError(f"the logic in {folder.name} printed no placement of the reference by "
+                                  f"{(FIRST_LOOK + LOOKS * LOOK_EVERY) * 1e9:.0f} ns")
+    return values["place_reference"], values["place_enable"]
 
 
 def check_outputs(folder, data, vdd_lv, label):
@@ -350,22 +396,22 @@ def lock_voltage(run, cycles=64):
     return float(c1[window].mean())
 
 
-def simulate(folder, header, netlists, top, stop, step, measures=(), deck="loop.sp", waves=WAVES, reference_at=None):
-    """Write the deck and run ngspice on it; True when it ran clean."""
+def simulate(folder, header, netlists, top, stop, step, vdd_lv, measures=(), deck="loop.sp", waves=WAVES):
+    """Write the deck, run ngspice on it and return the reference edge that its control block placed."""
     body = (ROOT / "benches" / deck).read_text().split("\n", 1)
     levels = [path for path in sorted((ROOT / "spice").glob("*.spice")) if path.name != "nundax_analog.spice"]
     text = [body[0], f".include {header}", *(f".include {path}" for path in [*netlists, *levels]), top]
     if "_behavioural" in top:
         text.append(f".include {ROOT / 'benches/dev/behavioural.spice'}")
-    text.append(body[1])
+    text.append(with_control(body[1], control(waves, vdd_lv, measures)))
     (folder / "loop.sp").write_text("\n".join(text))
     shutil.copy(ROOT / "benches/loop_common.spice", folder / "loop_common.spice")
-    (folder / "stimulus.spice").write_text(sources(reference_at) + f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic\n")
-    (folder / "control.spice").write_text(control(waves, measures))
-    (folder / LOGIC_RECORD).unlink(missing_ok=True)
+    (folder / "stimulus.spice").write_text(f".param reference_at={NEVER} enable_at={NEVER}\n"
+                                           f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic\n")
+    for name in (LOGIC_RECORD, RING_EVENTS, "placement.raw", "placement.log"):
+        (folder / name).unlink(missing_ok=True)
     log = folder / "loop.log"
-    placed = "first pass" if reference_at is None else f"reference from {reference_at * 1e9:.3f} ns"
-    print(f"loop: running ngspice in {folder.name}, {stop * 1e6:.3f} us, {placed}", flush=True)
+    print(f"loop: running ngspice in {folder.name}, {stop * 1e6:.3f} us", flush=True)
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env=os.environ | {"PDK": "ihp-sg13g2"})
@@ -374,31 +420,10 @@ def simulate(folder, header, netlists, top, stop, step, measures=(), deck="loop.
     if done.returncode or bad:
         sys.stdout.write(f"loop: ngspice stopped in {folder.name}; see {log.name}\n")
         sys.stdout.write("".join(f"  | {line[:160]}\n" for line in bad[:5]))
-        return False
-    return True
-
-
-def first_pass(folder, header, netlists, top, step, deck="loop.sp", waves=WAVES, vdd_lv=1.2):
-    """Run the deck until the logic has placed the reference, with no reference, enable or release; return the
-    divided edge that it predicted and the reference edge that it placed."""
-    if not simulate(folder, header, netlists, top, FIRST_PASS, step, (), deck, waves):
-        raise lm.MeasurementError(f"the first pass in {folder.name} stopped")
-    check_outputs(folder, lm.read_wrdata(folder / "waves.txt", waves), vdd_lv, folder.name)
-    divided, reference = placement(folder)
-    print(f"loop: first pass in {folder.name}: divided edge due at {divided * 1e9:.4f} ns", flush=True)
-    return divided, reference
-
-
-def second_pass(folder, header, netlists, top, stop, step, reference_at, deck="loop.sp", waves=WAVES, measures=()):
-    """Run the deck again with the reference placed; True when it ran clean and its logic placed the reference
-    where the first pass did."""
-    if not simulate(folder, header, netlists, top, stop, step, measures, deck, waves, reference_at):
-        return False
-    _, placed = placement(folder)
-    if abs(placed - reference_at) > PLACEMENT_TOLERANCE:
-        raise lm.MeasurementError(f"the logic in {folder.name} placed the reference at {placed * 1e9:.6f} ns, "
-                                  f"{(placed - reference_at) * 1e12:.3f} ps from the first pass's placement")
-    return True
+        raise lm.MeasurementError(f"the run in {folder.name} stopped")
+    reference, _ = placement(folder)
+    print(f"loop: {folder.name}: reference placed at {reference * 1e9:.4f} ns", flush=True)
+    return reference
 
 
 def model_parameters(folder, header, netlists, corner, vdd, vdd_lv, presets, ratio):
@@ -481,9 +506,9 @@ def ring_step(ring_hz, largest=LARGEST_STEP):
     return min(largest, 1 / (ring_hz * 50))
 
 
-def edges(data, vdd_lv):
-    if "ring" in data:
-        ring = lm.rising_edges(data["time"], data["ring"], vdd_lv / 2, vdd_lv * 0.1)
+def edges(data, vdd_lv, folder):
+    if (folder / RING_EVENTS).exists():
+        ring = lm.read_event_rises(folder / RING_EVENTS)
     else:
         ring = lm.rising_edges(data["time"], data["ph_p0"] - data["ph_n0"], 0.0, 0.05)
     reference = lm.rising_edges(data["time"], data["ref_in"], vdd_lv / 2, vdd_lv * 0.1)
@@ -498,13 +523,12 @@ def moduli_at(data, divided, vdd_lv):
     return 16 + sum(bit.astype(int) << place for place, bit in enumerate(bits))
 
 
-def power(folder, header, netlists, top, ring_hz, vdd, vdd_lv, reference_at):
+def power(folder, header, netlists, top, ring_hz, vdd, vdd_lv):
     """Mean supply power over the last 64 ns of a run at the power presets, in milliwatts."""
     stop = CLOSES_BY + 120e-9
     supplies = {"vdda": vdd, "vlv": vdd_lv, "vlogic": vdd_lv}
     measures = [f"meas tran current_{name} avg i({name}) from={stop - POWER_WINDOW:.6e} to={stop:.6e}" for name in supplies]
-    if not second_pass(folder, header, netlists, top, stop, ring_step(ring_hz), reference_at, measures=measures):
-        return 1
+    simulate(folder, header, netlists, top, stop, ring_step(ring_hz), vdd_lv, measures)
     text = (folder / "loop.log").read_text(errors="replace")
     total = 0.0
     for name, volts in supplies.items():
@@ -553,7 +577,7 @@ class Run:
             print(f"{label}: {line}")
         self.data = lm.read_wrdata(folder / "waves.txt", waves)
         check_outputs(folder, self.data, vdd_lv, label)
-        self.ring, self.reference, self.divided = edges(self.data, vdd_lv)
+        self.ring, self.reference, self.divided = edges(self.data, vdd_lv, folder)
         if self.reference.size < 2:
             raise lm.MeasurementError(f"the {label} run has no reference")
         for cycle, (up, down) in enumerate(pulse_pairs(self.data, self.reference, vdd)):
@@ -694,9 +718,7 @@ def main():
     cosim = ROOT / table["cosim"]
     if not cosim.exists():
         raise SystemExit(f"loop: {cosim.relative_to(ROOT)} is missing; run make cosim")
-    passes = {name: run / "first_pass" for name, run in runs.items() if name in ("whole", "settle")}
-    passes["transistors"] = folder / "first_pass"
-    for run in [*runs.values(), *passes.values()]:
+    for run in runs.values():
         run.mkdir(parents=True, exist_ok=True)
         (run / "logic.vvp").unlink(missing_ok=True)
         (run / "kit_cells.spice").write_text(standard_cells(KIT_CELLS))
@@ -706,53 +728,42 @@ def main():
     top = analog_top(options.behavioural) + hold
     step = ring_step(ring_hz, options.largest_step)
     if whole:
-        for run in (folder, passes["whole"]):
-            shutil.copy(cosim, run / "logic.vvp")
+        shutil.copy(cosim, folder / "logic.vvp")
         top += initial_conditions(presets)
-        _, reference_at = first_pass(passes["whole"], header, netlists, top, step, vdd_lv=vdd_lv)
         if options.power:
-            return power(folder, header, netlists, top, ring_hz, vdd, vdd_lv, reference_at)
+            return power(folder, header, netlists, top, ring_hz, vdd, vdd_lv)
 
         # one run: power-up, kick, placed reference, closed loop
-        if not second_pass(folder, header, netlists, top, CLOSES_BY + options.closed, step, reference_at):
-            return 1
+        simulate(folder, header, netlists, top, CLOSES_BY + options.closed, step, vdd_lv)
         return measure(runs, ratio, vdd, vdd_lv, ring_hz, cpu_since(started))
 
     # settling run, from the presets with the placed phase error
     settle_deck = settle_top() + hold + initial_conditions(presets)
-    for run in (runs["settle"], passes["settle"]):
-        shutil.copy(cosim, run / "logic.vvp")
-        (run / "oscillator.spice").write_text(oscillator_model(presets, ratio))
-        (run / "divider.states").write_text(divider_states())
+    shutil.copy(cosim, runs["settle"] / "logic.vvp")
+    (runs["settle"] / "oscillator.spice").write_text(oscillator_model(presets, ratio))
+    (runs["settle"] / "divider.states").write_text(divider_states())
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         model_job = pool.submit(model_step, folder / "model", header, netlists, corner, vdd, vdd_lv, presets, ratio)
-        _, reference_at = first_pass(passes["settle"], header, netlists, settle_deck, SETTLE_STEP, "settle.sp", SETTLE_WAVES, vdd_lv)
-        settled = second_pass(runs["settle"], header, netlists, settle_deck, CLOSES_BY + SETTLE_CLOSED, SETTLE_STEP,
-                              reference_at, "settle.sp", SETTLE_WAVES)
+        simulate(runs["settle"], header, netlists, settle_deck, CLOSES_BY + SETTLE_CLOSED, SETTLE_STEP, vdd_lv,
+                 [f"eprint ring_clk > {RING_EVENTS}"], "settle.sp", SETTLE_WAVES)
         model_job.result()
-    if not settled:
-        return 1
     settle = Run(runs["settle"], SETTLE_WAVES, ratio, vdd, vdd_lv, ring_hz, "settle")
     figures = lm.lock_figures(settle.times, settle.corrected, settle.ring, ring_hz)
     volts = lock_voltage(settle)
     print(f"loop: settling run's lock point {figures.phase_offset_ps:.1f} ps at {volts:.5f} V on C1", flush=True)
 
-    # one first pass for both transistor runs, which are the same deck until the pump is enabled
+    # transistor runs side by side from that lock point, each placing its own reference
     start = top + initial_conditions({**presets, "vctrl": f"{volts:.5f}"})
-    errors = {name: figures.phase_offset_ps * 1e-12 + shift + PLACEMENT_LAG for name, shift in TRANSISTOR_RUNS.items()}
-    compile_logic(passes["transistors"], errors["lock"])
-    divided, _ = first_pass(passes["transistors"], header, netlists, start, step, vdd_lv=vdd_lv)
-
-    # transistor runs side by side from that lock point
-    jobs = []
     stop = CLOSES_BY + (TRANSISTOR_CYCLES + 1) / REFERENCE_HZ
-    for name, error in errors.items():
-        compile_logic(runs[name], error)
-        jobs.append((runs[name], header, netlists, start, stop, step, divided - error))
+    jobs = []
+    for name, shift in TRANSISTOR_RUNS.items():
+        compile_logic(runs[name], figures.phase_offset_ps * 1e-12 + shift + PLACEMENT_LAG)
+        jobs.append((runs[name], header, netlists, start, stop, step, vdd_lv))
     with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
-        done = list(pool.map(lambda job: second_pass(*job), jobs))
-    if not all(done):
-        return 1
+        placed = list(pool.map(lambda job: simulate(*job), jobs))
+    if abs(placed[0] - placed[1] - STEP_ERROR) > 1e-12:
+        raise lm.MeasurementError(f"the late run's reference lies {(placed[0] - placed[1]) * 1e12:.3f} ps from the "
+                                  f"lock run's, not {STEP_ERROR * 1e12:.0f} ps")
     return measure(runs, ratio, vdd, vdd_lv, ring_hz, cpu_since(started))
 
 

@@ -1,5 +1,5 @@
 Nundax closed loop with the modulator co-simulated
-* Run by benches/loop.py, which writes stimulus.spice (the run and the reference's placement), control.spice,
+* Run by benches/loop.py, which writes stimulus.spice (the run), puts its control block in place of the CONTROL line,
 * codes.spice (the preset codes) and kit_cells.spice (the kit buffer cell), and copies loop_common.spice and the
 * co-simulated logic (logic.vvp) beside it.
 
@@ -53,6 +53,7 @@ adrive [q0 q1 q2 q3] [pa0 pa1 pa2 pa3] drive
 + v(xip.xfilter.c1_top)
 + i(vdda) i(vlv) i(vlogic)
 
-.include control.spice
+* ngspice reads $ as a comment in an included file, so the control block is put in here
+CONTROL
 
 .end

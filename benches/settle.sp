@@ -1,7 +1,7 @@
 Nundax closed loop, settling run: behavioural oscillator and divider
 * The settling run of the two-run form: bias, detector, pump, filter and the tuning input stay transistors,
 * and the ring and its divider are behavioural. Run by benches/loop.py, which writes stimulus.spice,
-* control.spice, codes.spice, kit_cells.spice, oscillator.spice (the lock band's tuning line at this corner)
+* codes.spice, kit_cells.spice, oscillator.spice (the lock band's tuning line at this corner)
 * and divider.states (the divider's state table), and copies loop_common.spice and the co-simulated logic
 * (logic.vvp) beside it.
 
@@ -32,13 +32,11 @@ adrive [q0 q1 q2 q3 div_d] [pa0 pa1 pa2 pa3 diva] drive
 * divided clock into the detector, from a kit buffer as from the divider's output converter
 xdivbuf div_out diva vdd_logic 0 sg13g2_buf_1
 
-* the ring's clock as a waveform, for its frequency
-aringwave [ring_clk] [ring] wave
-.model wave dac_bridge out_low=0 out_high={vdd_lv} t_rise=20p t_fall=20p
 
-.save v(ref_in) v(div_out) v(ring) v(p0) v(p1) v(p2) v(p3) v(vctrl) v(cp_en) v(xip.up) v(xip.dn) v(preset1)
+.save v(ref_in) v(div_out) v(p0) v(p1) v(p2) v(p3) v(vctrl) v(cp_en) v(xip.up) v(xip.dn) v(preset1)
 + v(xip.xfilter.c1_top)
 
-.include control.spice
+* ngspice reads $ as a comment in an included file, so the control block is put in here
+CONTROL
 
 .end

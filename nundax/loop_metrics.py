@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import re
 
 import numpy
 
@@ -241,6 +242,32 @@ def read_wrdata(path, names):
     data = {"time": table[:, 0]}
     data.update({name: table[:, column] for name, column in zip(names, columns)})
     return data
+
+
+def read_event_rises(path):
+    """Times at which a digital node of an ngspice eprint file rises to 1, from its results table."""
+    try:
+        lines = path.read_text(errors="replace").split("\n")
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if "**** Results Data ****" not in [line.strip() for line in lines]:
+        raise MeasurementError(f"{path} holds no eprint results")
+    start = [line.strip() for line in lines].index("**** Results Data ****")
+    rows = []
+    for line in lines[start + 1:]:
+        if line.strip().startswith("****"):
+            break
+        match = re.fullmatch(r"\s*([-+0-9.eE]+)\s+([01UuXxZz])[sSrRzZuU]", line)
+        if match:
+            rows.append((float(match[1]), match[2]))
+        elif re.match(r"\s*[-+0-9.]", line):
+            raise MeasurementError(f"{path} holds a row that is not a time and a state: {line.strip()!r}")
+    if len(rows) < 2:
+        raise MeasurementError(f"{path} holds fewer than two events")
+    times = numpy.array([time for time, _ in rows])
+    if not numpy.all(numpy.diff(times) >= 0):
+        raise MeasurementError(f"{path} has events out of time order")
+    return numpy.array([time for (time, level), (_, before) in zip(rows[1:], rows[:-1]) if level == "1" and before != "1"])
 
 
 def step_error(measured, modelled, initial, block=8):

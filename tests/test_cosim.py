@@ -48,19 +48,27 @@ def compile_logic(folder, *parameters):
 
 
 def test_reference_placement(tmp_path):
-    """The logic prints a reference edge 0.6 ns ahead of a known divided edge, changes its outputs only in answer
-    to divided edges, and a source placed there in a second pass of the deck lands on it."""
+    """The logic prints a reference edge 0.6 ns ahead of a known divided edge and changes its outputs only in
+    answer to divided edges, and the loop decks' control block moves the sources there within the same run."""
+    import loop
     compile_logic(tmp_path, "N_INT=22", "N_FRAC=0", "DITHER=0")
-    names = ["div_clk", "ref_clk", "cp_en", "ref_out", "preset1", "p0", "p1", "p2", "p3"]
+    names = ["div_clk", "ref_clk", "enable_clk", "preset_clk", "cp_en", "ref_out", "preset1", "p0", "p1", "p2", "p3"]
+    deck = (CASES / "reference_placement.sp").read_text()
+    (tmp_path / "reference_placement.sp").write_text(loop.with_control(deck, loop.control(names, VDD_LV)))
 
-    # first pass, with no reference
-    (tmp_path / "placement.spice").write_text(".param reference_at=1\n")
-    log = run_deck(tmp_path, "reference_placement.sp")
+    # run with the log where the control block reads it
+    print("cosim: running reference_placement.sp", flush=True)
+    with open(tmp_path / "loop.log", "w") as out:
+        done = subprocess.run([tool("ngspice"), "-b", "reference_placement.sp"], cwd=tmp_path, stdout=out,
+                              stderr=subprocess.STDOUT, timeout=600)
+    log = (tmp_path / "loop.log").read_text()
+    assert done.returncode == 0, log[-2000:]
+    assert not re.search(r"(?im)^\s*error|simulation\(s\) aborted", log), log[-2000:]
     match = re.search(r"divided edge due at (\S+) ns, reference placed at (\S+) ns", log)
     assert match, log[-2000:]
     due, placed = float(match[1]) * 1e-9, float(match[2]) * 1e-9
-    first = lm.read_wrdata(tmp_path / "placement.txt", names)
-    divided_edges = lm.rising_edges(first["time"], first["div_clk"], VDD_LV / 2, 0.1)
+    data = lm.read_wrdata(tmp_path / "waves.txt", names)
+    divided_edges = lm.rising_edges(data["time"], data["div_clk"], VDD_LV / 2, 0.1)
     print(f"cosim: divided edge due at {due * 1e9:.4f} ns, reference placed at {placed * 1e9:.4f} ns", flush=True)
 
     # the predicted edge is a real one and the reference leads it by the phase error
@@ -69,26 +77,31 @@ def test_reference_placement(tmp_path):
     assert abs(due - placed - PHASE_ERROR_NS * 1e-9) < 1e-15
     assert np.allclose(np.diff(divided_edges), period, atol=1e-12)
 
+    # the run looked more than once and placed the sources at the first look after the logic printed
+    looks = (tmp_path / "placement.log").read_text().splitlines()
+    print(f"cosim: {len(looks)} looks, the last: {looks[-1]}", flush=True)
+    assert len(looks) >= 2 and all("no placement yet" in line for line in looks[:-1]) and "placed," in looks[-1]
+    assert loop.placement(tmp_path) == pytest.approx((placed, placed - 3e-9), abs=1e-15)
+
     # nothing but the program bits changes, and only right after a divided edge
     times, words = lm.read_logic_outputs(tmp_path / "logic_outputs.txt")
     assert times.size >= 1
     for bit in range(4, 9):
         assert lm.logic_edges(times, words, bit)[0].size == 0, f"output bit {bit} changed"
     for name in ("ref_out", "cp_en", "preset1"):
-        assert first[name].max() < 0.1 * VDD_LV, f"{name} left its low level"
+        assert data[name].max() < 0.1 * VDD_LV, f"{name} left its low level"
     after = times[:, None] - divided_edges[None, :]
     assert np.all(np.any((after >= 0) & (after < 0.1e-9), axis=1)), "an output changed away from a divided edge"
 
-    # second pass with the reference placed: same divided edges, the reference on its place with an 8 ns period
-    (tmp_path / "placement.spice").write_text(f".param reference_at={placed:.6e}\n")
-    log = run_deck(tmp_path, "reference_placement.sp")
-    second = lm.read_wrdata(tmp_path / "placement.txt", names)
-    again = lm.rising_edges(second["time"], second["div_clk"], VDD_LV / 2, 0.1)
-    assert again.size == divided_edges.size and np.allclose(again, divided_edges, atol=1e-15)
-    reference_edges = lm.rising_edges(second["time"], second["ref_clk"], VDD_LV / 2, 0.1)
+    # the reference on its place with an 8 ns period, the enable 3 ns ahead and the preset released with it
+    reference_edges = lm.rising_edges(data["time"], data["ref_clk"], VDD_LV / 2, 0.1)
     assert reference_edges.size >= 20
     assert abs(reference_edges[0] - placed - 40e-12) < 1e-12
     assert np.allclose(np.diff(reference_edges), 8e-9, atol=1e-12)
+    enable = lm.rising_edges(data["time"], data["enable_clk"], VDD_LV / 2, 0.1)
+    release = lm.rising_edges(data["time"], -data["preset_clk"], -VDD_LV / 2, 0.1)
+    assert enable.size == 1 and abs(enable[0] - (placed - 3e-9) - 40e-12) < 1e-12
+    assert release.size == 1 and abs(release[0] - enable[0]) < 1e-12
     lead = due - reference_edges[0]
     print(f"cosim: first reference edge {reference_edges[0] * 1e9:.4f} ns, {lead * 1e12:.1f} ps ahead of the divided edge", flush=True)
 

@@ -362,3 +362,42 @@ def test_edge_count_leaves_out_the_run_end():
     sent = (numpy.array([10e-9, 99e-9]), numpy.array([1, 0]))
     time, value = logic_wave(sent[0][:1], sent[1][:1])
     assert lm.count_edges(sent, lm.level_edges(time, value, 0.6, 0.12), until=time[-1] - 2e-9).ok
+
+
+EPRINT = """
+**** Results Data ****
+
+Time or Step
+ring_clk
+
+
+0.000000000e+00    0u
+2.500000000e-10    1s
+5.000000000e-10    0s
+7.500000000e-10    1s
+1.000000000e-09    0s
+1.250000000e-09    1s
+
+
+
+**** Messages ****
+
+Transient analysis timestep backups:        0
+"""
+
+
+def test_event_rises_of_a_clock(tmp_path):
+    """Rises of a digital clock come from its eprint table, and the statistics after it are left alone."""
+    path = tmp_path / "ring_edges.txt"
+    path.write_text(EPRINT)
+    assert lm.read_event_rises(path) == pytest.approx([2.5e-10, 7.5e-10, 1.25e-9], abs=1e-21)
+
+
+@pytest.mark.parametrize("text", ["", EPRINT.replace("**** Results Data ****", "Results"),
+                                  EPRINT.replace("7.500000000e-10    1s", "7.500000000e-10    high"),
+                                  EPRINT.replace("1.250000000e-09", "0.900000000e-09")])
+def test_bad_event_files_fail(tmp_path, text):
+    path = tmp_path / "ring_edges.txt"
+    path.write_text(text)
+    with pytest.raises(lm.MeasurementError):
+        lm.read_event_rises(path)

@@ -2,10 +2,10 @@ Reference placement of the loop bench logic
 
 * A divided clock with known edges: a steady ring of 357.143 ps divided by 22, as the modulator asks
 * for with a zero fraction and dither off. The logic must print a reference edge 0.6 ns ahead of a
-* divided edge and drive nothing but its program bits. The test runs the deck twice, the second time
-* with the reference's source placed where the first pass printed it (placement.spice).
-.param vdd_lv=1.2 ring=357.143p modulus=22
-.include placement.spice
+* divided edge and drive nothing but its program bits. The control block (from the loop bench, in
+* place of the CONTROL line) stops the run every few nanoseconds until the logic has printed, then
+* moves the reference, enable and preset sources there and runs on.
+.param vdd_lv=1.2 ring=357.143p modulus=22 reference_at=1 enable_at=1
 
 vdiv div_source 0 pulse(0 {vdd_lv} 3n 60p 60p {modulus*ring/2-60p} {modulus*ring})
 rdiv div_source div_clk 50
@@ -21,15 +21,16 @@ alogic [div_d] [bound_d preset1_d preset0_d enable_d ref_d q3 q2 q1 q0] logic
 aout [enable_d ref_d preset1_d q3 q2 q1 q0] [cp_en ref_out preset1 p3 p2 p1 p0] drive
 .model drive dac_bridge out_low=0 out_high={vdd_lv} t_rise=10p t_fall=10p
 
-* the reference as the bench places it
+* the sources as the loop decks have them
 vref ref_clk 0 pulse(0 {vdd_lv} {reference_at} 80p 80p 3.92n 8n)
+venable enable_clk 0 pwl(0 0 {enable_at} 0 {enable_at+80e-12} {vdd_lv})
+vpreset1 preset_clk 0 pwl(0 0 0.35n 0 0.43n {vdd_lv} {enable_at} {vdd_lv} {enable_at+80e-12} 0)
+rref ref_clk 0 1k
+renable enable_clk 0 1k
+rpreset preset_clk 0 1k
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 1p 400n 0 2p
-wrdata placement.txt v(div_clk) v(ref_clk) v(cp_en) v(ref_out) v(preset1) v(p0) v(p1) v(p2) v(p3)
-.endc
+.tran 1p 400n 0 2p
+* ngspice reads $ as a comment in an included file, so the control block is put in here
+CONTROL
 
 .end

@@ -53,7 +53,7 @@ The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.
 
 The pump carries a constant 6.25 µA offset current, so the loop locks with the divided edge ahead of the reference by 8 ns × 5 / (code + 1), about 1.9 ns, clear of the modulator's ±0.7 ns swing and of the detector's gain step near zero. The refspur bench finds that lock point and measures the ripple there (−40.5 dBc at tt in run A). The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
 
-The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 3.5 µs closed. Two runs of every block as transistors then start from its lock point, one there and one 0.3 ns late, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). Beside the settling run the bench fits the block models at the corner and runs the loop model through the same step, which gives `step_error_pct`. The pump keeps its DAC gate lines on their references while it is off, so it no longer pulls the loop the wrong way after cp_en (the design note "Pump enable transient"). The reference, the pump enable and the preset release are PULSE sources placed from a first pass of the same deck, and every run counts the co-simulated logic's output edges against those that arrive at the analog side and fails when they differ (the design note "Lost reference edge in the settling run").
+The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 3.5 µs closed. Two runs of every block as transistors then start from its lock point, one there and one 0.3 ns late, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). Beside the settling run the bench fits the block models at the corner and runs the loop model through the same step, which gives `step_error_pct`. The pump keeps its DAC gate lines on their references while it is off, so it no longer pulls the loop the wrong way after cp_en (the design note "Pump enable transient"). The reference, the pump enable and the preset release are PULSE and PWL sources that each run moves to the co-simulated logic's placement once the logic has printed it, and every run counts the co-simulated logic's output edges against those that arrive at the analog side and fails when they differ (the design note "Lost reference edge in the settling run").
 
 The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner (every band at v_mid, nine at the window's ends, the rest of the ends interpolated, see the design note "Loop model"), fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `noise` bench's estimate at tt is led by vtoi and the ring. At the fast corner the stopped divider is given one input cycle before it is held, because it powers up with its third cell's output floating between the rails (the design note "Noise bench operating point at the slow and fast corners"). The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. The logic's flow waits, and stands in `signoff/pending` with the other rows above that are not met at every corner.
 

@@ -37,13 +37,13 @@ The bench no longer lets `d_cosim` carry any edge whose loss it could not see.
 
 | signal | before | now |
 |---|---|---|
-| reference, pump enable, preset release | outputs of the co-simulated module, made by Verilog delays | PULSE and PWL sources through the kit buffers, placed from a first pass of the same deck |
+| reference, pump enable, preset release | outputs of the co-simulated module, made by Verilog delays | PULSE and PWL sources through the kit buffers, moved to the logic's placement within the run |
 | settling run's divider | counter in the co-simulated module | `d_state` state machine (`divider.states`), which XSPICE backs up with a rejected time point and calls again when it is redone |
 | program bits | outputs of the co-simulated module | the same, counted in every run |
 
-The first pass runs the deck to 200 ns with every source off. The logic, compiled with `DRIVE_REFERENCE = 0`, prints the divided edge that it predicts and the reference edge 0.6 ns (or the transistor run's phase error) ahead of it. The second pass starts the reference's PULSE source there and raises the enable and releases the preset 3 ns earlier, with the same 80 ps ramps as the bridges had. Both passes are the same deck until the enable, and the bench stops if the logic of the second pass places the reference more than 1 ps from the first pass's time.
+The deck runs with every source off until the logic, compiled with `DRIVE_REFERENCE = 0`, has printed the divided edge that it predicts and the reference edge 0.6 ns (or the transistor run's phase error) ahead of it. The control block then moves the reference's PULSE source there and raises the enable and releases the preset 3 ns earlier, with the same 80 ps ramps as the bridges had, and resumes the run (the design note "Closed-loop bench"). An earlier form of the bench read the placement from a first pass of the same deck to 200 ns.
 
-The logic writes every change of its outputs with its time to `logic_outputs.txt`. After every pass the bench pairs each edge of p0 to p3 with an edge of the same sense on the analog side within 2 ns, and stops with the bit and the time of the first edge that never arrived, for example:
+The logic writes every change of its outputs with its time to `logic_outputs.txt`. After every run the bench pairs each edge of p0 to p3 with an edge of the same sense on the analog side within 2 ns, and stops with the bit and the time of the first edge that never arrived, for example:
 
     loop: no figures, the settle run lost edges of the co-simulated logic: p0 sent 9 edges and 7 of them arrived; the one sent at 136.603 ns never reached the analog side
 

@@ -9,15 +9,17 @@ The loop bench (`benches/loop.py`) closes the loop of the analog top, `nundax_an
 | settling run (`benches/settle.sp`) | bias, pfd, cp, filter, vtoi | ring and divider: a `d_osc` on the lock band's tuning line and a `d_state` state machine | 3.5 µs closed, 50 ps steps |
 | two transistor runs (`benches/loop.sp`) | every leaf cell | nothing | ten reference cycles closed |
 
-The settling run's oscillator follows the tuning line of the lock band at that corner, taken from `tests/cases/loop_presets.toml` (the lock-point control voltage and the local slope that the `presets` bench measured with the divider in place). Its divider is an XSPICE `d_state` machine whose table the bench writes (`divider.states`). At each divided edge it loads the modulus that the modulator wrote one edge earlier, and it holds its output low for the last seven ring cycles, as the divider's output converter does. The detector, the pump and the filter therefore see the product's divided clock, and the co-simulated modulator is clocked by it.
+The settling run's oscillator follows the tuning line of the lock band at that corner, taken from `tests/cases/loop_presets.toml` (the lock-point control voltage and the local slope that the `presets` bench measured with the divider in place). Its divider is an XSPICE `d_state` machine whose table the bench writes (`divider.states`). At each divided edge it loads the modulus that the modulator wrote one edge earlier, and it holds its output low for the last seven ring cycles, as the divider's output converter does. The detector, the pump and the filter therefore see the product's divided clock, and the co-simulated modulator is clocked by it. The bench reads the ring's edges as the events of its digital clock (`eprint ring_clk`), with no analog copy. A copy through a `dac_bridge` with 20 ps ramps cost two more time points an edge: on the settling deck cut to 1.2 µs at tt (schematic), it took 395 s of CPU and 48,327 time points against 250 s and 25,320 without it, and the phase errors of the two runs differed by 8 ps rms and 17 ps at most, which is the size of the move that 20 ps steps instead of 50 ps gave (see Results). A 200 ps largest step cut the run to 174 s but moved the errors by up to 245 ps, so the step stays at 50 ps.
 
 Both runs start with the filter's two capacitors at the start point by `.ic`, and a bench switch (`sc1hold`, 100 Ω) holds the large capacitor there until the pump is enabled. Without it the large capacitor lost about 25 mV while the supplies ramped and the preset driver pulled vctrl low, so the loop closed about 3000 ppm slow. Three more switches hold the pump's gate lines `pgate_ref`, `pcasc` and `ngate_ref` until 120 ns at their operating point, which the bench takes from a DC operating point of the bias cell and the pump at the corner (`gate_lines/`). The lines carry their mirrors from power-up, and without the hold `pgate_ref` was still at 2.08 V against 1.68 V at 190 ns, when the loop closes (settling run's first pass, tt, schematic).
 
-## Placement in two passes
+## Placement within the run
 
-Every run goes twice. The first pass runs the deck to 200 ns with the reference, the enable and the preset's release off. The co-simulated logic releases the modulator at the first divided edge after 90 ns, watches ten divisions and prints the divided edge that it predicts and the reference edge ahead of it. The second pass places the reference's PULSE source there, raises the pump enable and releases the preset 3 ns earlier, each with an 80 ps ramp through a kit buffer. Both passes are the same deck until the enable, and the bench stops when the second pass's logic places the reference more than 1 ps from the first pass. The two transistor runs share one first pass, because they differ only in their placement.
+Every run starts with the reference, the enable and the preset's release off. The co-simulated logic releases the modulator at the first divided edge after 90 ns, watches ten divisions and prints the divided edge that it predicts and the reference edge ahead of it, about 16 ns ahead. The deck's control block stops the run at 150 ns and then every 2 ns, and at each stop `benches/loop_placement.py` reads the run's log. Once the logic has printed, the control block moves the reference's PULSE source there with `alter`, raises the pump enable and releases the preset 3 ns earlier (each with an 80 ps ramp through a kit buffer), and resumes the run. The bench stops if the placed enable would fall less than 1 ns after the stop, or if nothing was printed by 230 ns. The logic places the reference about 14 ns after the stop that finds it (176 ns at tt).
 
-The logic makes no clock of its own, because `d_cosim` cannot take back an output that it posted in a time step that ngspice rejects (the design note "Lost reference edge in the settling run"). Its only outputs to the analog side are the program bits. It writes each change of its outputs to `logic_outputs.txt`, and after every pass the bench pairs each edge of p0 to p3 with an edge of the same sense that arrives within 2 ns. Any edge that never arrives stops the bench with the bit and the time.
+The control block is written into the deck in place of its `CONTROL` line, because ngspice reads `$` as the start of a comment in an included file and so drops the `$&` values that the block passes on. The two transistor runs each place their own reference, and the bench checks that the late run's lies 0.3 ns ahead of the lock run's within 1 ps, which holds only if both runs saw the same divided edges. The earlier form ran a first pass of the deck to 200 ns only to read the placement and then the whole deck again, which cost about 18 CPU-minutes a corner (`tests/test_cosim.py::test_reference_placement` runs the placement on a known divided clock).
+
+The logic makes no clock of its own, because `d_cosim` cannot take back an output that it posted in a time step that ngspice rejects (the design note "Lost reference edge in the settling run"). Its only outputs to the analog side are the program bits. It writes each change of its outputs to `logic_outputs.txt`, and after every run the bench pairs each edge of p0 to p3 with an edge of the same sense that arrives within 2 ns. Any edge that never arrives stops the bench with the bit and the time.
 
 While the settling run goes, the bench fits the block models at the corner (`benches/model_fit.py`, with the settling run's tuning line as the ring's only band and the detector's curve at the run's pump code) and runs the loop model through the same step (`model/step_tb.sv`): the same logic places the reference 0.6 ns ahead of the divided edge after the same release, from the same start voltage. In that pure-Verilog testbench the logic drives the reference, the enable and the preset itself (`DRIVE_REFERENCE = 1`).
 
@@ -46,7 +48,7 @@ The modulator's accumulated phase, Σ(M − N)·T_ring with M read from the prog
 | dj_pp_ps | transistor | peak-to-peak time-interval error of the `lock` run's ring edges over its ten closed cycles, noiseless |
 | model_dj_pp_ps | model | the same of the loop model's ring over the last ten reference cycles of its step run, printed beside dj_pp_ps |
 | locked | both | 1 when settle_locked is 1, no division is miscounted and the correction's sign is right |
-| cpu_minutes | both | CPU time of every ngspice run of the bench, first passes and model fits included |
+| cpu_minutes | both | CPU time of every ngspice run of the bench, model fits included |
 
 ngspice devices are silent in transient, so `dj_pp_ps` holds no random jitter.
 
@@ -60,7 +62,7 @@ The figures of every corner, with the presets for the present ring and the pump'
 
 ## Whole run
 
-The whole run (`--whole`) holds the deck from power-up. Every supply ramps from 0 V over 5 ns, the preset holds vctrl at v_mid, a 30 ps current pulse into `ph_p0` starts the ring at 45 ns, and the modulator leaves reset at the first divided edge after 90 ns. Ten divisions later the module predicts the next divided edge from the words it wrote and prints the first reference edge with the wanted phase error, and the second pass places the reference there and releases the preset and enables the pump 3 ns earlier, as in the two-run form. It uses trap, at most 5 ps a step and KLU with a relative tolerance of 3e-3, which moved the ring's period by 79 ppm before the loop closes (355.72 against 355.69 ps, tt).
+The whole run (`--whole`) holds the deck from power-up. Every supply ramps from 0 V over 5 ns, the preset holds vctrl at v_mid, a 30 ps current pulse into `ph_p0` starts the ring at 45 ns, and the modulator leaves reset at the first divided edge after 90 ns. Ten divisions later the module predicts the next divided edge from the words it wrote and prints the first reference edge with the wanted phase error, and the control block places the reference there and releases the preset and enables the pump 3 ns earlier, as in the two-run form. It uses trap, at most 5 ps a step and KLU with a relative tolerance of 3e-3, which moved the ring's period by 79 ppm before the loop closes (355.72 against 355.69 ps, tt).
 
 Every bridge into the co-simulated module has one threshold, because with two a Verilog `posedge` counts both 0 to x and x to 1 and clocks the modulator twice (`tests/test_cosim.py` counts the edges). `d_cosim` delays every output by its `delay`, here the logic's 0.25 ns clock-to-output time.
 
