@@ -40,7 +40,7 @@ NULL_LIMIT = 1e-15
 
 # nodes held by sources, and nodes that every run starts at the lock point
 # Each cap_cmim holds its capacitance behind an inner node, so that node needs the start value too.
-DRIVEN = {"vdda", "vdd_lv", "vdd_logic", "refsource", "divsource", "0"}
+DRIVEN = {"vdda", "vdd_lv", "vdd_logic", "vtail", "refsource", "divsource", "0"}
 FILTER_NODES = ("vctrl", "xfilter.c1_top", "xfilter.xc1.1", "xfilter.xc2.1")
 DUMP_NODES = ("xcp.dump", "xcp.xcdump.1")
 

@@ -22,37 +22,40 @@ xbias vdda 0 ib_cp ib_vtoi vbn bias
 xnvtoi ib_vtoi ib_vtoi 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
 
 * load vbn with 160 unit tails
-xqt0 vdda vbn et0 0 npn13G2 Nx=10
+* Their collectors sit about one Vbe below a CML pair's inputs, as in the divider. On vdda they run beyond BVCEO,
+* their base current reverses and pushes vbn up until the bias cell's replica saturates.
+vtail vtail 0 pwl(0 {supply_start*(vdd-1.1)} {tramp} {vdd-1.1})
+xqt0 vtail vbn et0 0 npn13G2 Nx=10
 xrt0 et0 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
-xqt1 vdda vbn et1 0 npn13G2 Nx=10
+xqt1 vtail vbn et1 0 npn13G2 Nx=10
 xrt1 et1 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
-xqt2 vdda vbn et2 0 npn13G2 Nx=10
+xqt2 vtail vbn et2 0 npn13G2 Nx=10
 xrt2 et2 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
-xqt3 vdda vbn et3 0 npn13G2 Nx=10
+xqt3 vtail vbn et3 0 npn13G2 Nx=10
 xrt3 et3 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
-xqt4 vdda vbn et4 0 npn13G2 Nx=10
+xqt4 vtail vbn et4 0 npn13G2 Nx=10
 xrt4 et4 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
-xqt5 vdda vbn et5 0 npn13G2 Nx=10
+xqt5 vtail vbn et5 0 npn13G2 Nx=10
 xrt5 et5 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
-xqt6 vdda vbn et6 0 npn13G2 Nx=10
+xqt6 vtail vbn et6 0 npn13G2 Nx=10
 xrt6 et6 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
-xqt7 vdda vbn et7 0 npn13G2 Nx=10
+xqt7 vtail vbn et7 0 npn13G2 Nx=10
 xrt7 et7 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
-xqt8 vdda vbn et8 0 npn13G2 Nx=10
+xqt8 vtail vbn et8 0 npn13G2 Nx=10
 xrt8 et8 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
-xqt9 vdda vbn et9 0 npn13G2 Nx=10
+xqt9 vtail vbn et9 0 npn13G2 Nx=10
 xrt9 et9 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
-xqt10 vdda vbn et10 0 npn13G2 Nx=10
+xqt10 vtail vbn et10 0 npn13G2 Nx=10
 xrt10 et10 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
-xqt11 vdda vbn et11 0 npn13G2 Nx=10
+xqt11 vtail vbn et11 0 npn13G2 Nx=10
 xrt11 et11 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
-xqt12 vdda vbn et12 0 npn13G2 Nx=10
+xqt12 vtail vbn et12 0 npn13G2 Nx=10
 xrt12 et12 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
-xqt13 vdda vbn et13 0 npn13G2 Nx=10
+xqt13 vtail vbn et13 0 npn13G2 Nx=10
 xrt13 et13 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
-xqt14 vdda vbn et14 0 npn13G2 Nx=10
+xqt14 vtail vbn et14 0 npn13G2 Nx=10
 xrt14 et14 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
-xqt15 vdda vbn et15 0 npn13G2 Nx=10
+xqt15 vtail vbn et15 0 npn13G2 Nx=10
 xrt15 et15 0 0 rppd w=10e-6 l=2e-6 m=1 b=0
 
 * drive reference and divided clock, each through a kit buffer
