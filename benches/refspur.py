@@ -24,10 +24,14 @@ PERIOD = 8e-9
 LEAD = 4e-9
 
 # lengths and limits of the start-up, the trials and the final run
+# The start-up's clocks are idle, so its step is set by the bias alone, and 200 ps moves no node but the idle
+# detector's floating ones by more than 0.3 mV against 50 ps.
+# The net charge is a straight line in the offset near the null, so the secant through the first guess and the probe
+# lands within 0.01 fC a cycle, and the final run needs no third trial.
 STARTUP = 1000e-9
-STARTUP_STEP = 50e-12
+STARTUP_STEP = 200e-12
 STEP = 10e-12
-TRIALS = 3
+TRIALS = 2
 PROBE = 200e-12
 # units of the pump's offset source, which put the null near PERIOD x OFFSET_UNITS / (code + 1) early
 OFFSET_UNITS = 5
