@@ -24,12 +24,12 @@ PERIOD = 8e-9
 LEAD = 4e-9
 
 # lengths and limits of the start-up, the trials and the final run
-# The start-up's clocks are idle, so its step is set by the bias alone, and 200 ps moves no node but the idle
-# detector's floating ones by more than 0.3 mV against 50 ps.
+# The start-up's clocks are idle, so its step is set by the bias alone. When ngspice stops, it runs again at the
+# next finer step, because a step above 10 ps once stopped a similar deck at the bias start-up.
 # The net charge is a straight line in the offset near the null, so the secant through the first guess and the probe
 # lands within 0.01 fC a cycle, and the final run needs no third trial.
 STARTUP = 1000e-9
-STARTUP_STEP = 200e-12
+STARTUP_STEPS = (500e-12, 50e-12, 10e-12)
 STEP = 10e-12
 TRIALS = 2
 PROBE = 200e-12
@@ -202,15 +202,16 @@ def main():
     # start the bias with the clocks idle and keep the last state
     # The pump's p-side reference slews its large gate node for about 400 ns, so the start-up runs 1000 ns.
     start = {node: presets.vctrl_v for node in FILTER_NODES + DUMP_NODES}
-    try:
-        runner.run("startup", stop=STARTUP, step=STARTUP_STEP, clock=2 * STARTUP, start=start, ramp=True,
-                   save_from=STARTUP - 1e-9, keep_state=True)
-    except lm.MeasurementError as error:
-        # retry with the fine step
-        # The coarse step is five times cheaper, but a step above 10 ps once stopped a similar deck at the bias start-up.
-        print(f"refspur: {error}, so the start-up runs again with a {STEP * 1e12:.0f} ps step", flush=True)
-        runner.run("startup", stop=STARTUP, step=STEP, clock=2 * STARTUP, start=start, ramp=True,
-                   save_from=STARTUP - 1e-9, keep_state=True)
+    for index, step in enumerate(STARTUP_STEPS):
+        try:
+            runner.run("startup", stop=STARTUP, step=step, clock=2 * STARTUP, start=start, ramp=True,
+                       save_from=STARTUP - 1e-9, keep_state=True)
+            break
+        except lm.MeasurementError as error:
+            if index == len(STARTUP_STEPS) - 1:
+                raise
+            print(f"refspur: {error}, so the start-up runs again with a {STARTUP_STEPS[index + 1] * 1e12:.0f} ps step",
+                  flush=True)
     state = final_state(folder / "startup_state.raw")
     values = warm_start(state, presets.vctrl_v)
     print(f"refspur: start-up ends at vctrl {state['vctrl']:.4f} V, dump {state['xcp.dump']:.4f} V, "
