@@ -24,12 +24,13 @@ PERIOD = 8e-9
 LEAD = 4e-9
 
 # lengths and limits of the start-up, the trials and the final run
-# The start-up's clocks are idle, so its step is set by the bias alone. When ngspice stops, it runs again at the
-# next finer step, because a step above 10 ps once stopped a similar deck at the bias start-up.
-# The net charge is a straight line in the offset near the null, so the secant through the first guess and the probe
-# lands within 0.01 fC a cycle, and the final run needs no third trial.
+# A run that ngspice stops goes again at the next finer step, because a step above 10 ps once stopped a similar
+# deck at the bias start-up. The trials only place the final run, whose own net charge is checked, so they take
+# 20 ps, which moves the null by 3 ps at most. The net charge is linear in the offset near the null, so the secant
+# through the first guess and the probe needs no third trial.
 STARTUP = 1000e-9
 STARTUP_STEPS = (500e-12, 50e-12, 10e-12)
+TRIAL_STEPS = (20e-12, 10e-12)
 STEP = 10e-12
 TRIALS = 2
 PROBE = 200e-12
@@ -120,6 +121,17 @@ class Runner:
         data["capacitance"] = capacitance
         return data
 
+    def run_stepped(self, name, steps, **settings):
+        # run at each finer step in turn while ngspice stops
+        for index, step in enumerate(steps):
+            try:
+                return self.run(name, step=step, **settings)
+            except lm.MeasurementError as error:
+                if index == len(steps) - 1:
+                    raise
+                print(f"refspur: {error}, so the {name} run goes again with a {steps[index + 1] * 1e12:.0f} ps step",
+                      flush=True)
+
 
 def final_state(path):
     """Node voltages at the last point of an ascii raw file, by node name."""
@@ -202,16 +214,8 @@ def main():
     # start the bias with the clocks idle and keep the last state
     # The pump's p-side reference slews its large gate node for about 400 ns, so the start-up runs 1000 ns.
     start = {node: presets.vctrl_v for node in FILTER_NODES + DUMP_NODES}
-    for index, step in enumerate(STARTUP_STEPS):
-        try:
-            runner.run("startup", stop=STARTUP, step=step, clock=2 * STARTUP, start=start, ramp=True,
+    runner.run_stepped("startup", STARTUP_STEPS, stop=STARTUP, clock=2 * STARTUP, start=start, ramp=True,
                        save_from=STARTUP - 1e-9, keep_state=True)
-            break
-        except lm.MeasurementError as error:
-            if index == len(STARTUP_STEPS) - 1:
-                raise
-            print(f"refspur: {error}, so the start-up runs again with a {STARTUP_STEPS[index + 1] * 1e12:.0f} ps step",
-                  flush=True)
     state = final_state(folder / "startup_state.raw")
     values = warm_start(state, presets.vctrl_v)
     print(f"refspur: start-up ends at vctrl {state['vctrl']:.4f} V, dump {state['xcp.dump']:.4f} V, "
@@ -222,7 +226,7 @@ def main():
     offset = -PERIOD * OFFSET_UNITS / (presets.pump + 1)
     stop = LEAD + (TRIAL_SETTLE + TRIAL_CYCLES) * PERIOD + 1e-9
     for index in range(TRIALS):
-        data = runner.run(f"trial{index + 1}", stop=stop, step=STEP, clock=LEAD, offset=offset, start=values)
+        data = runner.run_stepped(f"trial{index + 1}", TRIAL_STEPS, stop=stop, clock=LEAD, offset=offset, start=values)
         edges = window(data, TRIAL_CYCLES)
         charge = spur.net_charge(data["time"], data["stored"], edges, TRIAL_CYCLES)
         trials.append((offset, charge))

@@ -4,15 +4,15 @@ The reference spur comes from the ripple that the detector and pump leave on vct
 
 ## Bench
 
-The reference and the divided clock are 125 MHz pulse sources of 1.2 V with 100 ps edges. Each drives a kit `sg13g2_buf_1` through 50 Ω, and the buffer outputs feed the detector. The divided clock's source is delayed by the offset under test, so its edge lags the reference's by that offset in every cycle (a negative offset leads). The bias cell supplies ib_cp, its ib_vtoi output feeds a copy of the vtoi input diode, and vbn carries 160 unit tails. The pump runs with cp_en high and the preset released, and every code pin is held by a kit tie cell on the 1.2 V logic supply. No ideal source, switch or delay sits between the blocks.
+The reference and the divided clock are 125 MHz pulse sources of 1.2 V with 100 ps edges. Each drives a kit `sg13g2_buf_1` through 50 Ω, and the buffer outputs feed the detector. The divided clock's source is delayed by the offset under test, so its edge lags the reference's by that offset in every cycle (a negative offset leads). The bias cell supplies ib_cp, its ib_vtoi output feeds a copy of the vtoi input diode, and vbn carries 160 unit tails. The tails' collectors sit on their own source at vdd − 1.1 V, about one Vbe below a CML pair's inputs as in the divider, because on vdda they run beyond breakdown and saturate the bias cell's replica (design note "Reference spur bench stop at mismatch sample 8"). The pump runs with cp_en high and the preset released, and every code pin is held by a kit tie cell on the 1.2 V logic supply. No ideal source, switch or delay sits between the blocks.
 
 The band, pump code, lock-point vctrl and K_vco come from the corner's entry in `tests/cases/loop_presets.toml`, which `benches/presets.py` generates.
 
 | corner | band | pump code | vctrl (V) | K_vco (MHz/V) |
 |---|---|---|---|---|
-| tt | 35 | 28 | 1.1843 | 276.6 |
-| slow | 54 | 32 | 1.0533 | 201.1 |
-| fast | 16 | 26 | 1.1916 | 327.9 |
+| tt | 26 | 19 | 1.1874 | 394.9 |
+| slow | 41 | 22 | 1.0714 | 323.4 |
+| fast | 12 | 18 | 1.2940 | 426.6 |
 
 ## Runs
 
@@ -20,13 +20,13 @@ ngspice finds no operating point for the deck, and the pump's p-side reference n
 
 | run | length | maximum step | clocks |
 |---|---|---|---|
-| start-up | 1000 ns | 50 ps | idle |
-| trial, four of them | 3 cycles to settle, 4 to measure | 10 ps | at the trial's offset |
+| start-up | 1000 ns | 500 ps | idle |
+| trial, two of them | 3 cycles to settle, 4 to measure | 20 ps | at the trial's offset |
 | final | 4 cycles to settle, 8 to measure | 10 ps | at the offset found |
 
-The start-up ramps every supply from 0 V in 5 ns under `uic`, with vctrl, both filter capacitors and the pump's dump node at the preset vctrl. When ngspice stops in it, the start-up runs again with a 10 ps step. Its last point is written as an ascii raw file. Each later run holds the supplies at their values and starts from every node voltage of that point as `.ic`, without `uic`, so that ngspice solves the devices' inner nodes against them. The filter nodes are set back to the preset vctrl, and the dump node is moved by the same step, so that every run starts at the lock point. The first reference edge comes 4 ns into each run.
+The start-up ramps every supply from 0 V in 5 ns under `uic`, with vctrl, both filter capacitors and the pump's dump node at the preset vctrl. The clocks are idle, so the bias alone sets its step. When ngspice stops in it, the start-up runs again at 50 ps and then at 10 ps, and a trial that stops runs again at 10 ps. Its last point is written as an ascii raw file. Each later run holds the supplies at their values and starts from every node voltage of that point as `.ic`, without `uic`, so that ngspice solves the devices' inner nodes against them. The filter nodes are set back to the preset vctrl, and the dump node is moved by the same step, so that every run starts at the lock point. The first reference edge comes 4 ns into each run.
 
-The offset is found with three trials. The first runs where the pump's offset source alone puts the null, 8 ns × 5 / (code + 1) early. The second probes 200 ps towards the null, on the side that the first trial's charge points to. The third trial is a secant step from the latest trial, with the slope taken to the latest earlier trial that lies 50 ps or more away, because two trials close to the null give a slope made of noise. The final run takes a fourth secant step. Four trials from 0 ps and a 500 ps probe, with a 16-cycle final window, cost about 40% more CPU a run. At tt the slope is about 34 fC per ns, and the trials near the null lie within 0.02 fC of the line through the first two, which is under 1 ps of offset.
+The offset is found with two trials. The first runs where the pump's offset source alone puts the null, 8 ns × 5 / (code + 1) early. The second probes 200 ps towards the null, on the side that the first trial's charge points to. The final run takes a secant step through the two, and its own net charge must stay within the limit given below. At tt the slope is about 24 fC per ns. The net charge is a straight line in the offset over the probe's range, so a third trial at the secant's offset netted at most 0.009 fC a cycle at tt, slow and fast in the sign-off run that still ran one, and the bench no longer runs it. The trials only place the final run, so they take a 20 ps step. At tt that moved both trials' charges by 0.02 fC a cycle and the secant's offset by 0.7 ps against a 10 ps step, and halved their cost (refspur bench trials, tt, schematic).
 
 ## Measurement
 
@@ -51,7 +51,7 @@ The log also gives each trial's offset and charge, the net charge in each half o
 
 ## Running it
 
-The bench is a command bench. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR` and `$SIGNOFF_CORNER`, cuts the kit buffer and tie cells out of the kit's standard-cell netlist into the run folder, and writes there its deck `refspur.sp`, the run settings `refspur_run.spice`, and one waveform file and log a run (`startup`, `trial1` to `trial4`, `final`). Under a mismatch run the header carries the seed, and the runs of a sample differ only in their settings and start values, so all of them draw the same devices. The bench checks this through the filter capacitance that each run prints, which must equal the start-up's. You can rerun the measurement tests with
+The bench is a command bench. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR` and `$SIGNOFF_CORNER`, cuts the kit buffer and tie cells out of the kit's standard-cell netlist into the run folder, and writes there its deck `refspur.sp`, the run settings `refspur_run.spice`, and one waveform file and log a run (`startup`, `trial1`, `trial2`, `final`). Under a mismatch run the header carries the seed, and the runs of a sample differ only in their settings and start values, so all of them draw the same devices. The bench checks this through the filter capacitance that each run prints, which must equal the start-up's. You can rerun the measurement tests with
 
     build/venv/bin/python -m pytest tests/test_spur.py
 
