@@ -57,13 +57,18 @@ The bench is a command bench. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$
 
 ## Results
 
-Schematic netlists, through `signoff sim`, with the pump's 6.25 µA offset source and the loop presets generated for the present ring (band 29 and code 21 at tt). The offset source's 50 fC a cycle must be removed by the down pulse, so the null lies near −1.9 ns, and the ripple is that of a 1.9 ns pulse every cycle.
+Schematic netlists, with the pump's 6.25 µA offset source and the presets in the table above. The corners ran through `signoff sim` with `--samples 0`, one run at a time. The mismatch samples ran the bench's command with the sample's header (mismatch libraries and its seed) and the settings that signoff gives a command bench. The offset source's 50 fC a cycle must be removed by the down pulse, so the null lies near −2 ns, and the ripple is that of a 2 ns pulse every cycle.
 
 | run | offset_ps | net_charge_fc | ripple halves (mV) | ripple_mv | spur_dbc | cpu_minutes |
 |---|---|---|---|---|---|---|
-| tt | −1861.9 | −0.115 | 6.0736, 6.0740 | 6.0740 | −41.23 | 5.9 |
+| tt | −2018.3 | −0.081 | 5.9733, 5.9743 | 5.9743 | −40.50 | 2.58 |
+| slow | −1770.1 | −0.088 | 5.1011, 5.1053 | 5.1053 | −43.60 | 3.17 |
+| fast | −2214.7 | −0.134 | 7.3198, 7.3168 | 7.3198 | −38.07 | 2.49 |
+| tt, sample 8 | −2006.0 | −0.088 | 5.8958, 5.8969 | 5.8969 | −40.62 | 2.37 |
+| tt, sample 1 | −2003.8 | −0.085 | 6.0984, 6.0994 | 6.0994 | −40.32 | 2.73 |
+| tt, sample 4 | −2042.6 | −0.080 | 6.1307, 6.1317 | 6.1317 | −40.28 | 2.46 |
 
-The whole sign-off run in CI gave the same tt figure, −43.42 dBc at −1784.4 ps at slow and −39.08 dBc at −1908.1 ps at fast, and −40.89 to −41.57 dBc over the eight mismatch samples at tt, with the null between −1812 and −1951 ps. The fast corner is the closest, 4 dB inside the specification's −35 dBc.
+The sign-off run of the previous bench, with the tails on vdda, three trials at a 10 ps step and a start-up at 50 ps, gave −40.51, −43.60 and −38.08 dBc at tt, slow and fast and −40.28 to −40.67 dBc over samples 1 to 7, in 5.06 to 7.11 CPU minutes a run, and sample 8 stopped. Every spur figure above lies within 0.01 dB of that run's. After the start-up a run now simulates 16,895 time points against 29,284 before (tt), and the start-up takes 2,000 or more against 20,000 or more. The CPU time of a run moves by up to a quarter with the machine's load. The slow final run, for example, took 80 s and 102 s of CPU in two runs with the same 10,411 time points. The runs above shared the machine with other work (load average 6 to 8 on 8 cores). The fast corner is the closest, 3 dB inside the specification's −35 dBc.
 
 Before the offset source (presets for the earlier ring, band 35 and code 28 at tt), the nulls lay at −6.0, −66.7 and +64.7 ps at tt, slow and fast, with −78.84, −72.05 and −88.58 dBc, and the eight mismatch samples at tt gave −75.1 dBc at worst. The offset source therefore costs about 38 dB of reference spur at tt, and leaves 6 dB to the specification's −35 dBc.
 

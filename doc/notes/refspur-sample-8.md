@@ -36,3 +36,5 @@ The same deck at tt without mismatch also stops at −2005.024 and −2005.050 p
 The tails' collectors now sit on their own source at vdd − 1.1 V (1.4 V at 2.5 V), ramped with the other supplies. This is about one Vbe below a CML pair's inputs, which is where the divider's and converters' tails sit, and it is the value that the bias testbench uses. vbn and the replica then sit at their working point, and the trial decks above run through every sliver that stopped them.
 
 With the fix and the search as it was then, sample 8 gave −40.62 dBc at −2005.1 ps with a net charge of −0.064 fC a cycle in 4.82 CPU minutes (refspur bench, tt sample 8, schematic). Its first trial netted 0.120 fC a cycle against 0.119 fC in the sign-off run, which shows that the pump did not see the change.
+
+The bench has since been made cheaper (two trials at a 20 ps step, a start-up at 500 ps), and sample 8 now gives −40.62 dBc at −2006.0 ps with −0.088 fC a cycle in 2.37 CPU minutes (refspur bench, tt sample 8, schematic).
