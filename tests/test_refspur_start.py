@@ -74,3 +74,25 @@ def test_every_tail_collector_sits_on_the_tail_supply():
     assert len(tails) == 16
     assert set(tails) == {"vtail"}
     assert "vtail" in refspur.DRIVEN
+
+
+def test_a_stopped_run_goes_again_at_the_next_step(monkeypatch):
+    print("ngspice stops above 10 ps, so the run ends at 10 ps after one retry")
+    steps = []
+
+    def run(self, name, *, step, **settings):
+        steps.append(step)
+        if step > 10e-12:
+            raise MeasurementError(f"ngspice stopped in the {name} run")
+        return {"step": step}
+
+    monkeypatch.setattr(refspur.Runner, "run", run)
+    runner = object.__new__(refspur.Runner)
+    assert runner.run_stepped("trial1", (20e-12, 10e-12), stop=61e-9)["step"] == 10e-12
+    assert steps == [20e-12, 10e-12]
+
+    print("a stop at the finest step is passed on")
+    steps.clear()
+    with pytest.raises(MeasurementError):
+        runner.run_stepped("startup", (500e-12, 50e-12, 20e-12), stop=1e-6)
+    assert steps == [500e-12, 50e-12, 20e-12]

@@ -25,9 +25,9 @@ The stop itself comes from a short step. Each trial runs at a 10 ps largest step
 | −2005.010 | 10 fs | stops | runs |
 | −2005.024 | 24 fs | stops | runs |
 | −2005.050 | 50 fs | stops | runs |
-| −2005.200 | 200 fs | runs | |
-| −2015.024 | 24 fs | stops | |
-| −2000.024 | 5.024 ps | runs | |
+| −2005.200 | 200 fs | runs | not run |
+| −2015.024 | 24 fs | stops | not run |
+| −2000.024 | 5.024 ps | runs | not run |
 
 The same deck at tt without mismatch also stops at −2005.024 and −2005.050 ps, so any sample or corner could meet it when a trial offset falls close to a multiple of 10 ps. The smallest deck that shows the stop holds one npn13G2 (Nx = 1) with its base at 1.28 V, its collector at 0.32 V and the replica's 1 by 2 µm rppd in its emitter, and two pulse sources that place breakpoints at 1.994976 and 4 ns (tt). It stops at 3.99998 ns on that device. With its collector at 2.5 V or its base at 0.9 V it runs.
 
