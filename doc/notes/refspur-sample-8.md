@@ -1,6 +1,6 @@
 # Reference spur bench stop at mismatch sample 8
 
-In the sign-off run, mismatch sample 8 of the refspur bench gave no figure. Its first two trials (offsets −2000 and −2200 ps) ran, and its third trial at −2005.024 ps stopped at 3.99998 ns with "timestep too small" on the bias cell's replica HBT (xbias.xqrep). The cause lay in the bench, which ran its stand-in tails on vbn beyond their breakdown and so drove the replica into deep saturation. The bias cell itself was not changed.
+In the sign-off run, mismatch sample 8 of the refspur bench gave no figure. Its first two trials (offsets −2000 and −2200 ps) ran, and its third trial at −2005.024 ps stopped at 3.99998 ns with "timestep too small" on the bias cell's replica HBT (xbias.xqrep). The cause lay in the bench, whose stand-in tails on vbn had their collectors on vdda. There their base current reverses, and it drives the replica into deep saturation. The bias cell itself was not changed.
 
 ## Cause
 
@@ -17,7 +17,7 @@ The bench loads vbn with 160 unit tails, drawn as 16 npn13G2 of Nx = 10 with the
 
 Every run of that sign-off run started in the same state, with vbn between 1.159 and 1.398 V and rep_c between 0.279 and 0.377 V over tt, slow, fast and the eight samples (refspur bench, schematic, start-up state). ib_cp comes from the bias cell's sum mirror and not from vbn, so the pump and the spur figures were not affected.
 
-The stop itself comes from a short step. Each trial runs at a 10 ps largest step, and the divided clock's breakpoints shift that grid by the offset's remainder. At −2005.024 ps the last point before the reference's first edge at 4 ns falls 24 fs short of it, and ngspice must take a 24 fs step. A VBIC device in deep saturation does not converge on such a step, while the same device in its active region does. The offsets −2000 and −2200 ps are whole multiples of the step and leave no such sliver. The table gives the trial deck of sample 8 with the sign-off run's start values, stopped at 4.5 ns (refspur bench deck, tt sample 8, schematic).
+The stop itself comes from a short step. Each trial runs at a 10 ps largest step, and the divided clock's breakpoints shift that grid by the offset's remainder. At −2005.024 ps the last point before the reference's first edge at 4 ns falls 24 fs short of it, and ngspice must take a 24 fs step. A VBIC device in deep saturation does not converge on such a step, while the same device in its active region does. The offsets −2000 and −2200 ps are whole multiples of the step and leave no such sliver. The table gives the trial deck of sample 8 stopped at 4.5 ns (refspur bench deck, tt sample 8, schematic). With the tails on vdda it starts from the sign-off run's start values, and with the tails on 1.4 V from the mended bench's own start-up.
 
 | offset (ps) | step left before 4 ns | tails on vdda | tails on 1.4 V |
 |---|---|---|---|
