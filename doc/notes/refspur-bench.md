@@ -68,6 +68,8 @@ Schematic netlists, with the pump's 6.25 µA offset source and the presets in th
 | tt, sample 1 | −2003.8 | −0.085 | 6.0984, 6.0994 | 6.0994 | −40.32 | 2.73 |
 | tt, sample 4 | −2042.6 | −0.080 | 6.1307, 6.1317 | 6.1317 | −40.28 | 2.46 |
 
+Samples 2, 3, 5, 6 and 7 ran the same way afterwards and gave −40.33, −40.60, −40.50, −40.67 and −40.51 dBc in 2.14 to 2.69 CPU minutes (refspur bench, tt, schematic). All eight samples therefore give figures, from −40.28 to −40.67 dBc.
+
 The sign-off run of the previous bench, with the tails on vdda, three trials at a 10 ps step and a start-up at 50 ps, gave −40.51, −43.60 and −38.08 dBc at tt, slow and fast and −40.28 to −40.67 dBc over samples 1 to 7, in 5.06 to 7.11 CPU minutes a run, and sample 8 stopped. Every spur figure above lies within 0.01 dB of that run's. After the start-up a run now simulates 16,895 time points against 29,284 before (tt), and the start-up takes 2,000 or more against 20,000 or more. The CPU time of a run moves by up to a quarter with the machine's load. The slow final run, for example, took 80 s and 102 s of CPU in two runs with the same 10,411 time points. The runs above shared the machine with other work (load average 6 to 8 on 8 cores). The fast corner is the closest, 3 dB inside the specification's −35 dBc.
 
 Before the offset source (presets for the earlier ring, band 35 and code 28 at tt), the nulls lay at −6.0, −66.7 and +64.7 ps at tt, slow and fast, with −78.84, −72.05 and −88.58 dBc, and the eight mismatch samples at tt gave −75.1 dBc at worst. The offset source therefore costs about 38 dB of reference spur at tt, and leaves 6 dB to the specification's −35 dBc.
