@@ -24,10 +24,15 @@ PERIOD = 8e-9
 LEAD = 4e-9
 
 # lengths and limits of the start-up, the trials and the final run
+# A run that ngspice stops goes again at the next finer step, because a step above 10 ps once stopped a similar
+# deck at the bias start-up. The trials only place the final run, whose own net charge is checked, so they take
+# 20 ps, which moves the null by 3 ps at most. The net charge is linear in the offset near the null, so the secant
+# through the first guess and the probe needs no third trial.
 STARTUP = 1000e-9
-STARTUP_STEP = 50e-12
+STARTUP_STEPS = (500e-12, 50e-12, 10e-12)
+TRIAL_STEPS = (20e-12, 10e-12)
 STEP = 10e-12
-TRIALS = 3
+TRIALS = 2
 PROBE = 200e-12
 # units of the pump's offset source, which put the null near PERIOD x OFFSET_UNITS / (code + 1) early
 OFFSET_UNITS = 5
@@ -40,7 +45,7 @@ NULL_LIMIT = 1e-15
 
 # nodes held by sources, and nodes that every run starts at the lock point
 # Each cap_cmim holds its capacitance behind an inner node, so that node needs the start value too.
-DRIVEN = {"vdda", "vdd_lv", "vdd_logic", "refsource", "divsource", "0"}
+DRIVEN = {"vdda", "vdd_lv", "vdd_logic", "vtail", "refsource", "divsource", "0"}
 FILTER_NODES = ("vctrl", "xfilter.c1_top", "xfilter.xc1.1", "xfilter.xc2.1")
 DUMP_NODES = ("xcp.dump", "xcp.xcdump.1")
 
@@ -115,6 +120,17 @@ class Runner:
         data["stored"] = capacitance["xc1"] * data["c1_top"] + capacitance["xc2"] * data["vctrl"]
         data["capacitance"] = capacitance
         return data
+
+    def run_stepped(self, name, steps, **settings):
+        # run at each finer step in turn while ngspice stops
+        for index, step in enumerate(steps):
+            try:
+                return self.run(name, step=step, **settings)
+            except lm.MeasurementError as error:
+                if index == len(steps) - 1:
+                    raise
+                print(f"refspur: {error}, so the {name} run goes again with a {steps[index + 1] * 1e12:.0f} ps step",
+                      flush=True)
 
 
 def final_state(path):
@@ -198,15 +214,8 @@ def main():
     # start the bias with the clocks idle and keep the last state
     # The pump's p-side reference slews its large gate node for about 400 ns, so the start-up runs 1000 ns.
     start = {node: presets.vctrl_v for node in FILTER_NODES + DUMP_NODES}
-    try:
-        runner.run("startup", stop=STARTUP, step=STARTUP_STEP, clock=2 * STARTUP, start=start, ramp=True,
-                   save_from=STARTUP - 1e-9, keep_state=True)
-    except lm.MeasurementError as error:
-        # retry with the fine step
-        # The coarse step is five times cheaper, but a step above 10 ps once stopped a similar deck at the bias start-up.
-        print(f"refspur: {error}, so the start-up runs again with a {STEP * 1e12:.0f} ps step", flush=True)
-        runner.run("startup", stop=STARTUP, step=STEP, clock=2 * STARTUP, start=start, ramp=True,
-                   save_from=STARTUP - 1e-9, keep_state=True)
+    runner.run_stepped("startup", STARTUP_STEPS, stop=STARTUP, clock=2 * STARTUP, start=start, ramp=True,
+                       save_from=STARTUP - 1e-9, keep_state=True)
     state = final_state(folder / "startup_state.raw")
     values = warm_start(state, presets.vctrl_v)
     print(f"refspur: start-up ends at vctrl {state['vctrl']:.4f} V, dump {state['xcp.dump']:.4f} V, "
@@ -217,7 +226,7 @@ def main():
     offset = -PERIOD * OFFSET_UNITS / (presets.pump + 1)
     stop = LEAD + (TRIAL_SETTLE + TRIAL_CYCLES) * PERIOD + 1e-9
     for index in range(TRIALS):
-        data = runner.run(f"trial{index + 1}", stop=stop, step=STEP, clock=LEAD, offset=offset, start=values)
+        data = runner.run_stepped(f"trial{index + 1}", TRIAL_STEPS, stop=stop, clock=LEAD, offset=offset, start=values)
         edges = window(data, TRIAL_CYCLES)
         charge = spur.net_charge(data["time"], data["stored"], edges, TRIAL_CYCLES)
         trials.append((offset, charge))

@@ -4,15 +4,15 @@ The reference spur comes from the ripple that the detector and pump leave on vct
 
 ## Bench
 
-The reference and the divided clock are 125 MHz pulse sources of 1.2 V with 100 ps edges. Each drives a kit `sg13g2_buf_1` through 50 Ω, and the buffer outputs feed the detector. The divided clock's source is delayed by the offset under test, so its edge lags the reference's by that offset in every cycle (a negative offset leads). The bias cell supplies ib_cp, its ib_vtoi output feeds a copy of the vtoi input diode, and vbn carries 160 unit tails. The pump runs with cp_en high and the preset released, and every code pin is held by a kit tie cell on the 1.2 V logic supply. No ideal source, switch or delay sits between the blocks.
+The reference and the divided clock are 125 MHz pulse sources of 1.2 V with 100 ps edges. Each drives a kit `sg13g2_buf_1` through 50 Ω, and the buffer outputs feed the detector. The divided clock's source is delayed by the offset under test, so its edge lags the reference's by that offset in every cycle (a negative offset leads). The bias cell supplies ib_cp, its ib_vtoi output feeds a copy of the vtoi input diode, and vbn carries 160 unit tails. The tails' collectors sit on their own source at vdd − 1.1 V, about one Vbe below a CML pair's inputs as in the divider, because on vdda they run beyond breakdown and saturate the bias cell's replica (design note "Reference spur bench stop at mismatch sample 8"). The pump runs with cp_en high and the preset released, and every code pin is held by a kit tie cell on the 1.2 V logic supply. No ideal source, switch or delay sits between the blocks.
 
 The band, pump code, lock-point vctrl and K_vco come from the corner's entry in `tests/cases/loop_presets.toml`, which `benches/presets.py` generates.
 
 | corner | band | pump code | vctrl (V) | K_vco (MHz/V) |
 |---|---|---|---|---|
-| tt | 35 | 28 | 1.1843 | 276.6 |
-| slow | 54 | 32 | 1.0533 | 201.1 |
-| fast | 16 | 26 | 1.1916 | 327.9 |
+| tt | 26 | 19 | 1.1874 | 394.9 |
+| slow | 41 | 22 | 1.0714 | 323.4 |
+| fast | 12 | 18 | 1.2940 | 426.6 |
 
 ## Runs
 
@@ -20,13 +20,13 @@ ngspice finds no operating point for the deck, and the pump's p-side reference n
 
 | run | length | maximum step | clocks |
 |---|---|---|---|
-| start-up | 1000 ns | 50 ps | idle |
-| trial, four of them | 3 cycles to settle, 4 to measure | 10 ps | at the trial's offset |
+| start-up | 1000 ns | 500 ps | idle |
+| trial, two of them | 3 cycles to settle, 4 to measure | 20 ps | at the trial's offset |
 | final | 4 cycles to settle, 8 to measure | 10 ps | at the offset found |
 
-The start-up ramps every supply from 0 V in 5 ns under `uic`, with vctrl, both filter capacitors and the pump's dump node at the preset vctrl. When ngspice stops in it, the start-up runs again with a 10 ps step. Its last point is written as an ascii raw file. Each later run holds the supplies at their values and starts from every node voltage of that point as `.ic`, without `uic`, so that ngspice solves the devices' inner nodes against them. The filter nodes are set back to the preset vctrl, and the dump node is moved by the same step, so that every run starts at the lock point. The first reference edge comes 4 ns into each run.
+The start-up ramps every supply from 0 V in 5 ns under `uic`, with vctrl, both filter capacitors and the pump's dump node at the preset vctrl. The clocks are idle, so the bias alone sets its step. When ngspice stops in it, the start-up runs again at 50 ps and then at 10 ps, and a trial that stops runs again at 10 ps. Its last point is written as an ascii raw file. Each later run holds the supplies at their values and starts from every node voltage of that point as `.ic`, without `uic`, so that ngspice solves the devices' inner nodes against them. The filter nodes are set back to the preset vctrl, and the dump node is moved by the same step, so that every run starts at the lock point. The first reference edge comes 4 ns into each run.
 
-The offset is found with three trials. The first runs where the pump's offset source alone puts the null, 8 ns × 5 / (code + 1) early. The second probes 200 ps towards the null, on the side that the first trial's charge points to. The third trial is a secant step from the latest trial, with the slope taken to the latest earlier trial that lies 50 ps or more away, because two trials close to the null give a slope made of noise. The final run takes a fourth secant step. Four trials from 0 ps and a 500 ps probe, with a 16-cycle final window, cost about 40% more CPU a run. At tt the slope is about 34 fC per ns, and the trials near the null lie within 0.02 fC of the line through the first two, which is under 1 ps of offset.
+The offset is found with two trials. The first runs where the pump's offset source alone puts the null, 8 ns × 5 / (code + 1) early. The second probes 200 ps towards the null, on the side that the first trial's charge points to. The final run takes a secant step through the two, and its own net charge must stay within the limit given below. At tt the slope is about 24 fC per ns. The net charge is a straight line in the offset over the probe's range, so a third trial at the secant's offset netted at most 0.009 fC a cycle at tt, slow and fast in the sign-off run that still ran one, and the bench no longer runs it. The trials only place the final run, so they take a 20 ps step. At tt that moved both trials' charges by 0.02 fC a cycle and the secant's offset by 0.7 ps against a 10 ps step, and halved their cost (refspur bench trials, tt, schematic).
 
 ## Measurement
 
@@ -51,19 +51,26 @@ The log also gives each trial's offset and charge, the net charge in each half o
 
 ## Running it
 
-The bench is a command bench. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR` and `$SIGNOFF_CORNER`, cuts the kit buffer and tie cells out of the kit's standard-cell netlist into the run folder, and writes there its deck `refspur.sp`, the run settings `refspur_run.spice`, and one waveform file and log a run (`startup`, `trial1` to `trial4`, `final`). Under a mismatch run the header carries the seed, and the runs of a sample differ only in their settings and start values, so all of them draw the same devices. The bench checks this through the filter capacitance that each run prints, which must equal the start-up's. You can rerun the measurement tests with
+The bench is a command bench. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR` and `$SIGNOFF_CORNER`, cuts the kit buffer and tie cells out of the kit's standard-cell netlist into the run folder, and writes there its deck `refspur.sp`, the run settings `refspur_run.spice`, and one waveform file and log a run (`startup`, `trial1`, `trial2`, `final`). Under a mismatch run the header carries the seed, and the runs of a sample differ only in their settings and start values, so all of them draw the same devices. The bench checks this through the filter capacitance that each run prints, which must equal the start-up's. You can rerun the measurement tests with
 
     build/venv/bin/python -m pytest tests/test_spur.py
 
 ## Results
 
-Schematic netlists, through `signoff sim`, with the pump's 6.25 µA offset source and the loop presets generated for the present ring (band 29 and code 21 at tt). The offset source's 50 fC a cycle must be removed by the down pulse, so the null lies near −1.9 ns, and the ripple is that of a 1.9 ns pulse every cycle.
+Schematic netlists, with the pump's 6.25 µA offset source and the presets in the table above. The corners ran through `signoff sim` with `--samples 0`, one run at a time. The mismatch samples ran the bench's command with the sample's header (mismatch libraries and its seed) and the settings that signoff gives a command bench. The offset source's 50 fC a cycle must be removed by the down pulse, so the null lies near −2 ns, and the ripple is that of a 2 ns pulse every cycle.
 
 | run | offset_ps | net_charge_fc | ripple halves (mV) | ripple_mv | spur_dbc | cpu_minutes |
 |---|---|---|---|---|---|---|
-| tt | −1861.9 | −0.115 | 6.0736, 6.0740 | 6.0740 | −41.23 | 5.9 |
+| tt | −2018.3 | −0.081 | 5.9733, 5.9743 | 5.9743 | −40.50 | 2.58 |
+| slow | −1770.1 | −0.088 | 5.1011, 5.1053 | 5.1053 | −43.60 | 3.17 |
+| fast | −2214.7 | −0.134 | 7.3198, 7.3168 | 7.3198 | −38.07 | 2.49 |
+| tt, sample 8 | −2006.0 | −0.088 | 5.8958, 5.8969 | 5.8969 | −40.62 | 2.37 |
+| tt, sample 1 | −2003.8 | −0.085 | 6.0984, 6.0994 | 6.0994 | −40.32 | 2.73 |
+| tt, sample 4 | −2042.6 | −0.080 | 6.1307, 6.1317 | 6.1317 | −40.28 | 2.46 |
 
-The whole sign-off run in CI gave the same tt figure, −43.42 dBc at −1784.4 ps at slow and −39.08 dBc at −1908.1 ps at fast, and −40.89 to −41.57 dBc over the eight mismatch samples at tt, with the null between −1812 and −1951 ps. The fast corner is the closest, 4 dB inside the specification's −35 dBc.
+Samples 2, 3, 5, 6 and 7 ran the same way afterwards and gave −40.33, −40.60, −40.50, −40.67 and −40.51 dBc in 2.14 to 2.69 CPU minutes (refspur bench, tt, schematic). All eight samples therefore give figures, from −40.28 to −40.67 dBc.
+
+The sign-off run of the previous bench, with the tails on vdda, three trials at a 10 ps step and a start-up at 50 ps, gave −40.51, −43.60 and −38.08 dBc at tt, slow and fast and −40.28 to −40.67 dBc over samples 1 to 7, in 5.06 to 7.11 CPU minutes a run, and sample 8 stopped. Every spur figure above lies within 0.01 dB of that run's. After the start-up a run now simulates 16,895 time points against 29,284 before (tt), and the start-up takes 2,000 or more against 20,000 or more. The CPU time of a run moves by up to a quarter with the machine's load. The slow final run, for example, took 80 s and 102 s of CPU in two runs with the same 10,411 time points. The runs above shared the machine with other work (load average 6 to 8 on 8 cores). The fast corner is the closest, 3 dB inside the specification's −35 dBc.
 
 Before the offset source (presets for the earlier ring, band 35 and code 28 at tt), the nulls lay at −6.0, −66.7 and +64.7 ps at tt, slow and fast, with −78.84, −72.05 and −88.58 dBc, and the eight mismatch samples at tt gave −75.1 dBc at worst. The offset source therefore costs about 38 dB of reference spur at tt, and leaves 6 dB to the specification's −35 dBc.
 
