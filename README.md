@@ -25,8 +25,8 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.999 GHz | 1.775 GHz | 2.363 GHz | ring bench, schematic, run A |
 | range_high, highest such frequency | ≥ 3.2 GHz | 4.892 GHz | 3.857 GHz | 6.171 GHz | ring bench, schematic, run A |
 | band_overlap | ≥ 10% | 86.5% | 84.0% | 85.5% | ring bench, schematic, run A |
-| reference_spur | ≤ −35 dBc | −40.5 dBc | −43.6 dBc | −38.1 dBc | refspur bench at the offset that nulls the net charge, transistors, schematic, run A |
-| reference_spur_mismatch, 8 samples | ≤ −35 dBc | −40.28 to −40.67 dBc over samples 1 to 7, sample 8 stopped (pending) | | | refspur bench, transistors, schematic, run A |
+| reference_spur | ≤ −35 dBc | −40.50 dBc | −43.60 dBc | −38.07 dBc | refspur bench at the offset that nulls the net charge, transistors, schematic, run E |
+| reference_spur_mismatch, 8 samples | ≤ −35 dBc | −40.28 to −40.67 dBc over samples 1 to 8 | | | refspur bench, transistors, schematic, run E |
 | bandwidth | 1 to 2 MHz | 1.648 MHz | 1.694 MHz | 1.546 MHz | model bench, fits to the schematic, run B |
 | peaking | ≤ 2 dB | 1.11 dB | 0.96 dB | 1.34 dB | model bench, fits to the schematic, run B |
 | relock | ≤ 8 µs | 2.56 µs | 3.07 µs | 2.30 µs | model bench, fits to the schematic, run B |

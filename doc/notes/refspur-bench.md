@@ -80,4 +80,4 @@ Before the offset source, with its bias settled, the pump was close to balanced 
 
 The bench holds vctrl at the lock point. The dump node then stays within about 3 mV of vctrl, and its amplifier's static error adds no measurable charge. Away from the null, vctrl moves through R1 as the charge flows, and the dump node lags it, so the charge of a trial at −500 ps still grows by about 0.2 fC a cycle after 7 cycles. That error falls away near the null, which is where the bench measures.
 
-The closed loop sits close to this null. In the loop bench's settling run at tt the lock point is −1893 ps, 31 ps from the bench's −1862 ps, and the difference is the modulator's swing about the null, which the bench leaves out.
+The closed loop sits close to this null. On the present cells the loop bench's settling run at tt puts its lock point at −2019.0 ps, 0.7 ps from the bench's −2018.3 ps (both `signoff sim` at tt, schematic). The modulator's swing about the null, which the bench leaves out, moves the loop's mean by less than the search's resolution there.
