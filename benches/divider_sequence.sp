@@ -68,6 +68,21 @@ Acode3 [count3 count0] code3 flip
 Acodes [count0 code1 code2 code3] [code_a0 code_a1 code_a2 code_a3] drive
 .model drive dac_bridge(out_low=0 out_high={vdd_lv} out_undef=0.6 t_rise=50p t_fall=50p)
 
+* end of the run, a 5-bit count of div_out rises held clear until settling ends. It reaches 18
+* at the last rise that the check reads, and the run stops there.
+.param settle=4n
+.csparam settle={settle}
+Vsettling settling_level 0 pwl(0 {vdd_lv} {settle} {vdd_lv} {settle+1p} 0)
+Asettling [settling_level] [settling] sense
+Arun0 run0_b div_clock null settling run0 run0_b tally
+Arun1 run1_b run0_b null settling run1 run1_b tally
+Arun2 run2_b run1_b null settling run2 run2_b tally
+Arun3 run3_b run2_b null settling run3 run3_b tally
+Arun4 run4_b run3_b null settling run4 run4_b tally
+Afinal [run4 run1] final both
+Afinal_level [final] [final_level] drive
+.model tally d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+
 * p bits through 200 ohm, 50 ps edges
 Rp0 code_a0 p0 200
 Rp1 code_a1 p1 200
@@ -86,12 +101,13 @@ Cload div_out 0 5f
 set noaskquit
 echo "divider sequence bench: start"
 
-* The kit's devices abort the run (time step too small) with steps much over 5 ps, so the
-* step is capped there even at the lowest clock.
+* Every clock runs with a largest step of 5 ps, whatever its period. A longer step across a
+* CML edge can make the HBTs' self-heating run away in the Newton iteration, and ngspice then
+* stops with "timestep too small" (design note "Divider sequence time step").
 
-* Every code is written once in 16 divisions. The run holds the settling time, the division
-* in progress, the one that reads the first code, all 16 and a margin.
-let settle = 4n
+* Every code is written once in 16 divisions. The run stops at the 18th rise after settling,
+* and its length only bounds a divider that stops: the settling time, the division in
+* progress, the one that reads the first code, all 16 and a margin.
 let divisions = 16
 let sequence_errors = 0
 let sequence_divisions = 0
@@ -102,12 +118,11 @@ foreach clock 2.4e9 $&low_clock $&top_clock
   alterparam fclk=$clock
   reset
   let period = 1 / $clock
-  let stop = settle + (31 + 31 + 376 + 4) * period
-  let step = period / 50
-  if step > 5p
-    let step = 5p
-  end
-  tran 2p $&stop 0 $&step uic
+  let longest = settle + (31 + 31 + 376 + 4) * period
+  delete all
+  stop when v(final_level) > 0.6
+  tran 2p $&longest 0 5p uic
+  let end = time[length(time) - 1]
 
   * count rises of div_out by the sample points, so that no measure can miss
   let high = v(div_out) gt 0.6
@@ -135,7 +150,7 @@ foreach clock 2.4e9 $&low_clock $&top_clock
     meas tran rise_time when v(div_out)=0.6 rise=$&edge
     let rises[k] = rise_time
     let sample = rise_time + 1n
-    if sample < stop
+    if sample < end
       meas tran level0 find v(p0) at=$&sample
       meas tran level1 find v(p1) at=$&sample
       meas tran level2 find v(p2) at=$&sample
