@@ -59,9 +59,10 @@ Each line is one `signoff sim signoff/nundax.toml divider_sequence --corner CORN
 | slow, 125 °C | 0 | 48 | 711 s (11.9 min) | 16.1 min |
 | tt, 27 °C | 0 | 48 | 594 s (9.9 min) | 12.8 min |
 | fast, 125 °C | 0 | 48 | 611 s (10.2 min) | 14.6 min |
+| fast, 27 °C | 0 | 48 | 525 s (8.7 min) | 14.6 min |
 
-Every clock of every run found 0 wrong divisions of 16. fast at 27 °C, tt at −40 °C and 125 °C and slow at −40 °C and 27 °C were not run after the change.
+Every clock of every run found 0 wrong divisions of 16. The three fast runs simulate nearly the same number of steps, so their spread of 525 to 722 s comes from the machine's load. tt at −40 °C and 125 °C and slow at −40 °C and 27 °C were not run after the change.
 
 ## Open
 
-A run still takes 10 to 12 CPU minutes, not the 5 that the continuous-integration time needs. A shorter run needs a longer step at the low clocks, which needs ngspice to recover from the runaway (a rejected step restarted from the last accepted solution) or an HBT model without self-heating, and neither is the bench's to change. The bias stand-in's own path to the runaway can be closed with the bias cell's decoupling and follower once a longer step is possible.
+A run still takes 9 to 12 CPU minutes, not the 5 that the continuous-integration time needs. A shorter run needs a longer step at the low clocks, which needs ngspice to recover from the runaway (a rejected step restarted from the last accepted solution) or an HBT model without self-heating, and neither is the bench's to change. The bias stand-in's own path to the runaway can be closed with the bias cell's decoupling and follower once a longer step is possible.
