@@ -61,7 +61,7 @@ Each line is one `signoff sim signoff/nundax.toml divider_sequence --corner CORN
 | fast, 125 °C | 0 | 48 | 611 s (10.2 min) | 14.6 min |
 | fast, 27 °C | 0 | 48 | 525 s (8.7 min) | 14.6 min |
 
-Every clock of every run found 0 wrong divisions of 16. The three fast runs simulate nearly the same number of steps, so their spread of 525 to 722 s comes from the machine's load. tt at −40 °C and 125 °C and slow at −40 °C and 27 °C were not run after the change.
+Every clock of every run found 0 wrong divisions of 16. The hand runs of the top clock at fast took 18,807 or 18,808 accepted points at all three temperatures, so the spread of the fast runs (525 to 722 s) most likely comes from the machine's load. tt at −40 °C and 125 °C and slow at −40 °C and 27 °C were not run after the change.
 
 ## Open
 
