@@ -16,7 +16,7 @@ The ring's figures come from the design note "Ring top and bottom bands" and sta
 
 At each clock the bench takes the first rise of div_out after 4 ns and checks the 16 divisions that follow the next rise, so that every code is used once. A division counts as right when its length is within 0.01 input cycles of 16 plus the code read 1 ns after the rise before it starts. A division that never ends within the run counts as wrong, so a divider that stops gives a count and not a void run. The bench prints sequence_errors (wrong divisions over the three clocks) and sequence_divisions (divisions measured, 48 when div_out keeps running).
 
-Every clock runs at a 5 ps largest step, and each clock's run ends at the last rise of div_out that the check reads. Longer steps stop the run at the fast corner, and the design note "Divider sequence bench time step" gives the cause, the variants tried and the CPU time of each run (9 to 12 minutes a temperature on a loaded machine).
+Every clock runs at a 5 ps largest step, and each clock's run ends at the last rise of div_out that the check reads. Longer steps stop the run at the fast corner, and the design note "Divider sequence time step" gives the cause, the variants tried and the CPU time of each run (9 to 12 minutes a temperature on a loaded machine).
 
 The `divider` bench no longer runs the top-clock sequence. It keeps its 3.2 GHz sequence for the levels of div_out and the spread of its delay.
 
