@@ -34,8 +34,10 @@ RING_ESTIMATE_PS = (3.4, 3.9)
 RING_ESTIMATE_DBC = -89.0
 
 # kicks: 1 fC each (125 uA for 8 ps), one slot in five left empty to show the measurement floor
-SLOTS = 40
-SLOT_CYCLES = 10
+# Nine cycles a slot leave exactly the three settling and twice six fitted crossings that the shift
+# needs, and the golden-ratio phases do not depend on it. Past 30 slots the rms moved by 0.5% at tt.
+SLOTS = 30
+SLOT_CYCLES = 9
 QUIET_EVERY = 5
 KICK_A = 125e-6
 KICK_FLAT = 6e-12
@@ -54,28 +56,35 @@ PROBES = (("ring_vctrl", "", "vctrl up 10 mV"),
           ("ring_buffers", "iprobe vbn 0 dc 50u", "50 uA out of vbn"))
 
 # detector and divider runs
-PFD_CYCLES = 6
-PFD_START = 20e-9
-DIVIDER_STOP = 100e-9
-DIVIDER_SETTLED = 60e-9
+PFD_CYCLES = 3
+PFD_START = 1e-9
+DIVIDER_START = 1e-9
+DIVIDER_PERIODS = 3.2
 RSHUNT = ".options rshunt=1e12\n"
 PROGRAM = (0, 1, 1, 0)
 
 # The detector and divider decks hold latched state with their clocks stopped, and at slow ngspice finds no
 # operating point for them even from their settled node voltages. Their noise runs hold each of their nodes
-# at the end of a run from 0 V through 1 MH, which is 6 GOhm at 1 kHz, and a hold of more than 1 uA
-# fails the bench. The bias needs most of the 400 ns to settle.
+# at the end of a settling run through 1 MH, which is 6 GOhm at 1 kHz, and a hold of more than 1 uA fails
+# the bench. The bias needs most of the 400 ns to settle.
 SETTLE_STOP = 400e-9
 HOLD_HENRY = 1e6
 HOLD_LIMIT_A = 1e-6
 
+# Power up for 60 ns from 0 V with at most 50 ps a step, then settle with at most 1 ns a step, because
+# nothing switches once the bias is up. At 1 ns a step the divider's power-up stopped at 42 ns in the
+# output converter (tt).
+POWER_UP_STOP = 60e-9
+POWER_UP_STEP = 50e-12
+SETTLE_STEP = 1e-9
+
 # The stopped divider powers up with out1, out2 and clk3 low. The third cell's slave output then floats and
 # leaks to about 0.67 V at fast, so out3 sits between the rails and the last cell oscillates at 160 MHz.
-# One input cycle at 60 ns drives clk3 high and out3 to a rail, and the settling run starts after it. The
-# cycle runs at the edge run's 2 ps step, because at slow a 10 ps step fails in the output converter as
-# soon as out1 toggles.
-CYCLE_AT = 60e-9
-CYCLE_STOP = 70e-9
+# One input cycle after power-up drives clk3 high and out3 to a rail, and the settling run starts 10 ns
+# after it. The cycle runs at the edge run's 2 ps step, because at slow a 10 ps step fails in the output
+# converter as soon as out1 toggles.
+CYCLE_AT = 1e-9
+CYCLE_STOP = 11e-9
 
 
 HEAD = """.include {header}
@@ -255,22 +264,27 @@ def ngspice(folder, name, text):
         raise MeasurementError(f"ngspice stopped on {name} (exit {done.returncode}), see {log.name}{detail}")
 
 
-def settle(folder, name, body, start=None):
-    """Node voltages at the end of a run with every input at its DC level.
+def power_up(folder, name, body):
+    """File of the node voltages after a run from 0 V with ramped supplies and every input at its DC level."""
+    ngspice(folder, f"{name}_power", noise.ramped(body) + control(
+        f"tran {POWER_UP_STEP:g} {POWER_UP_STOP:g} 0 {POWER_UP_STEP:g} uic", f"wrnodev {name}_powered.txt"))
+    if not (folder / f"{name}_powered.txt").exists():
+        raise MeasurementError(f"{name}_powered.txt was not written")
+    return f"{name}_powered.txt"
 
-    The run starts from 0 V with ramped supplies, or from the node voltages in the file start.
-    """
-    deck, analysis = noise.ramped(body), f"tran 10p {SETTLE_STOP:g} 0 uic"
-    if start:
-        deck, analysis = body + f".include {start}\n", f"tran 10p {SETTLE_STOP:g}"
-    ngspice(folder, f"{name}_settle", deck + control(analysis, f"wrnodev {name}_state.txt"))
+
+def settle(folder, name, body, start):
+    """Node voltages at the end of a run from the node voltages in the file start, every input at DC."""
+    ngspice(folder, f"{name}_settle", body + f".include {start}\n" + control(
+        f"tran {SETTLE_STEP:g} {SETTLE_STOP:g} 0 {SETTLE_STEP:g}", f"wrnodev {name}_state.txt"))
     path = folder / f"{name}_state.txt"
     if not path.exists():
         raise MeasurementError(f"{path.name} was not written")
     return noise.read_state(path.read_text())
 
 
-def held(folder, name, body, state, prefix, origin=f"a {SETTLE_STOP * 1e9:g} ns run from 0 V"):
+def held(folder, name, body, state, prefix,
+         origin=f"a {POWER_UP_STOP * 1e9:g} ns power-up and {SETTLE_STOP * 1e9:g} ns of settling"):
     """The body with every node under prefix held at its settled voltage, and the names of the holds."""
     lines, names = noise.hold_lines(state, prefix, HOLD_HENRY)
     print(f"noise: {name} held at DC on {len(names)} nodes of {prefix.rstrip('.')} from {origin}", flush=True)
@@ -438,7 +452,7 @@ def measure_pfd(folder, header, netlist, vctrl, vdd, vdd_lv):
     clock = f"pulse(0 {vdd_lv} {PFD_START:g} {edge:g} {edge:g} {1 / REFERENCE_HZ / 2 - edge:g} {1 / REFERENCE_HZ:g})"
     print(f"noise: detector, {PFD_CYCLES} cycles of equal clocks", flush=True)
     quiet = PFD.format(header=header, netlist=netlist, vctrl=vctrl, clock="dc 0 ac 1", clock_div="dc 0")
-    state = settle(folder, "pfd", quiet)
+    state = settle(folder, "pfd", quiet, power_up(folder, "pfd", quiet))
 
     # start the edges from the settled state, which ngspice holds while it finds the first point
     body = PFD.format(header=header, netlist=netlist, vctrl=vctrl, clock=clock, clock_div=clock)
@@ -452,7 +466,7 @@ def measure_pfd(folder, header, netlist, vctrl, vdd, vdd_lv):
         rises, slopes = noise.edge_times(time, data[:, column], vdd / 2, True)
         falls, _ = noise.edge_times(time, data[:, column], vdd / 2, False)
         rises, slopes = rises[rises > PFD_START + 1 / REFERENCE_HZ], slopes[rises > PFD_START + 1 / REFERENCE_HZ]
-        if rises.size < PFD_CYCLES - 2:
+        if rises.size < PFD_CYCLES:
             raise MeasurementError(f"{name} pulsed {rises.size} times in {PFD_CYCLES} cycles")
         pulse = [falls[falls > rise][0] - rise for rise in rises if numpy.any(falls > rise)]
         widths[name] = float(numpy.median(pulse))
@@ -471,41 +485,27 @@ def measure_divider(folder, header, netlist, vdd, vdd_lv, period):
     """Rising slew of div_out at the ring's period, then its noise with the clock held."""
     swing = 0.3
     edge = period / 4
-    tap = f"pulse(0 {-swing} {1e-9:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})"
-    tap_n = f"pulse({-swing} 0 {1e-9:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})"
+    tap = f"pulse(0 {-swing} {DIVIDER_START:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})"
+    tap_n = f"pulse({-swing} 0 {DIVIDER_START:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})"
     program = []
     for bit, level in enumerate(PROGRAM):
         program += [f"vp{bit} p{bit}_source 0 {level * vdd_lv}", f"rp{bit} p{bit}_source p{bit} 200"]
+    modulus = 16 + sum(level << bit for bit, level in enumerate(PROGRAM))
     divider = ROOT / "spice/divider.spice"
     print(f"noise: divider at {1e-9 / period:.3f} GHz", flush=True)
-    body = DIVIDER.format(header=header, netlist=netlist, divider=divider, tap_p=tap, tap_n=tap_n, program="\n".join(program))
-
-    # start from zero with the supplies ramped, because the divider has no operating point at slow; the
-    # bias needs about 50 ns before the CML cells switch
-    ngspice(folder, "divider_edges", noise.ramped(body) + ".options method=trap\n" + control(
-        "set wr_singlescale", f"tran 2p {DIVIDER_STOP:g} 0 2p uic", "wrdata divider_edges.txt v(div_out)"))
-    data = read_trace(folder / "divider_edges.txt")
-    rises, slopes = noise.edge_times(data[:, 0], data[:, 1], vdd_lv / 2, True)
-    rises, slopes = rises[rises > DIVIDER_SETTLED], slopes[rises > DIVIDER_SETTLED]
-    if rises.size < 2:
-        raise MeasurementError(f"div_out rose {rises.size} times after {DIVIDER_SETTLED * 1e9:g} ns")
-    modulus = float(numpy.median(numpy.diff(rises))) / period
-    slew = float(numpy.median(slopes))
-    print(f"noise: div_out every {modulus:.2f} clock cycles, rising at {slew * 1e-9:.2f} V/ns", flush=True)
-    if abs(modulus - 16 - sum(level << bit for bit, level in enumerate(PROGRAM))) > 0.05:
-        raise MeasurementError(f"the divider divides by {modulus:.2f}")
+    stopped = DIVIDER.format(header=header, netlist=netlist, divider=divider, tap_p="dc 0 ac 1", tap_n=f"dc {-swing}",
+                             program="\n".join(program))
 
     # power up with the clock stopped and give one input cycle
     cycle = DIVIDER.format(header=header, netlist=netlist, divider=divider, tap_p=one_cycle(0, -swing, period),
                            tap_n=one_cycle(-swing, 0, period), program="\n".join(program))
-    ngspice(folder, "divider_cycle", noise.ramped(cycle) + ".options method=trap\n" + control(
-        f"tran 2p {CYCLE_STOP:g} 0 2p uic", "wrnodev divider_cycled.txt"))
+    powered = power_up(folder, "divider", stopped)
+    ngspice(folder, "divider_cycle", cycle + f".include {powered}\n.options method=trap\n" + control(
+        f"tran 2p {CYCLE_STOP:g} 0 2p", "wrnodev divider_cycled.txt"))
     if not (folder / "divider_cycled.txt").exists():
         raise MeasurementError("divider_cycled.txt was not written")
 
     # settle from there with the clock stopped, and check that clk3 stays high
-    stopped = DIVIDER.format(header=header, netlist=netlist, divider=divider, tap_p="dc 0 ac 1", tap_n=f"dc {-swing}",
-                             program="\n".join(program))
     state = settle(folder, "divider", stopped, "divider_cycled.txt")
     clock3, out3 = (state.get(f"xdivider.{node}", math.nan) for node in ("clk3", "out3"))
     print(f"noise: after one input cycle and {SETTLE_STOP * 1e9:g} ns stopped, clk3 is at {clock3:.3f} V and out3 at "
@@ -513,7 +513,24 @@ def measure_divider(folder, header, netlist, vdd, vdd_lv, period):
     if not clock3 > 0.9 * vdd_lv:
         raise MeasurementError(f"the input cycle left clk3 at {clock3:.3f} V, so the third cell's slave output floats")
 
-    # hold the divider at that state
+    # run the clock from the settled state and skip the first output cycle
+    settled = DIVIDER_START + modulus * period
+    stop = settled + DIVIDER_PERIODS * modulus * period
+    body = DIVIDER.format(header=header, netlist=netlist, divider=divider, tap_p=tap, tap_n=tap_n, program="\n".join(program))
+    ngspice(folder, "divider_edges", body + ".include divider_state.txt\n.options method=trap\n" + control(
+        "set wr_singlescale", f"tran 2p {stop:g} 0 2p", "wrdata divider_edges.txt v(div_out)"))
+    data = read_trace(folder / "divider_edges.txt")
+    rises, slopes = noise.edge_times(data[:, 0], data[:, 1], vdd_lv / 2, True)
+    rises, slopes = rises[rises > settled], slopes[rises > settled]
+    if rises.size < 2:
+        raise MeasurementError(f"div_out rose {rises.size} times after {settled * 1e9:.1f} ns")
+    measured = float(numpy.median(numpy.diff(rises))) / period
+    slew = float(numpy.median(slopes))
+    print(f"noise: div_out every {measured:.2f} clock cycles, rising at {slew * 1e-9:.2f} V/ns", flush=True)
+    if abs(measured - modulus) > 0.05:
+        raise MeasurementError(f"the divider divides by {measured:.2f}")
+
+    # hold the divider at the settled state
     stopped, holds = held(folder, "divider", stopped, state, "xdivider.",
                           f"one input cycle and a {SETTLE_STOP * 1e9:g} ns run with the clock stopped")
     runs = noise_runs(folder, "divider", stopped, {"divider.raw": ("v(div_out)", "vtap_p")}, holds)

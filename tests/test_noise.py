@@ -1,6 +1,8 @@
 """Noise budget shaping and integration tests"""
 
+import importlib.util
 import math
+import pathlib
 
 import numpy
 import pytest
@@ -8,6 +10,7 @@ import pytest
 from nundax import noise
 from nundax.waveform import MeasurementError
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 GRID = numpy.logspace(0, 12, 1201)
 
 
@@ -140,6 +143,20 @@ def test_sensitivity_known_function():
     print("the opposite sign of sensitivity comes out negative")
     flipped = noise.sensitivity(synthetic_crossings(kicks, charges, -2e12, 6e12, period), kicks, charges)
     assert flipped.mean == pytest.approx(-2e12, rel=0.05)
+
+
+def test_bench_kick_schedule():
+    print("the bench's kick schedule leaves room for every fit and recovers a known sensitivity")
+    spec = importlib.util.spec_from_file_location("noise_bench", ROOT / "benches/noise.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    period = 359e-12
+    kicks, charges, _, stop = bench.kick_schedule(bench.FIRST_KICK, period)
+    crossings = synthetic_crossings(kicks, charges, 2e12, 6e12, period, cycles=int(stop / period))
+    result = noise.sensitivity(crossings[crossings < stop], kicks, charges)
+    assert result.mean == pytest.approx(2e12, rel=0.05)
+    assert result.rms == pytest.approx(math.sqrt(2e12 ** 2 + 6e12 ** 2 / 2), rel=0.03)
+    assert result.floor < 1e-3 * result.rms
 
 
 def test_sensitivity_needs_crossings():
