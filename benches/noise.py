@@ -34,8 +34,8 @@ RING_ESTIMATE_PS = (3.4, 3.9)
 RING_ESTIMATE_DBC = -89.0
 
 # kicks: 1 fC each (125 uA for 8 ps), one slot in five left empty to show the measurement floor
-# Nine cycles a slot leave exactly the three settling and twice six fitted crossings that the shift
-# needs, and the golden-ratio phases do not depend on it. Past 30 slots the rms moved by 0.5% at tt.
+# Nine cycles a slot leave exactly the three settling and twice six fitted crossings that each shift
+# needs, and the kicks' phases do not depend on it. The first 30 of 40 slots gave an rms 0.5% lower at tt.
 SLOTS = 30
 SLOT_CYCLES = 9
 QUIET_EVERY = 5
@@ -71,11 +71,13 @@ SETTLE_STOP = 400e-9
 HOLD_HENRY = 1e6
 HOLD_LIMIT_A = 1e-6
 
-# Power up for 60 ns from 0 V with at most 50 ps a step, then settle with at most 1 ns a step, because
-# nothing switches once the bias is up. At 1 ns a step the divider's power-up stopped at 42 ns in the
-# output converter (tt).
+# Power up for 60 ns from 0 V, then settle with at most 1 ns a step, because nothing switches once the
+# bias is up. The divider powers up at 20 ps a step, because its output converter's follower stopped the
+# run with "Timestep too small" as the bias came up, at 42 ns with 1 ns steps (tt) and at 37 ns with 50 ps
+# steps (fast).
 POWER_UP_STOP = 60e-9
-POWER_UP_STEP = 50e-12
+PFD_POWER_UP_STEP = 50e-12
+DIVIDER_POWER_UP_STEP = 20e-12
 SETTLE_STEP = 1e-9
 
 # The stopped divider powers up with out1, out2 and clk3 low. The third cell's slave output then floats and
@@ -264,10 +266,10 @@ def ngspice(folder, name, text):
         raise MeasurementError(f"ngspice stopped on {name} (exit {done.returncode}), see {log.name}{detail}")
 
 
-def power_up(folder, name, body):
+def power_up(folder, name, body, step):
     """File of the node voltages after a run from 0 V with ramped supplies and every input at its DC level."""
     ngspice(folder, f"{name}_power", noise.ramped(body) + control(
-        f"tran {POWER_UP_STEP:g} {POWER_UP_STOP:g} 0 {POWER_UP_STEP:g} uic", f"wrnodev {name}_powered.txt"))
+        f"tran {step:g} {POWER_UP_STOP:g} 0 {step:g} uic", f"wrnodev {name}_powered.txt"))
     if not (folder / f"{name}_powered.txt").exists():
         raise MeasurementError(f"{name}_powered.txt was not written")
     return f"{name}_powered.txt"
@@ -452,7 +454,7 @@ def measure_pfd(folder, header, netlist, vctrl, vdd, vdd_lv):
     clock = f"pulse(0 {vdd_lv} {PFD_START:g} {edge:g} {edge:g} {1 / REFERENCE_HZ / 2 - edge:g} {1 / REFERENCE_HZ:g})"
     print(f"noise: detector, {PFD_CYCLES} cycles of equal clocks", flush=True)
     quiet = PFD.format(header=header, netlist=netlist, vctrl=vctrl, clock="dc 0 ac 1", clock_div="dc 0")
-    state = settle(folder, "pfd", quiet, power_up(folder, "pfd", quiet))
+    state = settle(folder, "pfd", quiet, power_up(folder, "pfd", quiet, PFD_POWER_UP_STEP))
 
     # start the edges from the settled state, which ngspice holds while it finds the first point
     body = PFD.format(header=header, netlist=netlist, vctrl=vctrl, clock=clock, clock_div=clock)
@@ -499,7 +501,7 @@ def measure_divider(folder, header, netlist, vdd, vdd_lv, period):
     # power up with the clock stopped and give one input cycle
     cycle = DIVIDER.format(header=header, netlist=netlist, divider=divider, tap_p=one_cycle(0, -swing, period),
                            tap_n=one_cycle(-swing, 0, period), program="\n".join(program))
-    powered = power_up(folder, "divider", stopped)
+    powered = power_up(folder, "divider", stopped, DIVIDER_POWER_UP_STEP)
     ngspice(folder, "divider_cycle", cycle + f".include {powered}\n.options method=trap\n" + control(
         f"tran 2p {CYCLE_STOP:g} 0 2p", "wrnodev divider_cycled.txt"))
     if not (folder / "divider_cycled.txt").exists():
