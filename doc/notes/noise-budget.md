@@ -26,14 +26,14 @@ The bench runs these decks at the corner. Every block in them is the schematic n
 | R1 | filter cell alone, pump open | voltage at vctrl from the filter's devices |
 | vtoi | bias, vtoi, ring and phase buffers, every ring tap held at the balanced point | the ring's frequency noise, a weighted sum of the noise at vb_in, vb_cc and vbn |
 | ring | the same deck | noise current into tap_p0 from the ring and its buffers |
-| detector | pfd into cp, both clocks low, the detector's nodes held at their settled state | noise at up and dn, divided by the rising slew of each from 6 cycles of equal clocks |
+| detector | pfd into cp, both clocks low, the detector's nodes held at their settled state | noise at up and dn, divided by the rising slew of each from 3 cycles of equal clocks |
 | divider | bias, div_in buffer and divider at modulus 22, clock held, the divider's nodes held at their settled state | noise at div_out, divided by its rising slew at the ring's frequency |
 | reference | none | the stated -140 dBc/Hz floor |
 | modulator | none | third-order shaped quantisation, white with variance 1/12 at 125 MHz |
 
 ngspice's own operating point inside `.noise` gives up on the pump and detector decks, where `op` needs source stepping. Every noise deck is therefore run twice: `op` writes its solution with `wrnodev`, and the noise run starts from it as a nodeset. KLU is left out of every deck, because it breaks `.noise`.
 
-At the slow corner ngspice finds no operating point for the detector and divider decks at all, so these two are run from 0 V with ramped supplies for 400 ns first. Their noise decks then hold every node of the block at its settled voltage through a source and a 1 MH inductor, which shorts at DC and is open across the sweep, and the detector's edge run starts from the same voltages as `.ic`. The bench fails when a hold carries more than 1 µA or when the held deck has no operating point. The note on the noise bench's operating point at the slow corner gives the cut deck and the reasons. The device contributions are read from ngspice's per-point summary, so each block's share comes from its own devices (the bias cell's from `xbias`, the pump's from `xcp`) and the bench's sources and loads are left out.
+At the slow corner ngspice finds no operating point for the detector and divider decks at all, so these two are powered up from 0 V with ramped supplies and their clocks stopped for 60 ns, and then settled for 400 ns at up to 1 ns a step. The long steps are safe once the bias is up, because nothing switches. The power-up takes at most 50 ps a step in the detector and 20 ps in the divider, because the follower in the divider's output converter stopped the run with "Timestep too small" as the bias came up, at 42 ns with 1 ns steps (tt) and at 37 ns with 50 ps steps (fast). The divider is given one input cycle at 2 ps a step between the two runs (see the note on the noise bench's operating point). Their noise decks then hold every node of the block at its settled voltage through a source and a 1 MH inductor, which shorts at DC and is open across the sweep, and both edge runs start from the same voltages as `.ic`, so their clocks can start at 1 ns. The divider's edge run skips one output cycle and measures the next three. The bench fails when a hold carries more than 1 µA or when the held deck has no operating point. The note on the noise bench's operating point at the slow corner gives the cut deck and the reasons. The device contributions are read from ngspice's per-point summary, so each block's share comes from its own devices (the bias cell's from `xbias`, the pump's from `xcp`) and the bench's sources and loads are left out.
 
 The detector and the divider are taken as white edge jitter, the rms of the output noise over the whole sweep (1 kHz to 20 GHz) over the slew at mid-swing, sampled at 125 MHz. Their outputs are at a rail in these bias points, so the noise is roughly that of the node's capacitance, and the figure is likely below the noise of a switching edge.
 
@@ -45,7 +45,7 @@ A plain difference of vb_in and vb_cc, which follows the ratio of the two tail c
 
 ## Ring impulse sensitivity
 
-The ring runs at the corner's lock band and vctrl, with the bias cell, vtoi and all twelve phase buffers with their loads. A short run finds the balanced operating point and the period. The kick run then injects 40 slots of current into tap_p0, each 125 µA for 8 ps (1.0 fC), spaced by 10.618 periods, so that the kicks fall at phases spread by the golden ratio. One slot in five carries no charge.
+The ring runs at the corner's lock band and vctrl, with the bias cell, vtoi and all twelve phase buffers with their loads. A short run finds the balanced operating point and the period. The kick run then injects 30 slots of current into tap_p0, each 125 µA for 8 ps (1.0 fC), spaced by 9.618 periods, so that the kicks fall at phases spread by the golden ratio. One slot in five carries no charge. Nine whole periods are the fewest that leave room for the fits below, and the phases of the kicks do not depend on them.
 
 The phase shift of each kick is read from the rising zero crossings of tap_p0 minus tap_n0. A quadratic is fitted to the six crossings before the kick and another to six crossings after it, three crossings later, and both are taken to the first crossing after the kick. The shift over the period gives the phase, and a delay is a negative phase. The sensitivity h(θ) in rad/C is averaged over the cycle by the periodic trapezoid rule on the sorted phases, which gives its mean and rms. The empty slots give the floor of the measurement, which must stay below 5% of the rms.
 
@@ -61,7 +61,7 @@ The bench is a command bench with every analog cell in `cell`. It reads `$SIGNOF
 
     signoff sim signoff/nundax.toml noise --corner tt
 
-and the shaping, integration and sensitivity tests with
+and the shaping, integration, sensitivity and kick schedule tests with
 
     build/venv/bin/python -m pytest tests/test_noise.py
 
@@ -74,6 +74,49 @@ and the shaping, integration and sensitivity tests with
 | isf_rms_rad_per_fc, isf_mean_rad_per_fc, isf_floor_rad_per_fc | the ring's sensitivity at tap_p0 and the floor of the empty slots (rad/fC) |
 | pump_duty | share of the cycle in which the pump's switches conduct |
 | cpu_minutes | ngspice CPU time of all decks |
+
+## Run time
+
+The transient runs that set up the bias points for `.noise` take most of the bench's CPU. Each is kept as short and as coarse as the figure it feeds allows.
+
+| run | earlier bench | present bench |
+|---|---|---|
+| detector settling | 400 ns from 0 V, at most 10 ps a step | 60 ns from 0 V at 50 ps, then 400 ns at 1 ns |
+| divider settling | 400 ns after the input cycle, at most 10 ps a step | 60 ns from 0 V at 20 ps, the input cycle, then 400 ns at 1 ns |
+| divider input cycle | 70 ns from 0 V at 2 ps, the cycle at 60 ns | the cycle and 10 ns after it at 2 ps, from the power-up |
+| detector edges | 6 cycles of equal clocks from 20 ns | 3 cycles from 1 ns |
+| divider edges | 100 ns from 0 V at 2 ps, edges after 60 ns | from the settled state, one output cycle skipped and the next three measured (34 ns at tt) |
+| ring kicks | 40 slots of 10.618 periods (159 ns at tt) | 30 slots of 9.618 periods (110 ns at tt) |
+
+Each cut was first checked by hand on the decks of the earlier bench's tt run (tt, schematic).
+
+| check | result |
+|---|---|
+| divider's nodes, settled from the same cycled state at 1 ns a step | within 0.01 mV of the 10 ps run |
+| divider's nodes, power-up at 50 ps a step, cycle and settling in the present order | within 31 mV of the earlier bench's state, the largest on a stack node near 0 V (xcell4.qs_a) |
+| detector's nodes, settled from 0 V at 1 ns a step | within 2.4 mV of the 10 ps run |
+| up and dn pulse widths | 685.08 and 692.21 ps from 3 cycles, against 685.04 and 692.27 ps from 6 |
+| div_out modulus and rising slew | 22.000 and 20.90 V/ns, against 22.000 and 20.91 V/ns |
+| ring sensitivity rms | 8.71 rad/pC from the first 30 of the 40 slots and 8.70 rad/pC from 30 slots of 9.618 periods, against 8.75 rad/pC from all 40 |
+
+The divider's power-up deck of the present bench, run by hand at 20 ps a step, passed at tt, slow and fast, where 50 ps stopped at fast. The pump's nodes between its off switches still drift at the end of both detector settling runs and differ by up to 33 mV, but they are not held in the noise deck. The first 30 slots of the sign-off run's 40-slot kick runs in CI give an rms 0.1% below all 40 at slow and 0.3% above at fast.
+
+The bench was then run at each corner (noise bench, schematic). The earlier figures are those of the whole sign-off run in CI, and the earlier bench gave the same figures at tt on the machine of the present runs, in 23.58 CPU minutes.
+
+| figure | tt, earlier | tt | slow, earlier | slow | fast, earlier | fast |
+|---|---|---|---|---|---|---|
+| rj_rms_ps | 10.893 | 10.872 | 15.004 | 14.989 | 8.498 | 8.463 |
+| ring_ps | 6.316 | 6.280 | 7.868 | 7.839 | 5.392 | 5.337 |
+| vtoi_ps | 8.299 | 8.299 | 11.596 | 11.596 | 6.361 | 6.361 |
+| bias_ps | 2.865 | 2.865 | 5.207 | 5.207 | 1.025 | 1.025 |
+| pump_ps | 0.830 | 0.830 | 0.838 | 0.838 | 0.793 | 0.793 |
+| quantisation_ps | 0.862 | 0.862 | 0.811 | 0.811 | 0.885 | 0.885 |
+| divider_pfd_ps | 0.0059 | 0.0059 | 0.0104 | 0.0104 | 0.0027 | 0.0027 |
+| isf_rms_rad_per_fc | 0.00875 | 0.00870 | 0.01097 | 0.01093 | 0.00734 | 0.00726 |
+| largest divider hold (nA) | 95.2 | 95.2 | 206.3 | 69.7 | 123.6 | 123.6 |
+| cpu_minutes | 25.47 | 9.31 | 26.93 | 9.15 | 27.91 | 10.41 |
+
+rj_rms_ps and every share stay within 1.1% of the earlier figures. Only the ring's share moves, with the rms of its sensitivity. The CPU times were taken with other runs sharing the machine. In the present tt run the kick run took 3.6 minutes of wall time, the four ring point runs 1.7 minutes and the divider's edge run 1.7 minutes, together about four fifths of the bench.
 
 ## Results
 
