@@ -109,6 +109,6 @@ The one-cycle run at a 10 ps step fails at slow with "Timestep too small" in the
 
 ### Fix
 
-The divider is now held after one input cycle. Its first run starts from 0 V with ramped supplies and the clock stopped, and gives the tap one cycle at the ring's period at 60 ns, after the CML cells have started to switch. The cycle toggles out1 and out2, so clk3 goes high, the third cell's slave drives out_b, and out3 and the last cell's clock are at a rail. This run uses the edge run's 2 ps step and stops at 70 ns. The settling run of 400 ns at a 10 ps step then starts from its node voltages with the clock stopped, and its end state is held as before. The bench prints clk3 and out3 at the end of the settling run and fails when clk3 is below 90% of vdd_lv. The hold limit stays at 1 µA, and the detector is held as before.
+The divider is now held after one input cycle. It powers up from 0 V with ramped supplies and the clock stopped for 60 ns at 20 ps a step, so that the CML cells have started to switch. A second run gives the tap one cycle at the ring's period from that state, at the edge run's 2 ps step, and stops 10 ns after it. The cycle toggles out1 and out2, so clk3 goes high, the third cell's slave drives out_b, and out3 and the last cell's clock are at a rail. The settling run of 400 ns at up to 1 ns a step then starts from its node voltages with the clock stopped, and its end state is held as before (the section "Run time" of the design note "Noise budget" gives the earlier steps and the checks of the change). The bench prints clk3 and out3 at the end of the settling run and fails when clk3 is below 90% of vdd_lv. The hold limit stays at 1 µA, and the detector is held as before.
 
 At fast the cycle leaves clk3 at 1.260 V and out3 at 0.000 V, the largest hold carries 205.1 nA on xdivider.xcell1.qm_hd, and the bench gives rj_rms_ps = 8.001 with divider_pfd_ps = 0.0027 (noise bench, fast, schematic). A second run from a clean folder gave the same figures. A hand-run copy of the bench's divider steps at tt leaves clk3 at 1.2 V and out3 at 0 V with the largest hold at 82.3 nA on xdivider.xcell2.ck_n, and at slow it leaves clk3 and out3 at 1.14 V with the largest hold at 788 nA on xdivider.xshift_p0.common, still close to the limit as before. The whole bench has not yet been run at tt or slow with the cycle.
