@@ -1,0 +1,31 @@
+# Model bench at three corners
+
+The `model` bench was run on the present cells at tt, slow and fast, one corner at a time (`signoff sim signoff/nundax.toml model --corner CORNER`, schematic, with the detector fit's 5 ps largest step). It ran to its end at every corner, and every row that it feeds was met. At slow and fast, however, the bench counted every start-up run as failed, so the C4 figures are missing there, and the other figures rest on a ring table that the ring model flags as taken at the wrong bias current.
+
+## Figures
+
+| figure (model bench, schematic) | tt | slow | fast |
+|---|---|---|---|
+| bandwidth_mhz | 1.2730 | 1.2186 | 1.3527 |
+| peaking_db | 1.307 | 1.164 | 1.467 |
+| relock_us | 2.816 | 3.072 | 2.304 |
+| relock_c4_first_us | 2.816 | not run | not run |
+| relock_c4_second_us | 2.560 | not run | not run |
+| relock_c4_lock_us | 65.560 | not run | not run |
+| relock_c4_relocked | 1 | 0 | 0 |
+| frac_spur_dbc | −48.59 | −49.53 | −44.71 |
+| dj_pp_ps | 9.54 | 7.10 | 11.53 |
+| band and code at N = 19.2, 22.4, 25.6 | 14/18, 26/19, 35/19 (logic) | 23/21, 35/21, 46/24 (fitted figures) | 0/17, 13/17, 23/17 (fitted figures) |
+| lock point (ns) | −2.167 to −2.053 | −1.909 to −1.657 | −2.293 |
+| bias ib_vtoi (µA) | 50.295 | 44.114 | 57.506 |
+| CPU (min) | 23.5 | 26.3 | 27.6 |
+
+At tt the start-up logic locked at every N after 21,399 cycles, and each C4 run relocked after both steps, with lock asserted again 65.56 µs after the second step, which moves the band by one.
+
+The detector fit took 592 s of CPU at tt, 667 s at fast and 675 s at slow, and the ring sweep 385 s at tt, 470 s at slow and 510 s at fast. The remaining fits (filter, pump, presets, bias and phase buffers) took about 65 s together at tt, and the loop model's Icarus runs about 6 minutes.
+
+## Failure at slow and fast
+
+At slow and fast every Icarus run reports "ring model: ib_vtoi ... is more than 5% from the ring fit's 50.000 µA". The ring sweep of the fit uses the ring bench's deck, which feeds vtoi from its own 50 µA source at every corner, while the bias cell gives 44.11 µA at slow and 57.51 µA at fast. The bench counts a start-up run that logs an error as failed, so it takes band and code from the fitted figures, judges no C4 step and prints `relock_c4_relocked = 0`. The relock row at slow and fast therefore holds the two preset-start steps at each end only. The steps, jitter and spur runs also log the error once each and go on, so their figures use a ring table taken at the wrong bias current.
+
+To mend it, the ring sweep must run at the bias fit's ib_vtoi (or the bias cell itself) at each corner. The fit order then has to change, because the bias fit runs after the ring sweep. The ring bench's deck has the same stand-in source.
