@@ -16,6 +16,7 @@ A cheaper deck was sought that keeps every fitted charge within 1% or 0.3 fC, wh
 | 100 ps | 1 | 25 | tt | 156 | 15,680 | +0.65 fC at +2 ns | 0.69 |
 | 100 ps | 1 (and KLU) | 25 | tt | 167 | 15,700 | +1.31 fC at +3 ns | 0.92 |
 | 5 ps | 7 (default) | 25 | fast | 667 | 109,994 | reference | |
+| 5 ps | 1 | 25 | fast | 517 | 109,994 | none, every point equal | 0 |
 | 100 ps | 1 | 25 | fast | 146 | 16,805 | +0.54 fC at +1 ns | 1.03 |
 | 50 ps | 1 | 25 | fast | 159 | 20,068 | +0.59 fC at −0.5 ns | 1.86 |
 | 100 ps | 0.5 | 25 | fast | 196 | 21,102 | +4.78 fC at +3 ns | 3.96 |
@@ -23,6 +24,8 @@ A cheaper deck was sought that keeps every fitted charge within 1% or 0.3 fC, wh
 At the default trtol of 7, a larger ceiling moved the points near zero error by up to 1.6 fC. With trtol at 1 and a 100 ps ceiling the steps crowd at the edges and pulses, and the deck met the limit at tt with 3.8 times less CPU, but missed it at fast by 0.014 fC at +1 ns. The sources already give ngspice a breakpoint at every corner of the reference and divided ramps, so no breakpoints need to be added.
 
 A shorter warm-up of 10 cycles shifted the points from −1 to +0.5 ns by +0.13 to +0.25 fC at tt. Fifteen fewer cycles at −2 ns (about −48 fC net a cycle on about 58 pF of filter) start the sweep about 12 mV higher on vctrl, which may account for it, but this was not checked, and the shift leaves little margin.
+
+The two 5 ps decks at fast gave the same points to the last printed digit, because every step sits at the 5 ps ceiling, so a tighter trtol alone shows nothing about the 5 ps deck's own error. The same deck took 667 s inside the bench and 517 s alone, so CPU figures on this machine vary by about a quarter with the load beside them, and the ratios above against the bench's 592 and 667 s overstate the saving by up to that much.
 
 ## Curves
 
@@ -45,4 +48,4 @@ A shorter warm-up of 10 cycles shifted the points from −1 to +0.5 ns by +0.13 
 
 ## Open point
 
-From −3 to +0.5 ns every variant with trtol at 1 or below stays within 0.2 fC of the 5 ps deck at both corners. Beyond +1 ns at fast the charge moves by up to 5 fC between step controls, and the tighter trtol of 0.5 moved it further than the looser 1, so the 5 ps deck's own points there are probably not settled to within the 1% limit either. No finer run was made to show it. That error is about 100 ps of pulse at 50 µA, which is more than any step of the runs, so the cause is more likely a step-dependent event in the detector or the pump's recovery at large positive errors than plain truncation error. Until it is found, you cannot judge a cheaper deck at those points against the 5 ps deck. The loop model reads the far slope from the +2 and +4 ns points. The lock points of the `model` bench lie between −2.29 and −2.05 ns at tt and fast, where the curves agree.
+From −3 to +0.5 ns every variant with trtol at 1 or below stays within 0.2 fC of the 5 ps deck at both corners. Beyond +1 ns at fast the charge moves by up to 5 fC between step controls, and the tighter trtol of 0.5 moved it further than the looser 1, so the 5 ps deck's own points there are probably not settled to within the 1% limit either. No run with a ceiling below 5 ps was made to show it. That error is about 100 ps of pulse at 50 µA, which is more than any step of the runs, so the cause is more likely a step-dependent event in the detector or the pump's recovery at large positive errors than plain truncation error. Until it is found, you cannot judge a cheaper deck at those points against the 5 ps deck. The loop model reads the far slope from the +2 and +4 ns points. The lock points of the `model` bench lie between −2.29 and −2.05 ns at tt and fast, where the curves agree.
