@@ -2,15 +2,15 @@
 
 The detector fit of `benches/model_fit.py` is the costliest deck of the `model` bench and of the fit inside the `loop` bench. It runs the detector and the pump at code 39 on the loop filter in one transient of 542 ns (25 warm-up cycles, then 14 phase errors of three cycles each) with a 5 ps largest step, so nearly every one of its 110,000 time points is set by that ceiling. At tt it took 592 s of the bench's 1404 s of CPU, and at fast 667 s of 1651 s (`model` bench, tt and fast, schematic).
 
-A cheaper deck was sought that keeps every fitted charge within 1% or 0.3 fC, whichever is larger, of the 5 ps deck's. None was found that meets this at both tt and fast, so the fit is unchanged. The runs below are the detector deck of the fit alone, on the header and netlist of the `model` bench's own run at the same corner, with the offset source's charge taken off as in the fit.
+A cheaper deck was sought that keeps every fitted charge within 1% or 0.3 fC, whichever is larger, of the 5 ps deck's. None was found that meets this at both tt and fast, so the fit is unchanged. The two reference rows below are the fit inside the `model` bench. The other runs are the detector deck of the fit alone, on the header and netlist of that bench run at the same corner, with the offset source's charge taken off as in the fit. The last column gives the largest deviation over its limit.
 
 ## Runs
 
-| largest step | trtol | warm-up cycles | corner | CPU (s) | time points | largest deviation | against its limit |
+| largest step | trtol | warm-up cycles | corner | CPU (s) | time points | largest deviation | over the limit |
 |---|---|---|---|---|---|---|---|
 | 5 ps | 7 (default) | 25 | tt | 592 | 109,994 | reference | |
-| 50 ps | 7 | 25 | tt | 99 | 12,945 | −1.59 fC at +0.2 ns | 5.3 times |
-| 20 ps | 7 | 25 | tt | 210 | 28,699 | −0.59 fC at +0.5 ns | 2.0 times |
+| 50 ps | 7 | 25 | tt | 99 | 12,945 | −1.59 fC at +0.2 ns | 5.31 |
+| 20 ps | 7 | 25 | tt | 210 | 28,699 | −0.59 fC at +0.5 ns | 1.96 |
 | 50 ps | 1 | 25 | tt | 194 | 18,496 | −0.16 fC at −0.5 ns | 0.55 |
 | 50 ps | 1 | 10 | tt | 140 | 14,312 | +0.25 fC at +0.05 ns | 0.83 |
 | 100 ps | 1 | 25 | tt | 156 | 15,680 | +0.65 fC at +2 ns | 0.69 |
@@ -21,11 +21,11 @@ A cheaper deck was sought that keeps every fitted charge within 1% or 0.3 fC, wh
 | 50 ps | 1 | 25 | fast | 159 | 20,068 | +0.59 fC at −0.5 ns | 1.86 |
 | 100 ps | 0.5 | 25 | fast | 196 | 21,102 | +4.78 fC at +3 ns | 3.96 |
 
-At the default trtol of 7, a larger ceiling moved the points near zero error by up to 1.6 fC. With trtol at 1 and a 100 ps ceiling the steps crowd at the edges and pulses, and the deck met the limit at tt with 3.8 times less CPU, but missed it at fast by 0.014 fC at +1 ns. The sources already give ngspice a breakpoint at every corner of the reference and divided ramps, so no breakpoints need to be added.
+At the default trtol of 7, a larger ceiling moved the points near zero error by up to 1.6 fC. With trtol at 1 and a 100 ps ceiling the deck met the limit at tt with 3.8 times less CPU than the bench's 5 ps deck, but missed it at fast by 0.014 fC at +1 ns. The sources already give ngspice a breakpoint at every corner of the reference and divided ramps, so no breakpoints need to be added.
 
 A shorter warm-up of 10 cycles shifted the points from −1 to +0.5 ns by +0.13 to +0.25 fC at tt. Fifteen fewer cycles at −2 ns (about −48 fC net a cycle on about 58 pF of filter) start the sweep about 12 mV higher on vctrl, which may account for it, but this was not checked, and the shift leaves little margin.
 
-The two 5 ps decks at fast gave the same points to the last printed digit, because every step sits at the 5 ps ceiling, so a tighter trtol alone shows nothing about the 5 ps deck's own error. The same deck took 667 s inside the bench and 517 s alone, so CPU figures on this machine vary by about a quarter with the load beside them, and the ratios above against the bench's 592 and 667 s overstate the saving by up to that much.
+The two 5 ps decks at fast gave the same points to the last printed digit, as every step evidently sits at the 5 ps ceiling, so a tighter trtol alone shows nothing about the 5 ps deck's own error. The same deck took 667 s inside the bench and 517 s alone, so CPU figures on this machine vary by about a quarter with the load beside them, and the ratios above against the bench's 592 and 667 s overstate the saving by up to that much.
 
 ## Curves
 
