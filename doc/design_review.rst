@@ -218,15 +218,14 @@ A pending run stands in ``signoff/pending`` until it exists.
        cp_en. The reference was a free-running clock inside ``d_cosim``, which lost an edge
        now and then.
      - The gate lines stay on their references and cp_en gates each code bit and switches the
-       legs. The reference, the pump enable and the preset release are PULSE sources placed
-       from a first pass of the same deck, the settling run's divider is an XSPICE state
-       machine, and the loop model's detector is fitted at the run's pump code.
+       legs. The reference, the pump enable and the preset release are PULSE and PWL sources
+       that each run moves to the co-simulated logic's placement, the settling run's divider is
+       an XSPICE state machine, and the loop model's detector is fitted at the run's pump code.
      - Built: the ``loop`` bench counts the co-simulated logic's output edges against those
        that arrive in every run and fails when they differ, and ``tests/test_cosim.py`` shows
-       the count failing on a deck that loses one edge. Row ``model_agreement`` gave 5.72% at
-       tt and 6.33% at slow (loop bench, schematic, presets made before the ring and bias
-       changes); fast has not been recorded outside an unfinished sign-off run (design note
-       "Closed loop at every corner").
+       the count failing on a deck that loses one edge. Row ``model_agreement`` gave 5.34% at
+       tt, 8.35% at slow and 4.13% at fast, and the loop locked at all three (loop bench,
+       schematic, present cells and presets, design note "Closed loop at every corner").
    * - C1
      - medium
      - Window comparators fixed at 0.8 and 1.55 V leave only 0.29 V upward at 2.625 V, so a

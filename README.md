@@ -32,11 +32,12 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | relock | ≤ 8 µs | 2.56 µs | 3.07 µs | 2.30 µs | model bench, fits to the schematic, run B |
 | fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −55.1 dBc | −51.4 dBc | −61.4 dBc | model bench, fits to the schematic, run B |
 | deterministic_jitter | ≤ 30 ps | 9.3 ps | 8.1 ps | 10.1 ps | model bench, fits to the schematic, run B |
-| random_jitter | ≤ 20 ps | 10.9 ps | 15.0 ps | 8.5 ps | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic, run A |
+| random_jitter | ≤ 20 ps | 10.87 ps | 14.99 ps | 8.46 ps | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic, run E |
 | logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | logic bench, RTL around the block models in Icarus, run B |
-| power | ≤ 200 mW | 108.6 mW | | | power bench, transistors, schematic, N = 25.6, loop closed, run B |
-| lock_typical, lock | locked = 1 | 1 | 1 | | loop bench, two-run form, schematic, run C |
-| model_agreement | ≤ 20% | 5.72% | 6.33% | | loop bench, settling run against the loop model's run of the same step, schematic, run C |
+| power | ≤ 200 mW | 109.04 mW | | | power bench, transistors, schematic, N = 25.6, loop closed, run E |
+| lock_typical, lock | locked = 1 | 1 | 1 | 1 | loop bench, two-run form, schematic, run E |
+| model_agreement | ≤ 20% | 5.34% | 8.35% | 4.13% | loop bench, settling run against the loop model's run of the same step, schematic, run E |
+| deterministic_jitter_transistors (stretch) | ≤ 30 ps | 29.67 ps | 124.81 ps (missed) | 64.77 ps (missed) | loop bench, ten transistor cycles from the lock point, noiseless, schematic, run E |
 | divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | divider_sequence bench, schematic, run D |
 | phase_spacing (stretch) | ≤ 3° | 6.18° worst of 10 samples (missed) | | | phases bench, transistors, schematic, run A |
 
@@ -48,6 +49,7 @@ Every figure comes from the schematic netlists or from the models fitted to them
 | B | the whole sign-off run in CI of the version before, on the cells before the pump, divider, bias and ring changes of this version; not yet repeated on the present cells |
 | C | `signoff sim signoff/nundax.toml loop --corner tt` and `--corner slow` on the present pump, with the loop presets made before the ring and bias changes (design note "Closed loop at every corner"); fast was not run outside run A |
 | D | `signoff sim signoff/nundax.toml divider_sequence --corner C`, one run at each corner (design note "TSPC cells lose their program bit at fast and warm") |
+| E | `signoff sim signoff/nundax.toml BENCH --corner C` on this version's cells, one bench and one corner a run (the refspur bench's mismatch samples by its command with the sign-off run's seeds) |
 
 The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. Each bank unit carries 0.45 fF for its MIM's bottom plate, vias and strap, estimated from a floor plan of one unit, and bits 3 to 5 are each one MIM with one multi-finger switch. The ring's top band runs at 3.803 GHz at v_mid at the slow corner, and the largest step between adjacent bands is 1.99% (tt), 2.17% (slow) and 2.21% (fast) in run A (the design note "Ring top and bottom bands").
 

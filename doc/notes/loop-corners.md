@@ -1,8 +1,34 @@
 # Closed loop at every corner
 
-The loop bench runs in its two-run form at tt, slow and fast on the schematic (`signoff sim signoff/nundax.toml loop --corner C`), from each corner's presets in `tests/cases/loop_presets.toml`: band 29 and pump code 21 at tt, band 41 and code 23 at slow, band 15 and code 20 at fast. The pump carries its 6.25 µA offset source, so the loop locks with the divided edge about 8 ns × 5 / (code + 1) ahead of the reference.
+The loop bench runs in its two-run form at tt, slow and fast on the schematic (`signoff sim signoff/nundax.toml loop --corner C`), from each corner's presets in `tests/cases/loop_presets.toml`: band 26 and pump code 19 at tt, band 41 and code 22 at slow, band 12 and code 18 at fast for the present cells (band 29 and code 21, band 41 and code 23, band 15 and code 20 for the runs of the version before). The pump carries its 6.25 µA offset source, so the loop locks with the divided edge about 8 ns × 5 / (code + 1) ahead of the reference.
 
 ## Results
+
+Loop bench, two-run form, on the present cells (the pump that keeps its gate lines on their references, the weighted bias cell, the ring with its bank estimate and the reordered TSPC cells) and the presets made for them, with each run placing its own reference and the settling run's ring edges read as clock events (`signoff sim signoff/nundax.toml loop --corner C`, schematic, the three corners run side by side with other runs on the machine):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| settle_locked, settle_us | 1, 2.50 µs | 1, 2.69 µs | 1, 2.24 µs |
+| freq_error_ppm | −9.29 | −13.67 | −0.52 |
+| phase_offset_ps (lock point, transistors) | −2019.0 | −1776.8 | −2202.5 |
+| model_phase_offset_ps (lock point, model) | −2023.1 | −1787.5 | −2172.8 |
+| window_move_ps | 2.93 | 4.35 | 0.14 |
+| step_error_pct | 5.34 | 8.35 | 4.13 |
+| count_errors, settling and 2 × 23 divisions | 0, 0 | 0, 0 | 0, 0 |
+| initial error of the lock and late runs | −2009.0, −1708.9 ps | −1817.3, −1517.2 ps | −2155.5, −1855.3 ps |
+| correction_net_pulse_ps (0.3 ns over ten cycles is 3000) | 2774.6 | 2829.8 | 2691.2 |
+| correction_c1_mv | 0.679 | 0.546 | 0.920 |
+| lock_c1_move_mv, the lock run's large capacitor over its ten cycles | −0.414 | +1.491 | −1.945 |
+| correction_sign_ok | 1 | 1 | 1 |
+| mean_modulus (N = 22.4) | 22.31 | 22.29 | 22.26 |
+| dj_pp_ps, ten transistor cycles | 29.67 | 124.81 | 64.77 |
+| model_dj_pp_ps, the model's last ten cycles | 5.08 | 3.68 | 6.71 |
+| locked | 1 | 1 | 1 |
+| cpu_minutes | 54.24 | 54.75 | 60.93 |
+
+Every program-bit edge of the co-simulated logic arrived in every run. The settling run took 801 s of CPU at tt, against 1748 s in the sign-off run of the version before, which still had the first passes and the ring's analog copy. The ten transistor cycles give 29.7 to 124.8 ps of peak-to-peak time-interval error against the model's 3.7 to 6.7 ps, so the stretch row `deterministic_jitter_transistors` is missed at slow and fast. Its cause has not been traced. The lock run's large capacitor moves by 0.4 to 1.9 mV over its ten cycles, which on the ring's gain is a frequency ramp of the order of 100 ppm, so these ten cycles do not yet start in a settled state, but no run has tested that.
+
+### Runs of the version before
 
 Loop bench, two-run form, tt and slow, schematic, with the pump whose DAC gate lines stay on their references (the design note "Pump enable transient"), the reference, enable and preset placed from a first pass, the settling run's divider as an XSPICE state machine and the detector's curve fitted at the run's pump code with vctrl on the loop filter (`signoff sim signoff/nundax.toml loop --corner C --out build/sim/loop-tt-2` and `build/sim/loop-slow`). The column "held deck" is the run before the detector deck's change, with vctrl held by a source (`build/sim/loop-tt`).
 
