@@ -41,12 +41,8 @@ DIVIDER_DELAY_NS = 0.231
 # schematic), at 82 points in place of 192.
 RING_END_BANDS = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
-# The ring deck's own bias sources: ib_vtoi and the unit-tail replica current that sets vbn. The model's sweep
-# scales both by the bias fit's ib_vtoi over RING_IB_VTOI, so that its tables hold at the bias cell's currents of
-# the corner, which differ from the deck's by -12% at slow and +15% at fast.
+# the ring deck's own ib_vtoi source, at which the ring's tables hold
 RING_IB_VTOI = 50e-6
-RING_BIAS_LINES = {"ivtoi vdda ib_vtoi 50u": "ivtoi vdda ib_vtoi {:.6e}", "ivbn vdda vbn 250u": "ivbn vdda vbn {:.6e}"}
-RING_BIAS_CURRENTS = {"ivtoi vdda ib_vtoi 50u": 50e-6, "ivbn vdda vbn 250u": 250e-6}
 BIAS_TAILS = 16
 BUFFER_MIDDLE_HZ = 2.8e9
 BUFFER_CYCLES = 3
@@ -500,18 +496,13 @@ def ring_curves(measured):
     return curves
 
 
-def fit_ring(folder, header, netlist, middle, scale=1.0):
+def fit_ring(folder, header, netlist, middle):
     """Every band's frequency at the window's ends and middle, from the ring bench's deck at the points of
-    ring_points, with the deck's bias currents scaled by scale."""
+    ring_points."""
     ring_folder = folder / "ring"
     ring_folder.mkdir(exist_ok=True)
     points = ring_points()
-    text = ring_sweep.deck(header, netlist, points)
-    for line, form in RING_BIAS_LINES.items():
-        if text.count(line + "\n") != 1:
-            raise SystemExit(f"model_fit: the ring deck no longer holds the line {line!r}")
-        text = text.replace(line + "\n", form.format(RING_BIAS_CURRENTS[line] * scale) + "\n")
-    ring_sweep.simulate(ring_folder, text, points)
+    ring_sweep.simulate(ring_folder, ring_sweep.deck(header, netlist, points), points)
     measured, volts = {}, set()
     try:
         for band, side in points:
@@ -530,8 +521,7 @@ def fit_ring(folder, header, netlist, middle, scale=1.0):
 def bias_lines(fitted):
     """Lines of the bias figures and of the readers' conditions, which nundax_analog_model reads."""
     ib_cp, ib_vtoi, vbn = fitted["bias"]
-    ring_ib_vtoi = fitted.get("ring_ib_vtoi", RING_IB_VTOI)
-    lines = [f"pump_ib_cp {fitted['pump_ib_cp']:.6e}", f"ring_ib_vtoi {ring_ib_vtoi:.6e}",
+    lines = [f"pump_ib_cp {fitted['pump_ib_cp']:.6e}", f"ring_ib_vtoi {RING_IB_VTOI:.6e}",
              f"bias_ib_cp {ib_cp:.6e}", f"bias_ib_vtoi {ib_vtoi:.6e}", f"bias_vbn {vbn:.6f}", f"phase_buffer_vbn {vbn:.6f}"]
     lines += [f"phase_buffer {hertz:.6e} {phase:.5f} {divider:.5f}" for hertz, phase, divider in fitted["buffer"]]
     return lines
@@ -584,8 +574,6 @@ def update(path, folder, header, netlist, vdd, vdd_lv):
     that it holds; the pump is measured again for the ib_cp that its tables were taken at."""
     text = pathlib.Path(path).read_text()
     fitted = {}
-    held = re.search(r"(?m)^ring_ib_vtoi (\S+)$", text)
-    fitted["ring_ib_vtoi"] = float(held[1]) if held else RING_IB_VTOI
     table, _, fitted["pump_ib_cp"] = fit_pump(folder, header, netlist, vdd, vdd_lv)
     fitted["bias"] = fit_bias(folder, header, netlist, vdd, vdd_lv, 0.48 * vdd)
     fitted["buffer"] = fit_buffer(folder, header, netlist, vdd, vdd_lv, fitted["bias"], read_ring(text))
@@ -617,16 +605,10 @@ def fit(folder, header, netlist, corner, vdd, vdd_lv, ring=None, detector_code=D
     fitted["detector"] = fit_detector(folder, header, netlist, vdd, vdd_lv, middle, offset_middle, detector_code)
     for error, charge in fitted["detector"]:
         print(f"model_fit: detector {error:+.3f} ns {charge:+.2f} fC", flush=True)
+    fitted["ring"] = ring if ring else fit_ring(folder, header, netlist, middle)
     fitted["bias"] = fit_bias(folder, header, netlist, vdd, vdd_lv, middle)
     print("model_fit: bias ib_cp {:.3f} uA, ib_vtoi {:.3f} uA, vbn {:.4f} V".format(
         fitted["bias"][0] * 1e6, fitted["bias"][1] * 1e6, fitted["bias"][2]), flush=True)
-
-    # ring sweep at the bias cell's currents, or the given table, which the loop deck took with the bias cell
-    scale = fitted["bias"][1] / RING_IB_VTOI
-    if not ring:
-        print(f"model_fit: ring sweep with its bias sources scaled by {scale:.4f}", flush=True)
-    fitted["ring"] = ring if ring else fit_ring(folder, header, netlist, middle, scale)
-    fitted["ring_ib_vtoi"] = fitted["bias"][1]
     fitted["buffer"] = fit_buffer(folder, header, netlist, vdd, vdd_lv, fitted["bias"], fitted["ring"])
     for hertz, phase, divider in fitted["buffer"]:
         print(f"model_fit: phase buffer at {hertz * 1e-9:.4f} GHz, {phase * 1e3:.1f} ps to the phase, "

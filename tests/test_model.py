@@ -605,12 +605,3 @@ def test_update_replaces_the_bias_lines(tmp_path, monkeypatch):
     parameters = model.read_parameters(path)
     assert model.bias_scale(parameters) == pytest.approx(49.5 / 49.0)
     assert parameters.scalars["phase_buffer_vbn"] == pytest.approx(0.97)
-
-
-def test_ring_deck_bias_lines_scale():
-    print("the ring deck holds each bias source that the model's sweep scales exactly once")
-    text = model_fit.ring_sweep.deck("header.spice", "cells.spice", [(0, "mid")])
-    for line in model_fit.RING_BIAS_LINES:
-        assert text.count(line + "\n") == 1, line
-    fitted = {"pump_ib_cp": 44e-6, "bias": (44.05e-6, 44.11e-6, 0.871), "ring_ib_vtoi": 44.11e-6, "buffer": []}
-    assert "ring_ib_vtoi 4.411000e-05" in model_fit.bias_lines(fitted)

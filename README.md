@@ -27,11 +27,11 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | band_overlap | ≥ 10% | 86.5% | 84.0% | 85.5% | ring bench, schematic, run A |
 | reference_spur | ≤ −35 dBc | −40.50 dBc | −43.60 dBc | −38.07 dBc | refspur bench at the offset that nulls the net charge, transistors, schematic, run E |
 | reference_spur_mismatch, 8 samples | ≤ −35 dBc | −40.28 to −40.67 dBc over samples 1 to 8 | | | refspur bench, transistors, schematic, run E |
-| bandwidth | 1 to 2 MHz | 1.648 MHz | 1.694 MHz | 1.546 MHz | model bench, fits to the schematic, run B |
-| peaking | ≤ 2 dB | 1.11 dB | 0.96 dB | 1.34 dB | model bench, fits to the schematic, run B |
-| relock | ≤ 8 µs | 2.56 µs | 3.07 µs | 2.30 µs | model bench, fits to the schematic, run B |
-| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −55.1 dBc | −51.4 dBc | −61.4 dBc | model bench, fits to the schematic, run B |
-| deterministic_jitter | ≤ 30 ps | 9.3 ps | 8.1 ps | 10.1 ps | model bench, fits to the schematic, run B |
+| bandwidth | 1 to 2 MHz | 1.273 MHz | 1.219 MHz | 1.353 MHz | model bench, fits to the schematic, run E |
+| peaking | ≤ 2 dB | 1.31 dB | 1.16 dB | 1.47 dB | model bench, fits to the schematic, run E |
+| relock | ≤ 8 µs | 2.82 µs | 3.07 µs | 2.30 µs | model bench, fits to the schematic, run E (C4 steps at tt only, pending `model-ring-bias`) |
+| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −48.6 dBc | −49.5 dBc | −44.7 dBc | model bench, fits to the schematic, run E |
+| deterministic_jitter | ≤ 30 ps | 9.54 ps | 7.10 ps | 11.53 ps | model bench, fits to the schematic, run E |
 | random_jitter | ≤ 20 ps | 10.87 ps | 14.99 ps | 8.46 ps | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic, run E |
 | logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | logic bench, RTL around the block models in Icarus, run B |
 | power | ≤ 200 mW | 109.04 mW | | | power bench, transistors, schematic, N = 25.6, loop closed, run E |
@@ -41,7 +41,7 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | divider_sequence bench, schematic, run D |
 | phase_spacing (stretch) | ≤ 3° | 6.18° worst of 10 samples (missed) | | | phases bench, transistors, schematic, run A |
 
-Every figure comes from the schematic netlists or from the models fitted to them; the ring is not drawn yet, so no figure comes from an extracted layout. The runs are these:
+The model bench's slow and fast figures rest on a ring fitted at the ring bench's own bias currents, not the bias cell's at that corner (pending `model-ring-bias`, design note "Model bench at three corners"). Every figure comes from the schematic netlists or from the models fitted to them; the ring is not drawn yet, so no figure comes from an extracted layout. The runs are these:
 
 | run | what was run |
 |---|---|

@@ -29,3 +29,7 @@ The detector fit took 592 s of CPU at tt, 667 s at fast and 675 s at slow, and t
 At slow and fast every Icarus run reports "ring model: ib_vtoi ... is more than 5% from the ring fit's 50.000 µA". The ring sweep of the fit uses the ring bench's deck, which feeds vtoi from its own 50 µA source at every corner, while the bias cell gives 44.11 µA at slow and 57.51 µA at fast. The bench counts a start-up run that logs an error as failed, so it takes band and code from the fitted figures, judges no C4 step and prints `relock_c4_relocked = 0`. The relock row at slow and fast therefore holds the two preset-start steps at each end only. The steps, jitter and spur runs also log the error once each and go on, so their figures use a ring table taken at the wrong bias current.
 
 To mend it, the ring sweep must run at the bias fit's ib_vtoi (or the bias cell itself) at each corner. The fit order then has to change, because the bias fit runs after the ring sweep. The ring bench's deck has the same stand-in source.
+
+### First attempt
+
+The fit was changed to run the bias fit first and to scale the ring deck's two bias sources (50 µA into vtoi and the 250 µA unit-tail replica that sets vbn) by the bias fit's ib_vtoi over 50 µA, with the parameter file's `ring_ib_vtoi` set to the bias fit's value (model bench, slow and fast, schematic). At slow, with the sources scaled by 0.882, the start-up logic locked and both C4 steps at N = 22.4 and 25.6 relocked (3.07 and 2.82 µs at N = 22.4, band 37 to 36 on the second step). At fast, with the sources scaled by 1.150, the ring sweep stopped at its first points (band 0, window middle and top) with "Timestep too small; initial timepoint: trouble with xqbias", the replica HBT at 287.5 µA and −40 °C, so the bench gave no figures. The change was taken out again, and the fault stands in `signoff/pending` as `model-ring-bias`. A replica that converges at the fast corner's current, or the bias cell itself in the ring deck, is the next thing to try.
