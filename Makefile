@@ -16,7 +16,7 @@ LOGIC := benches/loop_cosim.sv rtl/nundax_mash.sv
 COSIM := build/cosim/nundax_loop_cosim.vvp build/cosim/nundax_loop_cosim_25p6.vvp
 COSIM_FLAGS := -Pnundax_loop_cosim.DRIVE_REFERENCE=0 '-Pnundax_loop_cosim.RECORD="logic_outputs.txt"'
 
-.PHONY: all netlists cosim venv test check loop loop-whole logic model noise power presets blocks crossings crossing-runs clean
+.PHONY: all netlists cosim venv test check loop loop-whole logic model noise power presets blocks crossings crossing-runs layout clean
 
 all: netlists cosim venv
 
@@ -113,6 +113,17 @@ crossing-runs: $(CROSSING_RUNS:%=crossing/%)
 
 crossing/%: all
 	@benches/crossing.sh $(subst /, ,$*)
+
+# ring layout from the kit's PCells, and its schematic without the wire estimates for LVS
+layout: build/gds/ring.gds build/lvs/ring.spice
+
+build/gds/ring.gds: layout/ring.py
+	@mkdir -p build/gds
+	$${PYTHON_EXE:-python3} layout/ring.py $@
+
+build/lvs/ring.spice: build/netlists/ring.spice
+	@mkdir -p build/lvs
+	grep -v -i ' cparasitic ' $< > $@
 
 clean:
 	rm -rf build
