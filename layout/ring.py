@@ -24,8 +24,9 @@ DROP_WIDTH = 0.28
 JUMPER_WIDTH = 0.4
 CHANNEL_MARGIN = 1.0
 
-# bank bits: MIM side, units, switch width and fingers
-BANK = [(1.65, 1, 0.9, 1), (1.6, 2, 0.7, 1), (1.46, 4, 0.5, 1), (4.542, 1, 2.64, 1), (5.892, 1, 5.28, 2), (8.033, 1, 10.56, 4)]
+# Bank bits as MIM side, units, switch width and fingers. The sides of bits 3 to 5 (4.542, 5.892 and 8.033 um in the
+# schematic) are drawn on the kit's 5 nm grid, within 0.1% of their area.
+BANK = [(1.65, 1, 0.9, 1), (1.6, 2, 0.7, 1), (1.46, 4, 0.5, 1), (4.54, 1, 2.64, 1), (5.89, 1, 5.28, 2), (8.035, 1, 10.56, 4)]
 TAPS = [f"tap_{side}{stage}" for stage in range(4) for side in "pn"]
 
 layout = pya.Layout()
@@ -206,7 +207,7 @@ RAIL_TOP = 1.0
 SWITCH_Y = 2.2
 PLATE_Y = SWITCH_Y + 2.64 + 0.6
 MIM_Y = PLATE_Y + 0.6
-STRIP_Y = MIM_Y + 0.195
+STRIP_Y = MIM_Y + 0.1
 STACK_Y = STRIP_Y + 0.82
 banks = [Row("bank_low"), Row("bank_high")]
 descents = []  # (tap, row, x) of each TopMetal1 to Metal4 stack
