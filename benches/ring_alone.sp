@@ -67,7 +67,7 @@ cdn3 dummy_n3 0 15f
 .ic v(tap_p0)=2.4
 
 .options method=trap rshunt=1e12
-.tran 2p 4.5n 0 5p
+.tran 1p 4.5n 0 1p
 
 * tap 0 difference, five whole cycles after 2 ns
 btap tap 0 v=v(tap_p0)-v(tap_n0)
