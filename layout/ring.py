@@ -19,6 +19,7 @@ PORTS = ["vdda", "vdd_lv", "vss", "vb_in", "vb_cc"] + [f"band{bit}" for bit in r
     [f"tap_{side}{stage}" for stage in range(4) for side in "pn"]
 
 TRACK_PITCH = 0.8
+TAP_PITCH = 1.6
 TRACK_WIDTH = 0.3
 DROP_WIDTH = 0.28
 JUMPER_WIDTH = 0.4
@@ -266,6 +267,16 @@ for row in banks:
     row.vias.append((-0.5, 0.5, "Metal1", "Metal2"))
     row.terminal("vss", -0.5, 0.5, "down")
 
+def tracks_from(bottom, nets):
+    """Track heights from the channel's bottom. Taps get a wider pitch, which cuts their coupling to each other."""
+    tracks, y = {}, bottom + CHANNEL_MARGIN
+    for i, net in enumerate(nets):
+        if i:
+            y += TAP_PITCH if net in TAPS or nets[i - 1] in TAPS else TRACK_PITCH
+        tracks[net] = y
+    return tracks, (y if nets else bottom) + CHANNEL_MARGIN
+
+
 # stack the rows, each with a channel below and above
 order = [banks[0], banks[1], core, tail, shifters]
 channels = []  # (row, side, nets)
@@ -277,14 +288,12 @@ for row in order:
             nets = sorted(set(nets) | set(TAPS))
         if side == "down":
             bottom = y
-            tracks = {net: bottom + CHANNEL_MARGIN + i * TRACK_PITCH for i, net in enumerate(nets)}
-            y = bottom + 2 * CHANNEL_MARGIN + max(len(nets) - 1, 0) * TRACK_PITCH
+            tracks, y = tracks_from(bottom, nets)
             channels.append((row, side, tracks))
             row.offset = grid(y - row.low + 0.5)
             y = row.offset + row.high + 0.5
         elif nets:
-            tracks = {net: y + CHANNEL_MARGIN + i * TRACK_PITCH for i, net in enumerate(nets)}
-            y += 2 * CHANNEL_MARGIN + (len(nets) - 1) * TRACK_PITCH
+            tracks, y = tracks_from(y, nets)
             channels.append((row, side, tracks))
 
 # devices and local shapes
