@@ -16,7 +16,7 @@ LOGIC := benches/loop_cosim.sv rtl/nundax_mash.sv
 COSIM := build/cosim/nundax_loop_cosim.vvp build/cosim/nundax_loop_cosim_25p6.vvp
 COSIM_FLAGS := -Pnundax_loop_cosim.DRIVE_REFERENCE=0 '-Pnundax_loop_cosim.RECORD="logic_outputs.txt"'
 
-.PHONY: all netlists cosim venv test check loop loop-whole logic model noise power presets blocks crossings crossing-runs layout clean
+.PHONY: all netlists cosim venv test check loop loop-whole logic model noise power presets blocks crossings crossing-runs layout layout-plot clean
 
 all: netlists cosim venv
 
@@ -120,6 +120,11 @@ layout: build/gds/ring.gds build/lvs/ring.spice
 build/gds/ring.gds: layout/ring.py
 	@mkdir -p build/gds
 	$${PYTHON_EXE:-python3} layout/ring.py $@
+
+# picture of the drawn ring for the design notes
+layout-plot: build/gds/ring.gds
+	@mkdir -p doc/plots
+	$${PYTHON_EXE:-python3} layout/ring_plot.py $< doc/plots/ring_layout.png
 
 build/lvs/ring.spice: build/netlists/ring.spice
 	@mkdir -p build/lvs
