@@ -14,7 +14,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
     "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
 }
-TEXT_LAYERS = {"Metal3": (30, 25), "Metal4": (50, 25)}
+LABEL_LAYER = (30, 25)
 PORTS = ["vdda", "vdd_lv", "vss", "vb_in", "vb_cc"] + [f"band{bit}" for bit in range(6)] + \
     [f"tap_{side}{stage}" for stage in range(4) for side in "pn"]
 
@@ -56,8 +56,8 @@ def pcell(name, **params):
     return pcells[key]
 
 
-def place(cell, x, y, rotation=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, grid(x), grid(y))))
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(grid(x), grid(y))))
 
 
 def via(x, y, bottom, top_layer):
@@ -67,12 +67,11 @@ def via(x, y, bottom, top_layer):
 class Row:
     """Devices placed at a local baseline, with the terminals that leave them downward or upward."""
 
-    def __init__(self, name):
-        self.name = name
+    def __init__(self):
         self.items = []      # (cell, x, y)
         self.shapes = []     # (layer, x1, y1, x2, y2)
         self.vias = []       # (x, y, bottom, top)
-        self.terminals = []  # (net, x, y, side, on_metal2)
+        self.terminals = []  # (net, x, y, side)
         self.low = 0.0
         self.high = 0.0
         self.offset = 0.0
@@ -88,11 +87,11 @@ class Row:
         self.low = min(self.low, y1, y2)
         self.high = max(self.high, y1, y2)
 
-    def terminal(self, net, x, y, side, on_metal2=False):
-        self.terminals.append((net, x, y, side, on_metal2))
+    def terminal(self, net, x, y, side):
+        self.terminals.append((net, x, y, side))
 
 
-def mos(row, kind, x, w, l, ng, strips, gate, up=True, source_rail=None):
+def mos(row, kind, x, w, l, ng, strips, gate):
     """A kit MOS with its gate contacted below the channel; strips lists the net of each diffusion strip."""
     finger = w / ng
     cell = pcell(kind, w=f"{w:.3f}u", l=f"{l:.3f}u", ng=ng)
@@ -100,7 +99,7 @@ def mos(row, kind, x, w, l, ng, strips, gate, up=True, source_rail=None):
     pitch = l + 0.38
     strip_x = [x + 0.15 + k * pitch for k in range(ng + 1)]
 
-    # gate bar and contact
+    # contact the gate below the channel
     first, last = x + 0.34, x + 0.34 + (ng - 1) * pitch + l
     gate_x = x + 0.34 + l / 2
     row.shape("GatPoly", min(first, gate_x - 0.15), -0.48, max(last, gate_x + 0.15), -0.18)
@@ -109,16 +108,11 @@ def mos(row, kind, x, w, l, ng, strips, gate, up=True, source_rail=None):
     row.vias.append((gate_x, -0.75, "Metal1", "Metal2"))
     row.terminal(gate, gate_x, -0.75, "down")
 
-    # diffusion strips
-    for k, net in enumerate(strips):
-        sx = strip_x[k]
-        if source_rail is not None and k % 2 == 0:
-            row.shape("Metal1", sx - 0.08, 0, sx + 0.08, source_rail)
-        elif up:
-            row.shape("Metal1", sx - 0.08, finger - 0.1, sx + 0.08, finger + 0.35)
-            row.vias.append((sx, finger + 0.25, "Metal1", "Metal2"))
-            row.terminal(net, sx, finger + 0.25, "up")
-    return strip_x, finger
+    # take each diffusion strip up
+    for sx, net in zip(strip_x, strips):
+        row.shape("Metal1", sx - 0.08, finger - 0.1, sx + 0.08, finger + 0.35)
+        row.vias.append((sx, finger + 0.25, "Metal1", "Metal2"))
+        row.terminal(net, sx, finger + 0.25, "up")
 
 
 def tap_to_substrate(row, x, kind="ptap1", net="vss"):
@@ -135,7 +129,7 @@ def npn(row, x, emitters, collector, base, emitter, emitter_side):
     row.terminal(collector, x + span + 0.5, collector_y, "up")
     row.vias.append((x + span / 2 + 0.45, -1.14, "Metal1", "Metal2"))
     row.terminal(base, x + span / 2 + 0.45, -1.14, "down")
-    row.terminal(emitter, x - 0.5, 0.0, emitter_side, on_metal2=True)
+    row.terminal(emitter, x - 0.5, 0.0, emitter_side)  # the emitter is on Metal2 already
     return 3.35 + span + 3.35
 
 
@@ -148,8 +142,8 @@ def resistor(row, x, w, l, low_net, high_net):
     return w + 0.4
 
 
-# stage row: load resistors and both pairs of each stage
-core = Row("core")
+# Place the load resistors and both pairs of each stage
+core = Row()
 x = 0.0
 for stage in range(4):
     tap_p, tap_n = f"tap_p{stage}", f"tap_n{stage}"
@@ -166,8 +160,8 @@ for stage in range(4):
     x += 2.0
 core_width = x
 
-# tail row: tail devices and their degeneration resistors
-tail = Row("tail")
+# Place the tails and their degeneration resistors
+tail = Row()
 x = 0.0
 for stage in range(4):
     for base, emitter, resistor_net, collector in [("vb_in", f"rin{stage}", f"rin{stage}", f"ein{stage}"),
@@ -178,8 +172,8 @@ for stage in range(4):
     tap_to_substrate(tail, x)
     x += 2.0
 
-# level shifter row: one per band bit
-shifters = Row("shifters")
+# Place one level shifter for each band bit
+shifters = Row()
 x = 0.0
 for bit in range(6):
     band, bandb, enable, high = f"band{bit}", f"bandb{bit}", f"enable{bit}", f"high{bit}"
@@ -203,16 +197,16 @@ for bit in range(6):
     shifters.shape("ThickGateOx", x - 0.62, -0.62, x + 6.6, 1.62)
     x += 9.4
 
-# bank rows: a switch under each MIM, a grounded rail below the switches, and each tap's top plates joined on TopMetal1
+# Place each tap's bank with a switch under every MIM, a grounded rail below the switches and the top plates joined on
+# TopMetal1. The lower row's stacks stand 2.3 um further out, where the upper row leaves room for their Metal4 lines.
 RAIL_TOP = 1.0
 SWITCH_Y = 2.2
 PLATE_Y = SWITCH_Y + 2.64 + 0.6
 MIM_Y = PLATE_Y + 0.6
 STRIP_Y = MIM_Y + 0.1
 STACK_Y = STRIP_Y + 0.82
-banks = [Row("bank_low"), Row("bank_high")]
+banks = [Row(), Row()]
 descents = []  # (tap, row, x) of each TopMetal1 to Metal4 stack
-bank_width = 0.0
 for index, tap in enumerate(TAPS):
     row = banks[0 if index < 4 else 1]
     x = getattr(row, "next_x", 0.0)
@@ -229,7 +223,7 @@ for index, tap in enumerate(TAPS):
             strips = [switch_x + 0.15 + k * 0.83 for k in range(fingers + 1)]
             finger = width / fingers
 
-            # gate bar, contact and via down
+            # contact the gate and take it down
             gate_x = switch_x + 0.34 + 0.225
             row.shape("GatPoly", switch_x + 0.34, SWITCH_Y - 0.48, switch_x + 0.34 + (fingers - 1) * 0.83 + 0.45, SWITCH_Y - 0.18)
             row.shape("Cont", gate_x - 0.08, SWITCH_Y - 0.41, gate_x + 0.08, SWITCH_Y - 0.25)
@@ -237,7 +231,7 @@ for index, tap in enumerate(TAPS):
             row.vias.append((gate_x, SWITCH_Y - 0.75, "Metal1", "Metal2"))
             row.terminal(f"enable{bit}", gate_x, SWITCH_Y - 0.75, "down")
 
-            # sources to the rail, drains up to the bottom plate
+            # tie the sources to the rail and take the drains up to the bottom plate
             for k, sx in enumerate(strips):
                 if k % 2 == 0:
                     row.shape("Metal1", sx - 0.08, RAIL_TOP - 0.1, sx + 0.08, SWITCH_Y + 0.1)
@@ -254,11 +248,10 @@ for index, tap in enumerate(TAPS):
     row.vias.append((stack_x, STACK_Y, "Metal4", "TopMetal1"))
     descents.append((tap, row, stack_x))
     row.next_x = strip_end + 1.5 + 2.3 + 3.0
-    bank_width = max(bank_width, row.next_x)
     row.high = max(row.high, STRIP_Y + 1.64)
     row.low = min(row.low, 0.0)
 
-# switch oxide, rails and their substrate ties
+# Cover the switches with thick oxide and tie the rails to the substrate
 for row in banks:
     row.shape("ThickGateOx", -0.5, SWITCH_Y - 0.6, row.next_x - 2.0, SWITCH_Y + 2.64 + 0.55)
     row.shape("Metal1", -1.0, 0.0, row.next_x - 2.0, RAIL_TOP)
@@ -266,6 +259,7 @@ for row in banks:
         row.add(pcell("ptap1", w="1u", l="1u"), float(tie_x), 0.0)
     row.vias.append((-0.5, 0.5, "Metal1", "Metal2"))
     row.terminal("vss", -0.5, 0.5, "down")
+
 
 def tracks_from(bottom, nets):
     """Track heights from the channel's bottom. Taps get a wider pitch, which cuts their coupling to each other."""
@@ -277,7 +271,7 @@ def tracks_from(bottom, nets):
     return tracks, (y if nets else bottom) + CHANNEL_MARGIN
 
 
-# stack the rows, each with a channel below and above
+# Stack the rows, each with a channel below and above
 order = [banks[0], banks[1], core, tail, shifters]
 channels = []  # (row, side, nets)
 y = 0.0
@@ -296,7 +290,7 @@ for row in order:
             tracks, y = tracks_from(y, nets)
             channels.append((row, side, tracks))
 
-# devices and local shapes
+# Draw the devices and their local shapes
 for row in order:
     for cell, x, y in row.items:
         place(cell, x, y + row.offset)
@@ -305,10 +299,10 @@ for row in order:
     for x, y, bottom, top_layer in row.vias:
         via(x, y + row.offset, bottom, top_layer)
 
-# drops from each terminal to its track
+# Drop each terminal to its track
 extent = defaultdict(list)  # (channel index, net) -> x positions
 for index, (row, side, tracks) in enumerate(channels):
-    for net, x, y, terminal_side, on_metal2 in row.terminals:
+    for net, x, y, terminal_side in row.terminals:
         if terminal_side != side:
             continue
         track_y = tracks[net]
@@ -316,7 +310,7 @@ for index, (row, side, tracks) in enumerate(channels):
         via(x, track_y, "Metal2", "Metal3")
         extent[index, net].append(x)
 
-# Metal4 obstacles: bank drain stacks and the TopMetal1 stacks
+# Keep Metal4 lines clear of the banks' via stacks
 obstacles = []
 for row in banks:
     for x, y, bottom, top_layer in row.vias:
@@ -340,7 +334,7 @@ def jumper(net, x, levels, search=True):
     return x
 
 
-# tap descents from each bank's TopMetal1 to the stage row's lower channel
+# Take each bank's TopMetal1 down to its tap's track below the stage row
 core_down = next(i for i, (row, side, _) in enumerate(channels) if row is core and side == "down")
 for tap, row, stack_x in descents:
     track_y = channels[core_down][2][tap]
@@ -348,7 +342,7 @@ for tap, row, stack_x in descents:
     via(stack_x, track_y, "Metal3", "Metal4")
     extent[core_down, tap].append(stack_x)
 
-# jumpers between the channels of every net that has tracks in more than one
+# Join the tracks of every net that has them in more than one channel
 where = defaultdict(list)
 for (index, net) in list(extent):
     where[net].append(index)
@@ -365,7 +359,7 @@ for net, indexes in sorted(where.items()):
         via(x, channels[index][2][net], "Metal3", "Metal4")
         extent[index, net].append(x)
 
-# tracks, the taps over the whole stage row
+# Draw the tracks, the taps over the whole stage row
 for (index, net), xs in extent.items():
     row, side, tracks = channels[index]
     low, high = min(xs), max(xs)
@@ -373,12 +367,12 @@ for (index, net), xs in extent.items():
         low, high = min(low, -0.5), max(high, core_width)
     rect("Metal3", low - 0.3, tracks[net] - TRACK_WIDTH / 2, high + 0.3, tracks[net] + TRACK_WIDTH / 2)
 
-# port labels on each port's first track
+# Label each port on its first track
 labelled = set()
 for (index, net), xs in sorted(extent.items()):
     if net in PORTS and net not in labelled:
         labelled.add(net)
-        top.shapes(layout.layer(*TEXT_LAYERS["Metal3"])).insert(pya.DText(net, min(xs), channels[index][2][net]))
+        top.shapes(layout.layer(*LABEL_LAYER)).insert(pya.DText(net, min(xs), channels[index][2][net]))
 missing = [port for port in PORTS if port not in labelled]
 if missing:
     sys.exit(f"ring layout: no track for {', '.join(missing)}")
