@@ -22,7 +22,7 @@ The kit's grid is 5 nm, so the MIM sides of bits 3 to 5 are drawn at 4.54, 5.89 
 
 ## Checks
 
-The whole sign-off run of the ring on the present layout, `signoff run signoff/ring.toml` (run R), gave these results.
+The whole sign-off run of the ring on the present layout, `signoff run signoff/ring.toml` (run R, 131 s of CPU, its three corners side by side), gave these results.
 
 | check | result |
 |---|---|
