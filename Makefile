@@ -114,17 +114,20 @@ crossing-runs: $(CROSSING_RUNS:%=crossing/%)
 crossing/%: all
 	@benches/crossing.sh $(subst /, ,$*)
 
-# ring layout from the kit's PCells, and its schematic without the wire estimates for LVS
+# ring layout from the kit's PCells, and its schematic without the wire estimates for LVS; the Python must hold the
+# klayout module, which PYTHON_EXE's does and the project's environment does not
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
 layout: build/gds/ring.gds build/lvs/ring.spice
 
 build/gds/ring.gds: layout/ring.py
 	@mkdir -p build/gds
-	$${PYTHON_EXE:-python3} layout/ring.py $@
+	$(LAYOUT_PYTHON) layout/ring.py $@
 
 # picture of the drawn ring for the design notes
 layout-plot: build/gds/ring.gds
 	@mkdir -p doc/plots
-	$${PYTHON_EXE:-python3} layout/ring_plot.py $< doc/plots/ring_layout.png
+	$(LAYOUT_PYTHON) layout/ring_plot.py $< doc/plots/ring_layout.png
 
 build/lvs/ring.spice: build/netlists/ring.spice
 	@mkdir -p build/lvs
