@@ -16,7 +16,7 @@ The cell is 209.7 µm × 158.0 µm (33,137 µm², ring.area_um2). It holds five 
 
 Every tap has one Metal3 track in the channel below the stage row and one above it, and each of these tracks runs the whole width of the stage row, so that the eight taps get wires of equal length. The tap tracks lie 1.6 µm apart and the other tracks 0.8 µm.
 
-Each bank unit is a switch with its MIM above it. The drains rise on a via stack to the MIM's Metal5 bottom plate, the sources fall on Metal1 to a grounded rail below the switches, and the gates drop to the enable tracks below the rail. The units of bits 1 and 2 share one bottom plate, because their schematic bank node is one net. The top plates of a tap's ten MIMs are joined by one TopMetal1 strip, which falls on a via stack at the bank's end to a Metal4 line up to the tap's track below the stage row.
+Each bank unit is a switch with its MIM above it. The drains rise on a via stack to the MIM's Metal5 bottom plate, the sources fall on Metal1 to a grounded rail below the switches, and the gates drop to the enable tracks below the rail. The two units of bit 1 share one bottom plate, and so do the four units of bit 2, because each bit's bank node is one net in the schematic. The top plates of a tap's ten MIMs are joined by one TopMetal1 strip, which falls on a via stack at the bank's end to a Metal4 line up to the tap's track below the stage row.
 
 The kit's grid is 5 nm, so the MIM sides of bits 3 to 5 are drawn at 4.54, 5.89 and 8.035 µm against 4.542, 5.892 and 8.033 µm in the schematic. Each area is within 0.1% of the schematic's.
 
