@@ -16,7 +16,7 @@ LOGIC := benches/loop_cosim.sv rtl/nundax_mash.sv
 COSIM := build/cosim/nundax_loop_cosim.vvp build/cosim/nundax_loop_cosim_25p6.vvp
 COSIM_FLAGS := -Pnundax_loop_cosim.DRIVE_REFERENCE=0 '-Pnundax_loop_cosim.RECORD="logic_outputs.txt"'
 
-.PHONY: all netlists cosim venv test check loop loop-whole logic model noise power presets blocks crossings crossing-runs clean
+.PHONY: all netlists cosim venv test check loop loop-whole logic model noise power presets blocks crossings crossing-runs layout layout-plot clean
 
 all: netlists cosim venv
 
@@ -113,6 +113,25 @@ crossing-runs: $(CROSSING_RUNS:%=crossing/%)
 
 crossing/%: all
 	@benches/crossing.sh $(subst /, ,$*)
+
+# ring layout from the kit's PCells, and its schematic without the wire estimates for LVS; the Python must hold the
+# klayout module, which PYTHON_EXE's does and the project's environment does not
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/ring.gds build/lvs/ring.spice
+
+build/gds/ring.gds: layout/ring.py
+	@mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/ring.py $@
+
+# picture of the drawn ring for the design notes
+layout-plot: build/gds/ring.gds
+	@mkdir -p doc/plots
+	$(LAYOUT_PYTHON) layout/ring_plot.py $< doc/plots/ring_layout.png
+
+build/lvs/ring.spice: build/netlists/ring.spice
+	@mkdir -p build/lvs
+	grep -v -i ' cparasitic ' $< > $@
 
 clean:
 	rm -rf build
