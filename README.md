@@ -41,7 +41,7 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | divider_sequence bench, schematic, run D |
 | phase_spacing (stretch) | ≤ 3° | 6.18° worst of 10 samples (missed) | | | phases bench, transistors, schematic, run A |
 
-The model bench's slow and fast figures rest on a ring fitted at the ring bench's own bias currents, not the bias cell's at that corner (pending `model-ring-bias`, design note "Model bench at three corners"). Every figure comes from the schematic netlists or from the models fitted to them; the ring is not drawn yet, so no figure comes from an extracted layout. The runs are these:
+The model bench's slow and fast figures rest on a ring fitted at the ring bench's own bias currents, not the bias cell's at that corner (pending `model-ring-bias`, design note "Model bench at three corners"). Every figure in the table comes from the schematic netlists or from the models fitted to them. The ring is drawn (`make layout`, design note "Ring layout"), and `signoff/ring.toml` checks its DRC and LVS and runs the ring alone on the extracted netlist, but the extracted ring is not yet in the benches above. The runs are these:
 
 | run | what was run |
 |---|---|
