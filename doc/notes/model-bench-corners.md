@@ -32,4 +32,4 @@ To mend it, the ring sweep must run at the bias fit's ib_vtoi (or the bias cell 
 
 ### First attempt
 
-The fit was changed to run the bias fit first and to scale the ring deck's two bias sources (50 µA into vtoi and the 250 µA unit-tail replica that sets vbn) by the bias fit's ib_vtoi over 50 µA, with the parameter file's `ring_ib_vtoi` set to the bias fit's value (model bench, slow and fast, schematic). At slow, with the sources scaled by 0.882, the start-up logic locked and both C4 steps at N = 22.4 and 25.6 relocked (3.07 and 2.82 µs at N = 22.4, band 37 to 36 on the second step). At fast, with the sources scaled by 1.150, the ring sweep stopped at its first points (band 0, window middle and top) with "Timestep too small; initial timepoint: trouble with xqbias", the replica HBT at 287.5 µA and −40 °C, so the bench gave no figures. The change was taken out again, and the fault stands in `signoff/pending` as `model-ring-bias`. A replica that converges at the fast corner's current, or the bias cell itself in the ring deck, is the next thing to try.
+The fit was changed to run the bias fit first and to scale the ring deck's two bias sources (50 µA into vtoi and the 250 µA unit-tail replica that sets vbn) by the bias fit's ib_vtoi over 50 µA, with the parameter file's `ring_ib_vtoi` set to the bias fit's value (model bench, slow and fast, schematic). At slow, with the sources scaled by 0.882, the start-up logic locked, and all four C4 runs relocked after both steps (up from 19.2 and 22.4, down from 25.6 and 22.4, first steps in 3.07 µs, second steps in 1.54 to 2.82 µs with a band move each). That run was stopped in its jitter runs, after the C4 runs, so it gave no figure lines. At fast, with the sources scaled by 1.150, the ring sweep stopped at its first points (band 0, window middle and top) with "Timestep too small; initial timepoint: trouble with xqbias", the replica HBT at 287.5 µA and −40 °C, so the bench gave no figures. The change was taken out again, and the fault stands in `signoff/pending` as `model-ring-bias`. A replica that converges at the fast corner's current, or the bias cell itself in the ring deck, is the next thing to try.
