@@ -64,6 +64,8 @@ The figures of every corner, with the presets for the present ring and the pump'
 
 The whole run (`--whole`) holds the deck from power-up. Every supply ramps from 0 V over 5 ns, the preset holds vctrl at v_mid, a 30 ps current pulse into `ph_p0` starts the ring at 45 ns, and the modulator leaves reset at the first divided edge after 90 ns. Ten divisions later the module predicts the next divided edge from the words it wrote and prints the first reference edge with the wanted phase error, and the control block places the reference there and releases the preset and enables the pump 3 ns earlier, as in the two-run form. It uses trap, at most 5 ps a step and KLU with a relative tolerance of 3e-3, which moved the ring's period by 79 ppm before the loop closes (355.72 against 355.69 ps, tt).
 
+On the present cells a whole run at tt (`signoff sim signoff/nundax.toml loop_whole --corner tt`, schematic, 3.2 µs in all) placed its reference at 188.80 ns and reached 2.0 µs, about 1.8 µs closed, after 126 minutes of CPU, when it was stopped to free the machine, so it printed no lock figures. It ran at about 3.8 s of CPU a nanosecond with other runs on the machine. The co-simulated logic's own report of the raw divided-edge error (before the modulator's phase is taken out) gives its 32-cycle mean as −1176 ps at cycle 40, −2065 ps at cycle 72, −2011 ps at cycle 136 and −1876 ps at cycle 224, still moving by about 20 ps each 32 cycles, against the settling run's lock point of −2019 ps at tt.
+
 Every bridge into the co-simulated module has one threshold, because with two a Verilog `posedge` counts both 0 to x and x to 1 and clocks the modulator twice (`tests/test_cosim.py` counts the edges). `d_cosim` delays every output by its `delay`, here the logic's 0.25 ns clock-to-output time.
 
 The earlier whole runs saw the divided edge drift up to 1.3 ns behind the reference in the first 30 cycles after the loop closed. It was the pump's enable transient, which the pump no longer has (the design note "Pump enable transient").
