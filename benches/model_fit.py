@@ -28,6 +28,14 @@ DETECTOR_CODE = 39
 # (tt); with these counts the curve lies within 11% of the pfd bench's from -2 to +2 ns.
 DETECTOR_WARMUP_CYCLES = 25
 DETECTOR_CYCLES_EACH = 3
+# Leave the step to the truncation error with trtol at 1 and a 100 ps ceiling, in place of a 5 ps ceiling, so
+# that the steps crowd at the edges and open up between them. This cut the deck from 592 to 156 s of CPU at tt
+# and from 667 to 146 s at fast. From -3 to +0.5 ns every point stays within 0.2 fC of the 5 ps deck's at both
+# corners, and the largest move is 0.65 fC at +2 ns (tt) and 0.54 fC at +1 ns (fast), where the 5 ps deck's
+# own points move by up to 5 fC between step controls. The default trtol let a 50 ps ceiling move the points
+# near zero error by up to 1.6 fC.
+DETECTOR_LARGEST_STEP_PS = 100
+DETECTOR_TRTOL = 1
 # The 3 ns early point follows the 2 ns one, because warmed up at 3 ns early the detector took the
 # reference for 5 ns ahead
 DETECTOR_ERRORS_PS = (-2000, -3000, -1000, -500, -200, -50, 0, 50, 200, 500, 1000, 2000, 3000, 4000)
@@ -99,10 +107,10 @@ vout pump_out vctrl 0
 xfilter vctrl 0 filter
 vmean mean 0 {middle}
 rmean mean vctrl 1meg
-.options method=trap
+.options method=trap trtol={trtol}
 .control
 set num_threads=1
-tran 1p {stop}n 0 5p
+tran 1p {stop}n 0 {largest}p
 {points}
 .endc
 .end
@@ -406,7 +414,8 @@ def fit_detector(folder, header, netlist, vdd, vdd_lv, middle, offset_a=0.0, cod
         names.append(f"q_{label}")
     divided = divided_edges(DETECTOR_ERRORS_PS, first, each).replace("{high}", f"{vdd_lv}")
     text = DETECTOR_DECK.format(header=header, netlist=netlist, vdd=vdd, vdd_lv=vdd_lv, middle=middle, stop=f"{stop:.1f}",
-                                divided=divided, codes=code_sources(code, vdd_lv), points="\n".join(points))
+                                largest=f"{DETECTOR_LARGEST_STEP_PS:g}", trtol=f"{DETECTOR_TRTOL:g}", divided=divided,
+                                codes=code_sources(code, vdd_lv), points="\n".join(points))
     print(f"model_fit: detector at code {code}, {len(DETECTOR_ERRORS_PS)} phase errors in one {stop:.0f} ns run", flush=True)
     values = figures(ngspice(folder, "detector", text), names)
     cycle_fc = offset_a * 8e-9 * 1e15

@@ -52,6 +52,28 @@ def wave_name(band, side):
     return f"band{band:02d}_{side}.txt"
 
 
+# Codes on each side of every carry into band bits 3 to 5, where a bank unit that is wired or sized wrong
+# shows as a step far beyond the others
+CARRY_BITS = (3, 4, 5)
+
+
+def carry_pairs():
+    """(lower, upper) codes on each side of every carry into CARRY_BITS."""
+    return [(upper - 1, upper) for upper in range(1, BANDS) if (upper & -upper).bit_length() - 1 in CARRY_BITS]
+
+
+def carry_steps(middles):
+    """Step of the frequency at v_mid across each carry, in percent of the lower code's, from {code: GHz}."""
+    steps = []
+    for lower, upper in carry_pairs():
+        if lower not in middles or upper not in middles:
+            raise rf.MeasurementError(f"the carry from band {lower} to {upper} was not simulated")
+        if not middles[lower] > 0:
+            raise rf.MeasurementError(f"band {lower} gives no frequency")
+        steps.append((lower, upper, 100 * (middles[upper] - middles[lower]) / middles[lower]))
+    return steps
+
+
 def every_point():
     """Band and side of every point of the full sweep, in the order that the deck runs them."""
     return [(band, side) for band in range(BANDS) for side in SIDES]
@@ -166,12 +188,28 @@ def report(table):
     print(f"min_span_pct = {figures.min_span_pct:.4f}")
 
 
+def carries(settings, folder, middle):
+    """The ring at v_mid on each side of every carry into band bits 3 to 5, and the largest step across one."""
+    points = [(code, "mid") for pair in carry_pairs() for code in pair]
+    simulate(folder, deck(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], points), points)
+    try:
+        middles = {code: point(folder / wave_name(code, side), middle)[0] for code, side in points}
+        steps = carry_steps(middles)
+    except rf.MeasurementError as error:
+        raise SystemExit(f"ring_sweep: {error}") from None
+    for lower, upper, step in steps:
+        print(f"carry from band {lower} to {upper}: {middles[lower]:.4f} to {middles[upper]:.4f} GHz, step {step:+.2f}%")
+    print(f"carry_step_pct = {max(abs(step) for _, _, step in steps):.4f}")
+
+
 def main():
     settings = environment()
     folder = pathlib.Path(settings["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     middle = MID_SHARE * float(settings["SIGNOFF_VDD"])
     print(f"ring_sweep: corner {settings['SIGNOFF_CORNER']}, window {middle - WINDOW:.3f} to {middle + WINDOW:.3f} V", flush=True)
+    if "--carries" in sys.argv[1:]:
+        return carries(settings, folder, middle)
 
     simulate(folder, deck(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]))
 

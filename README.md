@@ -25,6 +25,8 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.999 GHz | 1.775 GHz | 2.363 GHz | ring bench, schematic, run A |
 | range_high, highest such frequency | ≥ 3.2 GHz | 4.892 GHz | 3.857 GHz | 6.171 GHz | ring bench, schematic, run A |
 | band_overlap | ≥ 10% | 86.5% | 84.0% | 85.5% | ring bench, schematic, run A |
+| band_step (own row), largest step between adjacent bands at v_mid | ≤ 2.3% | 1.99% | 2.17% | 2.21% | ring bench, schematic, run A |
+| band_carries (own row), largest step across a carry into band bits 3 to 5 | ≤ 2.3% | 1.59% | 2.17% | 2.07% | ring_carries bench, schematic, run E |
 | reference_spur | ≤ −35 dBc | −40.50 dBc | −43.60 dBc | −38.07 dBc | refspur bench at the offset that nulls the net charge, transistors, schematic, run E |
 | reference_spur_mismatch, 8 samples | ≤ −35 dBc | −40.28 to −40.67 dBc over samples 1 to 8 | | | refspur bench, transistors, schematic, run E |
 | bandwidth | 1 to 2 MHz | 1.273 MHz | 1.219 MHz | 1.353 MHz | model bench, fits to the schematic, run E |
@@ -51,7 +53,7 @@ The model bench's slow and fast figures rest on a ring fitted at the ring bench'
 | D | `signoff sim signoff/nundax.toml divider_sequence --corner C`, one run at each corner (design note "TSPC cells lose their program bit at fast and warm") |
 | E | `signoff sim signoff/nundax.toml BENCH --corner C` on this version's cells, one bench and one corner a run (the refspur bench's mismatch samples by its command with the sign-off run's seeds) |
 
-The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. Each bank unit carries 0.45 fF for its MIM's bottom plate, vias and strap, estimated from a floor plan of one unit, and bits 3 to 5 are each one MIM with one multi-finger switch. The ring's top band runs at 3.803 GHz at v_mid at the slow corner, and the largest step between adjacent bands is 1.99% (tt), 2.17% (slow) and 2.21% (fast) in run A (the design note "Ring top and bottom bands").
+The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. Each bank unit carries 0.45 fF for its MIM's bottom plate, vias and strap, estimated from a floor plan of one unit, and bits 3 to 5 are each one MIM with one multi-finger switch. The `ring_carries` bench runs the ring at v_mid on each side of every carry into band bits 3 to 5 only (14 points, about a minute a corner), and planted fault 2, which swaps bits 3 and 4, is aimed at its row (21.7% at tt with the fault, `signoff sim` on a patched copy). The ring's top band runs at 3.803 GHz at v_mid at the slow corner, and the largest step between adjacent bands is 1.99% (tt), 2.17% (slow) and 2.21% (fast) in run A (the design note "Ring top and bottom bands").
 
 The pump carries a constant 6.25 µA offset current, so the loop locks with the divided edge ahead of the reference by 8 ns × 5 / (code + 1), about 1.9 ns, clear of the modulator's ±0.7 ns swing and of the detector's gain step near zero. The refspur bench finds that lock point and measures the ripple there (−40.5 dBc at tt in run A). The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
 

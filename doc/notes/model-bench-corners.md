@@ -32,4 +32,6 @@ To mend it, the ring sweep must run at the bias fit's ib_vtoi (or the bias cell 
 
 ### First attempt
 
-The fit was changed to run the bias fit first and to scale the ring deck's two bias sources (50 µA into vtoi and the 250 µA unit-tail replica that sets vbn) by the bias fit's ib_vtoi over 50 µA, with the parameter file's `ring_ib_vtoi` set to the bias fit's value (model bench, slow and fast, schematic). At slow, with the sources scaled by 0.882, the start-up logic locked, and all four C4 runs relocked after both steps (up from 19.2 and 22.4, down from 25.6 and 22.4, first steps in 3.07 µs, second steps in 1.54 to 2.82 µs with a band move each). That run was stopped in its jitter runs, after the C4 runs, so it gave no figure lines. At fast, with the sources scaled by 1.150, the ring sweep stopped at its first points (band 0, window middle and top) with "Timestep too small; initial timepoint: trouble with xqbias", the replica HBT at 287.5 µA and −40 °C, so the bench gave no figures. The change was taken out again, and the fault stands in `signoff/pending` as `model-ring-bias`. A replica that converges at the fast corner's current, or the bias cell itself in the ring deck, is the next thing to try.
+The fit was changed to run the bias fit first and to scale the ring deck's two bias sources (50 µA into vtoi and the 250 µA unit-tail replica that sets vbn) by the bias fit's ib_vtoi over 50 µA, with the parameter file's `ring_ib_vtoi` set to the bias fit's value (model bench, slow and fast, schematic). At slow, with the sources scaled by 0.882, the start-up logic locked, and all four C4 runs relocked after both steps (up from 19.2 and 22.4, down from 25.6 and 22.4, first steps in 3.07 µs, second steps in 1.54 to 2.82 µs with a band move each). That run was stopped in its jitter runs, after the C4 runs, so it gave no figure lines. At fast, with the sources scaled by 1.150, the ring sweep stopped at its first points (band 0, window middle and top) with "Timestep too small; initial timepoint: trouble with xqbias", so the bench gave no figures. The change was taken out again, and the fault stands in `signoff/pending` as `model-ring-bias`.
+
+The HBT that ngspice names is not the cause. The point at band 0 and the window's middle, run alone on the same header and netlist (fast, schematic), fails its operating point (dynamic and true gmin stepping and source stepping all fail) with the replica at 250 or 287.5 µA as long as vtoi takes 57.5 µA, and runs with vtoi at 50 or 55 µA whatever the replica's current. It also fails with vbn held by a source at the bias fit's 1.0223 V and with more gmin and source steps, and runs with vtoi at 57.5 µA when the `.ic` that kicks tap_p0 is 2.5 V instead of 2.4 V. The ring deck's kick, an `.ic` on one tap during the operating point, is therefore what fails, and a kick that does not force the operating point (a short current pulse into one phase output, as the loop deck has) is the next thing to try, in the ring bench as well.

@@ -51,7 +51,7 @@ The block that holds a figure checks it, once per excursion. The filter reports 
 | filter | AC admittance at 0.1, 1, 10 and 100 MHz | R1, C1, C2 |
 | pump | DC sweeps of vctrl from 0.7 to 1.65 V at codes 0, 7, 28, 39 and 127, up, down and both off, bias from the bias cell | current tables with the both-off current taken off, offset, the ib_cp that the pump draws |
 | presets | the presets bench's replica deck at code 39 | v_lo, v_mid, v_hi |
-| detector | detector and pump at code 39 into the loop filter, whose mean is held at v_mid through 1 MΩ, one transient of 14 phase errors from −3 to +4 ns with a 5 ps largest step, three cycles each and the last measured, after 25 cycles at −2 ns for the bias cell and the pump's enable transient to settle | net charge a cycle, less the offset source's charge over the cycle |
+| detector | detector and pump at code 39 into the loop filter, whose mean is held at v_mid through 1 MΩ, one transient of 14 phase errors from −3 to +4 ns with a 100 ps largest step and trtol at 1 (design note "Detector fit step control"), three cycles each and the last measured, after 25 cycles at −2 ns for the bias cell and the pump's enable transient to settle | net charge a cycle, less the offset source's charge over the cycle |
 | ring | the ring bench's deck, every band at v_mid and bands 0, 8, 16 to 56 and 63 at v_mid ± 0.44 V as well, 50 µA into ib_vtoi | tuning curves, the other bands' ends from the ratios of the simulated bands nearest in frequency |
 | bias | operating point of the bias cell with ib_cp into the pump (code 39, switches off, vctrl at v_mid), ib_vtoi into a copy of vtoi's input diode and 160 unit tails on vbn, as in the bias bench | ib_cp, ib_vtoi, vbn |
 | phase buffers | the vco level with its twelve buffers, 100 fF on every phase output and 15 fF on the divider's input, vbn and ib_vtoi from the bias fit, at the slowest band at v_mid − 0.44 V, the band nearest 2.8 GHz at v_mid and the fastest band at v_mid + 0.44 V, three ring cycles each after 2.2 ns | tap-to-phase and tap-to-divider delays against frequency, and the spacing of phases 0 and 1 (it must be an eighth of a cycle within 0.02) |
