@@ -114,22 +114,23 @@ crossing-runs: $(CROSSING_RUNS:%=crossing/%)
 crossing/%: all
 	@benches/crossing.sh $(subst /, ,$*)
 
-# ring layout from the kit's PCells, and its schematic without the wire estimates for LVS; the Python must hold the
-# klayout module, which PYTHON_EXE's does and the project's environment does not
+# ring and phase buffer layouts from the kit's PCells, and their schematics without the wire estimates for LVS; the
+# Python must hold the klayout module, which PYTHON_EXE's does and the project's environment does not
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+DRAWN := ring phase_buffer
 
-layout: build/gds/ring.gds build/lvs/ring.spice
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)
 
-build/gds/ring.gds: layout/ring.py
+build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	$(LAYOUT_PYTHON) layout/ring.py $@
+	$(LAYOUT_PYTHON) layout/$*.py $@
 
 # picture of the drawn ring for the design notes
 layout-plot: build/gds/ring.gds
 	@mkdir -p doc/plots
 	$(LAYOUT_PYTHON) layout/ring_plot.py $< doc/plots/ring_layout.png
 
-build/lvs/ring.spice: build/netlists/ring.spice
+build/lvs/%.spice: build/netlists/%.spice
 	@mkdir -p build/lvs
 	grep -v -i ' cparasitic ' $< > $@
 
