@@ -17,8 +17,10 @@ PORTS = ["vdda", "vss", "vbn", "in_p", "in_n", "out_p", "out_n"]
 NPN_LEFT, NPN_RIGHT, NPN_BELOW, NPN_ABOVE = 3.35, 3.35, 3.33, 3.78
 EMITTER_PITCH = 1.85
 RESISTOR_BELOW, RESISTOR_ABOVE = 0.61, 0.61
-GAP = 0.6
-EDGE = 1.0
+# The npn13G2 outlines may touch, since their pSD merges, while rppd's EXTBlock keeps 0.31 um from pSD (EXTB.c).
+NPN_GAP = 0.0
+RESISTOR_GAP = 0.4
+EDGE = 0.6
 STRAP = 1.0
 STUB = 0.3
 
@@ -72,11 +74,12 @@ def resistor(x, y, w, l):
 
 
 def port(net, x, y, side):
-    """Lift a Metal1 point to Metal3 and run a labelled stub to the cell's side; the Metal2 pad meets M2.d."""
+    """Lift a Metal1 point to Metal3, padded to the M2.d and M3.d areas, and run a labelled stub to the cell's side."""
     via(x, y, "Metal3")
     rect("Metal2", x - 0.24, y - 0.2, x + 0.24, y + 0.2)
     end = 0.0 if side == "left" else width
-    rect("Metal3", x, y - STUB / 2, end, y + STUB / 2)
+    inner = x + 0.3 if side == "left" else x - 0.3
+    rect("Metal3", inner, y - STUB / 2, end, y + STUB / 2)
     label_x = end + (0.15 if side == "left" else -0.15)
     top.shapes(layout.layer(*LABEL_LAYER)).insert(pya.DText(net, grid(label_x), grid(y)))
 
@@ -87,16 +90,16 @@ tail_span = EMITTER_PITCH * 7
 centre = tail_npn_x + tail_span / 2
 width = tail_npn_x + tail_span + NPN_RIGHT + EDGE
 
-# The pair's emitters stand symmetric about the tail's centre, with the devices' outlines GAP apart.
-pair_pitch = EMITTER_PITCH + NPN_RIGHT + GAP + NPN_LEFT
+# The pair's emitters stand symmetric about the tail's centre
+pair_pitch = EMITTER_PITCH + NPN_RIGHT + NPN_GAP + NPN_LEFT
 left_npn_x = centre - (pair_pitch + EMITTER_PITCH) / 2
 right_npn_x = left_npn_x + pair_pitch
 
 tie_y = 0.45
-tail_resistor_y = tie_y + 0.6 + GAP + RESISTOR_BELOW
-tail_npn_y = tail_resistor_y + 2.0 + RESISTOR_ABOVE + GAP + NPN_BELOW
-pair_y = tail_npn_y + NPN_ABOVE + GAP + NPN_BELOW
-load_y = pair_y + NPN_ABOVE + GAP + RESISTOR_BELOW
+tail_resistor_y = tie_y + 0.6 + RESISTOR_GAP + RESISTOR_BELOW
+tail_npn_y = tail_resistor_y + 2.0 + RESISTOR_ABOVE + RESISTOR_GAP + NPN_BELOW
+pair_y = tail_npn_y + NPN_ABOVE + NPN_GAP + NPN_BELOW
+load_y = pair_y + NPN_ABOVE + RESISTOR_GAP + RESISTOR_BELOW
 load_top = load_y + 2.35
 
 # Place the devices
