@@ -75,9 +75,65 @@ The layout with tap tracks at 0.8 µm gave 4.854, 5.956 and 7.260 GHz (slow, tt,
 
 The patch `tests/faults/band_switch_gate_open.patch` leaves the gate of bit 5's switch on tap_p0 without its via and drop, so the gate is contacted but connects to nothing. The `[[fault]]` entry in the ring's sign-off configuration expects lvs to fail. In run R, lvs on the patched layout found 102 nets against the schematic's 101. The open gate stood as a net of its own, and the enable5 net held seven switch gates instead of eight.
 
+## Phase buffer
+
+The phase buffer is drawn by `layout/phase_buffer.py` from the same PCells. `make layout` writes `build/gds/phase_buffer.gds` beside the ring's layout, and `build/lvs/phase_buffer.spice`, which is the xschem netlist without its four 2 fF wire estimates. The cell is 20.85 µm × 23.48 µm (489.6 µm², phase_buffer.area_um2), and the sign-off configuration of the ring now gives it this layout and schematic.
+
+| row, bottom to top | content |
+|---|---|
+| substrate tie | a ptap1 strip under the vss strap |
+| tail resistor | RT (8/2 µm), its lower end on the vss strap |
+| tail | QT (Nx=8), its emitter dropped to RT on three Metal2 lines and its base run out on Metal1 to vbn |
+| input pair | QP and QN (Nx=2) side by side and symmetric about the tail's centre, their emitters joined on Metal2 and dropped to QT's collector at the centre |
+| loads | RLN above QP and RLP above QN, each tied on Metal1 to the collector below it, their upper ends under the vdda strap |
+
+The vdda and vss straps run the whole width on Metal1 and Metal3. Every port is labelled on Metal3 in the top cell, the supplies on their straps and the other ports on stubs at the cell's sides. The left side holds in_p, out_n and vbn and the right side in_n and out_p, so the ports of the two halves are wired as mirror images except for the vbn stub. Both input devices are placed in the same orientation. The npn13G2 outlines touch, because their pSD merges, while every rppd stands 0.4 µm from the nearest pSD, since rule EXTB.c asks 0.31 µm.
+
+### Checks
+
+The sign-off run of the ring with both cells drawn, `signoff run signoff/ring.toml` (run P, 92 s of CPU with the three corners side by side, 33 s of wall time), gave these results.
+
+| check | result |
+|---|---|
+| drc | no violation in either cell (density and antenna rules not run) |
+| lvs | 6 devices and 7 ports match in the phase buffer, and 172 devices and 19 ports in the ring |
+| pex | 23.85 fF of wiring in the phase buffer (phase_buffer.wiring_fF) and 1183.1 fF in the ring |
+| spec, ring_top | met at every corner on both extracted cells, at worst 5.256 GHz at slow |
+| faults | planted fault 4 caught by lvs |
+
+The verdict was SIGNOFF PASS, with lock, lef, rebuilt and goals not applicable.
+
+### Extracted capacitance
+
+The figures below are read from the phase buffer's extracted netlist of run P and are compared with the schematic's wire estimates, which the kit scales by 1.1 at slow and 0.9 at fast.
+
+| net | to vss (fF) | coupling (fF) | total (fF) | schematic estimate (fF) |
+|---|---|---|---|---|
+| in_p | 0.612 | 0.393 | 1.005 | 2 |
+| in_n | 0.638 | 0.374 | 1.012 | 2 |
+| emit | 2.397 | 2.905 | 5.302 | 2 |
+| tail | 2.830 | 3.089 | 5.919 | 2 |
+| out_p | 1.286 | 0.701 | 1.987 | none |
+| out_n | 1.286 | 0.701 | 1.987 | none |
+
+Each input couples 0.325 fF to emit and 0.047 fF to the output above it. in_p also couples 0.019 fF to vbn, whose stub runs on the same side. In the bench every tap drives three buffer inputs (two phase buffers and the divider buffer or a dummy), so a tap carries about 3.0 fF of buffer wiring against the 6 fF of estimates. Of the 23.85 fF, 5.1 fF sit on the three resistor bodies, which the extraction keeps as floating nets.
+
+### Ring alone with drawn buffers
+
+The `ring_alone` bench ran within run P on the extracted ring and the extracted phase buffers. The figures of run R, where the buffers were simulated from their schematic with the wire estimates, are given beside them.
+
+| corner | ring and buffers extracted, run P (GHz) | buffers from the schematic, run R (GHz) | change | tap 0 swing, run P (mV) | ngspice analysis time, run P |
+|---|---|---|---|---|---|
+| slow | 5.256 | 5.099 | +3.1% | 290 | 26.3 s |
+| tt | 6.507 | 6.323 | +2.9% | 283 | 22.3 s |
+| fast | 7.990 | 7.786 | +2.6% | 264 | 26.6 s |
+
+The tap 0 swing is within 1 mV of run R's. Row ring_top (at least 3.2 GHz) is met at every corner and is now judged, because every cell of the bench is extracted. A first drawing of the buffer with 0.6 µm between all device outlines and 1.0 µm margins at its sides (534.3 µm², 24.13 fF of wiring) gave 5.258, 6.509 and 7.993 GHz in the same sign-off command.
+
 ## Open points
 
-- Row ring_top stays failed in the ring's sign-off run until the phase buffers are drawn, because signoff judges a row only when every cell of its bench is extracted. It is not listed in the pending list yet.
+- Row ring_top is judged in the ring's sign-off run since the phase buffer is drawn (run P), but the pending list's entry on the ring layout still says that it is not.
+- The phase buffer has no sign-off configuration of its own with a row on the buffer alone, and the project's main configuration still simulates it from its schematic. Its place beside the ring's taps is not drawn.
 - The wire resistance is not extracted (capacitance only), and the extracted wiring does not follow the capacitance corner.
 - The ring bench (the band sweep) and the phases bench have not been run on the extracted ring, and the extracted ring is not in the loop benches yet.
 - The lock check was not applicable in the run, so the ring's limits file was not compared with the locked copy.
