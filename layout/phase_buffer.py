@@ -17,6 +17,7 @@ PORTS = ["vdda", "vss", "vbn", "in_p", "in_n", "out_p", "out_n"]
 NPN_LEFT, NPN_RIGHT, NPN_BELOW, NPN_ABOVE = 3.35, 3.35, 3.33, 3.78
 EMITTER_PITCH = 1.85
 RESISTOR_BELOW, RESISTOR_ABOVE = 0.61, 0.61
+
 # The npn13G2 outlines may touch, since their pSD merges, while rppd's EXTBlock keeps 0.31 um from pSD (EXTB.c).
 NPN_GAP = 0.0
 RESISTOR_GAP = 0.4
@@ -28,6 +29,7 @@ layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("phase_buffer")
 pcells = {}
+labelled = set()
 
 
 def grid(value):
@@ -54,8 +56,13 @@ def via(x, y, top_layer, columns=1, rows=1):
     place(pcell("via_stack", b_layer="Metal1", t_layer=top_layer, vn_columns=columns, vn_rows=rows), x, y)
 
 
+def label(net, x, y):
+    top.shapes(layout.layer(*LABEL_LAYER)).insert(pya.DText(net, grid(x), grid(y)))
+    labelled.add(net)
+
+
 def npn(x, y, emitters):
-    """Place an npn13G2 with its first emitter at (x, y); return its terminals as (x1, x2, y) bars."""
+    """Place an npn13G2 with its first emitter at (x, y); return its terminals as (x1, x2, y1, y2) boxes."""
     place(pcell("npn13G2", Nx=emitters), x, y)
     span = EMITTER_PITCH * (emitters - 1)
     collector_top = 1.25 if emitters == 1 else 1.46
@@ -80,8 +87,7 @@ def port(net, x, y, side):
     end = 0.0 if side == "left" else width
     inner = x + 0.3 if side == "left" else x - 0.3
     rect("Metal3", inner, y - STUB / 2, end, y + STUB / 2)
-    label_x = end + (0.15 if side == "left" else -0.15)
-    top.shapes(layout.layer(*LABEL_LAYER)).insert(pya.DText(net, grid(label_x), grid(y)))
+    label(net, end + (0.15 if side == "left" else -0.15), y)
 
 
 # Stack the rows bottom up: substrate tie, tail resistor, tail, input pair, loads
@@ -100,7 +106,6 @@ tail_resistor_y = tie_y + 0.6 + RESISTOR_GAP + RESISTOR_BELOW
 tail_npn_y = tail_resistor_y + 2.0 + RESISTOR_ABOVE + RESISTOR_GAP + NPN_BELOW
 pair_y = tail_npn_y + NPN_ABOVE + NPN_GAP + NPN_BELOW
 load_y = pair_y + NPN_ABOVE + RESISTOR_GAP + RESISTOR_BELOW
-load_top = load_y + 2.35
 
 # Place the devices
 tail_resistor = resistor(centre - 4.0, tail_resistor_y, 8, 2)
@@ -156,13 +161,17 @@ for device, net, side in ((left, "in_p", "left"), (right, "in_n", "right")):
     rect("Metal1", min(x1, end), y1, max(x2, end), y2)
     port(net, end + (0.15 if side == "left" else -0.15), (y1 + y2) / 2, side)
 
+# Run the tail's base out to vbn
 x1, x2, y1, y2 = tail["base"]
 rect("Metal1", EDGE - 0.4, y1, x2, y2)
 port("vbn", EDGE - 0.25, (y1 + y2) / 2, "left")
 
 # Label the supplies on their straps
 for net, y in (("vss", (vss_low + vss_high) / 2), ("vdda", (vdda_low + vdda_high) / 2)):
-    top.shapes(layout.layer(*LABEL_LAYER)).insert(pya.DText(net, grid(0.15), grid(y)))
+    label(net, 0.15, y)
+missing = [net for net in PORTS if net not in labelled]
+if missing:
+    sys.exit(f"phase buffer layout: no label for {', '.join(missing)}")
 
 output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/phase_buffer.gds"
 os.makedirs(os.path.dirname(output), exist_ok=True)
