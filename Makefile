@@ -18,7 +18,7 @@ COSIM_FLAGS := -Pnundax_loop_cosim.DRIVE_REFERENCE=0 '-Pnundax_loop_cosim.RECORD
 
 .PHONY: all netlists cosim venv test check loop loop-whole logic model noise power presets blocks crossings crossing-runs layout layout-plot clean
 
-all: netlists cosim venv
+all: netlists cosim venv layout
 
 # netlist each leaf cell; xschem wants its own settings folder under HOME
 netlists: $(NETLISTS)
@@ -51,11 +51,13 @@ build/venv/.done: requirements.txt
 test: all
 	$(PYTHON) -m pytest -v tests
 
-# every test, then the whole sign-off
+# every test, then the whole sign-off of the drawn ring and of the IP
 check: all
 	$(PYTHON) -m pytest -v --junitxml=build/pytest.xml tests
-	@start=$$(date +%s); signoff run signoff/nundax.toml; status=$$?; \
-	echo "check: signoff run signoff/nundax.toml took $$(( ($$(date +%s) - start) / 60 )) min"; exit $$status
+	@status=0; for config in ring nundax; do \
+	  start=$$(date +%s); signoff run signoff/$$config.toml || status=1; \
+	  echo "check: signoff run signoff/$$config.toml took $$(( ($$(date +%s) - start) / 60 )) min"; \
+	done; exit $$status
 
 # the typical closed loop in the two-run form that CI judges, or another corner with CORNER=slow
 loop: all
@@ -116,7 +118,7 @@ crossing/%: all
 
 # ring and phase buffer layouts from the kit's PCells, and their schematics without the wire estimates for LVS; the
 # Python must hold the klayout module, which PYTHON_EXE's does and the project's environment does not
-LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := ring phase_buffer
 
 layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)
