@@ -20,42 +20,40 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 
 ## Results
 
-| row | limit | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.999 GHz | 1.775 GHz | 2.363 GHz | ring bench, schematic, run A |
-| range_high, highest such frequency | ≥ 3.2 GHz | 4.892 GHz | 3.857 GHz | 6.171 GHz | ring bench, schematic, run A |
-| band_overlap | ≥ 10% | 86.5% | 84.0% | 85.5% | ring bench, schematic, run A |
-| band_step (own row), largest step between adjacent bands at v_mid | ≤ 2.3% | 1.99% | 2.17% | 2.21% | ring bench, schematic, run A |
-| band_carries (own row), largest step across a carry into band bits 3 to 5 | ≤ 2.3% | 1.59% | 2.17% | 2.07% | ring_carries bench, schematic, run E |
-| reference_spur | ≤ −35 dBc | −40.50 dBc | −43.60 dBc | −38.07 dBc | refspur bench at the offset that nulls the net charge, transistors, schematic, run E |
-| reference_spur_mismatch, 8 samples | ≤ −35 dBc | −40.28 to −40.67 dBc over samples 1 to 8 | | | refspur bench, transistors, schematic, run E |
-| bandwidth | 1 to 2 MHz | 1.273 MHz | 1.219 MHz | 1.353 MHz | model bench, fits to the schematic, run E |
-| peaking | ≤ 2 dB | 1.31 dB | 1.16 dB | 1.47 dB | model bench, fits to the schematic, run E |
-| relock | ≤ 8 µs | 2.82 µs | 3.07 µs | 2.30 µs | model bench, fits to the schematic, run E (C4 steps at tt only, pending `model-ring-bias`) |
-| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −48.6 dBc | −49.5 dBc | −44.7 dBc | model bench, fits to the schematic, run E |
-| deterministic_jitter | ≤ 30 ps | 9.54 ps | 7.10 ps | 11.53 ps | model bench, fits to the schematic, run E |
-| random_jitter | ≤ 20 ps | 10.87 ps | 14.99 ps | 8.46 ps | noise bench, estimate from .noise and the ring's impulse sensitivity, schematic, run E |
-| logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | logic bench, RTL around the block models in Icarus, run B |
-| power | ≤ 200 mW | 109.04 mW | | | power bench, transistors, schematic, N = 25.6, loop closed, run E |
-| lock_typical, lock | locked = 1 | 1 | 1 | 1 | loop bench, two-run form, schematic, run E |
-| model_agreement | ≤ 20% | 5.34% | 8.35% | 4.13% | loop bench, settling run against the loop model's run of the same step, schematic, run E |
-| deterministic_jitter_transistors (stretch) | ≤ 30 ps | 29.67 ps | 124.81 ps (missed) | 64.77 ps (missed) | loop bench, ten transistor cycles from the lock point, noiseless, schematic, run E |
-| divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | divider_sequence bench, schematic, run D |
-| phase_spacing (stretch) | ≤ 3° | 6.18° worst of 10 samples (missed) | | | phases bench, transistors, schematic, run A |
+| row | limit | tt | slow | fast | netlist | run |
+|---|---|---|---|---|---|---|
+| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.999 GHz | 1.775 GHz | 2.363 GHz | schematic | ring bench, run F |
+| range_high, highest such frequency | ≥ 3.2 GHz | 4.892 GHz | 3.857 GHz | 6.171 GHz | schematic | ring bench, run F |
+| band_overlap | ≥ 10% | 86.5% | 84.0% | 85.5% | schematic | ring bench, run F |
+| band_step (own row), largest step between adjacent bands at v_mid | ≤ 2.3% | 1.99% | 2.17% | 2.21% | schematic | ring bench, run F |
+| band_carries (own row), largest step across a carry into band bits 3 to 5 | ≤ 2.3% | 1.59% | 2.17% | 2.07% | schematic | ring_carries bench, run F |
+| ring_top, the ring alone at its top band | ≥ 3.2 GHz | 6.507 GHz | 5.256 GHz | 7.990 GHz | extracted ring and phase buffers | ring_alone bench, run G |
+| reference_spur | ≤ −35 dBc | −40.50 dBc | −43.60 dBc | −38.07 dBc | schematic | refspur bench at the offset that nulls the net charge, transistors, run F |
+| reference_spur_mismatch, 8 samples | ≤ −35 dBc | −40.28 to −40.67 dBc over samples 1 to 8 | | | schematic | refspur bench, transistors, run F |
+| bandwidth, and bandwidth_typical (own row, at tt) | 1 to 2 MHz | 1.273 MHz | 1.218 MHz | 1.350 MHz | fits to the schematic | model bench, run F |
+| peaking | ≤ 2 dB | 1.31 dB | 1.16 dB | 1.47 dB | fits to the schematic | model bench, run F |
+| relock | ≤ 8 µs | 2.82 µs | 3.07 µs | 2.30 µs | fits to the schematic | model bench, run F (C4 steps at tt only, pending `model-ring-bias`) |
+| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −48.4 dBc | −49.6 dBc | −45.5 dBc | fits to the schematic | model bench, run F |
+| deterministic_jitter | ≤ 30 ps | 9.60 ps | 7.09 ps | 11.27 ps | fits to the schematic | model bench, run F |
+| random_jitter | ≤ 20 ps | 10.87 ps | 14.99 ps | 8.46 ps | schematic | noise bench, estimate from .noise and the ring's impulse sensitivity, run F |
+| logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | RTL | logic bench, RTL around the block models in Icarus, run F |
+| power | ≤ 200 mW | 109.04 mW | | | schematic | power bench, transistors, N = 25.6, loop closed, run F |
+| lock_typical, lock | locked = 1 | 1 | 1 | 1 | schematic | loop bench, two-run form, run F |
+| model_agreement | ≤ 20% | 5.33% | 8.35% | 4.25% | schematic | loop bench, settling run against the loop model's run of the same step, run F |
+| deterministic_jitter_transistors (stretch) | ≤ 30 ps | 29.67 ps | 124.81 ps (missed) | 64.77 ps (missed) | schematic | loop bench, ten transistor cycles from the lock point, noiseless, run F |
+| divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic | divider_sequence bench, run F |
+| phase_spacing (stretch) | ≤ 3° | 6.18° worst of 10 samples (missed) | | | schematic | phases bench, transistors, run F |
 
-The model bench's slow and fast figures rest on a ring fitted at the ring bench's own bias currents, not the bias cell's at that corner (pending `model-ring-bias`, design note "Model bench at three corners"). Every figure in the table comes from the schematic netlists or from the models fitted to them. The ring is drawn (`make layout`, design note "Ring layout"), and `signoff/ring.toml` checks its DRC and LVS and runs the ring alone on the extracted netlist, but the extracted ring is not yet in the benches above. The runs are these:
+The model bench's slow and fast figures rest on a ring fitted at the ring bench's own bias currents, not the bias cell's at that corner (pending `model-ring-bias`, design note "Model bench at three corners"). The ring and its phase buffer are drawn (`make layout`, design note "Ring layout"), and `signoff/ring.toml` checks their DRC and LVS and runs the ring alone on the extracted netlists. The extracted ring is not yet in `signoff/nundax.toml`, so every other figure comes from the schematic netlists, with the ring's estimated wire loads, or from the models fitted to them. The runs are these:
 
 | run | what was run |
 |---|---|
-| A | `bash .ci/run` in a fresh clone of this version (HOME empty, `signoff run signoff/nundax.toml`); the figures are those of its benches that had ended when they were read, and the run's verdict was not seen |
-| B | the whole sign-off run in CI of the version before, on the cells before the pump, divider, bias and ring changes of this version; not yet repeated on the present cells |
-| C | `signoff sim signoff/nundax.toml loop --corner tt` and `--corner slow` on the present pump, with the loop presets made before the ring and bias changes (design note "Closed loop at every corner"); fast was not run outside run A |
-| D | `signoff sim signoff/nundax.toml divider_sequence --corner C`, one run at each corner (design note "TSPC cells lose their program bit at fast and warm") |
-| E | `signoff sim signoff/nundax.toml BENCH --corner C` on this version's cells, one bench and one corner a run (the refspur bench's mismatch samples by its command with the sign-off run's seeds) |
+| F | `bash .ci/run` in a fresh clone of the version before this one, which has the same cells and benches (HOME empty, `signoff run signoff/nundax.toml`, verdict OPEN with the three flow rows open, 345 tests passed, 101 minutes in all) |
+| G | `signoff run signoff/ring.toml` on this version (verdict PASS: DRC clean, LVS matched for the ring and the phase buffer, ring_top met at every corner, planted fault 4 caught) |
 
-The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. Each bank unit carries 0.45 fF for its MIM's bottom plate, vias and strap, estimated from a floor plan of one unit, and bits 3 to 5 are each one MIM with one multi-finger switch. The `ring_carries` bench runs the ring at v_mid on each side of every carry into band bits 3 to 5 only (14 points, about a minute a corner), and planted fault 2, which swaps bits 3 and 4, is aimed at its row (21.7% at tt with the fault, `signoff sim` on a patched copy). The ring's top band runs at 3.803 GHz at v_mid at the slow corner, and the largest step between adjacent bands is 1.99% (tt), 2.17% (slow) and 2.21% (fast) in run A (the design note "Ring top and bottom bands").
+The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. Each bank unit carries 0.45 fF for its MIM's bottom plate, vias and strap, estimated from a floor plan of one unit, and bits 3 to 5 are each one MIM with one multi-finger switch. The `ring_carries` bench runs the ring at v_mid on each side of every carry into band bits 3 to 5 only (14 points, about a minute a corner), and planted fault 2, which swaps bits 3 and 4, is aimed at its row (21.7% at tt with the fault, `signoff sim` on a patched copy). The ring's top band runs at 3.803 GHz at v_mid at the slow corner, and the largest step between adjacent bands is 1.99% (tt), 2.17% (slow) and 2.21% (fast) in run F (the design note "Ring top and bottom bands").
 
-The pump carries a constant 6.25 µA offset current, so the loop locks with the divided edge ahead of the reference by 8 ns × 5 / (code + 1), about 1.9 ns, clear of the modulator's ±0.7 ns swing and of the detector's gain step near zero. The refspur bench finds that lock point and measures the ripple there (−40.5 dBc at tt in run A). The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
+The pump carries a constant 6.25 µA offset current, so the loop locks with the divided edge ahead of the reference by 8 ns × 5 / (code + 1), about 1.9 ns, clear of the modulator's ±0.7 ns swing and of the detector's gain step near zero. The refspur bench finds that lock point and measures the ripple there (−40.5 dBc at tt in run F). The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
 
 The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 3.5 µs closed. Two runs of every block as transistors then start from its lock point, one there and one 0.3 ns late, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). Beside the settling run the bench fits the block models at the corner and runs the loop model through the same step, which gives `step_error_pct`. The pump keeps its DAC gate lines on their references while it is off, so it no longer pulls the loop the wrong way after cp_en (the design note "Pump enable transient"). The reference, the pump enable and the preset release are PULSE and PWL sources that each run moves to the co-simulated logic's placement once the logic has printed it, and every run counts the co-simulated logic's output edges against those that arrive at the analog side and fails when they differ (the design note "Lost reference edge in the settling run").
 
@@ -67,14 +65,14 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and Icarus co-simulation library, xschem, Icarus Verilog 13, Python 3 with `venv`, GNU make, and the sign-off command `signoff`. The project uses `signoff` as its sign-off: only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and Icarus co-simulation library, xschem, Icarus Verilog 13, Python 3 with `venv`, a Python with the `klayout` module for the layout scripts (`PYTHON_EXE`, or set `LAYOUT_PYTHON`), GNU make, and the sign-off command `signoff`. The project uses `signoff` as its sign-off: only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
 | `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop in the two-run form that CI judges (`signoff sim signoff/nundax.toml loop --corner tt`, about 50 minutes of CPU on up to three cores at once); `CORNER=slow` or `CORNER=fast` picks another corner |
-| `make check` | the tests (`pytest`) and then `signoff run signoff/nundax.toml` over every bench and corner |
+| `make check` | the tests (`pytest`), then `signoff run signoff/ring.toml` on the drawn ring and `signoff run signoff/nundax.toml` over every bench and corner |
 
 `make loop-whole` runs the whole closed loop on transistors in one run (`loop_whole`), which takes hours. CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.
 
