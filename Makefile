@@ -117,13 +117,13 @@ crossing/%: all
 	@benches/crossing.sh $(subst /, ,$*)
 
 # ring and phase buffer layouts from the kit's PCells, and their schematics without the wire estimates for LVS; the
-# Python must hold the klayout module, which PYTHON_EXE's does and the project's environment does not
+# Python must hold the klayout module, which PYTHON_EXE's does, and CI adds it to the project's environment otherwise
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := ring phase_buffer
 
 layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/sheet.py
 	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/$*.py $@
 

@@ -1,16 +1,9 @@
 # Phase buffer layout
 
-import os
 import sys
 
-KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api", "source", "python")]
+from sheet import Sheet
 
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0)}
-LABEL_LAYER = (30, 25)
 PORTS = ["vdda", "vss", "vbn", "in_p", "in_n", "out_p", "out_n"]
 
 # npn13G2 outlines (pSD) from the emitter centre, its emitter pitch, and the rppd outline beyond its body
@@ -25,31 +18,9 @@ EDGE = 0.6
 STRAP = 1.0
 STUB = 0.3
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("phase_buffer")
-pcells = {}
+sheet = Sheet("phase_buffer")
+rect, pcell, place = sheet.rect, sheet.pcell, sheet.place
 labelled = set()
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(name, x1, y1, x2, y2):
-    x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
-    top.shapes(layout.layer(*LAYERS[name])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", dict(params))
-    return pcells[key]
-
-
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(grid(x), grid(y))))
 
 
 def via(x, y, top_layer, columns=1, rows=1):
@@ -57,7 +28,7 @@ def via(x, y, top_layer, columns=1, rows=1):
 
 
 def label(net, x, y):
-    top.shapes(layout.layer(*LABEL_LAYER)).insert(pya.DText(net, grid(x), grid(y)))
+    sheet.label(net, x, y)
     labelled.add(net)
 
 
@@ -173,8 +144,5 @@ missing = [net for net in PORTS if net not in labelled]
 if missing:
     sys.exit(f"phase buffer layout: no label for {', '.join(missing)}")
 
-output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/phase_buffer.gds"
-os.makedirs(os.path.dirname(output), exist_ok=True)
-layout.write(output)
-box = top.dbbox()
+output, box = sheet.write("build/gds/phase_buffer.gds")
 print(f"phase buffer layout: {box.width():.2f} x {box.height():.2f} um, written to {output}")

@@ -1,20 +1,10 @@
 # Ring layout
 
-import os
 import sys
 from collections import defaultdict
 
-KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api", "source", "python")]
+from sheet import Sheet, grid
 
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
-LABEL_LAYER = (30, 25)
 PORTS = ["vdda", "vdd_lv", "vss", "vb_in", "vb_cc"] + [f"band{bit}" for bit in range(6)] + \
     [f"tap_{side}{stage}" for stage in range(4) for side in "pn"]
 
@@ -30,34 +20,8 @@ CHANNEL_MARGIN = 1.0
 BANK = [(1.65, 1, 0.9, 1), (1.6, 2, 0.7, 1), (1.46, 4, 0.5, 1), (4.54, 1, 2.64, 1), (5.89, 1, 5.28, 2), (8.035, 1, 10.56, 4)]
 TAPS = [f"tap_{side}{stage}" for stage in range(4) for side in "pn"]
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("ring")
-pcells = {}
-
-
-def layer(name):
-    return layout.layer(*LAYERS[name])
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(name, x1, y1, x2, y2):
-    x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
-    top.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
-    return pcells[key]
-
-
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(grid(x), grid(y))))
+sheet = Sheet("ring")
+rect, pcell, place = sheet.rect, sheet.pcell, sheet.place
 
 
 def via(x, y, bottom, top_layer):
@@ -372,13 +336,10 @@ labelled = set()
 for (index, net), xs in sorted(extent.items()):
     if net in PORTS and net not in labelled:
         labelled.add(net)
-        top.shapes(layout.layer(*LABEL_LAYER)).insert(pya.DText(net, min(xs), channels[index][2][net]))
+        sheet.label(net, min(xs), channels[index][2][net])
 missing = [port for port in PORTS if port not in labelled]
 if missing:
     sys.exit(f"ring layout: no track for {', '.join(missing)}")
 
-output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ring.gds"
-os.makedirs(os.path.dirname(output), exist_ok=True)
-layout.write(output)
-box = top.dbbox()
+output, box = sheet.write("build/gds/ring.gds")
 print(f"ring layout: {box.width():.1f} x {box.height():.1f} um, {len(channels)} channels, written to {output}")

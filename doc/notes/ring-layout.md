@@ -77,7 +77,7 @@ The patch `tests/faults/band_switch_gate_open.patch` leaves the gate of bit 5's 
 
 ## Phase buffer
 
-The phase buffer is drawn by `layout/phase_buffer.py` from the same PCells. `make layout` writes `build/gds/phase_buffer.gds` beside the ring's layout, and `build/lvs/phase_buffer.spice`, which is the xschem netlist without its four 2 fF wire estimates. The cell is 20.85 µm × 23.48 µm (489.6 µm², phase_buffer.area_um2), and the sign-off configuration of the ring now gives it this layout and schematic.
+The phase buffer is drawn by `layout/phase_buffer.py` from the same PCells, through the drawing helpers that both scripts share (`layout/sheet.py`). `make layout` writes `build/gds/phase_buffer.gds` beside the ring's layout, and `build/lvs/phase_buffer.spice`, which is the xschem netlist without its four 2 fF wire estimates. The cell is 20.85 µm × 23.48 µm (489.6 µm², phase_buffer.area_um2), and the sign-off configuration of the ring now gives it this layout and schematic.
 
 | row, bottom to top | content |
 |---|---|
@@ -132,8 +132,7 @@ The tap 0 swing is within 1 mV of run R's. Row ring_top (at least 3.2 GHz) is me
 
 ## Open points
 
-- Row ring_top is judged in the ring's sign-off run since the phase buffer is drawn (run P), but the pending list's entry on the ring layout still says that it is not.
 - The phase buffer has no sign-off configuration of its own with a row on the buffer alone, and the project's main configuration still simulates it from its schematic. Its place beside the ring's taps is not drawn.
 - The wire resistance is not extracted (capacitance only), and the extracted wiring does not follow the capacitance corner.
 - The ring bench (the band sweep) and the phases bench have not been run on the extracted ring, and the extracted ring is not in the loop benches yet.
-- The lock check was not applicable in the run, so the ring's limits file was not compared with the locked copy.
+- The lock check was not applicable in runs R and P, which ran in a checkout without the locked files beside it. In the CI run of the version that added the phase buffer, the ring's sign-off passed its lock check with the rest (SIGNOFF PASS, six checks passed).
