@@ -179,7 +179,7 @@ def start_point(parameters, ratio):
     return band, code, volts
 
 
-def run(folder, path):
+def run(folder, path, gain_only=False):
     parameters = model.read_parameters(path)
     scalars = parameters.scalars
     has_logic = use_logic = (ROOT / "rtl/nundax_logic.sv").exists()
@@ -216,6 +216,12 @@ def run(folder, path):
         print(f"model: N = {ratio}, band {band}, code {code}, lock at {volts:.4f} V and {lock_ns:+.3f} ns, "
               f"K_vco {kvco * 1e-6:.1f} MHz/V, gain {gain * 1e6:.2f} uA, bandwidth {bandwidth * 1e-6:.3f} MHz, "
               f"peaking {peaking:.2f} dB", flush=True)
+
+    # Stop at the loop's gain where only bandwidth and peaking are asked for
+    if gain_only:
+        print(f"bandwidth_mhz = {model.worst_bandwidth(bandwidths):.4f}")
+        print(f"peaking_db = {model.worst_high(peakings):.3f}")
+        return
 
     # lock from presets and the 1% steps at both ends
     relocks = []
@@ -309,6 +315,7 @@ def run(folder, path):
 def main():
     parser = argparse.ArgumentParser(description="fit the blocks and run the loop model")
     parser.add_argument("--parameters", help="run the loop model on this parameter file instead of fitting")
+    parser.add_argument("--gain", action="store_true", help="stop after bandwidth and peaking at the three values of N")
     options = parser.parse_args()
     started = time.process_time()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/runs/model/dev")).resolve()
@@ -325,7 +332,7 @@ def main():
                                 pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(), os.environ["SIGNOFF_CORNER"],
                                 float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_LV"]))
     try:
-        run(folder, path)
+        run(folder, path, options.gain)
     except MeasurementError as error:
         raise SystemExit(f"model: {error}") from None
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -511,7 +511,7 @@ def fit_ring(folder, header, netlist, middle):
     ring_folder = folder / "ring"
     ring_folder.mkdir(exist_ok=True)
     points = ring_points()
-    ring_sweep.simulate(ring_folder, ring_sweep.deck(header, netlist, points), points)
+    ring_sweep.simulate(ring_folder, header, netlist, points)
     measured, volts = {}, set()
     try:
         for band, side in points:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Ring band sweep"""
 
+import math
 import os
 import pathlib
 import re
@@ -21,6 +22,10 @@ MID_SHARE = 0.48
 STEP = 5e-12
 STOP = 4.5e-9
 SETTLE = 2e-9
+
+# ngspice processes that a sweep is split over, one thread each
+PARTS = 4
+
 FAULTS = r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|singular matrix"
 RECOVERED = r"(?i)true gmin stepping completed|source stepping completed"
 
@@ -97,32 +102,46 @@ def deck(header, netlist, points=None):
     return "\n".join(lines)
 
 
-def simulate(folder, text, points=None):
-    """Run the sweep in one ngspice process and report each band as its last point lands."""
+def simulate(folder, header, netlist, points=None):
+    """Run the sweep split over PARTS ngspice processes, one thread each, and report each band as its last point
+    lands. Every point starts from its own reset, so the split does not change a figure."""
     points = points or every_point()
     last = {band: side for band, side in points}
-    for old in folder.glob("band*_*.txt"):
+    for old in [*folder.glob("band*_*.txt"), *folder.glob("ring_sweep*.sp"), *folder.glob("ring_sweep*.log")]:
         old.unlink()
-    (folder / "ring_sweep.sp").write_text(text)
-    log = folder / "ring_sweep.log"
-    print(f"ring_sweep: simulating {len(points)} points of {len(last)} bands in {folder.name}", flush=True)
+    print(f"ring_sweep: simulating {len(points)} points of {len(last)} bands in {folder.name}, "
+          f"{min(PARTS, len(points))} processes", flush=True)
     started = time.monotonic()
-    with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", "ring_sweep.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                   env=os.environ | {"PDK": "ihp-sg13g2"})
-        bands = list(last)
-        reported = 0
-        while process.poll() is None:
-            time.sleep(5)
-            while reported < len(bands) and (folder / wave_name(bands[reported], last[bands[reported]])).exists():
-                print(f"ring_sweep: band {bands[reported]} simulated, {time.monotonic() - started:.0f} s", flush=True)
-                reported += 1
 
-    # ngspice carries on after a failed point, so the log is read as well as the exit code
-    faults = log_faults(log.read_text(errors="replace").splitlines())
-    if process.returncode or faults:
-        detail = "".join(f"\n  | {line[:160]}" for line in faults[:5])
-        raise SystemExit(f"ring_sweep: ngspice stopped (exit {process.returncode}), see {log.name}{detail}")
+    # Give each process a run of whole bands in the sweep's order
+    size = math.ceil(len(points) / PARTS)
+    chunks = [points[index:index + size] for index in range(0, len(points), size)]
+    processes = []
+    for part, chunk in enumerate(chunks):
+        name = f"ring_sweep_{part}"
+        (folder / f"{name}.sp").write_text(deck(header, netlist, chunk))
+        out = open(folder / f"{name}.log", "w")
+        processes.append((name, out, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
+                                                      stderr=subprocess.STDOUT, env=os.environ | {"PDK": "ihp-sg13g2"})))
+
+    # Report bands as they land, whichever process has them
+    waiting = list(last)
+    while any(process.poll() is None for _, _, process in processes):
+        time.sleep(5)
+        for band in [band for band in waiting if (folder / wave_name(band, last[band])).exists()]:
+            print(f"ring_sweep: band {band} simulated, {time.monotonic() - started:.0f} s", flush=True)
+            waiting.remove(band)
+
+    # ngspice carries on after a failed point, so each log is read as well as each exit code
+    failed = []
+    for name, out, process in processes:
+        out.close()
+        faults = log_faults((folder / f"{name}.log").read_text(errors="replace").splitlines())
+        if process.returncode or faults:
+            detail = "".join(f"\n  | {line[:160]}" for line in faults[:5])
+            failed.append(f"{name} (exit {process.returncode}), see {name}.log{detail}")
+    if failed:
+        raise SystemExit("ring_sweep: ngspice stopped in " + "; ".join(failed))
     print(f"ring_sweep: sweep done in {time.monotonic() - started:.0f} s", flush=True)
 
 
@@ -191,7 +210,7 @@ def report(table):
 def carries(settings, folder, middle):
     """The ring at v_mid on each side of every carry into band bits 3 to 5, and the largest step across one."""
     points = [(code, "mid") for pair in carry_pairs() for code in pair]
-    simulate(folder, deck(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], points), points)
+    simulate(folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], points)
     try:
         middles = {code: point(folder / wave_name(code, side), middle)[0] for code, side in points}
         steps = carry_steps(middles)
@@ -211,7 +230,7 @@ def main():
     if "--carries" in sys.argv[1:]:
         return carries(settings, folder, middle)
 
-    simulate(folder, deck(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]))
+    simulate(folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
 
     try:
         table = measure(folder, middle)

@@ -107,7 +107,10 @@ A pending run stands in ``signoff/pending`` until it exists.
      - Built: ``ring`` bench prints ``fmin_ghz`` and ``fmax_ghz`` as that range beside the
        tuning curves' own extremes, and the ring without its fixed tap capacitors reaches
        3.944 GHz at v_mid in its top band at the slow corner (schematic, 15 fF estimated tap
-       wire). Pending: ``ring_top`` of the drawn ring.
+       wire). Built since: on the extracted ring the range that band search can select runs
+       to 3.992 GHz at slow (ring bench, extracted), and ``ring_top`` is met at every corner in
+       ``signoff/ring.toml`` (5.136 GHz at slow, ring_alone bench, extracted ring and phase
+       buffers).
    * - R11
      - high
      - The detector's reset came from the first node of each flip-flop, which gave a gain of
@@ -209,8 +212,11 @@ A pending run stands in ``signoff/pending`` until it exists.
        to 5 are each one MIM with one multi-finger switch.
      - Built: band 63 runs at 3.803 GHz at v_mid at slow in the ring bench, and the largest
        band step is 2.17% at slow and 2.21% at fast (ring bench, schematic, design note "Ring
-       top and bottom bands"). Pending: row ``ring_top`` on the extracted ring, with the
-       layout.
+       top and bottom bands"). Built since: the ring is drawn and simulated from its
+       extraction, its bank was resized there (carries within 1.29% at every corner,
+       ring_carries bench, extracted), and ``ring_top`` is met at every corner. Pending:
+       ``band_step`` on the extracted ring, 2.49% at tt and 2.69% at fast (design note "Ring
+       on the extracted layout").
    * - R21
      - high
      - model_agreement was missed at 67 to 83%, because the pump's DAC gate lines, pulled to

@@ -22,44 +22,48 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 
 | row | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.999 GHz | 1.775 GHz | 2.363 GHz | schematic | ring bench, run F |
-| range_high, highest such frequency | ≥ 3.2 GHz | 4.892 GHz | 3.857 GHz | 6.171 GHz | schematic | ring bench, run F |
-| band_overlap | ≥ 10% | 86.5% | 84.0% | 85.5% | schematic | ring bench, run F |
-| band_step (own row), largest step between adjacent bands at v_mid | ≤ 2.3% | 1.99% | 2.17% | 2.21% | schematic | ring bench, run F |
-| band_carries (own row), largest step across a carry into band bits 3 to 5 | ≤ 2.3% | 1.59% | 2.17% | 2.07% | schematic | ring_carries bench, run F |
-| ring_top, the ring alone at its top band | ≥ 3.2 GHz | 6.507 GHz | 5.256 GHz | 7.990 GHz | extracted ring and phase buffers | ring_alone bench, run G |
-| reference_spur | ≤ −35 dBc | −40.50 dBc | −43.60 dBc | −38.07 dBc | schematic | refspur bench at the offset that nulls the net charge, transistors, run F |
-| reference_spur_mismatch, 8 samples | ≤ −35 dBc | −40.28 to −40.67 dBc over samples 1 to 8 | | | schematic | refspur bench, transistors, run F |
-| bandwidth, and bandwidth_typical (own row, at tt) | 1 to 2 MHz | 1.273 MHz | 1.218 MHz | 1.350 MHz | fits to the schematic | model bench, run F |
-| peaking | ≤ 2 dB | 1.31 dB | 1.16 dB | 1.47 dB | fits to the schematic | model bench, run F |
-| relock | ≤ 8 µs | 2.82 µs | 3.07 µs | 2.30 µs | fits to the schematic | model bench, run F (C4 steps at tt only, pending `model-ring-bias`) |
-| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −48.4 dBc | −49.6 dBc | −45.5 dBc | fits to the schematic | model bench, run F |
-| deterministic_jitter | ≤ 30 ps | 9.60 ps | 7.09 ps | 11.27 ps | fits to the schematic | model bench, run F |
-| random_jitter | ≤ 20 ps | 10.87 ps | 14.99 ps | 8.46 ps | schematic | noise bench, estimate from .noise and the ring's impulse sensitivity, run F |
+| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.876 GHz | 1.636 GHz | 2.222 GHz | extracted ring | ring bench, runs K |
+| range_high, highest such frequency | ≥ 3.2 GHz | 4.936 GHz | 3.992 GHz | 6.014 GHz | extracted ring | ring bench, runs K |
+| band_overlap | ≥ 10% | 81.2% | 77.5% | 85.8% | extracted ring | ring bench, runs K |
+| band_step (own row), largest step between adjacent bands at v_mid | ≤ 2.3% | 2.49% (missed) | 2.18% | 2.69% (missed) | extracted ring | ring bench, runs K (pending `nundax:spec:band_step`) |
+| band_carries (own row), largest step across a carry into band bits 3 to 5 | ≤ 2.3% | 1.08% | 0.76% | 1.29% | extracted ring | ring_carries bench, runs K |
+| ring_top, the ring alone at its top band | ≥ 3.2 GHz | 6.351 GHz | 5.136 GHz | 7.788 GHz | extracted ring and phase buffers | ring_alone bench, run J |
+| reference_spur | ≤ −35 dBc | −40.50 dBc | −43.60 dBc | −38.07 dBc | schematic (no ring in the bench) | refspur bench at the offset that nulls the net charge, transistors, run F |
+| reference_spur_mismatch, 8 samples | ≤ −35 dBc | −40.28 to −40.67 dBc over samples 1 to 8 | | | schematic (no ring in the bench) | refspur bench, transistors, run F |
+| bandwidth | 1 to 2 MHz | 1.273 MHz | 1.218 MHz | 1.350 MHz | fits to the schematic ring | model bench, run F |
+| bandwidth_typical (own row, tt only) | 1 to 2 MHz | 1.288 MHz | | | fits to the extracted ring | model_gain bench, run M |
+| peaking | ≤ 2 dB | 1.31 dB | 1.16 dB | 1.47 dB | fits to the schematic ring | model bench, run F |
+| relock | ≤ 8 µs | 2.82 µs | 3.07 µs | 2.30 µs | fits to the schematic ring | model bench, run F (C4 steps at tt only, pending `model-ring-bias`) |
+| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −48.4 dBc | −49.6 dBc | −45.5 dBc | fits to the schematic ring | model bench, run F |
+| deterministic_jitter | ≤ 30 ps | 9.60 ps | 7.09 ps | 11.27 ps | fits to the schematic ring | model bench, run F |
+| random_jitter | ≤ 20 ps | 10.87 ps | 14.99 ps | 8.46 ps | schematic ring | noise bench, estimate from .noise and the ring's impulse sensitivity, run F |
 | logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | RTL | logic bench, RTL around the block models in Icarus, run F |
-| power | ≤ 200 mW | 109.04 mW | | | schematic | power bench, transistors, N = 25.6, loop closed, run F |
-| lock_typical, lock | locked = 1 | 1 | 1 | 1 | schematic | loop bench, two-run form, run F |
-| model_agreement | ≤ 20% | 5.33% | 8.35% | 4.25% | schematic | loop bench, settling run against the loop model's run of the same step, run F |
-| deterministic_jitter_transistors (stretch) | ≤ 30 ps | 29.67 ps | 124.81 ps (missed) | 64.77 ps (missed) | schematic | loop bench, ten transistor cycles from the lock point, noiseless, run F |
-| divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic | divider_sequence bench, run F |
-| phase_spacing (stretch) | ≤ 3° | 6.18° worst of 10 samples (missed) | | | schematic | phases bench, transistors, run F |
+| power | ≤ 200 mW | 109.04 mW | | | schematic ring | power bench, transistors, N = 25.6, loop closed, run F |
+| lock_typical, lock | locked = 1 | 1 | 1 | 1 | extracted ring | loop bench, two-run form, runs L |
+| model_agreement | ≤ 20% | 6.65% | 9.37% | 5.23% | extracted ring | loop bench, settling run against the loop model's run of the same step, runs L |
+| deterministic_jitter_transistors (stretch) | ≤ 30 ps | 57.89 ps (missed) | 147.54 ps (missed) | 53.42 ps (missed) | extracted ring | loop bench, ten transistor cycles from the lock point, noiseless, runs L |
+| divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic (no ring in the bench) | divider_sequence bench, run F |
+| phase_spacing (stretch) | ≤ 3° | 6.18° worst of 10 samples (missed) | | | schematic ring | phases bench, transistors, run F |
 
-The model bench's slow and fast figures rest on a ring fitted at the ring bench's own bias currents, not the bias cell's at that corner (pending `model-ring-bias`, design note "Model bench at three corners"). The ring and its phase buffer are drawn (`make layout`, design note "Ring layout"), and `signoff/ring.toml` checks their DRC and LVS and runs the ring alone on the extracted netlists. The extracted ring is not yet in `signoff/nundax.toml`, so every other figure comes from the schematic netlists, with the ring's estimated wire loads, or from the models fitted to them. The runs are these:
+The ring is simulated from its extracted layout (capacitance only) in every bench that holds it, and its phase buffer is drawn and checked with it but still simulated from its schematic (pending `phase-buffer-layout`). The rows marked "schematic ring" were last run on the ring's schematic with its estimated wire loads and the earlier bank, and have not been run again on the extracted ring outside CI. The model bench's slow and fast figures rest on a ring fitted at the ring bench's own bias currents, not the bias cell's at that corner (pending `model-ring-bias`, design note "Model bench at three corners"). The runs are these:
 
 | run | what was run |
 |---|---|
-| F | `bash .ci/run` in a fresh clone of the version before this one, which has the same cells and benches (HOME empty, `signoff run signoff/nundax.toml`, verdict OPEN with the three flow rows open, 345 tests passed, 101 minutes in all) |
-| G | `signoff run signoff/ring.toml` on this version (verdict PASS: DRC clean, LVS matched for the ring and the phase buffer, ring_top met at every corner, planted fault 4 caught) |
+| F | `bash .ci/run` in a fresh clone of an earlier version with the ring's schematic, its wire estimates and the earlier bank (HOME empty, `signoff run signoff/nundax.toml`, verdict OPEN with the three flow rows open, 345 tests passed, 101 minutes in all) |
+| J | `signoff run signoff/ring.toml` on this version (verdict PASS: DRC clean, LVS matched for the ring and the phase buffer, ring_top met at every corner, planted fault 4 caught) |
+| K | `signoff sim signoff/nundax.toml ring --corner C` and `ring_carries --corner C` on this version's extracted ring, one bench and one corner a run (design note "Ring on the extracted layout") |
+| L | `signoff sim signoff/nundax.toml loop --corner C` on this version, with the presets made on the extracted ring (design note "Ring on the extracted layout") |
+| M | `signoff sim signoff/nundax.toml model_gain --corner tt` on this version (23.3 CPU-minutes, with the ring sweep still in one process) |
 
-The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. Each bank unit carries 0.45 fF for its MIM's bottom plate, vias and strap, estimated from a floor plan of one unit, and bits 3 to 5 are each one MIM with one multi-finger switch. The `ring_carries` bench runs the ring at v_mid on each side of every carry into band bits 3 to 5 only (14 points, about a minute a corner), and planted fault 2, which swaps bits 3 and 4, is aimed at its row (21.7% at tt with the fault, `signoff sim` on a patched copy). The ring's top band runs at 3.803 GHz at v_mid at the slow corner, and the largest step between adjacent bands is 1.99% (tt), 2.17% (slow) and 2.21% (fast) in run F (the design note "Ring top and bottom bands").
+The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. The bank's bits 3 to 5 are each one MIM with one multi-finger switch, sized on the extracted ring so that the carries into them stay within 1.3% at every corner. The `ring_carries` bench runs the ring at v_mid on each side of every carry into band bits 3 to 5 only (14 points, about two minutes a corner), and planted fault 2, which swaps bits 3 and 4 in the schematic and the layout script alike, is aimed at its row (23.75% at tt with the fault, `signoff sim` on a patched copy of this version). The largest step between adjacent bands is a step of bit 0 in the top bands, which misses the plan's 2.3% at tt and fast (design note "Ring on the extracted layout").
 
 The pump carries a constant 6.25 µA offset current, so the loop locks with the divided edge ahead of the reference by 8 ns × 5 / (code + 1), about 1.9 ns, clear of the modulator's ±0.7 ns swing and of the detector's gain step near zero. The refspur bench finds that lock point and measures the ripple there (−40.5 dBc at tt in run F). The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
 
 The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 3.5 µs closed. Two runs of every block as transistors then start from its lock point, one there and one 0.3 ns late, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). Beside the settling run the bench fits the block models at the corner and runs the loop model through the same step, which gives `step_error_pct`. The pump keeps its DAC gate lines on their references while it is off, so it no longer pulls the loop the wrong way after cp_en (the design note "Pump enable transient"). The reference, the pump enable and the preset release are PULSE and PWL sources that each run moves to the co-simulated logic's placement once the logic has printed it, and every run counts the co-simulated logic's output edges against those that arrive at the analog side and fails when they differ (the design note "Lost reference edge in the settling run").
 
-The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner (every band at v_mid, nine at the window's ends, the rest of the ends interpolated, see the design note "Loop model"), fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `noise` bench's estimate at tt is led by vtoi and the ring. At the fast corner the stopped divider is given one input cycle before it is held, because it powers up with its third cell's output floating between the rails (the design note "Noise bench operating point at the slow and fast corners"). The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. The logic's flow waits, and stands in `signoff/pending` with the other rows above that are not met at every corner.
+The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner (every band at v_mid, nine at the window's ends, the rest of the ends interpolated, see the design note "Loop model"), fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `model_gain` bench runs the same fits and equations without the long model runs, at tt only, for the own row bandwidth_typical, at which the planted pump fault is aimed so that it costs one short run. The `noise` bench's estimate at tt is led by vtoi and the ring. At the fast corner the stopped divider is given one input cycle before it is held, because it powers up with its third cell's output floating between the rails (the design note "Noise bench operating point at the slow and fast corners"). The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. The logic's flow waits, and stands in `signoff/pending` with the other rows above that are not met at every corner.
 
-Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the transistor deck (all leaf cells at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so the only random-jitter figure is the noise bench's estimate.
+Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the transistor deck (the ring from its extracted layout, every other leaf cell at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so the only random-jitter figure is the noise bench's estimate.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
 
@@ -71,7 +75,7 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop in the two-run form that CI judges (`signoff sim signoff/nundax.toml loop --corner tt`, about 50 minutes of CPU on up to three cores at once); `CORNER=slow` or `CORNER=fast` picks another corner |
+| `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop in the two-run form that CI judges (`signoff sim signoff/nundax.toml loop --corner tt`, about 63 minutes of CPU on up to three cores at once in run L); `CORNER=slow` or `CORNER=fast` picks another corner |
 | `make check` | the tests (`pytest`), then `signoff run signoff/ring.toml` on the drawn ring and `signoff run signoff/nundax.toml` over every bench and corner |
 
 `make loop-whole` runs the whole closed loop on transistors in one run (`loop_whole`), which takes hours. CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.

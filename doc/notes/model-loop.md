@@ -152,7 +152,7 @@ The `logic` bench was run once on the split model with its built-in figures (`si
 
 ## Planted fault
 
-The patch `tests/faults/pump_dac_unit_width.patch` draws every code leg of both pump DACs at twice the unit width. The replica that sets the preset span keeps its own unit, so calibration chooses the same codes. The bench was run at the typical corner on the patched pump, and its detector was refitted with the corrected deck as for the clean figures. These figures predate the pump's offset source and have not been repeated. The `[[fault]]` entry `pump_dac_unit_width` in `signoff/nundax.toml` applies the patch to a copy, netlists it again and must make the row bandwidth_typical fail. That row reads the same bandwidth figure at the typical corner alone, so the fault costs one model run instead of three, while the bandwidth row itself is judged at every corner.
+The patch `tests/faults/pump_dac_unit_width.patch` draws every code leg of both pump DACs at twice the unit width. The replica that sets the preset span keeps its own unit, so calibration chooses the same codes. The bench was run at the typical corner on the patched pump, and its detector was refitted with the corrected deck as for the clean figures. These figures predate the pump's offset source and have not been repeated. The `[[fault]]` entry `pump_dac_unit_width` in `signoff/nundax.toml` applies the patch to a copy, netlists it again and must make the row bandwidth_typical fail. That row reads the bandwidth of the `model_gain` bench, which runs the model bench's fits and loop equations without its long model runs, at the typical corner alone, so the fault costs one short run instead of three whole model runs, while the bandwidth row itself is judged on the whole model bench at every corner.
 
 | figure | clean | with the fault |
 |---|---|---|

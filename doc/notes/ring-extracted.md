@@ -45,7 +45,7 @@ Row band_carries (at most 2.3%) is met at every corner by run f, with 1.01 point
 
 ## Ring bench
 
-The `ring` bench (`signoff sim signoff/nundax.toml ring --corner C`) was run on the extracted ring of run f at the slow and fast corners, one after the other. The tt run was stopped after band 6 for lack of time and gave no figures. The schematic figures are those of the note "Ring top and bottom bands" (ring bench, schematic).
+The `ring` bench (`signoff sim signoff/nundax.toml ring --corner C`) was run on the extracted ring of run f at the slow and fast corners, one after the other. A first tt run was stopped after band 6, and tt was run again later on its own (below). The schematic figures are those of the note "Ring top and bottom bands" (ring bench, schematic).
 
 | figure | slow, extracted | slow, schematic | fast, extracted | fast, schematic | limit |
 |---|---|---|---|---|---|
@@ -57,6 +57,8 @@ The `ring` bench (`signoff sim signoff/nundax.toml ring --corner C`) was run on 
 | max_step_pct (band_step) | 2.18 (bands 50 to 51) | 2.17 | 2.69 (bands 62 to 63), missed | 2.21 | ≤ 2.3 |
 | min_span_pct | 7.31 (band 63) | 7.76 | 9.71 (band 63) | 10.50 | |
 | CPU time | 24.9 min | 22.4 min | 30.0 min | 23.3 min | |
+
+The ring bench at tt (run K, 36.6 CPU-minutes) gave fmin_ghz 1.876, fmax_ghz 4.936, curve_fmin_ghz 1.794, curve_fmax_ghz 5.076, overlap_pct 81.2, max_step_pct 2.49 (bands 54 to 55, missed) and min_span_pct 8.52, against 1.999, 4.892, 86.5 and 1.99% on the ring's schematic (ring bench, tt, in the CI run of the earlier version). Runs K are the ring benches at slow, fast and tt above and the ring_carries runs of run f.
 
 At both corners the held range runs from band 0 to band 63 with no gap in 2.4 to 3.2 GHz. The slow corner's band 63 runs at 3.936 GHz at v_mid and tunes −3.51% and +3.80% over the window, just above the ring's own ±3.5%. The tuning gain over the window, at the band that band search keeps for each lock frequency, is this.
 
@@ -72,4 +74,39 @@ The loop presets were made on the schematic ring, which put the 2.8 GHz lock in 
 
 Row band_step is missed at the fast corner by 0.39 points (2.69% against 2.3%). Every step of bit 0 from band 42 up is 2.28% to 2.69% there, and the steps of bit 1 reach 2.34%, while the carries into bit 2 are only 0.20% to 0.45%. Bits 0 and 1 weigh too much against bit 2 on the extracted ring, as their sides (1.65 and 1.6 µm) were set above the bank's scaling for the estimated bank-node load. The change to try is bit 0 at about 1.5 µm and bit 1 at about 1.475 µm, with bits 3 to 5 about 8% smaller in area and their switches scaled with them (4.08, 5.625 and 7.84 µm sides, 3.05, 6.24 and 12.25 µm switches). It was drawn but not simulated, and is not in the design.
 
-The ring bench was not run at tt on this bank, and band_carries was not run with planted fault 2 on it. The other benches that hold the ring (loop, power, phases, presets, model and noise) now simulate the extracted ring and were not run again.
+## Presets and the loop
+
+The presets bench ran on this bank at every corner (`signoff sim signoff/nundax.toml presets --corner C`, 39, 49 and 52 CPU-minutes at tt, slow and fast), and `benches/presets.py --write` made `tests/cases/loop_presets.toml` from those runs.
+
+| corner | lock band | pump code | vctrl at lock | local gain |
+|---|---|---|---|---|
+| tt | 30 | 24 | 1.173 V | 371.5 MHz/V |
+| slow | 43 | 24 | 1.054 V | 307.8 MHz/V |
+| fast | 18 | 19 | 1.234 V | 406.7 MHz/V |
+
+The loop bench then ran on the extracted ring with these presets, one corner a run (runs L, `signoff sim signoff/nundax.toml loop --corner C`, the three corners side by side).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| step_error_pct (model_agreement, at most 20) | 6.65 | 9.37 | 5.23 |
+| settle_us | 2.304 | 2.624 | 2.176 |
+| freq_error_ppm | −5.41 | −10.38 | −0.57 |
+| count_errors, correction_sign_ok | 0, 1 | 0, 1 | 0, 1 |
+| dj_pp_ps (stretch, at most 30) | 57.89 | 147.54 | 53.42 |
+| model_dj_pp_ps | 5.57 | 3.70 | 6.59 |
+| cpu_minutes | 62.98 | 59.96 | 80.28 |
+
+On the ring's schematic the same bench took 54.2, 54.8 and 60.9 CPU-minutes, so the extracted ring costs 10 to 30% more.
+
+## Planted fault 2
+
+The benches simulate the extracted layout, so a swap of bits 3 and 4 in the schematic alone no longer reached them: with the old patch applied, `ring_carries` at tt gave 1.08%, the clean figure. The patch now makes the same swap in the layout script too, and the fault's build runs `make netlists layout`. On a patched copy of this version `ring_carries` at tt gave 23.75%.
+
+## Sweep time
+
+The extracted ring roughly doubles the cost of a sweep point (the model bench's 82-point sweep took 445 s on the schematic ring and about 930 s on the extracted one at tt), so the sweep is now split over four ngspice processes, one thread each, with every point still starting from its own reset. On `ring_carries` at tt the split gave the same 1.0789% in 65 s of wall time, against about 115 s in one process. KLU (`.options klu`) was tried on the point deck to cut the step cost, and its operating point stopped on a singular matrix at vtoi's input diode, so the deck keeps the default solver.
+
+## Open points
+
+The band_step row is missed at tt and fast, and stands in the pending list. The phases, power, noise and model benches have not been run on the extracted ring outside CI.

@@ -129,3 +129,5 @@ The patch `tests/faults/band_bits.patch` swaps the gate labels of the level shif
 | 23 to 24 | 3.4% | 87.5% |
 
 The whole ring bench script was then run by hand at tt on the patched earlier ring's netlist (12.8 min). It printed overlap_pct = −38.439 (bands 39 and 40, a gap from 3.452 to 3.595 GHz) and max_step_pct = 23.35, so band_overlap fails. fmin_ghz (1.930) and fmax_ghz (5.076) did not move and the bench still found no gap in 2.4 to 3.2 GHz, because band search picks bands by their frequency and not by their code. Only band_overlap catches this fault, and the fault entry is aimed at that row.
+
+The bank described here was sized on the schematic with estimated wire loads. Its bits 3 to 5 were resized on the extracted ring, as the design note "Ring on the extracted layout" records.
