@@ -51,13 +51,14 @@ build/venv/.done: requirements.txt
 test: all
 	$(PYTHON) -m pytest -v tests
 
-# every test, then the whole sign-off of the drawn ring and of the IP
+# every test, then the whole sign-off of the IP with the drawn ring's beside it, whose log follows
 check: all
 	$(PYTHON) -m pytest -v --junitxml=build/pytest.xml tests
-	@status=0; for config in ring nundax; do \
-	  start=$$(date +%s); signoff run signoff/$$config.toml || status=1; \
-	  echo "check: signoff run signoff/$$config.toml took $$(( ($$(date +%s) - start) / 60 )) min"; \
-	done; exit $$status
+	@status=0; start=$$(date +%s); \
+	signoff run signoff/ring.toml > build/signoff-ring.log 2>&1 & ring=$$!; \
+	signoff run signoff/nundax.toml || status=1; \
+	echo "check: signoff run signoff/nundax.toml took $$(( ($$(date +%s) - start) / 60 )) min"; \
+	wait $$ring || status=1; cat build/signoff-ring.log; exit $$status
 
 # the typical closed loop in the two-run form that CI judges, or another corner with CORNER=slow
 loop: all

@@ -2,6 +2,7 @@
 """Block fits for the loop model"""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -600,6 +601,10 @@ def fit(folder, header, netlist, corner, vdd, vdd_lv, ring=None, detector_code=D
     started = time.process_time()
     middle = 0.48 * vdd
     fitted = {"vdd": vdd}
+
+    # Sweep the ring beside the other fits, which do not need it, so that the bench's wall time is the longer of the two
+    sweep = concurrent.futures.ThreadPoolExecutor(1)
+    ring_job = None if ring else sweep.submit(fit_ring, folder, header, netlist, middle)
     fitted["filter"] = fit_filter(folder, header, netlist)
     print("model_fit: R1 {:.4g} Ohm, C1 {:.4g} F, C2 {:.4g} F".format(*fitted["filter"]), flush=True)
     fitted["pump"], offsets, fitted["pump_ib_cp"] = fit_pump(folder, header, netlist, vdd, vdd_lv)
@@ -614,7 +619,8 @@ def fit(folder, header, netlist, corner, vdd, vdd_lv, ring=None, detector_code=D
     fitted["detector"] = fit_detector(folder, header, netlist, vdd, vdd_lv, middle, offset_middle, detector_code)
     for error, charge in fitted["detector"]:
         print(f"model_fit: detector {error:+.3f} ns {charge:+.2f} fC", flush=True)
-    fitted["ring"] = ring if ring else fit_ring(folder, header, netlist, middle)
+    fitted["ring"] = ring if ring else ring_job.result()
+    sweep.shutdown()
     fitted["bias"] = fit_bias(folder, header, netlist, vdd, vdd_lv, middle)
     print("model_fit: bias ib_cp {:.3f} uA, ib_vtoi {:.3f} uA, vbn {:.4f} V".format(
         fitted["bias"][0] * 1e6, fitted["bias"][1] * 1e6, fitted["bias"][2]), flush=True)

@@ -19,7 +19,9 @@ BANDS = 64
 SIDES = {"low": -1, "mid": 0, "high": 1}
 WINDOW = 0.44
 MID_SHARE = 0.48
-STEP = 5e-12
+# At most 8 ps a step: against 5 ps it reads every band 0.06% (2 GHz) to 0.16% (4.2 GHz) lower and moves the
+# carries by under 0.01 points, for 22% less CPU (ring_carries bench, tt, extracted: 112.5 s against 144.7 s)
+STEP = 8e-12
 STOP = 4.5e-9
 SETTLE = 2e-9
 

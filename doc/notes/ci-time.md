@@ -1,0 +1,24 @@
+# Continuous-integration time
+
+`bash .ci/run` must end within 100 minutes on eight cores. In a fresh clone of the version with the drawn ring's first bank it took 114 minutes, 105 of them in `signoff run signoff/nundax.toml`. The block benches ran niced beside it, and the tests and the drawn ring's sign-off took about two minutes before it.
+
+## Cause
+
+A sign-off run of the version before the present bank was started on an idle machine and stopped after 70 minutes. A ring bench of the bank's attempts (four ngspice processes) and a model_gain run shared the machine for about 40 of those minutes. The start of each bench run, read from its run folder, shows how signoff fills its eight places. It takes the runs in the order of the specification's rows, so the ring, model and refspur runs go first and the loop runs only after the eighth refspur sample has started.
+
+| bench runs | started | ended |
+|---|---|---|
+| refspur tt and slow, model and ring at every corner | 0 min | refspur 9 to 11 min, ring 45 to 47 min, model 56 to 60 min |
+| refspur fast and samples 1 to 8 | 9 to 47 min | 22 to 53 min |
+| loop tt, slow, fast | 47 to 50 min | still running at 70 min |
+| noise, power, phases | 53 to 59 min | noise 64 to 66 min |
+
+The loop runs are the longest of the sign-off (63, 60 and 80 CPU-minutes on the extracted ring), and they start about 48 minutes in, so they and the planted faults after them set the end. The machine is loaded with 20 to 30 ngspice processes during the first phase, because each ring and model run splits its ring sweep over four processes, so the start of the loops follows the CPU that the ring, model and refspur runs need in all (about 220 CPU-minutes).
+
+## Changes
+
+- The model fits run their ring sweep beside the filter, pump, preset and detector fits, which do not need it. The figures are unchanged (model_gain at tt gave 1.2883 MHz before and after), and the model and model_gain benches end sooner, model_gain most of all in the planted faults' phase, where the machine is not full.
+- The ring sweep's largest step is 8 ps instead of 5 ps. It reads every band 0.06% (2 GHz) to 0.16% (4.2 GHz) lower and moves the carries by under 0.01 points, for 22% less CPU (ring_carries bench, tt, extracted: 112.5 s of CPU against 144.7 s). This shortens the ring, model and model_gain benches, which run ahead of the loops.
+- `make check` runs the drawn ring's sign-off beside the IP's rather than before it.
+
+The CI total of the version with these changes is printed at the end of its own log. No change was made to the loops themselves. Their two transistor runs each spend about 200 ns bringing up the bias, kicking the ring and placing the reference before the ten closed cycles that they measure, which is most of their cost, and shortening that part needs the three corners run again.
