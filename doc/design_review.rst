@@ -213,10 +213,10 @@ A pending run stands in ``signoff/pending`` until it exists.
      - Built: band 63 runs at 3.803 GHz at v_mid at slow in the ring bench, and the largest
        band step is 2.17% at slow and 2.21% at fast (ring bench, schematic, design note "Ring
        top and bottom bands"). Built since: the ring is drawn and simulated from its
-       extraction, its bank was resized there (carries within 1.29% at every corner,
-       ring_carries bench, extracted), and ``ring_top`` is met at every corner. Pending:
-       ``band_step`` on the extracted ring, 2.49% at tt and 2.69% at fast (design note "Ring
-       on the extracted layout").
+       extraction, its bank was resized there, and ``ring_top`` is met at every corner. With
+       bits 0 and 1 at 1.46 µm and bits 3 to 5 scaled to match, the largest band step is 2.07%
+       at tt, 1.86% at slow and 2.24% at fast, and the carries stay within 1.33% (ring and
+       ring_carries benches, extracted, design note "Ring on the extracted layout").
    * - R21
      - high
      - model_agreement was missed at 67 to 83%, because the pump's DAC gate lines, pulled to

@@ -17,7 +17,7 @@ CHANNEL_MARGIN = 1.0
 
 # Bank bits as MIM side, units, switch width and fingers, as in the schematic. Every side and finger width lies on
 # the kit's 5 nm grid, and no finger may exceed 2.64 um, which sets the bottom plates' height.
-BANK = [(1.65, 1, 0.9, 1), (1.6, 2, 0.7, 1), (1.46, 4, 0.5, 1), (4.23, 1, 3.32, 2), (5.86, 1, 6.8, 3), (8.165, 1, 13.3, 7)]
+BANK = [(1.46, 1, 0.9, 1), (1.46, 2, 0.7, 1), (1.46, 4, 0.5, 1), (4.08, 1, 3.05, 2), (5.625, 1, 6.24, 3), (7.84, 1, 12.25, 7)]
 TAPS = [f"tap_{side}{stage}" for stage in range(4) for side in "pn"]
 
 sheet = Sheet("ring")

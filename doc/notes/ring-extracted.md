@@ -14,7 +14,7 @@ On the extracted ring with the bank of the note "Ring top and bottom bands", `ri
 | 4 | 5.86 µm (5.892 µm) | 6.8 µm, 3 fingers (5.28 µm, 2 fingers) | 0.20 µm/µm² |
 | 5 | 8.165 µm (8.033 µm) | 13.3 µm, 7 fingers (10.56 µm, 4 fingers) | 0.20 µm/µm² |
 
-The sides and finger widths lie on the kit's 5 nm grid, so the layout and the schematic carry the same sizes. No finger is wider than 2.64 µm, which keeps the bank rows' height. The cell is now 208.9 µm × 158.3 µm.
+The sides and finger widths lie on the kit's 5 nm grid, so the layout and the schematic carry the same sizes. No finger is wider than 2.64 µm, which keeps the bank rows' height. The cell was then 208.9 µm × 158.3 µm. The section "Band step" below scaled bits 3 to 5 down again, with bits 0 and 1, for row band_step.
 
 Enlarging the MIMs alone was not enough. It centred the carries at tt (run b, 1.73%), but bit 3's carries then ran from −3.22% at the slow corner's top bands to +2.08% at the fast corner's low bands (run c). With 0.33 µm of switch a unit, the switch's on-resistance in series with a big MIM has an RC several times that of the low bits, so a big bit counts for less at the higher frequencies and at the slow corner. Widening the switches of bits 3 to 5 by 1.5 to 1.86 times reversed that trend (run d), which shows that the spread is set by the switch. The bank therefore gives bits 3 to 5 about 0.2 µm of switch for each µm² of MIM, and the MIMs are sized down to match. At this width bit 3's carries lie between 0 and +1.3% at every corner. The wider switches load the tap more in the off state, which the top bands can afford (see the figures below).
 
@@ -70,13 +70,43 @@ At both corners the held range runs from band 0 to band 63 with no gap in 2.4 to
 
 The loop presets were made on the schematic ring, which put the 2.8 GHz lock in band 41 at the slow corner with 323 MHz/V of local slope, so they must be made again with `make presets` on the extracted ring.
 
-## Open points
+## Band step
 
-Row band_step is missed at the fast corner by 0.39 points (2.69% against 2.3%). Every step of bit 0 from band 42 up is 2.28% to 2.69% there, and the steps of bit 1 reach 2.34%, while the carries into bit 2 are only 0.20% to 0.45%. Bits 0 and 1 weigh too much against bit 2 on the extracted ring, as their sides (1.65 and 1.6 µm) were set above the bank's scaling for the estimated bank-node load. The change to try is bit 0 at about 1.5 µm and bit 1 at about 1.475 µm, with bits 3 to 5 about 8% smaller in area and their switches scaled with them (4.08, 5.625 and 7.84 µm sides, 3.05, 6.24 and 12.25 µm switches). It was drawn but not simulated, and is not in the design.
+Row band_step bounds the largest step at v_mid between adjacent bands at 2.3%. The bank above (run f) missed it at tt and fast. There every step of bit 0 from band 42 up was 2.28% to 2.69%, and the carries into bit 1 reached 2.34%, while the carries into bit 2 were only 0.20% to 0.45%. Bits 0 and 1 weighed too much against bit 2, because their sides (1.65 and 1.6 µm) had been set above the bank's scaling for the estimated bank-node load.
+
+The relative step of one unit is largest in the top bands, where the least capacitance hangs on the taps, so the top of the fast corner sets the row. The bank must also keep range_low at the fast corner, whose bottom band rises as the bank shrinks. In attempt 2 bits 0 and 1 went to 1.5 and 1.475 µm, and bits 3 to 5 lost about 8% of their area with their switches (4.08, 5.625 and 7.84 µm sides, 3.05, 6.24 and 12.25 µm switches). Attempt 3 took bits 0 and 1 to 1.46 µm, the side of bit 2's units. A side of 1.45 µm failed the kit's DRC (TopMetal1 width 1.64 µm over the MIM), so 1.46 µm is the smallest unit that the bank can draw.
+
+Every run below is `signoff sim signoff/nundax.toml ring --corner C` and `ring_carries --corner C` on the extracted ring, with the sweep at its 5 ps step, after `signoff run signoff/ring.toml --only drc,lvs,pex` passed on the same layout.
+
+| attempt | bits 0, 1 (µm) | corner | max_step_pct | fmin_ghz | fmax_ghz | overlap_pct | carry_step_pct |
+|---|---|---|---|---|---|---|---|
+| 1 (run f) | 1.65, 1.6 | tt | 2.49 (missed) | 1.876 | 4.936 | 81.2 | 1.08 |
+| 1 | | slow | 2.18 | 1.636 | 3.992 | 77.5 | 0.76 |
+| 1 | | fast | 2.69 (missed) | 2.222 | 6.014 | 85.8 | 1.29 |
+| 2 | 1.5, 1.475 | tt | 2.16 | 1.992 | 4.997 | 84.6 | 1.15 |
+| 2 | | slow | 1.93 | 1.742 | 4.038 | 80.9 | 0.89 |
+| 2 | | fast | 2.31 (missed) | 2.355 | 6.095 | 87.5 | 1.35 |
+| 3 (the design) | 1.46, 1.46 | tt | 2.07 | 1.995 | 4.998 | 84.8 | 1.10 |
+| 3 | | slow | 1.86 | 1.744 | 4.040 | 81.6 | 0.76 |
+| 3 | | fast | 2.24 | 2.358 | 6.097 | 88.8 | 1.32 |
+
+Attempt 3 meets band_step at every corner, with 0.06 points of margin at fast (bands 62 to 63). The sweep now takes 8 ps steps (benches/ring_sweep.py), and the same benches at that step on the same layout (runs P of the README) gave max_step_pct 2.07, 1.85 and 2.21, fmin_ghz 1.994, 1.743 and 2.357, fmax_ghz 4.984, 4.031 and 6.068 and carry_step_pct 1.10, 0.76 and 1.32 at tt, slow and fast. Band 63 runs at 3.975 GHz at v_mid at the slow corner there. range_low at fast keeps 1.7% of margin (2.358 against 2.4 GHz), which is the price of the smaller bank. The ring's schematic and its layout script carry the same sizes, and the cell is now 204.2 µm × 157.6 µm.
 
 ## Presets and the loop
 
-The presets bench ran on this bank at every corner (`signoff sim signoff/nundax.toml presets --corner C`, 39, 49 and 52 CPU-minutes at tt, slow and fast), and `benches/presets.py --write` made `tests/cases/loop_presets.toml` from those runs.
+`make presets` ran on the bank of attempt 3 (run Q of the README) and wrote `tests/cases/loop_presets.toml`.
+
+| corner | lock band | pump code | vctrl at lock | local gain |
+|---|---|---|---|---|
+| tt | 27 | 20 | 1.140 V | 375.6 MHz/V |
+| slow | 41 | 24 | 1.103 V | 309.3 MHz/V |
+| fast | 13 | 19 | 1.256 V | 404.0 MHz/V |
+
+At the slow corner the search for the power run's band (N = 25.6) stopped with "band 50 does not reach 3.2000 GHz inside the preset span", so the file has no power presets at slow. The power row is read at tt only. In the second of its runs with the divider, band 50 read 3.2200 GHz at the low end of the preset span and 3.2161 GHz in its middle, where the first run had read 3.1485 and 3.2173 GHz, so the first point of that run looks wrong rather than the band. The cause has not been traced (pending `presets-power-slow`). The loop has not been run on these presets outside CI.
+
+### Presets and loop of the bank before
+
+The presets bench ran on the bank of attempt 1 at every corner (`signoff sim signoff/nundax.toml presets --corner C`, 39, 49 and 52 CPU-minutes at tt, slow and fast), and `benches/presets.py --write` made `tests/cases/loop_presets.toml` from those runs.
 
 | corner | lock band | pump code | vctrl at lock | local gain |
 |---|---|---|---|---|
@@ -109,4 +139,4 @@ The extracted ring roughly doubles the cost of a sweep point (the model bench's 
 
 ## Open points
 
-The band_step row is missed at tt and fast, and stands in the pending list. The phases, power, noise and model benches have not been run on the extracted ring outside CI.
+The phases, power, noise and model benches have not been run on the extracted ring outside CI.
