@@ -361,7 +361,10 @@ def fit_buffer(folder, header, netlist, vdd, vdd_lv, bias, ring):
     lines, names = [], []
     chosen = buffer_points(ring)
     for index, (band, volts) in enumerate(chosen):
-        lines += [f"alterparam band = {band}", f"alterparam vc = {volts:.5f}", "reset", "tran 2p 4.5n 0 2p",
+        # Run five of the point's periods past settling: a fixed 4.5 ns left the tap's fourth rise out of the run at
+        # the slow corner's slowest point (1.60 GHz), where its first rise came 0.6 ns after settling
+        stop_ns = BUFFER_SETTLE_NS + (BUFFER_CYCLES + 2) * 1e9 / ring[1][band][index]
+        lines += [f"alterparam band = {band}", f"alterparam vc = {volts:.5f}", "reset", f"tran 2p {stop_ns:.3f}n 0 2p",
                   "let tap_diff = v(xvco.tap_p0) - v(xvco.tap_n0)", "let phase_diff = v(ph_p0) - v(ph_n0)",
                   "let next_diff = v(ph_p1) - v(ph_n1)", "let divider_diff = v(div_p) - v(div_n)"]
         for name in ("tap", "phase", "divider", "next"):
