@@ -243,7 +243,8 @@ def presets(corner):
 
 def control(*commands):
     """Control block on one thread, and the end of the deck."""
-    return "\n".join((".control", "set num_threads=1", *commands, ".endc", ".end", ""))
+    # twelve digits in wrdata, so that equal times in a trace are equal steps
+    return "\n".join((".control", "set num_threads=1", "set numdgt=12", *commands, ".endc", ".end", ""))
 
 
 def run(folder, name):
@@ -363,7 +364,9 @@ def read_trace(path):
         raise MeasurementError(f"{path.name} does not read: {error}") from None
     if data.shape[1] < 2 or data.shape[0] < 100:
         raise MeasurementError(f"{path.name} holds too little of the waveform")
-    return data
+
+    # ngspice can end a run with several points at its stop time, equal in all twelve digits; keep the first
+    return data[numpy.concatenate(([True], numpy.diff(data[:, 0]) != 0))]
 
 
 def measure_ring(folder, header, netlist, band, vctrl, vdd_lv):
