@@ -102,7 +102,7 @@ Attempt 3 meets band_step at every corner, with 0.06 points of margin at fast (b
 | slow | 41 | 24 | 1.103 V | 309.3 MHz/V |
 | fast | 13 | 19 | 1.256 V | 404.0 MHz/V |
 
-At the slow corner the search for the power run's band (N = 25.6) stopped with "band 50 does not reach 3.2000 GHz inside the preset span", so the file has no power presets at slow. The power row is read at tt only. In the second of its runs with the divider, band 50 read 3.2200 GHz at the low end of the preset span and 3.2161 GHz in its middle, where the first run had read 3.1485 and 3.2173 GHz, so the first point of that run looks wrong rather than the band. The cause has not been traced (pending `presets-power-slow`). The loop has not been run on these presets outside CI.
+At the slow corner the search for the power run's band (N = 25.6) stopped with "band 50 does not reach 3.2000 GHz inside the preset span", so the file has no power presets at slow. The power row is read at tt only. In the second of its runs with the divider, band 50 read 3.2200 GHz at the low end of the preset span and 3.2161 GHz in its middle, where the first run had read 3.1485 and 3.2173 GHz, so the first point of that run looks wrong rather than the band. The cause has not been traced (pending `presets-power-slow`). In the CI run of this bank (run C of the README) the loop locked at every corner on these presets, with step_error_pct 7.07, 8.10 and 4.69% at tt, slow and fast, and dj_pp_ps 110.98, 73.20 and 13.54 ps, in 55.1, 52.7 and 70.8 CPU-minutes.
 
 ### Presets and loop of the bank before
 
