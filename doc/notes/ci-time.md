@@ -21,4 +21,4 @@ The loop runs are the longest of the sign-off (63, 60 and 80 CPU-minutes on the 
 - The ring sweep's largest step is 8 ps instead of 5 ps. It reads every band 0.06% (2 GHz) to 0.16% (4.2 GHz) lower and moves the carries by under 0.01 points, for 22% less CPU (ring_carries bench, tt, extracted: 112.5 s of CPU against 144.7 s). This shortens the ring, model and model_gain benches, which run ahead of the loops.
 - `make check` runs the drawn ring's sign-off beside the IP's rather than before it.
 
-In the CI run of the version with these changes (run C of the README) the loop benches started 25 minutes in, and `signoff run signoff/nundax.toml` took 91 minutes. The block benches, niced to 15 beside it, got almost no CPU while the sign-off filled the machine, and the pfd bench at all three corners was still running when `make check` ended about 94 minutes in, so it set the total of about 100 minutes. The block benches need to run in the sign-off's tail or with a larger share of the machine for the total to keep a margin. No change was made to the loops themselves. Their two transistor runs each spend about 200 ns bringing up the bias, kicking the ring and placing the reference before the ten closed cycles that they measure, which is most of their cost, and shortening that part needs the three corners run again.
+In the CI run of the version with these changes (run C of the README) the loop benches started 25 minutes in, and `signoff run signoff/nundax.toml` took 91 minutes. The block benches, niced to 15 beside it, got almost no CPU while the sign-off filled the machine, and the pfd bench at all three corners was still running when `make check` ended about 94 minutes in, so it set the printed total of 100 minutes. The block benches need to run in the sign-off's tail or with a larger share of the machine for the total to keep a margin. No change was made to the loops themselves. Their two transistor runs each spend about 200 ns bringing up the bias, kicking the ring and placing the reference before the ten closed cycles that they measure, which is most of their cost, and shortening that part needs the three corners run again.
