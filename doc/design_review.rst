@@ -215,8 +215,9 @@ A pending run stands in ``signoff/pending`` until it exists.
        top and bottom bands"). Built since: the ring is drawn and simulated from its
        extraction, its bank was resized there, and ``ring_top`` is met at every corner. With
        bits 0 and 1 at 1.46 µm and bits 3 to 5 scaled to match, the largest band step is 2.07%
-       at tt, 1.86% at slow and 2.24% at fast, and the carries stay within 1.33% (ring and
-       ring_carries benches, extracted, design note "Ring on the extracted layout").
+       at tt, 1.85% at slow and 2.21% at fast, and the carries stay within 1.32% (ring and
+       ring_carries benches at tt, slow and fast, extracted ring, in the CI run of that bank;
+       design note "Ring on the extracted layout").
    * - R21
      - high
      - model_agreement was missed at 67 to 83%, because the pump's DAC gate lines, pulled to

@@ -45,7 +45,7 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic (no ring in the bench) | divider_sequence bench, run C |
 | phase_spacing (stretch) | ≤ 3° | 6.75° worst of 10 samples, 2.94° best (missed) | | | extracted ring | phases bench, transistors, run C |
 
-The ring is simulated from its extracted layout (capacitance only) in every bench that holds it, and its phase buffer is drawn and checked with it but still simulated from its schematic (pending `phase-buffer-layout`). The rows marked "schematic ring" were last run on the ring's schematic with its estimated wire loads and the earlier bank, and have not been run again on the extracted ring outside CI. The loop presets were made again for the present bank (run Q). The model bench's slow and fast figures rest on a ring fitted at the ring bench's own bias currents, not the bias cell's at that corner (pending `model-ring-bias`, design note "Model bench at three corners"). The runs are these:
+The ring is simulated from its extracted layout (capacitance only) in every bench that holds it, and its phase buffer is drawn and checked with it but still simulated from its schematic (pending `phase-buffer-layout`). The loop presets were made again for the present bank (run Q). The model bench's slow and fast figures rest on a ring fitted at the ring bench's own bias currents, not the bias cell's at that corner (pending `model-ring-bias`, design note "Model bench at three corners"). The runs are these:
 
 | run | what was run |
 |---|---|

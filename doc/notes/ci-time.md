@@ -17,7 +17,7 @@ The loop runs are the longest of the sign-off (63, 60 and 80 CPU-minutes on the 
 
 ## Changes
 
-- The model fits run their ring sweep beside the filter, pump, preset and detector fits, which do not need it. The figures are unchanged (model_gain at tt gave 1.2883 MHz before and after), and the model and model_gain benches end sooner, model_gain most of all in the planted faults' phase, where the machine is not full.
+- The model fits run their ring sweep beside the filter, pump, preset and detector fits, which do not need it. The figures are unchanged (`signoff sim signoff/nundax.toml model_gain --corner tt` on the extracted ring gave 1.2883 MHz before and after), and the model and model_gain benches end sooner, model_gain most of all in the planted faults' phase, where the machine is not full.
 - The ring sweep's largest step is 8 ps instead of 5 ps. It reads every band 0.06% (2 GHz) to 0.16% (4.2 GHz) lower and moves the carries by under 0.01 points, for 22% less CPU (ring_carries bench, tt, extracted: 112.5 s of CPU against 144.7 s). This shortens the ring, model and model_gain benches, which run ahead of the loops.
 - `make check` runs the drawn ring's sign-off beside the IP's rather than before it.
 
