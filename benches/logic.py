@@ -2,6 +2,7 @@
 """Logic bench and reset test"""
 
 import argparse
+import concurrent.futures
 import dataclasses
 import os
 import pathlib
@@ -123,6 +124,7 @@ def main():
     parser.add_argument("--model", help="one analog model source in place of the block models, relative to the project root")
     parser.add_argument("--parameters", default="", help="fitted parameter file for the model")
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--jobs", type=int, default=4, help="cases simulated at once (default 4)")
     options = parser.parse_args()
 
     folder = pathlib.Path(options.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build/runs/logic/bench").resolve()
@@ -144,14 +146,16 @@ def main():
         bench = compile_bench(folder, "nundax_logic_tb", [*rtl, *models, BENCH], defines)
         reset = compile_bench(folder, "nundax_reset_tb", [*rtl, RESET])
 
-        outcomes = []
-        for name in options.case or CASES:
-            print(f"logic: running {name}", flush=True)
-            outcomes.append(simulate(folder, bench, name, [f"+case={name}"]))
-            report(outcomes[-1])
-        print("logic: running the reset test", flush=True)
-        reset_outcome = simulate(folder, reset, "reset")
-        report(reset_outcome)
+        # run the cases side by side, and report them in their listed order
+        names = options.case or CASES
+        print(f"logic: running {len(names)} cases and the reset test, {options.jobs} at a time", flush=True)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+            runs = [pool.submit(simulate, folder, bench, name, [f"+case={name}"]) for name in names]
+            reset_run = pool.submit(simulate, folder, reset, "reset")
+            outcomes = [run.result() for run in runs]
+            reset_outcome = reset_run.result()
+        for outcome in [*outcomes, reset_outcome]:
+            report(outcome)
     except BenchError as error:
         print(f"logic: {error}", flush=True)
         return 1
