@@ -51,12 +51,13 @@ build/venv/.done: requirements.txt
 test: all
 	$(PYTHON) -m pytest -v tests
 
-# every test, then the whole sign-off of the IP with the drawn ring's beside it, whose log follows
+# the whole sign-off of the IP and the drawn ring's in the background, every test beside them, then their logs
 check: all
-	$(PYTHON) -m pytest -v --junitxml=build/pytest.xml tests
 	@status=0; start=$$(date +%s); \
 	signoff run signoff/ring.toml > build/signoff-ring.log 2>&1 & ring=$$!; \
-	signoff run signoff/nundax.toml || status=1; \
+	signoff run signoff/nundax.toml > build/signoff-nundax.log 2>&1 & nundax=$$!; \
+	$(PYTHON) -m pytest -v --junitxml=build/pytest.xml tests || status=1; \
+	wait $$nundax || status=1; cat build/signoff-nundax.log; \
 	echo "check: signoff run signoff/nundax.toml took $$(( ($$(date +%s) - start) / 60 )) min"; \
 	wait $$ring || status=1; cat build/signoff-ring.log; exit $$status
 
