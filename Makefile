@@ -16,7 +16,7 @@ LOGIC := benches/loop_cosim.sv rtl/nundax_mash.sv
 COSIM := build/cosim/nundax_loop_cosim.vvp build/cosim/nundax_loop_cosim_25p6.vvp
 COSIM_FLAGS := -Pnundax_loop_cosim.DRIVE_REFERENCE=0 '-Pnundax_loop_cosim.RECORD="logic_outputs.txt"'
 
-.PHONY: all netlists cosim venv test check loop loop-whole logic model noise power presets blocks crossings crossing-runs layout layout-plot clean
+.PHONY: all netlists cosim venv test check loop loop-whole logic model noise power presets blocks crossings crossing-runs layout layout-plot plots datasheet clean
 
 all: netlists cosim venv layout
 
@@ -132,6 +132,20 @@ build/gds/%.gds: layout/%.py layout/sheet.py
 layout-plot: build/gds/ring.gds
 	@mkdir -p doc/plots
 	$(LAYOUT_PYTHON) layout/ring_plot.py $< doc/plots/ring_layout.png
+
+# datasheet plots from a sign-off run's folders, by default this tree's own
+RUNS ?= build/signoff/nundax/spec
+
+plots: venv
+	$(PYTHON) doc/plots/tuning_curves.py $(RUNS)/ring doc/plots/tuning_curves.png
+	$(PYTHON) doc/plots/lock_transient.py $(RUNS)/loop/tt/settle doc/plots/lock_transient.png
+
+# datasheet as HTML beside a copy of its plots; any docutils warning fails the build
+datasheet: venv
+	@mkdir -p build/doc/plots
+	cp doc/plots/*.png build/doc/plots/
+	build/venv/bin/rst2html5 --halt=warning --report=warning doc/datasheet.rst build/doc/datasheet.html
+	@echo "datasheet: build/doc/datasheet.html"
 
 build/lvs/%.spice: build/netlists/%.spice
 	@mkdir -p build/lvs

@@ -1,0 +1,776 @@
+Nundax datasheet
+================
+
+Nundax is a fractional-N clock IP for IHP SG13G2. It multiplies a 125 MHz reference by N = 19.2
+to 25.6 and delivers eight phases at 45° spacing from 2.4 to 3.2 GHz, for four 3.2 Gb/s receiver
+lanes that oversample each bit on those phases. A four-stage differential HBT CML ring makes the
+phases, and 64 switched-capacitor bands extend its range. A 16-bit MASH 1-1-1 sets the fractional
+ratio. Its 8-bit LFSR dither enters the least significant bit of stages two and three, as in
+"Design of a digital sigma-delta modulator free of spurious tones with effective random dither"
+(section 4), rather than its input. Start-up logic selects the band, calibrates the loop gain
+against a replica of the filter resistor, closes the loop and watches for lock.
+
+::
+
+   ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌────────┐ vctrl ┌──────┐ tails ┌────────────┐ taps ┌──────────────┐
+    (1.2 V CMOS)    │ pfd │──────►│ cp │────►│ filter │──────►│ vtoi │──────►│ ring ×4 CML │─────►│ phase_buffer │─► ph_p/ph_n[7:0]
+               ┌───►└─────┘       └────┘     └────────┘       └──────┘       └────────────┘  ×8  └──────────────┘
+               │div_out   pump, cp_en, preset ▲  │ vctrl_low, vctrl_high        ▲ band[5:0]  │ tap 0
+               │            ┌─────────────────────────────────────────────────┐              ▼
+               └────────────┤ divider: div_cml ×2, cml_to_cmos, div_tspc ×2 │◄──── div_in buffer
+                            └─────────────────────────────────────────────────┘
+                                  ▲ p[3:0]                                      bias: beta multiplier, vbn
+               div_clk ─►┌─────────────────────────────────────────┐
+               ref_clk ─►│ logic: MASH 1-1-1 with LSB dither,      │─► band, pump, preset, cp_en, lock, status
+                         │ sequencer, band search, calibration,    │
+                         │ lock detector, registers                │
+                         └─────────────────────────────────────────┘
+
+The analog blocks run from 2.5 V on npn13G2 and sg13_hv devices. The last two divider cells (TSPC)
+and the level shifters run from 1.2 V on sg13_lv, and the logic is synthesised to sg13g2_stdcell
+on its own 1.2 V supply. The modulator runs on the divided clock (div_clk), and every other part
+of the logic runs on the reference (ref_clk).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 18 56
+
+   * - Pin
+     - Direction
+     - Domain or supply
+     - Description
+   * - ``vdda``
+     - supply
+     - 2.5 V
+     - Analog supply of the bias, pump, vtoi, ring, phase buffers and CML divider cells.
+   * - ``vdd_lv``
+     - supply
+     - 1.2 V
+     - Supply of the TSPC divider cells and the level shifters.
+   * - ``vdd_logic``
+     - supply
+     - 1.2 V
+     - Supply of the logic. It is kept apart from ``vdd_lv`` so that the modulator's switching
+       cannot reach the TSPC cells through the supply.
+   * - ``vss``
+     - ground
+     -
+     - Common ground.
+   * - ``ref_in``
+     - input
+     - 1.2 V CMOS
+     - 125 MHz reference. It drives the phase detector and clocks the logic (``ref_clk``).
+   * - ``rst_n``
+     - input
+     - ``vdd_logic``, asynchronous
+     - Active-low reset of the logic. The reference domain takes it without a synchroniser, so
+       release it clear of the rising edges of ``ref_in``. The divided-clock domain has its own
+       reset synchroniser.
+   * - ``cfg_addr[2:0]``
+     - input
+     - ``vdd_logic``, ``ref_in``
+     - Register address.
+   * - ``cfg_wdata[20:0]``
+     - input
+     - ``vdd_logic``, ``ref_in``
+     - Write data.
+   * - ``cfg_we``
+     - input
+     - ``vdd_logic``, ``ref_in``
+     - Write enable. A write takes place at the rising edge of ``ref_in`` while it is high.
+   * - ``cfg_rdata[20:0]``
+     - output
+     - ``vdd_logic``, ``ref_in``
+     - Read data of the register at ``cfg_addr``. It follows the address without a clock.
+   * - ``lock``
+     - output
+     - ``vdd_logic``, ``ref_in``
+     - Lock indication, the same as STATUS bit 0.
+   * - ``ph_p[7:0]``, ``ph_n[7:0]``
+     - output
+     - ``vdda``, CML
+     - Eight differential phases. Phase k + 1 lags phase k by 45° (phases bench, tt, extracted
+       ring, run C), and phase k + 4 is phase k inverted. Each output net is designed for four
+       15 fF sampler inputs and 40 fF of wire.
+
+The plan asks for at least 250 mV single-ended swing and 20 to 80% edges within 40 ps at 3.2 GHz
+on the phase outputs. No row of the specification measures them, so no figure is given here.
+
+Inside the IP the logic and the analog top meet on the signals below. You do not connect them,
+but they appear in the register descriptions and the start-up sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 62
+
+   * - Signal
+     - From, to
+     - Meaning
+   * - ``div_out`` (``div_clk``)
+     - divider, logic
+     - One rising edge per division, 1.2 V CMOS.
+   * - ``p[3:0]``
+     - logic, divider
+     - Modulus 16 + p, written on the rising edge of ``div_clk`` through kit buffer cells.
+   * - ``band[5:0]``
+     - logic, ring
+     - Band, 0 slowest and 63 fastest.
+   * - ``pump[6:0]``
+     - logic, pump
+     - Pump code, I_cp = (code + 1) × 1.25 µA, 1.25 to 160 µA.
+   * - ``cp_en``
+     - logic, pump and detector
+     - Pump enable. The detector is held in reset while it is low.
+   * - ``preset[1:0]``
+     - logic, pump
+     - 00 released, 01 v_lo, 10 v_mid, 11 v_hi. v_mid is 0.48 ``vdda``. v_lo and v_hi are made
+       by a replica of the pump's unit current in an rppd matched to R1, which the plan puts
+       0.2 V either side of v_mid at tt.
+   * - ``vctrl_low``, ``vctrl_high``
+     - pump, logic
+     - Window comparators near the ends of the control window (the plan's v_mid ∓ 0.42 V with
+       20 mV of hysteresis). Two flops bring them into the reference domain.
+
+Registers
+---------
+
+Every register is 21 bits wide and is written and read through the configuration port. Addresses
+5 to 7 read as 0 and ignore writes. Unused bits read as 0. The bit positions and reset values below
+are those of ``rtl/nundax_registers.sv`` and ``rtl/nundax_logic.sv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 16 8 10 10 38
+
+   * - Register
+     - Address
+     - Field
+     - Bits
+     - Access
+     - Reset
+     - Description
+   * - NDIV
+     - 0
+     - n_int
+     - [20:16]
+     - read/write
+     - 22
+     - Integer part of N. A write whose n_int lies outside 19 to 26 is refused and sets
+       ndiv_error, so N always stays within 19.0 ≤ N < 27.0.
+   * -
+     -
+     - n_frac
+     - [15:0]
+     - read/write
+     - 0x6666
+     - Fractional part of N in units of 1/65536, so the reset value is N = 22.39999. The output
+       steps by 125 MHz / 65536 = 1.907 kHz.
+   * - CTRL
+     - 1
+     - dither_en
+     - [0]
+     - read/write
+     - 1
+     - LFSR dither into stages two and three of the modulator.
+   * -
+     -
+     - auto_relock
+     - [1]
+     - read/write
+     - 1
+     - Restart band search on lost or drift.
+   * -
+     -
+     - band_override
+     - [2]
+     - read/write
+     - 0
+     - Use the BAND register's written value and skip band search.
+   * -
+     -
+     - pump_override
+     - [3]
+     - read/write
+     - 0
+     - Use the PUMP register's written value and skip calibration.
+   * - BAND
+     - 2
+     - band
+     - [5:0]
+     - read/write
+     - 32
+     - A write sets the band that band_override selects. A read returns the band in use.
+   * - PUMP
+     - 3
+     - pump
+     - [6:0]
+     - read/write
+     - 39
+     - A write sets the code that pump_override selects and that the loop takes when
+       calibration fails. A read returns the code in use.
+   * - STATUS
+     - 4
+     - lock
+     - [0]
+     - read
+     - 0
+     - The lock detector's output.
+   * -
+     -
+     - lost
+     - [1]
+     - read, write 1 to clear
+     - 0
+     - Lock was lost. Sticky.
+   * -
+     -
+     - band_fail
+     - [2]
+     - read, write 1 to clear
+     - 0
+     - No band came within ±7 counts of the target. Sticky.
+   * -
+     -
+     - cal_fail
+     - [3]
+     - read, write 1 to clear
+     - 0
+     - Calibration gave no usable code. Sticky.
+   * -
+     -
+     - ndiv_error
+     - [4]
+     - read, write 1 to clear
+     - 0
+     - An NDIV write was refused. Sticky.
+   * -
+     -
+     - drift
+     - [5]
+     - read, write 1 to clear
+     - 0
+     - A window comparator tripped in lock. Sticky.
+   * -
+     -
+     - state
+     - [8:6]
+     - read
+     - 0
+     - Sequencer state: 0 BIAS, 1 SEARCH, 2 SELECT, 3 CALIBRATE, 4 ACQUIRE, 5 LOCKED, 6 OPEN,
+       7 RESTART.
+
+NDIV reads back the last accepted value, which the loop may not use yet while a write is held (see
+the start-up sequence). A sticky bit that is set again in the cycle in which you clear it stays
+set.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Value
+   * - Analog supply ``vdda``
+     - 2.5 V ± 5%
+   * - ``vdd_lv`` and ``vdd_logic``
+     - 1.2 V ± 5%
+   * - Temperature
+     - −40 to 125 °C
+   * - Reference
+     - 125 MHz, 1.2 V CMOS. The random-jitter estimate takes its phase noise as a −140 dBc/Hz
+       floor.
+   * - N
+     - 19.2 to 25.6 in use. NDIV accepts 19.0 ≤ N < 27.0.
+   * - Output
+     - 2.4 to 3.2 GHz, eight phases at 45°
+   * - Modulus
+     - N_int − 3 to N_int + 4 from the modulator, 16 to 29 in use. The divider covers 16 to 31.
+   * - Divided clock
+     - At most 150 MHz in lock. During band search it can reach 1.1 times the ring's top
+       frequency over 16 (about 2.5 ns).
+   * - Loop bandwidth
+     - 1 to 2 MHz after calibration
+
+Every row is read at the three corners below. The bias, pfd, cp, divider and ring benches also
+ran outside the sign-off at the two crossings, slow process and supply at −40 °C and fast process
+and supply at 125 °C (design note "Block benches at the crossed corners"). The ring and pfd benches
+have not run there on the present cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 12 14 38
+
+   * - Corner
+     - Process
+     - ``vdda``
+     - 1.2 V supplies
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - tt
+     - tt
+     - 2.5 V
+     - 1.2 V
+     - 27 °C
+     - typical
+   * - slow
+     - ss
+     - 2.375 V
+     - 1.14 V
+     - 125 °C
+     - worst case (wcs)
+   * - fast
+     - ff
+     - 2.625 V
+     - 1.26 V
+     - −40 °C
+     - best case (bcs)
+
+Start-up and calibration
+------------------------
+
+The sequencer in ``rtl/nundax_sequencer.sv`` runs on the reference and starts when ``rst_n`` is
+released. Reset holds the pump off, forces vctrl to v_mid and sets band 32 and pump code 39. The
+modulator runs from the start with the NDIV value, so the divider counts at the ratio that you
+programmed during every step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 10 40
+
+   * - Step
+     - State
+     - Preset
+     - cp_en
+     - Reference cycles
+   * - Bias wait
+     - BIAS
+     - v_mid
+     - 0
+     - 256
+   * - Band search
+     - SEARCH
+     - v_mid
+     - 0
+     - 6 × (64 + 512)
+   * - Band selection
+     - SELECT
+     - v_mid
+     - 0
+     - 2 × (64 + 512), one count for band 63
+   * - Calibration
+     - CALIBRATE
+     - v_lo, then v_hi
+     - 0
+     - 2 × (64 + 4096), then 17 for the division
+   * - Acquisition
+     - ACQUIRE
+     - released
+     - 1
+     - at least 8 × 1024
+   * - Lock
+     - LOCKED
+     - released
+     - 1
+     -
+
+When every step succeeds, the pump is enabled about 13,200 reference cycles (106 µs) after reset
+is released.
+
+Band search is a 6-bit successive approximation from band 32, most significant bit first. Each
+trial waits 64 cycles and then counts ``div_clk`` edges over 512 reference cycles against a target
+of 512. A band that counts above the target is too fast, so its bit is cleared. The logic then
+counts the band found and the one above it and keeps the one nearer the target, the lower on a
+tie. The count must lie within ±7 (±1.4%). Otherwise band_fail is set and the loop stays open in
+state OPEN until you write NDIV again.
+
+Calibration counts over 4096 cycles at v_lo and again at v_hi, each after a 64-cycle wait. The
+preset span follows the pump's unit current times R1, so the count difference Δ carries
+I_unit·R1·K_vco/N. A sequential divider then sets the pump code to round(4681 / Δ) − 1. A Δ below
+32 or above 9362, or a quotient of 0 or above 128, sets cal_fail, and the loop closes with the
+PUMP register's written code instead.
+
+The loop closes by releasing the preset and asserting cp_en in the same reference cycle. The lock
+detector then adds up the difference between each 1024-cycle window's ``div_clk`` count and 1024.
+Lock is set once the running sum has stayed within ±1 for eight windows in a row, and lost is set
+when it later leaves ±2. A trip of either window comparator in lock sets drift. On lost or drift
+the sequencer restarts band search when auto_relock is set. Without auto_relock, lost returns the
+sequencer to acquisition and drift is only reported.
+
+NDIV writes during band search and calibration are held and applied when the loop closes. A held
+value within 1% of the N in use keeps the band, and a larger one restarts the sequence. In
+acquisition and lock a new N is taken at once, and a step of more than 1% restarts band search. A
+smaller step that takes N more than 1% from the N for which the band was chosen moves the loop to
+the adjacent band with the loop closed, and the lock detector starts again. Past band 0 or 63 it
+restarts band search instead, and with band_override set the band stays.
+
+With band_override set, band search is skipped and calibration runs on the written band. With
+pump_override set, calibration is skipped. With both set, the loop closes straight after the bias
+wait.
+
+Results
+-------
+
+Every figure below is that of the README's results table and names its run and netlist. The ring
+is simulated from its extracted layout (capacitance only) in every bench that holds it. Its phase
+buffers are drawn and checked with it but still simulated from their schematic. Rows named
+"stretch" gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 11 11 11 14 22
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Netlist
+     - Run
+   * - range_low, lowest frequency that band search can select and the loop hold
+     - ≤ 2.4 GHz
+     - 1.994 GHz
+     - 1.743 GHz
+     - 2.357 GHz
+     - extracted ring
+     - ring bench, runs P and C
+   * - range_high, highest such frequency
+     - ≥ 3.2 GHz
+     - 4.984 GHz
+     - 4.031 GHz
+     - 6.068 GHz
+     - extracted ring
+     - ring bench, runs P and C
+   * - band_overlap
+     - ≥ 10%
+     - 84.8%
+     - 81.6%
+     - 88.6%
+     - extracted ring
+     - ring bench, runs P and C
+   * - band_step (own row), largest step between adjacent bands at v_mid
+     - ≤ 2.3%
+     - 2.07%
+     - 1.85%
+     - 2.21%
+     - extracted ring
+     - ring bench, runs P and C
+   * - band_carries (own row), largest step across a carry into band bits 3 to 5
+     - ≤ 2.3%
+     - 1.10%
+     - 0.76%
+     - 1.32%
+     - extracted ring
+     - ring_carries bench, runs P and C
+   * - ring_top, the ring alone at its top band
+     - ≥ 3.2 GHz
+     - 6.429 GHz
+     - 5.195 GHz
+     - 7.890 GHz
+     - extracted ring and phase buffers
+     - ring_alone bench, run J
+   * - reference_spur
+     - ≤ −35 dBc
+     - −40.92 dBc
+     - −43.83 dBc
+     - −38.48 dBc
+     - schematic (no ring in the bench)
+     - refspur bench at the offset that nulls the net charge, transistors, run C
+   * - reference_spur_mismatch, 8 samples
+     - ≤ −35 dBc
+     - −40.69 to −41.09 dBc over samples 1 to 8
+     -
+     -
+     - schematic (no ring in the bench)
+     - refspur bench, transistors, run C
+   * - bandwidth
+     - 1 to 2 MHz
+     - 1.290 MHz
+     - 1.242 MHz
+     - 1.340 MHz
+     - fits to the extracted ring
+     - model bench, run C
+   * - bandwidth_typical (own row, tt only)
+     - 1 to 2 MHz
+     - 1.290 MHz
+     -
+     -
+     - fits to the extracted ring
+     - model_gain bench, run C
+   * - peaking
+     - ≤ 2 dB
+     - 1.30 dB
+     - 1.15 dB
+     - 1.48 dB
+     - fits to the extracted ring
+     - model bench, run C
+   * - relock
+     - ≤ 8 µs
+     - 2.82 µs
+     - 3.07 µs
+     - 2.30 µs
+     - fits to the extracted ring
+     - model bench, run C (C4 steps at tt only, pending ``model-ring-bias``)
+   * - fractional_spur (stretch ≤ −40 dBc)
+     - ≤ −35 dBc
+     - −47.1 dBc
+     - −50.9 dBc
+     - −44.9 dBc
+     - fits to the extracted ring
+     - model bench, run C
+   * - deterministic_jitter
+     - ≤ 30 ps
+     - 9.31 ps
+     - 5.94 ps
+     - 12.25 ps
+     - fits to the extracted ring
+     - model bench, run C
+   * - random_jitter
+     - ≤ 20 ps
+     - 10.59 ps
+     - 14.00 ps
+     - 8.08 ps
+     - extracted ring
+     - noise bench, estimate from .noise and the ring's impulse sensitivity, run C at tt and
+       slow, run R at fast
+   * - logic_failures, logic_cases, reset_unknowns
+     - 0, ≥ 8, 0
+     - 0, 17, 0
+     -
+     -
+     - RTL
+     - logic bench, RTL around the block models in Icarus, run C
+   * - power
+     - ≤ 200 mW
+     - 109.05 mW
+     -
+     -
+     - extracted ring
+     - power bench, transistors, N = 25.6, loop closed, run C
+   * - lock_typical, lock
+     - locked = 1
+     - 1
+     - 1
+     - 1
+     - extracted ring
+     - loop bench, two-run form, run C
+   * - model_agreement
+     - ≤ 20%
+     - 7.07%
+     - 8.10%
+     - 4.69%
+     - extracted ring
+     - loop bench, settling run against the loop model's run of the same step, run C
+   * - deterministic_jitter_transistors (stretch)
+     - ≤ 30 ps
+     - 110.98 ps (missed)
+     - 73.20 ps (missed)
+     - 13.54 ps
+     - extracted ring
+     - loop bench, ten transistor cycles from the lock point, noiseless, run C
+   * - divider_sequence (own row), at −40, 27 and 125 °C
+     - 0 wrong
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - schematic (no ring in the bench)
+     - divider_sequence bench, run C
+   * - phase_spacing (stretch)
+     - ≤ 3°
+     - 6.75° worst of 10 samples, 2.94° best (missed)
+     -
+     -
+     - extracted ring
+     - phases bench, transistors, run C
+
+The random-jitter figures are estimates from ``.noise`` and the ring's impulse sensitivity,
+because ngspice has no periodic noise analysis and its devices are silent in transient. The
+transistor loop's deterministic jitter comes from a noiseless run and is no random-jitter figure.
+The model bench's slow and fast figures rest on a ring fitted at the ring bench's own bias
+currents rather than the bias cell's at that corner (pending ``model-ring-bias``). The loop
+locks with the divided edge about 1.9 ns ahead of the reference, because the pump carries a
+constant 6.25 µA offset current that keeps the detector clear of its gain step near zero.
+
+The runs are those of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - What was run
+   * - J
+     - ``signoff run signoff/ring.toml`` on this version (verdict PASS: DRC clean, LVS matched for
+       the ring and the phase buffer, 1186.6 fF of the ring's wiring, ring_top met at every
+       corner, planted fault 4 caught).
+   * - C
+     - ``bash .ci/run`` in a fresh clone of the version before the noise bench's trace fix (HOME
+       empty, eight cores). ``signoff run signoff/nundax.toml`` ran in 91 minutes with every row
+       met or pending except random_jitter at fast, where the noise bench gave no figure (design
+       note "Noise bench kick run ends on repeated times"), so its verdict was FAIL. The drawn
+       ring's sign-off passed, and 344 tests passed with 1 listed miss.
+   * - R
+     - ``signoff sim signoff/nundax.toml noise --corner fast`` on this version.
+   * - P
+     - ``signoff sim signoff/nundax.toml ring --corner C`` and ``ring_carries --corner C`` on this
+       version's extracted ring, one bench and one corner a run.
+   * - Q
+     - ``make presets`` on this version (design note "Ring on the extracted layout").
+
+Logic implementation
+~~~~~~~~~~~~~~~~~~~~
+
+The logic goes through the stock OpenROAD flow at the slow and fast corners with a 5% derate, and
+its figures are listed with the flow rows in the pending list until that run is recorded.
+
+Plots
+-----
+
+.. figure:: plots/tuning_curves.png
+   :alt: Frequency against vctrl of all 64 bands at tt, slow and fast
+
+   Tuning curves of the 64 bands at v_mid and at the window's ends (v_mid ± 0.44 V), at tt, slow
+   and fast. The grey band is the output range of 2.4 to 3.2 GHz. Ring bench, extracted ring,
+   transistors, run C. Drawn by ``doc/plots/tuning_curves.py`` (``make plots``) from the ring
+   bench's run folders.
+
+.. figure:: plots/lock_transient.png
+   :alt: vctrl and the corrected PFD time error of the settling run at tt
+
+   Lock transient of the settling run at tt: vctrl and the PFD time error less the modulator's
+   accumulated phase, against time. The lines mark the modulator's release, the preset release
+   and cp_en, and the point from which the lock test held to the end. The error settles at the
+   lock point about 1.9 ns ahead of the reference. Loop bench, two-run form, settling run (bias,
+   detector, pump, filter and vtoi as transistors around a behavioural ring and divider fitted to
+   the extracted ring, modulator co-simulated), run C. Drawn by ``doc/plots/lock_transient.py``
+   (``make plots``) from the settling run's folder.
+
+.. figure:: plots/phase-noise-tt.png
+   :alt: Phase noise by source at tt
+
+   Phase noise by source at tt and N = 22.4, an estimate from ``.noise`` and the ring's impulse
+   sensitivity. This is the copy that ``benches/noise.py`` writes at tt, reused as it stands. It
+   comes from the noise bench's tt run on the schematic netlists with the presets made for an
+   earlier ring (10.89 ps, design note "Noise budget"), not from run C, whose tt estimate on the
+   extracted ring is 10.59 ps.
+
+.. figure:: plots/ring_layout.png
+   :alt: Layout of the drawn ring
+
+   The drawn ring, the layout that run J checked. Drawn by ``layout/ring_plot.py``
+   (``make layout-plot``) from the layout script's GDS.
+
+.. figure:: plots/logic_layout.png
+   :alt: Placed and routed logic
+
+   Placed and routed logic (stock OpenROAD flow, drawn by the flow's plot script)
+
+Pending
+-------
+
+The rows and parts below are not met or not built yet. ``signoff/pending`` gives each in full, and
+CI prints it on every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Entry
+     - Figure
+     - Reason
+   * - logic_setup_slack, logic_hold_slack, logic_route_violations
+     - none
+     - The logic has not been through the OpenROAD flow yet.
+   * - flow
+     - none
+     - The stock OpenROAD flow script for the logic is not built yet.
+   * - review-r16
+     - not measured
+     - div_clk's 2.5 ns constraint waits for the flow, and div_out's shortest levels at the top
+       clocks are not measured.
+   * - phase-buffer-layout
+     - 23.85 fF of wiring
+     - The phase buffer is drawn and checked with the ring but simulated from its schematic, and
+       its place beside the taps is not drawn.
+   * - crossing-pump-leakage
+     - 35.6 nA and 34.0 nA against the plan's 10 nA (fast-hot)
+     - The pump's off source switches leak, and a longer switch slows the up side after cp_en.
+   * - stretch-deterministic-jitter-transistors
+     - 110.98 ps at tt, 73.20 ps at slow
+     - The cause of the transistor loop's larger figure has not been traced.
+   * - stretch-phase-spacing
+     - 6.75° worst, nine of ten samples over 3°
+     - Untrimmed spacing error at 3.2 GHz over the mismatch samples.
+   * - loop-whole
+     - no lock figures
+     - The whole transistor loop was stopped at 2.0 µs after 126 CPU-minutes, on the ring's
+       schematic.
+   * - sweeps
+     - none
+     - The fraction sweep over every 1/64 and the relock over 20 values of N are not built.
+   * - ring-bench-start
+     - 1.8% slower from an operating point (tt, band 37)
+     - The ring bench starts from an operating point and feeds the ring from stand-in sources.
+   * - ring-band-order
+     - −1.00% at tt, −0.76% at slow, −1.20% at fast (band 31 to 32)
+     - The carry into bit 5 steps downward, and band search has not been run on a ring model with
+       such a step.
+   * - ci-time
+     - 100 minutes
+     - CI's total sits at its bound with no margin, and the logic's flow is still to be added.
+   * - model-ring-bias
+     - C4 relock at tt only
+     - The model bench fits its ring at the ring bench's bias currents, not the bias cell's.
+   * - crossings-present-cells
+     - none on the present ring and pfd
+     - The ring and pfd benches have not run at the crossings since the latest cell changes.
+   * - presets-power-slow
+     - no band for N = 25.6 at slow
+     - The presets bench found no power preset at slow, and the cause has not been traced. The
+       power row is read at tt only.
+
+Changes from the published modulator
+------------------------------------
+
+The published form is the 13-bit third-order modulator that "Reducing the hardware and
+quantization noise power of digital delta-sigma modulators, with an implementation in VHDL"
+simulates for a synthesiser with a 26 MHz reference, with the input 3151 at an integer ratio of 78
+(section 4-1). Nundax keeps the MASH 1-1-1 of that paper's section 2-1 with the odd first seed of
+section 2-2, and changes the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Change
+     - Nundax
+     - Reason
+   * - Reference
+     - 125 MHz
+     - The lanes' 2.4 to 3.2 GHz is then N = 19.2 to 25.6, so four 2/3 cells (16 to 31) cover
+       every modulus with the modulator's swing. From 26 MHz the same range would need N = 92
+       to 123.
+   * - Width
+     - 16 bits (a parameter, 13 bits in the modulator's tests)
+     - At 125 MHz, 13 bits would step the output by 15.3 kHz. 16 bits give 1.907 kHz.
+   * - Output range
+     - The modulus N_int + y is bounded to 16 to 31
+     - The output swings from −3 to +4, which the divider's four 2/3 cells cover for every
+       accepted N. The bound keeps any modulus that the divider cannot make off its program
+       inputs.
+   * - Dither
+     - An 8-bit LFSR (x⁸ + x⁶ + x⁵ + x⁴ + 1) into the least significant bit of stages two and
+       three, switched by dither_en
+     - Following "Design of a digital sigma-delta modulator free of spurious tones with effective
+       random dither" (section 4) rather than at the input, because the input of a fractional
+       synthesiser's modulator must stay unchanged (section 3.2). The dither reaches the output
+       shaped by the later stages, so the mean ratio stays exactly N.
+
+Each stage adds the previous stage's registered error, which keeps one adder on every path, and
+the noise cancellation delays the first two carries to match. The modulator's tests run the RTL at 13 and 16 bits: the undithered first stage
+repeats with period M/GCD(X, M), the undithered MASH repeats within 2M from an odd seed, and the
+dithered output shows no repeat within 2\ :sup:`20` samples.
