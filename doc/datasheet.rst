@@ -26,9 +26,8 @@ against a replica of the filter resistor, closes the loop and watches for lock.
                          │ lock detector, registers                │
                          └─────────────────────────────────────────┘
 
-The analog blocks run from 2.5 V on npn13G2 and sg13_hv devices. The last two divider cells (TSPC)
-and the level shifters run from 1.2 V on sg13_lv, and the logic is synthesised to sg13g2_stdcell
-on its own 1.2 V supply. The modulator runs on the divided clock (div_clk), and every other part
+The analog blocks run from 2.5 V on npn13G2 and sg13_hv devices. The last two divider cells are
+TSPC on sg13_lv at 1.2 V, and the logic is synthesised to sg13g2_stdcell on its own 1.2 V supply. The modulator runs on the divided clock (div_clk), and every other part
 of the logic runs on the reference (ref_clk).
 
 Pins
@@ -93,7 +92,7 @@ Pins
      - output
      - ``vdda``, CML
      - Eight differential phases. Phase k + 1 lags phase k by 45° (phases bench, tt, extracted
-       ring, run C), and phase k + 4 is phase k inverted. Each output net is designed for four
+       ring, transistors, run C), and phase k + 4 is phase k inverted. Each output net is designed for four
        15 fF sampler inputs and 40 fF of wire.
 
 The plan asks for at least 250 mV single-ended swing and 20 to 80% edges within 40 ps at 3.2 GHz
@@ -386,7 +385,8 @@ trial waits 64 cycles and then counts ``div_clk`` edges over 512 reference cycle
 of 512. A band that counts above the target is too fast, so its bit is cleared. The logic then
 counts the band found and the one above it and keeps the one nearer the target, the lower on a
 tie. The count must lie within ±7 (±1.4%). Otherwise band_fail is set and the loop stays open in
-state OPEN until you write NDIV again.
+state OPEN until you write NDIV again, or band search starts again at once when a write was held
+during the search.
 
 Calibration counts over 4096 cycles at v_lo and again at v_hi, each after a 64-cycle wait. The
 preset span follows the pump's unit current times R1, so the count difference Δ carries
@@ -422,7 +422,7 @@ buffers are drawn and checked with it but still simulated from their schematic. 
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 9 11 11 11 14 22
+   :widths: 20 11 10 10 10 14 25
 
    * - Row
      - Limit
@@ -660,6 +660,7 @@ Plots
 
 .. figure:: plots/ring_layout.png
    :alt: Layout of the drawn ring
+   :width: 100%
 
    The drawn ring, the layout that run J checked. Drawn by ``layout/ring_plot.py``
    (``make layout-plot``) from the layout script's GDS.
@@ -693,43 +694,45 @@ CI prints it on every run.
      - div_clk's 2.5 ns constraint waits for the flow, and div_out's shortest levels at the top
        clocks are not measured.
    * - phase-buffer-layout
-     - 23.85 fF of wiring
+     - 23.85 fF of wiring (``signoff/ring.toml``)
      - The phase buffer is drawn and checked with the ring but simulated from its schematic, and
        its place beside the taps is not drawn.
    * - crossing-pump-leakage
-     - 35.6 nA and 34.0 nA against the plan's 10 nA (fast-hot)
+     - 35.6 nA with cp_en low and 34.0 nA with it high, against the plan's 10 nA (cp bench,
+       fast-hot, schematic)
      - The pump's off source switches leak, and a longer switch slows the up side after cp_en.
    * - stretch-deterministic-jitter-transistors
-     - 110.98 ps at tt, 73.20 ps at slow
+     - 110.98 ps at tt, 73.20 ps at slow (loop bench, two-run form, extracted ring, run C)
      - The cause of the transistor loop's larger figure has not been traced.
    * - stretch-phase-spacing
-     - 6.75° worst, nine of ten samples over 3°
+     - 6.75° worst, nine of ten samples over 3° (phases bench, tt, extracted ring, run C)
      - Untrimmed spacing error at 3.2 GHz over the mismatch samples.
    * - loop-whole
-     - no lock figures
+     - no lock figures (``make loop-whole``, tt, ring schematic)
      - The whole transistor loop was stopped at 2.0 µs after 126 CPU-minutes, on the ring's
        schematic.
    * - sweeps
      - none
      - The fraction sweep over every 1/64 and the relock over 20 values of N are not built.
    * - ring-bench-start
-     - 1.8% slower from an operating point (tt, band 37)
+     - 1.8% slower from an operating point than from power-up (phases bench, tt, band 37)
      - The ring bench starts from an operating point and feeds the ring from stand-in sources.
    * - ring-band-order
-     - −1.00% at tt, −0.76% at slow, −1.20% at fast (band 31 to 32)
+     - −1.00% at tt, −0.76% at slow, −1.20% at fast, band 31 to 32 (ring_carries bench,
+       extracted ring, run P)
      - The carry into bit 5 steps downward, and band search has not been run on a ring model with
        such a step.
    * - ci-time
-     - 100 minutes
+     - 100 minutes in all (run C)
      - CI's total sits at its bound with no margin, and the logic's flow is still to be added.
    * - model-ring-bias
-     - C4 relock at tt only
+     - C4 relock at tt only (model bench, run C)
      - The model bench fits its ring at the ring bench's bias currents, not the bias cell's.
    * - crossings-present-cells
      - none on the present ring and pfd
      - The ring and pfd benches have not run at the crossings since the latest cell changes.
    * - presets-power-slow
-     - no band for N = 25.6 at slow
+     - no band for N = 25.6 at slow (presets bench, extracted ring, run Q)
      - The presets bench found no power preset at slow, and the cause has not been traced. The
        power row is read at tt only.
 

@@ -48,7 +48,7 @@ def band_curve(folder, band):
 
 def main():
     options = arguments()
-    figure, axes = pyplot.subplots(1, len(CORNERS), figsize=(10, 4), sharey=True, constrained_layout=True)
+    figure, axes = pyplot.subplots(1, len(CORNERS), figsize=(8, 3.6), sharey=True, constrained_layout=True)
     colours = matplotlib.colormaps["viridis"]
 
     for axis, corner in zip(axes, CORNERS):
@@ -72,7 +72,7 @@ def main():
     axes[0].set_ylabel("ring frequency (GHz)")
     scale = matplotlib.cm.ScalarMappable(norm=matplotlib.colors.Normalize(0, ring_sweep.BANDS - 1), cmap=colours)
     figure.colorbar(scale, ax=axes, label="band", shrink=0.9)
-    figure.text(0.005, 0.005, "made by doc/plots/tuning_curves.py", fontsize=6, color="0.4")
+    figure.text(0.995, 0.005, "made by doc/plots/tuning_curves.py", fontsize=6, color="0.4", ha="right")
 
     options.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(options.output, dpi=90, metadata={"Software": None})
