@@ -295,10 +295,11 @@ Operating conditions
    * - Loop bandwidth
      - 1 to 2 MHz after calibration
 
-Every row is read at the three corners below. The bias, pfd, cp, divider and ring benches also
-ran outside the sign-off at the two crossings, slow process and supply at −40 °C and fast process
-and supply at 125 °C (design note "Block benches at the crossed corners"). The ring and pfd benches
-have not run there on the present cells.
+The rows are read at the corners below, each at every corner unless the results table shows tt
+alone. The bias, pfd, cp, divider and ring benches also ran outside the sign-off at the two
+crossings, slow process and supply at −40 °C and fast process and supply at 125 °C (design note
+"Block benches at the crossed corners"). The ring and pfd benches have not run there on the
+present cells.
 
 .. list-table::
    :header-rows: 1
@@ -774,6 +775,7 @@ section 2-2, and changes the following.
        shaped by the later stages, so the mean ratio stays exactly N.
 
 Each stage adds the previous stage's registered error, which keeps one adder on every path, and
-the noise cancellation delays the first two carries to match. The modulator's tests run the RTL at 13 and 16 bits: the undithered first stage
-repeats with period M/GCD(X, M), the undithered MASH repeats within 2M from an odd seed, and the
-dithered output shows no repeat within 2\ :sup:`20` samples.
+the noise cancellation delays the first two carries to match. The modulator's tests run the RTL at
+13 and 16 bits and passed in run C. They show that the undithered first stage repeats with period
+M/GCD(X, M), that the undithered MASH repeats within 2M from an odd seed, and that the dithered
+output shows no repeat within 2\ :sup:`20` samples.
