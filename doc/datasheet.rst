@@ -654,10 +654,8 @@ Plots
    :alt: Phase noise by source at tt
 
    Phase noise by source at tt and N = 22.4, an estimate from ``.noise`` and the ring's impulse
-   sensitivity. This is the copy that ``benches/noise.py`` writes at tt, reused as it stands. It
-   comes from the noise bench's tt run on the schematic netlists with the presets made for an
-   earlier ring (10.89 ps, design note "Noise budget"), not from run C, whose tt estimate on the
-   extracted ring is 10.59 ps.
+   sensitivity (10.59 ps rms from 10 kHz to 40 MHz). Noise bench, tt, extracted ring, run C. Drawn
+   by ``benches/noise.py``, which writes this copy at tt.
 
 .. figure:: plots/ring_layout.png
    :alt: Layout of the drawn ring

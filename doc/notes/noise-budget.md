@@ -57,7 +57,7 @@ with S_i the noise current into one tap from the ring's own devices, read at the
 
 ## Running it
 
-The bench is a command bench with every analog cell in `cell`. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR` and `$SIGNOFF_CORNER`, writes all its decks and raw files into the run folder and draws `phase-noise.png` there. At tt it also writes the copy in `doc/plots/phase-noise-tt.png`, which now holds the tt run above. You can run it with
+The bench is a command bench with every analog cell in `cell`. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR` and `$SIGNOFF_CORNER`, writes all its decks and raw files into the run folder and draws `phase-noise.png` there. At tt it also writes the copy in `doc/plots/phase-noise-tt.png`. The committed copy is that of the tt run in run C of the README (the extracted ring, 10.59 ps), taken from that run's folder. You can run it with
 
     signoff sim signoff/nundax.toml noise --corner tt
 
