@@ -2,15 +2,14 @@ Divider sequence bench, every modulus 16 to 31 from the ring's lowest band to it
 .include spice/divider.spice
 .options method=trap
 
-* Ring figures at each corner, from the ring bench on the schematic (curve_fmin_ghz and
-* curve_fmax_ghz, design note "Ring top and bottom bands"). These are the earlier bank's, which
-* span wider than the present ring's (1.902 to 5.049 GHz at tt, 1.698 to 3.957 GHz at slow and
-* 2.232 to 6.403 GHz at fast), so the clocks below cover it. Update them when the ring changes.
+* Ring figures at each corner, from the ring bench on the extracted ring (curve_fmin_ghz and
+* curve_fmax_ghz, the tt, slow and fast ring runs of run C in the README). Update them when the
+* ring changes.
 *
 *   corner  vdd      lowest band       top of the curves
-.param ring_low_slow = 1.585e9   ring_top_slow = 4.103e9
-.param ring_low_tt   = 1.850e9   ring_top_tt   = 5.238e9
-.param ring_low_fast = 2.207e9   ring_top_fast = 6.613e9
+.param ring_low_slow = 1.677e9   ring_top_slow = 4.123e9
+.param ring_low_tt   = 1.906e9   ring_top_tt   = 5.120e9
+.param ring_low_fast = 2.236e9   ring_top_fast = 6.255e9
 
 * pick the corner by its analog supply, and clock at the lowest band and at 1.1 times the top
 .param low_clock={vdd < 2.44 ? ring_low_slow : vdd > 2.56 ? ring_low_fast : ring_low_tt}
@@ -111,6 +110,8 @@ echo "divider sequence bench: start"
 let divisions = 16
 let sequence_errors = 0
 let sequence_divisions = 0
+let high_min_ns = 1000
+let low_min_ns = 1000
 
 foreach clock 2.4e9 $&low_clock $&top_clock
   let clock_ghz = $clock / 1e9
@@ -143,12 +144,17 @@ foreach clock 2.4e9 $&low_clock $&top_clock
 
   * rises after settling, and the code read 1 ns after each
   let rises = vector(wanted) * 0
+  let falls = vector(wanted) * 0
   let codes = vector(wanted) * 0
   let k = 0
   while k < usable
     let edge = skipped + k + 1
     meas tran rise_time when v(div_out)=0.6 rise=$&edge
     let rises[k] = rise_time
+    if k < usable - 1
+      meas tran fall_time when v(div_out)=0.6 fall=1 from=$&rise_time
+      let falls[k] = fall_time
+    end
     let sample = rise_time + 1n
     if sample < end
       meas tran level0 find v(p0) at=$&sample
@@ -156,6 +162,20 @@ foreach clock 2.4e9 $&low_clock $&top_clock
       meas tran level2 find v(p2) at=$&sample
       meas tran level3 find v(p3) at=$&sample
       let codes[k] = (level0 gt 0.6) + 2 * (level1 gt 0.6) + 4 * (level2 gt 0.6) + 8 * (level3 gt 0.6)
+    end
+    let k = k + 1
+  end
+
+  * take div_out's shortest high and low levels between the rises read
+  let k = 0
+  while k < usable - 1
+    let high_ns = (falls[k] - rises[k]) * 1e9
+    let low_ns = (rises[k + 1] - falls[k]) * 1e9
+    if high_ns < high_min_ns
+      let high_min_ns = high_ns
+    end
+    if low_ns < low_min_ns
+      let low_min_ns = low_ns
     end
     let k = k + 1
   end
@@ -188,6 +208,8 @@ let low_clock_ghz = low_clock / 1e9
 let top_clock_ghz = top_clock / 1e9
 echo "low_clock_ghz = $&low_clock_ghz"
 echo "top_clock_ghz = $&top_clock_ghz"
+echo "div_out_high_min_ns = $&high_min_ns"
+echo "div_out_low_min_ns = $&low_min_ns"
 echo "sequence_errors = $&sequence_errors"
 echo "sequence_divisions = $&sequence_divisions"
 echo "divider sequence bench: done"

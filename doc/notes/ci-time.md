@@ -22,3 +22,14 @@ The loop runs are the longest of the sign-off (63, 60 and 80 CPU-minutes on the 
 - `make check` runs the drawn ring's sign-off beside the IP's rather than before it.
 
 In the CI run of the version with these changes (run C of the README) the loop benches started 25 minutes in, and `signoff run signoff/nundax.toml` took 91 minutes. The block benches, niced to 15 beside it, got almost no CPU while the sign-off filled the machine, and the pfd bench at all three corners was still running when `make check` ended about 94 minutes in, so it set the printed total of 100 minutes. The block benches need to run in the sign-off's tail or with a larger share of the machine for the total to keep a margin. No change was made to the loops themselves. Their two transistor runs each spend about 200 ns bringing up the bias, kicking the ring and placing the reference before the ten closed cycles that they measure, which is most of their cost, and shortening that part needs the three corners run again.
+
+## Tail of the run
+
+Run C's run folders show where its end came from. The last divider_sequence runs started 66 to 69 minutes into the sign-off, when the slow and tt loops ended, and ended at 83.5 minutes. The planted faults then ran for 7.5 minutes, and the logic bench, which ran its 17 cases one after another (521 s of CPU), set the end of that phase with the band-search fault. The niced block benches took their CPU mostly after 83 minutes. Run alone at tt, the pfd bench takes 1054 s of CPU (its 33-point phase sweep, three reference cycles a point) and the divider bench 528 s, so the pfd bench, one ngspice process a corner, ends about 18 minutes after the sign-off's main phase.
+
+Two changes shorten the run without changing a figure:
+
+- The logic bench runs four cases at a time (`--jobs`, default 4). At tt it took 141 s of wall time for 507 s of CPU, with the same 0 failures, 17 cases and 0 unknown outputs. The band-search fault's run shortens with it.
+- `make check` starts both sign-off runs first and runs the tests beside them, rather than the 87 s of tests before them.
+
+A pfd bench with two reference cycles a point instead of three took 35% less CPU, but it is not used. At tt and slow its charges and gains agreed with the three-cycle figures within 0.3%, but at fast the charge at −1000 ps moved by 0.10 fC, the gain near zero by 0.6% and the largest 20 ps gain step by 2% (1.179 against 1.203 times the far gain), because the pump's enable transient of 8 to 13 ns (design note "Pump enable transient") still reaches into the second cycle there. A start with cp_en high at the operating point lost every charge measure and was dropped.
