@@ -16,7 +16,7 @@ LOGIC := benches/loop_cosim.sv rtl/nundax_mash.sv
 COSIM := build/cosim/nundax_loop_cosim.vvp build/cosim/nundax_loop_cosim_25p6.vvp
 COSIM_FLAGS := -Pnundax_loop_cosim.DRIVE_REFERENCE=0 '-Pnundax_loop_cosim.RECORD="logic_outputs.txt"'
 
-.PHONY: all netlists cosim venv test check loop loop-whole logic model noise power presets blocks crossings crossing-runs layout layout-plot clean
+.PHONY: all netlists cosim venv test check loop loop-whole logic model sweeps noise power presets blocks crossings crossing-runs layout layout-plot clean
 
 all: netlists cosim venv layout
 
@@ -75,6 +75,10 @@ logic: all
 # block fits at one corner, then the loop model with the real logic
 model: all
 	signoff sim signoff/nundax.toml model --corner $(CORNER) --out build/model/$(CORNER)
+
+# the loop model's fraction sweep over every 1/64 of the range and relock at 20 values of N; no row reads them
+sweeps: all
+	signoff sim signoff/nundax.toml sweeps --corner $(CORNER) --out build/sweeps/$(CORNER)
 
 # random jitter budget at one corner, an estimate from .noise and the ring's impulse sensitivity
 noise: all

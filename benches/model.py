@@ -10,6 +10,7 @@ import resource
 import subprocess
 import sys
 import time
+import tomllib
 
 import numpy
 
@@ -30,6 +31,10 @@ SPUR_FRACTIONS = (0.0002, 0.001, 0.004, 0.02, 0.1, 0.25, 0.4, 0.5, 0.75, 0.9998)
 SPUR_INTEGER = 22
 RELEASE = 256
 SOURCES = (*model.SOURCES, "model/loop_tb.sv", "rtl/nundax_mash.sv")
+
+# long sweeps (make sweeps): the fraction at every 1/64 of the range, the relock at 20 values of N
+SWEEP_POINTS = 65
+RELOCK_POINTS = 20
 
 # Two 1% steps of N in one direction from the logic's own lock (review case C4). The second lies 2% from the
 # calibrated N, so the logic moves the band with the loop closed and its lock detector needs eight 1024-cycle
@@ -312,10 +317,128 @@ def run(folder, path, gain_only=False):
     print(f"dj_pp_ps = {jitter:.2f}")
 
 
+def relock_limit_us():
+    rows = tomllib.loads((ROOT / "signoff/nundax.limits.toml").read_text()).get("spec", [])
+    return next(row["max"] for row in rows if row["name"] == "relock")
+
+
+def model_errors(folder, name):
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    return sum("ERROR" in line or "FATAL" in line for line in text.splitlines())
+
+
+def fraction_sweep(folder, path, parameters, broken):
+    """Fractional spur with dither on at every 1/64 of the range, each run checked for lock before and at the end of
+    its spur window; a run that the simulator could not finish is added to broken as well."""
+    spurs, failures = [], 0
+    for index in range(SWEEP_POINTS):
+        ratio = ENDS[0] + index * (ENDS[1] - ENDS[0]) / (SWEEP_POINTS - 1)
+        name = f"sweep_{index:02d}"
+        try:
+            band, code, _ = start_point(parameters, ratio)
+            reference, divided, _ = simulate(folder, name, path, band, code, LOCK_CYCLES + SPUR_CYCLES, (ratio,))
+            before, _ = locked_figures(reference, divided, ratio, LOCK_CYCLES - 1000, LOCK_CYCLES - 1)
+            last = int(reference[-1, 0]) - 2
+            after, _ = locked_figures(reference, divided, ratio, last - 1000, last)
+            tail = reference[:, 0] > LOCK_CYCLES
+            level, offset = model.spur_dbc(reference[tail, 2], model.REFERENCE_HZ)
+        except (MeasurementError, SystemExit) as error:
+            if isinstance(error, SystemExit):
+                broken.append(name)
+            failures += 1
+            print(f"model: sweep point {index}, N = {ratio:.4f}: failed, {error}", flush=True)
+            continue
+        locked = before.locked and after.locked
+        print(f"model: sweep point {index}, N = {ratio:.4f}, band {band}, code {code}, largest line {level:.1f} dBc at "
+              f"{offset * 1e-3:.1f} kHz, locked {int(before.locked)} before and {int(after.locked)} at the end "
+              f"({before.freq_error_ppm:+.2f} and {after.freq_error_ppm:+.2f} ppm), "
+              f"{model_errors(folder, name)} model errors", flush=True)
+        if not locked:
+            failures += 1
+            continue
+        spurs.append((level, ratio))
+    return spurs, failures
+
+
+def relock_sweep(folder, path, parameters, limit_us, broken):
+    """A 1% step of N towards the middle of the range and back at evenly spread values of N: each step's relock time
+    (the whole span after it when it never settles, None when it was not run) and whether it relocked within the
+    limit."""
+    times = []
+    for index in range(RELOCK_POINTS):
+        ratio = ENDS[0] + index * (ENDS[1] - ENDS[0]) / (RELOCK_POINTS - 1)
+        sign = 1 if ratio < sum(ENDS) / 2 else -1
+        stepped = ratio * (1 + 0.01 * sign)
+        ratios = (ratio, stepped, ratio)
+        changes = (LOCK_CYCLES, LOCK_CYCLES + STEP_CYCLES)
+        name = f"relock_sweep_{index:02d}"
+        try:
+            band, code, _ = start_point(parameters, ratio)
+            reference, divided, _ = simulate(folder, name, path, band, code, LOCK_CYCLES + 2 * STEP_CYCLES, ratios, changes)
+            figures, _ = locked_figures(reference, divided, ratio, LOCK_CYCLES - 1000, LOCK_CYCLES - 1)
+        except (MeasurementError, SystemExit) as error:
+            if isinstance(error, SystemExit):
+                broken.append(name)
+            print(f"model: relock point {index}, N = {ratio:.4f}: failed, {error}", flush=True)
+            times += [(None, False)] * 2
+            continue
+        print(f"model: relock point {index}, N = {ratio:.4f}, band {band}, code {code}: locked {figures.locked} before "
+              f"the step, {figures.freq_error_ppm:+.2f} ppm, {model_errors(folder, name)} model errors", flush=True)
+        if not figures.locked:
+            times += [(None, False)] * 2
+            continue
+        stamps = reference[:, 1] * 1e-9
+        for change, start, target in zip(changes, (ratio, stepped), (stepped, ratio)):
+            stop = reference[:, 0] < change + STEP_CYCLES
+            step_time = stamps[reference[:, 0] == change][0]
+            try:
+                relock = model.relock_time(stamps[stop], reference[stop, 2], step_time, target * model.REFERENCE_HZ) * 1e6
+                note = ""
+            except MeasurementError as error:
+                relock = (stamps[stop][-1] - step_time) * 1e6
+                note = f" ({error}, so the whole span after the step is counted)"
+            met = relock <= limit_us and not note
+            times.append((relock, met))
+            print(f"model: relock point {index}, step from N = {start:.4f} to {target:.4f} relocks in {relock:.3f} us"
+                  f"{note}{'' if met else ', a miss'}", flush=True)
+    return times
+
+
+def sweeps(folder, path):
+    parameters = model.read_parameters(path)
+    limit_us = relock_limit_us()
+    print(f"model: fraction sweep over {SWEEP_POINTS} values of N, then the relock at {RELOCK_POINTS}", flush=True)
+    broken = []
+    spurs, failures = fraction_sweep(folder, path, parameters, broken)
+    relocks = relock_sweep(folder, path, parameters, limit_us, broken)
+    judged = [value for value, _ in relocks if value is not None]
+    misses = sum(not met for _, met in relocks)
+
+    print(f"sweep_points = {SWEEP_POINTS}")
+    print(f"sweep_lock_failures = {failures}")
+    if spurs:
+        level, ratio = max(spurs)
+        print(f"sweep_spur_worst_dbc = {level:.2f}")
+        print(f"sweep_spur_worst_n = {ratio:.4f}")
+    print(f"relock_points = {RELOCK_POINTS}")
+    print(f"relock_steps = {len(relocks)}")
+    print(f"relock_misses = {misses}")
+    if judged:
+        print(f"relock_worst_us = {max(judged):.3f}")
+    if not spurs or not judged:
+        raise SystemExit("model: a sweep has no point to judge")
+
+    # Exit non-zero after the figures when a simulation failed, so that the run does not read as complete.
+    if broken:
+        raise SystemExit(f"model: {len(broken)} sweep runs failed in the simulator: {', '.join(broken)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="fit the blocks and run the loop model")
     parser.add_argument("--parameters", help="run the loop model on this parameter file instead of fitting")
-    parser.add_argument("--gain", action="store_true", help="stop after bandwidth and peaking at the three values of N")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--gain", action="store_true", help="stop after bandwidth and peaking at the three values of N")
+    mode.add_argument("--sweeps", action="store_true", help="run the fraction sweep and the relock sweep instead")
     options = parser.parse_args()
     started = time.process_time()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/runs/model/dev")).resolve()
@@ -332,7 +455,10 @@ def main():
                                 pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(), os.environ["SIGNOFF_CORNER"],
                                 float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_LV"]))
     try:
-        run(folder, path, options.gain)
+        if options.sweeps:
+            sweeps(folder, path)
+        else:
+            run(folder, path, options.gain)
     except MeasurementError as error:
         raise SystemExit(f"model: {error}") from None
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
