@@ -25,10 +25,10 @@ The relock time is the model bench's, from the step to the end of the first 32-c
 
 Each point is printed as it ends, with its band, code, largest line and its offset, and the lock tests' frequency errors. When a simulation fails, the bench prints its figures and then exits non-zero.
 
-To save the fits, you can run the sweeps on the parameter file of an earlier model bench run at the same corner. Set `SIGNOFF_DIR` to a folder of your own, which holds the sweeps' records.
+To save the fits, you can run the sweeps on the parameter file of an earlier model bench run at the same corner (`make model` leaves it in the run folder below). Set `SIGNOFF_DIR` to a folder of your own, which holds the sweeps' records.
 
 ```
-build/venv/bin/python benches/model.py --sweeps --parameters build/model/tt/model_parameters.txt
+build/venv/bin/python benches/model.py --sweeps --parameters build/model/tt/spec/model/tt/model_parameters.txt
 ```
 
 ## Results
