@@ -65,7 +65,7 @@ At tt and 27 °C the unit tail is within 0.02% of its old value, so the design k
 
 The bench has no rows in the sign-off. The cell still starts within the 10 µs supply ramp, the kick's dip on vbn stays within 1 mV of its old value, and the tail returns to its value within 10 ns of the kick at every corner.
 
-Note that the standard slow and fast corners move, because they were the two ends of the old slope. At the slow corner the unit tail falls from 245.8 to 215.9 µA and ib_cp and ib_vtoi from 50.6 to 44.0 µA. At the fast corner they rise from 257.1 to 283.0 µA and from 52.1 to 57.5 µA. The old slope also made up for part of the ring's slowing at 125 °C, so the ring in the loop runs slower at the slow corner than before, where range_high is already missed. The benches that hold the bias cell (loop, power, refspur, presets, model and noise) must be run again at slow and fast, and `make presets` with them, before their figures stand. None of them has been run on the new cell. The ring bench still feeds vtoi 50 µA and vbn a 250 µA replica at every corner, so it does not see the new cell either (see the note on the ring's top and bottom bands).
+Note that the standard slow and fast corners move, because they were the two ends of the old slope. At the slow corner the unit tail falls from 245.8 to 215.9 µA and ib_cp and ib_vtoi from 50.6 to 44.0 µA. At the fast corner they rise from 257.1 to 283.0 µA and from 52.1 to 57.5 µA. The old slope also made up for part of the ring's slowing at 125 °C, so the ring in the loop runs slower at the slow corner than it did with the old cell. The benches that hold the bias cell (loop, power, refspur, presets, model and noise) and `make presets` must run on this cell at slow and fast, and the README's figures for them come from such runs. The ring bench still feeds vtoi 50 µA and vbn a 250 µA replica at every corner, so it does not see the new cell either (see the note on the ring's top and bottom bands).
 
 ### Attempts that did not work
 
@@ -85,11 +85,15 @@ The last two rows were also run through the bias bench, and they match the sweep
 
 ## Results at the crossings
 
-Every run below is `make crossings` through `signoff sim`, on the schematic netlists. The first run ("before") was on the bias cell as it was. After the bias change only the bias bench was run again ("after"), with `make crossings CROSSING_BENCHES=bias`. The pfd, cp, divider and ring decks hold no bias cell, so the change cannot move their figures, and they were not run again.
+Every figure in this section is from one `make crossings` on this version, with the runs one after another on a shared machine. The bias, pfd, cp and divider benches run on the schematic netlists. The ring bench runs the ring from its extracted layout, with vtoi and the phase buffer at schematic level. Nine of the ten runs ended, and the ring at slow-cold failed (see "Failed run" below).
+
+These figures replace every crossing figure that this note gave before for the pfd, cp, divider and ring benches. Those came from the pump before its DAC gate lines were held on their references, the TSPC cells before their stacks were reordered, and the ring's schematic with the bank before the present one. The old bias cell's figures are kept in the bias table, because the cause above rests on them.
 
 ### bias
 
-| figure | slow-cold before | slow-cold after | fast-hot before | fast-hot after |
+Unit tail and supply figures from the bias bench, schematic. The present cell's columns are from `make crossings` on this version. The old cell's columns are from the first `make crossings`, on the cell described under Cause.
+
+| figure | slow-cold, old cell | slow-cold, present cell | fast-hot, old cell | fast-hot, present cell |
 |---|---|---|---|---|
 | ib_cp_ua, ib_vtoi_ua | 39.11 | 45.29 | 70.54 | 57.83 |
 | unit_tail_ua | 189.96 | 216.77 | 349.43 | 288.15 |
@@ -100,102 +104,124 @@ Every run below is `make crossings` through `signoff sim`, on the schematic netl
 | vbn_ripple_after_10ns_mv | 0.65 | 0.25 | 0.81 | 1.08 |
 | startup_us | 9.90 | 9.90 | 9.86 | 9.78 |
 
-With the old cell the unit tail at the two crossings differed by a factor of 1.84. With the new one the factor is 1.33, and what remains is the spread of process and supply, which the crossings share with the standard corners. At slow-cold the unit tail is now 12% below its typical value instead of 23%, so the CML swings fall by about that much.
+The present cell gives the same figures, to the digits shown, as the run made right after the bias change. With the old cell the unit tail at the two crossings differed by a factor of 1.84. With the present one the factor is 1.33, and what remains is the spread of process and supply, which the crossings share with the standard corners. At slow-cold the unit tail is 12% below its typical value instead of 23%, so the CML swings fall by about that much.
 
 ### pfd
 
-Code 39, vctrl held at 0.48 vdd. The standard corners are from the design note "Pump offset source and dump amplifier", on the same cells.
+The detector drives the pump at code 39 with vctrl held at 0.48 vdd, and the pump takes 50 µA from a stand-in mirror. Figures from the pfd bench, `make crossings` on this version, schematic.
 
-| figure | slow (125 °C) | slow-cold | fast (−40 °C) | fast-hot |
-|---|---|---|---|---|
-| net charge at −2 ns (fC) | −45.5 | −47.5 | −50.3 | −47.9 |
-| at −1 ns | 4.1 | 2.5 | −0.8 | 1.4 |
-| at zero | 54.6 | 52.9 | 49.4 | 52.1 |
-| at +1 ns | 107.7 | 105.1 | 101.7 | 105.0 |
-| at +2 ns | 157.7 | 154.8 | 151.1 | 154.6 |
-| lock_point_ps | −1082 | −1050 | −983 | −1028 |
-| gain_far_ua | 50.5 | 50.3 | 49.9 | 50.1 |
-| gain_zero_over_far | 1.062 | 1.051 | 1.101 | 1.109 |
-| gain_step_max_over_far | 1.108 | 1.119 | 1.179 | 1.171 |
-| gain_step_min_over_far | 1.017 | 1.003 | 0.989 | 1.031 |
-| min_pulse_ps | 1061 | 855 | 461 | 616 |
-| short_div_q_shift_fc | 2.48 | 2.84 | −0.05 | −0.07 |
-| held_low, missing_measures | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+| figure | slow-cold | fast-hot |
+|---|---|---|
+| net charge at −2, −1, 0, +1 and +2 ns (fC) | −47.50, 2.45, 52.87, 105.08, 154.75 | −47.94, 1.38, 52.07, 105.02, 154.59 |
+| lock_point_ps, where the charge crosses zero | −1049 | −1028 |
+| gain_zero_ua (within 100 ps), gain_far_ua (beyond 200 ps) | 52.88, 50.29 | 55.60, 50.14 |
+| gain_zero_over_far | 1.051 | 1.109 |
+| gain_step_max_over_far, gain_step_min_over_far (20 ps steps within 200 ps) | 1.119, 1.003 | 1.171, 1.031 |
+| up_width_ps, dn_width_ps at zero error | 855.5, 863.0 | 616.5, 629.9 |
+| both_high_ps, the reset pulse at zero error | 852.4 | 616.5 |
+| reset_delay_ps, from the later output to the reset | 137.9 | 120.0 |
+| delay_ref_up_ps, delay_div_dn_ps | 1122.3, 1111.6 | 871.1, 858.2 |
+| short_div_q_shift_fc, with the old 350 ps divider pulse | 2.84 | −0.07 |
+| idda_ua, idd_lv_ua | 178.1, 48.8 | 225.5, 61.5 |
+| held_low, missing_measures | 1, 0 | 1, 0 |
 
-The detector and pump behave at the crossings as at the standard corners. The minimum pulse falls between the slow and fast corners' values, because temperature and process now pull the gate delays in opposite directions.
+The charge rises through zero without a step at both crossings. No 20 ps slope within ±200 ps of zero error falls below the gain beyond 200 ps, so the detector has no dead zone, and near zero the gain is 5% (slow-cold) and 11% (fast-hot) above its far value, as at the standard corners (design note "Detector pulse width and gain"). The reset pulse lies between the slow corner's 1057 ps and the fast corner's 461 ps, because temperature and process pull the gate delays in opposite directions at the crossings. The figures that this note gave for the earlier cells differ from these by at most 1 ps and 0.05 fC, so the pump's gate-line change does not move the detector's charge while cp_en is high.
 
 ### cp
 
-| figure | slow (125 °C) | slow-cold | fast (−40 °C) | fast-hot |
-|---|---|---|---|---|
-| idd_vdda_ua | 685 | 681 | 707 | 709 |
-| offset_ua (code 39) | 6.246 | 6.243 | 6.266 | 6.274 |
-| iup_err_pct, codes 0, 39, 127 | 0.43, −0.06, −0.07 | −0.11, −0.11, −0.11 | 0.25, 0.25, 0.25 | 3.02, 0.42, 0.37 |
-| idn_err_pct, codes 0, 39, 127 | −0.04, −0.09, −0.11 | −0.10, −0.11, −0.12 | 0.19, 0.19, 0.18 | 0.95, 0.27, 0.25 |
-| largest mismatch_pct, 0.7 to 1.7 V | 0.59 | 0.09 | 0.17 | 2.19 (code 0) |
-| leak_dn_state_na, leak_up_state_na | 0.26, 7.6 | 0.021, 0.011 | 0.020, 0.010 | 2.45, 13.2 |
-| preset_lo, preset_mid, preset_hi (V) | 0.917, 1.139, 1.361 | 0.924, 1.140, 1.355 | 1.081, 1.258, 1.436 | 1.075, 1.258, 1.441 |
-| dump_err_idle_mv | −7.1 | −5.7 | −2.3 | −3.4 |
-| dump_err_pulse_peak_mv | 80 | 66 | 61 | 84 |
-| dump_err_up_8ns_mv, dump_err_dn_8ns_mv | 8.8, −22.2 | 4.1, −10.9 | 0.5, −3.8 | 13.1, −20.1 |
-| ton_up_ps, ton_dn_ps | 83, 47 | 77, 45 | 79, 47 | 84, 48 |
+Pump currents are taken with the offset source subtracted, and every leakage figure is the largest over vctrl from 0.7 to 1.7 V. Figures from the cp bench, `make crossings` on this version, schematic.
 
-At the fast-hot crossing the pump's up-state leakage on vctrl is 13.2 nA, over the plan's 10 nA, and code 0's up current is 3% high (38 nA on 1.25 µA), which puts the up/down mismatch at code 0 at 2.2%. Both point to leakage, which is largest with the fast process at 125 °C, a pairing that neither standard corner holds. At the slow corner the up-state leakage was 7.6 nA. These figures are from the pump as it was before its DAC gate lines were held on their references. The design note "Pump enable transient" traces the leakage of the present pump at fast-hot to its off source switches and gives its figures. At code 39 the up current is 0.42% high, against 0.25% at the fast corner.
+| figure | slow-cold | fast-hot |
+|---|---|---|
+| idd_vdda_ua | 681.4 | 709.4 |
+| offset_ua (code 39) | 6.243 | 6.274 |
+| iup_err_pct, codes 0, 39, 127 | −0.11, −0.11, −0.11 | 3.02, 0.43, 0.38 |
+| idn_err_pct, codes 0, 39, 127 | −0.10, −0.11, −0.12 | 0.95, 0.27, 0.25 |
+| largest up/down mismatch, 0.7 to 1.7 V (%) | 0.09 (code 127) | 2.19 (code 0) |
+| largest up/down mismatch at code 39 (%) | 0.08 | 0.28 |
+| largest current span, 0.7 to 1.65 V (%) | 0.12 | 0.22 |
+| leak_dn_state_na, leak_up_state_na (cp_en low) | 0.016, 0.011 | 7.06, 35.6 |
+| leak_en_dn_state_na, leak_en_up_state_na (cp_en high) | 0.018, 0.011 | 8.19, 34.0 |
+| preset_lo, preset_mid, preset_hi (V) | 0.924, 1.140, 1.355 | 1.075, 1.258, 1.441 |
+| window comparators, low set and clear (V) | 0.732, 0.750 | 0.809, 0.829 |
+| window comparators, high set and clear (V) | 1.547, 1.529 | 1.710, 1.690 |
+| dump_err_idle_mv | −2.1 | −1.3 |
+| dump_err_pulse_peak_mv | 73.5 | 88.5 |
+| dump_err_up_8ns_mv, dump_err_dn_8ns_mv | 11.0, −11.5 | 15.0, −19.4 |
+| ton_up_ps, ton_dn_ps | 77.4, 44.9 | 79.1, 48.0 |
+
+At slow-cold the pump is within 0.12% of its set current at every code and leaks less than 0.02 nA. At fast-hot the up-state leakage on vctrl is 35.6 nA with cp_en low and 34.0 nA with cp_en high, 3.4 to 3.6 times the plan's 10 nA. The same leakage makes code 0's up current 3.0% high and puts the up/down mismatch at code 0 at 2.2%, within the plan's 3%. The design note "Pump enable transient" traces it to the off code switches `MPS_k` and `MPS_u`, gives the same fast-hot figures and explains why it does no harm in operation. The leakage at fast-hot is larger than this note gave before (2.45 and 13.2 nA), because those figures came from the pump before its gate lines were held on their references.
 
 ### divider
 
+The divider takes vbn from a stand-in 250 µA unit tail. Figures from the divider bench, `make crossings` on this version, schematic.
+
 | figure | slow-cold | fast-hot |
 |---|---|---|
-| modulus_16, modulus_31 | 16.000, 31.000 | 16.000, **23.000** |
-| modulus_22, modulus_23 | 22.000, 23.000 | 22.000, 23.000 |
-| modulus_16_4ghz, modulus_31_4ghz | 16.001, 30.999 | 16.001, **22.999** |
-| sequence_errors, sequence_moduli (3.2 GHz) | 0, 16 | **9, 8** |
-| top_clock_ghz | 3.54 | 5.6 |
-| top_sequence_errors, top_sequence_moduli | 0, 16 | **9, 8** |
-| min_high_ns, min_low_ns (3.2 GHz) | 3.25, 1.75 | 2.91, 2.08 |
-| top_min_high_ns, top_min_low_ns | 3.02, 1.50 | 1.85, 0.99 |
-| delay_ps, delay_variation_ps | 349.8, 0.23 | 174.8, 0.14 |
-| delay_spread_ps | 0.08 | 0.12 |
-| p_first_sample_ns, p_last_sample_to_div_ns | 3.94, 0.51 | 3.87, 0.33 |
-| supply_vdda_ma, supply_vdd_lv_ma | 10.84, 0.18 | 12.45, 0.25 |
+| modulus_16, modulus_31 (3.2 GHz) | 15.9998, 30.9997 | 16.0003, 30.9996 |
+| modulus_22, modulus_23 (3.2 GHz) | 21.9998, 22.9996 | 22.0003, 22.9996 |
+| modulus_16_4ghz, modulus_31_4ghz | 16.0005, 30.9990 | 16.0005, 30.9995 |
+| sequence_errors, sequence_moduli (3.2 GHz) | 0, 16 | 0, 16 |
+| min_high_ns, min_low_ns (3.2 GHz) | 3.257, 1.743 | 2.921, 2.079 |
+| delay_ps, delay_variation_ps | 402.8, 0.27 | 193.8, 0.14 |
+| delay_spread_ps | 0.12 | 0.13 |
+| p_first_sample_ns, p_last_sample_to_div_ns | 3.94, 0.56 | 3.87, 0.35 |
+| supply_vdda_ma, supply_vdd_lv_ma | 10.84, 0.19 | 12.46, 0.23 |
 
-At the fast-hot crossing the divider as it was ignored p3, so every modulus with p3 high came out 8 short. The design note "TSPC cells lose their program bit at fast and warm" gives the cause, charge sharing in both TSPC cells, and the fix that is now in the cells.
+Every modulus is right at both crossings. At fast-hot the earlier cells gave 23 for modulus 31 and 9 wrong divisions of 16 in the 3.2 GHz sequence, and the reordered TSPC cells now give 31 and none (design note "TSPC cells lose their program bit at fast and warm"). The delay from the ring edge to div_out is 53 ps (slow-cold) and 19 ps (fast-hot) longer than with the earlier cells, which agrees with the output converter's stronger input pull-up (design note "Divider at the ring's top clock").
 
-The bench picks its top clock from the supply alone, so at slow-cold it clocks the divider at 3.54 GHz. The ring at slow-cold reaches 4.71 GHz (below), so the divider has not been run at its top frequency there. It divided right at 4 GHz.
+The divider bench no longer clocks the divider at its top frequency. The `divider_sequence` bench does, at clocks that it picks from the corner alone, and it found no wrong division at slow and −40 °C with 4.513 GHz, or at fast and 125 °C with 7.274 GHz (design note "Divider at the ring's top clock"). At fast-hot the extracted ring's top is 5.323 GHz (ring table below), so 1.1 times it lies within the 7.274 GHz that the bench has run. At slow-cold the extracted ring reaches 4.708 GHz in band 63 at the top of the window, from the failed ring run below, and 1.1 times that is 5.18 GHz, above the 4.513 GHz that the bench runs at slow. No bench has clocked the present divider at 5.18 GHz at slow-cold, and that note gives only hand runs at that clock. The lowest band frequencies at the crossings (1.608 and 2.212 GHz) lie above the clocks that the bench runs at the lowest band (1.585 and 2.207 GHz).
 
 ### ring
 
-| figure | slow-cold | fast-hot |
-|---|---|---|
-| band 0 low, mid, high (GHz) | 1.559, 1.652, 1.772 | 2.148, 2.266, 2.390 |
-| band 63 low, mid, high (GHz) | 4.253, 4.461, 4.708 | 5.114, 5.338, 5.563 |
-| fmin_ghz | 1.629 | 2.235 |
-| fmax_ghz | 4.525 | 5.414 |
-| curve_fmin_ghz | 1.559 | 2.148 |
-| curve_fmax_ghz | 4.708 | 5.563 |
-| overlap_pct | 83.6 | 83.9 |
-| max_step_pct | 2.18 | 2.06 |
-| min_span_pct | 10.21 | 8.41 |
+The ring runs all 64 bands at the window's ends (v_mid ± 0.44 V) and at v_mid, with vtoi fed 50 µA and vbn from a stand-in 250 µA unit tail. Figures from the ring bench, `make crossings` on this version, extracted ring. The slow-cold run failed, and its column holds what the 167 points that ran give, read with the bench's own frequency measure from their waveforms. The last two columns are the earlier crossing figures on the ring's schematic, which these replace.
 
-At both crossings the held range runs from band 0 to band 63 with no gap from 2.4 to 3.2 GHz, so range_low, range_high and band_overlap are met there, and the largest band step is within the ring's own 2.3%. The ring slows as it warms at a fixed tail current, so slow-cold runs faster than the slow corner and fast-hot slower than the fast corner, and both crossings lie inside the standard corners' range. The ring bench takes its tail current from stand-in sources, so these figures leave out the bias cell. In the loop the ring's tails follow the bias cell, whose slope before the change raised the tails at 125 °C and lowered them at −40 °C.
+| figure | slow-cold, extracted, 167 of 192 points | fast-hot, extracted | slow-cold, schematic, earlier | fast-hot, schematic, earlier |
+|---|---|---|---|---|
+| band 0 low, mid, high (GHz) | 1.608, 1.707, not run | 2.212, 2.340, 2.475 | 1.559, 1.652, 1.772 | 2.148, 2.266, 2.390 |
+| band 63 low, mid, high (GHz) | 4.299, 4.491, 4.708 | 4.921, 5.123, 5.323 | 4.253, 4.461, 4.708 | 5.114, 5.338, 5.563 |
+| fmin_ghz, the bottom of the held range | not measured | 2.308 (band 0) | 1.629 | 2.235 |
+| fmax_ghz, the top of the held range | not measured | 5.196 (band 63) | 4.525 | 5.414 |
+| curve_fmin_ghz, curve_fmax_ghz | not measured | 2.212, 5.323 | 1.559, 4.708 | 2.148, 5.563 |
+| overlap_pct | not measured | 86.2 (bands 29 to 30) | 83.6 | 83.9 |
+| max_step_pct | 2.36 (bands 58 to 59), over the 59 adjacent pairs that ran | 1.74 (bands 50 to 51) | 2.18 | 2.06 |
+| largest step across a carry into bits 3 to 5 (%) | 1.31 (bands 23 to 24) | 0.79 (bands 23 to 24) | | |
+| min_span_pct | not measured | 7.84 (band 63) | 10.21 | 8.41 |
+
+At fast-hot the held range runs from band 0 to band 63 with no gap from 2.4 to 3.2 GHz, and band 0 holds 2.4 GHz with 92 MHz to spare. The ring slows as it warms at a fixed tail current, so fast-hot holds a lower range than the fast corner (2.357 to 6.068 GHz, ring bench, fast, extracted, run P of the README). Its largest band step of 1.74% is within the ring's own 2.3%. Across the carry into bit 5 (band 31 to 32) the frequency at v_mid falls, by 0.79% at fast-hot and 1.16% at slow-cold.
+
+At slow-cold the held range, the overlap and the narrowest band were not measured, because the bench reads them from the full sweep only. Among the points that ran, the step from band 58 to band 59 at v_mid is 2.36%, above the ring's own 2.3%, while the standard slow corner gives 1.85% (run P of the README). Band 0 at v_mid runs at 1.707 GHz and band 63 at 4.491 GHz, so the bands span 2.4 to 3.2 GHz, but no figure here shows that band search holds every frequency between them.
+
+In the loop the ring's tails follow the bias cell, which gives 288 µA at fast-hot and 217 µA at slow-cold against the bench's 250 µA, so the ring in the loop runs faster at fast-hot and slower at slow-cold than these figures show.
+
+### Failed run
+
+The ring bench at slow-cold stopped after 573 s of wall time, with `Error: Transient op failed, timestep too small` and `trouble with xqbias` (the bench's stand-in bias transistor) in each of its four ngspice processes. The operating point of 25 of its 192 points did not converge, and every node then read NaN: the top of the window in bands 0 to 3, 8 to 11, 16, 18, 19, 24 to 27, 32, 33, 40 to 42, 50, 51 and 56, and v_mid in bands 17 and 51. Every point of the run fell through both gmin methods to source stepping, which found the operating point in 167 points and failed in 25. At fast-hot no point needed source stepping.
+
+A deck cut from the run's own deck to one point (band 0 at the top of the window, vctrl at 1.58 V) shows the fault alone in 13 s of CPU, so it does not depend on the points run before it. These hand runs gave the following.
+
+| single-point deck, band 0, vctrl 1.58 V, slow process and supply | result |
+|---|---|
+| −40 °C, the bench's kick (`.ic` of 2.4 V on tap_p0) | operating point failed, as in the run |
+| 27 °C, the bench's kick | operating point failed |
+| −40 °C, no kick | converged by dynamic gmin stepping (vbn 1.023 V) |
+| −40 °C, kick of 2.3 V | converged by source stepping, the ring runs at 1.833 GHz |
+
+The same 2.3 V kick gave band 0 at 1.606 and 1.705 GHz at the bottom of the window and at v_mid, against 1.608 and 1.707 GHz with the bench's kick. The bench's 2.4 V kick lies 25 mV above the slow corner's 2.375 V supply, and the ring bench at the standard slow corner (125 °C) ran every point (run P of the README). The cause has not been traced further. The deck `benches/ring_point.sp` was not changed, so the run stays failed. ngspice also prints "The temperature limiting function received NaN" in the decks that fail and in those that converge.
 
 ### Run times
 
-| run | wall time | CPU time |
+The wall and CPU times are those that `benches/crossing.sh` printed. The ring bench splits its sweep over four ngspice processes, so its CPU time exceeds its wall time.
+
+| run | wall time | CPU time, user and system |
 |---|---|---|
-| bias, slow-cold, before | 9 s | 9.8 s |
-| bias, fast-hot, before | 10 s | 10.1 s |
-| pfd, slow-cold | 993 s | 16.6 min |
-| pfd, fast-hot | 830 s | 13.8 min |
-| cp, slow-cold | 81 s | 81 s |
-| cp, fast-hot | 107 s | 107 s |
-| divider, slow-cold | 776 s | 12.9 min |
-| divider, fast-hot | 628 s | 10.5 min |
-| ring, slow-cold | 1291 s for the sweep | not taken |
-| ring, fast-hot | 942 s | 15.6 min |
-| bias, slow-cold, after | 8 s | 8.1 s |
-| bias, fast-hot, after | 8 s | 8.3 s |
-
-### Failed runs
-
-Two runs of the first `make crossings` failed and the target failed with them. The ring at slow-cold ran to the end, but the script then looked for its figures in `run.log` only, while a command bench writes `command.log`. Its figures above were read from that log, and the script has read both since. The ring at fast-hot stopped after 166 s, in band 11, because its ngspice process was ended by a termination signal (exit −15) that the bench does not send. The signal came from a cleanup of another bench's processes on the same machine, which matched this one by the deck's name. It was run again alone with `make crossing/ring/fast-hot`, and the figures above come from that run.
+| bias, slow-cold | 10 s | 10.7 s, 0.2 s |
+| bias, fast-hot | 13 s | 13.3 s, 0.4 s |
+| pfd, slow-cold | 1064 s | 17 min 39.0 s, 5.8 s |
+| pfd, fast-hot | 956 s | 15 min 53.7 s, 4.3 s |
+| cp, slow-cold | 85 s | 1 min 25.1 s, 0.8 s |
+| cp, fast-hot | 92 s | 1 min 32.1 s, 0.8 s |
+| divider, slow-cold | 598 s | 9 min 56.4 s, 2.4 s |
+| divider, fast-hot | 473 s | 7 min 52.4 s, 2.1 s |
+| ring, slow-cold | 573 s, failed | not printed for a failed run |
+| ring, fast-hot | 430 s | 24 min 47.2 s, 4.4 s |
