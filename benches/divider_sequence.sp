@@ -167,17 +167,26 @@ foreach clock 2.4e9 $&low_clock $&top_clock
   end
 
   * take div_out's shortest high and low levels between the rises read
+  let clock_high_ns = 1000
+  let clock_low_ns = 1000
   let k = 0
   while k < usable - 1
     let high_ns = (falls[k] - rises[k]) * 1e9
     let low_ns = (rises[k + 1] - falls[k]) * 1e9
-    if high_ns < high_min_ns
-      let high_min_ns = high_ns
+    if high_ns < clock_high_ns
+      let clock_high_ns = high_ns
     end
-    if low_ns < low_min_ns
-      let low_min_ns = low_ns
+    if low_ns < clock_low_ns
+      let clock_low_ns = low_ns
     end
     let k = k + 1
+  end
+  echo "divider sequence bench: $&clock_ghz GHz, div_out high for at least $&clock_high_ns ns and low for at least $&clock_low_ns ns"
+  if clock_high_ns < high_min_ns
+    let high_min_ns = clock_high_ns
+  end
+  if clock_low_ns < low_min_ns
+    let low_min_ns = clock_low_ns
   end
 
   * a code read at one rise sets the modulus of the division after the next rise

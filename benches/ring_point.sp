@@ -68,7 +68,9 @@ xcdivp div_p 0 cparasitic C=15f
 xcdivn div_n 0 cparasitic C=15f
 
 * kick the ring
-.ic v(xvco.tap_p0)=2.4
+* The kick goes no higher than the supply, because 2.4 V above the slow supply of 2.375 V left
+* the operating point without a solution at -40 C.
+.ic v(xvco.tap_p0)={min(2.4, vdd)}
 
 * The 1 TOhm shunt on every node lets the kicked operating point converge.
 .options method=trap rshunt=1e12

@@ -82,6 +82,10 @@ Two commands do all the set-up on a fresh machine:
 
 `make presets` runs the `presets` bench at every corner and writes the loop benches' start points to `tests/cases/loop_presets.toml`: the band that band search keeps for N = 22.4 (and 25.6 for the power run), the pump code that calibration computes for it, and the control voltage at which that band runs at N × 125 MHz. Run it again after any change to the ring, the bias, the pump's preset generator or the divider.
 
+`make sweeps` runs the loop model over the whole tuning range at `CORNER` (tt unless set): the fractional spur at every 1/64 of the range of N and the relock time at 20 values of N, after the same block fits as the `model` bench. No row reads it and CI does not run it, and its results are recorded in the design note "Loop model sweeps".
+
+`make plots` draws the datasheet's tuning curves and lock transient from a sign-off run's folders (`RUNS`, by default this tree's `build/signoff/nundax/spec`), and `make datasheet` builds `doc/datasheet.rst` into HTML under `build/doc/`.
+
 `make crossings` runs the block benches bias, pfd, cp, divider and ring at the two crossed corners that the standard corners leave out: slow process and supply at −40 °C, and fast process and supply at 125 °C. Each run gets its own folder under `build/crossings/`, and its figures are printed as it ends. The runs go one at a time, and `JOBS=2` runs two at once. The target fails when any run fails or runs at another temperature. CI does not run it, and its results are recorded in the design note "Block benches at the crossed corners".
 
 ## Tree
@@ -96,4 +100,4 @@ Two commands do all the set-up on a fresh machine:
 | `nundax/` | Python: the modulator's reference model, the loop, spur and noise measurements, and the loop model's equations |
 | `tests/` | pytest; `tests/cases/` holds the loop's presets and the co-simulation test decks, `tests/logic/` the logic bench and reset test, `tests/faults/` the planted faults as patches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | the datasheet (`datasheet.rst`), the design review, design notes and the plots with their scripts |
