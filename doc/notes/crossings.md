@@ -85,7 +85,7 @@ The last two rows were also run through the bias bench, and they match the sweep
 
 ## Results at the crossings
 
-Every figure in this section is from one `make crossings` on this version, with the runs one after another on a shared machine. The bias, pfd, cp and divider benches run on the schematic netlists. The ring bench runs the ring from its extracted layout, with vtoi and the phase buffer at schematic level. Nine of the ten runs ended, and the ring at slow-cold failed (see "Failed run" below).
+Every figure in this section is from one `make crossings` on the version before the ring bench's kick fix, with the runs one after another on a shared machine, except the ring at slow-cold, which ran again after that fix (`make crossing/ring/slow-cold`). The fix touches only the ring bench's deck. The bias, pfd, cp and divider benches run on the schematic netlists. The ring bench runs the ring from its extracted layout, with vtoi and the phase buffer at schematic level. In that `make crossings` nine of the ten runs ended, and the ring at slow-cold failed (see "Kick above the supply at slow-cold" below); its second run ended with every point.
 
 These figures replace every crossing figure that this note gave before for the pfd, cp, divider and ring benches. Those came from the pump before its DAC gate lines were held on their references, the TSPC cells before their stacks were reordered, and the ring's schematic with the bank before the present one. The old bias cell's figures are kept in the bias table, because the cause above rests on them.
 
@@ -174,40 +174,45 @@ The divider bench no longer clocks the divider at its top frequency. The `divide
 
 ### ring
 
-The ring runs all 64 bands at the window's ends (v_mid ± 0.44 V) and at v_mid, with vtoi fed 50 µA and vbn from a stand-in 250 µA unit tail. Figures from the ring bench, `make crossings` on this version, extracted ring. The slow-cold run failed, and its column holds what the 167 points that ran give, read with the bench's own frequency measure from their waveforms. The last two columns are the earlier crossing figures on the ring's schematic, which these replace.
+The ring runs all 64 bands at the window's ends (v_mid ± 0.44 V) and at v_mid, with vtoi fed 50 µA and vbn from a stand-in 250 µA unit tail. Figures from the ring bench, extracted ring: fast-hot from `make crossings` on the version before the kick fix below, slow-cold from `make crossing/ring/slow-cold` on this version, after that fix. The last two columns are the earlier crossing figures on the ring's schematic, which these replace.
 
-| figure | slow-cold, extracted, 167 of 192 points | fast-hot, extracted | slow-cold, schematic, earlier | fast-hot, schematic, earlier |
+| figure | slow-cold, extracted | fast-hot, extracted | slow-cold, schematic, earlier | fast-hot, schematic, earlier |
 |---|---|---|---|---|
-| band 0 low, mid, high (GHz) | 1.608, 1.707, not run | 2.212, 2.340, 2.475 | 1.559, 1.652, 1.772 | 2.148, 2.266, 2.390 |
+| band 0 low, mid, high (GHz) | 1.608, 1.707, 1.835 | 2.212, 2.340, 2.475 | 1.559, 1.652, 1.772 | 2.148, 2.266, 2.390 |
 | band 63 low, mid, high (GHz) | 4.299, 4.491, 4.708 | 4.921, 5.123, 5.323 | 4.253, 4.461, 4.708 | 5.114, 5.338, 5.563 |
-| fmin_ghz, the bottom of the held range | not measured | 2.308 (band 0) | 1.629 | 2.235 |
-| fmax_ghz, the top of the held range | not measured | 5.196 (band 63) | 4.525 | 5.414 |
-| curve_fmin_ghz, curve_fmax_ghz | not measured | 2.212, 5.323 | 1.559, 4.708 | 2.148, 5.563 |
-| overlap_pct | not measured | 86.2 (bands 29 to 30) | 83.6 | 83.9 |
-| max_step_pct | 2.36 (bands 58 to 59), over the 59 adjacent pairs that ran | 1.74 (bands 50 to 51) | 2.18 | 2.06 |
-| largest step across a carry into bits 3 to 5 (%) | 1.31 (bands 23 to 24) | 0.79 (bands 23 to 24) | | |
-| min_span_pct | not measured | 7.84 (band 63) | 10.21 | 8.41 |
+| fmin_ghz, the bottom of the held range | 1.683 (band 0) | 2.308 (band 0) | 1.629 | 2.235 |
+| fmax_ghz, the top of the held range | 4.556 (band 63) | 5.196 (band 63) | 4.525 | 5.414 |
+| curve_fmin_ghz, curve_fmax_ghz | 1.608, 4.708 | 2.212, 5.323 | 1.559, 4.708 | 2.148, 5.563 |
+| overlap_pct | 83.0 (bands 45 to 46) | 86.2 (bands 29 to 30) | 83.6 | 83.9 |
+| max_step_pct | 2.36 (bands 62 to 63; 2.35 from 58 to 59) | 1.74 (bands 50 to 51) | 2.18 | 2.06 |
+| largest step across a carry into bits 3 to 5 (%) | 1.31 (bands 23 to 24, from the 167 points of the failed run) | 0.79 (bands 23 to 24) | | |
+| min_span_pct | 9.09 (band 63) | 7.84 (band 63) | 10.21 | 8.41 |
 
 At fast-hot the held range runs from band 0 to band 63 with no gap from 2.4 to 3.2 GHz, and band 0 holds 2.4 GHz with 92 MHz to spare. The ring slows as it warms at a fixed tail current, so fast-hot holds a lower range than the fast corner (2.357 to 6.068 GHz, ring bench, fast, extracted, run P of the README). Its largest band step of 1.74% is within the ring's own 2.3%. Across the carry into bit 5 (band 31 to 32) the frequency at v_mid falls, by 0.79% at fast-hot and 1.16% at slow-cold.
 
-At slow-cold the held range, the overlap and the narrowest band were not measured, because the bench reads them from the full sweep only. Among the points that ran, the step from band 58 to band 59 at v_mid is 2.36%, above the ring's own 2.3%, while the standard slow corner gives 1.85% (run P of the README). Band 0 at v_mid runs at 1.707 GHz and band 63 at 4.491 GHz, so the bands span 2.4 to 3.2 GHz, but no figure here shows that band search holds every frequency between them.
+At slow-cold the held range runs from 1.683 GHz in band 0 to 4.556 GHz in band 63, so band search holds every frequency from 2.4 to 3.2 GHz. The largest step between adjacent bands at v_mid is 2.36% (bands 62 to 63), above the plan's 2.3% that the own row band_step holds at the standard corners, where slow gives 1.85% (run P of the README). The steps above 2.3% lie in the top bands, far above 3.2 GHz, where band search never settles in use, but the row's bound is not met at this crossing. This is listed in `signoff/pending` as `crossing-band-step`.
 
 In the loop the ring's tails follow the bias cell, which gives 288 µA at fast-hot and 217 µA at slow-cold against the bench's 250 µA, so the ring in the loop runs faster at fast-hot and slower at slow-cold than these figures show.
 
-### Failed run
+### Kick above the supply at slow-cold
 
-The ring bench at slow-cold stopped after 573 s of wall time, with `Error: Transient op failed, timestep too small` and `trouble with xqbias` (the bench's stand-in bias transistor) in each of its four ngspice processes. The operating point of 25 of its 192 points did not converge, and every node then read NaN: the top of the window in bands 0 to 3, 8 to 11, 16, 18, 19, 24 to 27, 32, 33, 40 to 42, 50, 51 and 56, and v_mid in bands 17 and 51. Every point of the run fell through both gmin methods to source stepping, which found the operating point in 167 points and failed in 25. At fast-hot no point needed source stepping.
-
-A deck cut from the run's own deck to one point (band 0 at the top of the window, vctrl at 1.58 V) shows the fault alone in 13 s of CPU, so it does not depend on the points run before it. These hand runs gave the following.
+The first ring run at slow-cold stopped after 573 s of wall time, with `Error: Transient op failed, timestep too small` and `trouble with xqbias` (the bench's stand-in bias transistor) in each of its four ngspice processes. The operating point of 25 of its 192 points did not converge, most of them at the top of the window. A deck cut from the run's own deck to one point (band 0 at the top of the window, vctrl at 1.58 V) shows the fault alone in 13 s of CPU.
 
 | single-point deck, band 0, vctrl 1.58 V, slow process and supply | result |
 |---|---|
-| −40 °C, the bench's kick (`.ic` of 2.4 V on tap_p0) | operating point failed, as in the run |
-| 27 °C, the bench's kick | operating point failed |
+| −40 °C, the bench's kick then (`.ic` of 2.4 V on tap_p0) | operating point failed, as in the run |
+| 27 °C, the same kick | operating point failed |
 | −40 °C, no kick | converged by dynamic gmin stepping (vbn 1.023 V) |
 | −40 °C, kick of 2.3 V | converged by source stepping, the ring runs at 1.833 GHz |
+| −40 °C, kick of 2.375 V, the supply | converged |
 
-The same 2.3 V kick gave band 0 at 1.606 and 1.705 GHz at the bottom of the window and at v_mid, against 1.608 and 1.707 GHz with the bench's kick. The bench's 2.4 V kick lies 25 mV above the slow corner's 2.375 V supply, and the ring bench at the standard slow corner (125 °C) ran every point (run P of the README). The cause has not been traced further. The deck `benches/ring_point.sp` was not changed, so the run stays failed. ngspice also prints "The temperature limiting function received NaN" in the decks that fail and in those that converge.
+### Cause
+
+The kick of 2.4 V lies 25 mV above the slow corner's 2.375 V supply, on a node whose highest level is the supply, and at −40 °C the operating point with that node held there has no solution that the stepping methods find. The ring bench at the standard slow corner (125 °C) ran every point with it.
+
+### Fix
+
+The kick in `benches/ring_point.sp` is now the lower of 2.4 V and the supply. At tt and fast it is unchanged, and the ring_carries bench at tt gave every carry as in run C of the README, digit for digit. At slow it is 2.375 V, and the ring_carries bench at slow moved each band by at most 0.0002 GHz (carry_step_pct 0.7598% against 0.7588% in run C). The ring at slow-cold then ran all 192 points (table above).
 
 ### Run times
 
@@ -223,5 +228,5 @@ The wall and CPU times are those that `benches/crossing.sh` printed. The ring be
 | cp, fast-hot | 92 s | 1 min 32.1 s, 0.8 s |
 | divider, slow-cold | 598 s | 9 min 56.4 s, 2.4 s |
 | divider, fast-hot | 473 s | 7 min 52.4 s, 2.1 s |
-| ring, slow-cold | 573 s, failed | not printed for a failed run |
+| ring, slow-cold | 573 s, failed; 528 s after the kick fix, every point ran, and the run counts as failed because its band_step row is missed | not printed for a failed run |
 | ring, fast-hot | 430 s | 24 min 47.2 s, 4.4 s |
