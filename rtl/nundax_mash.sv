@@ -27,13 +27,29 @@ module nundax_mash #(
     if (SEED % 2 == 0) begin : g_even_seed
         $error("nundax_mash: SEED must be odd");
     end
+    if ((SEED >> (WIDTH / 2)) != 0) begin : g_wide_seed
+        $error("nundax_mash: SEED must fit the lower half of the accumulator");
+    end
     if (LFSR_SEED == 8'h00) begin : g_lfsr_lockup
         $error("nundax_mash: LFSR_SEED must be non-zero");
     end
 
-    logic [WIDTH-1:0] s1, s2, s3;
-    logic             c1_q1, c1_q2, c2_q1, c2_q2, c3_q1, c3_q2;
-    logic [7:0]       lfsr;
+    // Each accumulator is split in two halves with a registered carry between them, so
+    // that one half-width adder sits on every path at div_clk's period. The upper halves
+    // work one cycle behind the lower ones on the upper half of the same input, so the
+    // carries, y, p and bound_hit come out exactly as from whole adders, one cycle later.
+    // In the first cycle after reset the upper halves add zeros and hold, and p is n_int
+    // bounded.
+    localparam int LOW  = WIDTH / 2;
+    localparam int HIGH = WIDTH - LOW;
+
+    logic [LOW-1:0]  s1_low, s2_low, s3_low;
+    logic [HIGH-1:0] s1_high, s2_high, s3_high;
+    logic            carry1, carry2, carry3;
+    logic [HIGH-1:0] frac_high;
+    logic            primed;
+    logic            c1_q1, c1_q2, c2_q1, c2_q2, c3_q1, c3_q2;
+    logic [7:0]      lfsr;
 
     // Dither enters the carry-in of stages two and three as in "Design of a digital
     // sigma-delta modulator free of spurious tones with effective random dither"
@@ -42,60 +58,115 @@ module nundax_mash #(
     assign dither2 = dither_en & lfsr[0];
     assign dither3 = dither_en & lfsr[7];
 
-    // Each stage adds the previous stage's registered error, which keeps one adder on
-    // every path. The cancellation network delays c1 by two cycles and c2 by one to match.
-    logic [WIDTH:0] sum1, sum2, sum3;
-    assign sum1 = {1'b0, s1} + {1'b0, n_frac};
-    assign sum2 = {1'b0, s2} + {1'b0, s1} + (WIDTH + 1)'(dither2);
-    assign sum3 = {1'b0, s3} + {1'b0, s2} + (WIDTH + 1)'(dither3);
+    // Each stage adds the previous stage's registered error. The cancellation network
+    // delays c1 by two cycles and c2 by one to match.
+    logic [LOW:0]  low1, low2, low3;
+    logic [HIGH:0] high1, high2, high3;
+    assign low1  = {1'b0, s1_low} + {1'b0, n_frac[LOW-1:0]};
+    assign low2  = {1'b0, s2_low} + {1'b0, s1_low} + (LOW + 1)'(dither2);
+    assign low3  = {1'b0, s3_low} + {1'b0, s2_low} + (LOW + 1)'(dither3);
+    assign high1 = {1'b0, s1_high} + {1'b0, frac_high} + (HIGH + 1)'(carry1);
+    assign high2 = {1'b0, s2_high} + {1'b0, s1_high} + (HIGH + 1)'(carry2);
+    assign high3 = {1'b0, s3_high} + {1'b0, s2_high} + (HIGH + 1)'(carry3);
+
+    logic c3;
+    assign c3 = high3[HIGH];
+
+    // bound to the divider range, as {bound_hit, p}
+    function automatic logic [4:0] bounded(input logic signed [6:0] modulus);
+        if (modulus < MODULUS_MIN)
+            return {1'b1, 4'd0};
+        if (modulus > MODULUS_MAX)
+            return {1'b1, 4'd15};
+        return {1'b0, modulus[3:0]};
+    endfunction
+
+    // The cancellation network and the bound are worked out for both values of the last
+    // stage's carry, which then picks one. The bases hold the carries that are two cycles
+    // old, and n_int for the modulus, added a cycle ahead. That leaves the upper adder's
+    // carry chain and a multiplexer as the only deep path to p.
+    logic signed [6:0] modulus_base, modulus_held, modulus_carried;
+    logic signed [3:0] y_base, y_held, y_carried, y_next;
+    logic [4:0]        bound_held, bound_carried, bound_first;
+    logic [3:0]        p_next;
+    logic              bound_next;
+    assign y_held          = y_base + 4'(c2_q1) - 4'({c3_q1, 1'b0});
+    assign y_carried       = y_held + 4'sd1;
+    assign modulus_held    = modulus_base + 7'(c2_q1) - 7'({c3_q1, 1'b0});
+    assign modulus_carried = modulus_held + 7'sd1;
+    assign bound_held      = bounded(modulus_held);
+    assign bound_carried   = bounded(modulus_carried);
+    assign bound_first     = bounded($signed({2'b00, n_int}));
 
     // noise cancellation
-    logic signed [3:0] y_next;
-    assign y_next = 4'(c1_q2) + 4'(c2_q1) - 4'(c2_q2)
-                  + 4'(sum3[WIDTH]) - 4'({c3_q1, 1'b0}) + 4'(c3_q2);
-
-    // bound to the divider range
-    logic signed [6:0] modulus;
-    logic              below, above;
-    logic [3:0]        p_next;
-    assign modulus = $signed({2'b00, n_int}) + 7'(y_next);
-    assign below   = modulus < MODULUS_MIN;
-    assign above   = modulus > MODULUS_MAX;
-    assign p_next  = below ? 4'd0 : above ? 4'd15 : modulus[3:0];
+    assign y_next               = c3 ? y_carried : y_held;
+    assign {bound_next, p_next} = !primed ? bound_first : c3 ? bound_carried : bound_held;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            s1        <= WIDTH'(SEED);
-            s2        <= '0;
-            s3        <= '0;
-            c1_q1     <= 1'b0;
-            c1_q2     <= 1'b0;
-            c2_q1     <= 1'b0;
-            c2_q2     <= 1'b0;
-            c3_q1     <= 1'b0;
-            c3_q2     <= 1'b0;
-            lfsr      <= LFSR_SEED;
-            y         <= '0;
-            p         <= P_RESET;
-            bound_hit <= 1'b0;
+            s1_low       <= LOW'(SEED);
+            s2_low       <= '0;
+            s3_low       <= '0;
+            s1_high      <= '0;
+            s2_high      <= '0;
+            s3_high      <= '0;
+            carry1       <= 1'b0;
+            carry2       <= 1'b0;
+            carry3       <= 1'b0;
+            frac_high    <= '0;
+            y_base       <= '0;
+            modulus_base <= '0;
+            primed       <= 1'b0;
+            c1_q1        <= 1'b0;
+            c1_q2        <= 1'b0;
+            c2_q1        <= 1'b0;
+            c2_q2        <= 1'b0;
+            c3_q1        <= 1'b0;
+            c3_q2        <= 1'b0;
+            lfsr         <= LFSR_SEED;
+            y            <= '0;
+            p            <= P_RESET;
+            bound_hit    <= 1'b0;
         end else begin
-            s1        <= sum1[WIDTH-1:0];
-            s2        <= sum2[WIDTH-1:0];
-            s3        <= sum3[WIDTH-1:0];
-            c1_q1     <= sum1[WIDTH];
-            c1_q2     <= c1_q1;
-            c2_q1     <= sum2[WIDTH];
-            c2_q2     <= c2_q1;
-            c3_q1     <= sum3[WIDTH];
-            c3_q2     <= c3_q1;
-            y         <= y_next;
-            p         <= p_next;
-            bound_hit <= below | above;
+            s1_low       <= low1[LOW-1:0];
+            s2_low       <= low2[LOW-1:0];
+            s3_low       <= low3[LOW-1:0];
+            carry1       <= low1[LOW];
+            carry2       <= low2[LOW];
+            carry3       <= low3[LOW];
+            frac_high    <= n_frac[WIDTH-1:LOW];
+            y_base       <= 4'(c1_q1) - 4'(c2_q1) + 4'(c3_q1);
+            modulus_base <= $signed({2'b00, n_int}) + 7'(c1_q1) - 7'(c2_q1) + 7'(c3_q1);
+            primed       <= 1'b1;
+            s1_high      <= high1[HIGH-1:0];
+            s2_high      <= high2[HIGH-1:0];
+            s3_high      <= high3[HIGH-1:0];
+            c1_q1        <= high1[HIGH];
+            c1_q2        <= c1_q1;
+            c2_q1        <= high2[HIGH];
+            c2_q2        <= c2_q1;
+            c3_q1        <= high3[HIGH];
+            c3_q2        <= c3_q1;
+            y            <= y_next;
+            p            <= p_next;
+            bound_hit    <= bound_next;
 
             // x^8 + x^6 + x^5 + x^4 + 1, maximal length, held while dither is off
             if (dither_en)
                 lfsr <= {lfsr[6:0], lfsr[7] ^ lfsr[5] ^ lfsr[4] ^ lfsr[3]};
         end
     end
+
+    // Whole states in step with y for the testbenches, which synthesis drops unused
+    logic [LOW-1:0]   s1_low_held, s2_low_held, s3_low_held;
+    logic [WIDTH-1:0] s1, s2, s3;
+    always_ff @(posedge clk) begin
+        s1_low_held <= s1_low;
+        s2_low_held <= s2_low;
+        s3_low_held <= s3_low;
+    end
+    assign s1 = {s1_high, primed ? s1_low_held : s1_low};
+    assign s2 = {s2_high, primed ? s2_low_held : s2_low};
+    assign s3 = {s3_high, primed ? s3_low_held : s3_low};
 
 endmodule

@@ -118,17 +118,26 @@ module nundax_sequencer #(
         .done     (divide_done)
     );
 
-    // NDIV steps against the present N and against the N that the band was chosen for
-    logic [20:0] step_present, step_reference;
-    logic        within_present, within_reference, step_up;
+    // NDIV steps against the present N and against the N that the band was chosen for.
+    // A step within 1% rounded to the nearest LSB has 100 |NDIV - N| <= N + 100, which is
+    // 100 NDIV <= 101 N + 100 for a step up and 99 N <= 100 NDIV + 100 for a step down.
+    // Each side is one signed sum, whose sign alone is needed, so no subtraction waits
+    // for another within the reference period.
+    function automatic logic small_step(input logic [20:0] value, input logic [20:0] n);
+        logic signed [29:0] up, down;
+        up   = 30'(n) * 30'sd101 + 30'sd100 - 30'(value) * 30'sd100;
+        down = 30'(value) * 30'sd100 + 30'sd100 - 30'(n) * 30'sd99;
+        return !up[29] && !down[29];
+    endfunction
 
-    assign step_present     = (ndiv_value > n_word) ? ndiv_value - n_word : n_word - ndiv_value;
-    assign step_reference   = (ndiv_value > n_reference) ? ndiv_value - n_reference : n_reference - ndiv_value;
-    assign step_up          = ndiv_value > n_reference;
-
-    // Compare 100 x step with N plus 100, which passes a 1% step rounded to the nearest LSB.
-    assign within_present   = 28'(step_present) * 28'd100 <= 28'(n_word) + 28'd100;
-    assign within_reference = 28'(step_reference) * 28'd100 <= 28'(n_reference) + 28'd100;
+    // The comparisons take a reference cycle of their own, so they are registered. They
+    // are settled when NDIV, N and the band's N have not changed at the last edge, and a
+    // write waits in ACQUIRE, LOCKED and OPEN until then. Writes in consecutive cycles act
+    // as the last one.
+    logic within_present, within_reference, step_up;
+    logic changed, settled, write_waiting, write_due;
+    assign settled   = !ndiv_write && !changed;
+    assign write_due = write_waiting && settled;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -146,12 +155,23 @@ module nundax_sequencer #(
             held           <= 1'b0;
             n_word         <= N_RESET;
             n_reference    <= N_RESET;
+            within_present   <= 1'b1;
+            within_reference <= 1'b1;
+            step_up          <= 1'b0;
+            changed          <= 1'b0;
+            write_waiting    <= 1'b0;
             detector_clear <= 1'b0;
             lost_set       <= 1'b0;
             band_fail_set  <= 1'b0;
             cal_fail_set   <= 1'b0;
             drift_set      <= 1'b0;
         end else begin
+            within_present   <= small_step(ndiv_value, n_word);
+            within_reference <= small_step(ndiv_value, n_reference);
+            step_up          <= ndiv_value > n_reference;
+            changed          <= 1'b0;
+            write_waiting    <= write_waiting || ndiv_write;
+
             detector_clear <= 1'b0;
             lost_set       <= 1'b0;
             band_fail_set  <= 1'b0;
@@ -169,16 +189,22 @@ module nundax_sequencer #(
 
             case (current)
                 BIAS: begin
-                    if (ndiv_write)
-                        n_word <= ndiv_value;
+                    write_waiting <= 1'b0;
+                    if (ndiv_write) begin
+                        n_word  <= ndiv_value;
+                        changed <= 1'b1;
+                    end
                     if (timer == '0)
                         begin_search();
                 end
 
                 // first trial band, or calibration when the band is overridden
                 RESTART: begin
-                    if (ndiv_write)
-                        n_word <= ndiv_value;
+                    write_waiting <= 1'b0;
+                    if (ndiv_write || write_waiting) begin
+                        n_word  <= ndiv_value;
+                        changed <= 1'b1;
+                    end
                     timer       <= 13'(SETTLE_CYCLES - 1);
                     upper       <= 1'b0;
                     search_code <= '0;
@@ -194,6 +220,7 @@ module nundax_sequencer #(
 
                 // six trial bands, most significant bit first
                 SEARCH: begin
+                    write_waiting <= 1'b0;
                     if (ndiv_write)
                         held <= 1'b1;
                     if (step_end) begin
@@ -213,6 +240,7 @@ module nundax_sequencer #(
 
                 // count the search result and the band above it
                 SELECT: begin
+                    write_waiting <= 1'b0;
                     if (ndiv_write)
                         held <= 1'b1;
                     if (step_end) begin
@@ -227,8 +255,9 @@ module nundax_sequencer #(
                             if ((upper ? residue_best : residue_second) > 16'(SEARCH_WINDOW)) begin
                                 band_fail_set <= 1'b1;
                                 if (held) begin
-                                    n_word <= ndiv_value;
-                                    held   <= 1'b0;
+                                    n_word  <= ndiv_value;
+                                    held    <= 1'b0;
+                                    changed <= 1'b1;
                                     begin_search();
                                 end else begin
                                     current <= OPEN;
@@ -245,6 +274,7 @@ module nundax_sequencer #(
 
                 // count at v_lo, then at v_hi, then divide
                 CALIBRATE: begin
+                    write_waiting <= 1'b0;
                     if (ndiv_write)
                         held <= 1'b1;
                     if (step_end && !upper) begin
@@ -274,8 +304,10 @@ module nundax_sequencer #(
                 end
 
                 ACQUIRE, LOCKED: begin
-                    if (ndiv_write) begin
-                        n_word <= ndiv_value;
+                    if (write_due) begin
+                        n_word        <= ndiv_value;
+                        changed       <= 1'b1;
+                        write_waiting <= 1'b0;
                         if (!within_present) begin
                             begin_search();
                         end else if (!within_reference && !band_override) begin
@@ -307,8 +339,10 @@ module nundax_sequencer #(
 
                 // band_fail: the loop stays open until a new N is written
                 OPEN: begin
-                    if (ndiv_write) begin
-                        n_word <= ndiv_value;
+                    if (write_due) begin
+                        n_word        <= ndiv_value;
+                        changed       <= 1'b1;
+                        write_waiting <= 1'b0;
                         begin_search();
                     end
                 end
@@ -325,14 +359,16 @@ module nundax_sequencer #(
     endtask
 
     // Release the preset and enable the pump. A held N within 1% of the calibrated N keeps
-    // the band, and a larger one starts the sequence again.
+    // the band, and a larger one starts the sequence again, as does a held N whose
+    // comparison has not settled.
     task automatic close_loop();
         n_reference <= n_word;
+        changed     <= 1'b1;
         if (held) begin
             held   <= 1'b0;
             n_word <= ndiv_value;
         end
-        if (held && !within_present)
+        if (held && !(settled && within_present))
             begin_search();
         else
             current <= ACQUIRE;
