@@ -16,7 +16,7 @@ LOGIC := benches/loop_cosim.sv rtl/nundax_mash.sv
 COSIM := build/cosim/nundax_loop_cosim.vvp build/cosim/nundax_loop_cosim_25p6.vvp
 COSIM_FLAGS := -Pnundax_loop_cosim.DRIVE_REFERENCE=0 '-Pnundax_loop_cosim.RECORD="logic_outputs.txt"'
 
-.PHONY: all netlists cosim venv test check loop loop-whole logic model noise power presets blocks crossings crossing-runs layout layout-plot clean
+.PHONY: all netlists cosim venv test check loop loop-whole logic flow logic-plot model noise power presets blocks crossings crossing-runs layout layout-plot clean
 
 all: netlists cosim venv layout
 
@@ -71,6 +71,18 @@ loop-whole: all
 # logic bench around the analog model, and the reset test
 logic: all
 	signoff sim signoff/nundax.toml logic --corner tt
+
+# logic through the stock OpenROAD flow at the slow and fast corners, then the gate-level check
+flow: venv
+	signoff sim signoff/nundax.toml flow --corner tt --out build/flow-run
+
+# picture of the placed and routed logic for the design notes, from a flow run of its own in build/flow
+LOGIC_GDS := build/flow/results/ihp-sg13g2/nundax_logic/base/6_final.gds
+
+logic-plot:
+	flow/run.sh build/flow
+	@mkdir -p doc/plots
+	$(LAYOUT_PYTHON) layout/logic_plot.py $(LOGIC_GDS) doc/plots/logic_layout.png
 
 # block fits at one corner, then the loop model with the real logic
 model: all

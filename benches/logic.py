@@ -108,14 +108,14 @@ def simulate(folder, image, name, arguments=()):
     return outcome
 
 
-def report(outcome):
+def report(outcome, bench="logic"):
     status = "pass" if outcome.failures == 0 else "FAIL"
     ending = f"{outcome.cycles} cycles" if outcome.ended else "did not reach its end"
-    print(f"logic: case {outcome.name} {status}, {outcome.checks} checks, {outcome.failures} failures, {ending}", flush=True)
+    print(f"{bench}: case {outcome.name} {status}, {outcome.checks} checks, {outcome.failures} failures, {ending}", flush=True)
     for line in outcome.failed:
-        print(f"logic:   failed {line}", flush=True)
+        print(f"{bench}:   failed {line}", flush=True)
     for line in outcome.assertions[:5]:
-        print(f"logic:   assertion {line}", flush=True)
+        print(f"{bench}:   assertion {line}", flush=True)
 
 
 def main():
