@@ -48,7 +48,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_FOLDER)/post_cts.tcl
 export LOGIC_SDC = $(SDC_FILE)
 
-# tracks on the cells' grid and a lighter layer adjustment
+# tracks on the cells' grid, and a global routing layer adjustment of 0.3
 export MAKE_TRACKS = $(FLOW_FOLDER)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_FOLDER)/fastroute.tcl
 

@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
 # Nundax logic through the stock OpenROAD flow
-#
-# Usage: flow/run.sh [FOLDER] [TARGET]   (defaults: build/flow, finish)
 
 set -euo pipefail
 
