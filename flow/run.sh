@@ -10,8 +10,9 @@ target=${2:-finish}
 : "${FLOW_HOME:?set FLOW_HOME to the flow folder of OpenROAD-flow-scripts}"
 : "${PDK_ROOT:?set PDK_ROOT to the folder that holds ihp-sg13g2}"
 
-# Yosys's abc hangs on a long TMPDIR or a dumb terminal.
-export TMPDIR=/tmp
+# Yosys's abc hangs on a long TMPDIR or a dumb terminal, so the system's own short
+# temporary folder is used.
+unset TMPDIR
 if [ -z "${TERM:-}" ] || [ "$TERM" = dumb ]; then
     export TERM=xterm
 fi

@@ -42,7 +42,7 @@ The SDC is read again once the clock tree is built (`flow/post_cts.tcl`), with `
 | POST_FINAL_REPORT_TCL | `flow/corner_slacks.tcl` | writes the worst setup and hold slack at each corner after the final extraction (`6_corner_slacks.txt`) |
 | NUM_CORES, OR_SEED | 1, 7 | |
 
-The script sets TMPDIR to /tmp and TERM to xterm where it is unset or dumb, because Yosys's abc hangs on a long temporary folder or a dumb terminal.
+The script unsets TMPDIR, so that the system's short default temporary folder is used, and sets TERM to xterm where it is unset or dumb, because Yosys's abc hangs on a long temporary folder or a dumb terminal.
 
 ## Results
 
