@@ -21,7 +21,7 @@ export SETUP_SLACK_MARGIN = 0.05
 
 # synthesis maps against the slow corner and the divided clock, the faster of the two
 export LIB_FILES = $(SLOW_LIB_FILES)
-export ABC_CLOCK_PERIOD_IN_PS = 2500
+export ABC_CLOCK_PERIOD_IN_PS = 2400
 
 # Keep the logic's blocks apart in synthesis. abc then maps the modulator and the edge
 # counter against their own short paths, not the reference domain's long ones, which
@@ -59,5 +59,7 @@ export USE_FILL = 1
 # worst slacks at each corner for the flow bench
 export POST_FINAL_REPORT_TCL = $(FLOW_FOLDER)/corner_slacks.tcl
 
-export NUM_CORES = 1
+# Detailed routing takes most of the flow's time, and four threads shorten the bench's place in
+# the sign-off run.
+export NUM_CORES = 4
 export OR_SEED = 7

@@ -92,4 +92,19 @@ Band search kept band 32 at N = 23.8 only. On the fitted ring, band 32 runs at 2
 
 Every step relocked within ten or eleven windows (2.560 or 2.816 µs), and the worst is the model bench's relock_us in run C at tt (2.816 µs). The relock time therefore rises at none of the 20 values of N at tt above its figure at the ends.
 
-The bench has not been run at slow or fast.
+## Slow and fast
+
+The sweeps ran at slow and fast with `benches/model.py --sweeps --parameters` on the `model_parameters.txt` of the model bench at that corner in run C of the README, with the modulator as it was before its accumulators were split (design note "Logic through the OpenROAD flow"). Those fits carry the ring at the ring bench's own bias currents rather than the bias cell's, so the ring model flagged its vtoi current (44.1 µA at slow, 57.5 µA at fast, against the fit's 50 µA) in every run, as in the model bench (pending `model-ring-bias`).
+
+| figure | slow | fast |
+|---|---|---|
+| sweep_points | 65 | 65 |
+| sweep_lock_failures | 0 | 0 |
+| sweep_spur_worst_dbc | −56.31 | −49.80 |
+| sweep_spur_worst_n | 20.5000 | 19.5000 |
+| relock_points, relock_steps | 20, 40 | 20, 40 |
+| relock_misses | 0 | 0 |
+| relock_worst_us | 3.072 | 2.304 |
+| CPU | 1,350 s | about 1,400 s |
+
+Every point locked at both corners and every step relocked within the specification's 8 µs. The worst lines again lie at a tenth of .5, and they stay below the model bench's near-integer figures of run C (−50.9 dBc at slow and −44.9 dBc at fast).
