@@ -105,6 +105,6 @@ The sweeps ran at slow and fast with `benches/model.py --sweeps --parameters` on
 | relock_points, relock_steps | 20, 40 | 20, 40 |
 | relock_misses | 0 | 0 |
 | relock_worst_us | 3.072 | 2.304 |
-| CPU | 1,350 s | about 1,400 s |
+| CPU | 1,350 s | 1,361 s |
 
 Every point locked at both corners and every step relocked within the specification's 8 µs. The worst lines again lie at a tenth of .5, and they stay below the model bench's near-integer figures of run C (−50.9 dBc at slow and −44.9 dBc at fast).
