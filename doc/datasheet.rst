@@ -65,9 +65,8 @@ Pins
    * - ``rst_n``
      - input
      - ``vdd_logic``, asynchronous
-     - Active-low reset of the logic. The reference domain takes it without a synchroniser, so
-       release it clear of the rising edges of ``ref_in``. The divided-clock domain has its own
-       reset synchroniser.
+     - Active-low reset of the logic, asserted at once and released through a two-flop
+       synchroniser in each clock domain, so you can release it at any time.
    * - ``cfg_addr[2:0]``
      - input
      - ``vdd_logic``, ``ref_in``

@@ -35,7 +35,7 @@ module nundax_logic #(
     localparam logic [5:0]  BAND_RESET = 6'd32;
     localparam logic [6:0]  PUMP_RESET = 7'd39;
 
-    logic        div_rst_n;
+    logic        ref_rst_n, div_rst_n;
     logic [15:0] edge_count;
     logic        vctrl_low_sync, vctrl_high_sync;
     logic        detector_enable, lost;
@@ -49,6 +49,14 @@ module nundax_logic #(
 
     logic [21:0] word_div;
 
+    // Reset leaves each clock domain through its own synchroniser, so rst_n can be released
+    // at any time.
+    nundax_reset_sync ref_reset (
+        .clk       (ref_clk),
+        .rst_n     (rst_n),
+        .rst_n_out (ref_rst_n)
+    );
+
     // configuration
     nundax_registers #(
         .N_RESET    (N_RESET),
@@ -56,7 +64,7 @@ module nundax_logic #(
         .PUMP_RESET (PUMP_RESET)
     ) registers (
         .clk           (ref_clk),
-        .rst_n         (rst_n),
+        .rst_n         (ref_rst_n),
         .cfg_addr      (cfg_addr),
         .cfg_wdata     (cfg_wdata),
         .cfg_we        (cfg_we),
@@ -90,7 +98,7 @@ module nundax_logic #(
         .PUMP_RESET    (PUMP_RESET)
     ) sequencer (
         .clk             (ref_clk),
-        .rst_n           (rst_n),
+        .rst_n           (ref_rst_n),
         .edge_count      (edge_count),
         .vctrl_low       (vctrl_low_sync),
         .vctrl_high      (vctrl_high_sync),
@@ -118,7 +126,7 @@ module nundax_logic #(
 
     nundax_lock_detect #(.WINDOW_CYCLES(WINDOW_CYCLES)) lock_detect (
         .clk        (ref_clk),
-        .rst_n      (rst_n),
+        .rst_n      (ref_rst_n),
         .enable     (detector_enable),
         .edge_count (edge_count),
         .lock       (lock),
@@ -128,7 +136,7 @@ module nundax_logic #(
     // comparators into the reference domain
     nundax_sync #(.WIDTH(2)) comparator_synchroniser (
         .clk   (ref_clk),
-        .rst_n (rst_n),
+        .rst_n (ref_rst_n),
         .d     ({vctrl_high, vctrl_low}),
         .q     ({vctrl_high_sync, vctrl_low_sync})
     );
@@ -138,7 +146,7 @@ module nundax_logic #(
         .div_clk   (div_clk),
         .div_rst_n (div_rst_n),
         .ref_clk   (ref_clk),
-        .rst_n     (rst_n),
+        .rst_n     (ref_rst_n),
         .count     (edge_count)
     );
 
@@ -154,7 +162,7 @@ module nundax_logic #(
         .RESET ({1'b1, N_RESET})
     ) word_handshake (
         .source_clk   (ref_clk),
-        .source_rst_n (rst_n),
+        .source_rst_n (ref_rst_n),
         .source_data  ({dither_en, n_word}),
         .target_clk   (div_clk),
         .target_rst_n (div_rst_n),
