@@ -168,10 +168,13 @@ A pending run stands in ``signoff/pending`` until it exists.
        ring's top frequency.
      - The divider bench runs at 1.1 times the ring's top of its corner through the real
        div_in buffer.
-     - Built: the ``divider`` bench runs every division of a 16-to-31 sequence through the real
-       div_in buffer at 1.1 times each corner's top of the earlier ring (3.54, 4.47 and 5.6 GHz).
-       Pending: the present ring's tops call for 4.51, 5.76 and 7.27 GHz, and the logic's
-       div_clk constraint (``review-r16``).
+     - Built: the ``divider_sequence`` bench (own row divider_sequence, every corner at −40, 27
+       and 125 °C) runs every division of a 16-to-31 sequence through the real div_in buffer at
+       2.4 GHz, at the extracted ring's lowest band and at 1.1 times its top at the corner
+       (4.54, 5.63 and 6.88 GHz), and prints div_out's shortest high and low levels. The flow
+       constrains div_clk at 2.4 ns, 16 over 1.1 times the fastest band at v_mid, where band
+       search holds vctrl (``flow`` bench). Pending: the divider at the slow-cold crossing's
+       top (``divider-sequence-cold-top``).
    * - R17
      - high
      - div_out was low for only about 350 ps of each division, which the detector's
