@@ -1,8 +1,10 @@
 # Logic layout picture
 
+import pathlib
 import sys
 
-import klayout.lay as lay
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from picture import draw  # noqa: E402
 
 source = sys.argv[1] if len(sys.argv) > 1 else "build/flow/results/ihp-sg13g2/nundax_logic/base/6_final.gds"
 output = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/logic_layout.png"
@@ -13,19 +15,5 @@ SHOWN = [
     ("Metal4", "50/0", 0x93e837), ("Metal5", "67/0", 0xdcd146), ("TopMetal1", "126/0", 0xffe6bf),
 ]
 
-view = lay.LayoutView()
-view.load_layout(source, True)
-view.clear_layers()
-for name, spec, colour in SHOWN:
-    properties = lay.LayerPropertiesNode()
-    properties.source = spec
-    properties.name = name
-    properties.fill_color = colour
-    properties.frame_color = colour
-    properties.dither_pattern = 5
-    view.insert_layer(view.end_layers(), properties)
-view.set_config("background-color", "#ffffff")
-view.max_hier()
-view.zoom_fit()
-view.save_image(output, 900, 900)
+draw(source, output, SHOWN, 900, 900)
 print(f"logic plot: {output}")

@@ -1,8 +1,10 @@
 # Ring layout picture
 
+import pathlib
 import sys
 
-import klayout.lay as lay
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from picture import draw  # noqa: E402
 
 source = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ring.gds"
 output = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/ring_layout.png"
@@ -14,20 +16,5 @@ SHOWN = [
     ("MIM", "36/0", 0x268c6b), ("TopMetal1", "126/0", 0xffe6bf),
 ]
 
-view = lay.LayoutView()
-view.load_layout(source, True)
-view.clear_layers()
-for name, spec, colour in SHOWN:
-    properties = lay.LayerPropertiesNode()
-    properties.source = spec
-    properties.name = name
-    properties.fill_color = colour
-    properties.frame_color = colour
-    properties.dither_pattern = 5
-    view.insert_layer(view.end_layers(), properties)
-view.set_config("background-color", "#ffffff")
-view.set_config("text-visible", "true")
-view.max_hier()
-view.zoom_fit()
-view.save_image(output, 1200, 830)
+draw(source, output, SHOWN, 1200, 830, texts=True)
 print(f"ring plot: {output}")
