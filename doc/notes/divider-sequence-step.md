@@ -63,6 +63,17 @@ Each line is one `signoff sim signoff/nundax.toml divider_sequence --corner CORN
 
 Every clock of every run found 0 wrong divisions of 16. The hand runs of the top clock at fast took 18,807 or 18,808 accepted points at all three temperatures, so the spread of the fast runs (525 to 722 s) most likely comes from the machine's load. tt at −40 °C and 125 °C and slow at −40 °C and 27 °C were not run after the change.
 
+## Clocks and div_out levels
+
+The bench takes its lowest-band and top clocks from the ring bench's curve_fmin_ghz and curve_fmax_ghz on the extracted ring (the ring runs of run C in the README): 1.677 and 4.535 GHz at slow, 1.906 and 5.632 GHz at tt, and 2.236 and 6.881 GHz at fast, where the top is 1.1 times the curves' top. It also prints div_out's shortest high and low levels over the divisions that it reads, for each clock and as the figures div_out_high_min_ns and div_out_low_min_ns. The low level is set by the output converter, which holds div_out low for the last ring cycles of each division, so it is shortest at the top clock.
+
+| run (divider_sequence bench, schematic) | top clock | div_out_high_min_ns | div_out_low_min_ns |
+|---|---|---|---|
+| slow, −40, 27 and 125 °C | 4.535 GHz | 2.550, 2.559, 2.578 | 0.978, 0.969, 0.950 |
+| fast, −40, 27 and 125 °C, with the earlier top clock | 7.274 GHz | 1.517, 1.530, 1.546 | 0.682, 0.670, 0.654 |
+
+Every one of those runs found 0 wrong divisions. At 2.4 GHz, the top of the range in lock, div_out stays high for at least 3.88 ns and low for at least 2.79 ns (tt, 27 °C), so the detector sees the 1.5 ns that finding R17 of the design review asks for. At the top clocks the low level falls to 0.65 to 0.98 ns. Only the logic sees those clocks, in band search with cp_en low, and the flow times div_clk at 2.4 ns.
+
 ## Open
 
 A run still takes 9 to 12 CPU minutes, not the 5 that the continuous-integration time needs. A shorter run needs a longer step at the low clocks, which needs ngspice to recover from the runaway (a rejected step restarted from the last accepted solution) or an HBT model without self-heating, and neither is the bench's to change. The bias stand-in's own path to the runaway can be closed with the bias cell's decoupling and follower once a longer step is possible.
