@@ -86,10 +86,8 @@ module nundax_mash #(
     // old, and n_int for the modulus, added a cycle ahead. That leaves the upper adder's
     // carry chain and a multiplexer as the only deep path to p.
     logic signed [6:0] modulus_base, modulus_held, modulus_carried;
-    logic signed [3:0] y_base, y_held, y_carried, y_next;
+    logic signed [3:0] y_base, y_held, y_carried;
     logic [4:0]        bound_held, bound_carried, bound_first;
-    logic [3:0]        p_next;
-    logic              bound_next;
     assign y_held          = y_base + 4'(c2_q1) - 4'({c3_q1, 1'b0});
     assign y_carried       = y_held + 4'sd1;
     assign modulus_held    = modulus_base + 7'(c2_q1) - 7'({c3_q1, 1'b0});
@@ -98,9 +96,14 @@ module nundax_mash #(
     assign bound_carried   = bounded(modulus_carried);
     assign bound_first     = bounded($signed({2'b00, n_int}));
 
-    // noise cancellation
-    assign y_next               = c3 ? y_carried : y_held;
-    assign {bound_next, p_next} = !primed ? bound_first : c3 ? bound_carried : bound_held;
+    // Both outcomes are registered with the last carry, and the carry picks one after the
+    // flops, so the upper adder's carry chain ends at a flop rather than running on through
+    // the multiplexer. The outputs change once a cycle, from flops of the same edge.
+    logic [4:0]        pick_held, pick_carried;
+    logic signed [3:0] y_held_q, y_carried_q;
+    logic              c3_q0;
+    assign y                = c3_q0 ? y_carried_q : y_held_q;
+    assign {bound_hit, p}   = c3_q0 ? pick_carried : pick_held;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -124,9 +127,11 @@ module nundax_mash #(
             c3_q1        <= 1'b0;
             c3_q2        <= 1'b0;
             lfsr         <= LFSR_SEED;
-            y            <= '0;
-            p            <= P_RESET;
-            bound_hit    <= 1'b0;
+            y_held_q     <= '0;
+            y_carried_q  <= '0;
+            pick_held    <= {1'b0, P_RESET};
+            pick_carried <= {1'b0, P_RESET};
+            c3_q0        <= 1'b0;
         end else begin
             s1_low       <= low1[LOW-1:0];
             s2_low       <= low2[LOW-1:0];
@@ -147,9 +152,11 @@ module nundax_mash #(
             c2_q2        <= c2_q1;
             c3_q1        <= high3[HIGH];
             c3_q2        <= c3_q1;
-            y            <= y_next;
-            p            <= p_next;
-            bound_hit    <= bound_next;
+            y_held_q     <= y_held;
+            y_carried_q  <= y_carried;
+            pick_held    <= primed ? bound_held : bound_first;
+            pick_carried <= primed ? bound_carried : bound_first;
+            c3_q0        <= c3;
 
             // x^8 + x^6 + x^5 + x^4 + 1, maximal length, held while dither is off
             if (dither_en)

@@ -115,9 +115,9 @@ def test_lost_edge_fails_the_count(tmp_path):
     data = lm.read_wrdata(tmp_path / "waves.txt", ["p0", "p1", "p2", "p3"])
     times, words = lm.read_logic_outputs(tmp_path / "logic_outputs.txt")
 
-    # the fixture's gate, from 135 to 146 ns, holds exactly one whole pulse of p0
+    # the fixture's gate, from 143 to 154 ns, holds exactly one whole pulse of p0
     sent, levels = lm.logic_edges(times, words, 0)
-    inside = (sent > 135e-9) & (sent < 146e-9 - 0.5e-9)
+    inside = (sent > 143e-9) & (sent < 154e-9 - 0.5e-9)
     assert list(levels[inside]) == [1, 0], f"the gate no longer holds one pulse of p0: {sent * 1e9}, {levels}"
     for bit in range(1, 4):
         count = lm.count_edges(lm.logic_edges(times, words, bit),

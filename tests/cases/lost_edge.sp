@@ -2,7 +2,7 @@ Co-simulated program bits with one edge lost on the way
 
 * The loop bench logic on a steady divided clock at N = 22.4, released at the first divided edge after 20 ns.
 * Its four program bits reach the analog side through bridges and kit-style ramps, but a gate holds p0 low
-* from 135 to 146 ns, over one whole pulse of it, as a time step that ngspice rejected would lose it. The
+* from 143 to 154 ns, over one whole pulse of it, as a time step that ngspice rejected would lose it. The
 * bench's edge count must find that pulse missing and every other edge arrived.
 .param vdd_lv=1.2 ring=357.143p modulus=22
 
@@ -18,7 +18,7 @@ alogic [div_d] [bound_d preset1_d preset0_d enable_d ref_d q3 q2 q1 q0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["./logic.vvp"] delay=0.25n
 
 * the blocked pulse
-vpass pass_source 0 pwl(0 {vdd_lv} 135n {vdd_lv} 135.01n 0 146n 0 146.01n {vdd_lv})
+vpass pass_source 0 pwl(0 {vdd_lv} 143n {vdd_lv} 143.01n 0 154n 0 154.01n {vdd_lv})
 apass [pass_source] [pass_d] sense
 ablock [q0 pass_d] blocked_d gate
 .model gate d_and(rise_delay=1p fall_delay=1p)
