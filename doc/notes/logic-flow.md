@@ -13,7 +13,7 @@ The constraints are in `flow/nundax_logic.sdc`.
 | item | value | reason |
 |---|---|---|
 | ref_clk | 8.0 ns | 125 MHz reference |
-| div_clk | 2.5 ns | band search keeps the modulator running, so the divided clock reaches 1.1 times the ring's top over 16 |
+| div_clk | 2.4 ns | band search keeps the modulator running with vctrl at v_mid, where band 63 runs at 5.983 GHz at fast (ring bench, fast, extracted ring, run C of the README), and 16 over 1.1 times that is 2.43 ns |
 | clock groups | ref_clk and div_clk asynchronous | the N word and dither enable cross through the toggle handshake, and the Gray count and the reset through two-flop synchronisers |
 | uncertainty | 0.1 ns setup, 0.05 ns hold | |
 | derate | 5%, early and late, on cells and nets | |
@@ -30,7 +30,7 @@ The SDC is read again once the clock tree is built (`flow/post_cts.tcl`), with `
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | Yosys reads the SystemVerilog through its built-in `read_slang` |
 | SYNTH_KEEP_MODULES | registers, sequencer, lock_detect, edge_counter, word_handshake, mash | abc maps each block against its own critical path, so the modulator's and the edge counter's adders are not left as ripple chains under the reference domain's longer paths, and the gate-level check reads the blocks' ports |
-| LIB_FILES, ABC_CLOCK_PERIOD_IN_PS | slow corner Liberty, 2500 | synthesis maps against the slow corner and the faster clock |
+| LIB_FILES, ABC_CLOCK_PERIOD_IN_PS | slow corner Liberty, 2400 | synthesis maps against the slow corner and the faster clock |
 | CORNERS | slow fast | the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty files, repaired together |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.05 ns, 0.1 ns | |
 | CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.6 | |
@@ -40,28 +40,28 @@ The SDC is read again once the clock tree is built (`flow/post_cts.tcl`), with `
 | FASTROUTE_TCL | `flow/fastroute.tcl` | layer adjustment 0.3 |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | decap cells break rule M1.b |
 | POST_FINAL_REPORT_TCL | `flow/corner_slacks.tcl` | writes the worst setup and hold slack at each corner after the final extraction (`6_corner_slacks.txt`) |
-| NUM_CORES, OR_SEED | 1, 7 | |
+| NUM_CORES, OR_SEED | 4, 7 | detailed routing takes most of the flow's time, and four threads cut the bench from 27.5 to under 11 minutes of wall time |
 
 The script unsets TMPDIR, so that the system's short default temporary folder is used, and sets TERM to xterm where it is unset or dumb, because Yosys's abc hangs on a long temporary folder or a dumb terminal.
 
 ## Results
 
-The figures come from the `flow` bench at this version (`signoff sim signoff/nundax.toml flow --corner tt`, one core), after the final extraction.
+The figures come from the `flow` bench on this version (`signoff sim signoff/nundax.toml flow --corner tt`, four threads, run F of the README), after the final extraction.
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack | +0.160 ns | +1.469 ns |
-| worst hold slack | +0.260 ns | +0.094 ns |
+| worst setup slack | +0.192 ns | +1.136 ns |
+| worst hold slack | +0.291 ns | +0.082 ns |
 
 | figure | value |
 |---|---|
-| violations after detailed routing | 0 (2702, 1089, 1011, 43 and 0 after the five router iterations) |
-| cells without fill | 7706, 509 of them registers |
-| cell area | 101,967 µm² of a 269,979 µm² die (43.9% of the core) |
-| synthesised netlist | 7395 cells, 94,677 µm² |
-| flow time, one core | 1596 s wall and CPU (flow_wall_seconds, flow_cpu_seconds), of which global routing takes about 3 minutes and detailed routing 21 |
+| violations after detailed routing | 0 (2470, 1065, 1043, 29, 3, 3 and 0 after the router's iterations) |
+| cells without fill | 7526 |
+| cell area | 99,761 µm² |
+| flow time | 586 s of wall time and 1683 s of CPU (flow_wall_seconds, flow_cpu_seconds), of which detailed routing takes about 6 minutes of wall time |
+| gate-level check | 0 failures in 3 runs (gate_failures, gate_cases), no unknown output after reset |
 
-The whole bench took 27.5 minutes on one core, which is long for a bench that CI runs. Detailed routing takes most of it, and its first three iterations leave about a thousand Metal2 spacing faults and shorts each although global routing fills Metal2 to 29% only, so the track and pin-access settings are the first place to look for a shorter run.
+Detailed routing still takes the largest share. Its first iterations leave about a thousand Metal2 spacing faults and shorts each although global routing fills Metal2 to about 29% only, so the track and pin-access settings are the first place to look for a shorter run. At div_clk's earlier 2.5 ns the first form of the logic met timing with +0.160 ns of setup slack at slow on one core (27.5 minutes). At 2.4 ns that form missed by 0.074 ns at slow, on the path from the last stage's registered lower carry through the upper adder and the carry's multiplexer into p, and the change below met it.
 
 ## Gate-level check
 
@@ -79,4 +79,8 @@ The modulator's path from the last stage's carry through the cancellation networ
 
 The sequencer's 1% step comparisons of NDIV against N and against the band's N took most of the reference period. They are now written as one signed sum each side (100 NDIV ≤ 101 N + 100 and 99 N ≤ 100 NDIV + 100, the same test as 100 |NDIV − N| ≤ N + 100) and registered. A write in ACQUIRE, LOCKED or OPEN is acted on once NDIV, N and the band's N have not changed at the last edge, one or two reference cycles after it. Two writes in consecutive cycles act as the last one against the N before both, and a held write that arrives in the very cycle that the loop closes restarts band search. The `logic` bench's 17 cases and the reset test pass on the changed RTL (252 checks, 0 failures, `benches/logic.py --jobs 1`).
 
-The modulator's program bits now come one div_clk cycle later than before. The loop, model, noise, refspur and presets benches, whose figures in the README were made with the earlier modulator, have not been run again on this version.
+The two outcomes of the last stage's carry, the bounded program bits and y for a carry of 0 and of 1, are registered beside the carry itself, and the registered carry picks one after the flops. The upper adder's carry chain then ends at a flop. p, y and bound_hit keep their values cycle for cycle (`tests/test_mash.py` passes), and they now change through a multiplexer behind flops of the same edge, which the divider samples nanoseconds later.
+
+The reset enters the reference domain through its own two-flop synchroniser, as it already did the divided domain, so rst_n can be released at any time. The `logic` bench's 17 cases and the reset test pass on this version (252 checks, 0 failures), and so does the gate-level check above.
+
+The modulator's program bits now come one div_clk cycle later than before. The co-simulation test of a lost edge (`tests/test_cosim.py`) gates p0 over one whole pulse, and its gate moved by one division, from 135 to 146 ns to 143 to 154 ns, to hold a whole pulse again. The loop bench at tt ran again on the split modulator, before its multiplexer moved behind the flops (run L of the README): it locked, with a settling run 6.51% from the loop model (model_agreement) and its lock point 1.1 ps from that of run C. The model, noise, refspur and presets benches and the loop at slow and fast, whose figures in the README were made with the earlier modulator, were not run again on this version outside CI.
