@@ -75,7 +75,7 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and Icarus co-simulation library, xschem, Icarus Verilog 13, Python 3 with `venv`, a Python with the `klayout` module for the layout scripts (`PYTHON_EXE`, or set `LAYOUT_PYTHON`), GNU make, and the sign-off command `signoff`. The project uses `signoff` as its sign-off: only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts with its flow folder in `$FLOW_HOME` (with `openroad` and `yosys` on the path), ngspice 45 with its XSPICE code models and Icarus co-simulation library, xschem, Icarus Verilog 13, Python 3 with `venv`, a Python with the `klayout` module for the layout scripts (`PYTHON_EXE`, or set `LAYOUT_PYTHON`), GNU make, and the sign-off command `signoff`. The project uses `signoff` as its sign-off: only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -87,6 +87,8 @@ Two commands do all the set-up on a fresh machine:
 `make loop-whole` runs the whole closed loop on transistors in one run (`loop_whole`), which takes hours. CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.
 
 `make presets` runs the `presets` bench at every corner and writes the loop benches' start points to `tests/cases/loop_presets.toml`: the band that band search keeps for N = 22.4 (and 25.6 for the power run), the pump code that calibration computes for it, and the control voltage at which that band runs at N × 125 MHz. Run it again after any change to the ring, the bias, the pump's preset generator or the divider.
+
+`make flow` runs the `flow` bench alone into `build/flow-run`, and `make logic-plot` draws the routed logic's picture.
 
 `make sweeps` runs the loop model over the whole tuning range at `CORNER` (tt unless set): the fractional spur at every 1/64 of the range of N and the relock time at 20 values of N, after the same block fits as the `model` bench. No row reads it and CI does not run it, and its results are recorded in the design note "Loop model sweeps".
 
