@@ -289,16 +289,17 @@ Operating conditions
    * - Modulus
      - N_int − 3 to N_int + 4 from the modulator, 16 to 29 in use. The divider covers 16 to 31.
    * - Divided clock
-     - At most 150 MHz in lock. During band search it can reach 1.1 times the ring's top
-       frequency over 16 (about 2.5 ns).
+     - At most 150 MHz in lock. During band search it can reach the fastest band at v_mid over
+       16, and the logic is timed at 2.4 ns.
    * - Loop bandwidth
      - 1 to 2 MHz after calibration
 
 The rows are read at the corners below, each at every corner unless the results table shows tt
 alone. The bias, pfd, cp, divider and ring benches also ran outside the sign-off at the two
-crossings, slow process and supply at −40 °C and fast process and supply at 125 °C (design note
-"Block benches at the crossed corners"). The ring and pfd benches have not run there on the
-present cells.
+crossings, slow process and supply at −40 °C and fast process and supply at 125 °C, on the
+present cells (design note "Block benches at the crossed corners"). There every block bench gave
+its figures, and the ring's largest band step at slow-cold is 2.36% (pending
+``crossing-band-step``).
 
 .. list-table::
    :header-rows: 1
@@ -624,8 +625,46 @@ The runs are those of the README.
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
 
-The logic goes through the stock OpenROAD flow at the slow and fast corners with a 5% derate, and
-its figures are listed with the flow rows in the pending list until that run is recorded.
+The logic goes through the stock OpenROAD flow on sg13g2_stdcell at the slow (1.08 V, 125 °C)
+and fast (1.32 V, −40 °C) corners with a 5% derate. ref_clk is constrained at 8.0 ns and div_clk
+at 2.4 ns, 16 over 1.1 times the ring's fastest band at v_mid (5.983 GHz at fast), where band
+search holds vctrl while the modulator runs. The two clocks are asynchronous. The figures are
+those of the flow bench, run F.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Row
+     - Limit
+     - Figure
+     - Run
+   * - logic_setup_slack
+     - ≥ 0 ns
+     - +0.192 ns (slow), +1.136 ns (fast)
+     - flow bench, routed logic, run F
+   * - logic_hold_slack
+     - ≥ 0 ns
+     - +0.291 ns (slow), +0.082 ns (fast)
+     - flow bench, routed logic, run F
+   * - logic_route_violations
+     - 0
+     - 0
+     - flow bench, run F
+   * - gate_level_failures (own row)
+     - 0
+     - 0 in lock_22p4, lock_25p6 and the reset test
+     - flow bench, synthesised netlist with the kit's cell models in Icarus, run F
+
+The routed logic holds 7526 cells and 99,761 µm² of cell area (run F). To meet div_clk, the
+modulator's accumulators are split in halves with a registered carry, so the program bits
+follow the modulator's sequence one div_clk cycle later than in the runs before that change.
+Runs C, Q and R were made before it, and run L repeats the typical loop on it (pending
+``modulator-latency``).
+
+In the runs table, F is ``signoff sim signoff/nundax.toml flow --corner tt`` on this version, and
+L is ``signoff sim signoff/nundax.toml loop --corner tt`` on the split modulator (locked,
+model_agreement 6.51%, deterministic_jitter_transistors 101.07 ps).
 
 Plots
 -----
@@ -666,7 +705,8 @@ Plots
 .. figure:: plots/logic_layout.png
    :alt: Placed and routed logic
 
-   Placed and routed logic (stock OpenROAD flow, drawn by the flow's plot script)
+   Placed and routed logic, Metal1 to TopMetal1. Flow bench, run F. Drawn by
+   ``layout/logic_plot.py`` (``make logic-plot``) from the flow's final GDS.
 
 Pending
 -------
@@ -681,16 +721,11 @@ CI prints it on every run.
    * - Entry
      - Figure
      - Reason
-   * - logic_setup_slack, logic_hold_slack, logic_route_violations
-     - none
-     - The logic has not been through the OpenROAD flow yet.
-   * - flow
-     - none
-     - The stock OpenROAD flow script for the logic is not built yet.
-   * - review-r16
-     - not measured
-     - div_clk's 2.5 ns constraint waits for the flow, and div_out's shortest levels at the top
-       clocks are not measured.
+   * - modulator-latency
+     - run L at tt only
+     - The modulator's program bits come one div_clk cycle later since the flow's change, and
+       the model, noise, refspur and presets benches and the loop at slow and fast have not run
+       again outside CI.
    * - phase-buffer-layout
      - 23.85 fF of wiring (``signoff/ring.toml``)
      - The phase buffer is drawn and checked with the ring but simulated from its schematic, and
@@ -709,9 +744,6 @@ CI prints it on every run.
      - no lock figures (``make loop-whole``, tt, ring schematic)
      - The whole transistor loop was stopped at 2.0 µs after 126 CPU-minutes, on the ring's
        schematic.
-   * - sweeps
-     - none
-     - The fraction sweep over every 1/64 and the relock over 20 values of N are not built.
    * - ring-bench-start
      - 1.8% slower from an operating point than from power-up (phases bench, tt, band 37)
      - The ring bench starts from an operating point and feeds the ring from stand-in sources.
@@ -722,13 +754,17 @@ CI prints it on every run.
        such a step.
    * - ci-time
      - 100 minutes in all (run C)
-     - CI's total sits at its bound with no margin, and the logic's flow is still to be added.
+     - CI's total sat at its bound, and the flow bench has been added since.
    * - model-ring-bias
      - C4 relock at tt only (model bench, run C)
      - The model bench fits its ring at the ring bench's bias currents, not the bias cell's.
-   * - crossings-present-cells
-     - none on the present ring and pfd
-     - The ring and pfd benches have not run at the crossings since the latest cell changes.
+   * - crossing-band-step
+     - 2.36% (bands 62 to 63) at the slow-cold crossing (ring bench, extracted ring)
+     - The plan's 2.3% band step is missed at slow and −40 °C in the top bands, far above the
+       output range.
+   * - divider-sequence-cold-top
+     - 4.535 GHz run against 5.18 GHz needed at slow and −40 °C
+     - The divider_sequence bench picks its clocks from the corner alone.
    * - presets-power-slow
      - no band for N = 25.6 at slow (presets bench, extracted ring, run Q)
      - The presets bench found no power preset at slow, and the cause has not been traced. The
