@@ -438,35 +438,35 @@ buffers are drawn and checked with it but still simulated from their schematic. 
      - 1.743 GHz
      - 2.357 GHz
      - extracted ring
-     - ring bench, runs P and C
+     - ring bench, run D
    * - range_high, highest such frequency
      - ≥ 3.2 GHz
      - 4.984 GHz
      - 4.031 GHz
      - 6.068 GHz
      - extracted ring
-     - ring bench, runs P and C
+     - ring bench, run D
    * - band_overlap
      - ≥ 10%
      - 84.8%
      - 81.6%
      - 88.6%
      - extracted ring
-     - ring bench, runs P and C
+     - ring bench, run D
    * - band_step (own row), largest step between adjacent bands at v_mid
      - ≤ 2.3%
      - 2.07%
      - 1.85%
      - 2.21%
      - extracted ring
-     - ring bench, runs P and C
+     - ring bench, run D
    * - band_carries (own row), largest step across a carry into band bits 3 to 5
      - ≤ 2.3%
      - 1.10%
      - 0.76%
      - 1.32%
      - extracted ring
-     - ring_carries bench, runs P and C
+     - ring_carries bench, run D
    * - ring_top, the ring alone at its top band
      - ≥ 3.2 GHz
      - 6.429 GHz
@@ -480,113 +480,112 @@ buffers are drawn and checked with it but still simulated from their schematic. 
      - −43.83 dBc
      - −38.48 dBc
      - schematic (no ring in the bench)
-     - refspur bench at the offset that nulls the net charge, transistors, run C
+     - refspur bench at the offset that nulls the net charge, transistors, run D
    * - reference_spur_mismatch, 8 samples
      - ≤ −35 dBc
      - −40.69 to −41.09 dBc over samples 1 to 8
      -
      -
      - schematic (no ring in the bench)
-     - refspur bench, transistors, run C
+     - refspur bench, transistors, run D
    * - bandwidth
      - 1 to 2 MHz
      - 1.290 MHz
      - 1.242 MHz
      - 1.340 MHz
      - fits to the extracted ring
-     - model bench, run C
+     - model bench, run D
    * - bandwidth_typical (own row, tt only)
      - 1 to 2 MHz
      - 1.290 MHz
      -
      -
      - fits to the extracted ring
-     - model_gain bench, run C
+     - model_gain bench, run D
    * - peaking
      - ≤ 2 dB
      - 1.30 dB
      - 1.15 dB
      - 1.48 dB
      - fits to the extracted ring
-     - model bench, run C
+     - model bench, run D
    * - relock
      - ≤ 8 µs
      - 2.82 µs
      - 3.07 µs
      - 2.30 µs
      - fits to the extracted ring
-     - model bench, run C (C4 steps at tt only, pending ``model-ring-bias``)
+     - model bench, run D (C4 steps at tt only, pending ``model-ring-bias``)
    * - fractional_spur (stretch ≤ −40 dBc)
      - ≤ −35 dBc
      - −47.1 dBc
      - −50.9 dBc
      - −44.9 dBc
      - fits to the extracted ring
-     - model bench, run C
+     - model bench, run D
    * - deterministic_jitter
      - ≤ 30 ps
      - 9.31 ps
      - 5.94 ps
      - 12.25 ps
      - fits to the extracted ring
-     - model bench, run C
+     - model bench, run D
    * - random_jitter
      - ≤ 20 ps
      - 10.59 ps
      - 14.00 ps
      - 8.08 ps
      - extracted ring
-     - noise bench, estimate from .noise and the ring's impulse sensitivity, run C at tt and
-       slow, run R at fast
+     - noise bench, estimate from .noise and the ring's impulse sensitivity, run D
    * - logic_failures, logic_cases, reset_unknowns
      - 0, ≥ 8, 0
      - 0, 17, 0
      -
      -
      - RTL
-     - logic bench, RTL around the block models in Icarus, run C
+     - logic bench, RTL around the block models in Icarus, run D
    * - power
      - ≤ 200 mW
      - 109.05 mW
      -
      -
      - extracted ring
-     - power bench, transistors, N = 25.6, loop closed, run C
+     - power bench, transistors, N = 25.6, loop closed, run D
    * - lock_typical, lock
      - locked = 1
      - 1
      - 1
      - 1
      - extracted ring
-     - loop bench, two-run form, run C
+     - loop bench, two-run form, run D
    * - model_agreement
      - ≤ 20%
-     - 7.07%
-     - 8.10%
-     - 4.69%
+     - 6.51%
+     - 7.38%
+     - 4.48%
      - extracted ring
-     - loop bench, settling run against the loop model's run of the same step, run C
+     - loop bench, settling run against the loop model's run of the same step, run D
    * - deterministic_jitter_transistors (stretch)
      - ≤ 30 ps
-     - 110.98 ps (missed)
-     - 73.20 ps (missed)
-     - 13.54 ps
+     - 101.07 ps (missed)
+     - 60.33 ps (missed)
+     - 8.93 ps
      - extracted ring
-     - loop bench, ten transistor cycles from the lock point, noiseless, run C
+     - loop bench, ten transistor cycles from the lock point, noiseless, run D
    * - divider_sequence (own row), at −40, 27 and 125 °C
      - 0 wrong
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
      - schematic (no ring in the bench)
-     - divider_sequence bench, run C
+     - divider_sequence bench, run D
    * - phase_spacing (stretch)
      - ≤ 3°
      - 6.75° worst of 10 samples, 2.94° best (missed)
      -
      -
      - extracted ring
-     - phases bench, transistors, run C
+     - phases bench, transistors, run D
 
 The random-jitter figures are estimates from ``.noise`` and the ring's impulse sensitivity,
 because ngspice has no periodic noise analysis and its devices are silent in transient. The
@@ -604,6 +603,12 @@ The runs are those of the README.
 
    * - Run
      - What was run
+   * - D
+     - ``bash .ci/run`` in a fresh clone of this version (HOME empty, eight cores), 94 minutes in
+       all. ``signoff run signoff/nundax.toml`` gave SIGNOFF PASS in 85 minutes, with every row
+       met and the planted faults caught. The stretch rows deterministic_jitter_transistors and
+       phase_spacing are missed, which gates nothing. The drawn ring's sign-off passed, and 344
+       tests passed with 1 listed miss.
    * - J
      - ``signoff run signoff/ring.toml`` on this version (verdict PASS: DRC clean, LVS matched for
        the ring and the phase buffer, 1186.6 fF of the ring's wiring, ring_top met at every
@@ -658,9 +663,8 @@ those of the flow bench, run F.
 
 The routed logic holds 7526 cells and 99,761 µm² of cell area (run F). To meet div_clk, the
 modulator's accumulators are split in halves with a registered carry, so the program bits
-follow the modulator's sequence one div_clk cycle later than in the runs before that change.
-Runs C, Q and R were made before it, and run L repeats the typical loop on it (pending
-``modulator-latency``).
+follow the modulator's sequence one div_clk cycle later than in runs C, Q and R. Run D holds every
+bench on this form.
 
 In the runs table, F is ``signoff sim signoff/nundax.toml flow --corner tt`` on this version, and
 L is ``signoff sim signoff/nundax.toml loop --corner tt`` on the split modulator (locked,
@@ -721,11 +725,6 @@ CI prints it on every run.
    * - Entry
      - Figure
      - Reason
-   * - modulator-latency
-     - run L at tt only
-     - The modulator's program bits come one div_clk cycle later since the flow's change, and
-       the model, noise, refspur and presets benches and the loop at slow and fast have not run
-       again outside CI.
    * - phase-buffer-layout
      - 23.85 fF of wiring (``signoff/ring.toml``)
      - The phase buffer is drawn and checked with the ring but simulated from its schematic, and
@@ -735,10 +734,10 @@ CI prints it on every run.
        fast-hot, schematic)
      - The pump's off source switches leak, and a longer switch slows the up side after cp_en.
    * - stretch-deterministic-jitter-transistors
-     - 110.98 ps at tt, 73.20 ps at slow (loop bench, two-run form, extracted ring, run C)
+     - 101.07 ps at tt, 60.33 ps at slow (loop bench, two-run form, extracted ring, run D)
      - The cause of the transistor loop's larger figure has not been traced.
    * - stretch-phase-spacing
-     - 6.75° worst, nine of ten samples over 3° (phases bench, tt, extracted ring, run C)
+     - 6.75° worst, nine of ten samples over 3° (phases bench, tt, extracted ring, run D)
      - Untrimmed spacing error at 3.2 GHz over the mismatch samples.
    * - loop-whole
      - no lock figures (``make loop-whole``, tt, ring schematic)
@@ -752,9 +751,6 @@ CI prints it on every run.
        extracted ring, run P)
      - The carry into bit 5 steps downward, and band search has not been run on a ring model with
        such a step.
-   * - ci-time
-     - 100 minutes in all (run C)
-     - CI's total sat at its bound, and the flow bench has been added since.
    * - model-ring-bias
      - C4 relock at tt only (model bench, run C)
      - The model bench fits its ring at the ring bench's bias currents, not the bias cell's.

@@ -22,37 +22,38 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 
 | row | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.994 GHz | 1.743 GHz | 2.357 GHz | extracted ring | ring bench, runs P and C |
-| range_high, highest such frequency | ≥ 3.2 GHz | 4.984 GHz | 4.031 GHz | 6.068 GHz | extracted ring | ring bench, runs P and C |
-| band_overlap | ≥ 10% | 84.8% | 81.6% | 88.6% | extracted ring | ring bench, runs P and C |
-| band_step (own row), largest step between adjacent bands at v_mid | ≤ 2.3% | 2.07% | 1.85% | 2.21% | extracted ring | ring bench, runs P and C |
-| band_carries (own row), largest step across a carry into band bits 3 to 5 | ≤ 2.3% | 1.10% | 0.76% | 1.32% | extracted ring | ring_carries bench, runs P and C |
+| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.994 GHz | 1.743 GHz | 2.357 GHz | extracted ring | ring bench, run D |
+| range_high, highest such frequency | ≥ 3.2 GHz | 4.984 GHz | 4.031 GHz | 6.068 GHz | extracted ring | ring bench, run D |
+| band_overlap | ≥ 10% | 84.8% | 81.6% | 88.6% | extracted ring | ring bench, run D |
+| band_step (own row), largest step between adjacent bands at v_mid | ≤ 2.3% | 2.07% | 1.85% | 2.21% | extracted ring | ring bench, run D |
+| band_carries (own row), largest step across a carry into band bits 3 to 5 | ≤ 2.3% | 1.10% | 0.76% | 1.32% | extracted ring | ring_carries bench, run D |
 | ring_top, the ring alone at its top band | ≥ 3.2 GHz | 6.429 GHz | 5.195 GHz | 7.890 GHz | extracted ring and phase buffers | ring_alone bench, run J |
-| reference_spur | ≤ −35 dBc | −40.92 dBc | −43.83 dBc | −38.48 dBc | schematic (no ring in the bench) | refspur bench at the offset that nulls the net charge, transistors, run C |
-| reference_spur_mismatch, 8 samples | ≤ −35 dBc | −40.69 to −41.09 dBc over samples 1 to 8 | | | schematic (no ring in the bench) | refspur bench, transistors, run C |
-| bandwidth | 1 to 2 MHz | 1.290 MHz | 1.242 MHz | 1.340 MHz | fits to the extracted ring | model bench, run C |
-| bandwidth_typical (own row, tt only) | 1 to 2 MHz | 1.290 MHz | | | fits to the extracted ring | model_gain bench, run C |
-| peaking | ≤ 2 dB | 1.30 dB | 1.15 dB | 1.48 dB | fits to the extracted ring | model bench, run C |
-| relock | ≤ 8 µs | 2.82 µs | 3.07 µs | 2.30 µs | fits to the extracted ring | model bench, run C (C4 steps at tt only, pending `model-ring-bias`) |
-| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −47.1 dBc | −50.9 dBc | −44.9 dBc | fits to the extracted ring | model bench, run C |
-| deterministic_jitter | ≤ 30 ps | 9.31 ps | 5.94 ps | 12.25 ps | fits to the extracted ring | model bench, run C |
-| random_jitter | ≤ 20 ps | 10.59 ps | 14.00 ps | 8.08 ps | extracted ring | noise bench, estimate from .noise and the ring's impulse sensitivity, run C at tt and slow, run R at fast |
-| logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | RTL | logic bench, RTL around the block models in Icarus, run C |
-| power | ≤ 200 mW | 109.05 mW | | | extracted ring | power bench, transistors, N = 25.6, loop closed, run C |
-| lock_typical, lock | locked = 1 | 1 | 1 | 1 | extracted ring | loop bench, two-run form, run C |
-| model_agreement | ≤ 20% | 7.07% | 8.10% | 4.69% | extracted ring | loop bench, settling run against the loop model's run of the same step, run C |
-| deterministic_jitter_transistors (stretch) | ≤ 30 ps | 110.98 ps (missed) | 73.20 ps (missed) | 13.54 ps | extracted ring | loop bench, ten transistor cycles from the lock point, noiseless, run C |
-| divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic (no ring in the bench) | divider_sequence bench, run C |
-| phase_spacing (stretch) | ≤ 3° | 6.75° worst of 10 samples, 2.94° best (missed) | | | extracted ring | phases bench, transistors, run C |
-| logic_setup_slack, worst of the slow and fast corners, 5% derate | ≥ 0 ns | +0.192 ns (slow +0.192, fast +1.136) | | | routed logic | flow bench, stock OpenROAD flow, run F |
-| logic_hold_slack | ≥ 0 ns | +0.082 ns (slow +0.291, fast +0.082) | | | routed logic | flow bench, run F |
-| logic_route_violations | 0 | 0 | | | routed logic | flow bench, run F |
-| gate_level_failures (own row) | 0 | 0 in 3 runs (lock_22p4, lock_25p6, reset test) | | | synthesised netlist | flow bench, the logic testbenches in Icarus with the kit's cell models, run F |
+| reference_spur | ≤ −35 dBc | −40.92 dBc | −43.83 dBc | −38.48 dBc | schematic (no ring in the bench) | refspur bench at the offset that nulls the net charge, transistors, run D |
+| reference_spur_mismatch, 8 samples | ≤ −35 dBc | −40.69 to −41.09 dBc over samples 1 to 8 | | | schematic (no ring in the bench) | refspur bench, transistors, run D |
+| bandwidth | 1 to 2 MHz | 1.290 MHz | 1.242 MHz | 1.340 MHz | fits to the extracted ring | model bench, run D |
+| bandwidth_typical (own row, tt only) | 1 to 2 MHz | 1.290 MHz | | | fits to the extracted ring | model_gain bench, run D |
+| peaking | ≤ 2 dB | 1.30 dB | 1.15 dB | 1.48 dB | fits to the extracted ring | model bench, run D |
+| relock | ≤ 8 µs | 2.82 µs | 3.07 µs | 2.30 µs | fits to the extracted ring | model bench, run D (C4 steps at tt only, pending `model-ring-bias`) |
+| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −47.1 dBc | −50.9 dBc | −44.9 dBc | fits to the extracted ring | model bench, run D |
+| deterministic_jitter | ≤ 30 ps | 9.31 ps | 5.94 ps | 12.25 ps | fits to the extracted ring | model bench, run D |
+| random_jitter | ≤ 20 ps | 10.59 ps | 14.00 ps | 8.08 ps | extracted ring | noise bench, estimate from .noise and the ring's impulse sensitivity, run D |
+| logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | RTL | logic bench, RTL around the block models in Icarus, run D |
+| power | ≤ 200 mW | 109.05 mW | | | extracted ring | power bench, transistors, N = 25.6, loop closed, run D |
+| lock_typical, lock | locked = 1 | 1 | 1 | 1 | extracted ring | loop bench, two-run form, run D |
+| model_agreement | ≤ 20% | 6.51% | 7.38% | 4.48% | extracted ring | loop bench, settling run against the loop model's run of the same step, run D |
+| deterministic_jitter_transistors (stretch) | ≤ 30 ps | 101.07 ps (missed) | 60.33 ps (missed) | 8.93 ps | extracted ring | loop bench, ten transistor cycles from the lock point, noiseless, run D |
+| divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic (no ring in the bench) | divider_sequence bench, run D |
+| phase_spacing (stretch) | ≤ 3° | 6.75° worst of 10 samples, 2.94° best (missed) | | | extracted ring | phases bench, transistors, run D |
+| logic_setup_slack, worst of the slow and fast corners, 5% derate | ≥ 0 ns | +0.192 ns (slow +0.192, fast +1.136) | | | routed logic | flow bench, stock OpenROAD flow, runs F and D |
+| logic_hold_slack | ≥ 0 ns | +0.082 ns (slow +0.291, fast +0.082) | | | routed logic | flow bench, runs F and D |
+| logic_route_violations | 0 | 0 | | | routed logic | flow bench, runs F and D |
+| gate_level_failures (own row) | 0 | 0 in 3 runs (lock_22p4, lock_25p6, reset test) | | | synthesised netlist | flow bench, the logic testbenches in Icarus with the kit's cell models, runs F and D |
 
 The ring is simulated from its extracted layout (capacitance only) in every bench that holds it, and its phase buffer is drawn and checked with it but still simulated from its schematic (pending `phase-buffer-layout`). The loop presets were made again for the present bank (run Q). The model bench's slow and fast figures rest on a ring fitted at the ring bench's own bias currents, not the bias cell's at that corner (pending `model-ring-bias`, design note "Model bench at three corners"). The runs are these:
 
 | run | what was run |
 |---|---|
+| D | `bash .ci/run` in a fresh clone of this version (HOME empty, eight cores): 94 minutes in all; `signoff run signoff/nundax.toml` SIGNOFF PASS in 85 minutes (every row met, planted faults 3 of 3 caught, the stretch rows deterministic_jitter_transistors and phase_spacing missed, which gates nothing); `signoff run signoff/ring.toml` SIGNOFF PASS; 344 tests passed and 1 listed miss; every block bench gave figures at every corner |
 | J | `signoff run signoff/ring.toml` on this version's ring (verdict PASS: DRC clean, LVS matched for the ring and the phase buffer, 1186.6 fF of the ring's wiring, ring_top met at every corner, planted fault 4 caught); `signoff run signoff/ring.toml --release` on this version also gave PASS |
 | C | `bash .ci/run` in a fresh clone of the version before the noise bench's trace fix (HOME empty, eight cores): `signoff run signoff/nundax.toml` in 91 minutes with every row met or pending except random_jitter at fast, where the noise bench gave no figure (design note "Noise bench kick run ends on repeated times"), so its verdict was FAIL; the drawn ring's sign-off PASS; 344 tests passed and 1 listed miss. Its logic and modulator were those before the flow's changes (pending `modulator-latency`) |
 | R | `signoff sim signoff/nundax.toml noise --corner fast` on the version before the flow's logic changes; the noise bench holds no logic |
@@ -63,11 +64,11 @@ The ring is simulated from its extracted layout (capacitance only) in every benc
 
 The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. The bank's bits 3 to 5 are each one MIM with one multi-finger switch, sized on the extracted ring so that the carries into them stay within 1.4% at every corner. The `ring_carries` bench runs the ring at v_mid on each side of every carry into band bits 3 to 5 only (14 points, about two minutes a corner), and planted fault 2, which swaps bits 3 and 4 in the schematic and the layout script alike, is aimed at its row (23.75% at tt with the fault, `signoff sim` on a patched copy of the version with the bank before this one). The largest step between adjacent bands lies in the top bands, where the least capacitance hangs on the taps, and bits 0 and 1 are drawn at the smallest MIM that the kit's rules allow to keep it within the plan's 2.3% (design note "Ring on the extracted layout").
 
-The pump carries a constant 6.25 µA offset current, so the loop locks with the divided edge ahead of the reference by 8 ns × 5 / (code + 1), about 1.9 ns, clear of the modulator's ±0.7 ns swing and of the detector's gain step near zero. The refspur bench finds that lock point and measures the ripple there (−40.92 dBc at tt in run C). The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
+The pump carries a constant 6.25 µA offset current, so the loop locks with the divided edge ahead of the reference by 8 ns × 5 / (code + 1), about 1.9 ns, clear of the modulator's ±0.7 ns swing and of the detector's gain step near zero. The refspur bench finds that lock point and measures the ripple there (−40.92 dBc at tt in run D). The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
 
 The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 3.5 µs closed. Two runs of every block as transistors then start from its lock point, one there and one 0.3 ns late, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). Beside the settling run the bench fits the block models at the corner and runs the loop model through the same step, which gives `step_error_pct`. The pump keeps its DAC gate lines on their references while it is off, so it no longer pulls the loop the wrong way after cp_en (the design note "Pump enable transient"). The reference, the pump enable and the preset release are PULSE and PWL sources that each run moves to the co-simulated logic's placement once the logic has printed it, and every run counts the co-simulated logic's output edges against those that arrive at the analog side and fails when they differ (the design note "Lost reference edge in the settling run").
 
-The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner (every band at v_mid, nine at the window's ends, the rest of the ends interpolated, see the design note "Loop model"), fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `model_gain` bench runs the same fits and equations without the long model runs, at tt only, for the own row bandwidth_typical, at which the planted pump fault is aimed so that it costs one short run. The `noise` bench's estimate at tt is led by vtoi and the ring. At the fast corner the stopped divider is given one input cycle before it is held, because it powers up with its third cell's output floating between the rails (the design note "Noise bench operating point at the slow and fast corners"). The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. The `flow` bench takes the logic through the stock OpenROAD flow at the slow and fast corners with a 5% derate, ref_clk at 8.0 ns and div_clk at 2.4 ns (16 over 1.1 times the ring's fastest band at v_mid, where band search holds vctrl), and then runs the logic testbenches on the synthesised netlist with the kit's cell models (the design note "Logic through the OpenROAD flow"). To meet div_clk the modulator's accumulators are split in halves with a registered carry, so its program bits come one cycle later than in the runs before it, which the pending row `modulator-latency` lists.
+The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner (every band at v_mid, nine at the window's ends, the rest of the ends interpolated, see the design note "Loop model"), fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `model_gain` bench runs the same fits and equations without the long model runs, at tt only, for the own row bandwidth_typical, at which the planted pump fault is aimed so that it costs one short run. The `noise` bench's estimate at tt is led by vtoi and the ring. At the fast corner the stopped divider is given one input cycle before it is held, because it powers up with its third cell's output floating between the rails (the design note "Noise bench operating point at the slow and fast corners"). The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. The `flow` bench takes the logic through the stock OpenROAD flow at the slow and fast corners with a 5% derate, ref_clk at 8.0 ns and div_clk at 2.4 ns (16 over 1.1 times the ring's fastest band at v_mid, where band search holds vctrl), and then runs the logic testbenches on the synthesised netlist with the kit's cell models (the design note "Logic through the OpenROAD flow"). To meet div_clk the modulator's accumulators are split in halves with a registered carry, so its program bits come one cycle later than in runs C, Q and R, and run D holds every bench on this form.
 
 Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the transistor deck (the ring from its extracted layout, every other leaf cell at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so the only random-jitter figure is the noise bench's estimate.
 
@@ -81,7 +82,7 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop in the two-run form that CI judges (`signoff sim signoff/nundax.toml loop --corner tt`, about 55 minutes of CPU on up to three cores at once in run C); `CORNER=slow` or `CORNER=fast` picks another corner |
+| `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop in the two-run form that CI judges (`signoff sim signoff/nundax.toml loop --corner tt`, about 52 minutes of CPU on up to three cores at once in run D); `CORNER=slow` or `CORNER=fast` picks another corner |
 | `make check` | `signoff run signoff/nundax.toml` over every bench and corner and `signoff run signoff/ring.toml` on the drawn ring in the background, the tests (`pytest`) beside them, then the two sign-off logs |
 
 `make loop-whole` runs the whole closed loop on transistors in one run (`loop_whole`), which takes hours. CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.

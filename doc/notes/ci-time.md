@@ -33,3 +33,7 @@ Two changes shorten the run without changing a figure:
 - `make check` starts both sign-off runs first and runs the tests beside them, rather than the 87 s of tests before them.
 
 A pfd bench with two reference cycles a point instead of three took 35% less CPU, but it is not used. At tt and slow its charges and gains agreed with the three-cycle figures within 0.3%, but at fast the charge at −1000 ps moved by 0.10 fC, the gain near zero by 0.6% and the largest 20 ps gain step by 2% (1.179 against 1.203 times the far gain), because the pump's enable transient of 8 to 13 ns (design note "Pump enable transient") still reaches into the second cycle there. A start with cp_en high at the operating point lost every charge measure and was dropped.
+
+## Run D
+
+`bash .ci/run` in a fresh clone of the version with the logic's flow, the changes above and the new modulator (run D of the README, HOME unset, eight cores) took 94 minutes in all. The tests ran beside the sign-off and took 412 s there. `signoff run signoff/nundax.toml` took 85 minutes: the loops started 20.5 to 22.7 minutes in and took 42, 40 and 50 minutes (tt, slow, fast), the flow bench took 19 minutes on the loaded machine, the last divider_sequence runs ended about 80 minutes in, and the planted faults took 392 s. The niced block benches again ran mostly after the sign-off's main phase: the pfd bench had 3.7 of its 17.6 CPU-minutes a corner at 77 minutes and ended 92 to 94 minutes in, which set the total. The total is 6 minutes under the bound. A larger block of work in the sign-off or in the pfd bench would reach it again, and the pfd bench, one ngspice process a corner, is the first place to split.

@@ -83,4 +83,4 @@ The two outcomes of the last stage's carry, the bounded program bits and y for a
 
 The reset enters the reference domain through its own two-flop synchroniser, as it already did the divided domain, so rst_n can be released at any time. The `logic` bench's 17 cases and the reset test pass on this version (252 checks, 0 failures), and so does the gate-level check above.
 
-The modulator's program bits now come one div_clk cycle later than before. The co-simulation test of a lost edge (`tests/test_cosim.py`) gates p0 over one whole pulse, and its gate moved by one division, from 135 to 146 ns to 143 to 154 ns, to hold a whole pulse again. The loop bench at tt ran again on the split modulator, before its multiplexer moved behind the flops (run L of the README): it locked, with a settling run 6.51% from the loop model (model_agreement) and its lock point 1.1 ps from that of run C. The model, noise, refspur and presets benches and the loop at slow and fast, whose figures in the README were made with the earlier modulator, were not run again on this version outside CI.
+The modulator's program bits now come one div_clk cycle later than before. The co-simulation test of a lost edge (`tests/test_cosim.py`) gates p0 over one whole pulse, and its gate moved by one division, from 135 to 146 ns to 143 to 154 ns, to hold a whole pulse again. The loop bench at tt ran again on the split modulator, before its multiplexer moved behind the flops (run L of the README): it locked, with a settling run 6.51% from the loop model (model_agreement) and its lock point 1.1 ps from that of run C. The CI run of this version (run D of the README) ran every row's bench on it: the loop locked at tt, slow and fast (model_agreement 6.51, 7.38 and 4.48%), and the model, noise and refspur figures are those of run C to the digits that the README gives. The presets bench was not run again.
