@@ -55,7 +55,7 @@ The ring is simulated from its extracted layout (capacitance only) in every benc
 |---|---|
 | D | `bash .ci/run` in a fresh clone of this version (HOME empty, eight cores): 94 minutes in all; `signoff run signoff/nundax.toml` SIGNOFF PASS in 85 minutes (every row met, planted faults 3 of 3 caught, the stretch rows deterministic_jitter_transistors and phase_spacing missed, which gates nothing); `signoff run signoff/ring.toml` SIGNOFF PASS; 344 tests passed and 1 listed miss; every block bench gave figures at every corner |
 | J | `signoff run signoff/ring.toml` on this version's ring (verdict PASS: DRC clean, LVS matched for the ring and the phase buffer, 1186.6 fF of the ring's wiring, ring_top met at every corner, planted fault 4 caught); `signoff run signoff/ring.toml --release` on this version also gave PASS |
-| C | `bash .ci/run` in a fresh clone of the version before the noise bench's trace fix (HOME empty, eight cores): `signoff run signoff/nundax.toml` in 91 minutes with every row met or pending except random_jitter at fast, where the noise bench gave no figure (design note "Noise bench kick run ends on repeated times"), so its verdict was FAIL; the drawn ring's sign-off PASS; 344 tests passed and 1 listed miss. Its logic and modulator were those before the flow's changes (pending `modulator-latency`) |
+| C | `bash .ci/run` in a fresh clone of the version before the noise bench's trace fix (HOME empty, eight cores): `signoff run signoff/nundax.toml` in 91 minutes with every row met or pending except random_jitter at fast, where the noise bench gave no figure (design note "Noise bench kick run ends on repeated times"), so its verdict was FAIL; the drawn ring's sign-off PASS; 344 tests passed and 1 listed miss. Its logic and modulator were those before the flow's changes |
 | R | `signoff sim signoff/nundax.toml noise --corner fast` on the version before the flow's logic changes; the noise bench holds no logic |
 | P | `signoff sim signoff/nundax.toml ring --corner C` and `ring_carries --corner C` on the extracted ring, one bench and one corner a run, before the ring bench's kick fix, which leaves tt and fast unchanged and moves no band at slow by more than 0.0002 GHz (design note "Block benches at the crossed corners") |
 | Q | `make presets` on the version before the flow's logic changes (design note "Ring on the extracted layout") |
