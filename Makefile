@@ -114,8 +114,8 @@ blocks: all
 	for bench in $(BLOCKS); do tail -n 5 build/blocks/$$bench.log; done; \
 	exit $$failed
 
-# block benches at the crossed corners, slow at -40 C and fast at 125 C, one at a time unless JOBS is raised
-CROSSING_BENCHES := bias pfd cp divider ring
+# block benches and the model at the crossed corners, slow at -40 C and fast at 125 C, one at a time unless JOBS is raised
+CROSSING_BENCHES := bias pfd cp divider ring model
 CROSSINGS := slow-cold fast-hot
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(bench)/$(crossing)))
 JOBS ?= 1

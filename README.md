@@ -95,7 +95,7 @@ Two commands do all the set-up on a fresh machine:
 
 `make plots` draws the datasheet's tuning curves and lock transient from a sign-off run's folders (`RUNS`, by default this tree's `build/signoff/nundax/spec`), and `make datasheet` builds `doc/datasheet.rst` into HTML under `build/doc/`.
 
-`make crossings` runs the block benches bias, pfd, cp, divider and ring at the two crossed corners that the standard corners leave out: slow process and supply at −40 °C, and fast process and supply at 125 °C. Each run gets its own folder under `build/crossings/`, and its figures are printed as it ends. The runs go one at a time, and `JOBS=2` runs two at once. The target fails when any run fails or runs at another temperature. CI does not run it, and its results are recorded in the design note "Block benches at the crossed corners".
+`make crossings` runs the block benches bias, pfd, cp, divider and ring and the model bench at the two crossed corners that the standard corners leave out: slow process and supply at −40 °C, and fast process and supply at 125 °C. Each run gets its own folder under `build/crossings/`, and its figures are printed as it ends. The runs go one at a time, and `JOBS=2` runs two at once. The target fails when any run fails or runs at another temperature. CI does not run it, and its results are recorded in the design note "Block benches at the crossed corners".
 
 ## Tree
 

@@ -1,6 +1,6 @@
 # Block benches at the crossed corners
 
-The standard corners pair the slow process with 125 °C and the fast process with −40 °C. A temperature slope that runs the same way as the process spread is then hidden, because the extremes of the two never meet. `make crossings` runs the block benches bias, pfd, cp, divider and ring at the two crossings that the standard corners leave out:
+The standard corners pair the slow process with 125 °C and the fast process with −40 °C. A temperature slope that runs the same way as the process spread is then hidden, because the extremes of the two never meet. `make crossings` runs the block benches bias, pfd, cp, divider and ring and the model bench at the two crossings that the standard corners leave out:
 
 | crossing | process | vdd, vdd_lv | temperature | signoff arguments |
 |---|---|---|---|---|
@@ -9,7 +9,7 @@ The standard corners pair the slow process with 125 °C and the fast process wit
 
 ## Running it
 
-`make crossings` runs the ten runs one after another, each with `benches/crossing.sh`, and `JOBS=2` runs two at a time. A single run is `make crossing/BENCH/CROSSING`, for example `make crossing/ring/fast-hot`. Each run has its own folder, `build/crossings/BENCH/CROSSING`, with the deck and ngspice log that `signoff` keeps, and its output goes to `build/crossings/BENCH-CROSSING.log`.
+`make crossings` runs the twelve runs one after another, each with `benches/crossing.sh`, and `JOBS=2` runs two at a time. A single run is `make crossing/BENCH/CROSSING`, for example `make crossing/ring/fast-hot`. Each run has its own folder, `build/crossings/BENCH/CROSSING`, with the deck and ngspice log that `signoff` keeps, and its output goes to `build/crossings/BENCH-CROSSING.log`.
 
 After each run, the script reads every ngspice log of the run and fails it unless all of them report the crossing's temperature (`Doing analysis at TEMP = -40.000000`). It then prints the figures that the bench echoed or measured, because `signoff` cuts its own figure line short for the larger benches. For the ring it also prints band 0, band 63 and the held range. The figures are kept in `build/crossings/BENCH-CROSSING.figures`. The target fails if any run fails or prints no figures, and it lists each run as done or failed at the end. The block benches have no specification rows, so a figure outside the plan's targets does not fail the target. CI does not run it.
 
