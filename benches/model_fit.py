@@ -20,7 +20,6 @@ import presets  # noqa: E402
 import ring_sweep  # noqa: E402
 from nundax.waveform import MeasurementError  # noqa: E402
 
-FAULTS = r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|singular matrix"
 PUMP_CODES = (0, 7, 28, 39, 127)
 PUMP_VOLTS = (0.7, 0.9375, 1.175, 1.4125, 1.65)
 DETECTOR_CODE = 39
@@ -215,7 +214,7 @@ def ngspice(folder, name, text):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
     text = log.read_text(errors="replace")
-    faults = [line for line in text.splitlines() if re.search(FAULTS, line)]
+    faults = ring_sweep.log_faults(text.splitlines())
     if done.returncode or faults:
         detail = "".join(f"\n  | {line[:160]}" for line in faults[:5])
         raise SystemExit(f"model_fit: ngspice stopped on {deck.name} (exit {done.returncode}){detail}")

@@ -34,13 +34,15 @@ RECOVERED = r"(?i)true gmin stepping completed|source stepping completed"
 
 def log_faults(lines):
     """Fault lines of an ngspice log. A singular matrix met in dynamic gmin stepping is no fault when the
-    operating point then converges by true gmin or source stepping before the next note."""
+    operating point then converges by true gmin or source stepping before the next note. The OSDI models'
+    debug lines can fall between them, so they are passed over."""
     faults = []
     for index, line in enumerate(lines):
         if not re.search(FAULTS, line):
             continue
         if re.search(r"(?i)singular matrix", line):
-            notes = [later for later in lines[index + 1:index + 8] if re.search(r"(?i)^\s*(note|warning):", later)]
+            following = [later for later in lines[index + 1:] if not re.search(r"OSDI\(debug\)", later)][:7]
+            notes = [later for later in following if re.search(r"(?i)^\s*(note|warning):", later)]
             if any(re.search(RECOVERED, note) for note in notes[:3]):
                 continue
         faults.append(line)
