@@ -214,6 +214,24 @@ The kick of 2.4 V lies 25 mV above the slow corner's 2.375 V supply, on a node w
 
 The kick in `benches/ring_point.sp` is now the lower of 2.4 V and the supply. At tt and fast it is unchanged, and the ring_carries bench at tt gave every carry as in run C of the README, digit for digit. At slow it is 2.375 V, and the ring_carries bench at slow moved each band by at most 0.0002 GHz (carry_step_pct 0.7598% against 0.7588% in run C). The ring at slow-cold then ran all 192 points (table above).
 
+### model
+
+The model bench fits every block at the crossing and runs the loop model with the real start-up logic. Figures from `make crossing/model/slow-cold` and `make crossing/model/fast-hot` on this version, fits to the extracted ring.
+
+| figure | slow-cold | fast-hot | limit |
+|---|---|---|---|
+| bandwidth_mhz | 1.268 | 1.270 | 1 to 2 MHz |
+| peaking_db | 1.156 | 1.504 | at most 2 dB |
+| relock_us | 3.072 | 2.560 | at most 8 µs |
+| frac_spur_dbc | −57.75 | −43.27 | at most −35 dBc |
+| dj_pp_ps | 6.26 | 12.80 | at most 30 ps |
+| relock_c4_relocked | 0 | 0 | |
+| CPU | 26 min 42 s | 21 min 49 s | |
+
+Both crossings meet every limit of the model's rows. As at the slow and fast corners, the ring model flags the bias cell's vtoi current against the ring bench's 50 µA at which it was fitted, so the start-up logic's runs stop and the C4 case is not judged there (pending `model-ring-bias`).
+
+The first run at fast-hot stopped in the phase buffer fit on "singular matrix" in the log. That line came during dynamic gmin stepping, and true gmin stepping then found the operating point, which the ring sweep already counts as no fault. The model fits treated every such line as a fault, and the ring sweep's own check looked for the recovery among the next seven lines, where the OSDI models' debug lines can push it further down. Both now use the ring sweep's check, which passes over the debug lines, and the second run ended with the figures above.
+
 ### Run times
 
 The wall and CPU times are those that `benches/crossing.sh` printed. The ring bench splits its sweep over four ngspice processes, so its CPU time exceeds its wall time.
@@ -228,5 +246,7 @@ The wall and CPU times are those that `benches/crossing.sh` printed. The ring be
 | cp, fast-hot | 92 s | 1 min 32.1 s, 0.8 s |
 | divider, slow-cold | 598 s | 9 min 56.4 s, 2.4 s |
 | divider, fast-hot | 473 s | 7 min 52.4 s, 2.1 s |
+| model, slow-cold | 707 s | 26 min 42.4 s, 4.9 s |
+| model, fast-hot | 333 s, failed on the fault check above; 577 s | 21 min 49.5 s, 4.3 s |
 | ring, slow-cold | 573 s, failed; 528 s after the kick fix, every point ran, and the run counts as failed because its band_step row is missed | not printed for a failed run |
 | ring, fast-hot | 430 s | 24 min 47.2 s, 4.4 s |
