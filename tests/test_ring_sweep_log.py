@@ -40,3 +40,15 @@ def test_singular_matrix_in_transient_is_a_fault():
 
 def test_other_faults_stay():
     assert ring_sweep.log_faults(["Error: no such vector vout"]) == ["Error: no such vector vout"]
+
+
+def test_recovery_behind_model_debug_lines_is_no_fault():
+    debug = ["OSDI(debug) n.xvco.xvtoi.xrs.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax"] * 12
+    lines = RECOVERED[:2] + debug + RECOVERED[2:]
+    assert ring_sweep.log_faults(lines) == []
+
+
+def test_failure_behind_model_debug_lines_is_a_fault():
+    debug = ["OSDI(debug) n.xvco.xvtoi.xrs.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax"] * 12
+    lines = FAILED[:2] + debug + FAILED[2:]
+    assert ring_sweep.log_faults(lines) == [FAILED[1]]
