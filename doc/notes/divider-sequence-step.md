@@ -69,10 +69,12 @@ The bench takes its lowest-band and top clocks from the ring bench's curve_fmin_
 
 | run (divider_sequence bench, schematic) | top clock | div_out_high_min_ns | div_out_low_min_ns |
 |---|---|---|---|
-| slow, −40, 27 and 125 °C | 4.535 GHz | 2.550, 2.559, 2.578 | 0.978, 0.969, 0.950 |
-| fast, −40, 27 and 125 °C, with the earlier top clock | 7.274 GHz | 1.517, 1.530, 1.546 | 0.682, 0.670, 0.654 |
+| slow, −40, 27 and 125 °C, run D of the README | 4.535 GHz | 2.550, 2.559, 2.578 | 0.978, 0.969, 0.950 |
+| tt, −40, 27 and 125 °C, run D | 5.632 GHz | 1.977, 2.005, 1.987 | 0.864, 0.836, 0.854 |
+| fast, −40, 27 and 125 °C, run D | 6.881 GHz | 1.574, 1.603, 1.587 | 0.751, 0.723, 0.739 |
+| fast, −40, 27 and 125 °C, `signoff sim signoff/nundax.toml divider_sequence --corner fast` with the earlier top clock | 7.274 GHz | 1.517, 1.530, 1.546 | 0.682, 0.670, 0.654 |
 
-Every one of those runs found 0 wrong divisions. At 2.4 GHz, the top of the range in lock, div_out stays high for at least 3.88 ns and low for at least 2.79 ns (tt, 27 °C), so the detector sees the 1.5 ns that finding R17 of the design review asks for. At the top clocks the low level falls to 0.65 to 0.98 ns. Only the logic sees those clocks, in band search with cp_en low, and the flow times div_clk at 2.4 ns.
+Every one of those runs found 0 wrong divisions. At 2.4 GHz, the top of the range in lock, div_out stays high for at least 3.88 ns and low for at least 2.79 ns (`signoff sim signoff/nundax.toml divider_sequence --corner tt --at temp=27` on this version), so the detector sees the 1.5 ns that finding R17 of the design review asks for. At the top clocks the low level falls to 0.72 to 0.98 ns (run D). Only the logic sees those clocks, in band search with cp_en low, and the flow times div_clk at 2.4 ns.
 
 ## Open
 
