@@ -22,6 +22,7 @@ CASES = (
     "lock_19p2", "lock_22p4", "lock_25p6", "no_band", "cal_fail", "ndiv_range",
     "write_search", "write_search_restart", "write_calibration", "step_1pct", "step_1p5pct",
     "slip", "drift", "overrides", "band_fail_recovery", "consecutive_steps",
+    "carry_above_31", "carry_between", "carry_below_32", "carry_move_down",
 )
 
 CHECK = re.compile(r"check (\w+)\.(\w+) (ok|FAIL)(?: (.*))?")

@@ -2,6 +2,9 @@
 
 `timescale 1ns / 1ps
 
+// The testbench reaches this model's ring option through its own names, not the block models'.
+`define NUNDAX_ANALOG_STANDIN
+
 // Typical figures only: 64 bands 1.8% apart with band 35 at 2.8 GHz at v_mid, 10%/V of
 // tuning, the replica presets at v_mid and 0.2 V either side, and the loop filter of the
 // plan. The detector's charge is applied at the end of each pulse, and the ring's phase
@@ -38,6 +41,9 @@ module nundax_analog_model #(
     localparam real HYSTERESIS   = 0.02;
     localparam real VDDA         = 2.5;
 
+    // band 32 against band 31, which the testbench's ring option changes
+    real carry_step = BAND_STEP;
+
     real capacitor = V_MID;
     real advance   = 0.0;
     real pulse_start;
@@ -50,7 +56,8 @@ module nundax_analog_model #(
 
     function automatic real band_hz(input logic [5:0] code, input real volts);
         band_hz = BAND_35_HZ * (1.0 + BAND_STEP) ** ($itor(code) - 35.0)
-                * (1.0 + TUNING * (volts - V_MID)) * (1.0 + RING_ERROR);
+                * (1.0 + TUNING * (volts - V_MID)) * (1.0 + RING_ERROR)
+                * (code >= 6'd32 ? (1.0 + carry_step) / (1.0 + BAND_STEP) : 1.0);
     endfunction
 
     // pump charge for a pulse of the given length, signed up positive

@@ -103,6 +103,37 @@ module nundax_logic_tb;
         .ring_hz    (ring_hz)
     );
 
+    // Ring option: band 32 runs CARRY_STEP from band 31 at every vctrl point, and the bands
+    // above keep their ratios to band 32. A case sets stepped_carry before its reset is released.
+    localparam real CARRY_STEP = -0.01;
+    bit stepped_carry = 1'b0;
+    bit carry_applied = 1'b0;
+
+`ifdef NUNDAX_ANALOG_STANDIN
+    task automatic apply_carry();
+        model.carry_step = CARRY_STEP;
+    endtask
+
+    function automatic real band_at_mid(input logic [5:0] code);
+        return model.band_hz(code, model.V_MID);
+    endfunction
+`else
+    task automatic apply_carry();
+        int  row;
+        real factor;
+        row = model.ring.MAX_POINTS;
+        for (int k = 0; k < model.ring.points; k++) begin
+            factor = (1.0 + CARRY_STEP) * model.ring.hertz[31 * row + k] / model.ring.hertz[32 * row + k];
+            for (int code = 32; code < 64; code++)
+                model.ring.hertz[code * row + k] = factor * model.ring.hertz[code * row + k];
+        end
+    endtask
+
+    function automatic real band_at_mid(input logic [5:0] code);
+        return model.ring.frequency(code, model.cp.preset_mid);
+    endfunction
+`endif
+
     // bookkeeping of the run
     string case_name;
     bit    trace = 1'b0;
@@ -208,6 +239,15 @@ module nundax_logic_tb;
         force_low  = 1'b0;
         force_high = 1'b0;
         cycles(10);
+
+        // reshape the ring once, after the model has set up its tables
+        if (stepped_carry && !carry_applied) begin
+            apply_carry();
+            carry_applied = 1'b1;
+            $display("logic_tb: band 32 at %.4f GHz, %+.2f%% from band 31 at %.4f GHz, at v_mid",
+                     band_at_mid(6'd32) * 1e-9, (band_at_mid(6'd32) / band_at_mid(6'd31) - 1.0) * 100.0,
+                     band_at_mid(6'd31) * 1e-9);
+        end
         @(negedge ref_clk) rst_n = 1'b1;
     endtask
 
@@ -529,6 +569,56 @@ module nundax_logic_tb;
         check(!status[1] && searches == restarts, "no_lost_no_search", $sformatf("status %h", status));
     endtask
 
+    // Ask band search for a target near the ring's downward carry into band 32, then judge
+    // the kept band at v_mid against the target, and the calibration and lock that follow.
+    task automatic search_across_carry(input logic [5:0] reference_band, input real offset);
+        logic [20:0] word, status;
+        real target_hz, error;
+        string counted;
+        stepped_carry = 1'b1;
+        start_case();
+        target_hz = band_at_mid(reference_band) * (1.0 + offset);
+        word      = 21'($rtoi(target_hz / REFERENCE_HZ * 65536.0 + 0.5));
+        $display("logic_tb: target %.4f GHz, %+.2f%% from band %0d, N = %.5f", target_hz * 1e-9, offset * 100.0,
+                 reference_band, ratio(word));
+        cycles(20);
+        write(NDIV, word);
+        judge_start("start", 1'b1);
+
+        // judge the kept band at v_mid, and list the bands that the selection counted
+        counted = "";
+        foreach (select_seen[code])
+            if (select_seen[code])
+                counted = {counted, $sformatf(" %0d", code)};
+        error = band_at_mid(band) / (ratio(word) * REFERENCE_HZ) - 1.0;
+        check(error >= -0.014 && error <= 0.014, "kept_band",
+              $sformatf("band %0d at %.4f GHz, %+.2f%% from the target at v_mid, counted%s", band,
+                        band_at_mid(band) * 1e-9, error * 100.0, counted));
+        read(STATUS, status);
+        check(!status[2] && !status[1] && !status[5] && searches == 1, "one_search",
+              $sformatf("status %h, searches %0d", status, searches));
+    endtask
+
+    // Two 1% steps down from just above band 32, the second of which moves the loop to band 31
+    // with the loop closed. Across the carry that move runs the ring 1% faster, not slower.
+    task automatic move_across_carry();
+        logic [20:0] status;
+        int restarts;
+        search_across_carry(6'd32, 0.001);
+        check(band == 6'd32, "locked_on_32", $sformatf("band %0d", band));
+        restarts = searches;
+        step_to(scaled(dut.n_word, 0.99));
+        check(band == 6'd32 && searches == restarts, "first_step_kept", $sformatf("band %0d", band));
+        judge_lock("first");
+        step_to(scaled(dut.n_word, 0.99));
+        check(band == 6'd31 && searches == restarts, "second_step_moved",
+              $sformatf("band %0d, state %0d", band, dut.state));
+        judge_lock("second");
+        read(STATUS, status);
+        check(!status[1] && !status[5] && searches == restarts, "no_drift_no_search",
+              $sformatf("status %h, searches %0d, vctrl %.3f V", status, searches, vctrl));
+    endtask
+
     initial begin
         if (!$value$plusargs("case=%s", case_name))
             case_name = "lock_22p4";
@@ -566,6 +656,14 @@ module nundax_logic_tb;
             band_fail_recovery();
         else if (case_name == "consecutive_steps")
             consecutive_steps();
+        else if (case_name == "carry_above_31")
+            search_across_carry(6'd31, 0.003);
+        else if (case_name == "carry_between")
+            search_across_carry(6'd31, -0.005);
+        else if (case_name == "carry_below_32")
+            search_across_carry(6'd32, -0.003);
+        else if (case_name == "carry_move_down")
+            move_across_carry();
         else
             check(1'b0, "known", "no such case");
         finish_case();
