@@ -103,3 +103,56 @@ def test_bench_runs_a_case_and_the_reset_test(tmp_path):
     assert figures["failures"] == "0"
     assert figures["cases"] == "2"
     assert figures["unknown_outputs"] == "0"
+
+
+def standin_hz(band, carry_step=-0.01):
+    """The stand-in's bands at v_mid: 1.8% apart with band 35 at 2.8 GHz, band 32 moved against band 31."""
+    hertz = 2.8e9 * 1.018 ** (band - 35)
+    return hertz * (1.0 + carry_step) / 1.018 if band >= 32 else hertz
+
+
+def searched_band(target_hz):
+    """Six trial bands, most significant bit first, then the nearer of the result and the band above."""
+    code = 0
+    for bit in reversed(range(6)):
+        trial = code | 1 << bit
+        if standin_hz(trial) <= target_hz:
+            code = trial
+    counted = [code, code + 1]
+    return min(counted, key=lambda band: abs(standin_hz(band) / target_hz - 1.0)), counted
+
+
+CARRY_CASES = {"carry_above_31": (31, 0.003), "carry_between": (31, -0.005), "carry_below_32": (32, -0.003)}
+KEPT = re.compile(r"check (\w+)\.kept_band ok band (\d+) at ([\d.]+) GHz, ([+-][\d.]+)% from the target at v_mid, counted((?: \d+)+)")
+
+
+def test_band_search_across_the_downward_carry(tmp_path):
+    """The stand-in with band 32 1% below band 31: each target keeps the nearer band of the two that bracket it."""
+    tool("iverilog")
+    cases = [*CARRY_CASES, "carry_move_down"]
+    print(f"logic: running {', '.join(cases)} around the stand-in", flush=True)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), *[f"--case={name}" for name in cases],
+                           "--model", "tests/logic/analog_standin.sv", "--jobs", "1", "--out", str(tmp_path)],
+                          capture_output=True, text=True, cwd=ROOT)
+    print(done.stdout)
+    assert done.returncode == 0, done.stdout[-3000:] + done.stderr[-2000:]
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    assert (figures["failures"], figures["cases"]) == ("0", "5")
+
+    # compare each kept band with the search worked out from the stand-in's own figures
+    for name, (reference, offset) in CARRY_CASES.items():
+        log = (tmp_path / f"{name}.log").read_text()
+        assert "band 32 at 2.5811 GHz, -1.00% from band 31 at 2.6072 GHz, at v_mid" in log
+        target = standin_hz(reference) * (1.0 + offset)
+        band, counted = searched_band(target)
+        match = KEPT.search(log)
+        assert match and match.group(1) == name, log[-2000:]
+        assert int(match.group(2)) == band
+        assert float(match.group(3)) == pytest.approx(standin_hz(band) * 1e-9, abs=1e-4)
+        assert float(match.group(4)) == pytest.approx((standin_hz(band) / target - 1.0) * 100.0, abs=0.01)
+        assert [int(code) for code in match.group(5).split()] == counted
+
+    # the second 1% step down from band 32 crosses the carry to band 31
+    log = (tmp_path / "carry_move_down.log").read_text()
+    assert "check carry_move_down.second_step_moved ok band 31," in log
+    assert "check carry_move_down.no_drift_no_search ok" in log
