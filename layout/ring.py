@@ -161,10 +161,15 @@ for bit in range(6):
     shifters.shape("ThickGateOx", x - 0.62, -0.62, x + 6.6, 1.62)
     x += 9.4
 
-# Place each tap's bank with a switch under every MIM, a grounded rail below the switches and the top plates joined on
-# TopMetal1. The lower row's stacks stand 2.3 um further out, where the upper row leaves room for their Metal4 lines.
+# Place each tap's bank with a switch under every MIM, a grounded rail below the switches, a pull-up for each plate
+# below the rail and the top plates joined on TopMetal1. The lower row's stacks stand 2.3 um further out, where the
+# upper row leaves room for their Metal4 lines.
 RAIL_TOP = 1.0
 SWITCH_Y = 2.2
+PULL_Y = -2.0
+PULL_WIDTH, PULL_LENGTH = 0.3, 2.0
+SUPPLY_TOP, SUPPLY_BOTTOM = PULL_Y - 1.1, PULL_Y - 2.0
+WELL_BOTTOM = SUPPLY_BOTTOM - 0.7
 PLATE_Y = SWITCH_Y + 2.64 + 0.6
 MIM_Y = PLATE_Y + 0.6
 STRIP_Y = MIM_Y + 0.1
@@ -205,6 +210,24 @@ for index, tap in enumerate(TAPS):
                     for name in ("Metal2", "Metal3", "Metal4"):
                         row.shape(name, sx - 0.2, drain_y - 0.2, sx + 0.2, drain_y + 0.2)
                     row.shape("Metal5", sx - 0.2, drain_y - 0.2, sx + 0.2, PLATE_Y + 0.3)
+
+        # Hold the plate at vdda while the switch is off, with a pull-up below the rail. Its gate lies under the first
+        # switch's gate drop, and its drain rises on Metal5 into the plate between the switch's drains.
+        pull_x = x + 0.6 + 0.565 - 0.34 - PULL_LENGTH / 2
+        row.add(pcell("pmosHV", w=f"{PULL_WIDTH:.3f}u", l=f"{PULL_LENGTH:.3f}u", ng=1), pull_x, PULL_Y)
+        gate_x = pull_x + 0.34 + PULL_LENGTH / 2
+        row.shape("GatPoly", pull_x + 0.34, PULL_Y - 0.48, pull_x + 0.34 + PULL_LENGTH, PULL_Y - 0.18)
+        row.shape("Cont", gate_x - 0.08, PULL_Y - 0.41, gate_x + 0.08, PULL_Y - 0.25)
+        row.shape("Metal1", gate_x - 0.145, PULL_Y - 0.855, gate_x + 0.145, PULL_Y - 0.2)
+        row.vias.append((gate_x, PULL_Y - 0.75, "Metal1", "Metal2"))
+        row.terminal(f"enable{bit}", gate_x, PULL_Y - 0.75, "down")
+        source_x, drain_x = pull_x + 0.15, pull_x + 0.53 + PULL_LENGTH
+        row.shape("Metal1", source_x - 0.08, SUPPLY_TOP - 0.1, source_x + 0.08, PULL_Y + 0.1)
+        row.shape("Metal1", drain_x - 0.145, PULL_Y - 0.05, drain_x + 0.145, PULL_Y + 0.35)
+        row.vias.append((drain_x, PULL_Y + 0.15, "Metal1", "Metal5"))
+        for name in ("Metal2", "Metal3", "Metal4"):
+            row.shape(name, drain_x - 0.2, PULL_Y - 0.05, drain_x + 0.2, PULL_Y + 0.35)
+        row.shape("Metal5", drain_x - 0.2, PULL_Y - 0.05, drain_x + 0.2, PLATE_Y + 0.3)
         x += plate_width + 0.6
     strip_end = x - 0.6
     stack_x = strip_end + 1.5 + (2.3 if row is banks[0] else 0.0)
@@ -223,6 +246,17 @@ for row in banks:
         row.add(pcell("ptap1", w="1u", l="1u"), float(tie_x), 0.0)
     row.vias.append((-0.5, 0.5, "Metal1", "Metal2"))
     row.terminal("vss", -0.5, 0.5, "down")
+
+    # Put the pull-ups in one well on a vdda rail below the grounded one. One pSD strip covers them all, because the
+    # pull-ups of bits 0 and 1 stand 0.22 um apart, under the pSD spacing.
+    row.shape("NWell", -1.9, WELL_BOTTOM, row.next_x - 1.7, PULL_Y + 0.92)
+    row.shape("ThickGateOx", -1.9, WELL_BOTTOM, row.next_x - 1.7, PULL_Y + 0.92)
+    row.shape("pSD", -1.9, PULL_Y - 0.4, row.next_x - 1.7, PULL_Y + 0.7)
+    row.shape("Metal1", -1.6, SUPPLY_BOTTOM, row.next_x - 2.0, SUPPLY_TOP)
+    for tie_x in range(-1, int(row.next_x - 3.0), 12):
+        row.add(pcell("ntap1", w="1u", l="1u"), float(tie_x), SUPPLY_BOTTOM - 0.05)
+    row.vias.append((-1.3, (SUPPLY_TOP + SUPPLY_BOTTOM) / 2, "Metal1", "Metal2"))
+    row.terminal("vdda", -1.3, (SUPPLY_TOP + SUPPLY_BOTTOM) / 2, "down")
 
 
 def tracks_from(bottom, nets):
