@@ -17,7 +17,7 @@ CHANNEL_MARGIN = 1.0
 
 # Bank bits as MIM side, units, switch width and fingers, as in the schematic. Every side and finger width lies on
 # the kit's 5 nm grid, and no finger may exceed 2.64 um, which sets the bottom plates' height.
-BANK = [(1.46, 1, 0.9, 1), (1.46, 2, 0.7, 1), (1.46, 4, 0.5, 1), (4.08, 1, 3.05, 2), (5.625, 1, 6.24, 3), (7.84, 1, 12.25, 7)]
+BANK = [(1.61, 1, 0.9, 1), (1.54, 2, 0.7, 1), (1.505, 4, 0.5, 1), (4.08, 1, 3.05, 2), (5.625, 1, 6.24, 3), (7.84, 1, 12.25, 7)]
 TAPS = [f"tap_{side}{stage}" for stage in range(4) for side in "pn"]
 
 sheet = Sheet("ring")
@@ -167,8 +167,8 @@ for bit in range(6):
 RAIL_TOP = 1.0
 SWITCH_Y = 2.2
 PULL_Y = -2.0
-PULL_WIDTH, PULL_LENGTH = 0.3, 2.0
-SUPPLY_TOP, SUPPLY_BOTTOM = PULL_Y - 1.1, PULL_Y - 2.0
+PULL_WIDTH, PULL_LENGTH = 0.3, 1.0
+SUPPLY_TOP, SUPPLY_BOTTOM = PULL_Y - 1.05, PULL_Y - 2.05
 WELL_BOTTOM = SUPPLY_BOTTOM - 0.7
 PLATE_Y = SWITCH_Y + 2.64 + 0.6
 MIM_Y = PLATE_Y + 0.6
@@ -212,7 +212,7 @@ for index, tap in enumerate(TAPS):
                     row.shape("Metal5", sx - 0.2, drain_y - 0.2, sx + 0.2, PLATE_Y + 0.3)
 
         # Hold the plate at vdda while the switch is off, with a pull-up below the rail. Its gate lies under the first
-        # switch's gate drop, and its drain rises on Metal5 into the plate between the switch's drains.
+        # switch's gate drop, and its drain, the left strip, rises on Metal5 into the plate beside the switch.
         pull_x = x + 0.6 + 0.565 - 0.34 - PULL_LENGTH / 2
         row.add(pcell("pmosHV", w=f"{PULL_WIDTH:.3f}u", l=f"{PULL_LENGTH:.3f}u", ng=1), pull_x, PULL_Y)
         gate_x = pull_x + 0.34 + PULL_LENGTH / 2
@@ -221,7 +221,7 @@ for index, tap in enumerate(TAPS):
         row.shape("Metal1", gate_x - 0.145, PULL_Y - 0.855, gate_x + 0.145, PULL_Y - 0.2)
         row.vias.append((gate_x, PULL_Y - 0.75, "Metal1", "Metal2"))
         row.terminal(f"enable{bit}", gate_x, PULL_Y - 0.75, "down")
-        source_x, drain_x = pull_x + 0.15, pull_x + 0.53 + PULL_LENGTH
+        drain_x, source_x = pull_x + 0.15, pull_x + 0.53 + PULL_LENGTH
         row.shape("Metal1", source_x - 0.08, SUPPLY_TOP - 0.1, source_x + 0.08, PULL_Y + 0.1)
         row.shape("Metal1", drain_x - 0.145, PULL_Y - 0.05, drain_x + 0.145, PULL_Y + 0.35)
         row.vias.append((drain_x, PULL_Y + 0.15, "Metal1", "Metal5"))
@@ -247,14 +247,12 @@ for row in banks:
     row.vias.append((-0.5, 0.5, "Metal1", "Metal2"))
     row.terminal("vss", -0.5, 0.5, "down")
 
-    # Put the pull-ups in one well on a vdda rail below the grounded one. One pSD strip covers them all, because the
-    # pull-ups of bits 0 and 1 stand 0.22 um apart, under the pSD spacing.
+    # Put the pull-ups in one well on a vdda rail below the grounded one
     row.shape("NWell", -1.9, WELL_BOTTOM, row.next_x - 1.7, PULL_Y + 0.92)
     row.shape("ThickGateOx", -1.9, WELL_BOTTOM, row.next_x - 1.7, PULL_Y + 0.92)
-    row.shape("pSD", -1.9, PULL_Y - 0.4, row.next_x - 1.7, PULL_Y + 0.7)
     row.shape("Metal1", -1.6, SUPPLY_BOTTOM, row.next_x - 2.0, SUPPLY_TOP)
     for tie_x in range(-1, int(row.next_x - 3.0), 12):
-        row.add(pcell("ntap1", w="1u", l="1u"), float(tie_x), SUPPLY_BOTTOM - 0.05)
+        row.add(pcell("ntap1", w="1u", l="1u"), float(tie_x), SUPPLY_BOTTOM)
     row.vias.append((-1.3, (SUPPLY_TOP + SUPPLY_BOTTOM) / 2, "Metal1", "Metal2"))
     row.terminal("vdda", -1.3, (SUPPLY_TOP + SUPPLY_BOTTOM) / 2, "down")
 

@@ -12,7 +12,6 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
     "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "pSD": (14, 0),
 }
 LABEL_LAYER = (30, 25)
 
