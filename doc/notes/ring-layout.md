@@ -4,12 +4,12 @@ The ring is drawn by a KLayout script, `layout/ring.py`, from the kit's own PCel
 
 ## Floor plan
 
-The cell is 209.7 µm × 158.0 µm (33,137 µm², ring.area_um2). It holds five rows of devices, each with a channel of Metal3 tracks below it and, where needed, above it. Every device terminal reaches its track on a Metal2 drop, and a net with tracks in more than one channel is joined by a Metal4 jumper. The port labels are placed on Metal3, on each port's first track.
+The cell is 206.4 µm × 168.7 µm (34,814 µm², ring.area_um2, with the plate pull-ups of the design note "Off bank plates of the ring"). It holds five rows of devices, each with a channel of Metal3 tracks below it and, where needed, above it. Every device terminal reaches its track on a Metal2 drop, and a net with tracks in more than one channel is joined by a Metal4 jumper. The port labels are placed on Metal3, on each port's first track.
 
 | row, bottom to top | content |
 |---|---|
-| bank, lower | the banks of tap_p0 to tap_n1 |
-| bank, upper | the banks of tap_p2 to tap_n3 |
+| bank, lower | the banks of tap_p0 to tap_n1, with their plate pull-ups below them |
+| bank, upper | the banks of tap_p2 to tap_n3, with their plate pull-ups below them |
 | stage | the load resistors, input pairs and cross-coupled pairs of the four stages in a row, with a substrate tie after each stage |
 | tail | the tail transistors and their degeneration resistors |
 | level shifters | the six band-bit level shifters, each with its own well ties |
@@ -17,6 +17,8 @@ The cell is 209.7 µm × 158.0 µm (33,137 µm², ring.area_um2). It holds five 
 Every tap has one Metal3 track in the channel below the stage row and one above it, and each of these tracks runs the whole width of the stage row, so that the eight taps get wires of equal length. The tap tracks lie 1.6 µm apart and the other tracks 0.8 µm.
 
 Each bank unit is a switch with its MIM above it. The drains rise on a via stack to the MIM's Metal5 bottom plate, the sources fall on Metal1 to a grounded rail below the switches, and the gates drop to the enable tracks below the rail. The two units of bit 1 share one bottom plate, and so do the four units of bit 2, because each bit's bank node is one net in the schematic. The top plates of a tap's ten MIMs are joined by one TopMetal1 strip, which falls on a via stack at the bank's end to a Metal4 line up to the tap's track below the stage row.
+
+Every bottom plate also has a pull-up (pmosHV, 0.3 µm by 1 µm) that holds it at vdda while the bit's switch is off, so an off plate no longer floats. The pull-ups of a bank row stand in one n-well below the grounded rail, on a vdda rail of their own with an ntap1 every 12 µm, and the well, which carries thick oxide, is tied only to vdda. Each pull-up's gate is contacted below its channel, in line with the gate drop of the bit's first switch, and has a via of its own, so that the two gates reach the enable track on one Metal2 line. Its left strip is the drain, which rises on a via stack and a Metal5 line into the plate to the left of the first switch, and its right strip falls on Metal1 to the vdda rail. The rail is dropped to a vdda track in the channel below the row, which the vdda jumper joins to the other rows.
 
 The kit's grid is 5 nm, so the MIM sides of bits 3 to 5 are drawn at 4.54, 5.89 and 8.035 µm against 4.542, 5.892 and 8.033 µm in the schematic. Each area is within 0.1% of the schematic's.
 
