@@ -7,8 +7,8 @@ Nundax phase spacing at 3.2 GHz
 .include phases_run.spice
 
 * supplies, ramped from zero as in the loop bench and the presets bench
-* The floating bottom plates of the ring's switched capacitors take their level from the power-up, and
-* the ring runs about 2% slower when an operating point puts them at 0 V, so the run starts from zero.
+* The run starts from zero, as the product does, so that the bias cell and vtoi settle from their own
+* start-up rather than from an operating point.
 vdda vdda 0 pwl(0 0 5n {vdd})
 vlv vdd_lv 0 pwl(0 0 5n {vdd_lv})
 
