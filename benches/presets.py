@@ -29,9 +29,15 @@ SETTLE = 4e-9
 # ring runs about 1.4% faster with the divider in place (tt). Points that set the presets are therefore
 # simulated with the divider, from power-up as in the loop bench, one slot a point. The first slot starts
 # at 160 ns, because the ring's frequency settles within 30 ppm only by then (bias and vbn decoupling).
+# A slot that changes the band is BAND_SLOT long, because a bit that turns off leaves its bank plate to
+# the pull-up, which takes about 30 ns at slow to bring it to vdda; with 6 ns of settling band 42 read 2%
+# fast at the window's low end (presets bench, slow, extracted ring). Each point's two half windows must
+# then agree within SETTLED_PPM, or the point fails.
 FIRST_SLOT = 160e-9
 SLOT = 15e-9
+BAND_SLOT = 60e-9
 SLOT_SETTLE = 6e-9
+SETTLED_PPM = 100
 EDGE = 100e-12
 NEAR_MV = 5
 FAULTS = r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|singular matrix"
@@ -204,11 +210,20 @@ class Corner:
         return hertz
 
 
-def pwl(values):
-    """A PWL source that holds each value for one slot, the first from time zero."""
+def slot_starts(bands):
+    """Start of each point's slot and the end of the last, longer after every change of band."""
+    starts = [FIRST_SLOT]
+    for index, band in enumerate(bands):
+        changes = index > 0 and band != bands[index - 1]
+        starts.append(starts[-1] + (BAND_SLOT if changes else SLOT))
+    return starts
+
+
+def pwl(values, starts):
+    """A PWL source that holds each value for its slot, the first from time zero."""
     points = [f"0 {values[0]:.6f}"]
     for index in range(1, len(values)):
-        edge = FIRST_SLOT + index * SLOT
+        edge = starts[index]
         points += [f"{edge:.4e} {values[index - 1]:.6f}", f"{edge + EDGE:.4e} {values[index]:.6f}"]
     return " ".join(points)
 
@@ -216,15 +231,16 @@ def pwl(values):
 def loaded(corner, points, ratio):
     """Ring frequency in Hz at each (band, volts) point, all in one run with the divider in place."""
     logic = corner.vdd_lv
+    starts = slot_starts([band for band, _ in points])
     bands = []
     for bit in range(6):
         levels = [logic * (band >> bit & 1) for band, _ in points]
-        bands += [f"vband{bit} band{bit}_source 0 pwl({pwl(levels)})", f"rband{bit} band{bit}_source band{bit} 1k"]
+        bands += [f"vband{bit} band{bit}_source 0 pwl({pwl(levels, starts)})", f"rband{bit} band{bit}_source band{bit} 1k"]
     program = logic_ties("p", int(ratio) - 16, 4)
     loads = "\n".join(f"xl{side}{k} ph_{side}{k} 0 cparasitic C=100f" for side in "pn" for k in range(8))
-    stop = FIRST_SLOT + len(points) * SLOT
+    stop = starts[-1]
     text = LOADED_DECK.format(header=corner.header, netlist=corner.netlist, vco=ROOT / "spice/vco.spice",
-                              divider=ROOT / "spice/divider.spice", control=pwl([volts for _, volts in points]),
+                              divider=ROOT / "spice/divider.spice", control=pwl([volts for _, volts in points], starts),
                               bands="\n".join(bands), loads=loads, program=program, step=STEP, stop=stop)
     (corner.folder / "ring.txt").unlink(missing_ok=True)
     print(f"presets: {len(points)} points with the divider in one run of {stop * 1e9:.0f} ns", flush=True)
@@ -235,12 +251,19 @@ def loaded(corner, points, ratio):
         raise SystemExit(f"presets: the loaded run wrote no waveform: {error}") from None
     result = []
     for index, (band, volts) in enumerate(points):
-        start = FIRST_SLOT + index * SLOT + SLOT_SETTLE
-        window = (data[:, 0] >= start - 1e-9) & (data[:, 0] <= FIRST_SLOT + (index + 1) * SLOT)
+        end = starts[index + 1]
+        start = end - (SLOT - SLOT_SETTLE)
+        middle = (start + end) / 2
+        window = (data[:, 0] >= start - 1e-9) & (data[:, 0] <= end)
+        halves = ((data[:, 0] >= start - 1e-9) & (data[:, 0] <= middle), (data[:, 0] >= middle - 1e-9) & (data[:, 0] <= end))
         try:
             hertz = rf.frequency(data[window, 0], data[window, 1], start)
+            early, late = (rf.frequency(data[half, 0], data[half, 1], begin) for half, begin in zip(halves, (start, middle)))
         except rf.MeasurementError as error:
             raise SystemExit(f"presets: band {band} at {volts:.4f} V gave no frequency with the divider: {error}") from None
+        if abs(late - early) / hertz > SETTLED_PPM * 1e-6:
+            raise SystemExit(f"presets: band {band} at {volts:.4f} V still moves {(late - early) / hertz * 1e6:+.0f} ppm "
+                             f"across its window with the divider, so it has not settled")
         print(f"presets: with the divider, band {band:2d} at {volts:.4f} V runs at {hertz * 1e-9:.5f} GHz", flush=True)
         result.append(hertz)
     return result
