@@ -12,11 +12,14 @@
 vdda vdda 0 {vdd}
 vdd_lv vdd_lv 0 {vdd_lv}
 
-* bench bias: 250 uA unit-tail replica for vbn, 50 uA into vtoi
-ivbn vdda vbn 250u
-xqbias vbn vbn ebias 0 npn13G2 Nx=1
-xrbias ebias 0 0 rppd w=1e-6 l=2e-6 b=0
-ivtoi vdda ib_vtoi 50u
+* bias cell
+xbias vdda 0 ib_cp ib_vtoi vbn bias
+
+* pump input on ib_cp, a copy of the reference branch of cells/cp.sch
+xrbn ib_cp ngate_ref 0 rppd w=1e-6 l=23.1e-6 m=1 b=0
+xmnc_ref ngate_ref ib_cp nref_s 0 sg13_hv_nmos w=2u l=1u ng=1 m=40
+xmns_ref nref_s vdda nref_m 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=40
+xmnm_ref nref_m ngate_ref 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=40
 
 * control voltage and band bits through their source resistance
 vctrl vctrl_source 0 {vc}
@@ -63,10 +66,10 @@ xln7 ph_n7 sampler_load
 xcdivp div_p 0 cparasitic C=15f
 xcdivn div_n 0 cparasitic C=15f
 
-* kick the ring
-.ic v(xvco.tap_p0)=2.4
+* kick the ring with a 30 ps pulse from tap_n0 into tap_p0, which leaves the operating point alone
+ikick xvco.tap_n0 xvco.tap_p0 pulse(0 1m 20p 10p 10p 30p 1)
 
-* shunt every node with 1 TOhm so that the kicked operating point converges
+* shunt every node with 1 TOhm to give the floating plates of the off bank bits a path
 .options method=trap rshunt=1e12
 
 .control

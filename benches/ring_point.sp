@@ -1,6 +1,6 @@
 * Ring oscillator at one band and one end of the control window
 
-.param band=32 side=0
+.param band=32 side=0 powerup=0
 .param bit0={band-2*floor(band/2)}
 .param bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)}
@@ -12,25 +12,37 @@
 .param vmid={0.48*vdd}
 .param vc={vmid+0.44*side}
 
-* supplies
-vdda vdda 0 {vdd}
-vdd_lv vdd_lv 0 {vdd_lv}
+* start from the operating point (powerup=0) or from zero (powerup=1)
+* With powerup=1 every source starts at 0 V and ramps over 5 ns, and the run must be made with uic.
+.param hold={1-powerup}
+.param ramp=5n
+.param kick_at={20p+45n*powerup}
 
-* bench bias, unit-tail replica for vbn and 50 uA into vtoi
-ivbn vdda vbn 250u
-xqbias vbn vbn ebias 0 npn13G2 Nx=1
-xrbias ebias 0 0 rppd w=1e-6 l=2e-6 b=0
-ivtoi vdda ib_vtoi 50u
+* supplies
+vdda vdda 0 pwl(0 {vdd*hold} {ramp} {vdd})
+vdd_lv vdd_lv 0 pwl(0 {vdd_lv*hold} {ramp} {vdd_lv})
+
+* bias cell, with ib_vtoi through a probe
+xbias vdda 0 ib_cp ib_vtoi_bias vbn bias
+vib_vtoi ib_vtoi_bias ib_vtoi 0
+
+* pump input on ib_cp
+* Copy of the reference branch of cells/cp.sch (XRBN, XMNC_ref, XMNS_ref, XMNM_ref) so that the bias cell
+* sees the pump's own load. It must follow that cell when the branch changes.
+xrbn ib_cp ngate_ref 0 rppd w=1e-6 l=23.1e-6 m=1 b=0
+xmnc_ref ngate_ref ib_cp nref_s 0 sg13_hv_nmos w=2u l=1u ng=1 m=40
+xmns_ref nref_s vdda nref_m 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=40
+xmnm_ref nref_m ngate_ref 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=40
 
 * control voltage and band bits through 1 kOhm
-vctrl vctrl_source 0 {vc}
+vctrl vctrl_source 0 pwl(0 {vc*hold} {ramp} {vc})
 rctrl vctrl_source vctrl 1k
-vb0 b0_source 0 {bit0*vdd_lv}
-vb1 b1_source 0 {bit1*vdd_lv}
-vb2 b2_source 0 {bit2*vdd_lv}
-vb3 b3_source 0 {bit3*vdd_lv}
-vb4 b4_source 0 {bit4*vdd_lv}
-vb5 b5_source 0 {bit5*vdd_lv}
+vb0 b0_source 0 pwl(0 {bit0*vdd_lv*hold} {ramp} {bit0*vdd_lv})
+vb1 b1_source 0 pwl(0 {bit1*vdd_lv*hold} {ramp} {bit1*vdd_lv})
+vb2 b2_source 0 pwl(0 {bit2*vdd_lv*hold} {ramp} {bit2*vdd_lv})
+vb3 b3_source 0 pwl(0 {bit3*vdd_lv*hold} {ramp} {bit3*vdd_lv})
+vb4 b4_source 0 pwl(0 {bit4*vdd_lv*hold} {ramp} {bit4*vdd_lv})
+vb5 b5_source 0 pwl(0 {bit5*vdd_lv*hold} {ramp} {bit5*vdd_lv})
 rb0 b0_source band0 1k
 rb1 b1_source band1 1k
 rb2 b2_source band2 1k
@@ -68,9 +80,9 @@ xcdivp div_p 0 cparasitic C=15f
 xcdivn div_n 0 cparasitic C=15f
 
 * kick the ring
-* The kick goes no higher than the supply, because 2.4 V above the slow supply of 2.375 V left
-* the operating point without a solution at -40 C.
-.ic v(xvco.tap_p0)={min(2.4, vdd)}
+* A 30 ps pulse drawn from tap_n0 into tap_p0 leaves the operating point alone. An .ic on the tap in its
+* place left no operating point at the fast corner once vtoi took the bias cell's 57.5 uA.
+ikick xvco.tap_n0 xvco.tap_p0 pulse(0 1m {kick_at} 10p 10p 30p 1)
 
-* The 1 TOhm shunt on every node lets the kicked operating point converge.
+* The 1 TOhm shunt on every node gives the floating plates of the off bank bits a path for the operating point.
 .options method=trap rshunt=1e12

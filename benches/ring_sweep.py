@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Ring band sweep"""
 
+import collections
 import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -24,6 +26,11 @@ MID_SHARE = 0.48
 STEP = 8e-12
 STOP = 4.5e-9
 SETTLE = 2e-9
+
+# Power-up runs: the supplies ramp from zero over 5 ns and the ring is kicked at 45 ns, once the bias is up.
+# The frequency is read over the last 2.5 ns, as long a window as an operating-point run's.
+POWERUP_STOP = 200e-9
+POWERUP_SETTLE = POWERUP_STOP - (STOP - SETTLE)
 
 # ngspice processes that a sweep is split over, one thread each
 PARTS = 4
@@ -61,6 +68,10 @@ def wave_name(band, side):
     return f"band{band:02d}_{side}.txt"
 
 
+# One point's reading: frequency, control voltage and the current that vtoi took from the bias cell
+Point = collections.namedtuple("Point", "ghz volts ib_vtoi")
+
+
 # Codes on each side of every carry into band bits 3 to 5, where a bank unit that is wired or sized wrong
 # shows as a step far beyond the others
 CARRY_BITS = (3, 4, 5)
@@ -83,37 +94,70 @@ def carry_steps(middles):
     return steps
 
 
+def start_bands():
+    """Bands of the start bench: every eighth band, the top band, and both sides of every carry into CARRY_BITS."""
+    return sorted({*range(0, BANDS, 8), BANDS - 1, *(code for pair in carry_pairs() for code in pair)})
+
+
+def start_diffs(operating, powerup):
+    """Difference of each band's frequency from an operating point against its frequency from power-up, in
+    percent of the latter, as (band, operating GHz, power-up GHz, percent), from two {band: GHz}."""
+    if not operating or set(operating) != set(powerup):
+        missing = sorted(set(operating) ^ set(powerup)) or "every band"
+        raise rf.MeasurementError(f"the start runs do not pair up, missing {missing}")
+    diffs = []
+    for band in sorted(operating):
+        for name, ghz in (("an operating point", operating[band]), ("power-up", powerup[band])):
+            if not (math.isfinite(ghz) and ghz > 0):
+                raise rf.MeasurementError(f"band {band} gives {ghz} GHz from {name}")
+        diffs.append((band, operating[band], powerup[band], 100 * (operating[band] - powerup[band]) / powerup[band]))
+    return diffs
+
+
+def worst_start(diffs):
+    """The row of start_diffs with the largest difference in either direction."""
+    if not diffs:
+        raise rf.MeasurementError("no band was run from both starts")
+    return max(diffs, key=lambda row: abs(row[3]))
+
+
 def every_point():
     """Band and side of every point of the full sweep, in the order that the deck runs them."""
     return [(band, side) for band in range(BANDS) for side in SIDES]
 
 
-def deck(header, netlist, points=None):
-    """The point template with the sweep appended as a control loop of alterparam and reset."""
+def deck(header, netlist, points=None, powerup=False):
+    """The point template with the sweep appended as a control loop of alterparam and reset. With powerup, every
+    point starts from zero with its supplies ramped, and only the end of its run is kept."""
     title, body = (ROOT / "benches/ring_point.sp").read_text().split("\n", 1)
     lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT / 'spice/vco.spice'}", body,
-             ".control", "set wr_singlescale", "save ph_p0 ph_n0 vctrl_source"]
+             ".control", "set wr_singlescale", "save ph_p0 ph_n0 vctrl_source vib_vtoi#branch"]
+    run = (f"tran {STEP:g} {POWERUP_STOP:g} {POWERUP_SETTLE - 0.5e-9:g} {STEP:g} uic" if powerup
+           else f"tran {STEP:g} {STOP:g} 0 {STEP:g}")
     for band, side in points or every_point():
         lines += [
             f"alterparam band = {band}",
             f"alterparam side = {SIDES[side]}",
+            f"alterparam powerup = {int(powerup)}",
             "reset",
-            f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
-            f"wrdata {wave_name(band, side)} v(ph_p0)-v(ph_n0) v(vctrl_source)",
+            run,
+            f"wrdata {wave_name(band, side)} v(ph_p0)-v(ph_n0) v(vctrl_source) i(vib_vtoi)",
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(folder, header, netlist, points=None):
+def simulate(folder, header, netlist, points=None, powerup=False):
     """Run the sweep split over PARTS ngspice processes, one thread each, and report each band as its last point
     lands. Every point starts from its own reset, so the split does not change a figure."""
     points = points or every_point()
     last = {band: side for band, side in points}
+    folder.mkdir(parents=True, exist_ok=True)
     for old in [*folder.glob("band*_*.txt"), *folder.glob("ring_sweep*.sp"), *folder.glob("ring_sweep*.log")]:
         old.unlink()
-    print(f"ring_sweep: simulating {len(points)} points of {len(last)} bands in {folder.name}, "
+    start = "from power-up" if powerup else "from the operating point"
+    print(f"ring_sweep: simulating {len(points)} points of {len(last)} bands {start} in {folder.name}, "
           f"{min(PARTS, len(points))} processes", flush=True)
     started = time.monotonic()
 
@@ -123,7 +167,7 @@ def simulate(folder, header, netlist, points=None):
     processes = []
     for part, chunk in enumerate(chunks):
         name = f"ring_sweep_{part}"
-        (folder / f"{name}.sp").write_text(deck(header, netlist, chunk))
+        (folder / f"{name}.sp").write_text(deck(header, netlist, chunk, powerup))
         out = open(folder / f"{name}.log", "w")
         processes.append((name, out, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
                                                       stderr=subprocess.STDOUT, env=os.environ | {"PDK": "ihp-sg13g2"})))
@@ -146,33 +190,48 @@ def simulate(folder, header, netlist, points=None):
             failed.append(f"{name} (exit {process.returncode}), see {name}.log{detail}")
     if failed:
         raise SystemExit("ring_sweep: ngspice stopped in " + "; ".join(failed))
-    print(f"ring_sweep: sweep done in {time.monotonic() - started:.0f} s", flush=True)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ring_sweep: sweep done in {time.monotonic() - started:.0f} s, "
+          f"{children.ru_utime + children.ru_stime:.0f} s of ngspice CPU so far", flush=True)
 
 
-def point(path, expected_volts):
-    """Frequency in GHz and control voltage of one point's waveform."""
+def point(path, expected_volts, settle=SETTLE):
+    """Frequency in GHz, control voltage and vtoi's bias current of one point's waveform after settle."""
     if not path.exists():
         raise rf.MeasurementError(f"{path.name} was not written")
     try:
         data = numpy.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise rf.MeasurementError(f"{path.name} does not read: {error}") from None
-    if data.shape[1] != 3:
-        raise rf.MeasurementError(f"{path.name} holds {data.shape[1]} columns instead of time, phase and vctrl")
-    volts = float(numpy.median(data[:, 2]))
+    if data.shape[1] != 4:
+        raise rf.MeasurementError(f"{path.name} holds {data.shape[1]} columns instead of time, phase, vctrl and ib_vtoi")
+    ghz = rf.frequency(data[:, 0], data[:, 1], settle) * 1e-9
+    after = data[data[:, 0] > settle]
+    volts = float(numpy.median(after[:, 2]))
     if abs(volts - expected_volts) > 1e-3:
         raise rf.MeasurementError(f"{path.name} ran at vctrl {volts:.4f} V instead of {expected_volts:.4f} V")
-    return rf.frequency(data[:, 0], data[:, 1], SETTLE) * 1e-9, volts
+    ib_vtoi = float(numpy.median(after[:, 3]))
+    if not 1e-6 < ib_vtoi < 500e-6:
+        raise rf.MeasurementError(f"{path.name} gives vtoi {ib_vtoi * 1e6:.3f} uA from the bias cell")
+    return Point(ghz, volts, ib_vtoi)
 
 
 def measure(folder, middle):
-    """Table of band, control voltage and frequency in GHz from every point's waveform."""
-    table = []
+    """Table of band, control voltage and frequency in GHz from every point's waveform, and each point's bias
+    current into vtoi."""
+    table, currents = [], []
     for band in range(BANDS):
         for side, sign in SIDES.items():
-            ghz, volts = point(folder / wave_name(band, side), middle + sign * WINDOW)
-            table.append((band, volts, ghz))
-    return table
+            reading = point(folder / wave_name(band, side), middle + sign * WINDOW)
+            table.append((band, reading.volts, reading.ghz))
+            currents.append(reading.ib_vtoi)
+    return table, currents
+
+
+def bias_note(currents, start="from the operating point"):
+    """Line that gives the bias current that vtoi took over a set of points."""
+    return (f"ring_sweep: vtoi took {numpy.median(currents) * 1e6:.3f} uA from the bias cell {start} "
+            f"({min(currents) * 1e6:.3f} to {max(currents) * 1e6:.3f} uA over {len(currents)} points)")
 
 
 def report(table):
@@ -216,13 +275,41 @@ def carries(settings, folder, middle):
     points = [(code, "mid") for pair in carry_pairs() for code in pair]
     simulate(folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], points)
     try:
-        middles = {code: point(folder / wave_name(code, side), middle)[0] for code, side in points}
+        readings = {code: point(folder / wave_name(code, side), middle) for code, side in points}
+        middles = {code: reading.ghz for code, reading in readings.items()}
         steps = carry_steps(middles)
     except rf.MeasurementError as error:
         raise SystemExit(f"ring_sweep: {error}") from None
+    print(bias_note([reading.ib_vtoi for reading in readings.values()]))
     for lower, upper, step in steps:
         print(f"carry from band {lower} to {upper}: {middles[lower]:.4f} to {middles[upper]:.4f} GHz, step {step:+.2f}%")
     print(f"carry_step_pct = {max(abs(step) for _, _, step in steps):.4f}")
+
+
+def start(settings, folder, middle):
+    """The ring at v_mid in the bands of start_bands, once from an operating point and once from power-up, and
+    the largest difference between the two."""
+    points = [(band, "mid") for band in start_bands()]
+    runs = {"the operating point": (folder / "operating_point", False, SETTLE),
+            "power-up": (folder / "powerup", True, POWERUP_SETTLE)}
+    readings = {}
+    for name, (place, powerup, settle) in runs.items():
+        simulate(place, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], points, powerup)
+        try:
+            readings[name] = {band: point(place / wave_name(band, side), middle, settle) for band, side in points}
+        except rf.MeasurementError as error:
+            raise SystemExit(f"ring_sweep: from {name}, {error}") from None
+        print(bias_note([reading.ib_vtoi for reading in readings[name].values()], f"from {name}"), flush=True)
+    try:
+        diffs = start_diffs(*({band: reading.ghz for band, reading in readings[name].items()} for name in runs))
+        worst = worst_start(diffs)
+    except rf.MeasurementError as error:
+        raise SystemExit(f"ring_sweep: {error}") from None
+    for band, operating, powerup, diff in diffs:
+        print(f"band {band}: {operating:.4f} GHz from the operating point, {powerup:.4f} GHz from power-up, "
+              f"difference {diff:+.3f}%")
+    print(f"largest difference in band {worst[0]}")
+    print(f"start_diff_pct = {abs(worst[3]):.4f}")
 
 
 def main():
@@ -233,13 +320,16 @@ def main():
     print(f"ring_sweep: corner {settings['SIGNOFF_CORNER']}, window {middle - WINDOW:.3f} to {middle + WINDOW:.3f} V", flush=True)
     if "--carries" in sys.argv[1:]:
         return carries(settings, folder, middle)
+    if "--start" in sys.argv[1:]:
+        return start(settings, folder, middle)
 
     simulate(folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
 
     try:
-        table = measure(folder, middle)
+        table, currents = measure(folder, middle)
     except rf.MeasurementError as error:
         raise SystemExit(f"ring_sweep: {error}") from None
+    print(bias_note(currents))
     report(table)
 
 
