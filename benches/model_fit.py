@@ -49,8 +49,9 @@ DIVIDER_DELAY_NS = 0.231
 # schematic), at 82 points in place of 192.
 RING_END_BANDS = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
-# the ring deck's own ib_vtoi source, at which the ring's tables hold
-RING_IB_VTOI = 50e-6
+# Largest spread of vtoi's bias current over the ring sweep's points; the bias cell's output does not depend on
+# the band or the control voltage, so a wider spread means that a point ran on another bias.
+RING_IB_VTOI_SPREAD = 0.01
 BIAS_TAILS = 16
 BUFFER_MIDDLE_HZ = 2.8e9
 BUFFER_CYCLES = 3
@@ -510,31 +511,44 @@ def ring_curves(measured):
 
 def fit_ring(folder, header, netlist, middle):
     """Every band's frequency at the window's ends and middle, from the ring bench's deck at the points of
-    ring_points."""
+    ring_points, and the current that vtoi took from the bias cell in those points."""
     ring_folder = folder / "ring"
     ring_folder.mkdir(exist_ok=True)
     points = ring_points()
     ring_sweep.simulate(ring_folder, header, netlist, points)
-    measured, volts = {}, set()
+    measured, volts, currents = {}, set(), []
     try:
         for band, side in points:
-            ghz, value = ring_sweep.point(ring_folder / ring_sweep.wave_name(band, side),
-                                          middle + ring_sweep.SIDES[side] * ring_sweep.WINDOW)
-            measured[band, side] = ghz * 1e9
-            volts.add(round(value, 4))
+            reading = ring_sweep.point(ring_folder / ring_sweep.wave_name(band, side),
+                                       middle + ring_sweep.SIDES[side] * ring_sweep.WINDOW)
+            measured[band, side] = reading.ghz * 1e9
+            volts.add(round(reading.volts, 4))
+            currents.append(reading.ib_vtoi)
         curves = ring_curves(measured)
     except MeasurementError as error:
         raise SystemExit(f"model_fit: {error}") from None
     if len(volts) != 3 or len(curves) != ring_sweep.BANDS:
         raise SystemExit(f"model_fit: the ring sweep ran at {len(volts)} control voltages and {len(curves)} bands")
-    return sorted(volts), {band: curves[band] for band in sorted(curves)}
+    ib_vtoi = ring_current(currents)
+    print(ring_sweep.bias_note(currents).replace("ring_sweep:", "model_fit:", 1), flush=True)
+    return sorted(volts), {band: curves[band] for band in sorted(curves)}, ib_vtoi
+
+
+def ring_current(currents):
+    """The median of the points' bias currents into vtoi, refused when they spread by more than RING_IB_VTOI_SPREAD."""
+    if not currents:
+        raise SystemExit("model_fit: the ring sweep gives no bias current")
+    middle = float(numpy.median(currents))
+    if max(currents) - min(currents) > RING_IB_VTOI_SPREAD * middle:
+        raise SystemExit(f"model_fit: vtoi took {min(currents) * 1e6:.3f} to {max(currents) * 1e6:.3f} uA over the ring "
+                         "sweep, more than 1% apart")
+    return middle
 
 
 def bias_lines(fitted):
     """Lines of the bias figures and of the readers' conditions, which nundax_analog_model reads."""
     ib_cp, ib_vtoi, vbn = fitted["bias"]
-    lines = [f"pump_ib_cp {fitted['pump_ib_cp']:.6e}", f"ring_ib_vtoi {RING_IB_VTOI:.6e}",
-             f"bias_ib_cp {ib_cp:.6e}", f"bias_ib_vtoi {ib_vtoi:.6e}", f"bias_vbn {vbn:.6f}", f"phase_buffer_vbn {vbn:.6f}"]
+    lines = [f"pump_ib_cp {fitted['pump_ib_cp']:.6e}", f"bias_ib_cp {ib_cp:.6e}", f"bias_ib_vtoi {ib_vtoi:.6e}", f"bias_vbn {vbn:.6f}", f"phase_buffer_vbn {vbn:.6f}"]
     lines += [f"phase_buffer {hertz:.6e} {phase:.5f} {divider:.5f}" for hertz, phase, divider in fitted["buffer"]]
     return lines
 
@@ -563,6 +577,7 @@ def write(path, corner, fitted):
     volts, curves = fitted["ring"]
     lines.append("ring_volts " + str(len(volts)) + " " + " ".join(f"{v:.5f}" for v in volts))
     lines += [f"ring {band} " + " ".join(f"{f:.7e}" for f in curves[band]) for band in sorted(curves)]
+    lines.append(f"ring_ib_vtoi {fitted['ring_ib_vtoi']:.6e}")
     lines += bias_lines(fitted)
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
@@ -599,7 +614,8 @@ def update(path, folder, header, netlist, vdd, vdd_lv):
 
 def fit(folder, header, netlist, corner, vdd, vdd_lv, ring=None, detector_code=DETECTOR_CODE):
     """Fit every block at the corner and write folder/model_parameters.txt. A ring table given as (volts, curves)
-    stands in for the ring sweep, and the detector's curve is taken at detector_code."""
+    stands in for the ring sweep and must have been taken on the bias cell, whose ib_vtoi it is then held at. The
+    detector's curve is taken at detector_code."""
     started = time.process_time()
     middle = 0.48 * vdd
     fitted = {"vdd": vdd}
@@ -621,11 +637,16 @@ def fit(folder, header, netlist, corner, vdd, vdd_lv, ring=None, detector_code=D
     fitted["detector"] = fit_detector(folder, header, netlist, vdd, vdd_lv, middle, offset_middle, detector_code)
     for error, charge in fitted["detector"]:
         print(f"model_fit: detector {error:+.3f} ns {charge:+.2f} fC", flush=True)
-    fitted["ring"] = ring if ring else ring_job.result()
+    if ring:
+        fitted["ring"] = ring
+    else:
+        volts, curves, fitted["ring_ib_vtoi"] = ring_job.result()
+        fitted["ring"] = (volts, curves)
     sweep.shutdown()
     fitted["bias"] = fit_bias(folder, header, netlist, vdd, vdd_lv, middle)
     print("model_fit: bias ib_cp {:.3f} uA, ib_vtoi {:.3f} uA, vbn {:.4f} V".format(
         fitted["bias"][0] * 1e6, fitted["bias"][1] * 1e6, fitted["bias"][2]), flush=True)
+    fitted.setdefault("ring_ib_vtoi", fitted["bias"][1])
     fitted["buffer"] = fit_buffer(folder, header, netlist, vdd, vdd_lv, fitted["bias"], fitted["ring"])
     for hertz, phase, divider in fitted["buffer"]:
         print(f"model_fit: phase buffer at {hertz * 1e-9:.4f} GHz, {phase * 1e3:.1f} ps to the phase, "

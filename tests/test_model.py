@@ -465,15 +465,45 @@ def test_bias_lines_read_back(tmp_path):
     fitted = {"pump_ib_cp": 49.9e-6, "bias": (50.1e-6, 49.5e-6, 0.9512),
               "buffer": [(2.0e9, 0.041, 0.026), (2.8e9, 0.038, 0.024), (3.9e9, 0.036, 0.022)]}
     lines = model_fit.bias_lines(fitted)
+    assert not any(line.startswith("ring_ib_vtoi") for line in lines)
     text = "\n".join(line for line in parameter_text().splitlines() if not line.startswith(("phase_buffer", "bias_", "pump_ib")))
     path = tmp_path / "parameters.txt"
     path.write_text(text + "\n" + "\n".join(lines) + "\n")
     parameters = model.read_parameters(path)
     assert parameters.scalars["bias_ib_cp"] == pytest.approx(50.1e-6)
     assert parameters.scalars["pump_ib_cp"] == pytest.approx(49.9e-6)
-    assert parameters.scalars["ring_ib_vtoi"] == pytest.approx(model_fit.RING_IB_VTOI)
+    assert parameters.scalars["ring_ib_vtoi"] == pytest.approx(50e-6)
     assert parameters.scalars["phase_buffer_vbn"] == pytest.approx(0.9512)
     assert numpy.array(parameters.phase_buffer) == pytest.approx(numpy.array(fitted["buffer"]))
+
+
+def fitted_blocks(ring_ib_vtoi):
+    """Fitted figures for the parameter file writer, the ring sweep's bias current given."""
+    volts, curves = model_fit.read_ring(parameter_text())
+    codes = {code: [50e-6] * len(model_fit.PUMP_VOLTS) for code in model_fit.PUMP_CODES}
+    return {"vdd": 2.5, "presets": (1.0, 1.2, 1.4), "offset": 0.0, "pump": {"up": codes, "down": codes},
+            "detector_code": 39, "detector": [(error, 50.0 * error) for error in (-2, -1, 0, 1, 2)],
+            "filter": (14600, 55e-12, 2.2e-12), "ring": (volts, curves), "ring_ib_vtoi": ring_ib_vtoi,
+            "pump_ib_cp": 50e-6, "bias": (50e-6, 44.1e-6, 0.95), "buffer": [(2.0e9, 0.04, 0.02), (3.0e9, 0.04, 0.02)]}
+
+
+def test_parameter_file_holds_the_ring_current(tmp_path):
+    print("the ring sweep's bias current, not a fixed figure, goes into the parameter file")
+    path = tmp_path / "parameters.txt"
+    model_fit.write(path, "slow", fitted_blocks(44.12e-6))
+    parameters = model.read_parameters(path)
+    assert parameters.scalars["ring_ib_vtoi"] == pytest.approx(44.12e-6)
+    assert parameters.scalars["bias_ib_vtoi"] == pytest.approx(44.1e-6)
+
+
+def test_ring_current_is_the_median():
+    assert model_fit.ring_current([57.50e-6, 57.52e-6, 57.49e-6]) == pytest.approx(57.50e-6)
+
+
+@pytest.mark.parametrize("currents", [[], [50e-6, 50e-6, 50.6e-6], [50.6e-6, 50e-6, 50e-6]])
+def test_ring_current_refuses_a_spread_or_nothing(currents):
+    with pytest.raises(SystemExit):
+        model_fit.ring_current(currents)
 
 
 def test_read_ring_from_a_parameter_file():
