@@ -50,6 +50,25 @@ def word(ratio):
     return round(ratio * 65536)
 
 
+def icarus_faults(text):
+    """Failed assertions, $error and $fatal lines of an Icarus log, each with the time and scope line that follows."""
+    lines = text.splitlines()
+    faults = []
+    for index, line in enumerate(lines):
+        if re.match(r"(?i)\s*(error|fatal)\b", line):
+            after = lines[index + 1].strip() if index + 1 < len(lines) else ""
+            faults.append(f"{line.strip()} ({after})" if after.startswith("Time:") else line.strip())
+    return faults
+
+
+def refuse(name, faults, returncode=0):
+    """Stop the bench on a run that reported a fault or did not exit cleanly, with its first messages."""
+    if faults or returncode:
+        shown = "".join(f"\n  | {line[:200]}" for line in faults[:5])
+        more = f"\n  | and {len(faults) - 5} more" if len(faults) > 5 else ""
+        raise SystemExit(f"model: the {name} run failed (exit {returncode}, {len(faults)} model errors){shown}{more}")
+
+
 def simulate(folder, name, parameters, band, code, cycles, ratios, changes=(), fine=None):
     """One loop model run in Icarus; returns its record."""
     record = folder / f"{name}.txt"
@@ -73,13 +92,9 @@ def simulate(folder, name, parameters, band, code, cycles, ratios, changes=(), f
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["vvp", "-n", str(binary)], stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if "ERROR" in line or "FATAL" in line]
-    print(f"model: {name}, band {band}, code {code}, {cycles} cycles, {len(errors)} model errors", flush=True)
-    if done.returncode or any("FATAL" in line for line in errors):
-        raise SystemExit(f"model: the {name} run failed (exit {done.returncode})\n" + "\n".join(errors[:5]))
-    for line in errors[:3]:
-        print(f"model:   {line}", flush=True)
+    faults = icarus_faults(log.read_text(errors="replace"))
+    print(f"model: {name}, band {band}, code {code}, {cycles} cycles, {len(faults)} model errors", flush=True)
+    refuse(name, faults, done.returncode)
     try:
         return model.read_record(record)
     except MeasurementError as error:
@@ -108,9 +123,8 @@ def locked_figures(reference, divided, ratio, first, last):
 
 
 def logic_start(folder, path, ratio, sign):
-    """Band and pump code that the start-up logic reaches from reset around the loop model, or None when it cannot,
-    and the record of the same run's two 1% steps of N from that lock in the direction of sign (review case C4), or
-    None when the run after lock did not finish."""
+    """Band and pump code that the start-up logic reaches from reset around the loop model, and the record of the
+    same run's two 1% steps of N from that lock in the direction of sign (review case C4)."""
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     name = f"relock_{ratio:g}_{'up' if sign > 0 else 'down'}".replace(".", "p", 1)
     binary = folder / f"{name}.vvp"
@@ -125,39 +139,29 @@ def logic_start(folder, path, ratio, sign):
                *[str(ROOT / source) for source in model.SOURCES], str(ROOT / "model/logic_loop_tb.sv"), *map(str, sources)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:
-        print(f"model: the start-up logic does not compile, {done.stderr.strip().splitlines()[:1]}", flush=True)
-        return None, None
+        raise SystemExit(f"model: iverilog failed on {name}\n{done.stderr.strip()}")
     with open(folder / f"{name}.log", "w") as out:
         done = subprocess.run(["vvp", "-n", str(binary)], stdout=out, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
+    refuse(name, icarus_faults(text), done.returncode)
     found = re.search(r"(?m)^locked cycle (\d+) band (\d+) pump (\d+)", text)
-    start_text, after_text = (text[:found.end()], text[found.end():]) if found else (text, "")
-    errors = [line for line in start_text.splitlines() if "ERROR" in line or "FATAL" in line]
-    if not found or errors:
-        print(f"model: the start-up logic did not lock at N = {ratio}: {(errors or text.splitlines()[-1:])[:1]}", flush=True)
-        return None, None
+    if not found:
+        raise SystemExit(f"model: the start-up logic did not lock at N = {ratio}: {text.splitlines()[-1:]}")
     cycle, band, code = map(int, found.groups())
     print(f"model: the start-up logic locked at N = {ratio} after {cycle} cycles with band {band} and code {code}", flush=True)
-    after_errors = [line for line in after_text.splitlines() if "ERROR" in line or "FATAL" in line]
-    ended = re.search(r"(?m)^done cycle (\d+)", after_text)
-    for line in after_errors[:3]:
-        print(f"model:   C4 at N = {ratio}: {line}", flush=True)
-    if done.returncode or not ended or any("FATAL" in line for line in after_errors):
-        print(f"model: C4 at N = {ratio}: the run after lock did not finish (exit {done.returncode})", flush=True)
-        return (band, code), None
+    if not re.search(r"(?m)^done cycle (\d+)", text[found.end():]):
+        raise SystemExit(f"model: C4 at N = {ratio}: the run after lock did not finish")
     return (band, code), record
 
 
 def relock_c4(record, ratio, sign):
-    """Lock test before the first step and the outcome of each of the two steps of a C4 run, or None."""
+    """Lock test before the first step and the outcome of each of the two steps of a C4 run."""
     try:
         reference, divided, states, writes = model.read_relock_record(record)
     except MeasurementError as error:
-        print(f"model: C4 at N = {ratio}: {error}", flush=True)
-        return None
+        raise SystemExit(f"model: C4 at N = {ratio}: {error}") from None
     if writes.shape[0] != 2:
-        print(f"model: C4 at N = {ratio}: {writes.shape[0]} steps written, not 2", flush=True)
-        return None
+        raise SystemExit(f"model: C4 at N = {ratio}: {writes.shape[0]} steps written, not 2")
     start = word(ratio) / 65536
     (first, first_word), (second, second_word) = writes
     figures, _ = locked_figures(reference, divided, start, first - 1000, first - 1)
@@ -187,8 +191,8 @@ def start_point(parameters, ratio):
 def run(folder, path, gain_only=False):
     parameters = model.read_parameters(path)
     scalars = parameters.scalars
-    has_logic = use_logic = (ROOT / "rtl/nundax_logic.sv").exists()
-    if not use_logic:
+    has_logic = (ROOT / "rtl/nundax_logic.sv").exists()
+    if not has_logic:
         print("model: no rtl/nundax_logic.sv, so band search and calibration are computed from the fitted figures", flush=True)
 
     # loop equations at each N, each with the logic's start-up run, which goes on into the first C4 run there
@@ -201,10 +205,7 @@ def run(folder, path, gain_only=False):
         if has_logic:
             sign = next(sign for point, sign in C4_RUNS if point == ratio)
             started, c4_records[ratio, sign] = logic_start(folder, path, ratio, sign)
-            if use_logic and started is None:
-                use_logic = False
-                print("model: band and code come from the fitted figures from here on", flush=True)
-            elif use_logic and started != (band, code):
+            if started != (band, code):
                 print(f"model: the start-up logic chose band {started[0]} and code {started[1]} at N = {ratio}, where its "
                       f"rules on the fitted figures give band {band} and code {code}; the logic's choice is used", flush=True)
                 band, code = started
@@ -263,12 +264,7 @@ def run(folder, path, gain_only=False):
     for ratio, sign in C4_RUNS if has_logic else ():
         if (ratio, sign) not in c4_records:
             c4_records[ratio, sign] = logic_start(folder, path, ratio, sign)[1]
-        judged = relock_c4(c4_records[ratio, sign], ratio, sign) if c4_records[ratio, sign] else None
-        if judged is None:
-            print(f"model: C4 at N = {ratio}, {'up' if sign > 0 else 'down'}: no steps to judge, counted as not relocked", flush=True)
-            c4_relocked = False
-            continue
-        locked, (first_step, second_step) = judged
+        locked, (first_step, second_step) = relock_c4(c4_records[ratio, sign], ratio, sign)
         c4_relocked = c4_relocked and locked and first_step.relocked and second_step.relocked
         c4_first.append(first_step.relock_s * 1e6)
         c4_second.append(second_step.relock_s * 1e6)
@@ -322,11 +318,6 @@ def relock_limit_us():
     return next(row["max"] for row in rows if row["name"] == "relock")
 
 
-def model_errors(folder, name):
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    return sum("ERROR" in line or "FATAL" in line for line in text.splitlines())
-
-
 def fraction_sweep(folder, path, parameters, broken):
     """Fractional spur with dither on at every 1/64 of the range, each run checked for lock before and at the end of
     its spur window; a run that the simulator could not finish is added to broken as well."""
@@ -351,8 +342,7 @@ def fraction_sweep(folder, path, parameters, broken):
         locked = before.locked and after.locked
         print(f"model: sweep point {index}, N = {ratio:.4f}, band {band}, code {code}, largest line {level:.1f} dBc at "
               f"{offset * 1e-3:.1f} kHz, locked {int(before.locked)} before and {int(after.locked)} at the end "
-              f"({before.freq_error_ppm:+.2f} and {after.freq_error_ppm:+.2f} ppm), "
-              f"{model_errors(folder, name)} model errors", flush=True)
+              f"({before.freq_error_ppm:+.2f} and {after.freq_error_ppm:+.2f} ppm)", flush=True)
         if not locked:
             failures += 1
             continue
@@ -383,7 +373,7 @@ def relock_sweep(folder, path, parameters, limit_us, broken):
             times += [(None, False)] * 2
             continue
         print(f"model: relock point {index}, N = {ratio:.4f}, band {band}, code {code}: locked {figures.locked} before "
-              f"the step, {figures.freq_error_ppm:+.2f} ppm, {model_errors(folder, name)} model errors", flush=True)
+              f"the step, {figures.freq_error_ppm:+.2f} ppm", flush=True)
         if not figures.locked:
             times += [(None, False)] * 2
             continue

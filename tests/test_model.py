@@ -1,5 +1,6 @@
 """Loop model measurements, equations and the SystemVerilog model"""
 
+import importlib.util
 import math
 import pathlib
 import re
@@ -16,6 +17,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 from nundax import loop_model as model  # noqa: E402
 from nundax.waveform import MeasurementError  # noqa: E402
 import model_fit  # noqa: E402
+
+bench_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(bench_spec)
+bench_spec.loader.exec_module(bench)
 
 
 BUFFER_LINES = ["phase_buffer 1.9e9 0.05 0.03", "phase_buffer 2.8e9 0.05 0.03", "phase_buffer 4.2e9 0.05 0.03"]
@@ -504,6 +509,58 @@ def test_ring_current_is_the_median():
 def test_ring_current_refuses_a_spread_or_nothing(currents):
     with pytest.raises(SystemExit):
         model_fit.ring_current(currents)
+
+
+ICARUS_LOG = """locked cycle 21399 band 26 pump 19 vctrl 1.20000 status 3
+ERROR: model/ring.sv:67: ring model: ib_vtoi 57.506 uA is more than 5% from the ring fit's 50.000 uA
+       Time: 0  Scope: nundax_logic_loop_tb.dut.ring.follow
+done cycle 40000 band 27 pump 19 vctrl 1.21000 lock 1 state 6
+"""
+
+
+def test_icarus_faults_are_found():
+    faults = bench.icarus_faults(ICARUS_LOG)
+    print(faults)
+    assert len(faults) == 1 and "ring model: ib_vtoi" in faults[0] and "Time: 0" in faults[0]
+    assert bench.icarus_faults("FATAL: model/loop_tb.sv:64: cannot write r.txt\n") == ["FATAL: model/loop_tb.sv:64: cannot write r.txt"]
+    assert bench.icarus_faults("locked cycle 10 band 2 pump 3 vctrl 1.2 status 3\ndone cycle 20\n") == []
+
+
+@pytest.mark.parametrize("faults, returncode", [(["ERROR: x.sv:1: "], 0), ([], 1), (["FATAL: x.sv:2: stop"], 1)])
+def test_refuse_stops_the_bench(faults, returncode):
+    with pytest.raises(SystemExit) as stopped:
+        bench.refuse("jitter", faults, returncode)
+    print(stopped.value)
+    assert "jitter" in str(stopped.value)
+    assert all(line in str(stopped.value) for line in faults)
+
+
+def test_refuse_passes_a_clean_run():
+    bench.refuse("jitter", [], 0)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_icarus_assertion_is_a_fault(tmp_path):
+    print("a failed immediate assertion without a message, and an $error, as Icarus prints them")
+    source = tmp_path / "asserts.sv"
+    source.write_text("module asserts; int x = 0; initial begin #1 assert (x == 1); $error(\"x is %0d\", x); end endmodule\n")
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "asserts.vvp"), str(source)], check=True)
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "asserts.vvp")], capture_output=True, text=True)
+    faults = bench.icarus_faults(done.stdout + done.stderr)
+    print(done.returncode, faults)
+    assert done.returncode == 0 and len(faults) == 2
+    with pytest.raises(SystemExit):
+        bench.refuse("asserts", faults, done.returncode)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_model_bias_error_is_a_fault(tmp_path):
+    print("the ring model's flag on a bias far from the ring fit fails a model run")
+    text = parameter_text().replace("bias_ib_vtoi 50e-6", "bias_ib_vtoi 57.5e-6")
+    done = run_bench(tmp_path, text, BIAS_BENCH)
+    faults = bench.icarus_faults(done.stdout)
+    assert done.returncode == 0 and len(faults) == 1 and "from the ring fit" in faults[0]
+    assert bench.icarus_faults(run_bench(tmp_path, parameter_text(), BIAS_BENCH).stdout) == []
 
 
 def test_read_ring_from_a_parameter_file():
