@@ -35,6 +35,23 @@ POWERUP_SETTLE = POWERUP_STOP - (STOP - SETTLE)
 # ngspice processes that a sweep is split over, one thread each
 PARTS = 4
 
+# The bias cell alone, whose vbn the ring deck takes as a nodeset
+BIAS_DECK = """Bias cell alone
+.include {header}
+.include {netlist}
+vdda vdda 0 {{vdd}}
+xbias vdda 0 ib_cp ib_vtoi vbn bias
+rcp ib_cp 0 10k
+rvtoi ib_vtoi 0 10k
+.options rshunt=1e12
+.control
+op
+let bias_vbn = v(vbn)
+echo "bias_vbn = $&bias_vbn"
+.endc
+.end
+"""
+
 FAULTS = r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|singular matrix"
 RECOVERED = r"(?i)true gmin stepping completed|source stepping completed"
 
@@ -126,12 +143,15 @@ def every_point():
     return [(band, side) for band in range(BANDS) for side in SIDES]
 
 
-def deck(header, netlist, points=None, powerup=False):
+def deck(header, netlist, points=None, powerup=False, vbn=None):
     """The point template with the sweep appended as a control loop of alterparam and reset. With powerup, every
-    point starts from zero with its supplies ramped, and only the end of its run is kept."""
+    point starts from zero with its supplies ramped, and only the end of its run is kept. Otherwise vbn, when
+    given, is set as a nodeset for each point's operating point."""
     title, body = (ROOT / "benches/ring_point.sp").read_text().split("\n", 1)
-    lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT / 'spice/vco.spice'}", body,
-             ".control", "set wr_singlescale", "save ph_p0 ph_n0 vctrl_source vib_vtoi#branch"]
+    lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT / 'spice/vco.spice'}", body]
+    if vbn is not None and not powerup:
+        lines.append(f".nodeset v(vbn)={vbn:.4f}")
+    lines += [".control", "set wr_singlescale", "save ph_p0 ph_n0 vctrl_source vib_vtoi#branch"]
     run = (f"tran {STEP:g} {POWERUP_STOP:g} {POWERUP_SETTLE - 0.5e-9:g} {STEP:g} uic" if powerup
            else f"tran {STEP:g} {STOP:g} 0 {STEP:g}")
     for band, side in points or every_point():
@@ -148,18 +168,45 @@ def deck(header, netlist, points=None, powerup=False):
     return "\n".join(lines)
 
 
+def bias_guess(folder, header, netlist):
+    """vbn of the bias cell alone at the corner.
+
+    From zero, the operating point of the whole deck fails now and then on the bias cell (slow corner, band 56
+    at the window's low end: gmin and source stepping both fail), and a nodeset on vbn lets it converge to the
+    same solution as its neighbours. ngspice releases a nodeset after its first solution."""
+    deck_path = folder / "bias_guess.sp"
+    deck_path.write_text(BIAS_DECK.format(header=header, netlist=netlist))
+    log = folder / "bias_guess.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                              env=os.environ | {"PDK": "ihp-sg13g2"})
+    text = log.read_text(errors="replace")
+    found = re.search(r"(?m)^bias_vbn = (\S+)\s*$", text)
+    faults = log_faults(text.splitlines())
+    try:
+        vbn = float(found[1]) if found else math.nan
+    except ValueError:
+        vbn = math.nan
+    if done.returncode or faults or not 0.5 < vbn < 1.3:
+        detail = "".join(f"\n  | {line[:160]}" for line in faults[:5])
+        raise SystemExit(f"ring_sweep: the bias cell alone gives no vbn (exit {done.returncode}), see {log.name}{detail}")
+    return vbn
+
+
 def simulate(folder, header, netlist, points=None, powerup=False):
     """Run the sweep split over PARTS ngspice processes, one thread each, and report each band as its last point
     lands. Every point starts from its own reset, so the split does not change a figure."""
     points = points or every_point()
     last = {band: side for band, side in points}
     folder.mkdir(parents=True, exist_ok=True)
-    for old in [*folder.glob("band*_*.txt"), *folder.glob("ring_sweep*.sp"), *folder.glob("ring_sweep*.log")]:
+    for old in [*folder.glob("band*_*.txt"), *folder.glob("ring_sweep*.sp"), *folder.glob("ring_sweep*.log"),
+                *folder.glob("bias_guess.*")]:
         old.unlink()
     start = "from power-up" if powerup else "from the operating point"
     print(f"ring_sweep: simulating {len(points)} points of {len(last)} bands {start} in {folder.name}, "
           f"{min(PARTS, len(points))} processes", flush=True)
     started = time.monotonic()
+    vbn = None if powerup else bias_guess(folder, header, netlist)
 
     # Give each process a run of whole bands in the sweep's order
     size = math.ceil(len(points) / PARTS)
@@ -167,7 +214,7 @@ def simulate(folder, header, netlist, points=None, powerup=False):
     processes = []
     for part, chunk in enumerate(chunks):
         name = f"ring_sweep_{part}"
-        (folder / f"{name}.sp").write_text(deck(header, netlist, chunk, powerup))
+        (folder / f"{name}.sp").write_text(deck(header, netlist, chunk, powerup, vbn))
         out = open(folder / f"{name}.log", "w")
         processes.append((name, out, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
                                                       stderr=subprocess.STDOUT, env=os.environ | {"PDK": "ihp-sg13g2"})))

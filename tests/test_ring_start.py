@@ -97,11 +97,12 @@ def test_bad_point_fails(tmp_path, fault):
 
 
 def test_decks_start_as_asked():
-    operating = ring_sweep.deck("header.spice", "cells.spice", [(8, "mid")])
-    powerup = ring_sweep.deck("header.spice", "cells.spice", [(8, "mid")], powerup=True)
+    operating = ring_sweep.deck("header.spice", "cells.spice", [(8, "mid")], vbn=0.8711)
+    powerup = ring_sweep.deck("header.spice", "cells.spice", [(8, "mid")], powerup=True, vbn=0.8711)
     runs = [next(line for line in text.splitlines() if line.startswith("tran ")) for text in (operating, powerup)]
     print(runs)
     assert "alterparam powerup = 0" in operating and not runs[0].endswith(" uic")
     assert "alterparam powerup = 1" in powerup and runs[1].endswith(" uic")
     assert float(runs[1].split()[2]) == pytest.approx(ring_sweep.POWERUP_STOP)
     assert not any(line.startswith(".ic ") for line in operating.splitlines())
+    assert ".nodeset v(vbn)=0.8711" in operating and ".nodeset" not in powerup
