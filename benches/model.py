@@ -143,7 +143,9 @@ def logic_start(folder, path, ratio, sign):
     with open(folder / f"{name}.log", "w") as out:
         done = subprocess.run(["vvp", "-n", str(binary)], stdout=out, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    refuse(name, icarus_faults(text), done.returncode)
+    faults = icarus_faults(text)
+    print(f"model: {name}, start-up and C4 at N = {ratio}, {len(faults)} model errors", flush=True)
+    refuse(name, faults, done.returncode)
     found = re.search(r"(?m)^locked cycle (\d+) band (\d+) pump (\d+)", text)
     if not found:
         raise SystemExit(f"model: the start-up logic did not lock at N = {ratio}: {text.splitlines()[-1:]}")
