@@ -1,12 +1,20 @@
 # Ring band sweep
 
-The ring bench simulates the oscillator (vtoi, ring and the twelve phase buffers of `spice/vco.spice`) in every one of its 64 bands at three control voltages, and reports the range that the loop can hold after band search and the overlap between adjacent bands. It is a command bench, `benches/ring_sweep.py`, that runs the deck template `benches/ring_point.sp` and measures with `nundax/ring_figures.py`.
+The ring bench simulates the oscillator (vtoi, ring and the twelve phase buffers of `spice/vco.spice`) on the bias cell in every one of its 64 bands at three control voltages, and reports the range that the loop can hold after band search and the overlap between adjacent bands. It is a command bench, `benches/ring_sweep.py`, that runs the deck template `benches/ring_point.sp` and measures with `nundax/ring_figures.py`. The same script runs two short benches on the same deck: `ring_carries` (`--carries`) and `ring_start` (`--start`).
 
 ## Set-up
 
-The deck is the oscillator's one-point bench with the band and the control voltage turned into parameters. Every phase output carries 100 fF (four 15 fF sampler inputs and 40 fF of wire), the divider clock outputs carry 15 fF each, and the band bits are driven at vdd_lv through 1 kΩ. The bias is a 250 µA unit-tail replica for vbn and 50 µA into vtoi at every corner, which are the bias cell's values at tt. The weighted bias cell gives 44.05 µA and 215.9 µA at the slow corner and 57.47 µA and 283.0 µA at the fast corner (bias bench, schematic), so the bench runs the slow corner's ring about 1.6% fast at its top band. The ring is started by an `.ic` on its first tap.
+The deck is the oscillator's one-point bench with the band, the control voltage and the start turned into parameters. Every phase output carries 100 fF (four 15 fF sampler inputs and 40 fF of wire), the divider clock outputs carry 15 fF each, and the band bits are driven at vdd_lv through 1 kΩ.
 
-The control window is v_mid ± 0.44 V, where v_mid = 0.48 × vdd of the corner. Each band is simulated at the low end, at v_mid and at the high end. All 192 points run in one ngspice process, one after another, with `alterparam` and `reset`. Each point is a 4.5 ns transient with trap and a 5 ps maximum step. The frequency is the mean over the whole cycles of ph_p0 − ph_n0 after 2 ns, because before then it is still up to 0.2% below its settled value.
+The bias comes from the bias cell, as in the product. vtoi takes ib_vtoi through a zero-volt probe, and the phase buffers' tails take vbn. ib_cp flows into a copy of the pump's reference input branch (XRBN, XMNC_ref, XMNS_ref and XMNM_ref of `cells/cp.sch`), which must be kept equal to that branch. The copy draws exactly the pump's own current, 50.266 µA, where a 10 kΩ stand-in draws 50.376 µA (tt, schematic, operating point). ib_vtoi and vbn do not move with that load in any digit that ngspice prints. The divider's tails, which also hang on vbn in the product, are not in the deck. At tt vbn is 0.9618 V in the deck and in the model fit's bias deck, which loads it with 160 unit tails.
+
+The ring is started by a 1 mA pulse of 30 ps from tap_n0 into tap_p0, 20 ps into the run. The pulse leaves the operating point alone. With the earlier stand-in bias sources it gives every band's frequency within 0.01% of the earlier `.ic` on tap_p0 (bands 7, 31 and 32, tt, extracted ring). The `.ic` is gone because it left no operating point at the fast corner once vtoi took the bias cell's 57.5 µA (design note "Model bench at three corners"). Every node has a 1 TΩ shunt, which gives the floating plates of the off bank bits a path for the operating point.
+
+From zero, the operating point of the deck with the bias cell failed now and then at the slow corner. Dynamic and true gmin stepping and source stepping all failed, with ngspice naming the bias cell's Vbe transistor. A hand-run sweep of the 192 operating points alone (slow, extracted ring) failed in two, band 27 at the window's high end and band 56 at its low end, and the model bench's ring sweep stopped on band 56 at the low end. The bench therefore runs the bias cell alone first and gives its vbn to every point as a `.nodeset`. ngspice releases a nodeset after its first solution, so the operating point is still the circuit's own. With it all 192 points converged at slow, each to the same vbn (0.8711 V) and ib_vtoi (44.114 µA) as the points that converged without it.
+
+The control window is v_mid ± 0.44 V, where v_mid = 0.48 × vdd of the corner. Each band is simulated at the low end, at v_mid and at the high end. The 192 points run in four ngspice processes of one thread each, one point after another with `alterparam` and `reset`. Each point is a 4.5 ns transient with trap and an 8 ps largest step. The frequency is the mean over the whole cycles of ph_p0 − ph_n0 after 2 ns. From 2 to 4.5 ns it reads 0.02 to 0.04% below the same point's value from 7 to 10 ns (bands 0, 32 and 63 at tt, slow and fast, extracted ring).
+
+Every point's waveform file holds time, ph_p0 − ph_n0, the control source and the current into vtoi. The bench prints that current over all points, and the model fit holds its ring table at it.
 
 ## Figures
 
@@ -19,29 +27,74 @@ The control window is v_mid ± 0.44 V, where v_mid = 0.48 × vdd of the corner. 
 | overlap_pct | worst overlap of adjacent bands, as a share of the lower band's span |
 | max_step_pct | largest step in frequency between adjacent bands at v_mid, in either direction |
 | min_span_pct | narrowest band span, as a share of that band's frequency at v_mid |
+| carry_step_pct | largest step at v_mid across a carry into band bits 3 to 5 (`ring_carries`) |
+| start_diff_pct | largest difference at v_mid between a start from the operating point and one from power-up (`ring_start`) |
 
 The held range is the set of targets that band search can select and the loop can then hold. For a target f, band search keeps the band whose frequency at v_mid lies nearest to f, and accepts it only within ±1.4% of f (its count window). The target is held when that band is accepted and its tuning curve over the window reaches at least 1.7% beyond f on each side, down to 0.983 f and up to 1.017 f. The reserve is needed on both sides because the 1% relock step and the drift can go either way. The curve is taken as straight between the three simulated points, so its reach is set by the lowest and highest of them. fmin_ghz and fmax_ghz are the ends of the held piece that reaches furthest into 2.4 to 3.2 GHz. They are computed exactly from each band's interval of held targets, so no grid of targets limits their resolution.
 
 The bench prints the held range with the band at each end, and then every stretch of 2.4 to 3.2 GHz that is not held. When the span is held in one piece, it prints "no gap" instead. curve_fmin_ghz and curve_fmax_ghz are the extremes of the tuning curves themselves, and curve_fmax_ghz is the highest frequency that the divider must follow during band search.
 
-A band's span runs from its frequency at one end of the window to its frequency at the other. Only pairs in which at least one band reaches into 2.4 to 3.2 GHz count towards overlap_pct. A gap between two bands gives a negative overlap. The rows range_low, range_high and band_overlap judge fmin_ghz, fmax_ghz and overlap_pct. The other figures are printed for the ring's own targets (steps of at most 2.3% and at least ±3.5% of tuning in every band).
+A band's span runs from its frequency at one end of the window to its frequency at the other. Only pairs in which at least one band reaches into 2.4 to 3.2 GHz count towards overlap_pct. A gap between two bands gives a negative overlap. The rows range_low, range_high and band_overlap judge fmin_ghz, fmax_ghz and overlap_pct.
 
 Before the figures, the bench prints one line for each band with its three frequencies, its span, and the step and overlap to the next band.
 
+## Start from power-up
+
+The `ring_start` bench runs the ring at v_mid in 16 bands: every eighth band from 0 to 56, band 63, and both sides of every carry into band bits 3 to 5. Each band runs twice on the same deck. The first run starts from the operating point, exactly as in the ring bench. The second starts from zero with `uic`: the supplies, the band bits and the control voltage ramp up over 5 ns, the ring is kicked at 45 ns, and the frequency is read over the last 2.5 ns of a 200 ns run. By 100 ns the bias cell gives its final ib_vtoi within 0.01%, and the frequency read at 200 ns is within 0.002% of the one read at 300 ns (bands 0 and 32, tt, extracted ring).
+
+The bench prints both frequencies of each band and their difference in percent of the power-up frequency, and start_diff_pct is the largest difference in either direction. The row start_diff allows 0.2% at every corner. The pairs are read with the same functions as the ring bench, and `tests/test_ring_start.py` checks them on waveforms with known answers.
+
+## Off bank plates from power-up
+
+The row start_diff fails. From the operating point the ring runs up to 2.37% slower than from power-up, and the difference grows with the number of bits that are set:
+
+| band | from the operating point (GHz) | from power-up (GHz) | difference |
+|---|---|---|---|
+| 0 | 2.0106 | 2.0113 | −0.037% |
+| 7 | 2.1811 | 2.1861 | −0.232% |
+| 8 | 2.1993 | 2.2030 | −0.167% |
+| 15 | 2.4055 | 2.4151 | −0.396% |
+| 16 | 2.4069 | 2.4158 | −0.365% |
+| 23 | 2.6503 | 2.6673 | −0.636% |
+| 24 | 2.6794 | 2.6948 | −0.573% |
+| 31 | 2.9784 | 3.0055 | −0.902% |
+| 32 | 2.9484 | 2.9723 | −0.805% |
+| 39 | 3.3010 | 3.3406 | −1.187% |
+| 40 | 3.3266 | 3.3633 | −1.091% |
+| 47 | 3.7545 | 3.8132 | −1.539% |
+| 48 | 3.7757 | 3.8344 | −1.529% |
+| 55 | 4.2813 | 4.3695 | −2.019% |
+| 56 | 4.3065 | 4.3894 | −1.888% |
+| 63 | 4.8760 | 4.9944 | −2.369% |
+
+These are from the ring_start bench at tt on the extracted ring (start_diff_pct 2.3695, 47 minutes of ngspice CPU, 14 minutes of wall time on four processes).
+
+The cause is the bank's off state. A set band bit turns its switch off, and the bottom plate of its MIM then has no DC path but the switch's leakage. From power-up the plate follows the tap's rise through the MIM and keeps that level (2.12 V for bit 5 of band 32 at tt), while an operating point puts it at 0 V. Band 0 has no bit set, and its 0.037% is the operating-point run's own settling after 2 ns. In silicon the plates leak towards ground, so the ring that powers up slows towards the operating point's ring over milliseconds (finding R24 of the design review).
+
+The fix is a defined level on every off plate, a pull-up in the ring cell that conducts while the bit's switch is off. Until it is in `cells/ring.sch`, start_diff stands in `signoff/pending`. The ring, ring_carries and model benches start from the operating point, so they see the slower ring.
+
 ## Results
 
-The bench was run on the schematic netlists at the slow and fast corners with the bank of the note "Ring top and bottom bands" (bits 3 to 5 as single MIMs, 0.45 fF a unit of bottom-plate load, 24 fF of tap wire). At tt it failed on "singular matrix" warnings in its log (see that note) and gave no figures. It has not been run on an extracted ring or at the crossed corners.
+| figure | value | run |
+|---|---|---|
+| carry_step_pct | 1.0979% (band 23 to 24) | ring_carries bench, tt, extracted ring, 80 s of ngspice CPU |
+| start_diff_pct | 2.3695% (band 63) | ring_start bench, tt, extracted ring, 47 minutes of ngspice CPU |
+| fmin_ghz | 1.6668 (band 0) | ring bench, slow, extracted ring, 22 minutes of ngspice CPU |
+| fmax_ghz | 3.8302 (band 63) | ring bench, slow, extracted ring |
+| curve_fmin_ghz, curve_fmax_ghz | 1.6017, 3.9237 | ring bench, slow, extracted ring |
+| overlap_pct | 80.286 (bands 54 and 55) | ring bench, slow, extracted ring |
+| max_step_pct | 1.8371 (bands 50 and 51) | ring bench, slow, extracted ring |
+| min_span_pct | 7.6762 (band 63) | ring bench, slow, extracted ring |
+| ib_vtoi that vtoi took | 50.292 µA at tt, 44.113 µA at slow | ring_carries bench at tt, ring bench at slow |
 
-| corner | fmin_ghz | fmax_ghz | curve_fmin_ghz | curve_fmax_ghz | overlap_pct | max_step_pct | min_span_pct | CPU time |
-|---|---|---|---|---|---|---|---|---|
-| slow | 1.775 | 3.857 | 1.698 | 3.957 | 84.0 | 2.17 (bands 55 to 56, downward) | 7.76 | 22.4 min |
-| fast | 2.363 | 6.171 | 2.233 | 6.403 | 85.5 | 2.21 (bands 54 to 55) | 10.50 | 23.3 min |
+At slow the held range runs from band 0 to band 63 with no gap in 2.4 to 3.2 GHz, and band 63 runs at 3.7766 GHz at v_mid. fmax_ghz is 5.0% below the 4.031 GHz of run D of the README, which fed the slow ring the stand-ins' 50 µA and 250 µA in place of the bias cell's 44.1 µA and its weighted tail. The ring bench starts every point from the operating point, so it reads the ring slower than the one that powers up, by up to 2.37% at tt (ring_start bench). The ring_start bench has not been run at slow or fast.
+The ring_start run at tt was made before the nodeset on vbn was added. Its frequencies from the operating point equal those of the ring_carries run after it in every shared band, to the digits printed.
 
-At both corners the held range runs from band 0 to band 63 with no gap inside it, and it covers 2.4 to 3.2 GHz. The slow corner's band 63 is at 3.803 GHz at v_mid, and the fast corner's band 0 at 2.396 GHz. The narrowest band is band 63 at both corners, and it tunes at least 3.70% on each side (slow, below v_mid). The bands are no longer monotonic in code at the carries of bits 3 and 5 (down by up to 2.17% at slow), see the note on the ring's top and bottom bands. The top band reaches 6.40 GHz at the fast corner, which sets what the divider must follow during band search. An extracted ring will be slower, so range_high at the slow corner must be checked again once the ring is drawn.
+With the bias cell in place of the stand-in sources, every carry band runs 0.6 to 0.9% slower at tt than on the version before this change (band 32 at 2.9484 against 2.9718 GHz, ring_carries bench, tt, extracted ring), and the carry steps move by at most 0.03 points. On the stand-in sources the new kick gives bands 7, 31 and 32 within 0.01% of the old figures, so the shift comes from the bias. vbn is 0.9618 V on the bias cell against 0.9460 V on the 250 µA stand-in (tt), which raises the buffers' tail current and their load on the taps.
 
 ## Running it by hand
 
-Concatenate the leaf-cell netlists into one file with their top `.subckt` lines restored, then run the script from the project root with the variables that `signoff` would set:
+Concatenate the leaf-cell netlists of the bias cell, vtoi, the ring and the phase buffer into one file with their top `.subckt` lines restored, then run the script from the project root with the variables that `signoff` would set:
 
 ```
 SIGNOFF_HEADER=header_tt.spice SIGNOFF_NETLIST=net.spice SIGNOFF_DIR=run/tt \
@@ -49,6 +102,6 @@ SIGNOFF_CORNER=tt SIGNOFF_VDD=2.5 SIGNOFF_VDD_LV=1.2 PDK=ihp-sg13g2 \
 build/venv/bin/python benches/ring_sweep.py
 ```
 
-A `.spiceinit` that loads the kit's OSDI models and sets `num_threads=1` must be found through `SPICE_USERINIT_DIR`. The deck, its log and one waveform file for each point (`band05_high.txt`) are left in `$SIGNOFF_DIR`.
+A `.spiceinit` that loads the kit's OSDI models and sets `num_threads=1` must be found through `SPICE_USERINIT_DIR`. The deck, its log and one waveform file for each point (`band05_high.txt`) are left in `$SIGNOFF_DIR`, and `--start` puts its two runs in `operating_point/` and `powerup/` below it. `benches/ring.sp` is the same set-up as a single deck with its own measures of swing, edges and supply current.
 
-The script exits non-zero when ngspice fails or reports an error, when a point's waveform is missing, holds fewer than three cycles after 2 ns or ran at the wrong control voltage, when the sweep lacks a band, or when no target in 2.4 to 3.2 GHz can be held. The tests in `tests/test_ring_figures.py` check the measurement on sweeps with hand-worked answers.
+The script exits non-zero when ngspice fails or reports an error, when a point's waveform is missing, holds fewer than three cycles after its settling time, ran at the wrong control voltage or shows no bias current into vtoi, when the sweep lacks a band, or when no target in 2.4 to 3.2 GHz can be held. The tests in `tests/test_ring_figures.py`, `tests/test_ring_carries.py` and `tests/test_ring_start.py` check the measurements on sweeps and waveforms with hand-worked answers.
