@@ -6,13 +6,13 @@ The ring bench simulates the oscillator (vtoi, ring and the twelve phase buffers
 
 The deck is the oscillator's one-point bench with the band, the control voltage and the start turned into parameters. Every phase output carries 100 fF (four 15 fF sampler inputs and 40 fF of wire), the divider clock outputs carry 15 fF each, and the band bits are driven at vdd_lv through 1 kΩ.
 
-The bias comes from the bias cell, as in the product. vtoi takes ib_vtoi through a zero-volt probe, and the phase buffers' tails take vbn. ib_cp flows into a copy of the pump's reference input branch (XRBN, XMNC_ref, XMNS_ref and XMNM_ref of `cells/cp.sch`), which must be kept equal to that branch. The copy draws exactly the pump's own current, 50.266 µA, where a 10 kΩ stand-in draws 50.376 µA (tt, schematic, operating point). ib_vtoi and vbn do not move with that load in any digit that ngspice prints. The divider's tails, which also hang on vbn in the product, are not in the deck. At tt vbn is 0.9618 V in the deck and in the model fit's bias deck, which loads it with 160 unit tails.
+The bias comes from the bias cell, as in the product. vtoi takes ib_vtoi through a zero-volt probe, and the phase buffers' tails take vbn. ib_cp flows into a copy of the pump's reference input branch (XRBN, XMNC_ref, XMNS_ref and XMNM_ref of `cells/cp.sch`), so the deck must follow any change to that branch. The copy draws exactly the pump's own current, 50.266 µA, where a 10 kΩ stand-in draws 50.376 µA (tt, schematic, operating point). ib_vtoi and vbn do not move with that load in any digit that ngspice prints. The divider's tails, which also hang on vbn in the product, are not in the deck. At tt vbn is 0.9618 V in the deck and in the model fit's bias deck, which loads it with 160 unit tails.
 
-The ring is started by a 1 mA pulse of 30 ps from tap_n0 into tap_p0, 20 ps into the run. The pulse leaves the operating point alone. With the earlier stand-in bias sources it gives every band's frequency within 0.01% of the earlier `.ic` on tap_p0 (bands 7, 31 and 32, tt, extracted ring). The `.ic` is gone because it left no operating point at the fast corner once vtoi took the bias cell's 57.5 µA (design note "Model bench at three corners"). Every node has a 1 TΩ shunt, which gives the floating plates of the off bank bits a path for the operating point.
+The ring is started by a 1 mA pulse of 30 ps from tap_n0 into tap_p0, 20 ps into the run. The pulse leaves the operating point alone. On the earlier stand-in bias sources it gives bands 7, 31 and 32 within 0.01% of the frequencies that the earlier `.ic` on tap_p0 gave (tt, extracted ring). The `.ic` is gone because it left no operating point at the fast corner once vtoi took the bias cell's 57.5 µA (design note "Model bench at three corners"). Every node has a 1 TΩ shunt, which gives the floating plates of the off bank bits a path for the operating point.
 
-From zero, the operating point of the deck with the bias cell failed now and then at the slow corner. Dynamic and true gmin stepping and source stepping all failed, with ngspice naming the bias cell's Vbe transistor. A hand-run sweep of the 192 operating points alone (slow, extracted ring) failed in two, band 27 at the window's high end and band 56 at its low end, and the model bench's ring sweep stopped on band 56 at the low end. The bench therefore runs the bias cell alone first and gives its vbn to every point as a `.nodeset`. ngspice releases a nodeset after its first solution, so the operating point is still the circuit's own. With it all 192 points converged at slow, each to the same vbn (0.8711 V) and ib_vtoi (44.114 µA) as the points that converged without it.
+From zero, the operating point of the deck with the bias cell failed now and then at the slow corner. Dynamic and true gmin stepping and source stepping all failed, with ngspice naming the bias cell's Vbe transistor. A hand-run sweep of the 192 operating points alone (slow, extracted ring) failed in two, band 27 at the window's high end and band 56 at its low end, and the model bench's ring sweep stopped on band 56 at the low end. The bench therefore runs the bias cell alone first and gives its vbn to every point as a `.nodeset`. ngspice releases a nodeset after its first solution, so the operating point is still the circuit's own. With it all 192 points converged at slow, each to the same vbn (0.8711 V) and ib_vtoi (44.11 µA) as the points that converged without it.
 
-The control window is v_mid ± 0.44 V, where v_mid = 0.48 × vdd of the corner. Each band is simulated at the low end, at v_mid and at the high end. The 192 points run in four ngspice processes of one thread each, one point after another with `alterparam` and `reset`. Each point is a 4.5 ns transient with trap and an 8 ps largest step. The frequency is the mean over the whole cycles of ph_p0 − ph_n0 after 2 ns. From 2 to 4.5 ns it reads 0.02 to 0.04% below the same point's value from 7 to 10 ns (bands 0, 32 and 63 at tt, slow and fast, extracted ring).
+The control window is v_mid ± 0.44 V, where v_mid = 0.48 × vdd of the corner. Each band is simulated at the low end, at v_mid and at the high end. The 192 points run in four ngspice processes of one thread each, one point after another with `alterparam` and `reset`. Each point is a 4.5 ns transient with trap and an 8 ps largest step. The frequency is the mean over the whole cycles of ph_p0 − ph_n0 after 2 ns. From 2 to 4.5 ns it reads 0.01 to 0.04% below the same point's value from 7 to 10 ns (bands 0, 32 and 63 at tt, slow and fast, extracted ring).
 
 Every point's waveform file holds time, ph_p0 − ph_n0, the control source and the current into vtoi. The bench prints that current over all points, and the model fit holds its ring table at it.
 
@@ -46,7 +46,7 @@ The bench prints both frequencies of each band and their difference in percent o
 
 ## Off bank plates from power-up
 
-The row start_diff fails. From the operating point the ring runs up to 2.37% slower than from power-up, and the difference grows with the number of bits that are set:
+The row start_diff fails. From the operating point the ring runs up to 2.37% slower than from power-up, and the difference grows with the weight of the bits that are set:
 
 | band | from the operating point (GHz) | from power-up (GHz) | difference |
 |---|---|---|---|
@@ -88,6 +88,7 @@ The fix is a defined level on every off plate, a pull-up in the ring cell that c
 | ib_vtoi that vtoi took | 50.292 µA at tt, 44.113 µA at slow | ring_carries bench at tt, ring bench at slow |
 
 At slow the held range runs from band 0 to band 63 with no gap in 2.4 to 3.2 GHz, and band 63 runs at 3.7766 GHz at v_mid. fmax_ghz is 5.0% below the 4.031 GHz of run D of the README, which fed the slow ring the stand-ins' 50 µA and 250 µA in place of the bias cell's 44.1 µA and its weighted tail. The ring bench starts every point from the operating point, so it reads the ring slower than the one that powers up, by up to 2.37% at tt (ring_start bench). The ring_start bench has not been run at slow or fast.
+
 The ring_start run at tt was made before the nodeset on vbn was added. Its frequencies from the operating point equal those of the ring_carries run after it in every shared band, to the digits printed.
 
 With the bias cell in place of the stand-in sources, every carry band runs 0.6 to 0.9% slower at tt than on the version before this change (band 32 at 2.9484 against 2.9718 GHz, ring_carries bench, tt, extracted ring), and the carry steps move by at most 0.03 points. On the stand-in sources the new kick gives bands 7, 31 and 32 within 0.01% of the old figures, so the shift comes from the bias. vbn is 0.9618 V on the bias cell against 0.9460 V on the 250 µA stand-in (tt), which raises the buffers' tail current and their load on the taps.
