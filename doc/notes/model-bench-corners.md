@@ -6,29 +6,31 @@ Every Icarus run of the bench is read for failed assertions, `$error` and `$fata
 
 ## Figures
 
-You run one corner with `signoff sim signoff/nundax.toml model --corner CORNER --out build/NAME`. The slow and fast columns come from such runs on this version (model bench, extracted ring, every other cell from its schematic). The tt column is the earlier run on the ring bench's old stand-in sources (50 µA into vtoi, 0.6% below the bias cell's 50.29 µA), which the ring model passed, so it gives tt's order of figures but not this version's.
+You run one corner with `signoff sim signoff/nundax.toml model --corner CORNER --out build/NAME`. The figures below come from such runs on this version, one corner at a time (model bench, extracted ring, every other cell from its schematic).
 
-| figure | tt, earlier run | slow | fast |
+| figure | tt | slow | fast |
 |---|---|---|---|
-| bandwidth_mhz | 1.2730 | 1.2489 | 1.3242 |
-| peaking_db | 1.307 | 1.144 | 1.490 |
+| bandwidth_mhz | 1.2746 | 1.2489 | 1.3242 |
+| peaking_db | 1.306 | 1.144 | 1.490 |
 | relock_us | 2.816 | 3.328 | 2.304 |
 | relock_c4_first_us | 2.816 | 3.328 | 2.304 |
-| relock_c4_second_us | 2.560 | 3.072 | 1.792 |
-| relock_c4_lock_us | 65.560 | 65.568 | 65.568 |
+| relock_c4_second_us | 2.816 | 3.072 | 1.792 |
+| relock_c4_lock_us | 65.568 | 65.568 | 65.568 |
 | relock_c4_relocked | 1 | 1 | 1 |
-| frac_spur_dbc | −48.59 | −53.18 | −44.78 |
-| dj_pp_ps | 9.54 | 5.88 | 13.14 |
-| band and code at N = 19.2, 22.4, 25.6 (logic) | 14/18, 26/19, 35/19 | 29/23, 41/24, 51/26 | 0/19, 13/19, 24/19 |
-| lock point (ns) | −2.167 to −2.053 | −1.735 to −1.522 | −2.056 |
-| ring sweep's ib_vtoi (µA) | 50.000 (stand-in) | 44.113 | 57.504 |
+| frac_spur_dbc | −47.11 | −53.18 | −44.78 |
+| dj_pp_ps | 9.24 | 5.88 | 13.14 |
+| band and code at N = 19.2, 22.4, 25.6 (logic) | 15/20, 27/20, 37/21 | 29/23, 41/24, 51/26 | 0/19, 13/19, 24/19 |
+| lock point (ns) | −1.949 to −1.851 | −1.735 to −1.522 | −2.056 |
+| ring sweep's ib_vtoi (µA) | 50.292 | 44.113 | 57.504 |
 | bias fit's ib_vtoi (µA) | 50.295 | 44.114 | 57.506 |
-| model errors in the Icarus runs | not counted | 0 | 0 |
-| CPU (min) | 23.5 | 19.5 | 24.3 |
+| model errors in the Icarus runs | 0 | 0 | 0 |
+| CPU (min) | 18.7 | 19.5 | 24.3 |
 
-At slow the start-up logic locked at every N after 21,401 cycles. Every C4 run relocked after both steps. The first steps relocked in 3.07 to 3.33 µs with lock held, and the second steps in 2.56 to 3.07 µs with a band move each and lock asserted again 65.57 µs after the step. The relock row takes the C4 steps from the ends of the range as well, which were not judged at slow before, and its worst, 3.328 µs, is the first C4 step up from 19.2 and down from 25.6. At fast the logic locked at every N after 21,401 cycles, at N = 19.2 in band 0, the ring's lowest. Every C4 run relocked there too, the first steps in 2.30 µs with lock held and the second steps in 0.77 to 1.79 µs with a band move each.
+At tt the start-up logic locked at every N after 21,401 cycles, and every C4 run relocked after both steps, each second step with a band move. At slow the logic also locked at every N after 21,401 cycles. Every C4 run relocked after both steps. The first steps relocked in 3.07 to 3.33 µs with lock held, and the second steps in 2.56 to 3.07 µs with a band move each and lock asserted again 65.57 µs after the step. The relock row takes the C4 steps from the ends of the range as well, which were not judged at slow and fast before, and its worst, 3.328 µs, is the first C4 step up from 19.2 and down from 25.6. At fast the logic locked at every N after 21,401 cycles, at N = 19.2 in band 0, the ring's lowest. Every C4 run relocked there too, the first steps in 2.30 µs with lock held and the second steps in 0.77 to 1.79 µs with a band move each.
 
-The ring sweep ended after 251 s of wall time at slow and 396 s at fast, on four processes beside the other fits.
+The ring sweep ended after 201 s of wall time at tt, 251 s at slow and 396 s at fast, on four processes beside the other fits.
+
+The `model_gain` bench at tt gave the same bandwidth_mhz (1.2746) and peaking_db (1.306) as the model bench, with no model error in its three start-up and C4 runs, in 13.7 minutes of CPU (model_gain bench, tt, extracted ring).
 
 ## Failure at slow and fast
 
