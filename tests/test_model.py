@@ -1,5 +1,6 @@
 """Loop model measurements, equations and the SystemVerilog model"""
 
+import importlib.util
 import math
 import pathlib
 import re
@@ -16,6 +17,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 from nundax import loop_model as model  # noqa: E402
 from nundax.waveform import MeasurementError  # noqa: E402
 import model_fit  # noqa: E402
+
+bench_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(bench_spec)
+bench_spec.loader.exec_module(bench)
 
 
 BUFFER_LINES = ["phase_buffer 1.9e9 0.05 0.03", "phase_buffer 2.8e9 0.05 0.03", "phase_buffer 4.2e9 0.05 0.03"]
@@ -465,15 +470,97 @@ def test_bias_lines_read_back(tmp_path):
     fitted = {"pump_ib_cp": 49.9e-6, "bias": (50.1e-6, 49.5e-6, 0.9512),
               "buffer": [(2.0e9, 0.041, 0.026), (2.8e9, 0.038, 0.024), (3.9e9, 0.036, 0.022)]}
     lines = model_fit.bias_lines(fitted)
+    assert not any(line.startswith("ring_ib_vtoi") for line in lines)
     text = "\n".join(line for line in parameter_text().splitlines() if not line.startswith(("phase_buffer", "bias_", "pump_ib")))
     path = tmp_path / "parameters.txt"
     path.write_text(text + "\n" + "\n".join(lines) + "\n")
     parameters = model.read_parameters(path)
     assert parameters.scalars["bias_ib_cp"] == pytest.approx(50.1e-6)
     assert parameters.scalars["pump_ib_cp"] == pytest.approx(49.9e-6)
-    assert parameters.scalars["ring_ib_vtoi"] == pytest.approx(model_fit.RING_IB_VTOI)
+    assert parameters.scalars["ring_ib_vtoi"] == pytest.approx(50e-6)
     assert parameters.scalars["phase_buffer_vbn"] == pytest.approx(0.9512)
     assert numpy.array(parameters.phase_buffer) == pytest.approx(numpy.array(fitted["buffer"]))
+
+
+def fitted_blocks(ring_ib_vtoi):
+    """Fitted figures for the parameter file writer, the ring sweep's bias current given."""
+    volts, curves = model_fit.read_ring(parameter_text())
+    codes = {code: [50e-6] * len(model_fit.PUMP_VOLTS) for code in model_fit.PUMP_CODES}
+    return {"vdd": 2.5, "presets": (1.0, 1.2, 1.4), "offset": 0.0, "pump": {"up": codes, "down": codes},
+            "detector_code": 39, "detector": [(error, 50.0 * error) for error in (-2, -1, 0, 1, 2)],
+            "filter": (14600, 55e-12, 2.2e-12), "ring": (volts, curves), "ring_ib_vtoi": ring_ib_vtoi,
+            "pump_ib_cp": 50e-6, "bias": (50e-6, 44.1e-6, 0.95), "buffer": [(2.0e9, 0.04, 0.02), (3.0e9, 0.04, 0.02)]}
+
+
+def test_parameter_file_holds_the_ring_current(tmp_path):
+    print("the ring sweep's bias current, not a fixed figure, goes into the parameter file")
+    path = tmp_path / "parameters.txt"
+    model_fit.write(path, "slow", fitted_blocks(44.12e-6))
+    parameters = model.read_parameters(path)
+    assert parameters.scalars["ring_ib_vtoi"] == pytest.approx(44.12e-6)
+    assert parameters.scalars["bias_ib_vtoi"] == pytest.approx(44.1e-6)
+
+
+def test_ring_current_is_the_median():
+    assert model_fit.ring_current([57.50e-6, 57.52e-6, 57.49e-6]) == pytest.approx(57.50e-6)
+
+
+@pytest.mark.parametrize("currents", [[], [50e-6, 50e-6, 50.6e-6], [50.6e-6, 50e-6, 50e-6]])
+def test_ring_current_refuses_a_spread_or_nothing(currents):
+    with pytest.raises(SystemExit):
+        model_fit.ring_current(currents)
+
+
+ICARUS_LOG = """locked cycle 21399 band 26 pump 19 vctrl 1.20000 status 3
+ERROR: model/ring.sv:67: ring model: ib_vtoi 57.506 uA is more than 5% from the ring fit's 50.000 uA
+       Time: 0  Scope: nundax_logic_loop_tb.dut.ring.follow
+done cycle 40000 band 27 pump 19 vctrl 1.21000 lock 1 state 6
+"""
+
+
+def test_icarus_faults_are_found():
+    faults = bench.icarus_faults(ICARUS_LOG)
+    print(faults)
+    assert len(faults) == 1 and "ring model: ib_vtoi" in faults[0] and "Time: 0" in faults[0]
+    assert bench.icarus_faults("FATAL: model/loop_tb.sv:64: cannot write r.txt\n") == ["FATAL: model/loop_tb.sv:64: cannot write r.txt"]
+    assert bench.icarus_faults("locked cycle 10 band 2 pump 3 vctrl 1.2 status 3\ndone cycle 20\n") == []
+
+
+@pytest.mark.parametrize("faults, returncode", [(["ERROR: x.sv:1: "], 0), ([], 1), (["FATAL: x.sv:2: stop"], 1)])
+def test_refuse_stops_the_bench(faults, returncode):
+    with pytest.raises(SystemExit) as stopped:
+        bench.refuse("jitter", faults, returncode)
+    print(stopped.value)
+    assert "jitter" in str(stopped.value)
+    assert all(line in str(stopped.value) for line in faults)
+
+
+def test_refuse_passes_a_clean_run():
+    bench.refuse("jitter", [], 0)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_icarus_assertion_is_a_fault(tmp_path):
+    print("a failed immediate assertion without a message, and an $error, as Icarus prints them")
+    source = tmp_path / "asserts.sv"
+    source.write_text("module asserts; int x = 0; initial begin #1 assert (x == 1); $error(\"x is %0d\", x); end endmodule\n")
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "asserts.vvp"), str(source)], check=True)
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "asserts.vvp")], capture_output=True, text=True)
+    faults = bench.icarus_faults(done.stdout + done.stderr)
+    print(done.returncode, faults)
+    assert done.returncode == 0 and len(faults) == 2
+    with pytest.raises(SystemExit):
+        bench.refuse("asserts", faults, done.returncode)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_model_bias_error_is_a_fault(tmp_path):
+    print("the ring model's flag on a bias far from the ring fit fails a model run")
+    text = parameter_text().replace("bias_ib_vtoi 50e-6", "bias_ib_vtoi 57.5e-6")
+    done = run_bench(tmp_path, text, BIAS_BENCH)
+    faults = bench.icarus_faults(done.stdout)
+    assert done.returncode == 0 and len(faults) == 1 and "from the ring fit" in faults[0]
+    assert bench.icarus_faults(run_bench(tmp_path, parameter_text(), BIAS_BENCH).stdout) == []
 
 
 def test_read_ring_from_a_parameter_file():
