@@ -28,8 +28,11 @@ STOP = 4.5e-9
 SETTLE = 2e-9
 
 # Power-up runs: the supplies ramp from zero over 5 ns and the ring is kicked at 45 ns, once the bias is up.
-# The frequency is read over the last 2.5 ns, as long a window as an operating-point run's.
-POWERUP_STOP = 200e-9
+# The frequency is read over the last 2.5 ns, as long a window as an operating-point run's. Band 63 read
+# 0.02% above its 200 ns figure at 150 ns at slow and 0.003% at tt, both above the operating point's (hand
+# runs of the bench's deck, extracted ring with the plate pull-ups), so the shorter run can only enlarge
+# start_diff_pct.
+POWERUP_STOP = 150e-9
 POWERUP_SETTLE = POWERUP_STOP - (STOP - SETTLE)
 
 # ngspice processes that a sweep is split over, one thread each
