@@ -270,6 +270,78 @@ def read_event_rises(path):
     return numpy.array([time for (time, level), (_, before) in zip(rows[1:], rows[:-1]) if level == "1" and before != "1"])
 
 
+def loop_edges(data, vdd_lv):
+    """Ring, reference and divided-clock rising edges of a transistor run's waveforms."""
+    if "ph_p0" not in data or "ph_n0" not in data or "ref_in" not in data:
+        raise MeasurementError("the waveforms lack the ring's phase 0 or the reference")
+    ring = rising_edges(data["time"], data["ph_p0"] - data["ph_n0"], 0.0, 0.05)
+    reference = rising_edges(data["time"], data["ref_in"], vdd_lv / 2, vdd_lv * 0.1)
+    divided = rising_edges(data["time"], data["div_out"], vdd_lv / 2, vdd_lv * 0.1) if "div_out" in data else None
+    return ring, reference, divided
+
+
+def settled_window(reference, first, count):
+    """Start and end of the settled reference cycles first to first + count."""
+    reference = numpy.asarray(reference, dtype=float)
+    if first < 0 or count < 1:
+        raise MeasurementError("a settled window needs a first cycle and one cycle or more")
+    if reference.size < first + count + 1:
+        raise MeasurementError(f"the run holds {max(reference.size - 1, 0)} reference cycles, fewer than the "
+                               f"{first + count} that its settled window needs")
+    return float(reference[first]), float(reference[first + count])
+
+
+def cycle_frequencies(ring_edges, reference):
+    """Mean ring frequency over each reference cycle, from its interpolated edge count."""
+    reference = numpy.asarray(reference, dtype=float)
+    return numpy.array([ring_frequency(ring_edges, start, stop) for start, stop in zip(reference[:-1], reference[1:])])
+
+
+@dataclasses.dataclass
+class RingLock:
+    locked: int
+    worst_pct: float
+    mean_pct: float
+    cycles: int
+
+
+def ring_lock(ring_edges, reference, target_hz, first, count, limit_pct=0.1):
+    """Whether the ring stays within limit_pct of its target over every settled reference cycle; the signed
+    error of the cycle furthest off and the mean error over the window, in percent."""
+    start, stop = settled_window(reference, first, count)
+    inside = numpy.asarray(reference, dtype=float)[first:first + count + 1]
+    errors = (cycle_frequencies(ring_edges, inside) / target_hz - 1.0) * 100
+    worst = float(errors[numpy.argmax(numpy.abs(errors))])
+    mean = (ring_frequency(ring_edges, start, stop) / target_hz - 1.0) * 100
+    return RingLock(int(abs(worst) <= limit_pct), worst, mean, count)
+
+
+def transistor_lock(data, target_hz, vdd_lv, first, count, limit_pct=0.1):
+    """The ring test of lock on a transistor run's waveforms over its settled reference cycles."""
+    ring, reference, _ = loop_edges(data, vdd_lv)
+    return ring_lock(ring, reference, target_hz, first, count, limit_pct)
+
+
+def settled_jitter(ring_edges, reference, first, count):
+    """Peak-to-peak time-interval error of the ring edges within the settled reference cycles, in seconds."""
+    start, stop = settled_window(reference, first, count)
+    ring_edges = numpy.asarray(ring_edges, dtype=float)
+    if ring_edges.size < 2 or ring_edges[0] > start or ring_edges[-1] < stop:
+        raise MeasurementError("the ring edges do not cover the settled window")
+    return tie_peak_to_peak(ring_edges[(ring_edges >= start) & (ring_edges <= stop)])
+
+
+def time_mean(time, value, start, stop):
+    """Time-weighted mean of a waveform between two times, by the trapezoid rule on its own points."""
+    time, value = checked(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("the waveform does not cover the window of its mean")
+    inner = (time > start) & (time < stop)
+    points = numpy.concatenate(([start], time[inner], [stop]))
+    values = numpy.interp(points, time, value)
+    return float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(points)) / 2 / (stop - start))
+
+
 def step_error(measured, modelled, initial, block=8):
     """Largest gap between two corrected error series in means over blocks of cycles, in percent of the initial error."""
     measured = numpy.asarray(measured, dtype=float)
@@ -285,13 +357,26 @@ def step_error(measured, modelled, initial, block=8):
     return float(numpy.abs(means[0] - means[1]).max() / abs(initial) * 100)
 
 
+STEP_TAGS = {"r": 1, "d": 1, "w": 1, "c": 3}
+
+
 def read_step_record(path):
     """Reference edges, divided edges and the words read after them from the model's step record, in seconds."""
-    rows = read_tagged(path, {"r": 1, "d": 1, "w": 1})
+    rows = read_tagged(path, STEP_TAGS)
     if len(rows["r"]) < 2 or len(rows["d"]) < 2:
         raise MeasurementError(f"{path} holds too few edges")
     reference, divided = (numpy.array(rows[tag])[:, 0] * 1e-9 for tag in "rd")
     return reference, divided, numpy.array([int(row[0]) for row in rows["w"]], dtype=int)
+
+
+def read_step_filter(path):
+    """Times in seconds, large-capacitor and control voltages that the model's step record holds at each
+    reference edge."""
+    rows = read_tagged(path, STEP_TAGS)["c"]
+    if len(rows) < 2:
+        raise MeasurementError(f"{path} holds too few filter samples")
+    table = numpy.array(rows)
+    return table[:, 0] * 1e-9, table[:, 1], table[:, 2]
 
 
 def read_logic_outputs(path):

@@ -401,3 +401,104 @@ def test_bad_event_files_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(lm.MeasurementError):
         lm.read_event_rises(path)
+
+
+def ring_with_cycle_errors(errors, start=3e-9):
+    """Ring edges whose mean frequency over each reference cycle is N x 125 MHz (1 + error)."""
+    reference = start + numpy.arange(len(errors) + 1) / REFERENCE_HZ
+    counts = numpy.concatenate(([0.0], numpy.cumsum(RATIO * (1 + numpy.asarray(errors)))))
+    edge_counts = numpy.arange(-3, math.floor(counts[-1]) + 3)
+    slopes = RATIO * (1 + numpy.concatenate(([errors[0]], errors, [errors[-1]]))) * REFERENCE_HZ
+    times = numpy.interp(edge_counts, counts, reference)
+    times[edge_counts < 0] = reference[0] + edge_counts[edge_counts < 0] / slopes[0]
+    beyond = edge_counts > counts[-1]
+    times[beyond] = reference[-1] + (edge_counts[beyond] - counts[-1]) / slopes[-1]
+    return times, reference
+
+
+@pytest.mark.parametrize("error,locked", [(0.0, 1), (0.0009, 1), (-0.0009, 1), (0.0011, 0), (-0.0011, 0), (0.01, 0)])
+def test_ring_lock_against_its_limit(error, locked):
+    print("ring off by", error * 100, "% over 20 cycles")
+    ring, reference = ring_with_cycle_errors(numpy.full(20, error))
+    found = lm.ring_lock(ring, reference, RATIO * REFERENCE_HZ, 2, 16)
+    assert found.locked == locked
+    assert found.worst_pct == pytest.approx(error * 100, abs=1e-6)
+    assert found.mean_pct == pytest.approx(error * 100, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0.0008, -0.0012), (-0.0012, 0.0008)])
+def test_ring_lock_keeps_the_cycle_furthest_off(order):
+    print("one cycle at each of", order)
+    errors = numpy.zeros(20)
+    errors[5], errors[9] = order
+    ring, reference = ring_with_cycle_errors(errors)
+    found = lm.ring_lock(ring, reference, RATIO * REFERENCE_HZ, 2, 16)
+    assert found.worst_pct == pytest.approx(-0.12, abs=0.002)
+    assert found.locked == 0
+    assert found.mean_pct == pytest.approx(-0.0004 / 16 * 100, abs=1e-5)
+
+
+def test_ring_lock_reads_only_the_settled_cycles():
+    print("a 1% start transient in cycles 0 and 1, then a ring on target")
+    errors = numpy.zeros(20)
+    errors[:2] = 0.01
+    ring, reference = ring_with_cycle_errors(errors)
+    assert lm.ring_lock(ring, reference, RATIO * REFERENCE_HZ, 2, 16).locked == 1
+    assert lm.ring_lock(ring, reference, RATIO * REFERENCE_HZ, 1, 16).locked == 0
+
+
+def test_settled_window_needs_its_cycles():
+    print("a 16-cycle window from cycle 6 in 21 cycles")
+    reference = numpy.arange(22) / REFERENCE_HZ
+    assert lm.settled_window(reference, 5, 16) == (reference[5], reference[21])
+    with pytest.raises(lm.MeasurementError):
+        lm.settled_window(reference, 6, 16)
+    with pytest.raises(lm.MeasurementError):
+        lm.ring_lock(numpy.arange(600) * RING_PERIOD, reference, RATIO * REFERENCE_HZ, 6, 16)
+
+
+def test_settled_jitter_leaves_out_the_start():
+    print("+/-5 ps modulation in the settled cycles after a 100 ps start step")
+    reference = numpy.arange(23) / REFERENCE_HZ
+    count = numpy.arange(int(23 * RATIO))
+    edges = count * RING_PERIOD + 5e-12 * numpy.cos(count * 2 * math.pi / (8 * RATIO))
+    edges[edges < reference[6]] -= 100e-12
+    assert lm.settled_jitter(edges, reference, 6, 16) * 1e12 == pytest.approx(10.0, rel=0.15)
+    assert lm.settled_jitter(edges, reference, 0, 16) * 1e12 > 90
+
+
+def test_settled_jitter_needs_ring_edges_over_the_window():
+    print("ring edges that stop inside the window")
+    reference = numpy.arange(23) / REFERENCE_HZ
+    with pytest.raises(lm.MeasurementError):
+        lm.settled_jitter(numpy.arange(300) * RING_PERIOD, reference, 6, 16)
+
+
+def test_time_mean_weights_by_time():
+    print("1 V for 1 ns in 1001 points, then 2 V for 3 ns in 4 points")
+    time = numpy.concatenate((numpy.linspace(0, 1e-9, 1001), [1.0001e-9, 2e-9, 3e-9, 4e-9]))
+    value = numpy.concatenate((numpy.ones(1001), numpy.full(4, 2.0)))
+    assert lm.time_mean(time, value, 0.0, 4e-9) == pytest.approx(1.75, abs=1e-4)
+    assert lm.time_mean(time, value, 2e-9, 4e-9) == pytest.approx(2.0)
+    with pytest.raises(lm.MeasurementError):
+        lm.time_mean(time, value, 0.0, 5e-9)
+
+
+def test_step_filter_samples_read_back(tmp_path):
+    print("a step record with filter samples")
+    path = tmp_path / "record.txt"
+    path.write_text("d 10.0\nw 22\nr 12.5\nc 12.5 1.1 1.2\nd 18.0\nw 23\nr 20.5\nc 20.5 1.15 1.05\n")
+    reference, _, words = lm.read_step_record(path)
+    assert numpy.allclose(reference, [12.5e-9, 20.5e-9]) and list(words) == [22, 23]
+    times, c1, vctrl = lm.read_step_filter(path)
+    assert numpy.allclose(times, [12.5e-9, 20.5e-9])
+    assert numpy.allclose(c1, [1.1, 1.15]) and numpy.allclose(vctrl, [1.2, 1.05])
+
+
+@pytest.mark.parametrize("text", ["r 1.0\nc 1.0 1.1\nr 9.0\nc 9.0 1.1 1.2\n", "r 1.0\nr 9.0\n", "c 1.0 1.1 x\nc 2.0 1.1 1.2\n"])
+def test_garbled_step_filter_samples_fail(tmp_path, text):
+    print("garbled filter samples", repr(text))
+    path = tmp_path / "record.txt"
+    path.write_text(text)
+    with pytest.raises(lm.MeasurementError):
+        lm.read_step_filter(path)
