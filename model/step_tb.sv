@@ -9,7 +9,8 @@ module nundax_step_tb #(
     parameter int    PUMP           = 28,
     parameter real   START_VOLTS    = 1.2,
     parameter real   PHASE_ERROR_NS = 0.6,
-    parameter real   STOP_NS        = 2700.0
+    parameter real   STOP_NS        = 2700.0,
+    parameter bit    PRESET_HOLD    = 1'b1
 );
     logic [8:0] logic_out;
     logic       div_clk, vctrl_low, vctrl_high;
@@ -31,7 +32,7 @@ module nundax_step_tb #(
     nundax_analog_model #(.PARAMETERS(PARAMETER_FILE)) dut (
         .ref_clk    (logic_out[4]),
         .cp_en      (logic_out[5]),
-        .preset     (logic_out[7:6]),
+        .preset     (PRESET_HOLD ? logic_out[7:6] : 2'b00),
         .pump       (7'(PUMP)),
         .band       (6'(BAND)),
         .p          (logic_out[3:0]),
@@ -56,16 +57,21 @@ module nundax_step_tb #(
         $finish;
     end
 
-    // Hold the large capacitor until the pump is enabled, as the transistor run's switch does
+    // Hold the large capacitor until the pump is enabled, as the transistor run's switch does. Without the
+    // preset both nodes are held, and with no drive they stay where they start.
     always @(posedge div_clk)
         if (!logic_out[5]) begin
             dut.advance();
             dut.v1 = START_VOLTS;
+            if (!PRESET_HOLD) dut.v = START_VOLTS;
         end
 
-    // Log reference edges, divided edges and the word on the program pins 3 ns after each
-    always @(posedge logic_out[4])
+    // Log reference edges with both filter voltages, divided edges and the word on the program pins 3 ns after each
+    always @(posedge logic_out[4]) begin
+        dut.advance();
         $fwrite(record, "r %.6f\n", $realtime);
+        $fwrite(record, "c %.6f %.9f %.9f\n", $realtime, dut.v1, dut.v);
+    end
 
     always @(posedge div_clk) begin
         $fwrite(record, "d %.6f\n", $realtime);
