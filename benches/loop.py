@@ -64,13 +64,21 @@ ARRIVAL_WITHIN = 2e-9
 # meets the lock test 0.84 us after a 0.6 ns phase error, but the pump's enable transient pulls the phase
 # about 0.3 ns away and its recovery follows R1 C1 (0.8 us), so 2.5 us left the slow corner 145 ppm off.
 # The transistor runs then start from its lock point, one there and one 0.3 ns late, and keep the loop closed
-# for ten reference cycles and a margin of one. A third run 0.3 ns early is no longer run: late less lock and
-# lock less early agreed within 1% in pulse and 2% in C1 at every corner (the runs of the design note "Closed
-# loop at every corner"), and it cost about a quarter of the bench's CPU.
+# for START_CYCLES and SETTLED_CYCLES reference cycles and a margin of one. A third run 0.3 ns early is no
+# longer run: late less lock and lock less early agreed within 1% in pulse and 2% in C1 at every corner (the
+# runs of the design note "Closed loop at every corner"), and it cost about a quarter of the bench's CPU.
 SETTLE_CLOSED = 3.5e-6
-TRANSISTOR_CYCLES = 10
 STEP_ERROR = 0.3e-9
 TRANSISTOR_RUNS = {"lock": 0.0, "late": STEP_ERROR}
+# The transistor runs start with vctrl and C1 both at the settling run's mean vctrl, while in lock vctrl
+# carries the pump's ripple about C1. That difference relaxes with R1 C2 (31 ns), so the first six reference
+# cycles after the pump is enabled are left out, and jitter and the ring's frequency are judged over the
+# sixteen after them.
+START_CYCLES = 6
+SETTLED_CYCLES = 16
+CLOSED_CYCLES = START_CYCLES + SETTLED_CYCLES
+# the lock run's ring over every settled cycle, against N x 125 MHz
+RING_LIMIT_PCT = 0.1
 # In the transistor deck the reference reaches ref_in about 0.2 ns after the logic places it, through the
 # sense bridge on div_out and the kit buffer on the reference (0.6 ns placed gave 401 ps at tt).
 PLACEMENT_LAG = 0.2e-9
@@ -113,8 +121,8 @@ op
 .endc
 .end
 """
-# The model's figure beside the transistors' dj_pp_ps: its ring over the last ten reference cycles of the step
-# run, from the ring phase sampled every 0.1 ns by a probe compiled beside the step testbench.
+# The model's figure beside the transistors' dj_pp_ps: its ring over the same settled cycles of its own run
+# from the lock run's start, from the ring phase sampled every 0.1 ns by a probe compiled beside the testbench.
 PROBE_NS = 0.1
 MODEL_PROBE = """// Ring phase of the loop model's step run
 
@@ -214,24 +222,26 @@ def gate_line_hold(volts):
     return "\n".join(lines) + "\n"
 
 
-def initial_conditions(presets):
-    """Preset control voltage on both filter nodes and on the inner nodes of their MIM capacitors, and a switch
-    that holds the large capacitor there until the pump is enabled.
+def initial_conditions(volts, hold_vctrl=False):
+    """A start voltage on both filter nodes and on the inner nodes of their MIM capacitors, and switches that
+    hold the large capacitor there, and vctrl too when asked, until the pump is enabled.
 
     Without the switch the large capacitor lost about 25 mV while the supplies ramped and the preset driver
-    pulled vctrl low (tt), so the loop closed about 3000 ppm slow."""
-    volts = float(presets["vctrl"])
+    pulled vctrl low (tt), so the loop closed about 3000 ppm slow. C2's own node lies 55 mOhm inside the MIM
+    model from vctrl, so the vctrl switch holds it too."""
+    volts = float(volts)
     nodes = ("vctrl", "xip.xfilter.c1_top", "xip.xfilter.xc1.1", "xip.xfilter.xc2.1")
+    held = ["xip.xfilter.c1_top", "vctrl"] if hold_vctrl else ["xip.xfilter.c1_top"]
     return "\n".join([
         ".ic " + " ".join(f"v({node})={volts}" for node in nodes),
         f"vc1hold c1hold_source 0 {volts}",
         "ec1hold c1hold_control 0 vdd_lv cp_en 1",
-        "sc1hold c1hold_source xip.xfilter.c1_top c1hold_control 0 c1hold",
+        *(f"s{name}hold c1hold_source {node} c1hold_control 0 c1hold" for name, node in zip(("c1", "vctrl"), held)),
         ".model c1hold sw vt=0.6 vh=0.05 ron=100 roff=1e13",
     ]) + "\n"
 
 
-def control(waves, vdd_lv, measures=()):
+def control(waves, vdd_lv, measures=(), preset=True):
     """One run from power-up to the end, with the reference, enable and preset sources moved to the logic's
     placement at the first look that finds it, then the waveforms and the CPU time."""
     script = ROOT / "benches/loop_placement.py"
@@ -259,7 +269,7 @@ def control(waves, vdd_lv, measures=()):
         f"    let enable_end = $enable + {edge}",
         f"    alter @vref[pulse] = [ 0 {vdd_lv} $reference {edge} {edge} 3.92e-09 8e-09 ]",
         f"    alter @venable[pwl] = [ 0 0 $enable 0 $&enable_end {vdd_lv} ]",
-        f"    alter @vpreset1[pwl] = [ 0 0 3.5e-10 0 4.3e-10 {vdd_lv} $enable {vdd_lv} $&enable_end 0 ]",
+        *([f"    alter @vpreset1[pwl] = [ 0 0 3.5e-10 0 4.3e-10 {vdd_lv} $enable {vdd_lv} $&enable_end 0 ]"] if preset else []),
         "    break",
         "  end",
         "  if state eq 2",
@@ -388,25 +398,26 @@ def check_outputs(folder, data, vdd_lv, label):
 
 
 def lock_voltage(run, cycles=64):
-    """The filter's large capacitor over the settling run's last reference cycles."""
-    time, c1 = run.data["time"], run.data["xip.xfilter.c1_top"]
-    window = (time >= run.reference[-cycles]) & (time <= run.reference[-1])
-    if not window.any():
-        raise lm.MeasurementError("the settling run has no waveform over its last cycles")
-    return float(c1[window].mean())
+    """Time means of vctrl and of the filter's large capacitor over the settling run's last reference cycles."""
+    if run.reference.size < cycles + 1:
+        raise lm.MeasurementError("the settling run is shorter than its settled end")
+    start, stop = run.reference[-cycles - 1], run.reference[-1]
+    return tuple(lm.time_mean(run.data["time"], run.data[name], start, stop) for name in ("vctrl", "xip.xfilter.c1_top"))
 
 
-def simulate(folder, header, netlists, top, stop, step, vdd_lv, measures=(), deck="loop.sp", waves=WAVES):
-    """Write the deck, run ngspice on it and return the reference edge that its control block placed."""
+def simulate(folder, header, netlists, top, stop, step, vdd_lv, measures=(), deck="loop.sp", waves=WAVES, preset=True):
+    """Write the deck, run ngspice on it and return the reference edge that its control block placed. Without
+    the preset, vctrl is left to the start's own hold."""
     body = (ROOT / "benches" / deck).read_text().split("\n", 1)
     levels = [path for path in sorted((ROOT / "spice").glob("*.spice")) if path.name != "nundax_analog.spice"]
     text = [body[0], f".include {header}", *(f".include {path}" for path in [*netlists, *levels]), top]
     if "_behavioural" in top:
         text.append(f".include {ROOT / 'benches/dev/behavioural.spice'}")
-    text.append(with_control(body[1], control(waves, vdd_lv, measures)))
+    text.append(with_control(body[1], control(waves, vdd_lv, measures, preset)))
     (folder / "loop.sp").write_text("\n".join(text))
     shutil.copy(ROOT / "benches/loop_common.spice", folder / "loop_common.spice")
-    (folder / "stimulus.spice").write_text(f".param reference_at={NEVER} enable_at={NEVER}\n"
+    (folder / "stimulus.spice").write_text(f".param reference_at={NEVER} enable_at={NEVER} "
+                                           f"preset_high={vdd_lv if preset else 0}\n"
                                            f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic\n")
     for name in (LOGIC_RECORD, RING_EVENTS, "placement.raw", "placement.log"):
         (folder / name).unlink(missing_ok=True)
@@ -442,63 +453,97 @@ def model_parameters(folder, header, netlists, corner, vdd, vdd_lv, presets, rat
 
 
 def model_step(folder, header, netlists, corner, vdd, vdd_lv, presets, ratio):
-    """The loop model's run of the settling run's step; writes its record in folder."""
+    """Fit the block models and run the loop model through the settling run's step; returns the fitted
+    parameter file."""
     path = model_parameters(folder, header, netlists, corner, vdd, vdd_lv, presets, ratio)
-    settings = {"PARAMETER_FILE": f'"{path}"', "RECORD": f'"{folder / "step_record.txt"}"', "BAND": int(presets["band"]),
-                "PUMP": int(presets["pump"]), "START_VOLTS": float(presets["vctrl"]),
-                "STOP_NS": f"{(CLOSES_BY + SETTLE_CLOSED) * 1e9:.1f}"}
-    probe = {"FROM_NS": f"{(CLOSES_BY + SETTLE_CLOSED - (TRANSISTOR_CYCLES + 1) / REFERENCE_HZ) * 1e9:.1f}",
-             "STEP_NS": PROBE_NS, "RECORD": f'"{folder / "ring_phase.txt"}"'}
-    (folder / "step_probe.sv").write_text(MODEL_PROBE)
-    binary = folder / "step.vvp"
-    command = ["iverilog", "-g2012", "-s", "nundax_step_tb", "-s", "nundax_step_probe", "-o", str(binary),
-               *(f"-Pnundax_step_tb.{key}={value}" for key, value in settings.items()),
-               *(f"-Pnundax_step_probe.{key}={value}" for key, value in probe.items()),
-               *(str(ROOT / name) for name in MODEL_SOURCES), str(folder / "step_probe.sv")]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode:
-        raise SystemExit(f"loop: iverilog failed on the model's step run: {done.stderr.strip()[:300]}")
+    settings = {"START_VOLTS": float(presets["vctrl"]), "STOP_NS": f"{(CLOSES_BY + SETTLE_CLOSED) * 1e9:.1f}"}
     print("loop: running the loop model on the settling run's step", flush=True)
-    with open(folder / "step.log", "w") as out:
-        done = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    model_run(folder, "step", path, presets, settings)
+    return path
+
+
+def model_run(folder, name, path, presets, settings, probe_from=None):
+    """One run of the loop model's step testbench, writing name_record.txt and name.log in folder, and with
+    probe_from the ring's phase from then on in name_phase.txt."""
+    settings = {"PARAMETER_FILE": f'"{path}"', "RECORD": f'"{folder / f"{name}_record.txt"}"',
+                "BAND": int(presets["band"]), "PUMP": int(presets["pump"]), **settings}
+    command = ["iverilog", "-g2012", "-s", "nundax_step_tb", "-o", str(folder / f"{name}.vvp"),
+               *(f"-Pnundax_step_tb.{key}={value}" for key, value in settings.items())]
+    sources = [str(ROOT / source) for source in MODEL_SOURCES]
+    if probe_from is not None:
+        (folder / "step_probe.sv").write_text(MODEL_PROBE)
+        probe = {"FROM_NS": f"{probe_from * 1e9:.1f}", "STEP_NS": PROBE_NS, "RECORD": f'"{folder / f"{name}_phase.txt"}"'}
+        command += ["-s", "nundax_step_probe", *(f"-Pnundax_step_probe.{key}={value}" for key, value in probe.items())]
+        sources.append(str(folder / "step_probe.sv"))
+    done = subprocess.run(command + sources, capture_output=True, text=True)
     if done.returncode:
-        raise SystemExit(f"loop: the model's step run stopped (exit {done.returncode}); see model/step.log")
-    return True
+        raise SystemExit(f"loop: iverilog failed on the model's {name} run: {done.stderr.strip()[:300]}")
+    with open(folder / f"{name}.log", "w") as out:
+        done = subprocess.run(["vvp", "-n", str(folder / f"{name}.vvp")], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    if done.returncode:
+        raise SystemExit(f"loop: the model's {name} run stopped (exit {done.returncode}); see model/{name}.log")
+
+
+def model_starts(folder, path, presets, volts, offset, stop):
+    """The loop model's runs of the transistor runs' starts: no preset, both filter nodes held at the settling
+    run's control voltage until the pump is enabled, and the reference placed at the lock point and after it."""
+    print("loop: running the loop model from the transistor runs' starts", flush=True)
+    for name, shift in TRANSISTOR_RUNS.items():
+        settings = {"START_VOLTS": f"{volts:.6f}", "PHASE_ERROR_NS": f"{(offset + shift) * 1e9:.6f}",
+                    "STOP_NS": f"{stop * 1e9:.1f}", "PRESET_HOLD": 0}
+        model_run(folder, name, path, presets, settings, FIRST_LOOK)
 
 
 class ModelRun:
-    """The corrected errors of the loop model's step run, measured as the transistor runs are."""
+    """The corrected errors of one loop model run, measured as the transistor runs are. Any error that the
+    model reports fails the run."""
 
-    def __init__(self, folder, ratio, ring_hz):
-        log = (folder / "step.log").read_text(errors="replace")
+    def __init__(self, folder, name, ratio, ring_hz):
+        self.label = f"model {name}"
+        log = (folder / f"{name}.log").read_text(errors="replace")
         self.model_errors = [line for line in log.splitlines() if "ERROR" in line or "FATAL" in line]
         for line in self.model_errors[:3]:
-            print(f"model: {line}")
-        reference, divided, words = lm.read_step_record(folder / "step_record.txt")
-        times, errors, indices = lm.pair_edges(reference, divided)
+            print(f"{self.label}: {line}")
+        if self.model_errors:
+            raise lm.MeasurementError(f"the loop model's {name} run reported {len(self.model_errors)} errors; "
+                                      f"see model/{name}.log")
+        self.reference, divided, words = lm.read_step_record(folder / f"{name}_record.txt")
+        times, errors, indices = lm.pair_edges(self.reference, divided)
         keep = indices < words.size
         self.times, self.errors, self.indices = times[keep], errors[keep], indices[keep]
         self.lag, _ = lm.best_lag(self.errors, self.indices, words, ratio, 1 / ring_hz)
         self.corrected = lm.corrected_errors(self.errors, self.indices, words, ratio, 1 / ring_hz, self.lag)
-        numpy.savetxt(folder / "errors.txt", numpy.column_stack((self.times, self.errors, self.corrected)),
+        numpy.savetxt(folder / f"{name}_errors.txt", numpy.column_stack((self.times, self.errors, self.corrected)),
                       header="time error corrected")
-        print(f"model: {self.times.size} reference cycles, initial error {self.errors[0] * 1e12:.1f} ps, "
-              f"modulator lag {self.lag}, {len(self.model_errors)} model errors")
-        self.dj_pp_ps = self.ring_jitter(folder / "ring_phase.txt", reference)
+        print(f"{self.label}: {self.times.size} reference cycles, initial error {self.errors[0] * 1e12:.1f} ps, "
+              f"modulator lag {self.lag}", flush=True)
+        self.phase_path = folder / f"{name}_phase.txt"
+        self.filter = lm.read_step_filter(folder / f"{name}_record.txt") if name in TRANSISTOR_RUNS else None
 
-    @staticmethod
-    def ring_jitter(path, reference, cycles=TRANSISTOR_CYCLES):
-        """Peak-to-peak time-interval error of the model's ring over its last reference cycles, in picoseconds."""
+    def ring_edges(self):
+        """The model's ring edges, where its sampled phase passes a whole cycle."""
         try:
-            samples = numpy.loadtxt(path, ndmin=2)
+            samples = numpy.loadtxt(self.phase_path, ndmin=2)
         except (OSError, ValueError) as error:
             raise lm.MeasurementError(f"cannot read the model's ring phase: {error}") from None
-        window = (samples[:, 0] * 1e-9 >= reference[-cycles - 1]) & (samples[:, 0] * 1e-9 <= reference[-1])
-        if numpy.count_nonzero(window) < 100:
-            raise lm.MeasurementError("the model's ring phase does not cover its last reference cycles")
-        times, phase = samples[window, 0] * 1e-9, samples[window, 1]
-        edges = numpy.interp(numpy.arange(math.ceil(phase[0]), math.floor(phase[-1])), phase, times)
-        return lm.tie_peak_to_peak(edges) * 1e12
+        if samples.shape[0] < 100 or samples.shape[1] != 2 or numpy.any(numpy.diff(samples[:, 1]) <= 0):
+            raise lm.MeasurementError(f"{self.phase_path.name} holds no rising ring phase")
+        times, phase = samples[:, 0] * 1e-9, samples[:, 1]
+        return numpy.interp(numpy.arange(math.ceil(phase[0]), math.floor(phase[-1]) + 1), phase, times)
+
+    def start_gap_mv(self):
+        """vctrl less the large capacitor at the first reference edge, in millivolts."""
+        times, c1, vctrl = self.filter
+        return (vctrl[0] - c1[0]) * 1e3
+
+    def correction(self, cycles=CLOSED_CYCLES):
+        """Summed detector error over the first reference cycles, which the pump turns into up-minus-down pulse
+        width, in picoseconds, and the move of the large capacitor over them in millivolts."""
+        if self.errors.size < cycles or self.filter[0].size < cycles + 1:
+            raise lm.MeasurementError(f"the {self.label} run holds fewer than {cycles} reference cycles")
+        if abs(self.times[0] - self.filter[0][0]) > 1e-12:
+            raise lm.MeasurementError(f"the {self.label} run's first reference edge has no paired divided edge")
+        return self.errors[:cycles].sum() * 1e12, (self.filter[1][cycles] - self.filter[1][0]) * 1e3
 
 
 def ring_step(ring_hz, largest=LARGEST_STEP):
@@ -508,12 +553,10 @@ def ring_step(ring_hz, largest=LARGEST_STEP):
 
 def edges(data, vdd_lv, folder):
     if (folder / RING_EVENTS).exists():
-        ring = lm.read_event_rises(folder / RING_EVENTS)
-    else:
-        ring = lm.rising_edges(data["time"], data["ph_p0"] - data["ph_n0"], 0.0, 0.05)
-    reference = lm.rising_edges(data["time"], data["ref_in"], vdd_lv / 2, vdd_lv * 0.1)
-    divided = lm.rising_edges(data["time"], data["div_out"], vdd_lv / 2, vdd_lv * 0.1)
-    return ring, reference, divided
+        reference = lm.rising_edges(data["time"], data["ref_in"], vdd_lv / 2, vdd_lv * 0.1)
+        divided = lm.rising_edges(data["time"], data["div_out"], vdd_lv / 2, vdd_lv * 0.1)
+        return lm.read_event_rises(folder / RING_EVENTS), reference, divided
+    return lm.loop_edges(data, vdd_lv)
 
 
 def moduli_at(data, divided, vdd_lv):
@@ -596,6 +639,8 @@ class Run:
         print(f"{label}: {self.checked} divisions from the modulator's release, {self.wrong} with a count other than their word")
         print(f"{label}: {self.times.size} reference cycles, initial error {self.errors[0] * 1e12:.1f} ps, "
               f"modulator lag {self.lag}, mean modulus {self.moduli.mean():.4f} against {ratio:.4f}")
+        at = self.reference[:1]
+        self.start_gap_mv = float(lm.sample(self.data["time"], self.data["vctrl"] - self.data["xip.xfilter.c1_top"], at)[0]) * 1e3
 
     @staticmethod
     def release_time(log):
@@ -631,32 +676,49 @@ def settle_line(figures, run):
         print(f"settle_us = {(figures.settle_us * 1e-6 - run.times[0]) * 1e6:.4f}")
 
 
-def correction(run, vdd, cycles=TRANSISTOR_CYCLES):
+def correction(run, vdd, cycles=CLOSED_CYCLES):
     """The transistor run's correction over its first reference cycles: the summed up-minus-down pulse width
-    and the move of the filter's large capacitor, each signed so that positive pushes the ring up."""
+    and the move of the filter's large capacitor from the first reference edge, each signed so that positive
+    pushes the ring up."""
+    if run.reference.size < cycles + 1:
+        raise lm.MeasurementError(f"the {run.label} run holds fewer than {cycles} reference cycles")
     pairs = pulse_pairs(run.data, run.reference, vdd, cycles)
     net_ps = sum(up - down for up, down in pairs)
-    start, stop = run.reference[0] - 1e-9, run.reference[min(cycles, run.reference.size - 1)]
-    time, c1 = run.data["time"], run.data["xip.xfilter.c1_top"]
-    move_mv = (lm.sample(time, c1, numpy.array([stop]))[0] - lm.sample(time, c1, numpy.array([start]))[0]) * 1e3
-    return net_ps, move_mv
+    at = run.reference[[0, cycles]]
+    c1 = lm.sample(run.data["time"], run.data["xip.xfilter.c1_top"], at)
+    return net_ps, (c1[1] - c1[0]) * 1e3
 
 
-def print_two_run(settle, transistors, model, ring_hz, vdd, cpu):
+def ratio_of(measured, modelled):
+    return measured / modelled if modelled != 0 else math.nan
+
+
+def print_two_run(settle, transistors, step_model, models, ring_hz, vdd, cpu):
     """Figures of the two-run form, each naming its run."""
     figures = lm.lock_figures(settle.times, settle.corrected, settle.ring, ring_hz)
     step = settle.corrected[0] - figures.phase_offset_ps * 1e-12
-    gap = lm.step_error(settle.corrected, model.corrected, step, STEP_BLOCK)
+    gap = lm.step_error(settle.corrected, step_model.corrected, step, STEP_BLOCK)
     moves = {name: correction(run, vdd) for name, run in transistors.items()}
+    model_moves = {name: run.correction() for name, run in models.items()}
+
     # a divided edge later than the lock point needs the ring faster: more up than down, and C1 up
     net_ps = moves["late"][0] - moves["lock"][0]
     move_mv = moves["late"][1] - moves["lock"][1]
+    model_net_ps = model_moves["late"][0] - model_moves["lock"][0]
+    model_move_mv = model_moves["late"][1] - model_moves["lock"][1]
     sign_ok = int(net_ps > 0 and move_mv > 0)
-    counts_ok = int(settle.wrong == 0 and all(run.wrong == 0 and run.checked >= TRANSISTOR_CYCLES for run in transistors.values()))
-    locked = int(figures.locked and counts_ok and sign_ok)
+    counts_ok = int(settle.wrong == 0 and all(run.wrong == 0 and run.checked >= CLOSED_CYCLES for run in transistors.values()))
+
+    # the lock run's ring and jitter over its settled cycles, and the model's over the same cycles of its own
+    lock, model_lock = transistors["lock"], models["lock"]
+    ring = lm.ring_lock(lock.ring, lock.reference, ring_hz, START_CYCLES, SETTLED_CYCLES, RING_LIMIT_PCT)
+    jitter = lm.settled_jitter(lock.ring, lock.reference, START_CYCLES, SETTLED_CYCLES) * 1e12
+    model_jitter = lm.settled_jitter(model_lock.ring_edges(), model_lock.reference, START_CYCLES, SETTLED_CYCLES) * 1e12
+    locked = int(figures.locked and counts_ok and sign_ok and ring.locked)
+
     print("loop: two-run form. The settling run has a behavioural ring and divider fitted at this corner. The")
-    print("loop: transistor runs hold every block as transistors for ten reference cycles from its lock point,")
-    print("loop: one there (lock) and one 0.3 ns late (late).")
+    print(f"loop: transistor runs hold every block as transistors for {CLOSED_CYCLES} reference cycles from its lock")
+    print("loop: point, one there (lock) and one 0.3 ns late (late), with the preset off.")
     print(f"settle_cycles = {settle.times.size}")
     print(f"settle_initial_error_ps = {settle.errors[0] * 1e12:.1f}")
     print(f"settle_locked = {figures.locked}")
@@ -668,26 +730,43 @@ def print_two_run(settle, transistors, model, ring_hz, vdd, cpu):
     print("loop: step_error_pct compares the settling run with the loop model's run of the same step, in means over")
     print("loop: blocks of eight reference cycles, as a share of the initial error from the settling run's lock point")
     print(f"step_initial_error_ps = {step * 1e12:.1f}")
-    print(f"model_initial_error_ps = {model.errors[0] * 1e12:.1f}")
-    print(f"model_phase_offset_ps = {model.corrected[-64:].mean() * 1e12:.2f}")
+    print(f"model_initial_error_ps = {step_model.errors[0] * 1e12:.1f}")
+    print(f"model_phase_offset_ps = {step_model.corrected[-64:].mean() * 1e12:.2f}")
     print(f"step_error_pct = {gap:.2f}")
+
+    # transistor runs
     for name, run in transistors.items():
         print(f"{name}_initial_error_ps = {run.errors[0] * 1e12:.1f}")
+        print(f"{name}_start_gap_mv = {run.start_gap_mv:.3f}")
         print(f"{name}_divisions = {run.checked}")
         print(f"{name}_net_pulse_ps = {moves[name][0]:.1f}")
         print(f"{name}_c1_move_mv = {moves[name][1]:.3f}")
+    print(f"model_lock_start_gap_mv = {model_lock.start_gap_mv():.3f}")
     print(f"count_errors = {sum(run.wrong for run in transistors.values())}")
+    print(f"loop: late less lock over {CLOSED_CYCLES} reference cycles from the first edge, transistors beside the "
+          "loop model's runs from the same start")
     print(f"correction_net_pulse_ps = {net_ps:.1f}")
+    print(f"model_correction_net_pulse_ps = {model_net_ps:.1f}")
+    print(f"correction_pulse_ratio = {ratio_of(net_ps, model_net_ps):.4f}")
     print(f"correction_c1_mv = {move_mv:.3f}")
+    print(f"model_correction_c1_mv = {model_move_mv:.3f}")
+    print(f"correction_c1_ratio = {ratio_of(move_mv, model_move_mv):.4f}")
     print(f"correction_sign_ok = {sign_ok}")
-    lock = transistors["lock"]
     print(f"mean_modulus = {lock.moduli.mean():.4f}")
-    ring = lock.ring[lock.ring >= lock.reference[0]]
-    jitter = lm.tie_peak_to_peak(ring) * 1e12
+
+    # settled cycles of the lock run
+    print(f"loop: the lock run's settled cycles are reference cycles {START_CYCLES} to {CLOSED_CYCLES} after the "
+          "pump is enabled")
+    for cycle, hertz in enumerate(lm.cycle_frequencies(lock.ring, lock.reference[:CLOSED_CYCLES + 1])):
+        print(f"lock: reference cycle {cycle}, ring {(hertz / ring_hz - 1) * 1e6:+.0f} ppm from N x 125 MHz")
+    print(f"ring_error_pct = {ring.worst_pct:.4f}")
+    print(f"ring_mean_error_pct = {ring.mean_pct:.4f}")
+    print(f"ring_locked = {ring.locked}")
     print(f"dj_pp_ps = {jitter:.2f}")
-    print(f"model_dj_pp_ps = {model.dj_pp_ps:.2f}")
-    print(f"loop: dj_pp_ps {jitter:.2f} ps is the transistors' (lock run's ring over its ten closed cycles), beside "
-          f"model_dj_pp_ps {model.dj_pp_ps:.2f} ps, the loop model's ring over the last ten cycles of its step run")
+    print(f"model_dj_pp_ps = {model_jitter:.2f}")
+    print(f"loop: dj_pp_ps {jitter:.2f} ps is the lock run's ring over its {SETTLED_CYCLES} settled cycles on "
+          f"transistors, beside model_dj_pp_ps {model_jitter:.2f} ps, the loop model's ring over the same cycles "
+          "of its run from the same start")
     print(f"locked = {locked}")
     print(f"cpu_minutes = {cpu:.2f}")
     return 0
@@ -729,7 +808,7 @@ def main():
     step = ring_step(ring_hz, options.largest_step)
     if whole:
         shutil.copy(cosim, folder / "logic.vvp")
-        top += initial_conditions(presets)
+        top += initial_conditions(presets["vctrl"])
         if options.power:
             return power(folder, header, netlists, top, ring_hz, vdd, vdd_lv)
 
@@ -738,7 +817,7 @@ def main():
         return measure(runs, ratio, vdd, vdd_lv, ring_hz, cpu_since(started))
 
     # settling run, from the presets with the placed phase error
-    settle_deck = settle_top() + hold + initial_conditions(presets)
+    settle_deck = settle_top() + hold + initial_conditions(presets["vctrl"])
     shutil.copy(cosim, runs["settle"] / "logic.vvp")
     (runs["settle"] / "oscillator.spice").write_text(oscillator_model(presets, ratio))
     (runs["settle"] / "divider.states").write_text(divider_states())
@@ -746,21 +825,23 @@ def main():
         model_job = pool.submit(model_step, folder / "model", header, netlists, corner, vdd, vdd_lv, presets, ratio)
         simulate(runs["settle"], header, netlists, settle_deck, CLOSES_BY + SETTLE_CLOSED, SETTLE_STEP, vdd_lv,
                  [f"eprint ring_clk > {RING_EVENTS}"], "settle.sp", SETTLE_WAVES)
-        model_job.result()
+        parameters = model_job.result()
     settle = Run(runs["settle"], SETTLE_WAVES, ratio, vdd, vdd_lv, ring_hz, "settle")
     figures = lm.lock_figures(settle.times, settle.corrected, settle.ring, ring_hz)
-    volts = lock_voltage(settle)
-    print(f"loop: settling run's lock point {figures.phase_offset_ps:.1f} ps at {volts:.5f} V on C1", flush=True)
+    volts, c1_volts = lock_voltage(settle)
+    print(f"loop: settling run's lock point {figures.phase_offset_ps:.1f} ps, vctrl {volts:.5f} V and C1 "
+          f"{c1_volts:.5f} V over its last 64 cycles", flush=True)
 
-    # transistor runs side by side from that lock point, each placing its own reference
-    start = top + initial_conditions({**presets, "vctrl": f"{volts:.5f}"})
-    stop = CLOSES_BY + (TRANSISTOR_CYCLES + 1) / REFERENCE_HZ
+    # model and transistor runs from that lock point, each placing its own reference
+    stop = CLOSES_BY + (CLOSED_CYCLES + 1) / REFERENCE_HZ
+    model_starts(folder / "model", parameters, presets, volts, figures.phase_offset_ps * 1e-12, stop)
+    start = top + initial_conditions(volts, hold_vctrl=True)
     jobs = []
     for name, shift in TRANSISTOR_RUNS.items():
         compile_logic(runs[name], figures.phase_offset_ps * 1e-12 + shift + PLACEMENT_LAG)
         jobs.append((runs[name], header, netlists, start, stop, step, vdd_lv))
     with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
-        placed = list(pool.map(lambda job: simulate(*job), jobs))
+        placed = list(pool.map(lambda job: simulate(*job, preset=False), jobs))
     if abs(placed[0] - placed[1] - STEP_ERROR) > 1e-12:
         raise lm.MeasurementError(f"the late run's reference lies {(placed[0] - placed[1]) * 1e12:.3f} ps from the "
                                   f"lock run's, not {STEP_ERROR * 1e12:.0f} ps")
@@ -778,8 +859,10 @@ def measure(runs, ratio, vdd, vdd_lv, ring_hz, cpu):
         return print_whole(Run(runs["whole"], WAVES, ratio, vdd, vdd_lv, ring_hz, "whole"), ring_hz, cpu)
     settle = Run(runs["settle"], SETTLE_WAVES, ratio, vdd, vdd_lv, ring_hz, "settle")
     transistors = {name: Run(runs[name], WAVES, ratio, vdd, vdd_lv, ring_hz, name) for name in TRANSISTOR_RUNS}
-    model = ModelRun(runs["settle"].parent / "model", ratio, ring_hz)
-    return print_two_run(settle, transistors, model, ring_hz, vdd, cpu)
+    folder = runs["settle"].parent / "model"
+    step_model = ModelRun(folder, "step", ratio, ring_hz)
+    models = {name: ModelRun(folder, name, ratio, ring_hz) for name in TRANSISTOR_RUNS}
+    return print_two_run(settle, transistors, step_model, models, ring_hz, vdd, cpu)
 
 
 if __name__ == "__main__":

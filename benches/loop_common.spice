@@ -17,9 +17,9 @@ xrefbuf ref_in refin vdd_logic 0 sg13g2_buf_1
 venable enablesource 0 pwl(0 0 {enable_at} 0 {enable_at+80e-12} {vdd_lv})
 renable enablesource enable 50
 xenbuf cp_en enable vdd_logic 0 sg13g2_buf_1
-* the preset holds vctrl at v_mid from 0.35 ns until the pump is enabled
+* the preset holds vctrl at v_mid from 0.35 ns until the pump is enabled, in the runs that use it
 vpreset0 preseta0 0 0
-vpreset1 preseta1 0 pwl(0 0 0.35n 0 0.43n {vdd_lv} {enable_at} {vdd_lv} {enable_at+80e-12} 0)
+vpreset1 preseta1 0 pwl(0 0 0.35n 0 0.43n {preset_high} {enable_at} {preset_high} {enable_at+80e-12} 0)
 xpresetbuf0 preset0 preseta0 vdd_logic 0 sg13g2_buf_1
 xpresetbuf1 preset1 preseta1 vdd_logic 0 sg13g2_buf_1
 
