@@ -71,14 +71,18 @@ SETTLE_CLOSED = 3.5e-6
 STEP_ERROR = 0.3e-9
 TRANSISTOR_RUNS = {"lock": 0.0, "late": STEP_ERROR}
 # The transistor runs start with vctrl and C1 both at the settling run's mean vctrl, while in lock vctrl
-# carries the pump's ripple about C1. That difference relaxes with R1 C2 (31 ns), so the first six reference
-# cycles after the pump is enabled are left out, and jitter and the ring's frequency are judged over the
-# sixteen after them.
-START_CYCLES = 6
+# carries the pump's ripple about C1, so the first three reference cycles after the pump is enabled are left
+# out, and jitter and the ring's frequency are judged over the sixteen after them. The loop model's runs from
+# the same start take six cycles to settle, because their own lock point and ripple differ from the
+# transistors', so the model's jitter is taken over the sixteen cycles after its own six.
+START_CYCLES = 3
+MODEL_START_CYCLES = 6
 SETTLED_CYCLES = 16
 CLOSED_CYCLES = START_CYCLES + SETTLED_CYCLES
 # the lock run's ring over every settled cycle, against N x 125 MHz
 RING_LIMIT_PCT = 0.1
+# late less lock against the loop model's runs, the share that model_agreement allows a step response
+CORRECTION_LIMIT = 0.2
 # In the transistor deck the reference reaches ref_in about 0.2 ns after the logic places it, through the
 # sense bridge on div_out and the kit buffer on the reference (0.6 ns placed gave 401 ps at tt).
 PLACEMENT_LAG = 0.2e-9
@@ -639,8 +643,13 @@ class Run:
         print(f"{label}: {self.checked} divisions from the modulator's release, {self.wrong} with a count other than their word")
         print(f"{label}: {self.times.size} reference cycles, initial error {self.errors[0] * 1e12:.1f} ps, "
               f"modulator lag {self.lag}, mean modulus {self.moduli.mean():.4f} against {ratio:.4f}")
-        at = self.reference[:1]
-        self.start_gap_mv = float(lm.sample(self.data["time"], self.data["vctrl"] - self.data["xip.xfilter.c1_top"], at)[0]) * 1e3
+        enables = lm.rising_edges(self.data["time"], self.data["cp_en"], vdd_lv / 2, vdd_lv * 0.1)
+        if enables.size != 1:
+            raise lm.MeasurementError(f"the {label} run's pump enable rose {enables.size} times")
+        self.enable = float(enables[0])
+        gap = self.data["vctrl"] - self.data["xip.xfilter.c1_top"]
+        self.start_gap_mv = float(lm.sample(self.data["time"], gap, self.reference[:1])[0]) * 1e3
+        self.end_gap_mv = float(lm.sample(self.data["time"], gap, self.reference[-65:-1]).mean()) * 1e3
 
     @staticmethod
     def release_time(log):
@@ -707,14 +716,17 @@ def print_two_run(settle, transistors, step_model, models, ring_hz, vdd, cpu):
     model_net_ps = model_moves["late"][0] - model_moves["lock"][0]
     model_move_mv = model_moves["late"][1] - model_moves["lock"][1]
     sign_ok = int(net_ps > 0 and move_mv > 0)
+    ratios = (ratio_of(net_ps, model_net_ps), ratio_of(move_mv, model_move_mv))
+    agrees = int(all(abs(ratio - 1) <= CORRECTION_LIMIT for ratio in ratios))
     counts_ok = int(settle.wrong == 0 and all(run.wrong == 0 and run.checked >= CLOSED_CYCLES for run in transistors.values()))
 
     # the lock run's ring and jitter over its settled cycles, and the model's over the same cycles of its own
     lock, model_lock = transistors["lock"], models["lock"]
     ring = lm.ring_lock(lock.ring, lock.reference, ring_hz, START_CYCLES, SETTLED_CYCLES, RING_LIMIT_PCT)
     jitter = lm.settled_jitter(lock.ring, lock.reference, START_CYCLES, SETTLED_CYCLES) * 1e12
-    model_jitter = lm.settled_jitter(model_lock.ring_edges(), model_lock.reference, START_CYCLES, SETTLED_CYCLES) * 1e12
-    locked = int(figures.locked and counts_ok and sign_ok and ring.locked)
+    model_jitter = lm.settled_jitter(model_lock.ring_edges(), model_lock.reference, MODEL_START_CYCLES, SETTLED_CYCLES) * 1e12
+    held = lm.ring_frequency(lock.ring, FIRST_LOOK, lock.enable) / ring_hz - 1
+    locked = int(figures.locked and counts_ok and sign_ok and agrees and ring.locked)
 
     print("loop: two-run form. The settling run has a behavioural ring and divider fitted at this corner. The")
     print(f"loop: transistor runs hold every block as transistors for {CLOSED_CYCLES} reference cycles from its lock")
@@ -742,19 +754,25 @@ def print_two_run(settle, transistors, step_model, models, ring_hz, vdd, cpu):
         print(f"{name}_net_pulse_ps = {moves[name][0]:.1f}")
         print(f"{name}_c1_move_mv = {moves[name][1]:.3f}")
     print(f"model_lock_start_gap_mv = {model_lock.start_gap_mv():.3f}")
+    print(f"loop: vctrl less C1 at a reference edge is {settle.end_gap_mv:.3f} mV in the settling run's last 64 "
+          "cycles, where the down pulse has begun")
     print(f"count_errors = {sum(run.wrong for run in transistors.values())}")
     print(f"loop: late less lock over {CLOSED_CYCLES} reference cycles from the first edge, transistors beside the "
           "loop model's runs from the same start")
     print(f"correction_net_pulse_ps = {net_ps:.1f}")
     print(f"model_correction_net_pulse_ps = {model_net_ps:.1f}")
-    print(f"correction_pulse_ratio = {ratio_of(net_ps, model_net_ps):.4f}")
+    print(f"correction_pulse_ratio = {ratios[0]:.4f}")
     print(f"correction_c1_mv = {move_mv:.3f}")
     print(f"model_correction_c1_mv = {model_move_mv:.3f}")
-    print(f"correction_c1_ratio = {ratio_of(move_mv, model_move_mv):.4f}")
+    print(f"correction_c1_ratio = {ratios[1]:.4f}")
     print(f"correction_sign_ok = {sign_ok}")
+    print(f"correction_agrees = {agrees}")
     print(f"mean_modulus = {lock.moduli.mean():.4f}")
 
     # settled cycles of the lock run
+    print(f"ring_held_ppm = {held * 1e6:.1f}")
+    print(f"loop: ring_held_ppm is the lock run's ring with vctrl held at the start voltage, from "
+          f"{FIRST_LOOK * 1e9:.0f} ns to the pump's enable")
     print(f"loop: the lock run's settled cycles are reference cycles {START_CYCLES} to {CLOSED_CYCLES} after the "
           "pump is enabled")
     for cycle, hertz in enumerate(lm.cycle_frequencies(lock.ring, lock.reference[:CLOSED_CYCLES + 1])):
@@ -765,8 +783,8 @@ def print_two_run(settle, transistors, step_model, models, ring_hz, vdd, cpu):
     print(f"dj_pp_ps = {jitter:.2f}")
     print(f"model_dj_pp_ps = {model_jitter:.2f}")
     print(f"loop: dj_pp_ps {jitter:.2f} ps is the lock run's ring over its {SETTLED_CYCLES} settled cycles on "
-          f"transistors, beside model_dj_pp_ps {model_jitter:.2f} ps, the loop model's ring over the same cycles "
-          "of its run from the same start")
+          f"transistors, beside model_dj_pp_ps {model_jitter:.2f} ps, the loop model's ring over cycles "
+          f"{MODEL_START_CYCLES} to {MODEL_START_CYCLES + SETTLED_CYCLES} of its run from the same start")
     print(f"locked = {locked}")
     print(f"cpu_minutes = {cpu:.2f}")
     return 0
@@ -834,7 +852,8 @@ def main():
 
     # model and transistor runs from that lock point, each placing its own reference
     stop = CLOSES_BY + (CLOSED_CYCLES + 1) / REFERENCE_HZ
-    model_starts(folder / "model", parameters, presets, volts, figures.phase_offset_ps * 1e-12, stop)
+    model_stop = CLOSES_BY + (MODEL_START_CYCLES + SETTLED_CYCLES + 1) / REFERENCE_HZ
+    model_starts(folder / "model", parameters, presets, volts, figures.phase_offset_ps * 1e-12, model_stop)
     start = top + initial_conditions(volts, hold_vctrl=True)
     jobs = []
     for name, shift in TRANSISTOR_RUNS.items():
