@@ -56,6 +56,9 @@ LOOKS = 40
 SOURCE_EDGE = 80e-12
 # the sources' edges before the placement, after the end of every run
 NEVER = 1.0
+# Every run ends at a breakpoint of its control block, short of the transient's own end. A lock run whose
+# transient ended at 360 ns reached it and then stopped with "timestep too small" on a last step of 6e-24 s.
+STOP_BEYOND = 1e-9
 # The co-simulated logic's program bits reach the analog side about 0.35 ns after it changes them (its
 # output delay, the bridge's ramp and the kit buffer).
 ARRIVAL_WITHIN = 2e-9
@@ -125,8 +128,8 @@ op
 .endc
 .end
 """
-# The model's figure beside the transistors' dj_pp_ps: its ring over the same settled cycles of its own run
-# from the lock run's start, from the ring phase sampled every 0.1 ns by a probe compiled beside the testbench.
+# The model's figure beside the transistors' dj_pp_ps: its ring over sixteen settled cycles of its own run from
+# the lock run's start, from the ring phase sampled every 0.1 ns by a probe compiled beside the testbench.
 PROBE_NS = 0.1
 MODEL_PROBE = """// Ring phase of the loop model's step run
 
@@ -245,8 +248,8 @@ def initial_conditions(volts, hold_vctrl=False):
     ]) + "\n"
 
 
-def control(waves, vdd_lv, measures=(), preset=True):
-    """One run from power-up to the end, with the reference, enable and preset sources moved to the logic's
+def control(waves, vdd_lv, stop, measures=(), preset=True):
+    """One run from power-up to stop, with the reference, enable and preset sources moved to the logic's
     placement at the first look that finds it, then the waveforms and the CPU time."""
     script = ROOT / "benches/loop_placement.py"
     edge = f"{SOURCE_EDGE:.4e}"
@@ -288,6 +291,7 @@ def control(waves, vdd_lv, measures=(), preset=True):
         "end",
         "delete all",
         "setplot tran1",
+        f"stop when time > {stop:.6e}",
         "resume",
         *measures,
         f"wrdata waves.txt {' '.join(f'v({name})' for name in waves)}",
@@ -417,12 +421,12 @@ def simulate(folder, header, netlists, top, stop, step, vdd_lv, measures=(), dec
     text = [body[0], f".include {header}", *(f".include {path}" for path in [*netlists, *levels]), top]
     if "_behavioural" in top:
         text.append(f".include {ROOT / 'benches/dev/behavioural.spice'}")
-    text.append(with_control(body[1], control(waves, vdd_lv, measures, preset)))
+    text.append(with_control(body[1], control(waves, vdd_lv, stop, measures, preset)))
     (folder / "loop.sp").write_text("\n".join(text))
     shutil.copy(ROOT / "benches/loop_common.spice", folder / "loop_common.spice")
     (folder / "stimulus.spice").write_text(f".param reference_at={NEVER} enable_at={NEVER} "
                                            f"preset_high={vdd_lv if preset else 0}\n"
-                                           f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic\n")
+                                           f".tran {step:.4e} {stop + STOP_BEYOND:.6e} 0 {step:.4e} uic\n")
     for name in (LOGIC_RECORD, RING_EVENTS, "placement.raw", "placement.log"):
         (folder / name).unlink(missing_ok=True)
     log = folder / "loop.log"
