@@ -248,8 +248,8 @@ def initial_conditions(volts, hold_vctrl=False):
     ]) + "\n"
 
 
-def control(waves, vdd_lv, stop, measures=(), preset=True):
-    """One run from power-up to stop, with the reference, enable and preset sources moved to the logic's
+def control(waves, vdd_lv, measures=(), preset=True, stop=None):
+    """One run from power-up to stop (or the transient's end), with the reference, enable and preset sources moved to the logic's
     placement at the first look that finds it, then the waveforms and the CPU time."""
     script = ROOT / "benches/loop_placement.py"
     edge = f"{SOURCE_EDGE:.4e}"
@@ -291,7 +291,7 @@ def control(waves, vdd_lv, stop, measures=(), preset=True):
         "end",
         "delete all",
         "setplot tran1",
-        f"stop when time > {stop:.6e}",
+        *([f"stop when time > {stop:.6e}"] if stop is not None else []),
         "resume",
         *measures,
         f"wrdata waves.txt {' '.join(f'v({name})' for name in waves)}",
@@ -421,7 +421,7 @@ def simulate(folder, header, netlists, top, stop, step, vdd_lv, measures=(), dec
     text = [body[0], f".include {header}", *(f".include {path}" for path in [*netlists, *levels]), top]
     if "_behavioural" in top:
         text.append(f".include {ROOT / 'benches/dev/behavioural.spice'}")
-    text.append(with_control(body[1], control(waves, vdd_lv, stop, measures, preset)))
+    text.append(with_control(body[1], control(waves, vdd_lv, measures, preset, stop)))
     (folder / "loop.sp").write_text("\n".join(text))
     shutil.copy(ROOT / "benches/loop_common.spice", folder / "loop_common.spice")
     (folder / "stimulus.spice").write_text(f".param reference_at={NEVER} enable_at={NEVER} "
