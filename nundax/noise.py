@@ -16,14 +16,17 @@ STOP_HZ = 40e6
 
 @dataclasses.dataclass
 class Loop:
-    """Loop parameters at the calibrated gain (pump current in A, K_vco in Hz/V, filter in Ohm and F)."""
+    """Loop parameters at the calibrated gain (pump current in A, K_vco in Hz/V, filter in Ohm and F).
+
+    The filter has no default, so that every corner is shaped with the values measured at that corner.
+    """
     pump_a: float
     kvco_hz_per_v: float
     ratio: float
+    r1: float
+    c1: float
+    c2: float
     reference_hz: float = 125e6
-    r1: float = 14.6e3
-    c1: float = 55e-12
-    c2: float = 2.2e-12
 
     def __post_init__(self):
         for name, number in dataclasses.asdict(self).items():
@@ -167,6 +170,44 @@ def edge_spectrum(frequency, edge_jitter_s, rate_hz):
     if not (math.isfinite(edge_jitter_s) and edge_jitter_s >= 0 and math.isfinite(rate_hz) and rate_hz > 0):
         raise MeasurementError("edge jitter must be non-negative and the rate positive")
     return numpy.full(frequency.shape, (2 * math.pi * rate_hz) ** 2 * 2 * edge_jitter_s ** 2 / rate_hz)
+
+
+# Pump states in lock
+
+PUMP_STATES = ("on", "up", "dn", "off")
+
+
+def pump_states(up_s, dn_s, period_s):
+    """Share of the cycle in each state of the pump's switches, from the up and dn pulse widths.
+
+    Both pulses end at the same reset, so both switches conduct for the shorter pulse, the switch of the
+    longer one alone for the difference, and neither for the rest of the cycle.
+    """
+    for name, value in (("up", up_s), ("dn", dn_s), ("period", period_s)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"the {name} width must be a positive number, not {value!r}")
+    if max(up_s, dn_s) >= period_s:
+        raise MeasurementError(f"a pulse of {max(up_s, dn_s) * 1e9:.3g} ns fills the {period_s * 1e9:.3g} ns cycle")
+    both = min(up_s, dn_s)
+    return {"on": both / period_s, "up": (up_s - both) / period_s, "dn": (dn_s - both) / period_s,
+            "off": 1 - max(up_s, dn_s) / period_s}
+
+
+def cycle_average(time, value, edges):
+    """Mean of value over the whole cycles between the first and last of edges, by the trapezoid rule.
+
+    The edges must lie in order within the waveform, and the value is interpolated at each of them.
+    """
+    time, value = checked(time, value)
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not numpy.all(numpy.isfinite(edges)):
+        raise MeasurementError("an average over cycles needs two or more edges")
+    if numpy.any(numpy.diff(edges) <= 0) or edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasurementError("the cycle edges do not lie in order within the waveform")
+    inside = (time > edges[0]) & (time < edges[-1])
+    grid = numpy.concatenate(([edges[0]], time[inside], [edges[-1]]))
+    samples = numpy.interp(grid, time, value)
+    return float(numpy.sum(0.5 * (samples[1:] + samples[:-1]) * numpy.diff(grid)) / (edges[-1] - edges[0]))
 
 
 # Ring impulse sensitivity

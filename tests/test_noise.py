@@ -12,11 +12,12 @@ from nundax.waveform import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GRID = numpy.logspace(0, 12, 1201)
+FILTER = {"r1": 14.6e3, "c1": 55e-12, "c2": 2.2e-12}
 
 
-def plain_loop():
+def plain_loop(r1=14.6e3, c1=55e-12):
     """The calibrated tt loop with C2 made negligible, a second-order loop with a known noise bandwidth."""
-    return noise.Loop(pump_a=36.25e-6, kvco_hz_per_v=276.6e6, ratio=22.4, c2=1e-21)
+    return noise.Loop(pump_a=36.25e-6, kvco_hz_per_v=276.6e6, ratio=22.4, r1=r1, c1=c1, c2=1e-21)
 
 
 def test_power_law_integral():
@@ -29,7 +30,7 @@ def test_power_law_integral():
 
 def test_flat_integral_and_jitter():
     print("-100 dBc/Hz flat at 2.8 GHz is 5.08 ps rms from 10 kHz to 40 MHz")
-    loop = noise.Loop(pump_a=50e-6, kvco_hz_per_v=200e6, ratio=22.4)
+    loop = noise.Loop(pump_a=50e-6, kvco_hz_per_v=200e6, ratio=22.4, **FILTER)
     frequency = numpy.logspace(3, 9, 61)
     spectrum = numpy.full(frequency.shape, 2e-10)
     assert noise.dbc_per_hz(spectrum)[0] == pytest.approx(-100)
@@ -47,9 +48,11 @@ def test_lorentzian_integral():
     assert noise.integrate(frequency, spectrum) == pytest.approx(expected, rel=1e-3)
 
 
-def test_closed_loop_noise_bandwidth():
-    print("closed-loop noise bandwidth of the second-order loop, omega_n (1 + 4 zeta^2) / (8 zeta)")
-    loop = plain_loop()
+@pytest.mark.parametrize("r1, c1", [(14.6e3, 55e-12), (16.06e3, 60.5e-12), (13.1e3, 49.5e-12)])
+def test_closed_loop_noise_bandwidth(r1, c1):
+    print(f"closed-loop noise bandwidth with R1 {r1 * 1e-3:.2f} kOhm and C1 {c1 * 1e12:.1f} pF, "
+          f"omega_n (1 + 4 zeta^2) / (8 zeta)")
+    loop = plain_loop(r1, c1)
     omega = math.sqrt(loop.pump_a * loop.kvco_hz_per_v / (loop.ratio * loop.c1))
     zeta = omega * loop.r1 * loop.c1 / 2
     expected = omega * (1 + 4 * zeta ** 2) / (8 * zeta)
@@ -57,9 +60,30 @@ def test_closed_loop_noise_bandwidth():
     assert noise.integrate(GRID, response, GRID[0], GRID[-1]) == pytest.approx(expected, rel=2e-3)
 
 
+def test_loop_needs_its_filter():
+    print("a loop without the corner's R1, C1 and C2 is refused, and a zero or missing value fails")
+    with pytest.raises(TypeError):
+        noise.Loop(pump_a=36.25e-6, kvco_hz_per_v=276.6e6, ratio=22.4)
+    for name in FILTER:
+        with pytest.raises(MeasurementError):
+            noise.Loop(pump_a=36.25e-6, kvco_hz_per_v=276.6e6, ratio=22.4, **(FILTER | {name: 0.0}))
+        with pytest.raises(MeasurementError):
+            noise.Loop(pump_a=36.25e-6, kvco_hz_per_v=276.6e6, ratio=22.4, **(FILTER | {name: None}))
+
+
+@pytest.mark.parametrize("r1, c1", [(14.6e3, 55e-12), (16.06e3, 60.5e-12)])
+def test_filter_impedance_at_its_zero(r1, c1):
+    print("with C2 negligible, |Z| is sqrt(2) R1 at 1 / (2 pi R1 C1) and 1 / (2 pi f C1) two decades below")
+    loop = plain_loop(r1, c1)
+    zero = 1 / (2 * math.pi * r1 * c1)
+    low, at_zero = numpy.abs(noise.impedance(loop, [zero / 100, zero]))
+    assert at_zero == pytest.approx(math.sqrt(2) * r1, rel=1e-6)
+    assert low == pytest.approx(100 / (2 * math.pi * zero * c1), rel=1e-3)
+
+
 def test_loop_limits():
     print("input gain N^2 in band, oscillator gain 1 out of band, and the right order of each side")
-    loop = noise.Loop(pump_a=36.25e-6, kvco_hz_per_v=276.6e6, ratio=22.4)
+    loop = noise.Loop(pump_a=36.25e-6, kvco_hz_per_v=276.6e6, ratio=22.4, **FILTER)
     low, high = numpy.array([10.0, 20.0]), numpy.array([1e10, 2e10])
     assert noise.input_gain(loop, low) == pytest.approx([22.4 ** 2] * 2, rel=1e-4)
     assert noise.oscillator_gain(loop, high) == pytest.approx([1, 1], rel=1e-3)
@@ -68,7 +92,7 @@ def test_loop_limits():
 
 def test_source_kinds():
     print("pump current refers through 2 pi / I_cp, vctrl through K_vco / f and frequency through 1 / f")
-    loop = noise.Loop(pump_a=36.25e-6, kvco_hz_per_v=276.6e6, ratio=22.4)
+    loop = noise.Loop(pump_a=36.25e-6, kvco_hz_per_v=276.6e6, ratio=22.4, **FILTER)
     frequency = numpy.array([1e5, 1e6, 1e7])
     ones = numpy.ones(3)
     pump = noise.shaped(loop, frequency, ones, "pump")
@@ -83,7 +107,7 @@ def test_source_kinds():
 
 def test_known_sources():
     print("reference floor, modulator peak at f_ref / 2 and its null at f_ref")
-    loop = noise.Loop(pump_a=36.25e-6, kvco_hz_per_v=276.6e6, ratio=22.4)
+    loop = noise.Loop(pump_a=36.25e-6, kvco_hz_per_v=276.6e6, ratio=22.4, **FILTER)
     frequency = numpy.array([1e6, 62.5e6, 125e6])
     assert noise.dbc_per_hz(noise.reference_spectrum(frequency, -140)) == pytest.approx([-140] * 3)
     mash = noise.quantisation_spectrum(loop, frequency, 3)
@@ -181,7 +205,7 @@ def test_bad_spectra_fail():
     with pytest.raises(MeasurementError):
         noise.integrate(numpy.logspace(3, 9, 7), numpy.array([1, 1, numpy.nan, 1, 1, 1, 1]))
     with pytest.raises(MeasurementError):
-        noise.Loop(pump_a=0, kvco_hz_per_v=200e6, ratio=22.4)
+        noise.Loop(pump_a=0, kvco_hz_per_v=200e6, ratio=22.4, **FILTER)
     with pytest.raises(MeasurementError):
         noise.pump_current(128)
 
@@ -300,3 +324,57 @@ def test_hold_currents():
         noise.read_holds("lhold1 9.28959E-12\n", ["lhold1", "lhold4"])
     with pytest.raises(MeasurementError):
         noise.read_holds("lhold1 nan\nlhold4 1e-9\n", ["lhold1", "lhold4"])
+
+
+def test_pump_states_in_lock():
+    print("up 667 ps and dn 2582 ps in 8 ns: both on 8.34%, dn alone 23.94%, off 67.73%")
+    shares = noise.pump_states(667e-12, 2582e-12, 8e-9)
+    assert shares == pytest.approx({"on": 0.083375, "up": 0.0, "dn": 0.239375, "off": 0.67725})
+    assert sum(shares.values()) == pytest.approx(1)
+
+    print("the longer pulse decides which switch conducts alone")
+    swapped = noise.pump_states(2582e-12, 667e-12, 8e-9)
+    assert swapped["up"] == pytest.approx(0.239375) and swapped["dn"] == 0
+    assert swapped["on"] == pytest.approx(shares["on"]) and swapped["off"] == pytest.approx(shares["off"])
+
+
+@pytest.mark.parametrize("up, dn, period", [(-1e-12, 2e-9, 8e-9), (0.7e-9, math.nan, 8e-9), (0.7e-9, 8e-9, 8e-9),
+                                            (True, 2e-9, 8e-9), (0.7e-9, "2e-9", 8e-9), (0.7e-9, 2e-9, 0)])
+def test_pump_states_refuse_bad_widths(up, dn, period):
+    print(f"up {up!r}, dn {dn!r} and a period of {period!r} fail")
+    with pytest.raises(MeasurementError):
+        noise.pump_states(up, dn, period)
+
+
+def test_cycle_average_pulse_train():
+    print("25 uA for 2 ns of every 8 ns averages 6.25 uA over whole cycles, edges between the points")
+    time = numpy.arange(0, 40e-9, 10e-12)
+    current = numpy.where((time % 8e-9) < 2e-9, 25e-6, 0.0)
+    edges = 1.005e-9 + 8e-9 * numpy.arange(4)
+    assert noise.cycle_average(time, current, edges) == pytest.approx(6.25e-6, rel=2e-3)
+
+    print("a constant with a whole-cycle sine on it averages to the constant")
+    wave = 3.0 + numpy.sin(2 * math.pi * time / 8e-9)
+    assert noise.cycle_average(time, wave, edges) == pytest.approx(3.0, abs=1e-6)
+
+    print("a ramp averages to its middle, so the ends are not swapped or dropped")
+    assert noise.cycle_average(time, time, [2e-9, 6e-9]) == pytest.approx(4e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [[1e-9], [5e-9, 2e-9], [1e-9, 50e-9], [-1e-9, 5e-9], [1e-9, math.nan]])
+def test_cycle_average_refuses_bad_edges(edges):
+    print(f"edges {edges} fail")
+    time = numpy.linspace(0, 40e-9, 401)
+    with pytest.raises(MeasurementError):
+        noise.cycle_average(time, numpy.ones(401), edges)
+
+
+def test_cycle_average_refuses_garbled_waveform():
+    print("a waveform with a NaN or with time that runs back fails")
+    time = numpy.linspace(0, 40e-9, 401)
+    value = numpy.ones(401)
+    value[200] = math.nan
+    with pytest.raises(MeasurementError):
+        noise.cycle_average(time, value, [1e-9, 30e-9])
+    with pytest.raises(MeasurementError):
+        noise.cycle_average(time[::-1], numpy.ones(401), [1e-9, 30e-9])
