@@ -156,6 +156,7 @@ RUNS ?= build/signoff/nundax/spec
 plots: venv
 	$(PYTHON) doc/plots/tuning_curves.py $(RUNS)/ring doc/plots/tuning_curves.png
 	$(PYTHON) doc/plots/lock_transient.py $(RUNS)/loop/tt/settle doc/plots/lock_transient.png
+	cp $(RUNS)/noise/tt/phase-noise.png doc/plots/phase-noise-tt.png
 
 # datasheet as HTML beside a copy of its plots; any docutils warning fails the build
 datasheet: venv
