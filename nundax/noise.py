@@ -402,6 +402,38 @@ def read_noise(path):
     return NoiseRun(frequencies(columns["frequency"]), output, devices, columns.get("inoise_spectrum"))
 
 
+# ngspice logs
+
+FAULTS = r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|singular matrix|too many iterations"
+RECOVERED = r"(?i)(true gmin|source) stepping completed"
+NEXT_SEARCH = r"(?i)starting dynamic gmin stepping"
+
+
+def log_faults(lines):
+    """Fault lines of an ngspice log.
+
+    A singular matrix is no fault when true gmin or source stepping then completes before the next operating
+    point search starts. ngspice writes its notes and its listings on two streams, so the lines between
+    them fall in any order and only the notes are read.
+    """
+    faults = []
+    for index, line in enumerate(lines):
+        if not re.search(FAULTS, line):
+            continue
+        if re.search(r"(?i)singular matrix", line):
+            for later in lines[index + 1:]:
+                if re.search(RECOVERED, later):
+                    break
+                if re.search(NEXT_SEARCH, later):
+                    faults.append(line)
+                    break
+            else:
+                faults.append(line)
+            continue
+        faults.append(line)
+    return faults
+
+
 # Settled state and DC holds
 
 THERMAL_NODES = ("t", "dt")

@@ -378,3 +378,56 @@ def test_cycle_average_refuses_garbled_waveform():
         noise.cycle_average(time, value, [1e-9, 30e-9])
     with pytest.raises(MeasurementError):
         noise.cycle_average(time[::-1], numpy.ones(401), [1e-9, 30e-9])
+
+
+# the probe run's log at tt, its listing cut short: the notes and the listing interleave
+RECOVERED_LOG = """Note: Starting dynamic gmin stepping
+Note: No compatibility mode selected!
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+OSDI(debug) n.xbias.xrv.nr1: WARNING: V(i2,c) voltage is greNote: Dynamic gmin stepping completed
+Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node q.xbuf0.xqp.qnpn13g2#baseBI
+
+ater than specified by vmax
+
+No. of Data Rows : 1
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+OSDI(debug) n.xring.x218.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax
+OSDI(debugWarning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+) n.xring.x218.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax
+No. of Data Rows : 6865
+"""
+
+
+def test_log_recovered_singular_matrix():
+    print("a singular matrix that true gmin stepping recovers, with the listing between the notes, is no fault")
+    assert noise.log_faults(RECOVERED_LOG.splitlines()) == []
+    source = RECOVERED_LOG.replace("Note: True gmin stepping completed",
+                                   "Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed")
+    assert noise.log_faults(source.splitlines()) == []
+
+
+@pytest.mark.parametrize("change", ["unrecovered", "next_search", "at_end", "error", "timestep"])
+def test_log_faults_found(change):
+    print(f"a log with a fault of kind {change} fails")
+    text = RECOVERED_LOG
+    if change == "unrecovered":
+        text = text.replace("Note: True gmin stepping completed", "Warning: True gmin stepping failed\n"
+                            "Warning: source stepping failed\ndoAnalyses: iteration limit reached\nsimulation(s) aborted")
+    elif change == "next_search":
+        text = text.replace("Note: Starting true gmin stepping\nNote: True gmin stepping completed",
+                            "Note: Starting dynamic gmin stepping\nNote: True gmin stepping completed")
+    elif change == "at_end":
+        text = text[:text.index("Note: Starting true gmin")]
+    elif change == "error":
+        text += "Error: no such vector v(tap_p9)\n"
+    elif change == "timestep":
+        text += "doAnalyses: TRAN:  Timestep too small; time = 1.35049e-07, timestep = 1.25e-21: trouble with vlv#branch\n"
+    faults = noise.log_faults(text.splitlines())
+    assert faults
+    if change in ("unrecovered", "next_search", "at_end"):
+        assert "singular matrix" in faults[0]
