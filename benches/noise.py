@@ -12,16 +12,16 @@ import tomllib
 
 import numpy
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from nundax import noise  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import model_fit  # noqa: E402
+from nundax import noise, spur  # noqa: E402
 from nundax.kit import standard_cells  # noqa: E402
 from nundax.waveform import MeasurementError  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 PRESETS = ROOT / "tests/cases/loop_presets.toml"
-PLOT_COPY = ROOT / "doc/plots/phase-noise-tt.png"
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_tiehi", "sg13g2_tielo")
-FAULTS = r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|singular matrix|too many iterations"
 
 REFERENCE_HZ = 125e6
 REFERENCE_FLOOR_DBC = -140.0
@@ -60,8 +60,33 @@ PFD_CYCLES = 3
 PFD_START = 1e-9
 DIVIDER_START = 1e-9
 DIVIDER_PERIODS = 3.2
+
+# The detector runs at the lock point, where the pump's offset source (5 units) nets out against the longer
+# pulse. The first trial puts the divided clock 8 ns x 5 / (code + 1) ahead of the reference, a second one
+# 200 ps away, and secant steps follow until a cycle nets less than 1 fC into vctrl, about 40 ps of pulse.
+PFD_LEAD = 4e-9
+OFFSET_UNITS = 5
+OFFSET_PROBE = 200e-12
+OFFSET_SPACING = 50e-12
+OFFSET_TRIALS = 4
+NULL_LIMIT = 1e-15
+
+# The ring's frequency at the lock point comes from one run with the divider from power-up, as in the loop
+# and presets decks, over whole output cycles after 160 ns. Started from the balanced point, the ring ran
+# 0.61% slow and still drifted after 12 ns (tt), because its bias moves to the mean of the oscillation
+# only over hundreds of ns. The kick run therefore starts from this run's last state, with the divider's
+# nodes left out, and the other ring decks draw the divider's mean vbn current through an ideal source.
+LOAD_STOP = 240e-9
+LOAD_FROM = 160e-9
+LOAD_STEP = 5e-12
+LOAD_KICK_AT = 45e-9
+LOAD_TOLERANCE = 2e-3
+DIVIDER_NODES = r"xdivider\.|xcdiv\.|vbn_divider$|div_out$|p[0-3]$"
 RSHUNT = ".options rshunt=1e12\n"
 PROGRAM = (0, 1, 1, 0)
+
+PUMP_STATE_NAMES = {"on": "both switches on", "up": "the up switch alone on", "dn": "the dn switch alone on",
+                    "off": "both switches off"}
 
 # The detector and divider decks hold latched state with their clocks stopped, and at slow ngspice finds no
 # operating point for them even from their settled node voltages. Their noise runs hold each of their nodes
@@ -137,6 +162,27 @@ xdummy1 vdda 0 vbn tap_p1 tap_n1 dummy_p1 dummy_n1 phase_buffer
 xdummy2 vdda 0 vbn tap_p2 tap_n2 dummy_p2 dummy_n2 phase_buffer
 xdummy3 vdda 0 vbn tap_p3 tap_n3 dummy_p3 dummy_n3 phase_buffer
 {loads}
+
+* divider
+{divider}
+"""
+
+# the divider's input by its wire load and its vbn current by a source
+DIVIDER_STAND_IN = """xcdivp div_p 0 cparasitic C=15f
+xcdivn div_n 0 cparasitic C=15f
+idivider vbn 0 dc {current:.6e}"""
+
+# the divider itself on the buffered tap, its vbn current read through 0 V, program bits tied for modulus 22
+DIVIDER_LOAD = """vdivider_bn vbn vbn_divider 0
+xdivider vdda vdd_lv 0 vbn_divider div_p div_n p0 p1 p2 p3 div_out divider
+xcdiv div_out 0 cparasitic C=10f
+{program}"""
+
+RING_LOADED = "Ring with the divider on vbn from power-up\n" + HEAD + ".include {divider}\n{ring}\n" + RING_CONTROL + """
+* one kick to start the ring
+ikick tap_p0 0 pulse(0 2m {kick_at:g} 10p 10p 30p 1)
+.options method=trap abstol=1e-10 vntol=1e-5
+.options klu reltol=3e-3
 """
 
 RING_FREE = "Ring at the lock point, operating point and free-running frequency\n" + HEAD + "{ring}\n" + RING_CONTROL + \
@@ -145,7 +191,11 @@ RING_FREE = "Ring at the lock point, operating point and free-running frequency\
 RING_KICKS = "Ring impulse sensitivity from charge kicks into tap_p0\n" + HEAD + "{ring}\n" + RING_CONTROL + """
 * kicks into tap_p0 at spread phases
 ikick 0 tap_p0 pwl({kicks})
-""" + RING_START
+
+* start from the state at the end of the run with the divider
+.include ring_settled.txt
+.options method=trap
+"""
 
 # Every tap is held at the balanced point, so the loop of the ring is open and the noise current into
 # tap_p0 is read through a current-controlled source of 1 Ohm.
@@ -261,7 +311,7 @@ def ngspice(folder, name, text):
     (folder / f"{name}.sp").write_text(f"{title}\n{RSHUNT}{body}")
     done = run(folder, name)
     log = folder / f"{name}.log"
-    faults = [line for line in log.read_text(errors="replace").splitlines() if re.search(FAULTS, line)]
+    faults = noise.log_faults(log.read_text(errors="replace").splitlines())
     if done.returncode or faults:
         detail = "".join(f"\n  | {line[:160]}" for line in faults[:5])
         raise MeasurementError(f"ngspice stopped on {name} (exit {done.returncode}), see {log.name}{detail}")
@@ -323,16 +373,15 @@ def noise_runs(folder, name, body, analyses, holds=()):
     return {raw: noise.read_noise(folder / raw) for raw in analyses}
 
 
-def ring_text(band, vdd_lv):
+def ring_text(band, vdd_lv, divider):
     bands = []
     for bit in range(6):
         level = vdd_lv if band >> bit & 1 else 0
         bands += [f"vb{bit} b{bit}_source 0 {level}", f"rb{bit} b{bit}_source band{bit} 1k"]
     loads = [".subckt sampler_load node", "xc node 0 cparasitic C=100f", ".ends"]
     loads += [f"xl{side}{index} ph_{side}{index} sampler_load" for side in "pn" for index in range(8)]
-    loads += ["xcdivp div_p 0 cparasitic C=15f", "xcdivn div_n 0 cparasitic C=15f"]
     loads += [f"xcd{side}{index} dummy_{side}{index} 0 cparasitic C=15f" for index in (1, 2, 3) for side in "pn"]
-    return RING.format(bands="\n".join(bands), loads="\n".join(loads))
+    return RING.format(bands="\n".join(bands), loads="\n".join(loads), divider=divider)
 
 
 def kick_schedule(first, period):
@@ -369,15 +418,62 @@ def read_trace(path):
     return data[numpy.concatenate(([True], numpy.diff(data[:, 0]) != 0))]
 
 
-def measure_ring(folder, header, netlist, band, vctrl, vdd_lv):
-    """Sensitivity of the ring to charge at tap_p0, and the noise current at its nodes."""
-    ring = ring_text(band, vdd_lv)
+def divider_load(folder, header, netlist, band, vctrl, vdd_lv):
+    """Mean current of the divider out of vbn, mean vbn and the ring's frequency, over whole output cycles."""
+    program = [f"rp{bit} p{bit} {'vdd_lv' if level else '0'} 1k" for bit, level in enumerate(PROGRAM)]
+    modulus = 16 + sum(level << bit for bit, level in enumerate(PROGRAM))
+    ring = ring_text(band, vdd_lv, DIVIDER_LOAD.format(program="\n".join(program)))
+    deck = noise.ramped(RING_LOADED.format(header=header, netlist=netlist, divider=ROOT / "spice/divider.spice", ring=ring,
+                                           vctrl=vctrl, kick_at=LOAD_KICK_AT))
+    print(f"noise: ring with the divider at modulus {modulus} from power-up, {LOAD_STOP * 1e9:g} ns", flush=True)
+    ngspice(folder, "ring_loaded", deck + control(
+        "set wr_singlescale", f"tran {LOAD_STEP:g} {LOAD_STOP:g} {LOAD_FROM:g} {LOAD_STEP:g} uic",
+        "wrdata ring_loaded.txt v(tap_p0)-v(tap_n0) v(div_out) i(vdivider_bn) v(vbn) v(vb_in) v(vb_cc)",
+        "wrnodev ring_loaded_state.txt"))
+    data = read_trace(folder / "ring_loaded.txt")
+    time = data[:, 0]
 
-    # find the balanced point and the period
-    print(f"noise: ring at band {band}, vctrl {vctrl:.4f} V, balanced point and frequency", flush=True)
+    # keep the last state without the divider's nodes, for the kick run
+    path = folder / "ring_loaded_state.txt"
+    if not path.exists():
+        raise MeasurementError(f"{path.name} was not written")
+    state = {node: value for node, value in noise.read_state(path.read_text()).items() if not re.match(DIVIDER_NODES, node)}
+    (folder / "ring_settled.txt").write_text("".join(f".ic v({node}) = {value:.9g}\n" for node, value in state.items()))
+
+    # read the ring and the divider over whole output cycles
+    crossings = noise.rising_crossings(time, data[:, 1])
+    edges, _ = noise.edge_times(time, data[:, 2], vdd_lv / 2, True)
+    if edges.size < 3 or crossings.size < 8:
+        raise MeasurementError(f"the loaded run gave {edges.size} divider edges and {crossings.size} ring crossings "
+                               f"after {LOAD_FROM * 1e9:g} ns")
+    hertz = (crossings.size - 1) / (crossings[-1] - crossings[0])
+    measured = float(numpy.mean(numpy.diff(edges))) * hertz
+    if abs(measured - modulus) > 0.05:
+        raise MeasurementError(f"the divider divides by {measured:.2f} in the loaded run")
+    current = noise.cycle_average(time, data[:, 3], edges)
+    biases = numpy.array([noise.cycle_average(time, data[:, column], edges) for column in (5, 6, 4)])
+    print(f"noise: over {edges.size - 1} output cycles the divider draws {current * 1e6:.3f} uA from vbn, vb_in, vb_cc "
+          f"and vbn average {', '.join(f'{value:.5f}' for value in biases)} V, and the ring runs at {hertz * 1e-9:.5f} GHz",
+          flush=True)
+    if not current > 0:
+        raise MeasurementError(f"the divider's mean vbn current is {current * 1e6:.3f} uA, not a load")
+    return current, biases, hertz
+
+
+def measure_ring(folder, header, netlist, band, vctrl, vdd_lv, target_hz):
+    """Sensitivity of the ring to charge at tap_p0, and the noise current at its nodes."""
+    current, loaded_biases, loaded_hz = divider_load(folder, header, netlist, band, vctrl, vdd_lv)
+    ring = ring_text(band, vdd_lv, DIVIDER_STAND_IN.format(current=current))
+    period = 1 / loaded_hz
+    print(f"noise: the ring with the divider runs {(loaded_hz / target_hz - 1) * 100:+.3f}% from N x 125 MHz", flush=True)
+
+    # find the balanced point
+    print(f"noise: ring at band {band}, vctrl {vctrl:.4f} V, {current * 1e6:.3f} uA from vbn, balanced point", flush=True)
     taps, base, hertz = ring_point(folder, header, netlist, ring, vctrl, "ring_free", "")
-    period = 1 / hertz
-    print(f"noise: ring period {period * 1e12:.2f} ps ({hertz * 1e-9:.4f} GHz), taps at {taps[0]:.4f} V", flush=True)
+    print(f"noise: taps at {taps[0]:.4f} V, vb_in, vb_cc and vbn {', '.join(f'{value:.5f}' for value in base)} V, "
+          f"{', '.join(f'{(value - loaded) * 1e3:+.2f}' for value, loaded in zip(base, loaded_biases))} mV from their "
+          f"means with the divider; from there the ring runs at {hertz * 1e-9:.5f} GHz over {POINT_STOP * 1e9:g} ns, "
+          f"{(hertz / loaded_hz - 1) * 100:+.3f}% from the run with the divider", flush=True)
 
     # weigh vb_in, vb_cc and vbn by the frequency they move
     moves, shifts = [], []
@@ -401,10 +497,16 @@ def measure_ring(folder, header, netlist, band, vctrl, vdd_lv):
                                                  "wrdata ring_kicks.txt v(tap_p0)-v(tap_n0)"))
     kicked = read_trace(folder / "ring_kicks.txt")
     result = noise.sensitivity(noise.rising_crossings(kicked[:, 0], kicked[:, 1]), centres, charges)
+    kicked_hz = 1 / result.period_s
     print(f"noise: sensitivity mean {result.mean:.4g} rad/C, rms {result.rms:.4g} rad/C, "
           f"floor of the empty slots {result.floor:.3g} rad/C", flush=True)
+    print(f"noise: the kicked ring runs at {kicked_hz * 1e-9:.5f} GHz, {(kicked_hz / loaded_hz - 1) * 100:+.3f}% from "
+          f"the run with the divider", flush=True)
     if not result.floor < 0.05 * result.rms:
         raise MeasurementError("the empty slots move the phase by more than 5% of the kicks' rms")
+    if abs(kicked_hz / loaded_hz - 1) > LOAD_TOLERANCE:
+        raise MeasurementError(f"the kicked ring runs {(kicked_hz / loaded_hz - 1) * 100:+.3f}% from the run with the "
+                               f"divider, beyond {LOAD_TOLERANCE * 100:g}%")
 
     # read the noise at the nodes and the ring's frequency noise from its bias
     holds = [f"vhold_p0 hold_p0 0 {taps[0]:.6f}"]
@@ -414,7 +516,9 @@ def measure_ring(folder, header, netlist, band, vctrl, vdd_lv):
                              weight_in=weights[0], weight_cc=weights[1], weight_bn=weights[2])
     runs = noise_runs(folder, "ring_noise", body, {"ring_tap.raw": ("v(sense)", "vctrl"),
                                                      "vtoi.raw": ("v(frequency)", "vctrl")})
-    return result, runs["ring_tap.raw"], runs["vtoi.raw"], shifts[0] / PROBE_VCTRL
+    load = {"divider_ua": current * 1e6, "ring_ghz": kicked_hz * 1e-9, "loaded_ghz": loaded_hz * 1e-9,
+            "balanced_ghz": hertz * 1e-9}
+    return result, runs["ring_tap.raw"], runs["vtoi.raw"], shifts[0] / PROBE_VCTRL, load
 
 
 def ring_point(folder, header, netlist, ring, vctrl, name, probe):
@@ -440,50 +544,90 @@ def ring_point(folder, header, netlist, ring, vctrl, name, probe):
     return taps, numpy.array(biases), 1 / slope
 
 
-def measure_pump(folder, header, netlist, vctrl, vdd):
-    """Noise current into vctrl with both switches on and with both off."""
-    states = {"on": (vdd, 0, vdd, 0), "off": (0, vdd, 0, vdd)}
+def measure_pump(folder, header, netlist, vctrl, vdd, shares):
+    """Noise current into vctrl in each state of the switches that the cycle holds."""
+    states = {"on": (vdd, 0, vdd, 0), "up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0), "off": (0, vdd, 0, vdd)}
     runs = {}
     for state, (up, upb, dn, dnb) in states.items():
-        print(f"noise: pump with both switches {state}", flush=True)
+        if shares[state] == 0:
+            continue
+        print(f"noise: pump with {PUMP_STATE_NAMES[state]}, {shares[state] * 100:.1f}% of the cycle", flush=True)
         body = PUMP.format(header=header, netlist=netlist, vctrl=vctrl, up=up, upb=upb, dn=dn, dnb=dnb)
         runs[state] = noise_runs(folder, f"pump_{state}", body, {f"pump_{state}.raw": ("v(sense)", "vhold")})[f"pump_{state}.raw"]
     return runs
 
 
-def measure_pfd(folder, header, netlist, vctrl, vdd, vdd_lv):
-    """Pulse widths and rising slew of up and dn, then their noise with both clocks low."""
+def pfd_edges(folder, name, header, netlist, vctrl, vdd, vdd_lv, offset):
+    """Pulse widths, rising slews and net charge into vctrl a cycle, with the divided clock offset from the reference.
+
+    The clocks start from the settled state, and the cycles after the first are measured between points half a
+    cycle from the reference's edges.
+    """
     edge = 100e-12
-    clock = f"pulse(0 {vdd_lv} {PFD_START:g} {edge:g} {edge:g} {1 / REFERENCE_HZ / 2 - edge:g} {1 / REFERENCE_HZ:g})"
-    print(f"noise: detector, {PFD_CYCLES} cycles of equal clocks", flush=True)
+    period = 1 / REFERENCE_HZ
+    first = PFD_START + PFD_LEAD
+
+    def clock(delay):
+        return f"pulse(0 {vdd_lv} {delay:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})"
+
+    # start the edges from the settled state, which ngspice holds while it finds the first point
+    body = PFD.format(header=header, netlist=netlist, vctrl=vctrl, clock=clock(first), clock_div=clock(first + offset))
+    bounds = first + period / 2 + period * numpy.arange(PFD_CYCLES + 1)
+    ngspice(folder, name, body + ".include pfd_state.txt\n.options method=trap\n" + control(
+        "set wr_singlescale", f"tran 5p {bounds[-1] + 0.2e-9:g} 0 5p", f"wrdata {name}.txt v(up) v(dn) i(vhold)"))
+    data = read_trace(folder / f"{name}.txt")
+    time = data[:, 0]
+    charge = noise.cycle_average(time, data[:, 3], bounds) * period
+
+    # pair each rise within the cycles with the next fall
+    widths, slews = {}, {}
+    for column, pulse in ((1, "up"), (2, "dn")):
+        rises, slopes = noise.edge_times(time, data[:, column], vdd / 2, True)
+        falls, _ = noise.edge_times(time, data[:, column], vdd / 2, False)
+        inside = (rises > bounds[0]) & (rises < bounds[-1])
+        rises, slopes = rises[inside], slopes[inside]
+        pulses = [falls[falls > rise][0] - rise for rise in rises if numpy.any(falls > rise)]
+        if len(pulses) != PFD_CYCLES:
+            raise MeasurementError(f"{pulse} gave {len(pulses)} whole pulses in {PFD_CYCLES} cycles at an offset of "
+                                   f"{offset * 1e12:.1f} ps")
+        widths[pulse] = float(numpy.median(pulses))
+        slews[pulse] = float(numpy.median(slopes))
+    return widths, slews, charge
+
+
+def measure_pfd(folder, header, netlist, vctrl, vdd, vdd_lv, code):
+    """Pulse widths and rising slew of up and dn at the lock point, then their noise with both clocks low."""
+    print("noise: detector and pump, settled with both clocks low", flush=True)
     quiet = PFD.format(header=header, netlist=netlist, vctrl=vctrl, clock="dc 0 ac 1", clock_div="dc 0")
     state = settle(folder, "pfd", quiet, power_up(folder, "pfd", quiet, PFD_POWER_UP_STEP))
 
-    # start the edges from the settled state, which ngspice holds while it finds the first point
-    body = PFD.format(header=header, netlist=netlist, vctrl=vctrl, clock=clock, clock_div=clock)
-    stop = PFD_START + (PFD_CYCLES + 0.5) / REFERENCE_HZ
-    ngspice(folder, "pfd_edges", body + ".include pfd_state.txt\n.options method=trap\n" + control(
-        "set wr_singlescale", f"tran 5p {stop:g} 0 5p", "wrdata pfd_edges.txt v(up) v(dn)"))
-    data = read_trace(folder / "pfd_edges.txt")
-    time = data[:, 0]
-    widths, slews = {}, {}
-    for column, name in ((1, "up"), (2, "dn")):
-        rises, slopes = noise.edge_times(time, data[:, column], vdd / 2, True)
-        falls, _ = noise.edge_times(time, data[:, column], vdd / 2, False)
-        rises, slopes = rises[rises > PFD_START + 1 / REFERENCE_HZ], slopes[rises > PFD_START + 1 / REFERENCE_HZ]
-        if rises.size < PFD_CYCLES:
-            raise MeasurementError(f"{name} pulsed {rises.size} times in {PFD_CYCLES} cycles")
-        pulse = [falls[falls > rise][0] - rise for rise in rises if numpy.any(falls > rise)]
-        widths[name] = float(numpy.median(pulse))
-        slews[name] = float(numpy.median(slopes))
-    print(f"noise: up {widths['up'] * 1e12:.0f} ps and dn {widths['dn'] * 1e12:.0f} ps a cycle, rising at "
+    # find the offset at which the pump nets no charge
+    trials = []
+    offset = -OFFSET_UNITS / (code + 1) / REFERENCE_HZ
+    for index in range(OFFSET_TRIALS):
+        widths, slews, charge = pfd_edges(folder, f"pfd_edges{index + 1}", header, netlist, vctrl, vdd, vdd_lv, offset)
+        trials.append((offset, charge))
+        print(f"noise: divided clock {offset * 1e12:+.1f} ps from the reference, up {widths['up'] * 1e12:.0f} ps and "
+              f"dn {widths['dn'] * 1e12:.0f} ps, {charge * 1e15:+.3f} fC a cycle into vctrl", flush=True)
+        if abs(charge) < NULL_LIMIT:
+            break
+        if index == 0:
+            offset = offset - OFFSET_PROBE if charge > 0 else offset + OFFSET_PROBE
+        else:
+            offset = spur.next_offset(trials, OFFSET_SPACING)
+        if not -PFD_LEAD < offset < 0.5 / REFERENCE_HZ:
+            raise MeasurementError(f"the search for the lock point left the cycle, at {offset * 1e12:.0f} ps")
+    else:
+        raise MeasurementError(f"{OFFSET_TRIALS} trials left {charge * 1e15:+.3f} fC a cycle, more than "
+                               f"{NULL_LIMIT * 1e15:g} fC")
+    print(f"noise: lock point with the divided clock {offset * 1e12:+.1f} ps from the reference, rising at "
           f"{slews['up'] * 1e-9:.1f} and {slews['dn'] * 1e-9:.1f} V/ns", flush=True)
 
     # read the outputs' noise in the state before their rising edges
     quiet, holds = held(folder, "pfd", quiet, state, "xpfd.")
     runs = noise_runs(folder, "pfd", quiet, {"pfd_up.raw": ("v(up)", "vrefsource"), "pfd_dn.raw": ("v(dn)", "vrefsource")},
                       holds)
-    return widths, slews, runs
+    return widths, slews, offset, runs
 
 
 def measure_divider(folder, header, netlist, vdd, vdd_lv, period):
@@ -587,37 +731,43 @@ def main():
     netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).resolve()
     corner, vdd, vdd_lv = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VDD_LV"])
     band, code, vctrl, kvco, ratio = presets(corner)
-    loop = noise.Loop(noise.pump_current(code), kvco, ratio, REFERENCE_HZ)
     print(f"noise: corner {corner}, an estimate from .noise and the ring's impulse sensitivity, because ngspice "
           f"has no periodic noise analysis and its devices are silent in transient", flush=True)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # fit the filter at the corner
+    r1, c1, c2 = model_fit.fit_filter(folder, header, netlist)
+    loop = noise.Loop(pump_a=noise.pump_current(code), kvco_hz_per_v=kvco, ratio=ratio, r1=r1, c1=c1, c2=c2,
+                      reference_hz=REFERENCE_HZ)
     print(f"noise: loop at pump code {code} ({loop.pump_a * 1e6:.2f} uA), K_vco {kvco * 1e-6:.1f} MHz/V, N {ratio}, "
-          f"R1 {loop.r1 * 1e-3:.1f} kOhm, C1 {loop.c1 * 1e12:.1f} pF, C2 {loop.c2 * 1e12:.1f} pF", flush=True)
+          f"R1 {r1 * 1e-3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF from the filter cell", flush=True)
 
     (folder / "kit_cells.spice").write_text(standard_cells(KIT_CELLS))
     ties = [f"xtiep{bit} pump{bit} vdd_logic 0 sg13g2_{'tiehi' if code >> bit & 1 else 'tielo'}" for bit in range(7)]
     (folder / "pump_code.spice").write_text("\n".join(ties) + "\n")
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # simulate every block
     filter_run = noise_runs(folder, "filter", FILTER.format(header=header, netlist=netlist, vctrl=vctrl),
                             {"filter.raw": ("v(vctrl)", "vhold")})["filter.raw"]
-    pump = measure_pump(folder, header, netlist, vctrl, vdd)
-    widths, slews, pfd_runs = measure_pfd(folder, header, netlist, vctrl, vdd, vdd_lv)
-    isf, ring_run, vtoi_run, probed_kvco = measure_ring(folder, header, netlist, band, vctrl, vdd_lv)
+    widths, slews, offset, pfd_runs = measure_pfd(folder, header, netlist, vctrl, vdd, vdd_lv, code)
+    shares = noise.pump_states(widths["up"], widths["dn"], 1 / REFERENCE_HZ)
+    pump = measure_pump(folder, header, netlist, vctrl, vdd, shares)
+    isf, ring_run, vtoi_run, probed_kvco, load = measure_ring(folder, header, netlist, band, vctrl, vdd_lv,
+                                                              ratio * REFERENCE_HZ)
     divider_slew, divider_run = measure_divider(folder, header, netlist, vdd, vdd_lv, isf.period_s)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime) / 60
 
     # check that the runs share one grid
     frequency = ring_run.frequency
-    for run in (filter_run, pump["on"], pump["off"], vtoi_run, divider_run, *pfd_runs.values()):
+    for run in (filter_run, *pump.values(), vtoi_run, divider_run, *pfd_runs.values()):
         if not numpy.allclose(run.frequency, frequency):
             raise MeasurementError("the noise runs do not share one frequency grid")
 
-    # weight the pump currents by the time the switches conduct
-    duty = (widths["up"] + widths["dn"]) / 2 * REFERENCE_HZ
-    pump_current = duty * pump["on"].block("xcp.") ** 2 + (1 - duty) * pump["off"].block("xcp.") ** 2
-    bias_current = duty * pump["on"].block("xbias.") ** 2 + (1 - duty) * pump["off"].block("xbias.") ** 2
+    # weight the pump currents by the time in each state at the lock point
+    pump_current = sum(shares[state] * run.block("xcp.") ** 2 for state, run in pump.items())
+    bias_current = sum(shares[state] * run.block("xbias.") ** 2 for state, run in pump.items())
+    duty = 1 - shares["off"]
 
     # take vtoi and the bias cell as the ring's frequency noise
     gain = vtoi_run.gain()
@@ -670,11 +820,8 @@ def main():
     print(f"noise: ring share {shares['ring']:.2f} ps against {RING_ESTIMATE_PS[0]} to {RING_ESTIMATE_PS[1]} ps in the hand "
           f"estimate, {'within' if within else 'NOT within'} a factor of 2")
 
-    # draw the plot
+    # draw the plot in the run folder
     plot(folder / "phase-noise.png", frequency, spectra, total, corner)
-    if corner == "tt":
-        PLOT_COPY.parent.mkdir(parents=True, exist_ok=True)
-        plot(PLOT_COPY, frequency, spectra, total, corner)
 
     # print the figures
     print(f"rj_rms_ps = {rj:.3f}")
@@ -686,6 +833,16 @@ def main():
     print(f"isf_mean_rad_per_fc = {isf.mean * 1e-15:.5f}")
     print(f"isf_floor_rad_per_fc = {isf.floor * 1e-15:.6f}")
     print(f"pump_duty = {duty:.4f}")
+    print(f"up_ps = {widths['up'] * 1e12:.1f}")
+    print(f"dn_ps = {widths['dn'] * 1e12:.1f}")
+    print(f"lock_offset_ps = {offset * 1e12:.1f}")
+    print(f"filter_r1_kohm = {r1 * 1e-3:.3f}")
+    print(f"filter_c1_pf = {c1 * 1e12:.3f}")
+    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    print(f"divider_vbn_ua = {load['divider_ua']:.3f}")
+    print(f"ring_ghz = {load['ring_ghz']:.5f}")
+    print(f"ring_loaded_ghz = {load['loaded_ghz']:.5f}")
+    print(f"ring_balanced_ghz = {load['balanced_ghz']:.5f}")
     print(f"cpu_minutes = {cpu:.2f}")
     return 0
 
