@@ -74,8 +74,8 @@ NULL_LIMIT = 1e-15
 # The ring's frequency at the lock point comes from one run with the divider from power-up, as in the loop
 # and presets decks, over whole output cycles after 160 ns. Started from the balanced point, the ring ran
 # 0.61% slow (tt), because the operating point puts the floating bottom plates of the bank's switched-off
-# MIMs at 0 V, where the taps' swing turns their switches on at its negative peaks, while power-up leaves
-# them near the taps' level. The kick run therefore starts from this run's last state, with the divider's
+# MIMs at 0 V, while power-up leaves them near the taps' level, and the off bits then load the taps
+# differently. The kick run therefore starts from this run's last state, with the divider's
 # nodes left out, and the other ring decks draw the divider's mean vbn current through an ideal source.
 LOAD_STOP = 240e-9
 LOAD_FROM = 160e-9
