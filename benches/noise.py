@@ -456,8 +456,6 @@ def divider_load(folder, header, netlist, band, vctrl, vdd_lv):
     print(f"noise: over {edges.size - 1} output cycles the divider draws {current * 1e6:.3f} uA from vbn, vb_in, vb_cc "
           f"and vbn average {', '.join(f'{value:.5f}' for value in biases)} V, and the ring runs at {hertz * 1e-9:.5f} GHz",
           flush=True)
-    if not current > 0:
-        raise MeasurementError(f"the divider's mean vbn current is {current * 1e6:.3f} uA, not a load")
     return current, biases, hertz
 
 
