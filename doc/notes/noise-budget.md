@@ -4,7 +4,7 @@ Random jitter is an estimate. ngspice has no periodic noise analysis and its dev
 
 ## Loop
 
-Every source is shaped by the loop of the corner's presets in `tests/cases/loop_presets.toml`: the pump code that calibration gives, with I_cp = (code + 1) × 1.25 µA, and the ring's K_vco at its lock point for N = 22.4. The filter is the one drawn in the `filter` cell, R1 = 14.6 kΩ (rppd, 1 µm by 56.2 µm), C1 = 55 pF (41 cap_cmim of 30 µm by 30 µm) and C2 = 2.2 pF (2 of 27 µm by 27 µm). With G(s) = (I_cp / 2π) Z(s) 2π K_vco / (s N), each source reaches the output phase as follows.
+Every source is shaped by the loop of the corner's presets in `tests/cases/loop_presets.toml`: the pump code that calibration gives, with I_cp = (code + 1) × 1.25 µA, and the ring's K_vco at its lock point for N = 22.4. R1, C1 and C2 are fitted at the corner to the `filter` cell's admittance at 0.1, 1, 10 and 100 MHz by the model bench's filter fit, so the rppd and MIM corners move them. The cell draws R1 = 14.6 kΩ (rppd, 1 µm by 56.2 µm), C1 = 55 pF (41 cap_cmim of 30 µm by 30 µm) and C2 = 2.2 pF (2 of 27 µm by 27 µm). With G(s) = (I_cp / 2π) Z(s) 2π K_vco / (s N), each source reaches the output phase as follows.
 
 | source | referred as | to output phase |
 |---|---|---|
@@ -18,15 +18,15 @@ All spectra are one-sided S_φ in rad²/Hz, and the plot shows L(f) = S_φ / 2. 
 
 ## Sources
 
-The bench runs these decks at the corner. Every block in them is the schematic netlist of its cell, and the bias cell feeds each block that needs a reference. Ideal sources appear only as probes: they hold vctrl or the ring's taps where a noise current is read through a 1 Ω current-controlled source, and they step the bias in the four runs described under the next heading.
+The bench runs these decks at the corner. Every block in them is the netlist that the sign-off gives for its cell, the ring's from its extracted layout and the others' from their schematics, and the bias cell feeds each block that needs a reference. Ideal sources appear only as probes: they hold vctrl or the ring's taps where a noise current is read through a 1 Ω current-controlled source, and they step the bias in the four runs described under the next heading.
 
 | source | deck and bias point | output |
 |---|---|---|
-| pump | bias, cp at the calibrated code (kit tie cells), vctrl held at its lock point; both switches on, then both off | noise current into vctrl, weighted by the share of the cycle in which the switches conduct, from the detector's run |
+| pump | bias, cp at the calibrated code (kit tie cells), vctrl held at its lock point, once for each state of the switches that the locked cycle holds | noise current into vctrl, each state weighted by its share of the locked cycle |
 | R1 | filter cell alone, pump open | voltage at vctrl from the filter's devices |
-| vtoi | bias, vtoi, ring and phase buffers, every ring tap held at the balanced point | the ring's frequency noise, a weighted sum of the noise at vb_in, vb_cc and vbn |
+| vtoi | bias, vtoi, ring and phase buffers, the divider's mean current drawn from vbn, every ring tap held at the balanced point | the ring's frequency noise, a weighted sum of the noise at vb_in, vb_cc and vbn |
 | ring | the same deck | noise current into tap_p0 from the ring and its buffers |
-| detector | pfd into cp, both clocks low, the detector's nodes held at their settled state | noise at up and dn, divided by the rising slew of each from 3 cycles of equal clocks |
+| detector | pfd into cp, both clocks low, the detector's nodes held at their settled state | noise at up and dn, divided by the rising slew of each from 3 cycles at the lock point |
 | divider | bias, div_in buffer and divider at modulus 22, clock held, the divider's nodes held at their settled state | noise at div_out, divided by its rising slew at the ring's frequency |
 | reference | none | the stated -140 dBc/Hz floor |
 | modulator | none | third-order shaped quantisation, white with variance 1/12 at 125 MHz |
@@ -37,15 +37,41 @@ At the slow corner ngspice finds no operating point for the detector and divider
 
 The detector and the divider are taken as white edge jitter, the rms of the output noise over the whole sweep (1 kHz to 20 GHz) over the slew at mid-swing, sampled at 125 MHz. Their outputs are at a rail in these bias points, so the noise is roughly that of the node's capacitance, and the figure is likely below the noise of a switching edge.
 
+## Lock point of the detector and pump
+
+The pump's offset source draws 5 units all the time, so in lock the divided clock leads the reference and the dn pulse outlasts the up pulse by the time that nets the offset's charge. The detector's edge runs find that point. The first run puts the divided clock 8 ns × 5 / (code + 1) ahead, the second 200 ps away from it, and secant steps follow until one cycle nets less than 1 fC into vctrl. Each run starts from the detector's settled state and integrates the current into the held vctrl over the three cycles after the first, between points half a cycle from the reference's edges. The up and dn widths of the last run give the share of the cycle in each state of the switches.
+
+| state | share of the cycle |
+|---|---|
+| both switches on | the shorter pulse |
+| the longer pulse's switch alone | the difference of the pulses |
+| both off | the rest |
+
+The pump's noise deck runs once for each state with a share above zero, and the bias cell's noise through ib_cp is weighted alike. The earlier bench ran equal clocks and gave both switches the mean pulse width (8.6% of the cycle at tt), which left out the longer dn pulse.
+
+## Ring frequency in the loop
+
+The ring's frequency comes from one run of the ring, vtoi, bias and buffers with the divider at modulus 22 on the buffered tap, from power-up with the loop's solver settings (KLU, reltol 3e-3, at most 5 ps a step) for 240 ns. Over the whole divider output cycles after 160 ns it gives the ring's frequency, the divider's mean current out of vbn and the means of vb_in, vb_cc and vbn. The bench fails when the divider does not divide by 22. Every other ring deck draws the divider's mean current from vbn through an ideal source and carries 15 fF on each buffered output in place of the divider's input.
+
+The earlier bench took the frequency from a 12 ns run that started at the balanced operating point, and at tt it gave 2.7828 GHz where the presets put 2.8 GHz. The divider was not the cause. Its 8.3 µA moves vbn by about 0.03 mV, because 50 µA drawn from vbn moves it by 0.16 mV, and the same power-up run with the ideal source in place of the divider ran at 2.8017 GHz against 2.7999 GHz with the divider. Started from the balanced point with the loop's solver settings, the ring ran at 2.7818 GHz, so the settings move it by 0.03% only (hand-run copies of the bench's decks, tt, extracted ring).
+
+The cause is the band bank. A bank bit that is set turns its switch off, and the bottom plate of that bit's MIM then has no DC path. The operating point puts every such plate at 0 V through the 1 TΩ that the bench hangs on every node, while a run from power-up leaves it near the taps' level, at 1.65 to 2.26 V at the end of the power-up run (band 27, bits 0, 1, 3 and 4 set, noise bench, tt, extracted ring). The plate's level sets how the off switch's drain junction and the plate's own parasitics load the bit's MIM, and with it how much of the MIM the tap sees. The balanced start's period still shortens by about 0.01 ps a nanosecond after 4 ns, which fits the plates charging. The loop and presets benches run from power-up, so their ring holds the plates high. In silicon the level is set by the junction's leakage and the swing it rectifies, which no bench here models, so where the chip's tuning curves lie between the two is open.
+
+The kick run therefore starts from the power-up run's last state, with the divider's nodes left out, and the bench fails when the kicked ring's period differs from the power-up run's by more than 0.2%. The balanced point is still used for the ring's node noise and for the bias weights below, whose four runs all start there with the plates at 0 V.
+
+At fast the first run of this bench stopped after the power-up run, because it required the divider's mean current to flow out of vbn, and it read −1.37 µA, so the divider returns current to vbn there (noise bench, fast, extracted ring). The current on the line swings by ±450 µA at fast and ±300 µA at tt with each edge, and the mean is what remains over ten whole output cycles. Its cause at fast was not traced. Because 50 µA moves vbn by only 0.16 mV at tt, 0.29 mV at slow and 0.07 mV at fast (the probe runs below), the mean matters little to the ring, so the bench now takes it with either sign.
+
 ## Ring frequency from its bias
 
 The ring sees vtoi and the bias cell only through vb_in, vb_cc and vbn, so its frequency noise is taken as a weighted sum of the noise on those three nodes. The weights come from four short runs of the free ring (12 ns each, frequency fitted to the crossings after 4 ns) at the lock point: as it is, with vctrl 10 mV higher, with 0.5 µA more into ib_vtoi (1% of the reference) and with 50 µA drawn from vbn. The operating point of each run gives the three voltage changes, and the three frequency changes fix the three weights. The weighted sum is built in the noise deck by three voltage-controlled sources in series, and its gain from vctrl must agree with the simulated K_vco within 10%.
+
+With the divider's current drawn from vbn, the probe run with 50 µA more out of vbn stopped the bench at tt with "singular matrix" at the base of xbuf0's input transistor. The warning came from dynamic gmin stepping in the transient's own operating point, and true gmin stepping then completed, so the run itself was sound. The bench's log check had failed on every singular matrix. ngspice writes its notes and its listing on two streams, so a fixed count of lines after the warning does not find the outcome. The check now passes a singular matrix when true gmin or source stepping completes before the next operating point search starts, and fails on it otherwise.
 
 A plain difference of vb_in and vb_cc, which follows the ratio of the two tail currents, does not serve. At tt it predicts 10.7 MHz for the 1% reference step, against 4.8 MHz simulated, because the two tails are not moved alike (the weights are +7.1 GHz/V on vb_in and -11.8 GHz/V on vb_cc).
 
 ## Ring impulse sensitivity
 
-The ring runs at the corner's lock band and vctrl, with the bias cell, vtoi and all twelve phase buffers with their loads. A short run finds the balanced operating point and the period. The kick run then injects 30 slots of current into tap_p0, each 125 µA for 8 ps (1.0 fC), spaced by 9.618 periods, so that the kicks fall at phases spread by the golden ratio. One slot in five carries no charge. Nine whole periods are the fewest that leave room for the fits below, and the phases of the kicks do not depend on them.
+The ring runs at the corner's lock band and vctrl, with the bias cell, vtoi and all twelve phase buffers with their loads, from the last state of the run with the divider. The kick run injects 30 slots of current into tap_p0, each 125 µA for 8 ps (1.0 fC), spaced by 9.618 periods, so that the kicks fall at phases spread by the golden ratio. One slot in five carries no charge. Nine whole periods are the fewest that leave room for the fits below, and the phases of the kicks do not depend on them.
 
 The phase shift of each kick is read from the rising zero crossings of tap_p0 minus tap_n0. A quadratic is fitted to the six crossings before the kick and another to six crossings after it, three crossings later, and both are taken to the first crossing after the kick. The shift over the period gives the phase, and a delay is a negative phase. The sensitivity h(θ) in rad/C is averaged over the cycle by the periodic trapezoid rule on the sorted phases, which gives its mean and rms. The empty slots give the floor of the measurement, which must stay below 5% of the rms.
 
@@ -57,9 +83,9 @@ with S_i the noise current into one tap from the ring's own devices, read at the
 
 ## Running it
 
-The bench is a command bench with every analog cell in `cell`. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR` and `$SIGNOFF_CORNER`, writes all its decks and raw files into the run folder and draws `phase-noise.png` there. At tt it also writes the copy in `doc/plots/phase-noise-tt.png`. The committed copy is that of the tt run in run C of the README (the extracted ring, 10.59 ps), taken from that run's folder. You can run it with
+The bench is a command bench with every analog cell in `cell`. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR` and `$SIGNOFF_CORNER`, writes all its decks and raw files into the run folder and draws `phase-noise.png` there. It writes nothing outside the run folder. `make plots` copies the tt plot of a sign-off run (`RUNS`, by default `build/signoff/nundax/spec`) to `doc/plots/phase-noise-tt.png`. The committed copy is still that of the tt run in run C of the README (noise bench, tt, extracted ring, 10.59 ps), from before the changes in this note. You can run the bench with
 
-    signoff sim signoff/nundax.toml noise --corner tt
+    signoff sim signoff/nundax.toml noise --corner tt --out build/noise-tt
 
 and the shaping, integration, sensitivity and kick schedule tests with
 
@@ -72,7 +98,14 @@ and the shaping, integration, sensitivity and kick schedule tests with
 | ring_estimate_ratio | ring_ps over 3.64 ps, the geometric mean of the hand estimate in the design review (R8), 3.4 to 3.9 ps for a 15 mW CML ring at about -89 dBc/Hz at 1 MHz |
 | ring_l1m_dbc | the free-running ring's L(f) at 1 MHz (dBc/Hz) |
 | isf_rms_rad_per_fc, isf_mean_rad_per_fc, isf_floor_rad_per_fc | the ring's sensitivity at tap_p0 and the floor of the empty slots (rad/fC) |
-| pump_duty | share of the cycle in which the pump's switches conduct |
+| pump_duty | share of the locked cycle in which either of the pump's switches conducts |
+| up_ps, dn_ps | up and dn pulse widths at the lock point |
+| lock_offset_ps | the divided clock's edge from the reference's at the lock point (negative when it leads) |
+| filter_r1_kohm, filter_c1_pf, filter_c2_pf | the filter fitted at the corner |
+| divider_vbn_ua | the divider's mean current out of vbn |
+| ring_loaded_ghz | the ring's frequency in the power-up run with the divider |
+| ring_ghz | the ring's frequency in the kick run |
+| ring_balanced_ghz | the ring's frequency over 12 ns from the balanced point, for comparison |
 | cpu_minutes | ngspice CPU time of all decks |
 
 ## Run time
@@ -117,6 +150,8 @@ The bench was then run at each corner (noise bench, schematic). The earlier figu
 | cpu_minutes | 25.47 | 9.31 | 26.93 | 9.15 | 27.91 | 10.41 |
 
 rj_rms_ps and every share stay within 1.1% of the earlier figures. Only the ring's share moves, with the rms of its sensitivity. The CPU times were taken with other runs sharing the machine. In the present tt run the kick run took 3.6 minutes of wall time, the four ring point runs 1.7 minutes and the divider's edge run 1.7 minutes, together about four fifths of the bench.
+
+The changes in this note added the power-up run with the divider, 9.9 minutes of wall time at tt, two or three more detector edge runs of under a minute each, and one more pump noise run, so the bench now takes about 25 CPU minutes at tt (noise bench, tt, extracted ring), and the sign-off configuration gives it 45 minutes. The kick run took 5.8 minutes.
 
 ## Results
 
@@ -184,4 +219,4 @@ At tt the up and dn pulses last 685 and 693 ps in each 8 ns cycle with equal clo
 
 ## Limitations
 
-The figure is an estimate. The detector and pump are cyclostationary, and their noise is weighted by the time the switches conduct. The ring's node noise is read at the balanced point, where every device conducts, rather than along the cycle. The ring's own tail transistors reach the taps as node noise, while their low-frequency noise also moves the share between the two pairs of each stage, which the sensitivity at one node does not capture. The weights of vb_in, vb_cc and vbn are a linear fit at the lock point, taken from steps of 0.1 to 1.7 mV, which ngspice's operating point prints to about 1 µV. Noise on the supplies and the modulator's dither are not included.
+The figure is an estimate. The detector and pump are cyclostationary, and their noise is weighted by the time in each state of the switches at the lock point. That lock point is found with vctrl held by a source, which the model bench's detector fit found to move the null by about 45 ps against vctrl on the filter (code 21, tt), about 2% of the dn pulse. The ring's node noise is read at the balanced point, where every device conducts and the bank's off plates sit at 0 V, rather than along the cycle. The divider's own noise on vbn, which reaches the phase buffers' tails, is not included. The ring's own tail transistors reach the taps as node noise, while their low-frequency noise also moves the share between the two pairs of each stage, which the sensitivity at one node does not capture. The weights of vb_in, vb_cc and vbn are a linear fit at the lock point, taken from steps of 0.1 to 1.9 mV, which ngspice's operating point prints to about 1 µV. Noise on the supplies and the modulator's dither are not included.
