@@ -155,67 +155,63 @@ The changes in this note added the power-up run with the divider, 9.9 minutes of
 
 ## Results
 
-The whole sign-off run in CI ran the noise bench on the schematic netlists at N = 22.4 with the presets generated for the present ring (band 29 and code 21 at tt, band 41 and code 23 at slow).
+The bench was run at tt, slow and fast, one corner after another, on this version (noise bench, each corner, extracted ring). Run D of the README gave rj_rms_ps = 10.59, 14.00 and 8.08 ps with the earlier bench.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| rj_rms_ps | 9.93 | 12.69 | no figure |
-| ring_ps | 5.73 | 6.77 | |
-| vtoi_ps | 7.29 | 9.60 | |
-| bias_ps | 3.31 | 4.63 | |
-| pump_ps | 0.86 | 0.95 | |
-| r1_ps | 0.39 | 0.40 | |
-| quantisation_ps | 0.86 | 0.73 | |
-| ring_estimate_ratio | 1.58 | 1.86 | |
-| cpu_minutes | 17.3 | 18.9 | |
-
-At fast the divider is held after one input cycle, and the design note "Noise bench operating point at the slow and fast corners" gives the fast figures. The pump's share is weighted by the switches' duty with equal clocks (8.6% at tt). In lock the down switch conducts for about 1.9 ns of each cycle and the offset source all the time, so the pump's share is underestimated. At 0.86 ps it would have to grow about tenfold to move rj_rms_ps by 10%, and it has not been measured at the lock point.
-
-The figures below come from the noise bench before the presets were generated again. Those presets were made for an earlier ring, so at tt and slow the ring does not run at 2.8 GHz at the preset's vctrl, and the loop is shaped with the preset's K_vco rather than the one measured there. Take the tt and slow figures as those of that stale lock point until the presets are made again.
-
-| corner | band | pump code | preset K_vco | ring at the preset's vctrl | K_vco measured there | ngspice CPU |
-|---|---|---|---|---|---|---|
-| tt | 35 | 28 (36.25 µA) | 276.6 MHz/V | 3.0326 GHz | 395.8 MHz/V | 15.3 min |
-| slow | 54 | 32 (41.25 µA) | 201.1 MHz/V | 3.3100 GHz | 328.2 MHz/V | 15.3 min |
-| fast | 16 | 26 (33.75 µA) | 327.9 MHz/V | 2.7974 GHz | 417.6 MHz/V | stopped |
-
-The fast run stopped in the ring's kick run and gave no figures (see the note on the ring kick run at the fast corner).
-
-| figure | tt | slow | budget |
-|---|---|---|---|
-| rj_rms_ps | 10.89 | 15.15 | 5 |
-| ring_ps | 5.88 | 7.52 | 4 |
-| vtoi_ps | 8.18 | 11.78 | none |
-| bias_ps | 3.93 | 5.71 | 1 with the pump |
-| pump_ps | 0.75 | 0.84 | 1 with the bias |
-| r1_ps | 0.30 | 0.29 | 0.5 |
-| divider_pfd_ps | 0.006 | 0.008 | 0.5 |
-| reference_ps | 0.25 | 0.23 | 0.2 |
-| quantisation_ps | 0.88 | 0.72 | 1.8 |
-| ring_estimate_ratio | 1.62 | 2.07 | 0.5 to 2 |
-| ring_l1m_dbc | -85.55 | -84.13 | about -89 |
-| pump_duty | 0.086 | 0.133 | |
+| rj_rms_ps | 10.667 | 13.654 | 8.062 |
+| ring_ps | 6.2590 | 7.2992 | 4.8442 |
+| vtoi_ps | 8.0185 | 10.4605 | 6.1962 |
+| bias_ps | 2.9110 | 4.6936 | 1.0997 |
+| pump_ps | 0.9349 | 0.9226 | 0.9008 |
+| quantisation_ps | 0.8600 | 0.7865 | 0.9474 |
+| r1_ps | 0.4113 | 0.3940 | 0.3852 |
+| reference_ps | 0.2486 | 0.2549 | 0.2448 |
+| divider_pfd_ps | 0.0058 | 0.0109 | 0.0026 |
+| ring_estimate_ratio | 1.719 | 2.004 | 1.330 |
+| ring_l1m_dbc | −85.09 | −83.58 | −87.52 |
+| isf_rms_rad_per_fc | 0.00866 | 0.01064 | 0.00636 |
+| pump_duty | 0.3030 | 0.3003 | 0.2964 |
+| up_ps | 666.7 | 1034.1 | 448.8 |
+| dn_ps | 2423.7 | 2402.3 | 2371.0 |
+| lock_offset_ps | −1746.2 | −1355.0 | −1911.9 |
+| filter_r1_kohm | 14.506 | 16.268 | 12.943 |
+| filter_c1_pf | 55.551 | 61.108 | 50.004 |
+| filter_c2_pf | 2.1999 | 2.4194 | 1.9808 |
+| divider_vbn_ua | 8.284 | 30.754 | −1.374 |
+| ring_loaded_ghz | 2.79997 | 2.79978 | 2.80000 |
+| ring_ghz | 2.80266 | 2.80283 | 2.80242 |
+| ring_balanced_ghz | 2.78280 | 2.76931 | 2.79449 |
+| cpu_minutes | 25.19 | 25.43 | 30.77 |
 
 Each source's share of the total variance, the square of its figure over the square of rj_rms_ps, is as follows.
 
-| source | tt | slow |
-|---|---|---|
-| vtoi | 56.5% | 60.5% |
-| ring | 29.2% | 24.7% |
-| bias | 13.0% | 14.2% |
-| quantisation | 0.6% | 0.2% |
-| pump | 0.5% | 0.3% |
-| r1 | 0.1% | below 0.1% |
-| reference | 0.1% | below 0.1% |
-| divider and detector | below 0.1% | below 0.1% |
+| source | tt | slow | fast |
+|---|---|---|---|
+| vtoi | 56.5% | 58.7% | 59.1% |
+| ring | 34.4% | 28.6% | 36.1% |
+| bias | 7.4% | 11.8% | 1.9% |
+| pump | 0.8% | 0.5% | 1.2% |
+| quantisation | 0.6% | 0.3% | 1.4% |
+| R1 | 0.1% | below 0.1% | 0.2% |
+| reference | below 0.1% | below 0.1% | below 0.1% |
+| divider and detector | below 0.1% | below 0.1% | below 0.1% |
 
-Both corners meet the specification's 20 ps, and neither meets the 5 ps of the jitter budget. The tt figure is 10.89 ps against 9.10 ps in the earlier tt run, which used the ring before its change. The detector and divider, whose decks are now held at their settled state, still give 0.006 ps, so the rise comes from the ring (5.88 against 5.13 ps), vtoi (8.18 against 6.73 ps) and the bias cell (3.93 against 3.15 ps). These follow the ring's higher frequency and K_vco at the stale lock point.
+Every corner meets the specification's 20 ps, and none meets the 5 ps of the jitter budget. The table below splits the change against run D. Its middle columns are recomputed by hand from each run's own raw files and figures, once with the drawn filter (R1 = 14.6 kΩ, C1 = 55 pF, C2 = 2.2 pF) and once weighted as the earlier bench did, with both switches on for the width of the shorter pulse, which is the pulse of equal clocks (8.3% of the cycle at tt, 12.9% at slow and 5.6% at fast), and off for the rest.
 
-At tt the ring's share is 1.62 times the hand estimate, within a factor of 2, and at slow it is 2.07 times, just outside. The ring's sensitivity at tap_p0 is 8.23 rad/pC rms with a mean of -0.73 rad/pC at tt, and the empty slots move the phase by 0.067 rad/pC rms. Each tap takes 20.1 pA/rtHz from the ring and its buffers near the carrier (20.4 pA/rtHz at slow). The mean is small and moves with the phases that the kicks happen to hit. In the earlier tt run it was -0.12 rad/pC, and -0.56 rad/pC in a run whose period differed by 0.02 ps, while the rms moved by 2.5%.
+| corner | run D | drawn filter | equal-clock weighting | this bench |
+|---|---|---|---|---|
+| tt | 10.59 | 10.64 | 10.65 | 10.67 |
+| slow | 14.00 | 14.07 | 13.64 | 13.65 |
+| fast | 8.08 | 7.77 | 8.03 | 8.06 |
 
-vtoi is the largest share. At tt the ring moves 8.65 GHz per volt on vb_in, -13.86 GHz/V on vb_cc and -1.92 GHz/V on vbn, so the noise on vtoi's output nodes counts as 251 nV/rtHz at vctrl at 1 MHz, seventeen times R1's 14.6 nV/rtHz. The bias cell adds 121 nV/rtHz at vctrl through ib_vtoi and vbn. At slow the same figures are 390 and 192 nV/rtHz against 17.7 nV/rtHz. The largest parts come from the vb_cc diode (its npn13G2 and rppd), the input mirror on ib_vtoi and the output mirrors (earlier tt run). Both peak near the loop's bandwidth, where the loop no longer suppresses the ring's frequency noise. The jitter budget has no line for vtoi.
+At slow the rppd and the MIMs put the fitted filter 11% above the drawn values in R1 and C1 and 10% in C2. The larger R1 raises the loop's bandwidth, which suppresses more of the ring's and vtoi's frequency noise, so the figure falls by 0.41 ps. At fast the fitted filter lies 11% below the drawn values in R1, 9% in C1 and 10% in C2, which narrows the loop and raises the figure by 0.29 ps. The lock-point weighting raises the pump's share from 0.80 to 0.93 ps at tt, from 0.83 to 0.92 ps at slow and from 0.74 to 0.90 ps at fast, because the dn switch now conducts alone for 17 to 24% of the cycle, and this moves rj_rms_ps by 0.03 ps at most. With both changes taken out, this bench gives 0.03 ps more than run D at tt, 0.06 ps more at slow and 0.34 ps less at fast. That rest lies in the ring deck, whose kick run now starts from the settled state at 2.80 GHz with the divider's current on vbn. Run D's shares are not kept in the project, so it is not split further.
 
-At tt the up and dn pulses last 685 and 693 ps in each 8 ns cycle with equal clocks, so the pump's switches conduct for 8.6% of the time (1063 and 1072 ps at slow). The detector's edges carry 21.1 fs rms and div_out's 25.7 fs rms at tt (40.5 and 31.3 fs at slow), which makes their share negligible. The largest hold carried 0.7 nA in the detector and 155 nA in the divider at tt, and 2.4 nA and 880 nA at slow.
+The divider draws 8.3 µA from vbn at tt, 30.8 µA at slow, and at fast it returns 1.4 µA. Started from the balanced point the ring runs 0.61% slow at tt, 1.09% at slow and 0.20% at fast, against the run with the divider, and the kicked ring stays within 0.11% of that run at every corner.
+
+vtoi is the largest share. At tt the ring moves 8.39 GHz per volt on vb_in, −13.47 GHz/V on vb_cc and −1.71 GHz/V on vbn, so the noise on vtoi's output nodes counts as 252 nV/rtHz at vctrl at 1 MHz, seventeen times R1's 14.6 nV/rtHz, and the bias cell adds 90 nV/rtHz through ib_vtoi and vbn. At slow the same figures are 388 and 175 nV/rtHz against 17.7 nV/rtHz, and at fast 182 and 27 nV/rtHz against 12.3 nV/rtHz. Both peak near the loop's bandwidth, where the loop no longer suppresses the ring's frequency noise. The jitter budget has no line for vtoi.
+
+The ring's share is 1.72 times the hand estimate at tt and 2.00 times at slow, at the edge of the factor of 2. Its sensitivity at tap_p0 is 8.66 rad/pC rms with a mean of −0.19 rad/pC at tt, and the empty slots move the phase by 0.037 rad/pC rms. Each tap takes 20.2 pA/rtHz from the ring and its buffers near the carrier (19.5 pA/rtHz at slow and 20.8 pA/rtHz at fast). The detector's edges carry 21.3 fs rms and div_out's 25.7 fs rms at tt (40.5 and 45.7 fs at slow, 11.7 and 9.6 fs at fast), which makes their share negligible. The largest hold carried 0.6 nA in the detector and 95.2 nA in the divider at tt, 2.4 nA and 69.7 nA at slow, and 0.8 nA and 123.6 nA at fast.
 
 ## Limitations
 
