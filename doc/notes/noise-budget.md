@@ -151,7 +151,7 @@ The bench was then run at each corner (noise bench, schematic). The earlier figu
 
 rj_rms_ps and every share stay within 1.1% of the earlier figures. Only the ring's share moves, with the rms of its sensitivity. The CPU times were taken with other runs sharing the machine. In the present tt run the kick run took 3.6 minutes of wall time, the four ring point runs 1.7 minutes and the divider's edge run 1.7 minutes, together about four fifths of the bench.
 
-The changes in this note added the power-up run with the divider, 9.9 minutes of wall time at tt, two or three more detector edge runs of under a minute each, and one more pump noise run, so the bench now takes about 25 CPU minutes at tt (noise bench, tt, extracted ring), and the sign-off configuration gives it 45 minutes. The kick run took 5.8 minutes.
+The changes in this note added the power-up run with the divider, 9.9 minutes of wall time at tt, two or three more detector edge runs of under a minute each, and one more pump noise run, so the bench now takes 25.2, 25.4 and 30.8 CPU minutes at tt, slow and fast (noise bench, each corner, extracted ring), and the sign-off configuration gives it 45 minutes. The kick run took 5.8 minutes.
 
 ## Results
 
