@@ -4,7 +4,7 @@ Random jitter is an estimate. ngspice has no periodic noise analysis and its dev
 
 ## Loop
 
-Every source is shaped by the loop of the corner's presets in `tests/cases/loop_presets.toml`: the pump code that calibration gives, with I_cp = (code + 1) × 1.25 µA, and the ring's K_vco at its lock point for N = 22.4. The filter is the one drawn in the `filter` cell, R1 = 14.6 kΩ (rppd, 1 µm by 56.2 µm), C1 = 55 pF (41 cap_cmim of 30 µm by 30 µm) and C2 = 2.2 pF (2 of 27 µm by 27 µm). With G(s) = (I_cp / 2π) Z(s) 2π K_vco / (s N), each source reaches the output phase as follows.
+Every source is shaped by the loop of the corner's presets in `tests/cases/loop_presets.toml`: the pump code that calibration gives, with I_cp = (code + 1) × 1.25 µA, and the ring's K_vco at its lock point for N = 22.4. R1, C1 and C2 are fitted at the corner to the `filter` cell's admittance at 0.1, 1, 10 and 100 MHz by the model bench's filter fit, so the rppd and MIM corners move them. The cell draws R1 = 14.6 kΩ (rppd, 1 µm by 56.2 µm), C1 = 55 pF (41 cap_cmim of 30 µm by 30 µm) and C2 = 2.2 pF (2 of 27 µm by 27 µm). With G(s) = (I_cp / 2π) Z(s) 2π K_vco / (s N), each source reaches the output phase as follows.
 
 | source | referred as | to output phase |
 |---|---|---|
@@ -18,15 +18,15 @@ All spectra are one-sided S_φ in rad²/Hz, and the plot shows L(f) = S_φ / 2. 
 
 ## Sources
 
-The bench runs these decks at the corner. Every block in them is the schematic netlist of its cell, and the bias cell feeds each block that needs a reference. Ideal sources appear only as probes: they hold vctrl or the ring's taps where a noise current is read through a 1 Ω current-controlled source, and they step the bias in the four runs described under the next heading.
+The bench runs these decks at the corner. Every block in them is the netlist that the sign-off gives for its cell, the ring's from its extracted layout and the others' from their schematics, and the bias cell feeds each block that needs a reference. Ideal sources appear only as probes: they hold vctrl or the ring's taps where a noise current is read through a 1 Ω current-controlled source, and they step the bias in the four runs described under the next heading.
 
 | source | deck and bias point | output |
 |---|---|---|
-| pump | bias, cp at the calibrated code (kit tie cells), vctrl held at its lock point; both switches on, then both off | noise current into vctrl, weighted by the share of the cycle in which the switches conduct, from the detector's run |
+| pump | bias, cp at the calibrated code (kit tie cells), vctrl held at its lock point, once for each state of the switches that the locked cycle holds | noise current into vctrl, each state weighted by its share of the locked cycle |
 | R1 | filter cell alone, pump open | voltage at vctrl from the filter's devices |
-| vtoi | bias, vtoi, ring and phase buffers, every ring tap held at the balanced point | the ring's frequency noise, a weighted sum of the noise at vb_in, vb_cc and vbn |
+| vtoi | bias, vtoi, ring and phase buffers, the divider's mean current drawn from vbn, every ring tap held at the balanced point | the ring's frequency noise, a weighted sum of the noise at vb_in, vb_cc and vbn |
 | ring | the same deck | noise current into tap_p0 from the ring and its buffers |
-| detector | pfd into cp, both clocks low, the detector's nodes held at their settled state | noise at up and dn, divided by the rising slew of each from 3 cycles of equal clocks |
+| detector | pfd into cp, both clocks low, the detector's nodes held at their settled state | noise at up and dn, divided by the rising slew of each from 3 cycles at the lock point |
 | divider | bias, div_in buffer and divider at modulus 22, clock held, the divider's nodes held at their settled state | noise at div_out, divided by its rising slew at the ring's frequency |
 | reference | none | the stated -140 dBc/Hz floor |
 | modulator | none | third-order shaped quantisation, white with variance 1/12 at 125 MHz |
@@ -37,15 +37,41 @@ At the slow corner ngspice finds no operating point for the detector and divider
 
 The detector and the divider are taken as white edge jitter, the rms of the output noise over the whole sweep (1 kHz to 20 GHz) over the slew at mid-swing, sampled at 125 MHz. Their outputs are at a rail in these bias points, so the noise is roughly that of the node's capacitance, and the figure is likely below the noise of a switching edge.
 
+## Lock point of the detector and pump
+
+The pump's offset source draws 5 units all the time, so in lock the divided clock leads the reference and the dn pulse outlasts the up pulse by the time that nets the offset's charge. The detector's edge runs find that point. The first run puts the divided clock 8 ns × 5 / (code + 1) ahead, the second 200 ps away from it, and secant steps follow until one cycle nets less than 1 fC into vctrl. Each run starts from the detector's settled state and integrates the current into the held vctrl over the three cycles after the first, between points half a cycle from the reference's edges. The up and dn widths of the last run give the share of the cycle in each state of the switches.
+
+| state | share of the cycle |
+|---|---|
+| both switches on | the shorter pulse |
+| the longer pulse's switch alone | the difference of the pulses |
+| both off | the rest |
+
+The pump's noise deck runs once for each state with a share above zero, and the bias cell's noise through ib_cp is weighted alike. The earlier bench ran equal clocks and gave both switches the mean pulse width (8.6% of the cycle at tt), which left out the longer dn pulse.
+
+## Ring frequency in the loop
+
+The ring's frequency comes from one run of the ring, vtoi, bias and buffers with the divider at modulus 22 on the buffered tap, from power-up with the loop's solver settings (KLU, reltol 3e-3, at most 5 ps a step) for 240 ns. Over the whole divider output cycles after 160 ns it gives the ring's frequency, the divider's mean current out of vbn and the means of vb_in, vb_cc and vbn. The bench fails when the divider does not divide by 22. Every other ring deck draws the divider's mean current from vbn through an ideal source and carries 15 fF on each buffered output in place of the divider's input.
+
+The earlier bench took the frequency from a 12 ns run that started at the balanced operating point, and at tt it gave 2.7828 GHz where the presets put 2.8 GHz. The divider was not the cause. Its 8.3 µA moves vbn by about 0.03 mV, because 50 µA drawn from vbn moves it by 0.16 mV, and the same power-up run with the ideal source in place of the divider ran at 2.8017 GHz against 2.7999 GHz with the divider. Started from the balanced point with the loop's solver settings, the ring ran at 2.7818 GHz, so the settings move it by 0.03% only (hand-run copies of the bench's decks, tt, extracted ring).
+
+The cause is the band bank. A bank bit that is set turns its switch off, and the bottom plate of that bit's MIM then has no DC path. The operating point puts every such plate at 0 V through the 1 TΩ that the bench hangs on every node, while a run from power-up leaves it near the taps' level, at 1.65 to 2.26 V at the end of the power-up run (band 27, bits 0, 1, 3 and 4 set, noise bench, tt, extracted ring). The plate's level sets how the off switch's drain junction and the plate's own parasitics load the bit's MIM, and with it how much of the MIM the tap sees. The balanced start's period still shortens by about 0.01 ps a nanosecond after 4 ns, which fits the plates charging. The loop and presets benches run from power-up, so their ring holds the plates high. In silicon the level is set by the junction's leakage and the swing it rectifies, which no bench here models, so where the chip's tuning curves lie between the two is open.
+
+The kick run therefore starts from the power-up run's last state, with the divider's nodes left out, and the bench fails when the kicked ring's period differs from the power-up run's by more than 0.2%. The balanced point is still used for the ring's node noise and for the bias weights below, whose four runs all start there with the plates at 0 V.
+
+At fast the first run of this bench stopped after the power-up run, because it required the divider's mean current to flow out of vbn, and it read −1.37 µA, so the divider returns current to vbn there (noise bench, fast, extracted ring). The current on the line swings by ±450 µA at fast and ±300 µA at tt with each edge, and the mean is what remains over ten whole output cycles. Its cause at fast was not traced. Because 50 µA moves vbn by only 0.16 mV at tt, 0.29 mV at slow and 0.07 mV at fast (the probe runs below), the mean matters little to the ring, so the bench now takes it with either sign.
+
 ## Ring frequency from its bias
 
 The ring sees vtoi and the bias cell only through vb_in, vb_cc and vbn, so its frequency noise is taken as a weighted sum of the noise on those three nodes. The weights come from four short runs of the free ring (12 ns each, frequency fitted to the crossings after 4 ns) at the lock point: as it is, with vctrl 10 mV higher, with 0.5 µA more into ib_vtoi (1% of the reference) and with 50 µA drawn from vbn. The operating point of each run gives the three voltage changes, and the three frequency changes fix the three weights. The weighted sum is built in the noise deck by three voltage-controlled sources in series, and its gain from vctrl must agree with the simulated K_vco within 10%.
+
+With the divider's current drawn from vbn, the probe run with 50 µA more out of vbn stopped the bench at tt with "singular matrix" at the base of xbuf0's input transistor. The warning came from dynamic gmin stepping in the transient's own operating point, and true gmin stepping then completed, so the run itself was sound. The bench's log check had failed on every singular matrix. ngspice writes its notes and its listing on two streams, so a fixed count of lines after the warning does not find the outcome. The check now passes a singular matrix when true gmin or source stepping completes before the next operating point search starts, and fails on it otherwise.
 
 A plain difference of vb_in and vb_cc, which follows the ratio of the two tail currents, does not serve. At tt it predicts 10.7 MHz for the 1% reference step, against 4.8 MHz simulated, because the two tails are not moved alike (the weights are +7.1 GHz/V on vb_in and -11.8 GHz/V on vb_cc).
 
 ## Ring impulse sensitivity
 
-The ring runs at the corner's lock band and vctrl, with the bias cell, vtoi and all twelve phase buffers with their loads. A short run finds the balanced operating point and the period. The kick run then injects 30 slots of current into tap_p0, each 125 µA for 8 ps (1.0 fC), spaced by 9.618 periods, so that the kicks fall at phases spread by the golden ratio. One slot in five carries no charge. Nine whole periods are the fewest that leave room for the fits below, and the phases of the kicks do not depend on them.
+The ring runs at the corner's lock band and vctrl, with the bias cell, vtoi and all twelve phase buffers with their loads, from the last state of the run with the divider. The kick run injects 30 slots of current into tap_p0, each 125 µA for 8 ps (1.0 fC), spaced by 9.618 periods, so that the kicks fall at phases spread by the golden ratio. One slot in five carries no charge. Nine whole periods are the fewest that leave room for the fits below, and the phases of the kicks do not depend on them.
 
 The phase shift of each kick is read from the rising zero crossings of tap_p0 minus tap_n0. A quadratic is fitted to the six crossings before the kick and another to six crossings after it, three crossings later, and both are taken to the first crossing after the kick. The shift over the period gives the phase, and a delay is a negative phase. The sensitivity h(θ) in rad/C is averaged over the cycle by the periodic trapezoid rule on the sorted phases, which gives its mean and rms. The empty slots give the floor of the measurement, which must stay below 5% of the rms.
 
@@ -57,9 +83,9 @@ with S_i the noise current into one tap from the ring's own devices, read at the
 
 ## Running it
 
-The bench is a command bench with every analog cell in `cell`. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR` and `$SIGNOFF_CORNER`, writes all its decks and raw files into the run folder and draws `phase-noise.png` there. At tt it also writes the copy in `doc/plots/phase-noise-tt.png`. The committed copy is that of the tt run in run C of the README (the extracted ring, 10.59 ps), taken from that run's folder. You can run it with
+The bench is a command bench with every analog cell in `cell`. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR` and `$SIGNOFF_CORNER`, writes all its decks and raw files into the run folder and draws `phase-noise.png` there. It writes nothing outside the run folder. `make plots` copies the tt plot of a sign-off run (`RUNS`, by default `build/signoff/nundax/spec`) to `doc/plots/phase-noise-tt.png`. The committed copy is still that of the tt run in run C of the README (noise bench, tt, extracted ring, 10.59 ps), from before the changes in this note. You can run the bench with
 
-    signoff sim signoff/nundax.toml noise --corner tt
+    signoff sim signoff/nundax.toml noise --corner tt --out build/noise-tt
 
 and the shaping, integration, sensitivity and kick schedule tests with
 
@@ -72,7 +98,14 @@ and the shaping, integration, sensitivity and kick schedule tests with
 | ring_estimate_ratio | ring_ps over 3.64 ps, the geometric mean of the hand estimate in the design review (R8), 3.4 to 3.9 ps for a 15 mW CML ring at about -89 dBc/Hz at 1 MHz |
 | ring_l1m_dbc | the free-running ring's L(f) at 1 MHz (dBc/Hz) |
 | isf_rms_rad_per_fc, isf_mean_rad_per_fc, isf_floor_rad_per_fc | the ring's sensitivity at tap_p0 and the floor of the empty slots (rad/fC) |
-| pump_duty | share of the cycle in which the pump's switches conduct |
+| pump_duty | share of the locked cycle in which either of the pump's switches conducts |
+| up_ps, dn_ps | up and dn pulse widths at the lock point |
+| lock_offset_ps | the divided clock's edge from the reference's at the lock point (negative when it leads) |
+| filter_r1_kohm, filter_c1_pf, filter_c2_pf | the filter fitted at the corner |
+| divider_vbn_ua | the divider's mean current out of vbn |
+| ring_loaded_ghz | the ring's frequency in the power-up run with the divider |
+| ring_ghz | the ring's frequency in the kick run |
+| ring_balanced_ghz | the ring's frequency over 12 ns from the balanced point, for comparison |
 | cpu_minutes | ngspice CPU time of all decks |
 
 ## Run time
@@ -118,70 +151,68 @@ The bench was then run at each corner (noise bench, schematic). The earlier figu
 
 rj_rms_ps and every share stay within 1.1% of the earlier figures. Only the ring's share moves, with the rms of its sensitivity. The CPU times were taken with other runs sharing the machine. In the present tt run the kick run took 3.6 minutes of wall time, the four ring point runs 1.7 minutes and the divider's edge run 1.7 minutes, together about four fifths of the bench.
 
+The changes in this note added the power-up run with the divider, 9.9 minutes of wall time at tt, two or three more detector edge runs of under a minute each, and one more pump noise run, so the bench now takes 25.2, 25.4 and 30.8 CPU minutes at tt, slow and fast (noise bench, each corner, extracted ring), and the sign-off configuration gives it 45 minutes. The kick run took 5.8 minutes.
+
 ## Results
 
-The whole sign-off run in CI ran the noise bench on the schematic netlists at N = 22.4 with the presets generated for the present ring (band 29 and code 21 at tt, band 41 and code 23 at slow).
+The bench was run at tt, slow and fast, one corner after another, on this version (noise bench, each corner, extracted ring). Run D of the README gave rj_rms_ps = 10.59, 14.00 and 8.08 ps with the earlier bench.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| rj_rms_ps | 9.93 | 12.69 | no figure |
-| ring_ps | 5.73 | 6.77 | |
-| vtoi_ps | 7.29 | 9.60 | |
-| bias_ps | 3.31 | 4.63 | |
-| pump_ps | 0.86 | 0.95 | |
-| r1_ps | 0.39 | 0.40 | |
-| quantisation_ps | 0.86 | 0.73 | |
-| ring_estimate_ratio | 1.58 | 1.86 | |
-| cpu_minutes | 17.3 | 18.9 | |
-
-At fast the divider is held after one input cycle, and the design note "Noise bench operating point at the slow and fast corners" gives the fast figures. The pump's share is weighted by the switches' duty with equal clocks (8.6% at tt). In lock the down switch conducts for about 1.9 ns of each cycle and the offset source all the time, so the pump's share is underestimated. At 0.86 ps it would have to grow about tenfold to move rj_rms_ps by 10%, and it has not been measured at the lock point.
-
-The figures below come from the noise bench before the presets were generated again. Those presets were made for an earlier ring, so at tt and slow the ring does not run at 2.8 GHz at the preset's vctrl, and the loop is shaped with the preset's K_vco rather than the one measured there. Take the tt and slow figures as those of that stale lock point until the presets are made again.
-
-| corner | band | pump code | preset K_vco | ring at the preset's vctrl | K_vco measured there | ngspice CPU |
-|---|---|---|---|---|---|---|
-| tt | 35 | 28 (36.25 µA) | 276.6 MHz/V | 3.0326 GHz | 395.8 MHz/V | 15.3 min |
-| slow | 54 | 32 (41.25 µA) | 201.1 MHz/V | 3.3100 GHz | 328.2 MHz/V | 15.3 min |
-| fast | 16 | 26 (33.75 µA) | 327.9 MHz/V | 2.7974 GHz | 417.6 MHz/V | stopped |
-
-The fast run stopped in the ring's kick run and gave no figures (see the note on the ring kick run at the fast corner).
-
-| figure | tt | slow | budget |
-|---|---|---|---|
-| rj_rms_ps | 10.89 | 15.15 | 5 |
-| ring_ps | 5.88 | 7.52 | 4 |
-| vtoi_ps | 8.18 | 11.78 | none |
-| bias_ps | 3.93 | 5.71 | 1 with the pump |
-| pump_ps | 0.75 | 0.84 | 1 with the bias |
-| r1_ps | 0.30 | 0.29 | 0.5 |
-| divider_pfd_ps | 0.006 | 0.008 | 0.5 |
-| reference_ps | 0.25 | 0.23 | 0.2 |
-| quantisation_ps | 0.88 | 0.72 | 1.8 |
-| ring_estimate_ratio | 1.62 | 2.07 | 0.5 to 2 |
-| ring_l1m_dbc | -85.55 | -84.13 | about -89 |
-| pump_duty | 0.086 | 0.133 | |
+| rj_rms_ps | 10.667 | 13.654 | 8.062 |
+| ring_ps | 6.2590 | 7.2992 | 4.8442 |
+| vtoi_ps | 8.0185 | 10.4605 | 6.1962 |
+| bias_ps | 2.9110 | 4.6936 | 1.0997 |
+| pump_ps | 0.9349 | 0.9226 | 0.9008 |
+| quantisation_ps | 0.8600 | 0.7865 | 0.9474 |
+| r1_ps | 0.4113 | 0.3940 | 0.3852 |
+| reference_ps | 0.2486 | 0.2549 | 0.2448 |
+| divider_pfd_ps | 0.0058 | 0.0109 | 0.0026 |
+| ring_estimate_ratio | 1.719 | 2.004 | 1.330 |
+| ring_l1m_dbc | −85.09 | −83.58 | −87.52 |
+| isf_rms_rad_per_fc | 0.00866 | 0.01064 | 0.00636 |
+| pump_duty | 0.3030 | 0.3003 | 0.2964 |
+| up_ps | 666.7 | 1034.1 | 448.8 |
+| dn_ps | 2423.7 | 2402.3 | 2371.0 |
+| lock_offset_ps | −1746.2 | −1355.0 | −1911.9 |
+| filter_r1_kohm | 14.506 | 16.268 | 12.943 |
+| filter_c1_pf | 55.551 | 61.108 | 50.004 |
+| filter_c2_pf | 2.1999 | 2.4194 | 1.9808 |
+| divider_vbn_ua | 8.284 | 30.754 | −1.374 |
+| ring_loaded_ghz | 2.79997 | 2.79978 | 2.80000 |
+| ring_ghz | 2.80266 | 2.80283 | 2.80242 |
+| ring_balanced_ghz | 2.78280 | 2.76931 | 2.79449 |
+| cpu_minutes | 25.19 | 25.43 | 30.77 |
 
 Each source's share of the total variance, the square of its figure over the square of rj_rms_ps, is as follows.
 
-| source | tt | slow |
-|---|---|---|
-| vtoi | 56.5% | 60.5% |
-| ring | 29.2% | 24.7% |
-| bias | 13.0% | 14.2% |
-| quantisation | 0.6% | 0.2% |
-| pump | 0.5% | 0.3% |
-| r1 | 0.1% | below 0.1% |
-| reference | 0.1% | below 0.1% |
-| divider and detector | below 0.1% | below 0.1% |
+| source | tt | slow | fast |
+|---|---|---|---|
+| vtoi | 56.5% | 58.7% | 59.1% |
+| ring | 34.4% | 28.6% | 36.1% |
+| bias | 7.4% | 11.8% | 1.9% |
+| pump | 0.8% | 0.5% | 1.2% |
+| quantisation | 0.6% | 0.3% | 1.4% |
+| R1 | 0.1% | below 0.1% | 0.2% |
+| reference | below 0.1% | below 0.1% | below 0.1% |
+| divider and detector | below 0.1% | below 0.1% | below 0.1% |
 
-Both corners meet the specification's 20 ps, and neither meets the 5 ps of the jitter budget. The tt figure is 10.89 ps against 9.10 ps in the earlier tt run, which used the ring before its change. The detector and divider, whose decks are now held at their settled state, still give 0.006 ps, so the rise comes from the ring (5.88 against 5.13 ps), vtoi (8.18 against 6.73 ps) and the bias cell (3.93 against 3.15 ps). These follow the ring's higher frequency and K_vco at the stale lock point.
+Every corner meets the specification's 20 ps, and none meets the 5 ps of the jitter budget. The table below splits the change against run D. Its middle columns are recomputed by hand from each run's own raw files and figures, once with the drawn filter (R1 = 14.6 kΩ, C1 = 55 pF, C2 = 2.2 pF) and once weighted as the earlier bench did, with both switches on for the width of the shorter pulse, which is the pulse of equal clocks (8.3% of the cycle at tt, 12.9% at slow and 5.6% at fast), and off for the rest.
 
-At tt the ring's share is 1.62 times the hand estimate, within a factor of 2, and at slow it is 2.07 times, just outside. The ring's sensitivity at tap_p0 is 8.23 rad/pC rms with a mean of -0.73 rad/pC at tt, and the empty slots move the phase by 0.067 rad/pC rms. Each tap takes 20.1 pA/rtHz from the ring and its buffers near the carrier (20.4 pA/rtHz at slow). The mean is small and moves with the phases that the kicks happen to hit. In the earlier tt run it was -0.12 rad/pC, and -0.56 rad/pC in a run whose period differed by 0.02 ps, while the rms moved by 2.5%.
+| corner | run D | drawn filter | equal-clock weighting | this bench |
+|---|---|---|---|---|
+| tt | 10.59 | 10.64 | 10.65 | 10.67 |
+| slow | 14.00 | 14.07 | 13.64 | 13.65 |
+| fast | 8.08 | 7.77 | 8.03 | 8.06 |
 
-vtoi is the largest share. At tt the ring moves 8.65 GHz per volt on vb_in, -13.86 GHz/V on vb_cc and -1.92 GHz/V on vbn, so the noise on vtoi's output nodes counts as 251 nV/rtHz at vctrl at 1 MHz, seventeen times R1's 14.6 nV/rtHz. The bias cell adds 121 nV/rtHz at vctrl through ib_vtoi and vbn. At slow the same figures are 390 and 192 nV/rtHz against 17.7 nV/rtHz. The largest parts come from the vb_cc diode (its npn13G2 and rppd), the input mirror on ib_vtoi and the output mirrors (earlier tt run). Both peak near the loop's bandwidth, where the loop no longer suppresses the ring's frequency noise. The jitter budget has no line for vtoi.
+At slow the rppd and the MIMs put the fitted filter 11% above the drawn values in R1 and C1 and 10% in C2. The larger R1 raises the loop's bandwidth, which suppresses more of the ring's and vtoi's frequency noise, so the figure falls by 0.41 ps. At fast the fitted filter lies 11% below the drawn values in R1, 9% in C1 and 10% in C2, which narrows the loop and raises the figure by 0.29 ps. The lock-point weighting raises the pump's share from 0.80 to 0.93 ps at tt, from 0.83 to 0.92 ps at slow and from 0.74 to 0.90 ps at fast, because the dn switch now conducts alone for 17 to 24% of the cycle, and this moves rj_rms_ps by 0.03 ps at most. With both changes taken out, this bench gives 0.03 ps more than run D at tt, 0.06 ps more at slow and 0.34 ps less at fast. That rest lies in the ring deck, whose kick run now starts from the settled state at 2.80 GHz with the divider's current on vbn. Run D's shares are not kept in the project, so it is not split further.
 
-At tt the up and dn pulses last 685 and 693 ps in each 8 ns cycle with equal clocks, so the pump's switches conduct for 8.6% of the time (1063 and 1072 ps at slow). The detector's edges carry 21.1 fs rms and div_out's 25.7 fs rms at tt (40.5 and 31.3 fs at slow), which makes their share negligible. The largest hold carried 0.7 nA in the detector and 155 nA in the divider at tt, and 2.4 nA and 880 nA at slow.
+The divider draws 8.3 µA from vbn at tt, 30.8 µA at slow, and at fast it returns 1.4 µA. Started from the balanced point the ring runs 0.61% slow at tt, 1.09% at slow and 0.20% at fast, against the run with the divider, and the kicked ring stays within 0.11% of that run at every corner.
+
+vtoi is the largest share. At tt the ring moves 8.39 GHz per volt on vb_in, −13.47 GHz/V on vb_cc and −1.71 GHz/V on vbn, so the noise on vtoi's output nodes counts as 252 nV/rtHz at vctrl at 1 MHz, seventeen times R1's 14.6 nV/rtHz, and the bias cell adds 90 nV/rtHz through ib_vtoi and vbn. At slow the same figures are 388 and 175 nV/rtHz against 17.7 nV/rtHz, and at fast 182 and 27 nV/rtHz against 12.3 nV/rtHz. Both peak near the loop's bandwidth, where the loop no longer suppresses the ring's frequency noise. The jitter budget has no line for vtoi.
+
+The ring's share is 1.72 times the hand estimate at tt and 2.00 times at slow, at the edge of the factor of 2. Its sensitivity at tap_p0 is 8.66 rad/pC rms with a mean of −0.19 rad/pC at tt, and the empty slots move the phase by 0.037 rad/pC rms. Each tap takes 20.2 pA/rtHz from the ring and its buffers near the carrier (19.5 pA/rtHz at slow and 20.8 pA/rtHz at fast). The detector's edges carry 21.3 fs rms and div_out's 25.7 fs rms at tt (40.5 and 45.7 fs at slow, 11.7 and 9.6 fs at fast), which makes their share negligible. The largest hold carried 0.6 nA in the detector and 95.2 nA in the divider at tt, 2.4 nA and 69.7 nA at slow, and 0.8 nA and 123.6 nA at fast.
 
 ## Limitations
 
-The figure is an estimate. The detector and pump are cyclostationary, and their noise is weighted by the time the switches conduct. The ring's node noise is read at the balanced point, where every device conducts, rather than along the cycle. The ring's own tail transistors reach the taps as node noise, while their low-frequency noise also moves the share between the two pairs of each stage, which the sensitivity at one node does not capture. The weights of vb_in, vb_cc and vbn are a linear fit at the lock point, taken from steps of 0.1 to 1.7 mV, which ngspice's operating point prints to about 1 µV. Noise on the supplies and the modulator's dither are not included.
+The figure is an estimate. The detector and pump are cyclostationary, and their noise is weighted by the time in each state of the switches at the lock point. That lock point is found with vctrl held by a source, which the model bench's detector fit found to move the null by about 45 ps against vctrl on the filter (code 21, tt), about 2% of the dn pulse. The ring's node noise is read at the balanced point, where every device conducts and the bank's off plates sit at 0 V, rather than along the cycle. The divider's own noise on vbn, which reaches the phase buffers' tails, is not included. The ring's own tail transistors reach the taps as node noise, while their low-frequency noise also moves the share between the two pairs of each stage, which the sensitivity at one node does not capture. The weights of vb_in, vb_cc and vbn are a linear fit at the lock point, taken from steps of 0.1 to 1.9 mV, which ngspice's operating point prints to about 1 µV. Noise on the supplies and the modulator's dither are not included.
