@@ -32,12 +32,16 @@ SETTLE = 4e-9
 # A slot that changes the band is BAND_SLOT long, because a bit that turns off leaves its bank plate to
 # the pull-up, which takes about 30 ns at slow to bring it to vdda; with 6 ns of settling band 42 read 2%
 # fast at the window's low end (presets bench, slow, extracted ring). Each point's two half windows must
-# then agree within SETTLED_PPM, or the point fails.
+# then agree: within SEARCH_SETTLED_PPM where the point only chooses a band, whose count is accepted within
+# 1.4%, and within LOCK_SETTLED_PPM where it sets the lock point. After a 0.2 V step of vctrl the window
+# still moves by about 100 ppm (tt and slow), which a search point can carry and a lock point cannot,
+# and the lock points are 5 mV apart.
 FIRST_SLOT = 160e-9
 SLOT = 15e-9
 BAND_SLOT = 60e-9
 SLOT_SETTLE = 6e-9
-SETTLED_PPM = 100
+SEARCH_SETTLED_PPM = 1000
+LOCK_SETTLED_PPM = 100
 EDGE = 100e-12
 NEAR_MV = 5
 FAULTS = r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|singular matrix"
@@ -228,7 +232,7 @@ def pwl(values, starts):
     return " ".join(points)
 
 
-def loaded(corner, points, ratio):
+def loaded(corner, points, ratio, settled_ppm):
     """Ring frequency in Hz at each (band, volts) point, all in one run with the divider in place."""
     logic = corner.vdd_lv
     starts = slot_starts([band for band, _ in points])
@@ -261,7 +265,7 @@ def loaded(corner, points, ratio):
             early, late = (rf.frequency(data[half, 0], data[half, 1], begin) for half, begin in zip(halves, (start, middle)))
         except rf.MeasurementError as error:
             raise SystemExit(f"presets: band {band} at {volts:.4f} V gave no frequency with the divider: {error}") from None
-        if abs(late - early) / hertz > SETTLED_PPM * 1e-6:
+        if abs(late - early) / hertz > settled_ppm * 1e-6:
             raise SystemExit(f"presets: band {band} at {volts:.4f} V still moves {(late - early) / hertz * 1e6:+.0f} ppm "
                              f"across its window with the divider, so it has not settled")
         print(f"presets: with the divider, band {band:2d} at {volts:.4f} V runs at {hertz * 1e-9:.5f} GHz", flush=True)
@@ -301,7 +305,7 @@ def loaded_search(corner, ratio, guess, levels):
     for _ in range(3):
         bands = [band for band in (centre - 1, centre, centre + 1) if 0 <= band < BANDS]
         points = [(band, volts) for band in bands for volts in levels]
-        hertz = loaded(corner, points, ratio)
+        hertz = loaded(corner, points, ratio, SEARCH_SETTLED_PPM)
         table = {band: hertz[3 * index:3 * index + 3] for index, band in enumerate(bands)}
         counts = {band: count(table[band][1], ratio, SEARCH_CYCLES) for band in bands}
         if len(bands) == 3 and counts[bands[0]] > target and counts[bands[2]] > target:
@@ -333,7 +337,7 @@ def lock_point(corner, band, ratio, known, refine):
         print(f"presets: lock point {guess:.5f} V from the window's three points", flush=True)
         return guess, slope
     near = [guess - NEAR_MV * 1e-3, guess, guess + NEAR_MV * 1e-3]
-    measured = loaded(corner, [(band, value) for value in near], ratio)
+    measured = loaded(corner, [(band, value) for value in near], ratio, LOCK_SETTLED_PPM)
     slope, offset = numpy.polyfit(near, measured, 1)
     answer = (target - offset) / slope
     residue = max(abs(f - (offset + slope * v)) for v, f in zip(near, measured)) / target
