@@ -35,6 +35,14 @@ SETTLE = 2e-9
 POWERUP_STOP = 150e-9
 POWERUP_SETTLE = POWERUP_STOP - (STOP - SETTLE)
 
+# The power-up leg powers the ring up once in each of SEQUENCE_PARTS runs, in the first band of its share, and
+# then steps it through the rest of its share BAND_SETTLE apart, as band search steps a running ring. A bit
+# that turns off leaves its plate to the pull-up, which brings it within 50 mV of vdda in 40 ns at slow.
+# One 150 ns power-up for every band cost 47 minutes of ngspice CPU at tt.
+BAND_SETTLE = 40e-9
+SEQUENCE_PARTS = 2
+BAND_EDGE = 100e-12
+
 # ngspice processes that a sweep is split over, one thread each
 PARTS = 4
 
@@ -245,8 +253,8 @@ def simulate(folder, header, netlist, points=None, powerup=False):
           f"{children.ru_utime + children.ru_stime:.0f} s of ngspice CPU so far", flush=True)
 
 
-def point(path, expected_volts, settle=SETTLE):
-    """Frequency in GHz, control voltage and vtoi's bias current of one point's waveform after settle."""
+def wave_data(path):
+    """Time, phase, vctrl and ib_vtoi columns of a written waveform."""
     if not path.exists():
         raise rf.MeasurementError(f"{path.name} was not written")
     try:
@@ -255,15 +263,105 @@ def point(path, expected_volts, settle=SETTLE):
         raise rf.MeasurementError(f"{path.name} does not read: {error}") from None
     if data.shape[1] != 4:
         raise rf.MeasurementError(f"{path.name} holds {data.shape[1]} columns instead of time, phase, vctrl and ib_vtoi")
-    ghz = rf.frequency(data[:, 0], data[:, 1], settle) * 1e-9
-    after = data[data[:, 0] > settle]
+    return data
+
+
+def window_point(data, expected_volts, start, stop, name):
+    """Frequency in GHz, control voltage and vtoi's bias current over the whole cycles between start and stop."""
+    inside = data[(data[:, 0] >= start - 1e-9) & (data[:, 0] <= stop)]
+    if inside.shape[0] < 2 or inside[-1, 0] < stop - 0.1e-9:
+        raise rf.MeasurementError(f"{name} does not reach {stop * 1e9:.1f} ns")
+    ghz = rf.frequency(inside[:, 0], inside[:, 1], start) * 1e-9
+    after = inside[inside[:, 0] > start]
     volts = float(numpy.median(after[:, 2]))
     if abs(volts - expected_volts) > 1e-3:
-        raise rf.MeasurementError(f"{path.name} ran at vctrl {volts:.4f} V instead of {expected_volts:.4f} V")
+        raise rf.MeasurementError(f"{name} ran at vctrl {volts:.4f} V instead of {expected_volts:.4f} V")
     ib_vtoi = float(numpy.median(after[:, 3]))
     if not 1e-6 < ib_vtoi < 500e-6:
-        raise rf.MeasurementError(f"{path.name} gives vtoi {ib_vtoi * 1e6:.3f} uA from the bias cell")
+        raise rf.MeasurementError(f"{name} gives vtoi {ib_vtoi * 1e6:.3f} uA from the bias cell")
     return Point(ghz, volts, ib_vtoi)
+
+
+def point(path, expected_volts, settle=SETTLE):
+    """Frequency in GHz, control voltage and vtoi's bias current of one point's waveform after settle."""
+    data = wave_data(path)
+    return window_point(data, expected_volts, settle, data[-1, 0], path.name)
+
+
+def sequence_ends(count):
+    """End of each band's slot in a power-up run that steps through count bands."""
+    return [POWERUP_STOP + index * BAND_SETTLE for index in range(count)]
+
+
+def sequence_shares(bands):
+    """The bands of the start bench split into SEQUENCE_PARTS runs of neighbouring bands."""
+    size = math.ceil(len(bands) / SEQUENCE_PARTS)
+    return [bands[index:index + size] for index in range(0, len(bands), size)]
+
+
+def sequence_name(bands):
+    return f"powerup_from_band{bands[0]:02d}.txt"
+
+
+def sequence_deck(header, netlist, bands):
+    """The point template from power-up, its band bits stepping through bands at the ends of sequence_ends."""
+    title, body = (ROOT / "benches/ring_point.sp").read_text().split("\n", 1)
+    ends = sequence_ends(len(bands))
+    sources = []
+    for bit in range(6):
+        levels = ["{vdd_lv}" if band >> bit & 1 else "0" for band in bands]
+        schedule = ["0 0", f"{{ramp}} {levels[0]}"]
+        for index in range(1, len(bands)):
+            schedule += [f"{ends[index - 1]:.4e} {levels[index - 1]}", f"{ends[index - 1] + BAND_EDGE:.4e} {levels[index]}"]
+        sources.append(f"vb{bit} b{bit}_source 0 pwl({' '.join(schedule)})")
+    lines = [line for line in body.splitlines() if not re.match(r"vb[0-5] ", line)]
+    if len(lines) != len(body.splitlines()) - 6:
+        raise SystemExit("ring_sweep: benches/ring_point.sp no longer holds the six band sources vb0 to vb5")
+    lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT / 'spice/vco.spice'}", *lines, *sources,
+             ".control", "set wr_singlescale", "save ph_p0 ph_n0 vctrl_source vib_vtoi#branch",
+             f"alterparam band = {bands[0]}", "alterparam side = 0", "alterparam powerup = 1", "reset",
+             f"tran {STEP:g} {ends[-1]:.4e} {POWERUP_SETTLE - 0.5e-9:.4e} {STEP:g} uic",
+             f"wrdata {sequence_name(bands)} v(ph_p0)-v(ph_n0) v(vctrl_source) i(vib_vtoi)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sequence_points(path, bands, expected_volts):
+    """{band: Point} over the last STOP - SETTLE of each band's slot in a power-up sequence's waveform."""
+    data = wave_data(path)
+    return {band: window_point(data, expected_volts, end - (STOP - SETTLE), end, f"{path.name}, band {band}")
+            for band, end in zip(bands, sequence_ends(len(bands)))}
+
+
+def simulate_sequences(folder, header, netlist, bands):
+    """Run the power-up sequences side by side, one ngspice process each."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in [*folder.glob("powerup_from_band*.txt"), *folder.glob("sequence_*.sp"), *folder.glob("sequence_*.log")]:
+        old.unlink()
+    shares = sequence_shares(bands)
+    print(f"ring_sweep: {len(bands)} bands from power-up in {len(shares)} runs, each powered up in its first band "
+          f"and stepped {BAND_SETTLE * 1e9:g} ns a band", flush=True)
+    started = time.monotonic()
+    processes = []
+    for part, share in enumerate(shares):
+        name = f"sequence_{part}"
+        (folder / f"{name}.sp").write_text(sequence_deck(header, netlist, share))
+        out = open(folder / f"{name}.log", "w")
+        processes.append((name, out, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
+                                                      stderr=subprocess.STDOUT, env=os.environ | {"PDK": "ihp-sg13g2"})))
+    failed = []
+    for name, out, process in processes:
+        process.wait()
+        out.close()
+        faults = log_faults((folder / f"{name}.log").read_text(errors="replace").splitlines())
+        if process.returncode or faults:
+            detail = "".join(f"\n  | {line[:160]}" for line in faults[:5])
+            failed.append(f"{name} (exit {process.returncode}), see {name}.log{detail}")
+    if failed:
+        raise SystemExit("ring_sweep: ngspice stopped in " + "; ".join(failed))
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ring_sweep: power-up runs done in {time.monotonic() - started:.0f} s, "
+          f"{children.ru_utime + children.ru_stime:.0f} s of ngspice CPU so far", flush=True)
+    return shares
 
 
 def measure(folder, middle):
@@ -337,18 +435,26 @@ def carries(settings, folder, middle):
 
 
 def start(settings, folder, middle):
-    """The ring at v_mid in the bands of start_bands, once from an operating point and once from power-up, and
-    the largest difference between the two."""
+    """The ring at v_mid in the bands of start_bands, each from its own operating point and in power-up runs that
+    step through them, and the largest difference between the two."""
+    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
     points = [(band, "mid") for band in start_bands()]
-    runs = {"the operating point": (folder / "operating_point", False, SETTLE),
-            "power-up": (folder / "powerup", True, POWERUP_SETTLE)}
+    place = folder / "operating_point"
+    simulate(place, header, netlist, points)
     readings = {}
-    for name, (place, powerup, settle) in runs.items():
-        simulate(place, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], points, powerup)
-        try:
-            readings[name] = {band: point(place / wave_name(band, side), middle, settle) for band, side in points}
-        except rf.MeasurementError as error:
-            raise SystemExit(f"ring_sweep: from {name}, {error}") from None
+    try:
+        readings["the operating point"] = {band: point(place / wave_name(band, side), middle) for band, side in points}
+    except rf.MeasurementError as error:
+        raise SystemExit(f"ring_sweep: from the operating point, {error}") from None
+    place = folder / "powerup"
+    shares = simulate_sequences(place, header, netlist, start_bands())
+    try:
+        readings["power-up"] = {band: reading for share in shares
+                                for band, reading in sequence_points(place / sequence_name(share), share, middle).items()}
+    except rf.MeasurementError as error:
+        raise SystemExit(f"ring_sweep: from power-up, {error}") from None
+    runs = list(readings)
+    for name in runs:
         print(bias_note([reading.ib_vtoi for reading in readings[name].values()], f"from {name}"), flush=True)
     try:
         diffs = start_diffs(*({band: reading.ghz for band, reading in readings[name].items()} for name in runs))

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed against the specification before design work started. Each finding
 below was shown with a worked case, and the plan was changed to fix it. No limit of the
 specification was changed. A second reading of the plan added cases C1 to C4, and a reading
-of the first cut of every cell added R10 to R18, and a review of the loop at every corner
-added R19 to R21.
+of the first cut of every cell added R10 to R18, a review of the loop at every corner
+added R19 to R21, a review of the signed-off loop added R22 to R27, and a reading of the
+plan's later sections added R28 to R32.
 
 The last column names the test or run that covers the finding and whether it is built yet.
 A pending run stands in ``signoff/pending`` until it exists.
@@ -236,6 +237,95 @@ A pending run stands in ``signoff/pending`` until it exists.
        the count failing on a deck that loses one edge. Row ``model_agreement`` gave 5.34% at
        tt, 8.35% at slow and 4.13% at fast, and the loop locked at all three (loop bench,
        schematic, present cells and presets, design note "Closed loop at every corner").
+   * - R22
+     - high
+     - deterministic_jitter_transistors (101.07 ps at tt, 60.33 ps at slow) measured the relaxation of
+       vctrl towards C1 after the preset's release, not jitter, and the model's figure beside it came
+       from another window.
+     - The transistor runs start with the preset off and with vctrl, C1 and C2 held at the settling
+       run's mean control voltage by bench switches until cp_en. They keep the loop closed for 19
+       reference cycles, and dj_pp_ps is read over the 16 after the third, beside the model's figure
+       over 16 of its cycles.
+     - Built: the ``loop`` bench prints vctrl − C1 at the first reference edge (+2.59 mV in the lock
+       run) and dj_pp_ps 5.15 ps beside the model's 6.38 ps (loop bench, tt, run H). The stretch row
+       deterministic_jitter_transistors reads it at every corner. Slow and fast were first run in CI.
+   * - R23
+     - high
+     - Random jitter (10.6, 14.0 and 8.1 ps) is led by vtoi and the bias cell, ahead of the ring, and
+       the plan's target is 5 ps.
+     - Filter the fixed currents, size vtoi's mirror for flicker, move the bandwidth toward 1.6 MHz
+       and lower the ring's own noise (later work).
+     - Pending: own row random_jitter_target, not built yet (``signoff/pending``, plan-targets).
+   * - R24
+     - high
+     - An off band bit left its MIM's bottom plate floating, so the ring ran up to 2.4% slower from an
+       operating point than from power-up and would slow by up to 1.8% in silicon as the plates leak.
+     - Every plate has an sg13_hv_pmos pull-up to vdda (0.3 µm × 1 µm) gated by the bit's enable line,
+       drawn in the ring's layout, and bits 0 to 2 are widened to win back their steps.
+     - Built: own row ``start_diff`` (ring_start bench) at every corner, 0.056% at tt before its
+       power-up leg was stepped through the bands (run M); ``signoff run signoff/ring.toml`` PASS with
+       LVS matched (run E); range, band_step, band_carries and ring_top met at tt, slow and fast on the
+       extracted ring (runs E and M).
+   * - R25
+     - medium
+     - The lock and model_agreement rows could not catch a wrong ring or divider, because the
+       settling run's ring follows the presets and the transistor runs checked only the sign of the
+       correction.
+     - ``locked`` also requires the lock run's ring within 0.1% of N × 125 MHz in every settled
+       cycle, and late minus lock on transistors within 20% of the loop model's run of the same two
+       starts.
+     - Built: worst settled cycle −0.061%, correction ratios 1.024 (pulse) and 1.051 (C1) at tt
+       (loop bench, run H); ``tests/test_lock_record.py`` feeds an excerpt of a recorded lock run with
+       the ring 1% fast and 1% slow and reads locked = 0, and the record as kept reads locked = 1.
+   * - R26
+     - medium
+     - The model's slow and fast figures came from a ring fitted at stand-in bias currents, whose
+       assertion fired in every run, and C4 was not judged there.
+     - The ring bench and the model's ring fit take vtoi's current and vbn from the bias cell, the ring
+       is kicked by a current pulse, and any error that an Icarus run of the model reports fails the
+       bench.
+     - Built: the ``model`` bench ran at tt, slow and fast with no model error and C4 relocked at all
+       three (run G).
+   * - R27
+     - low
+     - The noise bench used the nominal filter, an unloaded vbn, the pump's duty between equal clocks,
+       and wrote its plot into ``doc/plots/`` during CI.
+     - Each corner takes its fitted R1, C1 and C2, the ring runs with the divider's vbn current, the
+       pump is weighted by its duty at the lock point, and the plot stays in the run folder.
+     - Built: ``noise`` bench at tt, slow and fast, 10.67, 13.65 and 8.06 ps, pump duty at lock 29.6
+       to 30.3% (run K).
+   * - R28
+     - high
+     - The control window has no room for the spread profile beside the band residue, the step and
+       drift.
+     - Band search and calibration run with the profile at half its depth, and the band is kept only
+       for writes within ±0.75%.
+     - Pending: the modes are not built (``signoff/pending``, modes).
+   * - R29
+     - high
+     - A legal setting could take the divider below 16.
+     - A setting whose lowest ratio falls below 19.0 is refused with ndiv_error.
+     - Pending: the modes are not built (``signoff/pending``, modes).
+   * - R30
+     - medium
+     - A 500 ppm trim cannot settle to 1 ppm within 2 µs.
+     - The trim is judged settled within 50 ppm.
+     - Pending: the modes are not built (``signoff/pending``, modes).
+   * - R31
+     - medium
+     - The plan's jitter, bandwidth, spur and power targets collide.
+     - Bandwidth near 1.6 MHz through the pump current, ring noise toward −89 dBc/Hz at unchanged
+       current, 6 mW of power headroom.
+     - Pending: own rows random_jitter_target, reference_spur_target and power_target, not built yet
+       (``signoff/pending``, plan-targets).
+   * - R32
+     - medium
+     - The divider's locked rows must hold whatever the ring's top, and the converter's row must cover
+       the output latch.
+     - The ring's top is bounded at 5.27, 4.27 and 6.36 GHz; the divider cells are drawn and judged
+       alone.
+     - Pending: the divider's front end is not drawn (``signoff/pending``, divider-front-end-layout).
+       The ring's curve top is 5.074, 4.084 and 6.223 GHz at tt, slow and fast (ring bench, run E).
    * - C1
      - medium
      - Window comparators fixed at 0.8 and 1.55 V leave only 0.29 V upward at 2.625 V, so a

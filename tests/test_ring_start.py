@@ -106,3 +106,49 @@ def test_decks_start_as_asked():
     assert float(runs[1].split()[2]) == pytest.approx(ring_sweep.POWERUP_STOP)
     assert not any(line.startswith(".ic ") for line in operating.splitlines())
     assert ".nodeset v(vbn)=0.8711" in operating and ".nodeset" not in powerup
+
+
+def sequence_wave(path, bands, hertz, volts=1.2, current=50e-6, stop=None):
+    """A power-up sequence's waveform: each band's slot at its own frequency, phase continuous."""
+    ends = ring_sweep.sequence_ends(len(bands))
+    time = numpy.arange(ring_sweep.POWERUP_SETTLE - 0.5e-9, stop or ends[-1], 2e-12)
+    slot = numpy.searchsorted(numpy.array(ends), time, side="left").clip(0, len(bands) - 1)
+    phase = 2 * math.pi * numpy.cumsum(numpy.array(hertz)[slot]) * 2e-12
+    numpy.savetxt(path, numpy.column_stack([time, numpy.sin(phase + 0.3), numpy.full_like(time, volts),
+                                            numpy.full_like(time, current)]))
+    return path
+
+
+def test_sequence_reads_each_band_in_its_own_slot(tmp_path):
+    bands = [32, 39, 40]
+    print("a sequence at 3.0, 3.3 and 2.9 GHz reads each band at its own slot's frequency")
+    path = sequence_wave(tmp_path / ring_sweep.sequence_name(bands), bands, [3.0e9, 3.3e9, 2.9e9])
+    readings = ring_sweep.sequence_points(path, bands, 1.2)
+    assert [round(readings[band].ghz, 3) for band in bands] == [3.0, 3.3, 2.9]
+
+
+def test_sequence_cut_short_fails(tmp_path):
+    bands = [32, 39, 40]
+    path = sequence_wave(tmp_path / ring_sweep.sequence_name(bands), bands, [3.0e9, 3.3e9, 2.9e9],
+                         stop=ring_sweep.sequence_ends(3)[1] + 1e-9)
+    with pytest.raises(rf.MeasurementError):
+        ring_sweep.sequence_points(path, bands, 1.2)
+
+
+def test_sequence_shares_cover_every_band_once():
+    shares = ring_sweep.sequence_shares(ring_sweep.start_bands())
+    assert sorted(band for share in shares for band in share) == ring_sweep.start_bands()
+    assert len(shares) == ring_sweep.SEQUENCE_PARTS
+
+
+def test_sequence_deck_steps_the_band_bits():
+    text = ring_sweep.sequence_deck("header.spice", "cells.spice", [7, 8])
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("vb")}
+    print(sources["vb3"])
+    assert sorted(sources) == [f"vb{bit}" for bit in range(6)]
+    edge = f"{ring_sweep.POWERUP_STOP:.4e}"
+    assert f"{edge} {{vdd_lv}}" in sources["vb0"] and sources["vb0"].endswith(" 0)")
+    assert f"{edge} 0" in sources["vb3"] and sources["vb3"].endswith(" {vdd_lv})")
+    run = next(line for line in text.splitlines() if line.startswith("tran "))
+    assert run.endswith(" uic") and float(run.split()[2]) == pytest.approx(ring_sweep.sequence_ends(2)[-1])
+    assert "alterparam powerup = 1" in text and "alterparam band = 7" in text
