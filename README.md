@@ -49,7 +49,7 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | logic_route_violations | 0 | 0 | | | routed logic | flow bench, runs F and D |
 | gate_level_failures (own row) | 0 | 0 in 3 runs (lock_22p4, lock_25p6, reset test) | | | synthesised netlist | flow bench, the logic testbenches in Icarus with the kit's cell models, runs F and D |
 
-The ring is simulated from its extracted layout (capacitance only) in every bench that holds it, and its phase buffer is drawn and checked with it but still simulated from its schematic (pending `phase-buffer-layout`). The loop presets were made again for the present bank (run Q). The model bench's slow and fast figures rest on a ring fitted at the ring bench's own bias currents, not the bias cell's at that corner (pending `model-ring-bias`, design note "Model bench at three corners"). The runs are these:
+The ring is simulated from its extracted layout (capacitance only) in every bench that holds it, and its phase buffer is drawn and checked with it but still simulated from its schematic (pending `phase-buffer-layout`). Every bank plate of the ring has a pull-up to vdda while its bit is off, so the ring runs alike from an operating point and from power-up (row start_diff, design note "Off bank plates of the ring"). The ring bench and the model's ring fit take vtoi's current and vbn from the bias cell, as the product does, and the loop presets were made again on this ring (run Q2). The runs are these:
 
 | run | what was run |
 |---|---|
@@ -66,9 +66,9 @@ The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.
 
 The pump carries a constant 6.25 µA offset current, so the loop locks with the divided edge ahead of the reference by 8 ns × 5 / (code + 1), about 1.9 ns, clear of the modulator's ±0.7 ns swing and of the detector's gain step near zero. The refspur bench finds that lock point and measures the ripple there (−40.92 dBc at tt in run D). The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
 
-The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 3.5 µs closed. Two runs of every block as transistors then start from its lock point, one there and one 0.3 ns late, for ten reference cycles, and check each division's count and the sign of the correction (the design note "Closed-loop bench"). Beside the settling run the bench fits the block models at the corner and runs the loop model through the same step, which gives `step_error_pct`. The pump keeps its DAC gate lines on their references while it is off, so it no longer pulls the loop the wrong way after cp_en (the design note "Pump enable transient"). The reference, the pump enable and the preset release are PULSE and PWL sources that each run moves to the co-simulated logic's placement once the logic has printed it, and every run counts the co-simulated logic's output edges against those that arrive at the analog side and fails when they differ (the design note "Lost reference edge in the settling run").
+The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 3.5 µs closed. Two runs of every block as transistors then start from its lock point, one there and one 0.3 ns late, with the preset off and vctrl, C1 and C2 held at the settling run's mean control voltage until cp_en. They keep the loop closed for 19 reference cycles and check each division's count, that the lock run's ring stays within 0.1% of N × 125 MHz in each of the 16 settled cycles after the third, and that the correction of the late run against the lock run lies within 20% of the loop model's runs of the same two starts (the design note "Closed-loop bench"). Beside the settling run the bench fits the block models at the corner and runs the loop model through the same step, which gives `step_error_pct`. The pump keeps its DAC gate lines on their references while it is off, so it no longer pulls the loop the wrong way after cp_en (the design note "Pump enable transient"). The reference, the pump enable and the preset release are PULSE and PWL sources that each run moves to the co-simulated logic's placement once the logic has printed it, and every run counts the co-simulated logic's output edges against those that arrive at the analog side and fails when they differ (the design note "Lost reference edge in the settling run").
 
-The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner (every band at v_mid, nine at the window's ends, the rest of the ends interpolated, see the design note "Loop model"), fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `model_gain` bench runs the same fits and equations without the long model runs, at tt only, for the own row bandwidth_typical, at which the planted pump fault is aimed so that it costs one short run. The `noise` bench's estimate at tt is led by vtoi and the ring. At the fast corner the stopped divider is given one input cycle before it is held, because it powers up with its third cell's output floating between the rails (the design note "Noise bench operating point at the slow and fast corners"). The `logic` bench runs 17 cases of the start-up logic around the block models, and the reset test reads every register field. The `flow` bench takes the logic through the stock OpenROAD flow at the slow and fast corners with a 5% derate, ref_clk at 8.0 ns and div_clk at 2.4 ns (16 over 1.1 times the ring's fastest band at v_mid, where band search holds vctrl), and then runs the logic testbenches on the synthesised netlist with the kit's cell models (the design note "Logic through the OpenROAD flow"). To meet div_clk the modulator's accumulators are split in halves with a registered carry, so its program bits come one cycle later than in runs C, Q and R, and run D holds every bench on this form.
+The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner (every band at v_mid, nine at the window's ends, the rest of the ends interpolated, see the design note "Loop model"), fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `model_gain` bench runs the same fits and equations without the long model runs, at tt only, for the own row bandwidth_typical, at which the planted pump fault is aimed so that it costs one short run. The `noise` bench's estimate at tt is led by vtoi and the ring. It shapes each corner with that corner's fitted filter, runs the ring with the divider's vbn current, and weights the pump by its duty at the lock point (design note "Noise budget"). At the fast corner the stopped divider is given one input cycle before it is held, because it powers up with its third cell's output floating between the rails (the design note "Noise bench operating point at the slow and fast corners"). The `logic` bench runs 21 cases of the start-up logic around the block models, four of them on a ring whose band 32 runs 1% below band 31 (design note "Band search across a downward carry"), and the reset test reads every register field. The `flow` bench takes the logic through the stock OpenROAD flow at the slow and fast corners with a 5% derate, ref_clk at 8.0 ns and div_clk at 2.4 ns (16 over 1.1 times the ring's fastest band at v_mid, where band search holds vctrl), and then runs the logic testbenches on the synthesised netlist with the kit's cell models (the design note "Logic through the OpenROAD flow"). To meet div_clk the modulator's accumulators are split in halves with a registered carry, so its program bits come one cycle later than in runs C, Q and R, and run D holds every bench on this form.
 
 Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the transistor deck (the ring from its extracted layout, every other leaf cell at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so the only random-jitter figure is the noise bench's estimate.
 

@@ -40,13 +40,15 @@ Before the figures, the bench prints one line for each band with its three frequ
 
 ## Start from power-up
 
-The `ring_start` bench runs the ring at v_mid in 16 bands: every eighth band from 0 to 56, band 63, and both sides of every carry into band bits 3 to 5. Each band runs twice on the same deck. The first run starts from the operating point, exactly as in the ring bench. The second starts from zero with `uic`: the supplies, the band bits and the control voltage ramp up over 5 ns, the ring is kicked at 45 ns, and the frequency is read over the last 2.5 ns of a 200 ns run. By 100 ns the bias cell gives its final ib_vtoi within 0.01%, and the frequency read at 200 ns is within 0.002% of the one read at 300 ns (bands 0 and 32, tt, extracted ring).
+The `ring_start` bench runs the ring at v_mid in 16 bands: every eighth band from 0 to 56, band 63, and both sides of every carry into band bits 3 to 5. Each band first runs from its own operating point, exactly as in the ring bench. The bands are then run from power-up in two runs of eight neighbouring bands (0 to 31 and 32 to 63). Each run starts from zero with `uic`: the supplies, the band bits and the control voltage ramp up over 5 ns, the ring is kicked at 45 ns, and the first band is read over 147.5 to 150 ns. The band bits then step to the next band every 40 ns, as band search steps a running ring, and each band is read over the last 2.5 ns of its slot. A bit that turns off leaves its plate to the pull-up, which brings it within 50 mV of vdda in 40 ns at slow.
+
+A 150 ns power-up for every band cost 47 minutes of ngspice CPU at tt, and the two stepped runs cost 15 (ring_start bench, tt, extracted ring with the pull-ups). At 150 ns band 63 reads 0.02% above its 200 ns figure at slow and 0.003% at tt, both above the operating point's, so the shorter run can only enlarge the difference (hand runs of the bench's deck).
 
 The bench prints both frequencies of each band and their difference in percent of the power-up frequency, and start_diff_pct is the largest difference in either direction. The row start_diff allows 0.2% at every corner. The pairs are read with the same functions as the ring bench, and `tests/test_ring_start.py` checks them on waveforms with known answers.
 
 ## Off bank plates from power-up
 
-The row start_diff fails. From the operating point the ring runs up to 2.37% slower than from power-up, and the difference grows with the weight of the bits that are set:
+Before the bank plates had their pull-ups, the row start_diff failed. From the operating point the ring ran up to 2.37% slower than from power-up, and the difference grew with the weight of the bits that are set (each band from its own 200 ns power-up):
 
 | band | from the operating point (GHz) | from power-up (GHz) | difference |
 |---|---|---|---|
@@ -71,7 +73,21 @@ These are from the ring_start bench at tt on the extracted ring (start_diff_pct 
 
 The cause is the bank's off state. A set band bit turns its switch off, and the bottom plate of its MIM then has no DC path but the switch's leakage. From power-up the plate follows the tap's rise through the MIM and keeps that level (2.12 V for bit 5 of band 32 at tt), while an operating point puts it at 0 V. Band 0 has no bit set, and its 0.037% is the operating-point run's own settling after 2 ns. In silicon the plates leak towards ground, so the ring that powers up slows towards the operating point's ring over milliseconds (finding R24 of the design review).
 
-The fix is a defined level on every off plate, a pull-up in the ring cell that conducts while the bit's switch is off. Until it is in `cells/ring.sch`, start_diff stands in `signoff/pending`. The ring, ring_carries and model benches start from the operating point, so they see the slower ring.
+The fix is a defined level on every off plate, a pull-up in the ring cell that conducts while the bit's switch is off (design note "Off bank plates of the ring"). With the pull-ups every band agrees within 0.1% at tt:
+
+| band | from the operating point (GHz) | from power-up (GHz) | difference |
+|---|---|---|---|
+| 0 | 1.9935 | 1.9945 | −0.048% |
+| 15 | 2.3971 | 2.3980 | −0.037% |
+| 16 | 2.3898 | 2.3921 | −0.094% |
+| 31 | 2.9642 | 2.9654 | −0.041% |
+| 32 | 2.9336 | 2.9350 | −0.049% |
+| 40 | 3.3028 | 3.3052 | −0.074% |
+| 48 | 3.7600 | 3.7630 | −0.080% |
+| 56 | 4.2751 | 4.2784 | −0.077% |
+| 63 | 4.8274 | 4.8289 | −0.030% |
+
+These are from the ring_start bench at tt on the extracted ring with the pull-ups and the stepped power-up runs (start_diff_pct 0.0944, 17 minutes of ngspice CPU, run M of the README). The bands reached across a carry into bit 3, 4 or 5 differ most, by 0.07 to 0.09%, most likely because their newly set bits' plates are still rising at the end of the 40 ns slot. With one 150 ns power-up a band, before the runs were stepped, the largest difference was 0.056% (band 63 at −0.040%).
 
 ## Results
 
