@@ -36,10 +36,11 @@ POWERUP_STOP = 150e-9
 POWERUP_SETTLE = POWERUP_STOP - (STOP - SETTLE)
 
 # The power-up leg powers the ring up once in each of SEQUENCE_PARTS runs, in the first band of its share, and
-# then steps it through the rest of its share BAND_SETTLE apart, as band search steps a running ring. A bit
-# that turns off leaves its plate to the pull-up, which brings it within 50 mV of vdda in 40 ns at slow.
-# One 150 ns power-up for every band cost 47 minutes of ngspice CPU at tt.
-BAND_SETTLE = 40e-9
+# then steps it through the rest of its share BAND_SETTLE apart, as band search steps a running ring. One
+# 150 ns power-up for every band cost 47 minutes of ngspice CPU at tt. At slow a band reached across a carry
+# settles slowly: band 16 ran 25% fast 5 ns after the step from band 15, and still 0.7% fast at 40 ns, with
+# a time constant of about 8 ns (ring_start bench, slow, extracted ring), so each band gets 80 ns.
+BAND_SETTLE = 80e-9
 SEQUENCE_PARTS = 2
 BAND_EDGE = 100e-12
 

@@ -515,7 +515,7 @@ buffers are drawn and checked with it but still simulated from their schematic. 
      - 3.07 µs
      - 2.30 µs
      - fits to the extracted ring
-     - model bench, run D (C4 steps at tt only, pending ``model-ring-bias``)
+     - model bench, run D (C4 steps at tt only); run G judged C4 at every corner
    * - fractional_spur (stretch ≤ −40 dBc)
      - ≤ −35 dBc
      - −47.1 dBc
@@ -571,7 +571,7 @@ buffers are drawn and checked with it but still simulated from their schematic. 
      - 60.33 ps (missed)
      - 8.93 ps
      - extracted ring
-     - loop bench, ten transistor cycles from the lock point, noiseless, run D
+     - loop bench, ten transistor cycles from the lock point after the preset's release, noiseless, run D; run H gives 5.15 ps at tt over 16 settled cycles
    * - divider_sequence (own row), at −40, 27 and 125 °C
      - 0 wrong
      - 0, 0, 0
@@ -590,8 +590,8 @@ buffers are drawn and checked with it but still simulated from their schematic. 
 The random-jitter figures are estimates from ``.noise`` and the ring's impulse sensitivity,
 because ngspice has no periodic noise analysis and its devices are silent in transient. The
 transistor loop's deterministic jitter comes from a noiseless run and is no random-jitter figure.
-The model bench's slow and fast figures rest on a ring fitted at the ring bench's own bias
-currents rather than the bias cell's at that corner (pending ``model-ring-bias``). The loop
+The model bench fits its ring at the bias cell's currents at each corner, and any error that a
+model run reports fails the bench. The loop
 locks with the divided edge about 1.9 ns ahead of the reference, because the pump carries a
 constant 6.25 µA offset current that keeps the detector clear of its gain step near zero.
 
@@ -727,33 +727,30 @@ CI prints it on every run.
      - Reason
    * - phase-buffer-layout
      - 23.85 fF of wiring (``signoff/ring.toml``)
-     - The phase buffer is drawn and checked with the ring but simulated from its schematic, and
-       its place beside the taps is not drawn.
+     - The phase buffer is drawn and checked with the ring but simulated from its schematic, its
+       own limits are not judged yet, and its place beside the taps is not drawn.
+   * - divider-front-end-layout
+     - not drawn
+     - The divider's CML cells are simulated from their schematics, and their own limits are not
+       judged yet.
    * - crossing-pump-leakage
      - 35.6 nA with cp_en low and 34.0 nA with it high, against the plan's 10 nA (cp bench,
        fast-hot, schematic)
      - The pump's off source switches leak, and a longer switch slows the up side after cp_en.
    * - stretch-deterministic-jitter-transistors
-     - 101.07 ps at tt, 60.33 ps at slow (loop bench, two-run form, extracted ring, run D)
-     - The cause of the transistor loop's larger figure has not been traced.
+     - 5.15 ps at tt beside the model's 6.38 ps over 16 settled cycles (loop bench, run H)
+     - Slow and fast have not been run outside the sign-off of this version.
    * - stretch-phase-spacing
      - 6.75° worst, nine of ten samples over 3° (phases bench, tt, extracted ring, run D)
      - Untrimmed spacing error at 3.2 GHz over the mismatch samples.
    * - loop-whole
-     - no lock figures (``make loop-whole``, tt, ring schematic)
-     - The whole transistor loop was stopped at 2.0 µs after 126 CPU-minutes, on the ring's
-       schematic.
-   * - ring-bench-start
-     - 1.8% slower from an operating point than from power-up (phases bench, tt, band 37)
-     - The ring bench starts from an operating point and feeds the ring from stand-in sources.
-   * - ring-band-order
-     - −1.00% at tt, −0.76% at slow, −1.20% at fast, band 31 to 32 (ring_carries bench,
-       extracted ring, run P)
-     - The carry into bit 5 steps downward, and band search has not been run on a ring model with
-       such a step.
-   * - model-ring-bias
-     - C4 relock at tt only (model bench, run C)
-     - The model bench fits its ring at the ring bench's bias currents, not the bias cell's.
+     - no lock figures (``make loop-whole``, tt)
+     - The whole transistor loop has not been run on the present ring. Its last run, on the ring's
+       schematic, was stopped at 2.0 µs after 126 CPU-minutes.
+   * - band-move-across-carry
+     - band 32 about 1% below band 31 (ring_carries bench, extracted ring, run P)
+     - A band move with the loop closed from band 32 down to band 31 asks for about 3% of tuning,
+       which with drift can trip the low comparator.
    * - crossing-band-step
      - 2.36% (bands 62 to 63) at the slow-cold crossing (ring bench, extracted ring)
      - The plan's 2.3% band step is missed at slow and −40 °C in the top bands, far above the
@@ -761,10 +758,13 @@ CI prints it on every run.
    * - divider-sequence-cold-top
      - 4.535 GHz run against 5.18 GHz needed at slow and −40 °C
      - The divider_sequence bench picks its clocks from the corner alone.
-   * - presets-power-slow
-     - no band for N = 25.6 at slow (presets bench, extracted ring, run Q)
-     - The presets bench found no power preset at slow, and the cause has not been traced. The
-       power row is read at tt only.
+   * - modes
+     - not built
+     - The integer, spread-spectrum and trim modes are later work.
+   * - plan-targets
+     - 10.67, 13.65 and 8.06 ps of random jitter (noise bench, run K), −38.48 dBc of reference
+       spur at fast and 109.05 mW (run D)
+     - The plan's targets of 5 ps, −50 dBc and 115 mW have no rows yet.
 
 Changes from the published modulator
 ------------------------------------

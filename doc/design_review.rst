@@ -262,10 +262,10 @@ A pending run stands in ``signoff/pending`` until it exists.
        operating point than from power-up and would slow by up to 1.8% in silicon as the plates leak.
      - Every plate has an sg13_hv_pmos pull-up to vdda (0.3 µm × 1 µm) gated by the bit's enable line,
        drawn in the ring's layout, and bits 0 to 2 are widened to win back their steps.
-     - Built: own row ``start_diff`` (ring_start bench) at every corner, 0.056% at tt before its
-       power-up leg was stepped through the bands (run M); ``signoff run signoff/ring.toml`` PASS with
-       LVS matched (run E); range, band_step, band_carries and ring_top met at tt, slow and fast on the
-       extracted ring (runs E and M).
+     - Built: own row ``start_diff`` (ring_start bench), 0.050%, 0.088% and 0.054% at tt, slow and
+       fast (run M); ``signoff run signoff/ring.toml`` PASS with LVS matched (run E); range,
+       band_step, band_carries and ring_top met at tt, slow and fast on the extracted ring (runs E
+       and M).
    * - R25
      - medium
      - The lock and model_agreement rows could not catch a wrong ring or divider, because the

@@ -22,26 +22,27 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 
 | row | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.994 GHz | 1.743 GHz | 2.357 GHz | extracted ring | ring bench, run D |
-| range_high, highest such frequency | ≥ 3.2 GHz | 4.984 GHz | 4.031 GHz | 6.068 GHz | extracted ring | ring bench, run D |
-| band_overlap | ≥ 10% | 84.8% | 81.6% | 88.6% | extracted ring | ring bench, run D |
-| band_step (own row), largest step between adjacent bands at v_mid | ≤ 2.3% | 2.07% | 1.85% | 2.21% | extracted ring | ring bench, run D |
-| band_carries (own row), largest step across a carry into band bits 3 to 5 | ≤ 2.3% | 1.10% | 0.76% | 1.32% | extracted ring | ring_carries bench, run D |
-| ring_top, the ring alone at its top band | ≥ 3.2 GHz | 6.429 GHz | 5.195 GHz | 7.890 GHz | extracted ring and phase buffers | ring_alone bench, run J |
+| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.977 GHz | 1.729 GHz | 2.349 GHz | extracted ring | ring bench, runs E (tt, slow) and M (fast) |
+| range_high, highest such frequency | ≥ 3.2 GHz | 4.938 GHz | 3.992 GHz | 6.114 GHz | extracted ring | ring bench, runs E (tt, slow) and M (fast) |
+| band_overlap | ≥ 10% | 84.3% | 82.2% | 86.9% | extracted ring | ring bench, runs E (tt, slow) and M (fast) |
+| band_step (own row), largest step between adjacent bands at v_mid | ≤ 2.3% | 2.05% | 1.79% | 2.25% | extracted ring | ring bench, runs E (tt, slow) and M (fast) |
+| band_carries (own row), largest step across a carry into band bits 3 to 5 | ≤ 2.3% | 1.03% | 1.03% | 1.57% | extracted ring | ring_carries bench, run E |
+| start_diff (own row), largest difference at v_mid between a start from the operating point and from power-up | ≤ 0.2% | 0.050% | 0.088% | 0.054% | extracted ring | ring_start bench, run M |
+| ring_top, the ring alone at its top band | ≥ 3.2 GHz | 6.374 GHz | 5.148 GHz | 7.856 GHz | extracted ring and phase buffers | ring_alone bench, run E |
 | reference_spur | ≤ −35 dBc | −40.92 dBc | −43.83 dBc | −38.48 dBc | schematic (no ring in the bench) | refspur bench at the offset that nulls the net charge, transistors, run D |
 | reference_spur_mismatch, 8 samples | ≤ −35 dBc | −40.69 to −41.09 dBc over samples 1 to 8 | | | schematic (no ring in the bench) | refspur bench, transistors, run D |
-| bandwidth | 1 to 2 MHz | 1.290 MHz | 1.242 MHz | 1.340 MHz | fits to the extracted ring | model bench, run D |
-| bandwidth_typical (own row, tt only) | 1 to 2 MHz | 1.290 MHz | | | fits to the extracted ring | model_gain bench, run D |
-| peaking | ≤ 2 dB | 1.30 dB | 1.15 dB | 1.48 dB | fits to the extracted ring | model bench, run D |
-| relock | ≤ 8 µs | 2.82 µs | 3.07 µs | 2.30 µs | fits to the extracted ring | model bench, run D (C4 steps at tt only, pending `model-ring-bias`) |
-| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −47.1 dBc | −50.9 dBc | −44.9 dBc | fits to the extracted ring | model bench, run D |
-| deterministic_jitter | ≤ 30 ps | 9.31 ps | 5.94 ps | 12.25 ps | fits to the extracted ring | model bench, run D |
-| random_jitter | ≤ 20 ps | 10.59 ps | 14.00 ps | 8.08 ps | extracted ring | noise bench, estimate from .noise and the ring's impulse sensitivity, run D |
-| logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 17, 0 | | | RTL | logic bench, RTL around the block models in Icarus, run D |
+| bandwidth | 1 to 2 MHz | 1.275 MHz | 1.249 MHz | 1.324 MHz | fits to the extracted ring | model bench, run G |
+| bandwidth_typical (own row, tt only) | 1 to 2 MHz | 1.275 MHz | | | fits to the extracted ring | model_gain bench, run G |
+| peaking | ≤ 2 dB | 1.31 dB | 1.14 dB | 1.49 dB | fits to the extracted ring | model bench, run G |
+| relock | ≤ 8 µs | 2.82 µs | 3.33 µs | 2.30 µs | fits to the extracted ring | model bench, run G, C4 steps judged at every corner |
+| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −47.1 dBc | −53.2 dBc | −44.8 dBc | fits to the extracted ring | model bench, run G |
+| deterministic_jitter | ≤ 30 ps | 9.24 ps | 5.88 ps | 13.14 ps | fits to the extracted ring | model bench, run G |
+| random_jitter | ≤ 20 ps | 10.67 ps | 13.65 ps | 8.06 ps | extracted ring | noise bench, estimate from .noise and the ring's impulse sensitivity, run K |
+| logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 21, 0 | | | RTL | logic bench, RTL around the block models in Icarus, run N |
 | power | ≤ 200 mW | 109.05 mW | | | extracted ring | power bench, transistors, N = 25.6, loop closed, run D |
-| lock_typical, lock | locked = 1 | 1 | 1 | 1 | extracted ring | loop bench, two-run form, run D |
-| model_agreement | ≤ 20% | 6.51% | 7.38% | 4.48% | extracted ring | loop bench, settling run against the loop model's run of the same step, run D |
-| deterministic_jitter_transistors (stretch) | ≤ 30 ps | 101.07 ps (missed) | 60.33 ps (missed) | 8.93 ps | extracted ring | loop bench, ten transistor cycles from the lock point, noiseless, run D |
+| lock_typical, lock | locked = 1 | 1 | 1 | 1 | extracted ring | loop bench, two-run form, run H (tt) and run D (slow, fast, before the ring and correction checks) |
+| model_agreement | ≤ 20% | 6.51% | 7.38% | 4.48% | extracted ring | loop bench, settling run against the loop model's run of the same step, run H (tt) and run D |
+| deterministic_jitter_transistors (stretch) | ≤ 30 ps | 5.15 ps (model 6.38 ps) | 60.33 ps (missed) | 8.93 ps | extracted ring | loop bench, 16 settled transistor cycles, noiseless, run H (tt); ten cycles after the preset's release in run D (slow, fast) |
 | divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic (no ring in the bench) | divider_sequence bench, run D |
 | phase_spacing (stretch) | ≤ 3° | 6.75° worst of 10 samples, 2.94° best (missed) | | | extracted ring | phases bench, transistors, run D |
 | logic_setup_slack, worst of the slow and fast corners, 5% derate | ≥ 0 ns | +0.192 ns (slow +0.192, fast +1.136) | | | routed logic | flow bench, stock OpenROAD flow, runs F and D |
@@ -53,6 +54,13 @@ The ring is simulated from its extracted layout (capacitance only) in every benc
 
 | run | what was run |
 |---|---|
+| M | on this version: `signoff sim signoff/nundax.toml ring --corner fast` and `ring_start --corner C` at tt, slow and fast, one bench and one corner a run, on the extracted ring with its plate pull-ups and the ring bench on the bias cell |
+| Q2 | `make presets` on this version (design note "Ring on the extracted layout") |
+| E | the ring with its plate pull-ups and widened low bits: `signoff run signoff/ring.toml` (PASS: DRC clean, LVS matched, ring_top at every corner, planted fault 4 caught) and the ring and ring_carries benches at tt, slow and fast, with the ring bench still on its former stand-in bias sources (50 µA into vtoi and a 250 µA replica for vbn) (design note "Off bank plates of the ring") |
+| G | the model bench at tt, slow and fast and the model_gain bench at tt with the ring fitted on the bias cell, on the ring before its plate pull-ups (design note "Model bench at three corners") |
+| H | `signoff sim signoff/nundax.toml loop --corner tt` with the settled transistor starts and the ring and correction checks, on the ring before its plate pull-ups and the presets of run Q (design note "Closed-loop bench") |
+| K | the noise bench at tt, slow and fast with each corner's fitted filter, the divider's vbn current and the pump weighted at the lock point, on the ring before its plate pull-ups (design note "Noise budget") |
+| N | `signoff sim signoff/nundax.toml logic --corner tt` with the four cases across the ring's downward carry (design note "Band search across a downward carry") |
 | D | `bash .ci/run` in a fresh clone of this version (HOME empty, eight cores): 94 minutes in all; `signoff run signoff/nundax.toml` SIGNOFF PASS in 85 minutes (every row met, planted faults 3 of 3 caught, the stretch rows deterministic_jitter_transistors and phase_spacing missed, which gates nothing); `signoff run signoff/ring.toml` SIGNOFF PASS; 344 tests passed and 1 listed miss; every block bench gave figures at every corner |
 | J | `signoff run signoff/ring.toml` on this version's ring (verdict PASS: DRC clean, LVS matched for the ring and the phase buffer, 1186.6 fF of the ring's wiring, ring_top met at every corner, planted fault 4 caught); `signoff run signoff/ring.toml --release` on this version also gave PASS |
 | C | `bash .ci/run` in a fresh clone of the version before the noise bench's trace fix (HOME empty, eight cores): `signoff run signoff/nundax.toml` in 91 minutes with every row met or pending except random_jitter at fast, where the noise bench gave no figure (design note "Noise bench kick run ends on repeated times"), so its verdict was FAIL; the drawn ring's sign-off PASS; 344 tests passed and 1 listed miss. Its logic and modulator were those before the flow's changes |
@@ -70,7 +78,7 @@ The `loop` bench judges lock in the specification's two-run form, because the wh
 
 The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner (every band at v_mid, nine at the window's ends, the rest of the ends interpolated, see the design note "Loop model"), fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `model_gain` bench runs the same fits and equations without the long model runs, at tt only, for the own row bandwidth_typical, at which the planted pump fault is aimed so that it costs one short run. The `noise` bench's estimate at tt is led by vtoi and the ring. It shapes each corner with that corner's fitted filter, runs the ring with the divider's vbn current, and weights the pump by its duty at the lock point (design note "Noise budget"). At the fast corner the stopped divider is given one input cycle before it is held, because it powers up with its third cell's output floating between the rails (the design note "Noise bench operating point at the slow and fast corners"). The `logic` bench runs 21 cases of the start-up logic around the block models, four of them on a ring whose band 32 runs 1% below band 31 (design note "Band search across a downward carry"), and the reset test reads every register field. The `flow` bench takes the logic through the stock OpenROAD flow at the slow and fast corners with a 5% derate, ref_clk at 8.0 ns and div_clk at 2.4 ns (16 over 1.1 times the ring's fastest band at v_mid, where band search holds vctrl), and then runs the logic testbenches on the synthesised netlist with the kit's cell models (the design note "Logic through the OpenROAD flow"). To meet div_clk the modulator's accumulators are split in halves with a registered carry, so its program bits come one cycle later than in runs C, Q and R, and run D holds every bench on this form.
 
-Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. The closed loop is a transient of the transistor deck (the ring from its extracted layout, every other leaf cell at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so the only random-jitter figure is the noise bench's estimate.
+Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. Runs D, J, C, R, P, Q, F and L were made on the version before the bank plates' pull-ups, the ring bench on the bias cell, the settled transistor starts and the noise bench's corner filter, and each row gives the newest run that holds its figure. The closed loop is a transient of the transistor deck (the ring from its extracted layout, every other leaf cell at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so the only random-jitter figure is the noise bench's estimate.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
 

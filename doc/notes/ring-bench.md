@@ -40,9 +40,9 @@ Before the figures, the bench prints one line for each band with its three frequ
 
 ## Start from power-up
 
-The `ring_start` bench runs the ring at v_mid in 16 bands: every eighth band from 0 to 56, band 63, and both sides of every carry into band bits 3 to 5. Each band first runs from its own operating point, exactly as in the ring bench. The bands are then run from power-up in two runs of eight neighbouring bands (0 to 31 and 32 to 63). Each run starts from zero with `uic`: the supplies, the band bits and the control voltage ramp up over 5 ns, the ring is kicked at 45 ns, and the first band is read over 147.5 to 150 ns. The band bits then step to the next band every 40 ns, as band search steps a running ring, and each band is read over the last 2.5 ns of its slot. A bit that turns off leaves its plate to the pull-up, which brings it within 50 mV of vdda in 40 ns at slow.
+The `ring_start` bench runs the ring at v_mid in 16 bands: every eighth band from 0 to 56, band 63, and both sides of every carry into band bits 3 to 5. Each band first runs from its own operating point, exactly as in the ring bench. The bands are then run from power-up in two runs of eight neighbouring bands (0 to 31 and 32 to 63). Each run starts from zero with `uic`: the supplies, the band bits and the control voltage ramp up over 5 ns, the ring is kicked at 45 ns, and the first band is read over 147.5 to 150 ns. The band bits then step to the next band every 80 ns, as band search steps a running ring, and each band is read over the last 2.5 ns of its slot.
 
-A 150 ns power-up for every band cost 47 minutes of ngspice CPU at tt, and the two stepped runs cost 15 (ring_start bench, tt, extracted ring with the pull-ups). At 150 ns band 63 reads 0.02% above its 200 ns figure at slow and 0.003% at tt, both above the operating point's, so the shorter run can only enlarge the difference (hand runs of the bench's deck).
+A 150 ns power-up for every band cost 47 minutes of ngspice CPU at tt, and the two stepped runs cost about 27 (ring_start bench, tt, extracted ring with the pull-ups). At slow a band reached across a carry settles slowly. After the step from band 15 to band 16 the ring ran 25% fast for the first 5 ns and still 0.7% fast at 40 ns, with a time constant of about 8 ns, so a 40 ns slot read band 16 0.67% above its operating point (ring_start bench, slow, run M). The 80 ns slot leaves less than 0.01% of that. At 150 ns band 63 reads 0.02% above its 200 ns figure at slow and 0.003% at tt, both above the operating point's, so the shorter run can only enlarge the difference (hand runs of the bench's deck).
 
 The bench prints both frequencies of each band and their difference in percent of the power-up frequency, and start_diff_pct is the largest difference in either direction. The row start_diff allows 0.2% at every corner. The pairs are read with the same functions as the ring bench, and `tests/test_ring_start.py` checks them on waveforms with known answers.
 
@@ -73,28 +73,36 @@ These are from the ring_start bench at tt on the extracted ring (start_diff_pct 
 
 The cause is the bank's off state. A set band bit turns its switch off, and the bottom plate of its MIM then has no DC path but the switch's leakage. From power-up the plate follows the tap's rise through the MIM and keeps that level (2.12 V for bit 5 of band 32 at tt), while an operating point puts it at 0 V. Band 0 has no bit set, and its 0.037% is the operating-point run's own settling after 2 ns. In silicon the plates leak towards ground, so the ring that powers up slows towards the operating point's ring over milliseconds (finding R24 of the design review).
 
-The fix is a defined level on every off plate, a pull-up in the ring cell that conducts while the bit's switch is off (design note "Off bank plates of the ring"). With the pull-ups every band agrees within 0.1% at tt:
+The fix is a defined level on every off plate, a pull-up in the ring cell that conducts while the bit's switch is off (design note "Off bank plates of the ring"). With the pull-ups every band agrees within 0.1% at every corner:
 
-| band | from the operating point (GHz) | from power-up (GHz) | difference |
-|---|---|---|---|
-| 0 | 1.9935 | 1.9945 | −0.048% |
-| 15 | 2.3971 | 2.3980 | −0.037% |
-| 16 | 2.3898 | 2.3921 | −0.094% |
-| 31 | 2.9642 | 2.9654 | −0.041% |
-| 32 | 2.9336 | 2.9350 | −0.049% |
-| 40 | 3.3028 | 3.3052 | −0.074% |
-| 48 | 3.7600 | 3.7630 | −0.080% |
-| 56 | 4.2751 | 4.2784 | −0.077% |
-| 63 | 4.8274 | 4.8289 | −0.030% |
+| band | tt, operating point (GHz) | tt, power-up | slow, operating point | slow, power-up | fast, operating point | fast, power-up |
+|---|---|---|---|---|---|---|
+| 0 | 1.9935 | 1.9945 | 1.6769 | 1.6784 | 2.3815 | 2.3822 |
+| 7 | 2.1751 | 2.1759 | 1.8260 | 1.8271 | 2.6003 | 2.6013 |
+| 8 | 2.1802 | 2.1810 | 1.8291 | 1.8300 | 2.6071 | 2.6079 |
+| 15 | 2.3971 | 2.3981 | 2.0038 | 2.0047 | 2.8723 | 2.8732 |
+| 16 | 2.3898 | 2.3907 | 2.0050 | 2.0064 | 2.8549 | 2.8557 |
+| 23 | 2.6435 | 2.6446 | 2.2077 | 2.2088 | 3.1655 | 3.1669 |
+| 24 | 2.6578 | 2.6589 | 2.2144 | 2.2154 | 3.1864 | 3.1879 |
+| 31 | 2.9642 | 2.9654 | 2.4500 | 2.4510 | 3.5710 | 3.5726 |
+| 32 | 2.9336 | 2.9350 | 2.4410 | 2.4428 | 3.5139 | 3.5157 |
+| 39 | 3.2940 | 3.2954 | 2.7127 | 2.7137 | 3.9697 | 3.9717 |
+| 40 | 3.3028 | 3.3040 | 2.7136 | 2.7149 | 3.9836 | 3.9858 |
+| 47 | 3.7311 | 3.7327 | 3.0186 | 3.0197 | 4.5438 | 4.5463 |
+| 48 | 3.7600 | 3.7616 | 3.0470 | 3.0483 | 4.5688 | 4.5712 |
+| 55 | 4.2600 | 4.2617 | 3.3855 | 3.3868 | 5.2344 | 5.2370 |
+| 56 | 4.2751 | 4.2772 | 3.3826 | 3.3839 | 5.2692 | 5.2714 |
+| 63 | 4.8274 | 4.8289 | 3.7334 | 3.7344 | 6.0279 | 6.0311 |
+| start_diff_pct (%) | 0.0498 (band 56) | | 0.0878 (band 0) | | 0.0543 (band 40) | |
 
-These are from the ring_start bench at tt on the extracted ring with the pull-ups and the stepped power-up runs (start_diff_pct 0.0944, 17 minutes of ngspice CPU, run M of the README). The bands reached across a carry into bit 3, 4 or 5 differ most, by 0.07 to 0.09%, most likely because their newly set bits' plates are still rising at the end of the 40 ns slot. With one 150 ns power-up a band, before the runs were stepped, the largest difference was 0.056% (band 63 at −0.040%).
+These are from the ring_start bench on the extracted ring with the pull-ups and the stepped power-up runs, 80 ns a band (run M of the README, about 30 minutes of ngspice CPU a corner on a loaded machine). Band 0 differs by 0.05 to 0.09%, as much as any band, and has no bit set, so what remains is the settling of the operating-point run rather than the plates.
 
 ## Results
 
 | figure | value | run |
 |---|---|---|
 | carry_step_pct | 1.0979% (band 23 to 24) | ring_carries bench, tt, extracted ring, 80 s of ngspice CPU |
-| start_diff_pct | 2.3695% (band 63) | ring_start bench, tt, extracted ring, 47 minutes of ngspice CPU |
+| start_diff_pct | 2.3695% (band 63) before the plate pull-ups; 0.0498%, 0.0878% and 0.0543% at tt, slow and fast with them | ring_start bench, extracted ring, 47 minutes of ngspice CPU at tt before, run M after |
 | fmin_ghz | 1.6668 (band 0) | ring bench, slow, extracted ring, 22 minutes of ngspice CPU |
 | fmax_ghz | 3.8302 (band 63) | ring bench, slow, extracted ring |
 | curve_fmin_ghz, curve_fmax_ghz | 1.6017, 3.9237 | ring bench, slow, extracted ring |
@@ -103,7 +111,7 @@ These are from the ring_start bench at tt on the extracted ring with the pull-up
 | min_span_pct | 7.6762 (band 63) | ring bench, slow, extracted ring |
 | ib_vtoi that vtoi took | 50.292 µA at tt, 44.113 µA at slow | ring_carries bench at tt, ring bench at slow |
 
-At slow the held range runs from band 0 to band 63 with no gap in 2.4 to 3.2 GHz, and band 63 runs at 3.7766 GHz at v_mid. fmax_ghz is 5.0% below the 4.031 GHz of run D of the README, which fed the slow ring the stand-ins' 50 µA and 250 µA in place of the bias cell's 44.1 µA and its weighted tail. The ring bench starts every point from the operating point, so it reads the ring slower than the one that powers up, by up to 2.37% at tt (ring_start bench). The ring_start bench has not been run at slow or fast.
+At slow the held range runs from band 0 to band 63 with no gap in 2.4 to 3.2 GHz, and band 63 runs at 3.7766 GHz at v_mid. fmax_ghz is 5.0% below the 4.031 GHz of run D of the README, which fed the slow ring the stand-ins' 50 µA and 250 µA in place of the bias cell's 44.1 µA and its weighted tail. The ring bench starts every point from the operating point, so it reads the ring slower than the one that powers up, by up to 2.37% at tt (ring_start bench). The ring_start bench was run at slow and fast only with the pull-ups (run M).
 
 The ring_start run at tt was made before the nodeset on vbn was added. Its frequencies from the operating point equal those of the ring_carries run after it in every shared band, to the digits printed.
 
