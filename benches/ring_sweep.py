@@ -239,9 +239,15 @@ def simulate(folder, header, netlist, points=None, powerup=False):
             print(f"ring_sweep: band {band} simulated, {time.monotonic() - started:.0f} s", flush=True)
             waiting.remove(band)
 
-    # ngspice carries on after a failed point, so each log is read as well as each exit code
+    finish(folder, processes, "sweep", started)
+
+
+def finish(folder, processes, what, started):
+    """Wait for every process, fail on any exit code or fault line in its log, and print the CPU so far.
+    ngspice carries on after a failed point, so each log is read as well as each exit code."""
     failed = []
     for name, out, process in processes:
+        process.wait()
         out.close()
         faults = log_faults((folder / f"{name}.log").read_text(errors="replace").splitlines())
         if process.returncode or faults:
@@ -250,7 +256,7 @@ def simulate(folder, header, netlist, points=None, powerup=False):
     if failed:
         raise SystemExit("ring_sweep: ngspice stopped in " + "; ".join(failed))
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ring_sweep: sweep done in {time.monotonic() - started:.0f} s, "
+    print(f"ring_sweep: {what} done in {time.monotonic() - started:.0f} s, "
           f"{children.ru_utime + children.ru_stime:.0f} s of ngspice CPU so far", flush=True)
 
 
@@ -349,19 +355,7 @@ def simulate_sequences(folder, header, netlist, bands):
         out = open(folder / f"{name}.log", "w")
         processes.append((name, out, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
                                                       stderr=subprocess.STDOUT, env=os.environ | {"PDK": "ihp-sg13g2"})))
-    failed = []
-    for name, out, process in processes:
-        process.wait()
-        out.close()
-        faults = log_faults((folder / f"{name}.log").read_text(errors="replace").splitlines())
-        if process.returncode or faults:
-            detail = "".join(f"\n  | {line[:160]}" for line in faults[:5])
-            failed.append(f"{name} (exit {process.returncode}), see {name}.log{detail}")
-    if failed:
-        raise SystemExit("ring_sweep: ngspice stopped in " + "; ".join(failed))
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ring_sweep: power-up runs done in {time.monotonic() - started:.0f} s, "
-          f"{children.ru_utime + children.ru_stime:.0f} s of ngspice CPU so far", flush=True)
+    finish(folder, processes, "power-up runs", started)
     return shares
 
 
