@@ -90,7 +90,7 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop in the two-run form that CI judges (`signoff sim signoff/nundax.toml loop --corner tt`, about 52 minutes of CPU on up to three cores at once in run D); `CORNER=slow` or `CORNER=fast` picks another corner |
+| `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop in the two-run form that CI judges (`signoff sim signoff/nundax.toml loop --corner tt`, about 71 minutes of CPU on up to three cores at once in run H, on a loaded machine); `CORNER=slow` or `CORNER=fast` picks another corner |
 | `make check` | `signoff run signoff/nundax.toml` over every bench and corner and `signoff run signoff/ring.toml` on the drawn ring in the background, the tests (`pytest`) beside them, then the two sign-off logs |
 
 `make loop-whole` runs the whole closed loop on transistors in one run (`loop_whole`), which takes hours. CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.

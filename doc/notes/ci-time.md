@@ -37,3 +37,16 @@ A pfd bench with two reference cycles a point instead of three took 35% less CPU
 ## Run D
 
 `bash .ci/run` in a fresh clone of the version with the logic's flow, the changes above and the new modulator (run D of the README, HOME unset, eight cores) took 94 minutes in all. The tests ran beside the sign-off and took 412 s there. `signoff run signoff/nundax.toml` took 85 minutes: the loops started 20.5 to 22.7 minutes in and took 42, 40 and 50 minutes (tt, slow, fast), the flow bench took 19 minutes on the loaded machine, the last divider_sequence runs ended about 80 minutes in, and the planted faults took 392 s. The niced block benches again ran mostly after the sign-off's main phase: the pfd bench had 3.7 of its 17.6 CPU-minutes a corner at 77 minutes and ended 92 to 94 minutes in, which set the total. The total is 6 minutes under the bound. A larger block of work in the sign-off or in the pfd bench would reach it again, and the pfd bench, one ngspice process a corner, is the first place to split.
+
+## Benches added after run D
+
+The repairs after run D added CPU to the sign-off, each measured on a machine shared with other runs:
+
+| change | bench | CPU a run | run D |
+|---|---|---|---|
+| new own row start_diff | ring_start, 16 bands from the operating point and two stepped power-up runs | 27 to 30 minutes at each corner | none |
+| 19 closed transistor cycles instead of 10, and the model run from both starts | loop | 70.8 minutes at tt (run H) | 50.6 minutes at tt (run L) |
+| corner filter fit, lock-point pump weighting, ring run with the divider from power-up | noise | 25.2, 25.4 and 30.8 minutes at tt, slow and fast (run K) | 9.3 to 10.4 minutes |
+| C4 judged at every corner | model | 18.7 to 24.3 minutes (run G) | 23.5 to 27.6 minutes |
+
+Together they add about 170 CPU-minutes to a run that kept eight cores busy for most of its 94 minutes, so a whole CI run is expected to take longer than run D. The own rows (ring_carries, ring_start, divider_sequence, bandwidth_typical) come after the specification's rows, so ring_start starts beside the loops rather than before them. A first power-up leg of one 150 ns run for every band cost 47 minutes at tt, and the stepped runs replaced it.
