@@ -165,8 +165,6 @@ def test_bad_power_presets_fail(tmp_path, text, message):
         bench.power_presets(path, "tt")
 
 
-# Listed miss: make presets found no N = 25.6 band at slow on the present bank (signoff/pending, presets-power-slow)
-@pytest.mark.xfail(strict=True, reason="no N = 25.6 presets at slow, pending presets-power-slow")
 def test_the_generated_presets_read():
     print("tests/cases/loop_presets.toml gives N = 25.6 presets at every corner")
     for corner in ("tt", "slow", "fast"):

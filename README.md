@@ -61,7 +61,7 @@ The ring is simulated from its extracted layout (capacitance only) in every benc
 | H | `signoff sim signoff/nundax.toml loop --corner tt` with the settled transistor starts and the ring and correction checks, on the ring before its plate pull-ups and the presets of run Q (design note "Closed-loop bench") |
 | K | the noise bench at tt, slow and fast with each corner's fitted filter, the divider's vbn current and the pump weighted at the lock point, on the ring before its plate pull-ups (design note "Noise budget") |
 | N | `signoff sim signoff/nundax.toml logic --corner tt` with the four cases across the ring's downward carry (design note "Band search across a downward carry") |
-| D | `bash .ci/run` in a fresh clone of this version (HOME empty, eight cores): 94 minutes in all; `signoff run signoff/nundax.toml` SIGNOFF PASS in 85 minutes (every row met, planted faults 3 of 3 caught, the stretch rows deterministic_jitter_transistors and phase_spacing missed, which gates nothing); `signoff run signoff/ring.toml` SIGNOFF PASS; 344 tests passed and 1 listed miss; every block bench gave figures at every corner |
+| D | `bash .ci/run` in a fresh clone of the version before the repairs of runs E to Q2 (HOME empty, eight cores): 94 minutes in all; `signoff run signoff/nundax.toml` SIGNOFF PASS in 85 minutes (every row met, planted faults 3 of 3 caught, the stretch rows deterministic_jitter_transistors and phase_spacing missed, which gates nothing); `signoff run signoff/ring.toml` SIGNOFF PASS; 344 tests passed and 1 listed miss; every block bench gave figures at every corner |
 | J | `signoff run signoff/ring.toml` on this version's ring (verdict PASS: DRC clean, LVS matched for the ring and the phase buffer, 1186.6 fF of the ring's wiring, ring_top met at every corner, planted fault 4 caught); `signoff run signoff/ring.toml --release` on this version also gave PASS |
 | C | `bash .ci/run` in a fresh clone of the version before the noise bench's trace fix (HOME empty, eight cores): `signoff run signoff/nundax.toml` in 91 minutes with every row met or pending except random_jitter at fast, where the noise bench gave no figure (design note "Noise bench kick run ends on repeated times"), so its verdict was FAIL; the drawn ring's sign-off PASS; 344 tests passed and 1 listed miss. Its logic and modulator were those before the flow's changes |
 | R | `signoff sim signoff/nundax.toml noise --corner fast` on the version before the flow's logic changes; the noise bench holds no logic |

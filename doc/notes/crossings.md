@@ -228,7 +228,7 @@ The model bench fits every block at the crossing and runs the loop model with th
 | relock_c4_relocked | 0 | 0 | |
 | CPU | 26 min 42 s | 21 min 49 s | |
 
-Both crossings meet every limit of the model's rows. As at the slow and fast corners, the ring model flags the bias cell's vtoi current against the ring bench's 50 µA at which it was fitted, so the start-up logic's runs stop and the C4 case is not judged there (pending `model-ring-bias`).
+Both crossings meet every limit of the model's rows. As at the slow and fast corners, the ring model flags the bias cell's vtoi current against the ring bench's 50 µA at which it was fitted, so the start-up logic's runs stop and the C4 case is not judged there. The ring fit now runs on the bias cell (design note "Model bench at three corners"), and the model bench has not been run again at the crossings since.
 
 The first run at fast-hot stopped in the phase buffer fit on "singular matrix" in the log. That line came during dynamic gmin stepping, and true gmin stepping then found the operating point, which the ring sweep already counts as no fault. The model fits treated every such line as a fault, and the ring sweep's own check looked for the recovery among the next seven lines, where the OSDI models' debug lines can push it further down. Both now use the ring sweep's check, which passes over the debug lines, and the second run ended with the figures above.
 

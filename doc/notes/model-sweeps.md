@@ -94,7 +94,7 @@ Every step relocked within ten or eleven windows (2.560 or 2.816 µs), and the w
 
 ## Slow and fast
 
-The sweeps ran at slow and fast with `benches/model.py --sweeps --parameters` on the `model_parameters.txt` of the model bench at that corner in run C of the README, with the modulator as it was before its accumulators were split (design note "Logic through the OpenROAD flow"). Those fits carry the ring at the ring bench's own bias currents rather than the bias cell's, so the ring model flagged its vtoi current (44.1 µA at slow, 57.5 µA at fast, against the fit's 50 µA) in every run, as in the model bench (pending `model-ring-bias`).
+The sweeps ran at slow and fast with `benches/model.py --sweeps --parameters` on the `model_parameters.txt` of the model bench at that corner in run C of the README, with the modulator as it was before its accumulators were split (design note "Logic through the OpenROAD flow"). Those fits carry the ring at the ring bench's own bias currents rather than the bias cell's, so the ring model flagged its vtoi current (44.1 µA at slow, 57.5 µA at fast, against the fit's 50 µA) in every run, as in the model bench then did. The ring fit now runs on the bias cell (design note "Model bench at three corners"), and the sweeps have not been run again since.
 
 | figure | slow | fast |
 |---|---|---|

@@ -102,7 +102,7 @@ Attempt 3 meets band_step at every corner, with 0.06 points of margin at fast (b
 |---|---|---|---|---|---|---|---|
 | tt | 27 | 20 | 1.232 V | 373.6 MHz/V | 37 | 21 | 1.265 V |
 | slow | 42 | 24 | 1.125 V | 307.4 MHz/V | 51 | 25 | 1.120 V |
-| fast | 13 | 19 | 1.298 V | 401.7 MHz/V | FASTPOWER |
+| fast | 13 | 19 | 1.298 V | 401.7 MHz/V | 24 | 19 | 1.291 V |
 
 Its first try stopped at slow with "band 42 does not reach 2.8000 GHz inside the preset span". Band 42 read 2.8063 GHz at the low end of the span, 0.3% below its reading in the middle, where its neighbours tuned 2.3% over the same step. The bench ran all nine points of a search in one run, 15 ns a point with 6 ns of settling, and band 42 was the first point after the step from band 41, which sets bit 1. Over that slot the ring's frequency was still falling by about 1%, and it settled over about 30 ns. The same settling after a band change most likely stopped the power search at slow on the bank before (band 50), which was not run again on that bank. A slot that changes the band now lasts 60 ns, and each point's two half windows must agree within 1000 ppm where the point chooses a band and within 100 ppm where it sets the lock point, or the bench stops. The first try at 100 ppm for every point stopped at tt and slow on points 0.2 V of vctrl after the previous one, whose window still moved by about 100 ppm. These points only choose a band, whose count is accepted within 1.4%, so the split limit serves them, while the lock points, 5 mV apart, settle well inside 100 ppm. With that, the slow corner has power presets again.
 
