@@ -44,7 +44,7 @@ The repairs after run D added CPU to the sign-off, each measured on a machine sh
 
 | change | bench | CPU a run | run D |
 |---|---|---|---|
-| new own row start_diff | ring_start, 16 bands from the operating point and two stepped power-up runs | 27 to 30 minutes at each corner | none |
+| new own row start_diff | ring_start, 16 bands from the operating point and two stepped power-up runs | 30.0, 28.7 and 41.8 minutes at tt, slow and fast (run M) | none |
 | 19 closed transistor cycles instead of 10, and the model run from both starts | loop | 70.8 minutes at tt (run H) | 50.6 minutes at tt (run L) |
 | corner filter fit, lock-point pump weighting, ring run with the divider from power-up | noise | 25.2, 25.4 and 30.8 minutes at tt, slow and fast (run K) | 9.3 to 10.4 minutes |
 | C4 judged at every corner | model | 18.7 to 24.3 minutes (run G) | 23.5 to 27.6 minutes |

@@ -42,7 +42,7 @@ Before the figures, the bench prints one line for each band with its three frequ
 
 The `ring_start` bench runs the ring at v_mid in 16 bands: every eighth band from 0 to 56, band 63, and both sides of every carry into band bits 3 to 5. Each band first runs from its own operating point, exactly as in the ring bench. The bands are then run from power-up in two runs of eight neighbouring bands (0 to 31 and 32 to 63). Each run starts from zero with `uic`: the supplies, the band bits and the control voltage ramp up over 5 ns, the ring is kicked at 45 ns, and the first band is read over 147.5 to 150 ns. The band bits then step to the next band every 80 ns, as band search steps a running ring, and each band is read over the last 2.5 ns of its slot.
 
-A 150 ns power-up for every band cost 47 minutes of ngspice CPU at tt, and the two stepped runs cost about 27 (ring_start bench, tt, extracted ring with the pull-ups). At slow a band reached across a carry settles slowly. After the step from band 15 to band 16 the ring ran 25% fast for the first 5 ns and still 0.7% fast at 40 ns, with a time constant of about 8 ns, so a 40 ns slot read band 16 0.67% above its operating point (ring_start bench, slow, run M). The 80 ns slot leaves less than 0.01% of that. At 150 ns band 63 reads 0.02% above its 200 ns figure at slow and 0.003% at tt, both above the operating point's, so the shorter run can only enlarge the difference (hand runs of the bench's deck).
+A 150 ns power-up for every band cost 47 minutes of ngspice CPU at tt, and the two stepped runs, 80 ns a band, cost 27 of the bench's 30 (ring_start bench, tt, extracted ring with the pull-ups). At slow a band reached across a carry settles slowly. After the step from band 15 to band 16 the ring ran 25% fast for the first 5 ns and still 0.7% fast at 40 ns, with a time constant of about 8 ns, so a 40 ns slot read band 16 0.67% above its operating point (ring_start bench, slow, run M). The 80 ns slot leaves less than 0.01% of that. At 150 ns band 63 reads 0.02% above its 200 ns figure at slow and 0.003% at tt, both above the operating point's, so the shorter run can only enlarge the difference (hand runs of the bench's deck).
 
 The bench prints both frequencies of each band and their difference in percent of the power-up frequency, and start_diff_pct is the largest difference in either direction. The row start_diff allows 0.2% at every corner. The pairs are read with the same functions as the ring bench, and `tests/test_ring_start.py` checks them on waveforms with known answers.
 
@@ -95,7 +95,7 @@ The fix is a defined level on every off plate, a pull-up in the ring cell that c
 | 63 | 4.8274 | 4.8289 | 3.7334 | 3.7344 | 6.0279 | 6.0311 |
 | start_diff_pct (%) | 0.0498 (band 56) | | 0.0878 (band 0) | | 0.0543 (band 40) | |
 
-These are from the ring_start bench on the extracted ring with the pull-ups and the stepped power-up runs, 80 ns a band (run M of the README, about 30 minutes of ngspice CPU a corner on a loaded machine). Band 0 differs by 0.05 to 0.09%, as much as any band, and has no bit set, so what remains is the settling of the operating-point run rather than the plates.
+These are from the ring_start bench on the extracted ring with the pull-ups and the stepped power-up runs, 80 ns a band (run M of the README, 28.7 to 41.8 minutes of ngspice CPU a corner on a loaded machine). Band 0 differs by 0.05 to 0.09%, as much as any band, and has no bit set, so what remains is the settling of the operating-point run rather than the plates.
 
 ## Results
 
