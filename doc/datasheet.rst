@@ -762,8 +762,8 @@ CI prints it on every run.
      - not built
      - The integer, spread-spectrum and trim modes are later work.
    * - plan-targets
-     - 10.67, 13.65 and 8.06 ps of random jitter (noise bench, run K), −38.48 dBc of reference
-       spur at fast and 109.05 mW (run D)
+     - 10.67, 13.86 and 8.06 ps of random jitter (noise bench, runs V and K), −38.51 dBc of
+       reference spur at fast and 109.05 mW (run V)
      - The plan's targets of 5 ps, −50 dBc and 115 mW have no rows yet.
 
 Changes from the published modulator

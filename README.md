@@ -22,24 +22,24 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 
 | row | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.977 GHz | 1.729 GHz | 2.349 GHz | extracted ring | ring bench, runs E (tt, slow) and M (fast) |
-| range_high, highest such frequency | ≥ 3.2 GHz | 4.938 GHz | 3.992 GHz | 6.114 GHz | extracted ring | ring bench, runs E (tt, slow) and M (fast) |
-| band_overlap | ≥ 10% | 84.3% | 82.2% | 86.9% | extracted ring | ring bench, runs E (tt, slow) and M (fast) |
-| band_step (own row), largest step between adjacent bands at v_mid | ≤ 2.3% | 2.05% | 1.79% | 2.25% | extracted ring | ring bench, runs E (tt, slow) and M (fast) |
+| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.966 GHz | 1.654 GHz | 2.349 GHz | extracted ring | ring bench, run V |
+| range_high, highest such frequency | ≥ 3.2 GHz | 4.896 GHz | 3.786 GHz | 6.114 GHz | extracted ring | ring bench, run V |
+| band_overlap | ≥ 10% | 84.2% | 81.2% | 86.9% | extracted ring | ring bench, run V |
+| band_step (own row), largest step between adjacent bands at v_mid | ≤ 2.3% | 2.04% | 1.77% | 2.25% | extracted ring | ring bench, run V |
 | band_carries (own row), largest step across a carry into band bits 3 to 5 | ≤ 2.3% | 1.03% | 1.03% | 1.57% | extracted ring | ring_carries bench, run E |
 | start_diff (own row), largest difference at v_mid between a start from the operating point and from power-up | ≤ 0.2% | 0.050% | 0.088% | 0.054% | extracted ring | ring_start bench, run M |
 | ring_top, the ring alone at its top band | ≥ 3.2 GHz | 6.374 GHz | 5.148 GHz | 7.856 GHz | extracted ring and phase buffers | ring_alone bench, run E |
-| reference_spur | ≤ −35 dBc | −40.92 dBc | −43.83 dBc | −38.48 dBc | schematic (no ring in the bench) | refspur bench at the offset that nulls the net charge, transistors, run D |
-| reference_spur_mismatch, 8 samples | ≤ −35 dBc | −40.69 to −41.09 dBc over samples 1 to 8 | | | schematic (no ring in the bench) | refspur bench, transistors, run D |
-| bandwidth | 1 to 2 MHz | 1.275 MHz | 1.249 MHz | 1.324 MHz | fits to the extracted ring | model bench, run G |
+| reference_spur | ≤ −35 dBc | −40.86 dBc | −43.82 dBc | −38.51 dBc | schematic (no ring in the bench) | refspur bench at the offset that nulls the net charge, transistors, run V |
+| reference_spur_mismatch, 8 samples | ≤ −35 dBc | −40.63 to −41.03 dBc over samples 1 to 8 | | | schematic (no ring in the bench) | refspur bench, transistors, run V |
+| bandwidth | 1 to 2 MHz | 1.281 MHz | 1.235 MHz | 1.325 MHz | fits to the extracted ring | model bench, run V |
 | bandwidth_typical (own row, tt only) | 1 to 2 MHz | 1.275 MHz | | | fits to the extracted ring | model_gain bench, run G |
-| peaking | ≤ 2 dB | 1.31 dB | 1.14 dB | 1.49 dB | fits to the extracted ring | model bench, run G |
-| relock | ≤ 8 µs | 2.82 µs | 3.33 µs | 2.30 µs | fits to the extracted ring | model bench, run G, C4 steps judged at every corner |
-| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −47.1 dBc | −53.2 dBc | −44.8 dBc | fits to the extracted ring | model bench, run G |
-| deterministic_jitter | ≤ 30 ps | 9.24 ps | 5.88 ps | 13.14 ps | fits to the extracted ring | model bench, run G |
-| random_jitter | ≤ 20 ps | 10.67 ps | 13.65 ps | 8.06 ps | extracted ring | noise bench, estimate from .noise and the ring's impulse sensitivity, run K |
+| peaking | ≤ 2 dB | 1.30 dB | 1.15 dB | 1.49 dB | fits to the extracted ring | model bench, run V |
+| relock | ≤ 8 µs | 2.82 µs | 3.33 µs | 2.30 µs | fits to the extracted ring | model bench, run V, C4 steps judged and relocked at every corner |
+| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −47.1 dBc | −53.2 dBc | −44.8 dBc | fits to the extracted ring | model bench, run V |
+| deterministic_jitter | ≤ 30 ps | 9.27 ps | 5.85 ps | 13.15 ps | fits to the extracted ring | model bench, run V |
+| random_jitter | ≤ 20 ps | 10.67 ps | 13.86 ps | 8.06 ps | extracted ring | noise bench, estimate from .noise and the ring's impulse sensitivity, run V (tt, slow) and run K (fast, before the plate pull-ups) |
 | logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 21, 0 | | | RTL | logic bench, RTL around the block models in Icarus, run N |
-| power | ≤ 200 mW | 109.05 mW | | | extracted ring | power bench, transistors, N = 25.6, loop closed, run D |
+| power | ≤ 200 mW | 109.05 mW | | | extracted ring | power bench, transistors, N = 25.6, loop closed, run V |
 | lock_typical, lock | locked = 1 | 1 | 1 | 1 | extracted ring | loop bench, two-run form, run H (tt) and run D (slow, fast, before the ring and correction checks) |
 | model_agreement | ≤ 20% | 6.51% | 7.38% | 4.48% | extracted ring | loop bench, settling run against the loop model's run of the same step, run H (tt) and run D |
 | deterministic_jitter_transistors (stretch) | ≤ 30 ps | 5.15 ps (model 6.38 ps) | 60.33 ps (missed) | 8.93 ps | extracted ring | loop bench, 16 settled transistor cycles, noiseless, run H (tt); ten cycles after the preset's release in run D (slow, fast) |
@@ -54,6 +54,7 @@ The ring is simulated from its extracted layout (capacitance only) in every benc
 
 | run | what was run |
 |---|---|
+| V | `bash .ci/run` in a fresh clone of this version before its last documentation commits (HOME empty, eight cores, the machine otherwise idle); its figures were read from the run folders while it ran, and the rows that it had not reached when they were written name other runs |
 | M | on this version: `signoff sim signoff/nundax.toml ring --corner fast` and `ring_start --corner C` at tt, slow and fast, one bench and one corner a run, on the extracted ring with its plate pull-ups and the ring bench on the bias cell |
 | Q2 | `make presets` on this version (design note "Ring on the extracted layout") |
 | E | the ring with its plate pull-ups and widened low bits: `signoff run signoff/ring.toml` (PASS: DRC clean, LVS matched, ring_top at every corner, planted fault 4 caught) and the ring and ring_carries benches at tt, slow and fast, with the ring bench still on its former stand-in bias sources (50 µA into vtoi and a 250 µA replica for vbn) (design note "Off bank plates of the ring") |
