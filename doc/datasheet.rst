@@ -738,8 +738,9 @@ CI prints it on every run.
        fast-hot, schematic)
      - The pump's off source switches leak, and a longer switch slows the up side after cp_en.
    * - stretch-deterministic-jitter-transistors
-     - 5.15 ps at tt beside the model's 6.38 ps over 16 settled cycles (loop bench, run H)
-     - Slow and fast have not been run outside the sign-off of this version.
+     - 5.15 ps at tt and 16.93 ps at slow beside the model's 6.38 and 4.03 ps over 16 settled
+       cycles (loop bench, runs H and V)
+     - The gap at slow has not been traced, and fast on this version was not seen.
    * - stretch-phase-spacing
      - 6.75° worst, nine of ten samples over 3° (phases bench, tt, extracted ring, run D)
      - Untrimmed spacing error at 3.2 GHz over the mismatch samples.
@@ -762,7 +763,7 @@ CI prints it on every run.
      - not built
      - The integer, spread-spectrum and trim modes are later work.
    * - plan-targets
-     - 10.67, 13.86 and 8.06 ps of random jitter (noise bench, runs V and K), −38.51 dBc of
+     - 10.67, 13.86 and 8.86 ps of random jitter (noise bench, run V), −38.51 dBc of
        reference spur at fast and 109.05 mW (run V)
      - The plan's targets of 5 ps, −50 dBc and 115 mW have no rows yet.
 
