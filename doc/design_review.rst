@@ -248,7 +248,8 @@ A pending run stands in ``signoff/pending`` until it exists.
        over 16 of its cycles.
      - Built: the ``loop`` bench prints vctrl − C1 at the first reference edge (+2.59 mV in the lock
        run) and dj_pp_ps 5.15 ps beside the model's 6.38 ps (loop bench, tt, run H). The stretch row
-       deterministic_jitter_transistors reads it at every corner. Slow and fast were first run in CI.
+       deterministic_jitter_transistors reads it at every corner. At slow it gave 16.93 ps beside
+       the model's 4.03 ps (run V), a gap that has not been traced (pending).
    * - R23
      - high
      - Random jitter (10.6, 14.0 and 8.1 ps) is led by vtoi and the bias cell, ahead of the ring, and
