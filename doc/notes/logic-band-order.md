@@ -24,3 +24,5 @@ The figures come from the `logic` bench at tt, with the RTL around the block mod
 A write within 1% of the present N but more than 1% from the N that the band was chosen for moves the loop to the adjacent band with the loop closed, and the sequencer takes the band below to be the slower one. Across this carry band 31 runs 1% faster than band 32, so two 1% steps down from band 32 ask for about 3% of tuning instead of about 1%. In carry_move_down vctrl settled at 0.918 V after the move to band 31, 0.28 V below v_mid and 0.12 V above the low comparator's 0.80 V trip in the block models' typical figures. In consecutive_steps, where two 1% steps up move the loop one band up inside ordered bands, vctrl held at 1.268 V, 0.07 V from v_mid. Lock held and drift was not set, so the case passes and the logic is unchanged.
 
 Note that the control window's budget (Nundax architecture, section "Budgets") counts 1% of tuning for the relock step, beside 1.4% of band residue and 0.7% of drift. A move down across this carry takes about 2% more, so on the drawn ring such a move with drift added can trip the low comparator, set drift and restart band search. A move up from band 31 to band 32 is the same hazard on the high side. Band search never keeps band 31 with the option's figures, so only a loop that has already moved up from band 30 can reach that move.
+
+These cases are run N of the README.

@@ -134,3 +134,5 @@ On the present cells a whole run at tt (`signoff sim signoff/nundax.toml loop_wh
 Every bridge into the co-simulated module has one threshold, because with two a Verilog `posedge` counts both 0 to x and x to 1 and clocks the modulator twice (`tests/test_cosim.py` counts the edges). `d_cosim` delays every output by its `delay`, here the logic's 0.25 ns clock-to-output time.
 
 The earlier whole runs saw the divided edge drift up to 1.3 ns behind the reference in the first 30 cycles after the loop closed. It was the pump's enable transient, which the pump no longer has (the design note "Pump enable transient").
+
+The settled-start figures in this note are run H of the README (tt, before the bank plates' pull-ups and with the presets of run Q). At slow, run V on this version gave locked = 1, step_error_pct 6.95% and dj_pp_ps 16.93 ps beside the model's 4.03 ps, a gap that has not been traced.

@@ -43,3 +43,5 @@ Scaling the ring deck's two sources by the bias fit's ib_vtoi over 50 µA relock
 ### Fix
 
 The ring deck now takes vtoi's current and vbn from the bias cell itself, with ib_cp into a copy of the pump's input branch, and kicks the ring with a 30 ps current pulse between tap_n0 and tap_p0 that leaves the operating point alone. The operating point at band 0 and the window's middle then converges at fast on the bias cell's 57.5 µA. At slow the operating point from zero failed in band 56 at the window's low end, on the bias cell's Vbe transistor, and every point now takes the bias cell's vbn from a short run of the cell alone as a nodeset (design note "Ring band sweep"). The model bench fails on any error of a model run, where it used to count only `$fatal`.
+
+The figures of the bias-cell fit in this note are run G of the README, made before the bank plates' pull-ups. Run V on this version gave every model row met at tt, slow and fast with C4 relocked at each.

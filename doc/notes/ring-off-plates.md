@@ -119,3 +119,5 @@ The plates now sit at the same level from either start. The difference that rema
 | pull-up size and operating point | hand-run decks, tt, slow and fast, described in the sections above | a few seconds a point |
 
 The CPU times are user time over all of a bench's ngspice processes, on a machine shared with other runs.
+
+The figures of the pull-up design in this note are run E of the README: the ring with its pull-ups and the ring bench still on its former stand-in bias sources. The ring on the bias cell gave band_step 2.04%, 1.77% and 2.25% at tt, slow and fast in run V.
