@@ -40,9 +40,9 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 | random_jitter | ≤ 20 ps | 10.67 ps | 13.86 ps | 8.86 ps | extracted ring | noise bench, estimate from .noise and the ring's impulse sensitivity, run V |
 | logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 21, 0 | | | RTL | logic bench, RTL around the block models in Icarus, run N |
 | power | ≤ 200 mW | 109.05 mW | | | extracted ring | power bench, transistors, N = 25.6, loop closed, run V |
-| lock_typical, lock | locked = 1 | 1 | 1 | 1 | extracted ring | loop bench, two-run form, run H (tt), run V (slow: ring −0.090% in its worst settled cycle, correction ratios 1.018 and 1.017) and run D (fast, before the ring and correction checks) |
-| model_agreement | ≤ 20% | 6.51% | 6.95% | 4.48% | extracted ring | loop bench, settling run against the loop model's run of the same step, runs H (tt), V (slow) and D (fast) |
-| deterministic_jitter_transistors (stretch) | ≤ 30 ps | 5.15 ps (model 6.38 ps) | 16.93 ps (model 4.03 ps) | 8.93 ps | extracted ring | loop bench, 16 settled transistor cycles, noiseless, runs H (tt) and V (slow); ten cycles after the preset's release in run D (fast) |
+| lock_typical, lock | locked = 1 | 1 | 1 | 1 | extracted ring | loop bench, two-run form, run V (tt: ring −0.055% worst, correction ratio 1.030; slow: ring −0.090%, ratios 1.018 and 1.017) and run D (fast, before the ring and correction checks) |
+| model_agreement | ≤ 20% | 5.58% | 6.95% | 4.48% | extracted ring | loop bench, settling run against the loop model's run of the same step, runs V (tt, slow) and D (fast) |
+| deterministic_jitter_transistors (stretch) | ≤ 30 ps | 6.05 ps (model 5.30 ps) | 16.93 ps (model 4.03 ps) | 8.93 ps | extracted ring | loop bench, 16 settled transistor cycles, noiseless, run V (tt, slow); ten cycles after the preset's release in run D (fast) |
 | divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic (no ring in the bench) | divider_sequence bench, run D |
 | phase_spacing (stretch) | ≤ 3° | 6.75° worst of 10 samples, 2.94° best (missed) | | | extracted ring | phases bench, transistors, run D |
 | logic_setup_slack, worst of the slow and fast corners, 5% derate | ≥ 0 ns | +0.192 ns (slow +0.192, fast +1.136) | | | routed logic | flow bench, stock OpenROAD flow, runs F and D |
