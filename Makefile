@@ -114,10 +114,14 @@ blocks: all
 	for bench in $(BLOCKS); do tail -n 5 build/blocks/$$bench.log; done; \
 	exit $$failed
 
-# block benches and the model at the crossed corners, slow at -40 C and fast at 125 C, one at a time unless JOBS is raised
+# block benches and the model at the crossed corners, slow at -40 C and fast at 125 C, and the ring also at the fast
+# process, 125 C and the low supply and with the passives crossed against the transistors at both supplies (corners
+# in benches/crossings.toml), one at a time unless JOBS is raised
 CROSSING_BENCHES := bias pfd cp divider ring model
 CROSSINGS := slow-cold fast-hot
-CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(bench)/$(crossing)))
+RING_CROSSINGS := fast-hot-low slow-devices-low slow-devices-high fast-devices-low fast-devices-high
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(bench)/$(crossing))) \
+	$(RING_CROSSINGS:%=ring/%)
 JOBS ?= 1
 
 crossings: all

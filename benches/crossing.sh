@@ -4,9 +4,16 @@ set -uo pipefail
 
 bench=$1
 crossing=$2
+config=signoff/nundax.toml
+supply=()
 case $crossing in
     slow-cold) corner=slow; temp=-40 ;;
     fast-hot) corner=fast; temp=125 ;;
+    fast-hot-low) corner=fast; temp=125; supply=(--at vdd=2.375 --at vdd_lv=1.14) ;;
+    slow-devices-low) config=benches/crossings.toml; corner=slow_devices; temp=125 ;;
+    slow-devices-high) config=benches/crossings.toml; corner=slow_devices; temp=125; supply=(--at vdd=2.625 --at vdd_lv=1.26) ;;
+    fast-devices-low) config=benches/crossings.toml; corner=fast_devices; temp=125 ;;
+    fast-devices-high) config=benches/crossings.toml; corner=fast_devices; temp=125; supply=(--at vdd=2.625 --at vdd_lv=1.26) ;;
     *) echo "crossing: unknown crossing $crossing" >&2; exit 2 ;;
 esac
 folder=build/crossings/$bench/$crossing
@@ -16,9 +23,9 @@ mkdir -p build/crossings
 rm -f "$figures"
 
 # run the bench
-echo "crossing: $bench at $corner, $temp C, started $(date +%T)"
+echo "crossing: $bench at $corner, $temp C ${supply[*]}, started $(date +%T)"
 started=$(date +%s)
-signoff sim signoff/nundax.toml "$bench" --corner "$corner" --at "temp=$temp" --out "$folder" > "$log" 2>&1
+signoff sim "$config" "$bench" --corner "$corner" --at "temp=$temp" "${supply[@]}" --out "$folder" > "$log" 2>&1
 status=$?
 took=$(( $(date +%s) - started ))
 times > "$log.cpu"
@@ -26,7 +33,7 @@ cpu=$(tail -n 1 "$log.cpu" | awk '{ print $1 " user, " $2 " system" }')
 rm -f "$log.cpu"
 
 # keep the figure line that signoff prints for the run
-line=$(grep -E "^$bench $corner temp=$temp(\.0)?: " "$log" | tail -n 1)
+line=$(grep -E "^$bench $corner temp=$temp(\.0)?( vdd=[0-9.]+ vdd_lv=[0-9.]+)?: " "$log" | tail -n 1)
 if [ "$status" -ne 0 ] || [ -z "$line" ]; then
     echo "crossing: $bench at $crossing failed (exit $status) after $took s, see $log" >&2
     tail -n 5 "$log" >&2

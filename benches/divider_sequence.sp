@@ -3,13 +3,13 @@ Divider sequence bench, every modulus 16 to 31 from the ring's lowest band to it
 .options method=trap
 
 * Ring figures at each corner, from the ring bench on the extracted ring (curve_fmin_ghz and
-* curve_fmax_ghz, the tt, slow and fast ring runs of run C in the README). Update them when the
+* curve_fmax_ghz, the tt, slow and fast ring runs of run W in the README). Update them when the
 * ring changes.
 *
 *   corner  vdd      lowest band       top of the curves
-.param ring_low_slow = 1.677e9   ring_top_slow = 4.123e9
-.param ring_low_tt   = 1.906e9   ring_top_tt   = 5.120e9
-.param ring_low_fast = 2.236e9   ring_top_fast = 6.255e9
+.param ring_low_slow = 1.537e9   ring_top_slow = 3.820e9
+.param ring_low_tt   = 1.845e9   ring_top_tt   = 4.947e9
+.param ring_low_fast = 2.216e9   ring_top_fast = 6.174e9
 
 * pick the corner by its analog supply, and clock at the lowest band and at 1.1 times the top
 .param low_clock={vdd < 2.44 ? ring_low_slow : vdd > 2.56 ? ring_low_fast : ring_low_tt}

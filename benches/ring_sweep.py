@@ -47,6 +47,10 @@ BAND_EDGE = 100e-12
 # ngspice processes that a sweep is split over, one thread each
 PARTS = 4
 
+# Bands of the bottom sweep (row range_low_supply_low): band 7 lies about 9% above band 0, which holds the bottom
+# of the range and every band that band search could keep near 2.4 GHz
+BOTTOM_BANDS = 8
+
 # The bias cell alone, whose vbn the ring deck takes as a nodeset
 BIAS_DECK = """Bias cell alone
 .include {header}
@@ -359,11 +363,11 @@ def simulate_sequences(folder, header, netlist, bands):
     return shares
 
 
-def measure(folder, middle):
+def measure(folder, middle, bands=range(BANDS)):
     """Table of band, control voltage and frequency in GHz from every point's waveform, and each point's bias
     current into vtoi."""
     table, currents = [], []
-    for band in range(BANDS):
+    for band in bands:
         for side, sign in SIDES.items():
             reading = point(folder / wave_name(band, side), middle + sign * WINDOW)
             table.append((band, reading.volts, reading.ghz))
@@ -377,14 +381,15 @@ def bias_note(currents, start="from the operating point"):
             f"({min(currents) * 1e6:.3f} to {max(currents) * 1e6:.3f} uA over {len(currents)} points)")
 
 
-def report(table):
-    """Print one line a band, the held range and its gaps, then the figures."""
+def held_figures(table):
     try:
-        figures = rf.ring_figures(table)
+        return rf.ring_figures(table)
     except rf.MeasurementError as error:
         raise SystemExit(f"ring_sweep: {error}") from None
 
-    # print one line a band
+
+def print_bands(table, figures):
+    """Print one line a band, then the worst pairs."""
     sweep = rf.bands(table)
     for lower, upper in zip(sweep, [*sweep[1:], None]):
         step = f", step {100 * (upper.mid_ghz - lower.mid_ghz) / lower.mid_ghz:+.2f}%" if upper else ""
@@ -394,7 +399,9 @@ def report(table):
     print(f"worst overlap between bands {figures.overlap_band} and {figures.overlap_band + 1}, "
           f"worst step between bands {figures.step_band} and {figures.step_band + 1}, narrowest band {figures.span_band}")
 
-    # print the held range and its gaps
+
+def print_held(figures):
+    """Print the held range and its gaps."""
     print(f"held after band search from {figures.fmin_ghz:.4f} GHz in band {figures.fmin_band} "
           f"to {figures.fmax_ghz:.4f} GHz in band {figures.fmax_band}")
     low, high = rf.RANGE_GHZ
@@ -403,7 +410,12 @@ def report(table):
     if not figures.gaps:
         print(f"no gap from {low} to {high} GHz")
 
-    # print the figures
+
+def report(table):
+    """Print one line a band, the held range and its gaps, then the figures."""
+    figures = held_figures(table)
+    print_bands(table, figures)
+    print_held(figures)
     print(f"fmin_ghz = {figures.fmin_ghz:.5f}")
     print(f"fmax_ghz = {figures.fmax_ghz:.5f}")
     print(f"curve_fmin_ghz = {figures.curve_fmin_ghz:.5f}")
@@ -463,6 +475,23 @@ def start(settings, folder, middle):
     print(f"start_diff_pct = {abs(worst[3]):.4f}")
 
 
+def bottom(settings, folder, middle):
+    """The lowest BOTTOM_BANDS bands at the window's ends and middle, and the bottom of the range that they hold."""
+    points = [(band, side) for band in range(BOTTOM_BANDS) for side in SIDES]
+    simulate(folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], points)
+    try:
+        table, currents = measure(folder, middle, range(BOTTOM_BANDS))
+        figures = rf.ring_figures(table)
+    except rf.MeasurementError as error:
+        raise SystemExit(f"ring_sweep: {error}") from None
+    print(bias_note(currents))
+    print_bands(table, figures)
+    print(f"held after band search from {figures.fmin_ghz:.4f} GHz in band {figures.fmin_band} up, "
+          f"the sweep ending at band {BOTTOM_BANDS - 1}")
+    print(f"fmin_ghz = {figures.fmin_ghz:.5f}")
+    print(f"curve_fmin_ghz = {figures.curve_fmin_ghz:.5f}")
+
+
 def main():
     settings = environment()
     folder = pathlib.Path(settings["SIGNOFF_DIR"])
@@ -473,6 +502,8 @@ def main():
         return carries(settings, folder, middle)
     if "--start" in sys.argv[1:]:
         return start(settings, folder, middle)
+    if "--bottom" in sys.argv[1:]:
+        return bottom(settings, folder, middle)
 
     simulate(folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
 

@@ -295,10 +295,13 @@ Operating conditions
      - 1 to 2 MHz after calibration
 
 The rows are read at the corners below, each at every corner unless the results table shows tt
-alone. The bias, pfd, cp, divider and ring benches also ran outside the sign-off at the two
-crossings, slow process and supply at −40 °C and fast process and supply at 125 °C, on the
-present cells (design note "Block benches at the crossed corners"). There every block bench gave
-its figures, and the ring's largest band step at slow-cold is 2.36% (pending
+alone. The own row range_low_supply_low reads the bottom of the range at the fast process with
+2.375 V and 1.14 V at −40, 27 and 125 °C, where the ring runs fastest. The bias, pfd, cp, divider
+and ring benches also ran outside the sign-off at the two crossings, slow process and supply at
+−40 °C and fast process and supply at 125 °C, and the ring also at the fast process, 125 °C and
+the low supply and with the passives crossed against the transistors at both supplies (design note
+"Block benches at the crossed corners"). There every block bench gave its figures, the ring covers
+2.4 to 3.2 GHz at every crossing, and its largest band step at slow-cold is 2.36% (pending
 ``crossing-band-step``).
 
 .. list-table::
@@ -632,8 +635,8 @@ Logic implementation
 
 The logic goes through the stock OpenROAD flow on sg13g2_stdcell at the slow (1.08 V, 125 °C)
 and fast (1.32 V, −40 °C) corners with a 5% derate. ref_clk is constrained at 8.0 ns and div_clk
-at 2.4 ns, 16 over 1.1 times the ring's fastest band at v_mid (5.983 GHz at fast), where band
-search holds vctrl while the modulator runs. The two clocks are asynchronous. The figures are
+at 2.4 ns, a little inside 16 over 1.1 times the ring's fastest band at v_mid (5.918 GHz at
+fast, 2.46 ns, run W), where band search holds vctrl while the modulator runs. The two clocks are asynchronous. The figures are
 those of the flow bench, run F.
 
 .. list-table::
@@ -749,15 +752,16 @@ CI prints it on every run.
      - The whole transistor loop has not been run on the present ring. Its last run, on the ring's
        schematic, was stopped at 2.0 µs after 126 CPU-minutes.
    * - band-move-across-carry
-     - band 32 about 1% below band 31 (ring_carries bench, extracted ring, run P)
-     - A band move with the loop closed from band 32 down to band 31 asks for about 3% of tuning,
+     - band 32 0.61%, 0.11% and 1.07% below band 31 at tt, slow and fast (ring_carries bench,
+       extracted ring, run W)
+     - A band move with the loop closed from band 32 down to band 31 asks for up to about 3% of tuning,
        which with drift can trip the low comparator.
    * - crossing-band-step
      - 2.36% (bands 62 to 63) at the slow-cold crossing (ring bench, extracted ring)
      - The plan's 2.3% band step is missed at slow and −40 °C in the top bands, far above the
        output range.
    * - divider-sequence-cold-top
-     - 4.535 GHz run against 5.18 GHz needed at slow and −40 °C
+     - 4.202 GHz run against 4.978 GHz needed at slow and −40 °C
      - The divider_sequence bench picks its clocks from the corner alone.
    * - modes
      - not built

@@ -5,8 +5,8 @@ The plan was reviewed against the specification before design work started. Each
 below was shown with a worked case, and the plan was changed to fix it. No limit of the
 specification was changed. A second reading of the plan added cases C1 to C4, and a reading
 of the first cut of every cell added R10 to R18, a review of the loop at every corner
-added R19 to R21, a review of the signed-off loop added R22 to R27, and a reading of the
-plan's later sections added R28 to R32.
+added R19 to R21, a review of the signed-off loop added R22 to R27, a reading of the
+plan's later sections added R28 to R32, and a run at the fast process and low supply added R33.
 
 The last column names the test or run that covers the finding and whether it is built yet.
 A pending run stands in ``signoff/pending`` until it exists.
@@ -263,10 +263,9 @@ A pending run stands in ``signoff/pending`` until it exists.
        operating point than from power-up and would slow by up to 1.8% in silicon as the plates leak.
      - Every plate has an sg13_hv_pmos pull-up to vdda (0.3 µm × 1 µm) gated by the bit's enable line,
        drawn in the ring's layout, and bits 0 to 2 are widened to win back their steps.
-     - Built: own row ``start_diff`` (ring_start bench), 0.050%, 0.088% and 0.054% at tt, slow and
-       fast (run M); ``signoff run signoff/ring.toml`` PASS with LVS matched (run E); range,
-       band_step, band_carries and ring_top met at tt, slow and fast on the extracted ring (runs E
-       and M).
+     - Built: own row ``start_diff`` (ring_start bench), 0.046%, 0.082% and 0.062% at tt, slow and
+       fast (run W); ``signoff run signoff/ring.toml`` PASS with LVS matched (run W); range,
+       band_step, band_carries and ring_top met at tt, slow and fast on the extracted ring (run W).
    * - R25
      - medium
      - The lock and model_agreement rows could not catch a wrong ring or divider, because the
@@ -326,7 +325,12 @@ A pending run stands in ``signoff/pending`` until it exists.
      - The ring's top is bounded at 5.27, 4.27 and 6.36 GHz; the divider cells are drawn and judged
        alone.
      - Pending: the divider's front end is not drawn (``signoff/pending``, divider-front-end-layout).
-       The ring's curve top is 5.074, 4.084 and 6.223 GHz at tt, slow and fast (ring bench, run E).
+       The ring's curve top is 4.947, 3.820 and 6.174 GHz at tt, slow and fast (ring bench, run W).
+   * - R33
+     - high
+     - Fast process, 2.375 V, 125 °C: band 0 at 2.440 GHz, held range from 2.406 GHz.
+     - Every bank switch 1.25 times wider, bits 0 to 2 trimmed.
+     - Built: own row range_low_supply_low, 2.341 GHz at worst (ring_bottom bench, run W).
    * - C1
      - medium
      - Window comparators fixed at 0.8 and 1.55 V leave only 0.29 V upward at 2.625 V, so a

@@ -7,7 +7,8 @@ create_clock -name ref_clk -period 8.0 [get_ports ref_clk]
 
 # Band search keeps the modulator running with vctrl held at v_mid, so div_clk is constrained
 # at 16 over 1.1 times the ring's fastest band there, not at the 150 MHz it has in lock. Band 63
-# runs at 5.983 GHz at v_mid at the fast corner (ring bench, extracted ring), which gives 2.43 ns.
+# runs at 5.918 GHz at v_mid at the fast corner (ring bench, extracted ring), which gives 2.46 ns,
+# and the clock keeps the 2.4 ns that the ring before its widened bank switches needed.
 create_clock -name div_clk -period 2.4 [get_ports div_clk]
 
 set_clock_uncertainty -setup 0.1 [all_clocks]

@@ -17,7 +17,7 @@ CHANNEL_MARGIN = 1.0
 
 # Bank bits as MIM side, units, switch width and fingers, as in the schematic. Every side and finger width lies on
 # the kit's 5 nm grid, and no finger may exceed 2.64 um, which sets the bottom plates' height.
-BANK = [(1.61, 1, 0.9, 1), (1.54, 2, 0.7, 1), (1.505, 4, 0.5, 1), (4.08, 1, 3.05, 2), (5.625, 1, 6.24, 3), (7.84, 1, 12.25, 7)]
+BANK = [(1.56, 1, 1.125, 1), (1.46, 2, 0.875, 1), (1.475, 4, 0.625, 1), (4.08, 1, 3.81, 2), (5.625, 1, 7.8, 3), (7.84, 1, 15.33, 7)]
 TAPS = [f"tap_{side}{stage}" for stage in range(4) for side in "pn"]
 
 sheet = Sheet("ring")

@@ -7,13 +7,23 @@ The standard corners pair the slow process with 125 °C and the fast process wit
 | slow-cold | ss, res, cap and hbt wcs | 2.375 V, 1.14 V | −40 °C | `--corner slow --at temp=-40` |
 | fast-hot | ff, res, cap and hbt bcs | 2.625 V, 1.26 V | 125 °C | `--corner fast --at temp=125` |
 
+The ring bench also runs where its range is tightest, at the fast process with the low supply, and with the passives crossed against the transistors. The corners slow_devices and fast_devices are defined in `benches/crossings.toml`, which includes the sign-off configuration and adds them.
+
+| crossing (ring only) | process | vdd, vdd_lv | temperature | signoff arguments |
+|---|---|---|---|---|
+| fast-hot-low | ff, res, cap and hbt bcs | 2.375 V, 1.14 V | 125 °C | `--corner fast --at temp=125 --at vdd=2.375 --at vdd_lv=1.14` |
+| slow-devices-low | ss, hbt wcs, res and cap bcs | 2.375 V, 1.14 V | 125 °C | `benches/crossings.toml --corner slow_devices --at temp=125` |
+| slow-devices-high | the same | 2.625 V, 1.26 V | 125 °C | the same with `--at vdd=2.625 --at vdd_lv=1.26` |
+| fast-devices-low | ff, hbt bcs, res and cap wcs | 2.375 V, 1.14 V | 125 °C | `benches/crossings.toml --corner fast_devices --at temp=125` |
+| fast-devices-high | the same | 2.625 V, 1.26 V | 125 °C | the same with `--at vdd=2.625 --at vdd_lv=1.26` |
+
 ## Running it
 
-`make crossings` runs the twelve runs one after another, each with `benches/crossing.sh`, and `JOBS=2` runs two at a time. A single run is `make crossing/BENCH/CROSSING`, for example `make crossing/ring/fast-hot`. Each run has its own folder, `build/crossings/BENCH/CROSSING`, with the deck and ngspice log that `signoff` keeps, and its output goes to `build/crossings/BENCH-CROSSING.log`.
+`make crossings` runs the seventeen runs one after another, each with `benches/crossing.sh`, and `JOBS=2` runs two at a time. A single run is `make crossing/BENCH/CROSSING`, for example `make crossing/ring/fast-hot`. Each run has its own folder, `build/crossings/BENCH/CROSSING`, with the deck and ngspice log that `signoff` keeps, and its output goes to `build/crossings/BENCH-CROSSING.log`.
 
 After each run, the script reads every ngspice log of the run and fails it unless all of them report the crossing's temperature (`Doing analysis at TEMP = -40.000000`). It then prints the figures that the bench echoed or measured, because `signoff` cuts its own figure line short for the larger benches. For the ring it also prints band 0, band 63 and the held range. The figures are kept in `build/crossings/BENCH-CROSSING.figures`. The target fails if any run fails or prints no figures, and it lists each run as done or failed at the end. The block benches have no specification rows, so a figure outside the plan's targets does not fail the target. CI does not run it.
 
-Note that only the bias bench holds the bias cell. The pfd and cp benches feed the pump 50 µA from a stand-in mirror, and the divider and ring benches take vbn from a stand-in 250 µA unit tail, so those four show each block's own temperature behaviour at a fixed bias.
+Note that among the block benches only the bias bench holds the bias cell. The pfd and cp benches feed the pump 50 µA from a stand-in mirror, and the divider bench takes vbn from a stand-in 250 µA unit tail, so those three show each block's own temperature behaviour at a fixed bias. The ring and model benches take vtoi's current and vbn from the bias cell.
 
 ## Bias cell
 
@@ -174,25 +184,21 @@ The divider bench no longer clocks the divider at its top frequency. The `divide
 
 ### ring
 
-The ring runs all 64 bands at the window's ends (v_mid ± 0.44 V) and at v_mid, with vtoi fed 50 µA and vbn from a stand-in 250 µA unit tail. Figures from the ring bench, extracted ring: fast-hot from `make crossings` on the version before the kick fix below, slow-cold from `make crossing/ring/slow-cold` on this version, after that fix. The last two columns are the earlier crossing figures on the ring's schematic, which these replace.
+The ring runs all 64 bands at the window's ends (v_mid ± 0.44 V) and at v_mid, with vtoi's current and vbn from the bias cell. Beside the two crossings above, the ring runs at the fast process, 125 °C and the low supply (fast-hot-low), and with the passives crossed against the transistors at 125 °C: slow MOS and HBT with fast resistors and capacitors (slow-devices) and fast MOS and HBT with slow resistors and capacitors (fast-devices), each at 2.375 V and 1.14 V (low) and at 2.625 V and 1.26 V (high). Figures from `make crossing/ring/CROSSING` on this version, extracted ring, the seven runs side by side.
 
-| figure | slow-cold, extracted | fast-hot, extracted | slow-cold, schematic, earlier | fast-hot, schematic, earlier |
-|---|---|---|---|---|
-| band 0 low, mid, high (GHz) | 1.608, 1.707, 1.835 | 2.212, 2.340, 2.475 | 1.559, 1.652, 1.772 | 2.148, 2.266, 2.390 |
-| band 63 low, mid, high (GHz) | 4.299, 4.491, 4.708 | 4.921, 5.123, 5.323 | 4.253, 4.461, 4.708 | 5.114, 5.338, 5.563 |
-| fmin_ghz, the bottom of the held range | 1.683 (band 0) | 2.308 (band 0) | 1.629 | 2.235 |
-| fmax_ghz, the top of the held range | 4.556 (band 63) | 5.196 (band 63) | 4.525 | 5.414 |
-| curve_fmin_ghz, curve_fmax_ghz | 1.608, 4.708 | 2.212, 5.323 | 1.559, 4.708 | 2.148, 5.563 |
-| overlap_pct | 83.0 (bands 45 to 46) | 86.2 (bands 29 to 30) | 83.6 | 83.9 |
-| max_step_pct | 2.36 (bands 62 to 63; 2.35 from 58 to 59) | 1.74 (bands 50 to 51) | 2.18 | 2.06 |
-| largest step across a carry into bits 3 to 5 (%) | 1.31 (bands 23 to 24, from the 167 points of the failed run) | 0.79 (bands 23 to 24) | | |
-| min_span_pct | 9.09 (band 63) | 7.84 (band 63) | 10.21 | 8.41 |
+| crossing | band 0 low, mid, high (GHz) | band 63 low, mid, high (GHz) | fmin_ghz, fmax_ghz | overlap_pct | max_step_pct | largest carry into bits 3 to 5 | min_span_pct | vtoi's current |
+|---|---|---|---|---|---|---|---|---|
+| slow-cold | 1.556, 1.652, 1.769 | 4.111, 4.310, 4.525 | 1.629, 4.371 | 82.5 (bands 50 to 51) | 2.36 (bands 62 to 63) | +1.76% (55 to 56) | 9.62 (band 63) | 45.3 µA |
+| fast-hot | 2.182, 2.294, 2.411 | 4.923, 5.110, 5.296 | 2.263, 5.183 | 85.7 (30 to 31) | 1.64 (54 to 55) | +1.51% (47 to 48) | 7.29 (63) | 57.9 µA |
+| fast-hot-low | 2.223, 2.342, 2.469 | 4.902, 5.094, 5.287 | 2.309, 5.166 | 86.7 (30 to 31) | 1.58 (47 to 48) | +1.58% (47 to 48) | 7.55 (63) | 54.8 µA |
+| slow-devices-low | 2.037, 2.138, 2.250 | 4.077, 4.233, 4.396 | 2.108, 4.293 | 86.5 (42 to 43) | 1.40 (47 to 48) | +1.40% (47 to 48) | 7.52 (63) | 52.1 µA |
+| slow-devices-high | 2.026, 2.119, 2.219 | 4.123, 4.271, 4.422 | 2.090, 4.331 | 84.9 (42 to 43) | 1.40 (53 to 54) | +1.34% (47 to 48) | 7.02 (63) | 57.6 µA |
+| fast-devices-low | 1.629, 1.721, 1.818 | 4.177, 4.352, 4.526 | 1.697, 4.413 | 81.4 (46 to 47) | 2.06 (54 to 55) | +1.42% (47 to 48) | 8.02 (63) | 43.7 µA |
+| fast-devices-high | 1.593, 1.680, 1.771 | 4.181, 4.354, 4.527 | 1.657, 4.416 | 80.3 (46 to 47) | 2.16 (58 to 59) | +1.34% (47 to 48) | 7.95 (63) | 44.6 µA |
 
-At fast-hot the held range runs from band 0 to band 63 with no gap from 2.4 to 3.2 GHz, and band 0 holds 2.4 GHz with 92 MHz to spare. The ring slows as it warms at a fixed tail current, so fast-hot holds a lower range than the fast corner (2.357 to 6.068 GHz, ring bench, fast, extracted, run P of the README). Its largest band step of 1.74% is within the ring's own 2.3%. Across the carry into bit 5 (band 31 to 32) the frequency at v_mid falls, by 0.79% at fast-hot and 1.16% at slow-cold.
+At every crossing the held range runs from band 0 to band 63 with no gap from 2.4 to 3.2 GHz. The bottom of the range is highest at fast-hot-low, 2.309 GHz, which the own row range_low_supply_low also reads at the fast corner (design note "Ring bottom at the fast process and low supply"). The top is lowest at the standard slow corner (3.727 GHz, run W of the README), below every crossing here.
 
-At slow-cold the held range runs from 1.683 GHz in band 0 to 4.556 GHz in band 63, so band search holds every frequency from 2.4 to 3.2 GHz. The largest step between adjacent bands at v_mid is 2.36% (bands 62 to 63), above the plan's 2.3% that the own row band_step holds at the standard corners, where slow gives 1.85% (run P of the README). The steps above 2.3% lie in the top bands, far above 3.2 GHz, where band search never settles in use, but the row's bound is not met at this crossing. This is listed in `signoff/pending` as `crossing-band-step`.
-
-In the loop the ring's tails follow the bias cell, which gives 288 µA at fast-hot and 217 µA at slow-cold against the bench's 250 µA, so the ring in the loop runs faster at fast-hot and slower at slow-cold than these figures show.
+At slow-cold the largest step between adjacent bands at v_mid is 2.36% (bands 62 to 63), above the plan's 2.3% that the own row band_step holds at the standard corners, where slow gives 1.76% (run W). The steps above 2.3% lie in the top bands, far above 3.2 GHz, where band search never settles in use, but the row's bound is not met at this crossing. This is listed in `signoff/pending` as `crossing-band-step`. The carry into bit 5 (band 31 to 32) falls by at most 1.07% at any crossing or corner.
 
 ### Kick above the supply at slow-cold
 
@@ -216,25 +222,25 @@ The kick in `benches/ring_point.sp` is now the lower of 2.4 V and the supply. At
 
 ### model
 
-The model bench fits every block at the crossing and runs the loop model with the real start-up logic. Figures from `make crossing/model/slow-cold` and `make crossing/model/fast-hot` on this version, fits to the extracted ring.
+The model bench fits every block at the crossing, the ring on the bias cell, and runs the loop model with the real start-up logic. Figures from `make crossing/model/slow-cold` and `make crossing/model/fast-hot` on this version, fits to the extracted ring.
 
 | figure | slow-cold | fast-hot | limit |
 |---|---|---|---|
-| bandwidth_mhz | 1.268 | 1.270 | 1 to 2 MHz |
-| peaking_db | 1.156 | 1.504 | at most 2 dB |
+| bandwidth_mhz | 1.287 | 1.252 | 1 to 2 MHz |
+| peaking_db | 1.144 | 1.520 | at most 2 dB |
 | relock_us | 3.072 | 2.560 | at most 8 µs |
-| frac_spur_dbc | −57.75 | −43.27 | at most −35 dBc |
-| dj_pp_ps | 6.26 | 12.80 | at most 30 ps |
-| relock_c4_relocked | 0 | 0 | |
-| CPU | 26 min 42 s | 21 min 49 s | |
+| frac_spur_dbc | −56.93 | −45.12 | at most −35 dBc |
+| dj_pp_ps | 6.29 | 10.07 | at most 30 ps |
+| relock_c4_first_us, relock_c4_second_us | 3.072, 2.816 | 2.560, 2.048 | |
+| relock_c4_relocked | 1 | 1 | |
 
-Both crossings meet every limit of the model's rows. As at the slow and fast corners, the ring model flags the bias cell's vtoi current against the ring bench's 50 µA at which it was fitted, so the start-up logic's runs stop and the C4 case is not judged there. The ring fit now runs on the bias cell (design note "Model bench at three corners"), and the model bench has not been run again at the crossings since.
+Both crossings meet every limit of the model's rows, and the C4 steps relock at both with no model error.
 
-The first run at fast-hot stopped in the phase buffer fit on "singular matrix" in the log. That line came during dynamic gmin stepping, and true gmin stepping then found the operating point, which the ring sweep already counts as no fault. The model fits treated every such line as a fault, and the ring sweep's own check looked for the recovery among the next seven lines, where the OSDI models' debug lines can push it further down. Both now use the ring sweep's check, which passes over the debug lines, and the second run ended with the figures above.
+An earlier model run at fast-hot stopped in the phase buffer fit on "singular matrix" in the log. That line came during dynamic gmin stepping, and true gmin stepping then found the operating point, which the ring sweep already counts as no fault. The model fits treated every such line as a fault, and the ring sweep's own check looked for the recovery among the next seven lines, where the OSDI models' debug lines can push it further down. Both now use the ring sweep's check, which passes over the debug lines.
 
 ### Run times
 
-The wall and CPU times are those that `benches/crossing.sh` printed. The ring bench splits its sweep over four ngspice processes, so its CPU time exceeds its wall time.
+The wall and CPU times are those that `benches/crossing.sh` printed. The ring bench splits its sweep over four ngspice processes, so its CPU time exceeds its wall time. The ring and model runs ran side by side with other benches on a machine with a load average of about 40, so their wall times are long.
 
 | run | wall time | CPU time, user and system |
 |---|---|---|
@@ -246,7 +252,12 @@ The wall and CPU times are those that `benches/crossing.sh` printed. The ring be
 | cp, fast-hot | 92 s | 1 min 32.1 s, 0.8 s |
 | divider, slow-cold | 598 s | 9 min 56.4 s, 2.4 s |
 | divider, fast-hot | 473 s | 7 min 52.4 s, 2.1 s |
-| model, slow-cold | 707 s | 26 min 42.4 s, 4.9 s |
-| model, fast-hot | 333 s, failed on the fault check above; 577 s | 21 min 49.5 s, 4.3 s |
-| ring, slow-cold | 573 s, failed; 528 s after the kick fix, every point ran, and the run counts as failed because its band_step row is missed | not printed for a failed run |
-| ring, fast-hot | 430 s | 24 min 47.2 s, 4.4 s |
+| model, slow-cold | 2741 s | 23 min 54.5 s, 5.4 s |
+| model, fast-hot | 2725 s | 23 min 2.7 s, 5.9 s |
+| ring, slow-cold | 2553 s; every point ran, and the run counts as failed because its band_step row is missed | not printed for a failed run |
+| ring, fast-hot | 2510 s | 30 min 48.6 s, 6.4 s |
+| ring, fast-hot-low | 2451 s | 28 min 57.0 s, 6.4 s |
+| ring, slow-devices-low | 2474 s | 30 min 52.1 s, 6.7 s |
+| ring, slow-devices-high | 2483 s | 30 min 21.4 s, 6.6 s |
+| ring, fast-devices-low | 2393 s | 29 min 8.3 s, 6.2 s |
+| ring, fast-devices-high | 2406 s | 29 min 16.6 s, 6.5 s |

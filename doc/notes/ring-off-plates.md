@@ -51,13 +51,13 @@ The sides of bits 0 to 2 are therefore widened until their steps match the bank 
 | 2 | 0.3 × 2 | 1.64, 1.565, 1.525 | 4.21, 5.685, 7.855; 3.25, 6.375, 12.285 | tt | 1.58 | +0.98, +0.01, +1.42, −1.01, +1.35, +1.22, +1.58 |
 | 2 | | | | slow | 1.57 | +0.93, +0.43, +1.16, −0.24, +1.03, +1.57, +0.90 |
 | 2 | | | | fast | no figure | 5 of 14 points without an operating point |
-| 3 (the design) | 0.3 × 1 | 1.61, 1.54, 1.505 | unchanged | tt | 1.03 | +0.23, −0.30, +0.53, −1.03, +0.26, +0.79, +0.34 |
+| 3 (drawn until the switches were widened) | 0.3 × 1 | 1.61, 1.54, 1.505 | unchanged | tt | 1.03 | +0.23, −0.30, +0.53, −1.03, +0.26, +0.79, +0.34 |
 | 3 | | | | slow | 1.03 | +0.12, +0.12, +0.22, −0.24, −0.06, +1.03, −0.25 |
 | 3 | | | | fast | 1.57 | +0.26, −0.59, +0.68, −1.57, +0.36, +0.53, +0.70 |
 
 Every figure is `signoff sim signoff/nundax.toml ring_carries --corner C` on the extracted ring, after `signoff run signoff/ring.toml --only drc,lvs,pex` passed on the same layout. Attempt 2 widened bits 3 to 5 too, as the hand-run deck asked, but that left the carries into bit 3 up to 1 point above the bank before at the top bands, so attempt 3 keeps bits 3 to 5. The bench runs took 1.2 to 2.5 CPU-minutes each.
 
-With the hand-run deck of each bit at its final size, the steps of bits 0 to 5 at tt are 2.11, 4.43, 9.16, 19.25, 38.53 and 77.62 fF, against 2.15, 4.49, 9.24, 20.11, 38.98 and 77.51 fF before the pull-ups. The shunt resistance of the six off branches of a tap is 124, 94, 76, 55, 50 and 45 kΩ at tt (32 to 96 kΩ at fast), about 11 kΩ in all, against the tap's own load resistor of a few hundred ohms.
+The switches of every bit and the MIMs of bits 0 to 2 have since been resized (design note "Ring bottom at the fast process and low supply"). With the hand-run deck of each bit at its attempt 3 size, the steps of bits 0 to 5 at tt were 2.11, 4.43, 9.16, 19.25, 38.53 and 77.62 fF, against 2.15, 4.49, 9.24, 20.11, 38.98 and 77.51 fF before the pull-ups. The shunt resistance of the six off branches of a tap was 124, 94, 76, 55, 50 and 45 kΩ at tt (32 to 96 kΩ at fast), about 11 kΩ in all, against the tap's own load resistor of a few hundred ohms.
 
 ## Operating point at the fast corner
 
