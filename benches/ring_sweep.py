@@ -2,11 +2,13 @@
 """Ring band sweep"""
 
 import collections
+import hashlib
 import math
 import os
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -46,6 +48,13 @@ BAND_EDGE = 100e-12
 
 # ngspice processes that a sweep is split over, one thread each
 PARTS = 4
+
+# Waveforms of points run from the operating point, kept under a digest of all that sets them: the corner's
+# header, the subcircuits that the deck reaches, the deck's own text and the point. The ring, ring_carries,
+# ring_start and model benches run many of the same points at a corner, so a point that another run has already
+# simulated or claimed is copied or waited for rather than simulated again.
+STORE = ROOT / "build/ring_points"
+WAIT_POLL = 5
 
 # Bands of the bottom sweep (row range_low_supply_low): band 7 lies about 9% above band 0, which holds the bottom
 # of the range and every band that band search could keep near 2.4 GHz
@@ -209,9 +218,95 @@ def bias_guess(folder, header, netlist):
     return vbn
 
 
+def subcircuits(text):
+    """{name: block} of every subcircuit in a netlist, continuation lines joined."""
+    blocks, name = {}, None
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name, blocks[words[1].lower()] = words[1].lower(), [line]
+        elif name:
+            blocks[name].append(line)
+            if words and words[0].lower() == ".ends":
+                name = None
+    return {name: "\n".join(lines) for name, lines in blocks.items()}
+
+
+def instanced(text):
+    """Names of the subcircuits that the x lines of a netlist call."""
+    names = set()
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "x":
+            names.add([word for word in words[1:] if "=" not in word][-1].lower())
+    return names
+
+
+def deck_digest(header, netlist, vbn):
+    """Digest of all that sets an operating-point run's waveform apart from its band and side."""
+    template = (ROOT / "benches/ring_point.sp").read_text() + (ROOT / "spice/vco.spice").read_text()
+    blocks = subcircuits(pathlib.Path(netlist).read_text())
+    reached, waiting = set(), instanced(template)
+    while waiting:
+        name = waiting.pop()
+        if name in blocks and name not in reached:
+            reached.add(name)
+            waiting |= instanced(blocks[name])
+    corner = [line for line in pathlib.Path(header).read_text().splitlines() if not line.startswith("*")]
+    text = "\n".join([*corner, template, *(blocks[name] for name in sorted(reached)), deck("HEADER", "NETLIST", [(0, "mid")], vbn=vbn)])
+    return hashlib.sha256(text.encode()).hexdigest()[:24]
+
+
+def alive(claim):
+    """Whether the process that wrote a claim file still runs."""
+    try:
+        os.kill(int(claim.read_text().split()[0]), 0)
+    except (OSError, ValueError, IndexError):
+        return False
+    return True
+
+
+def claim(store, points):
+    """Split points into those this run must simulate, having claimed them, and those another run holds."""
+    mine, theirs = [], []
+    for band, side in points:
+        name = wave_name(band, side)
+        if (store / name).exists():
+            theirs.append((band, side))
+            continue
+        # link a written claim into place, so that no run ever reads an empty one
+        lock, draft = store / f"{name}.claim", store / f"{name}.claim.{os.getpid()}"
+        draft.write_text(f"{os.getpid()}\n")
+        try:
+            try:
+                os.link(draft, lock)
+            except FileExistsError:
+                if alive(lock):
+                    theirs.append((band, side))
+                    continue
+                lock.unlink(missing_ok=True)
+                os.link(draft, lock)
+        finally:
+            draft.unlink()
+        mine.append((band, side))
+    return mine, theirs
+
+
+def publish(store, folder, points):
+    """Copy clean waveforms into the store and drop their claims."""
+    for band, side in points:
+        name = wave_name(band, side)
+        if (folder / name).exists():
+            partial = store / f"{name}.{os.getpid()}"
+            shutil.copyfile(folder / name, partial)
+            os.replace(partial, store / name)
+        (store / f"{name}.claim").unlink(missing_ok=True)
+
+
 def simulate(folder, header, netlist, points=None, powerup=False):
     """Run the sweep split over PARTS ngspice processes, one thread each, and report each band as its last point
-    lands. Every point starts from its own reset, so the split does not change a figure."""
+    lands. Every point starts from its own reset, so the split does not change a figure. Runs from the operating
+    point go through the store: points already there or claimed by a running bench are copied from it."""
     points = points or every_point()
     last = {band: side for band, side in points}
     folder.mkdir(parents=True, exist_ok=True)
@@ -219,29 +314,70 @@ def simulate(folder, header, netlist, points=None, powerup=False):
                 *folder.glob("bias_guess.*")]:
         old.unlink()
     start = "from power-up" if powerup else "from the operating point"
-    print(f"ring_sweep: simulating {len(points)} points of {len(last)} bands {start} in {folder.name}, "
-          f"{min(PARTS, len(points))} processes", flush=True)
     started = time.monotonic()
     vbn = None if powerup else bias_guess(folder, header, netlist)
+    store = None if powerup else STORE / deck_digest(header, netlist, vbn)
+    waiting, copied, failed, processes = list(last), 0, [], []
+    todo = list(points)
+    try:
+        while todo:
+            # claim what no other run holds, and simulate it
+            if store:
+                store.mkdir(parents=True, exist_ok=True)
+                mine, theirs = claim(store, todo)
+            else:
+                mine, theirs = todo, []
+            print(f"ring_sweep: simulating {len(mine)} points {start} in {folder.name}, {min(PARTS, len(mine))} "
+                  f"processes, and taking {len(theirs)} from other runs at this corner", flush=True)
+            size = math.ceil(len(mine) / PARTS) if mine else 1
+            chunks = [mine[index:index + size] for index in range(0, len(mine), size)]
+            running = []
+            for chunk in chunks:
+                name = f"ring_sweep_{len(processes)}"
+                (folder / f"{name}.sp").write_text(deck(header, netlist, chunk, powerup, vbn))
+                out = open(folder / f"{name}.log", "w")
+                entry = (name, out, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
+                                                     stderr=subprocess.STDOUT, env=os.environ | {"PDK": "ihp-sg13g2"}))
+                processes.append(entry)
+                running.append((entry, chunk))
 
-    # Give each process a run of whole bands in the sweep's order
-    size = math.ceil(len(points) / PARTS)
-    chunks = [points[index:index + size] for index in range(0, len(points), size)]
-    processes = []
-    for part, chunk in enumerate(chunks):
-        name = f"ring_sweep_{part}"
-        (folder / f"{name}.sp").write_text(deck(header, netlist, chunk, powerup, vbn))
-        out = open(folder / f"{name}.log", "w")
-        processes.append((name, out, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
-                                                      stderr=subprocess.STDOUT, env=os.environ | {"PDK": "ihp-sg13g2"})))
-
-    # Report bands as they land, whichever process has them
-    waiting = list(last)
-    while any(process.poll() is None for _, _, process in processes):
-        time.sleep(5)
-        for band in [band for band in waiting if (folder / wave_name(band, last[band])).exists()]:
-            print(f"ring_sweep: band {band} simulated, {time.monotonic() - started:.0f} s", flush=True)
-            waiting.remove(band)
+            # report bands as they land, publish clean chunks, and copy other runs' points as they appear
+            orphans = []
+            while running or theirs:
+                time.sleep(WAIT_POLL)
+                for entry, chunk in list(running):
+                    name, _, process = entry
+                    if process.poll() is None:
+                        continue
+                    running.remove((entry, chunk))
+                    clean = not process.returncode and not log_faults((folder / f"{name}.log").read_text(errors="replace").splitlines())
+                    if store and clean:
+                        publish(store, folder, chunk)
+                    elif store:
+                        failed.extend(chunk)
+                for band, side in list(theirs):
+                    name = wave_name(band, side)
+                    # a claim is dropped only after its waveform is in place, so read the claim first
+                    held = alive(store / f"{name}.claim")
+                    if (store / name).exists():
+                        shutil.copyfile(store / name, folder / name)
+                        theirs.remove((band, side))
+                        copied += 1
+                    elif not held:
+                        theirs.remove((band, side))
+                        orphans.append((band, side))
+                for band in [band for band in waiting if (folder / wave_name(band, last[band])).exists()]:
+                    print(f"ring_sweep: band {band} in, {time.monotonic() - started:.0f} s", flush=True)
+                    waiting.remove(band)
+            todo = orphans
+    finally:
+        if store:
+            for band, side in failed + [point for point in points if not (folder / wave_name(*point)).exists()]:
+                lock = store / f"{wave_name(band, side)}.claim"
+                if lock.exists() and lock.read_text().split()[:1] == [str(os.getpid())]:
+                    lock.unlink()
+    if copied:
+        print(f"ring_sweep: {copied} points copied from the store, simulated by another run of this deck", flush=True)
 
     finish(folder, processes, "sweep", started)
 
