@@ -52,10 +52,12 @@ test: all
 	$(PYTHON) -m pytest -v tests
 
 # the whole sign-off of the IP and the drawn ring's in the background, every test beside them, then their logs
+# The IP's sign-off takes its bench runs in the order of its rows, so it runs twelve at once to start the
+# loop runs and the own rows' runs beside the first rows' rather than after them.
 check: all
 	@status=0; start=$$(date +%s); \
 	signoff run signoff/ring.toml > build/signoff-ring.log 2>&1 & ring=$$!; \
-	signoff run signoff/nundax.toml > build/signoff-nundax.log 2>&1 & nundax=$$!; \
+	signoff run signoff/nundax.toml -j 12 > build/signoff-nundax.log 2>&1 & nundax=$$!; \
 	$(PYTHON) -m pytest -v --junitxml=build/pytest.xml tests || status=1; \
 	wait $$nundax || status=1; cat build/signoff-nundax.log; \
 	echo "check: signoff run signoff/nundax.toml took $$(( ($$(date +%s) - start) / 60 )) min"; \

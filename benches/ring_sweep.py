@@ -2,6 +2,7 @@
 """Ring band sweep"""
 
 import collections
+import concurrent.futures
 import hashlib
 import math
 import os
@@ -41,7 +42,7 @@ POWERUP_SETTLE = POWERUP_STOP - (STOP - SETTLE)
 # then steps it through the rest of its share BAND_SETTLE apart, as band search steps a running ring. One
 # 150 ns power-up for every band cost 47 minutes of ngspice CPU at tt. At slow a band reached across a carry
 # settles slowly: band 16 ran 25% fast 5 ns after the step from band 15, and still 0.7% fast at 40 ns, with
-# a time constant of about 8 ns (ring_start bench, slow, extracted ring), so each band gets 80 ns.
+# a time constant of about 8 ns (power-up leg, slow, extracted ring), so each band gets 80 ns.
 BAND_SETTLE = 80e-9
 SEQUENCE_PARTS = 2
 BAND_EDGE = 100e-12
@@ -50,9 +51,9 @@ BAND_EDGE = 100e-12
 PARTS = 4
 
 # Waveforms of points run from the operating point, kept under a digest of all that sets them: the corner's
-# header, the subcircuits that the deck reaches, the deck's own text and the point. The ring, ring_carries,
-# ring_start and model benches run many of the same points at a corner, so a point that another run has already
-# simulated or claimed is copied or waited for rather than simulated again.
+# header, the subcircuits that the deck reaches, the deck's own text and the point. The ring, ring_carries and
+# model benches run many of the same points at a corner, so a point that another run has already simulated or
+# claimed is copied or waited for rather than simulated again.
 STORE = ROOT / "build/ring_points"
 WAIT_POLL = 5
 
@@ -577,20 +578,10 @@ def carries(settings, folder, middle):
     print(f"carry_step_pct = {max(abs(step) for _, _, step in steps):.4f}")
 
 
-def start(settings, folder, middle):
-    """The ring at v_mid in the bands of start_bands, each from its own operating point and in power-up runs that
-    step through them, and the largest difference between the two."""
-    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
-    points = [(band, "mid") for band in start_bands()]
-    place = folder / "operating_point"
-    simulate(place, header, netlist, points)
-    readings = {}
-    try:
-        readings["the operating point"] = {band: point(place / wave_name(band, side), middle) for band, side in points}
-    except rf.MeasurementError as error:
-        raise SystemExit(f"ring_sweep: from the operating point, {error}") from None
-    place = folder / "powerup"
-    shares = simulate_sequences(place, header, netlist, start_bands())
+def start_figures(operating, place, shares, middle):
+    """Print each band of start_bands from the operating point against the power-up runs in place, and the
+    largest difference between the two, from {band: Point} of the operating-point runs."""
+    readings = {"the operating point": operating}
     try:
         readings["power-up"] = {band: reading for share in shares
                                 for band, reading in sequence_points(place / sequence_name(share), share, middle).items()}
@@ -604,11 +595,20 @@ def start(settings, folder, middle):
         worst = worst_start(diffs)
     except rf.MeasurementError as error:
         raise SystemExit(f"ring_sweep: {error}") from None
-    for band, operating, powerup, diff in diffs:
-        print(f"band {band}: {operating:.4f} GHz from the operating point, {powerup:.4f} GHz from power-up, "
+    for band, operating_ghz, powerup_ghz, diff in diffs:
+        print(f"band {band}: {operating_ghz:.4f} GHz from the operating point, {powerup_ghz:.4f} GHz from power-up, "
               f"difference {diff:+.3f}%")
     print(f"largest difference in band {worst[0]}")
     print(f"start_diff_pct = {abs(worst[3]):.4f}")
+
+
+def operating_starts(folder, middle):
+    """{band: Point} at v_mid in the bands of start_bands, from the sweep's waveforms in folder."""
+    try:
+        return {band: point(folder / wave_name(band, "mid"), middle) for band in start_bands()}
+    except rf.MeasurementError as error:
+        raise SystemExit(f"ring_sweep: from the operating point, {error}") from None
+
 
 
 def bottom(settings, folder, middle):
@@ -636,12 +636,16 @@ def main():
     print(f"ring_sweep: corner {settings['SIGNOFF_CORNER']}, window {middle - WINDOW:.3f} to {middle + WINDOW:.3f} V", flush=True)
     if "--carries" in sys.argv[1:]:
         return carries(settings, folder, middle)
-    if "--start" in sys.argv[1:]:
-        return start(settings, folder, middle)
     if "--bottom" in sys.argv[1:]:
         return bottom(settings, folder, middle)
 
-    simulate(folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
+    # Sweep every band beside the power-up runs of the start legs, which take the longest single processes of
+    # the ring's benches and so start with it
+    header, netlist = settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        powerup = pool.submit(simulate_sequences, folder / "powerup", header, netlist, start_bands())
+        simulate(folder, header, netlist)
+        shares = powerup.result()
 
     try:
         table, currents = measure(folder, middle)
@@ -649,6 +653,7 @@ def main():
         raise SystemExit(f"ring_sweep: {error}") from None
     print(bias_note(currents))
     report(table)
+    start_figures(operating_starts(folder, middle), folder / "powerup", shares, middle)
 
 
 if __name__ == "__main__":

@@ -73,7 +73,7 @@ The ring is simulated from its extracted layout (capacitance only) in every benc
 | F | `signoff sim signoff/nundax.toml flow --corner tt` on the present logic: the flow in 586 s of wall time on four threads, then the gate-level check (design note "Logic through the OpenROAD flow") |
 | L | `signoff sim signoff/nundax.toml loop --corner tt` on the split modulator, before its output multiplexer moved behind the flops (same outputs cycle for cycle): locked, model_agreement 6.51%, deterministic_jitter_transistors 101.07 ps, 50.6 CPU-minutes |
 
-The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. The bank's bits 3 to 5 are each one MIM with one multi-finger switch, sized on the extracted ring so that the carries into them stay within 1.4% at every corner. The `ring_carries` bench runs the ring at v_mid on each side of every carry into band bits 3 to 5 only (14 points, about two minutes a corner), and planted fault 2, which swaps bits 3 and 4 in the schematic and the layout script alike, is aimed at its row (23.75% at tt with the fault, `signoff sim` on a patched copy of the version with the bank before this one). The largest step between adjacent bands lies in the top bands, where the least capacitance hangs on the taps, and bit 1 is drawn at the smallest MIM that the kit's rules allow to keep it within the plan's 2.3% (design note "Ring on the extracted layout"). Every band switch is 1.25 times the width that first matched the bits' RC, so that the bottom band, whose switches' gate drive is vdda, holds 2.4 GHz at the fast process, 2.375 V and 125 °C. The `ring_bottom` bench runs the lowest eight bands there, at −40, 27 and 125 °C, for the own row range_low_supply_low (design note "Ring bottom at the fast process and low supply").
+The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. The bank's bits 3 to 5 are each one MIM with one multi-finger switch, sized on the extracted ring so that the carries into them stay within 1.4% at every corner. The `ring_carries` bench runs the ring at v_mid on each side of every carry into band bits 3 to 5 only (14 points, about two minutes a corner), and planted fault 2, which swaps bits 3 and 4 in the schematic and the layout script alike, is aimed at its row (23.75% at tt with the fault, `signoff sim` on a patched copy of the version with the bank before this one). The largest step between adjacent bands lies in the top bands, where the least capacitance hangs on the taps, and bit 1 is drawn at the smallest MIM that the kit's rules allow to keep it within the plan's 2.3% (design note "Ring on the extracted layout"). Every band switch is 1.25 times the width that first matched the bits' RC, so that the bottom band, whose switches' gate drive is vdda, holds 2.4 GHz at the fast process, 2.375 V and 125 °C. The `ring_bottom` bench runs the lowest eight bands there, at −40, 27 and 125 °C, for the own row range_low_supply_low (design note "Ring bottom at the fast process and low supply"). Beside its sweep the ring bench runs the ring from power-up in two runs that step through 16 of the bands, for the own row start_diff (design note "Ring band sweep"). The ring, ring_carries and model benches run many of the same points at a corner, so each point's waveform from the operating point is kept in `build/ring_points` under a digest of the corner, the subcircuits that the ring deck reaches, the deck and the point, and a bench copies a point that another run has made or is making instead of simulating it again (design note "Continuous-integration time").
 
 The pump carries a constant 6.25 µA offset current, so the loop locks with the divided edge ahead of the reference by 8 ns × 5 / (code + 1), about 1.9 ns, clear of the modulator's ±0.7 ns swing and of the detector's gain step near zero. The refspur bench finds that lock point and measures the ripple there (−40.92 dBc at tt in run D). The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
 
@@ -94,7 +94,7 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop in the two-run form that CI judges (`signoff sim signoff/nundax.toml loop --corner tt`, about 71 minutes of CPU on up to three cores at once in run H, on a loaded machine); `CORNER=slow` or `CORNER=fast` picks another corner |
-| `make check` | `signoff run signoff/nundax.toml` over every bench and corner and `signoff run signoff/ring.toml` on the drawn ring in the background, the tests (`pytest`) beside them, then the two sign-off logs |
+| `make check` | `signoff run signoff/nundax.toml` over every bench and corner, twelve bench runs at once, and `signoff run signoff/ring.toml` on the drawn ring in the background, the tests (`pytest`) beside them, then the two sign-off logs |
 
 `make loop-whole` runs the whole closed loop on transistors in one run (`loop_whole`), which takes hours. CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.
 

@@ -1,6 +1,6 @@
 # Ring band sweep
 
-The ring bench simulates the oscillator (vtoi, ring and the twelve phase buffers of `spice/vco.spice`) on the bias cell in every one of its 64 bands at three control voltages, and reports the range that the loop can hold after band search and the overlap between adjacent bands. It is a command bench, `benches/ring_sweep.py`, that runs the deck template `benches/ring_point.sp` and measures with `nundax/ring_figures.py`. The same script runs two short benches on the same deck: `ring_carries` (`--carries`) and `ring_start` (`--start`).
+The ring bench simulates the oscillator (vtoi, ring and the twelve phase buffers of `spice/vco.spice`) on the bias cell in every one of its 64 bands at three control voltages, and reports the range that the loop can hold after band search and the overlap between adjacent bands. It is a command bench, `benches/ring_sweep.py`, that runs the deck template `benches/ring_point.sp` and measures with `nundax/ring_figures.py`. The same script runs two short benches on the same deck, `ring_carries` (`--carries`) and `ring_bottom` (`--bottom`), and the ring bench itself also runs the power-up legs of the row start_diff.
 
 ## Set-up
 
@@ -16,6 +16,8 @@ The control window is v_mid ± 0.44 V, where v_mid = 0.48 × vdd of the corner. 
 
 Every point's waveform file holds time, ph_p0 − ph_n0, the control source and the current into vtoi. The bench prints that current over all points, and the model fit holds its ring table at it.
 
+The ring, ring_carries and model benches run many of the same points at a corner. Each waveform from the operating point is therefore kept in `build/ring_points` under a digest of the corner's header (its comment lines aside), the subcircuits that the deck reaches, the deck's text and the point. Before it simulates, a bench claims each point that is not there yet, copies the points that are, and waits for those that another running bench has claimed. A claim whose process has ended is taken over. Every point starts from its own reset, so a copied waveform is the one that the bench would have made itself.
+
 ## Figures
 
 | figure | meaning |
@@ -28,7 +30,7 @@ Every point's waveform file holds time, ph_p0 − ph_n0, the control source and 
 | max_step_pct | largest step in frequency between adjacent bands at v_mid, in either direction |
 | min_span_pct | narrowest band span, as a share of that band's frequency at v_mid |
 | carry_step_pct | largest step at v_mid across a carry into band bits 3 to 5 (`ring_carries`) |
-| start_diff_pct | largest difference at v_mid between a start from the operating point and one from power-up (`ring_start`) |
+| start_diff_pct | largest difference at v_mid between a start from the operating point and one from power-up (start legs of the ring bench) |
 
 The held range is the set of targets that band search can select and the loop can then hold. For a target f, band search keeps the band whose frequency at v_mid lies nearest to f, and accepts it only within ±1.4% of f (its count window). The target is held when that band is accepted and its tuning curve over the window reaches at least 1.7% beyond f on each side, down to 0.983 f and up to 1.017 f. The reserve is needed on both sides because the 1% relock step and the drift can go either way. The curve is taken as straight between the three simulated points, so its reach is set by the lowest and highest of them. fmin_ghz and fmax_ghz are the ends of the held piece that reaches furthest into 2.4 to 3.2 GHz. They are computed exactly from each band's interval of held targets, so no grid of targets limits their resolution.
 
@@ -40,9 +42,9 @@ Before the figures, the bench prints one line for each band with its three frequ
 
 ## Start from power-up
 
-The `ring_start` bench runs the ring at v_mid in 16 bands: every eighth band from 0 to 56, band 63, and both sides of every carry into band bits 3 to 5. Each band first runs from its own operating point, exactly as in the ring bench. The bands are then run from power-up in two runs of eight neighbouring bands (0 to 31 and 32 to 63). Each run starts from zero with `uic`: the supplies, the band bits and the control voltage ramp up over 5 ns, the ring is kicked at 45 ns, and the first band is read over 147.5 to 150 ns. The band bits then step to the next band every 80 ns, as band search steps a running ring, and each band is read over the last 2.5 ns of its slot.
+The ring bench compares 16 bands at v_mid: every eighth band from 0 to 56, band 63, and both sides of every carry into band bits 3 to 5. From the operating point it takes each band's v_mid point of its own sweep. Beside the sweep, the bands are run from power-up in two runs of eight neighbouring bands (0 to 31 and 32 to 63). Each run starts from zero with `uic`: the supplies, the band bits and the control voltage ramp up over 5 ns, the ring is kicked at 45 ns, and the first band is read over 147.5 to 150 ns. The band bits then step to the next band every 80 ns, as band search steps a running ring, and each band is read over the last 2.5 ns of its slot.
 
-A 150 ns power-up for every band cost 47 minutes of ngspice CPU at tt, and the two stepped runs, 80 ns a band, cost 27 of the bench's 30 (ring_start bench, tt, extracted ring with the pull-ups). At slow a band reached across a carry settles slowly. After the step from band 15 to band 16 the ring ran 25% fast for the first 5 ns and still 0.7% fast at 40 ns, with a time constant of about 8 ns, so a 40 ns slot read band 16 0.67% above its operating point (ring_start bench, slow, run M). The 80 ns slot leaves less than 0.01% of that. At 150 ns band 63 reads 0.02% above its 200 ns figure at slow and 0.003% at tt, both above the operating point's, so the shorter run can only enlarge the difference (hand runs of the bench's deck).
+A 150 ns power-up for every band cost 47 minutes of ngspice CPU at tt, and the two stepped runs, 80 ns a band, cost 27 minutes (tt, extracted ring with the pull-ups, when a bench of its own, `ring_start`, ran them). The two stepped runs are the longest single processes of the ring's benches, so they start with the ring bench's sweep, which the sign-off runs first. At slow a band reached across a carry settles slowly. After the step from band 15 to band 16 the ring ran 25% fast for the first 5 ns and still 0.7% fast at 40 ns, with a time constant of about 8 ns, so a 40 ns slot read band 16 0.67% above its operating point (then the `ring_start` bench, slow, run M). The 80 ns slot leaves less than 0.01% of that. At 150 ns band 63 reads 0.02% above its 200 ns figure at slow and 0.003% at tt, both above the operating point's, so the shorter run can only enlarge the difference (hand runs of the bench's deck).
 
 The bench prints both frequencies of each band and their difference in percent of the power-up frequency, and start_diff_pct is the largest difference in either direction. The row start_diff allows 0.2% at every corner. The pairs are read with the same functions as the ring bench, and `tests/test_ring_start.py` checks them on waveforms with known answers.
 
