@@ -91,7 +91,7 @@ Pins
      - output
      - ``vdda``, CML
      - Eight differential phases. Phase k + 1 lags phase k by 45° (phases bench, tt, extracted
-       ring, transistors, run C), and phase k + 4 is phase k inverted. Each output net is designed for four
+       ring, transistors, run Y), and phase k + 4 is phase k inverted. Each output net is designed for four
        15 fF sampler inputs and 40 fF of wire.
 
 The plan asks for at least 250 mV single-ended swing and 20 to 80% edges within 40 ps at 3.2 GHz
@@ -440,158 +440,172 @@ buffers are drawn and checked with it but still simulated from their schematic. 
      - Run
    * - range_low, lowest frequency that band search can select and the loop hold
      - ≤ 2.4 GHz
-     - 1.994 GHz
-     - 1.743 GHz
-     - 2.357 GHz
+     - 1.924 GHz
+     - 1.594 GHz
+     - 2.319 GHz
      - extracted ring
-     - ring bench, run D
+     - ring bench, run Y
+   * - range_low_supply_low (own row, fast process at 2.375 V and 1.14 V), at −40, 27 and 125 °C
+     - ≤ 2.4 GHz
+     -
+     -
+     - 2.336, 2.341 and 2.309 GHz
+     - extracted ring
+     - ring_bottom bench, run Y
    * - range_high, highest such frequency
      - ≥ 3.2 GHz
-     - 4.984 GHz
-     - 4.031 GHz
-     - 6.068 GHz
+     - 4.812 GHz
+     - 3.727 GHz
+     - 6.002 GHz
      - extracted ring
-     - ring bench, run D
+     - ring bench, run Y
    * - band_overlap
      - ≥ 10%
-     - 84.8%
-     - 81.6%
-     - 88.6%
+     - 84.2%
+     - 80.7%
+     - 85.9%
      - extracted ring
-     - ring bench, run D
+     - ring bench, run Y
    * - band_step (own row), largest step between adjacent bands at v_mid
      - ≤ 2.3%
-     - 2.07%
-     - 1.85%
-     - 2.21%
+     - 2.00%
+     - 1.76%
+     - 2.11%
      - extracted ring
-     - ring bench, run D
+     - ring bench, run Y
    * - band_carries (own row), largest step across a carry into band bits 3 to 5
      - ≤ 2.3%
-     - 1.10%
-     - 0.76%
-     - 1.32%
+     - 1.48%
+     - 1.33%
+     - 1.79%
      - extracted ring
-     - ring_carries bench, run D
+     - ring_carries bench, run Y
+   * - start_diff (own row), largest difference at v_mid between a start from the operating point and from power-up
+     - ≤ 0.2%
+     - 0.046%
+     - 0.082%
+     - 0.062%
+     - extracted ring
+     - ring bench's power-up runs, run Y
    * - ring_top, the ring alone at its top band
      - ≥ 3.2 GHz
-     - 6.429 GHz
-     - 5.195 GHz
-     - 7.890 GHz
+     - 6.266 GHz
+     - 5.065 GHz
+     - 7.715 GHz
      - extracted ring and phase buffers
-     - ring_alone bench, run J
+     - ring_alone bench, run Y
    * - reference_spur
      - ≤ −35 dBc
-     - −40.92 dBc
-     - −43.83 dBc
-     - −38.48 dBc
+     - −41.41 dBc
+     - −44.36 dBc
+     - −38.88 dBc
      - schematic (no ring in the bench)
-     - refspur bench at the offset that nulls the net charge, transistors, run D
+     - refspur bench at the offset that nulls the net charge, transistors, run Y
    * - reference_spur_mismatch, 8 samples
      - ≤ −35 dBc
-     - −40.69 to −41.09 dBc over samples 1 to 8
+     - −41.18 to −41.59 dBc over samples 1 to 8
      -
      -
      - schematic (no ring in the bench)
-     - refspur bench, transistors, run D
+     - refspur bench, transistors, run Y
    * - bandwidth
      - 1 to 2 MHz
-     - 1.290 MHz
-     - 1.242 MHz
-     - 1.340 MHz
+     - 1.257 MHz
+     - 1.249 MHz
+     - 1.320 MHz
      - fits to the extracted ring
-     - model bench, run D
+     - model bench, run Y
    * - bandwidth_typical (own row, tt only)
      - 1 to 2 MHz
-     - 1.290 MHz
+     - 1.257 MHz
      -
      -
      - fits to the extracted ring
-     - model_gain bench, run D
+     - model_gain bench, run Y
    * - peaking
      - ≤ 2 dB
-     - 1.30 dB
-     - 1.15 dB
-     - 1.48 dB
+     - 1.32 dB
+     - 1.14 dB
+     - 1.49 dB
      - fits to the extracted ring
-     - model bench, run D
+     - model bench, run Y
    * - relock
      - ≤ 8 µs
      - 2.82 µs
-     - 3.07 µs
+     - 3.33 µs
      - 2.30 µs
      - fits to the extracted ring
-     - model bench, run D (C4 steps at tt only); run G judged C4 at every corner
+     - model bench, run Y, C4 steps judged and relocked at every corner
    * - fractional_spur (stretch ≤ −40 dBc)
      - ≤ −35 dBc
-     - −47.1 dBc
-     - −50.9 dBc
-     - −44.9 dBc
+     - −48.8 dBc
+     - −57.3 dBc
+     - −43.1 dBc
      - fits to the extracted ring
-     - model bench, run D
+     - model bench, run Y
    * - deterministic_jitter
      - ≤ 30 ps
-     - 9.31 ps
-     - 5.94 ps
-     - 12.25 ps
+     - 8.66 ps
+     - 6.20 ps
+     - 12.85 ps
      - fits to the extracted ring
-     - model bench, run D
+     - model bench, run Y
    * - random_jitter
      - ≤ 20 ps
-     - 10.59 ps
-     - 14.00 ps
-     - 8.08 ps
+     - 9.38 ps
+     - 12.49 ps
+     - 7.67 ps
      - extracted ring
-     - noise bench, estimate from .noise and the ring's impulse sensitivity, run D
+     - noise bench, estimate from .noise and the ring's impulse sensitivity, run Y
    * - logic_failures, logic_cases, reset_unknowns
      - 0, ≥ 8, 0
-     - 0, 17, 0
+     - 0, 21, 0
      -
      -
      - RTL
-     - logic bench, RTL around the block models in Icarus, run D
+     - logic bench, RTL around the block models in Icarus, run Y
    * - power
      - ≤ 200 mW
-     - 109.05 mW
+     - 109.06 mW
      -
      -
      - extracted ring
-     - power bench, transistors, N = 25.6, loop closed, run D
+     - power bench, transistors, N = 25.6, loop closed, run Y
    * - lock_typical, lock
      - locked = 1
      - 1
      - 1
      - 1
      - extracted ring
-     - loop bench, two-run form, run D
+     - loop bench, two-run form, run Y (lock run's ring −0.058%, −0.091% and −0.036% at worst, correction pulse ratio 1.023, 1.019 and 1.011 at tt, slow and fast)
    * - model_agreement
      - ≤ 20%
-     - 6.51%
-     - 7.38%
-     - 4.48%
+     - 6.35%
+     - 7.11%
+     - 4.85%
      - extracted ring
-     - loop bench, settling run against the loop model's run of the same step, run D
+     - loop bench, settling run against the loop model's run of the same step, run Y
    * - deterministic_jitter_transistors (stretch)
      - ≤ 30 ps
-     - 101.07 ps (missed)
-     - 60.33 ps (missed)
-     - 8.93 ps
+     - 5.11 ps (model 5.93 ps)
+     - 16.24 ps (model 3.89 ps)
+     - 6.10 ps (model 7.53 ps)
      - extracted ring
-     - loop bench, ten transistor cycles from the lock point after the preset's release, noiseless, run D; run H gives 5.15 ps at tt over 16 settled cycles
+     - loop bench, 16 settled transistor cycles, noiseless, run Y
    * - divider_sequence (own row), at −40, 27 and 125 °C
      - 0 wrong
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
      - schematic (no ring in the bench)
-     - divider_sequence bench, run D
+     - divider_sequence bench, run Y
    * - phase_spacing (stretch)
      - ≤ 3°
-     - 6.75° worst of 10 samples, 2.94° best (missed)
+     - 6.49° worst of 10 samples (sample 8), 4.23° best (missed)
      -
      -
      - extracted ring
-     - phases bench, transistors, run D
+     - phases bench, transistors, run Y
 
 The random-jitter figures are estimates from ``.noise`` and the ring's impulse sensitivity,
 because ngspice has no periodic noise analysis and its devices are silent in transient. The
@@ -609,29 +623,18 @@ The runs are those of the README.
 
    * - Run
      - What was run
-   * - D
-     - ``bash .ci/run`` in a fresh clone of this version (HOME empty, eight cores), 94 minutes in
-       all. ``signoff run signoff/nundax.toml`` gave SIGNOFF PASS in 85 minutes, with every row
-       met and the planted faults caught. The stretch rows deterministic_jitter_transistors and
-       phase_spacing are missed, which gates nothing. The drawn ring's sign-off passed, and 344
-       tests passed with 1 listed miss.
-   * - J
-     - ``signoff run signoff/ring.toml`` on this version (verdict PASS: DRC clean, LVS matched for
-       the ring and the phase buffer, 1186.6 fF of the ring's wiring, ring_top met at every
-       corner, planted fault 4 caught).
-   * - C
-     - ``bash .ci/run`` in a fresh clone of the version before the noise bench's trace fix (HOME
-       empty, eight cores). ``signoff run signoff/nundax.toml`` ran in 91 minutes with every row
-       met or pending except random_jitter at fast, where the noise bench gave no figure (design
-       note "Noise bench kick run ends on repeated times"), so its verdict was FAIL. The drawn
-       ring's sign-off passed, and 344 tests passed with 1 listed miss.
-   * - R
-     - ``signoff sim signoff/nundax.toml noise --corner fast`` on this version.
-   * - P
-     - ``signoff sim signoff/nundax.toml ring --corner C`` and ``ring_carries --corner C`` on this
-       version's extracted ring, one bench and one corner a run.
-   * - Q
-     - ``make presets`` on this version (design note "Ring on the extracted layout").
+   * - Y
+     - ``bash .ci/run`` in a fresh clone of this version (HOME empty, eight cores): every bench of
+       ``signoff run signoff/nundax.toml`` at every corner, the drawn ring's sign-off, the tests and
+       the block benches. Both sign-offs passed, but the run took 151 minutes, longer than the 100
+       that CI allows, and failed when the pump's block bench reached its time-out (design note
+       "Continuous-integration time").
+   * - W
+     - ``signoff run signoff/ring.toml`` on this version's ring (verdict PASS: DRC clean, LVS
+       matched, ring_top met at every corner, planted fault 4 caught), the ring benches at tt, slow
+       and fast, and ``make presets``.
+   * - F
+     - ``signoff sim signoff/nundax.toml flow --corner tt`` on the present logic.
 
 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~
@@ -684,7 +687,7 @@ Plots
 
    Tuning curves of the 64 bands at v_mid and at the window's ends (v_mid ± 0.44 V), at tt, slow
    and fast. The grey band is the output range of 2.4 to 3.2 GHz. Ring bench, extracted ring,
-   transistors, run C. Drawn by ``doc/plots/tuning_curves.py`` (``make plots``) from the ring
+   transistors, run Y. Drawn by ``doc/plots/tuning_curves.py`` (``make plots``) from the ring
    bench's run folders.
 
 .. figure:: plots/lock_transient.png
@@ -695,21 +698,21 @@ Plots
    and cp_en, and the point from which the lock test held to the end. The error settles at the
    lock point about 1.9 ns ahead of the reference. Loop bench, two-run form, settling run (bias,
    detector, pump, filter and vtoi as transistors around a behavioural ring and divider fitted to
-   the extracted ring, modulator co-simulated), run C. Drawn by ``doc/plots/lock_transient.py``
+   the extracted ring, modulator co-simulated), run Y. Drawn by ``doc/plots/lock_transient.py``
    (``make plots``) from the settling run's folder.
 
 .. figure:: plots/phase-noise-tt.png
    :alt: Phase noise by source at tt
 
    Phase noise by source at tt and N = 22.4, an estimate from ``.noise`` and the ring's impulse
-   sensitivity (10.59 ps rms from 10 kHz to 40 MHz). Noise bench, tt, extracted ring, run C. Drawn
+   sensitivity (9.38 ps rms from 10 kHz to 40 MHz). Noise bench, tt, extracted ring, run Y. Drawn
    by ``benches/noise.py``, which writes this copy at tt.
 
 .. figure:: plots/ring_layout.png
    :alt: Layout of the drawn ring
    :width: 100%
 
-   The drawn ring, the layout that run J checked. Drawn by ``layout/ring_plot.py``
+   The drawn ring, the layout that runs W and Y checked. Drawn by ``layout/ring_plot.py``
    (``make layout-plot``) from the layout script's GDS.
 
 .. figure:: plots/logic_layout.png
@@ -744,11 +747,11 @@ CI prints it on every run.
        fast-hot, schematic)
      - The pump's off source switches leak, and a longer switch slows the up side after cp_en.
    * - stretch-deterministic-jitter-transistors
-     - 5.15 ps at tt and 16.93 ps at slow beside the model's 6.38 and 4.03 ps over 16 settled
-       cycles (loop bench, runs H and V)
-     - The gap at slow has not been traced, and fast on this version was not seen.
+     - 5.11, 16.24 and 6.10 ps at tt, slow and fast beside the model's 5.93, 3.89 and 7.53 ps over
+       16 settled cycles (loop bench, run Y)
+     - The row is met, but the gap between transistors and model at slow has not been traced.
    * - stretch-phase-spacing
-     - 6.75° worst, nine of ten samples over 3° (phases bench, tt, extracted ring, run D)
+     - 6.49° worst, all ten samples over 3° (phases bench, tt, extracted ring, run Y)
      - Untrimmed spacing error at 3.2 GHz over the mismatch samples.
    * - loop-whole
      - no lock figures (``make loop-whole``, tt)
@@ -770,8 +773,8 @@ CI prints it on every run.
      - not built
      - The integer, spread-spectrum and trim modes are later work.
    * - plan-targets
-     - 10.67, 13.86 and 8.86 ps of random jitter (noise bench, run V), −38.51 dBc of
-       reference spur at fast and 109.05 mW (run V)
+     - 9.38, 12.49 and 7.67 ps of random jitter (noise bench, run Y), −38.88 dBc of
+       reference spur at fast and 109.06 mW (run Y)
      - The plan's targets of 5 ps, −50 dBc and 115 mW have no rows yet.
 
 Changes from the published modulator
@@ -813,6 +816,6 @@ section 2-2, and changes the following.
 
 Each stage adds the previous stage's registered error, which keeps one adder on every path, and
 the noise cancellation delays the first two carries to match. The modulator's tests run the RTL at
-13 and 16 bits and passed in run C. They show that the undithered first stage repeats with period
+13 and 16 bits and passed in run Y. They show that the undithered first stage repeats with period
 M/GCD(X, M), that the undithered MASH repeats within 2M from an odd seed, and that the dithered
 output shows no repeat within 2\ :sup:`20` samples.

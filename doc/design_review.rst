@@ -263,8 +263,8 @@ A pending run stands in ``signoff/pending`` until it exists.
        operating point than from power-up and would slow by up to 1.8% in silicon as the plates leak.
      - Every plate has an sg13_hv_pmos pull-up to vdda (0.3 µm × 1 µm) gated by the bit's enable line,
        drawn in the ring's layout, and bits 0 to 2 are widened to win back their steps.
-     - Built: own row ``start_diff`` (ring_start bench), 0.046%, 0.082% and 0.062% at tt, slow and
-       fast (run W); ``signoff run signoff/ring.toml`` PASS with LVS matched (run W); range,
+     - Built: own row ``start_diff`` (ring bench's power-up runs), 0.046%, 0.082% and 0.062% at tt,
+       slow and fast (runs W and Y); ``signoff run signoff/ring.toml`` PASS with LVS matched (run W); range,
        band_step, band_carries and ring_top met at tt, slow and fast on the extracted ring (run W).
    * - R25
      - medium

@@ -35,10 +35,8 @@ def band_curve(folder, band):
         path = folder / ring_sweep.wave_name(band, side)
         if not path.exists():
             raise SystemExit(f"tuning_curves: {path} is missing")
-        data = numpy.loadtxt(path, ndmin=2)
-        if data.shape[1] != 3:
-            raise SystemExit(f"tuning_curves: {path} holds {data.shape[1]} columns instead of time, phase and vctrl")
         try:
+            data = ring_sweep.wave_data(path)
             hertz = rf.frequency(data[:, 0], data[:, 1], ring_sweep.SETTLE)
         except rf.MeasurementError as error:
             raise SystemExit(f"tuning_curves: {path}: {error}") from None

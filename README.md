@@ -22,40 +22,42 @@ ref_in 125 MHz ─►┌─────┐ up,dn ┌────┐     ┌─�
 
 | row | limit | tt | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.924 GHz | 1.594 GHz | 2.319 GHz | extracted ring | ring bench, run W |
-| range_low_supply_low (own row, fast process at 2.375 V and 1.14 V), at −40, 27 and 125 °C | ≤ 2.4 GHz | | | 2.337, 2.341 and 2.309 GHz | extracted ring | ring_bottom bench, run W |
-| range_high, highest such frequency | ≥ 3.2 GHz | 4.812 GHz | 3.727 GHz | 6.002 GHz | extracted ring | ring bench, run W |
-| band_overlap | ≥ 10% | 84.2% | 80.7% | 85.9% | extracted ring | ring bench, run W |
-| band_step (own row), largest step between adjacent bands at v_mid | ≤ 2.3% | 2.00% | 1.76% | 2.11% | extracted ring | ring bench, run W |
-| band_carries (own row), largest step across a carry into band bits 3 to 5 | ≤ 2.3% | 1.48% | 1.33% | 1.79% | extracted ring | ring_carries bench, run W |
-| start_diff (own row), largest difference at v_mid between a start from the operating point and from power-up | ≤ 0.2% | 0.046% | 0.082% | 0.062% | extracted ring | ring_start bench, run W |
-| ring_top, the ring alone at its top band | ≥ 3.2 GHz | 6.266 GHz | 5.065 GHz | 7.715 GHz | extracted ring and phase buffers | ring_alone bench, run W |
-| reference_spur | ≤ −35 dBc | −40.86 dBc | −43.82 dBc | −38.51 dBc | schematic (no ring in the bench) | refspur bench at the offset that nulls the net charge, transistors, run V |
-| reference_spur_mismatch, 8 samples | ≤ −35 dBc | −40.63 to −41.03 dBc over samples 1 to 8 | | | schematic (no ring in the bench) | refspur bench, transistors, run V |
-| bandwidth | 1 to 2 MHz | 1.281 MHz | 1.235 MHz | 1.325 MHz | fits to the extracted ring | model bench, run V |
-| bandwidth_typical (own row, tt only) | 1 to 2 MHz | 1.275 MHz | | | fits to the extracted ring | model_gain bench, run G |
-| peaking | ≤ 2 dB | 1.30 dB | 1.15 dB | 1.49 dB | fits to the extracted ring | model bench, run V |
-| relock | ≤ 8 µs | 2.82 µs | 3.33 µs | 2.30 µs | fits to the extracted ring | model bench, run V, C4 steps judged and relocked at every corner |
-| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −47.1 dBc | −53.2 dBc | −44.8 dBc | fits to the extracted ring | model bench, run V |
-| deterministic_jitter | ≤ 30 ps | 9.27 ps | 5.85 ps | 13.15 ps | fits to the extracted ring | model bench, run V |
-| random_jitter | ≤ 20 ps | 10.67 ps | 13.86 ps | 8.86 ps | extracted ring | noise bench, estimate from .noise and the ring's impulse sensitivity, run V |
-| logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 21, 0 | | | RTL | logic bench, RTL around the block models in Icarus, run N |
-| power | ≤ 200 mW | 109.05 mW | | | extracted ring | power bench, transistors, N = 25.6, loop closed, run V |
-| lock_typical, lock | locked = 1 | 1 | 1 | 1 | extracted ring | loop bench, two-run form, run V (tt: ring −0.055% worst, correction ratio 1.030; slow: ring −0.090%, ratios 1.018 and 1.017) and run D (fast, before the ring and correction checks) |
-| model_agreement | ≤ 20% | 5.58% | 6.95% | 4.48% | extracted ring | loop bench, settling run against the loop model's run of the same step, runs V (tt, slow) and D (fast) |
-| deterministic_jitter_transistors (stretch) | ≤ 30 ps | 6.05 ps (model 5.30 ps) | 16.93 ps (model 4.03 ps) | 8.93 ps | extracted ring | loop bench, 16 settled transistor cycles, noiseless, run V (tt, slow); ten cycles after the preset's release in run D (fast) |
-| divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic (no ring in the bench) | divider_sequence bench, run D |
-| phase_spacing (stretch) | ≤ 3° | 6.75° worst of 10 samples, 2.94° best (missed) | | | extracted ring | phases bench, transistors, run D |
-| logic_setup_slack, worst of the slow and fast corners, 5% derate | ≥ 0 ns | +0.192 ns (slow +0.192, fast +1.136) | | | routed logic | flow bench, stock OpenROAD flow, runs F and D |
-| logic_hold_slack | ≥ 0 ns | +0.082 ns (slow +0.291, fast +0.082) | | | routed logic | flow bench, runs F and D |
-| logic_route_violations | 0 | 0 | | | routed logic | flow bench, runs F and D |
-| gate_level_failures (own row) | 0 | 0 in 3 runs (lock_22p4, lock_25p6, reset test) | | | synthesised netlist | flow bench, the logic testbenches in Icarus with the kit's cell models, runs F and D |
+| range_low, lowest frequency that band search can select and the loop hold | ≤ 2.4 GHz | 1.924 GHz | 1.594 GHz | 2.319 GHz | extracted ring | ring bench, run Y |
+| range_low_supply_low (own row, fast process at 2.375 V and 1.14 V), at −40, 27 and 125 °C | ≤ 2.4 GHz | | | 2.336, 2.341 and 2.309 GHz | extracted ring | ring_bottom bench, run Y |
+| range_high, highest such frequency | ≥ 3.2 GHz | 4.812 GHz | 3.727 GHz | 6.002 GHz | extracted ring | ring bench, run Y |
+| band_overlap | ≥ 10% | 84.2% | 80.7% | 85.9% | extracted ring | ring bench, run Y |
+| band_step (own row), largest step between adjacent bands at v_mid | ≤ 2.3% | 2.00% | 1.76% | 2.11% | extracted ring | ring bench, run Y |
+| band_carries (own row), largest step across a carry into band bits 3 to 5 | ≤ 2.3% | 1.48% | 1.33% | 1.79% | extracted ring | ring_carries bench, run Y |
+| start_diff (own row), largest difference at v_mid between a start from the operating point and from power-up | ≤ 0.2% | 0.046% | 0.082% | 0.062% | extracted ring | ring bench's power-up runs, run Y |
+| ring_top, the ring alone at its top band | ≥ 3.2 GHz | 6.266 GHz | 5.065 GHz | 7.715 GHz | extracted ring and phase buffers | ring_alone bench, run Y |
+| reference_spur | ≤ −35 dBc | −41.41 dBc | −44.36 dBc | −38.88 dBc | schematic (no ring in the bench) | refspur bench at the offset that nulls the net charge, transistors, run Y |
+| reference_spur_mismatch, 8 samples | ≤ −35 dBc | −41.18 to −41.59 dBc over samples 1 to 8 | | | schematic (no ring in the bench) | refspur bench, transistors, run Y |
+| bandwidth | 1 to 2 MHz | 1.257 MHz | 1.249 MHz | 1.320 MHz | fits to the extracted ring | model bench, run Y |
+| bandwidth_typical (own row, tt only) | 1 to 2 MHz | 1.257 MHz | | | fits to the extracted ring | model_gain bench, run Y |
+| peaking | ≤ 2 dB | 1.32 dB | 1.14 dB | 1.49 dB | fits to the extracted ring | model bench, run Y |
+| relock | ≤ 8 µs | 2.82 µs | 3.33 µs | 2.30 µs | fits to the extracted ring | model bench, run Y, C4 steps judged and relocked at every corner |
+| fractional_spur (stretch ≤ −40 dBc) | ≤ −35 dBc | −48.8 dBc | −57.3 dBc | −43.1 dBc | fits to the extracted ring | model bench, run Y |
+| deterministic_jitter | ≤ 30 ps | 8.66 ps | 6.20 ps | 12.85 ps | fits to the extracted ring | model bench, run Y |
+| random_jitter | ≤ 20 ps | 9.38 ps | 12.49 ps | 7.67 ps | extracted ring | noise bench, estimate from .noise and the ring's impulse sensitivity, run Y |
+| logic_failures, logic_cases, reset_unknowns | 0, ≥ 8, 0 | 0, 21, 0 | | | RTL | logic bench, RTL around the block models in Icarus, run Y |
+| power | ≤ 200 mW | 109.06 mW | | | extracted ring | power bench, transistors, N = 25.6, loop closed, run Y |
+| lock_typical, lock | locked = 1 | 1 | 1 | 1 | extracted ring | loop bench, two-run form, run Y (lock run's ring −0.058%, −0.091% and −0.036% at worst, correction pulse ratio 1.023, 1.019 and 1.011 at tt, slow and fast) |
+| model_agreement | ≤ 20% | 6.35% | 7.11% | 4.85% | extracted ring | loop bench, settling run against the loop model's run of the same step, run Y |
+| deterministic_jitter_transistors (stretch) | ≤ 30 ps | 5.11 ps (model 5.93 ps) | 16.24 ps (model 3.89 ps) | 6.10 ps (model 7.53 ps) | extracted ring | loop bench, 16 settled transistor cycles, noiseless, run Y |
+| divider_sequence (own row), at −40, 27 and 125 °C | 0 wrong | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic (no ring in the bench) | divider_sequence bench, run Y |
+| phase_spacing (stretch) | ≤ 3° | 6.49° worst of 10 samples (sample 8), 4.23° best (missed) | | | extracted ring | phases bench, transistors, run Y |
+| logic_setup_slack, worst of the slow and fast corners, 5% derate | ≥ 0 ns | +0.192 ns (slow +0.192, fast +1.136) | | | routed logic | flow bench, stock OpenROAD flow, runs F and Y |
+| logic_hold_slack | ≥ 0 ns | +0.082 ns (slow +0.291, fast +0.082) | | | routed logic | flow bench, runs F and Y |
+| logic_route_violations | 0 | 0 | | | routed logic | flow bench, runs F and Y |
+| gate_level_failures (own row) | 0 | 0 in 3 runs (lock_22p4, lock_25p6, reset test) | | | synthesised netlist | flow bench, the logic testbenches in Icarus with the kit's cell models, runs F and Y |
 
 The ring is simulated from its extracted layout (capacitance only) in every bench that holds it, and its phase buffer is drawn and checked with it but still simulated from its schematic (pending `phase-buffer-layout`). Every bank plate of the ring has a pull-up to vdda while its bit is off, so the ring runs alike from an operating point and from power-up (row start_diff, design note "Off bank plates of the ring"). The ring bench and the model's ring fit take vtoi's current and vbn from the bias cell, as the product does, and the loop presets were made again on this ring (run W). The runs are these:
 
 | run | what was run |
 |---|---|
-| W | on this version, with the widened bank switches: `signoff run signoff/ring.toml` (PASS: DRC clean, LVS matched, ring_top at every corner, planted fault 4 caught), `signoff sim signoff/nundax.toml BENCH --corner C` for the ring, ring_carries and ring_start benches at tt, slow and fast, the ring_bottom bench at fast, and `make presets` (design note "Ring bottom at the fast process and low supply") |
+| Y | `bash .ci/run` in a fresh clone of this version (HOME empty, eight cores, the machine otherwise idle): 151 minutes in all, over the 100-minute bound, and it failed (design note "Continuous-integration time"); `signoff run signoff/nundax.toml` SIGNOFF PASS in 143 minutes (28 of 28 row items, planted faults 3 of 3 caught, the stretch row phase_spacing missed, which gates nothing); `signoff run signoff/ring.toml` PASS (DRC clean, LVS matched, 1317.4 fF of the ring's wiring, ring_top met at every corner, planted fault 4 caught); 441 tests passed; the pfd, bias and divider block benches gave figures at every corner, and the cp block bench, niced beside the sign-off, hit its 90-minute time-out at every corner, which failed the run. The cp bench now has the 60-minute time-out (tripled) of the pfd and divider benches, and `signoff sim signoff/nundax.toml cp` alone at tt, slow and fast then gave figures at every corner in about two minutes. No whole CI run has been made on that change |
+| X | `bash .ci/run` in a fresh clone of the version before the ring point store and the start legs in the ring bench, stopped at 86 minutes, when it could no longer end within the bound (design note "Continuous-integration time") |
+| W | on the version before the point store, with the widened bank switches: `signoff run signoff/ring.toml` (PASS: DRC clean, LVS matched, ring_top at every corner, planted fault 4 caught), `signoff sim signoff/nundax.toml BENCH --corner C` for the ring, ring_carries and ring_start benches at tt, slow and fast, the ring_bottom bench at fast, and `make presets` (design note "Ring bottom at the fast process and low supply") |
 | V | `bash .ci/run` in a fresh clone of the version before the widened bank switches (HOME empty, eight cores, the machine otherwise idle); its figures were read from the run folders while it ran, and the rows that it had not reached when they were written name other runs |
 | M | on the version before the widened bank switches: `signoff sim signoff/nundax.toml ring --corner fast` and `ring_start --corner C` at tt, slow and fast, one bench and one corner a run, on the extracted ring with its plate pull-ups and the ring bench on the bias cell |
 | Q2 | `make presets` on the version before the widened bank switches (design note "Ring on the extracted layout") |
@@ -75,13 +77,13 @@ The ring is simulated from its extracted layout (capacitance only) in every benc
 
 The ring bench runs all 64 bands at both ends of the control window (v_mid ± 0.44 V) and at v_mid. A target frequency counts as covered where the band that band search keeps for it lies within ±1.4% at v_mid and still tunes 1.7% beyond it on each side; fmin and fmax are the ends of the covered range. The bank's bits 3 to 5 are each one MIM with one multi-finger switch, sized on the extracted ring so that the carries into them stay within 1.4% at every corner. The `ring_carries` bench runs the ring at v_mid on each side of every carry into band bits 3 to 5 only (14 points, about two minutes a corner), and planted fault 2, which swaps bits 3 and 4 in the schematic and the layout script alike, is aimed at its row (23.75% at tt with the fault, `signoff sim` on a patched copy of the version with the bank before this one). The largest step between adjacent bands lies in the top bands, where the least capacitance hangs on the taps, and bit 1 is drawn at the smallest MIM that the kit's rules allow to keep it within the plan's 2.3% (design note "Ring on the extracted layout"). Every band switch is 1.25 times the width that first matched the bits' RC, so that the bottom band, whose switches' gate drive is vdda, holds 2.4 GHz at the fast process, 2.375 V and 125 °C. The `ring_bottom` bench runs the lowest eight bands there, at −40, 27 and 125 °C, for the own row range_low_supply_low (design note "Ring bottom at the fast process and low supply"). Beside its sweep the ring bench runs the ring from power-up in two runs that step through 16 of the bands, for the own row start_diff (design note "Ring band sweep"). The ring, ring_carries and model benches run many of the same points at a corner, so each point's waveform from the operating point is kept in `build/ring_points` under a digest of the corner, the subcircuits that the ring deck reaches, the deck and the point, and a bench copies a point that another run has made or is making instead of simulating it again (design note "Continuous-integration time").
 
-The pump carries a constant 6.25 µA offset current, so the loop locks with the divided edge ahead of the reference by 8 ns × 5 / (code + 1), about 1.9 ns, clear of the modulator's ±0.7 ns swing and of the detector's gain step near zero. The refspur bench finds that lock point and measures the ripple there (−40.92 dBc at tt in run D). The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
+The pump carries a constant 6.25 µA offset current, so the loop locks with the divided edge ahead of the reference by 8 ns × 5 / (code + 1), about 1.9 ns, clear of the modulator's ±0.7 ns swing and of the detector's gain step near zero. The refspur bench finds that lock point and measures the ripple there (−41.41 dBc at tt in run Y). The modulator's tests (`tests/test_mash.py`) run the RTL in Icarus at 13 and 16 bits and pass: the undithered first stage repeats with period M/GCD(X,M), the undithered MASH repeats within 2M from an odd seed, the dithered output shows no repeat within 2^20 samples, and the RTL agrees bit for bit with the Python model of its equations (`nundax/mash.py`).
 
 The `loop` bench judges lock in the specification's two-run form, because the whole transistor loop costs about 3.3 s of CPU a nanosecond. A settling run holds the bias, detector, pump, filter and vtoi as transistors around a behavioural ring and divider on the lock band's tuning line, with the modulator co-simulated, for 3.5 µs closed. Two runs of every block as transistors then start from its lock point, one there and one 0.3 ns late, with the preset off and vctrl, C1 and C2 held at the settling run's mean control voltage until cp_en. They keep the loop closed for 19 reference cycles and check each division's count, that the lock run's ring stays within 0.1% of N × 125 MHz in each of the 16 settled cycles after the third, and that the correction of the late run against the lock run lies within 20% of the loop model's runs of the same two starts (the design note "Closed-loop bench"). Beside the settling run the bench fits the block models at the corner and runs the loop model through the same step, which gives `step_error_pct`. The pump keeps its DAC gate lines on their references while it is off, so it no longer pulls the loop the wrong way after cp_en (the design note "Pump enable transient"). The reference, the pump enable and the preset release are PULSE and PWL sources that each run moves to the co-simulated logic's placement once the logic has printed it, and every run counts the co-simulated logic's output edges against those that arrive at the analog side and fails when they differ (the design note "Lost reference edge in the settling run").
 
 The `model` bench measures the filter, pump, detector, replica presets, bias cell, phase buffers and every band of the ring at the corner (every band at v_mid, nine at the window's ends, the rest of the ends interpolated, see the design note "Loop model"), fits the block models in `model/` and runs the loop model with the real start-up logic in Icarus: lock at N = 19.2, 22.4 and 25.6 after band search and calibration, the 1% step both ways at both ends, 2,000 cycles for deterministic jitter and a fraction sweep for the fractional spur. Bandwidth and peaking come from the loop equations with the calibrated code. The `model_gain` bench runs the same fits and equations without the long model runs, at tt only, for the own row bandwidth_typical, at which the planted pump fault is aimed so that it costs one short run. The `noise` bench's estimate at tt is led by vtoi and the ring. It shapes each corner with that corner's fitted filter, runs the ring with the divider's vbn current, and weights the pump by its duty at the lock point (design note "Noise budget"). At the fast corner the stopped divider is given one input cycle before it is held, because it powers up with its third cell's output floating between the rails (the design note "Noise bench operating point at the slow and fast corners"). The `logic` bench runs 21 cases of the start-up logic around the block models, four of them on a ring whose band 32 runs 1% below band 31 (design note "Band search across a downward carry"), and the reset test reads every register field. The `flow` bench takes the logic through the stock OpenROAD flow at the slow and fast corners with a 5% derate, ref_clk at 8.0 ns and div_clk at 2.4 ns (a little inside 16 over 1.1 times the ring's fastest band at v_mid, where band search holds vctrl), and then runs the logic testbenches on the synthesised netlist with the kit's cell models (the design note "Logic through the OpenROAD flow"). To meet div_clk the modulator's accumulators are split in halves with a registered carry, so its program bits come one cycle later than in runs C, Q and R, and run D holds every bench on this form.
 
-Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. Runs D, J, C, R, P, Q, F and L were made on the version before the bank plates' pull-ups, the ring bench on the bias cell, the settled transistor starts and the noise bench's corner filter, and each row gives the newest run that holds its figure. The closed loop is a transient of the transistor deck (the ring from its extracted layout, every other leaf cell at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so the only random-jitter figure is the noise bench's estimate.
+Every figure names its run: the bench, the corner and whether it comes from the model, the schematic or an extracted layout. Runs V, M and Q2 were made on the ring before its bank switches were widened, and runs D, J, C, R, P, Q, F and L on the version before the bank plates' pull-ups, the ring bench on the bias cell, the settled transistor starts and the noise bench's corner filter, and each row gives the newest run that holds its figure. The closed loop is a transient of the transistor deck (the ring from its extracted layout, every other leaf cell at schematic level with kit junction areas and estimated wire loads) with the modulator co-simulated in Icarus through ngspice's `d_cosim`. ngspice devices are silent in transient, so the only random-jitter figure is the noise bench's estimate.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
 
@@ -93,7 +95,7 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop in the two-run form that CI judges (`signoff sim signoff/nundax.toml loop --corner tt`, about 71 minutes of CPU on up to three cores at once in run H, on a loaded machine); `CORNER=slow` or `CORNER=fast` picks another corner |
+| `make loop` | netlists every cell, builds the co-simulated modulator and the Python environment, then runs the typical closed loop in the two-run form that CI judges (`signoff sim signoff/nundax.toml loop --corner tt`, 86 minutes of CPU on up to three cores at once in run Y, on a loaded machine); `CORNER=slow` or `CORNER=fast` picks another corner |
 | `make check` | `signoff run signoff/nundax.toml` over every bench and corner, twelve bench runs at once, and `signoff run signoff/ring.toml` on the drawn ring in the background, the tests (`pytest`) beside them, then the two sign-off logs |
 
 `make loop-whole` runs the whole closed loop on transistors in one run (`loop_whole`), which takes hours. CI runs `bash .ci/run`, which installs what the build needs, calls `make check` with the block benches (`make blocks`) beside it, prints each bench's time and `signoff/pending`, and ends with the count of test cases.

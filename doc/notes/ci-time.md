@@ -50,3 +50,31 @@ The repairs after run D added CPU to the sign-off, each measured on a machine sh
 | C4 judged at every corner | model | 18.7 to 24.3 minutes (run G) | 23.5 to 27.6 minutes |
 
 Together they add about 170 CPU-minutes to a run that kept eight cores busy for most of its 94 minutes, so a whole CI run is expected to take longer than run D. The own rows (ring_carries, ring_start, divider_sequence, bandwidth_typical) come after the specification's rows, so ring_start starts beside the loops rather than before them. A first power-up leg of one 150 ns run for every band cost 47 minutes at tt, and the stepped runs replaced it.
+
+## Run X
+
+A CI run of the version with the widened bank switches and before the changes below (run X of the README) was stopped at 86 minutes, when it could no longer end within the bound. All eight cores were busy from its first minute to its last, and the niced block benches had had 1.5 to 2.5 CPU-minutes each by then. The tests (437 passed) took 465 s beside the sign-off. In the sign-off the loops started 29 to 30 minutes in, behind the ring, model and refspur runs and the eight refspur samples, and the noise, power and phases runs started 31 to 34 minutes in. The phases samples then ran one at a time, because the loops, noise and power runs held the other seven places. At 86 minutes the loops' transistor runs were at 244 of their 361 ns (lock run at tt), each at about 1400 s of CPU and 0.69 of a core, and the runs of ring_carries, ring_bottom, ring_start, divider_sequence, logic, flow and model_gain had not started. Test runs of the changes below took about 60 CPU-minutes beside it, so its times are somewhat long.
+
+Two things set the length. The sign-off spends more CPU than eight cores give in 100 minutes, and it reaches its own rows only after the specification's rows have freed their places, so the long single processes of the own rows start last.
+
+## Point store and earlier starts
+
+- The ring, ring_carries and model benches share their runs of the ring from the operating point through a store in `build/ring_points` (design note "Ring band sweep"). The model bench's ring fit ran 82 of the ring bench's 192 points at each corner (880 s of ngspice CPU at tt and 1091 s at slow in run X), model_gain ran the same 82 at tt, and ring_carries and the operating-point leg of ring_start ran 14 and 16 more. With the store each point is simulated once a corner. `signoff sim` of the ring and model_gain benches side by side at tt gave the ring bench's figures and bandwidth_typical unchanged (fmin 1.9235 GHz, fmax 4.8116 GHz, overlap 84.245%, step 2.0028%, 1.2573 MHz), model_gain copying all 82 points.
+- The ring bench runs the two stepped power-up runs of row start_diff beside its sweep, and the ring_start bench is gone. These two runs are the longest single processes of the ring's benches (14 minutes each at tt on an idle machine), and the ring bench is the first that the sign-off starts. At tt start_diff_pct read 0.0462%, as in run W.
+- `make check` runs the IP's sign-off with twelve bench runs at once (`-j 12`), so that the loops and the own rows start beside the first rows. Each run still takes one ngspice thread a process.
+
+## Run Y
+
+`bash .ci/run` in a fresh clone of the version with these changes (run Y of the README, HOME empty, eight cores, the machine otherwise idle) took 151 minutes, over the bound, and failed: the cp block bench, niced beside the sign-off, hit its 90-minute time-out at every corner before the sign-off ended. The cp bench now has the 60-minute time-out of the pfd and divider benches, which patience triples; no whole CI run has been made with it. `signoff run signoff/nundax.toml` gave SIGNOFF PASS in 143 minutes, and the planted faults took 455 s at its end. The cores were busy from the start to the planted faults (93 to 100% in every minute), with 20 to 45 ngspice processes at once. The times below are minutes from the sign-off's start.
+
+| bench runs | started | ended |
+|---|---|---|
+| ring at tt, slow, fast | 0 min | 62, 54 and 83 min |
+| refspur, with the eight samples | 0 to 15 min | by 26 min |
+| model at tt, slow, fast | 0 min | 49, 41 and 56 min |
+| loop at tt, slow, fast | 16, 25 and 25 min | settling runs 49 to 56 min, transistor runs 121 to 135 min |
+| noise at tt, slow, fast | 26 min | 113, 114 and 124 min |
+
+The store did its work: the model bench copied all 82 of its ring points at tt and fast, and at slow the ring bench copied the model's 82, so every ring point was simulated once a corner. The twelve places started the loops 4 to 14 minutes sooner than in run X, but they also put more processes beside them, and the loops' transistor runs, which need about 2200 s of CPU each (85.9, 81.8 and 107.4 CPU-minutes for the whole loop bench at tt, slow and fast), got about half a core each and ended 121 to 135 minutes in. The ring bench's power-up runs, started first, took 54 to 83 minutes under the same load. The niced block benches had about 7 of their 17.6 CPU-minutes a corner for the pfd bench when the sign-off ended, so they set the last minutes of the run.
+
+The sign-off spends more CPU than eight cores give in 100 minutes, and the CPU that a point takes grows with the load: a ring point took 10.5 s of CPU in this run against 8.3 s in run W on a lighter machine. So spreading the same runs over more places does not shorten the run. What would is less CPU in the loop bench, whose two transistor runs a corner each spend about 200 of their 361 ns bringing up the bias, kicking the ring and placing the reference, or fewer processes at once with the loops' runs first. Neither is built, and the bound stands as a listed miss (`signoff/pending`, ci-time).

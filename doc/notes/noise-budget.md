@@ -217,4 +217,4 @@ The ring's share is 1.72 times the hand estimate at tt and 2.00 times at slow, a
 
 The figure is an estimate. The detector and pump are cyclostationary, and their noise is weighted by the time in each state of the switches at the lock point. That lock point is found with vctrl held by a source, which the model bench's detector fit found to move the null by about 45 ps against vctrl on the filter (code 21, tt), about 2% of the dn pulse. The ring's node noise is read at the balanced point, where every device conducts and the bank's off plates sit at 0 V, rather than along the cycle. The divider's own noise on vbn, which reaches the phase buffers' tails, is not included. The ring's own tail transistors reach the taps as node noise, while their low-frequency noise also moves the share between the two pairs of each stage, which the sensitivity at one node does not capture. The weights of vb_in, vb_cc and vbn are a linear fit at the lock point, taken from steps of 0.1 to 1.9 mV, which ngspice's operating point prints to about 1 µV. Noise on the supplies and the modulator's dither are not included.
 
-The figures of the corner filter and lock-point weighting in this note are run K of the README, made before the bank plates' pull-ups. Run V on this version gave 10.67, 13.86 and 8.86 ps at tt, slow and fast.
+The figures of the corner filter and lock-point weighting in this note are run K of the README, made before the bank plates' pull-ups. Run V, on the ring before its bank switches were widened, gave 10.67, 13.86 and 8.86 ps at tt, slow and fast, and run Y on the present ring 9.38, 12.49 and 7.67 ps.
