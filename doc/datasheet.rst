@@ -624,7 +624,8 @@ The runs are those of the README.
    * - Run
      - What was run
    * - Y
-     - ``bash .ci/run`` in a fresh clone of this version (HOME empty, eight cores): every bench of
+     - ``bash .ci/run`` in a fresh clone of the version before the pump block bench's longer
+       time-out, which differs from this one in that alone (HOME empty, eight cores): every bench of
        ``signoff run signoff/nundax.toml`` at every corner, the drawn ring's sign-off, the tests and
        the block benches. Both sign-offs passed, but the run took 151 minutes, longer than the 100
        that CI allows, and failed when the pump's block bench reached its time-out (design note
