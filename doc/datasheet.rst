@@ -402,11 +402,11 @@ The loop closes by releasing the preset and asserting cp_en in the same referenc
 detector then adds up the difference between each 1024-cycle window's ``div_clk`` count and 1024.
 Lock is set once the running sum has stayed within ±1 for eight windows in a row, and lost is set
 when it later leaves ±2. A trip of either window comparator in lock sets drift. The band is not
-moved for temperature. At the slow process and near the top of the range, a change of temperature
-from one end of −40 to 125 °C to the other after lock can take vctrl past a comparator, and with
-auto_relock the output is then unlocked while band search and calibration run again. On lost or
-drift the sequencer restarts band search when auto_relock is set. Without auto_relock, lost returns the
-sequencer to acquisition and drift is only reported.
+moved for temperature. A change of temperature after lock can take vctrl past a comparator, and
+with auto_relock the output is then unlocked while band search and calibration run again. At the
+slow process a change from one end of −40 to 125 °C to the other can do so anywhere from 2.4 to
+3.2 GHz. On lost or drift the sequencer restarts band search when auto_relock is set. Without
+auto_relock, lost returns the sequencer to acquisition and drift is only reported.
 
 NDIV writes during band search and calibration are held and applied when the loop closes. A held
 value within 1% of the N in use keeps the band, and a larger one restarts the sequence. In
