@@ -57,7 +57,7 @@ test: all
 check: all
 	@status=0; start=$$(date +%s); \
 	signoff run signoff/ring.toml > build/signoff-ring.log 2>&1 & ring=$$!; \
-	signoff run signoff/nundax.toml -j 12 > build/signoff-nundax.log 2>&1 & nundax=$$!; \
+	NUNDAX_RING_STORE=$(CURDIR)/build/ring_points signoff run signoff/nundax.toml -j 12 > build/signoff-nundax.log 2>&1 & nundax=$$!; \
 	$(PYTHON) -m pytest -v --junitxml=build/pytest.xml tests || status=1; \
 	wait $$nundax || status=1; cat build/signoff-nundax.log; \
 	echo "check: signoff run signoff/nundax.toml took $$(( ($$(date +%s) - start) / 60 )) min"; \

@@ -14,6 +14,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from nundax import loop_model  # noqa: E402
+import slots  # noqa: E402
 
 MODEL = tuple(pathlib.Path(source) for source in loop_model.SOURCES)
 BENCH = pathlib.Path("tests/logic/logic_tb.sv")
@@ -101,7 +102,8 @@ def compile_bench(folder, top, sources, defines=()):
 
 def simulate(folder, image, name, arguments=()):
     log = folder / f"{name}.log"
-    done = subprocess.run(["vvp", "-n", str(image), *arguments], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(slots.command(["vvp", "-n", str(image), *arguments]),
+                          cwd=folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     outcome = parse(name, done.stdout + done.stderr)
     if done.returncode:

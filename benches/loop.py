@@ -22,6 +22,7 @@ from nundax import loop_model  # noqa: E402
 import loop_placement  # noqa: E402
 import ring_sweep  # noqa: E402
 from nundax.kit import standard_cells  # noqa: E402
+import slots  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 125e6
@@ -207,7 +208,8 @@ def gate_lines(folder, header, netlists, vdd, vdd_lv, presets):
                             vdd_lv=vdd_lv, vctrl=presets["vctrl"], codes=code_ties(presets), points="\n".join(lines))
     (folder / "gate_lines.sp").write_text(text)
     with open(folder / "gate_lines.log", "w") as out:
-        subprocess.run(["ngspice", "-b", "gate_lines.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+        subprocess.run(slots.command(["ngspice", "-b", "gate_lines.sp"], first=True),
+                       cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                        env=os.environ | {"PDK": "ihp-sg13g2"})
     found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", (folder / "gate_lines.log").read_text(errors="replace")))
     try:
@@ -432,7 +434,8 @@ def simulate(folder, header, netlists, top, stop, step, vdd_lv, measures=(), dec
     log = folder / "loop.log"
     print(f"loop: running ngspice in {folder.name}, {stop * 1e6:.3f} us", flush=True)
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+        done = subprocess.run(slots.command(["ngspice", "-b", "loop.sp"], first=True),
+                              cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env=os.environ | {"PDK": "ihp-sg13g2"})
     text = log.read_text(errors="replace")
     bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|cannot open|failed!|assertion", line)]
@@ -487,7 +490,8 @@ def model_run(folder, name, path, presets, settings, probe_from=None):
     if done.returncode:
         raise SystemExit(f"loop: iverilog failed on the model's {name} run: {done.stderr.strip()[:300]}")
     with open(folder / f"{name}.log", "w") as out:
-        done = subprocess.run(["vvp", "-n", str(folder / f"{name}.vvp")], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        done = subprocess.run(slots.command(["vvp", "-n", str(folder / f"{name}.vvp")], first=True),
+                              cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     if done.returncode:
         raise SystemExit(f"loop: the model's {name} run stopped (exit {done.returncode}); see model/{name}.log")
 

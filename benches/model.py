@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from nundax import loop_metrics as lm  # noqa: E402
 from nundax import loop_model as model  # noqa: E402
 from nundax.waveform import MeasurementError  # noqa: E402
+import slots  # noqa: E402
 
 ENDS = (19.2, 25.6)
 MIDDLE = 22.4
@@ -91,7 +92,7 @@ def simulate(folder, name, parameters, band, code, cycles, ratios, changes=(), f
     started = time.process_time()
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["vvp", "-n", str(binary)], stdout=out, stderr=subprocess.STDOUT)
+        done = subprocess.run(slots.command(["vvp", "-n", str(binary)]), stdout=out, stderr=subprocess.STDOUT)
     faults = icarus_faults(log.read_text(errors="replace"))
     print(f"model: {name}, band {band}, code {code}, {cycles} cycles, {len(faults)} model errors", flush=True)
     refuse(name, faults, done.returncode)
@@ -141,7 +142,7 @@ def logic_start(folder, path, ratio, sign):
     if done.returncode:
         raise SystemExit(f"model: iverilog failed on {name}\n{done.stderr.strip()}")
     with open(folder / f"{name}.log", "w") as out:
-        done = subprocess.run(["vvp", "-n", str(binary)], stdout=out, stderr=subprocess.STDOUT)
+        done = subprocess.run(slots.command(["vvp", "-n", str(binary)]), stdout=out, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
     faults = icarus_faults(text)
     print(f"model: {name}, start-up and C4 at N = {ratio}, {len(faults)} model errors", flush=True)

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import presets  # noqa: E402
 import ring_sweep  # noqa: E402
 from nundax.waveform import MeasurementError  # noqa: E402
+import slots  # noqa: E402
 
 PUMP_CODES = (0, 7, 28, 39, 127)
 PUMP_VOLTS = (0.7, 0.9375, 1.175, 1.4125, 1.65)
@@ -212,7 +213,8 @@ def ngspice(folder, name, text):
     deck.write_text(f"{title}\n.options rshunt=1e12\n{body}")
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+        done = subprocess.run(slots.command(["ngspice", "-b", deck.name]),
+                              cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
     text = log.read_text(errors="replace")
     faults = ring_sweep.log_faults(text.splitlines())

@@ -19,6 +19,7 @@ import model_fit  # noqa: E402
 from nundax import noise, spur  # noqa: E402
 from nundax.kit import standard_cells  # noqa: E402
 from nundax.waveform import MeasurementError  # noqa: E402
+import slots  # noqa: E402
 
 PRESETS = ROOT / "tests/cases/loop_presets.toml"
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_tiehi", "sg13g2_tielo")
@@ -300,7 +301,8 @@ def control(*commands):
 
 def run(folder, name):
     with open(folder / f"{name}.log", "w") as out:
-        return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+        return subprocess.run(slots.command(["ngspice", "-b", f"{name}.sp"]),
+                              cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
 
 

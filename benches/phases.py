@@ -15,6 +15,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from nundax.waveform import MeasurementError, checked  # noqa: E402
+import slots  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PRESETS = ROOT / "tests/cases/loop_presets.toml"
@@ -138,7 +139,8 @@ def simulate(folder, header, netlist, settings):
     print(f"phases: simulating {stop_time() * 1e9:.1f} ns with a {step * 1e12:g} ps step", flush=True)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", "phases.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+        done = subprocess.run(slots.command(["ngspice", "-b", "phases.sp"]),
+                              cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime

@@ -15,6 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from nundax import ring_figures as rf  # noqa: E402
 from nundax.loop_model import (BANDS, CALIBRATION_CYCLES, CALIBRATION_MIN_COUNT, K_CAL, REFERENCE_HZ,  # noqa: E402
                                SEARCH_CYCLES, SEARCH_WINDOW)
+import slots  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -166,7 +167,8 @@ class Corner:
         deck.write_text(text)
         log = self.folder / f"{name}.log"
         with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT,
+            done = subprocess.run(slots.command(["ngspice", "-b", deck.name]),
+                                  cwd=self.folder, stdout=out, stderr=subprocess.STDOUT,
                                   env=os.environ | {"PDK": "ihp-sg13g2"})
         faults = [line for line in log.read_text(errors="replace").splitlines() if re.search(FAULTS, line)]
         if done.returncode or faults:

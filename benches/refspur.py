@@ -14,6 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from nundax import loop_metrics as lm  # noqa: E402
 from nundax.kit import standard_cells  # noqa: E402
 from nundax import spur  # noqa: E402
+import slots  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_tiehi", "sg13g2_tielo")
@@ -86,7 +87,8 @@ class Runner:
         print(f"refspur: {name} run, {stop * 1e9:.0f} ns, offset {offset * 1e12:.1f} ps", flush=True)
         started = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", "refspur.sp"], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT,
+            done = subprocess.run(slots.command(["ngspice", "-b", "refspur.sp"]),
+                                  cwd=self.folder, stdout=out, stderr=subprocess.STDOUT,
                                   env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         seconds = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime

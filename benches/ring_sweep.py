@@ -18,6 +18,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from nundax import ring_figures as rf  # noqa: E402
+import slots  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BANDS = 64
@@ -53,8 +54,10 @@ PARTS = 4
 # Waveforms of points run from the operating point, kept under a digest of all that sets them: the corner's
 # header, the subcircuits that the deck reaches, the deck's own text and the point. The ring, ring_carries and
 # model benches run many of the same points at a corner, so a point that another run has already simulated or
-# claimed is copied or waited for rather than simulated again.
-STORE = ROOT / "build/ring_points"
+# claimed is copied or waited for rather than simulated again. make check points the sign-off's planted-fault
+# copies at the tree's own store, so that a fault that leaves the ring's deck alone does not simulate it again,
+# while a fault in the ring changes the digest and simulates its own points.
+STORE = pathlib.Path(os.environ.get("NUNDAX_RING_STORE", ROOT / "build/ring_points"))
 WAIT_POLL = 5
 
 # Bands of the bottom sweep (row range_low_supply_low): band 7 lies about 9% above band 0, which holds the bottom
@@ -204,7 +207,8 @@ def bias_guess(folder, header, netlist):
     deck_path.write_text(BIAS_DECK.format(header=header, netlist=netlist))
     log = folder / "bias_guess.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+        done = subprocess.run(slots.command(["ngspice", "-b", deck_path.name]),
+                              cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env=os.environ | {"PDK": "ihp-sg13g2"})
     text = log.read_text(errors="replace")
     found = re.search(r"(?m)^bias_vbn = (\S+)\s*$", text)
@@ -337,7 +341,8 @@ def simulate(folder, header, netlist, points=None, powerup=False):
                 name = f"ring_sweep_{len(processes)}"
                 (folder / f"{name}.sp").write_text(deck(header, netlist, chunk, powerup, vbn))
                 out = open(folder / f"{name}.log", "w")
-                entry = (name, out, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
+                entry = (name, out, subprocess.Popen(slots.command(["ngspice", "-b", f"{name}.sp"]),
+                                                     cwd=folder, stdout=out,
                                                      stderr=subprocess.STDOUT, env=os.environ | {"PDK": "ihp-sg13g2"}))
                 processes.append(entry)
                 running.append((entry, chunk))
@@ -494,7 +499,8 @@ def simulate_sequences(folder, header, netlist, bands):
         name = f"sequence_{part}"
         (folder / f"{name}.sp").write_text(sequence_deck(header, netlist, share))
         out = open(folder / f"{name}.log", "w")
-        processes.append((name, out, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
+        processes.append((name, out, subprocess.Popen(slots.command(["ngspice", "-b", f"{name}.sp"]),
+                                                      cwd=folder, stdout=out,
                                                       stderr=subprocess.STDOUT, env=os.environ | {"PDK": "ihp-sg13g2"})))
     finish(folder, processes, "power-up runs", started)
     return shares

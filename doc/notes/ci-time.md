@@ -78,3 +78,15 @@ Two things set the length. The sign-off spends more CPU than eight cores give in
 The store did its work: the model bench copied all 82 of its ring points at tt and fast, and at slow the ring bench copied the model's 82, so every ring point was simulated once a corner. The twelve places started the loops 4 to 14 minutes sooner than in run X, but they also put more processes beside them, and the loops' transistor runs, which need about 2200 s of CPU each (85.9, 81.8 and 107.4 CPU-minutes for the whole loop bench at tt, slow and fast), got about half a core each and ended 121 to 135 minutes in. The ring bench's power-up runs, started first, took 54 to 83 minutes under the same load. The niced block benches had about 7 of their 17.6 CPU-minutes a corner for the pfd bench when the sign-off ended, so they set the last minutes of the run.
 
 The sign-off spends more CPU than eight cores give in 100 minutes, and the CPU that a point takes grows with the load: a ring point took 10.5 s of CPU in this run against 8.3 s in run W on a lighter machine. So spreading the same runs over more places does not shorten the run. What would is less CPU in the loop bench, whose two transistor runs a corner each spend about 200 of their 361 ns bringing up the bias, kicking the ring and placing the reference, or fewer processes at once with the loops' runs first. Neither is built, and the bound stands as a listed miss (`signoff/pending`, ci-time).
+
+## Run Z
+
+`bash .ci/run` in a fresh clone of the version before the changes below (run Z of the README, HOME empty, eight cores, the machine otherwise idle) passed in 104 minutes, over the bound. Every row's value equalled run Y's. `signoff run signoff/nundax.toml` gave SIGNOFF PASS in 99 minutes: the specification's rows ended with the loop at fast 94 minutes in, and the planted faults took 333 s after them, the longest being the pump fault's model_gain run (329 s), which simulated again the 82 ring points that the tree's store already held, because the fault's copy of the tree has a store of its own. The niced block benches ended last, 98 to 105 minutes in. The kernel's CPU counters gave about 800 CPU-minutes for the whole run, of which 69 were the niced block benches, so eight cores could not have ended it much before 100 minutes.
+
+A point costs more CPU when more simulators share the cores. One slice of the ring_bottom bench's sweep (six operating points, fast process at 27 °C, 2.375 V and 1.14 V, extracted ring), run again from run Z's folder by hand, took 31.1 s of CPU alone, 34.0 s each with eight copies at once and 46.4 s each with 24 copies at once. Run Z had 25 to 40 processes waiting for the cores for most of its length (load average).
+
+## Simulators capped at one a core
+
+Every ngspice and vvp process that a bench starts now waits for one of as many slots as the machine has cores (`benches/slots.py`, a lock file held for the process's life). The queue goes by the start of the bench that asks, oldest first, so that the noise bench, which runs its simulations one after another, does not go to the back of the queue with each of them, and the loop bench's runs go ahead of all the rest because they end last. Decks, seeds and figures are unchanged: `signoff sim` of the refspur bench and the ring_carries bench at tt gave the values of run Z, as did the logic bench and the ring_bottom bench at fast on a first form of the cap that queued in the order asked. The loop bench has not been run with the cap outside CI. The sign-off still starts twelve bench runs at once, so the places that wait for a slot hold no core. The block benches and divider_sequence are decks that the sign-off command simulates itself, so they are outside the cap.
+
+The sign-off's planted-fault copies of the tree now read and write the tree's own point store (`make check` names it in `NUNDAX_RING_STORE`). A point's name in the store is the digest of everything that sets its waveform, so a fault in the ring gets points of its own, as the band_bits fault does. No whole CI run has been made with the cap; the bound stays a listed miss (`signoff/pending`, ci-time) until one ends within it.
