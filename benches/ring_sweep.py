@@ -258,7 +258,9 @@ def deck_digest(header, netlist, vbn):
             reached.add(name)
             waiting |= instanced(blocks[name])
     corner = [line for line in pathlib.Path(header).read_text().splitlines() if not line.startswith("*")]
-    text = "\n".join([*corner, template, *(blocks[name] for name in sorted(reached)), deck("HEADER", "NETLIST", [(0, "mid")], vbn=vbn)])
+    # drop the tree's own path, so that the sign-off's copies of the tree share the points
+    point_deck = deck("HEADER", "NETLIST", [(0, "mid")], vbn=vbn).replace(str(ROOT), "ROOT")
+    text = "\n".join([*corner, template, *(blocks[name] for name in sorted(reached)), point_deck])
     return hashlib.sha256(text.encode()).hexdigest()[:24]
 
 

@@ -48,6 +48,16 @@ def test_digest_follows_the_ring_and_its_corner(tmp_path):
     assert digest(tmp_path, vbn=0.88) != base
 
 
+def test_digest_is_the_same_in_a_copy_of_the_tree(tmp_path, monkeypatch):
+    base = digest(tmp_path)
+    copy = tmp_path / "copy"
+    for name in ("benches/ring_point.sp", "spice/vco.spice"):
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
+        (copy / name).write_text((ring_sweep.ROOT / name).read_text())
+    monkeypatch.setattr(ring_sweep, "ROOT", copy)
+    assert digest(tmp_path) == base
+
+
 def test_a_claimed_point_is_left_to_its_owner(tmp_path):
     points = [(7, "mid"), (8, "mid")]
     mine, theirs = ring_sweep.claim(tmp_path, points)

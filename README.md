@@ -55,8 +55,9 @@ The ring is simulated from its extracted layout (capacitance only) in every benc
 
 | run | what was run |
 |---|---|
+| AA | `bash .ci/run` in a fresh clone of the version with the cap on simulators at once, before the point store's digest left out the tree's path, which changes no deck (HOME empty, eight cores, the machine otherwise idle): passed in 95 minutes, within the 100-minute bound (design note "Continuous-integration time"); `signoff run signoff/nundax.toml` SIGNOFF PASS in 94 minutes with every row's value equal to run Z's (28 of 28 row items, planted faults 3 of 3 caught, the stretch row phase_spacing missed, which gates nothing); `signoff run signoff/ring.toml` PASS; 445 tests passed; the pfd, bias, cp and divider block benches gave figures at every corner |
 | Z | `bash .ci/run` in a fresh clone of the version before the cap on simulators at once and the point store shared with the planted faults, which change no deck (HOME empty, eight cores, the machine otherwise idle): passed in 104 minutes, over the 100-minute bound (design note "Continuous-integration time"); `signoff run signoff/nundax.toml` SIGNOFF PASS in 99 minutes with every row's value equal to run Y's (28 of 28 row items, planted faults 3 of 3 caught, the stretch row phase_spacing missed, which gates nothing); `signoff run signoff/ring.toml` PASS; 441 tests passed; the pfd, bias, cp and divider block benches gave figures at every corner |
-| Y | `bash .ci/run` in a fresh clone of the version before the pump bench's longer time-out, which differs from this one in that alone (HOME empty, eight cores, the machine otherwise idle): 151 minutes in all, over the 100-minute bound, and it failed (design note "Continuous-integration time"); `signoff run signoff/nundax.toml` SIGNOFF PASS in 143 minutes (28 of 28 row items, planted faults 3 of 3 caught, the stretch row phase_spacing missed, which gates nothing); `signoff run signoff/ring.toml` PASS (DRC clean, LVS matched, 1317.4 fF of the ring's wiring, ring_top met at every corner, planted fault 4 caught); 441 tests passed; the pfd, bias and divider block benches gave figures at every corner, and the cp block bench, niced beside the sign-off, hit its 90-minute time-out at every corner, which failed the run. The cp bench now has the 60-minute time-out (tripled) of the pfd and divider benches, and `signoff sim signoff/nundax.toml cp` alone at tt, slow and fast then gave figures at every corner in about two minutes; run Z is the whole CI run with that change |
+| Y | `bash .ci/run` in a fresh clone of the version before the pump bench's longer time-out, which differs from run Z's version in that alone (HOME empty, eight cores, the machine otherwise idle): 151 minutes in all, over the 100-minute bound, and it failed (design note "Continuous-integration time"); `signoff run signoff/nundax.toml` SIGNOFF PASS in 143 minutes (28 of 28 row items, planted faults 3 of 3 caught, the stretch row phase_spacing missed, which gates nothing); `signoff run signoff/ring.toml` PASS (DRC clean, LVS matched, 1317.4 fF of the ring's wiring, ring_top met at every corner, planted fault 4 caught); 441 tests passed; the pfd, bias and divider block benches gave figures at every corner, and the cp block bench, niced beside the sign-off, hit its 90-minute time-out at every corner, which failed the run. The cp bench now has the 60-minute time-out (tripled) of the pfd and divider benches, and `signoff sim signoff/nundax.toml cp` alone at tt, slow and fast then gave figures at every corner in about two minutes; run Z is the whole CI run with that change |
 | X | `bash .ci/run` in a fresh clone of the version before the ring point store and the start legs in the ring bench, stopped at 86 minutes, when it could no longer end within the bound (design note "Continuous-integration time") |
 | W | on the version before the point store, with the widened bank switches: `signoff run signoff/ring.toml` (PASS: DRC clean, LVS matched, ring_top at every corner, planted fault 4 caught), `signoff sim signoff/nundax.toml BENCH --corner C` for the ring, ring_carries and ring_start benches at tt, slow and fast, the ring_bottom bench at fast, and `make presets` (design note "Ring bottom at the fast process and low supply") |
 | V | `bash .ci/run` in a fresh clone of the version before the widened bank switches (HOME empty, eight cores, the machine otherwise idle); its figures were read from the run folders while it ran, and the rows that it had not reached when they were written name other runs |

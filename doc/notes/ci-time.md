@@ -77,7 +77,7 @@ Two things set the length. The sign-off spends more CPU than eight cores give in
 
 The store did its work: the model bench copied all 82 of its ring points at tt and fast, and at slow the ring bench copied the model's 82, so every ring point was simulated once a corner. The twelve places started the loops 4 to 14 minutes sooner than in run X, but they also put more processes beside them, and the loops' transistor runs, which need about 2200 s of CPU each (85.9, 81.8 and 107.4 CPU-minutes for the whole loop bench at tt, slow and fast), got about half a core each and ended 121 to 135 minutes in. The ring bench's power-up runs, started first, took 54 to 83 minutes under the same load. The niced block benches had about 7 of their 17.6 CPU-minutes a corner for the pfd bench when the sign-off ended, so they set the last minutes of the run.
 
-The sign-off spends more CPU than eight cores give in 100 minutes, and the CPU that a point takes grows with the load: a ring point took 10.5 s of CPU in this run against 8.3 s in run W on a lighter machine. So spreading the same runs over more places does not shorten the run. What would is less CPU in the loop bench, whose two transistor runs a corner each spend about 200 of their 361 ns bringing up the bias, kicking the ring and placing the reference, or fewer processes at once with the loops' runs first. Neither is built, and the bound stands as a listed miss (`signoff/pending`, ci-time).
+The sign-off spends more CPU than eight cores give in 100 minutes, and the CPU that a point takes grows with the load: a ring point took 10.5 s of CPU in this run against 8.3 s in run W on a lighter machine. So spreading the same runs over more places does not shorten the run. What would is less CPU in the loop bench, whose two transistor runs a corner each spend about 200 of their 361 ns bringing up the bias, kicking the ring and placing the reference, or fewer processes at once with the loops' runs first. The second is what was built (section "Simulators capped at one a core").
 
 ## Run Z
 
@@ -89,4 +89,22 @@ A point costs more CPU when more simulators share the cores. One slice of the ri
 
 Every ngspice and vvp process that a bench starts now waits for one of as many slots as the machine has cores (`benches/slots.py`, a lock file held for the process's life). The queue goes by the start of the bench that asks, oldest first, so that the noise bench, which runs its simulations one after another, does not go to the back of the queue with each of them, and the loop bench's runs go ahead of all the rest because they end last. Decks, seeds and figures are unchanged: `signoff sim` of the refspur bench and the ring_carries bench at tt gave the values of run Z, as did the logic bench and the ring_bottom bench at fast on a first form of the cap that queued in the order asked. The loop bench has not been run with the cap outside CI. The sign-off still starts twelve bench runs at once, so the places that wait for a slot hold no core. The block benches and divider_sequence are decks that the sign-off command simulates itself, so they are outside the cap.
 
-The sign-off's planted-fault copies of the tree now read and write the tree's own point store (`make check` names it in `NUNDAX_RING_STORE`). A point's name in the store is the digest of everything that sets its waveform, so a fault in the ring gets points of its own, as the band_bits fault does. No whole CI run has been made with the cap; the bound stays a listed miss (`signoff/pending`, ci-time) until one ends within it.
+The sign-off's planted-fault copies of the tree read and write the tree's own point store (`make check` names it in `NUNDAX_RING_STORE`). A point's name in the store is the digest of everything that sets its waveform except the tree's own path, so the pump fault's model_gain run copies the tree's ring points, and a fault in the ring gets points of its own, as the band_bits fault does.
+
+## Run AA
+
+`bash .ci/run` in a fresh clone of the version with the cap (run AA of the README, HOME empty, eight cores, the machine otherwise idle) passed in 95 minutes, within the bound by 5 minutes, with every row's value equal to run Z's. `signoff run signoff/nundax.toml` gave SIGNOFF PASS in 94 minutes: the specification's rows took 5315 s and the planted faults 380 s. The times below are minutes from the run's start.
+
+| bench runs | started | ended |
+|---|---|---|
+| ring, model, refspur at tt, slow, fast | 0 min | ring by 24, model by 32, refspur by 2 |
+| refspur's eight samples | 0 to 2 min | three by 3 min, five at 23 to 26 min, having waited for slots |
+| loop at tt, slow, fast | 3, 13 and 23 min | 49, 49 and 66 min |
+| noise at tt, slow, fast | 24 min | 54, 79 and 88 min |
+| divider_sequence, nine runs | 58 to 66 min | 76 to 81 min |
+| niced block benches pfd and divider | 0 min | divider 84 to 85, pfd 92 to 94 min |
+
+A refspur run took 1.73 to 2.08 CPU-minutes against 2.29 to 2.68 in run Z, and the loop's transistor runs each had close to a whole core. The tests took 28 minutes beside the sign-off, because the logic bench that one of them runs waits for a slot behind the sign-off's older benches. The nine divider_sequence runs are decks that the sign-off command simulates itself, so they ran beside the eight capped simulators. The niced pfd block bench had about 3 of its CPU-minutes a corner at 80 minutes and ended at 93 to 94 minutes, with the planted faults.
+
+In run AA the pump fault's model_gain run still simulated its 82 ring points (141 s), because the digest then held the tree's path, which differs in the fault's copy. The digest now leaves it out. `signoff sim signoff/nundax.toml ring_carries --corner tt` in a second clone of the tree, pointed at the first tree's store, then took all 14 of its points from it and gave band_carries 1.4768%. No whole CI run has been made with that change.
+
